@@ -1,0 +1,27 @@
+PYTHON ?= python3
+CONFIG := signoff/gaitsynth.toml
+
+.PHONY: all test signoff pending loop-full plots clean
+
+all: cosim
+
+include rtl/Makefile.inc
+
+test: cosim
+	$(PYTHON) -m pytest -q tests
+
+signoff: all
+	signoff run $(CONFIG)
+
+pending:
+	@cat signoff/pending
+
+# full transistor loop at typical, outside CI (about 40 minutes)
+loop-full: cosim
+	$(PYTHON) benches/loop_full.py
+
+plots:
+	$(PYTHON) benches/plot_vco.py doc/plots/vco_tuning.png build/signoff/gaitsynth.sim.vco/spec/vco/*/tuning.csv
+
+clean:
+	rm -rf build

@@ -1,0 +1,141 @@
+"""Reference model of the MASH 1-1 modulator and the DTC code path in rtl/."""
+
+from dataclasses import dataclass
+from fractions import Fraction
+
+M = 2**20
+GAIN_FRACTION_BITS = 12
+RATIO_FRACTION_BITS = 10
+COMPLEMENT_FRACTION_BITS = 14
+RATIO_MAX = 2**22 - 1
+RATIO_STEPS = 22
+CODE_MAX = 1023
+P_RESET = 12
+
+
+class Lfsr:
+    """Fibonacci LFSR that hands out its top bit, then shifts."""
+
+    def __init__(self, width, tap, seed):
+        self.width = width
+        self.tap = tap
+        self.state = seed
+
+    def bit(self):
+        top = self.state >> (self.width - 1) & 1
+        feedback = top ^ (self.state >> self.tap & 1)
+        self.state = (self.state << 1 | feedback) & (2**self.width - 1)
+        return top
+
+
+def modulator_lfsr():
+    return Lfsr(23, 17, 0x2A5F31)
+
+
+def code_lfsr():
+    return Lfsr(17, 13, 0x1B3C5)
+
+
+@dataclass(frozen=True)
+class Step:
+    x: int
+    c1: int
+    c2: int
+    y: int
+    p: int
+    residue: int
+
+    @property
+    def r(self):
+        return Fraction(self.residue, M)
+
+
+def modulator(nint, x, steps, dither=False):
+    """MASH 1-1 steps from reset, residue r in units of 1/M."""
+    lfsr = modulator_lfsr()
+    s1 = s2 = c2_prev = 0
+    result = []
+    for _ in range(steps):
+        x_dithered = x + (lfsr.bit() & dither)
+
+        c1, s1_next = divmod(s1 + x_dithered, M)
+        c2, s2_next = divmod(s2 + s1_next, M)
+        y = c1 + c2 - c2_prev
+
+        # r[n] = r[n-1] + y - x/M = -(s2[n] - s2[n-1]) / M
+        residue = s2 - s2_next
+
+        result.append(Step(x_dithered, c1, c2, y, nint + y - 16, residue))
+        s1, s2, c2_prev = s1_next, s2_next, c2
+    return result
+
+
+def ratio(gain, nint, x):
+    """G/N in units of 2^-10, gain in units of 2^-12 steps per reference period."""
+    divisor = nint * M + x
+    if divisor == 0:
+        return RATIO_MAX
+    shift = RATIO_FRACTION_BITS + 20 - GAIN_FRACTION_BITS
+    return min(gain * 2**shift // divisor, RATIO_MAX)
+
+
+def clamp(code):
+    return max(0, min(code, CODE_MAX))
+
+
+def code(ratio_value, residue, u):
+    """code = floor(G (1 - r) / N + u), 1 - r truncated to 2^-14, u in {0, 1/2}."""
+    complement = (M - residue) >> (20 - COMPLEMENT_FRACTION_BITS)
+    scale = RATIO_FRACTION_BITS + COMPLEMENT_FRACTION_BITS
+    return clamp((ratio_value * complement + u * 2 ** (scale - 1)) >> scale)
+
+
+@dataclass(frozen=True)
+class Launch:
+    p: int
+    code: int
+    bypass: int
+    ready: int
+
+
+def launches(nint, x, gain, edges, dither=False, code_dither=False, dtc_enable=True):
+    """Outputs after each falling edge of div_clk, counted from reset release.
+
+    The modulator runs one step ahead of the launch registers, so edge k
+    launches step k - 1 and edge 0 launches the reset values.
+    """
+    steps = modulator(nint, x, max(edges - 1, 0), dither)
+    lfsr = code_lfsr()
+
+    gain_register = 0
+    operands = None
+    countdown = 0
+    ratio_value = 0
+    ready = 0
+    p = P_RESET
+    residue = 0
+
+    result = []
+    for edge in range(edges):
+        u = lfsr.bit() & code_dither
+        if ready:
+            code_value = code(ratio_value, residue, u)
+        else:
+            code_value = clamp(ratio_value >> RATIO_FRACTION_BITS)
+
+        # ratio divider
+        if operands != (gain_register, nint, x):
+            operands = (gain_register, nint, x)
+            countdown = RATIO_STEPS
+            ready = 0
+        elif countdown:
+            countdown -= 1
+            if countdown == 0:
+                ready = 1
+                ratio_value = ratio(*operands)
+        gain_register = gain
+
+        result.append(Launch(p, code_value, int(not dtc_enable), ready))
+        if edge < len(steps):
+            p, residue = steps[edge].p, steps[edge].residue
+    return result

@@ -1,0 +1,79 @@
+`timescale 1ns/1ps
+
+module loop_cosim (
+  input  logic [2:0]  inputs,
+  output logic [15:0] outputs
+);
+
+  logic               div_clk;
+  logic               rst_n;
+  logic               early;
+  logic [4:0]         nint;
+  logic [19:0]        frac;
+  logic [27:0]        gain;
+  logic               dither_enable;
+  logic               code_dither_enable;
+  logic               dtc_enable;
+  logic [3:0]         p;
+  logic signed [20:0] residue;
+  logic signed [20:0] residue_ahead;
+  logic [9:0]         code;
+  logic               bypass;
+  logic               ready;
+  integer             value;
+  real                gain_steps;
+
+  // d_cosim numbers vector bits from the msb, so div_clk is input 0 and p[3] output 0.
+  // early is carried for the gain trim and the code path does not use it.
+  assign {div_clk, rst_n, early} = inputs;
+  assign outputs = {p, code, bypass, ready};
+
+  // settings from plusargs
+  initial begin
+    if (!$value$plusargs("nint=%d", value)) value = 28;
+    if (value < 22 || value > 28) $fatal(1, "+nint=%0d outside 22 to 28", value);
+    nint = 5'(value);
+
+    if (!$value$plusargs("frac=%d", value)) value = 524289;
+    if (value < 0 || value > 1048575) $fatal(1, "+frac=%0d outside 0 to 1048575", value);
+    frac = 20'(value);
+
+    // no default gain, because a wrong one would pass unnoticed
+    if (!$value$plusargs("gain=%f", gain_steps)) $fatal(1, "missing +gain= (DTC steps per reference period)");
+    if (gain_steps <= 0.0 || gain_steps >= 65536.0) $fatal(1, "+gain=%f outside 0 to 65536", gain_steps);
+    gain = 28'($rtoi(gain_steps * 4096.0 + 0.5));
+
+    if (!$value$plusargs("dither=%d", value)) value = 0;
+    dither_enable = value != 0;
+    if (!$value$plusargs("code_dither=%d", value)) value = 0;
+    code_dither_enable = value != 0;
+    if (!$value$plusargs("dtc_enable=%d", value)) value = 1;
+    dtc_enable = value != 0;
+  end
+
+  mash11 modulator (
+    .div_clk,
+    .rst_n,
+    .nint,
+    .frac,
+    .dither_enable,
+    .p,
+    .residue,
+    .residue_ahead
+  );
+
+  dtc_cal calibration (
+    .div_clk,
+    .rst_n,
+    .nint,
+    .frac,
+    .gain_preset (gain),
+    .dtc_enable,
+    .dither_enable (code_dither_enable),
+    .residue_ahead,
+    .code,
+    .bypass,
+    .ready
+  );
+
+endmodule
