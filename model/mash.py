@@ -8,7 +8,6 @@ GAIN_FRACTION_BITS = 12
 RATIO_FRACTION_BITS = 10
 COMPLEMENT_FRACTION_BITS = 14
 RATIO_MAX = 2**22 - 1
-RATIO_STEPS = 22
 CODE_MAX = 1023
 P_RESET = 12
 
@@ -95,47 +94,30 @@ class Launch:
     p: int
     code: int
     bypass: int
-    ready: int
+    residue: int
 
 
 def launches(nint, x, gain, edges, dither=False, code_dither=False, dtc_enable=True):
     """Outputs after each falling edge of div_clk, counted from reset release.
 
     The modulator runs one step ahead of the launch registers, so edge k
-    launches step k - 1 and edge 0 launches the reset values.
+    launches step k - 1 and edge 0 launches the reset values. The gain
+    register loads on edge 0, so that edge launches code 0.
     """
     steps = modulator(nint, x, max(edges - 1, 0), dither)
     lfsr = code_lfsr()
 
-    gain_register = 0
-    operands = None
-    countdown = 0
-    ratio_value = 0
-    ready = 0
     p = P_RESET
     residue = 0
+    residue_ahead = 0
 
     result = []
     for edge in range(edges):
         u = lfsr.bit() & code_dither
-        if ready:
-            code_value = code(ratio_value, residue, u)
-        else:
-            code_value = clamp(ratio_value >> RATIO_FRACTION_BITS)
-
-        # ratio divider
-        if operands != (gain_register, nint, x):
-            operands = (gain_register, nint, x)
-            countdown = RATIO_STEPS
-            ready = 0
-        elif countdown:
-            countdown -= 1
-            if countdown == 0:
-                ready = 1
-                ratio_value = ratio(*operands)
-        gain_register = gain
-
-        result.append(Launch(p, code_value, int(not dtc_enable), ready))
+        code_value = code(ratio(gain, nint, x), residue_ahead, u)
+        if edge > 0:
+            p, residue = steps[edge - 1].p, steps[edge - 1].residue
         if edge < len(steps):
-            p, residue = steps[edge].p, steps[edge].residue
+            residue_ahead = steps[edge].residue
+        result.append(Launch(p, code_value, int(not dtc_enable), residue))
     return result

@@ -2,7 +2,7 @@
 
 module loop_cosim (
   input  logic [2:0]  inputs,
-  output logic [15:0] outputs
+  output logic [28:0] outputs
 );
 
   logic               div_clk;
@@ -19,14 +19,14 @@ module loop_cosim (
   logic signed [20:0] residue_ahead;
   logic [9:0]         code;
   logic               bypass;
-  logic               ready;
   integer             value;
   real                gain_steps;
 
   // d_cosim numbers vector bits from the msb, so div_clk is input 0 and p[3] output 0.
   // early is carried for the gain trim and the code path does not use it.
+  // The residue goes out as r in Q1.13 for the behavioural divider of the settling run.
   assign {div_clk, rst_n, early} = inputs;
-  assign outputs = {p, code, bypass, ready};
+  assign outputs = {p, code, bypass, residue[20:7]};
 
   // settings from plusargs
   initial begin
@@ -72,8 +72,7 @@ module loop_cosim (
     .dither_enable (code_dither_enable),
     .residue_ahead,
     .code,
-    .bypass,
-    .ready
+    .bypass
   );
 
 endmodule

@@ -1,0 +1,2 @@
+.subckt ring_vco vdd_osc vss
+.ends

@@ -1,0 +1,2 @@
+.subckt vco_buf vdd_osc vss
+.ends
