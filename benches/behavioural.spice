@@ -3,12 +3,16 @@
 * phase in cycles against fc = N fref, so no 3 GHz cycle is simulated.
 
 * oscillator and divider, fitted to their benches at the corner
-.subckt osc_div vdd vss vctrl ramp r div_clk th fc=3.5e9 f0=3.5e9 k1=5e8 k2=0 vfit=0.6 nratio=28.5 ddiv=0 tref=8n cpin=0.1p thigh=0.875 edge=1.25m
+.subckt osc_div vdd vss vctrl ramp r div_clk th fc=3.5e9 f0=3.5e9 k1=5e8 k2=0 vfit=0.6 nratio=28.5 ddiv=0 tref=8n
++ cpin=0.1p thigh=0.875 edge=1.25m thold=-1n tedge=10p
 cpin vctrl vss {cpin}
 cpsi psi vss 1n
 bpsi vss psi I = 1n*({f0} + {k1}*(v(vctrl)-{vfit}) + {k2}*(v(vctrl)-{vfit})*(v(vctrl)-{vfit}) - {fc})
 bth th vss V = 0.5 + {ddiv}/{tref} + (v(r) - v(psi))/{nratio}
-bdiv div_clk vss V = v(vdd)*0.25*(1+tanh((v(ramp)-v(th))/{edge}))*(1+tanh(({thigh}-v(ramp))/{edge}))
+bwindow window vss V = 0.25*(1+tanh((v(ramp)-v(th))/{edge}))*(1+tanh(({thigh}-v(ramp))/{edge}))
+* held high until thold, so the logic sees a falling edge before the first counted rising edge
+bhold hold vss V = 0.5*(1-tanh((time-{thold})/{tedge}))
+bdiv div_clk vss V = v(vdd)*(v(window) + v(hold) - v(window)*v(hold))
 .ends osc_div
 
 * dtc, pfd, pump and sampler as ideal elements, for the first behavioural loop

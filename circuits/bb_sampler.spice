@@ -1,33 +1,49 @@
 * bb_sampler
 .subckt bb_sampler vdd vss clk d early
 
-* input sharpeners
-xi1 clkb clk vdd vss sg13g2_inv_2
-xi2 ck clkb vdd vss sg13g2_inv_4
-xi3 db d vdd vss sg13g2_inv_2
-xi4 dd db vdd vss sg13g2_inv_4
+* input inverters
+* The two pins see the same cell and the same load behind it, so both edges reach the ramps
+* through equal delays and the race stays symmetric.
+xi1 clkb clk vdd vss sg13g2_inv_1 $ smallest cell, same as the d side
+xi2 db d vdd vss sg13g2_inv_1 $ smallest cell, same as the clk side
+xi3 ck clkb vdd vss sg13g2_inv_2 $ drives tail and four precharge gates, about 9 fF
+xi4 dummy db vdd vss sg13g2_inv_2 $ copy of xi3, so db carries the load of clkb
+cw1 dummy vss 9f $ stands in for the ck load
 
-* reference at vdd/2
-xr1 vdd vref vss rppd w=0.5u l=30u
-xr2 vref vss vss rppd w=0.5u l=30u
-xc1 vref vss cap_cmim w=10u l=10u
+* ramps
+* Both edges become slow ramps of about 200 ps, and the sense amplifier compares the two ramps
+* while both are still rising. The decision then depends on the edge order alone, not on a
+* threshold or on the delay of the sense clock.
+xi5 rampc clkb vdd vss sg13g2_inv_1 $ weak driver sets the ramp slope with xc1
+xi6 rampd db vdd vss sg13g2_inv_1 $ weak driver sets the ramp slope with xc2
+xc1 rampc vss cap_cmim w=5.2u l=5.2u $ 40 fF, about 200 ps from 0 to vdd/2 with inv_1
+xc2 rampd vss cap_cmim w=5.2u l=5.2u $ 40 fF, equal to xc1
 
 * strongarm
-xm1 tail ck vss vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xm2 xd dd tail vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xm3 xr vref tail vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xm4 outd outr xd vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xm5 outr outd xr vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xm6 outd outr vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xm7 outr outd vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xm8 outd ck vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xm9 outr ck vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xm10 xd ck vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xm11 xr ck vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xm1 tail ck vss vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ twice the pair width, so the pair sets the current
+xm2 xd rampd tail vss sg13_lv_nmos w=4u l=0.26u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ long and wide for matching, 4 fF on the ramp
+xm3 xc rampc tail vss sg13_lv_nmos w=4u l=0.26u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ equal to xm2
+xm4 outd outc xd vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ latch, small for fast regeneration
+xm5 outc outd xc vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ equal to xm4
+xm6 outd outc vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ latch, holds the result while ck is high
+xm7 outc outd vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ equal to xm6
+xm8 outd ck vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ precharge, minimum that resets within 100 ps
+xm9 outc ck vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ equal to xm8
+xm10 xd ck vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ precharge of the inner nodes, avoids memory
+xm11 xc ck vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ equal to xm10
 
 * sr latch
-xi5 q outd qb vdd vss sg13g2_nand2_1
-xi6 qb outr q vdd vss sg13g2_nand2_1
-xi7 early q vdd vss sg13g2_buf_2
-xi8 qdummy qb vdd vss sg13g2_inv_1
+xi7 q outd qb vdd vss sg13g2_nand2_1 $ smallest nand, outd on the inner input for both halves
+xi8 qb outc q vdd vss sg13g2_nand2_1 $ equal to xi7
+xi9 early q vdd vss sg13g2_buf_2 $ drives the route to the logic
+xi10 qload qb vdd vss sg13g2_inv_1 $ balances the load of q
+
+* estimated wire loads
+cw2 ck vss 3f
+cw3 rampc vss 1f
+cw4 rampd vss 1f
+cw5 outd vss 1f
+cw6 outc vss 1f
+cw7 q vss 1f
+cw8 qb vss 1f
 .ends bb_sampler
