@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG := signoff/gaitsynth.toml
 
-.PHONY: all test signoff pending loop-full plots clean
+.PHONY: all test signoff pending loop-full loop-behavioural plots clean
 
 all: cosim
 
@@ -25,3 +25,7 @@ plots:
 
 clean:
 	rm -rf build
+
+# the loop on ideal phase blocks, which checks signs and code timing alone
+loop-behavioural: cosim
+	cd build/cosim && ngspice -b ../../benches/loop_behavioural.sp | grep -E "^(error|Error)"

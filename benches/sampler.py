@@ -13,6 +13,7 @@ HIGH_TIME = 2.5e-9
 TEST_EDGE = FIRST_EDGE + CYCLE
 STOP = TEST_EDGE + 2.5e-9
 SOURCE_EDGE = 30e-12
+MAX_STEP = "10p"
 PRESET_PS = 100.0
 SWEEP_PS = [-30, -10, -3, -1, 0, 1, 3, 10, 30]
 COPIES = 9
@@ -196,7 +197,7 @@ def sampler_deck(c, cases, data):
     lines += [
         "",
         ".options method=trap reltol=1e-4 abstol=1e-13 vntol=1e-7",
-        f".tran 0.5p {STOP:.6e} 0 2p",
+        f".tran 0.5p {STOP:.6e} 0 {MAX_STEP}",
         ".control",
         "set wr_singlescale",
         "run",
