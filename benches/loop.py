@@ -374,9 +374,7 @@ def settling_run(c, fit, dtc_fit):
     keep = stops < t[-1]
     charge = charges(t, data[:, 7], starts[keep], stops[keep])
     wrong, judged = sign_errors(errors[keep], charge, mean)
-    ref_delay = float(np.mean(ref - (np.round(ref / TREF - 0.5) + 0.5) * TREF))
     return {"ref": ref, "errors": errors, "spread": spread, "mean": mean, "drift": settle_drift(errors),
-            "ref_delay": ref_delay,
             "sign_errors": wrong, "judged": judged, "t": t, "vctrl": data[:, 5],
             "vctrl_end": float(data[-1, 5])}
 
@@ -442,17 +440,16 @@ def top_run(c, band, vctrl, ring_start, ref_edges, stop, name):
                        "idd", "idd_osc", "vctrl"])} | {"t": data[:, 0]}
 
 
-def ten_cycles(c, band, settled, ref_delay):
-    """Ten reference cycles on transistors, started in lock.
+def transistor_run(c, band, vctrl, offset, ref_delay, cycles, step=0.0):
+    """Reference cycles on transistors, started from preset filter voltages.
 
     The first pass holds the reference low to find the divided edges that the
     reset leaves. Later passes place the reference at each divided edge less
-    the settled phase error, first for the edges before the logic's first
+    the expected phase error, first for the edges before the logic's first
     falling edge, then every period from the first edge with a launched code.
+    A step makes the divided edges late by that much from the first period on.
     """
     vdd = c["vdd"]
-    vctrl = settled["vctrl_end"]
-    offset = settled["mean"]
     ring_start = ring_start_point(c, band, vctrl, c["dir_top"])
     probe = 3 * TREF
 
@@ -469,14 +466,14 @@ def ten_cycles(c, band, settled, ref_delay):
     if first.size == 0:
         raise MeasureError("no divided edge after the first falling edge of div_clk")
     start = first[0]
-    ref_edges += [start - offset - ref_delay + k * TREF for k in range(CHECK_CYCLES + 2)]
-    stop = start + (CHECK_CYCLES + 0.75) * TREF
+    ref_edges += [start - offset - ref_delay - step + k * TREF for k in range(cycles + 2)]
+    stop = start + (cycles + 0.75) * TREF
 
     run = top_run(c, band, vctrl, ring_start, ref_edges, stop, "cycles")
     t = run["t"]
     ref = crossings(t, run["ref_pfd"], vdd / 2, +1)
     div = crossings(t, run["div_dtc"], vdd / 2, +1)
-    ref = ref[ref > start - TREF / 2][:CHECK_CYCLES + 1]
+    ref = ref[ref > start - TREF / 2][:cycles + 1]
     errors = pair_edges(ref, div)
     charge = charges(t, run["pump"], np.minimum(ref, ref + errors) - 0.5e-9,
                      np.minimum(np.maximum(ref, ref + errors) + 1.5e-9, t[-1]))
@@ -492,8 +489,62 @@ def ten_cycles(c, band, settled, ref_delay):
     window = (t >= start) & (t <= ref[-1])
     power = -(np.trapezoid(run["idd"][window], t[window]) * vdd
               + np.trapezoid(run["idd_osc"][window], t[window]) * c["vdd_osc"]) / (t[window][-1] - t[window][0])
-    return {"errors": errors, "charge": charge, "wrong_sign": wrong_sign, "judged": judged,
-            "wrong_count": wrong_count, "counts": counts, "expected": expected, "power": power}
+    return {"ref": ref, "errors": errors, "charge": charge, "wrong_sign": wrong_sign, "judged": judged,
+            "wrong_count": wrong_count, "counts": counts, "expected": expected, "power": power,
+            "t": t, "vctrl": run["vctrl"]}
+
+
+def measure_ref_delay(c, folder):
+    """Delay from the reference source's edge to the PFD's input, with its loads."""
+    vdd = c["vdd"]
+    edges = [2e-9, 2e-9 + TREF]
+    deck = f"""* reference buffer delay
+{spice.includes(c)}
+.include {ROOT}/circuits/ref_buf.spice
+vdd vdd 0 {vdd}
+{reference_source(c, edges, 2 * TREF)}
+xref vdd 0 ref_in ref_pfd ref_bbs ref_clk ref_buf
+xload_pfd q q_n ref_pfd vdd reset_b vdd 0 sg13g2_dfrbp_1
+xload_bbs bbs_n ref_bbs vdd 0 sg13g2_inv_2
+xload_clk clk_n ref_clk vdd 0 sg13g2_inv_1
+vreset reset_b 0 0
+.control
+tran 1p {2 * TREF:.4e} 0 2p
+wrdata ref.txt v(ref_pfd)
+.endc
+.end
+"""
+    spice.run(deck, "ref_delay", folder)
+    data = np.array(spice.read_table(Path(folder) / "ref.txt", 2))
+    rising = crossings(data[:, 0], data[:, 1], vdd / 2, +1)
+    if rising.size != len(edges):
+        raise MeasureError(f"{rising.size} reference edges at the PFD, expected {len(edges)}")
+    return float(np.mean(rising - np.array(edges)))
+
+
+def prepare(c):
+    """Block measurements at this corner that the loop runs are built from."""
+    base = Path(c["dir"])
+    c["dir_settle"] = base / "settle"
+    c["dir_top"] = base / "top"
+
+    oscillator = measure_oscillator(c, base / "oscillator")
+    for band, value in sorted(oscillator["bands"].items()):
+        spice.figure(f"band{band}_ghz", value / 1e9)
+    spice.figure("band", oscillator["band"])
+    spice.figure("vctrl_preset", oscillator["preset"])
+    spice.figure("kvco_mhz_per_v", oscillator["k1"] / 1e6)
+
+    dtc_fit = measure_dtc(c, base / "dtc")
+    c["gain"] = dtc_fit["gain"]
+    c["vctrl_pin"] = VCTRL_PIN
+    spice.figure("dtc_d0_ps", dtc_fit["d0"] * 1e12)
+    spice.figure("dtc_lsb_ps", dtc_fit["lsb"] * 1e12)
+    spice.figure("dtc_gain_steps", dtc_fit["gain"])
+
+    c["ref_delay"] = measure_ref_delay(c, base / "reference")
+    spice.figure("ref_delay_ps", c["ref_delay"] * 1e12)
+    return oscillator, dtc_fit
 
 
 def plot(settled, path):
@@ -522,28 +573,12 @@ def cpu_seconds():
 
 def main():
     c = spice.corner()
-    base = Path(c["dir"])
-    c["dir_settle"] = base / "settle"
-    c["dir_top"] = base / "top"
-
-    oscillator = measure_oscillator(c, base / "oscillator")
-    for band, value in sorted(oscillator["bands"].items()):
-        spice.figure(f"band{band}_ghz", value / 1e9)
-    spice.figure("band", oscillator["band"])
-    spice.figure("vctrl_preset", oscillator["preset"])
-    spice.figure("kvco_mhz_per_v", (oscillator["k1"]) / 1e6)
-
-    dtc_fit = measure_dtc(c, base / "dtc")
-    c["gain"] = dtc_fit["gain"]
-    c["vctrl_pin"] = VCTRL_PIN
-    spice.figure("dtc_d0_ps", dtc_fit["d0"] * 1e12)
-    spice.figure("dtc_lsb_ps", dtc_fit["lsb"] * 1e12)
-    spice.figure("dtc_gain_steps", dtc_fit["gain"])
+    oscillator, dtc_fit = prepare(c)
     measured_cpu = cpu_seconds()
 
     settled = settling_run(c, oscillator, dtc_fit)
     settle_cpu = cpu_seconds() - measured_cpu
-    plot(settled, base / "lock.png")
+    plot(settled, Path(c["dir"]) / "lock.png")
     spice.figure("initial_error_ps", (settled["errors"][0] - settled["mean"]) * 1e12)
     spice.figure("settled_mean_ps", settled["mean"] * 1e12)
     spice.figure("settle_drift_ps", settled["drift"] * 1e12)
@@ -552,7 +587,8 @@ def main():
     spice.figure("vctrl_settled", settled["vctrl_end"])
     spice.figure("settle_cpu_s", settle_cpu)
 
-    cycles = ten_cycles(c, oscillator["band"], settled, settled["ref_delay"])
+    cycles = transistor_run(c, oscillator["band"], settled["vctrl_end"], settled["mean"], c["ref_delay"],
+                            CHECK_CYCLES)
     spice.figure("check_count_errors", cycles["wrong_count"])
     spice.figure("check_sign_errors", cycles["wrong_sign"])
     spice.figure("check_judged_cycles", cycles["judged"])

@@ -14,12 +14,15 @@ TEST_EDGE = FIRST_EDGE + CYCLE
 STOP = TEST_EDGE + 2.5e-9
 SOURCE_EDGE = 30e-12
 MAX_STEP = "10p"
-PRESET_PS = 100.0
-SWEEP_PS = [-30, -10, -3, -1, 0, 1, 3, 10, 30]
+PRESET_PS = 300.0
+SWEEP_PS = [-150, -50, -30, -15, 0, 15, 30, 50, 150]
+# The clk sources fire early by the extra delay of the DTC output chain at typical, so nominal
+# spacings land near the measured ones. The search uses the measured spacings only.
+DTC_PATH_PS = 110.0
 COPIES = 9
 RESOLUTION_PS = 0.25
 REFINE_STEPS = 4
-RESOLVE_STEP_PS = 0.1
+RESOLVE_STEP_PS = 0.25
 
 # output buffer stimulus
 OUTBUF_FREQUENCIES = [3.6e9, 2.8e9]
@@ -171,21 +174,24 @@ def sampler_deck(c, cases, data):
     saved = []
     for k, (spacing_ps, preset) in enumerate(cases):
         preset_ps = PRESET_PS if preset else -PRESET_PS
-        clk_edges = [FIRST_EDGE + preset_ps * 1e-12, TEST_EDGE + spacing_ps * 1e-12]
+        lead = -DTC_PATH_PS * 1e-12
+        clk_edges = [FIRST_EDGE + lead + preset_ps * 1e-12, TEST_EDGE + lead + spacing_ps * 1e-12]
         supply = "vdd_dut" if k == 0 else "vdd"
         lines += [
             "",
-            f"* reference path, as in ref_buf, copy {k}",
+            f"* reference path as in ref_buf, copy {k}",
             clock_source(f"d{k}", f"ds{k}", [FIRST_EDGE, TEST_EDGE], vdd),
             f"xdi{k}a dm{k} ds{k} vdd 0 sg13g2_inv_2",
             f"xdi{k}b d{k} dm{k} vdd 0 sg13g2_inv_4",
             f"cdw{k} d{k} 0 10f",
             "",
-            "* dtc output stage",
+            "* dtc output mux, and the pfd flip-flop beside the sampler",
             clock_source(f"c{k}", f"cs{k}", clk_edges, vdd),
             f"xci{k}a cm{k} cs{k} vdd 0 sg13g2_inv_1",
-            f"xci{k}b clk{k} cm{k} vdd 0 sg13g2_inv_2",
+            f"xci{k}b ca{k} cm{k} vdd 0 sg13g2_inv_2",
+            f"xci{k}c clk{k} ca{k} 0 0 vdd 0 sg13g2_mux2_2",
             f"ccw{k} clk{k} 0 10f",
+            f"xpfd{k} pq{k} pqn{k} clk{k} vdd vdd vdd 0 sg13g2_dfrbp_1",
             "",
             f"xs{k} {supply} 0 clk{k} d{k} early{k} bb_sampler",
             "",
@@ -229,6 +235,8 @@ def search_threshold(c):
     low, high = flip_bracket([r["spacing_ps"] for r in results], [r["early"] for r in results])
     skew = sum(r["spacing_ps"] - nominal for r, nominal in zip(results, SWEEP_PS)) / len(results)
 
+    # the skew between the two driver chains moves by up to 1 ps with the spacing, so each run
+    # takes it from the copies of the run before, which lie closest to the threshold
     for step in range(1, REFINE_STEPS + 1):
         if high - low <= RESOLUTION_PS:
             break
@@ -238,20 +246,38 @@ def search_threshold(c):
         found, _ = run_sampler(c, cases, f"refine{step}")
         spacings = [low] + [r["spacing_ps"] for r in found] + [high]
         low, high = flip_bracket(spacings, [0] + [r["early"] for r in found] + [1])
+        skew = sum(r["spacing_ps"] - nominal for r, (nominal, _) in zip(found, cases)) / len(found)
     else:
         if high - low > RESOLUTION_PS:
             raise MeasureError(f"threshold still between {low:.3f} and {high:.3f} ps")
     return 0.5 * (low + high), skew, power
 
 
+def worst_delay(pairs):
+    """Largest clk-to-early delay over pairs of copies at one spacing, preset to 0 and to 1.
+
+    Both copies of a pair must take the same decision, so the last decision does not move the
+    threshold, and exactly one of them changes early.
+    """
+    if not pairs:
+        raise MeasureError("no sampler results")
+    delays = []
+    for from_low, from_high in pairs:
+        if from_low["early"] != from_high["early"]:
+            raise MeasureError(f"decision at {from_low['spacing_ps']:.3f} ps follows the preset")
+        changed = from_high if from_low["early"] == 0 else from_low
+        if changed["delay"] is None:
+            raise MeasureError(f"early did not change at {changed['spacing_ps']:.3f} ps")
+        delays.append(changed["delay"])
+    return max(delays)
+
+
 def resolution(c, threshold, skew):
-    """Worst clk-to-early delay one resolution step either side of the threshold."""
-    cases = [(threshold + RESOLVE_STEP_PS - skew, 0), (threshold - RESOLVE_STEP_PS - skew, 1)]
+    """Worst clk-to-early delay one step either side of the threshold, from both presets."""
+    cases = [(threshold + side * RESOLVE_STEP_PS - skew, preset)
+             for side in (+1, -1) for preset in (0, 1)]
     results, _ = run_sampler(c, cases, "resolve")
-    for r, (_, preset) in zip(results, cases):
-        if r["delay"] is None:
-            raise MeasureError(f"spacing {r['spacing_ps']:.3f} ps was decided against its side")
-    return max(r["delay"] for r in results)
+    return worst_delay([results[0:2], results[2:4]])
 
 
 # output buffer deck
@@ -320,13 +346,14 @@ def main():
     c = spice.corner()
     threshold, skew, sampler_power = search_threshold(c)
     resolve = resolution(c, threshold, skew)
-    duties, outbuf_power = run_outbuf(c)
     spice.figure("offset_ps", threshold)
     spice.figure("resolve_ns", resolve * 1e9)
+    spice.figure("sampler_uw", sampler_power * 1e6)
+
+    duties, outbuf_power = run_outbuf(c)
     spice.figure("duty_pct_min", 100 * min(duties))
     spice.figure("duty_pct_max", 100 * max(duties))
     spice.figure("outbuf_mw", outbuf_power * 1e3)
-    spice.figure("sampler_uw", sampler_power * 1e6)
 
 
 if __name__ == "__main__":

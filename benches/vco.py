@@ -5,6 +5,7 @@ import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
+import plot_vco
 import spice
 
 BANDS = list(range(8))
@@ -14,11 +15,11 @@ LOOP_HZ = 28.5 * 125e6
 COLD, HOT = -40.0, 125.0
 
 SOURCE_OHMS = 10e3
-SETTLE = 6e-9
-CYCLES = 40
+SETTLE = 10e-9
+CYCLES = 30
 STEPS_PER_CYCLE = 50
 FASTEST_HZ = 5e9
-SLOWEST_HZ = 1.5e9
+SLOWEST_HZ = 2e9
 MIN_CYCLES = 20
 SETTLED_PCT = 0.1
 
@@ -28,6 +29,12 @@ def deck(c, band, vctrl, folder, name, temp=None):
     drive = "\n".join(f"vb{k}_in b{k}_in 0 {c['vdd'] * bit:g}\nxb{k} b{k} b{k}_in vdd 0 sg13g2_buf_2"
                       for k, bit in enumerate(bits))
     temp_line = f".temp {temp:g}" if temp is not None else ""
+    top = c["vdd_osc"]
+    guess = {"gate": top - 0.627, "cascode": top - 0.737, "fold": top - 0.607, "drive_hi": top - 0.561,
+             "nref": 0.428, "core_a": 0.705, "core_b": 0.705, "delta": 0.650, "tail": 0.430,
+             "drive_lo": 0.367, "ref_hi": 0.850, "ref_lo": 0.350, "start": 0.012}
+    nodeset = " ".join(f"v(xbias.{node})={value:.3f}" for node, value in guess.items())
+    nodeset += " v(vlo)=0.35 v(vmid)=0.6 v(vhi)=0.85"
     stop = SETTLE + CYCLES / SLOWEST_HZ
     step = 1 / (FASTEST_HZ * STEPS_PER_CYCLE)
     return f"""* ring oscillator, band {band}, vctrl {vctrl:g} V
@@ -75,8 +82,12 @@ rl2t l2t 0 1k
 cwp op 0 10f
 cwn on 0 10f
 
-* start from an unbalanced ring
-.ic v(rp)={c['vdd_osc'] - 0.3:g} v(rn)={c['vdd_osc']:g}
+* the bias cell's operating point fails under gmin stepping at the fast corner, so go by source stepping
+.option gminsteps=0
+.nodeset {nodeset}
+
+* differential charge kick to start the ring from its balanced operating point
+ikick rp rn pulse(0 200u 20p 20p 20p 100p)
 
 .control
 tran {step:.4g} {stop:.4g} 0 {step:.4g}
@@ -154,6 +165,9 @@ def simulate(c, folder, band, vctrl, temp=None):
     """One run. Returns frequency, differential swing, common mode and supply currents."""
     tag = f"_t{temp:+g}" if temp is not None else ""
     name = f"vco_b{band}_v{vctrl * 1000:.0f}{tag}"
+
+    # one folder a run, because spice.run rewrites .spiceinit beside the deck each time
+    folder = spice.Path(folder) / name
     spice.run(deck(c, band, vctrl, folder, name, temp), name, folder)
     rows = spice.read_table(folder / f"{name}.txt", 8)
     times = [row[0] for row in rows]
@@ -258,11 +272,7 @@ def main():
     spice.figure("fine_range_pct",
                  (table[band][VCTRLS.index(VHI)] - table[band][VCTRLS.index(VLO)]) / middle * 100)
 
-    try:
-        import plot_vco
-        plot_vco.plot(folder / "tuning.png", [folder / "tuning.csv"], [c["name"]])
-    except ImportError as error:
-        print(f"vco bench: no tuning plot ({error})", file=sys.stderr)
+    plot_vco.plot(folder / "tuning.png", [folder / "tuning.csv"], [c["name"]])
 
 
 if __name__ == "__main__":

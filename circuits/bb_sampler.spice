@@ -2,21 +2,22 @@
 .subckt bb_sampler vdd vss clk d early
 
 * input inverters
-* The two pins see the same cell and the same load behind it, so both edges reach the ramps
-* through equal delays and the race stays symmetric.
-xi1 clkb clk vdd vss sg13g2_inv_1 $ smallest cell, same as the d side
-xi2 db d vdd vss sg13g2_inv_1 $ smallest cell, same as the clk side
-xi3 ck clkb vdd vss sg13g2_inv_2 $ drives tail and four precharge gates, about 9 fF
-xi4 dummy db vdd vss sg13g2_inv_2 $ copy of xi3, so db carries the load of clkb
+* Both pins drive the same cell with the same load behind it. The first stage still responds later
+* to a slower edge, so xc3 slows the d edge from ref_buf to the rate of the clk edge from the DTC.
+xi1 clkb clk vdd vss sg13g2_inv_2 $ fanout of one behind it
+xi2 db d vdd vss sg13g2_inv_2 $ equal to xi1
+xi3 ck clkb vdd vss sg13g2_inv_1 $ sense clock, drives tail and four precharge gates (about 9 fF)
+xi4 dummy db vdd vss sg13g2_inv_1 $ copy of xi3, so db carries the load of clkb
 cw1 dummy vss 9f $ stands in for the ck load
+xc3 d vss cap_cmim w=4.4u l=4.4u $ 29 fF, slows the ref_buf inv_4 edge to the dtc mux2_2 edge on clk
 
 * ramps
-* Both edges become slow ramps of about 200 ps, and the sense amplifier compares the two ramps
+* Both edges become slow ramps of about 250 ps (20 to 80%), and the sense amplifier compares the two ramps
 * while both are still rising. The decision then depends on the edge order alone, not on a
 * threshold or on the delay of the sense clock.
 xi5 rampc clkb vdd vss sg13g2_inv_1 $ weak driver sets the ramp slope with xc1
 xi6 rampd db vdd vss sg13g2_inv_1 $ weak driver sets the ramp slope with xc2
-xc1 rampc vss cap_cmim w=5.2u l=5.2u $ 40 fF, about 200 ps from 0 to vdd/2 with inv_1
+xc1 rampc vss cap_cmim w=5.2u l=5.2u $ 40 fF, about 170 ps to vdd/2 behind inv_1
 xc2 rampd vss cap_cmim w=5.2u l=5.2u $ 40 fF, equal to xc1
 
 * strongarm
@@ -27,16 +28,20 @@ xm4 outd outc xd vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.6
 xm5 outc outd xc vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ equal to xm4
 xm6 outd outc vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ latch, holds the result while ck is high
 xm7 outc outd vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ equal to xm6
-xm8 outd ck vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ precharge, minimum that resets within 100 ps
+xm8 outd ck vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ precharge, minimum width, resets well within the clk low time
 xm9 outc ck vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ equal to xm8
 xm10 xd ck vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ precharge of the inner nodes, avoids memory
 xm11 xc ck vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ equal to xm10
 
 * sr latch
-xi7 q outd qb vdd vss sg13g2_nand2_1 $ smallest nand, outd on the inner input for both halves
-xi8 qb outc q vdd vss sg13g2_nand2_1 $ equal to xi7
-xi9 early q vdd vss sg13g2_buf_2 $ drives the route to the logic
-xi10 qload qb vdd vss sg13g2_inv_1 $ balances the load of q
+* Inverters isolate the sense nodes from the latch, whose input load depends on its state and
+* would otherwise give the sampler a memory of the last decision.
+xi7 setd outd vdd vss sg13g2_inv_1 $ equal loads on outd and outc
+xi8 setc outc vdd vss sg13g2_inv_1 $ equal to xi7
+xi9 qb setd q vdd vss sg13g2_nor2_1 $ smallest nor, set side
+xi10 q setc qb vdd vss sg13g2_nor2_1 $ equal to xi9, reset side
+xi11 early q vdd vss sg13g2_buf_2 $ drives the route to the logic
+xi12 qload qb vdd vss sg13g2_buf_2 $ copy of xi11, balances q and qb
 
 * estimated wire loads
 cw2 ck vss 3f
@@ -46,4 +51,6 @@ cw5 outd vss 1f
 cw6 outc vss 1f
 cw7 q vss 1f
 cw8 qb vss 1f
+cw9 setd vss 1f
+cw10 setc vss 1f
 .ends bb_sampler

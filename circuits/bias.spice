@@ -23,13 +23,13 @@ xp_b drain_b gate vdd_osc vdd_osc sg13_lv_pmos w=8u l=2u ng=2 as=2.72p ad=1.52p 
 xp_bc core_b cascode drain_b vdd_osc sg13_lv_pmos w=8u l=0.5u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u $ unit cascode
 xq_a core_a core_a vss vss npn13G2 Nx=1 selft=0 $ one emitter
 xq_b1 delta delta vss vss npn13G2 Nx=1 selft=0 $ eight emitters
-xq_b2 delta delta vss vss npn13G2 Nx=1 selft=0
-xq_b3 delta delta vss vss npn13G2 Nx=1 selft=0
-xq_b4 delta delta vss vss npn13G2 Nx=1 selft=0
-xq_b5 delta delta vss vss npn13G2 Nx=1 selft=0
-xq_b6 delta delta vss vss npn13G2 Nx=1 selft=0
-xq_b7 delta delta vss vss npn13G2 Nx=1 selft=0
-xq_b8 delta delta vss vss npn13G2 Nx=1 selft=0
+xq_b2 delta delta vss vss npn13G2 Nx=1 selft=0 $ as xq_b1
+xq_b3 delta delta vss vss npn13G2 Nx=1 selft=0 $ as xq_b1
+xq_b4 delta delta vss vss npn13G2 Nx=1 selft=0 $ as xq_b1
+xq_b5 delta delta vss vss npn13G2 Nx=1 selft=0 $ as xq_b1
+xq_b6 delta delta vss vss npn13G2 Nx=1 selft=0 $ as xq_b1
+xq_b7 delta delta vss vss npn13G2 Nx=1 selft=0 $ as xq_b1
+xq_b8 delta delta vss vss npn13G2 Nx=1 selft=0 $ as xq_b1
 xr_0 core_b delta vss rppd w=1u l=46.2u $ delta vbe over R0
 xr_a core_a vss vss rppd w=1u l=345u $ vbe over R1
 xr_b core_b vss vss rppd w=1u l=345u $ vbe over R1

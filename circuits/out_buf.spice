@@ -2,23 +2,32 @@
 .subckt out_buf vdd vss inp inn out
 
 * tail reference
-xr1 vdd nbias vss rppd w=1u l=42u
-xm1 nbias nbias vss vss sg13_lv_nmos w=2u l=0.26u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xm2 tail nbias vss vss sg13_lv_nmos w=10u l=0.26u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xr1 vdd nbias vss rppd w=1u l=42u $ about 11 kohm, 65 uA into the diode at typical
+xm1 nbias nbias vss vss sg13_lv_nmos w=4u l=0.26u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ diode, twice the minimum length for a steady mirror ratio
+xm2 tail nbias vss vss sg13_lv_nmos w=20u l=0.26u as=6.8p ad=6.8p ps=40.68u pd=40.68u $ five times the diode (360 uA), wide so it stays saturated with the input at 0.65 V and 1.14 V supply
 
 * input pair, mirror load
-xm3 mirror inn tail vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xm4 amp inp tail vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xm5 mirror mirror vdd vdd sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
-xm6 amp mirror vdd vdd sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xm3 mirror inn tail vss sg13_lv_nmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ wide for low vgs at 0.65 V common mode
+xm4 amp inp tail vss sg13_lv_nmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ equal to xm3
+xm5 mirror mirror vdd vdd sg13_lv_pmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ wide for low vsg, keeps the pair out of triode at 0.85 V common mode
+xm6 amp mirror vdd vdd sg13_lv_pmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ equal to xm5
 
 * ac coupling into a self-biased inverter
-xc1 amp coupled cap_cmim w=8u l=8u
-xi1 square coupled vdd vss sg13g2_inv_2
-xr2 square coupled vss rppd w=0.5u l=38u
+* The feedback resistor holds the inverter at its own trip point, which removes the offset of
+* the pair and its dependence on the input common mode, so the duty stays near 50%.
+xc1 amp coupled cap_cmim w=8u l=8u $ 96 fF, ten times the inverter gate so little swing is lost
+xi1 square coupled vdd vss sg13g2_inv_4 $ first gain stage, inv_2 had too little gain at 3.6 GHz at the slow corner
+xr2 square coupled vss rppd w=0.5u l=38u $ about 20 kohm, 2 ns with xc1, far below 2.8 GHz
 
 * taper
-xi2 n1 square vdd vss sg13g2_inv_2
-xi3 n2 n1 vdd vss sg13g2_inv_4
-xi4 out n2 vdd vss sg13g2_inv_16
+xi2 n1 square vdd vss sg13g2_inv_4 $ fanout of one, restores full swing at the slow corner
+xi3 n2 n1 vdd vss sg13g2_inv_4 $ fanout of two
+xi4 n3 n2 vdd vss sg13g2_inv_8 $ fanout of two
+xi5 out n3 vdd vss sg13g2_inv_16 $ drives 100 fF with 30 to 35 ps edges (20 to 80%) at typical
+
+* estimated wire loads
+cw1 amp vss 1f
+cw2 square vss 1f
+cw3 n3 vss 2f
+cw4 out vss 5f
 .ends out_buf

@@ -1,0 +1,465 @@
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import spice  # noqa: E402
+
+PERIOD = 8e-9
+FIRST_EDGE = 2e-9
+CYCLES = 3
+SOURCE_EDGE = 50e-12
+HOLD_OHMS = 100
+CODE = 3
+VOLTAGES = [0.35, 0.6, 0.85]
+REFERENCES = {"vlo": 0.35, "vmid": 0.6, "vhi": 0.85}
+SLOPE_PS = 10.0
+STEP_START = 1e-9
+STEP_WIDTH = 2.5e-9
+GAIN_PS = [1.0, 10.0, 50.0]
+RING_PIN = 0.1e-12
+WORKERS = 4
+
+
+class MeasureError(ValueError):
+    pass
+
+
+# measurement
+
+def _check_waveform(times, values):
+    if len(times) != len(values) or len(times) < 2:
+        raise MeasureError("waveform too short or columns of unequal length")
+    if any(b < a for a, b in zip(times, times[1:])):
+        raise MeasureError("time column is not increasing")
+
+
+def integrate(times, values, start, stop):
+    """Trapezoidal integral of values over [start, stop], interpolating at both ends."""
+    _check_waveform(times, values)
+    if stop <= start:
+        raise MeasureError("empty integration window")
+    if start < times[0] or stop > times[-1]:
+        raise MeasureError(f"window {start:g} to {stop:g} outside the waveform")
+    total = 0.0
+    for i in range(1, len(times)):
+        low = max(times[i - 1], start)
+        high = min(times[i], stop)
+        if high <= low:
+            continue
+        span = times[i] - times[i - 1]
+        slope = (values[i] - values[i - 1]) / span
+        v_low = values[i - 1] + slope * (low - times[i - 1])
+        v_high = values[i - 1] + slope * (high - times[i - 1])
+        total += 0.5 * (v_low + v_high) * (high - low)
+    return total
+
+
+def pulses(times, values, level, start, stop):
+    """(rise, fall) pairs of every high pulse that starts and ends inside [start, stop]."""
+    _check_waveform(times, values)
+    found = []
+    rise = None
+    for i in range(1, len(times)):
+        t0, t1 = times[i - 1], times[i]
+        if t1 < start or t0 > stop:
+            continue
+        before, after = values[i - 1] - level, values[i] - level
+        if (before < 0) == (after < 0):
+            continue
+        when = t0 + (level - values[i - 1]) / (values[i] - values[i - 1]) * (t1 - t0)
+        if when < start or when > stop:
+            continue
+        if after >= 0:
+            if rise is not None:
+                raise MeasureError(f"two rising edges without a fall at {when:g}")
+            rise = when
+        elif rise is not None:
+            found.append((rise, when))
+            rise = None
+        elif found:
+            raise MeasureError(f"falling edge without a rise at {when:g}")
+    if rise is not None:
+        raise MeasureError(f"pulse at {rise:g} does not end inside the window")
+    return found
+
+
+def single_width(times, values, level, start, stop):
+    found = pulses(times, values, level, start, stop)
+    if len(found) != 1:
+        raise MeasureError(f"{len(found)} pulses in the window, expected one")
+    rise, fall = found[0]
+    return fall - rise
+
+
+def zero_crossing(phases, charges):
+    """Phase error where the net charge per cycle crosses zero, by linear interpolation."""
+    if len(phases) != len(charges) or len(phases) < 2:
+        raise MeasureError("need at least two phases with one charge each")
+    pairs = sorted(zip(phases, charges))
+    if any(b[0] == a[0] for a, b in zip(pairs, pairs[1:])):
+        raise MeasureError("repeated phase error")
+    for (p0, q0), (p1, q1) in zip(pairs, pairs[1:]):
+        if q0 <= 0 <= q1 and q1 > q0:
+            return p0 + (p1 - p0) * (0 - q0) / (q1 - q0)
+    raise MeasureError(f"net charge does not cross zero upwards: {pairs}")
+
+
+def mismatch_pct(up, down):
+    if up <= 0 or down <= 0:
+        raise MeasureError("currents must be positive")
+    return 200 * (up - down) / (up + down)
+
+
+def worst(values):
+    """Value of largest magnitude, sign kept."""
+    values = list(values)
+    if not values:
+        raise MeasureError("no values to pick from")
+    return max(values, key=abs)
+
+
+def dead_zone(phases, charges, q_zero):
+    """Smallest tested phase error from which on every larger one gives the right sign."""
+    if len(phases) != len(charges) or not phases:
+        raise MeasureError("need one charge for each phase")
+    if any(p == 0 for p in phases):
+        raise MeasureError("zero phase error has no sign")
+    smallest = None
+    for size in sorted({abs(p) for p in phases}, reverse=True):
+        right = [(c - q_zero) * p > 0 for p, c in zip(phases, charges) if abs(p) == size]
+        if not all(right):
+            break
+        smallest = size
+    if smallest is None:
+        raise MeasureError("even the largest phase error gives the wrong sign")
+    return smallest
+
+
+def average_power(times, currents, vdd, start, stop):
+    return vdd * integrate(times, currents, start, stop) / (stop - start)
+
+
+def columns(path, count):
+    rows = spice.read_table(path, count)
+    return [list(column) for column in zip(*rows)]
+
+
+# decks
+
+def cycle_window(cycle):
+    edge = FIRST_EDGE + cycle * PERIOD
+    return edge - PERIOD / 4, edge + 3 * PERIOD / 4
+
+
+def clock(name, node, delay, vdd):
+    high = PERIOD / 2 - SOURCE_EDGE
+    return (f"v{name} {node}_s 0 pulse(0 {vdd} {delay:.6e} {SOURCE_EDGE:.3e} {SOURCE_EDGE:.3e} "
+            f"{high:.6e} {PERIOD:.6e})")
+
+
+def supplies(c):
+    vdd = c["vdd"]
+    lines = [
+        spice.includes(c),
+        f"vsupply vdd 0 {vdd}",
+        f"vdut vdd_dut 0 {vdd}",
+        f"vosc vdd_osc 0 {c['vdd_osc']}",
+        "* control inputs",
+        f"vcode_hi code_hi 0 {vdd}",
+        "vcode_lo code_lo 0 0",
+    ]
+    return lines
+
+
+def bias_nodeset(k, c):
+    """Start point for the bias cell, which does not converge from zero at the fast corner."""
+    top = c["vdd_osc"]
+    guess = {"gate": top - 0.627, "cascode": top - 0.737, "fold": top - 0.607, "drive_hi": top - 0.561,
+             "nref": 0.428, "core_a": 0.705, "core_b": 0.705, "delta": 0.650, "tail": 0.430,
+             "drive_lo": 0.367, "ref_hi": 0.850, "ref_lo": 0.350, "start": 0.012}
+    nodes = [f"v(xb{k}.{node})={value:.3f}" for node, value in guess.items()]
+    nodes += [f"v({name}{k})={value}" for name, value in REFERENCES.items()]
+    return ".nodeset " + " ".join(nodes)
+
+
+def block_chain(k, phase, supply, c, out):
+    """Reference and divider drivers, bias, pfd and cpump of one copy."""
+    vdd = c["vdd"]
+    codes = [(CODE >> bit) & 1 for bit in range(4)]
+    lines = [
+        f"* copy {k}",
+        clock(f"r{k}", f"ref{k}", FIRST_EDGE, vdd),
+        clock(f"d{k}", f"div{k}", FIRST_EDGE + phase, vdd),
+        f"xr{k}a ref{k}_m ref{k}_s vdd 0 sg13g2_inv_1",
+        f"xr{k}b ref{k} ref{k}_m vdd 0 sg13g2_inv_2",
+        f"xd{k}a div{k}_m div{k}_s vdd 0 sg13g2_inv_1",
+        f"xd{k}b div{k} div{k}_m vdd 0 sg13g2_inv_2",
+        f"xen{k} en{k} code_hi vdd 0 sg13g2_buf_2",
+        f"xb{k} vdd_osc 0 en{k} ibv{k} ibb{k} ib{k} vlo{k} vmid{k} vhi{k} bias",
+        bias_nodeset(k, c),
+        f"xlv{k} ibv{k} ibv{k} 0 0 sg13_lv_nmos w=8u l=1u",
+        f"xlb{k} ibb{k} ibb{k} 0 0 sg13_lv_nmos w=8u l=1u",
+        f"xp{k} {supply} 0 ref{k} div{k} up{k} upb{k} dn{k} dnb{k} pfd",
+    ]
+    for bit, value in enumerate(codes):
+        source = "code_hi" if value else "code_lo"
+        lines.append(f"xc{k}_{bit} icp{k}_{bit} {source} vdd 0 sg13g2_buf_2")
+    icp = " ".join(f"icp{k}_{bit}" for bit in range(4))
+    lines.append(f"xq{k} {supply} 0 up{k} upb{k} dn{k} dnb{k} {out} ib{k} {icp} cpump")
+    return lines
+
+
+def tran(stop, data, saved):
+    return [
+        ".options method=trap reltol=1e-4 abstol=1e-13 vntol=1e-7 chgtol=1e-17 gminsteps=0",
+        f".tran 0.5p {stop + 100e-12:.6e} 0 20p",
+        ".control",
+        "set wr_singlescale",
+        "run",
+        f"wrdata {data} {' '.join(saved)}",
+        ".endc",
+        ".end",
+    ]
+
+
+def charge_deck(c, cases, data):
+    """cases: (hold voltage, phase error in seconds); copy 0 alone draws from vdd_dut."""
+    lines = ["* pump charge per cycle"] + supplies(c)
+    saved = ["i(vdut)"]
+    for k, (voltage, phase) in enumerate(cases):
+        supply = "vdd_dut" if k == 0 else "vdd"
+        lines += block_chain(k, phase, supply, c, f"out{k}")
+        lines += [f"rh{k} out{k} h{k} {HOLD_OHMS}", f"vh{k} h{k} 0 {voltage}"]
+        saved += [f"i(vh{k})", f"v(up{k})", f"v(dn{k})"]
+    stop = cycle_window(CYCLES - 1)[1]
+    return "\n".join(lines + tran(stop, data, saved)) + "\n"
+
+
+def run_charges(c, name, cases):
+    folder = c["dir"] / name
+    data = folder / "wave.txt"
+    spice.run(charge_deck(c, cases, data.name), name, folder)
+    table = columns(data, 2 + 3 * len(cases))
+    times = table[0]
+    start, stop = cycle_window(CYCLES - 1)
+    level = c["vdd"] / 2
+    results = []
+    for k, (voltage, phase) in enumerate(cases):
+        current, up, down = table[2 + 3 * k: 5 + 3 * k]
+        results.append({
+            "voltage": voltage,
+            "phase": phase,
+            "charge": integrate(times, current, start, stop),
+            "up": single_width(times, up, level, start, stop),
+            "down": single_width(times, down, level, start, stop),
+        })
+    power = average_power(times, [-i for i in table[1]], c["vdd"], start, stop)
+    return results, power
+
+
+def switch_drive(k, name, start, width, vdd, inverted):
+    """Kit-inverter drive for one switch input, high from start for width (low if inverted)."""
+    high = width - SOURCE_EDGE
+    lines = [
+        f"v{name}{k} {name}{k}_s 0 pulse(0 {vdd} {start:.6e} {SOURCE_EDGE:.3e} {SOURCE_EDGE:.3e} {high:.6e} 1)",
+        f"x{name}{k}a {name}{k}_m {name}{k}_s vdd 0 sg13g2_inv_1",
+    ]
+    if inverted:
+        lines += [f"x{name}{k}c {name}{k}_n {name}{k}_m vdd 0 sg13g2_inv_2",
+                  f"x{name}{k}b {name}{k} {name}{k}_n vdd 0 sg13g2_inv_4"]
+    else:
+        lines.append(f"x{name}{k}b {name}{k} {name}{k}_m vdd 0 sg13g2_inv_4")
+    return lines
+
+
+def current_deck(c, cases, data):
+    """cases: (hold voltage, down on); the up switch is on in every copy for STEP_WIDTH."""
+    vdd = c["vdd"]
+    codes = [(CODE >> bit) & 1 for bit in range(4)]
+    lines = ["* pump currents"] + supplies(c)
+    saved = []
+    for k, (voltage, down) in enumerate(cases):
+        lines += [
+            f"* copy {k}",
+            f"xen{k} en{k} code_hi vdd 0 sg13g2_buf_2",
+            f"xb{k} vdd_osc 0 en{k} ibv{k} ibb{k} ib{k} vlo{k} vmid{k} vhi{k} bias",
+            bias_nodeset(k, c),
+            f"xlv{k} ibv{k} ibv{k} 0 0 sg13_lv_nmos w=8u l=1u",
+            f"xlb{k} ibb{k} ibb{k} 0 0 sg13_lv_nmos w=8u l=1u",
+        ]
+        lines += switch_drive(k, "up", STEP_START, STEP_WIDTH, vdd, False)
+        lines += switch_drive(k, "upb", STEP_START, STEP_WIDTH, vdd, True)
+        lines += switch_drive(k, "dn", STEP_START if down else 1.0, STEP_WIDTH, vdd, False)
+        lines += switch_drive(k, "dnb", STEP_START if down else 1.0, STEP_WIDTH, vdd, True)
+        for bit, value in enumerate(codes):
+            source = "code_hi" if value else "code_lo"
+            lines.append(f"xc{k}_{bit} icp{k}_{bit} {source} vdd 0 sg13g2_buf_2")
+        icp = " ".join(f"icp{k}_{bit}" for bit in range(4))
+        lines += [
+            f"xq{k} vdd 0 up{k} upb{k} dn{k} dnb{k} out{k} ib{k} {icp} cpump",
+            f"rh{k} out{k} h{k} {HOLD_OHMS}",
+            f"vh{k} h{k} 0 {voltage}",
+        ]
+        saved.append(f"i(vh{k})")
+    return "\n".join(lines + tran(STEP_START + STEP_WIDTH, data, saved)) + "\n"
+
+
+def run_currents(c):
+    """Up current, and up minus down with both switches on, at each hold voltage.
+
+    The down current alone is never measured directly: with only the sink on the dummy side
+    gets the source current, and the follower would move the sink during the window.
+    """
+    cases = [(voltage, down) for voltage in VOLTAGES for down in (False, True)]
+    folder = c["dir"] / "currents"
+    data = folder / "wave.txt"
+    spice.run(current_deck(c, cases, data.name), "currents", folder)
+    table = columns(data, 1 + len(cases))
+    times = table[0]
+    start = STEP_START + STEP_WIDTH - 1.2e-9
+    stop = STEP_START + STEP_WIDTH - 0.2e-9
+    found = {}
+    for k, (voltage, down) in enumerate(cases):
+        found[voltage, down] = integrate(times, table[1 + k], start, stop) / (stop - start)
+    return {voltage: (found[voltage, False], found[voltage, False] - found[voltage, True])
+            for voltage in VOLTAGES}
+
+
+def force_deck(c, data):
+    lines = ["* forced filter"] + supplies(c)
+    saved = []
+    for k, code in enumerate((1, 2, 3)):
+        lines += block_chain(k, 0.0, "vdd", c, f"vcp{k}")
+        f0 = "code_hi" if code & 1 else "code_lo"
+        f1 = "code_hi" if code & 2 else "code_lo"
+        lines += [
+            f"xf{k}a force{k}_0 {f0} vdd 0 sg13g2_buf_2",
+            f"xf{k}b force{k}_1 {f1} vdd 0 sg13g2_buf_2",
+            f"xl{k} vdd 0 vcp{k} vctrl{k} force{k}_0 force{k}_1 vlo{k} vmid{k} vhi{k} loop_filter",
+            "* ring vctrl pin",
+            f"cpin{k} vctrl{k} 0 {RING_PIN:.3e}",
+        ]
+        target = ["vlo", "vmid", "vhi"][code - 1]
+        saved += [f"v(vcp{k})", f"v({target}{k})"]
+    stop = cycle_window(1)[1]
+    return "\n".join(lines + tran(stop, data, saved)) + "\n"
+
+
+def run_force(c):
+    folder = c["dir"] / "force"
+    data = folder / "wave.txt"
+    spice.run(force_deck(c, data.name), "force", folder)
+    table = columns(data, 1 + 2 * 3)
+    times = table[0]
+    start, stop = cycle_window(1)
+    errors = []
+    for k in range(3):
+        vcp = integrate(times, table[1 + 2 * k], start, stop)
+        target = integrate(times, table[2 + 2 * k], start, stop)
+        errors.append((vcp - target) / (stop - start))
+    return errors
+
+
+def leak_deck(c):
+    """Current drawn from vcp with the force off, vcp at each end of the range."""
+    lines = [
+        "* filter switch leakage",
+        spice.includes(c),
+        f"vsupply vdd 0 {c['vdd']}",
+        "vzero zero 0 0",
+        "xf0 force0 zero vdd 0 sg13g2_buf_2",
+        "xf1 force1 zero vdd 0 sg13g2_buf_2",
+        "vcp vcp 0 0.6",
+    ]
+    lines += [f"v{name} {name} 0 {value}" for name, value in REFERENCES.items()]
+    lines += [
+        "xl vdd 0 vcp vctrl force0 force1 vlo vmid vhi loop_filter",
+        f"cpin vctrl 0 {RING_PIN:.3e}",
+        ".control",
+    ]
+    for voltage in (VOLTAGES[0], VOLTAGES[-1]):
+        lines += [f"alter vcp dc = {voltage}", "op"]
+        lines.append(f"echo leak_{int(voltage * 100)} = $&i(vcp)")
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def run_leak(c):
+    log = spice.run(leak_deck(c), "leak", c["dir"] / "leak")
+    names = [f"leak_{int(v * 100)}" for v in (VOLTAGES[0], VOLTAGES[-1])]
+    values = spice.measures(log, names)
+    return worst(values[name.lower()] for name in names)
+
+
+# sequence
+
+def charge_cases():
+    """Decks of (hold voltage, phase error): 0 and +-slope at each voltage, with +-1 ps added at
+    vmid so the dead zone is judged against the zero-error charge of the same deck, then the
+    wide gain points at vmid on their own."""
+    slope = SLOPE_PS * 1e-12
+    middle = REFERENCES["vmid"]
+    decks = []
+    for voltage in VOLTAGES:
+        cases = [(voltage, 0.0), (voltage, slope), (voltage, -slope)]
+        if voltage == middle:
+            cases += [(voltage, sign * GAIN_PS[0] * 1e-12) for sign in (1, -1)]
+        decks.append(cases)
+    decks.append([(middle, sign * p * 1e-12) for p in GAIN_PS if p != SLOPE_PS and p != GAIN_PS[0]
+                  for sign in (1, -1)])
+    return decks
+
+
+def main():
+    c = spice.corner()
+    decks = charge_cases()
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        jobs = [pool.submit(run_charges, c, f"charge{k}", cases) for k, cases in enumerate(decks)]
+        current_job = pool.submit(run_currents, c)
+        force_job = pool.submit(run_force, c)
+        leak_job = pool.submit(run_leak, c)
+        runs = [job.result() for job in jobs]
+        currents = current_job.result()
+        force_errors = force_job.result()
+        leak = leak_job.result()
+
+    resets, offsets = [], []
+    for results, _ in runs[:len(VOLTAGES)]:
+        zero = next(r for r in results if r["phase"] == 0.0)
+        resets.append(min(zero["up"], zero["down"]))
+        offsets.append(zero_crossing([r["phase"] for r in results], [r["charge"] for r in results]))
+    mismatches = [mismatch_pct(*currents[v]) for v in VOLTAGES]
+    reset = max(resets)
+
+    middle = VOLTAGES.index(REFERENCES["vmid"])
+    results, power = runs[middle]
+    by_phase = {r["phase"]: r["charge"] for r in results + runs[-1][0]}
+    q_zero = by_phase[0.0]
+    signed = [sign * p * 1e-12 for p in GAIN_PS for sign in (1, -1)]
+    zone = dead_zone(signed, [by_phase[p] for p in signed], q_zero)
+    up, down = currents[REFERENCES["vmid"]]
+
+    spice.figure("reset_ps", min(resets) * 1e12)
+    spice.figure("reset_max_ps", max(resets) * 1e12)
+    spice.figure("icp_up_ua", up * 1e6)
+    spice.figure("icp_dn_ua", down * 1e6)
+    spice.figure("mismatch_pct", worst(mismatches))
+    spice.figure("offset_ps", abs(worst(mismatches)) / 100 * reset * 1e12)
+    spice.figure("lock_offset_ps", worst(offsets) * 1e12)
+    spice.figure("dead_zone_ps", zone * 1e12)
+    for p in GAIN_PS[1:]:
+        for sign, tag in ((1, "p"), (-1, "m")):
+            phase = sign * p * 1e-12
+            spice.figure(f"gain_{tag}{int(p)}_ua", (by_phase[phase] - q_zero) / phase * 1e6)
+    spice.figure("force_error_mv", worst(force_errors) * 1e3)
+    spice.figure("force_leak_pa", leak * 1e12)
+    spice.figure("power_uw", power * 1e6)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except MeasureError as error:
+        print(f"measurement failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,148 @@
+import math
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import dtc  # noqa: E402
+from dtc import MeasureError  # noqa: E402
+
+LSB = 1.2e-12
+D0 = 500e-12
+
+
+def bowed_table(bow, at):
+    """Ideal line through 0 and full scale, with one code pushed off it by bow."""
+    table = {code: D0 + code * LSB for code in (0, 255, 511, 767, dtc.FULL_SCALE)}
+    table[at] += bow
+    return table
+
+
+def test_linearity_known_answer():
+    result = dtc.linearity(bowed_table(3e-12, 511))
+    assert result["span"] == pytest.approx(dtc.FULL_SCALE * LSB, rel=1e-12)
+    assert result["lsb"] == pytest.approx(LSB, rel=1e-12)
+    assert result["inl"] == pytest.approx(3e-12, rel=1e-9)
+    assert result["inl_code"] == 511
+
+
+def test_linearity_picks_the_worst_in_either_order():
+    first = bowed_table(2e-12, 255)
+    first[767] -= 5e-12
+    second = bowed_table(5e-12, 255)
+    second[767] -= 2e-12
+    assert dtc.linearity(first)["inl"] == pytest.approx(5e-12, rel=1e-9)
+    assert dtc.linearity(first)["inl_code"] == 767
+    assert dtc.linearity(second)["inl"] == pytest.approx(5e-12, rel=1e-9)
+    assert dtc.linearity(second)["inl_code"] == 255
+
+
+def test_linearity_uses_end_points_not_a_fit():
+    # a pure bow of 4 ps at mid-scale on a parabola
+    table = {code: D0 + code * LSB + 4e-12 * 4 * code * (dtc.FULL_SCALE - code) / dtc.FULL_SCALE ** 2
+             for code in range(0, dtc.FULL_SCALE + 1, 31)}
+    table[dtc.FULL_SCALE] = D0 + dtc.FULL_SCALE * LSB
+    assert dtc.linearity(table)["inl"] == pytest.approx(4e-12, rel=2e-3)
+
+
+def test_linearity_needs_end_points():
+    table = bowed_table(0, 511)
+    del table[dtc.FULL_SCALE]
+    with pytest.raises(MeasureError):
+        dtc.linearity(table)
+    table = bowed_table(0, 511)
+    table[dtc.FULL_SCALE] = table[0] - 1e-12
+    with pytest.raises(MeasureError):
+        dtc.linearity(table)
+
+
+def test_code_table_averages_and_rejects_garbage():
+    table = dtc.code_table([0, 5, 0], [1e-9, 2e-9, 3e-9])
+    assert table == {0: pytest.approx(2e-9), 5: pytest.approx(2e-9)}
+    with pytest.raises(MeasureError):
+        dtc.code_table([0, 5], [1e-9])
+    with pytest.raises(MeasureError):
+        dtc.code_table([0, 1024], [1e-9, 1e-9])
+    with pytest.raises(MeasureError):
+        dtc.code_table([0, 1], [1e-9, math.nan])
+    with pytest.raises(MeasureError):
+        dtc.code_table([], [])
+
+
+def test_alternation_error_against_own_code():
+    static = {0: 500e-12, 1023: 1700e-12}
+    codes = [0, 1023, 0, 1023]
+    good = [500.2e-12, 1699.7e-12, 500.0e-12, 1700.1e-12]
+    assert dtc.alternation_error(codes, good, static) == pytest.approx(0.3e-12, rel=1e-6)
+    # an edge that took the other code's delay shows the whole span
+    swapped = [500e-12, 500e-12, 500e-12, 1700e-12]
+    assert dtc.alternation_error(codes, swapped, static) == pytest.approx(1200e-12, rel=1e-9)
+    reverse = [1700e-12, 1700e-12, 500e-12, 1700e-12]
+    assert dtc.alternation_error(codes, reverse, static) == pytest.approx(1200e-12, rel=1e-9)
+    with pytest.raises(MeasureError):
+        dtc.alternation_error([0, 7], [1e-9, 1e-9], static)
+    with pytest.raises(MeasureError):
+        dtc.alternation_error([0], [1e-9, 1e-9], static)
+
+
+def ramp_wave(edges, rise, fall, vdd=1.2, edge=50e-12):
+    """Piecewise-linear clock with rising edges at edges[] and falling edges at fall after each."""
+    times, values = [0.0], [0.0]
+    for start in edges:
+        times += [start - edge / 2, start + edge / 2, start + fall - edge / 2, start + fall + edge / 2]
+        values += [0.0, vdd, vdd, 0.0]
+    times.append(edges[-1] + rise)
+    values.append(0.0)
+    return times, values
+
+
+def test_edges_and_delays_known_answer():
+    inputs = [2e-9, 10e-9, 18e-9]
+    delays = [700e-12, 1900e-12, 650e-12]
+    t_in, v_in = ramp_wave(inputs, 8e-9, 3e-9)
+    t_out, v_out = ramp_wave([s + d for s, d in zip(inputs, delays)], 8e-9, 3e-9)
+    rising_in = dtc.crossings(t_in, v_in, 0.6, +1)
+    rising_out = dtc.crossings(t_out, v_out, 0.6, +1)
+    assert rising_in == pytest.approx(inputs, abs=1e-15)
+    assert dtc.edge_delays(rising_in, rising_out) == pytest.approx(delays, abs=1e-15)
+    falling = dtc.crossings(t_in, v_in, 0.6, -1)
+    assert falling == pytest.approx([s + 3e-9 for s in inputs], abs=1e-15)
+
+
+def test_missing_or_extra_output_edge_raises():
+    inputs = [2e-9, 10e-9, 18e-9]
+    with pytest.raises(MeasureError):
+        dtc.edge_delays(inputs, [2.7e-9, 18.7e-9])
+    with pytest.raises(MeasureError):
+        dtc.edge_delays(inputs, [2.7e-9, 10.7e-9, 11.0e-9, 18.7e-9])
+    with pytest.raises(MeasureError):
+        dtc.edge_delays(inputs, [1.0e-9, 2.7e-9, 10.7e-9, 18.7e-9])
+    with pytest.raises(MeasureError):
+        dtc.crossings([0.0, 1.0], [0.0], 0.6)
+
+
+def test_average_power_known_answer():
+    times = [0.0, 1e-9, 2e-9, 3e-9, 4e-9]
+    currents = [100e-6, 100e-6, 300e-6, 300e-6, 300e-6]
+    # 0.5 ns window in each level and the ramp between them
+    assert dtc.average_power(times, currents, 1.2, 0.0, 1e-9) == pytest.approx(120e-6)
+    assert dtc.average_power(times, currents, 1.2, 1e-9, 3e-9) == pytest.approx(1.2 * 250e-6)
+    with pytest.raises(MeasureError):
+        dtc.average_power(times, currents, 1.2, 3e-9, 5e-9)
+    with pytest.raises(MeasureError):
+        dtc.average_power(times, currents, 1.2, 2e-9, 2e-9)
+
+
+def test_code_changes_in_the_low_phase_before_its_launch():
+    text = dtc.data_source("d0", "d0", [0, 1, 1, 0], 1.2)
+    points = text.split("pwl(")[1].split(")")[0].split()
+    times = [float(t) for t in points[0::2]]
+    levels = [float(v) for v in points[1::2]]
+    changes = [times[i - 1] for i in range(1, len(times)) if levels[i] != levels[i - 1]]
+    assert len(changes) == 2
+    for change, edge in zip(changes, (1, 3)):
+        launch = dtc.rise_time(edge - 1) + dtc.HIGH
+        previous_launch = launch - dtc.PERIOD
+        assert previous_launch < change < launch - dtc.DATA_EDGE
+        assert change == pytest.approx(0.5 * (previous_launch + dtc.rise_time(edge - 1)), abs=1e-15)

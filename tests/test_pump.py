@@ -1,0 +1,131 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import pump  # noqa: E402
+
+
+def square(high_from, high_to, stop=10.0, step=0.01):
+    times = [i * step for i in range(int(stop / step) + 1)]
+    values = [1.0 if high_from <= t <= high_to else 0.0 for t in times]
+    return times, values
+
+
+# integration
+
+def test_integrate_constant_and_ramp():
+    times = [0.0, 1.0, 2.0, 3.0]
+    assert pump.integrate(times, [2.0] * 4, 0.5, 2.5) == pytest.approx(4.0)
+    assert pump.integrate(times, times, 0.0, 2.0) == pytest.approx(2.0)
+
+
+def test_integrate_interpolates_window_ends():
+    times = [0.0, 10.0]
+    assert pump.integrate(times, [0.0, 10.0], 2.0, 4.0) == pytest.approx(6.0)
+
+
+def test_integrate_rejects_bad_windows():
+    times = [0.0, 1.0, 2.0]
+    with pytest.raises(pump.MeasureError):
+        pump.integrate(times, [0, 1, 2], 1.5, 2.5)
+    with pytest.raises(pump.MeasureError):
+        pump.integrate(times, [0, 1, 2], 1.0, 1.0)
+    with pytest.raises(pump.MeasureError):
+        pump.integrate(times, [0, 1], 0.0, 1.0)
+    with pytest.raises(pump.MeasureError):
+        pump.integrate([0.0, 2.0, 1.0], [0, 1, 2], 0.0, 1.0)
+
+
+# pulses
+
+def test_single_width_of_square_pulse():
+    times, values = square(2.0, 4.5)
+    assert pump.single_width(times, values, 0.5, 1.0, 6.0) == pytest.approx(2.5, abs=0.02)
+
+
+def test_pulses_ignores_pulse_cut_by_window_start():
+    times, values = square(2.0, 4.5)
+    assert pump.pulses(times, values, 0.5, 3.0, 6.0) == []
+
+
+def test_pulse_running_past_window_raises():
+    times, values = square(2.0, 8.0)
+    with pytest.raises(pump.MeasureError):
+        pump.pulses(times, values, 0.5, 1.0, 6.0)
+
+
+def test_single_width_needs_exactly_one_pulse():
+    times, values = square(2.0, 4.5)
+    with pytest.raises(pump.MeasureError):
+        pump.single_width(times, values, 0.5, 5.0, 9.0)
+
+
+# currents and offsets
+
+def test_zero_crossing_known_answer():
+    phases = [-20e-12, 0.0, 20e-12]
+    charges = [-1.5e-15, 0.5e-15, 2.5e-15]
+    assert pump.zero_crossing(phases, charges) == pytest.approx(-5e-12)
+
+
+def test_zero_crossing_any_order():
+    phases = [20e-12, -20e-12, 0.0]
+    charges = [1.0e-15, -2.0e-15, -0.5e-15]
+    assert pump.zero_crossing(phases, charges) == pytest.approx(20e-12 / 3)
+
+
+def test_zero_crossing_rejects_garbage():
+    with pytest.raises(pump.MeasureError):
+        pump.zero_crossing([0.0], [1e-15])
+    with pytest.raises(pump.MeasureError):
+        pump.zero_crossing([-1e-12, 1e-12], [1e-15, 2e-15])
+    with pytest.raises(pump.MeasureError):
+        pump.zero_crossing([-1e-12, 1e-12], [1e-15, -1e-15])
+    with pytest.raises(pump.MeasureError):
+        pump.zero_crossing([1e-12, 1e-12], [-1e-15, 1e-15])
+
+
+def test_mismatch_sign_and_size():
+    assert pump.mismatch_pct(51e-6, 49e-6) == pytest.approx(4.0)
+    assert pump.mismatch_pct(49e-6, 51e-6) == pytest.approx(-4.0)
+    with pytest.raises(pump.MeasureError):
+        pump.mismatch_pct(0.0, 50e-6)
+
+
+def test_worst_keeps_sign_in_both_orders():
+    assert pump.worst([1.0, -3.0, 2.0]) == -3.0
+    assert pump.worst([2.0, -3.0, 1.0]) == -3.0
+    assert pump.worst([3.0, -1.0]) == 3.0
+    with pytest.raises(pump.MeasureError):
+        pump.worst([])
+
+
+def test_dead_zone_smallest_correct_phase():
+    phases = [1e-12, -1e-12, 10e-12, -10e-12]
+    good = [0.05e-15, -0.05e-15, 0.5e-15, -0.5e-15]
+    assert pump.dead_zone(phases, good, 0.0) == pytest.approx(1e-12)
+    bad = [-0.01e-15, -0.05e-15, 0.5e-15, -0.5e-15]
+    assert pump.dead_zone(phases, bad, 0.0) == pytest.approx(10e-12)
+    assert pump.dead_zone(list(reversed(phases)), list(reversed(bad)), 0.0) == pytest.approx(10e-12)
+
+
+def test_dead_zone_measured_from_lock_charge():
+    phases = [1e-12, -1e-12]
+    charges = [1.05e-15, 0.95e-15]
+    assert pump.dead_zone(phases, charges, 1e-15) == pytest.approx(1e-12)
+    with pytest.raises(pump.MeasureError):
+        pump.dead_zone(phases, charges, 2e-15)
+
+
+def test_dead_zone_rejects_garbage():
+    with pytest.raises(pump.MeasureError):
+        pump.dead_zone([0.0, 1e-12], [0.0, 1e-15], 0.0)
+    with pytest.raises(pump.MeasureError):
+        pump.dead_zone([1e-12], [], 0.0)
+
+
+def test_average_power():
+    times = [0.0, 1e-9, 2e-9]
+    assert pump.average_power(times, [1e-3, 1e-3, 1e-3], 1.2, 0.0, 2e-9) == pytest.approx(1.2e-3)

@@ -1,0 +1,213 @@
+import math
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import sampler  # noqa: E402
+from sampler import MeasureError  # noqa: E402
+
+VDD = 1.2
+
+
+def edge_wave(edges, stop, step=1e-12, rise=20e-12):
+    """Samples of a 0 to VDD signal with linear edges; edges are (time, level after) pairs."""
+    times = [i * step for i in range(int(round(stop / step)) + 1)]
+    values = []
+    for t in times:
+        level = 0.0
+        for when, after in edges:
+            if t >= when + rise:
+                level = after
+            elif t > when:
+                before = level
+                level = before + (after - before) * (t - when) / rise
+        values.append(level)
+    return times, values
+
+
+def square_wave(period, high, cycles, step=1e-12):
+    edges = []
+    for k in range(cycles):
+        edges += [(k * period, VDD), (k * period + high, 0.0)]
+    return edge_wave(edges, cycles * period, step, rise=10e-12)
+
+
+# crossings and duty
+
+def test_crossing_at_half_of_linear_edge():
+    times, values = edge_wave([(100e-12, VDD)], 300e-12, rise=40e-12)
+    found = sampler.crossings(times, values, VDD / 2, +1)
+    assert found == pytest.approx([120e-12], abs=1e-15)
+    assert sampler.crossings(times, values, VDD / 2, -1) == []
+
+
+def test_crossing_direction_and_start():
+    times, values = edge_wave([(100e-12, VDD), (300e-12, 0.0)], 500e-12)
+    assert sampler.crossings(times, values, VDD / 2, -1) == pytest.approx([310e-12], abs=1e-15)
+    assert sampler.crossings(times, values, VDD / 2, +1, start=200e-12) == []
+
+
+@pytest.mark.parametrize("high", [0.3, 0.5, 0.7])
+def test_duty_known_answer(high):
+    period = 280e-12
+    times, values = square_wave(period, high * period, 8)
+    assert sampler.duty(times, values, VDD / 2, 0.0) == pytest.approx(high, abs=0.002)
+
+
+def test_duty_of_inverted_wave_is_the_complement():
+    period = 280e-12
+    times, values = square_wave(period, 0.3 * period, 8)
+    inverted = [VDD - v for v in values]
+    assert sampler.duty(times, inverted, VDD / 2, 0.0) == pytest.approx(0.7, abs=0.002)
+
+
+def test_duty_needs_whole_cycles():
+    times, values = square_wave(280e-12, 140e-12, 1)
+    with pytest.raises(MeasureError):
+        sampler.duty(times, values, VDD / 2, 0.0)
+
+
+def test_duty_rejects_a_flat_wave():
+    times = [i * 1e-12 for i in range(1000)]
+    with pytest.raises(MeasureError):
+        sampler.duty(times, [0.0] * len(times), VDD / 2, 0.0)
+
+
+def test_unequal_columns_raise():
+    with pytest.raises(MeasureError):
+        sampler.crossings([0.0, 1.0, 2.0], [0.0, 1.0], 0.5)
+
+
+# decisions and bracket
+
+def test_decision_levels():
+    times, values = edge_wave([(1e-9, VDD)], 2e-9)
+    assert sampler.decision(times, values, VDD, 0.5e-9) == 0
+    assert sampler.decision(times, values, VDD, 1.5e-9) == 1
+    with pytest.raises(MeasureError):
+        sampler.decision(times, values, VDD, 1e-9 + 10e-12)
+    with pytest.raises(MeasureError):
+        sampler.decision(times, values, VDD, 3e-9)
+
+
+def test_flip_bracket_known_answer_in_any_order():
+    spacings = [-5.0, -1.0, 0.5, 2.0, 4.0]
+    decisions = [0, 0, 0, 1, 1]
+    assert sampler.flip_bracket(spacings, decisions) == (0.5, 2.0)
+    assert sampler.flip_bracket(spacings[::-1], decisions[::-1]) == (0.5, 2.0)
+
+
+def test_flip_bracket_rejects_swapped_sign():
+    with pytest.raises(MeasureError):
+        sampler.flip_bracket([-2.0, -1.0, 1.0, 2.0], [1, 1, 0, 0])
+
+
+@pytest.mark.parametrize("spacings, decisions", [
+    ([-2.0, -1.0, 1.0, 2.0], [0, 1, 0, 1]),
+    ([-2.0, 2.0], [0, 0]),
+    ([-2.0, 2.0], [0]),
+    ([1.0], [1]),
+    ([-2.0, 2.0], [0, 2]),
+])
+def test_flip_bracket_garbled(spacings, decisions):
+    with pytest.raises(MeasureError):
+        sampler.flip_bracket(spacings, decisions)
+
+
+# one sampler copy
+
+def sampler_copy(spacing_ps, preset, delay=400e-12, flip=True):
+    """Waveforms of one copy with d rising at the test edge and clk spacing_ps later."""
+    test = sampler.TEST_EDGE
+    clk_edge = test + spacing_ps * 1e-12
+    stop = sampler.STOP
+    d = edge_wave([(test - 10e-12, VDD)], stop, rise=20e-12)
+    clk = edge_wave([(clk_edge - 10e-12, VDD)], stop, rise=20e-12)
+    result = (1 - preset) if flip else preset
+    early_edges = [(0.0, float(preset) * VDD)]
+    if result != preset:
+        early_edges.append((clk_edge + delay - 10e-12, result * VDD))
+    early = edge_wave(early_edges, stop, rise=20e-12)
+    return d[0], d[1], clk[1], early[1]
+
+
+@pytest.mark.parametrize("spacing_ps, preset", [(3.0, 0), (-3.0, 1)])
+def test_sampler_result_both_orders(spacing_ps, preset):
+    times, d, clk, early = sampler_copy(spacing_ps, preset, delay=400e-12)
+    result = sampler.sampler_result(times, d, clk, early, VDD, preset)
+    assert result["spacing_ps"] == pytest.approx(spacing_ps, abs=0.01)
+    assert result["early"] == 1 - preset
+    assert result["delay"] == pytest.approx(400e-12, abs=0.1e-12)
+
+
+def test_sampler_result_without_a_change():
+    times, d, clk, early = sampler_copy(3.0, 1, flip=False)
+    result = sampler.sampler_result(times, d, clk, early, VDD, 1)
+    assert result["early"] == 1
+    assert result["delay"] is None
+
+
+def test_sampler_result_wrong_preset_raises():
+    times, d, clk, early = sampler_copy(3.0, 0)
+    with pytest.raises(MeasureError):
+        sampler.sampler_result(times, d, clk, early, VDD, 1)
+
+
+def test_sampler_result_missing_clock_edge_raises():
+    times, d, clk, early = sampler_copy(3.0, 0)
+    with pytest.raises(MeasureError):
+        sampler.sampler_result(times, d, [0.0] * len(times), early, VDD, 0)
+
+
+# power
+
+def test_average_power_known_answer():
+    times = [i * 1e-12 for i in range(1001)]
+    current = [2e-3 if (i // 100) % 2 else 0.0 for i in range(1001)]
+    power = sampler.average_power(times, current, VDD, 0.0, 1e-9)
+    assert power == pytest.approx(VDD * 1e-3, rel=0.01)
+
+
+def test_average_power_window_outside_raises():
+    times = [i * 1e-12 for i in range(11)]
+    with pytest.raises(MeasureError):
+        sampler.average_power(times, [1e-3] * 11, VDD, 0.0, 20e-12)
+    with pytest.raises(MeasureError):
+        sampler.average_power(times, [1e-3] * 11, VDD, 5e-12, 5e-12)
+
+
+def test_average_power_is_not_nan():
+    times = [i * 1e-12 for i in range(11)]
+    assert not math.isnan(sampler.average_power(times, [1e-3] * 11, VDD, 0.0, 10e-12))
+
+
+# worst delay
+
+def result(spacing_ps, early, delay):
+    return {"spacing_ps": spacing_ps, "early": early, "delay": delay}
+
+
+def test_worst_delay_in_both_orders():
+    above = (result(0.1, 1, 300e-12), result(0.1, 1, None))
+    below = (result(-0.1, 0, None), result(-0.1, 0, 700e-12))
+    assert sampler.worst_delay([above, below]) == pytest.approx(700e-12)
+    assert sampler.worst_delay([below, above]) == pytest.approx(700e-12)
+
+
+def test_worst_delay_takes_the_copy_that_changed():
+    pair = (result(0.1, 1, 300e-12), result(0.1, 1, 900e-12))
+    assert sampler.worst_delay([pair]) == pytest.approx(300e-12)
+
+
+def test_worst_delay_rejects_a_decision_that_follows_the_preset():
+    with pytest.raises(MeasureError):
+        sampler.worst_delay([(result(0.0, 0, None), result(0.0, 1, None))])
+
+
+def test_worst_delay_needs_a_change():
+    with pytest.raises(MeasureError):
+        sampler.worst_delay([(result(0.1, 1, None), result(0.1, 1, None))])
+    with pytest.raises(MeasureError):
+        sampler.worst_delay([])

@@ -1,0 +1,130 @@
+import math
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+
+import plot_vco  # noqa: E402
+import vco  # noqa: E402
+
+
+def sine(hz, stop, steps_per_cycle=50, phase=0.3, amplitude=0.25):
+    step = 1 / (hz * steps_per_cycle)
+    count = int(stop / step)
+    times = [k * step for k in range(count)]
+    return times, [amplitude * math.sin(2 * math.pi * hz * t + phase) for t in times]
+
+
+def test_frequency_of_a_known_sine():
+    times, values = sine(3.5625e9, 20e-9)
+    assert vco.frequency(times, values, 5e-9) == pytest.approx(3.5625e9, rel=1e-4)
+
+
+def test_rising_crossings_only():
+    times, values = sine(2.0e9, 10e-9, phase=0.0)
+    edges = vco.crossings(times, values)
+    # rising crossings of sin sit at whole periods, falling ones half a period later
+    for edge in edges[1:]:
+        cycles = edge * 2.0e9
+        assert cycles == pytest.approx(round(cycles), abs=1e-3)
+
+
+def test_inverted_sine_gives_the_same_frequency_but_shifted_edges():
+    times, values = sine(2.5e9, 12e-9, phase=0.0)
+    inverted = [-v for v in values]
+    assert vco.frequency(times, inverted, 2e-9) == pytest.approx(2.5e9, rel=1e-4)
+    first = [t for t in vco.crossings(times, values) if t > 2e-9][0]
+    second = [t for t in vco.crossings(times, inverted) if t > 2e-9][0]
+    assert abs(second - first) == pytest.approx(0.2e-9, rel=1e-3)
+
+
+def test_a_chirp_is_not_settled():
+    step = 1e-12
+    times = [k * step for k in range(20000)]
+    phase = 0.0
+    values = []
+    for t in times:
+        phase += 2 * math.pi * (3e9 + 1e17 * t) * step
+        values.append(math.sin(phase))
+    with pytest.raises(ValueError, match="moves"):
+        vco.frequency(times, values, 2e-9)
+
+
+def test_too_few_cycles_raise():
+    times, values = sine(3e9, 3e-9)
+    with pytest.raises(ValueError, match="crossings"):
+        vco.frequency(times, values, 0.0)
+
+
+@pytest.mark.parametrize("times, values", [
+    ([], []),
+    ([0.0], [1.0]),
+    ([0.0, 1e-12, 2e-12], [0.0, 1.0]),
+    ([0.0, 1e-12, 1e-12], [-1.0, 1.0, -1.0]),
+    ([0.0, 1e-12, 2e-12], [-1.0, float("nan"), 1.0]),
+])
+def test_garbled_waveforms_raise(times, values):
+    with pytest.raises(ValueError):
+        vco.crossings(times, values)
+
+
+def test_overlap_picks_the_worst_pair_in_either_order():
+    ranges = {0: (2.40e9, 2.70e9), 1: (2.60e9, 2.90e9), 2: (2.85e9, 3.20e9)}
+    # pair 0-1 overlaps 100 MHz on 2.60 GHz, pair 1-2 50 MHz on 2.85 GHz
+    expected = 0.05 / 2.85 * 100
+    assert vco.overlap_pct(ranges) == pytest.approx(expected)
+    swapped = {0: (2.40e9, 2.65e9), 1: (2.60e9, 3.00e9), 2: (2.85e9, 3.20e9)}
+    assert vco.overlap_pct(swapped) == pytest.approx(0.05 / 2.60 * 100)
+    reordered = {2: (3.20e9, 2.85e9), 0: (2.70e9, 2.40e9), 1: (2.90e9, 2.60e9)}
+    assert vco.overlap_pct(reordered) == pytest.approx(expected)
+
+
+def test_a_gap_is_negative_overlap():
+    ranges = {0: (2.4e9, 2.6e9), 1: (2.7e9, 3.0e9)}
+    assert vco.overlap_pct(ranges) == pytest.approx(-0.1 / 2.7 * 100)
+
+
+@pytest.mark.parametrize("ranges", [{}, {0: (2.4e9, 2.6e9)}, {0: (2.4e9, 2.6e9), 1: (float("nan"), 3e9)},
+                                    {0: (2.4e9, 2.6e9), 1: (0.0, 0.0)}])
+def test_bad_ranges_raise(ranges):
+    with pytest.raises(ValueError):
+        vco.overlap_pct(ranges)
+
+
+def test_slope_and_its_errors():
+    assert vco.slope([0.35, 0.6, 0.85], [3.3e9, 3.5e9, 3.7e9]) == pytest.approx(0.8e9)
+    assert vco.slope([0.35, 0.85], [3.7e9, 3.3e9]) == pytest.approx(-0.8e9)
+    with pytest.raises(ValueError):
+        vco.slope([0.6], [3e9])
+    with pytest.raises(ValueError):
+        vco.slope([0.6, 0.6], [3e9, 3.1e9])
+
+
+def test_loop_band_prefers_the_centred_band():
+    vctrls = [0.35, 0.6, 0.85]
+    table = {3: [3.20e9, 3.45e9, 3.60e9], 4: [3.40e9, 3.58e9, 3.80e9], 5: [3.65e9, 3.85e9, 4.0e9]}
+    assert vco.loop_band(table, vctrls) == 4
+    assert vco.loop_band({0: [2.4e9, 2.5e9, 2.6e9]}, vctrls) == 4
+
+
+def test_tuning_csv_round_trip(tmp_path):
+    table = {0: [2.4e9, 2.6e9], 1: [2.55e9, 2.8e9]}
+    path = tmp_path / "tuning.csv"
+    vco.write_tuning(path, table, [0.35, 0.85])
+    curves = plot_vco.read_tuning(path)
+    assert curves[1] == [(0.35, 2.55), (0.85, 2.8)]
+    out = tmp_path / "tuning.png"
+    plot_vco.plot(out, [path], ["typ"])
+    assert 0 < out.stat().st_size < 100_000
+
+
+def test_garbled_csv_raises(tmp_path):
+    path = tmp_path / "tuning.csv"
+    path.write_text("band;vctrl;f\n0;0.35;2.4\n")
+    with pytest.raises(ValueError):
+        plot_vco.read_tuning(path)
+    path.write_text("band,vctrl,f_ghz\n")
+    with pytest.raises(ValueError):
+        plot_vco.read_tuning(path)

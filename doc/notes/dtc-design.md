@@ -1,0 +1,95 @@
+# dtc: design and measurement
+
+## Design
+
+The DTC delays the rising edge of div_clk by D0 plus code times one LSB. The delay is made on
+three loaded nodes in series: a fine node and two coarse nodes, a and b. Each node is a NAND of
+the common arm signal and the previous node's output, with a 4.9 kohm rppd (600 ohm on the fine
+node) in series with the nmos stack. On the rising input edge each node falls through its
+resistor into its load, and a receiver inverter passes the edge on. Because the resistor is about
+twenty times the stack's resistance, the added delay follows rppd times cap_cmim over corners,
+not the MOS drive.
+
+On the falling input edge arm resets all three nodes at once through their wide pmos devices,
+rather than letting the falling edge ripple through the nodes, so the nodes are back at vdd
+about when the flip-flops in the logic launch the next code. The cell holds no register. A load switch that turns on can only pull its
+node towards vdd, where the node already sits, so a code change in the low phase cannot make a
+runt pulse.
+
+A load cell is a cap_cmim from the node to a bottom plate and a pmos switch from the bottom plate
+to vdd. With the switch on the cap loads the node; with it off the bottom plate floats and only
+the switch's junction is seen through the cap. The switch drivers are kit inverters.
+
+| Bit | Cells | Node |
+|---|---|---|
+| c9 | 16 coarse | a |
+| c8, c7, c6, c5 | 8, 4, 2, 1 coarse | b |
+| c4, c3, c2, c1, c0 | 16, 8, 4, 2, 1 fine | fine |
+
+The top five bits switch binary-weighted groups of unary cells, so there is no thermometer
+decoder. Node a only ever holds all or none of its cells, so its bow does not reach the transfer.
+Node b carries one dummy cell, always off, to give it node a's load. A coarse cell is 9 fF
+(2.4 um square) with a 1 um switch. A fine cell is a 1.2 um square with a 0.25 um switch on a node
+of one eighth the impedance, where 32 fine cells equal one coarse cell. A fixed 16 um cap_cmim on
+the fine node keeps its time constant at code 0 near that of the coarse nodes, so that the fine
+and coarse steps keep their ratio over corners.
+
+bypass selects the short path (one inverter after the input stage) in a NAND-NAND mux. The delay
+nodes keep running in bypass.
+
+| Port | Direction | Description |
+|---|---|---|
+| vdd, vss | supply | 1.2 V |
+| in | input | div_clk, rising edge timed |
+| out | output | delayed edge to the PFD flip-flop clock and the sampler clock |
+| c0 to c9 | input | code, c0 the LSB, launched on the falling edge of div_clk |
+| bypass | input | high selects the short path |
+
+The code, bypass and p must be stable from the rising edge of in until the DTC's output edge, so
+the falling edge of div_clk must come 0.3 ns or more after D0 plus the span in use. At code 1023
+the slow corner gives about 2.3 ns.
+
+## Measurement
+
+The testbench (benches/dtc.py) drives in from a 125 MHz pulse with 50 ps edges through 50 ohm and
+two kit inverters, with a high time of 3 ns. The code and bypass come from kit sg13g2_dfrbp_1
+flip-flops clocked on the falling edge of in, through sg13g2_buf_2, and the flip-flops' D inputs
+change in the middle of the low phase. out drives a sg13g2_dfrbp_1 clock pin, a sg13g2_inv_2 and
+10 fF of wire. Each rising edge at out is paired with the rising edge at in that it follows, and
+its delay at vdd/2 is taken against the code launched for it. A missing, doubled or early output
+edge fails the run.
+
+Three transients run in parallel, each with a new code on every edge after two warm-up edges.
+The first holds code 0 and then 1023 for two edges each (the second of each is the static delay),
+alternates 0 and 1023 for six edges, and ends with two bypassed edges. The sweep covers every
+coarse setting with the fine bits clear, the fine bits all set at four coarse settings, each fine
+bit alone at mid-scale and four seeded random codes. Every transient also measures codes 0 and
+1023, which must agree with the first transient within 1 ps.
+
+| Figure | Meaning |
+|---|---|
+| d0_ps | delay at code 0 |
+| span_ps | delay at code 1023 less the delay at code 0 |
+| lsb_ps | span over 1023 |
+| inl_ps | largest distance from the line through codes 0 and 1023 |
+| inl_code | code where inl_ps was found |
+| alt_error_ps | largest difference between an alternating edge and the static delay of its own code |
+| bypass_ps | delay with bypass high |
+| power_uw | dtc supply power over one cycle, the largest of codes 0, 1023 and the alternation |
+
+The specification's limits are inl_ps of 4 or less (also at each of ten mismatch samples at
+typical) and span_ps of 714 or more, at every corner.
+
+## Results
+
+Schematic, testbench dtc.
+
+| Corner | d0_ps | span_ps | lsb_ps | inl_ps | alt_error_ps | bypass_ps | power_uw |
+|---|---|---|---|---|---|---|---|
+| typ | TYP_D0 | TYP_SPAN | TYP_LSB | TYP_INL | TYP_ALT | TYP_BYP | TYP_PWR |
+| slow | SLOW_D0 | SLOW_SPAN | SLOW_LSB | SLOW_INL | SLOW_ALT | SLOW_BYP | SLOW_PWR |
+| fast | FAST_D0 | FAST_SPAN | FAST_LSB | FAST_INL | FAST_ALT | FAST_BYP | FAST_PWR |
+
+The integral nonlinearity misses the specification's 4 ps at every corner. The bow of node b
+sets it (see the bow note). The loop bench takes D0 and the LSB from `delays(c, folder, codes)`
+in benches/dtc.py, which measures any list of codes with the same driver and load.
