@@ -200,10 +200,9 @@ def deck(c, folder, start, release):
     lines = [
         "* divider chain bench",
         spice.includes(c),
-        f".temp {c['temp']}",
-        f"vchain vdd_chain 0 {vdd}",
-        f"vout vdd_out 0 {vdd}",
-        f"vlogic vdd 0 {vdd}",
+        "vchain vdd_chain 0 {vdd}",
+        "vout vdd_out 0 {vdd}",
+        "vlogic vdd 0 {vdd}",
         "",
         "* vco_buf stand-in: 300 mVppd through its output resistance",
         f"vsp sp 0 sin({COMMON_MODE} {AMPLITUDE} {FREQUENCY:g})",
@@ -284,9 +283,19 @@ def measure_pass(vdd, release, times, waves):
     return judged, window, highs, chain_ma, out_ma
 
 
+def header_vdd(path):
+    """Supply of the corner, from the .param line of the signoff header."""
+    for line in Path(path).read_text().splitlines():
+        fields = line.lower().replace("=", " ").split()
+        if len(fields) == 3 and fields[:2] == [".param", "vdd"]:
+            return float(fields[2])
+    raise MeasureError(f"{path}: no .param vdd")
+
+
 def main():
     c = spice.corner()
-    vdd = c["vdd"]
+    # signoff sets the corner's temperature and supply in the header only
+    c["vdd"] = vdd = header_vdd(c["header"])
     parts = 2 * PASSES
     with ThreadPoolExecutor(max_workers=parts) as pool:
         runs = list(pool.map(lambda index: run_part(c, index), range(parts)))

@@ -30,7 +30,9 @@ SETTLE_CYCLES = 300
 LOCK_WINDOW = 32
 CHECK_CYCLES = 10
 SIGN_DEADBAND = 2e-12
-ICP_CODE = 3
+ICP_UNIT = 12.5e-6
+ICP_DESIGN = 50e-6
+KVCO_DESIGN = 24e6 * RATIO
 VCTRL_LOW, VCTRL_HIGH = 0.35, 0.85
 BAND_VCTRL = 0.6
 FIT_VCTRL = [0.45, 0.55, 0.65, 0.75]
@@ -202,10 +204,18 @@ abridge_out [{" ".join(f"d_{name}" for name in outputs)}] [{levels}] from_logic
 """
 
 
+def pump_code(kvco):
+    """Pump code that holds Icp Kvco / N at its design value."""
+    if not kvco > 0:
+        raise MeasureError(f"oscillator gain {kvco:g} Hz/V is not positive")
+    return int(min(15, max(0, round(ICP_DESIGN * KVCO_DESIGN / kvco / ICP_UNIT) - 1)))
+
+
 def fixed_controls(c, band):
-    """Register settings of this issue's loop: pump code, no force, bias on, band."""
+    """Register settings of the loop runs: pump code, no force, bias on, band."""
     vdd = c["vdd"]
-    settings = {f"icp{i}": (ICP_CODE >> i) & 1 for i in range(4)}
+    code = c.get("icp_code", 3)
+    settings = {f"icp{i}": (code >> i) & 1 for i in range(4)}
     settings.update({"force0": 0, "force1": 0, "en": 1})
     if band is not None:
         settings.update({f"b{i}": (band >> i) & 1 for i in range(3)})
@@ -352,8 +362,8 @@ def filter_preset(vctrl, phase_instance):
     return " ".join(f"v({node})={vctrl:.5f}" for node in nodes) + f" v(vctrl)={vctrl:.5f}"
 
 
-FILTER_INTERNAL = ["n1"]
-VCTRL_PIN = 0.1e-12
+FILTER_INTERNAL = ["zero"]
+VCTRL_PIN = 15e-15
 
 
 def settling_run(c, fit, dtc_fit):
@@ -534,6 +544,8 @@ def prepare(c):
     spice.figure("band", oscillator["band"])
     spice.figure("vctrl_preset", oscillator["preset"])
     spice.figure("kvco_mhz_per_v", oscillator["k1"] / 1e6)
+    c["icp_code"] = pump_code(oscillator["k1"])
+    spice.figure("icp_code", c["icp_code"])
 
     dtc_fit = measure_dtc(c, base / "dtc")
     c["gain"] = dtc_fit["gain"]

@@ -183,6 +183,12 @@ def bias_nodeset(k, c):
     return ".nodeset " + " ".join(nodes)
 
 
+def pump_nodeset(k, c, voltage):
+    guess = {"pbias": c["vdd"] - 0.57, "nbias": 0.4, "comp": 0.4, "fold": 0.35, "tail": voltage + 0.38,
+             "dum": voltage, "src": voltage + 0.1, "snk": voltage - 0.05}
+    return ".nodeset " + " ".join(f"v(xq{k}.{node})={value:.3f}" for node, value in guess.items())
+
+
 def block_chain(k, phase, supply, c, out):
     """Reference and divider drivers, bias, pfd and cpump of one copy."""
     vdd = c["vdd"]
@@ -210,9 +216,9 @@ def block_chain(k, phase, supply, c, out):
     return lines
 
 
-def tran(stop, data, saved):
+def tran(stop, data, saved, steps=""):
     return [
-        ".options method=trap reltol=1e-4 abstol=1e-13 vntol=1e-7 chgtol=1e-17 gminsteps=0",
+        f".options method=trap reltol=1e-4 abstol=1e-13 vntol=1e-7 chgtol=1e-17 {steps}".rstrip(),
         f".tran 0.5p {stop + 100e-12:.6e} 0 20p",
         ".control",
         "set wr_singlescale",
@@ -233,7 +239,7 @@ def charge_deck(c, cases, data):
         lines += [f"rh{k} out{k} h{k} {HOLD_OHMS}", f"vh{k} h{k} 0 {voltage}"]
         saved += [f"i(vh{k})", f"v(up{k})", f"v(dn{k})"]
     stop = cycle_window(CYCLES - 1)[1]
-    return "\n".join(lines + tran(stop, data, saved)) + "\n"
+    return "\n".join(lines + tran(stop, data, saved, "gminsteps=0")) + "\n"
 
 
 def run_charges(c, name, cases):
@@ -298,11 +304,12 @@ def current_deck(c, cases, data):
         icp = " ".join(f"icp{k}_{bit}" for bit in range(4))
         lines += [
             f"xq{k} vdd 0 up{k} upb{k} dn{k} dnb{k} out{k} ib{k} {icp} cpump",
+            pump_nodeset(k, c, voltage),
             f"rh{k} out{k} h{k} {HOLD_OHMS}",
             f"vh{k} h{k} 0 {voltage}",
         ]
         saved.append(f"i(vh{k})")
-    return "\n".join(lines + tran(STEP_START + STEP_WIDTH, data, saved)) + "\n"
+    return "\n".join(lines + tran(STEP_START + STEP_WIDTH, data, saved, "gminsteps=0 rshunt=1e12")) + "\n"
 
 
 def run_currents(c):
@@ -343,7 +350,7 @@ def force_deck(c, data):
         target = ["vlo", "vmid", "vhi"][code - 1]
         saved += [f"v(vcp{k})", f"v({target}{k})"]
     stop = cycle_window(1)[1]
-    return "\n".join(lines + tran(stop, data, saved)) + "\n"
+    return "\n".join(lines + tran(stop, data, saved, "gminsteps=0")) + "\n"
 
 
 def run_force(c):

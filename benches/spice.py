@@ -20,16 +20,33 @@ class SimulationError(RuntimeError):
     pass
 
 
+HEADER_VALUE = re.compile(rf"^\s*\.(temp|param\s+vdd|param\s+vdd_osc)\s*=?\s*({NUMBER})\s*$", re.I)
+
+
+def header_values(path):
+    """Temperature and supplies that the corner's header sets."""
+    found = {}
+    for line in Path(path).read_text().splitlines():
+        m = HEADER_VALUE.match(line)
+        if m:
+            found[m.group(1).split()[-1].lower()] = float(m.group(2))
+    missing = [key for key in ("temp", "vdd", "vdd_osc") if key not in found]
+    if missing:
+        raise SimulationError(f"{path} sets no " + ", ".join(missing))
+    return found
+
+
 def corner():
-    """Corner of the run, as signoff sets it."""
+    """Corner of the run, read from the header that signoff writes."""
     env = os.environ
     if "SIGNOFF_HEADER" not in env or "SIGNOFF_NETLIST" not in env:
         raise SimulationError("SIGNOFF_HEADER and SIGNOFF_NETLIST are not set: run through signoff sim")
+    values = header_values(env["SIGNOFF_HEADER"])
     return {
         "name": env.get("SIGNOFF_CORNER", "typ"),
-        "vdd": float(env.get("SIGNOFF_VDD", "1.2")),
-        "vdd_osc": float(env.get("SIGNOFF_VDD_OSC", "1.5")),
-        "temp": float(env.get("SIGNOFF_TEMP", "27")),
+        "vdd": values["vdd"],
+        "vdd_osc": values["vdd_osc"],
+        "temp": values["temp"],
         "header": env["SIGNOFF_HEADER"],
         "netlist": env["SIGNOFF_NETLIST"],
         "dir": Path(env.get("SIGNOFF_DIR", ".")),
@@ -53,6 +70,20 @@ def write_spiceinit(folder):
     (Path(folder) / ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
+# gmin and source stepping warn on their way to an operating point that they then find;
+# a run whose operating point really fails still prints an error or an abort
+STEPPING_WARNING = re.compile(r"^\s*warning:.*(gmin stepping failed|source stepping failed|singular matrix)", re.I)
+
+
+def bias_nodeset(c, instance):
+    """Starting guesses for the bias cell, whose operating point is slow to find."""
+    top = c["vdd_osc"]
+    guess = {"gate": top - 0.627, "cascode": top - 0.737, "fold": top - 0.607, "drive_hi": top - 0.561,
+             "nref": 0.428, "core_a": 0.705, "core_b": 0.705, "delta": 0.650, "tail": 0.430,
+             "drive_lo": 0.367, "ref_hi": 0.850, "ref_lo": 0.350, "start": 0.012}
+    return ".nodeset " + " ".join(f"v({instance}.{node})={value:.3f}" for node, value in guess.items())
+
+
 def run(deck_text, name, folder, timeout=None):
     """Run one deck in batch mode and return its log. Any error raises."""
     folder = Path(folder)
@@ -67,8 +98,8 @@ def run(deck_text, name, folder, timeout=None):
                           timeout=timeout)
     log.write_text(proc.stdout)
     failed = [line for line in proc.stdout.splitlines()
-              if re.search(r"\berror\b|failed|singular|timestep too small|no such vector", line, re.I)
-              and "measure" not in line.lower()]
+              if re.search(r"\berror\b|failed|singular|timestep too small|no such vector|aborted", line, re.I)
+              and "measure" not in line.lower() and not STEPPING_WARNING.search(line)]
     if proc.returncode != 0 or failed:
         raise SimulationError(f"{deck} failed (exit {proc.returncode}): " + "; ".join(failed[:5]))
     return proc.stdout

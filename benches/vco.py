@@ -9,7 +9,7 @@ import plot_vco
 import spice
 
 BANDS = list(range(8))
-VCTRLS = [0.35, 0.475, 0.6, 0.725, 0.85]
+VCTRLS = [0.35, 0.6, 0.85]
 VLO, VMID, VHI = 0.35, 0.6, 0.85
 LOOP_HZ = 28.5 * 125e6
 COLD, HOT = -40.0, 125.0
@@ -82,8 +82,9 @@ rl2t l2t 0 1k
 cwp op 0 10f
 cwn on 0 10f
 
-* the bias cell's operating point fails under gmin stepping at the fast corner, so go by source stepping
-.option gminsteps=0
+* the bias cell's operating point needs more than the default 100 direct iterations, and the
+* fallback steppers print warnings even when they succeed
+.option itl1=1000
 .nodeset {nodeset}
 
 * differential charge kick to start the ring from its balanced operating point

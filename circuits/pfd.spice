@@ -9,7 +9,7 @@ xboth both_n up_q dn_q vdd vss sg13g2_nand2_2 $ drives both resets and the delay
 * reset delay
 * The flip-flops clear 300 to 550 ps after both_n falls, too late for the pump, so the outputs
 * are cut by a delayed copy of both_n instead. rhigh's negative temperature coefficient offsets
-* the gates, which keeps the overlap inside 150 to 250 ps from the fast to the slow corner.
+* the gates and narrows the spread of the overlap from the fast to the slow corner.
 xr_late both_n late_n vss rhigh w=0.5u l=0.6u $ 2.3 kohm, sets the overlap with the capacitor below
 xc_late late_n vss cap_cmim w=3.8u l=3.8u $ 22 fF
 cw_late late_n vss 2f $ wire

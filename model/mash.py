@@ -9,7 +9,6 @@ RATIO_FRACTION_BITS = 10
 COMPLEMENT_FRACTION_BITS = 14
 RATIO_MAX = 2**22 - 1
 CODE_MAX = 1023
-P_RESET = 12
 
 
 class Lfsr:
@@ -100,24 +99,20 @@ class Launch:
 def launches(nint, x, gain, edges, dither=False, code_dither=False, dtc_enable=True):
     """Outputs after each falling edge of div_clk, counted from reset release.
 
-    The modulator runs one step ahead of the launch registers, so edge k
-    launches step k - 1 and edge 0 launches the reset values. The gain
-    register loads on edge 0, so that edge launches code 0.
+    Edge k launches step k of the modulator. The divider counts p one cycle
+    after its launch, so the code of edge k uses the residue of step k - 1
+    (zero at edge 0), and the residue output for the behavioural divider
+    trails by the same cycle.
     """
-    steps = modulator(nint, x, max(edges - 1, 0), dither)
+    steps = modulator(nint, x, edges, dither)
     lfsr = code_lfsr()
-
-    p = P_RESET
-    residue = 0
-    residue_ahead = 0
+    ratio_value = ratio(gain, nint, x)
 
     result = []
+    previous = 0
     for edge in range(edges):
         u = lfsr.bit() & code_dither
-        code_value = code(ratio(gain, nint, x), residue_ahead, u)
-        if edge > 0:
-            p, residue = steps[edge - 1].p, steps[edge - 1].residue
-        if edge < len(steps):
-            residue_ahead = steps[edge].residue
-        result.append(Launch(p, code_value, int(not dtc_enable), residue))
+        code_value = code(ratio_value, previous, u)
+        result.append(Launch(steps[edge].p, code_value, int(not dtc_enable), previous))
+        previous = steps[edge].residue
     return result

@@ -6,7 +6,7 @@ module dtc_cal (
   input  logic [27:0]        gain_preset,
   input  logic               dtc_enable,
   input  logic               dither_enable,
-  input  logic signed [20:0] residue_ahead,
+  input  logic signed [20:0] residue,
   output logic [9:0]         code,
   output logic               bypass
 );
@@ -34,8 +34,10 @@ module dtc_cal (
   assign ratio    = (quotient > 46'(RATIO_MAX)) ? RATIO_MAX : quotient[21:0];
 
   // code = floor(G (1 - r) / N + u), 1 - r in Q1.14, u = 0 or 1/2
+  // The divider counts p one cycle after its launch, so the edge that this code
+  // delays closes the cycle of the residue launched on the previous falling edge.
   assign u          = dither_enable & lfsr[16];
-  assign complement = 15'((22'sh100000 - 22'(residue_ahead)) >> 6);
+  assign complement = 15'((22'sh100000 - 22'(residue)) >> 6);
   assign product    = 38'(ratio) * 38'(complement);
   assign rounded    = (product + (u ? 38'd1 << 23 : 38'd0)) >> 24;
   assign code_next  = (rounded > 38'd1023) ? 10'd1023 : rounded[9:0];

@@ -16,7 +16,7 @@ module loop_cosim (
   logic               dtc_enable;
   logic [3:0]         p;
   logic signed [20:0] residue;
-  logic signed [20:0] residue_ahead;
+  logic signed [20:0] divider_residue;
   logic [9:0]         code;
   logic               bypass;
   integer             value;
@@ -24,9 +24,15 @@ module loop_cosim (
 
   // d_cosim numbers vector bits from the msb, so div_clk is input 0 and p[3] output 0.
   // early is carried for the gain trim and the code path does not use it.
-  // The residue goes out as r in Q1.13 for the behavioural divider of the settling run.
+  // The residue goes out as r in Q1.13 for the behavioural divider of the settling run,
+  // one cycle late as the divider counts p.
   assign {div_clk, rst_n, early} = inputs;
-  assign outputs = {p, code, bypass, residue[20:7]};
+  assign outputs = {p, code, bypass, divider_residue[20:7]};
+
+  always_ff @(negedge div_clk or negedge rst_n) begin
+    if (!rst_n) divider_residue <= '0;
+    else        divider_residue <= residue;
+  end
 
   // settings from plusargs
   initial begin
@@ -58,8 +64,7 @@ module loop_cosim (
     .frac,
     .dither_enable,
     .p,
-    .residue,
-    .residue_ahead
+    .residue
   );
 
   dtc_cal calibration (
@@ -70,7 +75,7 @@ module loop_cosim (
     .gain_preset (gain),
     .dtc_enable,
     .dither_enable (code_dither_enable),
-    .residue_ahead,
+    .residue,
     .code,
     .bypass
   );

@@ -5,24 +5,21 @@ module mash11 (
   input  logic [19:0]        frac,
   input  logic               dither_enable,
   output logic [3:0]         p,
-  output logic signed [20:0] residue,
-  output logic signed [20:0] residue_ahead
+  output logic signed [20:0] residue
 );
 
   localparam logic [22:0] DITHER_SEED = 23'h2a5f31;
 
-  logic [22:0]        lfsr;
-  logic [19:0]        s1, s2;
-  logic               c2_prev;
-  logic [3:0]         p_ahead;
-
-  logic               d;
-  logic [20:0]        x;
-  logic [20:0]        sum1;
-  logic [20:0]        sum2;
-  logic               c1, c2;
-  logic signed [2:0]  y;
-  logic [3:0]         modulus;
+  logic [22:0]       lfsr;
+  logic [19:0]       s1, s2;
+  logic              c2_prev;
+  logic              d;
+  logic [20:0]       x;
+  logic [20:0]       sum1;
+  logic [20:0]       sum2;
+  logic              c1, c2;
+  logic signed [2:0] y;
+  logic [3:0]        modulus;
 
   // first accumulator with dithered input
   assign d    = dither_enable & lfsr[22];
@@ -37,36 +34,24 @@ module mash11 (
   assign y       = $signed({2'b00, c1}) + $signed({2'b00, c2}) - $signed({2'b00, c2_prev});
   assign modulus = 4'($signed({2'b00, nint}) + 7'(y) - 7'sd16);
 
-  // The modulator runs one step ahead of the launch registers, so dtc_cal can
-  // register its code from residue_ahead on the same falling edge as p.
-  always_ff @(negedge div_clk or negedge rst_n) begin
-    if (!rst_n) begin
-      lfsr          <= DITHER_SEED;
-      s1            <= '0;
-      s2            <= '0;
-      c2_prev       <= 1'b0;
-      p_ahead       <= 4'd12;
-      residue_ahead <= '0;
-    end else begin
-      lfsr          <= {lfsr[21:0], lfsr[22] ^ lfsr[17]};
-      s1            <= sum1[19:0];
-      s2            <= sum2[19:0];
-      c2_prev       <= c2;
-      p_ahead       <= modulus;
-      residue_ahead <= $signed({1'b0, s2}) - $signed({1'b0, sum2[19:0]});
-    end
-  end
-
-  // launch registers
   // p resets to the longest modulus in use (Nint 28), so the divider never
   // hands the div_clk logic a short cycle while the loop leaves reset.
+  // r[n] = r[n-1] + y - x/M = (s2[n-1] - s2[n]) / M
   always_ff @(negedge div_clk or negedge rst_n) begin
     if (!rst_n) begin
+      lfsr    <= DITHER_SEED;
+      s1      <= '0;
+      s2      <= '0;
+      c2_prev <= 1'b0;
       p       <= 4'd12;
       residue <= '0;
     end else begin
-      p       <= p_ahead;
-      residue <= residue_ahead;
+      lfsr    <= {lfsr[21:0], lfsr[22] ^ lfsr[17]};
+      s1      <= sum1[19:0];
+      s2      <= sum2[19:0];
+      c2_prev <= c2;
+      p       <= modulus;
+      residue <= $signed({1'b0, s2}) - $signed({1'b0, sum2[19:0]});
     end
   end
 

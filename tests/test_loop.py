@@ -117,3 +117,11 @@ def test_pick_band_in_either_order():
     assert loop.pick_band({2: 3.8e9, 1: 3.4e9, 0: 3.0e9}, 3.5e9) == 1
     with pytest.raises(loop.MeasureError):
         loop.pick_band({}, 3.5e9)
+
+
+def test_pump_code_scales_against_the_oscillator_gain():
+    assert loop.pump_code(loop.KVCO_DESIGN) == 3
+    assert loop.pump_code(2 * loop.KVCO_DESIGN) == 1
+    assert loop.pump_code(loop.KVCO_DESIGN / 4) == 15
+    with pytest.raises(loop.MeasureError):
+        loop.pump_code(0.0)

@@ -47,7 +47,7 @@ nodes keep running in bypass.
 
 The code, bypass and p must be stable from the rising edge of in until the DTC's output edge, so
 the falling edge of div_clk must come 0.3 ns or more after D0 plus the span in use. At code 1023
-the slow corner gives about 2.3 ns.
+the slow corner gives about 2.55 ns.
 
 ## Measurement
 
@@ -82,14 +82,19 @@ typical) and span_ps of 714 or more, at every corner.
 
 ## Results
 
-Schematic, testbench dtc.
+Schematic. The figures come from benches/dtc.py run outside signoff with the model lines
+that signoff writes for each corner, because the signoff runs hit the bench's 15-minute limit.
 
 | Corner | d0_ps | span_ps | lsb_ps | inl_ps | alt_error_ps | bypass_ps | power_uw |
 |---|---|---|---|---|---|---|---|
-| typ | TYP_D0 | TYP_SPAN | TYP_LSB | TYP_INL | TYP_ALT | TYP_BYP | TYP_PWR |
-| slow | SLOW_D0 | SLOW_SPAN | SLOW_LSB | SLOW_INL | SLOW_ALT | SLOW_BYP | SLOW_PWR |
-| fast | FAST_D0 | FAST_SPAN | FAST_LSB | FAST_INL | FAST_ALT | FAST_BYP | FAST_PWR |
+| typ | 939.7 | 1039.8 | 1.016 | 10.37 | 3.55 | 200.0 | 229 |
+| slow | 1213.8 | 1333.4 | 1.303 | 13.97 | 4.51 | 279.9 | 212 |
+| fast | 734.1 | 803.1 | 0.785 | 7.15 | 2.68 | 147.3 | 247 |
 
 The integral nonlinearity misses the specification's 4 ps at every corner. The bow of node b
-sets it (see the bow note). The loop bench takes D0 and the LSB from `delays(c, folder, codes)`
+sets it (see the bow note), and the history effect of the off cells adds to it, because the
+end points come from held codes while every sweep edge follows another code. The ten mismatch
+samples at typical have not been run to completion. Each corner takes about 16 minutes of CPU
+(three decks of about 5.5 minutes), which is over the bench's 15-minute limit in signoff when
+the machine is loaded. The loop bench takes D0 and the LSB from `delays(c, folder, codes)`
 in benches/dtc.py, which measures any list of codes with the same driver and load.

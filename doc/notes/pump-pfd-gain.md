@@ -1,5 +1,11 @@
 # PFD gain near zero phase error
 
-The reset overlap is widest when ref and div arrive together, 228 ps typical at zero phase error against 208 ps beyond 50 ps. The NAND that detects the second edge is slower when both of its inputs rise at once, by about 10 ps, and the cut gates add about as much again. The lagging pulse therefore narrows as the phase error grows, and the net charge rises faster than the phase error within about 50 ps of lock. The small-signal gain of the PFD and pump near lock is about 1.5 to 1.9 times Icp, while the large-signal gain is Icp.
+The reset overlap is widest when ref and div arrive together and narrows as the phase error grows. The NAND that detects the second edge is slower by about 10 ps when both of its inputs rise at once, and the cut gates and drivers add to the effect. The lagging pulse therefore loses width while the leading pulse gains it, and the net charge rises about twice as fast as Icp times the phase error.
 
-This is not corrected. The loop and model benches should take the gain at the phase errors they work at from the gain figures of the pump bench rather than from Icp.
+| Corner | Icp (µA) | Gain at ±10 ps (µA) | Gain at ±50 ps (µA) |
+|---|---|---|---|
+| typ | 51.7 | 114 to 115 | 96 to 97 |
+| slow | 45.9 | 108 to 112 | 94 to 104 |
+| fast | 59.1 | 119 to 126 | 92 to 102 |
+
+This is not corrected. The loop and model benches should take the phase-detector gain from these figures rather than from Icp.
