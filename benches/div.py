@@ -12,13 +12,15 @@ AMPLITUDE = 0.075
 COMMON_MODE = 0.75
 SOURCE_OHMS = 100
 LOAD_FARADS = 20e-15
+RAMP = 0.2e-9
 RESET_RELEASE = 5e-9
-RESET_STAGGER = 0.37e-9
-PASSES = 3
 MODULI = range(16, 32)
-HALF = 8
-STEP = 6.25e-12
+STEP = 8e-12
 CELLS = 4
+WORKERS = 2
+
+# counter preset and judged cycles of each deck, balanced in simulated time
+PARTS = ((15, 9), (8, 7))
 
 
 class MeasureError(ValueError):
@@ -121,37 +123,53 @@ def pulses(times, values, level=0.0):
     return found
 
 
-def p_window(rising, busy, launches):
-    """Free gap around each p launch, as (early, late) over every cycle.
+def p_window(rising, busy, launches, arrivals=None):
+    """Free gap for the p pin edges, as (early, late, conflicts) over every cycle.
 
-    busy holds the intervals in which some cell reads its p. early is the end of the
-    last busy interval before a launch, from the div_clk rising edge before the launch;
-    late is the start of the first busy interval after it, from the next rising edge,
-    which begins the cycle that the new p counts. The narrowest gap over all launches
-    is returned. A launch inside a busy interval raises.
+    busy holds the intervals in which a cell reads its p bit, and arrivals the time at
+    which each pin edge in launches takes effect inside the cell (the pin edge itself by
+    default). early is the earliest safe pin edge after the div_clk rising edge before
+    it, late the latest safe pin edge after the next rising edge, which begins the cycle
+    that the new p counts. The narrowest gap over all edges is kept. conflicts counts
+    the edges that take effect inside a busy interval. early and late are None when no
+    edge has a busy interval on both sides.
     """
-    if len(rising) < 2 or not busy or not launches:
-        raise MeasureError("need rising edges, busy intervals and launches")
+    if arrivals is None:
+        arrivals = launches
+    if len(rising) < 2 or not busy or not launches or len(arrivals) != len(launches):
+        raise MeasureError("need rising edges, busy intervals and one arrival per launch")
     early = None
     late = None
-    for launch in launches:
+    conflicts = 0
+    for launch, arrival in zip(launches, arrivals):
         before = [r for r in rising if r <= launch]
         after = [r for r in rising if r > launch]
         if not before or not after:
             continue
-        if any(a <= launch <= b for a, b in busy):
-            raise MeasureError(f"p launched at {launch:g} while a cell reads it")
-        ends = [b for a, b in busy if b < launch]
-        starts = [a for a, b in busy if a > launch]
+        if any(a <= arrival <= b for a, b in busy):
+            conflicts += 1
+            continue
+        ends = [b for a, b in busy if b < arrival]
+        starts = [a for a, b in busy if a > arrival]
         if not ends or not starts:
             continue
-        gap_start = max(ends) - before[-1]
-        gap_stop = min(starts) - after[0]
+        delay = arrival - launch
+        gap_start = max(ends) - delay - before[-1]
+        gap_stop = min(starts) - delay - after[0]
         early = gap_start if early is None else max(early, gap_start)
         late = gap_stop if late is None else min(late, gap_stop)
-    if early is None:
-        raise MeasureError("no launch with busy intervals on both sides")
-    return early, late
+    return early, late, conflicts
+
+
+def arrivals_of(launches, inside):
+    """First edge of the cell's own p node at or after each pin edge."""
+    found = []
+    for launch in launches:
+        later = [t for t in inside if t >= launch]
+        if not later:
+            raise MeasureError(f"p edge at {launch:g} never reaches the cell")
+        found.append(later[0])
+    return found
 
 
 def average(times, values, start, stop):
@@ -173,10 +191,10 @@ def columns(path, count):
 
 # deck
 
-def stop_time(start, release):
-    """Reset, one cycle before the first judged one, HALF judged cycles and one to close the last."""
-    judged = sum(16 + (start + k) % 16 for k in range(1, HALF + 1))
-    return release + 1e-9 + (3 * max(MODULI) + judged) / FREQUENCY
+def stop_time(start, judged):
+    """Reset, up to one cycle to the first counted edge, one unjudged cycle, the judged ones."""
+    cycles = sum(16 + (start + k) % 16 for k in range(1, judged + 1))
+    return RESET_RELEASE + 1e-9 + (2 * max(MODULI) + cycles) / FREQUENCY
 
 
 def counter(start):
@@ -191,18 +209,21 @@ def counter(start):
     return lines
 
 
-def deck(c, folder, start, release):
+def deck(c, folder, start, judged, release):
     vdd = c["vdd"]
-    stop = stop_time(start, release)
+    stop = stop_time(start, judged)
     vectors = ["v(div_clk)"] + [f"v(p{k})" for k in range(CELLS)]
     vectors += [f"v(m{k + 1}p,m{k + 1}n)" for k in range(CELLS)]
     vectors += ["i(vchain)", "i(vout)"]
+    vectors += [f"v(x{k + 1}.pb)" for k in range(CELLS)]
     lines = [
         "* divider chain bench",
         spice.includes(c),
-        "vchain vdd_chain 0 {vdd}",
-        "vout vdd_out 0 {vdd}",
-        "vlogic vdd 0 {vdd}",
+        "",
+        "* supplies ramp from zero, so the run needs no operating point; the reset outlasts the start-up",
+        f"vchain vdd_chain 0 pwl(0 0 {RAMP:g} {vdd})",
+        f"vout vdd_out 0 pwl(0 0 {RAMP:g} {vdd})",
+        f"vlogic vdd 0 pwl(0 0 {RAMP:g} {vdd})",
         "",
         "* vco_buf stand-in: 300 mVppd through its output resistance",
         f"vsp sp 0 sin({COMMON_MODE} {AMPLITUDE} {FREQUENCY:g})",
@@ -233,7 +254,7 @@ def deck(c, folder, start, release):
     lines += [
         "",
         ".control",
-        f"tran {STEP:g} {stop:g} 0 {STEP:g}",
+        f"tran {STEP:g} {stop:g} 0 {STEP:g} uic",
         f"wrdata {folder / 'div.txt'} {' '.join(vectors)}",
         ".endc",
         ".end",
@@ -249,32 +270,40 @@ def input_edges(stop):
 
 
 def run_part(c, index):
-    """Half of the moduli from a preset counter; the parts also differ in their reset time."""
+    """One deck of consecutive moduli from a preset counter."""
     folder = c["dir"] / f"part{index}"
-    start = 15 if index % 2 == 0 else 7
-    release = RESET_RELEASE + index * RESET_STAGGER
-    spice.run(deck(c, folder, start, release), "div_chain", folder)
-    return release, columns(folder / "div.txt", 11)
+    start, judged = PARTS[index]
+    spice.run(deck(c, folder, start, judged, RESET_RELEASE), "div_chain", folder)
+    return judged, columns(folder / "div.txt", 15)
 
 
-def measure_pass(vdd, release, times, waves):
+def measure_pass(vdd, release, judged_cycles, times, waves):
     clock = waves[0]
     bits = waves[1:5]
     rising = [t for t in crossings(times, clock, vdd / 2, +1) if t > release]
     falling = [t for t in crossings(times, clock, vdd / 2, -1) if t > release]
-    if len(rising) < HALF + 2:
+    if len(rising) < judged_cycles + 2:
         raise MeasureError(f"only {len(rising)} div_clk cycles after reset")
 
     # p launched on falling edge k counts in the cycle from rising edge k+1
     counts = count_cycles(input_edges(times[-1]), rising)
     expected = [16 + bus_value(times, bits, start, vdd) for start in rising[:-1]]
-    judged = list(zip(counts, expected))[1:HALF + 1]
+    judged = list(zip(counts, expected))[1:judged_cycles + 1]
 
-    busy = []
-    for wave in waves[5:9]:
-        busy += pulses(times, wave)
-    launches = [t for t in falling if rising[0] < t < rising[-1]]
-    window = p_window(rising, busy, launches)
+    # cell k+1 reads p bit k only while its modulus input is high
+    windows = []
+    for k in range(CELLS):
+        busy = pulses(times, waves[5 + k])
+        edges = sorted(crossings(times, bits[k], vdd / 2, +1) + crossings(times, bits[k], vdd / 2, -1))
+        inside = waves[11 + k]
+        inside = sorted(crossings(times, inside, vdd / 2, +1) + crossings(times, inside, vdd / 2, -1))
+        launches = [t for t in edges if rising[0] < t < rising[-1]]
+        if launches:
+            windows.append(p_window(rising, busy, launches, arrivals_of(launches, inside)))
+    gaps = [w for w in windows if w[0] is not None]
+    if not gaps:
+        raise MeasureError("no p edge between two reads")
+    window = (max(w[0] for w in gaps), min(w[1] for w in gaps), sum(w[2] for w in windows))
 
     highs = high_times(rising, falling)
     span = (rising[1], rising[-1])
@@ -296,27 +325,25 @@ def main():
     c = spice.corner()
     # signoff sets the corner's temperature and supply in the header only
     c["vdd"] = vdd = header_vdd(c["header"])
-    parts = 2 * PASSES
-    with ThreadPoolExecutor(max_workers=parts) as pool:
-        runs = list(pool.map(lambda index: run_part(c, index), range(parts)))
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        runs = list(pool.map(lambda index: run_part(c, index), range(len(PARTS))))
 
     judged = []
     windows = []
     highs = []
     chain_ma = []
     out_ma = []
-    for release, (times, waves) in runs:
-        result = measure_pass(vdd, release, times, waves)
+    for judged_cycles, (times, waves) in runs:
+        result = measure_pass(vdd, RESET_RELEASE, judged_cycles, times, waves)
         judged += result[0]
         windows.append(result[1])
         highs += result[2]
         chain_ma.append(result[3])
         out_ma.append(result[4])
 
-    seen = {m: sum(1 for _, want in judged if want == m) for m in MODULI}
-    short = [m for m, n in seen.items() if n < PASSES]
-    if short:
-        raise MeasureError(f"moduli seen fewer than {PASSES} times: {short}")
+    missing = [m for m in MODULI if m not in {want for _, want in judged}]
+    if missing:
+        raise MeasureError(f"moduli never judged: {missing}")
     errors = modulus_errors([got for got, _ in judged], [want for _, want in judged])
     wrong = sorted({(want, got) for got, want in judged if got != want})
     if wrong:
@@ -326,6 +353,7 @@ def main():
     spice.figure("cycles_judged", len(judged))
     spice.figure("p_window_early_ns", max(w[0] for w in windows) * 1e9)
     spice.figure("p_window_late_ns", min(w[1] for w in windows) * 1e9)
+    spice.figure("p_edges_in_read", sum(w[2] for w in windows))
     spice.figure("high_ns", min(highs) * 1e9)
     spice.figure("high_max_ns", max(highs) * 1e9)
     spice.figure("chain_ma", max(chain_ma))

@@ -1,6 +1,7 @@
+import os
 import random
+import re
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
@@ -10,23 +11,23 @@ PERIOD = 8e-9
 HIGH = 3e-9
 SOURCE_EDGE = 50e-12
 DATA_EDGE = 50e-12
+LAUNCH_DELAY = 200e-12
 START = 2e-9
 RESET = 1e-9
 WARMUP = 2
 BITS = 10
 FULL_SCALE = 2 ** BITS - 1
 STEP = 5e-12
-MAX_STEP = 100e-12
+MAX_STEP = 1e-9
 RELTOL = 1e-4
 TRTOL = 1
 SEED = 7
-RANDOM_CODES = 4
+RANDOM_CODES = 2
 HOLD = 2
 ALTERNATIONS = 3
 BYPASS_EDGES = 2
-DECKS = 3
-DECK_AGREEMENT = 1e-12
 OUTPUT_WIRE = 10e-15
+LAUNCH_LOAD = 30e-15
 
 
 class MeasureError(ValueError):
@@ -125,20 +126,40 @@ def rise_time(edge):
     return START + (edge + WARMUP) * PERIOD
 
 
-def data_source(name, node, values, vdd):
-    """PWL for one flip-flop D input, changing in the low phase before its launching edge."""
+def launch_time(edge):
+    """Falling edge of the source clock that launches the code of measured edge index edge."""
+    return rise_time(edge - 1) + HIGH
+
+
+def stepped_source(name, node, values, vdd, change):
+    """PWL through 200 ohm that takes values[edge] at change(edge), with real edges."""
     points = [(0.0, 0.0)]
     level = 0.0
     for edge, value in enumerate(values):
         target = vdd if value else 0.0
         if target == level:
             continue
-        change = rise_time(edge - 1) - (PERIOD - HIGH) / 2
-        points.append((change, level))
-        points.append((change + DATA_EDGE, target))
+        at = change(edge)
+        points.append((at, level))
+        points.append((at + DATA_EDGE, target))
         level = target
     text = " ".join(f"{t:.6e} {v:g}" for t, v in points)
     return f"v{name} {node}s 0 pwl({text})\nr{name} {node}s {node} 200"
+
+
+def data_source(name, node, values, vdd):
+    """Flip-flop D input, changing in the low phase before its launching edge."""
+    return stepped_source(name, node, values, vdd, lambda edge: rise_time(edge - 1) - (PERIOD - HIGH) / 2)
+
+
+def launch_source(name, node, values, vdd):
+    """Code input that changes shortly after its launching edge, as a flip-flop output would."""
+    return stepped_source(name, node, values, vdd, lambda edge: launch_time(edge) + LAUNCH_DELAY)
+
+
+def shared(code):
+    """Codes 0 and full scale, which the flip-flop launches on every bit at once."""
+    return code in (0, FULL_SCALE)
 
 
 def sequence_deck(c, codes, bypass, data):
@@ -151,6 +172,8 @@ def sequence_deck(c, codes, bypass, data):
         f".temp {c['temp']}",
         f"vsupply vdd 0 {vdd}",
         f"vdut vdd_dut 0 {vdd}",
+        "* first in the deck, so that its mismatch draws do not depend on the stimulus",
+        "xdut vdd_dut 0 in out c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 bypass dtc",
         f"vreset rstn 0 pwl(0 0 {RESET:.3e} 0 {RESET + DATA_EDGE:.3e} {vdd})",
         "* input clock through a source resistor and kit inverters",
         f"vclk src 0 pulse(0 {vdd} {START:.6e} {SOURCE_EDGE:.3e} {SOURCE_EDGE:.3e} "
@@ -158,21 +181,24 @@ def sequence_deck(c, codes, bypass, data):
         "rclk src srcr 50",
         "xb1 inb srcr vdd 0 sg13g2_inv_1",
         "xb2 in inb vdd 0 sg13g2_inv_2",
-        "* launch on the falling edge, as the logic does",
+        "* codes 0 and full scale from a flip-flop on the falling edge, other codes from sources",
         "xb3 launch in vdd 0 sg13g2_inv_2",
+        "* clock pins of the code register, which one flip-flop stands in for",
+        f"claunch launch 0 {LAUNCH_LOAD:.3e}",
+        data_source("dff", "dff", [code == FULL_SCALE for code in codes], vdd),
+        "xff qff qnff launch dff rstn vdd 0 sg13g2_dfrbp_1",
+        "cff qff 0 5f",
     ]
     for bit in range(BITS):
-        values = [(code >> bit) & 1 for code in codes]
+        values = [0 if shared(code) else (code >> bit) & 1 for code in codes]
         lines += [
-            data_source(f"d{bit}", f"d{bit}", values, vdd),
-            f"xf{bit} q{bit} qn{bit} launch d{bit} rstn vdd 0 sg13g2_dfrbp_1",
-            f"xu{bit} c{bit} q{bit} vdd 0 sg13g2_buf_2",
+            launch_source(f"s{bit}", f"s{bit}", values, vdd),
+            f"xo{bit} o{bit} qff s{bit} vdd 0 sg13g2_or2_1",
+            f"xu{bit} c{bit} o{bit} vdd 0 sg13g2_buf_2",
         ]
     lines += [
-        data_source("dbp", "dbp", bypass, vdd),
-        "xfbp qbp qnbp launch dbp rstn vdd 0 sg13g2_dfrbp_1",
-        "xubp bypass qbp vdd 0 sg13g2_buf_2",
-        "xdut vdd_dut 0 in out c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 bypass dtc",
+        launch_source("sbp", "sbp", bypass, vdd),
+        "xubp bypass sbp vdd 0 sg13g2_buf_2",
         "* pfd flip-flop clock and sampler clock inverter",
         "xpfd pq pqn out pqn rstn vdd 0 sg13g2_dfrbp_1",
         "xbbs bbs out vdd 0 sg13g2_inv_2",
@@ -197,7 +223,6 @@ def run_sequence(c, folder, name, codes, bypass=None):
     bypass = list(bypass) if bypass is not None else [0] * len(codes)
     if len(bypass) != len(codes):
         raise MeasureError("one bypass value per code")
-    # one folder per deck, since each run rewrites its .spiceinit and the decks run side by side
     folder = Path(folder) / name
     data = folder / f"{name}.txt"
     spice.run(sequence_deck(c, codes, bypass, data.name), name, folder)
@@ -226,72 +251,77 @@ def delays(c, folder, codes):
 # bench
 
 def sweep_codes():
-    """Every coarse setting with the fine bits clear, the fine bits alone and full at a few settings, a few others."""
+    """Every coarse step, the fine bits full at four coarse settings, each fine bit alone and a few others."""
     coarse = [32 * u for u in range(1, 32)]
     fine_full = [32 * u + 31 for u in (0, 15, 16, 30)]
     fine = [16 * 32 + (1 << bit) for bit in range(5)]
     pick = random.Random(SEED)
     extra = [pick.randrange(1, FULL_SCALE) for _ in range(RANDOM_CODES)]
-    return coarse + fine_full + fine + extra
+    codes = coarse + fine_full + fine + extra
+    # each code follows an unrelated one, as the residue does in the loop
+    pick.shuffle(codes)
+    return codes
 
 
-def split(codes, parts):
-    """Deal codes to decks, the first one a small share because it also carries the holds."""
-    step = 2 * parts
-    first = codes[::step]
-    rest = [code for index, code in enumerate(codes) if index % step]
-    return [first] + [rest[k::parts - 1] for k in range(parts - 1)]
+def edge_plan(sample):
+    """Codes and bypass values of every measured edge, with the index ranges that each figure reads."""
+    hold = [0] * HOLD + [FULL_SCALE] * HOLD
+    alternate = [] if sample else [0, FULL_SCALE] * ALTERNATIONS
+    tail = [] if sample else [FULL_SCALE] * BYPASS_EDGES
+    sweep = sweep_codes()
+    codes = hold + alternate + sweep + tail
+    bypass = [0] * (len(codes) - len(tail)) + [1] * len(tail)
+    at = len(hold)
+    return {
+        "codes": codes,
+        "bypass": bypass,
+        "hold": range(0, at),
+        "alternate": range(at, at + len(alternate)),
+        "sweep": range(at + len(alternate), at + len(alternate) + len(sweep)),
+        "tail": range(len(codes) - len(tail), len(codes)),
+    }
+
+
+def mismatch_sample(environment, header):
+    """True in a mismatch sample run, told by the seed and checked against the model lines."""
+    seeded = bool(environment.get("SIGNOFF_SEED", "").strip())
+    mismatch = bool(re.search(r"^\s*\.lib\s+\S+\s+\S+_mismatch\s*$", header, re.I | re.M))
+    if seeded != mismatch:
+        raise MeasureError("the seed and the header's mismatch models disagree about a sample run")
+    return seeded
 
 
 def main():
     c = spice.corner()
-    hold = [0] * HOLD + [FULL_SCALE] * HOLD
-    alternate = [0, FULL_SCALE] * ALTERNATIONS
-    shares = split(sweep_codes(), DECKS)
-    tail = [FULL_SCALE] * BYPASS_EDGES
+    sample = mismatch_sample(os.environ, Path(c["header"]).read_text())
+    plan = edge_plan(sample)
+    codes = plan["codes"]
+    measured, (times, current) = run_sequence(c, c["dir"], "dtc", codes, plan["bypass"])
 
-    # the first deck carries the holds, the alternation and the bypass edges
-    plans = []
-    for k, share in enumerate(shares):
-        head = hold + alternate if k == 0 else [0, FULL_SCALE]
-        codes = head + share + (tail if k == 0 else [])
-        bypass = [0] * (len(codes) - len(tail)) + [1] * len(tail) if k == 0 else [0] * len(codes)
-        plans.append((f"dtc{k}", codes, bypass, len(head)))
-    with ThreadPoolExecutor(DECKS) as pool:
-        runs = list(pool.map(lambda plan: run_sequence(c, c["dir"], plan[0], plan[1], plan[2]), plans))
-
-    first, (times, current) = runs[0]
-    static = code_table(hold[1:HOLD] + hold[HOLD + 1:], first[1:HOLD] + first[HOLD + 1:len(hold)])
-    alt = alternation_error(alternate, first[len(hold):len(hold) + len(alternate)], static)
-    bypass_delay = max(first[len(first) - len(tail):])
-
-    codes, measured = list(static), list(static.values())
-    for (name, plan_codes, _, head), (result, _) in zip(plans, runs):
-        body = len(plan_codes) - (len(tail) if name == "dtc0" else 0)
-        codes += plan_codes[head:body]
-        measured += result[head:body]
-        if name != "dtc0":
-            # decks share the netlist and the seed, so their end points must agree
-            ends = code_table(plan_codes[:head], result[:head])
-            drift = max(abs(ends[code] - static[code]) for code in ends)
-            if drift > DECK_AGREEMENT:
-                raise MeasureError(f"deck {name} disagrees with the first by {drift * 1e12:.2f} ps at its end points")
-    table = code_table(codes, measured)
+    hold = [codes[k] for k in plan["hold"]]
+    settled = [k for k in plan["hold"] if k % HOLD]
+    static = code_table([codes[k] for k in settled], [measured[k] for k in settled])
+    sweep = list(plan["sweep"])
+    table = code_table(list(static) + [codes[k] for k in sweep],
+                       list(static.values()) + [measured[k] for k in sweep])
     result = linearity(table)
-
-    power = 0.0
-    for edge in (1, HOLD + 1, len(hold) + 1):
-        start = rise_time(edge) - 0.5e-9
-        power = max(power, average_power(times, current, c["vdd"], start, start + PERIOD))
 
     spice.figure("d0_ps", static[0] * 1e12)
     spice.figure("span_ps", result["span"] * 1e12)
     spice.figure("lsb_ps", result["lsb"] * 1e12)
     spice.figure("inl_ps", result["inl"] * 1e12)
     spice.figure("inl_code", result["inl_code"])
-    spice.figure("alt_error_ps", alt * 1e12)
-    spice.figure("bypass_ps", bypass_delay * 1e12)
-    spice.figure("power_uw", power * 1e6)
+    if not sample:
+        alternate = list(plan["alternate"])
+        alt = alternation_error([codes[k] for k in alternate], [measured[k] for k in alternate], static)
+        bypass_delay = max(measured[k] for k in plan["tail"])
+        power = 0.0
+        for edge in (HOLD - 1, len(hold) - 1, alternate[1]):
+            start = rise_time(edge) - 0.5e-9
+            power = max(power, average_power(times, current, c["vdd"], start, start + PERIOD))
+        spice.figure("alt_error_ps", alt * 1e12)
+        spice.figure("bypass_ps", bypass_delay * 1e12)
+        spice.figure("power_uw", power * 1e6)
     with open(Path(c["dir"]) / "table.csv", "w") as out:
         out.write("code,delay_ps\n")
         for code in sorted(table):

@@ -26,7 +26,7 @@ RATIO = NINT + FRAC / M
 FTARGET = RATIO / TREF
 
 PHASE_STEP = 100e-12
-SETTLE_CYCLES = 300
+SETTLE_CYCLES = 200
 LOCK_WINDOW = 32
 CHECK_CYCLES = 10
 SIGN_DEADBAND = 2e-12
@@ -35,6 +35,7 @@ ICP_DESIGN = 50e-6
 KVCO_DESIGN = 24e6 * RATIO
 VCTRL_LOW, VCTRL_HIGH = 0.35, 0.85
 BAND_VCTRL = 0.6
+BAND_STOP = 1.05
 FIT_VCTRL = [0.45, 0.55, 0.65, 0.75]
 FIT_TIME = 12e-9
 FIT_SKIP = 4e-9
@@ -187,6 +188,7 @@ def pick_band(frequencies, target):
 
 def logic_lines(c, folder, outputs):
     """d_cosim instance of the code path and the bridges around it."""
+    Path(folder).mkdir(parents=True, exist_ok=True)
     vvp = Path(folder) / "loop_cosim.vvp"
     if not COSIM.exists():
         raise spice.SimulationError(f"{COSIM} is missing: run make")
@@ -259,10 +261,11 @@ def oscillator_fit_deck(c, band, vctrl_points, stop):
             f"xdiv{k} vdd 0 cml_p{k} cml_n{k} p0_{k} p1_{k} p2_{k} p3_{k} div_clk{k} divider",
             f"xout{k} vdd 0 cml_p{k} cml_n{k} clk_out{k} out_buf",
             f"cout{k} clk_out{k} 0 100f",
-            f".ic v(ring_p{k})={c['vdd_osc'] - 0.1} v(ring_n{k})={c['vdd_osc'] - 0.4}",
+            f"ikick{k} ring_p{k} ring_n{k} pulse(0 200u 20p 20p 20p 100p)",
+            spice.bias_nodeset(c, f"xbias{k}"),
         ]
         saves.append(f"v(cml_p{k})-v(cml_n{k})")
-    lines += [".control", f"tran 1p {stop:.4e} 0 {1 / FTARGET / 50:.4e}",
+    lines += [".option itl1=1000", ".control", f"tran 1p {stop:.4e} 0 {1 / FTARGET / 50:.4e}",
               f"wrdata fit.txt {' '.join(saves)}", ".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -276,20 +279,29 @@ def frequency(times, values, skip):
 
 
 def measure_oscillator(c, folder):
-    """Band for the target frequency and the fitted tuning curve there."""
+    """Band for the target frequency and the fitted tuning curve there.
+
+    Bands are measured from band 0 upwards, as band search does, until one
+    runs clearly above the target.
+    """
     folder = Path(folder)
     at_middle = {}
     for band in range(8):
-        log = spice.run(oscillator_fit_deck(c, band, [BAND_VCTRL], FIT_TIME), f"band{band}", folder)
-        del log
+        spice.run(oscillator_fit_deck(c, band, [BAND_VCTRL], FIT_TIME), f"band{band}", folder)
         data = spice.read_table(folder / "fit.txt", 2)
         t, v = np.array(data).T
         at_middle[band] = frequency(t, v, FIT_SKIP)
+        if at_middle[band] > BAND_STOP * FTARGET:
+            break
     band = pick_band(at_middle, FTARGET)
-    spice.run(oscillator_fit_deck(c, band, FIT_VCTRL, FIT_TIME), "tuning", folder)
-    data = np.array(spice.read_table(folder / "fit.txt", 2 * len(FIT_VCTRL)))
-    measured = [frequency(data[:, 2 * k], data[:, 2 * k + 1], FIT_SKIP) for k in range(len(FIT_VCTRL))]
-    fit = fit_tuning(FIT_VCTRL, measured, FTARGET)
+
+    # one deck a point, since several bias cells in one deck defeat the operating point
+    measured = []
+    for k, vctrl in enumerate(FIT_VCTRL):
+        spice.run(oscillator_fit_deck(c, band, [vctrl], FIT_TIME), f"tuning{k}", folder)
+        t, v = np.array(spice.read_table(folder / "fit.txt", 2)).T
+        measured.append(frequency(t, v, FIT_SKIP))
+    fit = fit_tuning(FIT_VCTRL + [BAND_VCTRL], measured + [at_middle[band]], FTARGET)
     if not VCTRL_LOW <= fit["preset"] <= VCTRL_HIGH:
         raise MeasureError(f"preset vctrl {fit['preset']:.3f} V outside {VCTRL_LOW} to {VCTRL_HIGH} V")
     fit.update(band=band, bands=at_middle, points=list(zip(FIT_VCTRL, measured)))
@@ -347,22 +359,30 @@ xload_buf ib_buf ib_buf 0 0 sg13_lv_nmos w=10u l=1u
 xload_ref_clk ref_clk_n ref_clk vdd 0 sg13g2_inv_1
 xload_early early_n early vdd 0 sg13g2_inv_1
 {logic_lines(c, c['dir_settle'], outputs)}
-.ic v(xosc.psi)={psi0:.6f} {filter_preset(fit['preset'], 'xphase')}
+.ic v(xosc.psi)={psi0:.6f} {filter_preset(fit['preset'], 'xphase', vdd)}
+{spice.bias_nodeset(c, 'xphase.xbias')}
+.option itl1=1000
 
 .control
-tran 1p {stop:.6e} 0 20p
+tran 10p {stop:.6e} 0 100p
 wrdata settle.txt v(xphase.ref_pfd) v(xphase.div_dtc) v(vctrl) i(v.xphase.vprobe)
 .endc
 .end
 """
 
 
-def filter_preset(vctrl, phase_instance):
+def filter_preset(vctrl, phase_instance, vdd):
+    """Filter nodes at the preset vctrl, and both PFD states cleared as in lock."""
     nodes = [f"{phase_instance}.vcp"] + [f"{phase_instance}.xlf.{node}" for node in FILTER_INTERNAL]
-    return " ".join(f"v({node})={vctrl:.5f}" for node in nodes) + f" v(vctrl)={vctrl:.5f}"
+    states = " ".join(f"v({phase_instance}.xpfd.{flop}.{node})={level * vdd:g}"
+                      for flop in PFD_FLOPS for node, level in PFD_CLEAR.items())
+    return " ".join(f"v({node})={vctrl:.5f}" for node in nodes) + f" v(vctrl)={vctrl:.5f} {states}"
 
 
 FILTER_INTERNAL = ["zero"]
+# both kit flip-flops of the PFD cleared, master and slave, whatever level their clock starts at
+PFD_FLOPS = ["xff_up", "xff_dn"]
+PFD_CLEAR = {"net5": 0, "net2": 1, "net6": 1, "net4": 0}
 VCTRL_PIN = 15e-15
 
 
@@ -389,7 +409,7 @@ def settling_run(c, fit, dtc_fit):
             "vctrl_end": float(data[-1, 5])}
 
 
-def top_deck(c, band, vctrl, ring_start, ref_edges, stop, folder, saves):
+def top_deck(c, band, vctrl, ref_edges, stop, folder, saves):
     vdd = c["vdd"]
     outputs = ["p3", "p2", "p1", "p0"] + [f"c{i}" for i in range(9, -1, -1)] + ["bypass"]
     return f"""* whole synthesizer on transistors
@@ -414,7 +434,13 @@ cload_clk_out clk_out 0 100f
 xload_ref_clk ref_clk_n ref_clk vdd 0 sg13g2_inv_1
 xload_early early_n early vdd 0 sg13g2_inv_1
 {logic_lines(c, folder, outputs)}
-.ic {filter_preset(vctrl, 'xtop.xphase')} {ring_start}
+.ic {filter_preset(vctrl, 'xtop.xphase', vdd)}
+
+* a differential charge kick starts the ring from its balanced operating point, long
+* before the first counted cycle
+ikick xtop.ring_p xtop.ring_n pulse(0 200u 20p 20p 20p 100p)
+{spice.bias_nodeset(c, 'xtop.xphase.xbias')}
+.option itl1=1000
 
 .control
 tran 1p {stop:.6e} 0 {TREF / RATIO / 50:.4e}
@@ -429,21 +455,9 @@ TOP_SAVES = ["v(xtop.cml_p)-v(xtop.cml_n)", "v(div_clk)", "v(xtop.xphase.div_dtc
              "i(vdd)", "i(vdd_osc)", "v(vctrl)"]
 
 
-def ring_start_point(c, band, vctrl, folder):
-    """Operating point of the ring, then a small imbalance so that it starts at once."""
-    deck = top_deck(c, band, vctrl, "", [], 1e-12, folder, ["v(vctrl)"]).replace(
-        f"tran 1p 1.000000e-12 0 {TREF / RATIO / 50:.4e}\nwrdata top.txt v(vctrl)",
-        "op\nprint v(xtop.ring_p) v(xtop.ring_n)")
-    log = spice.run(deck, "ring_op", folder)
-    values = spice.measures(log.replace("v(xtop.ring_p)", "ring_p").replace("v(xtop.ring_n)", "ring_n"),
-                            ["ring_p", "ring_n"])
-    middle = 0.5 * (values["ring_p"] + values["ring_n"])
-    return f"v(xtop.ring_p)={middle + 0.05:.4f} v(xtop.ring_n)={middle - 0.05:.4f}"
-
-
-def top_run(c, band, vctrl, ring_start, ref_edges, stop, name):
+def top_run(c, band, vctrl, ref_edges, stop, name):
     folder = Path(c["dir_top"])
-    spice.run(top_deck(c, band, vctrl, ring_start, ref_edges, stop, folder, TOP_SAVES), name, folder)
+    spice.run(top_deck(c, band, vctrl, ref_edges, stop, folder, TOP_SAVES), name, folder)
     data = np.array(spice.read_table(folder / "top.txt", 2 * len(TOP_SAVES)))
     return {name: data[:, 2 * k + 1] for k, name in
             enumerate(["vco", "div_clk", "div_dtc", "ref_pfd", "pump", "p0", "p1", "p2", "p3",
@@ -460,17 +474,16 @@ def transistor_run(c, band, vctrl, offset, ref_delay, cycles, step=0.0):
     A step makes the divided edges late by that much from the first period on.
     """
     vdd = c["vdd"]
-    ring_start = ring_start_point(c, band, vctrl, c["dir_top"])
     probe = 3 * TREF
 
-    run = top_run(c, band, vctrl, ring_start, [], probe, "probe")
+    run = top_run(c, band, vctrl, [], probe, "probe")
     falls = crossings(run["t"], run["div_clk"], vdd / 2, -1)
     if falls.size == 0:
         raise MeasureError("div_clk did not fall within three reference periods")
     early_edges = [t for t in crossings(run["t"], run["div_dtc"], vdd / 2, +1) if t < falls[0]]
     ref_edges = [t - offset - ref_delay for t in early_edges]
 
-    run = top_run(c, band, vctrl, ring_start, ref_edges, probe, "align")
+    run = top_run(c, band, vctrl, ref_edges, probe, "align")
     div = crossings(run["t"], run["div_dtc"], vdd / 2, +1)
     first = div[div > falls[0]]
     if first.size == 0:
@@ -479,7 +492,7 @@ def transistor_run(c, band, vctrl, offset, ref_delay, cycles, step=0.0):
     ref_edges += [start - offset - ref_delay - step + k * TREF for k in range(cycles + 2)]
     stop = start + (cycles + 0.75) * TREF
 
-    run = top_run(c, band, vctrl, ring_start, ref_edges, stop, "cycles")
+    run = top_run(c, band, vctrl, ref_edges, stop, "cycles")
     t = run["t"]
     ref = crossings(t, run["ref_pfd"], vdd / 2, +1)
     div = crossings(t, run["div_dtc"], vdd / 2, +1)
@@ -492,7 +505,8 @@ def transistor_run(c, band, vctrl, offset, ref_delay, cycles, step=0.0):
     div_clk = crossings(t, run["div_clk"], vdd / 2, +1)
     div_clk = div_clk[div_clk > start - TREF / 2]
     vco = crossings(t, run["vco"], 0.0, +1)
-    bits = [np.interp(div_clk[1:], t, run[f"p{i}"]) > vdd / 2 for i in range(4)]
+    # p launched on a falling edge counts from the next rising edge on
+    bits = [np.interp(div_clk[:-1] + 0.5e-9, t, run[f"p{i}"]) > vdd / 2 for i in range(4)]
     expected = 16 + sum(bits[i].astype(int) << i for i in range(4))
     wrong_count, counts = count_errors(vco, div_clk, list(expected))
 

@@ -19,7 +19,10 @@ CYCLES = 250
 
 
 def main():
-    source = spice.ROOT / "build/signoff/gaitsynth.sim.loop/spec/loop/typ"
+    runs = sorted((spice.ROOT / "build/signoff/gaitsynth.sim.loop/spec/loop").glob("typ*"))
+    if not runs:
+        raise spice.SimulationError("no typical run of the loop bench: run it first")
+    source = runs[0]
     for name in ("header.spice", "cells.spice"):
         if not (source / name).exists():
             raise spice.SimulationError(f"{source / name} is missing: run the loop bench at typ first")

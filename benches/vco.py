@@ -1,7 +1,6 @@
 """Ring oscillator bench: band plan, gain, output swing, supply currents and drift."""
 
 import math
-import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
@@ -9,19 +8,25 @@ import plot_vco
 import spice
 
 BANDS = list(range(8))
-VCTRLS = [0.35, 0.6, 0.85]
 VLO, VMID, VHI = 0.35, 0.6, 0.85
 LOOP_HZ = 28.5 * 125e6
+FALLBACK_BAND = 4
 COLD, HOT = -40.0, 125.0
 
 SOURCE_OHMS = 10e3
-SETTLE = 10e-9
-CYCLES = 30
 STEPS_PER_CYCLE = 50
 FASTEST_HZ = 5e9
-SLOWEST_HZ = 2e9
-MIN_CYCLES = 20
-SETTLED_PCT = 0.1
+MIN_CYCLES = 10
+SETTLED_PCT = 0.05
+
+# after the kick the frequency creeps for about 12 ns (0.05% still left in band 0 at the slow
+# corner), so the record starts there and holds 12 cycles of the slowest band
+SETTLE = 12e-9
+SLOWEST_HZ = 1.6e9
+CYCLES = 12
+
+# other benches share the machine, in CI as well
+WORKERS = 3
 
 
 def deck(c, band, vctrl, folder, name, temp=None):
@@ -29,12 +34,7 @@ def deck(c, band, vctrl, folder, name, temp=None):
     drive = "\n".join(f"vb{k}_in b{k}_in 0 {c['vdd'] * bit:g}\nxb{k} b{k} b{k}_in vdd 0 sg13g2_buf_2"
                       for k, bit in enumerate(bits))
     temp_line = f".temp {temp:g}" if temp is not None else ""
-    top = c["vdd_osc"]
-    guess = {"gate": top - 0.627, "cascode": top - 0.737, "fold": top - 0.607, "drive_hi": top - 0.561,
-             "nref": 0.428, "core_a": 0.705, "core_b": 0.705, "delta": 0.650, "tail": 0.430,
-             "drive_lo": 0.367, "ref_hi": 0.850, "ref_lo": 0.350, "start": 0.012}
-    nodeset = " ".join(f"v(xbias.{node})={value:.3f}" for node, value in guess.items())
-    nodeset += " v(vlo)=0.35 v(vmid)=0.6 v(vhi)=0.85"
+    nodeset = spice.bias_nodeset(c, "xbias") + " v(vlo)=0.35 v(vmid)=0.6 v(vhi)=0.85"
     stop = SETTLE + CYCLES / SLOWEST_HZ
     step = 1 / (FASTEST_HZ * STEPS_PER_CYCLE)
     return f"""* ring oscillator, band {band}, vctrl {vctrl:g} V
@@ -82,10 +82,11 @@ rl2t l2t 0 1k
 cwp op 0 10f
 cwn on 0 10f
 
-* the bias cell's operating point needs more than the default 100 direct iterations, and the
-* fallback steppers print warnings even when they succeed
-.option itl1=1000
-.nodeset {nodeset}
+* the operating point needs more than 100 direct iterations and gmin steps of 2 rather than 10.
+* with coarser steps it falls through to source stepping at the fast corner, whose warnings can
+* land inside the resistor model's own log lines and then fail the run
+.option itl1=1000 gminfactor=2
+{nodeset}
 
 * differential charge kick to start the ring from its balanced operating point
 ikick rp rn pulse(0 200u 20p 20p 20p 100p)
@@ -204,61 +205,87 @@ def run_all(c, folder, cases):
     """cases: list of (band, vctrl, temp). Runs them one thread each."""
     folder = spice.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    workers = max(1, min(len(cases), os.cpu_count() or 1))
+    workers = max(1, min(len(cases), WORKERS))
     with ThreadPoolExecutor(max_workers=workers) as pool:
         futures = [pool.submit(simulate, c, folder, *case) for case in cases]
         return [future.result() for future in futures]
 
 
-def tuning(c, folder, bands, vctrls):
-    """Frequency in Hz of each band at each vctrl: {band: [f for each vctrl]}."""
-    cases = [(band, vctrl, None) for band in bands for vctrl in vctrls]
-    results = run_all(c, folder, cases)
-    table = {band: [] for band in bands}
-    for (band, _, _), result in zip(cases, results):
-        table[band].append(result["hz"])
-    return table
+def held_bands(ranges, target=LOOP_HZ):
+    """Bands whose range holds the target."""
+    return [band for band, (low, high) in sorted(ranges.items()) if min(low, high) <= target <= max(low, high)]
 
 
-def loop_band(table, vctrls):
-    """Band whose vctrl range holds the loop frequency nearest its centre, else band 4."""
-    best, best_distance = 4, None
-    for band, freqs in table.items():
-        if min(freqs) <= LOOP_HZ <= max(freqs):
-            distance = abs(LOOP_HZ - freqs[vctrls.index(VMID)])
-            if best_distance is None or distance < best_distance:
-                best, best_distance = band, distance
-    return best
+def candidate_bands(ranges, target=LOOP_HZ):
+    """Bands that need a middle point: those holding the target, else the fallback band."""
+    return held_bands(ranges, target) or [FALLBACK_BAND]
 
 
-def write_tuning(path, table, vctrls):
+def loop_band(ranges, middles, target=LOOP_HZ):
+    """Band that holds the target nearest its middle frequency, else the fallback band.
+
+    middles maps each band that holds the target to its frequency at VMID."""
+    held = held_bands(ranges, target)
+    missing = [band for band in held if band not in middles]
+    if missing:
+        raise ValueError(f"bands {missing} hold the target but have no middle frequency")
+    if not held:
+        return FALLBACK_BAND
+    return min(held, key=lambda band: abs(target - middles[band]))
+
+
+def band_step_pct(ranges, band, reference):
+    """Largest frequency step from band to a neighbour at either end of vctrl, in percent of reference."""
+    if band not in ranges or reference <= 0:
+        raise ValueError(f"band {band} has no range or the reference is not positive")
+    steps = []
+    for other in (band - 1, band + 1):
+        if other in ranges:
+            steps += [abs(a - b) for a, b in zip(ranges[band], ranges[other])]
+    if not steps:
+        raise ValueError(f"band {band} has no neighbour")
+    return max(steps) / reference * 100
+
+
+def write_tuning(path, table):
+    """table maps band to {vctrl: Hz}."""
     with open(path, "w") as out:
         out.write("band,vctrl,f_ghz\n")
         for band in sorted(table):
-            for vctrl, hz in zip(vctrls, table[band]):
-                out.write(f"{band},{vctrl:g},{hz / 1e9:.6f}\n")
+            for vctrl in sorted(table[band]):
+                out.write(f"{band},{vctrl:g},{table[band][vctrl] / 1e9:.6f}\n")
 
 
 def main():
     c = spice.corner()
     folder = c["dir"]
 
-    cases = [(band, vctrl, None) for band in BANDS for vctrl in VCTRLS]
-    results = dict(zip(cases, run_all(c, folder, cases)))
-    table = {band: [results[(band, v, None)]["hz"] for v in VCTRLS] for band in BANDS}
-    write_tuning(folder / "tuning.csv", table, VCTRLS)
+    # band ends
+    ends = [(band, vctrl, None) for band in BANDS for vctrl in (VLO, VHI)]
+    results = dict(zip(ends, run_all(c, folder, ends)))
+    ranges = {b: (results[(b, VLO, None)]["hz"], results[(b, VHI, None)]["hz"]) for b in BANDS}
 
-    band = loop_band(table, VCTRLS)
-    drift_cases = [(band, VMID, COLD), (band, VMID, HOT)]
-    cold, hot = run_all(c, folder, drift_cases)
+    # middle of the bands that can hold the loop
+    middle_cases = [(b, VMID, None) for b in candidate_bands(ranges)]
+    results.update(zip(middle_cases, run_all(c, folder, middle_cases)))
+    middles = {b: results[(b, VMID, None)]["hz"] for b, _, _ in middle_cases}
+    table = {b: {VLO: ranges[b][0], VHI: ranges[b][1]} for b in BANDS}
+    for b, hz in middles.items():
+        table[b][VMID] = hz
+    write_tuning(folder / "tuning.csv", table)
 
-    fastest = max(results.values(), key=lambda r: r["hz"])
-    ranges = {b: (min(f), max(f)) for b, f in table.items()}
-    spice.figure("fmin_ghz", min(min(f) for f in table.values()) / 1e9)
-    spice.figure("fmax_ghz", max(max(f) for f in table.values()) / 1e9)
+    # the loop band held from cold to hot, reusing its middle run where the corner sits at either end
+    band = loop_band(ranges, middles)
+    drift_cases = [(band, VMID, temp) for temp in (COLD, HOT) if temp != c["temp"]]
+    results.update(zip(drift_cases, run_all(c, folder, drift_cases)))
+    cold, hot = (results.get((band, VMID, temp), results[(band, VMID, None)]) for temp in (COLD, HOT))
+
+    fastest = max((r for (_, _, temp), r in results.items() if temp is None), key=lambda r: r["hz"])
+    spice.figure("fmin_ghz", min(min(r) for r in ranges.values()) / 1e9)
+    spice.figure("fmax_ghz", max(max(r) for r in ranges.values()) / 1e9)
     spice.figure("overlap_min_pct", overlap_pct(ranges))
     for b in BANDS:
-        spice.figure(f"kvco_b{b}_mhz_per_v", slope(VCTRLS, table[b]) / 1e6)
+        spice.figure(f"kvco_b{b}_mhz_per_v", slope([VLO, VHI], ranges[b]) / 1e6)
     for b in BANDS:
         low, high = ranges[b]
         spice.figure(f"width_b{b}_pct", (high - low) / ((high + low) / 2) * 100)
@@ -267,11 +294,15 @@ def main():
     spice.figure("ring_ma", fastest["ring"] * 1e3)
     spice.figure("buf_ma", fastest["buf"] * 1e3)
 
-    middle = table[band][VCTRLS.index(VMID)]
+    middle = middles[band]
+    drift = (hot["hz"] - cold["hz"]) / ((hot["hz"] + cold["hz"]) / 2) * 100
+    fine = (ranges[band][1] - ranges[band][0]) / middle * 100
+    step = band_step_pct(ranges, band, middle)
     spice.figure("loop_band", band)
-    spice.figure("drift_pct", (hot["hz"] - cold["hz"]) / ((hot["hz"] + cold["hz"]) / 2) * 100)
-    spice.figure("fine_range_pct",
-                 (table[band][VCTRLS.index(VHI)] - table[band][VCTRLS.index(VLO)]) / middle * 100)
+    spice.figure("drift_pct", drift)
+    spice.figure("fine_range_pct", fine)
+    spice.figure("band_step_pct", step)
+    spice.figure("drift_margin_pct", fine - step - abs(drift))
 
     plot_vco.plot(folder / "tuning.png", [folder / "tuning.csv"], [c["name"]])
 

@@ -12,10 +12,8 @@ xc_1d zero vss cap_cmim w=81.6u l=81.6u
 xc_2 vcp vss cap_cmim w=29.4u l=29.4u $ 1.3 pF
 
 * third pole
-* C3 is 0.4 pF with the ring's vctrl pin, taken here as 0.1 pF, so the plate below is 0.3 pF.
-* Resize it when the oscillator's pin capacitance is measured.
 xr_3 vcp vctrl vss rppd w=2u l=77.1u $ 10 kohm
-xc_3 vctrl vss cap_cmim w=14.1u l=14.1u $ 0.3 pF
+xc_3 vctrl vss cap_cmim w=16u l=16u $ 0.385 pF, so C3 is 0.4 pF with the 15 fF ring pin and its route
 cw_vcp vcp vss 10f $ wire to the pump
 
 * force decoder

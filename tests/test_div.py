@@ -103,22 +103,58 @@ def test_p_window_narrowest_over_cycles_both_orders():
     rising = [0.0, 10.0, 20.0, 30.0]
     launches = [5.0, 15.0]
     busy = [(1.0, 2.0), (8.0, 9.0), (12.0, 13.0), (21.0, 22.0)]
-    assert div.p_window(rising, busy, launches) == pytest.approx((3.0, -2.0))
+    assert div.p_window(rising, busy, launches) == pytest.approx((3.0, -2.0, 0))
     busy = [(1.0, 3.0), (11.0, 12.0), (12.0, 12.5), (18.0, 19.0)]
-    assert div.p_window(rising, busy, launches) == pytest.approx((3.0, -2.0))
+    assert div.p_window(rising, busy, launches) == pytest.approx((3.0, -2.0, 0))
 
 
 def test_p_window_reads_after_the_next_edge():
     rising = [0.0, 10.0, 20.0]
     busy = [(1.0, 3.0), (11.0, 13.0)]
-    assert div.p_window(rising, busy, [5.0]) == pytest.approx((3.0, 1.0))
+    assert div.p_window(rising, busy, [5.0]) == pytest.approx((3.0, 1.0, 0))
 
 
-def test_p_window_launch_inside_busy_raises():
+def test_p_window_counts_edges_inside_a_read():
+    rising = [0.0, 10.0, 20.0, 30.0]
+    busy = [(1.0, 3.0), (4.0, 6.0), (11.0, 13.0), (21.0, 23.0)]
+    assert div.p_window(rising, busy, [5.0, 15.0]) == pytest.approx((3.0, 1.0, 1))
+
+
+def test_p_window_counts_from_the_arrival_inside_the_cell():
+    rising = [0.0, 10.0, 20.0, 30.0]
+    busy = [(1.0, 6.0), (11.0, 16.0), (21.0, 26.0)]
+    assert div.p_window(rising, busy, [5.0, 15.0]) == (None, None, 2)
+    early, late, conflicts = div.p_window(rising, busy, [5.0, 15.0], [6.5, 16.5])
+    assert (early, late, conflicts) == pytest.approx((4.5, -0.5, 0))
+
+
+def test_arrivals_of():
+    assert div.arrivals_of([5.0, 15.0], [1.0, 5.4, 15.3, 20.0]) == pytest.approx([5.4, 15.3])
     with pytest.raises(div.MeasureError):
-        div.p_window([0.0, 10.0], [(4.0, 6.0), (12.0, 13.0)], [5.0])
+        div.arrivals_of([5.0, 25.0], [5.4, 15.3])
+
+
+def test_p_window_garbled_raises():
+    assert div.p_window([0.0, 10.0], [(4.0, 6.0), (12.0, 13.0)], [5.0]) == (None, None, 1)
     with pytest.raises(div.MeasureError):
         div.p_window([0.0, 10.0], [], [5.0])
+    with pytest.raises(div.MeasureError):
+        div.p_window([0.0], [(1.0, 2.0)], [5.0])
+    with pytest.raises(div.MeasureError):
+        div.p_window([0.0, 10.0], [(1.0, 2.0)], [5.0], [5.5, 6.0])
+
+
+def test_stop_time_covers_the_judged_cycles():
+    short = div.stop_time(15, 9)
+    long = div.stop_time(8, 7)
+    assert short * div.FREQUENCY > div.RESET_RELEASE * div.FREQUENCY + 2 * 31 + sum(range(16, 25))
+    assert long * div.FREQUENCY > div.RESET_RELEASE * div.FREQUENCY + 2 * 31 + sum(range(25, 32))
+    assert abs(short - long) < 5e-9
+
+
+def test_parts_judge_every_modulus_once():
+    moduli = sorted(16 + (start + k) % 16 for start, judged in div.PARTS for k in range(1, judged + 1))
+    assert moduli == list(div.MODULI)
 
 
 def test_average():

@@ -146,3 +146,65 @@ def test_code_changes_in_the_low_phase_before_its_launch():
         previous_launch = launch - dtc.PERIOD
         assert previous_launch < change < launch - dtc.DATA_EDGE
         assert change == pytest.approx(0.5 * (previous_launch + dtc.rise_time(edge - 1)), abs=1e-15)
+
+
+def source_changes(text):
+    points = text.split("pwl(")[1].split(")")[0].split()
+    times = [float(t) for t in points[0::2]]
+    levels = [float(v) for v in points[1::2]]
+    return [times[i - 1] for i in range(1, len(times)) if levels[i] != levels[i - 1]]
+
+
+def test_launched_code_changes_just_after_the_falling_edge():
+    changes = source_changes(dtc.launch_source("s0", "s0", [0, 1, 1, 0], 1.2))
+    assert len(changes) == 2
+    for change, edge in zip(changes, (1, 3)):
+        falling = dtc.rise_time(edge - 1) + dtc.HIGH
+        assert change == pytest.approx(falling + dtc.LAUNCH_DELAY, abs=1e-15)
+        assert falling < change < dtc.rise_time(edge) - 1e-9
+
+
+def test_flip_flop_carries_only_the_shared_codes():
+    c = {"vdd": 1.2, "temp": 27, "header": "h.spice", "netlist": "n.spice"}
+    deck = dtc.sequence_deck(c, [0, 1023, 5, 0], [0, 0, 0, 1], "out.txt")
+    lines = {line.split()[0]: line for line in deck.splitlines() if line.strip()}
+    assert len(source_changes(lines["vdff"])) == 2
+    assert len(source_changes(lines["vs0"])) == 2
+    assert len(source_changes(lines["vs1"])) == 0
+    assert len(source_changes(lines["vs2"])) == 2
+    assert len(source_changes(lines["vsbp"])) == 1
+    assert deck.index("xdut ") < deck.index("sg13g2_dfrbp_1")
+
+
+def test_edge_plan_keeps_every_coarse_step_and_fine_bit():
+    plan = dtc.edge_plan(sample=False)
+    codes = plan["codes"]
+    sweep = {codes[k] for k in plan["sweep"]}
+    assert {32 * u for u in range(1, 32)} <= sweep
+    assert {512 + (1 << bit) for bit in range(5)} <= sweep
+    assert [codes[k] for k in plan["alternate"]] == [0, 1023] * dtc.ALTERNATIONS
+    assert all(plan["bypass"][k] for k in plan["tail"])
+    assert sum(plan["bypass"]) == dtc.BYPASS_EDGES
+    assert len(codes) == len(plan["bypass"])
+
+
+def test_sample_plan_measures_only_the_transfer():
+    plan = dtc.edge_plan(sample=True)
+    assert len(plan["alternate"]) == 0 and len(plan["tail"]) == 0
+    assert not any(plan["bypass"])
+    assert [plan["codes"][k] for k in plan["sweep"]] == [dtc.edge_plan(False)["codes"][k]
+                                                          for k in dtc.edge_plan(False)["sweep"]]
+
+
+NOMINAL = ".lib /kit/cornerMOSlv.lib mos_tt\n.lib /kit/cornerRES.lib res_typ\n.option seed=1\n"
+SAMPLE = ".lib /kit/cornerMOSlv.lib mos_tt_mismatch\n.lib /kit/cornerRES.lib res_typ_mismatch\n.option seed=3\n"
+
+
+def test_mismatch_sample_from_seed_and_header():
+    assert dtc.mismatch_sample({"SIGNOFF_SEED": "3"}, SAMPLE) is True
+    assert dtc.mismatch_sample({"SIGNOFF_SEED": ""}, NOMINAL) is False
+    assert dtc.mismatch_sample({}, NOMINAL) is False
+    with pytest.raises(MeasureError):
+        dtc.mismatch_sample({"SIGNOFF_SEED": "3"}, NOMINAL)
+    with pytest.raises(MeasureError):
+        dtc.mismatch_sample({}, SAMPLE)

@@ -103,18 +103,50 @@ def test_slope_and_its_errors():
 
 
 def test_loop_band_prefers_the_centred_band():
-    vctrls = [0.35, 0.6, 0.85]
-    table = {3: [3.20e9, 3.45e9, 3.60e9], 4: [3.40e9, 3.58e9, 3.80e9], 5: [3.65e9, 3.85e9, 4.0e9]}
-    assert vco.loop_band(table, vctrls) == 4
-    assert vco.loop_band({0: [2.4e9, 2.5e9, 2.6e9]}, vctrls) == 4
+    ranges = {3: (3.20e9, 3.60e9), 4: (3.40e9, 3.80e9), 5: (3.65e9, 4.0e9)}
+    assert vco.candidate_bands(ranges) == [3, 4]
+    assert vco.loop_band(ranges, {3: 3.45e9, 4: 3.58e9}) == 4
+    assert vco.loop_band(ranges, {3: 3.55e9, 4: 3.61e9}) == 3
+
+
+def test_loop_band_falls_back_when_no_band_holds_the_loop():
+    ranges = {0: (2.4e9, 2.6e9), 1: (2.5e9, 2.9e9)}
+    assert vco.candidate_bands(ranges) == [vco.FALLBACK_BAND]
+    assert vco.loop_band(ranges, {}) == vco.FALLBACK_BAND
+
+
+def test_loop_band_without_a_middle_raises():
+    ranges = {3: (3.20e9, 3.60e9), 4: (3.40e9, 3.80e9)}
+    with pytest.raises(ValueError):
+        vco.loop_band(ranges, {4: 3.58e9})
+
+
+def test_band_step_takes_the_larger_neighbour_and_end():
+    ranges = {1: (2.66e9, 3.38e9), 2: (3.05e9, 3.77e9), 3: (3.45e9, 4.14e9)}
+    # the upper neighbour's low end is 0.40 GHz away, every other step is smaller
+    assert vco.band_step_pct(ranges, 2, 3.46e9) == pytest.approx(0.40 / 3.46 * 100)
+    flipped = {1: (2.60e9, 3.30e9), 2: (3.05e9, 3.77e9), 3: (3.45e9, 4.14e9)}
+    assert vco.band_step_pct(flipped, 2, 3.46e9) == pytest.approx(0.47 / 3.46 * 100)
+    assert vco.band_step_pct(ranges, 3, 3.85e9) == pytest.approx(0.40 / 3.85 * 100)
+
+
+@pytest.mark.parametrize("ranges, band, reference", [
+    ({2: (3.0e9, 3.7e9)}, 2, 3.4e9),
+    ({1: (2.6e9, 3.3e9), 2: (3.0e9, 3.7e9)}, 5, 3.4e9),
+    ({1: (2.6e9, 3.3e9), 2: (3.0e9, 3.7e9)}, 2, 0.0),
+])
+def test_band_step_errors(ranges, band, reference):
+    with pytest.raises(ValueError):
+        vco.band_step_pct(ranges, band, reference)
 
 
 def test_tuning_csv_round_trip(tmp_path):
-    table = {0: [2.4e9, 2.6e9], 1: [2.55e9, 2.8e9]}
+    table = {0: {0.85: 2.6e9, 0.35: 2.4e9}, 1: {0.35: 2.55e9, 0.6: 2.7e9, 0.85: 2.8e9}}
     path = tmp_path / "tuning.csv"
-    vco.write_tuning(path, table, [0.35, 0.85])
+    vco.write_tuning(path, table)
     curves = plot_vco.read_tuning(path)
-    assert curves[1] == [(0.35, 2.55), (0.85, 2.8)]
+    assert curves[0] == [(0.35, 2.4), (0.85, 2.6)]
+    assert curves[1] == [(0.35, 2.55), (0.6, 2.7), (0.85, 2.8)]
     out = tmp_path / "tuning.png"
     plot_vco.plot(out, [path], ["typ"])
     assert 0 < out.stat().st_size < 100_000

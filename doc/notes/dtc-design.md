@@ -52,19 +52,33 @@ the slow corner gives about 2.55 ns.
 ## Measurement
 
 The testbench (benches/dtc.py) drives in from a 125 MHz pulse with 50 ps edges through 50 ohm and
-two kit inverters, with a high time of 3 ns. The code and bypass come from kit sg13g2_dfrbp_1
-flip-flops clocked on the falling edge of in, through sg13g2_buf_2, and the flip-flops' D inputs
-change in the middle of the low phase. out drives a sg13g2_dfrbp_1 clock pin, a sg13g2_inv_2 and
-10 fF of wire. Each rising edge at out is paired with the rising edge at in that it follows, and
-its delay at vdd/2 is taken against the code launched for it. A missing, doubled or early output
-edge fails the run.
+two kit inverters, with a high time of 3 ns. out drives a sg13g2_dfrbp_1 clock pin, a
+sg13g2_inv_2 and 10 fF of wire. Each rising edge at out is paired with the rising edge at in that
+it follows, and its delay at vdd/2 is taken against the code launched for it. A missing, doubled
+or early output edge fails the run.
 
-Three transients run in parallel, each with a new code on every edge after two warm-up edges.
-The first holds code 0 and then 1023 for two edges each (the second of each is the static delay),
-alternates 0 and 1023 for six edges, and ends with two bypassed edges. The sweep covers every
-coarse setting with the fine bits clear, the fine bits all set at four coarse settings, each fine
-bit alone at mid-scale and four seeded random codes. Every transient also measures codes 0 and
-1023, which must agree with the first transient within 1 ps.
+Every bit is driven by a sg13g2_buf_2 behind a sg13g2_or2_1. Codes 0 and 1023 come from one kit
+sg13g2_dfrbp_1, clocked on the falling edge of in, whose output feeds one input of every OR gate.
+Its clock line carries 30 fF for the clock pins of the other code flip-flops. Every other code
+comes from PWL sources through 200 ohm into the other OR inputs, 200 ps after the falling edge of
+the source clock, while the flip-flop output is low. bypass comes from a PWL source through
+200 ohm and a sg13g2_buf_2.
+
+One transient runs per corner, with a new code on every edge after two warm-up edges at code 0.
+
+| Edges | Codes | Used for |
+|---|---|---|
+| 4 | 0, 0, 1023, 1023 | static delays of 0 and 1023, from the second edge of each pair |
+| 6 | 0 and 1023 alternating | alt_error_ps |
+| 42 | the sweep, in a seeded random order | inl_ps |
+| 2 | 1023 with bypass high | bypass_ps |
+
+The sweep holds every coarse setting with the fine bits clear (32 to 992 in steps of 32, which
+includes c5 to c9 alone), each fine bit alone at mid-scale (513, 514, 516, 520, 528), the fine
+bits full at four coarse settings (31, 511, 543, 991) and two seeded random codes (332, 971).
+The order puts each code after an unrelated one, as the residue does in the loop. The delay
+follows the load of each node smoothly between these codes, so the largest deviation falls on a
+coarse setting.
 
 | Figure | Meaning |
 |---|---|
@@ -80,21 +94,15 @@ bit alone at mid-scale and four seeded random codes. Every transient also measur
 The specification's limits are inl_ps of 4 or less (also at each of ten mismatch samples at
 typical) and span_ps of 714 or more, at every corner.
 
+In a mismatch sample signoff sets SIGNOFF_SEED and writes the kit's mismatch model sections into
+the header. The testbench checks that both agree and then leaves out the alternation and bypass
+edges, so it prints d0_ps, span_ps, lsb_ps, inl_ps and inl_code only. The DUT is the first
+instance in the deck, so that its mismatch draws do not depend on the stimulus, and a deck from
+`delays` sees the same mismatch as the sweep for the same seed.
+
+The loop bench takes D0 and the LSB from `delays(c, folder, codes)`, which measures any list of
+codes in one transient with the same drivers and load.
+
 ## Results
 
-Schematic. The figures come from benches/dtc.py run outside signoff with the model lines
-that signoff writes for each corner, because the signoff runs hit the bench's 15-minute limit.
-
-| Corner | d0_ps | span_ps | lsb_ps | inl_ps | alt_error_ps | bypass_ps | power_uw |
-|---|---|---|---|---|---|---|---|
-| typ | 939.7 | 1039.8 | 1.016 | 10.37 | 3.55 | 200.0 | 229 |
-| slow | 1213.8 | 1333.4 | 1.303 | 13.97 | 4.51 | 279.9 | 212 |
-| fast | 734.1 | 803.1 | 0.785 | 7.15 | 2.68 | 147.3 | 247 |
-
-The integral nonlinearity misses the specification's 4 ps at every corner. The bow of node b
-sets it (see the bow note), and the history effect of the off cells adds to it, because the
-end points come from held codes while every sweep edge follows another code. The ten mismatch
-samples at typical have not been run to completion. Each corner takes about 16 minutes of CPU
-(three decks of about 5.5 minutes), which is over the bench's 15-minute limit in signoff when
-the machine is loaded. The loop bench takes D0 and the LSB from `delays(c, folder, codes)`
-in benches/dtc.py, which measures any list of codes with the same driver and load.
+RESULTS

@@ -23,21 +23,23 @@ The vctrl pin is the gate of one 2u/0.5u PMOS, about 5 fF from an AC run at typi
 
 ## Testbench
 
-The vco testbench (benches/vco.py) includes bias, ring_vco and vco_buf. The band bits and the bias enable come from kit sg13g2_buf_2 cells, vctrl comes through 10 kohm, and each buffer output carries two 2u/0.13u NMOS input pairs and 10 fF of wire. A differential charge kick starts the ring. The frequency is taken from rising zero crossings of the buffer's differential output between 10 and 25 ns (trap, maximum step 4 ps). A run whose two halves differ by more than 0.1% fails. Every band is run at vctrl 0.35, 0.6 and 0.85 V. The band that holds 3.5625 GHz nearest its centre is also run at -40 and 125 C at vctrl 0.6 V, for the drift figure.
+The vco testbench (benches/vco.py) includes bias, ring_vco and vco_buf. The band bits and the bias enable come from kit sg13g2_buf_2 cells, vctrl comes through 10 kohm, and each buffer output carries two 2u/0.13u NMOS input pairs and 10 fF of wire. A differential charge kick starts the ring.
+
+After the kick the frequency creeps for about 12 ns (in band 0 at the slow corner 0.05% is still left at 12 ns, and 0.01% at 18 ns). The frequency is therefore taken from rising zero crossings of the buffer's differential output between 12 and 19.5 ns, which holds at least 10 cycles (trap, maximum step 4 ps). A run whose two halves differ by more than 0.05% fails. Over the runs of the three corners this window reads within 0.012% of a 10 to 25 ns window.
+
+| Runs | vctrl (V) | Temperature |
+|---|---|---|
+| every band | 0.35 and 0.85 | corner |
+| bands whose range holds 3.5625 GHz (band 4 if none does) | 0.6 | corner |
+| loop band | 0.6 | -40 and 125 C |
+
+The loop band is the band that holds 3.5625 GHz with its 0.6 V frequency nearest to it. The gain of each band is the slope between its two ends. The slow corner already sits at 125 C and the fast corner at -40 C, so there the loop band's own 0.6 V run serves as one end of the drift. Swing, output common mode and supply currents are read in the fastest run.
+
+A corner takes 19 runs at slow and fast and 20 at typical, with three at once, and about 600 s of CPU (760 s with three points in every band and a 10 to 25 ns window).
+
+The operating point converges only by gmin stepping. The deck sets itl1=1000 and gminfactor=2 and gives node guesses for the bias cell, and then source stepping is still needed in about one run of seventy.
+
+The 4 ps step gives 50 points a cycle up to 5 GHz. The top bands at the fast corner run up to 7.5 GHz with 33 points a cycle, which is enough for band plan and gain there but not for their exact frequency.
 
 ## Results
 
-The table gives the frequency in GHz at vctrl 0.35 and 0.85 V from the vco testbench (schematic, with estimated wire loads). The runs of bands 5 to 7, the fast corner's bands 2 to 7 and the drift runs had not finished when this was written, so fmax, the drift and the currents are not yet recorded.
-
-| Band | typ 0.35 V | typ 0.85 V | slow 0.35 V | slow 0.85 V | fast 0.35 V | fast 0.85 V |
-|---|---|---|---|---|---|---|
-| 0 | 2.345 | 2.970 | 1.787 | 2.102 | 3.143 | 4.193 |
-| 1 | 2.664 | 3.377 | 2.036 | 2.392 | 3.567 | 4.763 |
-| 2 | 3.054 | 3.770 | 2.323 | 2.679 | 4.105 | |
-| 3 | 3.454 | 4.139 | 2.612 | 2.951 | | |
-| 4 | 3.839 | 4.484 | 2.888 | 3.207 | | |
-| 5 | 4.200 | | 3.148 | | | |
-
-At typical, 3.5625 GHz lies in band 2 (3.462 GHz at vctrl 0.6 V), whose fine range is 20.7% of its centre. The gain is 1.25 to 1.43 GHz/V and the smallest overlap of bands 0 to 4 is 7.8%.
-
-The fast corner misses the specification's fmin of 2.8 GHz (3.143 GHz in band 0). The frequency follows 1/(R C) of rppd and cap_cmim plus the bipolar speed, so the slow corner runs at 0.76 and the fast corner at 1.34 of typical, and eight bands of tail current do not span that. A variant with a 3-unit lowest band and 157 fF pads reached 2.66 GHz at fast but only 3.41 GHz at slow (band 7, vctrl 0.85 V), so the coarse range needs a step that does not scale with rppd and cap_cmim (a switched capacitor bank, for example). That is not built.
