@@ -295,8 +295,8 @@ def measure_pass(vdd, release, judged_cycles, times, waves):
     for k in range(CELLS):
         busy = pulses(times, waves[5 + k])
         edges = sorted(crossings(times, bits[k], vdd / 2, +1) + crossings(times, bits[k], vdd / 2, -1))
-        inside = waves[11 + k]
-        inside = sorted(crossings(times, inside, vdd / 2, +1) + crossings(times, inside, vdd / 2, -1))
+        node = waves[11 + k]
+        inside = sorted(crossings(times, node, vdd / 2, +1) + crossings(times, node, vdd / 2, -1))
         launches = [t for t in edges if rising[0] < t < rising[-1]]
         if launches:
             windows.append(p_window(rising, busy, launches, arrivals_of(launches, inside)))

@@ -298,7 +298,6 @@ def main():
     codes = plan["codes"]
     measured, (times, current) = run_sequence(c, c["dir"], "dtc", codes, plan["bypass"])
 
-    hold = [codes[k] for k in plan["hold"]]
     settled = [k for k in plan["hold"] if k % HOLD]
     static = code_table([codes[k] for k in settled], [measured[k] for k in settled])
     sweep = list(plan["sweep"])
@@ -316,7 +315,7 @@ def main():
         alt = alternation_error([codes[k] for k in alternate], [measured[k] for k in alternate], static)
         bypass_delay = max(measured[k] for k in plan["tail"])
         power = 0.0
-        for edge in (HOLD - 1, len(hold) - 1, alternate[1]):
+        for edge in settled + alternate[1:2]:
             start = rise_time(edge) - 0.5e-9
             power = max(power, average_power(times, current, c["vdd"], start, start + PERIOD))
         spice.figure("alt_error_ps", alt * 1e12)

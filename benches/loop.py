@@ -423,7 +423,7 @@ def top_deck(c, band, vctrl, ref_edges, stop, folder, saves):
 vdd vdd 0 {vdd}
 vdd_osc vdd_osc 0 {c['vdd_osc']}
 {reference_source(c, ref_edges, stop)}
-vrst rst_n 0 {vdd}
+vrst rst_n 0 pwl(0 0 0.5n 0 0.55n {vdd})
 {fixed_controls(c, band)}
 
 xtop vdd vdd_osc 0 ref_in clk_out vctrl early ref_clk div_clk
@@ -483,7 +483,8 @@ def transistor_run(c, band, vctrl, offset, ref_delay, cycles, step=0.0):
     early_edges = [t for t in crossings(run["t"], run["div_dtc"], vdd / 2, +1) if t < falls[0]]
     ref_edges = [t - offset - ref_delay for t in early_edges]
 
-    run = top_run(c, band, vctrl, ref_edges, probe, "align")
+    if ref_edges:
+        run = top_run(c, band, vctrl, ref_edges, probe, "align")
     div = crossings(run["t"], run["div_dtc"], vdd / 2, +1)
     first = div[div > falls[0]]
     if first.size == 0:

@@ -34,15 +34,16 @@ def plot(out, paths, labels=None):
         for band, points in sorted(read_tuning(path).items()):
             points.sort()
             colour = plt.cm.viridis(band / 7)
-            axes.plot([v for v, _ in points], [f for _, f in points], style, color=colour,
-                      label=label if band == 0 else None)
+            axes.plot([v for v, _ in points], [f for _, f in points], style, marker=".", markersize=4,
+                      color=colour, label=label if band == 0 else None)
     axes.axhspan(2.8, 3.6, color="0.9", zorder=0)
     axes.set_xlabel("vctrl (V)")
     axes.set_ylabel("frequency (GHz)")
-    axes.set_title("ring_vco bands 0 to 7")
+    axes.set_title("ring_vco, band 0 (dark) to 7 (light)")
     axes.grid(alpha=0.3)
     axes.legend(fontsize=8, loc="upper left")
     figure.tight_layout()
+    Path(out).parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(out)
     plt.close(figure)
 

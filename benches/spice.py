@@ -72,7 +72,7 @@ def write_spiceinit(folder):
 
 # gmin and source stepping warn on their way to an operating point that they then find;
 # a run whose operating point really fails still prints an error or an abort
-STEPPING_WARNING = re.compile(r"^\s*warning:.*(gmin stepping failed|source stepping failed|singular matrix)", re.I)
+STEPPING_WARNING = re.compile(r"warning:\s*(dynamic gmin|true gmin|gmin|source) stepping failed|warning:\s*singular matrix", re.I)
 
 
 def bias_nodeset(c, instance):

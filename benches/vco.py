@@ -19,8 +19,9 @@ FASTEST_HZ = 5e9
 MIN_CYCLES = 10
 SETTLED_PCT = 0.05
 
-# after the kick the frequency creeps for about 12 ns (0.05% still left in band 0 at the slow
-# corner), so the record starts there and holds 12 cycles of the slowest band
+# after the kick the frequency settles with a time constant of about 5 ns (0.07% still left at
+# 12 ns in band 0 at the slow corner), so the record starts there and holds 12 cycles of the
+# slowest band
 SETTLE = 12e-9
 SLOWEST_HZ = 1.6e9
 CYCLES = 12
@@ -213,7 +214,7 @@ def run_all(c, folder, cases):
 
 def held_bands(ranges, target=LOOP_HZ):
     """Bands whose range holds the target."""
-    return [band for band, (low, high) in sorted(ranges.items()) if min(low, high) <= target <= max(low, high)]
+    return [band for band, ends in sorted(ranges.items()) if min(ends) <= target <= max(ends)]
 
 
 def candidate_bands(ranges, target=LOOP_HZ):

@@ -49,7 +49,7 @@ xm_e2c2 e2_hold cin e2_tail vss sg13_lv_nmos w=5u l=0.13u as=1.7p ad=1.7p ps=10.
 xr_e2t e2_tail vss vss rppd w=1u l=4u $ half the p latch current
 
 * program bit, held back past the last read of the cycle before
-xr_p p p_late vss rppd w=0.5u l=19u $ 10 k, about 0.4 ns with the capacitor
+xr_p p p_late vss rppd w=0.5u l=19u $ 10 k, about 0.55 ns with the capacitor
 xc_p p_late vss cap_cmim w=6u l=6u $ 55 fF
 xi_p pb p_late vdd vss sg13g2_inv_1 $ static, smallest cell
 

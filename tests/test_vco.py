@@ -52,6 +52,24 @@ def test_a_chirp_is_not_settled():
         vco.frequency(times, values, 2e-9)
 
 
+def creeping(hz, excess_pct, tau, stop, step=2e-12):
+    """A sine whose frequency starts excess_pct high and settles with time constant tau."""
+    times, values, phase = [], [], 0.0
+    for k in range(int(stop / step)):
+        t = k * step
+        times.append(t)
+        values.append(math.sin(phase))
+        phase += 2 * math.pi * hz * (1 + excess_pct / 100 * math.exp(-t / tau)) * step
+    return times, values
+
+
+def test_a_settling_ring_is_read_only_after_the_settling_window():
+    times, values = creeping(1.8e9, 0.3, 5e-9, vco.SETTLE + vco.CYCLES / vco.SLOWEST_HZ)
+    assert vco.frequency(times, values, vco.SETTLE) == pytest.approx(1.8e9, rel=3e-4)
+    with pytest.raises(ValueError, match="moves"):
+        vco.frequency(times, values, 2e-9)
+
+
 def test_too_few_cycles_raise():
     times, values = sine(3e9, 3e-9)
     with pytest.raises(ValueError, match="crossings"):

@@ -76,9 +76,10 @@ One transient runs per corner, with a new code on every edge after two warm-up e
 The sweep holds every coarse setting with the fine bits clear (32 to 992 in steps of 32, which
 includes c5 to c9 alone), each fine bit alone at mid-scale (513, 514, 516, 520, 528), the fine
 bits full at four coarse settings (31, 511, 543, 991) and two seeded random codes (332, 971).
-The order puts each code after an unrelated one, as the residue does in the loop. The delay
-follows the load of each node smoothly between these codes, so the largest deviation falls on a
-coarse setting.
+The order puts each code after an unrelated one, as the residue does in the loop. Between these
+codes the delay follows the load of each node smoothly, so without mismatch the largest deviation
+falls on a measured code. With mismatch, the fine cells of a code that is not measured can add to
+the deviation of the nearest coarse setting.
 
 | Figure | Meaning |
 |---|---|
@@ -105,4 +106,30 @@ codes in one transient with the same drivers and load.
 
 ## Results
 
-RESULTS
+Schematic, from `signoff sim signoff/gaitsynth.toml dtc --corner NAME --samples 0`.
+
+| Corner | d0_ps | span_ps | lsb_ps | inl_ps | inl_code | alt_error_ps | bypass_ps | power_uw |
+|---|---|---|---|---|---|---|---|---|
+| typ | 939.5 | 1039.8 | 1.017 | 11.59 | 160 | 1.56 | 199.8 | 229 |
+| slow | 1213.5 | 1333.4 | 1.303 | 15.53 | 224 | 1.69 | 279.5 | 211 |
+| fast | 734.0 | 803.0 | 0.785 | 6.67 | 224 | 1.37 | 147.2 | 247 |
+
+A corner takes 5.3 to 6.0 minutes of CPU on a busy machine, and a mismatch sample 4.4 to 5.2.
+The latest output edge at the slow corner comes 2.55 ns after the input edge.
+
+Mismatch samples at typical, from `signoff sim signoff/gaitsynth.toml dtc --corner typ --samples 2`.
+
+| Seed | d0_ps | span_ps | inl_ps | inl_code | CPU |
+|---|---|---|---|---|---|
+| 1 | 939.4 | 1047.7 | 13.26 | 640 | 5.2 min |
+| 2 | 933.5 | 1038.1 | 14.80 | 608 | 4.4 min |
+
+A `delays` deck with seed 1 gave 939.41 ps and 1986.82 ps for codes 0 and 1023, against
+939.40 ps and 1987.06 ps in the sample's own deck and 1979.3 ps at code 1023 without mismatch.
+
+The integral nonlinearity misses the specification's 4 ps at every corner and in both samples.
+The bow of node b sets most of it (see the bow note). The history effect of the off cells adds
+about 2 ps, because every sweep edge follows another code while the end points come from held
+codes. With the sweep in rising order the deviation at code 256 was 8.96 ps at typical, against
+11.26 ps in the random order, and the earlier testbench, whose sweep ran in nearly rising order,
+gave 10.37 ps. The alternation error depends on the code drivers as well (see the history note).

@@ -11,3 +11,8 @@ and the inverted input) removed the dependence, but the switches of the fine nod
 off while its edge had already started, the fine steps collapsed (code 1 came out faster than
 code 0) and the coarse bow grew to 13 ps. That change was taken out again, and the effect is
 measured by dtc.alt_error_ps.
+
+The size of the effect depends on when and how fast the code reaches the switches. With one
+flip-flop per bit driving a sg13g2_buf_2, code 0 after code 1023 came 3.5 ps late at typical.
+With one flip-flop feeding every bit through a sg13g2_or2_1 and a sg13g2_buf_2, it came 1.6 ps
+late.
