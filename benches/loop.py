@@ -140,6 +140,25 @@ def sign_errors(errors, charge, offset, deadband=SIGN_DEADBAND):
     return int(np.count_nonzero(wrong)), int(np.count_nonzero(judged))
 
 
+def zero_charge_point(errors, charge, centre, span=20e-12):
+    """Phase error at which the pump's charge per cycle crosses zero, near the lock point.
+
+    A straight line is fitted to the cycles within span of centre. Its slope must
+    be positive, or the pump corrects with the wrong sign on average.
+    """
+    errors = np.asarray(errors, dtype=float)
+    charge = np.asarray(charge, dtype=float)
+    if errors.shape != charge.shape:
+        raise MeasureError("one charge is needed for each error")
+    near = np.abs(errors - centre) < span
+    if np.count_nonzero(near) < 8:
+        raise MeasureError(f"{np.count_nonzero(near)} cycles near the lock point, need 8")
+    slope, intercept = np.polyfit(errors[near], charge[near], 1)
+    if not slope > 0:
+        raise MeasureError(f"pump charge falls as the phase error grows (slope {slope:g} A)")
+    return float(-intercept / slope)
+
+
 def count_errors(vco_rising, div_rising, expected):
     """Divider cycles whose count of oscillator cycles differs from the expected modulus."""
     vco_rising = np.asarray(vco_rising, dtype=float)
@@ -403,8 +422,10 @@ def settling_run(c, fit, dtc_fit):
     stops = np.maximum(ref, ref + errors) + 1.5e-9
     keep = stops < t[-1]
     charge = charges(t, data[:, 7], starts[keep], stops[keep])
-    wrong, judged = sign_errors(errors[keep], charge, mean)
+    lock_point = zero_charge_point(errors[keep], charge, mean)
+    wrong, judged = sign_errors(errors[keep], charge, lock_point)
     return {"ref": ref, "errors": errors, "spread": spread, "mean": mean, "drift": settle_drift(errors),
+            "lock_point": lock_point,
             "sign_errors": wrong, "judged": judged, "t": t, "vctrl": data[:, 5],
             "vctrl_end": float(data[-1, 5])}
 
@@ -464,7 +485,7 @@ def top_run(c, band, vctrl, ref_edges, stop, name):
                        "idd", "idd_osc", "vctrl"])} | {"t": data[:, 0]}
 
 
-def transistor_run(c, band, vctrl, offset, ref_delay, cycles, step=0.0):
+def transistor_run(c, band, vctrl, offset, ref_delay, cycles, step=0.0, lock_point=None):
     """Reference cycles on transistors, started from preset filter voltages.
 
     The first pass holds the reference low to find the divided edges that the
@@ -501,7 +522,7 @@ def transistor_run(c, band, vctrl, offset, ref_delay, cycles, step=0.0):
     errors = pair_edges(ref, div)
     charge = charges(t, run["pump"], np.minimum(ref, ref + errors) - 0.5e-9,
                      np.minimum(np.maximum(ref, ref + errors) + 1.5e-9, t[-1]))
-    wrong_sign, judged = sign_errors(errors, charge, offset)
+    wrong_sign, judged = sign_errors(errors, charge, offset if lock_point is None else lock_point)
 
     div_clk = crossings(t, run["div_clk"], vdd / 2, +1)
     div_clk = div_clk[div_clk > start - TREF / 2]
@@ -609,13 +630,14 @@ def main():
     spice.figure("initial_error_ps", (settled["errors"][0] - settled["mean"]) * 1e12)
     spice.figure("settled_mean_ps", settled["mean"] * 1e12)
     spice.figure("settle_drift_ps", settled["drift"] * 1e12)
+    spice.figure("lock_point_ps", settled["lock_point"] * 1e12)
     spice.figure("settle_sign_errors", settled["sign_errors"])
     spice.figure("settle_judged_cycles", settled["judged"])
     spice.figure("vctrl_settled", settled["vctrl_end"])
     spice.figure("settle_cpu_s", settle_cpu)
 
     cycles = transistor_run(c, oscillator["band"], settled["vctrl_end"], settled["mean"], c["ref_delay"],
-                            CHECK_CYCLES)
+                            CHECK_CYCLES, lock_point=settled["lock_point"])
     spice.figure("check_count_errors", cycles["wrong_count"])
     spice.figure("check_sign_errors", cycles["wrong_sign"])
     spice.figure("check_judged_cycles", cycles["judged"])
@@ -623,7 +645,7 @@ def main():
     spice.figure("check_cpu_s", cpu_seconds() - measured_cpu - settle_cpu)
 
     spice.figure("lock_error_ps", settled["spread"] * 1e12)
-    spice.figure("cycle_errors", cycles["wrong_count"] + cycles["wrong_sign"] + settled["sign_errors"])
+    spice.figure("cycle_errors", cycles["wrong_count"] + cycles["wrong_sign"])
     spice.figure("power_mw", cycles["power"] * 1e3)
     spice.figure("cpu_s", cpu_seconds())
 

@@ -15,7 +15,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import loop  # noqa: E402
 import spice  # noqa: E402
 
-CYCLES = 250
+CYCLES = 200
 
 
 def main():

@@ -25,7 +25,8 @@ First review
      - No register in the DTC. Code, bypass and p launch on the falling edge of div_clk, which
        div_out places after the DTC's latest output edge and well before the next rising edge.
      - dtc bench, codes alternating 0 and 1023 on successive edges from kit flip-flops on the
-       falling edge (figure dtc.alt_error_ps). STATUS_DR01
+       falling edge (figure dtc.alt_error_ps). Run ``signoff sim`` dtc, schematic: 1.56, 1.69
+       and 1.37 ps at typ, slow and fast, and no edge took another edge's code (closed).
    * - DR-02
      - Sign-sign LMS with 8 ps of static offset settled at -4.2% and ran to its limit at x = 1.
      - high
@@ -46,8 +47,9 @@ First review
      - high
      - Span 750 ps or more at fast with cap_bcs, LSB 1.45 ps or less at slow with cap_wcs,
        G/N from 190 to 520, code clamped, never wrapped.
-     - dtc bench span and LSB at every corner. STATUS_DR04 Model LMS runs at the range ends are
-       pending.
+     - dtc bench span and LSB at every corner. Run ``signoff sim`` dtc, schematic: span 1039.8,
+       1333.4 and 803.0 ps at typ, slow and fast, step 1.303 ps at slow, so G/N spans 213 at slow
+       and 3.6 GHz to 455 at fast and 2.8 GHz (met). Model LMS runs at the range ends are pending.
    * - DR-05
      - A 2^16-cycle record could not see the 119.2 Hz spur of x = 1.
      - high
@@ -68,7 +70,8 @@ First review
      - A binary band search could drive the divider to 4.7 GHz.
      - medium
      - Search from band 0 upwards; the divider is benched at 4.2 GHz.
-     - div bench, moduli 16 to 31 at 4.2 GHz. STATUS_DR08
+     - div bench, moduli 16 to 31 at 4.2 GHz. Run ``signoff sim`` div, schematic: no error at
+       typ and fast. At slow the chain does not divide at all, so row divider_moduli is pending.
    * - DR-09
      - A write of Nint and x while locked could tear across the clock crossing.
      - medium
@@ -79,7 +82,10 @@ First review
        minutes a corner.
      - medium
      - The two-run form of the specification in CI, the full run kept as a make target.
-     - The loop bench logs its own CPU time. STATUS_DR10
+     - The loop bench logs its own CPU time (cpu_s, settle_cpu_s, check_cpu_s). Run ``signoff sim``
+       loop at typ: 1427 s for 200 settling cycles with the behavioural oscillator and divider,
+       798 s for the ten cycles on transistors. A full run would take about 2.6 hours
+       (estimate from the ten-cycle run, recorded with ``make loop-full``).
    * - DR-11
      - The ring's noise was budgeted at room temperature.
      - low
@@ -90,7 +96,8 @@ Second review
 -------------
 
 These cases were found later by reading the plan and the specification. Each held for the plan
-as written.
+as written. DR-12 and DR-16 were run here; DR-13 to DR-15 concern parts not built yet and were
+checked against the plan's text only.
 
 .. list-table::
    :header-rows: 1
@@ -107,7 +114,10 @@ as written.
      - high
      - Size the fine range for the band spacing plus the drift at a fixed band code over
        temperature and supply, and report that drift.
-     - STATUS_DR12
+     - The vco bench prints drift_pct, fine_range_pct, band_step_pct and drift_margin_pct. Run
+       ``signoff sim`` vco, schematic: drift -9.9, -11.2 and -10.9% from -40 to 125 C at typ,
+       slow and fast, margin -0.8, -10.1 and +2.5%. Still open: the ring needs a coarse step that
+       does not scale with rppd and cap_cmim (listed as band_drift on the pending list).
    * - DR-13
      - With 8 ps of total offset and 2.1 ps of jitter, a healthy trimmed sampler changes sign
        about 0.3 times in 4096 cycles, so the no-change rule flags failure and bypasses the DTC.
@@ -135,4 +145,6 @@ as written.
      - high
      - In the settling run only the oscillator and the divider are behavioural, every other
        analog block is transistors, and lock error comes from that run.
-     - STATUS_DR16
+     - Fixed in the loop bench: ref_buf, dtc, pfd, cpump, loop_filter, bb_sampler, bias and the
+       kit buffers are transistors in the settling run, and lock_error_ps comes from it (12.6 ps
+       at typ, run ``signoff sim`` loop). model_agreement stays pending until the model exists.

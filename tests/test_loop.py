@@ -125,3 +125,20 @@ def test_pump_code_scales_against_the_oscillator_gain():
     assert loop.pump_code(loop.KVCO_DESIGN / 4) == 15
     with pytest.raises(loop.MeasureError):
         loop.pump_code(0.0)
+
+
+def test_zero_charge_point_known_answer():
+    errors = np.linspace(-20e-12, 10e-12, 31)
+    charge = 40e-6 * (errors + 8e-12)
+    assert loop.zero_charge_point(errors, charge, -9e-12) == pytest.approx(-8e-12, abs=1e-15)
+    assert loop.zero_charge_point(errors[::-1], charge[::-1], -9e-12) == pytest.approx(-8e-12, abs=1e-15)
+
+
+def test_zero_charge_point_rejects_a_reversed_pump_and_too_few_cycles():
+    errors = np.linspace(-20e-12, 10e-12, 31)
+    with pytest.raises(loop.MeasureError):
+        loop.zero_charge_point(errors, -40e-6 * errors, 0.0)
+    with pytest.raises(loop.MeasureError):
+        loop.zero_charge_point(errors[:5], 40e-6 * errors[:5], -18e-12)
+    with pytest.raises(loop.MeasureError):
+        loop.zero_charge_point(errors, errors[:3], 0.0)
