@@ -82,9 +82,9 @@ First review
        minutes a corner.
      - medium
      - The two-run form of the specification in CI, the full run kept as a make target.
-     - The loop bench logs its own CPU time (cpu_s, settle_cpu_s, check_cpu_s). Run ``signoff sim``
-       loop at typ: 1427 s for 200 settling cycles with the behavioural oscillator and divider,
-       798 s for the ten cycles on transistors. A full run would take about 2.6 hours
+     - The loop bench logs its own CPU time (cpu_s, settle_cpu_s, check_cpu_s). Run of CI at typ:
+       1699 s for 200 settling cycles with the behavioural oscillator and divider, 799 s for the
+       ten cycles on transistors, 2795 s in all (1558 to 1733 s settling at slow and fast). A full run would take about 2.6 hours
        (estimate from the ten-cycle run, recorded with ``make loop-full``).
    * - DR-11
      - The ring's noise was budgeted at room temperature.
@@ -146,5 +146,5 @@ checked against the plan's text only.
      - In the settling run only the oscillator and the divider are behavioural, every other
        analog block is transistors, and lock error comes from that run.
      - Fixed in the loop bench: ref_buf, dtc, pfd, cpump, loop_filter, bb_sampler, bias and the
-       kit buffers are transistors in the settling run, and lock_error_ps comes from it (12.6 ps
-       at typ, run ``signoff sim`` loop). model_agreement stays pending until the model exists.
+       kit buffers are transistors in the settling run, and lock_error_ps comes from it (12.6,
+       15.5 and 10.0 ps at typ, slow and fast in the run of CI). model_agreement stays pending until the model exists.

@@ -31,24 +31,27 @@ The run named is the command that made the figure.
 
 | Figure | Value | Limit | Source | Run |
 |---|---|---|---|---|
-| Output range, lowest band start | 2.35 GHz typ, 1.79 slow, 3.14 fast | at most 2.8 | schematic | `signoff sim` vco, each corner |
-| Output range, highest band end | 5.39 GHz typ, 3.89 slow, 7.50 fast | at least 3.6 | schematic | `signoff sim` vco, each corner |
-| Smallest band overlap | 5.2% typ, 1.45% slow, 7.9% fast | at least 3% | schematic | `signoff sim` vco, each corner |
+| Output range, lowest band start | 2.35 GHz typ, 1.79 slow, 3.14 fast | at most 2.8 | schematic | `.ci/run` (signoff run), commit 8941f25 |
+| Output range, highest band end | 5.39 GHz typ, 3.89 slow, 7.50 fast | at least 3.6 | schematic | `.ci/run` (signoff run), commit 8941f25 |
+| Smallest band overlap | 5.2% typ, 1.45% slow, 7.9% fast | at least 3% | schematic | `.ci/run` (signoff run), commit 8941f25 |
 | Kvco, band 2 | 1.43 GHz/V | plan 0.4 to 0.8 | schematic | `signoff sim` vco, typ |
 | Band drift, -40 to 125 C | -9.9% typ, -11.2% slow, -10.9% fast | | schematic | `signoff sim` vco, each corner |
-| Divider count errors, 16 to 31 at 4.2 GHz | 0 typ, 0 fast, does not divide at slow | 0 | schematic | `signoff sim` div, each corner |
+| Divider count errors, 16 to 31 at 4.2 GHz | 0 typ, 0 fast, does not divide at slow | 0 | schematic | `.ci/run` (signoff run), commit 8941f25 |
 | div_clk high time | 2.87 to 2.96 ns | plan 2.5 to 4 | schematic | `signoff sim` div, typ |
-| DTC span | 1039.8 ps typ, 1333.4 slow, 803.0 fast | at least 714 | schematic | `signoff sim` dtc, each corner |
+| DTC span | 1039.8 ps typ, 1333.4 slow, 803.0 fast | at least 714 | schematic | `.ci/run` (signoff run), commit 8941f25 |
 | DTC step | 1.017 ps typ, 1.303 slow, 0.785 fast | plan 1.45 at slow | schematic | `signoff sim` dtc, each corner |
-| DTC INL, untrimmed | 11.6 ps typ, 15.5 slow, 6.7 fast | at most 4 | schematic | `signoff sim` dtc, each corner |
+| DTC INL, untrimmed | 11.6 ps typ, 15.5 slow, 6.7 fast | at most 4 | schematic | `.ci/run` (signoff run), commit 8941f25 |
 | DTC code on the wrong edge (codes alternating 0 and 1023) | none, 1.6 ps largest difference | | schematic | `signoff sim` dtc, each corner |
 | PFD reset pulse | 191 ps typ, 251 slow, 145 fast | plan 150 to 250 | schematic | `signoff sim` pump, each corner |
 | Pump up/down mismatch | 0.45% typ, 3.6% slow, 0.18% fast | plan 2% | schematic | `signoff sim` pump, each corner |
 | Sampler offset | -0.4 ps typ, 1.5 slow, -1.5 fast | plan 3 | schematic | `signoff sim` sampler, each corner |
 | out_buf duty at 3.6 GHz | 49.2 to 50.6% | plan 45 to 55% | schematic | `signoff sim` sampler, each corner |
 | Loop phase margin, first-cut filter | 61.4 degrees at 1.99 MHz | at least 50 | loop-gain calculation | `make test`, tests/test_loopgain.py |
-| Lock error, last 32 cycles | 12.6 ps | at most 25 | schematic, settling run | `signoff sim` loop, typ |
-| Loop CPU, settling run | 1427 s | | schematic | `signoff sim` loop, typ |
+| Lock error, last 32 cycles | 12.6 ps typ, 15.5 slow, 10.0 fast | at most 25 | schematic, settling run (behavioural oscillator and divider) | `.ci/run` (signoff run), commit 8941f25 |
+| Cycles with a wrong count or pump sign, ten cycles | 0 typ, 58 slow, 6 fast | 0 | schematic, whole synthesizer on transistors | `.ci/run` (signoff run), commit 8941f25 |
+| Power of both supplies, without the logic | 12.16 mW | at most 20 | schematic, ten transistor cycles | `.ci/run` (signoff run), commit 8941f25 |
+| Loop bench CPU at typ | 1699 s settling, 799 s ten cycles, 2795 s in all | | | `.ci/run` (signoff run), commit 8941f25 |
+| DTC INL with mismatch, ten samples at typ | 10.4 to 14.8 ps | at most 4 | schematic | `.ci/run` (signoff run), commit 8941f25 |
 
 Every row of the specification that is not met yet, and every part not built yet, is listed in
 `signoff/pending` with its reason and best figure. CI prints that list.
@@ -70,9 +73,11 @@ run on transistors takes far more than 30 minutes a corner:
    PFD phase error from its mean over the last 32 cycles.
 3. The second run is the whole synthesizer on transistors (`pll_top`) for ten reference cycles,
    started in lock from the settled vctrl. Each cycle's oscillator count must equal 16 + p, and
-   the pump's charge must have the sign of the phase error from the lock point. cycle_errors counts
-   the cycles that fail either check in both runs. power_mw is the power of both supplies over
-   those ten cycles, without the logic.
+   the pump's charge must have the sign of the phase error taken from the lock point, which is
+   where the settling run's charge per cycle crosses zero. Errors within 2 ps of the lock point
+   are not judged. cycle_errors counts the ten cycles that fail either check, and the settling
+   run's own sign check is printed as settle_sign_errors. power_mw is the power of both supplies
+   over the ten cycles, without the logic.
 
 `make loop-full` runs the full settling run on transistors at the typical corner, outside CI.
 `make loop-behavioural` runs the loop with ideal DTC, PFD and pump, which checks the signs and the
