@@ -6,6 +6,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import spice  # noqa: E402
+from waveform import MeasureError, average, crossings  # noqa: E402
 
 FREQUENCY = 4.2e9
 AMPLITUDE = 0.075
@@ -23,25 +24,7 @@ WORKERS = 2
 PARTS = ((15, 9), (8, 7))
 
 
-class MeasureError(ValueError):
-    pass
-
-
 # measurement
-
-def crossings(times, values, level, direction=+1):
-    """Interpolated times where values cross level (+1 rising, -1 falling)."""
-    if len(times) != len(values) or len(times) < 2:
-        raise MeasureError("waveform too short or columns of unequal length")
-    found = []
-    for i in range(1, len(times)):
-        before = (values[i - 1] - level) * direction
-        after = (values[i] - level) * direction
-        if before < 0 <= after:
-            share = (level - values[i - 1]) / (values[i] - values[i - 1])
-            found.append(times[i - 1] + share * (times[i] - times[i - 1]))
-    return found
-
 
 def count_cycles(times_in, times_out):
     """Input edges in each interval [out_k, out_k+1) of consecutive output edges."""
@@ -172,18 +155,6 @@ def arrivals_of(launches, inside):
     return found
 
 
-def average(times, values, start, stop):
-    if stop <= start or times[0] > start or times[-1] < stop:
-        raise MeasureError("averaging window outside the waveform")
-    total = 0.0
-    for i in range(1, len(times)):
-        low = max(times[i - 1], start)
-        high = min(times[i], stop)
-        if high > low:
-            total += 0.5 * (values[i - 1] + values[i]) * (high - low)
-    return total / (stop - start)
-
-
 def columns(path, count):
     rows = spice.read_table(path, 2 * count)
     return [row[0] for row in rows], [[row[2 * k + 1] for row in rows] for k in range(count)]
@@ -312,19 +283,10 @@ def measure_pass(vdd, release, judged_cycles, times, waves):
     return judged, window, highs, chain_ma, out_ma
 
 
-def header_vdd(path):
-    """Supply of the corner, from the .param line of the signoff header."""
-    for line in Path(path).read_text().splitlines():
-        fields = line.lower().replace("=", " ").split()
-        if len(fields) == 3 and fields[:2] == [".param", "vdd"]:
-            return float(fields[2])
-    raise MeasureError(f"{path}: no .param vdd")
-
-
 def main():
     c = spice.corner()
     # signoff sets the corner's temperature and supply in the header only
-    c["vdd"] = vdd = header_vdd(c["header"])
+    vdd = c["vdd"]
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         runs = list(pool.map(lambda index: run_part(c, index), range(len(PARTS))))
 

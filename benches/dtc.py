@@ -6,6 +6,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import spice  # noqa: E402
+from waveform import MeasureError, average_power, crossings  # noqa: E402
 
 PERIOD = 8e-9
 HIGH = 3e-9
@@ -30,25 +31,7 @@ OUTPUT_WIRE = 10e-15
 LAUNCH_LOAD = 30e-15
 
 
-class MeasureError(ValueError):
-    pass
-
-
 # measurement
-
-def crossings(times, values, level, direction=+1):
-    """Interpolated times where values cross level, rising (+1) or falling (-1)."""
-    if len(times) != len(values) or len(times) < 2:
-        raise MeasureError("waveform too short or columns of unequal length")
-    found = []
-    for i in range(1, len(times)):
-        before = (values[i - 1] - level) * direction
-        after = (values[i] - level) * direction
-        if before < 0 <= after:
-            share = (level - values[i - 1]) / (values[i] - values[i - 1])
-            found.append(times[i - 1] + share * (times[i] - times[i - 1]))
-    return found
-
 
 def edge_delays(input_edges, output_edges):
     """Delay of the one output edge that follows each input edge, before the next input edge."""
@@ -102,21 +85,6 @@ def alternation_error(codes, delays, static):
     if missing:
         raise MeasureError(f"no static delay for codes {missing}")
     return max(abs(delay - static[code]) for code, delay in zip(codes, delays))
-
-
-def average_power(times, currents, vdd, start, stop):
-    """Supply power from the current out of the source over [start, stop]."""
-    if stop <= start:
-        raise MeasureError("empty averaging window")
-    if times[0] > start or times[-1] < stop:
-        raise MeasureError("averaging window outside the waveform")
-    charge = 0.0
-    for i in range(1, len(times)):
-        low = max(times[i - 1], start)
-        high = min(times[i], stop)
-        if high > low:
-            charge += 0.5 * (currents[i - 1] + currents[i]) * (high - low)
-    return vdd * charge / (stop - start)
 
 
 # stimulus

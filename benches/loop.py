@@ -6,7 +6,6 @@ second run is the whole synthesizer on transistors for ten reference cycles,
 started in lock from the settled state of the first.
 """
 
-import math
 import os
 import resource
 import sys
@@ -16,6 +15,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import spice  # noqa: E402
+from waveform import MeasureError  # noqa: E402
 
 ROOT = spice.ROOT
 TREF = 8e-9
@@ -48,14 +48,14 @@ LOGIC_OUTPUTS = ["p3", "p2", "p1", "p0"] + [f"c{i}" for i in range(9, -1, -1)] +
     [f"r{i}" for i in range(13, -1, -1)]
 
 
-class MeasureError(ValueError):
-    pass
-
-
 # waveform measurement
 
 def crossings(times, values, level, direction=+1):
-    """Interpolated times where values cross level, rising (+1) or falling (-1)."""
+    """Interpolated times where values cross level, rising (+1) or falling (-1).
+
+    Vectorised, unlike waveform.crossings, because a settling record holds about a
+    million points.
+    """
     times = np.asarray(times, dtype=float)
     values = np.asarray(values, dtype=float)
     if times.shape != values.shape or times.size < 2:
@@ -213,7 +213,6 @@ def logic_lines(c, folder, outputs):
         raise spice.SimulationError(f"{COSIM} is missing: run make")
     vvp.write_bytes(COSIM.read_bytes())
     vdd = c["vdd"]
-    names = " ".join(outputs)
     levels = " ".join(f"l_{name}" for name in outputs)
     return f"""
 abridge_in [div_clk rst_n early] [d_div_clk d_rst_n d_early] to_logic

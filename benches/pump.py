@@ -4,6 +4,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import spice  # noqa: E402
+from waveform import MeasureError, average_power, check, columns, integrate  # noqa: E402
 
 PERIOD = 8e-9
 FIRST_EDGE = 2e-9
@@ -21,43 +22,11 @@ RING_PIN = 0.1e-12
 WORKERS = 4
 
 
-class MeasureError(ValueError):
-    pass
-
-
 # measurement
-
-def _check_waveform(times, values):
-    if len(times) != len(values) or len(times) < 2:
-        raise MeasureError("waveform too short or columns of unequal length")
-    if any(b < a for a, b in zip(times, times[1:])):
-        raise MeasureError("time column is not increasing")
-
-
-def integrate(times, values, start, stop):
-    """Trapezoidal integral of values over [start, stop], interpolating at both ends."""
-    _check_waveform(times, values)
-    if stop <= start:
-        raise MeasureError("empty integration window")
-    if start < times[0] or stop > times[-1]:
-        raise MeasureError(f"window {start:g} to {stop:g} outside the waveform")
-    total = 0.0
-    for i in range(1, len(times)):
-        low = max(times[i - 1], start)
-        high = min(times[i], stop)
-        if high <= low:
-            continue
-        span = times[i] - times[i - 1]
-        slope = (values[i] - values[i - 1]) / span
-        v_low = values[i - 1] + slope * (low - times[i - 1])
-        v_high = values[i - 1] + slope * (high - times[i - 1])
-        total += 0.5 * (v_low + v_high) * (high - low)
-    return total
-
 
 def pulses(times, values, level, start, stop):
     """(rise, fall) pairs of every high pulse that starts and ends inside [start, stop]."""
-    _check_waveform(times, values)
+    check(times, values)
     found = []
     rise = None
     for i in range(1, len(times)):
@@ -136,15 +105,6 @@ def dead_zone(phases, charges, q_zero):
     return smallest
 
 
-def average_power(times, currents, vdd, start, stop):
-    return vdd * integrate(times, currents, start, stop) / (stop - start)
-
-
-def columns(path, count):
-    rows = spice.read_table(path, count)
-    return [list(column) for column in zip(*rows)]
-
-
 # decks
 
 def cycle_window(cycle):
@@ -173,14 +133,9 @@ def supplies(c):
 
 
 def bias_nodeset(k, c):
-    """Start point for the bias cell, which does not converge from zero at the fast corner."""
-    top = c["vdd_osc"]
-    guess = {"gate": top - 0.627, "cascode": top - 0.737, "fold": top - 0.607, "drive_hi": top - 0.561,
-             "nref": 0.428, "core_a": 0.705, "core_b": 0.705, "delta": 0.650, "tail": 0.430,
-             "drive_lo": 0.367, "ref_hi": 0.850, "ref_lo": 0.350, "start": 0.012}
-    nodes = [f"v(xb{k}.{node})={value:.3f}" for node, value in guess.items()]
-    nodes += [f"v({name}{k})={value}" for name, value in REFERENCES.items()]
-    return ".nodeset " + " ".join(nodes)
+    """Start point for the bias cell and the ladder nodes it drives."""
+    ladder = " ".join(f"v({name}{k})={value}" for name, value in REFERENCES.items())
+    return f"{spice.bias_nodeset(c, f'xb{k}')} {ladder}"
 
 
 def pump_nodeset(k, c, voltage):

@@ -5,6 +5,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import spice  # noqa: E402
+from waveform import MeasureError, average_power, columns, crossings  # noqa: E402
 
 # sampler stimulus
 FIRST_EDGE = 0.3e-9
@@ -33,29 +34,7 @@ OUTBUF_SETTLE = 10e-9
 OUTBUF_CYCLES = 20
 
 
-class MeasureError(ValueError):
-    pass
-
-
 # waveform measurement
-
-def crossings(times, values, level, direction=+1, start=0.0):
-    """Interpolated times where values cross level (+1 rising, -1 falling) after start."""
-    if len(times) != len(values) or len(times) < 2:
-        raise MeasureError("waveform too short or columns of unequal length")
-    if direction not in (+1, -1):
-        raise MeasureError(f"direction {direction} is neither +1 nor -1")
-    found = []
-    for i in range(1, len(times)):
-        if times[i] < start:
-            continue
-        before = (values[i - 1] - level) * direction
-        after = (values[i] - level) * direction
-        if before < 0 <= after:
-            share = (level - values[i - 1]) / (values[i] - values[i - 1])
-            found.append(times[i - 1] + share * (times[i] - times[i - 1]))
-    return found
-
 
 def first_crossing(times, values, level, direction, start):
     found = crossings(times, values, level, direction, start)
@@ -117,23 +96,6 @@ def flip_bracket(spacings, decisions):
     return pairs[index - 1][0], pairs[index][0]
 
 
-def average_power(times, currents, vdd, start, stop):
-    """Supply power from the current out of the source over [start, stop]."""
-    if stop <= start:
-        raise MeasureError("empty averaging window")
-    if len(times) != len(currents) or len(times) < 2:
-        raise MeasureError("waveform too short or columns of unequal length")
-    if times[0] > start or times[-1] < stop:
-        raise MeasureError("averaging window outside the waveform")
-    charge = 0.0
-    for i in range(1, len(times)):
-        low = max(times[i - 1], start)
-        high = min(times[i], stop)
-        if high > low:
-            charge += 0.5 * (currents[i - 1] + currents[i]) * (high - low)
-    return vdd * charge / (stop - start)
-
-
 def sampler_result(times, d, clk, early, vdd, preset):
     """Spacing (clk minus d, ps), decision and clk-to-early delay of one copy at the test edge."""
     if decision(times, early, vdd, TEST_EDGE - 0.5e-9) != preset:
@@ -145,11 +107,6 @@ def sampler_result(times, d, clk, early, vdd, preset):
     if result != preset:
         delay = first_crossing(times, early, vdd / 2, +1 if result else -1, clk_edge) - clk_edge
     return {"spacing_ps": (clk_edge - d_edge) * 1e12, "early": result, "delay": delay}
-
-
-def columns(path, count):
-    rows = spice.read_table(path, count)
-    return [list(column) for column in zip(*rows)]
 
 
 # sampler decks

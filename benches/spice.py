@@ -67,7 +67,15 @@ def write_spiceinit(folder):
     lines = [f"osdi '{KIT / 'libs.tech/ngspice/osdi' / name}'" for name in OSDI]
     lines.append("set num_threads=1")
     lines.append("set ngbehavior=hsa")
-    (Path(folder) / ".spiceinit").write_text("\n".join(lines) + "\n")
+    # written beside the name and moved into place, so that a run starting in the same
+    # folder never reads a half-written file
+    target = Path(folder) / ".spiceinit"
+    text = "\n".join(lines) + "\n"
+    if target.exists() and target.read_text() == text:
+        return
+    partial = target.with_name(f".spiceinit.{os.getpid()}")
+    partial.write_text(text)
+    os.replace(partial, target)
 
 
 # gmin and source stepping warn on their way to an operating point that they then find;

@@ -163,10 +163,3 @@ def test_average():
         div.average([0.0, 1.0], [1.0, 1.0], 0.0, 2.0)
 
 
-def test_header_vdd(tmp_path):
-    header = tmp_path / "header.spice"
-    header.write_text("* slow\n.temp 125\n.param vdd=1.14\n.param vdd_osc=1.425\n")
-    assert div.header_vdd(header) == pytest.approx(1.14)
-    header.write_text("* slow\n.param vdd_osc=1.425\n")
-    with pytest.raises(div.MeasureError):
-        div.header_vdd(header)
