@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG := signoff/gaitsynth.toml
 
-.PHONY: all test signoff pending loop-full loop-behavioural plots clean
+.PHONY: all test signoff pending loop-full loop-behavioural plots crossings clean
 
 all: cosim
 
@@ -22,6 +22,10 @@ loop-full: cosim
 
 plots:
 	$(PYTHON) benches/plot_vco.py doc/plots/vco_tuning.png build/signoff/gaitsynth.sim.vco/spec/vco/*/tuning.csv
+
+# block benches at the crossings of the specification's ranges, outside CI
+crossings:
+	$(PYTHON) benches/crossings.py
 
 clean:
 	rm -rf build
