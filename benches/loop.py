@@ -8,12 +8,16 @@ started in lock from the settled state of the first.
 
 import os
 import resource
+import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+# model is bound to the package now, before a bench module puts its own folder first
+import model  # noqa: E402,F401
 import spice  # noqa: E402
 from waveform import MeasureError  # noqa: E402
 
@@ -26,22 +30,31 @@ RATIO = NINT + FRAC / M
 FTARGET = RATIO / TREF
 
 PHASE_STEP = 100e-12
-SETTLE_CYCLES = 200
+SETTLE_CYCLES = 128
 LOCK_WINDOW = 32
 CHECK_CYCLES = 10
+PROBE_TIMES = [1.5 * TREF, 3 * TREF]
 SIGN_DEADBAND = 2e-12
 ICP_UNIT = 12.5e-6
 ICP_DESIGN = 50e-6
 KVCO_DESIGN = 24e6 * RATIO
+TRIM_CENTRE = 16
 VCTRL_LOW, VCTRL_HIGH = 0.35, 0.85
 BAND_VCTRL = 0.6
 BAND_STOP = 1.05
-FIT_VCTRL = [0.45, 0.55, 0.65, 0.75]
+FIT_VCTRL = [0.45, 0.6, 0.75]
 FIT_TIME = 12e-9
 FIT_SKIP = 4e-9
+# the search only ranks settings, so its runs are half as long; the period still
+# drifts by about 0.5% between 2 and 10 ns while the ring's bias settles
+SEARCH_TIME = 6e-9
+SEARCH_SKIP = 2e-9
 REF_EDGE = 50e-12
 REF_SOURCE_OHMS = 50
 LOGIC_DELAY = 20e-12
+# The next p leaves the bridge as a 200 ps ramp, which stands for the clock-to-output time
+# of the logic's own flip-flops. The launch flip-flops' hold time relies on it.
+NEXT_P_DELAY = 200e-12
 
 COSIM = ROOT / "build/cosim/loop_cosim.vvp"
 LOGIC_OUTPUTS = ["p3", "p2", "p1", "p0"] + [f"c{i}" for i in range(9, -1, -1)] + ["bypass"] + \
@@ -159,6 +172,26 @@ def zero_charge_point(errors, charge, centre, span=20e-12):
     return float(-intercept / slope)
 
 
+def agreement(transistor, model, step):
+    """Largest difference of two phase-error records, cycle by cycle, in percent of the step.
+
+    The model's record must cover every cycle of the transistor record; both start
+    at the cycle of the step.
+    """
+    transistor = np.asarray(transistor, dtype=float)
+    model = np.asarray(model, dtype=float)
+    if not step > 0:
+        raise MeasureError(f"phase step {step:g} s is not positive")
+    if transistor.size < 2 * LOCK_WINDOW:
+        raise MeasureError(f"{transistor.size} transistor cycles, need {2 * LOCK_WINDOW}")
+    if model.size < transistor.size:
+        raise MeasureError(f"the model covers {model.size} of {transistor.size} cycles")
+    model = model[:transistor.size]
+    if not (np.all(np.isfinite(transistor)) and np.all(np.isfinite(model))):
+        raise MeasureError("a phase-error record holds a value that is not a number")
+    return float(100 * np.max(np.abs(transistor - model)) / step)
+
+
 def count_errors(vco_rising, div_rising, expected):
     """Divider cycles whose count of oscillator cycles differs from the expected modulus."""
     vco_rising = np.asarray(vco_rising, dtype=float)
@@ -175,6 +208,18 @@ def count_errors(vco_rising, div_rising, expected):
     div_rising = div_rising + (0.5 - np.median(position)) * np.median(period)
     counts = np.diff(np.searchsorted(vco_rising, div_rising))
     return int(np.count_nonzero(counts != np.asarray(expected))), counts
+
+
+def launch_delays(falls, edges):
+    """Time from the latest falling clock edge to each edge of a launched signal."""
+    falls = np.sort(np.asarray(falls, dtype=float))
+    edges = np.asarray(edges, dtype=float)
+    if falls.size == 0:
+        raise MeasureError("no falling clock edge")
+    index = np.searchsorted(falls, edges, side="right") - 1
+    if np.any(index < 0):
+        raise MeasureError("a launched edge comes before every falling clock edge")
+    return edges - falls[index]
 
 
 def fit_tuning(vctrl, frequency, target):
@@ -203,42 +248,210 @@ def pick_band(frequencies, target):
     return min(frequencies, key=lambda band: abs(frequencies[band] - target))
 
 
+def coarse_search(measure, target, banks):
+    """Coarse setting s = 8 bank + band for the target, measured from low to high.
+
+    With more than one bank, the top band of each bank is measured from bank 0
+    upwards to find the bank that holds the target, and that bank is then searched
+    from its band 0 until a setting runs clearly above the target.
+    """
+    measured = {}
+
+    def at(setting):
+        if setting not in measured:
+            measured[setting] = measure(setting)
+        return measured[setting]
+
+    bank = 0
+    while bank < banks - 1 and at(8 * bank + 7) < target:
+        bank += 1
+    for setting in range(8 * bank, 8 * bank + 8):
+        if at(setting) > BAND_STOP * target:
+            break
+    order = sorted(measured)
+    for low, high in zip(order, order[1:]):
+        if not measured[high] > measured[low]:
+            raise MeasureError(f"frequency does not rise from setting {low} to {high}")
+    return pick_band(measured, target), measured
+
+
+# block headers
+
+FULL_PORTS = {
+    "ring_vco": "vdd_osc vss vctrl ibias b0 b1 b2 bank0 bank1 bank2 outp outn".split(),
+    "cpump": "vdd vss up upb dn dnb out ib icp0 icp1 icp2 icp3 icp4 icp5 icp6".split(),
+    "bb_sampler": "vdd vss clk d early trim0 trim1 trim2 trim3 trim4".split(),
+}
+
+
+def subckt_ports(text, name):
+    """Pins of one subcircuit of a netlist, continuation lines joined."""
+    lines = []
+    for line in text.splitlines():
+        if line.lstrip().startswith("+") and lines:
+            lines[-1] += " " + line.lstrip()[1:]
+        else:
+            lines.append(line)
+    found = []
+    for line in lines:
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1].lower() == name:
+            found.append([word.lower() for word in words[2:] if "=" not in word])
+    if len(found) != 1:
+        raise MeasureError(f"{len(found)} definitions of {name} in the netlist, expected one")
+    return found[0]
+
+
+def block_ports(text):
+    """Pins of the blocks whose headers grow, as the netlist defines them.
+
+    A block may still have its first header, a leading part of the full pin list
+    in order; any other pin list can't be wired.
+    """
+    ports = {}
+    for name, full in FULL_PORTS.items():
+        found = subckt_ports(text, name)
+        if found != [pin for pin in full if pin in found] or any(pin not in full for pin in found):
+            raise MeasureError(f"{name} has the pins {' '.join(found)}, which the wiring does not know")
+        ports[name] = found
+    return ports
+
+
+def rewire(text, ports):
+    """Instances of the blocks in ports cut to the pins that each block has."""
+    lines = []
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) > 2 and words[0].lower().startswith("x") and words[-1].lower() in ports:
+            full = FULL_PORTS[words[-1].lower()]
+            if len(words) - 2 != len(full):
+                raise MeasureError(f"{words[0]} has {len(words) - 2} nets, {words[-1]} has {len(full)} pins in full")
+            nets = dict(zip(full, words[1:-1]))
+            line = " ".join([words[0]] + [nets[pin] for pin in ports[words[-1].lower()]] + [words[-1]])
+        lines.append(line)
+    return "\n".join(lines) + "\n"
+
+
+def wiring(c, folder, names):
+    """Include lines of the wiring files, adapted to the block headers of the run."""
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    lines = []
+    for name in names:
+        target = folder / f"{name}.spice"
+        target.write_text(rewire((ROOT / "circuits" / f"{name}.spice").read_text(), c["ports"]))
+        lines.append(f".include {target}")
+    return "\n".join(lines)
+
+
 # decks
 
-def logic_lines(c, folder, outputs):
-    """d_cosim instance of the code path and the bridges around it."""
-    Path(folder).mkdir(parents=True, exist_ok=True)
-    vvp = Path(folder) / "loop_cosim.vvp"
-    if not COSIM.exists():
-        raise spice.SimulationError(f"{COSIM} is missing: run make")
-    vvp.write_bytes(COSIM.read_bytes())
-    vdd = c["vdd"]
-    levels = " ".join(f"l_{name}" for name in outputs)
-    return f"""
-abridge_in [div_clk rst_n early] [d_div_clk d_rst_n d_early] to_logic
-.model to_logic adc_bridge in_low={vdd / 2} in_high={vdd / 2} rise_delay=1p fall_delay=1p
-alogic [d_div_clk d_rst_n d_early] [{" ".join(f"d_{name}" for name in LOGIC_OUTPUTS)}] logic
-.model logic d_cosim simulation="ivlng" sim_args=["loop_cosim.vvp" "+nint={NINT}" "+frac={FRAC}" "+gain={c['gain']:.4f}"]
-abridge_out [{" ".join(f"d_{name}" for name in outputs)}] [{levels}] from_logic
-.model from_logic dac_bridge out_low=0 out_high={vdd} t_rise={LOGIC_DELAY} t_fall={LOGIC_DELAY}
+def rtl_sources():
+    """Sources of the code path, as the RTL make file lists them."""
+    for line in (ROOT / "rtl/Makefile.inc").read_text().splitlines():
+        if line.startswith("RTL :="):
+            return [ROOT / name for name in line.split(":=", 1)[1].split()]
+    raise spice.SimulationError("rtl/Makefile.inc has no RTL list")
+
+
+# The launch flip-flops in pll_top take the next p, which the code path holds as the
+# modulator's modulus during the cycle before, so this wrapper hands that out in place of p.
+LAUNCH_WRAPPER = """`timescale 1ns/1ps
+module loop_launch (
+  input  logic [2:0]  inputs,
+  output logic [28:0] outputs
+);
+  logic [28:0] core_outputs;
+  loop_cosim core (.inputs, .outputs(core_outputs));
+  assign outputs = {core.modulator.modulus, core_outputs[24:0]};
+endmodule
 """
 
 
+def launch_image(folder):
+    """Icarus image of the code path with the next p on the p outputs."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    source = folder / "loop_launch.sv"
+    source.write_text(LAUNCH_WRAPPER)
+    image = folder / "loop_launch.vvp"
+    command = ["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-s", "loop_launch", "-o", str(image), str(source)]
+    try:
+        proc = subprocess.run(command + [str(path) for path in rtl_sources()], capture_output=True, text=True)
+    except FileNotFoundError as error:
+        raise spice.SimulationError(f"iverilog is missing: {error}")
+    if proc.returncode != 0:
+        raise spice.SimulationError(f"iverilog failed on the launch wrapper: {proc.stderr.strip()}")
+    return image
+
+
+def logic_lines(c, folder, outputs, image=COSIM):
+    """d_cosim instance of the code path and the bridges around it."""
+    Path(folder).mkdir(parents=True, exist_ok=True)
+    if not Path(image).exists():
+        raise spice.SimulationError(f"{image} is missing: run make")
+    vvp = Path(folder).resolve() / Path(image).name
+    if vvp != Path(image).resolve():
+        vvp.write_bytes(Path(image).read_bytes())
+    vdd = c["vdd"]
+    lines = f"""
+abridge_in [div_clk rst_n early] [d_div_clk d_rst_n d_early] to_logic
+.model to_logic adc_bridge in_low={vdd / 2} in_high={vdd / 2} rise_delay=1p fall_delay=1p
+alogic [d_div_clk d_rst_n d_early] [{" ".join(f"d_{name}" for name in LOGIC_OUTPUTS)}] logic
+.model logic d_cosim simulation="ivlng" sim_args=["{vvp.name}" "+nint={NINT}" "+frac={FRAC}" "+gain={c['gain']:.4f}"]
+"""
+    groups = [([name for name in outputs if not name.startswith("p")], "from_logic", LOGIC_DELAY),
+              ([name for name in outputs if name.startswith("p")], "from_logic_p", NEXT_P_DELAY)]
+    for names, model, delay in groups:
+        if names:
+            digital = " ".join(f"d_{name}" for name in names)
+            levels = " ".join(f"l_{name}" for name in names)
+            lines += f"""abridge_{model} [{digital}] [{levels}] {model}
+.model {model} dac_bridge out_low=0 out_high={vdd} t_rise={delay} t_fall={delay}
+"""
+    return lines
+
+
 def pump_code(kvco):
-    """Pump code that holds Icp Kvco / N at its design value."""
+    """Code of the first 4-bit pump that holds Icp Kvco / N at its design value."""
     if not kvco > 0:
         raise MeasureError(f"oscillator gain {kvco:g} Hz/V is not positive")
     return int(min(15, max(0, round(ICP_DESIGN * KVCO_DESIGN / kvco / ICP_UNIT) - 1)))
 
 
-def fixed_controls(c, band):
-    """Register settings of the loop runs: pump code, no force, bias on, band."""
+def pump_setting(c, kvco):
+    """Pump code for the measured Kvco, by the code rule of the pump in the netlist."""
+    if "icp6" not in c["ports"]["cpump"]:
+        return pump_code(kvco)
+    try:
+        from model.pump_code import pump_code as code_rule
+    except ImportError as error:
+        raise MeasureError(f"the 7-bit pump needs model/pump_code.py: {error}")
+    try:
+        return int(code_rule(kvco, RATIO))
+    except ValueError as error:
+        raise MeasureError(f"no pump code for Kvco {kvco / 1e9:.3f} GHz/V: {error}")
+
+
+def setting_bits(c, setting):
+    """Band and bank bits of a coarse setting s = 8 bank + band."""
+    banks = 8 if "bank0" in c["ports"]["ring_vco"] else 1
+    if not 0 <= setting < 8 * banks:
+        raise MeasureError(f"coarse setting {setting} outside 0 to {8 * banks - 1}")
+    bits = {f"b{i}": (setting >> i) & 1 for i in range(3)}
+    bits.update({f"bank{i}": (setting >> (3 + i)) & 1 for i in range(3)})
+    return bits
+
+
+def fixed_controls(c, setting):
+    """Register settings of the loop runs: pump code, sampler trim, no force, bias on, coarse setting."""
     vdd = c["vdd"]
-    code = c.get("icp_code", 3)
-    settings = {f"icp{i}": (code >> i) & 1 for i in range(4)}
-    settings.update({"force0": 0, "force1": 0, "en": 1})
-    if band is not None:
-        settings.update({f"b{i}": (band >> i) & 1 for i in range(3)})
+    settings = {"force0": 0, "force1": 0, "en": 1}
+    if "icp_code" in c:
+        settings.update({f"icp{i}": (c["icp_code"] >> i) & 1 for i in range(7)})
+        settings.update({f"trim{i}": (TRIM_CENTRE >> i) & 1 for i in range(5)})
+    if setting is not None:
+        settings.update(setting_bits(c, setting))
     return "\n".join(f"vset_{name} l_{name} 0 {vdd * value}" for name, value in settings.items())
 
 
@@ -253,38 +466,33 @@ def reference_source(c, edges, stop):
     return f"vref ref_source 0 pwl({' '.join(points)})\nrref ref_source ref_in {REF_SOURCE_OHMS}\n"
 
 
-def oscillator_fit_deck(c, band, vctrl_points, stop):
+def oscillator_fit_deck(c, setting, vctrl, stop):
     """The oscillator with its real loads: vco_buf, the divider and out_buf."""
     vdd = c["vdd"]
-    lines = [f"* oscillator fit, band {band}", spice.includes(c), f".include {ROOT}/circuits/divider.spice",
-             f"vdd vdd 0 {vdd}", f"vdd_osc vdd_osc 0 {c['vdd_osc']}", fixed_controls(c, band),
-             f"vset_p3 l_p3 0 {vdd}", f"vset_p2 l_p2 0 {vdd}", "vset_p1 l_p1 0 0", "vset_p0 l_p0 0 0"]
-    saves = []
-    for k, vctrl in enumerate(vctrl_points):
-        lines += [
-            f"vtune{k} tune{k} 0 {vctrl}",
-            f"rtune{k} tune{k} vctrl{k} 10k",
-            f"xbias{k} vdd_osc 0 en{k} ib_vco{k} ib_buf{k} ib_cp{k} vlo{k} vmid{k} vhi{k} bias",
-            f"xb_en{k} en{k} l_en vdd 0 sg13g2_buf_2",
-            f"xb_b0_{k} b0_{k} l_b0 vdd 0 sg13g2_buf_2",
-            f"xb_b1_{k} b1_{k} l_b1 vdd 0 sg13g2_buf_2",
-            f"xb_b2_{k} b2_{k} l_b2 vdd 0 sg13g2_buf_2",
-            f"xb_p0_{k} p0_{k} l_p0 vdd 0 sg13g2_buf_2",
-            f"xb_p1_{k} p1_{k} l_p1 vdd 0 sg13g2_buf_2",
-            f"xb_p2_{k} p2_{k} l_p2 vdd 0 sg13g2_buf_2",
-            f"xb_p3_{k} p3_{k} l_p3 vdd 0 sg13g2_buf_2",
-            f"xcp_load{k} ib_cp{k} ib_cp{k} 0 0 sg13_lv_nmos w=1u l=2u",
-            f"xvco{k} vdd_osc 0 vctrl{k} ib_vco{k} b0_{k} b1_{k} b2_{k} ring_p{k} ring_n{k} ring_vco",
-            f"xvbuf{k} vdd_osc 0 ib_buf{k} ring_p{k} ring_n{k} cml_p{k} cml_n{k} vco_buf",
-            f"xdiv{k} vdd 0 cml_p{k} cml_n{k} p0_{k} p1_{k} p2_{k} p3_{k} div_clk{k} divider",
-            f"xout{k} vdd 0 cml_p{k} cml_n{k} clk_out{k} out_buf",
-            f"cout{k} clk_out{k} 0 100f",
-            f"ikick{k} ring_p{k} ring_n{k} pulse(0 200u 20p 20p 20p 100p)",
-            spice.bias_nodeset(c, f"xbias{k}"),
-        ]
-        saves.append(f"v(cml_p{k})-v(cml_n{k})")
-    lines += [".option itl1=1000", ".control", f"tran 1p {stop:.4e} 0 {1 / FTARGET / 50:.4e}",
-              f"wrdata fit.txt {' '.join(saves)}", ".endc", ".end", ""]
+    bits = [f"b{i}" for i in range(3)] + [pin for pin in c["ports"]["ring_vco"] if pin.startswith("bank")]
+    nets = {"vdd_osc": "vdd_osc", "vss": "0", "vctrl": "vctrl", "ibias": "ib_vco", "outp": "ring_p", "outn": "ring_n"}
+    nets.update({bit: bit for bit in bits})
+    lines = [f"* oscillator fit, coarse setting {setting}", spice.includes(c),
+             f".include {ROOT}/circuits/divider.spice",
+             f"vdd vdd 0 {vdd}", f"vdd_osc vdd_osc 0 {c['vdd_osc']}", fixed_controls(c, setting),
+             f"vset_p3 l_p3 0 {vdd}", f"vset_p2 l_p2 0 {vdd}", "vset_p1 l_p1 0 0", "vset_p0 l_p0 0 0",
+             f"vtune tune 0 {vctrl}",
+             "rtune tune vctrl 10k",
+             "xbias vdd_osc 0 en ib_vco ib_buf ib_cp vlo vmid vhi bias",
+             "xb_en en l_en vdd 0 sg13g2_buf_2"]
+    lines += [f"xb_{bit} {bit} l_{bit} vdd 0 sg13g2_buf_2" for bit in bits]
+    lines += [f"xb_p{i} p{i} l_p{i} vdd 0 sg13g2_buf_2" for i in range(4)]
+    lines += [
+        "xcp_load ib_cp ib_cp 0 0 sg13_lv_nmos w=1u l=2u",
+        "xvco " + " ".join(nets[pin] for pin in c["ports"]["ring_vco"]) + " ring_vco",
+        "xvbuf vdd_osc 0 ib_buf ring_p ring_n cml_p cml_n vco_buf",
+        "xdiv vdd 0 cml_p cml_n p0 p1 p2 p3 div_clk divider",
+        "xout vdd 0 cml_p cml_n clk_out out_buf",
+        "cout clk_out 0 100f",
+        "ikick ring_p ring_n pulse(0 200u 20p 20p 20p 100p)",
+        spice.bias_nodeset(c, "xbias"),
+        ".option itl1=1000", ".control", f"tran 1p {stop:.4e} 0 {1 / FTARGET / 50:.4e}",
+        "wrdata fit.txt v(cml_p)-v(cml_n)", ".endc", ".end", ""]
     return "\n".join(lines)
 
 
@@ -296,33 +504,27 @@ def frequency(times, values, skip):
     return (rising.size - 1) / (rising[-1] - rising[0])
 
 
-def measure_oscillator(c, folder):
-    """Band for the target frequency and the fitted tuning curve there.
+def oscillator_frequency(c, setting, vctrl, name, folder, stop=FIT_TIME, skip=FIT_SKIP):
+    spice.run(oscillator_fit_deck(c, setting, vctrl, stop), name, folder)
+    t, v = np.array(spice.read_table(Path(folder) / "fit.txt", 2)).T
+    return frequency(t, v, skip)
 
-    Bands are measured from band 0 upwards, as band search does, until one
-    runs clearly above the target.
-    """
+
+def measure_oscillator(c, folder):
+    """Coarse setting for the target frequency and the fitted tuning curve there."""
     folder = Path(folder)
-    at_middle = {}
-    for band in range(8):
-        spice.run(oscillator_fit_deck(c, band, [BAND_VCTRL], FIT_TIME), f"band{band}", folder)
-        data = spice.read_table(folder / "fit.txt", 2)
-        t, v = np.array(data).T
-        at_middle[band] = frequency(t, v, FIT_SKIP)
-        if at_middle[band] > BAND_STOP * FTARGET:
-            break
-    band = pick_band(at_middle, FTARGET)
+    banks = 8 if "bank0" in c["ports"]["ring_vco"] else 1
+    setting, at_middle = coarse_search(
+        lambda s: oscillator_frequency(c, s, BAND_VCTRL, f"setting{s}", folder, SEARCH_TIME, SEARCH_SKIP),
+        FTARGET, banks)
 
     # one deck a point, since several bias cells in one deck defeat the operating point
-    measured = []
-    for k, vctrl in enumerate(FIT_VCTRL):
-        spice.run(oscillator_fit_deck(c, band, [vctrl], FIT_TIME), f"tuning{k}", folder)
-        t, v = np.array(spice.read_table(folder / "fit.txt", 2)).T
-        measured.append(frequency(t, v, FIT_SKIP))
-    fit = fit_tuning(FIT_VCTRL + [BAND_VCTRL], measured + [at_middle[band]], FTARGET)
+    measured = [oscillator_frequency(c, setting, vctrl, f"tuning{k}", folder) for k, vctrl in enumerate(FIT_VCTRL)]
+    fit = fit_tuning(FIT_VCTRL, measured, FTARGET)
     if not VCTRL_LOW <= fit["preset"] <= VCTRL_HIGH:
         raise MeasureError(f"preset vctrl {fit['preset']:.3f} V outside {VCTRL_LOW} to {VCTRL_HIGH} V")
-    fit.update(band=band, bands=at_middle, points=list(zip(FIT_VCTRL, measured)))
+    fit.update(setting=setting, settings=at_middle, points=list(zip(FIT_VCTRL, measured)),
+               kvco=fit["k1"] + 2 * fit["k2"] * (fit["preset"] - fit["vfit"]))
     return fit
 
 
@@ -349,7 +551,7 @@ def settling_deck(c, fit, dtc_fit, psi0, stop):
 {spice.includes(c)}
 .include {ROOT}/benches/behavioural.spice
 .include {ROOT}/circuits/ref_buf.spice
-.include {ROOT}/circuits/phase_path.spice
+{wiring(c, c['dir_settle'], ['phase_path'])}
 .param vdd={vdd}
 
 vdd vdd 0 {vdd}
@@ -370,7 +572,9 @@ cw_div_clk div_clk 0 20f
 
 * transistor phase path
 xphase vdd vdd_osc 0 ref_in div_clk vctrl early ref_clk ib_vco ib_buf
-+ l_c0 l_c1 l_c2 l_c3 l_c4 l_c5 l_c6 l_c7 l_c8 l_c9 l_bypass l_icp0 l_icp1 l_icp2 l_icp3 l_force0 l_force1 l_en
++ l_c0 l_c1 l_c2 l_c3 l_c4 l_c5 l_c6 l_c7 l_c8 l_c9 l_bypass
++ l_icp0 l_icp1 l_icp2 l_icp3 l_icp4 l_icp5 l_icp6 l_force0 l_force1 l_en
++ l_trim0 l_trim1 l_trim2 l_trim3 l_trim4
 + phase_path
 xload_vco ib_vco ib_vco 0 0 sg13_lv_nmos w=10u l=1u
 xload_buf ib_buf ib_buf 0 0 sg13_lv_nmos w=10u l=1u
@@ -429,31 +633,32 @@ def settling_run(c, fit, dtc_fit):
             "vctrl_end": float(data[-1, 5])}
 
 
-def top_deck(c, band, vctrl, ref_edges, stop, folder, saves):
+def top_deck(c, setting, vctrl, ref_edges, stop, folder, saves):
     vdd = c["vdd"]
     outputs = ["p3", "p2", "p1", "p0"] + [f"c{i}" for i in range(9, -1, -1)] + ["bypass"]
     return f"""* whole synthesizer on transistors
 {spice.includes(c)}
 .include {ROOT}/circuits/ref_buf.spice
-.include {ROOT}/circuits/phase_path.spice
 .include {ROOT}/circuits/divider.spice
-.include {ROOT}/circuits/pll_top.spice
+{wiring(c, folder, ['phase_path', 'pll_top'])}
 .param vdd={vdd}
 
 vdd vdd 0 {vdd}
 vdd_osc vdd_osc 0 {c['vdd_osc']}
 {reference_source(c, ref_edges, stop)}
 vrst rst_n 0 pwl(0 0 0.5n 0 0.55n {vdd})
-{fixed_controls(c, band)}
+{fixed_controls(c, setting)}
 
 xtop vdd vdd_osc 0 ref_in clk_out vctrl early ref_clk div_clk
-+ l_c0 l_c1 l_c2 l_c3 l_c4 l_c5 l_c6 l_c7 l_c8 l_c9 l_bypass l_icp0 l_icp1 l_icp2 l_icp3 l_force0 l_force1 l_en
-+ l_b0 l_b1 l_b2 l_p0 l_p1 l_p2 l_p3
++ l_c0 l_c1 l_c2 l_c3 l_c4 l_c5 l_c6 l_c7 l_c8 l_c9 l_bypass
++ l_icp0 l_icp1 l_icp2 l_icp3 l_icp4 l_icp5 l_icp6 l_force0 l_force1 l_en
++ l_trim0 l_trim1 l_trim2 l_trim3 l_trim4
++ l_b0 l_b1 l_b2 l_bank0 l_bank1 l_bank2 l_p0 l_p1 l_p2 l_p3
 + pll_top
 cload_clk_out clk_out 0 100f
 xload_ref_clk ref_clk_n ref_clk vdd 0 sg13g2_inv_1
 xload_early early_n early vdd 0 sg13g2_inv_1
-{logic_lines(c, folder, outputs)}
+{logic_lines(c, folder, outputs, launch_image(folder))}
 .ic {filter_preset(vctrl, 'xtop.xphase', vdd)}
 
 * a differential charge kick starts the ring from its balanced operating point, long
@@ -470,21 +675,22 @@ wrdata top.txt {' '.join(saves)}
 """
 
 
-TOP_SAVES = ["v(xtop.cml_p)-v(xtop.cml_n)", "v(div_clk)", "v(xtop.xphase.div_dtc)", "v(xtop.xphase.ref_pfd)",
-             "i(v.xtop.xphase.vprobe)", "v(xtop.p0)", "v(xtop.p1)", "v(xtop.p2)", "v(xtop.p3)",
-             "i(vdd)", "i(vdd_osc)", "v(vctrl)"]
+TOP_SAVES = {"vco": "v(xtop.cml_p)-v(xtop.cml_n)", "div_clk": "v(div_clk)", "div_dtc": "v(xtop.xphase.div_dtc)",
+             "ref_pfd": "v(xtop.xphase.ref_pfd)", "pump": "i(v.xtop.xphase.vprobe)",
+             "p0": "v(xtop.p0)", "p1": "v(xtop.p1)", "p2": "v(xtop.p2)", "p3": "v(xtop.p3)",
+             "idd": "i(vdd)", "idd_osc": "i(vdd_osc)", "vctrl": "v(vctrl)"}
 
 
-def top_run(c, band, vctrl, ref_edges, stop, name):
+def top_run(c, setting, vctrl, ref_edges, stop, name, extra=None):
+    """One transistor run; extra adds named vectors to the saved ones."""
     folder = Path(c["dir_top"])
-    spice.run(top_deck(c, band, vctrl, ref_edges, stop, folder, TOP_SAVES), name, folder)
-    data = np.array(spice.read_table(folder / "top.txt", 2 * len(TOP_SAVES)))
-    return {name: data[:, 2 * k + 1] for k, name in
-            enumerate(["vco", "div_clk", "div_dtc", "ref_pfd", "pump", "p0", "p1", "p2", "p3",
-                       "idd", "idd_osc", "vctrl"])} | {"t": data[:, 0]}
+    saves = TOP_SAVES | (extra or {})
+    spice.run(top_deck(c, setting, vctrl, ref_edges, stop, folder, list(saves.values())), name, folder)
+    data = np.array(spice.read_table(folder / "top.txt", 2 * len(saves)))
+    return {key: data[:, 2 * k + 1] for k, key in enumerate(saves)} | {"t": data[:, 0]}
 
 
-def transistor_run(c, band, vctrl, offset, ref_delay, cycles, step=0.0, lock_point=None):
+def transistor_run(c, setting, vctrl, offset, ref_delay, cycles, step=0.0, lock_point=None, extra=None):
     """Reference cycles on transistors, started from preset filter voltages.
 
     The first pass holds the reference low to find the divided edges that the
@@ -494,17 +700,20 @@ def transistor_run(c, band, vctrl, offset, ref_delay, cycles, step=0.0, lock_poi
     A step makes the divided edges late by that much from the first period on.
     """
     vdd = c["vdd"]
-    probe = 3 * TREF
 
-    run = top_run(c, band, vctrl, [], probe, "probe")
-    falls = crossings(run["t"], run["div_clk"], vdd / 2, -1)
-    if falls.size == 0:
-        raise MeasureError("div_clk did not fall within three reference periods")
+    # a short probe first, since div_clk mostly falls within the first period
+    for probe in PROBE_TIMES:
+        run = top_run(c, setting, vctrl, [], probe, "probe")
+        falls = crossings(run["t"], run["div_clk"], vdd / 2, -1)
+        if falls.size:
+            break
+    else:
+        raise MeasureError(f"div_clk did not fall within {PROBE_TIMES[-1] * 1e9:g} ns")
     early_edges = [t for t in crossings(run["t"], run["div_dtc"], vdd / 2, +1) if t < falls[0]]
     ref_edges = [t - offset - ref_delay for t in early_edges]
 
     if ref_edges:
-        run = top_run(c, band, vctrl, ref_edges, probe, "align")
+        run = top_run(c, setting, vctrl, ref_edges, falls[0] + 1.5 * TREF, "align")
     div = crossings(run["t"], run["div_dtc"], vdd / 2, +1)
     first = div[div > falls[0]]
     if first.size == 0:
@@ -513,7 +722,7 @@ def transistor_run(c, band, vctrl, offset, ref_delay, cycles, step=0.0, lock_poi
     ref_edges += [start - offset - ref_delay - step + k * TREF for k in range(cycles + 2)]
     stop = start + (cycles + 0.75) * TREF
 
-    run = top_run(c, band, vctrl, ref_edges, stop, "cycles")
+    run = top_run(c, setting, vctrl, ref_edges, stop, "cycles", extra)
     t = run["t"]
     ref = crossings(t, run["ref_pfd"], vdd / 2, +1)
     div = crossings(t, run["div_dtc"], vdd / 2, +1)
@@ -530,13 +739,20 @@ def transistor_run(c, band, vctrl, offset, ref_delay, cycles, step=0.0, lock_poi
     bits = [np.interp(div_clk[:-1] + 0.5e-9, t, run[f"p{i}"]) > vdd / 2 for i in range(4)]
     expected = 16 + sum(bits[i].astype(int) << i for i in range(4))
     wrong_count, counts = count_errors(vco, div_clk, list(expected))
+    falls_checked = crossings(t, run["div_clk"], vdd / 2, -1)
+    falls_checked = falls_checked[falls_checked > start - TREF / 2]
+    if falls_checked.size == 0:
+        raise MeasureError("div_clk did not fall in the checked cycles")
+    p_edges = np.concatenate([crossings(t, run[f"p{i}"], vdd / 2, direction)
+                              for i in range(4) for direction in (+1, -1)])
+    p_delays = launch_delays(falls_checked, p_edges[p_edges > falls_checked[0]])
 
     window = (t >= start) & (t <= ref[-1])
     power = -(np.trapezoid(run["idd"][window], t[window]) * vdd
               + np.trapezoid(run["idd_osc"][window], t[window]) * c["vdd_osc"]) / (t[window][-1] - t[window][0])
-    return {"ref": ref, "errors": errors, "charge": charge, "wrong_sign": wrong_sign, "judged": judged,
-            "wrong_count": wrong_count, "counts": counts, "expected": expected, "power": power,
-            "t": t, "vctrl": run["vctrl"]}
+    return run | {"ref": ref, "errors": errors, "charge": charge, "wrong_sign": wrong_sign, "judged": judged,
+                  "wrong_count": wrong_count, "counts": counts, "expected": expected, "power": power,
+                  "start": start, "first_fall": float(falls[0]), "p_delays": p_delays}
 
 
 def measure_ref_delay(c, folder):
@@ -572,14 +788,18 @@ def prepare(c):
     base = Path(c["dir"])
     c["dir_settle"] = base / "settle"
     c["dir_top"] = base / "top"
+    c["ports"] = block_ports(Path(c["netlist"]).read_text())
+    spice.figure("coarse_settings", 64 if "bank0" in c["ports"]["ring_vco"] else 8)
+    spice.figure("pump_code_bits", 7 if "icp6" in c["ports"]["cpump"] else 4)
+    spice.figure("sampler_trim_bits", 5 if "trim4" in c["ports"]["bb_sampler"] else 0)
 
     oscillator = measure_oscillator(c, base / "oscillator")
-    for band, value in sorted(oscillator["bands"].items()):
-        spice.figure(f"band{band}_ghz", value / 1e9)
-    spice.figure("band", oscillator["band"])
+    for setting, value in sorted(oscillator["settings"].items()):
+        spice.figure(f"setting{setting}_ghz", value / 1e9)
+    spice.figure("setting", oscillator["setting"])
     spice.figure("vctrl_preset", oscillator["preset"])
-    spice.figure("kvco_mhz_per_v", oscillator["k1"] / 1e6)
-    c["icp_code"] = pump_code(oscillator["k1"])
+    spice.figure("kvco_mhz_per_v", oscillator["kvco"] / 1e6)
+    c["icp_code"] = pump_setting(c, oscillator["kvco"])
     spice.figure("icp_code", c["icp_code"])
 
     dtc_fit = measure_dtc(c, base / "dtc")
@@ -635,8 +855,12 @@ def main():
     spice.figure("vctrl_settled", settled["vctrl_end"])
     spice.figure("settle_cpu_s", settle_cpu)
 
-    cycles = transistor_run(c, oscillator["band"], settled["vctrl_end"], settled["mean"], c["ref_delay"],
+    cycles = transistor_run(c, oscillator["setting"], settled["vctrl_end"], settled["mean"], c["ref_delay"],
                             CHECK_CYCLES, lock_point=settled["lock_point"])
+    spice.figure("first_fall_ns", cycles["first_fall"] * 1e9)
+    if cycles["p_delays"].size:
+        spice.figure("p_launch_min_ps", float(cycles["p_delays"].min()) * 1e12)
+        spice.figure("p_launch_max_ps", float(cycles["p_delays"].max()) * 1e12)
     spice.figure("check_count_errors", cycles["wrong_count"])
     spice.figure("check_sign_errors", cycles["wrong_sign"])
     spice.figure("check_judged_cycles", cycles["judged"])

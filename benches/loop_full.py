@@ -15,9 +15,6 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import loop  # noqa: E402
 import spice  # noqa: E402
 
-CYCLES = 200
-
-
 def main():
     runs = sorted((spice.ROOT / "build/signoff/gaitsynth.sim.loop/spec/loop").glob("typ*"))
     if not runs:
@@ -32,8 +29,8 @@ def main():
     c = spice.corner()
     oscillator, _ = loop.prepare(c)
     start_cpu = loop.cpu_seconds()
-    run = loop.transistor_run(c, oscillator["band"], oscillator["preset"], 0.0, c["ref_delay"], CYCLES,
-                              step=loop.PHASE_STEP)
+    run = loop.transistor_run(c, oscillator["setting"], oscillator["preset"], 0.0, c["ref_delay"],
+                              loop.SETTLE_CYCLES, step=loop.PHASE_STEP)
     spread, mean = loop.lock_error(run["errors"])
     spice.figure("initial_error_ps", (run["errors"][0] - mean) * 1e12)
     spice.figure("lock_error_ps", spread * 1e12)

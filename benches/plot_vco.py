@@ -13,14 +13,14 @@ STYLES = ["-", "--", ":"]
 
 
 def read_tuning(path):
-    """{band: [(vctrl, f_ghz), ...]} from one tuning.csv. A bad file raises."""
+    """{setting: [(vctrl, f_ghz), ...]} from one tuning.csv. A bad file raises."""
     curves = {}
     with open(path, newline="") as handle:
         reader = csv.DictReader(handle)
-        if reader.fieldnames != ["band", "vctrl", "f_ghz"]:
-            raise ValueError(f"{path}: header is {reader.fieldnames}, expected band,vctrl,f_ghz")
+        if reader.fieldnames != ["setting", "vctrl", "f_ghz"]:
+            raise ValueError(f"{path}: header is {reader.fieldnames}, expected setting,vctrl,f_ghz")
         for row in reader:
-            curves.setdefault(int(row["band"]), []).append((float(row["vctrl"]), float(row["f_ghz"])))
+            curves.setdefault(int(row["setting"]), []).append((float(row["vctrl"]), float(row["f_ghz"])))
     if not curves:
         raise ValueError(f"{path}: no rows")
     return curves
@@ -31,15 +31,15 @@ def plot(out, paths, labels=None):
     figure, axes = plt.subplots(figsize=(5.0, 3.6), dpi=90)
     for index, (path, label) in enumerate(zip(paths, labels)):
         style = STYLES[index % len(STYLES)]
-        for band, points in sorted(read_tuning(path).items()):
+        for setting, points in sorted(read_tuning(path).items()):
             points.sort()
-            colour = plt.cm.viridis(band / 7)
-            axes.plot([v for v, _ in points], [f for _, f in points], style, marker=".", markersize=4,
-                      color=colour, label=label if band == 0 else None)
+            colour = plt.cm.viridis(setting / 63)
+            axes.plot([v for v, _ in points], [f for _, f in points], style, linewidth=0.8,
+                      color=colour, label=label if setting == 0 else None)
     axes.axhspan(2.8, 3.6, color="0.9", zorder=0)
     axes.set_xlabel("vctrl (V)")
     axes.set_ylabel("frequency (GHz)")
-    axes.set_title("ring_vco, band 0 (dark) to 7 (light)")
+    axes.set_title("ring_vco, setting 0 (dark) to 63 (light)")
     axes.grid(alpha=0.3)
     axes.legend(fontsize=8, loc="upper left")
     figure.tight_layout()

@@ -1,5 +1,4 @@
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
@@ -11,7 +10,9 @@ FIRST_EDGE = 2e-9
 CYCLES = 3
 SOURCE_EDGE = 50e-12
 HOLD_OHMS = 100
-CODE = 3
+CODE = 42
+CODE_BITS = 7
+EDGE_CODES = [17, 127]
 VOLTAGES = [0.35, 0.6, 0.85]
 REFERENCES = {"vlo": 0.35, "vmid": 0.6, "vhi": 0.85}
 SLOPE_PS = 10.0
@@ -19,7 +20,6 @@ STEP_START = 1e-9
 STEP_WIDTH = 2.5e-9
 GAIN_PS = [1.0, 10.0, 50.0]
 RING_PIN = 0.1e-12
-WORKERS = 4
 
 
 # measurement
@@ -72,6 +72,21 @@ def zero_crossing(phases, charges):
         if q0 <= 0 <= q1 and q1 > q0:
             return p0 + (p1 - p0) * (0 - q0) / (q1 - q0)
     raise MeasureError(f"net charge does not cross zero upwards: {pairs}")
+
+
+def lock_slope(phases, charges, span):
+    """Least-squares slope of charge against phase over the points within span of the lock point."""
+    lock = zero_crossing(phases, charges)
+    near = [(p, q) for p, q in zip(phases, charges) if abs(p - lock) <= span]
+    if len(near) < 2 or len({p for p, _ in near}) < 2:
+        raise MeasureError(f"fewer than two phases within {span:g} of the lock point")
+    mean_p = sum(p for p, _ in near) / len(near)
+    mean_q = sum(q for _, q in near) / len(near)
+    spread = sum((p - mean_p) ** 2 for p, _ in near)
+    slope = sum((p - mean_p) * (q - mean_q) for p, q in near) / spread
+    if slope <= 0:
+        raise MeasureError("charge does not rise with phase error near the lock point")
+    return slope
 
 
 def mismatch_pct(up, down):
@@ -144,10 +159,19 @@ def pump_nodeset(k, c, voltage):
     return ".nodeset " + " ".join(f"v(xq{k}.{node})={value:.3f}" for node, value in guess.items())
 
 
-def block_chain(k, phase, supply, c, out):
+def code_lines(k, code):
+    if not 0 <= code < 1 << CODE_BITS:
+        raise ValueError(f"pump code {code} outside 0..{(1 << CODE_BITS) - 1}")
+    lines = []
+    for bit in range(CODE_BITS):
+        source = "code_hi" if (code >> bit) & 1 else "code_lo"
+        lines.append(f"xc{k}_{bit} icp{k}_{bit} {source} vdd 0 sg13g2_buf_2")
+    return lines, " ".join(f"icp{k}_{bit}" for bit in range(CODE_BITS))
+
+
+def block_chain(k, phase, supply, c, out, code=CODE):
     """Reference and divider drivers, bias, pfd and cpump of one copy."""
     vdd = c["vdd"]
-    codes = [(CODE >> bit) & 1 for bit in range(4)]
     lines = [
         f"* copy {k}",
         clock(f"r{k}", f"ref{k}", FIRST_EDGE, vdd),
@@ -163,10 +187,8 @@ def block_chain(k, phase, supply, c, out):
         f"xlb{k} ibb{k} ibb{k} 0 0 sg13_lv_nmos w=8u l=1u",
         f"xp{k} {supply} 0 ref{k} div{k} up{k} upb{k} dn{k} dnb{k} pfd",
     ]
-    for bit, value in enumerate(codes):
-        source = "code_hi" if value else "code_lo"
-        lines.append(f"xc{k}_{bit} icp{k}_{bit} {source} vdd 0 sg13g2_buf_2")
-    icp = " ".join(f"icp{k}_{bit}" for bit in range(4))
+    bits, icp = code_lines(k, code)
+    lines += bits
     lines.append(f"xq{k} {supply} 0 up{k} upb{k} dn{k} dnb{k} {out} ib{k} {icp} cpump")
     return lines
 
@@ -184,23 +206,23 @@ def tran(stop, data, saved, steps=""):
     ]
 
 
-def charge_deck(c, cases, data):
+def charge_deck(c, cases, data, code=CODE):
     """cases: (hold voltage, phase error in seconds); copy 0 alone draws from vdd_dut."""
     lines = ["* pump charge per cycle"] + supplies(c)
     saved = ["i(vdut)"]
     for k, (voltage, phase) in enumerate(cases):
         supply = "vdd_dut" if k == 0 else "vdd"
-        lines += block_chain(k, phase, supply, c, f"out{k}")
+        lines += block_chain(k, phase, supply, c, f"out{k}", code)
         lines += [f"rh{k} out{k} h{k} {HOLD_OHMS}", f"vh{k} h{k} 0 {voltage}"]
         saved += [f"i(vh{k})", f"v(up{k})", f"v(dn{k})"]
     stop = cycle_window(CYCLES - 1)[1]
     return "\n".join(lines + tran(stop, data, saved, "gminsteps=0")) + "\n"
 
 
-def run_charges(c, name, cases):
+def run_charges(c, name, cases, code=CODE):
     folder = c["dir"] / name
     data = folder / "wave.txt"
-    spice.run(charge_deck(c, cases, data.name), name, folder)
+    spice.run(charge_deck(c, cases, data.name, code), name, folder)
     table = columns(data, 2 + 3 * len(cases))
     times = table[0]
     start, stop = cycle_window(CYCLES - 1)
@@ -237,7 +259,6 @@ def switch_drive(k, name, start, width, vdd, inverted):
 def current_deck(c, cases, data):
     """cases: (hold voltage, down on); the up switch is on in every copy for STEP_WIDTH."""
     vdd = c["vdd"]
-    codes = [(CODE >> bit) & 1 for bit in range(4)]
     lines = ["* pump currents"] + supplies(c)
     saved = []
     for k, (voltage, down) in enumerate(cases):
@@ -253,10 +274,8 @@ def current_deck(c, cases, data):
         lines += switch_drive(k, "upb", STEP_START, STEP_WIDTH, vdd, True)
         lines += switch_drive(k, "dn", STEP_START if down else 1.0, STEP_WIDTH, vdd, False)
         lines += switch_drive(k, "dnb", STEP_START if down else 1.0, STEP_WIDTH, vdd, True)
-        for bit, value in enumerate(codes):
-            source = "code_hi" if value else "code_lo"
-            lines.append(f"xc{k}_{bit} icp{k}_{bit} {source} vdd 0 sg13g2_buf_2")
-        icp = " ".join(f"icp{k}_{bit}" for bit in range(4))
+        bits, icp = code_lines(k, CODE)
+        lines += bits
         lines += [
             f"xq{k} vdd 0 up{k} upb{k} dn{k} dnb{k} out{k} ib{k} {icp} cpump",
             pump_nodeset(k, c, voltage),
@@ -375,40 +394,55 @@ def charge_cases():
 
 def main():
     c = spice.corner()
-    decks = charge_cases()
-    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        jobs = [pool.submit(run_charges, c, f"charge{k}", cases) for k, cases in enumerate(decks)]
-        current_job = pool.submit(run_currents, c)
-        force_job = pool.submit(run_force, c)
-        leak_job = pool.submit(run_leak, c)
-        runs = [job.result() for job in jobs]
-        currents = current_job.result()
-        force_errors = force_job.result()
-        leak = leak_job.result()
+    slope = SLOPE_PS * 1e-12
+    middle = REFERENCES["vmid"]
+    runs = [run_charges(c, f"charge{k}", cases) for k, cases in enumerate(charge_cases())]
+    edge_runs = [run_charges(c, f"code{code}", [(middle, 0.0), (middle, slope), (middle, -slope)], code)[0]
+                 for code in EDGE_CODES]
+    currents = run_currents(c)
+    force_errors = run_force(c)
+    leak = run_leak(c)
 
-    resets, offsets = [], []
-    for results, _ in runs[:len(VOLTAGES)]:
+    resets, offsets, gains = [], [], []
+    for (results, _), voltage in zip(runs[:len(VOLTAGES)], VOLTAGES):
         zero = next(r for r in results if r["phase"] == 0.0)
         resets.append(min(zero["up"], zero["down"]))
-        offsets.append(zero_crossing([r["phase"] for r in results], [r["charge"] for r in results]))
+        phases = [r["phase"] for r in results]
+        charges = [r["charge"] for r in results]
+        offsets.append(zero_crossing(phases, charges))
+        gains.append(lock_slope(phases, charges, 1.5 * slope) / currents[voltage][0])
+    edge_offsets = [zero_crossing([r["phase"] for r in results], [r["charge"] for r in results])
+                    for results in edge_runs]
     mismatches = [mismatch_pct(*currents[v]) for v in VOLTAGES]
     reset = max(resets)
 
-    middle = VOLTAGES.index(REFERENCES["vmid"])
-    results, power = runs[middle]
+    index = VOLTAGES.index(middle)
+    results, power = runs[index]
     by_phase = {r["phase"]: r["charge"] for r in results + runs[-1][0]}
     q_zero = by_phase[0.0]
     signed = [sign * p * 1e-12 for p in GAIN_PS for sign in (1, -1)]
     zone = dead_zone(signed, [by_phase[p] for p in signed], q_zero)
-    up, down = currents[REFERENCES["vmid"]]
+    up, down = currents[middle]
+    lock_offset = worst(offsets + edge_offsets)
 
     spice.figure("reset_ps", min(resets) * 1e12)
     spice.figure("reset_max_ps", max(resets) * 1e12)
+    spice.figure("width_skew_ps", worst(r["down"] - r["up"] for run, _ in runs[:len(VOLTAGES)]
+                                        for r in run if r["phase"] == 0.0) * 1e12)
     spice.figure("icp_up_ua", up * 1e6)
     spice.figure("icp_dn_ua", down * 1e6)
     spice.figure("mismatch_pct", worst(mismatches))
-    spice.figure("offset_ps", abs(worst(mismatches)) / 100 * reset * 1e12)
-    spice.figure("lock_offset_ps", worst(offsets) * 1e12)
+    spice.figure("mismatch_abs_pct", abs(worst(mismatches)))
+    spice.figure("mismatch_offset_ps", abs(worst(mismatches)) / 100 * reset * 1e12)
+    for voltage, offset in zip(VOLTAGES, offsets):
+        spice.figure(f"offset_{int(round(voltage * 100))}_ps", offset * 1e12)
+    for code, offset in zip(EDGE_CODES, edge_offsets):
+        spice.figure(f"offset_code{code}_ps", offset * 1e12)
+    spice.figure("lock_offset_ps", lock_offset * 1e12)
+    spice.figure("offset_abs_ps", abs(lock_offset) * 1e12)
+    spice.figure("gain_ratio", gains[index])
+    spice.figure("gain_ratio_min", min(gains))
+    spice.figure("gain_ratio_max", max(gains))
     spice.figure("dead_zone_ps", zone * 1e12)
     for p in GAIN_PS[1:]:
         for sign, tag in ((1, "p"), (-1, "m")):
@@ -422,6 +456,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except MeasureError as error:
+    except (MeasureError, spice.SimulationError) as error:
         print(f"measurement failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -1,4 +1,4 @@
-"""Ring oscillator bench: band plan, gain, output swing, supply currents and drift."""
+"""Ring oscillator bench: coarse settings, gain, fine range, output swing, supply currents and drift."""
 
 import math
 import sys
@@ -7,38 +7,68 @@ from concurrent.futures import ThreadPoolExecutor
 import plot_vco
 import spice
 
-BANDS = list(range(8))
 VLO, VMID, VHI = 0.35, 0.6, 0.85
 LOOP_HZ = 28.5 * 125e6
-FALLBACK_BAND = 4
+FREF_HZ = 125e6
+RANGE_LOW, RANGE_HIGH = 2.8e9, 3.6e9
 COLD, HOT = -40.0, 125.0
 
 SOURCE_OHMS = 10e3
+
+# the time step of a run gives 50 points a cycle at the fastest setting of its bank, measured
+# at 0.85 V first; a temperature run allows this much more, since the drift has either sign
+DRIFT_MARGIN = 1.15
 STEPS_PER_CYCLE = 50
 FASTEST_HZ = 5e9
-MIN_CYCLES = 10
+MIN_CYCLES = 6
 SETTLED_PCT = 0.05
 
-# after the kick the frequency settles with a time constant of about 5 ns (0.07% still left at
-# 12 ns in band 0 at the slow corner), so the record starts there and holds 12 cycles of the
-# slowest band
-SETTLE = 12e-9
-SLOWEST_HZ = 1.6e9
-CYCLES = 12
+# each run holds one bank and steps its bands 0 to 7. After the kick the ring settles within
+# about 9 ns, and after a band step within about 6 ns (0.01% left), so every band is read in
+# the last 4 ns of its 10 ns segment
+SETTLE = 10e-9
+SEGMENT = 10e-9
+RECORD = 4e-9
+EDGE = 50e-12
+BANKS = 8
+BANDS = 8
+SETTINGS = BANKS * BANDS
 
 # other benches share the machine, in CI as well
 WORKERS = 3
 
 
-def deck(c, band, vctrl, folder, name, temp=None):
-    bits = [(band >> k) & 1 for k in range(3)]
-    drive = "\n".join(f"vb{k}_in b{k}_in 0 {c['vdd'] * bit:g}\nxb{k} b{k} b{k}_in vdd 0 sg13g2_buf_2"
-                      for k, bit in enumerate(bits))
+def bank_bits(bank):
+    if not 0 <= bank < BANKS:
+        raise ValueError(f"bank {bank} is outside 0 to {BANKS - 1}")
+    return [(bank >> k) & 1 for k in range(3)]
+
+
+def band_source(k, high):
+    """Input of band bit k that steps the band from 0 to 7, one segment each.
+
+    Smooth edges rather than a PWL, because a PWL breakpoint in the middle of the run stopped
+    the transient with a time step too small in the bias cell's start-up transistor."""
+    terms = []
+    for band in range(1, BANDS):
+        t = SETTLE + (band - 1) * SEGMENT + RECORD + 4 * EDGE
+        change = ((band >> k) & 1) - (((band - 1) >> k) & 1)
+        if change:
+            terms.append(f"{change * high / 2:+g}*(1+tanh((time-{t:.5g})/{EDGE / 4:.3g}))")
+    return "v = " + ("".join(terms) if terms else "0")
+
+
+def deck(c, bank, vctrl, folder, name, temp=None, fastest=FASTEST_HZ):
+    drive = [f"vbank{k}_in bank{k}_in 0 {c['vdd'] * bit:g}\nxbank{k} bank{k} bank{k}_in vdd 0 sg13g2_buf_2"
+             for k, bit in enumerate(bank_bits(bank))]
+    drive += [f"bb{k}_in b{k}_in 0 {band_source(k, c['vdd'])}\nxb{k} b{k} b{k}_in vdd 0 sg13g2_buf_2"
+              for k in range(3)]
+    drive = "\n".join(drive)
     temp_line = f".temp {temp:g}" if temp is not None else ""
     nodeset = spice.bias_nodeset(c, "xbias") + " v(vlo)=0.35 v(vmid)=0.6 v(vhi)=0.85"
-    stop = SETTLE + CYCLES / SLOWEST_HZ
-    step = 1 / (FASTEST_HZ * STEPS_PER_CYCLE)
-    return f"""* ring oscillator, band {band}, vctrl {vctrl:g} V
+    stop = SETTLE + (BANDS - 1) * SEGMENT + RECORD
+    step = 1 / (min(fastest, FASTEST_HZ) * STEPS_PER_CYCLE)
+    return f"""* ring oscillator, bank {bank}, bands 0 to 7, vctrl {vctrl:g} V
 .include {c['header']}
 {temp_line}
 .include {c['netlist']}
@@ -60,7 +90,7 @@ vset vset 0 {vctrl}
 rset vset vctrl {SOURCE_OHMS:g}
 
 xbias vdd_osc 0 en ib_vco ib_buf ib_cp vlo vmid vhi bias
-xring vdd_ring 0 vctrl ib_vco b0 b1 b2 rp rn ring_vco
+xring vdd_ring 0 vctrl ib_vco b0 b1 b2 bank0 bank1 bank2 rp rn ring_vco
 xbuf vdd_buf 0 ib_buf rp rn op on vco_buf
 
 * pump reference diode and ladder taps as the loop sees them
@@ -116,11 +146,11 @@ def crossings(times, values):
     return result
 
 
-def frequency(times, values, start, min_cycles=MIN_CYCLES):
-    """Mean frequency from rising crossings after start. Raises unless settled."""
-    edges = [t for t in crossings(times, values) if t >= start]
+def frequency(times, values, start, stop=math.inf, min_cycles=MIN_CYCLES):
+    """Mean frequency from rising crossings between start and stop. Raises unless settled."""
+    edges = [t for t in crossings(times, values) if start <= t <= stop]
     if len(edges) < min_cycles + 1:
-        raise ValueError(f"{len(edges)} rising crossings after {start:g} s, need {min_cycles + 1}")
+        raise ValueError(f"{len(edges)} rising crossings from {start:g} to {stop:g} s, need {min_cycles + 1}")
     cycles = len(edges) - 1
     mean = cycles / (edges[-1] - edges[0])
 
@@ -134,22 +164,93 @@ def frequency(times, values, start, min_cycles=MIN_CYCLES):
     return mean
 
 
-def overlap_pct(ranges):
-    """Smallest overlap of adjacent bands, in percent of the upper band's lowest frequency.
+def checked(table):
+    """table maps setting to {vctrl: Hz}. Raises on a missing or invalid entry."""
+    if not table:
+        raise ValueError("no settings")
+    for setting, points in table.items():
+        for vctrl in (VLO, VHI):
+            hz = points.get(vctrl)
+            if hz is None or not math.isfinite(hz) or hz <= 0:
+                raise ValueError(f"setting {setting} has no valid frequency at {vctrl:g} V")
+    return sorted(table)
 
-    ranges maps band to (f_low, f_high)."""
-    bands = sorted(ranges)
-    if len(bands) < 2:
-        raise ValueError("overlap needs two bands or more")
-    worst = None
-    for lower, upper in zip(bands, bands[1:]):
-        low_top = max(ranges[lower])
-        up_bottom = min(ranges[upper])
-        if not (math.isfinite(low_top) and math.isfinite(up_bottom)) or up_bottom <= 0:
-            raise ValueError(f"band {upper} has no valid range")
-        value = (low_top - up_bottom) / up_bottom * 100
-        worst = value if worst is None else min(worst, value)
-    return worst
+
+def overlap_pct(table):
+    """Smallest overlap of adjacent settings in setting order, in percent of the upper one's lowest frequency."""
+    settings = checked(table)
+    if len(settings) < 2:
+        raise ValueError("overlap needs two settings or more")
+    return min((table[lower][VHI] - table[upper][VLO]) / table[upper][VLO] * 100
+               for lower, upper in zip(settings, settings[1:]))
+
+
+def order_errors(table):
+    """Adjacent pairs whose frequency does not rise with the setting at either end of vctrl."""
+    settings = checked(table)
+    return sum(1 for lower, upper in zip(settings, settings[1:]) for vctrl in (VLO, VHI)
+               if table[upper][vctrl] <= table[lower][vctrl])
+
+
+def usable(table, low=RANGE_LOW, high=RANGE_HIGH):
+    """Settings whose middle frequency lies in the output range."""
+    return [s for s in checked(table) if VMID in table[s] and low <= table[s][VMID] <= high]
+
+
+def coarse_step_pct(table, settings):
+    """Largest step from one of settings to an adjacent setting, at either end of vctrl, in percent."""
+    every = checked(table)
+    steps = []
+    for lower, upper in zip(every, every[1:]):
+        if lower in settings or upper in settings:
+            steps += [abs(table[upper][v] - table[lower][v]) / table[lower][v] * 100 for v in (VLO, VHI)]
+    if not steps:
+        raise ValueError("no step touches the given settings")
+    return max(steps)
+
+
+def fine_halves_pct(points):
+    """Fine range below and above the middle, in percent of the middle frequency."""
+    if any(points.get(v) is None or not points[v] > 0 for v in (VLO, VMID, VHI)):
+        raise ValueError("fine range needs valid frequencies at the ends and the middle")
+    middle = points[VMID]
+    return (middle - points[VLO]) / middle * 100, (points[VHI] - middle) / middle * 100
+
+
+def fine_margins_pct(table, settings, step, drift):
+    """Smallest margin of the lower and upper half over settings: each half less half the coarse
+    step, the drift and a quarter of the reference, all in percent of the middle frequency."""
+    if not settings:
+        raise ValueError("no setting to judge the fine range at")
+    lows, highs = [], []
+    for s in settings:
+        low, high = fine_halves_pct(table[s])
+        need = step / 2 + abs(drift) + FREF_HZ / 4 / table[s][VMID] * 100
+        lows.append(low - need)
+        highs.append(high - need)
+    return min(lows), min(highs)
+
+
+def drift_pct(cold, hot):
+    """Frequency change from cold to hot in percent of their mean."""
+    if not (cold > 0 and hot > 0):
+        raise ValueError("drift needs two positive frequencies")
+    return (hot - cold) / ((hot + cold) / 2) * 100
+
+
+def worst_drift(drifts):
+    """The drift of largest magnitude, with its sign."""
+    if not drifts:
+        raise ValueError("no drift measured")
+    return max(drifts, key=abs)
+
+
+def nearest(table, target):
+    """Setting whose middle frequency lies nearest the target."""
+    middles = {s: p[VMID] for s, p in table.items() if VMID in p}
+    if not middles:
+        raise ValueError("no middle frequency")
+    return min(sorted(middles), key=lambda s: abs(middles[s] - target))
 
 
 def slope(xs, ys):
@@ -164,46 +265,56 @@ def slope(xs, ys):
     return sum((x - mx) * (y - my) for x, y in zip(xs, ys)) / sxx
 
 
-def simulate(c, folder, band, vctrl, temp=None):
-    """One run. Returns frequency, differential swing, common mode and supply currents."""
+def windows():
+    """Record window of each band inside a sweep run."""
+    return {band: (SETTLE + band * SEGMENT, SETTLE + band * SEGMENT + RECORD) for band in range(BANDS)}
+
+
+def simulate(c, folder, bank, vctrl, temp=None, fastest=FASTEST_HZ):
+    """One sweep over the bands of a bank. Returns frequency, swing, common mode and supply
+    currents of each setting."""
     tag = f"_t{temp:+g}" if temp is not None else ""
-    name = f"vco_b{band}_v{vctrl * 1000:.0f}{tag}"
+    name = f"vco_k{bank}_v{vctrl * 1000:.0f}{tag}"
 
     # one folder a run, because spice.run rewrites .spiceinit beside the deck each time
     folder = spice.Path(folder) / name
-    spice.run(deck(c, band, vctrl, folder, name, temp), name, folder)
+    spice.run(deck(c, bank, vctrl, folder, name, temp, fastest), name, folder)
     rows = spice.read_table(folder / f"{name}.txt", 8)
     times = [row[0] for row in rows]
     diff = [row[1] - row[3] for row in rows]
-    try:
-        hz = frequency(times, diff, SETTLE)
-    except ValueError as error:
-        raise spice.SimulationError(f"{name}: {error}") from error
+    edges_all = crossings(times, diff)
 
-    edges = [t for t in crossings(times, diff) if t >= SETTLE]
-    window = [k for k, t in enumerate(times) if edges[0] <= t <= edges[-1]]
+    results = {}
+    for band, (start, stop) in windows().items():
+        try:
+            hz = frequency(times, diff, start, stop)
+        except ValueError as error:
+            raise spice.SimulationError(f"{name}, band {band}: {error}") from error
+        edges = [t for t in edges_all if start <= t <= stop]
+        window = [k for k, t in enumerate(times) if edges[0] <= t <= edges[-1]]
 
-    def mean(values):
-        total = 0.0
-        for a, b in zip(window, window[1:]):
-            total += (values[a] + values[b]) / 2 * (times[b] - times[a])
-        return total / (times[window[-1]] - times[window[0]])
+        def mean(values):
+            total = 0.0
+            for a, b in zip(window, window[1:]):
+                total += (values[a] + values[b]) / 2 * (times[b] - times[a])
+            return total / (times[window[-1]] - times[window[0]])
 
-    peaks = []
-    for t0, t1 in zip(edges, edges[1:]):
-        cycle = [diff[k] for k in window if t0 <= times[k] < t1]
-        peaks.append(max(cycle) - min(cycle))
-    return {
-        "hz": hz,
-        "swing": sum(peaks) / len(peaks),
-        "cm": mean([(row[1] + row[3]) / 2 for row in rows]),
-        "ring": -mean([row[5] for row in rows]),
-        "buf": -mean([row[7] for row in rows]),
-    }
+        peaks = []
+        for t0, t1 in zip(edges, edges[1:]):
+            cycle = [diff[k] for k in window if t0 <= times[k] < t1]
+            peaks.append(max(cycle) - min(cycle))
+        results[bank * BANDS + band] = {
+            "hz": hz,
+            "swing": sum(peaks) / len(peaks),
+            "cm": mean([(row[1] + row[3]) / 2 for row in rows]),
+            "ring": -mean([row[5] for row in rows]),
+            "buf": -mean([row[7] for row in rows]),
+        }
+    return results
 
 
 def run_all(c, folder, cases):
-    """cases: list of (band, vctrl, temp). Runs them one thread each."""
+    """cases: list of (bank, vctrl, temp, fastest). Runs them one thread each and merges the settings."""
     folder = spice.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     workers = max(1, min(len(cases), WORKERS))
@@ -212,98 +323,79 @@ def run_all(c, folder, cases):
         return [future.result() for future in futures]
 
 
-def held_bands(ranges, target=LOOP_HZ):
-    """Bands whose range holds the target."""
-    return [band for band, ends in sorted(ranges.items()) if min(ends) <= target <= max(ends)]
-
-
-def candidate_bands(ranges, target=LOOP_HZ):
-    """Bands that need a middle point: those holding the target, else the fallback band."""
-    return held_bands(ranges, target) or [FALLBACK_BAND]
-
-
-def loop_band(ranges, middles, target=LOOP_HZ):
-    """Band that holds the target nearest its middle frequency, else the fallback band.
-
-    middles maps each band that holds the target to its frequency at VMID."""
-    held = held_bands(ranges, target)
-    missing = [band for band in held if band not in middles]
-    if missing:
-        raise ValueError(f"bands {missing} hold the target but have no middle frequency")
-    if not held:
-        return FALLBACK_BAND
-    return min(held, key=lambda band: abs(target - middles[band]))
-
-
-def band_step_pct(ranges, band, reference):
-    """Largest frequency step from band to a neighbour at either end of vctrl, in percent of reference."""
-    if band not in ranges or reference <= 0:
-        raise ValueError(f"band {band} has no range or the reference is not positive")
-    steps = []
-    for other in (band - 1, band + 1):
-        if other in ranges:
-            steps += [abs(a - b) for a, b in zip(ranges[band], ranges[other])]
-    if not steps:
-        raise ValueError(f"band {band} has no neighbour")
-    return max(steps) / reference * 100
-
-
 def write_tuning(path, table):
-    """table maps band to {vctrl: Hz}."""
+    """table maps setting to {vctrl: Hz}."""
     with open(path, "w") as out:
-        out.write("band,vctrl,f_ghz\n")
-        for band in sorted(table):
-            for vctrl in sorted(table[band]):
-                out.write(f"{band},{vctrl:g},{table[band][vctrl] / 1e9:.6f}\n")
+        out.write("setting,vctrl,f_ghz\n")
+        for setting in sorted(table):
+            for vctrl in sorted(table[setting]):
+                out.write(f"{setting},{vctrl:g},{table[setting][vctrl] / 1e9:.6f}\n")
 
 
 def main():
     c = spice.corner()
     folder = c["dir"]
 
-    # band ends
-    ends = [(band, vctrl, None) for band in BANDS for vctrl in (VLO, VHI)]
-    results = dict(zip(ends, run_all(c, folder, ends)))
-    ranges = {b: (results[(b, VLO, None)]["hz"], results[(b, VHI, None)]["hz"]) for b in BANDS}
+    # top of each bank first, whose frequency sets the time step of the other runs
+    top = run_all(c, folder, [(bank, VHI, None, FASTEST_HZ) for bank in range(BANKS)])
+    runs = {(s, VHI, None): r for result in top for s, r in result.items()}
+    fastest = {bank: max(runs[(s, VHI, None)]["hz"] for s in range(bank * BANDS, (bank + 1) * BANDS))
+               for bank in range(BANKS)}
 
-    # middle of the bands that can hold the loop
-    middle_cases = [(b, VMID, None) for b in candidate_bands(ranges)]
-    results.update(zip(middle_cases, run_all(c, folder, middle_cases)))
-    middles = {b: results[(b, VMID, None)]["hz"] for b, _, _ in middle_cases}
-    table = {b: {VLO: ranges[b][0], VHI: ranges[b][1]} for b in BANDS}
-    for b, hz in middles.items():
-        table[b][VMID] = hz
+    cases = [(bank, vctrl, None, fastest[bank]) for vctrl in (VLO, VMID) for bank in range(BANKS)]
+    for (bank, vctrl, _, _), result in zip(cases, run_all(c, folder, cases)):
+        runs.update({(s, vctrl, None): r for s, r in result.items()})
+    table = {s: {v: runs[(s, v, None)]["hz"] for v in (VLO, VMID, VHI)} for s in range(SETTINGS)}
     write_tuning(folder / "tuning.csv", table)
 
-    # the loop band held from cold to hot, reusing its middle run where the corner sits at either end
-    band = loop_band(ranges, middles)
-    drift_cases = [(band, VMID, temp) for temp in (COLD, HOT) if temp != c["temp"]]
-    results.update(zip(drift_cases, run_all(c, folder, drift_cases)))
-    cold, hot = (results.get((band, VMID, temp), results[(band, VMID, None)]) for temp in (COLD, HOT))
+    # drift in the banks that hold the ends and middle of the output range, reusing the corner's
+    # own runs where it sits at either end of the temperature range
+    watched = sorted({nearest(table, target) for target in (RANGE_LOW, LOOP_HZ, RANGE_HIGH)})
+    banks = sorted({s // BANDS for s in watched})
+    temps = [temp for temp in (COLD, HOT) if temp != c["temp"]]
+    cases = [(bank, VMID, temp, fastest[bank] * DRIFT_MARGIN) for bank in banks for temp in temps]
+    for (bank, _, temp, _), result in zip(cases, run_all(c, folder, cases)):
+        runs.update({(s, VMID, temp): r["hz"] for s, r in result.items()})
+    for s in range(SETTINGS):
+        for temp in (COLD, HOT):
+            if temp == c["temp"]:
+                runs[(s, VMID, temp)] = table[s][VMID]
+    in_range = usable(table)
+    drifts = {s: drift_pct(runs[(s, VMID, COLD)], runs[(s, VMID, HOT)])
+              for s in range(SETTINGS) if s // BANDS in banks}
+    drift = worst_drift([drifts[s] for s in in_range if s in drifts] or list(drifts.values()))
+    step = coarse_step_pct(table, in_range)
+    low, high = fine_margins_pct(table, in_range, step, drift)
 
-    fastest = max((r for (_, _, temp), r in results.items() if temp is None), key=lambda r: r["hz"])
-    spice.figure("fmin_ghz", min(min(r) for r in ranges.values()) / 1e9)
-    spice.figure("fmax_ghz", max(max(r) for r in ranges.values()) / 1e9)
-    spice.figure("overlap_min_pct", overlap_pct(ranges))
-    for b in BANDS:
-        spice.figure(f"kvco_b{b}_mhz_per_v", slope([VLO, VHI], ranges[b]) / 1e6)
-    for b in BANDS:
-        low, high = ranges[b]
-        spice.figure(f"width_b{b}_pct", (high - low) / ((high + low) / 2) * 100)
-    spice.figure("swing_mvppd", fastest["swing"] * 1e3)
-    spice.figure("out_cm_v", fastest["cm"])
-    spice.figure("ring_ma", fastest["ring"] * 1e3)
-    spice.figure("buf_ma", fastest["buf"] * 1e3)
+    print("setting  bank band  f_0.35V  f_0.6V  f_0.85V (GHz)")
+    for s in range(SETTINGS):
+        print(f"{s:7d} {s // BANDS:5d} {s % BANDS:4d}  " + "  ".join(f"{table[s][v] / 1e9:7.4f}" for v in (VLO, VMID, VHI)))
 
-    middle = middles[band]
-    drift = (hot["hz"] - cold["hz"]) / ((hot["hz"] + cold["hz"]) / 2) * 100
-    fine = (ranges[band][1] - ranges[band][0]) / middle * 100
-    step = band_step_pct(ranges, band, middle)
-    spice.figure("loop_band", band)
+    every = [r for (_, _, temp), r in runs.items() if temp is None]
+    quickest = max(every, key=lambda r: r["hz"])
+    spice.figure("fmin_ghz", min(min(p.values()) for p in table.values()) / 1e9)
+    spice.figure("fmax_ghz", max(max(p.values()) for p in table.values()) / 1e9)
+    spice.figure("overlap_min_pct", overlap_pct(table))
+    spice.figure("order_errors", order_errors(table))
+    spice.figure("usable_settings", len(in_range))
+    kvco = {s: slope([VLO, VHI], [table[s][VLO], table[s][VHI]]) / 1e6 for s in in_range}
+    spice.figure("kvco_min_mhz_per_v", min(kvco.values()))
+    spice.figure("kvco_max_mhz_per_v", max(kvco.values()))
+    for s in watched:
+        spice.figure(f"kvco_s{s}_mhz_per_v", slope([VLO, VHI], [table[s][VLO], table[s][VHI]]) / 1e6)
+        spice.figure(f"drift_s{s}_pct", drifts[s])
+    loop = nearest(table, LOOP_HZ)
+    spice.figure("loop_setting", loop)
+    spice.figure("kvco_loop_mhz_per_v", slope([VLO, VHI], [table[loop][VLO], table[loop][VHI]]) / 1e6)
+    spice.figure("swing_mvppd", quickest["swing"] * 1e3)
+    spice.figure("out_cm_v", quickest["cm"])
+    spice.figure("ring_ma", max(r["ring"] for r in every) * 1e3)
+    spice.figure("buf_ma", max(r["buf"] for r in every) * 1e3)
     spice.figure("drift_pct", drift)
-    spice.figure("fine_range_pct", fine)
-    spice.figure("band_step_pct", step)
-    spice.figure("drift_margin_pct", fine - step - abs(drift))
+    spice.figure("coarse_step_pct", step)
+    spice.figure("fine_margin_low_pct", low)
+    spice.figure("fine_margin_high_pct", high)
+    spice.figure("fine_margin_pct", min(low, high))
 
     plot_vco.plot(folder / "tuning.png", [folder / "tuning.csv"], [c["name"]])
 
@@ -311,6 +403,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except spice.SimulationError as error:
+    except (spice.SimulationError, ValueError) as error:
         print(f"vco bench: {error}", file=sys.stderr)
         sys.exit(1)

@@ -4,12 +4,23 @@
 * tail reference
 xr1 vdd nbias vss rppd w=1u l=42u $ about 11 kohm, 65 uA into the diode at typical
 xm1 nbias nbias vss vss sg13_lv_nmos w=4u l=0.26u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ diode, twice the minimum length for a steady mirror ratio
-xm2 tail nbias vss vss sg13_lv_nmos w=20u l=0.26u as=6.8p ad=6.8p ps=40.68u pd=40.68u $ five times the diode (360 uA), wide so it stays saturated with the input at 0.65 V and 1.14 V supply
+xm2 tail nbias vss vss sg13_lv_nmos w=20u l=0.26u as=6.8p ad=6.8p ps=40.68u pd=40.68u $ five times the diode (360 uA), 0.09 V or more across it at slow process and -40 C
+
+* input coupling onto a fixed gate bias
+* vco_buf's common mode falls to about 0.61 V at slow process and -40 C, which left the tail in
+* triode, so the pair takes its common mode from a divider of vdd instead.
+xr_b1 vdd gbias vss rppd w=0.5u l=12u $ about 6.6 kohm, upper arm
+xr_b2 gbias vss vss rppd w=0.5u l=24u $ about 13 kohm, gbias near 0.76 V at 1.14 V
+xc_b gbias vss cap_cmim w=6u l=6u $ holds gbias against the gate current of both sides
+xc_ip inp gp cap_cmim w=8u l=8u $ 96 fF, about eight times the pair's gate
+xc_in inn gn cap_cmim w=8u l=8u $ as xc_ip
+xr_gp gp gbias vss rppd w=0.5u l=38u $ about 20 kohm, 2 ns with xc_ip, far below 2.8 GHz
+xr_gn gn gbias vss rppd w=0.5u l=38u $ as xr_gp
 
 * input pair, mirror load
-xm3 mirror inn tail vss sg13_lv_nmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ wide for low vgs at 0.65 V common mode
-xm4 amp inp tail vss sg13_lv_nmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ equal to xm3
-xm5 mirror mirror vdd vdd sg13_lv_pmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ wide for low vsg, keeps the pair out of triode at 0.85 V common mode
+xm3 mirror gn tail vss sg13_lv_nmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ wide for low vgs
+xm4 amp gp tail vss sg13_lv_nmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ equal to xm3
+xm5 mirror mirror vdd vdd sg13_lv_pmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ wide for low vsg, keeps the pair out of triode
 xm6 amp mirror vdd vdd sg13_lv_pmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ equal to xm5
 
 * ac coupling into a self-biased inverter
@@ -30,4 +41,6 @@ cw1 amp vss 1f
 cw2 square vss 1f
 cw3 n3 vss 2f
 cw4 out vss 5f
+cw5 gp vss 2f
+cw6 gn vss 2f
 .ends out_buf

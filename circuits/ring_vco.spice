@@ -1,36 +1,46 @@
 * ring_vco
 * self-heating is off in the bipolars, because its thermal node returns NaN in the operating point
-.subckt ring_vco vdd_osc vss vctrl ibias b0 b1 b2 outp outn
+.subckt ring_vco vdd_osc vss vctrl ibias b0 b1 b2 bank0 bank1 bank2 outp outn
 
 * reference
 xn_ref ibias ibias vss vss sg13_lv_nmos w=20u l=1u ng=10 as=4.4p ad=3.8p ps=28.4u pd=23.8u $ 100 uA from bias, ten 10 uA units
 
-* band current
-xn_base pband ibias vss vss sg13_lv_nmos w=8u l=1u ng=4 as=2.12p ad=1.52p ps=14.1u pd=9.52u $ four units, band 0
-xn_sw0 pband b0 band0 vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ nmos switch, so a 1.2 V band bit turns it fully on under vdd_osc
-xn_band0 band0 ibias vss vss sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ one unit
-xn_sw1 pband b1 band1 vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u $ nmos switch, so a 1.2 V band bit turns it fully on under vdd_osc
-xn_band1 band1 ibias vss vss sg13_lv_nmos w=4u l=1u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u $ two units
-xn_sw2 pband b2 band2 vss sg13_lv_nmos w=8u l=0.13u ng=4 as=2.12p ad=1.52p ps=14.1u pd=9.52u $ nmos switch, so a 1.2 V band bit turns it fully on under vdd_osc
-xn_band2 band2 ibias vss vss sg13_lv_nmos w=8u l=1u ng=4 as=2.12p ad=1.52p ps=14.1u pd=9.52u $ four units
-xp_band pband pband vdd_osc vdd_osc sg13_lv_pmos w=40u l=0.5u ng=10 as=8.8p ad=7.6p ps=52.4u pd=43.8u $ band current, 40 to 110 uA
-xp_bandc ntail pband vdd_osc vdd_osc sg13_lv_pmos w=40u l=0.5u ng=10 as=8.8p ad=7.6p ps=52.4u pd=43.8u $ 1:1 into the tail reference
+* coarse current
+xn_base pcoarse ibias vss vss sg13_lv_nmos w=9.5u l=1u ng=5 as=2.58p ad=2.02p ps=17.2u pd=12.7u $ 47.5 uA, bank 0 band 0
+xn_ksw0 pcoarse bank0 kank0 vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ nmos switch, so a 1.2 V bit turns it fully on
+xn_kank0 kank0 ibias vss vss sg13_lv_nmos w=0.7u l=1u as=0.24p ad=0.24p ps=2.08u pd=2.08u $ 3.5 uA, bank bit 0
+xn_ksw1 pcoarse bank1 kank1 vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ nmos switch
+xn_kank1 kank1 ibias vss vss sg13_lv_nmos w=1.4u l=1u as=0.48p ad=0.48p ps=3.48u pd=3.48u $ 7 uA, bank bit 1
+xn_ksw2 pcoarse bank2 kank2 vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ nmos switch
+xn_kank2 kank2 ibias vss vss sg13_lv_nmos w=2.8u l=1u as=0.95p ad=0.95p ps=6.28u pd=6.28u $ 14 uA, bank bit 2
+xn_bsw0 pcoarse b0 band0 vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ nmos switch
+xn_band0 band0 ibias vss vss sg13_lv_nmos w=0.27u l=2u as=0.092p ad=0.092p ps=1.22u pd=1.22u $ about 0.7 uA, band bit 0
+xn_bsw1 pcoarse b1 band1 vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ nmos switch
+xn_band1 band1 ibias vss vss sg13_lv_nmos w=0.54u l=2u as=0.18p ad=0.18p ps=1.76u pd=1.76u $ band bit 1
+xn_bsw2 pcoarse b2 band2 vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ nmos switch
+xn_band2 band2 ibias vss vss sg13_lv_nmos w=1.08u l=2u as=0.37p ad=0.37p ps=2.84u pd=2.84u $ band bit 2
+xp_coarse pcoarse pcoarse vdd_osc vdd_osc sg13_lv_pmos w=40u l=0.5u ng=10 as=8.8p ad=7.6p ps=52.4u pd=43.8u $ coarse current, 47.5 to 77 uA
+xp_coarsec ntail pcoarse vdd_osc vdd_osc sg13_lv_pmos w=40u l=0.5u ng=10 as=8.8p ad=7.6p ps=52.4u pd=43.8u $ 1:1 into the tail reference
 
 * fine current
+xp_finep fine pcoarse vdd_osc vdd_osc sg13_lv_pmos w=10u l=0.5u ng=2 as=2.7p ad=1.9p ps=15.4u pd=10.4u $ a quarter of the coarse current
+xr_fdump fine sdump vss rppd w=1u l=50u $ 13 kohm, so the pair steers over the whole vctrl range
+xp_fdump vss vctrl sdump sdump sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ own well, as its pair
+xr_fring fine sring vss rppd w=1u l=50u $ as its pair
+xp_fring ntail vref sring sring sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ own well, which keeps the tail in saturation at vctrl 0.85 V
 xn_const pconst ibias vss vss sg13_lv_nmos w=4u l=1u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u $ 20 uA
 xp_const pconst pconst vdd_osc vdd_osc sg13_lv_pmos w=8u l=1u ng=4 as=2.12p ad=1.52p ps=14.1u pd=9.52u $ 5 uA a finger
-xp_finec fine pconst vdd_osc vdd_osc sg13_lv_pmos w=12u l=1u ng=6 as=2.88p ad=2.28p ps=18.9u pd=14.3u $ 30 uA, most of the fine tail
-xp_finep fine pband vdd_osc vdd_osc sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ a twentieth of the band current
-xp_fdump vss vctrl fine fine sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ narrow and long, so the pair steers over the whole vctrl range
-xp_fring ntail vref fine fine sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ own well, which lowers the source and keeps the tail in saturation at vctrl 0.85 V
 xp_vref vref pconst vdd_osc vdd_osc sg13_lv_pmos w=8u l=1u ng=4 as=2.12p ad=1.52p ps=14.1u pd=9.52u $ 20 uA
 xr_vref vref vss vss rppd w=1u l=100u $ 30 kohm, 0.6 V
 
 * swing reference and load control
 * the replica's drop at full tail current is held at the reference, so the load resistance
-* falls as the tail current rises and the swing stays near 0.35 V in every band
+* falls as the tail current rises and the swing stays near 0.35 V in every setting.
+* a quarter of the swing reference is rhigh, whose -2300 ppm/K lowers the swing as the ring
+* slows when hot, so a setting holds its frequency from -40 to 125 C
 xn_swing vswing ibias vss vss sg13_lv_nmos w=4u l=1u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u $ 20 uA
-xr_swing vdd_osc vswing vss rppd w=1u l=55u $ 17 kohm, 0.35 V below vdd_osc
+xr_swing vdd_osc swing_mid vss rppd w=1u l=40.6u $ 12.6 kohm
+xr_swingh swing_mid vswing vss rhigh w=1u l=3.4u $ 4.6 kohm, a quarter of the swing
 xn_shr vdd_osc replica rshift vss sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ follower, so the amplifier output reaches down to 0.4 V
 xn_shs vdd_osc vswing sshift vss sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ matched follower
 xn_shrb rshift ibias vss vss sg13_lv_nmos w=4u l=1u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u $ 20 uA
@@ -44,47 +54,112 @@ xc_vbp vbp vdd_osc cap_cmim w=10u l=10u $ dominant pole of the swing loop
 
 * replica half stage
 xq_rep replica vdd_osc rtail vss npn13G2 Nx=2 selft=0 $ fully on, as in a stage
-xr_rep vdd_osc replica vss rppd w=2u l=42u $ seven loads in series
-xp_rep replica vbp vdd_osc vdd_osc sg13_lv_pmos w=5.2u l=0.26u as=1.77p ad=1.77p ps=11.1u pd=11.1u $ a seventh of one load
+xr_rep vdd_osc replica vss rppd w=2u l=84u $ seven loads in series
+xp_rep replica vbp vdd_osc vdd_osc sg13_lv_pmos w=3.43u l=0.26u as=1.17p ad=1.17p ps=7.54u pd=7.54u $ a seventh of one load
 xn_rtail rtail ntail vss vss sg13_lv_nmos w=16u l=0.5u ng=2 as=5.44p ad=3.04p ps=33.4u pd=16.8u $ a seventh of one tail
-xn_tref ntail ntail vss vss sg13_lv_nmos w=16u l=0.5u ng=2 as=5.44p ad=3.04p ps=33.4u pd=16.8u $ tail reference, 45 to 135 uA
+xn_tref ntail ntail vss vss sg13_lv_nmos w=24u l=0.5u ng=3 as=5.76p ad=6.08p ps=34.1u pd=33.5u $ tail reference, so each tail carries 4.7 times its current
+
+* bank select, inverted so that a set bit removes capacitance and the frequency rises with the bank
+xp_kinv0 kon0 bank0 vdd_osc vdd_osc sg13_lv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ weak, since a 1.2 V bit leaves it just off
+xn_kinv0 kon0 bank0 vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ outweighs the pull-up
+xp_kinv1 kon1 bank1 vdd_osc vdd_osc sg13_lv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ as bit 0
+xn_kinv1 kon1 bank1 vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ as bit 0
+xp_kinv2 kon2 bank2 vdd_osc vdd_osc sg13_lv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ as bit 0
+xn_kinv2 kon2 bank2 vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ as bit 0
+c_kon0 kon0 vss 5f $ wire
+c_kon1 kon1 vss 5f $ wire
+c_kon2 kon2 vss 5f $ wire
 
 * stage 1
 xq_1a s1n outn tail1 vss npn13G2 Nx=2 selft=0 $ two emitters, below the peak-ft density at 1 mA
 xq_1b s1p outp tail1 vss npn13G2 Nx=2 selft=0 $ as its pair
-xr_1p vdd_osc s1p vss rppd w=2u l=6u $ 830 ohm, carries the load alone in band 0
-xp_1p s1p vbp vdd_osc vdd_osc sg13_lv_pmos w=36u l=0.26u ng=6 as=8.64p ad=6.84p ps=50.9u pd=38.3u $ triode, sized for the top band at vbp 0.45 V
-xc_1p s1p vss cap_cmim w=10u l=10u $ 150 fF sets the band plan
+xr_1p vdd_osc s1p vss rppd w=2u l=12u $ fixed part of the load
+xp_1p s1p vbp vdd_osc vdd_osc sg13_lv_pmos w=24u l=0.26u ng=4 as=6.48p ad=4.56p ps=38.2u pd=25.5u $ triode, sized for the top setting with the loop in range at slow
+xc_1p s1p vss cap_cmim w=6u l=6u $ fixed part of the node capacitance
+xc_s1p_k0 s1p s1p_k0 cap_cmim w=3u l=3u $ bank bit 0
+xn_s1p_k0 s1p_k0 kon0 vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ switch to vss, on while the bank bit is low
+c_s1p_k0 s1p_k0 vss 1f $ wire
+xc_s1p_k1 s1p s1p_k1 cap_cmim w=4.3u l=4.3u $ bank bit 1
+xn_s1p_k1 s1p_k1 kon1 vss vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u $ switch to vss, on while the bank bit is low
+c_s1p_k1 s1p_k1 vss 1f $ wire
+xc_s1p_k2 s1p s1p_k2 cap_cmim w=6.1u l=6.1u $ bank bit 2
+xn_s1p_k2 s1p_k2 kon2 vss vss sg13_lv_nmos w=8u l=0.13u ng=4 as=2.12p ad=1.52p ps=14.1u pd=9.52u $ switch to vss, on while the bank bit is low
+c_s1p_k2 s1p_k2 vss 1f $ wire
 c_1p s1p vss 8f $ wire
-xr_1n vdd_osc s1n vss rppd w=2u l=6u $ as its pair
-xp_1n s1n vbp vdd_osc vdd_osc sg13_lv_pmos w=36u l=0.26u ng=6 as=8.64p ad=6.84p ps=50.9u pd=38.3u $ as its pair
-xc_1n s1n vss cap_cmim w=10u l=10u $ as its pair
+xr_1n vdd_osc s1n vss rppd w=2u l=12u $ as its pair
+xp_1n s1n vbp vdd_osc vdd_osc sg13_lv_pmos w=24u l=0.26u ng=4 as=6.48p ad=4.56p ps=38.2u pd=25.5u $ as its pair
+xc_1n s1n vss cap_cmim w=6u l=6u $ as its pair
+xc_s1n_k0 s1n s1n_k0 cap_cmim w=3u l=3u $ as stage 1
+xn_s1n_k0 s1n_k0 kon0 vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ as stage 1
+c_s1n_k0 s1n_k0 vss 1f $ wire
+xc_s1n_k1 s1n s1n_k1 cap_cmim w=4.3u l=4.3u $ as stage 1
+xn_s1n_k1 s1n_k1 kon1 vss vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u $ as stage 1
+c_s1n_k1 s1n_k1 vss 1f $ wire
+xc_s1n_k2 s1n s1n_k2 cap_cmim w=6.1u l=6.1u $ as stage 1
+xn_s1n_k2 s1n_k2 kon2 vss vss sg13_lv_nmos w=8u l=0.13u ng=4 as=2.12p ad=1.52p ps=14.1u pd=9.52u $ as stage 1
+c_s1n_k2 s1n_k2 vss 1f $ wire
 c_1n s1n vss 8f $ wire
-xn_tail1 tail1 ntail vss vss sg13_lv_nmos w=112u l=0.5u ng=14 as=23.7p ad=21.3p ps=134u pd=117u $ seven times the tail reference, 0.3 to 0.95 mA
+xn_tail1 tail1 ntail vss vss sg13_lv_nmos w=112u l=0.5u ng=14 as=23.7p ad=21.3p ps=134u pd=117u $ seven times the tail reference
 
 * stage 2
 xq_2a s2n s1p tail2 vss npn13G2 Nx=2 selft=0 $ as stage 1
 xq_2b s2p s1n tail2 vss npn13G2 Nx=2 selft=0 $ as stage 1
-xr_2p vdd_osc s2p vss rppd w=2u l=6u $ as stage 1
-xp_2p s2p vbp vdd_osc vdd_osc sg13_lv_pmos w=36u l=0.26u ng=6 as=8.64p ad=6.84p ps=50.9u pd=38.3u $ as stage 1
-xc_2p s2p vss cap_cmim w=10u l=10u $ as stage 1
+xr_2p vdd_osc s2p vss rppd w=2u l=12u $ as stage 1
+xp_2p s2p vbp vdd_osc vdd_osc sg13_lv_pmos w=24u l=0.26u ng=4 as=6.48p ad=4.56p ps=38.2u pd=25.5u $ as stage 1
+xc_2p s2p vss cap_cmim w=6u l=6u $ as stage 1
+xc_s2p_k0 s2p s2p_k0 cap_cmim w=3u l=3u $ as stage 1
+xn_s2p_k0 s2p_k0 kon0 vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ as stage 1
+c_s2p_k0 s2p_k0 vss 1f $ wire
+xc_s2p_k1 s2p s2p_k1 cap_cmim w=4.3u l=4.3u $ as stage 1
+xn_s2p_k1 s2p_k1 kon1 vss vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u $ as stage 1
+c_s2p_k1 s2p_k1 vss 1f $ wire
+xc_s2p_k2 s2p s2p_k2 cap_cmim w=6.1u l=6.1u $ as stage 1
+xn_s2p_k2 s2p_k2 kon2 vss vss sg13_lv_nmos w=8u l=0.13u ng=4 as=2.12p ad=1.52p ps=14.1u pd=9.52u $ as stage 1
+c_s2p_k2 s2p_k2 vss 1f $ wire
 c_2p s2p vss 8f $ wire
-xr_2n vdd_osc s2n vss rppd w=2u l=6u $ as stage 1
-xp_2n s2n vbp vdd_osc vdd_osc sg13_lv_pmos w=36u l=0.26u ng=6 as=8.64p ad=6.84p ps=50.9u pd=38.3u $ as stage 1
-xc_2n s2n vss cap_cmim w=10u l=10u $ as stage 1
+xr_2n vdd_osc s2n vss rppd w=2u l=12u $ as stage 1
+xp_2n s2n vbp vdd_osc vdd_osc sg13_lv_pmos w=24u l=0.26u ng=4 as=6.48p ad=4.56p ps=38.2u pd=25.5u $ as stage 1
+xc_2n s2n vss cap_cmim w=6u l=6u $ as stage 1
+xc_s2n_k0 s2n s2n_k0 cap_cmim w=3u l=3u $ as stage 1
+xn_s2n_k0 s2n_k0 kon0 vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ as stage 1
+c_s2n_k0 s2n_k0 vss 1f $ wire
+xc_s2n_k1 s2n s2n_k1 cap_cmim w=4.3u l=4.3u $ as stage 1
+xn_s2n_k1 s2n_k1 kon1 vss vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u $ as stage 1
+c_s2n_k1 s2n_k1 vss 1f $ wire
+xc_s2n_k2 s2n s2n_k2 cap_cmim w=6.1u l=6.1u $ as stage 1
+xn_s2n_k2 s2n_k2 kon2 vss vss sg13_lv_nmos w=8u l=0.13u ng=4 as=2.12p ad=1.52p ps=14.1u pd=9.52u $ as stage 1
+c_s2n_k2 s2n_k2 vss 1f $ wire
 c_2n s2n vss 8f $ wire
 xn_tail2 tail2 ntail vss vss sg13_lv_nmos w=112u l=0.5u ng=14 as=23.7p ad=21.3p ps=134u pd=117u $ as stage 1
 
 * stage 3
 xq_3a outn s2p tail3 vss npn13G2 Nx=2 selft=0 $ as stage 1
 xq_3b outp s2n tail3 vss npn13G2 Nx=2 selft=0 $ as stage 1
-xr_3p vdd_osc outp vss rppd w=2u l=6u $ as stage 1
-xp_3p outp vbp vdd_osc vdd_osc sg13_lv_pmos w=36u l=0.26u ng=6 as=8.64p ad=6.84p ps=50.9u pd=38.3u $ as stage 1
-xc_3p outp vss cap_cmim w=10u l=10u $ as stage 1
+xr_3p vdd_osc outp vss rppd w=2u l=12u $ as stage 1
+xp_3p outp vbp vdd_osc vdd_osc sg13_lv_pmos w=24u l=0.26u ng=4 as=6.48p ad=4.56p ps=38.2u pd=25.5u $ as stage 1
+xc_3p outp vss cap_cmim w=6u l=6u $ as stage 1
+xc_outp_k0 outp outp_k0 cap_cmim w=3u l=3u $ as stage 1
+xn_outp_k0 outp_k0 kon0 vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ as stage 1
+c_outp_k0 outp_k0 vss 1f $ wire
+xc_outp_k1 outp outp_k1 cap_cmim w=4.3u l=4.3u $ as stage 1
+xn_outp_k1 outp_k1 kon1 vss vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u $ as stage 1
+c_outp_k1 outp_k1 vss 1f $ wire
+xc_outp_k2 outp outp_k2 cap_cmim w=6.1u l=6.1u $ as stage 1
+xn_outp_k2 outp_k2 kon2 vss vss sg13_lv_nmos w=8u l=0.13u ng=4 as=2.12p ad=1.52p ps=14.1u pd=9.52u $ as stage 1
+c_outp_k2 outp_k2 vss 1f $ wire
 c_3p outp vss 8f $ wire
-xr_3n vdd_osc outn vss rppd w=2u l=6u $ as stage 1
-xp_3n outn vbp vdd_osc vdd_osc sg13_lv_pmos w=36u l=0.26u ng=6 as=8.64p ad=6.84p ps=50.9u pd=38.3u $ as stage 1
-xc_3n outn vss cap_cmim w=10u l=10u $ as stage 1
+xr_3n vdd_osc outn vss rppd w=2u l=12u $ as stage 1
+xp_3n outn vbp vdd_osc vdd_osc sg13_lv_pmos w=24u l=0.26u ng=4 as=6.48p ad=4.56p ps=38.2u pd=25.5u $ as stage 1
+xc_3n outn vss cap_cmim w=6u l=6u $ as stage 1
+xc_outn_k0 outn outn_k0 cap_cmim w=3u l=3u $ as stage 1
+xn_outn_k0 outn_k0 kon0 vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ as stage 1
+c_outn_k0 outn_k0 vss 1f $ wire
+xc_outn_k1 outn outn_k1 cap_cmim w=4.3u l=4.3u $ as stage 1
+xn_outn_k1 outn_k1 kon1 vss vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u $ as stage 1
+c_outn_k1 outn_k1 vss 1f $ wire
+xc_outn_k2 outn outn_k2 cap_cmim w=6.1u l=6.1u $ as stage 1
+xn_outn_k2 outn_k2 kon2 vss vss sg13_lv_nmos w=8u l=0.13u ng=4 as=2.12p ad=1.52p ps=14.1u pd=9.52u $ as stage 1
+c_outn_k2 outn_k2 vss 1f $ wire
 c_3n outn vss 8f $ wire
 xn_tail3 tail3 ntail vss vss sg13_lv_nmos w=112u l=0.5u ng=14 as=23.7p ad=21.3p ps=134u pd=117u $ as stage 1
 

@@ -5,7 +5,8 @@ module mash11 (
   input  logic [19:0]        frac,
   input  logic               dither_enable,
   output logic [3:0]         p,
-  output logic signed [20:0] residue
+  output logic signed [20:0] residue,
+  output logic [14:0]        complement
 );
 
   localparam logic [22:0] DITHER_SEED = 23'h2a5f31;
@@ -20,6 +21,7 @@ module mash11 (
   logic              c1, c2;
   logic signed [2:0] y;
   logic [3:0]        modulus;
+  logic [21:0]       complement_next;
 
   // first accumulator with dithered input
   assign d    = dither_enable & lfsr[22];
@@ -34,6 +36,9 @@ module mash11 (
   assign y       = $signed({2'b00, c1}) + $signed({2'b00, c2}) - $signed({2'b00, c2_prev});
   assign modulus = 4'($signed({2'b00, nint}) + 7'(y) - 7'sd16);
 
+  // 1 - r in Q1.14 for the code path, registered here so that its multiply starts from a flop
+  assign complement_next = 22'h100000 - {2'b00, s2} + {2'b00, sum2[19:0]};
+
   // p resets to the longest modulus in use (Nint 28), so the divider never
   // hands the div_clk logic a short cycle while the loop leaves reset.
   // r[n] = r[n-1] + y - x/M = (s2[n-1] - s2[n]) / M
@@ -45,6 +50,7 @@ module mash11 (
       c2_prev <= 1'b0;
       p       <= 4'd12;
       residue <= '0;
+      complement <= 15'h4000;
     end else begin
       lfsr    <= {lfsr[21:0], lfsr[22] ^ lfsr[17]};
       s1      <= sum1[19:0];
@@ -52,6 +58,7 @@ module mash11 (
       c2_prev <= c2;
       p       <= modulus;
       residue <= $signed({1'b0, s2}) - $signed({1'b0, sum2[19:0]});
+      complement <= complement_next[20:6];
     end
   end
 

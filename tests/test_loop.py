@@ -142,3 +142,146 @@ def test_zero_charge_point_rejects_a_reversed_pump_and_too_few_cycles():
         loop.zero_charge_point(errors[:5], 40e-6 * errors[:5], -18e-12)
     with pytest.raises(loop.MeasureError):
         loop.zero_charge_point(errors, errors[:3], 0.0)
+
+
+def fake_oscillator(frequencies):
+    asked = []
+
+    def measure(setting):
+        asked.append(setting)
+        return frequencies[setting]
+    return measure, asked
+
+
+def test_coarse_search_finds_the_bank_then_the_band():
+    frequencies = {s: 2.0e9 * 1.03**s for s in range(64)}
+    target = 3.3e9
+    measure, asked = fake_oscillator(frequencies)
+    setting, measured = loop.coarse_search(measure, target, 8)
+    best = min(range(64), key=lambda s: abs(frequencies[s] - target))
+    assert setting == best == 17
+    # bank tops 7, 15, 23 first, then bank 2 from its band 0 until 5% above the target
+    assert asked[:3] == [7, 15, 23]
+    assert asked[3:] == [16, 17, 18, 19]
+    assert set(measured) == set(asked)
+
+
+def test_coarse_search_with_one_bank_starts_at_band_0():
+    frequencies = {s: 3.0e9 + 0.2e9 * s for s in range(8)}
+    measure, asked = fake_oscillator(frequencies)
+    assert loop.coarse_search(measure, 3.55e9, 1)[0] == 3
+    assert asked == [0, 1, 2, 3, 4]
+
+
+def test_coarse_search_keeps_the_closer_setting_in_either_direction():
+    below = {0: 3.40e9, 1: 3.55e9, 2: 3.80e9}
+    assert loop.coarse_search(fake_oscillator(below)[0], 3.52e9, 1)[0] == 1
+    assert loop.coarse_search(fake_oscillator(below)[0], 3.45e9, 1)[0] == 0
+
+
+def test_coarse_search_rejects_a_frequency_that_falls_with_the_setting():
+    frequencies = {0: 3.0e9, 1: 3.2e9, 2: 3.1e9, 3: 3.9e9}
+    with pytest.raises(loop.MeasureError):
+        loop.coarse_search(fake_oscillator(frequencies)[0], 3.5e9, 1)
+
+
+NEW_HEADERS = """
+.subckt ring_vco vdd_osc vss vctrl ibias b0 b1 b2
++ bank0 bank1 bank2 outp outn
+.ends ring_vco
+.subckt cpump vdd vss up upb dn dnb out ib icp0 icp1 icp2 icp3 icp4 icp5 icp6
+.ends cpump
+.subckt bb_sampler vdd vss clk d early trim0 trim1 trim2 trim3 trim4
+.ends bb_sampler
+"""
+OLD_HEADERS = """
+.subckt ring_vco vdd_osc vss vctrl ibias b0 b1 b2 outp outn
+.ends ring_vco
+.SUBCKT cpump vdd vss up upb dn dnb out ib icp0 icp1 icp2 icp3
+.ends cpump
+.subckt bb_sampler vdd vss clk d early
+.ends bb_sampler
+"""
+
+
+def test_block_ports_reads_new_and_first_headers():
+    ports = loop.block_ports(NEW_HEADERS)
+    assert ports == loop.FULL_PORTS
+    ports = loop.block_ports(OLD_HEADERS)
+    assert ports["ring_vco"][-3:] == ["b2", "outp", "outn"]
+    assert ports["cpump"][-1] == "icp3"
+    assert ports["bb_sampler"][-1] == "early"
+
+
+@pytest.mark.parametrize("text", [
+    NEW_HEADERS.replace("icp5 icp6", "icp6 icp5"),
+    NEW_HEADERS.replace("trim4", "trim4 spare"),
+    NEW_HEADERS.replace(".subckt bb_sampler", "* bb_sampler"),
+    NEW_HEADERS + ".subckt cpump a b\n.ends\n",
+])
+def test_block_ports_rejects_unknown_or_repeated_headers(text):
+    with pytest.raises(loop.MeasureError):
+        loop.block_ports(text)
+
+
+def test_rewire_cuts_instances_to_the_first_headers():
+    text = ("xvco vdd_osc vss vctrl ib b0 b1 b2 k0 k1 k2 rp rn ring_vco\n"
+            "xbbs vdd vss dd rr early t0 t1 t2 t3 t4 bb_sampler\n"
+            "xb_t0 t0 l_t0 vdd vss sg13g2_buf_2\n")
+    cut = loop.rewire(text, loop.block_ports(OLD_HEADERS)).splitlines()
+    assert cut[0] == "xvco vdd_osc vss vctrl ib b0 b1 b2 rp rn ring_vco"
+    assert cut[1] == "xbbs vdd vss dd rr early bb_sampler"
+    assert cut[2] == "xb_t0 t0 l_t0 vdd vss sg13g2_buf_2"
+    assert loop.rewire(text, loop.block_ports(NEW_HEADERS)).splitlines() == text.splitlines()
+    with pytest.raises(loop.MeasureError):
+        loop.rewire("xvco a b c ring_vco\n", loop.block_ports(NEW_HEADERS))
+
+
+def test_wiring_files_match_the_full_headers():
+    ports = loop.block_ports(NEW_HEADERS)
+    for name in ("phase_path", "pll_top"):
+        text = (loop.ROOT / "circuits" / f"{name}.spice").read_text()
+        assert loop.rewire(text, ports) == text.rstrip("\n") + "\n"
+
+
+def test_setting_bits_split_band_and_bank():
+    c = {"ports": loop.block_ports(NEW_HEADERS)}
+    bits = loop.setting_bits(c, 8 * 5 + 3)
+    assert [bits[f"b{i}"] for i in range(3)] == [1, 1, 0]
+    assert [bits[f"bank{i}"] for i in range(3)] == [1, 0, 1]
+    with pytest.raises(loop.MeasureError):
+        loop.setting_bits(c, 64)
+    with pytest.raises(loop.MeasureError):
+        loop.setting_bits({"ports": loop.block_ports(OLD_HEADERS)}, 8)
+
+
+def test_launch_delays_from_the_latest_falling_edge():
+    falls = [10e-9, 2e-9]
+    edges = [2.3e-9, 10.25e-9, 9.9e-9]
+    assert loop.launch_delays(falls, edges) == pytest.approx([0.3e-9, 0.25e-9, 7.9e-9])
+    with pytest.raises(loop.MeasureError):
+        loop.launch_delays(falls, [1e-9])
+    with pytest.raises(loop.MeasureError):
+        loop.launch_delays([], [1e-9])
+
+
+def test_agreement_known_answer_in_either_order():
+    cycles = np.arange(80)
+    transistor = 100e-12 * np.exp(-cycles / 10.0)
+    model = transistor.copy()
+    model[7] += 12e-12
+    model[30] -= 5e-12
+    assert loop.agreement(transistor, model, 100e-12) == pytest.approx(12.0)
+    assert loop.agreement(model, transistor, 100e-12) == pytest.approx(12.0)
+    assert loop.agreement(transistor, np.concatenate([model, [1.0]]), 100e-12) == pytest.approx(12.0)
+
+
+@pytest.mark.parametrize("transistor, model, step", [
+    (np.zeros(80), np.zeros(79), 100e-12),
+    (np.zeros(40), np.zeros(40), 100e-12),
+    (np.zeros(80), np.full(80, np.nan), 100e-12),
+    (np.zeros(80), np.zeros(80), 0.0),
+])
+def test_agreement_rejects_short_garbled_or_zero_step(transistor, model, step):
+    with pytest.raises(loop.MeasureError):
+        loop.agreement(transistor, model, step)

@@ -7,7 +7,7 @@ import pytest
 from model import mash
 
 ROOT = Path(__file__).resolve().parent.parent
-RTL = [ROOT / "rtl" / name for name in ("loop_cosim.sv", "mash11.sv", "dtc_cal.sv")]
+RTL = [ROOT / "rtl" / name for name in ("loop_cosim.sv", "mash11.sv", "dtc_code.sv")]
 
 def simulate(tmp_path, top, sources, plusargs):
     if shutil.which("iverilog") is None or shutil.which("vvp") is None:

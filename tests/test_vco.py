@@ -64,14 +64,56 @@ def creeping(hz, excess_pct, tau, stop, step=2e-12):
 
 
 def test_a_settling_ring_is_read_only_after_the_settling_window():
-    times, values = creeping(1.8e9, 0.3, 5e-9, vco.SETTLE + vco.CYCLES / vco.SLOWEST_HZ)
+    times, values = creeping(1.8e9, 0.3, 2e-9, vco.SETTLE + vco.RECORD)
     assert vco.frequency(times, values, vco.SETTLE) == pytest.approx(1.8e9, rel=3e-4)
     with pytest.raises(ValueError, match="moves"):
-        vco.frequency(times, values, 2e-9)
+        vco.frequency(times, values, 1e-9)
+
+
+def test_the_record_window_bounds_the_crossings():
+    slow_times, slow_values = sine(2.0e9, 10e-9)
+    fast_times, fast_values = sine(3.0e9, 10e-9)
+    times = slow_times + [t + 10e-9 for t in fast_times[1:]]
+    values = slow_values + fast_values[1:]
+    assert vco.frequency(times, values, 1e-9, 9e-9) == pytest.approx(2.0e9, rel=1e-4)
+    assert vco.frequency(times, values, 11e-9, 19e-9) == pytest.approx(3.0e9, rel=1e-4)
+
+
+def test_band_windows_follow_the_schedule():
+    windows = vco.windows()
+    assert sorted(windows) == list(range(vco.BANDS))
+    for band, (start, stop) in windows.items():
+        assert stop - start == pytest.approx(vco.RECORD)
+        if band:
+            # the band bits change after the previous record and settle before this one
+            change = vco.SETTLE + (band - 1) * vco.SEGMENT + vco.RECORD + 4 * vco.EDGE
+            assert windows[band - 1][1] < change < start
+
+
+def test_band_sources_step_through_every_band():
+    high = 1.2
+
+    def level(k, t):
+        expression = vco.band_source(k, high)[len("v = "):].replace("time", repr(t))
+        return eval(expression, {"tanh": math.tanh}) if expression != "0" else 0.0
+
+    for band, (start, stop) in vco.windows().items():
+        for t in (start, stop):
+            bits = [level(k, t) for k in range(3)]
+            assert [round(v / high) for v in bits] == [(band >> k) & 1 for k in range(3)]
+            assert all(min(abs(v), abs(v - high)) < 1e-3 for v in bits)
+
+
+def test_bank_bits_and_their_range():
+    assert vco.bank_bits(5) == [1, 0, 1]
+    assert vco.bank_bits(2) == [0, 1, 0]
+    for bank in (-1, 8):
+        with pytest.raises(ValueError):
+            vco.bank_bits(bank)
 
 
 def test_too_few_cycles_raise():
-    times, values = sine(3e9, 3e-9)
+    times, values = sine(3e9, 1.5e-9)
     with pytest.raises(ValueError, match="crossings"):
         vco.frequency(times, values, 0.0)
 
@@ -88,27 +130,94 @@ def test_garbled_waveforms_raise(times, values):
         vco.crossings(times, values)
 
 
+def table_of(rows):
+    return {s: dict(zip((vco.VLO, vco.VMID, vco.VHI), points)) for s, points in rows.items()}
+
+
 def test_overlap_picks_the_worst_pair_in_either_order():
-    ranges = {0: (2.40e9, 2.70e9), 1: (2.60e9, 2.90e9), 2: (2.85e9, 3.20e9)}
+    table = table_of({0: (2.40e9, 2.55e9, 2.70e9), 1: (2.60e9, 2.75e9, 2.90e9), 2: (2.85e9, 3.0e9, 3.20e9)})
     # pair 0-1 overlaps 100 MHz on 2.60 GHz, pair 1-2 50 MHz on 2.85 GHz
-    expected = 0.05 / 2.85 * 100
-    assert vco.overlap_pct(ranges) == pytest.approx(expected)
-    swapped = {0: (2.40e9, 2.65e9), 1: (2.60e9, 3.00e9), 2: (2.85e9, 3.20e9)}
+    assert vco.overlap_pct(table) == pytest.approx(0.05 / 2.85 * 100)
+    swapped = table_of({0: (2.40e9, 2.5e9, 2.65e9), 1: (2.60e9, 2.8e9, 3.00e9), 2: (2.85e9, 3.0e9, 3.20e9)})
     assert vco.overlap_pct(swapped) == pytest.approx(0.05 / 2.60 * 100)
-    reordered = {2: (3.20e9, 2.85e9), 0: (2.70e9, 2.40e9), 1: (2.90e9, 2.60e9)}
-    assert vco.overlap_pct(reordered) == pytest.approx(expected)
 
 
 def test_a_gap_is_negative_overlap():
-    ranges = {0: (2.4e9, 2.6e9), 1: (2.7e9, 3.0e9)}
-    assert vco.overlap_pct(ranges) == pytest.approx(-0.1 / 2.7 * 100)
+    table = table_of({0: (2.4e9, 2.5e9, 2.6e9), 1: (2.7e9, 2.8e9, 3.0e9)})
+    assert vco.overlap_pct(table) == pytest.approx(-0.1 / 2.7 * 100)
 
 
-@pytest.mark.parametrize("ranges", [{}, {0: (2.4e9, 2.6e9)}, {0: (2.4e9, 2.6e9), 1: (float("nan"), 3e9)},
-                                    {0: (2.4e9, 2.6e9), 1: (0.0, 0.0)}])
-def test_bad_ranges_raise(ranges):
+@pytest.mark.parametrize("table", [{}, {0: {0.35: 2.4e9, 0.85: 2.6e9}},
+                                   {0: {0.35: 2.4e9, 0.85: 2.6e9}, 1: {0.35: float("nan"), 0.85: 3e9}},
+                                   {0: {0.35: 2.4e9, 0.85: 2.6e9}, 1: {0.35: 0.0, 0.85: 0.0}},
+                                   {0: {0.35: 2.4e9, 0.85: 2.6e9}, 1: {0.6: 2.7e9, 0.85: 2.8e9}}])
+def test_bad_tables_raise(table):
     with pytest.raises(ValueError):
-        vco.overlap_pct(ranges)
+        vco.overlap_pct(table)
+
+
+def test_order_errors_count_a_falling_setting_at_either_end():
+    table = table_of({0: (2.40e9, 2.5e9, 2.60e9), 1: (2.50e9, 2.6e9, 2.70e9), 2: (2.45e9, 2.7e9, 2.80e9)})
+    assert vco.order_errors(table) == 1
+    table[2][vco.VHI] = 2.65e9
+    assert vco.order_errors(table) == 2
+    assert vco.order_errors(table_of({0: (2.4e9, 2.5e9, 2.6e9), 1: (2.5e9, 2.6e9, 2.7e9)})) == 0
+
+
+def test_usable_settings_sit_in_the_output_range():
+    table = table_of({0: (2.6e9, 2.79e9, 2.9e9), 1: (2.7e9, 2.85e9, 3.0e9), 2: (3.4e9, 3.6e9, 3.8e9),
+                      3: (3.5e9, 3.61e9, 3.9e9)})
+    assert vco.usable(table) == [1, 2]
+
+
+def test_coarse_step_takes_the_largest_touching_step():
+    table = table_of({0: (2.00e9, 2.1e9, 2.20e9), 1: (2.50e9, 2.6e9, 2.70e9), 2: (2.60e9, 2.7e9, 2.75e9),
+                      3: (2.70e9, 2.8e9, 2.90e9)})
+    # the step from 0 to 1 is 25% but touches no given setting; 2 to 3 at 0.85 V is 5.45%
+    assert vco.coarse_step_pct(table, [2, 3]) == pytest.approx(0.15 / 2.75 * 100)
+    assert vco.coarse_step_pct(table, [1]) == pytest.approx(25.0)
+    with pytest.raises(ValueError):
+        vco.coarse_step_pct(table, [7])
+
+
+def test_fine_halves_and_their_margin():
+    points = {vco.VLO: 3.0e9, vco.VMID: 3.2e9, vco.VHI: 3.3e9}
+    low, high = vco.fine_halves_pct(points)
+    assert low == pytest.approx(0.2 / 3.2 * 100)
+    assert high == pytest.approx(0.1 / 3.2 * 100)
+    table = {5: points, 6: {vco.VLO: 3.1e9, vco.VMID: 3.25e9, vco.VHI: 3.6e9}}
+    quarter = 31.25e6
+    margin_low, margin_high = vco.fine_margins_pct(table, [5, 6], 2.0, -1.5)
+    # setting 6 has the smaller lower half, setting 5 the smaller upper half
+    assert margin_low == pytest.approx(0.15 / 3.25 * 100 - (1.0 + 1.5 + quarter / 3.25e9 * 100))
+    assert margin_high == pytest.approx(high - (1.0 + 1.5 + quarter / 3.2e9 * 100))
+    swapped = {5: table[6], 6: table[5]}
+    assert vco.fine_margins_pct(swapped, [5, 6], 2.0, -1.5) == pytest.approx((margin_low, margin_high))
+    # the drift counts by its size, whatever its sign
+    assert vco.fine_margins_pct(table, [5, 6], 2.0, 1.5) == pytest.approx((margin_low, margin_high))
+    with pytest.raises(ValueError):
+        vco.fine_margins_pct(table, [], 2.0, 1.0)
+    with pytest.raises(ValueError):
+        vco.fine_halves_pct({vco.VLO: 3.0e9, vco.VHI: 3.3e9})
+
+
+def test_drift_and_its_worst():
+    assert vco.drift_pct(3.3e9, 3.0e9) == pytest.approx(-0.3 / 3.15 * 100)
+    assert vco.drift_pct(3.0e9, 3.3e9) == pytest.approx(0.3 / 3.15 * 100)
+    assert vco.worst_drift([1.0, -2.5, 2.0]) == -2.5
+    assert vco.worst_drift([-2.0, 2.5, 1.0]) == 2.5
+    with pytest.raises(ValueError):
+        vco.worst_drift([])
+    with pytest.raises(ValueError):
+        vco.drift_pct(0.0, 3e9)
+
+
+def test_nearest_setting_by_its_middle():
+    table = table_of({3: (3.2e9, 3.45e9, 3.6e9), 4: (3.4e9, 3.58e9, 3.8e9)})
+    assert vco.nearest(table, 3.5625e9) == 4
+    assert vco.nearest(table, 3.5e9) == 3
+    with pytest.raises(ValueError):
+        vco.nearest({0: {vco.VLO: 2e9, vco.VHI: 2.2e9}}, 3e9)
 
 
 def test_slope_and_its_errors():
@@ -118,44 +227,6 @@ def test_slope_and_its_errors():
         vco.slope([0.6], [3e9])
     with pytest.raises(ValueError):
         vco.slope([0.6, 0.6], [3e9, 3.1e9])
-
-
-def test_loop_band_prefers_the_centred_band():
-    ranges = {3: (3.20e9, 3.60e9), 4: (3.40e9, 3.80e9), 5: (3.65e9, 4.0e9)}
-    assert vco.candidate_bands(ranges) == [3, 4]
-    assert vco.loop_band(ranges, {3: 3.45e9, 4: 3.58e9}) == 4
-    assert vco.loop_band(ranges, {3: 3.55e9, 4: 3.61e9}) == 3
-
-
-def test_loop_band_falls_back_when_no_band_holds_the_loop():
-    ranges = {0: (2.4e9, 2.6e9), 1: (2.5e9, 2.9e9)}
-    assert vco.candidate_bands(ranges) == [vco.FALLBACK_BAND]
-    assert vco.loop_band(ranges, {}) == vco.FALLBACK_BAND
-
-
-def test_loop_band_without_a_middle_raises():
-    ranges = {3: (3.20e9, 3.60e9), 4: (3.40e9, 3.80e9)}
-    with pytest.raises(ValueError):
-        vco.loop_band(ranges, {4: 3.58e9})
-
-
-def test_band_step_takes_the_larger_neighbour_and_end():
-    ranges = {1: (2.66e9, 3.38e9), 2: (3.05e9, 3.77e9), 3: (3.45e9, 4.14e9)}
-    # the upper neighbour's low end is 0.40 GHz away, every other step is smaller
-    assert vco.band_step_pct(ranges, 2, 3.46e9) == pytest.approx(0.40 / 3.46 * 100)
-    flipped = {1: (2.60e9, 3.30e9), 2: (3.05e9, 3.77e9), 3: (3.45e9, 4.14e9)}
-    assert vco.band_step_pct(flipped, 2, 3.46e9) == pytest.approx(0.47 / 3.46 * 100)
-    assert vco.band_step_pct(ranges, 3, 3.85e9) == pytest.approx(0.40 / 3.85 * 100)
-
-
-@pytest.mark.parametrize("ranges, band, reference", [
-    ({2: (3.0e9, 3.7e9)}, 2, 3.4e9),
-    ({1: (2.6e9, 3.3e9), 2: (3.0e9, 3.7e9)}, 5, 3.4e9),
-    ({1: (2.6e9, 3.3e9), 2: (3.0e9, 3.7e9)}, 2, 0.0),
-])
-def test_band_step_errors(ranges, band, reference):
-    with pytest.raises(ValueError):
-        vco.band_step_pct(ranges, band, reference)
 
 
 def test_tuning_csv_round_trip(tmp_path):
@@ -172,9 +243,9 @@ def test_tuning_csv_round_trip(tmp_path):
 
 def test_garbled_csv_raises(tmp_path):
     path = tmp_path / "tuning.csv"
-    path.write_text("band;vctrl;f\n0;0.35;2.4\n")
+    path.write_text("setting;vctrl;f\n0;0.35;2.4\n")
     with pytest.raises(ValueError):
         plot_vco.read_tuning(path)
-    path.write_text("band,vctrl,f_ghz\n")
+    path.write_text("setting,vctrl,f_ghz\n")
     with pytest.raises(ValueError):
         plot_vco.read_tuning(path)

@@ -1,0 +1,472 @@
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+import spice  # noqa: E402
+import spurs as spur_bench  # noqa: E402
+from waveform import MeasureError, crossings  # noqa: E402
+from model import loopgain, noise, pump_code, replay  # noqa: E402
+
+TREF = loopgain.TREF
+VMID = 0.6
+KVCO_STEP = 0.05
+SOURCE_OHMS = 10e3
+
+SEARCH_SETTLE = 8e-9
+SEARCH_RECORD = 3e-9
+SEARCH_STEP = 4e-12
+
+KICKS = 24
+KICK_SPACING = 6
+KICK_CHARGE = 2e-15
+KICK_WIDTH = 5e-12
+KICK_EDGE = 1e-12
+KICK_SETTLE = 12e-9
+STEPS_PER_CYCLE = 200
+BIAS_POINTS = 16
+RING_NODES = ["xring.s1p", "xring.s1n", "xring.s2p", "xring.s2n", "rp", "rn"]
+STAGES = 3
+HOLD_OHMS = 1.0
+NOISE_SWEEP = "dec 5 1e4 1e9"
+WHITE_HZ = 1e9
+
+PUMP_SLOPE = 50e-12
+REPLAY_CYCLES = 2**18
+REPLAY_SETTLE = 2**13
+
+PLOT = Path(__file__).resolve().parent.parent / "doc/plots/phase_noise.png"
+
+
+def ratio_setting():
+    values = []
+    for name in ("SIGNOFF_NINT", "SIGNOFF_FRAC"):
+        text = os.environ.get(name, "")
+        try:
+            value = float(text)
+        except ValueError:
+            raise MeasureError(f"{name} is {text!r}, not a number")
+        if value != int(value):
+            raise MeasureError(f"{name} is {text!r}, not an integer")
+        values.append(int(value))
+    return values
+
+
+# ring oscillator decks
+
+def subckt_pins(netlist, name):
+    text = Path(netlist).read_text()
+    found = re.search(rf"^\.subckt\s+{name}\s+(.*)$", text, re.I | re.M)
+    if not found:
+        raise MeasureError(f"{netlist} holds no subcircuit {name}")
+    return found.group(1).split()
+
+
+def ring_settings(c):
+    pins = subckt_pins(c["netlist"], "ring_vco")
+    return 64 if "bank0" in pins else 8
+
+
+def ring_lines(c, setting, vctrl):
+    """Ring, its bias and its real loads at one coarse setting, vctrl through the filter's resistor."""
+    pins = subckt_pins(c["netlist"], "ring_vco")
+    nodes = {"vdd_osc": "vdd_ring", "vss": "0", "vctrl": "vctrl", "ibias": "ib_vco", "outp": "rp", "outn": "rn"}
+    band, bank = setting % 8, setting // 8
+    controls = {f"b{k}": (band >> k) & 1 for k in range(3)}
+    controls.update({f"bank{k}": (bank >> k) & 1 for k in range(3)})
+    for pin in pins:
+        if pin not in nodes and pin not in controls:
+            raise MeasureError(f"ring_vco pin {pin} is not known to the jitter bench")
+    used = [pin for pin in controls if pin in pins]
+    vdd = c["vdd"]
+    lines = [
+        spice.includes(c),
+        f"vring vdd_ring 0 {c['vdd_osc']}",
+        f"vosc vdd_osc 0 {c['vdd_osc']}",
+        f"vdd vdd 0 {vdd}",
+        f"ven en_in 0 {vdd}",
+        "xen en en_in vdd 0 sg13g2_buf_2",
+    ]
+    for pin in used:
+        lines += [f"v{pin}_in {pin}_in 0 {vdd * controls[pin]:g}", f"x{pin} {pin} {pin}_in vdd 0 sg13g2_buf_2"]
+    lines += [
+        f"vset vset 0 {vctrl}",
+        f"rset vset vctrl {SOURCE_OHMS:g}",
+        "xbias vdd_osc 0 en ib_vco ib_buf ib_cp vlo vmid vhi bias",
+        "xring " + " ".join(nodes.get(pin, pin) for pin in pins) + " ring_vco",
+        "xbuf vdd_osc 0 ib_buf rp rn op on vco_buf",
+        "* pump reference diode and ladder taps",
+        "xload_cp ib_cp ib_cp 0 0 sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u",
+        "clo vlo 0 20f",
+        "cmid vmid 0 20f",
+        "chi vhi 0 20f",
+        "* one divider and one output-buffer input pair on each buffer output",
+        "xl1a l1n op l1t 0 sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u",
+        "xl1b l1p on l1t 0 sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u",
+        "xl2a l2n op l2t 0 sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u",
+        "xl2b l2p on l2t 0 sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u",
+        "rl1n vdd l1n 2k", "rl1p vdd l1p 2k", "rl2n vdd l2n 2k", "rl2p vdd l2p 2k",
+        "rl1t l1t 0 1k", "rl2t l2t 0 1k",
+        "cwp op 0 10f", "cwn on 0 10f",
+        ".option itl1=1000 gminfactor=2",
+        spice.bias_nodeset(c, "xbias") + " v(vlo)=0.35 v(vmid)=0.6 v(vhi)=0.85",
+    ]
+    return lines
+
+
+def start_kick():
+    # a CML ring sits at its balanced operating point until kicked
+    return "istart rp rn pulse(0 200u 20p 20p 20p 100p)"
+
+
+def frequency_run(c, folder, setting, vctrl):
+    name = f"ring_s{setting}_v{round(vctrl * 1000)}"
+    data = f"{name}.txt"
+    stop = SEARCH_SETTLE + SEARCH_RECORD
+    lines = [f"* ring frequency, setting {setting}, vctrl {vctrl:g} V"] + ring_lines(c, setting, vctrl) + [
+        start_kick(),
+        ".options method=trap",
+        ".control",
+        f"tran {SEARCH_STEP:.4g} {stop:.4g} 0 {SEARCH_STEP:.4g}",
+        f"wrdata {data} v(rp)-v(rn)",
+        ".endc",
+        ".end",
+    ]
+    spice.run("\n".join(lines) + "\n", name, Path(folder) / name)
+    rows = np.array(spice.read_table(Path(folder) / name / data, 2))
+    edges = np.array(crossings(rows[:, 0].tolist(), rows[:, 1].tolist(), 0.0, +1, SEARCH_SETTLE))
+    if edges.size < 4:
+        raise MeasureError(f"{name}: the ring does not oscillate")
+    return (edges.size - 1) / (edges[-1] - edges[0])
+
+
+def pick_setting(c, folder, target):
+    """Coarse setting whose frequency at Vmid is closest to the target, by bisection."""
+    low, high = 0, ring_settings(c) - 1
+    measured = {}
+
+    def at(setting):
+        if setting not in measured:
+            measured[setting] = frequency_run(c, folder, setting, VMID)
+        return measured[setting]
+
+    while high - low > 1:
+        middle = (low + high) // 2
+        if at(middle) < target:
+            low = middle
+        else:
+            high = middle
+    best = min((low, high), key=lambda s: abs(at(s) - target))
+    return best, at(best)
+
+
+def kick_times(period):
+    first = KICK_SETTLE + 4 * period
+    return [first + k * (KICK_SPACING + 1 / KICKS) * period for k in range(KICKS)]
+
+
+def kick_run(c, folder, setting, period):
+    """One transient with small differential charge kicks into outp and out of outn, at phases
+    spread over the cycle."""
+    name = "kicks"
+    data = f"{name}.txt"
+    kicks = kick_times(period)
+    current = KICK_CHARGE / (KICK_WIDTH + KICK_EDGE)
+    points = ["0 0"]
+    for at in kicks:
+        start = at - KICK_WIDTH / 2 - KICK_EDGE
+        points += [f"{start:.6e} 0", f"{start + KICK_EDGE:.6e} {current:.6e}",
+                   f"{start + KICK_EDGE + KICK_WIDTH:.6e} {current:.6e}",
+                   f"{start + 2 * KICK_EDGE + KICK_WIDTH:.6e} 0"]
+    stop = kicks[-1] + (KICK_SPACING + 2) * period
+    step = period / STEPS_PER_CYCLE
+    saved = " ".join(f"v({node})" for node in RING_NODES)
+    lines = [f"* ring impulse sensitivity, setting {setting}"] + ring_lines(c, setting, VMID) + [
+        start_kick(),
+        f"ikick rn rp pwl({' '.join(points)})",
+        ".options method=trap",
+        ".control",
+        f"tran {step:.4g} {stop:.4g} 0 {step:.4g}",
+        f"wrdata {data} v(rp)-v(rn) {saved}",
+        ".endc",
+        ".end",
+    ]
+    spice.run("\n".join(lines) + "\n", name, Path(folder) / name)
+    table = np.array(spice.read_table(Path(folder) / name / data, 2 * (1 + len(RING_NODES))))
+    times = table[:, 0]
+    diff = table[:, 1]
+    nodes = table[:, 3::2]
+    edges = np.array(crossings(times.tolist(), diff.tolist(), 0.0, +1, KICK_SETTLE))
+    phases, shifts = noise.kick_shifts(edges, kicks, before=3, skip=2, after=3,
+                                       guard=KICK_WIDTH / 2 + 2 * KICK_EDGE)
+
+    # bias points along one unkicked cycle before the first kick
+    start = edges[edges < kicks[0] - period][-1]
+    bias_phase = np.arange(BIAS_POINTS) / BIAS_POINTS
+    cycle = edges[np.searchsorted(edges, start) + 1] - start
+    bias = np.array([[np.interp(start + p * cycle, times, nodes[:, k]) for k in range(len(RING_NODES))]
+                     for p in bias_phase])
+    return phases, shifts / KICK_CHARGE, bias_phase, bias
+
+
+def noise_control(points, output, hold_names, data_prefix):
+    """One .noise a bias point, each writing its own spectrum file."""
+    lines = [".control"]
+    for k, values in enumerate(points):
+        for name, value in zip(hold_names, values):
+            lines.append(f"alter {name} dc = {value:.6f}")
+        lines.append(f"noise {output} vnoise_in {NOISE_SWEEP}")
+        lines.append(f"setplot noise{2 * k + 1}")
+        lines.append(f"wrdata {data_prefix}{k}.txt onoise_spectrum")
+    lines += [".endc", ".end"]
+    return lines
+
+
+def noise_input():
+    # .noise needs an input source with an AC value, and none of the circuit's own has one
+    return ["vnoise_in noise_in 0 dc 0 ac 1", f"rnoise_in noise_in 0 1k noisy=0"]
+
+
+def read_spectra(folder, prefix, count):
+    spectra = []
+    for k in range(count):
+        rows = np.array(spice.read_table(Path(folder) / f"{prefix}{k}.txt", 2))
+        spectra.append(rows)
+    f = spectra[0][:, 0]
+    if any(s.shape != spectra[0].shape or np.any(s[:, 0] != f) for s in spectra):
+        raise MeasureError("noise spectra differ in their frequencies")
+    density = np.stack([s[:, 1] for s in spectra], axis=1)
+    if not np.all(np.isfinite(density)) or np.any(density < 0):
+        raise MeasureError("a noise spectrum holds nan or negative values")
+    return f, density
+
+
+def ring_noise_run(c, folder, setting, bias):
+    """Differential noise current into outp and out of outn, with the ring's nodes held at each
+    bias point of the cycle.
+
+    Each half of a differential kick carries the charge, so the current that it stands for is
+    half the difference of the two held currents. Noise common to both outputs is left out,
+    because it moves neither crossing of the differential output to first order.
+    """
+    name = "ring_noise"
+    holds = []
+    for k, node in enumerate(RING_NODES):
+        holds += [f"vhold{k} hold{k} 0 dc {bias[0][k]:.6f}", f"rhold{k} hold{k} {node} {HOLD_OHMS} noisy=0"]
+    output = "v(rp,rn)"
+    lines = [f"* ring noise at bias points of the cycle, setting {setting}"] + ring_lines(c, setting, VMID) + \
+        holds + noise_input() + [".options method=trap"] + \
+        noise_control(bias, output, [f"vhold{k}" for k in range(len(RING_NODES))], "spectrum")
+    spice.run("\n".join(lines) + "\n", name, Path(folder) / name)
+    f, density = read_spectra(Path(folder) / name, "spectrum", len(bias))
+    return f, (density / HOLD_OHMS / 2) ** 2
+
+
+# pump
+
+def pump_lines(c, code):
+    vdd = c["vdd"]
+    pins = subckt_pins(c["netlist"], "cpump")
+    bits = [pin for pin in pins if pin.startswith("icp")]
+    lines = [
+        spice.includes(c),
+        f"vdd vdd 0 {vdd}",
+        f"vosc vdd_osc 0 {c['vdd_osc']}",
+        f"ven en_in 0 {vdd}",
+        "xen en en_in vdd 0 sg13g2_buf_2",
+        "xbias vdd_osc 0 en ib_vco ib_buf ib_cp vlo vmid vhi bias",
+        "xlv ib_vco ib_vco 0 0 sg13_lv_nmos w=8u l=1u",
+        "xlb ib_buf ib_buf 0 0 sg13_lv_nmos w=8u l=1u",
+        "clo vlo 0 20f", "cmid vmid 0 20f", "chi vhi 0 20f",
+    ]
+    for pin in bits:
+        bit = (code >> int(pin[3:])) & 1
+        lines += [f"v{pin}_in {pin}_in 0 {vdd * bit:g}", f"x{pin} {pin} {pin}_in vdd 0 sg13g2_buf_2"]
+    lines += [
+        "xpfd vdd 0 ref div up upb dn dnb pfd",
+        "xq vdd 0 up upb dn dnb out ib_cp " + " ".join(bits) + " cpump",
+        ".option itl1=1000 gminfactor=2",
+        spice.bias_nodeset(c, "xbias"),
+    ]
+    return lines
+
+
+def clock_pair(c, ref_at, div_at, stop):
+    """Reference and divided edges from kit buffers behind 50 ohm sources."""
+    vdd = c["vdd"]
+    lines = []
+    for name, at in (("ref", ref_at), ("div", div_at)):
+        lines += [
+            f"v{name}s {name}s 0 pwl(0 0 {at - 25e-12:.6e} 0 {at + 25e-12:.6e} {vdd} {stop:.6e} {vdd})",
+            f"r{name}s {name}s {name}r 50",
+            f"x{name}b {name} {name}r vdd 0 sg13g2_buf_2",
+        ]
+    return lines
+
+
+def pump_reset_run(c, folder, code):
+    """Width of the up pulse when both edges arrive together, held at Vmid."""
+    name = "pump_reset"
+    data = f"{name}.txt"
+    edge, stop = 2e-9, 4e-9
+    lines = [f"* pump on-time with coincident edges, code {code}"] + pump_lines(c, code) + \
+        clock_pair(c, edge, edge, stop) + [
+            f"vhold hold 0 {VMID}",
+            "rhold out hold 100",
+            ".options method=trap",
+            ".control",
+            f"tran 1p {stop:.4g} 0 2p",
+            f"wrdata {data} v(up) v(dn)",
+            ".endc",
+            ".end",
+        ]
+    spice.run("\n".join(lines) + "\n", name, Path(folder) / name)
+    rows = np.array(spice.read_table(Path(folder) / name / data, 4))
+    times = rows[:, 0].tolist()
+    level = c["vdd"] / 2
+    widths = []
+    for column in (1, 3):
+        values = rows[:, column].tolist()
+        rise = crossings(times, values, level, +1, edge - 0.5e-9)
+        fall = crossings(times, values, level, -1, edge - 0.5e-9)
+        if len(rise) != 1 or len(fall) != 1 or fall[0] <= rise[0]:
+            raise MeasureError(f"pump reset run: {len(rise)} rising and {len(fall)} falling up/down edges")
+        widths.append(fall[0] - rise[0])
+    return max(widths)
+
+
+def pump_noise_run(c, folder, code):
+    """Output noise current with up and down both on, the state that lasts the reset pulse."""
+    name = "pump_noise"
+    vdd = c["vdd"]
+    lines = [f"* pump noise, up and down on, code {code}"] + pump_lines(c, code)
+    # the PFD of pump_lines is left out of this deck: its outputs are held by sources here
+    lines = [line for line in lines if not line.startswith("xpfd")]
+    lines += [
+        f"vup up 0 {vdd}", "vupb upb 0 0", f"vdn dn 0 {vdd}", "vdnb dnb 0 0",
+        f"vhold hold 0 dc {VMID}",
+        f"rhold out hold {HOLD_OHMS} noisy=0",
+    ] + noise_input() + noise_control([[VMID]], "v(out,hold)", ["vhold"], "spectrum")
+    spice.run("\n".join(lines) + "\n", name, Path(folder) / name)
+    f, density = read_spectra(Path(folder) / name, "spectrum", 1)
+    return f, (density[:, 0] / HOLD_OHMS) ** 2
+
+
+# deterministic residue
+
+def residue_runs(c, folder, nint, x):
+    measured_dtc = spur_bench.measure_dtc(c, folder)
+    spice.figure("dtc_inl_ps", float(np.abs(measured_dtc.delay - replay.Dtc.linear(
+        measured_dtc.lsb, measured_dtc.delay[0]).delay).max()) * 1e12)
+    loop = replay.Loop(nint=nint, x=x)
+    on = replay.spur_run(loop, measured_dtc, REPLAY_CYCLES, settle_cycles=REPLAY_SETTLE)
+    fallback = replay.run(replay.Loop(nint=nint, x=x, dtc_enable=False), measured_dtc,
+                          REPLAY_SETTLE + REPLAY_CYCLES, record_from=REPLAY_SETTLE)
+    return on.phase, fallback.phase
+
+
+def plot(path, f, sources, fvco):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    figure, axis = plt.subplots(figsize=(6.4, 4.0), dpi=80)
+    for name, psd in sources.items():
+        axis.semilogx(f, 10 * np.log10(np.maximum(psd / 2, 1e-30)), label=name)
+    axis.set_xlim(noise.BAND)
+    axis.set_ylim(-170, -60)
+    axis.set_xlabel("offset (Hz)")
+    axis.set_ylabel("L(f) (dBc/Hz)")
+    axis.set_title(f"Estimated phase noise by source, slow corner, {fvco / 1e9:.3f} GHz, DTC on", fontsize=10)
+    axis.grid(True, which="both", alpha=0.3)
+    axis.legend(fontsize=7, loc="upper right")
+    figure.text(0.01, 0.01, "estimate: ISF from charge kicks and .noise at frozen bias points (schematic)",
+                fontsize=6)
+    figure.tight_layout()
+    figure.savefig(path)
+    plt.close(figure)
+
+
+def cpu_seconds():
+    """CPU of this script and of every simulation that it waited for."""
+    times = os.times()
+    return times.user + times.system + times.children_user + times.children_system
+
+
+def main():
+    c = spice.corner()
+    nint, x = ratio_setting()
+    ratio = nint + x / replay.M
+    fvco_target = ratio / TREF
+    folder = Path(c["dir"])
+    started = cpu_seconds()
+
+    # ring: setting, gain, sensitivity and noise
+    setting, f0 = pick_setting(c, folder / "search", fvco_target)
+    f_up = frequency_run(c, folder / "search", setting, VMID + KVCO_STEP)
+    kvco = (f_up - f0) / KVCO_STEP
+    if not kvco > 0:
+        raise MeasureError(f"oscillator gain {kvco:g} Hz/V is not positive")
+    spice.figure("ring_setting", setting)
+    spice.figure("ring_ghz", f0 / 1e9)
+    spice.figure("kvco_mhz_per_v", kvco / 1e6)
+
+    isf_phase, isf_delay, bias_phase, bias = kick_run(c, folder, setting, 1 / f0)
+    spice.figure("isf_rms_s_per_c", float(np.sqrt(np.mean(isf_delay**2))))
+    f, current_psd = ring_noise_run(c, folder, setting, bias)
+    white = current_psd[np.argmin(np.abs(f - WHITE_HZ))]
+    free_ring = noise.ring_phase_psd(f, f0, isf_phase, isf_delay, bias_phase, current_psd, white, STAGES)
+    spice.figure("ring_1mhz_dbc_hz", float(10 * np.log10(np.interp(1e6, f, free_ring) / 2)))
+
+    # loop at this corner
+    code = pump_code.pump_code(kvco, ratio)
+    loop_gain = pump_code.loop_gain(code, kvco, ratio)
+    icp_eff = loop_gain * ratio / kvco
+    lf = loopgain.ADOPTED
+    spice.figure("icp_code", code)
+    spice.figure("crossover_mhz", loopgain.crossover(1.0, loop_gain, 1.0, *lf) / 1e6)
+
+    reset = pump_reset_run(c, folder, code)
+    f_pump, pump_psd = pump_noise_run(c, folder, code)
+    if not np.array_equal(f_pump, f):
+        raise MeasureError("pump and ring spectra differ in their frequencies")
+    spice.figure("pump_on_ps", reset * 1e12)
+
+    fvco = f0
+    sources = {
+        "ring": free_ring * noise.highpass(f, loop_gain, lf),
+        "pump": noise.timing_to_phase(f, noise.pump_timing_psd(pump_psd, reset / TREF, icp_eff), fvco, loop_gain, lf),
+    }
+    sources.update({f"filter {name}": psd for name, psd in
+                    noise.resistor_phase_psd(f, lf, kvco, loop_gain, c["temp"]).items()})
+
+    random = 0.0
+    for name, psd in sources.items():
+        variance = noise.integrate(f, psd)
+        random += variance
+        spice.figure(f"{name.replace(' ', '_')}_ps", noise.jitter_s(variance, fvco) * 1e12)
+    spice.figure("random_ps", noise.jitter_s(random, fvco) * 1e12)
+
+    # deterministic residue of a noiseless replay, DTC on and bypassed
+    on_phase, fallback_phase = residue_runs(c, folder / "dtc", nint, x)
+    residue_on = noise.record_variance(on_phase)
+    residue_fallback = noise.record_variance(fallback_phase)
+    spice.figure("residue_on_ps", noise.jitter_s(residue_on, fvco) * 1e12)
+    spice.figure("residue_fallback_ps", noise.jitter_s(residue_fallback, fvco) * 1e12)
+
+    spice.figure("dtc_on_ps", noise.jitter_s(random + residue_on, fvco) * 1e12)
+    spice.figure("fallback_ps", noise.jitter_s(random + residue_fallback, fvco) * 1e12)
+
+    plot(PLOT if os.environ.get("JITTER_PLOT") else folder / "phase_noise.png", f, sources, fvco)
+    spice.figure("cpu_s", cpu_seconds() - started)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (MeasureError, spice.SimulationError, noise.NoiseError, ValueError) as error:
+        print(f"jitter bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

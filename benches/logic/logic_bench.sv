@@ -1,0 +1,769 @@
+`timescale 1ns/1fs
+
+module logic_bench;
+
+  localparam real TREF      = 8.0;
+  localparam real VLO       = 0.35;
+  localparam real VMID      = 0.6;
+  localparam real VHI       = 0.85;
+  localparam real R1        = 11.0e3;
+  localparam real CTOTAL    = 41.3e-12;
+  localparam real UNIT      = 0.28e-6;
+  localparam real PFD_GAIN  = 2.0;
+  localparam real DESIGN    = 1200.0;
+  localparam real HIGH_TIME = 3.0;
+  localparam real TRIM_STEP = 1.5e-3;
+  localparam int  M         = 1 << 20;
+  localparam int  X_CAL     = M / 2 + 1;
+
+  localparam int CONTROL   = 6'h00;
+  localparam int FREQUENCY = 6'h04;
+  localparam int OVERRIDE  = 6'h08;
+  localparam int STATUS    = 6'h0c;
+  localparam int GAIN      = 6'h10;
+  localparam int TRIM      = 6'h14;
+  localparam int PRESET    = 6'h18;
+
+  localparam int ENABLE        = 1 << 0;
+  localparam int DITHER        = 1 << 1;
+  localparam int DTC_ENABLE    = 1 << 2;
+  localparam int LMS_ENABLE    = 1 << 3;
+  localparam int FORCE_FALL    = 1 << 4;
+  localparam int CODE_DITHER   = 1 << 5;
+  localparam int PRESET_VALID  = 1 << 6;
+
+  // logic ports
+  logic        ref_clk = 1'b0;
+  logic        div_clk = 1'b0;
+  logic        rst_n = 1'b0;
+  logic [5:0]  paddr = '0;
+  logic        psel = 1'b0;
+  logic        penable = 1'b0;
+  logic        pwrite = 1'b0;
+  logic [31:0] pwdata = '0;
+  logic [31:0] prdata;
+  logic        pready;
+  logic        early = 1'b0;
+  logic [3:0]  p;
+  logic [9:0]  code;
+  logic        bypass;
+  logic [2:0]  band;
+  logic [2:0]  bank;
+  logic [6:0]  icp;
+  logic [4:0]  samp_trim;
+  logic [1:0]  vforce;
+  logic        bias_en;
+  logic        lock;
+  logic        fallback;
+
+  gaitsynth_logic dut (.*);
+
+  // model settings of a case
+  real    scale;
+  real    kvco;
+  real    lsb;
+  real    inl;
+  real    delay_zero;
+  real    delay_bypass;
+  real    offset;
+  real    noise;
+  integer stuck;
+  real    forced_period;
+
+  // model state
+  real    vint;
+  real    frequency_now;
+  real    cycles_left;
+  real    last;
+  real    next_ref;
+  real    ref_fall;
+  real    div_fall;
+  real    dtc_time;
+  bit     dtc_pending;
+  bit     pump_up;
+  bit     pump_down;
+  real    pump_mark;
+  real    phase_error;
+  int     seed;
+  bit     model_run;
+
+  // bench state
+  integer failures = 0;
+  integer checks = 0;
+  string  case_name = "";
+  real    close_time;
+  real    lock_time;
+  bit     watch_codes;
+  bit     watch_gain;
+  bit     watch_moduli;
+  bit     watch_pin;
+  integer program_word;
+  integer old_word;
+  integer new_word;
+  real    gain_implied;
+  bit     lock_seen;
+  bit     lost_seen;
+  real    error_peak;
+
+  task automatic check(input string name, input bit ok, input string detail);
+    checks++;
+    if (!ok) begin
+      failures++;
+      $display("FAIL %s.%s %s", case_name, name, detail);
+    end
+  endtask
+
+  // oscillator: 64 settings rising with s, scaled by corner, linear in vctrl
+  function automatic real typical_ghz(input integer s);
+    return 2.0 * $exp(s * $ln(2.45) / 63.0) * (1.0 + 0.003 * $sin(1.7 * s));
+  endfunction
+
+  real typical_table [64];
+  initial for (int s = 0; s < 64; s++) typical_table[s] = typical_ghz(s);
+
+  function automatic real oscillator_ghz(input integer s, input real v);
+    real f;
+    f = scale * typical_table[s] + kvco * (v - VMID);
+    return f < 0.5 ? 0.5 : f;
+  endfunction
+
+  // xorshift, so that both simulators draw the same numbers
+  task automatic uniform(output real value);
+    seed = seed ^ (seed << 13);
+    seed = seed ^ (seed >>> 17) & 32'h00007fff;
+    seed = seed ^ (seed << 5);
+    value = ((seed & 32'h7fffffff) + 1.0) / 2147483649.0;
+  endtask
+
+  task automatic gaussian(output real value);
+    real u1, u2;
+    uniform(u1);
+    uniform(u2);
+    value = $sqrt(-2.0 * $ln(u1)) * $cos(6.283185307 * u2);
+  endtask
+
+  function automatic real dtc_delay(input integer c);
+    real x;
+    x = c / 1023.0;
+    return delay_zero + c * lsb + 4.0 * inl * x * (1.0 - x);
+  endfunction
+
+  function automatic real pump_current();
+    return PFD_GAIN * UNIT * icp;
+  endfunction
+
+  // charge of the pump into R1 and the capacitors: the integral on C1 + C2,
+  // the proportional part as a phase step of the oscillator
+  task automatic charge(input real q);
+    if (vforce != 2'd0) return;
+    vint = vint + q / CTOTAL;
+    if (vint < 0.0) vint = 0.0;
+    if (vint > 1.2) vint = 1.2;
+    cycles_left = cycles_left - kvco * 1.0e9 * R1 * q;
+  endtask
+
+  task automatic pump_reference(input real t);
+    if (pump_down) begin
+      charge(-pump_current() * (t - pump_mark) * 1.0e-9);
+      pump_down = 1'b0;
+    end else if (pump_up) begin
+      charge(pump_current() * (t - pump_mark) * 1.0e-9);
+      pump_mark = t;
+    end else begin
+      pump_up   = 1'b1;
+      pump_mark = t;
+    end
+  endtask
+
+  task automatic pump_divider(input real t);
+    if (pump_up) begin
+      charge(pump_current() * (t - pump_mark) * 1.0e-9);
+      pump_up = 1'b0;
+    end else if (pump_down) begin
+      charge(-pump_current() * (t - pump_mark) * 1.0e-9);
+      pump_mark = t;
+    end else begin
+      pump_down = 1'b1;
+      pump_mark = t;
+    end
+  endtask
+
+  // sampler: early when its delayed clock comes after the reference edge
+  task automatic sample(input real t);
+    real nearest, spacing, jitter;
+    integer trim_code;
+    trim_code = samp_trim;
+    gaussian(jitter);
+    nearest = $floor(t / TREF + 0.5) * TREF;
+    spacing = t + offset + (trim_code - 16) * TRIM_STEP + noise * jitter - nearest;
+    phase_error = t - nearest;
+    if (stuck >= 0) early = stuck[0];
+    else            early = spacing > 0.0;
+  endtask
+
+  task automatic model_reset();
+    vint        = VMID;
+    cycles_left = 28.0;
+    last        = $realtime;
+    next_ref    = $ceil($realtime / TREF + 1.0e-6) * TREF;
+    if (next_ref - $realtime < 1.0) next_ref = next_ref + TREF;
+    ref_fall    = 1.0e30;
+    div_fall    = 1.0e30;
+    dtc_pending = 1'b0;
+    pump_up     = 1'b0;
+    pump_down   = 1'b0;
+  endtask
+
+  // reference-rate loop: one process places every edge
+  initial begin : loop_model
+    real t, t_div;
+    integer which;
+    model_reset();
+    forever begin
+      if (vforce != 2'd0) begin
+        vint      = vforce == 2'd1 ? VLO : vforce == 2'd2 ? VMID : VHI;
+        pump_up   = 1'b0;
+        pump_down = 1'b0;
+      end
+      frequency_now = oscillator_ghz({bank, band}, vint);
+      if (forced_period > 0.0) t_div = last + cycles_left * forced_period;
+      else                     t_div = last + cycles_left / frequency_now;
+
+      t = next_ref; which = 0;
+      if (ref_fall < t)                 begin t = ref_fall; which = 1; end
+      if (t_div < t)                    begin t = t_div;    which = 2; end
+      if (div_fall < t)                 begin t = div_fall; which = 3; end
+      if (dtc_pending && dtc_time < t)  begin t = dtc_time; which = 4; end
+      if (t > $realtime) #(t - $realtime);
+
+      if (forced_period > 0.0) cycles_left = cycles_left - (t - last) / forced_period;
+      else                     cycles_left = cycles_left - frequency_now * (t - last);
+      last = t;
+
+      case (which)
+        0: begin
+          ref_clk  = 1'b1;
+          ref_fall = t + TREF / 2.0;
+          next_ref = next_ref + TREF;
+          if (model_run) pump_reference(t);
+        end
+        1: begin
+          ref_clk  = 1'b0;
+          ref_fall = 1.0e30;
+        end
+        2: begin
+          div_clk     = 1'b1;
+          div_fall    = t + HIGH_TIME;
+          cycles_left = forced_period > 0.0 ? 1.0 : cycles_left + 16 + p;
+          dtc_time    = t + (bypass ? delay_bypass : dtc_delay(code));
+          dtc_pending = model_run;
+        end
+        3: begin
+          div_clk  = 1'b0;
+          div_fall = 1.0e30;
+        end
+        4: begin
+          dtc_pending = 1'b0;
+          pump_divider(t);
+          sample(t);
+        end
+      endcase
+    end
+  end
+
+  // APB
+  task automatic apb_write(input int address, input int data);
+    @(posedge ref_clk); #0.5;
+    paddr = 6'(address); pwdata = data; pwrite = 1'b1; psel = 1'b1; penable = 1'b0;
+    @(posedge ref_clk); #0.5;
+    penable = 1'b1;
+    @(posedge ref_clk); #0.5;
+    psel = 1'b0; penable = 1'b0; pwrite = 1'b0;
+  endtask
+
+  task automatic apb_read(input int address, output int data);
+    @(posedge ref_clk); #0.5;
+    paddr = 6'(address); pwrite = 1'b0; psel = 1'b1; penable = 1'b0;
+    @(posedge ref_clk); #0.5;
+    penable = 1'b1;
+    #1 data = prdata;
+    @(posedge ref_clk); #0.5;
+    psel = 1'b0; penable = 1'b0;
+  endtask
+
+  task automatic cycles(input int n);
+    repeat (n) @(posedge ref_clk);
+  endtask
+
+  // ratio word of N
+  function automatic int word(input real n);
+    return int'($floor(n * M + 0.5));
+  endfunction
+
+  function automatic real ratio_of(input int w);
+    return w / real'(M);
+  endfunction
+
+  // code path against the reference formula at every launch
+  longint expected_code;
+  bit     expected_bypass;
+  bit     code_armed;
+  always @(posedge div_clk) begin
+    longint complement, product;
+    #0.001;
+    code_armed      = dut.div_rst_n;
+    complement      = (longint'(M) - longint'(dut.modulator.residue)) >>> 6;
+    product         = longint'(dut.calibration.ratio[29:8]) * complement
+                      + (dut.calibration.code_path.u ? (longint'(1) << 23) : 0);
+    expected_code   = product >>> 24;
+    if (expected_code > 1023) expected_code = 1023;
+    if (expected_code < 0)    expected_code = 0;
+    expected_bypass = dut.calibration.code_path.bypass_next;
+  end
+
+  always @(negedge div_clk) begin
+    #0.001;
+    if (watch_codes && dut.div_rst_n && code_armed) begin
+      if (code !== expected_code[9:0] || bypass !== expected_bypass)
+        check("code", 1'b0, $sformatf("code %0d bypass %0d, model %0d %0d at %0t", code, bypass,
+              expected_code, expected_bypass, $realtime));
+    end
+
+    // G = (G/N) N carried through every change of ratio
+    if (watch_gain && rst_n && !dut.calibration.bypass) begin
+      real implied;
+      implied = dut.calibration.ratio / 262144.0 * ratio_of({dut.calibration.nint, dut.calibration.frac});
+      if (gain_implied > 0.0 && (implied - gain_implied > 0.002 * gain_implied
+                                 || gain_implied - implied > 0.002 * gain_implied))
+        check("gain_carried", 1'b0, $sformatf("G moved from %.2f to %.2f in one cycle at %0t",
+              gain_implied, implied, $realtime));
+      gain_implied = implied;
+    end
+
+    // Nint and x together, every modulus within the old or the new ratio
+    if (watch_moduli && rst_n) begin
+      int now;
+      now = {dut.calibration.nint, dut.calibration.frac};
+      if (now != old_word && now != new_word)
+        check("ratio_torn", 1'b0, $sformatf("ratio word %0d is neither %0d nor %0d", now, old_word, new_word));
+    end
+  end
+
+  int modulus_low, modulus_high;
+  always @(posedge div_clk) begin
+    if (watch_moduli && rst_n) begin
+      int nint_now;
+      nint_now = dut.calibration.nint;
+      if (16 + p < nint_now - 1 || 16 + p > nint_now + 2)
+        check("modulus", 1'b0, $sformatf("modulus %0d with Nint %0d at %0t", 16 + p, nint_now, $realtime));
+    end
+  end
+
+  // the pin never stands while the loop runs away from the programmed ratio
+  always @(posedge ref_clk) begin
+    if (watch_pin && lock && {dut.calibration.nint, dut.calibration.frac} != program_word)
+      check("pin_at_calibration", 1'b0, $sformatf("lock high with ratio word %0d, programmed %0d at %0t",
+            {dut.calibration.nint, dut.calibration.frac}, program_word, $realtime));
+    if (dut.detector.locked) lock_seen = 1'b1;
+    if (lock && !lock_seen) lock_seen = 1'b1;
+    if (dut.sequence_control.lock_lost) lost_seen = 1'b1;
+    if (dut.state == 4'd3 && close_time < 0.0) close_time = $realtime;
+    if (lock && lock_time < 0.0) lock_time = $realtime;
+  end
+
+  // case set-up
+  task automatic start_case(input string name, input real corner, input integer seed_value);
+    case_name     = name;
+    scale         = corner;
+    kvco          = corner < 0.9 ? 0.53 : corner > 1.1 ? 2.4 : 1.2;
+    lsb           = corner < 0.9 ? 1.3e-3 : corner > 1.1 ? 0.78e-3 : 1.02e-3;
+    inl           = 2.0e-3;
+    delay_zero    = 0.4;
+    delay_bypass  = 0.5;
+    offset        = 0.0;
+    noise         = 1.0e-3;
+    stuck         = -1;
+    forced_period = 0.0;
+    seed          = seed_value;
+    watch_codes   = 1'b1;
+    watch_gain    = 1'b0;
+    watch_moduli  = 1'b0;
+    watch_pin     = 1'b0;
+    gain_implied  = -1.0;
+    close_time    = -1.0;
+    lock_time     = -1.0;
+    lock_seen     = 1'b0;
+    lost_seen     = 1'b0;
+    model_run     = 1'b0;
+    rst_n         = 1'b0;
+    cycles(4);
+    model_reset();
+    model_run = 1'b1;
+    #1 rst_n = 1'b1;
+    cycles(4);
+  endtask
+
+  function automatic real true_gain();
+    return TREF / lsb;
+  endfunction
+
+  // coarse setting that the search should pick, for presets
+  function automatic integer best_setting(input real n);
+    integer s, best;
+    real error, best_error;
+    best = 0; best_error = 1.0e9;
+    for (s = 0; s < 64; s++) begin
+      error = oscillator_ghz(s, VMID) - n * 0.125;
+      if (error < 0.0) error = -error;
+      if (error < best_error) begin best_error = error; best = s; end
+    end
+    return best;
+  endfunction
+
+  function automatic integer ideal_icp(input real n);
+    real value;
+    value = DESIGN / (PFD_GAIN * UNIT * kvco * 1.0e9 / n);
+    return value > 127.0 ? 127 : int'(value + 0.5);
+  endfunction
+
+  task automatic configure(input real n, input int control, input bit presets, input real gain_value);
+    int w;
+    w = word(n);
+    program_word = w;
+    apb_write(CONTROL, 0);
+    apb_write(FREQUENCY, w);
+    if (presets) apb_write(OVERRIDE, (1 << 15) | (ideal_icp(n) << 8) | (1 << 6) | best_setting(n + 0.25 * ((X_CAL - (w % M)) / real'(M))));
+    else         apb_write(OVERRIDE, 0);
+    apb_write(GAIN, int'(gain_value * 4096.0));
+    apb_write(CONTROL, control);
+  endtask
+
+  task automatic wait_state(input int state, input int limit, output bit reached);
+    reached = 1'b0;
+    repeat (limit) begin
+      @(posedge ref_clk);
+      if (dut.state == 4'(state)) begin reached = 1'b1; return; end
+    end
+  endtask
+
+  task automatic wait_lock(input int limit, output bit reached);
+    reached = 1'b0;
+    repeat (limit) begin
+      @(posedge ref_clk);
+      if (lock) begin reached = 1'b1; return; end
+    end
+  endtask
+
+  // cases
+  task automatic case_registers();
+    int value;
+    start_case("registers", 1.0, 1);
+    apb_write(CONTROL, 0);
+    apb_write(CONTROL, 7'h7e);
+    apb_read(CONTROL, value);
+    check("control", value == 7'h7e, $sformatf("read %h", value));
+    apb_write(CONTROL, 0);
+    apb_write(OVERRIDE, 32'h0000_d56b);
+    apb_read(OVERRIDE, value);
+    check("override", value == 32'h0000_d56b, $sformatf("read %h", value));
+    apb_write(GAIN, 28'h1234567);
+    apb_read(PRESET, value);
+    check("preset", value == 28'h1234567, $sformatf("read %h", value));
+    apb_write(FREQUENCY, word(25.6));
+    apb_read(FREQUENCY, value);
+    check("frequency", value == word(25.6), $sformatf("read %0d", value));
+
+    // edges of 22.4 to 28.8
+    apb_write(STATUS, 32'h12);
+    apb_write(FREQUENCY, 23488102);
+    apb_read(STATUS, value);
+    check("refused_low", value[4] == 1'b1, "22.4 - 1/M taken");
+    apb_read(FREQUENCY, value);
+    check("kept_low", value == word(25.6), $sformatf("read %0d", value));
+    apb_write(STATUS, 32'h10);
+    apb_write(FREQUENCY, 23488103);
+    apb_read(STATUS, value);
+    check("accepted_low", value[4] == 1'b0, "22.4 refused");
+    apb_write(FREQUENCY, 30198989);
+    apb_read(STATUS, value);
+    check("refused_high", value[4] == 1'b1, "28.8 + 1/M taken");
+    apb_read(FREQUENCY, value);
+    check("kept_high", value == 23488103, $sformatf("read %0d", value));
+    apb_write(STATUS, 32'h10);
+    apb_write(FREQUENCY, 30198988);
+    apb_read(STATUS, value);
+    check("accepted_high", value[4] == 1'b0, "28.8 refused");
+    apb_write(FREQUENCY, {5'd21, 20'hfffff});
+    apb_read(STATUS, value);
+    check("refused_nint", value[4] == 1'b1, "Nint 21 taken");
+    apb_write(STATUS, 32'h10);
+    apb_read(STATUS, value);
+    check("refused_cleared", value[4] == 1'b0, "refused bit not cleared");
+  endtask
+
+  // DR-07, DR-08, DR-14, DR-21: search only, at every corner over N
+  task automatic case_search(input real corner, input string name, input real n);
+    bit reached;
+    integer s;
+    real v_program, v_calibration, n_calibration, kvco_n, loop_gain;
+    start_case(name, corner, 2);
+    model_run = 1'b0;
+    configure(n, ENABLE | DTC_ENABLE | LMS_ENABLE, 1'b0, 8000.0);
+    wait_state(3, 40000, reached);
+    check("search_done", reached, "search did not finish");
+    s = {bank, band};
+    n_calibration = $floor(n) + X_CAL / real'(M);
+    v_program     = VMID + (n * 0.125 - oscillator_ghz(s, VMID)) / kvco;
+    v_calibration = VMID + (n_calibration * 0.125 - oscillator_ghz(s, VMID)) / kvco;
+    check("vctrl_programmed", v_program >= VLO && v_program <= VHI,
+          $sformatf("N %.4f setting %0d needs %.3f V", n, s, v_program));
+    check("vctrl_calibration", v_calibration >= VLO && v_calibration <= VHI,
+          $sformatf("N %.4f setting %0d needs %.3f V at x_cal", n, s, v_calibration));
+    kvco_n = kvco * 1.0e9 / n;
+    loop_gain = PFD_GAIN * UNIT * 0.95 * icp * kvco_n / DESIGN;
+    check("pump_low_units", loop_gain >= 0.9 && loop_gain <= 1.1,
+          $sformatf("N %.4f Kvco/N %.1f MHz/V code %0d gives %.3f of design", n, kvco_n / 1e6, icp, loop_gain));
+    loop_gain = PFD_GAIN * UNIT * 1.05 * icp * kvco_n / DESIGN;
+    check("pump_high_units", loop_gain >= 0.9 && loop_gain <= 1.1,
+          $sformatf("N %.4f Kvco/N %.1f MHz/V code %0d gives %.3f of design", n, kvco_n / 1e6, icp, loop_gain));
+  endtask
+
+  // DR-24: preset codes, closure to pin within 8 us
+  task automatic case_preset_lock(input real corner, input string name);
+    bit reached;
+    start_case(name, corner, 3);
+    configure(25.6 + 1.0 / M, ENABLE | DTC_ENABLE | LMS_ENABLE | PRESET_VALID, 1'b1, true_gain());
+    wait_lock(5000, reached);
+    check("lock", reached, "no lock within 40 us");
+    check("lock_time", reached && close_time > 0.0 && lock_time - close_time <= 8000.0,
+          $sformatf("closure %.0f ns, pin %.0f ns", close_time, lock_time));
+  endtask
+
+  // DR-25: div_clk 2% fast never reads as lock
+  task automatic case_frequency_error();
+    start_case("frequency_error", 1.0, 4);
+    forced_period = TREF * 32.0 / 32.64;
+    model_run     = 1'b0;
+    configure(25.6, ENABLE | DTC_ENABLE | LMS_ENABLE | PRESET_VALID, 1'b1, true_gain());
+    cycles(6000);
+    check("never_lock", !lock_seen, "lock read with div_clk 2% fast");
+    forced_period = 0.0;
+  endtask
+
+  // DR-09 and refused writes while locked
+  task automatic case_retune();
+    bit reached;
+    int value;
+    start_case("retune", 1.0, 5);
+    configure(23.9, ENABLE | DTC_ENABLE | LMS_ENABLE | PRESET_VALID, 1'b1, true_gain());
+    wait_lock(5000, reached);
+    check("lock_before", reached, "no lock at 23.9");
+    cycles(200);
+
+    // refused write: the loop keeps its ratio and its lock
+    old_word = word(23.9); new_word = old_word; watch_moduli = 1'b1;
+    apb_write(FREQUENCY, 30198989);
+    apb_read(STATUS, value);
+    check("refused", value[4], "28.8 + 1/M taken while locked");
+    cycles(400);
+    check("refused_kept_lock", lock && !lost_seen, "lock dropped after a refused write");
+
+    // Nint 10111 to 11000 while locked
+    new_word = word(24.05); program_word = new_word;
+    apb_write(FREQUENCY, new_word);
+    cycles(3000);
+    check("loaded", {dut.calibration.nint, dut.calibration.frac} == new_word, "new ratio not loaded");
+    wait_lock(5000, reached);
+    check("lock_after", reached, "no lock at 24.05");
+    watch_moduli = 1'b0;
+  endtask
+
+  // full start with the foreground trim, then the background trim at x
+  task automatic case_trim(input string name, input real corner, input real n, input real offset_ns,
+                           input real start_scale, output bit reached, output real gain_error);
+    int value;
+    start_case(name, corner, 6);
+    offset       = offset_ns;
+    watch_pin    = 1'b1;
+    configure(n, ENABLE | DTC_ENABLE | LMS_ENABLE, 1'b1, start_scale * true_gain());
+    wait_state(6, 20000, reached);
+    if (reached) cycles(3000);
+    apb_read(GAIN, value);
+    gain_error = (value / 4096.0) / true_gain() - 1.0;
+    if ($test$plusargs("trace")) $display("gain read %0d internal %0d readback %0d ratio %.3f state %0d", value, dut.calibration.gain, dut.readback, dut.calibration.ratio / 262144.0, dut.state);
+  endtask
+
+  task automatic case_healthy_trim(input string name, input real corner, input real n, input real offset_ns);
+    bit reached;
+    real gain_error;
+    case_trim(name, corner, n, offset_ns, 1.0, reached, gain_error);
+    check("run", reached, "trim did not reach the run state");
+    check("no_fallback", !fallback && !dut.failed_sync[1], "fell back");
+    check("gain_error", gain_error <= 0.03 && gain_error >= -0.03, $sformatf("gain error %.2f%%", gain_error * 100.0));
+    check("lock", lock, "pin low at the end");
+  endtask
+
+  // calibration that can't succeed: fallback, flag, lock
+  task automatic case_failing_trim(input string name, input real corner, input real n, input real lsb_ns,
+                                   input integer stuck_value);
+    bit reached;
+    int value;
+    start_case(name, corner, 7);
+    lsb   = lsb_ns;
+    stuck = stuck_value;
+    configure(n, ENABLE | DTC_ENABLE | LMS_ENABLE, 1'b1, true_gain() > 14000.0 ? 14000.0 : true_gain());
+    wait_state(8, 30000, reached);
+    check("fallback_state", reached, "no fallback");
+    wait_lock(5000, reached);
+    cycles(500);
+    apb_read(STATUS, value);
+    check("flag", value[2] && value[3], $sformatf("status %h", value));
+    check("fallback_pin", fallback && bypass, "DTC not bypassed");
+    check("lock", lock, "pin low in fallback");
+  endtask
+
+  // DR-13: a healthy trimmed loop with 8 ps of offset stays out of fallback
+  task automatic case_background(input real offset_ns);
+    bit reached;
+    start_case("background_offset", 0.76, 8);
+    offset = offset_ns;
+    noise  = 0.5e-3;
+    configure(23.0 + 1.0 / M, ENABLE | DTC_ENABLE | LMS_ENABLE | PRESET_VALID, 1'b1, true_gain());
+    wait_lock(5000, reached);
+    check("lock", reached, "no lock");
+    cycles(20000);
+    check("no_fallback", !fallback && !dut.failed_sync[1], "fell back in background operation");
+    check("held", lock && !lost_seen, "lock lost");
+  endtask
+
+  // DR-27: x changed while the trim runs
+  task automatic case_ratio_change();
+    bit reached;
+    start_case("ratio_change", 1.0, 9);
+    configure(25.5 + 1.0 / M, ENABLE | DTC_ENABLE | LMS_ENABLE | PRESET_VALID, 1'b1, true_gain() * 1.05);
+    wait_lock(5000, reached);
+    check("lock", reached, "no lock");
+    cycles(1000);
+    watch_gain = 1'b1;
+    apb_write(FREQUENCY, word(25.25 + 1.0 / M));
+    program_word = word(25.25 + 1.0 / M);
+    cycles(1500);
+    apb_write(FREQUENCY, word(25.75 + 1.0 / M));
+    program_word = word(25.75 + 1.0 / M);
+    cycles(1500);
+    check("loaded", {dut.calibration.nint, dut.calibration.frac} == program_word, "ratio not loaded");
+    check("no_fallback", !fallback, "fell back");
+    watch_gain = 1'b0;
+  endtask
+
+  // DR-06: lock in fallback with div_clk moved against ref_clk
+  task automatic case_fallback_lock(input string name, input real n, input real shift, input bit dtc_on);
+    bit reached;
+    start_case(name, 1.0, 10);
+    delay_zero   = 0.4 + shift + 1.0;
+    delay_bypass = 0.5 + shift + 1.0;
+    configure(n, ENABLE | DTC_ENABLE | LMS_ENABLE | PRESET_VALID | (dtc_on ? 0 : FORCE_FALL), 1'b1, true_gain());
+    wait_lock(5000, reached);
+    check("lock", reached, "no lock");
+    lost_seen = 1'b0;
+    cycles(4096);
+    check("held", lock && !lost_seen, "lock lost");
+  endtask
+
+  // trace
+  bit debug_windows, debug_ratio;
+  initial begin
+    debug_windows = $test$plusargs("windows");
+    debug_ratio   = $test$plusargs("ratio");
+  end
+  always @(posedge ref_clk) if (debug_windows && dut.detector.timer == 0 && !dut.detector.masked) $display("window %0t dev %0d sum %0d filled %0d", $realtime, dut.detector.deviation, dut.detector.window_sum_next, dut.detector.filled);
+  always @(posedge dut.calibration.divide_start) if (debug_ratio) #0.1 $display("start %0t op %0d dividend %0d divisor %0d mode %0d", $realtime, dut.calibration.operation, dut.calibration.dividend_gain, dut.calibration.ratio_divider.divisor, dut.calibration.mode);
+  always @(dut.calibration.ratio) if (debug_ratio) $display("ratio %0t %.3f engine %0d op %0d done %0d q %0d mode %0d early %0d", $realtime, dut.calibration.ratio/262144.0, dut.calibration.engine, dut.calibration.operation, dut.calibration.divide_done, dut.calibration.quotient, dut.calibration.mode, early);
+  initial begin
+    if ($test$plusargs("trace")) begin
+      forever begin
+        #1000;
+        $display("trace %0t state %0d vforce %0d s %0d icp %0d vint %.4f f %.4f err %.1f ps lock %0d det %0d code %0d byp %0d trim %0d ratio %.2f",
+                 $realtime, dut.state, vforce, {bank, band}, icp, vint, frequency_now, phase_error * 1000.0, lock,
+                 dut.detector_locked, code, bypass, samp_trim, dut.calibration.ratio / 262144.0);
+      end
+    end
+  end
+
+  initial begin : cases
+    real n;
+    int i;
+    string which;
+    if (!$value$plusargs("cases=%s", which)) which = "all";
+
+    if (which == "all" || which == "registers") case_registers();
+
+    // corners offset against each other, so the three together step N by about 0.13
+    if (which == "all" || which == "search") begin
+      real step;
+      if (!$value$plusargs("search_step=%f", step)) step = 0.4;
+      for (i = 0; 22.4 + step * i < 28.8; i++) begin
+        n = 22.4 + step * i;
+        case_search(0.76, $sformatf("search_slow_%0d", i), n + 0.013);
+        case_search(1.0,  $sformatf("search_typ_%0d", i), n + 0.147);
+        case_search(1.34, $sformatf("search_fast_%0d", i), n + 0.281 > 28.8 ? 28.8 : n + 0.281);
+      end
+    end
+
+    if (which == "all" || which == "lock") begin
+      case_preset_lock(0.76, "preset_lock_slow");
+      case_preset_lock(1.0,  "preset_lock_typ");
+      case_preset_lock(1.34, "preset_lock_fast");
+      case_frequency_error();
+      case_retune();
+    end
+
+    if (which == "all" || which == "fail") begin
+      case_failing_trim("stuck_sampler", 1.0, 25.5, 1.02e-3, 1);
+      case_failing_trim("gain_above_range", 1.0, 28.5, 0.5e-3, -1);
+      case_failing_trim("gain_below_range", 1.0, 23.0, 2.2e-3, -1);
+    end
+
+    if (which == "all" || which == "trim") begin
+      case_healthy_trim("trim_x1_offset_m8",    0.76, 23.0 + 1.0 / M,       -8.0e-3);
+      case_healthy_trim("trim_x1_offset_m3",    0.76, 23.0 + 1.0 / M,       -3.0e-3);
+      case_healthy_trim("trim_x1_offset_p3",    0.76, 23.0 + 1.0 / M,        3.0e-3);
+      case_healthy_trim("trim_x1_offset_p8",    0.76, 23.0 + 1.0 / M,        8.0e-3);
+      case_healthy_trim("trim_x1_offset_p15",   0.76, 23.0 + 1.0 / M,       15.0e-3);
+      case_healthy_trim("trim_xq_offset_m8",    1.0,  25.25 + 1.0 / M,      -8.0e-3);
+      case_healthy_trim("trim_xq_offset_m3",    1.0,  25.25 + 1.0 / M,      -3.0e-3);
+      case_healthy_trim("trim_xq_offset_p3",    1.0,  25.25 + 1.0 / M,       3.0e-3);
+      case_healthy_trim("trim_xq_offset_p8",    1.0,  25.25 + 1.0 / M,       8.0e-3);
+      case_healthy_trim("trim_xq_offset_p15",   1.0,  25.25 + 1.0 / M,      15.0e-3);
+      case_healthy_trim("trim_xh_offset_m8",    1.34, 28.5 + 1.0 / M,       -8.0e-3);
+      case_healthy_trim("trim_xh_offset_m3",    1.34, 28.5 + 1.0 / M,       -3.0e-3);
+      case_healthy_trim("trim_xh_offset_p3",    1.34, 28.5 + 1.0 / M,        3.0e-3);
+      case_healthy_trim("trim_xh_offset_p8",    1.34, 28.5 + 1.0 / M,        8.0e-3);
+      case_healthy_trim("trim_xh_offset_p15",   1.34, 28.5 + 1.0 / M,       15.0e-3);
+      case_background(8.0e-3);
+      case_ratio_change();
+    end
+
+    if (which == "one") case_healthy_trim("trim_x1_offset_m8",    0.76, 23.0 + 1.0 / M,       -8.0e-3);
+
+    if (which == "all" || which == "fallback") begin
+      case_fallback_lock("fallback_x1_m1ns",   23.0 + 1.0 / M,  -1.0, 1'b0);
+      case_fallback_lock("fallback_x1_p1ns",   23.0 + 1.0 / M,   1.0, 1'b0);
+      case_fallback_lock("fallback_xq_m1ns",   25.25 + 1.0 / M, -1.0, 1'b0);
+      case_fallback_lock("fallback_xq_p1ns",   25.25 + 1.0 / M,  1.0, 1'b0);
+      case_fallback_lock("fallback_xh_m1ns",   23.5 + 1.0 / M,  -1.0, 1'b0);
+      case_fallback_lock("fallback_xh_m05ns",  23.5 + 1.0 / M,  -0.5, 1'b0);
+      case_fallback_lock("fallback_xh_0ns",    23.5 + 1.0 / M,   0.0, 1'b0);
+      case_fallback_lock("fallback_xh_p05ns",  23.5 + 1.0 / M,   0.5, 1'b0);
+      case_fallback_lock("fallback_xh_p1ns",   23.5 + 1.0 / M,   1.0, 1'b0);
+      case_fallback_lock("dtc_on_xh_m1ns",     23.5 + 1.0 / M,  -1.0, 1'b1);
+      case_fallback_lock("dtc_on_xh_p1ns",     23.5 + 1.0 / M,   1.0, 1'b1);
+    end
+
+    $display("checks = %0d", checks);
+    $display("failures = %0d", failures);
+    $display("done");
+    $finish;
+  end
+
+endmodule

@@ -1,0 +1,196 @@
+"""Loop model at one corner: block fits, loop response, lock from preset codes and the gain trim."""
+
+import resource
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+import spice  # noqa: E402
+from waveform import MeasureError  # noqa: E402
+
+from model import fit, loop_model  # noqa: E402
+from model.loopgain import Filter, response  # noqa: E402
+
+TREF = loop_model.TREF
+RESPONSE_RATIOS = [22.4, 25.6, 28.8]
+PHASE_ERROR = 100e-12
+LOCK_CYCLES = 1600
+GAIN_OFFSET = 1.10
+TRIM_LIMIT = 0.03
+TRIM_SPAN = 100e-6
+TRIM_WINDOW = 256
+CODE_FULL = 1023
+
+
+def cpu_seconds():
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+# loop response
+
+def crossover_rows(kvco, pump_gains, lf):
+    """Crossover and margin at each ratio from the measured gain of PFD and pump at its code."""
+    rows = []
+    for n, gain in pump_gains.items():
+        try:
+            fc, margin = response(gain, kvco, n, *lf)
+        except ValueError as error:
+            raise MeasureError(f"loop gain at N = {n}: {error}") from error
+        rows.append((n, fc, margin))
+    return rows
+
+
+def measure_response(blocks):
+    """Crossover and margin at each ratio with the code rule's pump code.
+
+    The gain of PFD and pump is measured at the target's code and scaled by the
+    code, since the pump's legs are unit cells; Kvco is the one measured at the
+    target's setting.
+    """
+    from model.pump_code import pump_code
+
+    osc, pump = blocks["oscillator"], blocks["pump"]
+    per_code = pump["gain"] / pump["code"]
+    codes = {n: int(pump_code(osc["kvco"], n)) for n in RESPONSE_RATIOS}
+    gains = {n: per_code * code for n, code in codes.items()}
+    return codes, gains, crossover_rows(osc["kvco"], gains, Filter(**blocks["filter"]))
+
+
+# lock and trim
+
+def lock_time(record):
+    """Time from loop closure to the lock flag."""
+    start, row = loop_model.closure(record)
+    locked = np.nonzero(record["lock"][row:] > 0.5)[0]
+    if locked.size == 0:
+        raise MeasureError("lock never rises after the loop closes")
+    return float(record["t"][row + locked[0]] - start)
+
+
+def gain_ratio(code, residue, ratio, lsb):
+    """DTC gain the codes apply, as a share of the gain that cancels the residue.
+
+    code = G (1 - r) / N, so its slope against the residue is -G / N; the DTC
+    cancels the residue exactly when that slope times the LSB is one oscillator
+    period. Codes at either end of the range are left out.
+    """
+    code = np.asarray(code, dtype=float)
+    residue = np.asarray(residue, dtype=float)
+    if code.shape != residue.shape:
+        raise MeasureError("one residue is needed for each code")
+    inside = (code > 0.5) & (code < CODE_FULL - 0.5)
+    if np.count_nonzero(inside) < 8 or np.ptp(residue[inside]) < 0.2:
+        raise MeasureError("too few codes inside the range, or too little residue spread, to judge the gain")
+    slope = np.polyfit(residue[inside], code[inside], 1)[0]
+    return float(-slope * lsb * ratio / TREF)
+
+
+def gain_track(record, ratio, lsb, start_row, window=TRIM_WINDOW):
+    """Gain ratio over consecutive windows of reference cycles from start_row."""
+    times, ratios = [], []
+    for first in range(start_row, record["t"].size - window + 1, window):
+        rows = slice(first, first + window)
+        if np.any(record["bypass"][rows] > 0.5):
+            continue
+        times.append(float(record["t"][first + window - 1]))
+        ratios.append(gain_ratio(record["code"][rows], record["r"][rows], ratio, lsb))
+    if not ratios:
+        raise MeasureError("no window of DTC codes after the loop closes")
+    return np.array(times), np.array(ratios)
+
+
+def settle_time(times, errors, limit, start):
+    """Time from start until every later error stays within limit, or None."""
+    errors = np.abs(np.asarray(errors, dtype=float))
+    outside = np.nonzero(errors > limit)[0]
+    if outside.size == 0:
+        return float(times[0] - start)
+    if outside[-1] == errors.size - 1:
+        return None
+    return float(times[outside[-1] + 1] - start)
+
+
+def run_lock(blocks, folder):
+    run = loop_model.Run(nint=blocks["nint"], frac=blocks["frac"], writes=loop_model.preset_writes(blocks),
+                         vctrl0=blocks["oscillator"]["preset"], error0=PHASE_ERROR, stop=LOCK_CYCLES * TREF)
+    return loop_model.simulate(blocks, run, folder)
+
+
+def run_trim(blocks, folder, closed_at):
+    run = loop_model.Run(nint=blocks["nint"], frac=blocks["frac"],
+                         writes=loop_model.preset_writes(blocks, GAIN_OFFSET, lms=True),
+                         vctrl0=blocks["oscillator"]["preset"], error0=PHASE_ERROR,
+                         stop=closed_at + TRIM_SPAN + 2 * TRIM_WINDOW * TREF)
+    return loop_model.simulate(blocks, run, folder)
+
+
+def print_blocks(blocks):
+    osc, lf, pump, dtc = blocks["oscillator"], blocks["filter"], blocks["pump"], blocks["dtc"]
+    spice.figure("setting", osc["setting"])
+    spice.figure("vctrl_preset", osc["preset"])
+    spice.figure("kvco_mhz_per_v", osc["kvco"] / 1e6)
+    spice.figure("icp_code", pump["code"])
+    spice.figure("pump_gain_ua", pump["gain"] * 1e6)
+    spice.figure("icp_up_ua", pump["iup"] * 1e6)
+    spice.figure("icp_dn_ua", pump["idn"] * 1e6)
+    spice.figure("r1_kohm", lf["r1"] / 1e3)
+    spice.figure("c1_pf", lf["c1"] * 1e12)
+    spice.figure("c2_pf", lf["c2"] * 1e12)
+    spice.figure("r3_kohm", lf["r3"] / 1e3)
+    spice.figure("c3_pf", lf["c3"] * 1e12)
+    spice.figure("dtc_d0_ps", dtc["d0"] * 1e12)
+    spice.figure("dtc_lsb_ps", dtc["lsb"] * 1e12)
+    spice.figure("sampler_offset_ps", blocks["sampler"]["offset"] * 1e12)
+
+
+def main():
+    started = cpu_seconds()
+    wall = time.time()
+    c = spice.corner()
+    base = Path(c["dir"])
+
+    blocks = fit.measure_blocks(c, base / "blocks")
+    print_blocks(blocks)
+    codes, gains, rows = measure_response(blocks)
+    for n, fc, margin in rows:
+        tag = f"{n * 10:.0f}"
+        spice.figure(f"icp_code_n{tag}", codes[n])
+        spice.figure(f"bw_n{tag}_mhz", fc / 1e6)
+        spice.figure(f"pm_n{tag}_deg", margin)
+    spice.figure("bw_min_mhz", min(fc for _, fc, _ in rows) / 1e6)
+    spice.figure("bw_max_mhz", max(fc for _, fc, _ in rows) / 1e6)
+    spice.figure("pm_min_deg", min(margin for _, _, margin in rows))
+    spice.figure("fit_cpu_s", cpu_seconds() - started)
+
+    locked = run_lock(blocks, base / "lock")
+    spice.figure("lock_us", lock_time(locked) * 1e6)
+
+    closed_at, _ = loop_model.closure(locked)
+    trim = run_trim(blocks, base / "trim", closed_at)
+    start, row = loop_model.closure(trim)
+    times, ratios = gain_track(trim, blocks["ratio"], blocks["dtc"]["lsb"], row)
+    errors = ratios - 1
+    reached = settle_time(times, errors, TRIM_LIMIT, start)
+    spice.figure("lms_start_pct", 100 * errors[0])
+    spice.figure("lms_error_pct", 100 * float(np.max(np.abs(errors[-2:]))))
+    spice.figure("lms_reached", 0 if reached is None else 1)
+    # a trim that never settles reports the whole simulated span, so the row fails
+    spice.figure("lms_time_us", (times[-1] - start if reached is None else reached) * 1e6)
+    cycles = locked["t"].size + trim["t"].size
+    spice.figure("cpu_ms_per_cycle", 1e3 * (locked["cpu"] + trim["cpu"]) / cycles)
+    spice.figure("cpu_s", cpu_seconds() - started)
+    spice.figure("wall_s", time.time() - wall)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (MeasureError, spice.SimulationError, loop_model.ModelError) as error:
+        print(f"model bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

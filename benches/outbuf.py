@@ -1,0 +1,142 @@
+"""Output buffer at 3.6 GHz behind vco_buf: duty cycle, full-swing cycles and supply current."""
+
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import spice  # noqa: E402
+from waveform import MeasureError, average, columns, crossings  # noqa: E402
+
+FREQUENCY = 3.6e9
+RING_SWING = 0.15
+RING_DROP = 0.175
+RING_OHMS = 830
+LOAD_FARADS = 100e-15
+SETTLE = 8e-9
+CYCLES = 24
+STEPS_PER_CYCLE = 100
+FULL_LOW = 0.1
+FULL_HIGH = 0.9
+
+
+# measurement
+
+def duty(times, values, level, start):
+    """High time over period, averaged over the whole cycles after start."""
+    rising = crossings(times, values, level, +1, start)
+    falling = crossings(times, values, level, -1, start)
+    if len(rising) < 3:
+        raise MeasureError("fewer than two whole cycles to measure duty on")
+    high = 0.0
+    for first, last in zip(rising, rising[1:]):
+        inside = [t for t in falling if first < t < last]
+        if len(inside) != 1:
+            raise MeasureError(f"{len(inside)} falling edges in the cycle at {first:g}")
+        high += inside[0] - first
+    return high / (rising[-1] - rising[0])
+
+
+def full_swing_cycles(times, values, vdd, start, period):
+    """Cycles of one period each after start that reach both 10% and 90% of vdd."""
+    if len(times) != len(values) or len(times) < 2:
+        raise MeasureError("waveform too short or columns of unequal length")
+    if period <= 0 or start < times[0]:
+        raise MeasureError("bad window")
+    count = 0
+    total = int((times[-1] - start) / period)
+    for k in range(total):
+        low = start + k * period
+        high = low + period
+        window = [v for t, v in zip(times, values) if low <= t < high]
+        if not window:
+            raise MeasureError(f"no samples in the cycle at {low:g}")
+        if min(window) < FULL_LOW * vdd and max(window) > FULL_HIGH * vdd:
+            count += 1
+    return count, total
+
+
+# deck
+
+def deck(c, data, temp):
+    vdd = c["vdd"]
+    top = c["vdd_osc"]
+    common = top - RING_DROP
+    stop = SETTLE + CYCLES / FREQUENCY
+    step = 1 / FREQUENCY / STEPS_PER_CYCLE
+    temp_line = f".temp {temp:g}" if temp is not None else ""
+    nodeset = spice.bias_nodeset(c, "xbias")
+    return f"""* output buffer behind vco_buf
+.include {c['header']}
+{temp_line}
+.include {c['netlist']}
+.include {spice.STDCELL}
+
+* supplies, the buffer's own sensed
+vosc vdd_osc 0 {top}
+vdd vdd 0 {vdd}
+vdut vdd_dut 0 {vdd}
+ven en_in 0 {vdd}
+xen en en_in vdd 0 sg13g2_buf_2
+
+* ring stand-in through the ring's load resistance
+vrp sp 0 sin({common:.4f} {RING_SWING} {FREQUENCY:.6e} 0 0 0)
+vrn sn 0 sin({common:.4f} {RING_SWING} {FREQUENCY:.6e} 0 0 180)
+rrp sp rp {RING_OHMS}
+rrn sn rn {RING_OHMS}
+crp rp 0 150f
+crn rn 0 150f
+
+xbias vdd_osc 0 en ib_vco ib_buf ib_cp vlo vmid vhi bias
+xbuf vdd_osc 0 ib_buf rp rn op on vco_buf
+xdut vdd_dut 0 op on out out_buf
+
+* the other loads of the bias cell and vco_buf
+xload_vco ib_vco ib_vco 0 0 sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xload_cp ib_cp ib_cp 0 0 sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xl1a l1n op l1t 0 sg13_lv_nmos w=10u l=0.13u as=3.4p ad=3.4p ps=20.7u pd=20.7u
+xl1b l1p on l1t 0 sg13_lv_nmos w=10u l=0.13u as=3.4p ad=3.4p ps=20.7u pd=20.7u
+rl1n vdd l1n 2k
+rl1p vdd l1p 2k
+rl1t l1t 0 600
+cwp op 0 10f
+cwn on 0 10f
+cout out 0 {LOAD_FARADS:g}
+
+.option itl1=1000 gminfactor=2
+{nodeset}
+
+.control
+tran {step:.4g} {stop:.6e} 0 {step:.4g}
+wrdata {data} v(out) i(vdut)
+.endc
+.end
+"""
+
+
+def main():
+    c = spice.corner()
+    # a row's at = {temp = ...} reaches the command as SIGNOFF_TEMP
+    temp = float(os.environ["SIGNOFF_TEMP"]) if os.environ.get("SIGNOFF_TEMP") else None
+    folder = c["dir"] / "outbuf"
+    data = folder / "out.txt"
+    spice.run(deck(c, data, temp), "outbuf", folder)
+
+    table = columns(data, 4)
+    times, out, current = table[0], table[1], table[3]
+    period = 1 / FREQUENCY
+    full, total = full_swing_cycles(times, out, c["vdd"], SETTLE, period)
+    spice.figure("toggles", full)
+    spice.figure("swing_ok", 1 if full == total else 0)
+    spice.figure("duty_pct", 100 * duty(times, out, c["vdd"] / 2, SETTLE))
+    span = SETTLE + int((times[-1] - SETTLE) * FREQUENCY) / FREQUENCY
+    spice.figure("ma", average(times, [-i for i in current], SETTLE, span) * 1e3)
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (spice.SimulationError, MeasureError) as failure:
+        print(f"outbuf bench failed: {failure}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,308 @@
+"""Block measurements at one corner and the fits that the loop model is built from."""
+
+import importlib
+import inspect
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT))
+
+import spice  # noqa: E402
+from waveform import MeasureError  # noqa: E402
+
+from model.loopgain import Filter  # noqa: E402
+
+TREF = 8e-9
+M = 2**20
+RING_PIN = 15e-15
+FORCE_LEVELS = {"vlo": 0.35, "vmid": 0.6, "vhi": 0.85}
+FILTER_FREQUENCIES = np.logspace(4, 8.5, 28)
+FILTER_TOLERANCE = 0.02
+FIT_ITERATIONS = 60
+CHARGE_ERRORS = [-40e-12, -8e-12, 0.0, 8e-12, 40e-12]
+GAIN_ERROR = 8e-12
+DTC_CODES = list(range(0, 1024, 64)) + [1023]
+BYPASS_EDGES = 2
+SAMPLER_RESOLUTION_PS = 1.0
+
+
+class FitError(MeasureError):
+    pass
+
+
+def ratio():
+    nint = int(os.environ.get("SIGNOFF_NINT", "23"))
+    frac = int(os.environ.get("SIGNOFF_FRAC", "524289"))
+    return nint, frac, nint + frac / M
+
+
+# filter
+
+def ladder(frequencies, r1, c1, c2, r3, c3):
+    """Impedance at vcp and transfer to vctrl of the filter ladder."""
+    s = 2j * np.pi * np.asarray(frequencies, dtype=float)
+    y = 1 / (r1 + 1 / (s * c1)) + s * c2 + 1 / (r3 + 1 / (s * c3))
+    z = 1 / y
+    return z, z / (1 + s * r3 * c3)
+
+
+def fit_filter(frequencies, z_in, z_out, start=None):
+    """R1, C1, C2, R3 and C3 from the measured impedance and transfer.
+
+    Damped Gauss-Newton on the logarithm of each value against the log of the
+    complex responses. A fit that misses any point by more than 2% raises.
+    """
+    frequencies = np.asarray(frequencies, dtype=float)
+    z_in = np.asarray(z_in, dtype=complex)
+    z_out = np.asarray(z_out, dtype=complex)
+    if frequencies.size < 6 or z_in.shape != frequencies.shape or z_out.shape != frequencies.shape:
+        raise FitError("filter: need six or more frequencies with one impedance and one transfer each")
+    if not (np.all(np.isfinite(z_in)) and np.all(np.isfinite(z_out))) or np.any(z_in == 0) or np.any(z_out == 0):
+        raise FitError("filter: a measured response is zero or not a number")
+    first = start or Filter(r1=11e3, c1=40e-12, c2=1.3e-12, r3=10e3, c3=0.4e-12)
+    x = np.log([first.r1, first.c1, first.c2, first.r3, first.c3])
+    measured = np.concatenate([np.log(z_in), np.log(z_out)])
+
+    def residual(values):
+        zi, zo = ladder(frequencies, *np.exp(values))
+        diff = np.concatenate([np.log(zi), np.log(zo)]) - measured
+        diff.imag = (diff.imag + np.pi) % (2 * np.pi) - np.pi
+        return np.concatenate([diff.real, diff.imag])
+
+    damping = 1e-3
+    error = residual(x)
+    for _ in range(FIT_ITERATIONS):
+        jacobian = np.empty((error.size, x.size))
+        for k in range(x.size):
+            step = np.zeros_like(x)
+            step[k] = 1e-6
+            jacobian[:, k] = (residual(x + step) - error) / 1e-6
+        normal = jacobian.T @ jacobian
+        move = np.linalg.solve(normal + damping * np.diag(np.diag(normal)), -jacobian.T @ error)
+        trial = residual(x + move)
+        if np.sum(trial ** 2) < np.sum(error ** 2):
+            x, error = x + move, trial
+            damping = max(damping / 3, 1e-9)
+            if np.max(np.abs(move)) < 1e-9:
+                break
+        else:
+            damping *= 10
+            if damping > 1e8:
+                break
+    worst = float(np.max(np.abs(error)))
+    if not worst < FILTER_TOLERANCE:
+        raise FitError(f"filter: fit misses the measured response by {100 * worst:.1f}%")
+    return Filter(*[float(v) for v in np.exp(x)])
+
+
+def filter_deck(c):
+    vdd = c["vdd"]
+    levels = "\n".join(f"v{name} {name} 0 {value}" for name, value in FORCE_LEVELS.items())
+    return f"""* loop filter impedance
+{spice.includes(c)}
+vdd vdd 0 {vdd}
+{levels}
+vforce0 force0 0 0
+vforce1 force1 0 0
+iin 0 vcp dc 0 ac 1
+rhold vcp hold 1g
+vhold hold 0 {FORCE_LEVELS['vmid']}
+cpin vctrl 0 {RING_PIN:.3e}
+xlf vdd 0 vcp vctrl force0 force1 vlo vmid vhi loop_filter
+.control
+ac dec 6 {FILTER_FREQUENCIES[0]:.3e} {FILTER_FREQUENCIES[-1]:.3e}
+let zr = real(v(vcp))
+let zi = imag(v(vcp))
+let tr = real(v(vctrl))
+let ti = imag(v(vctrl))
+wrdata filter.txt zr zi tr ti
+.endc
+.end
+"""
+
+
+def measure_filter(c, folder):
+    folder = Path(folder)
+    spice.run(filter_deck(c), "filter", folder)
+    rows = np.array(spice.read_table(folder / "filter.txt", 8))
+    frequencies = rows[:, 0]
+    z_in = rows[:, 1] + 1j * rows[:, 3]
+    z_out = rows[:, 5] + 1j * rows[:, 7]
+    return fit_filter(frequencies, z_in, z_out)
+
+
+# pump
+
+def charge_slope(errors, charges, span=GAIN_ERROR):
+    """Small-signal gain of PFD and pump, in amperes: charge against error within span of zero."""
+    errors = np.asarray(errors, dtype=float)
+    charges = np.asarray(charges, dtype=float)
+    if errors.shape != charges.shape:
+        raise FitError("pump: one charge is needed for each error")
+    near = np.abs(errors) <= span * (1 + 1e-9)
+    if np.count_nonzero(near & (errors > 0)) < 1 or np.count_nonzero(near & (errors < 0)) < 1:
+        raise FitError("pump: need an early and a late error within the gain span")
+    slope = np.polyfit(errors[near], charges[near], 1)[0]
+    if not slope > 0:
+        raise FitError(f"pump: charge falls as the divided edge gets later (slope {slope:g} A)")
+    return float(slope)
+
+
+def pump_module():
+    try:
+        return importlib.import_module("model.pump_code")
+    except ImportError as error:
+        raise FitError(f"pump: model/pump_code.py can't be imported ({error})") from error
+
+
+def run_pump(c, folder, code, voltage, errors):
+    """Charge per cycle of PFD and pump at each phase error, from the pump bench's deck."""
+    import pump
+
+    local = dict(c, dir=Path(folder))
+    cases = [(voltage, e) for e in errors]
+    try:
+        if "code" in inspect.signature(pump.run_charges).parameters:
+            results, _ = pump.run_charges(local, f"charge_code{code}", cases, code=code)
+        else:
+            pump.CODE = code
+            results, _ = pump.run_charges(local, f"charge_code{code}", cases)
+    except (MeasureError, spice.SimulationError) as error:
+        raise FitError(f"pump: {error}") from error
+    return [(r["phase"], r["charge"]) for r in results]
+
+
+def outer_currents(errors, charges):
+    """Up and down currents from the charge slope outside the small-signal span."""
+    points = sorted(zip(errors, charges))
+    if len(points) < 4:
+        raise FitError("pump: need two early and two late errors for the currents")
+    (e0, q0), (e1, q1) = points[0], points[1]
+    (e2, q2), (e3, q3) = points[-2], points[-1]
+    down = (q1 - q0) / (e1 - e0)
+    up = (q3 - q2) / (e3 - e2)
+    if not (up > 0 and down > 0):
+        raise FitError(f"pump: currents up {up:g} A and down {down:g} A must both be positive")
+    return up, down
+
+
+def measure_pump(c, folder, code, voltage):
+    """Charge per cycle against phase error at one code, its small-signal gain and the currents.
+
+    The currents come from the charge slope between the two widest errors on each
+    side, where both PFD outputs pulse fully.
+    """
+    charge = run_pump(c, folder, code, voltage, CHARGE_ERRORS)
+    up, down = outer_currents(*zip(*charge))
+    return {"code": code, "charge": charge, "iup": up, "idn": down, "gain": charge_slope(*zip(*charge))}
+
+
+# oscillator
+
+def measure_oscillator(c, folder):
+    import loop
+
+    local = dict(c)
+    if hasattr(loop, "block_ports"):
+        local["ports"] = loop.block_ports(Path(c["netlist"]).read_text())
+    try:
+        fit = loop.measure_oscillator(local, folder)
+    except (MeasureError, spice.SimulationError, KeyError) as error:
+        raise FitError(f"oscillator: {error}") from error
+    preset = fit["preset"]
+    kvco = fit["k1"] + 2 * fit["k2"] * (preset - fit["vfit"])
+    if not kvco > 0:
+        raise FitError(f"oscillator: gain {kvco:g} Hz/V at the preset is not positive")
+    return {"f0": fit["f0"], "k1": fit["k1"], "k2": fit["k2"], "vfit": fit["vfit"], "preset": preset,
+            "kvco": kvco, "setting": fit.get("setting", fit.get("band")), "points": fit["points"]}
+
+
+# dtc
+
+def dtc_table(codes, delays):
+    """Delay table against code, rising with the code, with its least-squares LSB."""
+    codes = [int(code) for code in codes]
+    delays = [float(delay) for delay in delays]
+    if len(codes) != len(delays) or len(codes) < 2:
+        raise FitError("dtc: need two or more codes with one delay each")
+    order = np.argsort(codes)
+    codes = list(np.asarray(codes)[order])
+    delays = list(np.asarray(delays)[order])
+    if len(set(codes)) != len(codes):
+        raise FitError("dtc: a code appears twice")
+    if not all(math.isfinite(d) for d in delays) or np.any(np.diff(delays) <= 0):
+        raise FitError("dtc: delay does not rise with the code")
+    lsb = float(np.polyfit(codes, delays, 1)[0])
+    return {"codes": [int(k) for k in codes], "delays": delays, "lsb": lsb, "d0": delays[0]}
+
+
+def measure_dtc(c, folder):
+    import dtc
+
+    if hasattr(dtc, "measure_table"):
+        table = dtc.measure_table(c, folder)
+        codes, delays = zip(*sorted(table.items())) if isinstance(table, dict) else table
+        result = dtc_table(codes, delays)
+        result["bypass_delay"] = result["d0"]
+        return result
+    bypass = [0] * len(DTC_CODES) + [1] * BYPASS_EDGES
+    codes = DTC_CODES + [0] * BYPASS_EDGES
+    try:
+        measured, _ = dtc.run_sequence(c, folder, "table", codes, bypass)
+    except (MeasureError, spice.SimulationError) as error:
+        raise FitError(f"dtc: {error}") from error
+    result = dtc_table(DTC_CODES, measured[:len(DTC_CODES)])
+    result["bypass_delay"] = float(np.mean(measured[len(DTC_CODES):]))
+    return result
+
+
+# sampler
+
+def measure_sampler(c, folder):
+    """Lock-point offset of the sampler, from the sampler bench's threshold search.
+
+    The search stops at 1 ps rather than the bench's own resolution, which is
+    fine enough for the trim's sign loop and saves its last refinement runs.
+    """
+    import sampler
+
+    local = dict(c, dir=Path(folder))
+    sampler.RESOLUTION_PS = max(sampler.RESOLUTION_PS, SAMPLER_RESOLUTION_PS)
+    try:
+        threshold_ps, _, _ = sampler.search_threshold(local)
+    except (MeasureError, spice.SimulationError) as error:
+        raise FitError(f"sampler: {error}") from error
+    return {"offset": threshold_ps * 1e-12}
+
+
+def measure_blocks(c, folder):
+    """Every block of the model measured at the corner of c, in folder."""
+    folder = Path(folder)
+    nint, frac, n = ratio()
+    oscillator = measure_oscillator(c, folder / "oscillator")
+    try:
+        code = int(pump_module().pump_code(oscillator["kvco"], n))
+    except ValueError as error:
+        raise FitError(f"pump: {error}") from error
+    pump_fit = measure_pump(c, folder / "pump", code, oscillator["preset"])
+    try:
+        lf = measure_filter(c, folder / "filter")
+    except spice.SimulationError as error:
+        raise FitError(f"filter: {error}") from error
+    return {
+        "ratio": n,
+        "nint": nint,
+        "frac": frac,
+        "oscillator": dict(oscillator, cpin=0.0),
+        "pump": pump_fit,
+        "filter": {"r1": lf.r1, "c1": lf.c1, "c2": lf.c2, "r3": lf.r3, "c3": lf.c3},
+        "dtc": measure_dtc(c, folder / "dtc"),
+        "sampler": measure_sampler(c, folder / "sampler"),
+        "force_levels": tuple(FORCE_LEVELS.values()),
+    }

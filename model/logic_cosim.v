@@ -1,0 +1,106 @@
+// SystemVerilog in a .v file, because vlnggen finds its source by that ending
+`include "logic_presets.vh"
+
+// The library's shim shifts a 32-bit int by the bit index, so every output port
+// stays under 32 bits. vlnggen lists the ports as Verilator's header orders them.
+module logic_cosim (
+  input  logic [4:0]  inputs,
+  output logic [15:0] status,
+  output logic [17:0] control,
+  output logic [30:0] phase
+);
+
+  logic        ref_clk, div_clk, quarter, early, rst_n;
+  logic [5:0]  paddr;
+  logic        psel, penable, pwrite;
+  logic [31:0] pwdata, prdata;
+  logic        pready;
+  logic [3:0]  p;
+  logic [9:0]  code;
+  logic        bypass;
+  logic [2:0]  band, bank;
+  logic [6:0]  icp;
+  logic [4:0]  samp_trim;
+  logic [1:0]  vforce;
+  logic        bias_en, lock, fallback;
+
+  logic [7:0]  write_index;
+  logic        writing, written;
+  logic [3:0]  counted;
+  logic        closed, applied;
+  logic signed [35:0] residue;
+
+  // d_cosim numbers the vector from its msb, so ref_clk is the first node
+  assign {ref_clk, div_clk, quarter, early, rst_n} = inputs;
+
+  gaitsynth_logic logic_top (
+    .ref_clk, .div_clk, .rst_n,
+    .paddr, .psel, .penable, .pwrite, .pwdata, .prdata, .pready,
+    .early,
+    .p, .code, .bypass, .band, .bank, .icp, .samp_trim, .vforce, .bias_en, .lock, .fallback
+  );
+
+  // register presets on the reference clock, one APB write after another
+  always_ff @(posedge ref_clk or negedge rst_n) begin
+    if (!rst_n) begin
+      write_index <= '0;
+      writing     <= 1'b0;
+      written     <= PRESET_COUNT == 0;
+      psel        <= 1'b0;
+      penable     <= 1'b0;
+      pwrite      <= 1'b0;
+      paddr       <= '0;
+      pwdata      <= '0;
+    end else if (!written) begin
+      if (!writing) begin
+        psel    <= 1'b1;
+        penable <= 1'b0;
+        pwrite  <= 1'b1;
+        /* verilator lint_off WIDTHTRUNC */
+        paddr   <= PRESET_ADDR[write_index];
+        pwdata  <= PRESET_DATA[write_index];
+        /* verilator lint_on WIDTHTRUNC */
+        writing <= 1'b1;
+      end else if (!penable) begin
+        penable <= 1'b1;
+      end else if (pready) begin
+        psel        <= 1'b0;
+        penable     <= 1'b0;
+        pwrite      <= 1'b0;
+        writing     <= 1'b0;
+        write_index <= write_index + 1'b1;
+        written     <= 32'(write_index) + 1 >= PRESET_COUNT;
+      end
+    end
+  end
+
+  // count of the cycle that a divided edge opens
+  always_ff @(posedge div_clk) begin
+    counted <= p;
+    closed  <= !closed;
+  end
+
+  // residue of the counted cycles against N, in 1/2^20 oscillator cycles, sent with 16
+  // fraction bits
+  // It moves on the quarter clock, a quarter period after the divided edge, so the
+  // step that it gives the behavioural divider can't cross an edge threshold. The
+  // count starts when the presets are written, which is where the loop closes.
+  always_ff @(negedge quarter) begin
+    if (applied != closed && written) begin
+      residue <= residue + (36'(counted) + 36'sd16 - 36'(NINT)) * 36'sd1048576 - 36'(FRAC);
+      applied <= closed;
+    end
+  end
+
+  initial begin
+    residue = '0;
+    closed  = 1'b0;
+    applied = 1'b0;
+    counted = 4'(NINT - 16);
+  end
+
+  assign status  = {lock, fallback, written, vforce, band, bank, samp_trim};
+  assign control = {bypass, icp, code};
+  assign phase   = residue[34:4];
+
+endmodule

@@ -1,0 +1,220 @@
+import importlib.util
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT))
+
+from model import fit, loop_model  # noqa: E402
+from waveform import MeasureError  # noqa: E402
+
+# benches/model.py shares its name with the model package, so it is loaded by path
+SPEC = importlib.util.spec_from_file_location("model_bench", ROOT / "benches/model.py")
+bench = importlib.util.module_from_spec(SPEC)
+SPEC.loader.exec_module(bench)
+
+LADDER = dict(r1=12e3, c1=35e-12, c2=1.1e-12, r3=9e3, c3=0.45e-12)
+FREQUENCIES = np.logspace(4, 8.5, 28)
+
+
+# filter fit
+
+def test_filter_fit_recovers_known_values():
+    z_in, z_out = fit.ladder(FREQUENCIES, **LADDER)
+    found = fit.fit_filter(FREQUENCIES, z_in, z_out)
+    for name, value in LADDER.items():
+        assert getattr(found, name) == pytest.approx(value, rel=1e-3)
+
+
+@pytest.mark.parametrize("name", ["c1", "r3"])
+def test_filter_fit_follows_a_factor_of_two(name):
+    changed = dict(LADDER, **{name: 2 * LADDER[name]})
+    found = fit.fit_filter(FREQUENCIES, *fit.ladder(FREQUENCIES, **changed))
+    assert getattr(found, name) == pytest.approx(2 * LADDER[name], rel=1e-3)
+
+
+def test_filter_fit_rejects_a_response_that_is_no_ladder():
+    z_in, z_out = fit.ladder(FREQUENCIES, **LADDER)
+    with pytest.raises(fit.FitError, match="filter"):
+        fit.fit_filter(FREQUENCIES, z_in * (1 + 0.3 * np.sin(np.arange(FREQUENCIES.size))), z_out)
+
+
+def test_filter_fit_rejects_garbled_input():
+    z_in, z_out = fit.ladder(FREQUENCIES, **LADDER)
+    z_in[3] = np.nan
+    with pytest.raises(fit.FitError):
+        fit.fit_filter(FREQUENCIES, z_in, z_out)
+    with pytest.raises(fit.FitError):
+        fit.fit_filter(FREQUENCIES[:4], z_in[:4], z_out[:4])
+
+
+# pump and dtc
+
+def test_charge_slope_known_answer_and_sign():
+    errors = fit.CHARGE_ERRORS
+    charges = [100e-6 * e + 2e-15 for e in errors]
+    assert fit.charge_slope(errors, charges) == pytest.approx(100e-6, rel=1e-9)
+    assert fit.charge_slope(errors, [2 * q for q in charges]) == pytest.approx(200e-6, rel=1e-9)
+    with pytest.raises(fit.FitError, match="falls"):
+        fit.charge_slope(errors, [-q for q in charges])
+    with pytest.raises(fit.FitError):
+        fit.charge_slope([0.0, 10e-12], [0.0, 1e-15])
+
+
+def test_outer_currents_take_each_side():
+    errors = [-40e-12, -8e-12, 0.0, 8e-12, 40e-12]
+    charges = [(60e-6 if e < 0 else 40e-6) * e for e in errors]
+    up, down = fit.outer_currents(errors, charges)
+    assert up == pytest.approx(40e-6) and down == pytest.approx(60e-6)
+    assert fit.outer_currents(errors[::-1], charges[::-1]) == pytest.approx((up, down))
+    with pytest.raises(fit.FitError, match="positive"):
+        fit.outer_currents(errors, [-q for q in charges])
+
+
+def test_dtc_table_orders_codes_and_finds_the_lsb():
+    table = fit.dtc_table([1023, 0, 512], [100e-12 + 1023e-12, 100e-12, 100e-12 + 512e-12])
+    assert table["codes"] == [0, 512, 1023]
+    assert table["lsb"] == pytest.approx(1e-12, rel=1e-9)
+    assert table["d0"] == pytest.approx(100e-12)
+    with pytest.raises(fit.FitError, match="rise"):
+        fit.dtc_table([0, 512, 1023], [100e-12, 90e-12, 200e-12])
+    with pytest.raises(fit.FitError):
+        fit.dtc_table([0, 0], [1e-12, 2e-12])
+
+
+def test_charge_curve_extends_with_the_measured_currents():
+    pump = {"charge": [(-10e-12, -1e-15), (0.0, 0.0), (10e-12, 1e-15)], "iup": 100e-6, "idn": 50e-6}
+    errors, charges = loop_model.charge_curve(pump)
+    assert errors[0] == pytest.approx(-4e-9) and errors[-1] == pytest.approx(4e-9)
+    assert charges[-1] == pytest.approx(1e-15 + 100e-6 * (4e-9 - 10e-12))
+    assert charges[0] == pytest.approx(-1e-15 - 50e-6 * (4e-9 - 10e-12))
+
+
+# logic build and record
+
+def test_output_order_follows_the_port_table(tmp_path):
+    header = tmp_path / "outputs.h"
+    header.write_text("/* Generated code: do not edit. */\nVL_DATA(,phase,30,0)\n"
+                      "VL_DATA(16,status,15,0)\nVL_DATA(,control,17,0)\n")
+    nodes = loop_model.output_order(header)
+    assert nodes[:31] == loop_model.PORTS["phase"]
+    assert nodes[31] == "lock" and nodes[-1] == "code0"
+    header.write_text("VL_DATA(16,status,15,0)\nVL_DATA(,control,17,0)\n")
+    with pytest.raises(loop_model.ModelError, match="ports"):
+        loop_model.output_order(header)
+    header.write_text("VL_DATA(,phase,29,0)\nVL_DATA(16,status,15,0)\nVL_DATA(,control,17,0)\n")
+    with pytest.raises(loop_model.ModelError, match="unexpected"):
+        loop_model.output_order(header)
+
+
+def test_register_writes_end_with_the_enable():
+    writes = loop_model.register_writes(23, 524289, 21, 40, 8000.0)
+    assert writes[0] == (loop_model.FREQUENCY, 23 << 20 | 524289)
+    assert writes[1] == (loop_model.OVERRIDE, 21 | 1 << 6 | 40 << 8 | 1 << 15)
+    assert writes[2] == (loop_model.PRESET, 8000 * 4096)
+    assert writes[-1][0] == loop_model.CONTROL and writes[-1][1] & loop_model.ENABLE
+    assert writes[-1][1] & loop_model.GAIN_PRESET_VALID
+    trim = loop_model.register_writes(23, 524289, 21, 40, 8000.0, lms=True)
+    assert trim[-1][1] & loop_model.LMS_ENABLE and not trim[-1][1] & loop_model.GAIN_PRESET_VALID
+    with pytest.raises(loop_model.ModelError):
+        loop_model.register_writes(23, 524289, 64, 40, 8000.0)
+
+
+def record(rows):
+    data = {name: np.array([row.get(name, 0.0) for row in rows], dtype=float) for name in loop_model.RECORD}
+    data["t"] = (np.arange(len(rows)) + 0.5) * loop_model.TREF
+    return data
+
+
+def test_closure_and_lock_time():
+    rows = [dict(written=0, vforce1=1)] * 5 + [dict(written=1, vforce1=1)] * 3 + [dict(written=1)] * 10 \
+        + [dict(written=1, lock=1)] * 4
+    data = record(rows)
+    start, row = loop_model.closure(data)
+    assert row == 8
+    assert bench.lock_time(data) == pytest.approx(10 * loop_model.TREF)
+    with pytest.raises(MeasureError, match="lock"):
+        bench.lock_time(record([dict(written=1)] * 10))
+    with pytest.raises(loop_model.ModelError, match="closes"):
+        loop_model.closure(record([dict(written=1, vforce0=1)] * 10))
+
+
+def test_read_record_rejects_a_short_row(tmp_path):
+    path = tmp_path / "model.txt"
+    path.write_text("0 1 2\n")
+    with pytest.raises(loop_model.ModelError, match="columns"):
+        loop_model.read_record(path)
+    with pytest.raises(loop_model.ModelError, match="missing"):
+        loop_model.read_record(tmp_path / "none.txt")
+
+
+# gain trim
+
+def codes_for(gain, ratio, residue):
+    return np.clip(np.floor(gain / ratio * (1 - residue)), 0, 1023)
+
+
+def test_gain_ratio_known_answer_and_factor_of_two():
+    rng = np.random.default_rng(3)
+    residue = rng.uniform(-0.4, 0.6, 256)
+    ratio, lsb = 23.5, 1e-12
+    exact = loop_model.TREF / lsb
+    assert bench.gain_ratio(codes_for(exact, ratio, residue), residue, ratio, lsb) == pytest.approx(1.0, abs=2e-3)
+    assert bench.gain_ratio(codes_for(0.5 * exact, ratio, residue), residue, ratio, lsb) == pytest.approx(0.5, abs=2e-3)
+    assert bench.gain_ratio(codes_for(1.1 * exact, ratio, residue), residue, ratio, lsb) == pytest.approx(1.1, abs=2e-3)
+
+
+def test_gain_ratio_leaves_out_clamped_codes_and_rejects_too_few():
+    residue = np.linspace(-0.5, 0.5, 100)
+    ratio, lsb = 23.5, 0.4e-12
+    codes = codes_for(loop_model.TREF / lsb, ratio, residue)
+    assert np.any(codes == 1023)
+    assert bench.gain_ratio(codes, residue, ratio, lsb) == pytest.approx(1.0, abs=5e-3)
+    with pytest.raises(MeasureError):
+        bench.gain_ratio(np.full(100, 1023.0), residue, ratio, lsb)
+    with pytest.raises(MeasureError):
+        bench.gain_ratio(codes[:10], residue, ratio, lsb)
+
+
+def test_settle_time_both_orders():
+    times = np.arange(1, 7) * 1e-6
+    assert bench.settle_time(times, [0.1, 0.05, 0.02, 0.01, 0.02, 0.01], 0.03, 0.0) == pytest.approx(3e-6)
+    assert bench.settle_time(times, [0.01, 0.02, 0.05, 0.01, 0.02, 0.01], 0.03, 0.0) == pytest.approx(4e-6)
+    assert bench.settle_time(times, [0.01] * 5 + [0.05], 0.03, 0.0) is None
+    assert bench.settle_time(times, [-0.01] * 6, 0.03, 0.5e-6) == pytest.approx(0.5e-6)
+
+
+# oscillator deck
+
+def test_oscillator_integrates_its_frequency_error(tmp_path):
+    for tool in ("openvaf", "ngspice"):
+        assert shutil.which(tool), f"{tool} is not installed"
+    osdi = loop_model.compile_blocks(tmp_path)
+    offset = 2e6
+    deck = f"""* oscillator phase
+vtune vctrl 0 0.7
+nosc vctrl psi vco_model
+.model vco_model vco_phase fc=3e9 f0=3e9 k1={offset / 0.1:g} k2=0 vfit=0.6 cpin=0
+.ic v(psi)=0.25
+.control
+pre_osdi {osdi['vco']}
+tran 1n 1u 0 10n uic
+let last = v(psi)[length(v(psi)) - 1]
+echo psi_end = $&last
+.endc
+.end
+"""
+    (tmp_path / "osc.sp").write_text(deck)
+    proc = subprocess.run(["ngspice", "-b", "osc.sp"], cwd=tmp_path, stdout=subprocess.PIPE,
+                          stderr=subprocess.STDOUT, text=True)
+    assert proc.returncode == 0, proc.stdout[-500:]
+    values = [line.split("=")[1] for line in proc.stdout.splitlines() if line.startswith("psi_end")]
+    assert len(values) == 1, proc.stdout[-500:]
+    # 2 MHz above fc for 1 us is two cycles of excess phase
+    assert float(values[0]) == pytest.approx(2.25, abs=1e-3)

@@ -1,0 +1,154 @@
+import math
+
+import numpy as np
+import pytest
+
+from model import noise
+from model.loopgain import ADOPTED
+from model.pump_code import DESIGN_GAIN
+
+PERIOD = 340e-12
+
+
+def ring_crossings(count, kicks):
+    """Crossings of a ring whose later crossings move by shift after each (time, shift) kick."""
+    times = np.arange(count) * PERIOD + 1e-9
+    for at, shift in kicks:
+        times[times > at] += shift
+    return times
+
+
+# impulse sensitivity from kicks
+
+@pytest.mark.parametrize("shifts", [(0.4e-12, -0.1e-12), (-0.1e-12, 0.4e-12)])
+def test_kick_shift_and_phase(shifts):
+    kicks = [(1e-9 + 10.25 * PERIOD, shifts[0]), (1e-9 + 20.75 * PERIOD, shifts[1])]
+    times = ring_crossings(40, kicks)
+    phases, found = noise.kick_shifts(times, [at for at, _ in kicks])
+    # the second kick's phase counts from the crossing that the first one moved
+    assert phases == pytest.approx([0.25, 0.75 - shifts[0] / PERIOD], abs=1e-6)
+    assert found == pytest.approx(shifts, abs=1e-16)
+
+
+def test_kick_on_a_crossing_fits_before_its_pulse():
+    # the crossing 1 ps before the kick's centre has already been moved by the pulse
+    at = 1e-9 + 10 * PERIOD + 1e-12
+    times = ring_crossings(40, [(at - 3e-12, 0.3e-12)])
+    phases, found = noise.kick_shifts(times, [at], guard=4e-12)
+    assert found == pytest.approx([0.3e-12], abs=1e-16)
+    assert phases[0] == pytest.approx(1e-12 / PERIOD, abs=1e-3)
+
+
+def test_kick_without_room_fails():
+    times = ring_crossings(12, [])
+    with pytest.raises(noise.NoiseError):
+        noise.kick_shifts(times, [times[1] + 1e-12])
+    with pytest.raises(noise.NoiseError):
+        noise.kick_shifts(times[::-1], [times[6]])
+    with pytest.raises(noise.NoiseError):
+        noise.kick_shifts(np.array([1.0, np.nan] * 8), [0.5])
+
+
+def test_periodic_interpolation_wraps():
+    assert noise.periodic([0.1, 0.6], [1.0, 3.0], 0.85) == pytest.approx(2.0)
+    assert noise.periodic([0.1, 0.6], [1.0, 3.0], 0.35) == pytest.approx(2.0)
+    assert noise.periodic([0.1, 0.6], [1.0, 3.0], 1.1) == pytest.approx(1.0)
+
+
+# ring phase noise
+
+def test_ring_constant_sensitivity_white_noise():
+    f = np.array([1e5, 1e6, 1e7])
+    phase = np.linspace(0, 1, 8, endpoint=False)
+    h, white = 2e9, 1e-22
+    psd = noise.ring_phase_psd(f, 3e9, phase, np.full(8, h), phase, np.full((3, 8), white), np.full(8, white), 6)
+    expected = 6 * (2 * math.pi * 3e9 * h) ** 2 * white / (2 * math.pi * f) ** 2
+    assert psd == pytest.approx(expected, rel=1e-9)
+    assert psd[0] / psd[1] == pytest.approx(100.0)
+
+
+def test_ring_mean_free_sensitivity_folds_white_noise_only():
+    f = np.array([1e6])
+    phase = np.linspace(0, 1, 64, endpoint=False)
+    h = 2e9 * np.sin(2 * np.pi * phase)
+    white = 1e-22
+    psd = noise.ring_phase_psd(f, 3e9, phase, h, phase, np.full((1, 64), 1e-18), np.full(64, white), 1)
+    expected = (2 * math.pi * 3e9) ** 2 * (2e9) ** 2 / 2 * white / (2 * math.pi * 1e6) ** 2
+    assert psd[0] == pytest.approx(expected, rel=0.01)
+
+
+def test_ring_table_shape_checked():
+    phase = np.linspace(0, 1, 4, endpoint=False)
+    with pytest.raises(noise.NoiseError):
+        noise.ring_phase_psd([1e6, 2e6], 3e9, phase, np.ones(4), phase, np.ones((3, 4)), np.ones(4), 6)
+    with pytest.raises(noise.NoiseError):
+        noise.ring_phase_psd([1e6], 3e9, phase, np.ones(4), phase, -np.ones((1, 4)), np.ones(4), 6)
+
+
+# loop shaping
+
+def test_loop_passes_detector_noise_in_band_and_rejects_it_outside():
+    low, high = noise.lowpass([1e4, 100e6], DESIGN_GAIN, ADOPTED)
+    assert low == pytest.approx(1.0, abs=0.01)
+    assert high < 1e-3
+    inside, outside = noise.highpass([1e4, 100e6], DESIGN_GAIN, ADOPTED)
+    assert inside < 1e-4
+    assert outside == pytest.approx(1.0, abs=0.05)
+
+
+def test_resistor_transfer_at_low_frequency():
+    transfer = noise.resistor_vctrl([1.0], ADOPTED)
+    total = ADOPTED.c1 + ADOPTED.c2 + ADOPTED.c3
+    assert abs(transfer["r1"][0]) == pytest.approx(ADOPTED.c1 / total, rel=1e-3)
+    assert abs(transfer["r3"][0]) == pytest.approx(1 - ADOPTED.c3 / total, rel=1e-3)
+
+
+def test_pump_timing_scales_with_duty_and_gain():
+    base = noise.pump_timing_psd(1e-22, 0.03, 100e-6)
+    assert base == pytest.approx(0.03 * 1e-22 * (8e-9 / 100e-6) ** 2)
+    assert noise.pump_timing_psd(1e-22, 0.03, 200e-6) == pytest.approx(base / 4)
+    with pytest.raises(noise.NoiseError):
+        noise.pump_timing_psd(1e-22, 0.0, 100e-6)
+
+
+def test_edge_jitter_round_trip():
+    sigma = 0.5e-12
+    psd = noise.edge_timing_psd(sigma)
+    assert math.sqrt(psd * 62.5e6) == pytest.approx(sigma)
+
+
+# integration
+
+def test_integral_of_flat_and_falling_spectra():
+    f = np.geomspace(1e3, 1e8, 11)
+    assert noise.integrate(f, np.full(11, 1e-12)) == pytest.approx(1e-12 * (62.5e6 - 10e3), rel=1e-3)
+    falling = 1e-6 / f**2
+    assert noise.integrate(f, falling) == pytest.approx(1e-6 * (1 / 10e3 - 1 / 62.5e6), rel=1e-3)
+
+
+def test_integral_needs_the_whole_band():
+    f = np.geomspace(1e5, 1e8, 11)
+    with pytest.raises(noise.NoiseError):
+        noise.integrate(f, np.ones(11))
+    with pytest.raises(noise.NoiseError):
+        noise.integrate(np.geomspace(1e3, 1e8, 11), np.full(11, np.nan))
+
+
+def test_record_variance_of_a_tone_in_and_out_of_band():
+    n = np.arange(2**16)
+    inside = 0.01 * np.sin(2 * np.pi * 1.234e6 * n * 8e-9)
+    assert noise.record_variance(inside) == pytest.approx(0.01**2 / 2, rel=0.02)
+    slow = np.arange(2**17)
+    beyond_band = 0.01 * np.sin(2 * np.pi * 2e3 * slow * 8e-9)
+    assert noise.record_variance(beyond_band) < 0.01 * 0.01**2 / 2
+
+
+def test_record_variance_refuses_short_records():
+    with pytest.raises(noise.NoiseError):
+        noise.record_variance(np.zeros(1000))
+    with pytest.raises(noise.NoiseError):
+        noise.record_variance(np.full(2**16, np.nan))
+
+
+def test_jitter_of_one_radian():
+    assert noise.jitter_s(1.0, 1 / (2 * math.pi)) == pytest.approx(1.0)

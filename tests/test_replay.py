@@ -1,0 +1,157 @@
+from dataclasses import replace
+
+import numpy as np
+import pytest
+
+from model import mash, replay, spurs
+
+LSB = 1.303e-12
+D0 = 480e-12
+HALF = mash.M // 2 + 1
+
+
+def quiet(**changes):
+    return replace(replay.Loop(), trim=False, **changes)
+
+
+# modulator and code path against the reference model
+
+@pytest.mark.parametrize("x, dither", [(HALF, False), (1, False), (262145, True), (77777, True)])
+def test_residues_match_reference_model(x, dither):
+    steps = 3000
+    expected = [step.residue for step in mash.modulator(23, x, steps, dither)]
+    assert replay.residues(23, x, steps, dither).tolist() == expected
+
+
+@pytest.mark.parametrize("x, code_dither", [(HALF, False), (262145, True)])
+def test_codes_match_reference_model(x, code_dither):
+    dtc = replay.Dtc.linear(LSB, D0)
+    gain = round(dtc.gain * 4096) / 4096
+    edges = 2000
+    result = replay.run(quiet(x=x, code_dither=code_dither), dtc, edges, gain=gain)
+    expected = [launch.code for launch in mash.launches(23, x, round(gain * 4096), edges, code_dither=code_dither)]
+    assert result.code.tolist() == expected
+
+
+# residue of the cancellation
+
+def test_integer_ratio_has_no_spur():
+    dtc = replay.Dtc.linear(LSB, D0)
+    result = replay.run(replace(replay.Loop(), x=0, mismatch=0.03), dtc, 2**15, record_from=2**13)
+    assert np.ptp(result.error) < 1e-15
+    spur = spurs.worst_spur(result.phase - result.phase[0], lowest_hz=spurs.FREF / 2**12)
+    assert spur.dbc < -150
+
+
+def test_ideal_dtc_leaves_quantization_alone():
+    dtc = replay.Dtc.linear(LSB, D0)
+    on = replay.run(quiet(), dtc, 2**14, record_from=2**12)
+    off = replay.run(quiet(dtc_enable=False), dtc, 2**14, record_from=2**12)
+    assert np.ptp(on.error) < 2 * LSB
+    assert np.ptp(off.error) > 0.9 * replay.Loop().tvco
+    assert np.std(off.phase) > 20 * np.std(on.phase)
+
+
+def test_loop_settles_on_the_pump_lock_point():
+    mismatch, reset = 0.04, 200e-12
+    dtc = replay.Dtc.linear(LSB, D0)
+    result = replay.run(quiet(mismatch=mismatch, reset=reset), dtc, 2**14, record_from=2**13)
+    assert np.mean(result.error) == pytest.approx(-mismatch * reset, abs=0.5 * LSB)
+
+
+def test_measured_charge_curve_sets_gain_and_lock_point():
+    icp = replay.Loop().icp
+    offset = 3e-12
+    errors = [-50e-12, -10e-12, 0.0, 10e-12, 50e-12]
+    curve = (errors, [icp * (e - offset) for e in errors])
+    dtc = replay.Dtc.linear(LSB, D0)
+    measured = replay.run(quiet(charge_curve=curve), dtc, 2**14, record_from=2**13)
+    assert np.mean(measured.error) == pytest.approx(offset, abs=0.5 * LSB)
+    # the same gain as the parametric pump, so the same response to the residue
+    parametric = replay.run(quiet(), dtc, 2**14, record_from=2**13)
+    assert np.std(measured.phase) == pytest.approx(np.std(parametric.phase), rel=0.05)
+
+
+@pytest.mark.parametrize("curve", [
+    ([0.0], [1.0]),
+    ([-1e-12, 1e-12], [1e-15, -1e-15]),
+    ([-1e-12, 1e-12], [1e-15, 2e-15]),
+])
+def test_bad_charge_curve(curve):
+    with pytest.raises(ValueError):
+        replay.run(quiet(charge_curve=curve), replay.Dtc.linear(LSB, D0), 10)
+
+
+# spur of a known INL pattern
+
+def test_inl_pattern_spur_where_expected():
+    x = 2**8
+    period = 8192
+    inl = 4e-12 * np.sin(2 * np.pi * np.arange(replay.CODES) / replay.CODES)
+    bowed = replay.Dtc(replay.Dtc.linear(LSB, D0).delay + inl)
+    loop = quiet(x=x)
+    result = replay.run(loop, bowed, 2**16 + period, gain=replay.Dtc.linear(LSB).gain, record_from=period)
+    spur = spurs.worst_spur(result.phase, lowest_hz=spurs.FREF / period)
+
+    # in band the output phase follows the INL error at the PFD, 2 pi fvco per second
+    predicted = 2 * np.pi * inl[result.code] / loop.tvco
+    hz, levels = spurs.long_fft(predicted, spurs.FREF, spurs.FREF / period)
+    band = hz < 100e3
+    k = int(np.argmax(levels[band]))
+    assert spur.hz == pytest.approx(hz[band][k], rel=0.01)
+    harmonic = spur.hz / (spurs.FREF / period)
+    assert harmonic == pytest.approx(round(harmonic), abs=0.01)
+    assert spur.dbc == pytest.approx(levels[band][k], abs=1.0)
+
+
+def test_inl_spur_grows_with_inl():
+    x = 2**8
+    period = 8192
+    bow = np.sin(np.pi * np.arange(replay.CODES) / replay.CODES)
+    levels = []
+    for size in (5e-12, 20e-12):
+        dtc = replay.Dtc(replay.Dtc.linear(LSB, D0).delay + size * bow)
+        result = replay.run(quiet(x=x), dtc, 2**16 + period, gain=replay.Dtc.linear(LSB).gain, record_from=period)
+        levels.append(spurs.worst_spur(result.phase, lowest_hz=spurs.FREF / period).dbc)
+    assert levels[1] - levels[0] == pytest.approx(12.0, abs=1.5)
+
+
+# gain trim
+
+@pytest.mark.parametrize("offset", [0.1, -0.1])
+def test_trim_converges_from_either_side(offset):
+    dtc = replay.Dtc.linear(LSB, D0)
+    result = replay.run(replay.Loop(), dtc, 12500, gain=dtc.gain * (1 + offset))
+    assert result.gain[-1] == pytest.approx(dtc.gain, rel=0.01)
+    assert abs(result.gain[0] - dtc.gain) > 0.09 * dtc.gain
+
+
+def test_spur_run_records_after_trim():
+    dtc = replay.Dtc.linear(LSB, D0)
+    result = replay.spur_run(replay.Loop(x=262145), dtc, 2**12, trim_cycles=12500, settle_cycles=2**12)
+    assert len(result.phase) == 2**12
+    assert result.state["trim_gain"] == pytest.approx(dtc.gain, rel=0.01)
+
+
+# refused inputs
+
+@pytest.mark.parametrize("delay", [np.zeros(1023), np.full(1024, np.nan), np.linspace(1e-9, 0, 1024)])
+def test_bad_dtc_table(delay):
+    with pytest.raises(ValueError):
+        replay.Dtc(delay)
+
+
+def test_table_needs_end_codes():
+    with pytest.raises(ValueError):
+        replay.Dtc.from_table({0: 0.0, 512: 600e-12})
+
+
+def test_table_interpolates_between_codes():
+    dtc = replay.Dtc.from_table({0: 100e-12, 512: 700e-12, 1023: 1100e-12})
+    assert dtc.delay[256] == pytest.approx(400e-12)
+    assert dtc.delay[1023] == pytest.approx(1100e-12)
+
+
+def test_x_out_of_range():
+    with pytest.raises(ValueError):
+        replay.residues(23, mash.M, 10)

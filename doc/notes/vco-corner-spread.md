@@ -32,9 +32,21 @@ The bank below was checked against the measured band ends of the three corners, 
 | slow corner, band 7 at 0.85 V, n = 0 | 3.889 GHz, less the off switches' drain capacitance |
 | smallest overlap, slow / typ / fast | 4.75% / 8.41% / 10.93% |
 
-The bank settings fall between the current bands, so the coarse step shrinks to about the bank unit. That is what lifts the slow corner's overlap, because its bands are only 7 to 16% wide. A bank of three 5% steps reaches 2.72 GHz at the fast corner but leaves the slow overlap at 2.1%. The 200 fF node capacitance is an estimate (150 fF cap_cmim, 8 fF of wire, the bipolar and PMOS drains), and the off switches add an estimated 2 to 4% to it, so the unit must be set from a run of the ring with the bank in place.
+This plan put the bank between the current bands. The coarse setting is s = 8 bank + band, so the bank must be the large step instead, and the bands must fill the space between two bank settings. The ring as built is described in the note on the ring oscillator and buffer.
 
-## Temperature drift
+## Coarse settings as built
+
+Three sizings of the bank were run before the bench, as single-band runs at the ends of the range (schematic, estimated wire loads):
+
+| Sizing | Fast, setting 0 at 0.35 V | Slow, setting 56 at 0.85 V | Typical bank step, band 0 at 0.35 V | Typical fine range, setting 0, 0.35 to 0.85 V |
+|---|---|---|---|---|
+| bank current 5 uA a unit, fine current a tenth of the coarse current | 2.726 GHz | 4.050 GHz (setting 63: 4.171) | 16.2% | 6.7% |
+| bank current 3.5 uA a unit, fine current a fifth | 2.654 GHz | 3.635 GHz | 13.9% | 7.4% |
+| as the second, fine current a quarter with 13 kohm source resistors and own wells | 2.595 GHz | 3.732 GHz | | 13.2% |
+
+In the first sizing the bank step of 16.2% was more than the span of the bands (6.7%) and the fine range (6.7%) together, so adjacent banks left a gap. In the second the fine range stayed at 7.4% against the 9 to 10% that the fine margin needs, though the fine current had doubled. The pair shared one well and had 26 kohm in its sources, which by hand estimate puts its common source near 1.45 V at 0.85 V, more than the fine current source leaves. Own wells and 13 kohm gave 13.2%. The third sizing is the one in the netlist.
+
+## Temperature drift of the first ring
 
 The loop band was held at vctrl 0.6 V from -40 to 125 C at each corner's process and supply. The table compares the fine range (vctrl 0.35 to 0.85 V) with the larger step to a neighbouring band plus the drift.
 
@@ -45,3 +57,5 @@ The loop band was held at vctrl 0.6 V from -40 to 125 C at each corner's process
 | fast | 0 | -10.92% | 29.18% | 15.80% | +2.45% |
 
 Only the fast corner covers the band step plus the drift. With the bank above the coarse step falls to about 3%, which still leaves the slow corner about 6% short, because its fine range is only 7.9%. A band held over the full temperature range at the slow corner needs a fine range of at least 14%, or the loop must choose the band again as the temperature moves.
+
+The swing reference of the new ring cancels most of this drift, as described in the note on drift of a fixed setting.
