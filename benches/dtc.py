@@ -9,7 +9,7 @@ import spice  # noqa: E402
 from waveform import MeasureError, average_power, crossings  # noqa: E402
 
 PERIOD = 8e-9
-HIGH = 3e-9
+HIGH = 2.9e-9
 SOURCE_EDGE = 50e-12
 DATA_EDGE = 50e-12
 LAUNCH_DELAY = 200e-12
@@ -29,6 +29,7 @@ ALTERNATIONS = 3
 BYPASS_EDGES = 2
 OUTPUT_WIRE = 10e-15
 LAUNCH_LOAD = 30e-15
+TABLE_SEED = 11
 
 
 # measurement
@@ -85,6 +86,19 @@ def alternation_error(codes, delays, static):
     if missing:
         raise MeasureError(f"no static delay for codes {missing}")
     return max(abs(delay - static[code]) for code, delay in zip(codes, delays))
+
+
+def window_margins(input_rising, input_falling, delays):
+    """Time from each output edge to the falling input edge that follows its own rising edge."""
+    if len(delays) > len(input_rising):
+        raise MeasureError(f"{len(delays)} delays against {len(input_rising)} input edges")
+    margins = []
+    for start, delay in zip(input_rising, delays):
+        falls = [t for t in input_falling if t > start]
+        if not falls:
+            raise MeasureError(f"no falling input edge after {start:g}")
+        margins.append(falls[0] - start - delay)
+    return margins
 
 
 # stimulus
@@ -207,13 +221,30 @@ def run_sequence(c, folder, name, codes, bypass=None):
     if len(crossings(times, vout, level, -1)) != len(input_edges):
         raise MeasureError("an output falling edge is missing or doubled")
     delays = edge_delays(input_edges, output_edges)[WARMUP:]
-    return delays, (times, current)
+    falling = crossings(times, vin, level, -1)
+    margins = window_margins(input_edges[WARMUP:], falling, delays)
+    return delays, (times, current, margins)
 
 
 def delays(c, folder, codes):
     """Delay in seconds of each code, each on its own edge, with the bench's driver and load."""
     result, _ = run_sequence(c, folder, "delays", codes)
     return result
+
+
+def table_codes():
+    """Every 32nd code and full scale, in a seeded order so that each follows an unrelated code."""
+    codes = list(range(0, FULL_SCALE, 32)) + [FULL_SCALE]
+    random.Random(TABLE_SEED).shuffle(codes)
+    return codes
+
+
+def measure_table(c, folder):
+    """Delay against code at the corner of c: codes rising, delays in seconds."""
+    codes = table_codes()
+    table = code_table(codes, delays(c, folder, codes))
+    ordered = sorted(table)
+    return ordered, [table[code] for code in ordered]
 
 
 # bench
@@ -264,7 +295,7 @@ def main():
     sample = mismatch_sample(os.environ, Path(c["header"]).read_text())
     plan = edge_plan(sample)
     codes = plan["codes"]
-    measured, (times, current) = run_sequence(c, c["dir"], "dtc", codes, plan["bypass"])
+    measured, (times, current, margins) = run_sequence(c, c["dir"], "dtc", codes, plan["bypass"])
 
     settled = [k for k in plan["hold"] if k % HOLD]
     static = code_table([codes[k] for k in settled], [measured[k] for k in settled])
@@ -273,11 +304,13 @@ def main():
                        list(static.values()) + [measured[k] for k in sweep])
     result = linearity(table)
 
-    spice.figure("d0_ps", static[0] * 1e12)
+    delayed = [k for k in range(len(codes)) if not plan["bypass"][k]]
+    spice.figure("d0_ns", static[0] * 1e9)
     spice.figure("span_ps", result["span"] * 1e12)
-    spice.figure("lsb_ps", result["lsb"] * 1e12)
+    spice.figure("step_ps", result["lsb"] * 1e12)
     spice.figure("inl_ps", result["inl"] * 1e12)
     spice.figure("inl_code", result["inl_code"])
+    spice.figure("latest_margin_ns", min(margins[k] for k in delayed) * 1e9)
     if not sample:
         alternate = list(plan["alternate"])
         alt = alternation_error([codes[k] for k in alternate], [measured[k] for k in alternate], static)

@@ -39,8 +39,6 @@ PUMP_SLOPE = 50e-12
 REPLAY_CYCLES = 2**18
 REPLAY_SETTLE = 2**13
 
-PLOT = Path(__file__).resolve().parent.parent / "doc/plots/phase_noise.png"
-
 
 def ratio_setting():
     values = []
@@ -228,7 +226,7 @@ def noise_control(points, output, hold_names, data_prefix):
 
 def noise_input():
     # .noise needs an input source with an AC value, and none of the circuit's own has one
-    return ["vnoise_in noise_in 0 dc 0 ac 1", f"rnoise_in noise_in 0 1k noisy=0"]
+    return ["vnoise_in noise_in 0 dc 0 ac 1", "rnoise_in noise_in 0 1k noisy=0"]
 
 
 def read_spectra(folder, prefix, count):
@@ -374,8 +372,10 @@ def plot(path, f, sources, fvco):
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
     figure, axis = plt.subplots(figsize=(6.4, 4.0), dpi=80)
-    for name, psd in sources.items():
-        axis.semilogx(f, 10 * np.log10(np.maximum(psd / 2, 1e-30)), label=name)
+    total = sum(sources.values())
+    for name, psd in list(sources.items()) + [("total", total)]:
+        axis.semilogx(f, 10 * np.log10(np.maximum(psd / 2, 1e-30)), label=name,
+                      color="black" if name == "total" else None, linewidth=1.5 if name == "total" else 1.0)
     axis.set_xlim(noise.BAND)
     axis.set_ylim(-170, -60)
     axis.set_xlabel("offset (Hz)")
@@ -460,7 +460,7 @@ def main():
     spice.figure("dtc_on_ps", noise.jitter_s(random + residue_on, fvco) * 1e12)
     spice.figure("fallback_ps", noise.jitter_s(random + residue_fallback, fvco) * 1e12)
 
-    plot(PLOT if os.environ.get("JITTER_PLOT") else folder / "phase_noise.png", f, sources, fvco)
+    plot(folder / "phase_noise.png", f, sources, fvco)
     spice.figure("cpu_s", cpu_seconds() - started)
 
 

@@ -5,6 +5,7 @@ then the figures failures and unknown_outputs.
 """
 
 import argparse
+import importlib.util
 import re
 import shutil
 import subprocess
@@ -24,6 +25,17 @@ RUN_SECONDS = 1200
 
 class BenchError(Exception):
     pass
+
+
+def pump_rule():
+    """Unit current, PFD gain and design loop gain of the pump code, as plusargs."""
+    path = ROOT / "model" / "pump_code.py"
+    if not path.exists():
+        raise BenchError(f"{path} is missing")
+    spec = importlib.util.spec_from_file_location("pump_code_rule", path)
+    rule = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(rule)
+    return [f"+unit={rule.UNIT_A!r}", f"+pump_gain={rule.GAIN_A!r}", f"+design={rule.DESIGN_GAIN!r}"]
 
 
 FAIL_LINE = re.compile(r"^FAIL (\S+) ?(.*)$")
@@ -51,6 +63,8 @@ def parse_bench(text):
             continue
         if line == "done":
             done = True
+            continue
+        if line.startswith("note "):
             continue
         if re.search(r"\$finish called", line) or line.startswith("VCD info"):
             continue
@@ -126,7 +140,8 @@ def main():
         reset = compile_bench("reset_bench", BUILD)
         if options.build_only:
             return 0
-        failed, checks = parse_bench(simulate(bench, [f"+cases={options.cases}"]))
+        bench_text = simulate(bench, [f"+cases={options.cases}", *pump_rule()])
+        failed, checks = parse_bench(bench_text)
         unknown, names = parse_reset(simulate(reset))
     except BenchError as error:
         print(f"error: {error}", file=sys.stderr)
@@ -134,6 +149,10 @@ def main():
 
     for name, detail in failed:
         print(f"failed {name}: {detail}")
+    (BUILD / "logic_bench.log").write_text(bench_text)
+    for line in bench_text.splitlines():
+        if line.startswith("note ") and "search_" not in line:
+            print(line)
     for name in names:
         print(f"unknown after reset: {name}")
     print(f"checks = {checks}")

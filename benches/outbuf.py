@@ -58,6 +58,20 @@ def full_swing_cycles(times, values, vdd, start, period):
 
 # deck
 
+def divider_load():
+    """The first divider cell's clock pairs: two of 10 um and two of 5 um on each side."""
+    lines = []
+    for k, width in enumerate((10, 10, 5, 5)):
+        area = 0.34 * width
+        sizes = f"as={area:.3g}p ad={area:.3g}p ps={2 * width + 0.68:.3g}u pd={2 * width + 0.68:.3g}u"
+        lines += [f"xl{k}a l{k}n op l{k}t 0 sg13_lv_nmos w={width}u l=0.13u {sizes}",
+                  f"xl{k}b l{k}p on l{k}t 0 sg13_lv_nmos w={width}u l=0.13u {sizes}",
+                  f"rl{k}n vdd l{k}n 2k",
+                  f"rl{k}p vdd l{k}p 2k",
+                  f"rl{k}t l{k}t 0 {6000 // width}"]
+    return "\n".join(lines)
+
+
 def deck(c, data, temp):
     vdd = c["vdd"]
     top = c["vdd_osc"]
@@ -94,11 +108,7 @@ xdut vdd_dut 0 op on out out_buf
 * the other loads of the bias cell and vco_buf
 xload_vco ib_vco ib_vco 0 0 sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xload_cp ib_cp ib_cp 0 0 sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xl1a l1n op l1t 0 sg13_lv_nmos w=10u l=0.13u as=3.4p ad=3.4p ps=20.7u pd=20.7u
-xl1b l1p on l1t 0 sg13_lv_nmos w=10u l=0.13u as=3.4p ad=3.4p ps=20.7u pd=20.7u
-rl1n vdd l1n 2k
-rl1p vdd l1p 2k
-rl1t l1t 0 600
+{divider_load()}
 cwp op 0 10f
 cwn on 0 10f
 cout out 0 {LOAD_FARADS:g}

@@ -24,6 +24,8 @@ COPIES = 9
 RESOLUTION_PS = 0.25
 REFINE_STEPS = 4
 RESOLVE_STEP_PS = 0.25
+TRIM_BITS = 5
+TRIM_CENTRE = 16
 
 # output buffer stimulus
 OUTBUF_FREQUENCIES = [3.6e9, 2.8e9]
@@ -120,16 +122,33 @@ def clock_source(name, node, edges, vdd):
     return f"v{name} {node} 0 pwl({' '.join(points)})"
 
 
-def sampler_deck(c, cases, data):
+def trim_lines(k, code):
+    if not 0 <= code < 1 << TRIM_BITS:
+        raise ValueError(f"trim code {code} outside 0..{(1 << TRIM_BITS) - 1}")
+    lines = []
+    for bit in range(TRIM_BITS):
+        source = "code_hi" if (code >> bit) & 1 else "code_lo"
+        lines.append(f"xt{k}_{bit} trim{k}_{bit} {source} vdd 0 sg13g2_buf_2")
+    return lines, " ".join(f"trim{k}_{bit}" for bit in range(TRIM_BITS))
+
+
+def sampler_deck(c, cases, data, codes=None, ramps=False):
+    """cases: (spacing in ps, preset); codes: trim code of each copy, the centre if None."""
     vdd = c["vdd"]
+    codes = codes or [TRIM_CENTRE] * len(cases)
+    if len(codes) != len(cases):
+        raise ValueError("one trim code per copy")
     lines = [
         "* sampler timing",
         spice.includes(c),
         f"vsupply vdd 0 {vdd}",
         f"vdut vdd_dut 0 {vdd}",
+        "* trim inputs",
+        f"vcode_hi code_hi 0 {vdd}",
+        "vcode_lo code_lo 0 0",
     ]
     saved = []
-    for k, (spacing_ps, preset) in enumerate(cases):
+    for k, ((spacing_ps, preset), code) in enumerate(zip(cases, codes)):
         preset_ps = PRESET_PS if preset else -PRESET_PS
         lead = -DTC_PATH_PS * 1e-12
         clk_edges = [FIRST_EDGE + lead + preset_ps * 1e-12, TEST_EDGE + lead + spacing_ps * 1e-12]
@@ -150,13 +169,18 @@ def sampler_deck(c, cases, data):
             f"ccw{k} clk{k} 0 10f",
             f"xpfd{k} pq{k} pqn{k} clk{k} vdd vdd vdd 0 sg13g2_dfrbp_1",
             "",
-            f"xs{k} {supply} 0 clk{k} d{k} early{k} bb_sampler",
+        ]
+        bits, trim = trim_lines(k, code)
+        lines += bits + [
+            f"xs{k} {supply} 0 clk{k} d{k} early{k} {trim} bb_sampler",
             "",
             "* route and flip-flop of the logic",
             f"cew{k} early{k} 0 10f",
             f"xl{k} lq{k} lqn{k} 0 early{k} vdd vdd 0 sg13g2_dfrbp_1",
         ]
         saved += [f"v(d{k})", f"v(clk{k})", f"v(early{k})"]
+        if ramps:
+            saved.append(f"v(xs{k}.rampc)")
     lines += [
         "",
         ".options method=trap reltol=1e-4 abstol=1e-13 vntol=1e-7",
@@ -237,6 +261,31 @@ def resolution(c, threshold, skew):
     return worst_delay([results[0:2], results[2:4]])
 
 
+def trim_delays(c):
+    """Delay from the clk pin to the clock-side ramp at vdd/2, for every trim code."""
+    codes = list(range(1 << TRIM_BITS))
+    cases = [(0.0, 1)] * len(codes)
+    folder = c["dir"] / "trim"
+    data = folder / "wave.txt"
+    spice.run(sampler_deck(c, cases, data.name, codes, ramps=True), "trim", folder)
+    table = columns(data, 2 + 4 * len(codes))
+    times = table[0]
+    level = c["vdd"] / 2
+    delays = []
+    for k in range(len(codes)):
+        clk, ramp = table[3 + 4 * k], table[5 + 4 * k]
+        clk_edge = first_crossing(times, clk, level, +1, TEST_EDGE - 0.5e-9)
+        delays.append(first_crossing(times, ramp, level, +1, clk_edge) - clk_edge)
+    return delays
+
+
+def trim_steps(delays):
+    """Step of each code to the next; a step that is not positive breaks monotonicity."""
+    if len(delays) != 1 << TRIM_BITS:
+        raise MeasureError(f"{len(delays)} trim delays, expected {1 << TRIM_BITS}")
+    return [b - a for a, b in zip(delays, delays[1:])]
+
+
 # output buffer deck
 
 def outbuf_deck(c, data):
@@ -303,14 +352,25 @@ def main():
     c = spice.corner()
     threshold, skew, sampler_power = search_threshold(c)
     resolve = resolution(c, threshold, skew)
+    steps = trim_steps(trim_delays(c))
     spice.figure("offset_ps", threshold)
+    spice.figure("offset_abs_ps", abs(threshold))
     spice.figure("resolve_ns", resolve * 1e9)
     spice.figure("sampler_uw", sampler_power * 1e6)
+    spice.figure("trim_range_ps", sum(steps) * 1e12)
+    spice.figure("trim_step_ps", sum(steps) / len(steps) * 1e12)
+    spice.figure("trim_step_min_ps", min(steps) * 1e12)
+    spice.figure("trim_step_max_ps", max(steps) * 1e12)
+    spice.figure("trim_below_ps", sum(steps[:TRIM_CENTRE]) * 1e12)
+    spice.figure("trim_above_ps", sum(steps[TRIM_CENTRE:]) * 1e12)
 
     duties, outbuf_power = run_outbuf(c)
     spice.figure("duty_pct_min", 100 * min(duties))
     spice.figure("duty_pct_max", 100 * max(duties))
     spice.figure("outbuf_mw", outbuf_power * 1e3)
+
+    if min(steps) <= 0:
+        raise MeasureError(f"trim not monotonic: smallest step {min(steps) * 1e12:.3f} ps")
 
 
 if __name__ == "__main__":

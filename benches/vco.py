@@ -197,6 +197,12 @@ def usable(table, low=RANGE_LOW, high=RANGE_HIGH):
     return [s for s in checked(table) if VMID in table[s] and low <= table[s][VMID] <= high]
 
 
+def reaching(table, low=RANGE_LOW, high=RANGE_HIGH):
+    """Banks with a setting whose fine range overlaps the output range."""
+    checked(table)
+    return sorted({s // BANDS for s, p in table.items() if p[VLO] <= high and p[VHI] >= low})
+
+
 def coarse_step_pct(table, settings):
     """Largest step from one of settings to an adjacent setting, at either end of vctrl, in percent."""
     every = checked(table)
@@ -342,10 +348,17 @@ def main():
     fastest = {bank: max(runs[(s, VHI, None)]["hz"] for s in range(bank * BANDS, (bank + 1) * BANDS))
                for bank in range(BANKS)}
 
-    cases = [(bank, vctrl, None, fastest[bank]) for vctrl in (VLO, VMID) for bank in range(BANKS)]
+    cases = [(bank, VLO, None, fastest[bank]) for bank in range(BANKS)]
     for (bank, vctrl, _, _), result in zip(cases, run_all(c, folder, cases)):
         runs.update({(s, vctrl, None): r for s, r in result.items()})
-    table = {s: {v: runs[(s, v, None)]["hz"] for v in (VLO, VMID, VHI)} for s in range(SETTINGS)}
+
+    # the middle only where a bank reaches into the output range, to keep the bench short
+    ends = {s: {v: runs[(s, v, None)]["hz"] for v in (VLO, VHI)} for s in range(SETTINGS)}
+    cases = [(bank, VMID, None, fastest[bank]) for bank in reaching(ends)]
+    for (bank, vctrl, _, _), result in zip(cases, run_all(c, folder, cases)):
+        runs.update({(s, vctrl, None): r for s, r in result.items()})
+    table = {s: {v: runs[(s, v, None)]["hz"] for v in (VLO, VMID, VHI) if (s, v, None) in runs}
+             for s in range(SETTINGS)}
     write_tuning(folder / "tuning.csv", table)
 
     # drift in the banks that hold the ends and middle of the output range, reusing the corner's
@@ -358,7 +371,7 @@ def main():
         runs.update({(s, VMID, temp): r["hz"] for s, r in result.items()})
     for s in range(SETTINGS):
         for temp in (COLD, HOT):
-            if temp == c["temp"]:
+            if temp == c["temp"] and VMID in table[s]:
                 runs[(s, VMID, temp)] = table[s][VMID]
     in_range = usable(table)
     drifts = {s: drift_pct(runs[(s, VMID, COLD)], runs[(s, VMID, HOT)])
@@ -369,7 +382,8 @@ def main():
 
     print("setting  bank band  f_0.35V  f_0.6V  f_0.85V (GHz)")
     for s in range(SETTINGS):
-        print(f"{s:7d} {s // BANDS:5d} {s % BANDS:4d}  " + "  ".join(f"{table[s][v] / 1e9:7.4f}" for v in (VLO, VMID, VHI)))
+        print(f"{s:7d} {s // BANDS:5d} {s % BANDS:4d}  "
+              + "  ".join(f"{table[s][v] / 1e9:7.4f}" if v in table[s] else "      -" for v in (VLO, VMID, VHI)))
 
     every = [r for (_, _, temp), r in runs.items() if temp is None]
     quickest = max(every, key=lambda r: r["hz"])

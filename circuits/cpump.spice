@@ -51,10 +51,10 @@ xn_s6 n6_s icp6 vss vss sg13_lv_nmos w=9.6u l=0.13u ng=64 as=1.683p ad=1.632p ps
 xn_b6 snk nbias n6_s vss sg13_lv_nmos w=32u l=2u ng=64 as=5.61p ad=5.44p ps=55.44u pd=53.76u $ 64 units
 
 * steering switches
-xp_main out upb src vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=1.36p ad=2.72p ps=9.36u pd=17.36u $ small, its channel charge moves the lock point
-xp_dum dum up src vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=1.36p ad=2.72p ps=9.36u pd=17.36u $ mirrors the main switch
-xn_main out dn snk vss sg13_lv_nmos w=4u l=0.13u ng=2 as=0.68p ad=1.36p ps=5.36u pd=9.36u $ small, its channel charge moves the lock point
-xn_dum dum dnb snk vss sg13_lv_nmos w=4u l=0.13u ng=2 as=0.68p ad=1.36p ps=5.36u pd=9.36u $ mirrors the main switch
+xp_main out upb src vdd sg13_lv_pmos w=6.2u l=0.13u ng=2 as=1.05p ad=2.11p ps=7.64u pd=15.28u $ small, its channel charge moves the lock point
+xp_dum dum up src vdd sg13_lv_pmos w=6.2u l=0.13u ng=2 as=1.05p ad=2.11p ps=7.64u pd=15.28u $ mirrors the main switch
+xn_main out dn snk vss sg13_lv_nmos w=3.1u l=0.13u ng=2 as=0.53p ad=1.05p ps=4.44u pd=8.88u $ small, its channel charge moves the lock point
+xn_dum dum dnb snk vss sg13_lv_nmos w=3.1u l=0.13u ng=2 as=0.53p ad=1.05p ps=4.44u pd=8.88u $ mirrors the main switch
 
 * dummy-branch follower
 * With both switches on the dummy side, dum settles only where the source and the sink currents

@@ -1,138 +1,145 @@
 * dtc
 
-* delay node: nand with rppd in the pull-down, so the falling edge at x follows rppd times cap_cmim
-.subckt dtc_node vdd vss arm a x y
-xp1 x arm vdd vdd sg13_lv_pmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ resets x well before the code changes
-xp2 x a vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ holds x until the edge, small to keep x light
-xr1 x m vss rppd w=1u l=18u $ about 4.9 kohm, twenty times the nmos stack
-xn1 m arm n vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ stack wide against the resistor
-xn2 n a vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ stack wide against the resistor
-xn3 y x vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ receiver
-xp3 y x vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ receiver, threshold near mid-supply
-cw1 x vss 5f $ wire over the cap array
-.ends dtc_node
-
-* fine node: one eighth of the coarse resistance, with a fixed cap that keeps its time constant near the coarse one
-.subckt dtc_node_fine vdd vss arm a x y
-xp1 x arm vdd vdd sg13_lv_pmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ reset
-xp2 x a vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ hold
-xr1 x m vss rppd w=2u l=4u $ about 600 ohm, set so that 32 fine cells match one coarse cell
-xn1 m arm n vss sg13_lv_nmos w=32u l=0.13u ng=1 as=10.88p ad=10.88p ps=64.68u pd=64.68u $ eight times the coarse stack
-xn2 n a vss vss sg13_lv_nmos w=32u l=0.13u ng=1 as=10.88p ad=10.88p ps=64.68u pd=64.68u $ eight times the coarse stack
-xc1 x vss cap_cmim w=16u l=16u $ fixed load, sets the time constant at code 0
-xn3 y x vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ receiver, as on the coarse node
-xp3 y x vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ receiver, as on the coarse node
-cw1 x vss 3f $ wire
-.ends dtc_node_fine
-
-* switched loads: the bottom plate floats when off and is held at vdd when on (switch gate low)
-.subckt dtc_cell vdd x off
-xc1 x p cap_cmim w=2.4u l=2.4u $ one coarse step of 32 lsb
-xs1 p off vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ on-resistance times cap well below the node time constant
-.ends dtc_cell
-
-.subckt dtc_cell_fine vdd x off
-xc1 x p cap_cmim w=1.2u l=1.2u $ one lsb on the fine node
-xs1 p off vdd vdd sg13_lv_pmos w=0.25u l=0.13u ng=1 as=0.085p ad=0.085p ps=1.18u pd=1.18u $ a quarter of the coarse switch, same time constant
-.ends dtc_cell_fine
-
 .subckt dtc vdd vss in out c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 bypass
 
-* front stages
+* input
 xi1 inb in vdd vss sg13g2_inv_2
-xi2 arm inb vdd vss sg13g2_inv_8 $ drives the stacks and resets of three nodes
-xi3 short inb vdd vss sg13g2_inv_1 $ bypass path
-cw1 arm vss 15f $ wire to three nodes
+xi2 short inb vdd vss sg13g2_inv_1 $ bypass path
 
-* switch drivers, low turns a load on
-xd9 off9 c9 vdd vss sg13g2_inv_4
-xd8 off8 c8 vdd vss sg13g2_inv_2
-xd7 off7 c7 vdd vss sg13g2_inv_1
-xd6 off6 c6 vdd vss sg13g2_inv_1
-xd5 off5 c5 vdd vss sg13g2_inv_1
-xd4 off4 c4 vdd vss sg13g2_inv_2
-xd3 off3 c3 vdd vss sg13g2_inv_1
-xd2 off2 c2 vdd vss sg13g2_inv_1
-xd1 off1 c1 vdd vss sg13g2_inv_1
-xd0 off0 c0 vdd vss sg13g2_inv_1
-cw2 off9 vss 6f $ wire across node a
-cw3 off8 vss 4f $ wire across node b
+* reset window: x and y are held at vdd for about 1 ns after the falling edge, then the plates take the new code
+xl0 late0 in vdd vss sg13g2_dlygate4sd3_1
+xl1 late1 late0 vdd vss sg13g2_dlygate4sd3_1
+xl2 late2 late1 vdd vss sg13g2_dlygate4sd3_1
+xl3 late late2 vdd vss sg13g2_dlygate4sd3_1
+xi3 rstn inb late vdd vss sg13g2_nand2_2 $ low from the falling edge of in until late falls
+xi4 enb rstn vdd vss sg13g2_inv_2 $ releases the plates after the resets are off
+cw1 rstn vss 6f $ wire to both resets
+cw2 enb vss 12f $ wire to ten plate drivers
 
-* fine node, c4 to c0 as 16, 8, 4, 2 and 1 cells
-xn1 vdd vss arm arm xf yf dtc_node_fine
-xf0 vdd xf off4 dtc_cell_fine
-xf1 vdd xf off4 dtc_cell_fine
-xf2 vdd xf off4 dtc_cell_fine
-xf3 vdd xf off4 dtc_cell_fine
-xf4 vdd xf off4 dtc_cell_fine
-xf5 vdd xf off4 dtc_cell_fine
-xf6 vdd xf off4 dtc_cell_fine
-xf7 vdd xf off4 dtc_cell_fine
-xf8 vdd xf off4 dtc_cell_fine
-xf9 vdd xf off4 dtc_cell_fine
-xf10 vdd xf off4 dtc_cell_fine
-xf11 vdd xf off4 dtc_cell_fine
-xf12 vdd xf off4 dtc_cell_fine
-xf13 vdd xf off4 dtc_cell_fine
-xf14 vdd xf off4 dtc_cell_fine
-xf15 vdd xf off4 dtc_cell_fine
-xf16 vdd xf off3 dtc_cell_fine
-xf17 vdd xf off3 dtc_cell_fine
-xf18 vdd xf off3 dtc_cell_fine
-xf19 vdd xf off3 dtc_cell_fine
-xf20 vdd xf off3 dtc_cell_fine
-xf21 vdd xf off3 dtc_cell_fine
-xf22 vdd xf off3 dtc_cell_fine
-xf23 vdd xf off3 dtc_cell_fine
-xf24 vdd xf off2 dtc_cell_fine
-xf25 vdd xf off2 dtc_cell_fine
-xf26 vdd xf off2 dtc_cell_fine
-xf27 vdd xf off2 dtc_cell_fine
-xf28 vdd xf off1 dtc_cell_fine
-xf29 vdd xf off1 dtc_cell_fine
-xf30 vdd xf off0 dtc_cell_fine
+* plate drivers: a plate falls when its bit is low; each inverter is as wide as its group, so every unit sees the same source resistance
+xg0 q0 c0 enb vdd vss sg13g2_nor2_1
+xd0 p0 q0 vdd vss sg13g2_inv_1
+xg1 q1 c1 enb vdd vss sg13g2_nor2_1
+xd1 p1 q1 vdd vss sg13g2_inv_2
+xg2 q2 c2 enb vdd vss sg13g2_nor2_1
+xd2 p2 q2 vdd vss sg13g2_inv_4
+xg3 q3 c3 enb vdd vss sg13g2_nor2_1
+xd3 p3 q3 vdd vss sg13g2_inv_8
+xg4 q4 c4 enb vdd vss sg13g2_nor2_1
+xd4 p4 q4 vdd vss sg13g2_inv_16
+xg5 q5 c5 enb vdd vss sg13g2_nor2_1
+xd5 p5 q5 vdd vss sg13g2_inv_1
+xg6 q6 c6 enb vdd vss sg13g2_nor2_1
+xd6 p6 q6 vdd vss sg13g2_inv_2
+xg7 q7 c7 enb vdd vss sg13g2_nor2_1
+xd7 p7 q7 vdd vss sg13g2_inv_4
+xg8 q8 c8 enb vdd vss sg13g2_nor2_1
+xd8 p8 q8 vdd vss sg13g2_inv_8
+xg9 q9 c9 enb vdd vss sg13g2_nor2_1
+xd9 p9 q9 vdd vss sg13g2_inv_16
+cw_p9 p9 vss 8f $ wire along the group
+cw_p8 p8 vss 4f $ wire along the group
+cw_p4 p4 vss 8f $ wire along the group
+cw_p3 p3 vss 4f $ wire along the group
 
-* coarse nodes: c9 switches all of node a, so only node b's bow shows in the transfer
-xn2 vdd vss arm yf xa ya dtc_node
-xa0 vdd xa off9 dtc_cell
-xa1 vdd xa off9 dtc_cell
-xa2 vdd xa off9 dtc_cell
-xa3 vdd xa off9 dtc_cell
-xa4 vdd xa off9 dtc_cell
-xa5 vdd xa off9 dtc_cell
-xa6 vdd xa off9 dtc_cell
-xa7 vdd xa off9 dtc_cell
-xa8 vdd xa off9 dtc_cell
-xa9 vdd xa off9 dtc_cell
-xa10 vdd xa off9 dtc_cell
-xa11 vdd xa off9 dtc_cell
-xa12 vdd xa off9 dtc_cell
-xa13 vdd xa off9 dtc_cell
-xa14 vdd xa off9 dtc_cell
-xa15 vdd xa off9 dtc_cell
+* ramp node x: coarse units, c9 to c5 as 16, 8, 4, 2 and 1 units; a unit is 32 steps
+xp1 x rstn vdd vdd sg13_lv_pmos w=16u l=0.13u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u $ reset to vdd, wide to settle within the window
+xcx0 x p9 cap_cmim w=1.6u l=1.6u $ unit
+xcx1 x p9 cap_cmim w=1.6u l=1.6u $ unit
+xcx2 x p9 cap_cmim w=1.6u l=1.6u $ unit
+xcx3 x p9 cap_cmim w=1.6u l=1.6u $ unit
+xcx4 x p9 cap_cmim w=1.6u l=1.6u $ unit
+xcx5 x p9 cap_cmim w=1.6u l=1.6u $ unit
+xcx6 x p9 cap_cmim w=1.6u l=1.6u $ unit
+xcx7 x p9 cap_cmim w=1.6u l=1.6u $ unit
+xcx8 x p9 cap_cmim w=1.6u l=1.6u $ unit
+xcx9 x p9 cap_cmim w=1.6u l=1.6u $ unit
+xcx10 x p9 cap_cmim w=1.6u l=1.6u $ unit
+xcx11 x p9 cap_cmim w=1.6u l=1.6u $ unit
+xcx12 x p9 cap_cmim w=1.6u l=1.6u $ unit
+xcx13 x p9 cap_cmim w=1.6u l=1.6u $ unit
+xcx14 x p9 cap_cmim w=1.6u l=1.6u $ unit
+xcx15 x p9 cap_cmim w=1.6u l=1.6u $ unit
+xcx16 x p8 cap_cmim w=1.6u l=1.6u $ unit
+xcx17 x p8 cap_cmim w=1.6u l=1.6u $ unit
+xcx18 x p8 cap_cmim w=1.6u l=1.6u $ unit
+xcx19 x p8 cap_cmim w=1.6u l=1.6u $ unit
+xcx20 x p8 cap_cmim w=1.6u l=1.6u $ unit
+xcx21 x p8 cap_cmim w=1.6u l=1.6u $ unit
+xcx22 x p8 cap_cmim w=1.6u l=1.6u $ unit
+xcx23 x p8 cap_cmim w=1.6u l=1.6u $ unit
+xcx24 x p7 cap_cmim w=1.6u l=1.6u $ unit
+xcx25 x p7 cap_cmim w=1.6u l=1.6u $ unit
+xcx26 x p7 cap_cmim w=1.6u l=1.6u $ unit
+xcx27 x p7 cap_cmim w=1.6u l=1.6u $ unit
+xcx28 x p6 cap_cmim w=1.6u l=1.6u $ unit
+xcx29 x p6 cap_cmim w=1.6u l=1.6u $ unit
+xcx30 x p5 cap_cmim w=1.6u l=1.6u $ unit
+xcf x vss cap_cmim w=9.0u l=9.0u $ fixed load, sets the range of start voltages
+cw3 x vss 8f $ wire over the array
 
-* node b, c8 to c5 as 8, 4, 2 and 1 cells
-xn3 vdd vss arm ya xb yb dtc_node
-xb0 vdd xb off8 dtc_cell
-xb1 vdd xb off8 dtc_cell
-xb2 vdd xb off8 dtc_cell
-xb3 vdd xb off8 dtc_cell
-xb4 vdd xb off8 dtc_cell
-xb5 vdd xb off8 dtc_cell
-xb6 vdd xb off8 dtc_cell
-xb7 vdd xb off8 dtc_cell
-xb8 vdd xb off7 dtc_cell
-xb9 vdd xb off7 dtc_cell
-xb10 vdd xb off7 dtc_cell
-xb11 vdd xb off7 dtc_cell
-xb12 vdd xb off6 dtc_cell
-xb13 vdd xb off6 dtc_cell
-xb14 vdd xb off5 dtc_cell
-xb15 vdd xb vdd dtc_cell $ dummy, matches node a's parasitics
+* bridge node y: fine units, c4 to c0 as 16, 8, 4, 2 and 1 units; through the bridge a unit moves x by one step
+xp2 y rstn vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ reset
+xcb y x cap_cmim w=1.63u l=1.63u $ bridge, one unit plus y's wire over 31
+xcy0 y p4 cap_cmim w=1.6u l=1.6u $ unit
+xcy1 y p4 cap_cmim w=1.6u l=1.6u $ unit
+xcy2 y p4 cap_cmim w=1.6u l=1.6u $ unit
+xcy3 y p4 cap_cmim w=1.6u l=1.6u $ unit
+xcy4 y p4 cap_cmim w=1.6u l=1.6u $ unit
+xcy5 y p4 cap_cmim w=1.6u l=1.6u $ unit
+xcy6 y p4 cap_cmim w=1.6u l=1.6u $ unit
+xcy7 y p4 cap_cmim w=1.6u l=1.6u $ unit
+xcy8 y p4 cap_cmim w=1.6u l=1.6u $ unit
+xcy9 y p4 cap_cmim w=1.6u l=1.6u $ unit
+xcy10 y p4 cap_cmim w=1.6u l=1.6u $ unit
+xcy11 y p4 cap_cmim w=1.6u l=1.6u $ unit
+xcy12 y p4 cap_cmim w=1.6u l=1.6u $ unit
+xcy13 y p4 cap_cmim w=1.6u l=1.6u $ unit
+xcy14 y p4 cap_cmim w=1.6u l=1.6u $ unit
+xcy15 y p4 cap_cmim w=1.6u l=1.6u $ unit
+xcy16 y p3 cap_cmim w=1.6u l=1.6u $ unit
+xcy17 y p3 cap_cmim w=1.6u l=1.6u $ unit
+xcy18 y p3 cap_cmim w=1.6u l=1.6u $ unit
+xcy19 y p3 cap_cmim w=1.6u l=1.6u $ unit
+xcy20 y p3 cap_cmim w=1.6u l=1.6u $ unit
+xcy21 y p3 cap_cmim w=1.6u l=1.6u $ unit
+xcy22 y p3 cap_cmim w=1.6u l=1.6u $ unit
+xcy23 y p3 cap_cmim w=1.6u l=1.6u $ unit
+xcy24 y p2 cap_cmim w=1.6u l=1.6u $ unit
+xcy25 y p2 cap_cmim w=1.6u l=1.6u $ unit
+xcy26 y p2 cap_cmim w=1.6u l=1.6u $ unit
+xcy27 y p2 cap_cmim w=1.6u l=1.6u $ unit
+xcy28 y p1 cap_cmim w=1.6u l=1.6u $ unit
+xcy29 y p1 cap_cmim w=1.6u l=1.6u $ unit
+xcy30 y p0 cap_cmim w=1.6u l=1.6u $ unit
+cw4 y vss 3f $ wire
+
+* ramp current: into x from the rising edge until the receiver has switched, otherwise into vdd, so m1 never leaves saturation
+xsx x run d vss sg13_lv_nmos w=12u l=0.3u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u $ steer to x, also the cascode of m1
+xsd vdd dump d vss sg13_lv_nmos w=12u l=0.3u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u $ steer to vdd
+xm1 d vb s vss sg13_lv_nmos w=16u l=1u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u $ current source, always on
+xrs s vss vss rppd w=1u l=6.35u $ degeneration, sets the current with rppd
+cw5 d vss 3f $ wire
+xi6 go inb ry vdd vss sg13g2_nor2_1
+xi14 gob go vdd vss sg13g2_inv_1
+xi15 run gob vdd vss sg13g2_inv_4 $ sharp start of the ramp
+xi7 dump run vdd vss sg13g2_inv_1
+
+* bias: one-eighth replica of the current source
+xrr vdd vb vss rppd w=1u l=96u $ reference current
+xm4 vb vb s4 vss sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ diode
+xrs4 s4 vss vss rppd w=1u l=50.8u $ eight times the degeneration
+xcd vb vss cap_cmim w=30u l=30u $ holds vb through the steering
+
+* receiver: x crosses its threshold with the same slope at every code
+xn5 r x vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ small, to keep x linear
+xp5 r x vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ small, to keep x linear
+xi8 rb r vdd vss sg13g2_inv_1
+xi9 ry rb vdd vss sg13g2_inv_2
 
 * bypass select
-xi4 bypassb bypass vdd vss sg13g2_inv_1
-xi5 sel1 yb bypassb vdd vss sg13g2_nand2_2
-xi6 sel2 short bypass vdd vss sg13g2_nand2_1
-xi7 out sel1 sel2 vdd vss sg13g2_nand2_2
+xi10 bypassb bypass vdd vss sg13g2_inv_1
+xi11 sel1 ry bypassb vdd vss sg13g2_nand2_2
+xi12 sel2 short bypass vdd vss sg13g2_nand2_1
+xi13 out sel1 sel2 vdd vss sg13g2_nand2_2
 .ends dtc

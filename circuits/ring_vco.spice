@@ -24,10 +24,10 @@ xp_coarsec ntail pcoarse vdd_osc vdd_osc sg13_lv_pmos w=40u l=0.5u ng=10 as=8.8p
 
 * fine current
 xp_finep fine pcoarse vdd_osc vdd_osc sg13_lv_pmos w=10u l=0.5u ng=2 as=2.7p ad=1.9p ps=15.4u pd=10.4u $ a quarter of the coarse current
-xr_fdump fine sdump vss rppd w=1u l=50u $ 13 kohm, so the pair steers over the whole vctrl range
-xp_fdump vss vctrl sdump sdump sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ own well, as its pair
-xr_fring fine sring vss rppd w=1u l=50u $ as its pair
-xp_fring ntail vref sring sring sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ own well, which keeps the tail in saturation at vctrl 0.85 V
+xr_fdump fine sdump vss rppd w=1u l=35u $ 9 kohm, so the pair steers over the whole vctrl range
+xp_fdump vss vctrl sdump sdump sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ own well, as its pair
+xr_fring fine sring vss rppd w=1u l=35u $ as its pair
+xp_fring ntail vref sring sring sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ own well, which keeps the tail in saturation at vctrl 0.85 V
 xn_const pconst ibias vss vss sg13_lv_nmos w=4u l=1u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u $ 20 uA
 xp_const pconst pconst vdd_osc vdd_osc sg13_lv_pmos w=8u l=1u ng=4 as=2.12p ad=1.52p ps=14.1u pd=9.52u $ 5 uA a finger
 xp_vref vref pconst vdd_osc vdd_osc sg13_lv_pmos w=8u l=1u ng=4 as=2.12p ad=1.52p ps=14.1u pd=9.52u $ 20 uA

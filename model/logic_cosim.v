@@ -11,6 +11,7 @@ module logic_cosim (
 );
 
   logic        ref_clk, div_clk, quarter, early, rst_n;
+  logic        early_held;
   logic [5:0]  paddr;
   logic        psel, penable, pwrite;
   logic [31:0] pwdata, prdata;
@@ -36,9 +37,13 @@ module logic_cosim (
   gaitsynth_logic logic_top (
     .ref_clk, .div_clk, .rst_n,
     .paddr, .psel, .penable, .pwrite, .pwdata, .prdata, .pready,
-    .early,
+    .early (early_held),
     .p, .code, .bypass, .band, .bank, .icp, .samp_trim, .vforce, .bias_en, .lock, .fallback
   );
+
+  // The sampler's decision holds from one edge to the next on the chip, while the model's
+  // comparator follows the error of the coming edge, so it is held at the reference edge.
+  always_ff @(posedge ref_clk) early_held <= early;
 
   // register presets on the reference clock, one APB write after another
   always_ff @(posedge ref_clk or negedge rst_n) begin

@@ -205,7 +205,8 @@ def deck(params, run, logic, osdi):
     psi0 = run.residue0 + ratio * (start_delay / TREF - run.error0 / TREF)
 
     vlo, vmid, vhi = params.get("force_levels", (0.35, 0.6, 0.85))
-    unit = pump.get("unit_offset", 1)
+    # the pump's legs are unit cells, so its charge scales with the code the logic drives
+    unit = pump.get("unit_offset", 0)
     residue_terms = " + ".join(
         f"{-(2 ** (RESIDUE_BITS - 1)) if bit == RESIDUE_BITS - 1 else 2 ** bit}*v(res{bit})"
         for bit in range(RESIDUE_BITS))

@@ -1,9 +1,7 @@
-"""Reference-rate replay of the loop for long spur runs.
+"""Reference-rate replay of the loop for long spur runs, one step a reference cycle.
 
-One step a reference cycle: the MASH 1-1 and the code path of rtl/ (through model/mash.py), the
-DTC's measured delay against code, the sign-LMS gain trim, the pump with its mismatch, and the
-filter and oscillator as an exact discrete-time state model between reference edges. The output
-phase is the oscillator's excess phase at each reference edge, in rad.
+The filter and oscillator advance between reference edges by the exact transition matrix of
+their linear state model, so the only approximation is the pump charge arriving as one packet.
 """
 
 import bisect

@@ -4,9 +4,9 @@ module band_search #(
   parameter int          SLOPE_WINDOW  = 1024,
   parameter int          COUNT_WIDTH   = 12,
   parameter logic [19:0] X_CAL         = 20'h80001,
-  parameter real         UNIT          = 0.28e-6,
+  parameter real         UNIT          = 0.5e-6,
   parameter real         GAIN          = 2.0,
-  parameter real         DESIGN        = 1200.0,
+  parameter real         DESIGN        = 2000.0,
   parameter real         SPAN          = 0.5,
   parameter real         REFERENCE     = 125.0e6,
   parameter logic [6:0]  ICP_RESET     = 7'd64

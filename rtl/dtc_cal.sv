@@ -16,6 +16,7 @@ module dtc_cal #(
 
   input  logic               dtc_enable,
   input  logic               dither_enable,
+  input  logic               modulator_dither_enable,
   input  logic               fallback_request,
   input  logic [1:0]         trim_mode,
   input  logic [27:0]        gain_preset,
@@ -28,6 +29,7 @@ module dtc_cal #(
   input  logic [14:0]        complement,
   output logic [4:0]         nint,
   output logic [19:0]        frac,
+  output logic               modulator_dither,
   output logic [9:0]         code,
   output logic               bypass,
   output logic [4:0]         samp_trim,
@@ -48,7 +50,8 @@ module dtc_cal #(
   typedef enum logic [1:0] {READ, LOAD, RESCALE} operation_t;
 
   // quasi-static controls from ref_clk
-  logic [1:0]  dtc_enable_sync, dither_sync, fallback_sync, request_sync;
+  logic [1:0]  dtc_enable_sync, dither_sync, modulator_dither_sync, fallback_sync, request_sync;
+  logic [27:0] preset_sync [2];
   logic [1:0]  mode_sync [2];
   logic [1:0]  mode;
   logic [1:0]  mode_previous;
@@ -63,8 +66,12 @@ module dtc_cal #(
   logic [RATIO_WIDTH-1:0] multiplicand;
   logic [24:0]            multiplier;
   logic [RATIO_WIDTH-1:0] upper;
-  logic [RATIO_WIDTH:0]   partial;
   logic [4:0]             steps;
+  logic                   upper_half;
+  logic [15:0]            low_sum;
+  logic [14:0]            low_held;
+  logic                   low_carry;
+  logic [15:0]            high_sum;
   logic [28:0]            product_gain;
   logic [27:0]            dividend_gain;
   logic                   divide_start;
@@ -98,30 +105,40 @@ module dtc_cal #(
 
   always_ff @(negedge div_clk or negedge rst_n) begin
     if (!rst_n) begin
-      dtc_enable_sync <= '0;
-      dither_sync     <= '0;
-      fallback_sync   <= '0;
-      request_sync    <= '0;
-      mode_sync[0]    <= '0;
-      mode_sync[1]    <= '0;
+      dtc_enable_sync       <= '0;
+      dither_sync           <= '0;
+      modulator_dither_sync <= '0;
+      preset_sync[0]        <= GAIN_RESET;
+      preset_sync[1]        <= GAIN_RESET;
+      fallback_sync         <= '0;
+      request_sync          <= '0;
+      mode_sync[0]          <= '0;
+      mode_sync[1]          <= '0;
     end else begin
-      dtc_enable_sync <= {dtc_enable_sync[0], dtc_enable};
-      dither_sync     <= {dither_sync[0], dither_enable};
-      fallback_sync   <= {fallback_sync[0], fallback_request};
-      request_sync    <= {request_sync[0], frequency_request};
-      mode_sync[0]    <= trim_mode;
-      mode_sync[1]    <= mode_sync[0];
+      dtc_enable_sync       <= {dtc_enable_sync[0], dtc_enable};
+      dither_sync           <= {dither_sync[0], dither_enable};
+      modulator_dither_sync <= {modulator_dither_sync[0], modulator_dither_enable};
+      preset_sync[0]        <= gain_preset;
+      preset_sync[1]        <= preset_sync[0];
+      fallback_sync         <= {fallback_sync[0], fallback_request};
+      request_sync          <= {request_sync[0], frequency_request};
+      mode_sync[0]          <= trim_mode;
+      mode_sync[1]          <= mode_sync[0];
     end
   end
 
-  assign mode = mode_sync[1];
+  assign mode             = mode_sync[1];
+  assign modulator_dither = modulator_dither_sync[1];
 
   // engine: G = R N by shift and add, R = G / N by the serial divider
   // least significant multiplier bit first, so the adder spans the ratio alone and
-  // the bits shifted out below G's fraction are dropped
-  assign partial      = {1'b0, upper} + (multiplier[0] ? {1'b0, multiplicand} : '0);
+  // the bits shifted out below G's fraction are dropped; each step adds its low
+  // half and then its high half, to keep the carry chain short
+  assign low_sum      = {1'b0, upper[14:0]} + (multiplier[0] ? {1'b0, multiplicand[14:0]} : 16'd0);
+  assign high_sum     = {1'b0, upper[29:15]} + (multiplier[0] ? {1'b0, multiplicand[29:15]} : 16'd0)
+                        + 16'(low_carry);
   assign product_gain = upper[29:1];
-  assign offset_gain  = gain_preset + (gain_preset >> 4) + (gain_preset >> 5);
+  assign offset_gain  = preset_sync[1] + (preset_sync[1] >> 4) + (preset_sync[1] >> 5);
   assign bounded      = quotient < LOWEST ? LOWEST : quotient > HIGHEST ? HIGHEST : quotient;
 
   serial_divider #(
@@ -157,6 +174,9 @@ module dtc_cal #(
       multiplier            <= '0;
       upper                 <= '0;
       steps                 <= '0;
+      upper_half            <= 1'b0;
+      low_held              <= '0;
+      low_carry             <= 1'b0;
       dividend_gain         <= '0;
       divide_start          <= 1'b0;
       gain                  <= GAIN_RESET;
@@ -187,7 +207,7 @@ module dtc_cal #(
               && (offset_pending || (mode == TRIM_PRESET && !read_turn))) begin
             operation      <= LOAD;
             loading_offset <= offset_pending;
-            dividend_gain  <= offset_pending ? offset_gain : gain_preset;
+            dividend_gain  <= offset_pending ? offset_gain : preset_sync[1];
             divide_start  <= 1'b1;
             engine        <= DIVIDE;
           end else begin
@@ -197,15 +217,22 @@ module dtc_cal #(
             multiplier   <= {nint, frac};
             upper        <= '0;
             steps        <= 5'd25;
+            upper_half   <= 1'b0;
             engine       <= MULTIPLY;
           end
         end
 
         MULTIPLY: begin
-          upper      <= partial[RATIO_WIDTH:1];
-          multiplier <= multiplier >> 1;
-          steps      <= steps - 1'b1;
-          if (steps == 1) engine <= COMMIT;
+          upper_half <= !upper_half;
+          if (!upper_half) begin
+            low_held  <= low_sum[14:0];
+            low_carry <= low_sum[15];
+          end else begin
+            upper      <= {high_sum, low_held[14:1]};
+            multiplier <= multiplier >> 1;
+            steps      <= steps - 1'b1;
+            if (steps == 1) engine <= COMMIT;
+          end
         end
 
         // a rescale keeps G across the new ratio, and the modulator takes

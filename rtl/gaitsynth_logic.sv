@@ -28,10 +28,11 @@ module gaitsynth_logic (
   localparam logic [19:0] X_CAL           = 20'h80001;
   localparam int          COUNT_WIDTH     = 12;
 
-  // pump code rule, until the pump's own constants are wired in
-  localparam real PUMP_UNIT   = 0.28e-6;
+  // pump code rule, the constants of the pump's own model: unit current, PFD and pump gain
+  // near lock per ampere, and the loop gain Icp_eff Kvco / N in A Hz/V
+  localparam real PUMP_UNIT   = 0.5e-6;
   localparam real PUMP_GAIN   = 2.0;
-  localparam real PUMP_DESIGN = 1200.0;
+  localparam real PUMP_DESIGN = 2000.0;
 
   logic ref_rst_n;
   logic div_rst_n;
@@ -67,6 +68,7 @@ module gaitsynth_logic (
   logic [14:0]        complement;
   logic [27:0]        gain;
   logic               failed;
+  logic               modulator_dither;
   logic [32:0]        readback;
   logic [1:0]         failed_sync;
   logic [1:0]         bypass_sync;
@@ -232,7 +234,7 @@ module gaitsynth_logic (
     .rst_n         (div_rst_n),
     .nint,
     .frac,
-    .dither_enable,
+    .dither_enable (modulator_dither),
     .p,
     .residue,
     .complement
@@ -244,6 +246,7 @@ module gaitsynth_logic (
     .early,
     .dtc_enable,
     .dither_enable    (code_dither_enable),
+    .modulator_dither_enable (dither_enable),
     .fallback_request,
     .trim_mode,
     .gain_preset,
@@ -254,6 +257,7 @@ module gaitsynth_logic (
     .complement,
     .nint,
     .frac,
+    .modulator_dither,
     .code,
     .bypass,
     .samp_trim,

@@ -208,3 +208,37 @@ def test_mismatch_sample_from_seed_and_header():
         dtc.mismatch_sample({"SIGNOFF_SEED": "3"}, NOMINAL)
     with pytest.raises(MeasureError):
         dtc.mismatch_sample({}, SAMPLE)
+
+
+def test_window_margins_against_the_following_fall():
+    rising = [2e-9, 10e-9, 18e-9]
+    falling = [4.9e-9, 12.9e-9, 20.9e-9]
+    margins = dtc.window_margins(rising, falling, [1.0e-9, 2.5e-9, 0.4e-9])
+    assert margins == pytest.approx([1.9e-9, 0.4e-9, 2.5e-9], abs=1e-15)
+    # a fall before the rising edge belongs to the previous cycle
+    margins = dtc.window_margins([10e-9], [4.9e-9, 12.9e-9], [2.0e-9])
+    assert margins == pytest.approx([0.9e-9], abs=1e-15)
+    with pytest.raises(MeasureError):
+        dtc.window_margins([2e-9, 10e-9], [4.9e-9], [1e-9, 1e-9])
+    with pytest.raises(MeasureError):
+        dtc.window_margins([2e-9], [4.9e-9], [1e-9, 1e-9])
+
+
+def test_table_codes_cover_the_range_once():
+    codes = dtc.table_codes()
+    assert sorted(codes) == list(range(0, dtc.FULL_SCALE, 32)) + [dtc.FULL_SCALE]
+    assert codes != sorted(codes)
+    assert codes == dtc.table_codes()
+
+
+def test_measure_table_sorts_and_averages(monkeypatch):
+    def fake_delays(c, folder, codes):
+        return [500e-12 + code * 1.2e-12 for code in codes]
+    monkeypatch.setattr(dtc, "delays", fake_delays)
+    codes, delays = dtc.measure_table({}, "unused")
+    assert codes == sorted(codes) and codes[0] == 0 and codes[-1] == dtc.FULL_SCALE
+    assert delays[0] == pytest.approx(500e-12)
+    assert delays[-1] == pytest.approx(500e-12 + dtc.FULL_SCALE * 1.2e-12)
+    monkeypatch.setattr(dtc, "delays", lambda c, folder, codes: [1e-9] * (len(codes) - 1))
+    with pytest.raises(MeasureError):
+        dtc.measure_table({}, "unused")

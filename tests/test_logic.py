@@ -13,6 +13,7 @@ _spec.loader.exec_module(logic)
 
 
 CLEAN = """\
+note preset_lock_typ closure to lock pin 2.95 us
 checks = 120
 failures = 0
 done

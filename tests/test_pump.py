@@ -129,3 +129,37 @@ def test_dead_zone_rejects_garbage():
 def test_average_power():
     times = [0.0, 1e-9, 2e-9]
     assert pump.average_power(times, [1e-3, 1e-3, 1e-3], 1.2, 0.0, 2e-9) == pytest.approx(1.2e-3)
+
+
+# gain near lock and code inputs
+
+def test_lock_slope_known_answer():
+    phases = [-10e-12, 0.0, 10e-12]
+    charges = [-0.3e-15, 0.2e-15, 0.7e-15]
+    assert pump.lock_slope(phases, charges, 15e-12) == pytest.approx(50e-6)
+    assert pump.lock_slope(list(reversed(phases)), list(reversed(charges)), 15e-12) == pytest.approx(50e-6)
+
+
+def test_lock_slope_uses_points_near_lock_only():
+    phases = [-50e-12, -10e-12, 0.0, 10e-12, 50e-12]
+    charges = [-5.0e-15, -0.5e-15, 0.0, 0.5e-15, 5.0e-15]
+    assert pump.lock_slope(phases, charges, 15e-12) == pytest.approx(50e-6)
+    assert pump.lock_slope(phases, charges, 60e-12) == pytest.approx(98.08e-6, rel=1e-3)
+
+
+def test_lock_slope_rejects_garbage():
+    with pytest.raises(pump.MeasureError):
+        pump.lock_slope([-10e-12, 10e-12], [-1e-15, 1e-15], 1e-12)
+    with pytest.raises(pump.MeasureError):
+        pump.lock_slope([-10e-12, 10e-12], [1e-15, -1e-15], 15e-12)
+
+
+def test_code_lines_drive_each_bit():
+    lines, pins = pump.code_lines(3, 42)
+    assert pins.split() == [f"icp3_{bit}" for bit in range(7)]
+    high = [line.split()[0] for line in lines if " code_hi " in line]
+    assert high == ["xc3_1", "xc3_3", "xc3_5"]
+    with pytest.raises(ValueError):
+        pump.code_lines(0, 128)
+    with pytest.raises(ValueError):
+        pump.code_lines(0, -1)

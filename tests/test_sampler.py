@@ -211,3 +211,35 @@ def test_worst_delay_needs_a_change():
         sampler.worst_delay([(result(0.1, 1, None), result(0.1, 1, None))])
     with pytest.raises(MeasureError):
         sampler.worst_delay([])
+
+
+# trim
+
+def test_trim_lines_offset_binary():
+    lines, pins = sampler.trim_lines(2, 16)
+    assert pins.split() == [f"trim2_{bit}" for bit in range(5)]
+    assert [line.split()[0] for line in lines if " code_hi " in line] == ["xt2_4"]
+    lines, _ = sampler.trim_lines(0, 5)
+    assert [line.split()[0] for line in lines if " code_hi " in line] == ["xt0_0", "xt0_2"]
+    with pytest.raises(ValueError):
+        sampler.trim_lines(0, 32)
+
+
+def test_trim_steps_known_answer():
+    delays = [100e-12 + 1.5e-12 * code for code in range(32)]
+    steps = sampler.trim_steps(delays)
+    assert len(steps) == 31
+    assert sum(steps) == pytest.approx(46.5e-12)
+    assert min(steps) == pytest.approx(1.5e-12)
+
+
+def test_trim_steps_show_a_reversal():
+    delays = [100e-12 + 1.5e-12 * code for code in range(32)]
+    delays[16] = delays[15] - 0.2e-12
+    assert min(sampler.trim_steps(delays)) == pytest.approx(-0.2e-12)
+    assert min(sampler.trim_steps(list(delays))) < 0
+
+
+def test_trim_steps_need_every_code():
+    with pytest.raises(sampler.MeasureError):
+        sampler.trim_steps([0.0] * 31)

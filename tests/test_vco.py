@@ -170,6 +170,16 @@ def test_usable_settings_sit_in_the_output_range():
     assert vco.usable(table) == [1, 2]
 
 
+def test_reaching_banks_overlap_the_output_range():
+    table = {0: {0.35: 2.0e9, 0.85: 2.7e9}, 8: {0.35: 2.75e9, 0.85: 3.0e9}, 16: {0.35: 3.7e9, 0.85: 4.0e9},
+             24: {0.35: 3.5e9, 0.85: 3.8e9}, 31: {0.35: 3.61e9, 0.85: 3.9e9}}
+    assert vco.reaching(table) == [1, 3]
+    table[7] = {0.35: 2.5e9, 0.85: 2.8e9}
+    assert vco.reaching(table) == [0, 1, 3]
+    with pytest.raises(ValueError):
+        vco.reaching({0: {0.35: 2.0e9}})
+
+
 def test_coarse_step_takes_the_largest_touching_step():
     table = table_of({0: (2.00e9, 2.1e9, 2.20e9), 1: (2.50e9, 2.6e9, 2.70e9), 2: (2.60e9, 2.7e9, 2.75e9),
                       3: (2.70e9, 2.8e9, 2.90e9)})

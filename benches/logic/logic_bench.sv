@@ -6,11 +6,8 @@ module logic_bench;
   localparam real VLO       = 0.35;
   localparam real VMID      = 0.6;
   localparam real VHI       = 0.85;
-  localparam real R1        = 11.0e3;
-  localparam real CTOTAL    = 41.3e-12;
-  localparam real UNIT      = 0.28e-6;
-  localparam real PFD_GAIN  = 2.0;
-  localparam real DESIGN    = 1200.0;
+  localparam real R1        = 6.2e3;
+  localparam real CTOTAL    = 58.4e-12;
   localparam real HIGH_TIME = 3.0;
   localparam real TRIM_STEP = 1.5e-3;
   localparam int  M         = 1 << 20;
@@ -57,6 +54,17 @@ module logic_bench;
   logic        fallback;
 
   gaitsynth_logic dut (.*);
+
+  // pump code rule, from the pump's model through plusargs
+  real UNIT;
+  real PFD_GAIN;
+  real DESIGN;
+
+  initial begin
+    if (!$value$plusargs("unit=%f", UNIT) || !$value$plusargs("pump_gain=%f", PFD_GAIN)
+        || !$value$plusargs("design=%f", DESIGN))
+      $fatal(1, "missing +unit=, +pump_gain= or +design= (pump code rule)");
+  end
 
   // model settings of a case
   real    scale;
@@ -296,8 +304,13 @@ module logic_bench;
   endtask
 
   // ratio word of N
+  // nearest accepted word, so that 22.4 and 28.8 stay inside the range
   function automatic int word(input real n);
-    return int'($floor(n * M + 0.5));
+    int w;
+    w = int'($floor(n * M + 0.5));
+    if (w < 23488103) w = 23488103;
+    if (w > 30198988) w = 30198988;
+    return w;
   endfunction
 
   function automatic real ratio_of(input int w);
@@ -520,6 +533,8 @@ module logic_bench;
     check("vctrl_calibration", v_calibration >= VLO && v_calibration <= VHI,
           $sformatf("N %.4f setting %0d needs %.3f V at x_cal", n, s, v_calibration));
     kvco_n = kvco * 1.0e9 / n;
+    $display("note %s N %.4f setting %0d vctrl %.3f and %.3f V Kvco/N %.1f MHz/V icp %0d", case_name, n, s,
+             v_program, v_calibration, kvco_n / 1.0e6, icp);
     loop_gain = PFD_GAIN * UNIT * 0.95 * icp * kvco_n / DESIGN;
     check("pump_low_units", loop_gain >= 0.9 && loop_gain <= 1.1,
           $sformatf("N %.4f Kvco/N %.1f MHz/V code %0d gives %.3f of design", n, kvco_n / 1e6, icp, loop_gain));
@@ -537,6 +552,7 @@ module logic_bench;
     check("lock", reached, "no lock within 40 us");
     check("lock_time", reached && close_time > 0.0 && lock_time - close_time <= 8000.0,
           $sformatf("closure %.0f ns, pin %.0f ns", close_time, lock_time));
+    if (reached) $display("note %s closure to lock pin %.2f us", case_name, (lock_time - close_time) / 1000.0);
   endtask
 
   // DR-25: div_clk 2% fast never reads as lock
@@ -600,6 +616,7 @@ module logic_bench;
     check("run", reached, "trim did not reach the run state");
     check("no_fallback", !fallback && !dut.failed_sync[1], "fell back");
     check("gain_error", gain_error <= 0.03 && gain_error >= -0.03, $sformatf("gain error %.2f%%", gain_error * 100.0));
+    $display("note %s gain error %.2f%% samp_trim %0d", case_name, gain_error * 100.0, samp_trim);
     check("lock", lock, "pin low at the end");
   endtask
 
@@ -706,8 +723,14 @@ module logic_bench;
         n = 22.4 + step * i;
         case_search(0.76, $sformatf("search_slow_%0d", i), n + 0.013);
         case_search(1.0,  $sformatf("search_typ_%0d", i), n + 0.147);
-        case_search(1.34, $sformatf("search_fast_%0d", i), n + 0.281 > 28.8 ? 28.8 : n + 0.281);
+        case_search(1.34, $sformatf("search_fast_%0d", i), n + 0.281);
       end
+      case_search(0.76, "search_slow_lowest", 22.4);
+      case_search(0.76, "search_slow_highest", 28.8);
+      case_search(1.0,  "search_typ_lowest", 22.4);
+      case_search(1.0,  "search_typ_highest", 28.8);
+      case_search(1.34, "search_fast_lowest", 22.4);
+      case_search(1.34, "search_fast_highest", 28.8);
     end
 
     if (which == "all" || which == "lock") begin

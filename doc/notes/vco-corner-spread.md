@@ -44,7 +44,9 @@ Three sizings of the bank were run before the bench, as single-band runs at the 
 | bank current 3.5 uA a unit, fine current a fifth | 2.654 GHz | 3.635 GHz | 13.9% | 7.4% |
 | as the second, fine current a quarter with 13 kohm source resistors and own wells | 2.595 GHz | 3.732 GHz | | 13.2% |
 
-In the first sizing the bank step of 16.2% was more than the span of the bands (6.7%) and the fine range (6.7%) together, so adjacent banks left a gap. In the second the fine range stayed at 7.4% against the 9 to 10% that the fine margin needs, though the fine current had doubled. The pair shared one well and had 26 kohm in its sources, which by hand estimate puts its common source near 1.45 V at 0.85 V, more than the fine current source leaves. Own wells and 13 kohm gave 13.2%. The third sizing is the one in the netlist.
+In the first sizing the bank step of 16.2% was more than the span of the bands (6.7%) and the fine range (6.7%) together, so adjacent banks left a gap. In the second the fine range stayed at 7.4% against the 9 to 10% that the fine margin needs, though the fine current had doubled. The pair shared one well and had 26 kohm in its sources, which by hand estimate puts its common source near 1.45 V at 0.85 V, more than the fine current source leaves. Own wells and 13 kohm gave 13.2%.
+
+At the slow corner the third sizing still had too little fine range in its upper banks, where the fine current is largest: setting 48 gave 3.181, 3.286 and 3.348 GHz at 0.35, 0.6 and 0.85 V, halves of 3.2% and 1.9% against about 3.7% needed. A fourth sizing with a 4u/0.5u pair and 9 kohm source resistors gave 3.146, 3.310 and 3.448 GHz (halves of 5.0% and 4.2%), and 1.832, 2.000 and 2.166 GHz at setting 0 at typical. The fourth sizing is the one in the netlist.
 
 ## Temperature drift of the first ring
 

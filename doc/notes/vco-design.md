@@ -2,7 +2,7 @@
 
 ring_vco is a three-stage differential ring of npn13G2 pairs (two emitters each) on vdd_osc. Each output node has a 1.7 kohm rppd resistor to vdd_osc in parallel with a PMOS load (24u/0.26u), a 55 fF cap_cmim, 8 fF of estimated wire and the capacitor bank. A replica half stage with a seventh of the tail current and a seventh of the load sets the PMOS gate (vbp) through an amplifier, so that the drop at full tail current stays at the swing reference below vdd_osc. The load conductance then follows the tail current and the frequency rises with it.
 
-Each tail carries 4.7 times the current of the tail reference (xn_tref). That current is the coarse current plus the part of the fine current that vctrl steers into it. The coarse current is 47.5 uA from ibias, plus 3.5, 7 and 14 uA switched by bank0 to bank2 and about 0.7, 1.4 and 2.7 uA switched by b0 to b2. The switches are NMOS devices in series with the NMOS mirror units, so the 1.2 V bits turn them fully on. A quarter of the coarse current feeds a PMOS pair with 13 kohm source resistors and wells of their own. One gate is vctrl and the other a 0.6 V reference from ibias and rppd, so a rising vctrl steers more of it into the tail reference.
+Each tail carries 4.7 times the current of the tail reference (xn_tref). That current is the coarse current plus the part of the fine current that vctrl steers into it. The coarse current is 47.5 uA from ibias, plus 3.5, 7 and 14 uA switched by bank0 to bank2 and about 0.7, 1.4 and 2.7 uA switched by b0 to b2. The switches are NMOS devices in series with the NMOS mirror units, so the 1.2 V bits turn them fully on. A quarter of the coarse current feeds a PMOS pair (4u/0.5u) with 9 kohm source resistors and wells of their own. One gate is vctrl and the other a 0.6 V reference from ibias and rppd, so a rising vctrl steers more of it into the tail reference.
 
 Every ring node carries three bank capacitors (3u, 4.3u and 6.1u square cap_cmim, about 14, 28 and 57 fF), each to vss through an NMOS switch of 2u, 4u or 8u. The switches are driven by inverters on vdd_osc, so a bank bit at 1.2 V turns its capacitors off and the switch gates see the full 1.5 V when on. A set bank bit both removes capacitance and adds tail current, which makes the eight bank steps close to equal in ratio (12 to 14% at typical).
 
@@ -35,7 +35,7 @@ The coarse setting is s = 8 bank + band, from 0 to 63. The bank steps are larger
 | vco_buf | inp, inn | from ring_vco outp, outn |
 | vco_buf | outp, outn | to div23 and out_buf, common mode near 0.73 V |
 
-The vctrl pin is the gate of one 2u/0.5u PMOS, about 5 fF, before the wire to the filter.
+The vctrl pin is the gate of one 4u/0.5u PMOS, about 10 fF, before the wire to the filter.
 
 ## Testbench
 
@@ -45,10 +45,11 @@ Each run holds one bank and steps the band from 0 to 7 in segments of 10 ns afte
 
 | Runs | vctrl (V) | Temperature |
 |---|---|---|
-| every bank | 0.85, then 0.35 and 0.6 | corner |
+| every bank | 0.85, then 0.35 | corner |
+| every bank with a setting whose fine range overlaps 2.8 to 3.6 GHz | 0.6 | corner |
 | the banks of the settings whose 0.6 V frequency lies nearest 2.8, 3.5625 and 3.6 GHz | 0.6 | -40 and 125 C (the corner's own run serves at its own temperature) |
 
-The bench prints the tuning table (f at 0.35, 0.6 and 0.85 V for every setting) and writes it as tuning.csv with the plot. The figures are:
+The bench prints the tuning table (f at 0.35, 0.6 and 0.85 V for every setting, with a dash where the middle was not run) and writes it as tuning.csv with the plot. The figures are:
 
 | Figure | Meaning |
 |---|---|

@@ -13,3 +13,5 @@ The swing reference is now 12.6 kohm of rppd in series with 4.6 kohm of rhigh. T
 These were single-band runs at the typical process and supply (schematic, estimated wire loads). The first row is an earlier sizing of the new ring, with larger bank currents and half the fine current. The sensitivity of the frequency to the reference's coefficient is about 0.76, so the rhigh share was raised in two steps.
 
 rhigh spreads more than rppd (1020 to 1700 ohm a square against 234 to 286), so a quarter of rhigh widens the corner spread by about 3% each way. The lowest setting at the fast corner and the highest at the slow corner were rechecked with it in place.
+
+At the other corners the same reference gives -0.45% at slow (setting 48, 3.29 GHz) and -6.5% at fast (setting 16, 3.65 GHz). The fast corner still misses, and its attempts are kept in the band_drift record.
