@@ -3,7 +3,7 @@ CONFIG := signoff/gaitsynth.toml
 
 .PHONY: all test signoff pending loop-full loop-behavioural plots crossings clean
 
-all: cosim
+all: cosim logic
 
 include rtl/Makefile.inc
 

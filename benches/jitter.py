@@ -1,6 +1,7 @@
 import os
 import re
 import sys
+from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
@@ -266,6 +267,18 @@ def ring_noise_run(c, folder, setting, bias):
 
 # pump
 
+def pump_setting(kvco, ratio):
+    """Pump code from the oscillator gain, held at full scale below the code's range as the
+    logic's own code is, and the loop gain that it gives."""
+    try:
+        code = pump_code.pump_code(kvco, ratio)
+    except ValueError:
+        if not kvco / ratio < pump_code.KVCO_PER_N_MIN:
+            raise
+        code = pump_code.CODE_MAX
+    return code, pump_code.loop_gain(code, kvco, ratio)
+
+
 def pump_lines(c, code):
     vdd = c["vdd"]
     pins = subckt_pins(c["netlist"], "cpump")
@@ -356,13 +369,13 @@ def pump_noise_run(c, folder, code):
 
 # deterministic residue
 
-def residue_runs(c, folder, nint, x):
+def residue_runs(c, folder, nint, x, kvco, loop_gain):
     measured_dtc = spur_bench.measure_dtc(c, folder)
     spice.figure("dtc_inl_ps", float(np.abs(measured_dtc.delay - replay.Dtc.linear(
         measured_dtc.lsb, measured_dtc.delay[0]).delay).max()) * 1e12)
-    loop = replay.Loop(nint=nint, x=x)
+    loop = replay.Loop(nint=nint, x=x, kvco=kvco, loop_gain=loop_gain)
     on = replay.spur_run(loop, measured_dtc, REPLAY_CYCLES, settle_cycles=REPLAY_SETTLE)
-    fallback = replay.run(replay.Loop(nint=nint, x=x, dtc_enable=False), measured_dtc,
+    fallback = replay.run(replace(loop, dtc_enable=False), measured_dtc,
                           REPLAY_SETTLE + REPLAY_CYCLES, record_from=REPLAY_SETTLE)
     return on.phase, fallback.phase
 
@@ -380,7 +393,7 @@ def plot(path, f, sources, fvco):
     axis.set_ylim(-170, -60)
     axis.set_xlabel("offset (Hz)")
     axis.set_ylabel("L(f) (dBc/Hz)")
-    axis.set_title(f"Estimated phase noise by source, slow corner, {fvco / 1e9:.3f} GHz, DTC on", fontsize=10)
+    axis.set_title(f"Estimated phase noise by source, slow corner, {fvco / 1e9:.4f} GHz", fontsize=10)
     axis.grid(True, which="both", alpha=0.3)
     axis.legend(fontsize=7, loc="upper right")
     figure.text(0.01, 0.01, "estimate: ISF from charge kicks and .noise at frozen bias points (schematic)",
@@ -422,11 +435,11 @@ def main():
     spice.figure("ring_1mhz_dbc_hz", float(10 * np.log10(np.interp(1e6, f, free_ring) / 2)))
 
     # loop at this corner
-    code = pump_code.pump_code(kvco, ratio)
-    loop_gain = pump_code.loop_gain(code, kvco, ratio)
+    code, loop_gain = pump_setting(kvco, ratio)
     icp_eff = loop_gain * ratio / kvco
     lf = loopgain.ADOPTED
     spice.figure("icp_code", code)
+    spice.figure("loop_gain_pct", 100 * loop_gain / pump_code.DESIGN_GAIN)
     spice.figure("crossover_mhz", loopgain.crossover(1.0, loop_gain, 1.0, *lf) / 1e6)
 
     reset = pump_reset_run(c, folder, code)
@@ -435,9 +448,11 @@ def main():
         raise MeasureError("pump and ring spectra differ in their frequencies")
     spice.figure("pump_on_ps", reset * 1e12)
 
-    fvco = f0
+    # the ring runs at its setting's own frequency, and its timing noise is kept when it is
+    # scaled to the loop's output frequency
+    fvco = ratio / TREF
     sources = {
-        "ring": free_ring * noise.highpass(f, loop_gain, lf),
+        "ring": free_ring * (fvco / f0) ** 2 * noise.highpass(f, loop_gain, lf),
         "pump": noise.timing_to_phase(f, noise.pump_timing_psd(pump_psd, reset / TREF, icp_eff), fvco, loop_gain, lf),
     }
     sources.update({f"filter {name}": psd for name, psd in
@@ -451,7 +466,7 @@ def main():
     spice.figure("random_ps", noise.jitter_s(random, fvco) * 1e12)
 
     # deterministic residue of a noiseless replay, DTC on and bypassed
-    on_phase, fallback_phase = residue_runs(c, folder / "dtc", nint, x)
+    on_phase, fallback_phase = residue_runs(c, folder / "dtc", nint, x, kvco, loop_gain)
     residue_on = noise.record_variance(on_phase)
     residue_fallback = noise.record_variance(fallback_phase)
     spice.figure("residue_on_ps", noise.jitter_s(residue_on, fvco) * 1e12)

@@ -1,8 +1,4 @@
-"""Self-checking bench of the logic on a reference-rate loop model, and its reset test.
-
-Both run in Icarus Verilog. Each failed check of the logic bench is printed by name,
-then the figures failures and unknown_outputs.
-"""
+"""Logic bench on a reference-rate model of the loop, and the reset test of the logic, in Icarus."""
 
 import argparse
 import importlib.util

@@ -35,9 +35,6 @@ LOCK_WINDOW = 32
 CHECK_CYCLES = 10
 PROBE_TIMES = [1.5 * TREF, 3 * TREF]
 SIGN_DEADBAND = 2e-12
-ICP_UNIT = 12.5e-6
-ICP_DESIGN = 50e-6
-KVCO_DESIGN = 24e6 * RATIO
 TRIM_CENTRE = 16
 VCTRL_LOW, VCTRL_HIGH = 0.35, 0.85
 BAND_VCTRL = 0.6
@@ -47,8 +44,9 @@ FIT_TIME = 12e-9
 FIT_SKIP = 4e-9
 # the search only ranks settings, so its runs are half as long; the period still
 # drifts by about 0.5% between 2 and 10 ns while the ring's bias settles
-SEARCH_TIME = 6e-9
+SEARCH_TIME = 7e-9
 SEARCH_SKIP = 2e-9
+SEARCH_CYCLES = 5
 REF_EDGE = 50e-12
 REF_SOURCE_OHMS = 50
 LOGIC_DELAY = 20e-12
@@ -303,45 +301,14 @@ def subckt_ports(text, name):
 
 
 def block_ports(text):
-    """Pins of the blocks whose headers grow, as the netlist defines them.
-
-    A block may still have its first header, a leading part of the full pin list
-    in order; any other pin list can't be wired.
-    """
+    """Pins of the blocks that the wiring sets, checked against the netlist of the run."""
     ports = {}
     for name, full in FULL_PORTS.items():
         found = subckt_ports(text, name)
-        if found != [pin for pin in full if pin in found] or any(pin not in full for pin in found):
-            raise MeasureError(f"{name} has the pins {' '.join(found)}, which the wiring does not know")
+        if found != full:
+            raise MeasureError(f"{name} has the pins {' '.join(found)}, the wiring expects {' '.join(full)}")
         ports[name] = found
     return ports
-
-
-def rewire(text, ports):
-    """Instances of the blocks in ports cut to the pins that each block has."""
-    lines = []
-    for line in text.splitlines():
-        words = line.split()
-        if len(words) > 2 and words[0].lower().startswith("x") and words[-1].lower() in ports:
-            full = FULL_PORTS[words[-1].lower()]
-            if len(words) - 2 != len(full):
-                raise MeasureError(f"{words[0]} has {len(words) - 2} nets, {words[-1]} has {len(full)} pins in full")
-            nets = dict(zip(full, words[1:-1]))
-            line = " ".join([words[0]] + [nets[pin] for pin in ports[words[-1].lower()]] + [words[-1]])
-        lines.append(line)
-    return "\n".join(lines) + "\n"
-
-
-def wiring(c, folder, names):
-    """Include lines of the wiring files, adapted to the block headers of the run."""
-    folder = Path(folder).resolve()
-    folder.mkdir(parents=True, exist_ok=True)
-    lines = []
-    for name in names:
-        target = folder / f"{name}.spice"
-        target.write_text(rewire((ROOT / "circuits" / f"{name}.spice").read_text(), c["ports"]))
-        lines.append(f".include {target}")
-    return "\n".join(lines)
 
 
 # decks
@@ -412,32 +379,20 @@ alogic [d_div_clk d_rst_n d_early] [{" ".join(f"d_{name}" for name in LOGIC_OUTP
     return lines
 
 
-def pump_code(kvco):
-    """Code of the first 4-bit pump that holds Icp Kvco / N at its design value."""
-    if not kvco > 0:
-        raise MeasureError(f"oscillator gain {kvco:g} Hz/V is not positive")
-    return int(min(15, max(0, round(ICP_DESIGN * KVCO_DESIGN / kvco / ICP_UNIT) - 1)))
+def pump_setting(kvco):
+    """Pump code for the measured Kvco at the bench's ratio."""
+    from model.pump_code import pump_code
 
-
-def pump_setting(c, kvco):
-    """Pump code for the measured Kvco, by the code rule of the pump in the netlist."""
-    if "icp6" not in c["ports"]["cpump"]:
-        return pump_code(kvco)
     try:
-        from model.pump_code import pump_code as code_rule
-    except ImportError as error:
-        raise MeasureError(f"the 7-bit pump needs model/pump_code.py: {error}")
-    try:
-        return int(code_rule(kvco, RATIO))
+        return int(pump_code(kvco, RATIO))
     except ValueError as error:
         raise MeasureError(f"no pump code for Kvco {kvco / 1e9:.3f} GHz/V: {error}")
 
 
-def setting_bits(c, setting):
+def setting_bits(setting):
     """Band and bank bits of a coarse setting s = 8 bank + band."""
-    banks = 8 if "bank0" in c["ports"]["ring_vco"] else 1
-    if not 0 <= setting < 8 * banks:
-        raise MeasureError(f"coarse setting {setting} outside 0 to {8 * banks - 1}")
+    if not 0 <= setting < 64:
+        raise MeasureError(f"coarse setting {setting} outside 0 to 63")
     bits = {f"b{i}": (setting >> i) & 1 for i in range(3)}
     bits.update({f"bank{i}": (setting >> (3 + i)) & 1 for i in range(3)})
     return bits
@@ -451,7 +406,7 @@ def fixed_controls(c, setting):
         settings.update({f"icp{i}": (c["icp_code"] >> i) & 1 for i in range(7)})
         settings.update({f"trim{i}": (TRIM_CENTRE >> i) & 1 for i in range(5)})
     if setting is not None:
-        settings.update(setting_bits(c, setting))
+        settings.update(setting_bits(setting))
     return "\n".join(f"vset_{name} l_{name} 0 {vdd * value}" for name, value in settings.items())
 
 
@@ -469,7 +424,7 @@ def reference_source(c, edges, stop):
 def oscillator_fit_deck(c, setting, vctrl, stop):
     """The oscillator with its real loads: vco_buf, the divider and out_buf."""
     vdd = c["vdd"]
-    bits = [f"b{i}" for i in range(3)] + [pin for pin in c["ports"]["ring_vco"] if pin.startswith("bank")]
+    bits = [f"b{i}" for i in range(3)] + [f"bank{i}" for i in range(3)]
     nets = {"vdd_osc": "vdd_osc", "vss": "0", "vctrl": "vctrl", "ibias": "ib_vco", "outp": "ring_p", "outn": "ring_n"}
     nets.update({bit: bit for bit in bits})
     lines = [f"* oscillator fit, coarse setting {setting}", spice.includes(c),
@@ -484,7 +439,7 @@ def oscillator_fit_deck(c, setting, vctrl, stop):
     lines += [f"xb_p{i} p{i} l_p{i} vdd 0 sg13g2_buf_2" for i in range(4)]
     lines += [
         "xcp_load ib_cp ib_cp 0 0 sg13_lv_nmos w=1u l=2u",
-        "xvco " + " ".join(nets[pin] for pin in c["ports"]["ring_vco"]) + " ring_vco",
+        "xvco " + " ".join(nets[pin] for pin in FULL_PORTS["ring_vco"]) + " ring_vco",
         "xvbuf vdd_osc 0 ib_buf ring_p ring_n cml_p cml_n vco_buf",
         "xdiv vdd 0 cml_p cml_n p0 p1 p2 p3 div_clk divider",
         "xout vdd 0 cml_p cml_n clk_out out_buf",
@@ -496,27 +451,27 @@ def oscillator_fit_deck(c, setting, vctrl, stop):
     return "\n".join(lines)
 
 
-def frequency(times, values, skip):
+def frequency(times, values, skip, cycles=10):
     rising = crossings(times, values, 0.0, +1)
     rising = rising[rising > skip]
-    if rising.size < 10:
+    if rising.size < cycles:
         raise MeasureError(f"{rising.size} oscillator cycles after {skip:g} s, too few to measure")
     return (rising.size - 1) / (rising[-1] - rising[0])
 
 
-def oscillator_frequency(c, setting, vctrl, name, folder, stop=FIT_TIME, skip=FIT_SKIP):
+def oscillator_frequency(c, setting, vctrl, name, folder, stop=FIT_TIME, skip=FIT_SKIP, cycles=10):
     spice.run(oscillator_fit_deck(c, setting, vctrl, stop), name, folder)
     t, v = np.array(spice.read_table(Path(folder) / "fit.txt", 2)).T
-    return frequency(t, v, skip)
+    return frequency(t, v, skip, cycles)
 
 
 def measure_oscillator(c, folder):
     """Coarse setting for the target frequency and the fitted tuning curve there."""
     folder = Path(folder)
-    banks = 8 if "bank0" in c["ports"]["ring_vco"] else 1
     setting, at_middle = coarse_search(
-        lambda s: oscillator_frequency(c, s, BAND_VCTRL, f"setting{s}", folder, SEARCH_TIME, SEARCH_SKIP),
-        FTARGET, banks)
+        lambda s: oscillator_frequency(c, s, BAND_VCTRL, f"setting{s}", folder, SEARCH_TIME, SEARCH_SKIP,
+                                       SEARCH_CYCLES),
+        FTARGET, 8)
 
     # one deck a point, since several bias cells in one deck defeat the operating point
     measured = [oscillator_frequency(c, setting, vctrl, f"tuning{k}", folder) for k, vctrl in enumerate(FIT_VCTRL)]
@@ -551,7 +506,7 @@ def settling_deck(c, fit, dtc_fit, psi0, stop):
 {spice.includes(c)}
 .include {ROOT}/benches/behavioural.spice
 .include {ROOT}/circuits/ref_buf.spice
-{wiring(c, c['dir_settle'], ['phase_path'])}
+.include {ROOT}/circuits/phase_path.spice
 .param vdd={vdd}
 
 vdd vdd 0 {vdd}
@@ -639,8 +594,9 @@ def top_deck(c, setting, vctrl, ref_edges, stop, folder, saves):
     return f"""* whole synthesizer on transistors
 {spice.includes(c)}
 .include {ROOT}/circuits/ref_buf.spice
+.include {ROOT}/circuits/phase_path.spice
 .include {ROOT}/circuits/divider.spice
-{wiring(c, folder, ['phase_path', 'pll_top'])}
+.include {ROOT}/circuits/pll_top.spice
 .param vdd={vdd}
 
 vdd vdd 0 {vdd}
@@ -788,10 +744,7 @@ def prepare(c):
     base = Path(c["dir"])
     c["dir_settle"] = base / "settle"
     c["dir_top"] = base / "top"
-    c["ports"] = block_ports(Path(c["netlist"]).read_text())
-    spice.figure("coarse_settings", 64 if "bank0" in c["ports"]["ring_vco"] else 8)
-    spice.figure("pump_code_bits", 7 if "icp6" in c["ports"]["cpump"] else 4)
-    spice.figure("sampler_trim_bits", 5 if "trim4" in c["ports"]["bb_sampler"] else 0)
+    block_ports(Path(c["netlist"]).read_text())
 
     oscillator = measure_oscillator(c, base / "oscillator")
     for setting, value in sorted(oscillator["settings"].items()):
@@ -799,7 +752,7 @@ def prepare(c):
     spice.figure("setting", oscillator["setting"])
     spice.figure("vctrl_preset", oscillator["preset"])
     spice.figure("kvco_mhz_per_v", oscillator["kvco"] / 1e6)
-    c["icp_code"] = pump_setting(c, oscillator["kvco"])
+    c["icp_code"] = pump_setting(oscillator["kvco"])
     spice.figure("icp_code", c["icp_code"])
 
     dtc_fit = measure_dtc(c, base / "dtc")
@@ -812,6 +765,31 @@ def prepare(c):
     c["ref_delay"] = measure_ref_delay(c, base / "reference")
     spice.figure("ref_delay_ps", c["ref_delay"] * 1e12)
     return oscillator, dtc_fit
+
+
+def model_response(c, oscillator, step, cycles, folder):
+    """Phase-error response of the behavioural model to a phase step.
+
+    The oscillator fit and pump code are this bench's own; the pump's charge curve,
+    the filter and the DTC table come from the model's fits at this corner.
+    """
+    from model import fit, loop_model
+
+    folder = Path(folder)
+    nint, frac, ratio = fit.ratio()
+    lf = fit.measure_filter(c, folder / "filter")
+    params = {
+        "ratio": ratio, "nint": nint, "frac": frac,
+        "oscillator": {key: oscillator[key] for key in ("f0", "k1", "k2", "vfit", "preset", "kvco", "setting")}
+        | {"cpin": 0.0},
+        "pump": fit.measure_pump(c, folder / "pump", c["icp_code"], oscillator["preset"]),
+        "filter": {"r1": lf.r1, "c1": lf.c1, "c2": lf.c2, "r3": lf.r3, "c3": lf.c3},
+        "dtc": fit.measure_dtc(c, folder / "dtc"),
+        # the sampler only steers the gain trim, which the step response leaves off
+        "sampler": {"offset": 0.0},
+        "force_levels": tuple(fit.FORCE_LEVELS.values()),
+    }
+    return loop_model.phase_step_response(params, step, cycles, folder / "run")
 
 
 def plot(settled, path):
@@ -838,13 +816,29 @@ def cpu_seconds():
     return usage.ru_utime + usage.ru_stime
 
 
+def compare_with_model(c, oscillator, settled):
+    """Agreement of the model with the settling run, printed as agreement_pct.
+
+    A failure of the model leaves out this figure alone, so that the row
+    model_agreement fails as not measured while the transistor rows keep theirs.
+    """
+    before = cpu_seconds()
+    try:
+        # the step is the settling run's own first error, which the reset leaves near PHASE_STEP
+        transistor = settled["errors"] - settled["mean"]
+        response = model_response(c, oscillator, transistor[0], transistor.size, Path(c["dir"]) / "model")
+        spice.figure("agreement_pct", agreement(transistor, response, transistor[0]))
+    except Exception as error:  # noqa: BLE001
+        print(f"no model agreement: {type(error).__name__}: {error}", file=sys.stderr)
+    spice.figure("model_cpu_s", cpu_seconds() - before)
+
+
 def main():
     c = spice.corner()
     oscillator, dtc_fit = prepare(c)
-    measured_cpu = cpu_seconds()
+    start_cpu = cpu_seconds()
 
     settled = settling_run(c, oscillator, dtc_fit)
-    settle_cpu = cpu_seconds() - measured_cpu
     plot(settled, Path(c["dir"]) / "lock.png")
     spice.figure("initial_error_ps", (settled["errors"][0] - settled["mean"]) * 1e12)
     spice.figure("settled_mean_ps", settled["mean"] * 1e12)
@@ -853,8 +847,12 @@ def main():
     spice.figure("settle_sign_errors", settled["sign_errors"])
     spice.figure("settle_judged_cycles", settled["judged"])
     spice.figure("vctrl_settled", settled["vctrl_end"])
-    spice.figure("settle_cpu_s", settle_cpu)
+    spice.figure("lock_error_ps", settled["spread"] * 1e12)
+    spice.figure("settle_cpu_s", cpu_seconds() - start_cpu)
 
+    compare_with_model(c, oscillator, settled)
+
+    start_cpu = cpu_seconds()
     cycles = transistor_run(c, oscillator["setting"], settled["vctrl_end"], settled["mean"], c["ref_delay"],
                             CHECK_CYCLES, lock_point=settled["lock_point"])
     spice.figure("first_fall_ns", cycles["first_fall"] * 1e9)
@@ -865,9 +863,7 @@ def main():
     spice.figure("check_sign_errors", cycles["wrong_sign"])
     spice.figure("check_judged_cycles", cycles["judged"])
     spice.figure("check_error_max_ps", float(np.max(np.abs(cycles["errors"] - settled["mean"]))) * 1e12)
-    spice.figure("check_cpu_s", cpu_seconds() - measured_cpu - settle_cpu)
-
-    spice.figure("lock_error_ps", settled["spread"] * 1e12)
+    spice.figure("check_cpu_s", cpu_seconds() - start_cpu)
     spice.figure("cycle_errors", cycles["wrong_count"] + cycles["wrong_sign"])
     spice.figure("power_mw", cycles["power"] * 1e3)
     spice.figure("cpu_s", cpu_seconds())

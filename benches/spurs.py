@@ -53,8 +53,8 @@ def measure_loop(c, folder, nint, x):
     kvco = (jitter.frequency_run(c, folder, setting, jitter.VMID + jitter.KVCO_STEP) - f0) / jitter.KVCO_STEP
     if not kvco > 0:
         raise MeasureError(f"oscillator gain {kvco:g} Hz/V is not positive")
-    code = pump_code.pump_code(kvco, ratio)
-    return setting, kvco, code, pump_code.loop_gain(code, kvco, ratio)
+    code, loop_gain = jitter.pump_setting(kvco, ratio)
+    return setting, kvco, code, loop_gain
 
 
 def cpu_seconds():
@@ -77,6 +77,7 @@ def main():
     spice.figure("ring_setting", setting)
     spice.figure("kvco_mhz_per_v", kvco / 1e6)
     spice.figure("icp_code", code)
+    spice.figure("loop_gain_pct", 100 * loop_gain / pump_code.DESIGN_GAIN)
     loop = replay.Loop(nint=nint, x=x, kvco=kvco, loop_gain=loop_gain)
 
     result = replay.spur_run(loop, measured, RECORD, TRIM_CYCLES, SETTLE_CYCLES)

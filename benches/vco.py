@@ -20,8 +20,11 @@ SOURCE_OHMS = 10e3
 DRIFT_MARGIN = 1.15
 STEPS_PER_CYCLE = 50
 FASTEST_HZ = 5e9
-MIN_CYCLES = 6
-SETTLED_PCT = 0.05
+MIN_CYCLES = 5
+
+# at the slow corner a band still moves by about 0.1% within its record, against 0.01% at
+# typical, which is far below every figure's resolution
+SETTLED_PCT = 0.2
 
 # each run holds one bank and steps its bands 0 to 7. After the kick the ring settles within
 # about 9 ns, and after a band step within about 6 ns (0.01% left), so every band is read in

@@ -15,21 +15,23 @@ xc3 d vss cap_cmim w=4.4u l=4.4u $ 29 fF, slows the ref_buf inv_4 edge to the dt
 * Each unit is an nmos whose gate sits on clkb and whose source and drain follow the inverted bit.
 * With the bit set the channel inverts while clkb falls from vdd to the next stage's threshold and
 * slows that edge, with the bit clear the channel stays off, so a higher code delays the ramp.
+* The channel charge flows out through the control inverter, so each inverter grows with its
+* group. With inv_1 on all five, the step from code 15 to 16 was a twentieth of the others.
 xt_0 trim0_n trim0 vdd vss sg13g2_inv_1 $ static control, smallest cell
 xt_1 trim1_n trim1 vdd vss sg13g2_inv_1
-xt_2 trim2_n trim2 vdd vss sg13g2_inv_1
-xt_3 trim3_n trim3 vdd vss sg13g2_inv_1
-xt_4 trim4_n trim4 vdd vss sg13g2_inv_1
-xu_0 trim0_n clkb trim0_n vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ one unit, about 1.5 ps
-xu_1 trim1_n clkb trim1_n vss sg13_lv_nmos w=1u l=0.13u ng=2 as=0.34p ad=0.34p ps=3.36u pd=3.36u $ 2 units
-xu_2 trim2_n clkb trim2_n vss sg13_lv_nmos w=2u l=0.13u ng=4 as=0.51p ad=0.51p ps=5.04u pd=5.04u $ 4 units
-xu_3 trim3_n clkb trim3_n vss sg13_lv_nmos w=4u l=0.13u ng=8 as=0.85p ad=0.85p ps=8.4u pd=8.4u $ 8 units
-xu_4 trim4_n clkb trim4_n vss sg13_lv_nmos w=8u l=0.13u ng=16 as=1.53p ad=1.53p ps=15.1u pd=15.1u $ 16 units
+xt_2 trim2_n trim2 vdd vss sg13g2_inv_2 $ two units a drive strength from here up
+xt_3 trim3_n trim3 vdd vss sg13g2_inv_4
+xt_4 trim4_n trim4 vdd vss sg13g2_inv_8
+xu_0 trim0_n clkb trim0_n vss sg13_lv_nmos w=0.5u l=0.26u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ one unit, about 1.5 ps
+xu_1 trim1_n clkb trim1_n vss sg13_lv_nmos w=1u l=0.26u ng=2 as=0.34p ad=0.34p ps=3.36u pd=3.36u $ 2 units
+xu_2 trim2_n clkb trim2_n vss sg13_lv_nmos w=2u l=0.26u ng=4 as=0.51p ad=0.51p ps=5.04u pd=5.04u $ 4 units
+xu_3 trim3_n clkb trim3_n vss sg13_lv_nmos w=4u l=0.26u ng=8 as=0.85p ad=0.85p ps=8.4u pd=8.4u $ 8 units
+xu_4 trim4_n clkb trim4_n vss sg13_lv_nmos w=8u l=0.26u ng=16 as=1.53p ad=1.53p ps=15.1u pd=15.1u $ 16 units
 
 * replica of the trim at code 16
 * db carries the same array with its controls tied, so code 16 leaves the two paths equal.
-xr_4 vss db vss vss sg13_lv_nmos w=8u l=0.13u ng=16 as=1.53p ad=1.53p ps=15.1u pd=15.1u $ the MSB, always on
-xr_0 vdd db vdd vss sg13_lv_nmos w=7.5u l=0.13u ng=15 as=1.36p ad=1.36p ps=13.4u pd=13.4u $ the LSBs, always off
+xr_4 vss db vss vss sg13_lv_nmos w=8u l=0.26u ng=16 as=1.53p ad=1.53p ps=15.1u pd=15.1u $ the MSB, always on
+xr_0 vdd db vdd vss sg13_lv_nmos w=7.5u l=0.26u ng=15 as=1.36p ad=1.36p ps=13.4u pd=13.4u $ the LSBs, always off
 
 * ramps
 * Both edges become slow ramps of about 250 ps (20 to 80%), and the sense amplifier compares the two ramps

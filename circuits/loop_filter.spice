@@ -2,18 +2,18 @@
 .subckt loop_filter vdd vss vcp vctrl force0 force1 vlo vmid vhi
 
 * zero
-xr_1 vcp zero vss rppd w=2u l=47.7u $ 6.2 kohm
-xc_1a zero vss cap_cmim w=96.6u l=96.6u $ C1 is 56 pF in four plates
-xc_1b zero vss cap_cmim w=96.6u l=96.6u
-xc_1c zero vss cap_cmim w=96.6u l=96.6u
-xc_1d zero vss cap_cmim w=96.6u l=96.6u
+xr_1 vcp zero vss rppd w=2u l=38.15u $ 4.96 kohm
+xc_1a zero vss cap_cmim w=108u l=108u $ C1 is 70 pF in four plates
+xc_1b zero vss cap_cmim w=108u l=108u
+xc_1c zero vss cap_cmim w=108u l=108u
+xc_1d zero vss cap_cmim w=108u l=108u
 
 * ripple
-xc_2 vcp vss cap_cmim w=34.6u l=34.6u $ 1.8 pF
+xc_2 vcp vss cap_cmim w=38.73u l=38.73u $ 2.25 pF
 
 * third pole
-xr_3 vcp vctrl vss rppd w=2u l=38.5u $ 5 kohm
-xc_3 vctrl vss cap_cmim w=19.75u l=19.75u $ 0.585 pF, so C3 is 0.6 pF with the 15 fF ring pin and its route
+xr_3 vcp vctrl vss rppd w=2u l=30.77u $ 4 kohm
+xc_3 vctrl vss cap_cmim w=22.14u l=22.14u $ 0.735 pF, so C3 is 0.75 pF with the 15 fF ring pin and its route
 cw_vcp vcp vss 10f $ wire to the pump
 
 * force decoder

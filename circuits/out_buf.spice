@@ -4,22 +4,31 @@
 * tail reference
 xr1 vdd nbias vss rppd w=1u l=42u $ about 11 kohm, 65 uA into the diode at typical
 xm1 nbias nbias vss vss sg13_lv_nmos w=4u l=0.26u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ diode, twice the minimum length for a steady mirror ratio
-xm2 tail nbias vss vss sg13_lv_nmos w=20u l=0.26u as=6.8p ad=6.8p ps=40.68u pd=40.68u $ five times the diode (360 uA), 0.09 V or more across it at slow process and -40 C
+xm2 tail nbias vss vss sg13_lv_nmos w=20u l=0.26u as=6.8p ad=6.8p ps=40.68u pd=40.68u $ five times the diode (360 uA)
 
 * input coupling onto a fixed gate bias
-* vco_buf's common mode falls to about 0.61 V at slow process and -40 C, which left the tail in
-* triode, so the pair takes its common mode from a divider of vdd instead.
+* vco_buf's common mode falls to about 0.61 V at slow process and -40 C, which left the input
+* tail in triode, so the inputs are ac coupled onto a divider of vdd.
 xr_b1 vdd gbias vss rppd w=0.5u l=12u $ about 6.6 kohm, upper arm
 xr_b2 gbias vss vss rppd w=0.5u l=24u $ about 13 kohm, gbias near 0.76 V at 1.14 V
 xc_b gbias vss cap_cmim w=6u l=6u $ holds gbias against the gate current of both sides
-xc_ip inp gp cap_cmim w=8u l=8u $ 96 fF, about eight times the pair's gate
+xc_ip inp gp cap_cmim w=8u l=8u $ 96 fF, about eight times the preamplifier's gate
 xc_in inn gn cap_cmim w=8u l=8u $ as xc_ip
 xr_gp gp gbias vss rppd w=0.5u l=38u $ about 20 kohm, 2 ns with xc_ip, far below 2.8 GHz
 xr_gn gn gbias vss rppd w=0.5u l=38u $ as xr_gp
 
+* preamplifier
+* vco_buf gives only about 0.2 Vppd into the first divider cell's clock pairs at the slow corner,
+* too little for the mirror stage alone, so a resistor-loaded pair comes first.
+xm7 pre_tail nbias vss vss sg13_lv_nmos w=16u l=0.26u as=5.44p ad=5.44p ps=32.7u pd=32.7u $ four times the diode (about 260 uA)
+xm8 pre_n gp pre_tail vss sg13_lv_nmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ gain near 2 at 3.6 GHz
+xm9 pre_p gn pre_tail vss sg13_lv_nmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ equal to xm8
+xr_pn vdd pre_n vss rppd w=0.5u l=4u $ 2.2 k, outputs near 0.85 V keep the next tail saturated
+xr_pp vdd pre_p vss rppd w=0.5u l=4u $ as xr_pn
+
 * input pair, mirror load
-xm3 mirror gn tail vss sg13_lv_nmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ wide for low vgs
-xm4 amp gp tail vss sg13_lv_nmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ equal to xm3
+xm3 mirror pre_n tail vss sg13_lv_nmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ driven by the preamplifier
+xm4 amp pre_p tail vss sg13_lv_nmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ equal to xm3
 xm5 mirror mirror vdd vdd sg13_lv_pmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ wide for low vsg, keeps the pair out of triode
 xm6 amp mirror vdd vdd sg13_lv_pmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ equal to xm5
 
@@ -43,4 +52,6 @@ cw3 n3 vss 2f
 cw4 out vss 5f
 cw5 gp vss 2f
 cw6 gn vss 2f
+cw7 pre_p vss 2f
+cw8 pre_n vss 2f
 .ends out_buf

@@ -25,8 +25,8 @@ xb_p3 p3_next l_p3 vdd vss sg13g2_buf_2
 
 * p launch beside the chain
 * The logic hands over the next p, and these flip-flops launch it on the falling edge of
-* div_clk, so each cell sees its new bit after its last read of the cycle before, as in
-* the divider bench. A buffer from the logic alone brought p about 0.1 ns after the edge.
+* div_clk, so each cell sees its new bit well after its last read of the cycle before, as in
+* the divider bench: about 0.25 ns after the edge at fast, against 0.05 ns through a buffer alone.
 xclk_fall div_clk_n div_clk vdd vss sg13g2_inv_1 $ clock of the launch flip-flops
 xlaunch0 p0_q p0_qn div_clk_n p0_next vdd vdd vss sg13g2_dfrbp_1 $ no reset, loaded on the first falling edge
 xlaunch1 p1_q p1_qn div_clk_n p1_next vdd vdd vss sg13g2_dfrbp_1

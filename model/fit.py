@@ -206,13 +206,24 @@ def measure_pump(c, folder, code, voltage):
 # oscillator
 
 def measure_oscillator(c, folder):
+    """Coarse setting for the target and the fitted tuning curve there, from the loop bench's decks.
+
+    The search runs as long as the tuning points, since the ring's lowest settings give too
+    few cycles in the loop bench's shorter search runs.
+    """
     import loop
 
+    folder = Path(folder)
     local = dict(c)
-    if hasattr(loop, "block_ports"):
-        local["ports"] = loop.block_ports(Path(c["netlist"]).read_text())
+    local["ports"] = loop.block_ports(Path(c["netlist"]).read_text())
+    banks = 8 if "bank0" in local["ports"]["ring_vco"] else 1
     try:
-        fit = loop.measure_oscillator(local, folder)
+        setting, at_middle = loop.coarse_search(
+            lambda s: loop.oscillator_frequency(local, s, loop.BAND_VCTRL, f"setting{s}", folder),
+            loop.FTARGET, banks)
+        points = [loop.oscillator_frequency(local, setting, v, f"tuning{k}", folder)
+                  for k, v in enumerate(loop.FIT_VCTRL)]
+        fit = loop.fit_tuning(loop.FIT_VCTRL, points, loop.FTARGET)
     except (MeasureError, spice.SimulationError, KeyError) as error:
         raise FitError(f"oscillator: {error}") from error
     preset = fit["preset"]
@@ -220,7 +231,7 @@ def measure_oscillator(c, folder):
     if not kvco > 0:
         raise FitError(f"oscillator: gain {kvco:g} Hz/V at the preset is not positive")
     return {"f0": fit["f0"], "k1": fit["k1"], "k2": fit["k2"], "vfit": fit["vfit"], "preset": preset,
-            "kvco": kvco, "setting": fit.get("setting", fit.get("band")), "points": fit["points"]}
+            "kvco": kvco, "setting": setting, "points": list(zip(loop.FIT_VCTRL, points))}
 
 
 # dtc
@@ -243,22 +254,22 @@ def dtc_table(codes, delays):
 
 
 def measure_dtc(c, folder):
+    """Delay table of the DTC bench at this corner, and the delay with the DTC bypassed."""
     import dtc
 
-    if hasattr(dtc, "measure_table"):
-        table = dtc.measure_table(c, folder)
-        codes, delays = zip(*sorted(table.items())) if isinstance(table, dict) else table
-        result = dtc_table(codes, delays)
-        result["bypass_delay"] = result["d0"]
-        return result
-    bypass = [0] * len(DTC_CODES) + [1] * BYPASS_EDGES
-    codes = DTC_CODES + [0] * BYPASS_EDGES
     try:
-        measured, _ = dtc.run_sequence(c, folder, "table", codes, bypass)
+        if hasattr(dtc, "measure_table"):
+            codes, delays = dtc.measure_table(c, folder)
+            result = dtc_table(codes, delays)
+            bypassed, _ = dtc.run_sequence(c, folder, "bypass", [0] * BYPASS_EDGES, [1] * BYPASS_EDGES)
+        else:
+            bypass = [0] * len(DTC_CODES) + [1] * BYPASS_EDGES
+            measured, _ = dtc.run_sequence(c, folder, "table", DTC_CODES + [0] * BYPASS_EDGES, bypass)
+            result = dtc_table(DTC_CODES, measured[:len(DTC_CODES)])
+            bypassed = measured[len(DTC_CODES):]
     except (MeasureError, spice.SimulationError) as error:
         raise FitError(f"dtc: {error}") from error
-    result = dtc_table(DTC_CODES, measured[:len(DTC_CODES)])
-    result["bypass_delay"] = float(np.mean(measured[len(DTC_CODES):]))
+    result["bypass_delay"] = float(np.mean(bypassed))
     return result
 
 

@@ -44,7 +44,7 @@ class Filter(NamedTuple):
 FIRST_CUT = Filter(r1=11e3, c1=40e-12, c2=1.3e-12, r3=10e3, c3=0.4e-12)
 
 # C3 includes the ring's vctrl pin and its route (15 fF)
-ADOPTED = Filter(r1=6.2e3, c1=56e-12, c2=1.8e-12, r3=5e3, c3=0.6e-12)
+ADOPTED = Filter(r1=4.96e3, c1=70e-12, c2=2.25e-12, r3=4e3, c3=0.75e-12)
 
 
 def impedance(f, r1, c1, c2, r3, c3):

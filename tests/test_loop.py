@@ -119,14 +119,6 @@ def test_pick_band_in_either_order():
         loop.pick_band({}, 3.5e9)
 
 
-def test_pump_code_scales_against_the_oscillator_gain():
-    assert loop.pump_code(loop.KVCO_DESIGN) == 3
-    assert loop.pump_code(2 * loop.KVCO_DESIGN) == 1
-    assert loop.pump_code(loop.KVCO_DESIGN / 4) == 15
-    with pytest.raises(loop.MeasureError):
-        loop.pump_code(0.0)
-
-
 def test_zero_charge_point_known_answer():
     errors = np.linspace(-20e-12, 10e-12, 31)
     charge = 40e-6 * (errors + 8e-12)
@@ -194,23 +186,8 @@ NEW_HEADERS = """
 .subckt bb_sampler vdd vss clk d early trim0 trim1 trim2 trim3 trim4
 .ends bb_sampler
 """
-OLD_HEADERS = """
-.subckt ring_vco vdd_osc vss vctrl ibias b0 b1 b2 outp outn
-.ends ring_vco
-.SUBCKT cpump vdd vss up upb dn dnb out ib icp0 icp1 icp2 icp3
-.ends cpump
-.subckt bb_sampler vdd vss clk d early
-.ends bb_sampler
-"""
-
-
-def test_block_ports_reads_new_and_first_headers():
-    ports = loop.block_ports(NEW_HEADERS)
-    assert ports == loop.FULL_PORTS
-    ports = loop.block_ports(OLD_HEADERS)
-    assert ports["ring_vco"][-3:] == ["b2", "outp", "outn"]
-    assert ports["cpump"][-1] == "icp3"
-    assert ports["bb_sampler"][-1] == "early"
+def test_block_ports_reads_the_headers():
+    assert loop.block_ports(NEW_HEADERS) == loop.FULL_PORTS
 
 
 @pytest.mark.parametrize("text", [
@@ -218,41 +195,28 @@ def test_block_ports_reads_new_and_first_headers():
     NEW_HEADERS.replace("trim4", "trim4 spare"),
     NEW_HEADERS.replace(".subckt bb_sampler", "* bb_sampler"),
     NEW_HEADERS + ".subckt cpump a b\n.ends\n",
+    NEW_HEADERS.replace(" bank0 bank1 bank2", ""),
 ])
 def test_block_ports_rejects_unknown_or_repeated_headers(text):
     with pytest.raises(loop.MeasureError):
         loop.block_ports(text)
 
 
-def test_rewire_cuts_instances_to_the_first_headers():
-    text = ("xvco vdd_osc vss vctrl ib b0 b1 b2 k0 k1 k2 rp rn ring_vco\n"
-            "xbbs vdd vss dd rr early t0 t1 t2 t3 t4 bb_sampler\n"
-            "xb_t0 t0 l_t0 vdd vss sg13g2_buf_2\n")
-    cut = loop.rewire(text, loop.block_ports(OLD_HEADERS)).splitlines()
-    assert cut[0] == "xvco vdd_osc vss vctrl ib b0 b1 b2 rp rn ring_vco"
-    assert cut[1] == "xbbs vdd vss dd rr early bb_sampler"
-    assert cut[2] == "xb_t0 t0 l_t0 vdd vss sg13g2_buf_2"
-    assert loop.rewire(text, loop.block_ports(NEW_HEADERS)).splitlines() == text.splitlines()
-    with pytest.raises(loop.MeasureError):
-        loop.rewire("xvco a b c ring_vco\n", loop.block_ports(NEW_HEADERS))
-
-
-def test_wiring_files_match_the_full_headers():
-    ports = loop.block_ports(NEW_HEADERS)
+def test_wiring_instances_match_the_headers():
     for name in ("phase_path", "pll_top"):
-        text = (loop.ROOT / "circuits" / f"{name}.spice").read_text()
-        assert loop.rewire(text, ports) == text.rstrip("\n") + "\n"
+        for line in (loop.ROOT / "circuits" / f"{name}.spice").read_text().splitlines():
+            words = line.split()
+            if words and words[0].startswith("x") and words[-1] in loop.FULL_PORTS:
+                assert len(words) - 2 == len(loop.FULL_PORTS[words[-1]]), line
 
 
 def test_setting_bits_split_band_and_bank():
-    c = {"ports": loop.block_ports(NEW_HEADERS)}
-    bits = loop.setting_bits(c, 8 * 5 + 3)
+    bits = loop.setting_bits(8 * 5 + 3)
     assert [bits[f"b{i}"] for i in range(3)] == [1, 1, 0]
     assert [bits[f"bank{i}"] for i in range(3)] == [1, 0, 1]
-    with pytest.raises(loop.MeasureError):
-        loop.setting_bits(c, 64)
-    with pytest.raises(loop.MeasureError):
-        loop.setting_bits({"ports": loop.block_ports(OLD_HEADERS)}, 8)
+    for setting in (64, -1):
+        with pytest.raises(loop.MeasureError):
+            loop.setting_bits(setting)
 
 
 def test_launch_delays_from_the_latest_falling_edge():
@@ -285,3 +249,12 @@ def test_agreement_known_answer_in_either_order():
 def test_agreement_rejects_short_garbled_or_zero_step(transistor, model, step):
     with pytest.raises(loop.MeasureError):
         loop.agreement(transistor, model, step)
+
+
+def test_pump_setting_follows_the_code_rule_at_the_bench_ratio():
+    from model.pump_code import pump_code
+    for kvco in (0.8e9, 1.42e9, 2.26e9):
+        assert loop.pump_setting(kvco) == pump_code(kvco, loop.RATIO)
+    assert loop.pump_setting(0.8e9) > loop.pump_setting(2.26e9)
+    with pytest.raises(loop.MeasureError):
+        loop.pump_setting(0.0)

@@ -36,13 +36,13 @@ def test_only_the_product_of_gains_counts():
 
 
 def test_adopted_filter_at_design_gain():
-    fc, pm = loopgain.response(1.0, 2000.0, 1.0, *ADOPTED)
+    fc, pm = loopgain.response(1.0, 2500.0, 1.0, *ADOPTED)
     assert fc == pytest.approx(1.91e6, rel=0.02)
     assert pm == pytest.approx(62.0, abs=0.5)
 
 
 def test_adopted_filter_over_gain_and_passive_spread():
-    low, high, margin = loopgain.spread(2000.0, ADOPTED)
+    low, high, margin = loopgain.spread(2500.0, ADOPTED)
     assert low == pytest.approx(1.58e6, rel=0.02)
     assert high == pytest.approx(2.28e6, rel=0.02)
     assert margin == pytest.approx(60.3, abs=0.5)
@@ -50,9 +50,9 @@ def test_adopted_filter_over_gain_and_passive_spread():
 
 
 def test_spread_picks_worst_of_both_ends():
-    low, high, margin = loopgain.spread(2000.0, ADOPTED)
-    assert low == pytest.approx(loopgain.response(1.0, 0.9 * 2000.0, 1.0, *ADOPTED.scaled(0.9, 1.1))[0], rel=1e-6)
-    assert high == pytest.approx(loopgain.response(1.0, 1.1 * 2000.0, 1.0, *ADOPTED.scaled(1.1, 0.9))[0], rel=1e-6)
+    low, high, margin = loopgain.spread(2500.0, ADOPTED)
+    assert low == pytest.approx(loopgain.response(1.0, 0.9 * 2500.0, 1.0, *ADOPTED.scaled(0.9, 1.1))[0], rel=1e-6)
+    assert high == pytest.approx(loopgain.response(1.0, 1.1 * 2500.0, 1.0, *ADOPTED.scaled(1.1, 0.9))[0], rel=1e-6)
 
 
 def test_double_current_moves_crossover():

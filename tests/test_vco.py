@@ -64,7 +64,7 @@ def creeping(hz, excess_pct, tau, stop, step=2e-12):
 
 
 def test_a_settling_ring_is_read_only_after_the_settling_window():
-    times, values = creeping(1.8e9, 0.3, 2e-9, vco.SETTLE + vco.RECORD)
+    times, values = creeping(1.8e9, 1.5, 2e-9, vco.SETTLE + vco.RECORD)
     assert vco.frequency(times, values, vco.SETTLE) == pytest.approx(1.8e9, rel=3e-4)
     with pytest.raises(ValueError, match="moves"):
         vco.frequency(times, values, 1e-9)

@@ -78,7 +78,7 @@ Kvco at that setting. These are the preset codes of the lock-time row.
 G is held as G/N in Q12.18 inside the div_clk domain. The code path multiplies it by 1 - r once a
 cycle. A sequential divider forms G/N from the preset and, when the ratio changes, from G = (G/N) N
 and the new N, so no divide sits in the div_clk path. A read of GAIN returns (G/N) N, refreshed
-about every 30 div_clk cycles.
+at least every 120 div_clk cycles.
 
 The foreground trim starts from the preset plus 9.4%. G/N is held between 190 and 520. The trim
 fails when G/N stays within one unit of either limit for 1024 updates, or when the sampler's output

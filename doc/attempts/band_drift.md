@@ -8,4 +8,4 @@ A fixed setting must hold its frequency within 3% from -40 to 125 C at every cor
 | 2 | a fifth of the swing reference in rhigh (-2300 ppm/K) | -2.2% at typ, setting 24 | the frequency follows the swing reference's coefficient with a sensitivity of about 0.76, so a fifth was too little |
 | 3 | 4.6 kohm of the 17.2 kohm in rhigh | +0.1% at typ (setting 24), -0.45% at slow (setting 48), -6.5% at fast (setting 16) | met at typ and slow. At fast the ring slows more with temperature than the swing reference can follow, though the replica loop stays in range (vbp 0.97 to 0.98 V, replica 7 and 16 mV from its reference at -40 and 125 C) |
 
-The runs of attempt 3 had the fine pair at 2u with 13 kohm source resistors; the netlist now has 4u with 9 kohm, and the vco bench reports the drift of that version. The fast corner's cause is not yet known. Its setting runs at 3.65 GHz, where the bipolars' transit time is a larger share of the stage delay than at typical (2.9 GHz), and its tail reference sits in weak inversion at 125 C (0.25 V on xn_tref). A reference whose coefficient depends on the tail current density, or a smaller rhigh share with a PTAT part in the coarse current, are the next candidates.
+The runs of attempt 3 had the fine pair at 2u with 13 kohm source resistors. The netlist now has 4u with 9 kohm, and the vco bench reports the drift of that version. The fast corner's cause is not yet known. Its setting runs at 3.65 GHz, where the bipolars' transit time is a larger share of the stage delay than at typical (2.9 GHz), and its tail reference sits in weak inversion at 125 C (0.25 V on xn_tref). A reference whose coefficient depends on the tail current density, or a smaller rhigh share with a PTAT part in the coarse current, are the next candidates.

@@ -104,3 +104,16 @@ Other scripts measure the DTC through the same drivers and load:
 |---|---|
 | `delays(c, folder, codes)` | delay in seconds of each code in the list, one edge each |
 | `measure_table(c, folder)` | codes 0, 32, ..., 992 and 1023 in rising order, and their delays in seconds |
+
+## Results
+
+Schematic, from `signoff sim signoff/gaitsynth.toml dtc --corner NAME --samples 0 -j 1`.
+
+| Corner | d0_ns | span_ps | step_ps | inl_ps | inl_code | latest_margin_ns | alt_error_ps | bypass_ps | power_uw |
+|---|---|---|---|---|---|---|---|---|---|
+| typ | 0.842 | 989.5 | 0.967 | 0.46 | 448 | 1.073 | 0.10 | 179.1 | 348 |
+| slow | 1.125 | 1272.0 | 1.243 | 0.48 | 511 | 0.509 | 0.29 | 250.7 | 284 |
+| fast | 0.638 | 764.7 | 0.748 | 0.50 | 736 | 1.500 | 0.04 | 131.4 | 430 |
+
+The span spreads by 1.66 from fast to slow. A corner took 13 to 14 minutes of wall time on a
+loaded machine, where the loaded-node DTC took 5 to 6 minutes of CPU.

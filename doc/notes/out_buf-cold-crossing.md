@@ -14,31 +14,38 @@ about 1 (0.37 Vpp in, 0.37 Vpp out). The taper then shrank and shifted the swing
 no longer switched.
 
 Coupling the inputs onto a fixed gate bias was tried once before against the sine sources and did
-not change the result, because the tail current was not the only limit at that common mode. Behind
-vco_buf both limits count, so a change that mends only the first stage must be checked at the
-crossing with the real driver.
+not change the result, because the tail current was not the only limit.
+
+## First fix and what it missed
+
+The inputs were coupled through 96 fF cap_cmim capacitors onto gbias, a divider of vdd (about two
+thirds of vdd, 0.76 V at 1.14 V). The tail then kept 0.09 to 0.11 V and amp swung 0.18 to 0.74 V.
+With vco_buf loaded by one 10 um divider pair the testbench gave 47.88% at this crossing and
+49.33 / 51.79 / 50.02% at typ / slow / fast. A higher gbias (0.80 V and 0.86 V) gave the tail more
+room but moved the duty at this crossing to 46.9% and 45.1%.
+
+The testbench was then given the real load of the first divider cell on vco_buf, clock pairs of
+10, 10, 5 and 5 um on each side. vco_buf's swing at 3.6 GHz fell to about 0.2 Vppd at slow and
+0.26 Vppd at slow, -40 C (its own limit is 300 mVppd), and the buffer toggled in 13 and 3 of 24
+cycles. With sine sources of 300 mVppd through 500 ohm it also stopped at this crossing.
 
 ## Fix
 
-The pair's gates now take the clock through 96 fF cap_cmim capacitors onto gbias, a divider of
-vdd (about 0.66 of vdd, 0.76 V at 1.14 V) held by 20 kohm rppd resistors. The tail then keeps
-0.09 to 0.11 V across it at this crossing and the pair delivers its full 360 uA, so amp swings
-0.18 to 0.74 V and the first inverter is driven well past its trip point. The gate bias no longer
-depends on vco_buf, so the 0.61 to 0.73 V spread of its common mode over the corners drops out.
-
-A higher gbias (0.80 V and 0.86 V) gave the tail more room but moved the duty at this crossing to
-46.9% and 45.1%, and 0.72 V left the tail at 0.07 V. 0.76 V was kept.
+A resistor-loaded nmos pair (8 um, about 260 uA from the same diode, 2.2 k rppd loads) now comes
+between the coupling and the mirror stage. It gives a gain near 2 at 3.6 GHz, and its outputs
+near 0.85 V keep the mirror stage's tail saturated. The buffer draws about 0.35 mA more.
 
 ## Results
 
 out_buf testbench through signoff (`signoff sim build/work/divider/cfg.toml outbuf`), schematic
-with estimated wire loads, vco_buf and bias as transistors, 3.6 GHz, 100 fF load.
+with estimated wire loads, vco_buf and bias as transistors, the first divider cell's clock pairs on
+vco_buf, 3.6 GHz, 100 fF load.
 
 | Run | toggles (of 24) | duty_pct | ma |
 |---|---|---|---|
-| typ | 24 | 49.33 | 1.67 |
-| slow | 24 | 51.79 | 1.37 |
-| fast | 24 | 50.02 | 1.93 |
-| slow, -40 C | 24 | 47.88 | 1.34 |
+| typ | 24 | 49.38 | 2.01 |
+| slow | 24 | 52.98 | 1.63 |
+| fast | 24 | 49.90 | 2.34 |
+| slow, -40 C | 24 | 47.12 | 1.65 |
 
-Before the fix the same testbench gave no full-swing cycle at slow, -40 C.
+The supply power at typical is 2.41 mW against the 2.5 mW limit.

@@ -67,3 +67,31 @@ The bench prints the tuning table (f at 0.35, 0.6 and 0.85 V for every setting, 
 | ring_ma, buf_ma | largest supply currents of ring_vco and vco_buf |
 
 The operating point converges only by gmin stepping. The deck sets itl1=1000 and gminfactor=2 and gives node guesses for the bias cell.
+
+A whole corner holds 26 to 28 runs of 84 ns. On a shared machine with the load near 10 on 8 cores, a run took about 6.5 minutes at a 4 ps step, so a corner takes about 50 minutes with three runs at once.
+
+## Results
+
+The slow corner's runs at 0.85 V (schematic, estimated wire loads, benches/vco.py with the corner's header and netlist) gave, in GHz:
+
+| Bank | Band 0 | Band 1 | Band 2 | Band 3 | Band 4 | Band 5 | Band 6 | Band 7 |
+|---|---|---|---|---|---|---|---|---|
+| 0 | - | 1.6796 | 1.7033 | 1.7236 | 1.7504 | 1.7690 | 1.7918 | 1.8118 |
+| 1 | 1.8606 | 1.8824 | 1.9063 | 1.9272 | 1.9541 | 1.9735 | 1.9965 | 2.0170 |
+| 2 | 2.1148 | 2.1375 | 2.1619 | 2.1839 | 2.2113 | 2.2314 | 2.2547 | 2.2761 |
+| 3 | 2.3637 | 2.3871 | 2.4118 | 2.4342 | 2.4616 | 2.4829 | 2.5064 | 2.5285 |
+| 4 | 2.7283 | 2.7527 | 2.7778 | 2.8011 | 2.8288 | 2.8511 | 2.8753 | 2.8981 |
+| 5 | 3.0429 | 3.0679 | 3.0934 | 3.1175 | 3.1454 | 3.1684 | 3.1931 | 3.2165 |
+| 6 | 3.4496 | 3.4755 | 3.5016 | 3.5265 | 3.5552 | 3.5792 | 3.6045 | 3.6288 |
+| 7 | 3.8408 | 3.8672 | 3.8937 | 3.9192 | 3.9481 | 3.9728 | 3.9986 | 4.0233 |
+
+Setting 0 had too few crossings in its record for a reading (6, against the 7 then asked for), which led to the present minimum of 5 cycles. The frequency rises with the setting throughout. The bands of a bank span 7 to 8%, and the steps between banks at the same vctrl are 5.0 to 7.9%, largest from bank 3 to bank 4, where bit 2's capacitor replaces bits 0 and 1.
+
+Single-band runs of the same netlist (hand decks of the testbench) gave:
+
+| Corner | Setting | 0.35 V | 0.6 V | 0.85 V | Lower half | Upper half | Gain |
+|---|---|---|---|---|---|---|---|
+| typ | 0 | 1.832 | 2.000 | 2.166 | 8.4% | 8.3% | 667 MHz/V |
+| slow | 48 | 3.146 | 3.310 | 3.448 | 5.0% | 4.2% | 604 MHz/V |
+
+The slow corner's fine range is about half of typical, most likely because the fine pair and the loads have less headroom at 1.425 V. Against the steps around setting 48 (7.2 to 7.9%), half a step, the drift and fref/4 need about 5.1 to 5.5% a half, so the fine margin is still short by roughly 0.1 to 1.3% there.

@@ -1,0 +1,19 @@
+# Ring impulse sensitivity from charge kicks
+
+## Cause
+
+The first jitter bench kicked outp alone and took the noise current into outp alone, with six
+ring nodes counted as equal sources. That counts the tail's noise, which reaches both outputs of
+a stage together and moves neither crossing of the differential output to first order, as if it
+were a differential source. At the slow corner the ring read -80.3 dBc/Hz at 1 MHz this way.
+
+A kick whose 7 ps pulse straddled an output crossing was also measured against a line fitted
+through that crossing, which the pulse had already moved. The one kick at phase 0.001 of the
+cycle read +1.45 ps where its neighbours read about -1.5 ps.
+
+## Fix
+
+The kicks are differential (into outp and out of outn), and the noise source is half the
+difference of the currents held at outp and outn, counted once for each of the three stages.
+A run on the same circuits then read -81.1 dBc/Hz at 1 MHz. Crossings less than the pulse's half width before
+a kick's centre now count as after the kick, and a test checks a crossing moved by its own kick.
