@@ -413,12 +413,12 @@ def main():
     c = spice.corner()
     nint, x = ratio_setting()
     ratio = nint + x / replay.M
-    fvco_target = ratio / TREF
+    fvco = ratio / TREF
     folder = Path(c["dir"])
     started = cpu_seconds()
 
     # ring: setting, gain, sensitivity and noise
-    setting, f0 = pick_setting(c, folder / "search", fvco_target)
+    setting, f0 = pick_setting(c, folder / "search", fvco)
     f_up = frequency_run(c, folder / "search", setting, VMID + KVCO_STEP)
     kvco = (f_up - f0) / KVCO_STEP
     if not kvco > 0:
@@ -450,7 +450,6 @@ def main():
 
     # the ring runs at its setting's own frequency, and its timing noise is kept when it is
     # scaled to the loop's output frequency
-    fvco = ratio / TREF
     sources = {
         "ring": free_ring * (fvco / f0) ** 2 * noise.highpass(f, loop_gain, lf),
         "pump": noise.timing_to_phase(f, noise.pump_timing_psd(pump_psd, reset / TREF, icp_eff), fvco, loop_gain, lf),

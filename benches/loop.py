@@ -38,7 +38,6 @@ SIGN_DEADBAND = 2e-12
 TRIM_CENTRE = 16
 VCTRL_LOW, VCTRL_HIGH = 0.35, 0.85
 BAND_VCTRL = 0.6
-BAND_STOP = 1.05
 FIT_VCTRL = [0.45, 0.6, 0.75]
 FIT_TIME = 12e-9
 FIT_SKIP = 4e-9
@@ -251,7 +250,8 @@ def coarse_search(measure, target, banks):
 
     With more than one bank, the top band of each bank is measured from bank 0
     upwards to find the bank that holds the target, and that bank is then searched
-    from its band 0 until a setting runs clearly above the target.
+    from its band 0 until a setting runs above the target. The closer of the two
+    settings around the target is kept.
     """
     measured = {}
 
@@ -264,7 +264,7 @@ def coarse_search(measure, target, banks):
     while bank < banks - 1 and at(8 * bank + 7) < target:
         bank += 1
     for setting in range(8 * bank, 8 * bank + 8):
-        if at(setting) > BAND_STOP * target:
+        if at(setting) > target:
             break
     order = sorted(measured)
     for low, high in zip(order, order[1:]):

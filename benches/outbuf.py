@@ -138,7 +138,13 @@ def main():
     full, total = full_swing_cycles(times, out, c["vdd"], SETTLE, period)
     spice.figure("toggles", full)
     spice.figure("swing_ok", 1 if full == total else 0)
-    spice.figure("duty_pct", 100 * duty(times, out, c["vdd"] / 2, SETTLE))
+
+    # an output that stops toggling is a result of the bench, not a failed simulation: the duty
+    # row then stays unmeasured and fails, and swing_ok reads 0
+    try:
+        spice.figure("duty_pct", 100 * duty(times, out, c["vdd"] / 2, SETTLE))
+    except MeasureError as failure:
+        print(f"no duty: {failure}", file=sys.stderr)
     span = SETTLE + int((times[-1] - SETTLE) * FREQUENCY) / FREQUENCY
     spice.figure("ma", average(times, [-i for i in current], SETTLE, span) * 1e3)
     return 0

@@ -254,22 +254,20 @@ def dtc_table(codes, delays):
 
 
 def measure_dtc(c, folder):
-    """Delay table of the DTC bench at this corner, and the delay with the DTC bypassed."""
+    """Delay table of the DTC at this corner from the DTC bench's sequence deck, bypass included.
+
+    Seventeen codes, every 64th and full scale, follow the bow of the delay; the bench's
+    own table of about seventy codes costs four times the CPU.
+    """
     import dtc
 
+    bypass = [0] * len(DTC_CODES) + [1] * BYPASS_EDGES
     try:
-        if hasattr(dtc, "measure_table"):
-            codes, delays = dtc.measure_table(c, folder)
-            result = dtc_table(codes, delays)
-            bypassed, _ = dtc.run_sequence(c, folder, "bypass", [0] * BYPASS_EDGES, [1] * BYPASS_EDGES)
-        else:
-            bypass = [0] * len(DTC_CODES) + [1] * BYPASS_EDGES
-            measured, _ = dtc.run_sequence(c, folder, "table", DTC_CODES + [0] * BYPASS_EDGES, bypass)
-            result = dtc_table(DTC_CODES, measured[:len(DTC_CODES)])
-            bypassed = measured[len(DTC_CODES):]
+        measured, _ = dtc.run_sequence(c, folder, "table", DTC_CODES + [0] * BYPASS_EDGES, bypass)
     except (MeasureError, spice.SimulationError) as error:
         raise FitError(f"dtc: {error}") from error
-    result["bypass_delay"] = float(np.mean(bypassed))
+    result = dtc_table(DTC_CODES, measured[:len(DTC_CODES)])
+    result["bypass_delay"] = float(np.mean(measured[len(DTC_CODES):]))
     return result
 
 

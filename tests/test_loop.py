@@ -152,9 +152,9 @@ def test_coarse_search_finds_the_bank_then_the_band():
     setting, measured = loop.coarse_search(measure, target, 8)
     best = min(range(64), key=lambda s: abs(frequencies[s] - target))
     assert setting == best == 17
-    # bank tops 7, 15, 23 first, then bank 2 from its band 0 until 5% above the target
+    # bank tops 7, 15, 23 first, then bank 2 from its band 0 until a setting runs above the target
     assert asked[:3] == [7, 15, 23]
-    assert asked[3:] == [16, 17, 18, 19]
+    assert asked[3:] == [16, 17]
     assert set(measured) == set(asked)
 
 
@@ -162,7 +162,7 @@ def test_coarse_search_with_one_bank_starts_at_band_0():
     frequencies = {s: 3.0e9 + 0.2e9 * s for s in range(8)}
     measure, asked = fake_oscillator(frequencies)
     assert loop.coarse_search(measure, 3.55e9, 1)[0] == 3
-    assert asked == [0, 1, 2, 3, 4]
+    assert asked == [0, 1, 2, 3]
 
 
 def test_coarse_search_keeps_the_closer_setting_in_either_direction():
@@ -258,3 +258,11 @@ def test_pump_setting_follows_the_code_rule_at_the_bench_ratio():
     assert loop.pump_setting(0.8e9) > loop.pump_setting(2.26e9)
     with pytest.raises(loop.MeasureError):
         loop.pump_setting(0.0)
+
+
+def test_coarse_search_keeps_the_top_of_the_bank_below():
+    frequencies = {s: 2.0e9 + 0.1e9 * (s % 8) + 0.75e9 * (s // 8) for s in range(64)}
+    measure, asked = fake_oscillator(frequencies)
+    # bank 1 ends at 3.45 GHz and bank 2 starts at 3.5 GHz
+    assert loop.coarse_search(measure, 3.46e9, 8)[0] == 15
+    assert asked == [7, 15, 23, 16]

@@ -4,21 +4,21 @@ from model import pump_code as pc
 
 
 def test_known_codes():
-    # 2500 / (2.45 * 0.535e-6) = 1.9073e9 Hz/V over Kvco / N
-    assert pc.pump_code(1.2e9, 28.8) == 46
-    assert pc.pump_code(2.4e9, 22.4) == 18
-    assert pc.pump_code(0.53e9, 28.8) == 104
-    assert pc.pump_code(0.53e9, 22.4) == 81
+    # 2500 / (2.38 * 0.573e-6) = 1.8332e9 Hz/V over Kvco / N
+    assert pc.pump_code(1.2e9, 28.8) == 44
+    assert pc.pump_code(2.4e9, 22.4) == 17
+    assert pc.pump_code(0.53e9, 28.8) == 100
+    assert pc.pump_code(0.53e9, 22.4) == 77
 
 
 def test_code_falls_as_kvco_rises():
-    assert pc.pump_code(2 * 1.2e9, 28.8) == 23
-    assert pc.pump_code(1.2e9, 2 * 28.8) == 92
+    assert pc.pump_code(2 * 1.2e9, 28.8) == 22
+    assert pc.pump_code(1.2e9, 2 * 28.8) == 88
 
 
 def test_constants_agree():
     assert pc.DESIGN_GAIN == pytest.approx(pc.GAIN_A * pc.UNIT_A * pc.SCALE)
-    assert pc.loop_gain(46, 1.2e9, 28.8) == pytest.approx(pc.DESIGN_GAIN, rel=0.006)
+    assert pc.loop_gain(44, 1.2e9, 28.8) == pytest.approx(pc.DESIGN_GAIN, rel=0.001)
 
 
 def test_rounding_within_three_percent_over_the_range():
@@ -39,7 +39,7 @@ def test_specified_spread_is_covered():
             assert abs(pc.loop_gain(code, kvco, n) / pc.DESIGN_GAIN - 1) <= 0.03
 
 
-@pytest.mark.parametrize("kvco_per_n", [0.95 * 14.96e6, 1.05 * 114.4e6, 1e12])
+@pytest.mark.parametrize("kvco_per_n", [0.95 * 14.38e6, 1.05 * 110.0e6, 1e12])
 def test_outside_the_range_raises(kvco_per_n):
     with pytest.raises(ValueError):
         pc.pump_code(kvco_per_n * 25, 25)

@@ -117,3 +117,11 @@ Schematic, from `signoff sim signoff/gaitsynth.toml dtc --corner NAME --samples 
 
 The span spreads by 1.66 from fast to slow. A corner took 13 to 14 minutes of wall time on a
 loaded machine, where the loaded-node DTC took 5 to 6 minutes of CPU.
+
+Mismatch samples at typical, from `python3 benches/dtc.py` with SIGNOFF_SEED set and the header
+that signoff writes for a sample. Seeds 3 to 10 have not been run.
+
+| Seed | d0_ns | span_ps | step_ps | inl_ps | inl_code |
+|---|---|---|---|---|---|
+| 1 | 0.866 | 987.9 | 0.966 | 1.26 | 768 |
+| 2 | 0.842 | 984.8 | 0.963 | 0.80 | 384 |

@@ -20,7 +20,7 @@ near lock per ampere of Icp. The logic sets
     code = round(DESIGN_GAIN / (GAIN_A UNIT_A Kvco / N))
 
 with Kvco measured at the chosen band. The code is kept at 17 or above, so rounding moves the gain
-by 3% or less. That covers Kvco / N from 15.0 to 114 MHz/V, against 18 to 107 MHz/V from the
+by 3% or less. That covers Kvco / N from 14.4 to 110 MHz/V, against 18 to 107 MHz/V from the
 oscillator's spread (0.53 to 2.4 GHz/V) over N = 22.4 to 28.8. `model/pump_code.py` gives the
 constants and `pump_code(kvco_hz_per_v, n_ratio)`, which raises outside that range.
 
@@ -33,8 +33,9 @@ error over the points within 15 ps of the lock point (0 and +-10 ps), divided by
 |---|---|---|---|---|---|
 | typ | 0.567 | 2.36 | 1.97 to 2.47 | 1.34 | unit from the pump testbench; gain from hand runs of its charge deck |
 | slow | 0.502 | 2.55 | 2.10 to 2.57 | 1.28 | pump testbench |
+| fast | 0.651 | 2.23 | 1.89 to 2.35 | 1.45 | pump testbench |
 
-UNIT_A = 0.535 uA and GAIN_A = 2.45 are the means of the two corners, and their product is within
-2.3% of both at 0.6 V. Over vctrl the gain moves by up to 11% either side of its mean at one
+UNIT_A = 0.573 uA and GAIN_A = 2.38 are the means of the three corners, and their product,
+1.364 uA, is within 6.3% of each corner at 0.6 V. Over vctrl the gain moves by up to 11% either side of its mean at one
 corner, which uses the rest of the budget. The loop filter keeps its crossover within 2 MHz +-30%
 for a 20% gain error (see the filter note), so the loop stays inside its rows.

@@ -23,7 +23,8 @@ the null.
 | Corner | 0.35 V (ps) | 0.6 V (ps) | 0.85 V (ps) | Source |
 |---|---|---|---|---|
 | typ | 2.82 | 2.04 | 1.54 | hand runs of the charge deck, two cycles, 2.0 ps before the final 0.4 um on xbal_p |
-| slow | 9.2 | 1.3 | -7.6 | pump testbench at slow, from its charge decks |
+| slow | 9.3 | 1.3 | -7.7 | pump testbench at slow |
+| fast | -0.4 | 1.8 | 3.3 | pump testbench at fast (4.4 ps at code 17, 0.6 V) |
 
 The widths printed by the testbench are taken at vdd/2 on the up (dummy) and dn (main) gates, so
 a width difference there is not the lock offset. With the fix the dn gate pulse is 25 to 45 ps
