@@ -15,11 +15,14 @@ COLD, HOT = -40.0, 125.0
 
 SOURCE_OHMS = 10e3
 
-# the time step of a run gives 50 points a cycle at the fastest setting of its bank, measured
-# at 0.85 V first; a temperature run allows this much more, since the drift has either sign
+# the time step of a run gives 50 points a cycle at the fastest setting of its bank. A short run
+# of band 7 at 0.85 V first finds that setting at the probe step, and its reading is raised by
+# TOP_MARGIN because the probe step is coarse for the banks above 5 GHz. A temperature run
+# allows DRIFT_MARGIN more, since the drift has either sign
 DRIFT_MARGIN = 1.15
+TOP_MARGIN = 1.05
 STEPS_PER_CYCLE = 50
-FASTEST_HZ = 5e9
+PROBE_HZ = 5e9
 MIN_CYCLES = 5
 
 # at the slow corner a band still moves by about 0.1% within its record, against 0.01% at
@@ -28,7 +31,8 @@ SETTLED_PCT = 0.2
 
 # each run holds one bank and steps its bands 0 to 7. After the kick the ring settles within
 # about 9 ns, and after a band step within about 6 ns (0.01% left), so every band is read in
-# the last 4 ns of its 10 ns segment
+# the last 4 ns of its 10 ns segment. With 6 ns segments the slow corner still moved 0.47%
+# within the record of band 1 of bank 0 at 0.85 V, so the segment stays at 10 ns
 SETTLE = 10e-9
 SEGMENT = 10e-9
 RECORD = 4e-9
@@ -61,17 +65,36 @@ def band_source(k, high):
     return "v = " + ("".join(terms) if terms else "0")
 
 
-def deck(c, bank, vctrl, folder, name, temp=None, fastest=FASTEST_HZ):
+def band_bits(band):
+    if not 0 <= band < BANDS:
+        raise ValueError(f"band {band} is outside 0 to {BANDS - 1}")
+    return [(band >> k) & 1 for k in range(3)]
+
+
+def time_step(fastest):
+    if not (math.isfinite(fastest) and fastest > 0):
+        raise ValueError(f"no time step for a fastest frequency of {fastest!r} Hz")
+    return 1 / (fastest * STEPS_PER_CYCLE)
+
+
+def deck(c, bank, vctrl, folder, name, temp=None, fastest=PROBE_HZ, band=None):
+    """Deck of one bank that steps its bands 0 to 7, or holds one band when band is given."""
     drive = [f"vbank{k}_in bank{k}_in 0 {c['vdd'] * bit:g}\nxbank{k} bank{k} bank{k}_in vdd 0 sg13g2_buf_2"
              for k, bit in enumerate(bank_bits(bank))]
-    drive += [f"bb{k}_in b{k}_in 0 {band_source(k, c['vdd'])}\nxb{k} b{k} b{k}_in vdd 0 sg13g2_buf_2"
-              for k in range(3)]
+    if band is None:
+        sources = [band_source(k, c["vdd"]) for k in range(3)]
+        title = "bands 0 to 7"
+    else:
+        sources = [f"v = {c['vdd'] * bit:g}" for bit in band_bits(band)]
+        title = f"band {band}"
+    drive += [f"bb{k}_in b{k}_in 0 {source}\nxb{k} b{k} b{k}_in vdd 0 sg13g2_buf_2"
+              for k, source in enumerate(sources)]
     drive = "\n".join(drive)
     temp_line = f".temp {temp:g}" if temp is not None else ""
     nodeset = spice.bias_nodeset(c, "xbias") + " v(vlo)=0.35 v(vmid)=0.6 v(vhi)=0.85"
-    stop = SETTLE + (BANDS - 1) * SEGMENT + RECORD
-    step = 1 / (min(fastest, FASTEST_HZ) * STEPS_PER_CYCLE)
-    return f"""* ring oscillator, bank {bank}, bands 0 to 7, vctrl {vctrl:g} V
+    stop = max(stop for _, stop in windows(band).values())
+    step = time_step(fastest)
+    return f"""* ring oscillator, bank {bank}, {title}, vctrl {vctrl:g} V
 .include {c['header']}
 {temp_line}
 .include {c['netlist']}
@@ -274,27 +297,31 @@ def slope(xs, ys):
     return sum((x - mx) * (y - my) for x, y in zip(xs, ys)) / sxx
 
 
-def windows():
-    """Record window of each band inside a sweep run."""
+def windows(band=None):
+    """Record window of each band inside a sweep run, or of the one band of a single-setting run."""
+    if band is not None:
+        band_bits(band)
+        return {band: (SETTLE, SETTLE + RECORD)}
     return {band: (SETTLE + band * SEGMENT, SETTLE + band * SEGMENT + RECORD) for band in range(BANDS)}
 
 
-def simulate(c, folder, bank, vctrl, temp=None, fastest=FASTEST_HZ):
-    """One sweep over the bands of a bank. Returns frequency, swing, common mode and supply
-    currents of each setting."""
+def simulate(c, folder, bank, vctrl, temp=None, fastest=PROBE_HZ, band=None):
+    """One sweep over the bands of a bank, or one band of it. Returns frequency, swing, common
+    mode and supply currents of each setting."""
     tag = f"_t{temp:+g}" if temp is not None else ""
-    name = f"vco_k{bank}_v{vctrl * 1000:.0f}{tag}"
+    single = f"_b{band}" if band is not None else ""
+    name = f"vco_k{bank}{single}_v{vctrl * 1000:.0f}{tag}"
 
     # one folder a run, because spice.run rewrites .spiceinit beside the deck each time
     folder = spice.Path(folder) / name
-    spice.run(deck(c, bank, vctrl, folder, name, temp, fastest), name, folder)
+    spice.run(deck(c, bank, vctrl, folder, name, temp, fastest, band), name, folder)
     rows = spice.read_table(folder / f"{name}.txt", 8)
     times = [row[0] for row in rows]
     diff = [row[1] - row[3] for row in rows]
     edges_all = crossings(times, diff)
 
     results = {}
-    for band, (start, stop) in windows().items():
+    for band, (start, stop) in windows(band).items():
         try:
             hz = frequency(times, diff, start, stop)
         except ValueError as error:
@@ -323,13 +350,22 @@ def simulate(c, folder, bank, vctrl, temp=None, fastest=FASTEST_HZ):
 
 
 def run_all(c, folder, cases):
-    """cases: list of (bank, vctrl, temp, fastest). Runs them one thread each and merges the settings."""
+    """cases: list of (bank, vctrl, temp, fastest[, band]). Runs them one thread each and merges the settings."""
     folder = spice.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     workers = max(1, min(len(cases), WORKERS))
+
+    # longest runs first, so that the last worker does not finish long after the others
+    order = sorted(range(len(cases)), key=lambda k: -run_cost(*cases[k]))
     with ThreadPoolExecutor(max_workers=workers) as pool:
-        futures = [pool.submit(simulate, c, folder, *case) for case in cases]
-        return [future.result() for future in futures]
+        futures = {k: pool.submit(simulate, c, folder, *cases[k]) for k in order}
+        return [futures[k].result() for k in range(len(cases))]
+
+
+def run_cost(bank, vctrl, temp=None, fastest=PROBE_HZ, band=None):
+    """Time steps of a run."""
+    stop = max(stop for _, stop in windows(band).values())
+    return stop / time_step(fastest)
 
 
 def write_tuning(path, table):
@@ -345,41 +381,42 @@ def main():
     c = spice.corner()
     folder = c["dir"]
 
-    # top of each bank first, whose frequency sets the time step of the other runs
-    top = run_all(c, folder, [(bank, VHI, None, FASTEST_HZ) for bank in range(BANKS)])
-    runs = {(s, VHI, None): r for result in top for s, r in result.items()}
-    fastest = {bank: max(runs[(s, VHI, None)]["hz"] for s in range(bank * BANDS, (bank + 1) * BANDS))
-               for bank in range(BANKS)}
-
-    cases = [(bank, VLO, None, fastest[bank]) for bank in range(BANKS)]
+    # probe of each bank's top, which sets the time step of the bank's sweeps
+    probes = run_all(c, folder, [(bank, VHI, None, PROBE_HZ, BANDS - 1) for bank in range(BANKS)])
+    guess = {bank: probe[bank * BANDS + BANDS - 1]["hz"] * TOP_MARGIN for bank, probe in enumerate(probes)}
+    runs = {}
+    cases = [(bank, vctrl, None, guess[bank]) for vctrl in (VHI, VLO) for bank in range(BANKS)]
     for (bank, vctrl, _, _), result in zip(cases, run_all(c, folder, cases)):
         runs.update({(s, vctrl, None): r for s, r in result.items()})
+    fastest = {bank: max(runs[(s, VHI, None)]["hz"] for s in range(bank * BANDS, (bank + 1) * BANDS))
+               for bank in range(BANKS)}
+    slow_steps = [bank for bank in range(BANKS) if fastest[bank] > guess[bank]]
+    if slow_steps:
+        raise spice.SimulationError(f"banks {slow_steps} run faster than their probe allowed for")
 
     # the middle only where a bank reaches into the output range, to keep the bench short
     ends = {s: {v: runs[(s, v, None)]["hz"] for v in (VLO, VHI)} for s in range(SETTINGS)}
-    cases = [(bank, VMID, None, fastest[bank]) for bank in reaching(ends)]
+    cases = [(bank, VMID, None, guess[bank]) for bank in reaching(ends)]
     for (bank, vctrl, _, _), result in zip(cases, run_all(c, folder, cases)):
         runs.update({(s, vctrl, None): r for s, r in result.items()})
     table = {s: {v: runs[(s, v, None)]["hz"] for v in (VLO, VMID, VHI) if (s, v, None) in runs}
              for s in range(SETTINGS)}
     write_tuning(folder / "tuning.csv", table)
 
-    # drift in the banks that hold the ends and middle of the output range, reusing the corner's
-    # own runs where it sits at either end of the temperature range
+    # drift at the settings nearest the ends and middle of the output range, one setting a run,
+    # reusing the corner's own runs where it sits at either end of the temperature range
     watched = sorted({nearest(table, target) for target in (RANGE_LOW, LOOP_HZ, RANGE_HIGH)})
-    banks = sorted({s // BANDS for s in watched})
     temps = [temp for temp in (COLD, HOT) if temp != c["temp"]]
-    cases = [(bank, VMID, temp, fastest[bank] * DRIFT_MARGIN) for bank in banks for temp in temps]
-    for (bank, _, temp, _), result in zip(cases, run_all(c, folder, cases)):
-        runs.update({(s, VMID, temp): r["hz"] for s, r in result.items()})
-    for s in range(SETTINGS):
-        for temp in (COLD, HOT):
-            if temp == c["temp"] and VMID in table[s]:
-                runs[(s, VMID, temp)] = table[s][VMID]
+    cases = [(s // BANDS, VMID, temp, fastest[s // BANDS] * DRIFT_MARGIN, s % BANDS)
+             for s in watched for temp in temps]
+    for (bank, _, temp, _, band), result in zip(cases, run_all(c, folder, cases)):
+        runs[(bank * BANDS + band, VMID, temp)] = result[bank * BANDS + band]["hz"]
+    for s in watched:
+        if c["temp"] in (COLD, HOT):
+            runs[(s, VMID, c["temp"])] = table[s][VMID]
     in_range = usable(table)
-    drifts = {s: drift_pct(runs[(s, VMID, COLD)], runs[(s, VMID, HOT)])
-              for s in range(SETTINGS) if s // BANDS in banks}
-    drift = worst_drift([drifts[s] for s in in_range if s in drifts] or list(drifts.values()))
+    drifts = {s: drift_pct(runs[(s, VMID, COLD)], runs[(s, VMID, HOT)]) for s in watched}
+    drift = worst_drift([drifts[s] for s in watched if s in in_range] or list(drifts.values()))
     step = coarse_step_pct(table, in_range)
     low, high = fine_margins_pct(table, in_range, step, drift)
 

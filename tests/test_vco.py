@@ -112,6 +112,77 @@ def test_bank_bits_and_their_range():
             vco.bank_bits(bank)
 
 
+def test_band_bits_and_their_range():
+    assert vco.band_bits(6) == [0, 1, 1]
+    assert vco.band_bits(1) == [1, 0, 0]
+    for band in (-1, 8):
+        with pytest.raises(ValueError):
+            vco.band_bits(band)
+
+
+def test_single_band_window_follows_the_kick():
+    assert vco.windows(5) == {5: (vco.SETTLE, vco.SETTLE + vco.RECORD)}
+    with pytest.raises(ValueError):
+        vco.windows(8)
+
+
+def test_time_step_gives_fifty_points_a_cycle():
+    assert vco.time_step(5e9) == pytest.approx(4e-12)
+    assert vco.time_step(2.5e9) == pytest.approx(8e-12)
+    for bad in (0.0, -1e9, math.nan, math.inf):
+        with pytest.raises(ValueError):
+            vco.time_step(bad)
+
+
+def test_run_cost_counts_steps_of_sweeps_and_single_settings():
+    sweep = vco.SETTLE + (vco.BANDS - 1) * vco.SEGMENT + vco.RECORD
+    assert vco.run_cost(0, vco.VHI, None, 5e9) == pytest.approx(sweep / 4e-12)
+    assert vco.run_cost(0, vco.VHI, None, 2.5e9, 3) == pytest.approx((vco.SETTLE + vco.RECORD) / 8e-12)
+
+
+def corner_values(tmp_path):
+    return {"vdd": 1.2, "vdd_osc": 1.5, "temp": 27.0, "header": tmp_path / "h.spice",
+            "netlist": tmp_path / "n.spice", "dir": tmp_path}
+
+
+def test_single_band_deck_holds_its_bits_and_stops_early(tmp_path):
+    text = vco.deck(corner_values(tmp_path), 5, vco.VMID, tmp_path, "x", -40.0, 4e9, band=6)
+    assert "bb0_in b0_in 0 v = 0\n" in text
+    assert "bb1_in b1_in 0 v = 1.2\n" in text
+    assert "bb2_in b2_in 0 v = 1.2\n" in text
+    assert "vbank0_in bank0_in 0 1.2\n" in text and "vbank1_in bank1_in 0 0\n" in text
+    assert ".temp -40" in text
+    assert f"tran 5e-12 {vco.SETTLE + vco.RECORD:.4g} 0 5e-12" in text
+    sweep = vco.deck(corner_values(tmp_path), 5, vco.VMID, tmp_path, "x", None, 2e9)
+    assert "tanh" in sweep and f"tran 1e-11 {vco.SETTLE + 7 * vco.SEGMENT + vco.RECORD:.4g} " in sweep
+
+
+def test_run_all_keeps_the_order_of_its_cases(tmp_path, monkeypatch):
+    started = []
+
+    def fake(c, folder, bank, vctrl, temp=None, fastest=vco.PROBE_HZ, band=None):
+        started.append(bank)
+        return {"case": (bank, band)}
+
+    monkeypatch.setattr(vco, "simulate", fake)
+    monkeypatch.setattr(vco, "WORKERS", 1)
+    cases = [(0, vco.VLO, None, 2e9), (1, vco.VHI, None, 6e9, 7), (2, vco.VLO, None, 6e9)]
+    assert vco.run_all({}, tmp_path, cases) == [{"case": (0, None)}, {"case": (1, 7)}, {"case": (2, None)}]
+    assert started == [2, 0, 1]
+    assert vco.run_all({}, tmp_path, cases[::-1]) == [{"case": (2, None)}, {"case": (1, 7)}, {"case": (0, None)}]
+
+
+def test_a_failed_run_fails_run_all(tmp_path, monkeypatch):
+    def fake(c, folder, bank, vctrl, temp=None, fastest=vco.PROBE_HZ, band=None):
+        if bank == 1:
+            raise vco.spice.SimulationError("deck failed")
+        return {}
+
+    monkeypatch.setattr(vco, "simulate", fake)
+    with pytest.raises(vco.spice.SimulationError):
+        vco.run_all({}, tmp_path, [(0, vco.VLO, None, 2e9), (1, vco.VLO, None, 2e9)])
+
+
 def test_too_few_cycles_raise():
     times, values = sine(3e9, 1.5e-9)
     with pytest.raises(ValueError, match="crossings"):

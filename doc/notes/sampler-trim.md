@@ -30,10 +30,11 @@ schematic with estimated wire loads).
 | Corner | Step (ps) | Smallest step (ps) | Largest step (ps) | Below code 16 (ps) | Above code 16 (ps) | Range (ps) |
 |---|---|---|---|---|---|---|
 | typ | 1.60 | 1.54 | 1.68 | 25.9 | 23.6 | 49.5 |
+| slow | 2.19 | 2.14 | 2.25 | 35.3 | 32.6 | 67.9 |
 | fast | 1.29 | 1.24 | 1.38 | 21.1 | 19.0 | 40.1 |
 
 The delay change equals the move of the sampler's threshold only while the ramp slope stays the
 same, which holds because the trim acts ahead of the ramp driver.
 
-The slow corner was not run. The fast corner spans 40 ps, less than the 48 ps of 32 steps of
+The fast corner spans 40 ps, less than the 48 ps of 32 steps of
 1.5 ps, but more than twice the lock-point spread measured so far (-7.7 to +9.3 ps at slow).

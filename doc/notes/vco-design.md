@@ -87,7 +87,7 @@ The slow corner's runs at 0.85 V (schematic, estimated wire loads, benches/vco.p
 
 Setting 0 had too few crossings in its record for a reading (6, against the 7 then asked for), which led to the present minimum of 5 cycles. The frequency rises with the setting throughout. The bands of a bank span 7 to 8%, and the steps between banks at the same vctrl are 5.0 to 7.9%, largest from bank 3 to bank 4, where bit 2's capacitor replaces bits 0 and 1.
 
-At the fast corner the same runs rise with the setting throughout, from 3.037 GHz (setting 0) to 7.594 GHz (setting 63) at 0.85 V. At 0.35 V setting 0 gives 2.536 GHz, and settings 0 to 47 overlap their neighbours by 7.1% or more with a gain of 1.00 to 1.33 GHz/V (about 1.15 GHz/V near 3.6 GHz).
+At the fast corner the same runs rise with the setting throughout, from 3.037 GHz (setting 0) to 7.594 GHz (setting 63) at 0.85 V. At 0.35 V setting 0 gives 2.536 GHz, every setting overlaps the next by 5.83% or more, and the gain is 1.00 to 1.33 GHz/V over settings 0 to 47 (about 1.15 GHz/V near 3.6 GHz).
 
 Single-band runs of the same netlist (hand decks of the testbench) gave:
 
