@@ -3,9 +3,10 @@ CONFIG := signoff/gaitsynth.toml
 
 .PHONY: all test signoff pending loop-full loop-behavioural plots crossings clean
 
-all: cosim logic
+all: cosim logic model
 
 include rtl/Makefile.inc
+include model/Makefile.inc
 
 test: cosim
 	$(PYTHON) -m pytest -q tests

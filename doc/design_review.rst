@@ -32,8 +32,10 @@ First review
      - high
      - Mean-free regressor r - rbar, foreground trim at x = M/2+1, G in steps per reference
        period, pump mismatch and sampler offset budgeted at 3 ps each.
-     - Not built: the LMS update, its model runs with offsets of 3 and 8 ps, and the logic
-       bench cases are pending.
+     - Logic bench cases trim_* at sampler offsets of -8, -3, 3, 8 and 15 ps at x = 1, M/4+1
+       and M/2+1: gain error -0.26 to -0.48%, no failure flag (RTL in Icarus on a
+       reference-rate loop model, logic.failures = 0). The model bench's LMS run uses the
+       sampler offset measured at its corner; its figures are in the results table.
    * - DR-03
      - The first filter (C1 30 pF, C2 1.9 pF, R3 5 kohm, C3 1.6 pF) gave 45 degrees at 2.0 MHz
        once C3's load on C2 and the sampling delay were counted.
@@ -49,34 +51,48 @@ First review
        G/N from 190 to 520, code clamped, never wrapped.
      - dtc bench span and LSB at every corner. Run ``signoff sim`` dtc, schematic: span 1039.8,
        1333.4 and 803.0 ps at typ, slow and fast, step 1.303 ps at slow, so G/N spans 213 at slow
-       and 3.6 GHz to 455 at fast and 2.8 GHz (met). Model LMS runs at the range ends are pending.
+       and 3.6 GHz to 455 at fast and 2.8 GHz (met). The constant-slope DTC gives a step of
+       1.243 ps at slow and a span of 764.7 ps at fast (``signoff sim`` dtc, schematic). The logic
+       bench drives G/N beyond both ends of 190 to 520 (cases gain_above_range and
+       gain_below_range): each ends in fallback with the flag set and lock held. Model LMS runs
+       at the range ends were not run.
    * - DR-05
      - A 2^16-cycle record could not see the 119.2 Hz spur of x = 1.
      - high
      - 2^21-cycle spur runs, long FFT plus spectrogram, a reference-rate replay where ngspice
        is too slow.
-     - Not built: the spur code and its tests are pending.
+     - tests/test_spurs.py: a 119.2 Hz tone over 2^21 samples within 1 dB, a chirp, unequal
+       spurs in both orders, and short or garbled records, which raise. The spur bench runs a
+       reference-rate replay over 2^21 cycles after the trim at the slow corner: -42.7, -43.4 and
+       -43.2 dBc at x = 1, M/4+1 and M/2+1 (met). The replay has not been compared with the
+       ngspice model on a shared window yet (pending as replay_check).
    * - DR-06
      - A lock detector that demanded equal counts chattered in fallback.
      - high
      - Lock after 8 windows within one count, loss of lock on a running sum of two counts.
-     - Not built: lock_detect and its bench cases are pending.
+     - Logic bench cases fallback_* with the divider edge moved by -1 to +1 ns at three x in
+       fallback, and two with the DTC on: lock asserts and holds for 4096 cycles in each
+       (logic.failures = 0). A model run that switches into fallback was not run.
    * - DR-07
      - Band search by Vmid counts picked a band that missed 2.9375 GHz.
      - medium
      - Keep the closer band, check the target between its Vlo and Vhi counts, else step one band.
-     - Not built: band_search is pending.
+     - Logic bench search_* sweep: 57 searches over N = 22.4 to 28.8 on the three corners'
+       curves; vctrl for the programmed and calibration frequencies stays in 0.53 to 0.70 V
+       (logic.failures = 0, plan curves, not the measured 64-setting table).
    * - DR-08
      - A binary band search could drive the divider to 4.7 GHz.
      - medium
      - Search from band 0 upwards; the divider is benched at 4.2 GHz.
-     - div bench, moduli 16 to 31 at 4.2 GHz. Run ``signoff sim`` div, schematic: no error at
-       typ and fast. At slow the chain does not divide at all, so row divider_moduli is pending.
+     - band_search starts at s = 0 and steps upwards. div bench, moduli 16 to 31 at 4.2 GHz:
+       no error at typ and fast; at slow the chain does not divide (DR-18), so row
+       divider_moduli is pending.
    * - DR-09
      - A write of Nint and x while locked could tear across the clock crossing.
      - medium
      - Request and acknowledge handshake, both words loaded at a divider cycle boundary.
-     - Not built: regs and the crossing are pending.
+     - Logic bench case retune: Nint 10111 to 11000 while locked, every modulus that the divider
+       receives and every ratio word checked, plus refused writes (logic.failures = 0).
    * - DR-10
      - The transistor loop has about 1,000 devices, so a full settling run takes 35 to 45
        minutes a corner.
@@ -90,7 +106,10 @@ First review
      - The ring's noise was budgeted at room temperature.
      - low
      - Budget at 125 C: 2.7 ps with the DTC on, 12 ps in fallback.
-     - Not built: the jitter bench is pending.
+     - jitter bench at the slow corner (estimates, schematic): 9.5 ps with the DTC on and
+       10.4 ps in fallback. The ring alone gives 9.45 ps, because its measured noise is
+       -78.4 dBc/Hz at 1 MHz, not the -90 of the budget. The edge noise of ref_buf, the PFD and
+       the DTC is not included yet (pending as noise_edges).
 
 Second review
 -------------
@@ -114,31 +133,37 @@ checked against the plan's text only.
      - high
      - Size the fine range for the band spacing plus the drift at a fixed band code over
        temperature and supply, and report that drift.
-     - The vco bench prints drift_pct, fine_range_pct, band_step_pct and drift_margin_pct. Run
-       ``signoff sim`` vco, schematic: drift -9.9, -11.2 and -10.9% from -40 to 125 C at typ,
-       slow and fast, margin -0.8, -10.1 and +2.5%. Still open: the ring needs a coarse step that
-       does not scale with rppd and cap_cmim (listed as band_drift on the pending list).
+     - The ring's swing reference has a share of rhigh whose coefficient cancels the ring's own.
+       Drift from -40 to 125 C at a fixed setting: +0.1% at typ and -0.45% at slow, -6.5% at fast
+       (hand runs of the vco testbench, schematic), so it stays open at fast (band_drift on the
+       pending list, three attempts recorded). The vco bench prints drift_pct and the fine-range
+       margin (DR-23).
    * - DR-13
      - With 8 ps of total offset and 2.1 ps of jitter, a healthy trimmed sampler changes sign
        about 0.3 times in 4096 cycles, so the no-change rule flags failure and bypasses the DTC.
      - high
      - Apply the no-change rule only at the start of the foreground trim, with G offset by
        about 10% so that a working sampler must toggle, and never in background operation.
-     - Not built: the LMS and its failure rule are pending with this rule in their description.
+     - dtc_cal applies the no-change rule only in the first 4096 updates of the foreground trim.
+       Logic bench case background_offset (8 ps offset, 0.5 ps noise, 20000 cycles in background):
+       no fallback, lock held (logic.failures = 0).
    * - DR-14
      - Band search accepts a band for the programmed frequency, but the trim at x = M/2+1 can
        then need a frequency beyond the band's Vhi.
      - medium
      - Search for the midpoint of the programmed and calibration frequencies and accept a band
        only if both lie between its Vlo and Vhi counts.
-     - Not built: band_search is pending with this rule.
+     - band_search checks both frequencies between the kept setting's Vlo and Vhi counts, else
+       steps one setting. Logic bench search_* sweep (logic.failures = 0).
    * - DR-15
      - lock is asserted while the output runs at the calibration frequency during the trim,
        1.8% away from the programmed one.
      - medium
      - Hold lock low until the programmed x is loaded and lock is detected again, and skip the
        foreground trim when the gain is preset.
-     - Not built: the sequencer and lock_detect are pending with this rule.
+     - The sequencer holds the pin low until lock is seen at the programmed x. Every trim case of
+       the logic bench checks the pin low while the ratio in use is not the programmed one
+       (logic.failures = 0).
    * - DR-16
      - In the two-run form a settling run on the model would compare the model with itself, and
        ten transistor cycles cannot show a settled response.
@@ -148,3 +173,106 @@ checked against the plan's text only.
      - Fixed in the loop bench: ref_buf, dtc, pfd, cpump, loop_filter, bb_sampler, bias and the
        kit buffers are transistors in the settling run, and lock_error_ps comes from it (12.6,
        15.5 and 10.0 ps at typ, slow and fast in the run of CI). model_agreement stays pending until the model exists.
+
+Review of the first transistor loop
+-----------------------------------
+
+The first loop's blocks were read as netlists and their figures compared with the plan, and the
+changed plan was read once more by a reviewer who had no part in it. Figures below are schematic
+with estimated wire loads unless named otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 7 27 30
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, status
+   * - DR-17
+     - The ring's coarse range followed rppd, cap_cmim and temperature: band 0 started at
+       3.14 GHz at fast and two bands overlapped by 1.45% at slow.
+     - high
+     - A 3-bit cap_cmim bank on every ring node beside the eight tail-current bands, 64 settings
+       s = 8 bank + band with the frequency rising in s, and a temperature-compensated swing
+       reference.
+     - vco bench rows range_low, range_high and band_overlap at every corner (figures in the
+       results table).
+   * - DR-18
+     - The divider did not divide at the slow corner.
+     - high
+     - First cell of its own, slower cells with gain.
+     - div bench row divider_moduli. Still missed at slow after three recorded attempts: at
+       1.14 V the load swing, the data pairs' gate-source voltage (about 0.58 V with body
+       effect) and the clock pairs do not fit, while the same chain toggles at 1.425 V. The fix
+       that remains is a supply of its own for the chain with a level shift in div_out, which
+       changes the divider's ports and is not built.
+   * - DR-19
+     - The loop miscounted at the fast corner though the divider bench counted right.
+     - high
+     - p launched by kit flip-flops beside the chain on the falling edge of div_clk.
+     - loop bench row lock_corners_cycles at every corner (figures in the results table).
+   * - DR-20
+     - The DTC's receivers bowed the transfer: INL 11.6, 15.5 and 6.7 ps at typ, slow and fast.
+     - high
+     - Constant-slope stage: a capacitor DAC sets the start voltage of one ramp node while
+       div_clk is low, and a steered constant current discharges it, so the receiver sees one
+       slope at every code.
+     - dtc bench: INL 0.46, 0.48 and 0.50 ps at typ, slow and fast, span 989.5, 1272.0 and
+       764.7 ps, latest edge 0.509 ns before div_clk falls at slow (``signoff sim`` dtc).
+       Mismatch samples: rows dtc_inl_mismatch (figures in the results table).
+   * - DR-21
+     - The 4-bit pump code could not hold the loop gain over the measured Kvco spread, and the
+       PFD's gain near lock was about twice Icp.
+     - medium
+     - 7-bit pump code of ib/25 units, code = round(1.833e9 / (Kvco / N)) for Kvco/N from 14.4 to
+       110 MHz/V with rounding of 3% or less; the filter designed for the measured gain of 2.38
+       times Icp (R1 4.96 kohm, C1 70 pF, C2 2.25 pF, R3 4 kohm, C3 0.75 pF).
+     - tests/test_pump_code.py and tests/test_loopgain.py; logic bench search_* sweep over
+       Kvco/N 18.4 to 107 MHz/V: Icp_eff Kvco/N within +-7.3% of design at unit currents +-5%.
+       The pump bench measures the gain ratio at 0.6 V (2.36 typ, 2.55 slow, 2.23 fast), but the
+       gain falls with vctrl, -23% at slow to +12% at fast over 0.35 to 0.85 V, not yet explained.
+       Model rows bandwidth_low, bandwidth_high and phase_margin (results table).
+   * - DR-22
+     - A static lock-point offset of up to 15 ps stalled the sign-LMS.
+     - high
+     - Balanced dn path in the PFD; a 5-bit sampler clock trim with its own sign loop.
+     - pump bench: lock-point offset 2.0 ps at typ (hand run), 9.3 ps at slow and 4.4 ps at fast
+       (``signoff sim`` pump), so the 3 ps budget is met at typ only (pump_offset on the pending
+       list, three attempts recorded). The trim spans 49.5, 67.9 and 40.1 ps at typ, slow and
+       fast, monotonic. Logic bench trim cases at offsets up to 15 ps: gain error within 0.5%.
+   * - DR-23
+     - The fine range did not hold half a coarse step plus drift plus fref/4.
+     - high
+     - Each half of the fine range sized for half the largest coarse step, the drift and fref/4.
+     - vco bench prints fine_margin_pct, a row of the project's own (fine_margin, results table).
+   * - DR-24
+     - The lock pin could not rise within 8 us from preset codes.
+     - high
+     - With a preset gain the loop closes at the programmed x and the first lock releases the
+       pin; the mask is 1 us.
+     - Logic bench cases preset_lock_*: 3.46, 3.17 and 3.06 us at slow, typ and fast. Model row
+       lock_time (results table).
+   * - DR-25
+     - The lock detector accepted a 2% frequency error.
+     - medium
+     - Lock when the running sum of (count - 32) over eight windows stays within +-1.
+     - Logic bench case frequency_error (div_clk at 32.64/32 of ref_clk for 6000 cycles): lock
+       never asserts (logic.failures = 0).
+   * - DR-26
+     - out_buf stopped at 3.6 GHz at slow process, 1.14 V and -40 C.
+     - medium
+     - Inputs ac coupled onto a gate bias of two thirds of vdd, and a resistor-loaded
+       preamplifier ahead of the mirror stage.
+     - out_buf testbench rows outbuf_duty, outbuf_swing and outbuf_cold (slow corner at -40 C)
+       (results table).
+   * - DR-27
+     - The code path divided G by N in one div_clk cycle.
+     - medium
+     - The trim works on G/N, which a serial divider forms from the preset and rescales on a
+       ratio change, so the div_clk path holds one multiply.
+     - Logic bench case ratio_change (x changed twice while the trim runs, every code checked
+       against the reference formula). Setup slack of the flow is not run yet (the flow rows are
+       pending); an OpenSTA estimate on an unbuffered netlist gives -2.2 ns on the code path at
+       the slow corner.

@@ -205,11 +205,29 @@ def measure_pump(c, folder, code, voltage):
 
 # oscillator
 
+def setting_frequency(short, long, setting):
+    """Frequency at one coarse setting from a short run, or a full-length run when the short
+    run holds too few cycles (the lowest settings while the ring's bias still settles)."""
+    try:
+        return short(setting)
+    except MeasureError as error:
+        if "too few" not in str(error):
+            raise
+    return long(setting)
+
+
+def search_setting(short, long, target, banks):
+    """Coarse setting for the target and the frequencies measured on the way."""
+    import loop
+
+    return loop.coarse_search(lambda s: setting_frequency(short, long, s), target, banks)
+
+
 def measure_oscillator(c, folder):
     """Coarse setting for the target and the fitted tuning curve there, from the loop bench's decks.
 
-    The search runs as long as the tuning points, since the ring's lowest settings give too
-    few cycles in the loop bench's shorter search runs.
+    The search ranks settings with the loop bench's short runs and the tuning points
+    take the full-length runs, since the period drifts by about 0.5% while the bias settles.
     """
     import loop
 
@@ -217,12 +235,20 @@ def measure_oscillator(c, folder):
     local = dict(c)
     local["ports"] = loop.block_ports(Path(c["netlist"]).read_text())
     banks = 8 if "bank0" in local["ports"]["ring_vco"] else 1
+    full = {}
+
+    def long_run(setting, vctrl, name):
+        if (setting, vctrl) not in full:
+            full[setting, vctrl] = loop.oscillator_frequency(local, setting, vctrl, name, folder)
+        return full[setting, vctrl]
+
     try:
-        setting, at_middle = loop.coarse_search(
-            lambda s: loop.oscillator_frequency(local, s, loop.BAND_VCTRL, f"setting{s}", folder),
+        setting, _ = search_setting(
+            lambda s: loop.oscillator_frequency(local, s, loop.BAND_VCTRL, f"setting{s}", folder,
+                                                loop.SEARCH_TIME, loop.SEARCH_SKIP, loop.SEARCH_CYCLES),
+            lambda s: long_run(s, loop.BAND_VCTRL, f"setting{s}_full"),
             loop.FTARGET, banks)
-        points = [loop.oscillator_frequency(local, setting, v, f"tuning{k}", folder)
-                  for k, v in enumerate(loop.FIT_VCTRL)]
+        points = [long_run(setting, v, f"tuning{k}") for k, v in enumerate(loop.FIT_VCTRL)]
         fit = loop.fit_tuning(loop.FIT_VCTRL, points, loop.FTARGET)
     except (MeasureError, spice.SimulationError, KeyError) as error:
         raise FitError(f"oscillator: {error}") from error

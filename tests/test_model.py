@@ -1,4 +1,3 @@
-import importlib.util
 import shutil
 import subprocess
 import sys
@@ -11,13 +10,9 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT))
 
+import model_bench as bench  # noqa: E402
 from model import fit, loop_model  # noqa: E402
 from waveform import MeasureError  # noqa: E402
-
-# benches/model.py shares its name with the model package, so it is loaded by path
-SPEC = importlib.util.spec_from_file_location("model_bench", ROOT / "benches/model.py")
-bench = importlib.util.module_from_spec(SPEC)
-SPEC.loader.exec_module(bench)
 
 LADDER = dict(r1=12e3, c1=35e-12, c2=1.1e-12, r3=9e3, c3=0.45e-12)
 FREQUENCIES = np.logspace(4, 8.5, 28)
@@ -188,6 +183,59 @@ def test_settle_time_both_orders():
     assert bench.settle_time(times, [0.01, 0.02, 0.05, 0.01, 0.02, 0.01], 0.03, 0.0) == pytest.approx(4e-6)
     assert bench.settle_time(times, [0.01] * 5 + [0.05], 0.03, 0.0) is None
     assert bench.settle_time(times, [-0.01] * 6, 0.03, 0.5e-6) == pytest.approx(0.5e-6)
+
+
+# coarse search
+
+def ladder_of_settings(step):
+    return {s: 2.0e9 + step * s for s in range(64)}
+
+
+def test_search_walks_bank_tops_then_bands():
+    frequencies = ladder_of_settings(30e6)
+    asked = []
+
+    def short(s):
+        asked.append(s)
+        return frequencies[s]
+
+    setting, measured = fit.search_setting(short, lambda s: pytest.fail("no full run needed"), 2.0e9 + 30e6 * 26.4, 8)
+    assert setting == 26
+    assert asked == [7, 15, 23, 31, 24, 25, 26, 27]
+
+    setting, _ = fit.search_setting(lambda s: frequencies[s], None, 2.0e9 + 30e6 * 26.6, 8)
+    assert setting == 27
+
+
+def test_search_takes_a_full_run_only_where_the_short_one_is_too_few_cycles():
+    frequencies = ladder_of_settings(20e6)
+    full = []
+
+    def short(s):
+        if s < 8:
+            raise MeasureError("3 oscillator cycles after 2e-09 s, too few to measure")
+        return frequencies[s]
+
+    def long(s):
+        full.append(s)
+        return frequencies[s]
+
+    setting, _ = fit.search_setting(short, long, 2.0e9 + 20e6 * 3.2, 8)
+    assert setting == 3
+    assert full == [7, 0, 1, 2, 3, 4]
+
+
+def test_search_passes_other_failures_and_a_falling_frequency():
+    def broken(s):
+        raise MeasureError("fit.txt has an unparsed line")
+
+    with pytest.raises(MeasureError, match="unparsed"):
+        fit.search_setting(broken, lambda s: 3e9, 2.5e9, 8)
+
+    falling = {s: 3.0e9 - 10e6 * s for s in range(64)}
+    falling[15] = 3.5e9
+    with pytest.raises(MeasureError, match="does not rise"):
+        fit.search_setting(lambda s: falling[s], None, 3.2e9, 8)
 
 
 # oscillator deck

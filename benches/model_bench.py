@@ -177,7 +177,6 @@ def main():
     times, ratios = gain_track(trim, blocks["ratio"], blocks["dtc"]["lsb"], row)
     errors = ratios - 1
     reached = settle_time(times, errors, TRIM_LIMIT, start)
-    spice.figure("lms_start_pct", 100 * errors[0])
     spice.figure("lms_error_pct", 100 * float(np.max(np.abs(errors[-2:]))))
     spice.figure("lms_reached", 0 if reached is None else 1)
     # a trim that never settles reports the whole simulated span, so the row fails

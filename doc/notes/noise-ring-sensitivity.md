@@ -17,3 +17,10 @@ The kicks are differential (into outp and out of outn), and the noise source is 
 difference of the currents held at outp and outn, counted once for each of the three stages.
 A run on the same circuits then read -81.1 dBc/Hz at 1 MHz. Crossings less than the pulse's half width before
 a kick's centre now count as after the kick, and a test checks a crossing moved by its own kick.
+
+## Kick size
+
+With the banked ring at setting 41 (2.935 GHz, slow corner) a 2 fC kick moved the crossings by up
+to 11 ps, and the sensitivity came out with a mean of 0.59 of its rms (4424 s/C rms). Eight kicks
+of 0.5 fC gave a sinusoidal sensitivity with a mean of 0.04 of its rms (3852 s/C rms), so the
+2 fC kick was outside the linear range. The bench now kicks with 0.5 fC.
