@@ -549,17 +549,24 @@ wrdata settle.txt v(xphase.ref_pfd) v(xphase.div_dtc) v(vctrl) i(v.xphase.vprobe
 
 
 def filter_preset(vctrl, phase_instance, vdd):
-    """Filter nodes at the preset vctrl, and both PFD states cleared as in lock."""
+    """Filter nodes at the preset vctrl, both PFD states cleared as in lock, and the DTC's
+    ramp nodes reset.
+
+    The DTC's ramp and bridge nodes see only capacitors and off transistors while div_clk is
+    low, so the operating point fails unless they are held at the level that their reset gives.
+    """
     nodes = [f"{phase_instance}.vcp"] + [f"{phase_instance}.xlf.{node}" for node in FILTER_INTERNAL]
     states = " ".join(f"v({phase_instance}.xpfd.{flop}.{node})={level * vdd:g}"
                       for flop in PFD_FLOPS for node, level in PFD_CLEAR.items())
-    return " ".join(f"v({node})={vctrl:.5f}" for node in nodes) + f" v(vctrl)={vctrl:.5f} {states}"
+    ramps = " ".join(f"v({phase_instance}.xdtc.{node})={vdd:g}" for node in DTC_RAMP_NODES)
+    return " ".join(f"v({node})={vctrl:.5f}" for node in nodes) + f" v(vctrl)={vctrl:.5f} {states} {ramps}"
 
 
 FILTER_INTERNAL = ["zero"]
 # both kit flip-flops of the PFD cleared, master and slave, whatever level their clock starts at
 PFD_FLOPS = ["xff_up", "xff_dn"]
 PFD_CLEAR = {"net5": 0, "net2": 1, "net6": 1, "net4": 0}
+DTC_RAMP_NODES = ["x", "y"]
 VCTRL_PIN = 15e-15
 
 

@@ -31,11 +31,12 @@ SETTLED_PCT = 0.2
 
 # each run holds one bank and steps its bands 0 to 7. After the kick the ring settles within
 # about 9 ns, and after a band step within about 6 ns (0.01% left), so every band is read in
-# the last 4 ns of its 10 ns segment. With 6 ns segments the slow corner still moved 0.47%
-# within the record of band 1 of bank 0 at 0.85 V, so the segment stays at 10 ns
+# the last 5 ns of its 11 ns segment. With 6 ns segments the slow corner still moved 0.47%
+# within the record of band 1 of bank 0 at 0.85 V. The record holds at least 7 cycles of the
+# slowest setting (1.44 GHz, slow corner, 0.35 V), where 4 ns gave only 5 rising crossings
 SETTLE = 10e-9
-SEGMENT = 10e-9
-RECORD = 4e-9
+SEGMENT = 11e-9
+RECORD = 5e-9
 EDGE = 50e-12
 BANKS = 8
 BANDS = 8

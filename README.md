@@ -20,8 +20,19 @@ DTC is bypassed and the loop runs uncancelled (fallback).
 The ring oscillator runs at 1.5 V and every other block at 1.2 V. Every analog block is a
 hand-written SPICE subcircuit under `circuits/`, one block a file, with the reason for each size
 beside the device. `circuits/phase_path.spice` and `circuits/pll_top.spice` only wire blocks and
-are included by the benches. The modulator and the DTC code path are SystemVerilog under `rtl/`.
-The register block, sequencer, band search, lock detector and gain trim are not built yet.
+are included by the benches.
+
+The logic (`rtl/gaitsynth_logic.sv`, one module a file under `rtl/`) holds the APB registers
+(`doc/registers.md`), the start-up sequencer, the band search over the 64 coarse settings with the
+pump code rule, the lock detector, the MASH 1-1 and the DTC code path with its sign-LMS gain trim,
+sampler trim and fallback. `benches/logic.py` runs its self-checking testbench on a reference-rate
+model of the loop and its reset test in Icarus Verilog.
+
+The behavioural model (`model/`) is an ngspice deck with an OpenVAF oscillator and filter, PFD,
+pump, sampler and DTC fitted to the block benches at the same corner, and the logic through
+Verilator d_cosim. `model/noise.py` is the noise budget, `model/spurs.py` the spur measurement, and
+`model/replay.py` a reference-rate replay of the loop's equations for 2^21-cycle spur runs, because
+the ngspice model is too slow for them.
 
 ## Results
 
@@ -61,18 +72,23 @@ Every row of the specification that is not met yet, and every part not built yet
 The loop bench (`benches/loop.py`) runs the specification's two-run form, because a full settling
 run on transistors takes far more than 30 minutes a corner:
 
-1. It measures the blocks at the corner: the band that holds 28.5 x 125 MHz and a quadratic fit of
-   the frequency against vctrl there (ring_vco, vco_buf, the divider and out_buf on transistors),
-   the DTC's D0 and step (G = Tref / step), and the reference buffer's delay. The pump code is set
-   so that Icp Kvco / N keeps its design value.
+1. It measures the blocks at the corner: the coarse setting s = 8 bank + band that holds
+   28.5 x 125 MHz (the top band of each bank from bank 0 upwards, then that bank from band 0 until
+   a setting runs above the target, the closer of the two kept) and a quadratic fit of the
+   frequency against vctrl at 0.45, 0.6 and 0.75 V there (ring_vco, vco_buf, the divider and
+   out_buf on transistors), the DTC's D0 and step (G = Tref / step), and the reference buffer's
+   delay. The pump code comes from the code rule at the measured Kvco and N, and samp_trim is 16.
 2. The settling run has a behavioural oscillator and divider fitted to those measurements
    (`benches/behavioural.spice`). Every other block is transistors: ref_buf, dtc, pfd, cpump,
    loop_filter, bb_sampler, bias and the kit buffers that drive every control input. The code path
    runs in Icarus Verilog through d_cosim. The run starts from the preset vctrl with the divided
-   edge 100 ps late and lasts 200 reference cycles. lock_error_ps is the largest deviation of the
-   PFD phase error from its mean over the last 32 cycles.
+   edge 100 ps late and lasts 96 reference cycles. lock_error_ps is the largest deviation of the
+   PFD phase error from its mean over the last 32 cycles. The behavioural model runs from the same
+   preset state and step, and agreement_pct is the largest difference of the two phase-error
+   records as a share of the step.
 3. The second run is the whole synthesizer on transistors (`pll_top`) for ten reference cycles,
-   started in lock from the settled vctrl. Each cycle's oscillator count must equal 16 + p, and
+   started in lock from the settled vctrl, with p launched by kit flip-flops beside the divider
+   chain on the falling edge of div_clk. Each cycle's oscillator count must equal 16 + p, and
    the pump's charge must have the sign of the phase error taken from the lock point, which is
    where the settling run's charge per cycle crosses zero. Errors within 2 ps of the lock point
    are not judged. cycle_errors counts the ten cycles that fail either check, and the settling
@@ -103,8 +119,13 @@ While designing, one bench runs at one corner with
 
     signoff sim signoff/gaitsynth.toml BENCH --corner typ
 
-The benches are vco, div, dtc, pump, sampler and loop. The pump and sampler benches have no row
-in the specification yet, so `signoff run` judges their blocks through the loop bench.
+The benches are vco, div, outbuf, dtc, pump, sampler, loop, model, jitter, spurs and logic. The
+pump and sampler benches have no row in the configuration, because their three corners cost about
+an hour of CPU; `signoff run` judges their blocks through the loop and model benches, and their
+own figures come from `signoff sim`.
+
+`make crossings` runs each block's shortest bench at the crossings of the specification's ranges
+(`crossings/gaitsynth_crossings.toml`, outside CI); the results are in `doc/crossings.md`.
 
 ## Documents
 
@@ -112,5 +133,8 @@ in the specification yet, so `signoff run` judges their blocks through the loop 
 |---|---|
 | `doc/datasheet.md` | ports, operation and results by source |
 | `doc/design_review.rst` | the review of the plan, each finding with the run that covers it |
+| `doc/registers.md` | the register map |
+| `doc/crossings.md` | block benches at the crossings of the specification's ranges |
 | `doc/notes/` | one note for each design failure, with its cause and fix |
-| `doc/plots/` | tuning curves and the lock transient |
+| `doc/attempts/` | the three recorded attempts at each row still missed |
+| `doc/plots/` | tuning curves, lock transient, phase noise by source |

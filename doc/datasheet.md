@@ -5,9 +5,10 @@ output frequency is (Nint + x / 2^20) x 125 MHz with Nint from 22 to 28, a step 
 MASH 1-1 modulator sets the divider's modulus each reference cycle, and a DTC after the divider
 cancels the modulator's quantization error before the phase detector.
 
-This edition covers the first closed loop. The register block, sequencer, band search, lock
-detector and DTC gain trim are not built, so the band, pump code, DTC gain and vctrl are preset
-from block measurements, and the DTC always runs (no fallback yet).
+The loop runs in one of two modes. With the DTC on, the DTC delays each divider edge by the
+modulator's residue scaled by the trimmed gain G, so the PFD sees a nearly constant phase. In
+fallback the DTC is bypassed and the loop runs uncancelled, with the modulator's full phase error
+at the PFD. Fallback is set by the trim when calibration fails, or by a register bit.
 
 ## Ports
 
@@ -18,26 +19,51 @@ from block measurements, and the DTC always runs (no fallback yet).
 | vss | ground | common ground |
 | ref_in | input | 125 MHz CMOS reference, 1.2 V swing |
 | clk_out | output | 2.8 to 3.6 GHz CMOS clock into 100 fF |
+| rst_n | input | asynchronous reset, active low |
+| paddr[5:0], psel, penable, pwrite, pwdata[31:0] | input | APB register port on ref_clk |
+| prdata[31:0], pready | output | APB read data |
+| lock | output | lock status, on ref_clk |
+| fallback | output | high while the DTC is bypassed |
 
-Internal controls of `pll_top`, driven by the logic through kit buffers:
+Controls between the logic and the analog blocks, each driven through a kit buffer:
 
 | Signal | Width | Description |
 |---|---|---|
-| b | 3 | oscillator band |
-| p | 4 | divider modulus 16 + p, launched on the falling edge of div_clk, counted from the next rising edge on |
-| c | 10 | DTC code, launched on the falling edge of div_clk |
+| band | 3 | ring tail-current band |
+| bank | 3 | ring capacitor bank; the coarse setting is s = 8 bank + band, frequency rising with s |
+| p | 4 | divider modulus 16 + p, launched on the falling edge of div_clk |
+| code | 10 | DTC code, launched on the falling edge of div_clk |
 | bypass | 1 | DTC bypass |
-| icp | 4 | pump current 12.5 uA x (icp + 1) |
-| force | 2 | vctrl forced off, to Vlo, Vmid or Vhi |
-| en | 1 | bias enable |
+| icp | 7 | pump current, icp units of ib/25 (about 0.57 uA) |
+| samp_trim | 5 | sampler clock delay, code 16 at the centre, about 1.3 to 2.2 ps a step |
+| vforce | 2 | vctrl off, forced to Vlo, Vmid or Vhi |
+| bias_en | 1 | bias enable |
+
+The registers are listed in the register map (`doc/registers.md`).
 
 ## Operation
 
-The divider counts 16 + p oscillator cycles. With p launched on the falling edge k of div_clk,
-the cycle from rising edge k+1 to k+2 is counted with it. The DTC code launched on the same
-falling edge delays rising edge k+1, which closes the cycle counted with the previous p, so
-dtc_cal computes the code from the residue launched one edge earlier:
-code = floor(G (1 - r) / N + u), clamped to 0 to 1023, with G = Tref / DTC step.
+After reset the sequencer waits for the bias to settle, then searches the coarse setting with
+vctrl forced to Vmid. The search counts div_clk over the settings from s = 0 upwards, keeps the
+closer of the two settings around the midpoint of the programmed and calibration frequencies, and
+checks both between that setting's Vlo and Vhi counts. The Vhi and Vlo counts give Kvco, from
+which the pump code is set to code = round(1.833e9 / (Kvco / N)), so that the loop gain holds its
+design value. The loop then closes at the calibration ratio x = M/2+1, the sampler trim centres
+the bang-bang sampler on the pump's lock point, and the sign-LMS trims G from a preset offset by
+about 10%. The programmed x is then loaded, the trim continues in the background, and the lock
+pin rises once lock is seen at the programmed ratio. With a preset gain (CONTROL.gain_preset_valid)
+the foreground trim is skipped and the first lock releases the pin.
+
+The divider counts 16 + p oscillator cycles. With p launched on falling edge k of div_clk, the
+cycle from rising edge k+1 to k+2 is counted with it. The DTC code launched on the same falling
+edge delays rising edge k+1, so the code is computed from the residue launched one edge earlier:
+code = floor(G (1 - r) / N + u), clamped to 0 to 1023.
+
+Lock is declared when the running sum of (count - 32) over eight windows of 32 reference cycles
+stays within one count, and lost when the running sum since lock reaches two. Calibration fails
+when G sits at a limit for 1024 updates, or when the sampler does not change in the first 4096
+updates of the foreground trim. A failure sets fallback and the calibration-failure status bit,
+and the loop keeps its lock.
 
 ## Results by source
 

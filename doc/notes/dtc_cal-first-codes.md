@@ -9,3 +9,7 @@ could not be run at all.
 The quotient is now combinational from the preset gain, Nint and x, which are quasi-static, so
 the divider is a multicycle path. The gain register was dropped until the gain trim exists, and
 the first code after reset is the one for r = 0.
+
+The combinational quotient has since been replaced by a serial divider, because the gain trim
+changes G every cycle. The note "Code path: right codes from the first edge with a sequential
+G/N" describes the present structure.
