@@ -224,6 +224,22 @@ def usable(table, low=RANGE_LOW, high=RANGE_HIGH):
     return [s for s in checked(table) if VMID in table[s] and low <= table[s][VMID] <= high]
 
 
+def swept_banks(tops, high=RANGE_HIGH):
+    """Banks swept in full: every bank up to one past the first whose top reaches the output range's end.
+
+    Settings above that never take part in band search, which counts upwards from setting 0 and
+    stops at the target, so their sweeps are left out and only their top is probed.
+    """
+    if sorted(tops) != list(range(len(tops))):
+        raise ValueError("bank probes missing")
+    for bank in range(len(tops)):
+        if not math.isfinite(tops[bank]) or tops[bank] <= 0:
+            raise ValueError(f"bank {bank} has no valid top frequency")
+    reached = [bank for bank in sorted(tops) if tops[bank] >= high]
+    last = min(reached[0] + 1, len(tops) - 1) if reached else len(tops) - 1
+    return list(range(last + 1))
+
+
 def reaching(table, low=RANGE_LOW, high=RANGE_HIGH):
     """Banks with a setting whose fine range overlaps the output range."""
     checked(table)
@@ -384,24 +400,27 @@ def main():
 
     # probe of each bank's top, which sets the time step of the bank's sweeps
     probes = run_all(c, folder, [(bank, VHI, None, PROBE_HZ, BANDS - 1) for bank in range(BANKS)])
-    guess = {bank: probe[bank * BANDS + BANDS - 1]["hz"] * TOP_MARGIN for bank, probe in enumerate(probes)}
+    tops = {bank: probe[bank * BANDS + BANDS - 1]["hz"] for bank, probe in enumerate(probes)}
+    guess = {bank: tops[bank] * TOP_MARGIN for bank in tops}
+    banks = swept_banks(tops)
     runs = {}
-    cases = [(bank, vctrl, None, guess[bank]) for vctrl in (VHI, VLO) for bank in range(BANKS)]
+    cases = [(bank, vctrl, None, guess[bank]) for vctrl in (VHI, VLO) for bank in banks]
     for (bank, vctrl, _, _), result in zip(cases, run_all(c, folder, cases)):
         runs.update({(s, vctrl, None): r for s, r in result.items()})
     fastest = {bank: max(runs[(s, VHI, None)]["hz"] for s in range(bank * BANDS, (bank + 1) * BANDS))
-               for bank in range(BANKS)}
+               for bank in banks}
     slow_steps = [bank for bank in range(BANKS) if fastest[bank] > guess[bank]]
     if slow_steps:
         raise spice.SimulationError(f"banks {slow_steps} run faster than their probe allowed for")
 
     # the middle only where a bank reaches into the output range, to keep the bench short
-    ends = {s: {v: runs[(s, v, None)]["hz"] for v in (VLO, VHI)} for s in range(SETTINGS)}
+    swept = range(banks[-1] * BANDS + BANDS)
+    ends = {s: {v: runs[(s, v, None)]["hz"] for v in (VLO, VHI)} for s in swept}
     cases = [(bank, VMID, None, guess[bank]) for bank in reaching(ends)]
     for (bank, vctrl, _, _), result in zip(cases, run_all(c, folder, cases)):
         runs.update({(s, vctrl, None): r for s, r in result.items()})
     table = {s: {v: runs[(s, v, None)]["hz"] for v in (VLO, VMID, VHI) if (s, v, None) in runs}
-             for s in range(SETTINGS)}
+             for s in swept}
     write_tuning(folder / "tuning.csv", table)
 
     # drift at the settings nearest the ends and middle of the output range, one setting a run,
@@ -422,14 +441,15 @@ def main():
     low, high = fine_margins_pct(table, in_range, step, drift)
 
     print("setting  bank band  f_0.35V  f_0.6V  f_0.85V (GHz)")
-    for s in range(SETTINGS):
+    for s in swept:
         print(f"{s:7d} {s // BANDS:5d} {s % BANDS:4d}  "
               + "  ".join(f"{table[s][v] / 1e9:7.4f}" if v in table[s] else "      -" for v in (VLO, VMID, VHI)))
 
     every = [r for (_, _, temp), r in runs.items() if temp is None]
     quickest = max(every, key=lambda r: r["hz"])
     spice.figure("fmin_ghz", min(min(p.values()) for p in table.values()) / 1e9)
-    spice.figure("fmax_ghz", max(max(p.values()) for p in table.values()) / 1e9)
+    spice.figure("fmax_ghz", max(max(max(p.values()) for p in table.values()), max(tops.values())) / 1e9)
+    spice.figure("swept_banks", len(banks))
     spice.figure("overlap_min_pct", overlap_pct(table))
     spice.figure("order_errors", order_errors(table))
     spice.figure("usable_settings", len(in_range))

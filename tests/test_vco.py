@@ -330,3 +330,27 @@ def test_garbled_csv_raises(tmp_path):
     path.write_text("setting,vctrl,f_ghz\n")
     with pytest.raises(ValueError):
         plot_vco.read_tuning(path)
+
+
+def test_swept_banks_stop_one_past_the_range():
+    tops = {0: 2.5e9, 1: 3.0e9, 2: 3.5e9, 3: 3.9e9, 4: 4.4e9, 5: 5.0e9, 6: 5.6e9, 7: 6.2e9}
+    assert vco.swept_banks(tops) == [0, 1, 2, 3, 4]
+
+
+def test_swept_banks_every_bank_when_the_range_is_reached_late():
+    tops = {0: 1.5e9, 1: 1.9e9, 2: 2.3e9, 3: 2.7e9, 4: 3.0e9, 5: 3.3e9, 6: 3.5e9, 7: 3.7e9}
+    assert vco.swept_banks(tops) == list(range(8))
+    tops[7] = 3.5e9
+    assert vco.swept_banks(tops) == list(range(8))
+
+
+def test_swept_banks_first_bank_already_in_range():
+    tops = {bank: 3.7e9 + bank * 0.4e9 for bank in range(8)}
+    assert vco.swept_banks(tops) == [0, 1]
+
+
+def test_swept_banks_reject_missing_or_bad_probes():
+    with pytest.raises(ValueError):
+        vco.swept_banks({0: 3e9, 2: 4e9})
+    with pytest.raises(ValueError):
+        vco.swept_banks({0: 3e9, 1: float("nan")})
