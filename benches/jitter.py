@@ -41,20 +41,6 @@ REPLAY_CYCLES = 2**18
 REPLAY_SETTLE = 2**13
 
 
-def ratio_setting():
-    values = []
-    for name in ("SIGNOFF_NINT", "SIGNOFF_FRAC"):
-        text = os.environ.get(name, "")
-        try:
-            value = float(text)
-        except ValueError:
-            raise MeasureError(f"{name} is {text!r}, not a number")
-        if value != int(value):
-            raise MeasureError(f"{name} is {text!r}, not an integer")
-        values.append(int(value))
-    return values
-
-
 # ring oscillator decks
 
 def subckt_pins(netlist, name):
@@ -411,7 +397,7 @@ def cpu_seconds():
 
 def main():
     c = spice.corner()
-    nint, x = ratio_setting()
+    nint, x = spur_bench.ratio_setting()
     ratio = nint + x / replay.M
     fvco = ratio / TREF
     folder = Path(c["dir"])

@@ -6,7 +6,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import spice  # noqa: E402
-from waveform import MeasureError, average, columns, crossings  # noqa: E402
+from waveform import MeasureError, average, columns, duty  # noqa: E402
 
 FREQUENCY = 3.6e9
 RING_SWING = 0.15
@@ -21,21 +21,6 @@ FULL_HIGH = 0.9
 
 
 # measurement
-
-def duty(times, values, level, start):
-    """High time over period, averaged over the whole cycles after start."""
-    rising = crossings(times, values, level, +1, start)
-    falling = crossings(times, values, level, -1, start)
-    if len(rising) < 3:
-        raise MeasureError("fewer than two whole cycles to measure duty on")
-    high = 0.0
-    for first, last in zip(rising, rising[1:]):
-        inside = [t for t in falling if first < t < last]
-        if len(inside) != 1:
-            raise MeasureError(f"{len(inside)} falling edges in the cycle at {first:g}")
-        high += inside[0] - first
-    return high / (rising[-1] - rising[0])
-
 
 def full_swing_cycles(times, values, vdd, start, period):
     """Cycles of one period each after start that reach both 10% and 90% of vdd."""

@@ -5,7 +5,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import spice  # noqa: E402
-from waveform import MeasureError, average_power, columns, crossings  # noqa: E402
+from waveform import MeasureError, average_power, columns, crossings, duty  # noqa: E402
 
 # sampler stimulus
 FIRST_EDGE = 0.3e-9
@@ -56,21 +56,6 @@ def value_at(times, values, when):
             share = (when - times[i - 1]) / span if span > 0 else 1.0
             return values[i - 1] + share * (values[i] - values[i - 1])
     return values[-1]
-
-
-def duty(times, values, level, start):
-    """High time over period, averaged over the whole cycles after start."""
-    rising = crossings(times, values, level, +1, start)
-    falling = crossings(times, values, level, -1, start)
-    if len(rising) < 3:
-        raise MeasureError("fewer than two whole cycles to measure duty on")
-    high = 0.0
-    for first, last in zip(rising, rising[1:]):
-        fall = [t for t in falling if first < t < last]
-        if len(fall) != 1:
-            raise MeasureError(f"{len(fall)} falling edges in the cycle at {first:g}")
-        high += fall[0] - first
-    return high / (rising[-1] - rising[0])
 
 
 def decision(times, values, vdd, when):

@@ -29,6 +29,21 @@ def crossings(times, values, level, direction=+1, start=0.0):
     return found
 
 
+def duty(times, values, level, start):
+    """High time over period, averaged over the whole cycles after start."""
+    rising = crossings(times, values, level, +1, start)
+    falling = crossings(times, values, level, -1, start)
+    if len(rising) < 3:
+        raise MeasureError("fewer than two whole cycles to measure duty on")
+    high = 0.0
+    for first, last in zip(rising, rising[1:]):
+        fall = [t for t in falling if first < t < last]
+        if len(fall) != 1:
+            raise MeasureError(f"{len(fall)} falling edges in the cycle at {first:g}")
+        high += fall[0] - first
+    return high / (rising[-1] - rising[0])
+
+
 def integrate(times, values, start, stop):
     """Trapezoidal integral of values over [start, stop], interpolating at both ends."""
     check(times, values)
