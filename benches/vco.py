@@ -409,7 +409,7 @@ def main():
         runs.update({(s, vctrl, None): r for s, r in result.items()})
     fastest = {bank: max(runs[(s, VHI, None)]["hz"] for s in range(bank * BANDS, (bank + 1) * BANDS))
                for bank in banks}
-    slow_steps = [bank for bank in range(BANKS) if fastest[bank] > guess[bank]]
+    slow_steps = [bank for bank in banks if fastest[bank] > guess[bank]]
     if slow_steps:
         raise spice.SimulationError(f"banks {slow_steps} run faster than their probe allowed for")
 
