@@ -9,3 +9,8 @@ A fixed setting must hold its frequency within 3% from -40 to 125 C at every cor
 | 3 | 4.6 kohm of the 17.2 kohm in rhigh | +0.1% at typ (setting 24), -0.45% at slow (setting 48), -6.5% at fast (setting 16) | met at typ and slow. At fast the ring slows more with temperature than the swing reference can follow, though the replica loop stays in range (vbp 0.97 to 0.98 V, replica 7 and 16 mV from its reference at -40 and 125 C) |
 
 The runs of attempt 3 had the fine pair at 2u with 13 kohm source resistors. The netlist now has 4u with 9 kohm, and the vco bench reports the drift of that version. The fast corner's cause is not yet known. Its setting runs at 3.65 GHz, where the bipolars' transit time is a larger share of the stage delay than at typical (2.9 GHz), and its tail reference sits in weak inversion at 125 C (0.25 V on xn_tref). A reference whose coefficient depends on the tail current density, or a smaller rhigh share with a PTAT part in the coarse current, are the next candidates.
+
+The vco bench on the present netlist (fine pair 4u with 9 kohm, `signoff sim` vco at each corner)
+reads a worst drift of -5.3% at typ (setting 36), -2.7% at slow (setting 55) and -7.1% at fast
+(setting 15) over the settings nearest 2.8, 3.5625 and 3.6 GHz. So the wider fine pair undid much
+of attempt 3 at typ, and the row is missed at typ and fast.
