@@ -69,28 +69,41 @@ and the loop keeps its lock.
 
 | Figure | Value | Limit | Source | Run |
 |---|---|---|---|---|
-| Output range, lowest band start | 2.35 GHz typ, 1.79 slow, 3.14 fast | at most 2.8 | schematic | `.ci/run` (signoff run), commit 8941f25 |
-| Output range, highest band end | 5.39 GHz typ, 3.89 slow, 7.50 fast | at least 3.6 | schematic | `.ci/run` (signoff run), commit 8941f25 |
-| Smallest band overlap | 5.2% typ, 1.45% slow, 7.9% fast | at least 3% | schematic | `.ci/run` (signoff run), commit 8941f25 |
-| Kvco, band 2 | 1.43 GHz/V | plan 0.4 to 0.8 | schematic | `signoff sim` vco, typ |
-| Band drift, -40 to 125 C | -9.9% typ, -11.2% slow, -10.9% fast | | schematic | `signoff sim` vco, each corner |
-| Divider count errors, 16 to 31 at 4.2 GHz | 0 typ, 0 fast, does not divide at slow | 0 | schematic | `.ci/run` (signoff run), commit 8941f25 |
-| div_clk high time | 2.87 to 2.96 ns | plan 2.5 to 4 | schematic | `signoff sim` div, typ |
-| DTC span | 1039.8 ps typ, 1333.4 slow, 803.0 fast | at least 714 | schematic | `.ci/run` (signoff run), commit 8941f25 |
-| DTC step | 1.017 ps typ, 1.303 slow, 0.785 fast | plan 1.45 at slow | schematic | `signoff sim` dtc, each corner |
-| DTC INL, untrimmed | 11.6 ps typ, 15.5 slow, 6.7 fast | at most 4 | schematic | `.ci/run` (signoff run), commit 8941f25 |
-| DTC code on the wrong edge (codes alternating 0 and 1023) | none, 1.6 ps largest difference | | schematic | `signoff sim` dtc, each corner |
-| PFD reset pulse | 191 ps typ, 251 slow, 145 fast | plan 150 to 250 | schematic | `signoff sim` pump, each corner |
-| Pump up/down mismatch | 0.45% typ, 3.6% slow, 0.18% fast | plan 2% | schematic | `signoff sim` pump, each corner |
-| Sampler offset | -0.4 ps typ, 1.5 slow, -1.5 fast | plan 3 | schematic | `signoff sim` sampler, each corner |
-| out_buf duty at 3.6 GHz | 49.2 to 50.6% | plan 45 to 55% | schematic | `signoff sim` sampler, each corner |
-| Loop phase margin, first-cut filter | 61.4 degrees at 1.99 MHz | at least 50 | loop-gain calculation | `make test`, tests/test_loopgain.py |
-| Lock error, last 32 cycles | 12.6 ps typ, 15.5 slow, 10.0 fast | at most 25 | schematic, settling run (behavioural oscillator and divider) | `.ci/run` (signoff run), commit 8941f25 |
-| Cycles with a wrong count or pump sign, ten cycles | 0 typ, 58 slow, 6 fast | 0 | schematic, whole synthesizer on transistors | `.ci/run` (signoff run), commit 8941f25 |
-| Power of both supplies, without the logic | 12.16 mW | at most 20 | schematic, ten transistor cycles | `.ci/run` (signoff run), commit 8941f25 |
-| Loop bench CPU at typ | 1699 s settling, 799 s ten cycles, 2795 s in all | | | `.ci/run` (signoff run), commit 8941f25 |
-| DTC INL with mismatch, ten samples at typ | 10.4 to 14.8 ps | at most 4 | schematic | `.ci/run` (signoff run), commit 8941f25 |
+| Output range, lowest setting start | 1.83 GHz typ, 1.44 slow, 2.54 fast | at most 2.8 | schematic | vco: `signoff sim` at the corner, commit 71a37c2 (typ, fast), `.ci/run` (signoff run), commit 0810133 (slow) |
+| Output range, highest setting end | 5.46 GHz typ, 4.02 slow, 7.59 fast | at least 3.6 | schematic | vco: `signoff sim` at the corner, commit 71a37c2 (typ, fast), `.ci/run` (signoff run), commit 0810133 (slow) |
+| Smallest overlap of adjacent settings | 5.46% typ, 2.19% slow, 13.07% fast | at least 3% | schematic | vco: `signoff sim` at the corner, commit 71a37c2 (typ, fast), `.ci/run` (signoff run), commit 0810133 (slow) |
+| Fine-range margin (own row) | -4.2% typ, -3.51% slow, -2.1% fast | at least 0 | schematic | vco: `signoff sim` at the corner, commit 71a37c2 (typ, fast), `.ci/run` (signoff run), commit 0810133 (slow) |
+| Drift of a setting, -40 to 125 C | -5.3% typ, -2.7% slow, -7.1% fast | plan 3% | schematic | vco: `signoff sim` at the corner, commit 71a37c2 (typ, fast), `.ci/run` (signoff run), commit 0810133 (slow) |
+| Kvco at the setting of 3.56 GHz | 0.86 GHz/V typ, 1.08 fast | plan 0.4 to 0.8 | schematic | vco: `signoff sim` at the corner, commit 71a37c2 |
+| Ring and vco_buf current | 2.04 and 1.01 mA typ | 4.0 and 1.0 mA | schematic | vco: `signoff sim` at the corner, commit 71a37c2 |
+| Divider count errors, 16 to 31 at 4.2 GHz | 0 typ, 0 fast, does not divide at slow | 0 | schematic | div: `.ci/run` (signoff run), commit 0810133 |
+| Divider chain current | 3.14 mA typ, 4.00 fast | plan 3.5 mA | schematic | div: `.ci/run` (signoff run), commit 0810133 |
+| div_clk high time | 2.87 ns typ, 2.80 fast | plan 2.5 to 4 | schematic | div: `.ci/run` (signoff run), commit 0810133 |
+| DTC INL, untrimmed | 0.46 ps typ, 0.45 slow, 0.50 fast | at most 4 | schematic | dtc: `.ci/run` (signoff run), commit 0810133 |
+| DTC INL, ten mismatch samples at typ | 0.73 to 1.86 ps | at most 4 | schematic | dtc: `.ci/run` (signoff run), commit 0810133 |
+| DTC span | 989.5 ps typ, 1272.0 slow, 764.7 fast | at least 714 | schematic | dtc: `.ci/run` (signoff run), commit 0810133 |
+| DTC step | 0.967 ps typ, 1.243 slow, 0.748 fast | at most 1.45 at slow (own row) | schematic | dtc: `.ci/run` (signoff run), commit 0810133 |
+| DTC latest edge before div_clk falls | 1.073 ns typ, 0.509 slow, 1.500 fast | at least 0.3 at slow (own row) | schematic | dtc: `.ci/run` (signoff run), commit 0810133 |
+| DTC code on the wrong edge (codes alternating 0 and 1023) | none, 0.24 ps largest difference |  | schematic | dtc: `.ci/run` (signoff run), commit 0810133 |
+| DTC power | 348 uW typ | plan 0.5 mW | schematic | dtc: `.ci/run` (signoff run), commit 0810133 |
+| out_buf duty at 3.6 GHz into 100 fF | 49.38% typ, 52.98 slow, 49.90 fast, 47.12 at slow and -40 C | 45 to 55% (own rows) | schematic | outbuf: `.ci/run` (signoff run), commit 0810133 |
+| PFD and pump lock-point offset | 2.0 ps typ (hand run), 9.3 slow, 4.4 fast | plan 3 | schematic | pump: `signoff sim` at slow and fast; typ by a hand run of the bench's deck |
+| Pump up/down mismatch | 0.51% slow, 0.04% fast | plan 2% | schematic | pump: `signoff sim` at slow and fast |
+| PFD and pump gain near lock, per ampere of Icp | 2.36 typ (hand run), 2.55 slow, 2.23 fast |  | schematic | pump: `signoff sim` at slow and fast |
+| Sampler trim span and step | 49.5 ps and 1.60 ps typ, 67.9 and 2.19 slow, 40.1 and 1.29 fast | plan about +-24 ps in 1.5 ps steps | schematic | hand runs of the sampler's trim deck |
+| Loop bandwidth at N = 22.4, 25.6, 28.8 | 1.90 to 1.91 MHz typ, 1.89 to 1.90 slow | 1.4 to 2.6 MHz | model | model: `.ci/run` (signoff run), commit 0810133 |
+| Phase margin, smallest over N | 61.9 deg typ, 61.7 slow | at least 50 | model | model: `.ci/run` (signoff run), commit 0810133 |
+| Lock from preset codes, closure to the lock pin | 4.20 us typ, 4.22 slow | at most 8 | model | model: `.ci/run` (signoff run), commit 0810133 |
+| Integrated jitter, 10 kHz to 62.5 MHz, DTC on, x = M/2+1 | 9.47 ps slow | at most 10 (stretch 7) | model and noise budget, an estimate | jitter: `.ci/run` (signoff run), commit 0810133 |
+| Integrated jitter in fallback | 10.36 ps slow | stretch, at most 30 | model and noise budget, an estimate | jitter: `.ci/run` (signoff run), commit 0810133 |
+| Largest spur, x = 1, M/4+1, M/2+1 | -42.7, -43.4, -43.5 dBc slow | at most -35 | reference-rate replay with the DTC table of the corner | spurs: `.ci/run` (signoff run), commit 0810133 |
+| Logic bench failures (409 checks) | 0 | 0 | RTL in Icarus, reference-rate loop model | logic: `.ci/run` (signoff run), commit 0810133 |
+| Unknown outputs after reset | 0 | 0 | RTL in Icarus | logic: `.ci/run` (signoff run), commit 0810133 |
+| Logic size | 9408 cells, 1395 flip-flops, 144,473 um^2 |  | yosys mapped to sg13g2_stdcell typ, unbuffered | yosys by hand |
 
-All figures come from schematic netlists with estimated wire loads. No jitter or spur figure is
-given yet: the noise budget and the spur code are not built, and a noiseless transient gives no
-random jitter.
+Figures marked schematic come from the schematic netlists with estimated wire loads; nothing is
+extracted yet. Jitter figures are estimates from the noise budget, because ngspice has no periodic
+noise analysis and its devices are silent in transient; the deterministic residue of a noiseless
+replay is listed apart in the jitter bench and added in root sum of squares. The edge noise of the
+reference buffer, PFD and DTC is not in the jitter figures yet. In fallback the DTC is bypassed and
+the jitter rises from 9.47 to 10.36 ps at the slow corner, most of it from the ring in both modes.
