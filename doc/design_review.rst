@@ -134,9 +134,9 @@ checked against the plan's text only.
      - Size the fine range for the band spacing plus the drift at a fixed band code over
        temperature and supply, and report that drift.
      - The ring's swing reference has a share of rhigh whose coefficient cancels the ring's own.
-       Drift from -40 to 125 C at a fixed setting: +0.1% at typ and -0.45% at slow, -6.5% at fast
-       (hand runs of the vco testbench, schematic), so it stays open at fast (band_drift on the
-       pending list, three attempts recorded). The vco bench prints drift_pct and the fine-range
+       The vco bench reads a drift from -40 to 125 C at a fixed setting of -5.3% at typ, -2.7% at
+       slow and -7.1% at fast (schematic), so it stays open at typ and fast (band_drift on the
+       pending list, three attempts recorded). The bench prints drift_pct and the fine-range
        margin (DR-23).
    * - DR-13
      - With 8 ps of total offset and 2.1 ps of jitter, a healthy trimmed sampler changes sign
@@ -211,8 +211,13 @@ with estimated wire loads unless named otherwise.
    * - DR-19
      - The loop miscounted at the fast corner though the divider bench counted right.
      - high
-     - p launched by kit flip-flops beside the chain on the falling edge of div_clk.
-     - loop bench row lock_corners_cycles at every corner (figures in the results table).
+     - p launched by four kit flip-flops beside the chain in pll_top on the falling edge of
+       div_clk.
+     - The first loop's failure was not reproduced with the present chain: the divider bench's
+       deck at fast counts every modulus right with either launch, with about 75 ps to spare
+       through the buffers and 270 ps through the flip-flops. Loop bench row
+       lock_corners_cycles at every corner (results table). The logic must then hand over the
+       next p, which gaitsynth_logic does not yet do (p_launch on the pending list).
    * - DR-20
      - The DTC's receivers bowed the transfer: INL 11.6, 15.5 and 6.7 ps at typ, slow and fast.
      - high
