@@ -121,6 +121,10 @@ of every configuration, pending list):
 
     bash .ci/run
 
+It takes about 90 to 110 minutes on eight cores, most of it the loop bench's transistor runs and
+the DTC bench's ten mismatch samples; every sign-off job starts at once, so that the loop bench
+does not start last.
+
 and one sets up and runs the tests alone:
 
     python3 -m pip install -r requirements.txt && make test
