@@ -121,9 +121,11 @@ of every configuration, pending list):
 
     bash .ci/run
 
-It takes about 90 to 110 minutes on eight cores, most of it the loop bench's transistor runs and
-the DTC bench's ten mismatch samples; every sign-off job starts at once, so that the loop bench
-does not start last.
+The benches add up to about ten hours of CPU, most of it the loop bench's transistor runs, the DTC
+bench's ten mismatch samples, the vco bench and the model bench. In the run of CI made here with
+signoff's default job count the loop bench started 49 minutes in, behind the others, so every
+sign-off job now starts at once. The whole run is estimated at 80 to 110 minutes on eight cores;
+it has not been timed with this setting.
 
 and one sets up and runs the tests alone:
 
