@@ -64,9 +64,12 @@ The run named is the command that made the figure.
 | Pump up/down mismatch | 0.51% slow, 0.04% fast | plan 2% | schematic | pump: `signoff sim` at slow and fast |
 | PFD and pump gain near lock, per ampere of Icp | 2.36 typ (hand run), 2.55 slow, 2.23 fast |  | schematic | pump: `signoff sim` at slow and fast |
 | Sampler trim span and step | 49.5 ps and 1.60 ps typ, 67.9 and 2.19 slow, 40.1 and 1.29 fast | plan about +-24 ps in 1.5 ps steps | schematic | hand runs of the sampler's trim deck |
-| Loop bandwidth at N = 22.4, 25.6, 28.8 | 1.90 to 1.91 MHz typ, 1.89 to 1.90 slow | 1.4 to 2.6 MHz | model | model: `.ci/run` (signoff run), commit 0810133 |
-| Phase margin, smallest over N | 61.9 deg typ, 61.7 slow | at least 50 | model | model: `.ci/run` (signoff run), commit 0810133 |
-| Lock from preset codes, closure to the lock pin | 4.20 us typ, 4.22 slow | at most 8 | model | model: `.ci/run` (signoff run), commit 0810133 |
+| Loop bandwidth at N = 22.4, 25.6, 28.8 | 1.90 to 1.91 MHz typ, 1.89 to 1.90 slow, 1.86 to 1.88 fast | 1.4 to 2.6 MHz | model | model: `.ci/run` (signoff run), commit 0810133 |
+| Phase margin, smallest over N | 61.9 deg typ, 61.7 slow, 60.9 fast | at least 50 | model | model: `.ci/run` (signoff run), commit 0810133 |
+| Lock from preset codes, closure to the lock pin | 4.20 us typ, 4.22 slow, 4.22 fast | at most 8 | model | model: `.ci/run` (signoff run), commit 0810133 |
+| DTC gain error after the LMS trim, from G 10% high | 0.008% typ, 0.31 slow, 0.13 fast | at most 3% | model | model: `.ci/run` (signoff run), commit 0810133 |
+| Time to a 3% gain error | 71.7 us typ, 57.3 slow, 61.4 fast | at most 100 us | model | model: `.ci/run` (signoff run), commit 0810133 |
+| Model CPU a reference cycle | 16.4 ms typ, 16.1 slow, 14.2 fast | plan 0.5 ms | | model: `.ci/run` (signoff run), commit 0810133 |
 | Integrated jitter, 10 kHz to 62.5 MHz, DTC on, x = M/2+1 | 9.47 ps slow | at most 10 (stretch 7) | model and noise budget, an estimate | jitter: `.ci/run` (signoff run), commit 0810133 |
 | Integrated jitter in fallback | 10.36 ps slow | stretch, at most 30 | model and noise budget, an estimate | jitter: `.ci/run` (signoff run), commit 0810133 |
 | Largest spur, x = 1, M/4+1, M/2+1 | -42.7, -43.4, -43.5 dBc slow | at most -35 | reference-rate replay with the DTC table of the corner | spurs: `.ci/run` (signoff run), commit 0810133 |
