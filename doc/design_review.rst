@@ -98,10 +98,11 @@ First review
        minutes a corner.
      - medium
      - The two-run form of the specification in CI, the full run kept as a make target.
-     - The loop bench logs its own CPU time (cpu_s, settle_cpu_s, check_cpu_s). Run of CI at typ:
-       1699 s for 200 settling cycles with the behavioural oscillator and divider, 799 s for the
-       ten cycles on transistors, 2795 s in all (1558 to 1733 s settling at slow and fast). A full run would take about 2.6 hours
-       (estimate from the ten-cycle run, recorded with ``make loop-full``).
+     - The loop bench logs its own CPU time (cpu_s, settle_cpu_s, check_cpu_s). CI run of commit
+       0810133: 1266, 1056 and 1162 s for 96 settling cycles at typ, slow and fast, and 483 s for
+       the model comparison at typ. The ten transistor cycles took 1302 s at typ in a run of the
+       bench during the work (799 s in the first loop). A full run is recorded with
+       ``make loop-full`` and was not run.
    * - DR-11
      - The ring's noise was budgeted at room temperature.
      - low
@@ -171,8 +172,10 @@ checked against the plan's text only.
      - In the settling run only the oscillator and the divider are behavioural, every other
        analog block is transistors, and lock error comes from that run.
      - Fixed in the loop bench: ref_buf, dtc, pfd, cpump, loop_filter, bb_sampler, bias and the
-       kit buffers are transistors in the settling run, and lock_error_ps comes from it (12.6,
-       15.5 and 10.0 ps at typ, slow and fast in the run of CI). model_agreement stays pending until the model exists.
+       kit buffers are transistors in the settling run, and lock_error_ps comes from it: 12.57,
+       24.87 and 17.31 ps at typ, slow and fast over the last 32 of 96 settling cycles (CI run,
+       commit 0810133). The model now runs from the same preset and step; it differs from the
+       settling run by 203% of the step at typ, so model_agreement stays pending.
 
 Review of the first transistor loop
 -----------------------------------
