@@ -175,7 +175,8 @@ checked against the plan's text only.
        kit buffers are transistors in the settling run, and lock_error_ps comes from it: 12.57,
        24.87 and 17.31 ps at typ, slow and fast over the last 32 of 96 settling cycles (CI run,
        commit 0810133). The model now runs from the same preset and step; it differs from the
-       settling run by 203% of the step at typ, so model_agreement stays pending.
+       settling run by 203, 213 and 188% of the step at typ, slow and fast, so model_agreement stays
+       pending.
 
 Review of the first transistor loop
 -----------------------------------

@@ -75,7 +75,7 @@ The run named is the command that made the figure.
 | Largest spur, x = 1, M/4+1, M/2+1 | -42.7, -43.4, -43.5 dBc slow | at most -35 | reference-rate replay with the DTC table of the corner | spurs: `.ci/run` (signoff run), commit 0810133 |
 | Lock error, last 32 of 96 settling cycles | 12.57 ps typ, 24.87 slow, 17.31 fast | at most 25 | schematic, settling run (behavioural oscillator and divider) | loop: `.ci/run` (signoff run), commit 0810133 |
 | Settled mean phase error and its drift over the settling run | -49.0 and -73.7 ps typ, -49.9 and -71.1 slow, -63.8 and -98.6 fast | | schematic, settling run | loop: `.ci/run` (signoff run), commit 0810133 |
-| Model against the settling run, largest difference | 203% of the step typ | at most 20% | model and schematic | loop: `.ci/run` (signoff run), commit 0810133 |
+| Model against the settling run, largest difference | 203% of the step typ, 213 slow, 188 fast | at most 20% | model and schematic | loop: `.ci/run` (signoff run), commit 0810133 |
 | Loop bench settling CPU | 1266 s typ, 1056 slow, 1162 fast; model comparison 483 s typ | | | loop: `.ci/run` (signoff run), commit 0810133 |
 | Logic bench failures (409 checks) | 0 | 0 | RTL in Icarus, reference-rate loop model | logic: `.ci/run` (signoff run), commit 0810133 |
 | Unknown outputs after reset | 0 | 0 | RTL in Icarus | logic: `.ci/run` (signoff run), commit 0810133 |
