@@ -653,6 +653,10 @@ def top_run(c, setting, vctrl, ref_edges, stop, name, extra=None):
     return {key: data[:, 2 * k + 1] for k, key in enumerate(saves)} | {"t": data[:, 0]}
 
 
+class DividerSilent(MeasureError):
+    """The divider chain on transistors gives no div_clk edge at all."""
+
+
 def transistor_run(c, setting, vctrl, offset, ref_delay, cycles, step=0.0, lock_point=None, extra=None):
     """Reference cycles on transistors, started from preset filter voltages.
 
@@ -671,7 +675,7 @@ def transistor_run(c, setting, vctrl, offset, ref_delay, cycles, step=0.0, lock_
         if falls.size:
             break
     else:
-        raise MeasureError(f"div_clk did not fall within {PROBE_TIMES[-1] * 1e9:g} ns")
+        raise DividerSilent(f"div_clk did not fall within {PROBE_TIMES[-1] * 1e9:g} ns")
     early_edges = [t for t in crossings(run["t"], run["div_dtc"], vdd / 2, +1) if t < falls[0]]
     ref_edges = [t - offset - ref_delay for t in early_edges]
 
@@ -860,8 +864,17 @@ def main():
     compare_with_model(c, oscillator, settled)
 
     start_cpu = cpu_seconds()
-    cycles = transistor_run(c, oscillator["setting"], settled["vctrl_end"], settled["mean"], c["ref_delay"],
-                            CHECK_CYCLES, lock_point=settled["lock_point"])
+    try:
+        cycles = transistor_run(c, oscillator["setting"], settled["vctrl_end"], settled["mean"], c["ref_delay"],
+                                CHECK_CYCLES, lock_point=settled["lock_point"])
+    except DividerSilent as silent:
+        # a chain that never divides counts every cycle wrong; the settling figures above still stand
+        print(f"loop bench: {silent}, so every checked cycle counts wrong", file=sys.stderr)
+        spice.figure("check_count_errors", CHECK_CYCLES)
+        spice.figure("check_cpu_s", cpu_seconds() - start_cpu)
+        spice.figure("cycle_errors", CHECK_CYCLES)
+        spice.figure("cpu_s", cpu_seconds())
+        return 0
     spice.figure("first_fall_ns", cycles["first_fall"] * 1e9)
     if cycles["p_delays"].size:
         spice.figure("p_launch_min_ps", float(cycles["p_delays"].min()) * 1e12)

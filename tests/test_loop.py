@@ -266,3 +266,7 @@ def test_coarse_search_keeps_the_top_of_the_bank_below():
     # bank 1 ends at 3.45 GHz and bank 2 starts at 3.5 GHz
     assert loop.coarse_search(measure, 3.46e9, 8)[0] == 15
     assert asked == [7, 15, 23, 16]
+
+
+def test_silent_divider_is_a_measurement_error():
+    assert issubclass(loop.DividerSilent, loop.MeasureError)
