@@ -10,11 +10,11 @@ to pair" at slow and fast.
 
 The DTC's ramp node x and bridge node y see only capacitors and off transistors while div_clk is
 low, so they have no DC path. The DTC bench had met the same failure and gives them a nodeset.
-Decks that stubbed out one block at a time showed the deck converging only with the DTC removed;
+Decks that stubbed out one block at a time converged once the DTC was removed, and not with the pump, PFD, filter or sampler removed;
 a nodeset alone, or rshunt, did not help in the loop deck.
 
 ## Fix
 
 The loop bench holds x and y at vdd through the operating point (.ic with the filter and PFD
 presets), which is the level that their reset gives after every falling edge of div_clk. With
-that the operating point converges at typ and starts at the preset vctrl.
+that the settling runs of the CI run started at the preset vctrl at every corner.
