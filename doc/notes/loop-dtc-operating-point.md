@@ -10,7 +10,7 @@ to pair" at slow and fast.
 
 The DTC's ramp node x and bridge node y see only capacitors and off transistors while div_clk is
 low, so they have no DC path. The DTC bench had met the same failure and gives them a nodeset.
-Decks that stubbed out one block at a time converged once the DTC was removed, and not with the pump, PFD, filter or sampler removed;
+Decks that stubbed out one block at a time converged at once with the DTC removed, while with the pump, PFD, filter or sampler removed instead they were still stepping when they were stopped;
 a nodeset alone, or rshunt, did not help in the loop deck.
 
 ## Fix
