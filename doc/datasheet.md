@@ -103,7 +103,7 @@ and the loop keeps its lock.
 | Lock error, last 32 of 96 settling cycles | 12.57 ps typ, 24.87 slow, 17.31 fast | at most 25 | schematic, settling run (behavioural oscillator and divider) | loop: `.ci/run` (signoff run), commit 0810133 |
 | Settled mean phase error and its drift over the settling run | -49.0 and -73.7 ps typ, -49.9 and -71.1 slow, -63.8 and -98.6 fast | | schematic, settling run | loop: `.ci/run` (signoff run), commit 0810133 |
 | Model against the settling run, largest difference | 203% of the step typ, 213 slow, 188 fast | at most 20% | model and schematic | loop: `.ci/run` (signoff run), commit 0810133 |
-| Cycles with a wrong count or pump sign, ten cycles | 0 typ; every cycle at slow, where the chain does not divide | 0 | schematic, whole synthesizer on transistors | loop: `.ci/run` (signoff run), commit 0810133 (slow: the run stopped there, see the pending list) |
+| Cycles with a wrong count or pump sign, ten cycles | 0 typ, 0 fast; every cycle at slow, where the chain does not divide | 0 | schematic, whole synthesizer on transistors | loop: `.ci/run` (signoff run), commit 0810133 (slow: the run stopped there, see the pending list) |
 | Power of both supplies, without the logic | 11.68 mW typ | at most 20 | schematic, ten transistor cycles | loop: `.ci/run` (signoff run), commit 0810133 |
 | Loop bench CPU | settling 1266 s typ, 1056 slow, 1162 fast; model comparison 483 s typ; ten cycles 1146 s typ; 3540 s in all at typ | | | loop: `.ci/run` (signoff run), commit 0810133 |
 | Logic bench failures (409 checks) | 0 | 0 | RTL in Icarus, reference-rate loop model | logic: `.ci/run` (signoff run), commit 0810133 |
