@@ -26,7 +26,7 @@ SEED = 7
 RANDOM_CODES = 2
 HOLD = 2
 ALTERNATIONS = 3
-BYPASS_EDGES = 2
+BYPASS_EDGES = 1
 OUTPUT_WIRE = 10e-15
 LAUNCH_LOAD = 30e-15
 TABLE_SEED = 11
@@ -191,6 +191,7 @@ def sequence_deck(c, codes, bypass, data):
         f".tran {STEP:.3e} {stop:.6e} 0 {MAX_STEP:.3e}",
         ".control",
         "set wr_singlescale",
+        "save in out vdut#branch",
         "run",
         f"wrdata {data} v(in) v(out) i(vdut)",
         ".endc",

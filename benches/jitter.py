@@ -28,7 +28,7 @@ KICK_CHARGE = 0.5e-15
 KICK_WIDTH = 5e-12
 KICK_EDGE = 1e-12
 KICK_SETTLE = 12e-9
-STEPS_PER_CYCLE = 200
+STEPS_PER_CYCLE = 100
 BIAS_POINTS = 16
 RING_NODES = ["xring.s1p", "xring.s1n", "xring.s2p", "xring.s2n", "rp", "rn"]
 STAGES = 3
@@ -97,7 +97,9 @@ def ring_lines(c, setting, vctrl):
         "rl1n vdd l1n 2k", "rl1p vdd l1p 2k", "rl2n vdd l2n 2k", "rl2p vdd l2p 2k",
         "rl1t l1t 0 1k", "rl2t l2t 0 1k",
         "cwp op 0 10f", "cwn on 0 10f",
-        ".option itl1=1000 gminfactor=2",
+        # plain Newton from the nodesets never converges on this deck and spends its thousand
+        # iterations first, so the operating point goes straight to gmin stepping
+        ".option itl1=1000 gminfactor=2 noopiter",
         spice.bias_nodeset(c, "xbias") + " v(vlo)=0.35 v(vmid)=0.6 v(vhi)=0.85",
     ]
     return lines
@@ -286,7 +288,7 @@ def pump_lines(c, code):
     lines += [
         "xpfd vdd 0 ref div up upb dn dnb pfd",
         "xq vdd 0 up upb dn dnb out ib_cp " + " ".join(bits) + " cpump",
-        ".option itl1=1000 gminfactor=2",
+        ".option itl1=1000 gminfactor=2 noopiter",
         spice.bias_nodeset(c, "xbias"),
     ]
     return lines
@@ -316,7 +318,7 @@ def pump_reset_run(c, folder, code):
             "rhold out hold 100",
             ".options method=trap",
             ".control",
-            f"tran 1p {stop:.4g} 0 2p",
+            f"tran 1p {stop:.4g} 0 4p",
             f"wrdata {data} v(up) v(dn)",
             ".endc",
             ".end",

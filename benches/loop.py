@@ -8,7 +8,6 @@ started in lock from the settled state of the first.
 
 import os
 import resource
-import subprocess
 import sys
 from pathlib import Path
 
@@ -31,9 +30,13 @@ FTARGET = RATIO / TREF
 
 PHASE_STEP = 100e-12
 SETTLE_CYCLES = 96
+# the model's pump curve reaches past the largest error of the step response
+MODEL_CHARGE_ERRORS = [-120e-12, -40e-12, -8e-12, 0.0, 8e-12, 40e-12, 120e-12]
+# the behavioural divider holds div_clk high until this share of the first period
+HOLD = 0.875
 LOCK_WINDOW = 32
 CHECK_CYCLES = 10
-PROBE_TIMES = [1.5 * TREF, 3 * TREF]
+PROBE_TIMES = [0.75 * TREF, 3 * TREF]
 SIGN_DEADBAND = 2e-12
 TRIM_CENTRE = 16
 VCTRL_LOW, VCTRL_HIGH = 0.35, 0.85
@@ -49,9 +52,10 @@ SEARCH_CYCLES = 5
 REF_EDGE = 50e-12
 REF_SOURCE_OHMS = 50
 LOGIC_DELAY = 20e-12
-# The next p leaves the bridge as a 200 ps ramp, which stands for the clock-to-output time
-# of the logic's own flip-flops. The launch flip-flops' hold time relies on it.
+# p leaves the bridge as a 200 ps ramp, which stands for the clock-to-output time of the
+# logic's own flip-flops. The launch flip-flops' hold time relies on it.
 NEXT_P_DELAY = 200e-12
+RESET_MODULUS = 28
 
 COSIM = ROOT / "build/cosim/loop_cosim.vvp"
 LOGIC_OUTPUTS = ["p3", "p2", "p1", "p0"] + [f"c{i}" for i in range(9, -1, -1)] + ["bypass"] + \
@@ -313,45 +317,6 @@ def block_ports(text):
 
 # decks
 
-def rtl_sources():
-    """Sources of the code path, as the RTL make file lists them."""
-    for line in (ROOT / "rtl/Makefile.inc").read_text().splitlines():
-        if line.startswith("RTL :="):
-            return [ROOT / name for name in line.split(":=", 1)[1].split()]
-    raise spice.SimulationError("rtl/Makefile.inc has no RTL list")
-
-
-# The launch flip-flops in pll_top take the next p, which the code path holds as the
-# modulator's modulus during the cycle before, so this wrapper hands that out in place of p.
-LAUNCH_WRAPPER = """`timescale 1ns/1ps
-module loop_launch (
-  input  logic [2:0]  inputs,
-  output logic [28:0] outputs
-);
-  logic [28:0] core_outputs;
-  loop_cosim core (.inputs, .outputs(core_outputs));
-  assign outputs = {core.modulator.modulus, core_outputs[24:0]};
-endmodule
-"""
-
-
-def launch_image(folder):
-    """Icarus image of the code path with the next p on the p outputs."""
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    source = folder / "loop_launch.sv"
-    source.write_text(LAUNCH_WRAPPER)
-    image = folder / "loop_launch.vvp"
-    command = ["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-s", "loop_launch", "-o", str(image), str(source)]
-    try:
-        proc = subprocess.run(command + [str(path) for path in rtl_sources()], capture_output=True, text=True)
-    except FileNotFoundError as error:
-        raise spice.SimulationError(f"iverilog is missing: {error}")
-    if proc.returncode != 0:
-        raise spice.SimulationError(f"iverilog failed on the launch wrapper: {proc.stderr.strip()}")
-    return image
-
-
 def logic_lines(c, folder, outputs, image=COSIM):
     """d_cosim instance of the code path and the bridges around it."""
     Path(folder).mkdir(parents=True, exist_ok=True)
@@ -498,9 +463,9 @@ def residue_source():
     return "bresidue r 0 V = (" + " + ".join(terms) + ") / (8192 * {vdd})"
 
 
-def settling_deck(c, fit, dtc_fit, psi0, stop):
+def settling_deck(c, fit, dtc_fit, psi0, stop, early_edges=()):
     vdd = c["vdd"]
-    edges = [(k + 0.5) * TREF for k in range(1, int(stop / TREF))]
+    edges = list(early_edges) + [(k + 0.5) * TREF for k in range(1, int(stop / TREF))]
     outputs = [f"c{i}" for i in range(9, -1, -1)] + ["bypass"] + [f"r{i}" for i in range(13, -1, -1)]
     return f"""* settling run, behavioural oscillator and divider
 {spice.includes(c)}
@@ -519,7 +484,7 @@ vrst rst_n 0 pwl(0 0 1n 0 1.05n {vdd})
 * oscillator and divider fitted at this corner
 xosc vdd 0 vctrl ramp r div_raw th osc_div fc={FTARGET:.8e} f0={fit['f0']:.8e} k1={fit['k1']:.6e}
 + k2={fit['k2']:.6e} vfit={fit['vfit']:.4f} nratio={RATIO:.8f} tref={TREF:.4e} cpin={c['vctrl_pin']:.4e}
-+ thold={0.875 * TREF:.4e}
++ thold={HOLD * TREF:.4e}
 xdrive1 div_mid div_raw vdd 0 sg13g2_inv_1
 xdrive2 div_clk div_mid vdd 0 sg13g2_inv_2
 cw_div_clk div_clk 0 20f
@@ -570,17 +535,44 @@ DTC_RAMP_NODES = ["x", "y"]
 VCTRL_PIN = 15e-15
 
 
+def start_edges(divided, ref_delay):
+    """Reference source edges that meet the divided edges of the hold at the PFD, each
+    placed so that its own phase error is zero."""
+    divided = np.asarray(divided, dtype=float)
+    if divided.size > 1:
+        raise MeasureError(f"{divided.size} divided edges during the hold, expected one at most")
+    edges = [float(t - ref_delay) for t in divided]
+    if any(t < REF_EDGE for t in edges):
+        raise MeasureError("the divided edge of the hold comes before a reference edge can meet it")
+    return edges
+
+
 def settling_run(c, fit, dtc_fit):
     folder = c["dir_settle"]
     tvco = TREF / RATIO
     # psi sets where the first divided edge falls: late by PHASE_STEP
     psi0 = 1 + (dtc_fit["d0"] - PHASE_STEP) / tvco
     stop = (SETTLE_CYCLES + 1.5) * TREF
-    spice.run(settling_deck(c, fit, dtc_fit, psi0, stop), "settle", folder)
+
+    # div_clk is held high from the start, so the DTC fires once before the first counted
+    # edge; without a reference edge beside it the PFD sinks current until the first
+    # counted reference edge and pulls vctrl far from its preset
+    spice.run(settling_deck(c, fit, dtc_fit, psi0, HOLD * TREF), "probe", folder)
+    data = np.array(spice.read_table(Path(folder) / "settle.txt", 8))
+    early = start_edges(crossings(data[:, 0], data[:, 3], c["vdd"] / 2, +1), c["ref_delay"])
+
+    spice.run(settling_deck(c, fit, dtc_fit, psi0, stop, early), "settle", folder)
+    return settled_record(c, folder)
+
+
+def settled_record(c, folder):
+    """Phase errors, lock point and pump signs of the settling run's record in folder."""
     data = np.array(spice.read_table(Path(folder) / "settle.txt", 8))
     t = data[:, 0]
     ref = crossings(t, data[:, 1], c["vdd"] / 2, +1)
     div = crossings(t, data[:, 3], c["vdd"] / 2, +1)
+    # the pair of the hold is not a counted cycle
+    ref = ref[ref > HOLD * TREF]
     errors = pair_edges(ref, div)
     spread, mean = lock_error(errors)
     starts = np.minimum(ref, ref + errors) - 0.5e-9
@@ -621,7 +613,7 @@ xtop vdd vdd_osc 0 ref_in clk_out vctrl early ref_clk div_clk
 cload_clk_out clk_out 0 100f
 xload_ref_clk ref_clk_n ref_clk vdd 0 sg13g2_inv_1
 xload_early early_n early vdd 0 sg13g2_inv_1
-{logic_lines(c, folder, outputs, launch_image(folder))}
+{logic_lines(c, folder, outputs)}
 .ic {filter_preset(vctrl, 'xtop.xphase', vdd)}
 
 * a differential charge kick starts the ring from its balanced operating point, long
@@ -686,7 +678,10 @@ def transistor_run(c, setting, vctrl, offset, ref_delay, cycles, step=0.0, lock_
     if first.size == 0:
         raise MeasureError("no divided edge after the first falling edge of div_clk")
     start = first[0]
-    ref_edges += [start - offset - ref_delay - step + k * TREF for k in range(cycles + 2)]
+    # the period after start counts the logic's reset modulus with a residue of zero, so the
+    # divided edges after it come (RESET_MODULUS - N) oscillator periods early
+    shift = (RESET_MODULUS - RATIO) / FTARGET
+    ref_edges += [start - offset - ref_delay - step + k * TREF + (shift if k else 0.0) for k in range(cycles + 2)]
     stop = start + (cycles + 0.75) * TREF
 
     run = top_run(c, setting, vctrl, ref_edges, stop, "cycles", extra)
@@ -778,6 +773,15 @@ def prepare(c):
     return oscillator, dtc_fit
 
 
+def wide_pump(c, folder, code, voltage):
+    """The model's pump fit with its charge curve measured out to the phase step."""
+    from model import fit
+
+    charge = fit.run_pump(c, folder, code, voltage, MODEL_CHARGE_ERRORS)
+    up, down = fit.outer_currents(*zip(*charge))
+    return {"code": code, "charge": charge, "iup": up, "idn": down, "gain": fit.charge_slope(*zip(*charge))}
+
+
 def model_response(c, oscillator, step, cycles, folder):
     """Phase-error response of the behavioural model to a phase step.
 
@@ -787,13 +791,12 @@ def model_response(c, oscillator, step, cycles, folder):
     from model import fit, loop_model
 
     folder = Path(folder)
-    nint, frac, ratio = fit.ratio()
     lf = fit.measure_filter(c, folder / "filter")
     params = {
-        "ratio": ratio, "nint": nint, "frac": frac,
+        "ratio": RATIO, "nint": NINT, "frac": FRAC,
         "oscillator": {key: oscillator[key] for key in ("f0", "k1", "k2", "vfit", "preset", "kvco", "setting")}
         | {"cpin": 0.0},
-        "pump": fit.measure_pump(c, folder / "pump", c["icp_code"], oscillator["preset"]),
+        "pump": wide_pump(c, folder / "pump", c["icp_code"], oscillator["preset"]),
         "filter": {"r1": lf.r1, "c1": lf.c1, "c2": lf.c2, "r3": lf.r3, "c3": lf.c3},
         "dtc": fit.measure_dtc(c, folder / "dtc"),
         # the sampler only steers the gain trim, which the step response leaves off
@@ -835,9 +838,14 @@ def compare_with_model(c, oscillator, settled):
     """
     before = cpu_seconds()
     try:
-        # the step is the settling run's own first error, which the reset leaves near PHASE_STEP
-        transistor = settled["errors"] - settled["mean"]
+        # Both records are taken from the lock point, where the pump's charge per cycle is zero.
+        # The mean of the last cycles is not used, since the filter's zero leaves a slow tail
+        # of several percent of the step there.
+        transistor = settled["errors"] - settled["lock_point"]
         response = model_response(c, oscillator, transistor[0], transistor.size, Path(c["dir"]) / "model")
+        np.savetxt(Path(c["dir"]) / "model" / "records.txt", np.column_stack([transistor, response]),
+                   header="settling run and model, phase error from the lock point (s)")
+        spice.figure("model_step_ps", transistor[0] * 1e12)
         spice.figure("agreement_pct", agreement(transistor, response, transistor[0]))
     except Exception as error:  # noqa: BLE001
         print(f"no model agreement: {type(error).__name__}: {error}", file=sys.stderr)

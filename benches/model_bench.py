@@ -116,18 +116,18 @@ def settle_time(times, errors, limit, start):
     return float(times[outside[-1] + 1] - start)
 
 
-def run_lock(blocks, folder):
+def run_lock(blocks, folder, osdi=None):
     run = loop_model.Run(nint=blocks["nint"], frac=blocks["frac"], writes=loop_model.preset_writes(blocks),
                          vctrl0=blocks["oscillator"]["preset"], error0=PHASE_ERROR, stop=LOCK_CYCLES * TREF)
-    return loop_model.simulate(blocks, run, folder)
+    return loop_model.simulate(blocks, run, folder, osdi=osdi)
 
 
-def run_trim(blocks, folder, closed_at):
+def run_trim(blocks, folder, closed_at, osdi=None):
     run = loop_model.Run(nint=blocks["nint"], frac=blocks["frac"],
                          writes=loop_model.preset_writes(blocks, GAIN_OFFSET, lms=True),
                          vctrl0=blocks["oscillator"]["preset"], error0=PHASE_ERROR,
                          stop=closed_at + TRIM_SPAN + 2 * TRIM_WINDOW * TREF)
-    return loop_model.simulate(blocks, run, folder)
+    return loop_model.simulate(blocks, run, folder, osdi=osdi)
 
 
 def print_blocks(blocks):
@@ -168,11 +168,13 @@ def main():
     spice.figure("pm_min_deg", min(margin for _, _, margin in rows))
     spice.figure("fit_cpu_s", cpu_seconds() - started)
 
-    locked = run_lock(blocks, base / "lock")
+    # one build of the oscillator and filter serves both runs
+    osdi = loop_model.compile_blocks(base / "osdi")
+    locked = run_lock(blocks, base / "lock", osdi)
     spice.figure("lock_us", lock_time(locked) * 1e6)
 
     closed_at, _ = loop_model.closure(locked)
-    trim = run_trim(blocks, base / "trim", closed_at)
+    trim = run_trim(blocks, base / "trim", closed_at, osdi)
     start, row = loop_model.closure(trim)
     times, ratios = gain_track(trim, blocks["ratio"], blocks["dtc"]["lsb"], row)
     errors = ratios - 1

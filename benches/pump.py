@@ -206,7 +206,7 @@ def tran(stop, data, saved, steps=""):
     ]
 
 
-def charge_deck(c, cases, data, code=CODE):
+def charge_deck(c, cases, data, code=CODE, cycles=CYCLES):
     """cases: (hold voltage, phase error in seconds); copy 0 alone draws from vdd_dut."""
     lines = ["* pump charge per cycle"] + supplies(c)
     saved = ["i(vdut)"]
@@ -215,17 +215,20 @@ def charge_deck(c, cases, data, code=CODE):
         lines += block_chain(k, phase, supply, c, f"out{k}", code)
         lines += [f"rh{k} out{k} h{k} {HOLD_OHMS}", f"vh{k} h{k} 0 {voltage}"]
         saved += [f"i(vh{k})", f"v(up{k})", f"v(dn{k})"]
-    stop = cycle_window(CYCLES - 1)[1]
+    stop = cycle_window(cycles - 1)[1]
     return "\n".join(lines + tran(stop, data, saved, "gminsteps=0")) + "\n"
 
 
-def run_charges(c, name, cases, code=CODE):
+def run_charges(c, name, cases, code=CODE, cycles=CYCLES):
+    """Charge, pulse widths and power of each case in the last of cycles reference cycles."""
+    if cycles < 1:
+        raise MeasureError(f"{cycles} reference cycles, need one or more")
     folder = c["dir"] / name
     data = folder / "wave.txt"
-    spice.run(charge_deck(c, cases, data.name, code), name, folder)
+    spice.run(charge_deck(c, cases, data.name, code, cycles), name, folder)
     table = columns(data, 2 + 3 * len(cases))
     times = table[0]
-    start, stop = cycle_window(CYCLES - 1)
+    start, stop = cycle_window(cycles - 1)
     level = c["vdd"] / 2
     results = []
     for k, (voltage, phase) in enumerate(cases):

@@ -194,7 +194,7 @@ def run_sampler(c, cases, name):
     return results, power
 
 
-def search_threshold(c):
+def search_threshold(c, resolution=RESOLUTION_PS, copies=COPIES):
     """Spacing where early flips, refined by runs of evenly spread copies."""
     cases = [(spacing, 0 if spacing > 0 else 1) for spacing in SWEEP_PS]
     results, power = run_sampler(c, cases, "sweep")
@@ -204,9 +204,9 @@ def search_threshold(c):
     # the skew between the two driver chains moves by up to 1 ps with the spacing, so each run
     # takes it from the copies of the run before, which lie closest to the threshold
     for step in range(1, REFINE_STEPS + 1):
-        if high - low <= RESOLUTION_PS:
+        if high - low <= resolution:
             break
-        grid = [low + (high - low) * (i + 1) / (COPIES + 1) for i in range(COPIES)]
+        grid = [low + (high - low) * (i + 1) / (copies + 1) for i in range(copies)]
         middle = 0.5 * (low + high)
         cases = [(g - skew, 0 if g > middle else 1) for g in grid]
         found, _ = run_sampler(c, cases, f"refine{step}")
@@ -214,7 +214,7 @@ def search_threshold(c):
         low, high = flip_bracket(spacings, [0] + [r["early"] for r in found] + [1])
         skew = sum(r["spacing_ps"] - nominal for r, (nominal, _) in zip(found, cases)) / len(found)
     else:
-        if high - low > RESOLUTION_PS:
+        if high - low > resolution:
             raise MeasureError(f"threshold still between {low:.3f} and {high:.3f} ps")
     return 0.5 * (low + high), skew, power
 

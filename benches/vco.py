@@ -15,28 +15,40 @@ COLD, HOT = -40.0, 125.0
 
 SOURCE_OHMS = 10e3
 
-# the time step of a run gives 50 points a cycle at the fastest setting of its bank. A short run
-# of band 7 at 0.85 V first finds that setting at the probe step, and its reading is raised by
-# TOP_MARGIN because the probe step is coarse for the banks above 5 GHz. A temperature run
-# allows DRIFT_MARGIN more, since the drift has either sign
+# the time step of a run gives 33 points a cycle at the fastest setting of its bank, from the
+# probe's reading raised by TOP_MARGIN. Trapezoidal integration reads the ring about 280/N^2
+# percent slow at N points a cycle (0.11% at 50), and at -40 C only about 60% of that, so the
+# drift of the slow corner moves with N as well (by 0.07 percentage points from 50 to 30 points
+# a cycle). Most of the rest cancels between adjacent settings and between the ends of vctrl.
+# A temperature run allows DRIFT_MARGIN more, since the drift has either sign
 DRIFT_MARGIN = 1.15
 TOP_MARGIN = 1.05
-STEPS_PER_CYCLE = 50
-PROBE_HZ = 5e9
+STEPS_PER_CYCLE = 33
 MIN_CYCLES = 5
+
+# a probe reads the top of each bank with band 7 at 0.85 V. Bank 7 gives the highest frequency
+# and is read at a step of 4 ps. The others only set the time step and record of their bank's
+# runs and which banks are swept, so a step of 10 ps and a record of 4 ns do there: they read
+# at most 1.3% low at the fast corner, against TOP_MARGIN, and every corner's tops lie 0.8% or
+# more from the output range's end
+PROBE_STEP = 4e-12
+PROBE_LOW_STEP = 10e-12
+PROBE_RECORD = 4e-9
 
 # at the slow corner a band still moves by about 0.1% within its record, against 0.01% at
 # typical, which is far below every figure's resolution
 SETTLED_PCT = 0.2
 
-# each run holds one bank and steps its bands 0 to 7. After the kick the ring settles within
-# about 9 ns, and after a band step within about 6 ns (0.01% left), so every band is read in
-# the last 5 ns of its 11 ns segment. With 6 ns segments the slow corner still moved 0.47%
-# within the record of band 1 of bank 0 at 0.85 V. The record holds at least 7 cycles of the
-# slowest setting (1.44 GHz, slow corner, 0.35 V), where 4 ns gave only 5 rising crossings
-SETTLE = 10e-9
-SEGMENT = 11e-9
+# each run holds one bank and steps its bands from 0. After the kick the ring settles within
+# about 9 ns, and after a band step within about 6 ns (0.01% left), so every band is read from
+# 6 ns after its step. With 1 ns the slow corner still moved 0.47% within the record of band 1
+# of bank 0 at 0.85 V, and with 5 ns some bands moved 0.2%. The record lasts RECORD_CYCLES
+# periods of the bank's top, at most 5 ns, which leaves at least 6 cycles of the slowest setting
+# (1.44 GHz in a bank whose top is 1.81 GHz, slow corner, 0.35 V)
+SETTLE = 9e-9
+BAND_SETTLE = 6e-9
 RECORD = 5e-9
+RECORD_CYCLES = 8
 EDGE = 50e-12
 BANKS = 8
 BANDS = 8
@@ -52,14 +64,26 @@ def bank_bits(bank):
     return [(bank >> k) & 1 for k in range(3)]
 
 
-def band_source(k, high):
-    """Input of band bit k that steps the band from 0 to 7, one segment each.
+def segment(record):
+    return BAND_SETTLE + record
+
+
+def record_length(top):
+    """Record of each band in a sweep of a bank whose top is top Hz."""
+    if not (math.isfinite(top) and top > 0):
+        raise ValueError(f"no record for a top frequency of {top!r} Hz")
+    return min(RECORD, RECORD_CYCLES / top)
+
+
+def band_source(k, high, record=RECORD, last=BANDS - 1):
+    """Input of band bit k that steps the band from 0 to last, one segment each.
 
     Smooth edges rather than a PWL, because a PWL breakpoint in the middle of the run stopped
     the transient with a time step too small in the bias cell's start-up transistor."""
+    band_bits(last)
     terms = []
-    for band in range(1, BANDS):
-        t = SETTLE + (band - 1) * SEGMENT + RECORD + 4 * EDGE
+    for band in range(1, last + 1):
+        t = SETTLE + (band - 1) * segment(record) + record + 4 * EDGE
         change = ((band >> k) & 1) - (((band - 1) >> k) & 1)
         if change:
             terms.append(f"{change * high / 2:+g}*(1+tanh((time-{t:.5g})/{EDGE / 4:.3g}))")
@@ -78,13 +102,13 @@ def time_step(fastest):
     return 1 / (fastest * STEPS_PER_CYCLE)
 
 
-def deck(c, bank, vctrl, folder, name, temp=None, fastest=PROBE_HZ, band=None):
-    """Deck of one bank that steps its bands 0 to 7, or holds one band when band is given."""
+def deck(c, bank, vctrl, folder, name, step, temp=None, band=None, record=RECORD, last=BANDS - 1):
+    """Deck of one bank that steps its bands 0 to last, or holds one band when band is given."""
     drive = [f"vbank{k}_in bank{k}_in 0 {c['vdd'] * bit:g}\nxbank{k} bank{k} bank{k}_in vdd 0 sg13g2_buf_2"
              for k, bit in enumerate(bank_bits(bank))]
     if band is None:
-        sources = [band_source(k, c["vdd"]) for k in range(3)]
-        title = "bands 0 to 7"
+        sources = [band_source(k, c["vdd"], record, last) for k in range(3)]
+        title = f"bands 0 to {last}"
     else:
         sources = [f"v = {c['vdd'] * bit:g}" for bit in band_bits(band)]
         title = f"band {band}"
@@ -93,8 +117,9 @@ def deck(c, bank, vctrl, folder, name, temp=None, fastest=PROBE_HZ, band=None):
     drive = "\n".join(drive)
     temp_line = f".temp {temp:g}" if temp is not None else ""
     nodeset = spice.bias_nodeset(c, "xbias") + " v(vlo)=0.35 v(vmid)=0.6 v(vhi)=0.85"
-    stop = max(stop for _, stop in windows(band).values())
-    step = time_step(fastest)
+    stop = max(stop for _, stop in windows(band, record, last).values())
+    if not (math.isfinite(step) and step > 0):
+        raise ValueError(f"bad time step {step!r}")
     return f"""* ring oscillator, bank {bank}, {title}, vctrl {vctrl:g} V
 .include {c['header']}
 {temp_line}
@@ -140,10 +165,11 @@ rl2t l2t 0 1k
 cwp op 0 10f
 cwn on 0 10f
 
-* the operating point needs more than 100 direct iterations and gmin steps of 2 rather than 10.
-* with coarser steps it falls through to source stepping at the fast corner, whose warnings can
-* land inside the resistor model's own log lines and then fail the run
-.option itl1=1000 gminfactor=2
+* direct iterations never find the operating point (1000 of them fail at every corner), so it
+* starts with gmin stepping. Steps of 2 rather than 10 keep it from falling through to source
+* stepping at the fast corner, whose warnings can land inside the resistor model's own log lines
+* and then fail the run
+.option noopiter itl1=1000 gminfactor=2
 {nodeset}
 
 * differential charge kick to start the ring from its balanced operating point
@@ -240,10 +266,14 @@ def swept_banks(tops, high=RANGE_HIGH):
     return list(range(last + 1))
 
 
-def reaching(table, low=RANGE_LOW, high=RANGE_HIGH):
-    """Banks with a setting whose fine range overlaps the output range."""
+def last_reaching_band(table, low=RANGE_LOW, high=RANGE_HIGH):
+    """Highest band of each reaching bank whose fine range overlaps the output range."""
     checked(table)
-    return sorted({s // BANDS for s, p in table.items() if p[VLO] <= high and p[VHI] >= low})
+    last = {}
+    for s, p in table.items():
+        if p[VLO] <= high and p[VHI] >= low:
+            last[s // BANDS] = max(last.get(s // BANDS, 0), s % BANDS)
+    return dict(sorted(last.items()))
 
 
 def coarse_step_pct(table, settings):
@@ -314,15 +344,17 @@ def slope(xs, ys):
     return sum((x - mx) * (y - my) for x, y in zip(xs, ys)) / sxx
 
 
-def windows(band=None):
+def windows(band=None, record=RECORD, last=BANDS - 1):
     """Record window of each band inside a sweep run, or of the one band of a single-setting run."""
     if band is not None:
         band_bits(band)
-        return {band: (SETTLE, SETTLE + RECORD)}
-    return {band: (SETTLE + band * SEGMENT, SETTLE + band * SEGMENT + RECORD) for band in range(BANDS)}
+        return {band: (SETTLE, SETTLE + record)}
+    band_bits(last)
+    return {band: (SETTLE + band * segment(record), SETTLE + band * segment(record) + record)
+            for band in range(last + 1)}
 
 
-def simulate(c, folder, bank, vctrl, temp=None, fastest=PROBE_HZ, band=None):
+def simulate(c, folder, bank, vctrl, step, temp=None, band=None, record=RECORD, last=BANDS - 1):
     """One sweep over the bands of a bank, or one band of it. Returns frequency, swing, common
     mode and supply currents of each setting."""
     tag = f"_t{temp:+g}" if temp is not None else ""
@@ -331,14 +363,14 @@ def simulate(c, folder, bank, vctrl, temp=None, fastest=PROBE_HZ, band=None):
 
     # one folder a run, because spice.run rewrites .spiceinit beside the deck each time
     folder = spice.Path(folder) / name
-    spice.run(deck(c, bank, vctrl, folder, name, temp, fastest, band), name, folder)
+    spice.run(deck(c, bank, vctrl, folder, name, step, temp, band, record, last), name, folder)
     rows = spice.read_table(folder / f"{name}.txt", 8)
     times = [row[0] for row in rows]
     diff = [row[1] - row[3] for row in rows]
     edges_all = crossings(times, diff)
 
     results = {}
-    for band, (start, stop) in windows(band).items():
+    for band, (start, stop) in windows(band, record, last).items():
         try:
             hz = frequency(times, diff, start, stop)
         except ValueError as error:
@@ -367,22 +399,21 @@ def simulate(c, folder, bank, vctrl, temp=None, fastest=PROBE_HZ, band=None):
 
 
 def run_all(c, folder, cases):
-    """cases: list of (bank, vctrl, temp, fastest[, band]). Runs them one thread each and merges the settings."""
+    """cases: list of keyword dicts for simulate. Runs them one thread each, in the given order of results."""
     folder = spice.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     workers = max(1, min(len(cases), WORKERS))
 
     # longest runs first, so that the last worker does not finish long after the others
-    order = sorted(range(len(cases)), key=lambda k: -run_cost(*cases[k]))
+    order = sorted(range(len(cases)), key=lambda k: -run_cost(**cases[k]))
     with ThreadPoolExecutor(max_workers=workers) as pool:
-        futures = {k: pool.submit(simulate, c, folder, *cases[k]) for k in order}
+        futures = {k: pool.submit(simulate, c, folder, **cases[k]) for k in order}
         return [futures[k].result() for k in range(len(cases))]
 
 
-def run_cost(bank, vctrl, temp=None, fastest=PROBE_HZ, band=None):
+def run_cost(bank, vctrl, step, temp=None, band=None, record=RECORD, last=BANDS - 1):
     """Time steps of a run."""
-    stop = max(stop for _, stop in windows(band).values())
-    return stop / time_step(fastest)
+    return max(stop for _, stop in windows(band, record, last).values()) / step
 
 
 def write_tuning(path, table):
@@ -398,27 +429,35 @@ def main():
     c = spice.corner()
     folder = c["dir"]
 
-    # probe of each bank's top, which sets the time step of the bank's sweeps
-    probes = run_all(c, folder, [(bank, VHI, None, PROBE_HZ, BANDS - 1) for bank in range(BANKS)])
+    # probe of each bank's top, which sets the time step and record of the bank's sweeps
+    top = BANKS - 1
+    cases = [dict(bank=bank, vctrl=VHI, step=PROBE_STEP if bank == top else PROBE_LOW_STEP, band=BANDS - 1,
+                  record=RECORD if bank == top else PROBE_RECORD) for bank in range(BANKS)]
+    probes = run_all(c, folder, cases)
     tops = {bank: probe[bank * BANDS + BANDS - 1]["hz"] for bank, probe in enumerate(probes)}
     guess = {bank: tops[bank] * TOP_MARGIN for bank in tops}
+    record = {bank: record_length(tops[bank]) for bank in tops}
     banks = swept_banks(tops)
     runs = {}
-    cases = [(bank, vctrl, None, guess[bank]) for vctrl in (VHI, VLO) for bank in banks]
-    for (bank, vctrl, _, _), result in zip(cases, run_all(c, folder, cases)):
-        runs.update({(s, vctrl, None): r for s, r in result.items()})
+    cases = [dict(bank=bank, vctrl=vctrl, step=time_step(guess[bank]), record=record[bank])
+             for vctrl in (VHI, VLO) for bank in banks]
+    for case, result in zip(cases, run_all(c, folder, cases)):
+        runs.update({(s, case["vctrl"], None): r for s, r in result.items()})
     fastest = {bank: max(runs[(s, VHI, None)]["hz"] for s in range(bank * BANDS, (bank + 1) * BANDS))
                for bank in banks}
     slow_steps = [bank for bank in banks if fastest[bank] > guess[bank]]
     if slow_steps:
         raise spice.SimulationError(f"banks {slow_steps} run faster than their probe allowed for")
 
-    # the middle only where a bank reaches into the output range, to keep the bench short
+    # the middle only where a setting reaches into the output range, to keep the bench short.
+    # A run stops after the last such band of its bank, and the bands below it are still swept
+    # so that each is read after the same band step as at the ends
     swept = range(banks[-1] * BANDS + BANDS)
     ends = {s: {v: runs[(s, v, None)]["hz"] for v in (VLO, VHI)} for s in swept}
-    cases = [(bank, VMID, None, guess[bank]) for bank in reaching(ends)]
-    for (bank, vctrl, _, _), result in zip(cases, run_all(c, folder, cases)):
-        runs.update({(s, vctrl, None): r for s, r in result.items()})
+    cases = [dict(bank=bank, vctrl=VMID, step=time_step(guess[bank]), record=record[bank], last=last)
+             for bank, last in last_reaching_band(ends).items()]
+    for case, result in zip(cases, run_all(c, folder, cases)):
+        runs.update({(s, VMID, None): r for s, r in result.items()})
     table = {s: {v: runs[(s, v, None)]["hz"] for v in (VLO, VMID, VHI) if (s, v, None) in runs}
              for s in swept}
     write_tuning(folder / "tuning.csv", table)
@@ -427,10 +466,12 @@ def main():
     # reusing the corner's own runs where it sits at either end of the temperature range
     watched = sorted({nearest(table, target) for target in (RANGE_LOW, LOOP_HZ, RANGE_HIGH)})
     temps = [temp for temp in (COLD, HOT) if temp != c["temp"]]
-    cases = [(s // BANDS, VMID, temp, fastest[s // BANDS] * DRIFT_MARGIN, s % BANDS)
+    cases = [dict(bank=s // BANDS, vctrl=VMID, step=time_step(fastest[s // BANDS] * DRIFT_MARGIN), temp=temp,
+                  band=s % BANDS, record=record[s // BANDS])
              for s in watched for temp in temps]
-    for (bank, _, temp, _, band), result in zip(cases, run_all(c, folder, cases)):
-        runs[(bank * BANDS + band, VMID, temp)] = result[bank * BANDS + band]["hz"]
+    for case, result in zip(cases, run_all(c, folder, cases)):
+        s = case["bank"] * BANDS + case["band"]
+        runs[(s, VMID, case["temp"])] = result[s]["hz"]
     for s in watched:
         if c["temp"] in (COLD, HOT):
             runs[(s, VMID, c["temp"])] = table[s][VMID]

@@ -1,7 +1,6 @@
 """Block measurements at one corner and the fits that the loop model is built from."""
 
 import importlib
-import inspect
 import math
 import os
 import sys
@@ -27,6 +26,7 @@ FILTER_TOLERANCE = 0.02
 FIT_ITERATIONS = 60
 CHARGE_ERRORS = [-40e-12, -8e-12, 0.0, 8e-12, 40e-12]
 GAIN_ERROR = 8e-12
+CHARGE_CYCLES = 2
 DTC_CODES = list(range(0, 1024, 64)) + [1023]
 BYPASS_EDGES = 2
 SAMPLER_RESOLUTION_PS = 1.0
@@ -162,17 +162,17 @@ def pump_module():
 
 
 def run_pump(c, folder, code, voltage, errors):
-    """Charge per cycle of PFD and pump at each phase error, from the pump bench's deck."""
+    """Charge per cycle of PFD and pump at each phase error, from the pump bench's deck.
+
+    The charge is taken in the second reference cycle rather than the bench's third. The
+    bias is still settling then, which moves the gain and the currents by about 0.5%.
+    """
     import pump
 
     local = dict(c, dir=Path(folder))
     cases = [(voltage, e) for e in errors]
     try:
-        if "code" in inspect.signature(pump.run_charges).parameters:
-            results, _ = pump.run_charges(local, f"charge_code{code}", cases, code=code)
-        else:
-            pump.CODE = code
-            results, _ = pump.run_charges(local, f"charge_code{code}", cases)
+        results, _ = pump.run_charges(local, f"charge_code{code}", cases, code=code, cycles=CHARGE_CYCLES)
     except (MeasureError, spice.SimulationError) as error:
         raise FitError(f"pump: {error}") from error
     return [(r["phase"], r["charge"]) for r in results]
@@ -216,11 +216,48 @@ def setting_frequency(short, long, setting):
     return long(setting)
 
 
-def search_setting(short, long, target, banks):
-    """Coarse setting for the target and the frequencies measured on the way."""
+def search_setting(short, long, target, count):
+    """Coarse setting for the target and the frequencies measured on the way.
+
+    Bisection over the count settings, whose frequency rises with the setting; the closer of
+    the two settings around the target is kept.
+    """
+    measured = {}
+
+    def at(setting):
+        if setting not in measured:
+            measured[setting] = setting_frequency(short, long, setting)
+        return measured[setting]
+
+    low, high = 0, count - 1
+    while high - low > 1:
+        middle = (low + high) // 2
+        if at(middle) < target:
+            low = middle
+        else:
+            high = middle
+    best = min((low, high), key=lambda s: abs(at(s) - target))
+    order = sorted(measured)
+    for first, second in zip(order, order[1:]):
+        if not measured[second] > measured[first]:
+            raise MeasureError(f"frequency does not rise from setting {first} to {second}")
+    return best, measured
+
+
+def oscillator_frequency(c, setting, vctrl, name, folder, stop, skip, cycles=10):
+    """Frequency of the loop bench's oscillator deck at one setting and vctrl.
+
+    Plain Newton from the deck's nodesets never converges and spends its thousand iterations
+    before gmin stepping finds the operating point, so the deck goes straight to gmin stepping.
+    """
     import loop
 
-    return loop.coarse_search(lambda s: setting_frequency(short, long, s), target, banks)
+    deck = loop.oscillator_fit_deck(c, setting, vctrl, stop)
+    if deck.count("\n.control") != 1:
+        raise FitError(f"oscillator: the deck of setting {setting} has no single .control block")
+    spice.run(deck.replace("\n.control", "\n.option noopiter\n.control"), name, folder)
+    t, v = np.array(spice.read_table(Path(folder) / "fit.txt", 2)).T
+    return loop.frequency(t, v, skip, cycles)
 
 
 def measure_oscillator(c, folder):
@@ -234,20 +271,21 @@ def measure_oscillator(c, folder):
     folder = Path(folder)
     local = dict(c)
     local["ports"] = loop.block_ports(Path(c["netlist"]).read_text())
-    banks = 8 if "bank0" in local["ports"]["ring_vco"] else 1
+    count = 64 if "bank0" in local["ports"]["ring_vco"] else 8
     full = {}
 
     def long_run(setting, vctrl, name):
         if (setting, vctrl) not in full:
-            full[setting, vctrl] = loop.oscillator_frequency(local, setting, vctrl, name, folder)
+            full[setting, vctrl] = oscillator_frequency(local, setting, vctrl, name, folder, loop.FIT_TIME,
+                                                        loop.FIT_SKIP)
         return full[setting, vctrl]
 
     try:
         setting, _ = search_setting(
-            lambda s: loop.oscillator_frequency(local, s, loop.BAND_VCTRL, f"setting{s}", folder,
-                                                loop.SEARCH_TIME, loop.SEARCH_SKIP, loop.SEARCH_CYCLES),
+            lambda s: oscillator_frequency(local, s, loop.BAND_VCTRL, f"setting{s}", folder,
+                                           loop.SEARCH_TIME, loop.SEARCH_SKIP, loop.SEARCH_CYCLES),
             lambda s: long_run(s, loop.BAND_VCTRL, f"setting{s}_full"),
-            loop.FTARGET, banks)
+            loop.FTARGET, count)
         points = [long_run(setting, v, f"tuning{k}") for k, v in enumerate(loop.FIT_VCTRL)]
         fit = loop.fit_tuning(loop.FIT_VCTRL, points, loop.FTARGET)
     except (MeasureError, spice.SimulationError, KeyError) as error:
@@ -308,9 +346,8 @@ def measure_sampler(c, folder):
     import sampler
 
     local = dict(c, dir=Path(folder))
-    sampler.RESOLUTION_PS = max(sampler.RESOLUTION_PS, SAMPLER_RESOLUTION_PS)
     try:
-        threshold_ps, _, _ = sampler.search_threshold(local)
+        threshold_ps, _, _ = sampler.search_threshold(local, SAMPLER_RESOLUTION_PS)
     except (MeasureError, spice.SimulationError) as error:
         raise FitError(f"sampler: {error}") from error
     return {"offset": threshold_ps * 1e-12}

@@ -27,7 +27,7 @@ module logic_cosim (
 
   logic [7:0]  write_index;
   logic        writing, written;
-  logic [3:0]  counted;
+  logic [3:0]  launched, counted;
   logic        closed, applied;
   logic signed [35:0] residue;
 
@@ -79,9 +79,12 @@ module logic_cosim (
     end
   end
 
+  // p through the launch flip-flops of pll_top, on the falling edge of div_clk
+  always_ff @(negedge div_clk) launched <= p;
+
   // count of the cycle that a divided edge opens
   always_ff @(posedge div_clk) begin
-    counted <= p;
+    counted <= launched;
     closed  <= !closed;
   end
 
@@ -98,10 +101,11 @@ module logic_cosim (
   end
 
   initial begin
-    residue = '0;
-    closed  = 1'b0;
-    applied = 1'b0;
-    counted = 4'(NINT - 16);
+    residue  = '0;
+    closed   = 1'b0;
+    applied  = 1'b0;
+    launched = 4'(NINT - 16);
+    counted  = 4'(NINT - 16);
   end
 
   assign status  = {lock, fallback, written, vforce, band, bank, samp_trim};

@@ -99,20 +99,21 @@ class Launch:
 def launches(nint, x, gain, edges, dither=False, code_dither=False, dtc_enable=True):
     """Outputs after each falling edge of div_clk, counted from reset release.
 
-    Edge k launches step k of the modulator. The divider counts p one cycle
-    after its launch, so the code of edge k uses the residue of step k - 1
-    (zero at edge 0), and the residue output for the behavioural divider
-    trails by the same cycle.
+    Edge k launches step k of the modulator. The launch flip-flops beside the
+    divider take p on edge k + 1 and the divider counts it from the rising edge
+    after that, so the code of edge k uses the residue of step k - 2 (zero at
+    edges 0 and 1), and the residue output for the behavioural divider trails
+    by the same two cycles.
     """
     steps = modulator(nint, x, edges, dither)
     lfsr = code_lfsr()
     ratio_value = ratio(gain, nint, x)
 
     result = []
-    previous = 0
+    earlier = [0, 0]
     for edge in range(edges):
         u = lfsr.bit() & code_dither
-        code_value = code(ratio_value, previous, u)
-        result.append(Launch(steps[edge].p, code_value, int(not dtc_enable), previous))
-        previous = steps[edge].residue
+        code_value = code(ratio_value, earlier[0], u)
+        result.append(Launch(steps[edge].p, code_value, int(not dtc_enable), earlier[0]))
+        earlier = [earlier[1], steps[edge].residue]
     return result

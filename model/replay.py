@@ -175,9 +175,10 @@ def residues(nint, x, steps, dither=False):
 
 
 def edge_residues(nint, x, edges, dither=False):
-    """Residue that each divider edge carries: edge k closes the cycle of step k - 1."""
+    """Residue that each divider edge carries: edge k closes the cycle of step k - 2, since
+    p passes the launch flip-flops beside the divider."""
     steps = residues(nint, x, edges, dither)
-    return np.concatenate(([0], steps[:-1]))
+    return np.concatenate(([0, 0], steps[:-2]))
 
 
 @dataclass

@@ -18,8 +18,8 @@ module dtc_code (
   logic [9:0]  code_next;
 
   // code = floor(G (1 - r) / N + u), G/N in Q12.10, 1 - r in Q1.14, u = 0 or 1/2
-  // The divider counts p one cycle after its launch, so the edge that this code
-  // delays closes the cycle of the residue launched on the previous falling edge.
+  // 1 - r comes from the step whose p left two falling edges before this launch, and
+  // the divider counts that p in the cycle that the delayed edge closes.
   assign u          = dither_enable & lfsr[16];
   assign product    = 38'(ratio) * 38'(complement);
   assign rounded    = (product + (u ? 38'd1 << 23 : 38'd0)) >> 24;

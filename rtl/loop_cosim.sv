@@ -29,8 +29,9 @@ module loop_cosim (
 
   // d_cosim numbers vector bits from the msb, so div_clk is input 0 and p[3] output 0.
   // early is carried for the gain trim and the code path does not use it.
+  // p leaves as the logic's own does, for the launch flip-flops of pll_top.
   // The residue goes out as r in Q1.13 for the behavioural divider of the settling run,
-  // one cycle late as the divider counts p.
+  // registered once more so that it moves with the code that it pairs with.
   assign {div_clk, rst_n, early} = inputs;
   assign outputs = {p, code, bypass, divider_residue[20:7]};
 

@@ -20,8 +20,7 @@ module mash11 (
   logic [20:0]       sum2;
   logic              c1, c2;
   logic signed [2:0] y;
-  logic [3:0]        modulus;
-  logic [21:0]       complement_next;
+  logic [3:0]        step_modulus;
 
   // first accumulator with dithered input
   assign d    = dither_enable & lfsr[22];
@@ -33,32 +32,33 @@ module mash11 (
   assign sum2 = {1'b0, s2} + {1'b0, sum1[19:0]};
   assign c2   = sum2[20];
 
-  assign y       = $signed({2'b00, c1}) + $signed({2'b00, c2}) - $signed({2'b00, c2_prev});
-  assign modulus = 4'($signed({2'b00, nint}) + 7'(y) - 7'sd16);
+  assign y            = $signed({2'b00, c1}) + $signed({2'b00, c2}) - $signed({2'b00, c2_prev});
+  assign step_modulus = 4'($signed({2'b00, nint}) + 7'(y) - 7'sd16);
 
-  // 1 - r in Q1.14 for the code path, registered here so that its multiply starts from a flop
-  assign complement_next = 22'h100000 - {2'b00, s2} + {2'b00, sum2[19:0]};
-
+  // The launch flip-flops beside the divider take p on the next falling edge, and the
+  // divider counts it from the rising edge after that. r and 1 - r (Q1.14, for the code
+  // path) therefore leave one falling edge after their p, so that the code delays the edge
+  // that closes the cycle counting it.
+  // r[n] = r[n-1] + y - x/M = (s2[n-1] - s2[n]) / M = c2[n] - s1[n] / M
   // p resets to the longest modulus in use (Nint 28), so the divider never
   // hands the div_clk logic a short cycle while the loop leaves reset.
-  // r[n] = r[n-1] + y - x/M = (s2[n-1] - s2[n]) / M
   always_ff @(negedge div_clk or negedge rst_n) begin
     if (!rst_n) begin
-      lfsr    <= DITHER_SEED;
-      s1      <= '0;
-      s2      <= '0;
-      c2_prev <= 1'b0;
-      p       <= 4'd12;
-      residue <= '0;
+      lfsr       <= DITHER_SEED;
+      s1         <= '0;
+      s2         <= '0;
+      c2_prev    <= 1'b0;
+      p          <= 4'd12;
+      residue    <= '0;
       complement <= 15'h4000;
     end else begin
-      lfsr    <= {lfsr[21:0], lfsr[22] ^ lfsr[17]};
-      s1      <= sum1[19:0];
-      s2      <= sum2[19:0];
-      c2_prev <= c2;
-      p       <= modulus;
-      residue <= $signed({1'b0, s2}) - $signed({1'b0, sum2[19:0]});
-      complement <= complement_next[20:6];
+      lfsr       <= {lfsr[21:0], lfsr[22] ^ lfsr[17]};
+      s1         <= sum1[19:0];
+      s2         <= sum2[19:0];
+      c2_prev    <= c2;
+      p          <= step_modulus;
+      residue    <= 21'({c2_prev, 20'd0} - {1'b0, s1});
+      complement <= {!c2_prev, s1[19:6]};
     end
   end
 

@@ -176,6 +176,17 @@ def test_flip_flop_carries_only_the_shared_codes():
     assert deck.index("xdut ") < deck.index("sg13g2_dfrbp_1")
 
 
+def test_deck_keeps_only_the_written_vectors():
+    c = {"vdd": 1.2, "temp": 27, "header": "h.spice", "netlist": "n.spice"}
+    deck = dtc.sequence_deck(c, [0, 1023], [0, 0], "out.txt")
+    control = deck[deck.index(".control"):].splitlines()
+    saved = next(line for line in control if line.startswith("save ")).split()[1:]
+    written = next(line for line in control if line.startswith("wrdata ")).split()[2:]
+    assert saved == ["in", "out", "vdut#branch"]
+    assert written == ["v(in)", "v(out)", "i(vdut)"]
+    assert control.index("run") > control.index("save in out vdut#branch")
+
+
 def test_edge_plan_keeps_every_coarse_step_and_fine_bit():
     plan = dtc.edge_plan(sample=False)
     codes = plan["codes"]

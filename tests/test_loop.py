@@ -270,3 +270,21 @@ def test_coarse_search_keeps_the_top_of_the_bank_below():
 
 def test_silent_divider_is_a_measurement_error():
     assert issubclass(loop.DividerSilent, loop.MeasureError)
+
+
+def test_start_edges_meet_the_divided_edge_at_the_pfd():
+    assert loop.start_edges([1.27e-9], 92e-12) == pytest.approx([1.178e-9])
+    assert loop.start_edges([], 92e-12) == []
+
+
+def test_start_edges_reject_two_edges_or_one_too_early():
+    with pytest.raises(loop.MeasureError):
+        loop.start_edges([1.2e-9, 3.0e-9], 92e-12)
+    with pytest.raises(loop.MeasureError):
+        loop.start_edges([0.1e-9], 92e-12)
+
+
+def test_model_charge_curve_reaches_past_the_step_on_both_sides():
+    errors = sorted(loop.MODEL_CHARGE_ERRORS)
+    assert errors[0] < -loop.PHASE_STEP and errors[-1] > loop.PHASE_STEP
+    assert {-8e-12, 0.0, 8e-12} <= set(errors)

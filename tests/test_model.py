@@ -191,7 +191,7 @@ def ladder_of_settings(step):
     return {s: 2.0e9 + step * s for s in range(64)}
 
 
-def test_search_walks_bank_tops_then_bands():
+def test_search_bisects_the_settings():
     frequencies = ladder_of_settings(30e6)
     asked = []
 
@@ -199,12 +199,20 @@ def test_search_walks_bank_tops_then_bands():
         asked.append(s)
         return frequencies[s]
 
-    setting, measured = fit.search_setting(short, lambda s: pytest.fail("no full run needed"), 2.0e9 + 30e6 * 26.4, 8)
+    setting, measured = fit.search_setting(short, lambda s: pytest.fail("no full run needed"), 2.0e9 + 30e6 * 26.4, 64)
     assert setting == 26
-    assert asked == [7, 15, 23, 31, 24, 25, 26, 27]
+    assert asked == [31, 15, 23, 27, 25, 26]
+    assert sorted(measured) == sorted(asked)
 
-    setting, _ = fit.search_setting(lambda s: frequencies[s], None, 2.0e9 + 30e6 * 26.6, 8)
+    setting, _ = fit.search_setting(lambda s: frequencies[s], None, 2.0e9 + 30e6 * 26.6, 64)
     assert setting == 27
+
+
+def test_search_reaches_both_ends():
+    frequencies = ladder_of_settings(30e6)
+    assert fit.search_setting(lambda s: frequencies[s], None, 1.0e9, 64)[0] == 0
+    assert fit.search_setting(lambda s: frequencies[s], None, 9.0e9, 64)[0] == 63
+    assert fit.search_setting(lambda s: frequencies[s], None, 9.0e9, 8)[0] == 7
 
 
 def test_search_takes_a_full_run_only_where_the_short_one_is_too_few_cycles():
@@ -220,9 +228,9 @@ def test_search_takes_a_full_run_only_where_the_short_one_is_too_few_cycles():
         full.append(s)
         return frequencies[s]
 
-    setting, _ = fit.search_setting(short, long, 2.0e9 + 20e6 * 3.2, 8)
+    setting, _ = fit.search_setting(short, long, 2.0e9 + 20e6 * 3.2, 64)
     assert setting == 3
-    assert full == [7, 0, 1, 2, 3, 4]
+    assert full == [7, 3, 5, 4]
 
 
 def test_search_passes_other_failures_and_a_falling_frequency():
@@ -230,12 +238,17 @@ def test_search_passes_other_failures_and_a_falling_frequency():
         raise MeasureError("fit.txt has an unparsed line")
 
     with pytest.raises(MeasureError, match="unparsed"):
-        fit.search_setting(broken, lambda s: 3e9, 2.5e9, 8)
+        fit.search_setting(broken, lambda s: 3e9, 2.5e9, 64)
 
     falling = {s: 3.0e9 - 10e6 * s for s in range(64)}
-    falling[15] = 3.5e9
     with pytest.raises(MeasureError, match="does not rise"):
-        fit.search_setting(lambda s: falling[s], None, 3.2e9, 8)
+        fit.search_setting(lambda s: falling[s], None, 3.2e9, 64)
+
+    # one setting out of order on the bisection's path
+    bent = ladder_of_settings(30e6)
+    bent[23] = bent[31] + 1e6
+    with pytest.raises(MeasureError, match="does not rise"):
+        fit.search_setting(lambda s: bent[s], None, 2.0e9 + 30e6 * 26.4, 64)
 
 
 # oscillator deck
@@ -266,3 +279,30 @@ echo psi_end = $&last
     assert len(values) == 1, proc.stdout[-500:]
     # 2 MHz above fc for 1 us is two cycles of excess phase
     assert float(values[0]) == pytest.approx(2.25, abs=1e-3)
+
+
+# oscillator runs
+
+def test_oscillator_run_skips_plain_newton_and_reads_its_frequency(tmp_path, monkeypatch):
+    import loop
+    import spice
+
+    decks = []
+
+    def run(text, name, folder):
+        decks.append(text)
+        times = np.arange(0, 12e-9, 1e-12)
+        wave = np.sin(2 * np.pi * 3.0e9 * times)
+        np.savetxt(Path(folder) / "fit.txt", np.column_stack([times, wave]))
+        return ""
+
+    monkeypatch.setattr(loop, "oscillator_fit_deck", lambda c, s, v, stop: "* deck\nr1 a 0 1\n.control\ntran 1p 1n\n.endc\n.end\n")
+    monkeypatch.setattr(spice, "run", run)
+    found = fit.oscillator_frequency({}, 41, 0.6, "tuning0", tmp_path, 12e-9, 4e-9)
+    assert found == pytest.approx(3.0e9, rel=1e-4)
+    lines = decks[0].splitlines()
+    assert lines.index(".option noopiter") == lines.index(".control") - 1
+
+    monkeypatch.setattr(loop, "oscillator_fit_deck", lambda c, s, v, stop: "* deck\nr1 a 0 1\n.end\n")
+    with pytest.raises(fit.FitError, match="control"):
+        fit.oscillator_frequency({}, 41, 0.6, "tuning0", tmp_path, 12e-9, 4e-9)

@@ -163,3 +163,20 @@ def test_code_lines_drive_each_bit():
         pump.code_lines(0, 128)
     with pytest.raises(ValueError):
         pump.code_lines(0, -1)
+
+
+# charge deck length
+
+def test_charge_deck_runs_to_the_end_of_its_last_cycle():
+    c = {"vdd": 1.2, "vdd_osc": 1.5, "header": "h.spice", "netlist": "n.spice"}
+    cases = [(0.6, -8e-12), (0.6, 8e-12)]
+    for cycles in (2, 3):
+        deck = pump.charge_deck(c, cases, "wave.txt", cycles=cycles)
+        stop = [line for line in deck.splitlines() if line.startswith(".tran")][0].split()[2]
+        assert float(stop) == pytest.approx(pump.cycle_window(cycles - 1)[1] + 100e-12)
+    assert pump.cycle_window(1)[1] == pytest.approx(pump.FIRST_EDGE + 1.75 * pump.PERIOD)
+
+
+def test_run_charges_needs_a_cycle(tmp_path):
+    with pytest.raises(pump.MeasureError, match="cycles"):
+        pump.run_charges({"dir": tmp_path, "vdd": 1.2}, "charge", [(0.6, 0.0)], cycles=0)

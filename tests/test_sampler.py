@@ -243,3 +243,40 @@ def test_trim_steps_show_a_reversal():
 def test_trim_steps_need_every_code():
     with pytest.raises(sampler.MeasureError):
         sampler.trim_steps([0.0] * 31)
+
+
+# threshold search
+
+def fake_sampler(threshold_ps, skew_ps, runs):
+    """Copies that turn early for spacings above the threshold, their clock skewed."""
+    def run(c, cases, name):
+        runs.append((name, len(cases)))
+        results = []
+        for nominal, preset in cases:
+            spacing = nominal + skew_ps
+            results.append({"spacing_ps": spacing, "early": int(spacing > threshold_ps), "delay": 1e-10})
+        return results, 1e-5
+    return run
+
+
+@pytest.mark.parametrize("threshold_ps, skew_ps", [(1.23, 18.0), (-2.9, -7.0)])
+def test_search_threshold_refines_with_the_given_copies(monkeypatch, threshold_ps, skew_ps):
+    runs = []
+    monkeypatch.setattr(sampler, "run_sampler", fake_sampler(threshold_ps, skew_ps, runs))
+    found, skew, _ = sampler.search_threshold({}, 0.4, 6)
+    assert found == pytest.approx(threshold_ps, abs=0.2)
+    assert skew == pytest.approx(skew_ps)
+    assert runs[0] == ("sweep", len(sampler.SWEEP_PS))
+    assert all(count == 6 for _, count in runs[1:])
+    assert 2 <= len(runs) <= 3
+
+    runs.clear()
+    found, _, _ = sampler.search_threshold({})
+    assert found == pytest.approx(threshold_ps, abs=sampler.RESOLUTION_PS / 2)
+    assert all(count == sampler.COPIES for _, count in runs[1:])
+
+
+def test_search_threshold_fails_short_of_its_resolution(monkeypatch):
+    monkeypatch.setattr(sampler, "run_sampler", fake_sampler(1.23, 0.0, []))
+    with pytest.raises(MeasureError, match="still between"):
+        sampler.search_threshold({}, 1e-9, 1)

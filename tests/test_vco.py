@@ -79,29 +79,55 @@ def test_the_record_window_bounds_the_crossings():
     assert vco.frequency(times, values, 11e-9, 19e-9) == pytest.approx(3.0e9, rel=1e-4)
 
 
-def test_band_windows_follow_the_schedule():
-    windows = vco.windows()
-    assert sorted(windows) == list(range(vco.BANDS))
+@pytest.mark.parametrize("record, last", [(vco.RECORD, vco.BANDS - 1), (2.5e-9, vco.BANDS - 1), (3e-9, 2)])
+def test_band_windows_follow_the_schedule(record, last):
+    windows = vco.windows(None, record, last)
+    assert sorted(windows) == list(range(last + 1))
     for band, (start, stop) in windows.items():
-        assert stop - start == pytest.approx(vco.RECORD)
+        assert stop - start == pytest.approx(record)
         if band:
             # the band bits change after the previous record and settle before this one
-            change = vco.SETTLE + (band - 1) * vco.SEGMENT + vco.RECORD + 4 * vco.EDGE
+            change = vco.SETTLE + (band - 1) * (vco.BAND_SETTLE + record) + record + 4 * vco.EDGE
             assert windows[band - 1][1] < change < start
+            assert start - change == pytest.approx(vco.BAND_SETTLE - 4 * vco.EDGE)
 
 
-def test_band_sources_step_through_every_band():
+@pytest.mark.parametrize("record, last", [(vco.RECORD, vco.BANDS - 1), (2.5e-9, vco.BANDS - 1), (3e-9, 2)])
+def test_band_sources_step_through_every_band(record, last):
     high = 1.2
 
     def level(k, t):
-        expression = vco.band_source(k, high)[len("v = "):].replace("time", repr(t))
+        expression = vco.band_source(k, high, record, last)[len("v = "):].replace("time", repr(t))
         return eval(expression, {"tanh": math.tanh}) if expression != "0" else 0.0
 
-    for band, (start, stop) in vco.windows().items():
+    for band, (start, stop) in vco.windows(None, record, last).items():
         for t in (start, stop):
             bits = [level(k, t) for k in range(3)]
             assert [round(v / high) for v in bits] == [(band >> k) & 1 for k in range(3)]
             assert all(min(abs(v), abs(v - high)) < 1e-3 for v in bits)
+
+
+def test_record_holds_eight_cycles_of_the_top_up_to_five_ns():
+    assert vco.record_length(4e9) == pytest.approx(2e-9)
+    assert vco.record_length(2e9) == pytest.approx(4e-9)
+    assert vco.record_length(1.5e9) == pytest.approx(vco.RECORD)
+    for bad in (0.0, -1e9, math.nan):
+        with pytest.raises(ValueError):
+            vco.record_length(bad)
+
+
+def test_last_reaching_band_of_each_bank():
+    table = table_of({0: (2.5e9, 2.6e9, 2.79e9), 1: (2.6e9, 2.7e9, 2.81e9), 2: (2.7e9, 2.8e9, 2.9e9),
+                      9: (3.55e9, 3.7e9, 3.8e9), 10: (3.61e9, 3.75e9, 3.9e9), 11: (3.65e9, 3.8e9, 3.95e9)})
+    # bank 0 reaches the range from band 1 on, bank 1 only with band 1
+    assert vco.last_reaching_band(table) == {0: 2, 1: 1}
+    swapped = table_of({8: (3.61e9, 3.75e9, 3.9e9), 9: (3.55e9, 3.7e9, 3.8e9)})
+    assert vco.last_reaching_band(swapped) == {1: 1}
+    assert vco.last_reaching_band(table_of({0: (2.0e9, 2.1e9, 2.2e9)})) == {}
+    # the ends of the output range count as reached
+    assert vco.last_reaching_band(table_of({3: (2.5e9, 2.7e9, 2.8e9), 24: (3.6e9, 3.8e9, 4.0e9)})) == {0: 3, 3: 0}
+    with pytest.raises(ValueError):
+        vco.last_reaching_band({0: {vco.VLO: 2.9e9}})
 
 
 def test_bank_bits_and_their_range():
@@ -122,22 +148,27 @@ def test_band_bits_and_their_range():
 
 def test_single_band_window_follows_the_kick():
     assert vco.windows(5) == {5: (vco.SETTLE, vco.SETTLE + vco.RECORD)}
+    assert vco.windows(5, 3e-9) == {5: (vco.SETTLE, vco.SETTLE + 3e-9)}
     with pytest.raises(ValueError):
         vco.windows(8)
+    with pytest.raises(ValueError):
+        vco.windows(None, vco.RECORD, 8)
 
 
-def test_time_step_gives_fifty_points_a_cycle():
-    assert vco.time_step(5e9) == pytest.approx(4e-12)
-    assert vco.time_step(2.5e9) == pytest.approx(8e-12)
+def test_time_step_gives_thirty_three_points_a_cycle():
+    assert vco.time_step(5e9) == pytest.approx(1 / 165e9)
+    assert vco.time_step(2.5e9) == pytest.approx(1 / 82.5e9)
     for bad in (0.0, -1e9, math.nan, math.inf):
         with pytest.raises(ValueError):
             vco.time_step(bad)
 
 
 def test_run_cost_counts_steps_of_sweeps_and_single_settings():
-    sweep = vco.SETTLE + (vco.BANDS - 1) * vco.SEGMENT + vco.RECORD
-    assert vco.run_cost(0, vco.VHI, None, 5e9) == pytest.approx(sweep / 4e-12)
-    assert vco.run_cost(0, vco.VHI, None, 2.5e9, 3) == pytest.approx((vco.SETTLE + vco.RECORD) / 8e-12)
+    sweep = vco.SETTLE + (vco.BANDS - 1) * (vco.BAND_SETTLE + vco.RECORD) + vco.RECORD
+    assert vco.run_cost(0, vco.VHI, 4e-12) == pytest.approx(sweep / 4e-12)
+    assert vco.run_cost(0, vco.VHI, 8e-12, band=3) == pytest.approx((vco.SETTLE + vco.RECORD) / 8e-12)
+    short = vco.SETTLE + 2 * (vco.BAND_SETTLE + 2e-9) + 2e-9
+    assert vco.run_cost(0, vco.VMID, 5e-12, record=2e-9, last=2) == pytest.approx(short / 5e-12)
 
 
 def corner_values(tmp_path):
@@ -146,41 +177,48 @@ def corner_values(tmp_path):
 
 
 def test_single_band_deck_holds_its_bits_and_stops_early(tmp_path):
-    text = vco.deck(corner_values(tmp_path), 5, vco.VMID, tmp_path, "x", -40.0, 4e9, band=6)
+    text = vco.deck(corner_values(tmp_path), 5, vco.VMID, tmp_path, "x", 5e-12, -40.0, band=6)
     assert "bb0_in b0_in 0 v = 0\n" in text
     assert "bb1_in b1_in 0 v = 1.2\n" in text
     assert "bb2_in b2_in 0 v = 1.2\n" in text
     assert "vbank0_in bank0_in 0 1.2\n" in text and "vbank1_in bank1_in 0 0\n" in text
     assert ".temp -40" in text
+    assert ".option noopiter" in text
     assert f"tran 5e-12 {vco.SETTLE + vco.RECORD:.4g} 0 5e-12" in text
-    sweep = vco.deck(corner_values(tmp_path), 5, vco.VMID, tmp_path, "x", None, 2e9)
-    assert "tanh" in sweep and f"tran 1e-11 {vco.SETTLE + 7 * vco.SEGMENT + vco.RECORD:.4g} " in sweep
+    sweep = vco.deck(corner_values(tmp_path), 5, vco.VMID, tmp_path, "x", 1e-11)
+    stop = vco.SETTLE + 7 * (vco.BAND_SETTLE + vco.RECORD) + vco.RECORD
+    assert "tanh" in sweep and f"tran 1e-11 {stop:.4g} " in sweep
+    short = vco.deck(corner_values(tmp_path), 5, vco.VMID, tmp_path, "x", 1e-11, record=2e-9, last=3)
+    assert f"tran 1e-11 {vco.SETTLE + 3 * (vco.BAND_SETTLE + 2e-9) + 2e-9:.4g} " in short
+    with pytest.raises(ValueError):
+        vco.deck(corner_values(tmp_path), 5, vco.VMID, tmp_path, "x", 0.0)
 
 
 def test_run_all_keeps_the_order_of_its_cases(tmp_path, monkeypatch):
     started = []
 
-    def fake(c, folder, bank, vctrl, temp=None, fastest=vco.PROBE_HZ, band=None):
+    def fake(c, folder, bank, vctrl, step, temp=None, band=None, record=vco.RECORD, last=vco.BANDS - 1):
         started.append(bank)
         return {"case": (bank, band)}
 
     monkeypatch.setattr(vco, "simulate", fake)
     monkeypatch.setattr(vco, "WORKERS", 1)
-    cases = [(0, vco.VLO, None, 2e9), (1, vco.VHI, None, 6e9, 7), (2, vco.VLO, None, 6e9)]
+    cases = [dict(bank=0, vctrl=vco.VLO, step=2e-11), dict(bank=1, vctrl=vco.VHI, step=1e-11, band=7),
+             dict(bank=2, vctrl=vco.VLO, step=5e-12)]
     assert vco.run_all({}, tmp_path, cases) == [{"case": (0, None)}, {"case": (1, 7)}, {"case": (2, None)}]
     assert started == [2, 0, 1]
     assert vco.run_all({}, tmp_path, cases[::-1]) == [{"case": (2, None)}, {"case": (1, 7)}, {"case": (0, None)}]
 
 
 def test_a_failed_run_fails_run_all(tmp_path, monkeypatch):
-    def fake(c, folder, bank, vctrl, temp=None, fastest=vco.PROBE_HZ, band=None):
+    def fake(c, folder, bank, vctrl, step, temp=None, band=None, record=vco.RECORD, last=vco.BANDS - 1):
         if bank == 1:
             raise vco.spice.SimulationError("deck failed")
         return {}
 
     monkeypatch.setattr(vco, "simulate", fake)
     with pytest.raises(vco.spice.SimulationError):
-        vco.run_all({}, tmp_path, [(0, vco.VLO, None, 2e9), (1, vco.VLO, None, 2e9)])
+        vco.run_all({}, tmp_path, [dict(bank=0, vctrl=vco.VLO, step=1e-11), dict(bank=1, vctrl=vco.VLO, step=1e-11)])
 
 
 def test_too_few_cycles_raise():
@@ -239,16 +277,6 @@ def test_usable_settings_sit_in_the_output_range():
     table = table_of({0: (2.6e9, 2.79e9, 2.9e9), 1: (2.7e9, 2.85e9, 3.0e9), 2: (3.4e9, 3.6e9, 3.8e9),
                       3: (3.5e9, 3.61e9, 3.9e9)})
     assert vco.usable(table) == [1, 2]
-
-
-def test_reaching_banks_overlap_the_output_range():
-    table = {0: {0.35: 2.0e9, 0.85: 2.7e9}, 8: {0.35: 2.75e9, 0.85: 3.0e9}, 16: {0.35: 3.7e9, 0.85: 4.0e9},
-             24: {0.35: 3.5e9, 0.85: 3.8e9}, 31: {0.35: 3.61e9, 0.85: 3.9e9}}
-    assert vco.reaching(table) == [1, 3]
-    table[7] = {0.35: 2.5e9, 0.85: 2.8e9}
-    assert vco.reaching(table) == [0, 1, 3]
-    with pytest.raises(ValueError):
-        vco.reaching({0: {0.35: 2.0e9}})
 
 
 def test_coarse_step_takes_the_largest_touching_step():

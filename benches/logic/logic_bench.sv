@@ -55,6 +55,11 @@ module logic_bench;
 
   gaitsynth_logic dut (.*);
 
+  // launch flip-flops beside the divider, as in pll_top: p is taken on the falling edge of
+  // div_clk and counted from the next rising edge
+  logic [3:0] p_launched = 4'd12;
+  always @(negedge div_clk) p_launched <= p;
+
   // pump code rule, from the pump's model through plusargs
   real UNIT;
   real PFD_GAIN;
@@ -262,7 +267,7 @@ module logic_bench;
         2: begin
           div_clk     = 1'b1;
           div_fall    = t + HIGH_TIME;
-          cycles_left = forced_period > 0.0 ? 1.0 : cycles_left + 16 + p;
+          cycles_left = forced_period > 0.0 ? 1.0 : cycles_left + 16 + p_launched;
           dtc_time    = t + (bypass ? delay_bypass : dtc_delay(code));
           dtc_pending = model_run;
         end
@@ -317,6 +322,58 @@ module logic_bench;
     return w / real'(M);
   endfunction
 
+  // reference modulator, one step on every falling edge of div_clk from the ratio word and
+  // the dither that the logic's modulator takes on that edge
+  localparam int STEPS_KEPT = 2;
+  int          step_p [STEPS_KEPT];
+  longint      step_residue [STEPS_KEPT];
+  int          reference_s1, reference_s2, reference_c2;
+  logic [22:0] reference_lfsr;
+  integer      moduli_compared = 0;
+  integer      codes_compared = 0;
+
+  always @(negedge div_clk) begin
+    int x, sum1, sum2, c1, c2;
+    if (!dut.div_rst_n) begin
+      reference_s1   = 0;
+      reference_s2   = 0;
+      reference_c2   = 0;
+      reference_lfsr = 23'h2a5f31;
+      for (int i = 0; i < STEPS_KEPT; i++) begin
+        step_p[i]       = 12;
+        step_residue[i] = 0;
+      end
+    end else begin
+      x    = dut.calibration.frac + (dut.calibration.modulator_dither & reference_lfsr[22]);
+      sum1 = reference_s1 + x;
+      c1   = sum1 >= M;
+      sum2 = reference_s2 + sum1 % M;
+      c2   = sum2 >= M;
+      for (int i = STEPS_KEPT - 1; i > 0; i--) begin
+        step_p[i]       = step_p[i - 1];
+        step_residue[i] = step_residue[i - 1];
+      end
+      step_p[0]       = (dut.calibration.nint + c1 + c2 - reference_c2 - 16) & 15;
+      step_residue[0] = reference_s2 - sum2 % M;
+      reference_s1    = sum1 % M;
+      reference_s2    = sum2 % M;
+      reference_c2    = c2;
+      reference_lfsr  = {reference_lfsr[21:0], reference_lfsr[22] ^ reference_lfsr[17]};
+    end
+  end
+
+  // The cycle that a rising edge opens counts the p of the step before the last one, and
+  // the code launched on the next falling edge delays the edge that closes that cycle, so
+  // both must come from that step.
+  always @(posedge div_clk) begin
+    if (dut.div_rst_n) begin
+      moduli_compared++;
+      if (p_launched != step_p[1])
+        check("modulus_step", 1'b0, $sformatf("divider counts %0d, modulator step gave %0d at %0t",
+              16 + p_launched, 16 + step_p[1], $realtime));
+    end
+  end
+
   // code path against the reference formula at every launch
   longint expected_code;
   bit     expected_bypass;
@@ -325,7 +382,7 @@ module logic_bench;
     longint complement, product;
     #0.001;
     code_armed      = dut.div_rst_n;
-    complement      = (longint'(M) - longint'(dut.modulator.residue)) >>> 6;
+    complement      = (longint'(M) - step_residue[1]) >>> 6;
     product         = longint'(dut.calibration.ratio[29:8]) * complement
                       + (dut.calibration.code_path.u ? (longint'(1) << 23) : 0);
     expected_code   = product >>> 24;
@@ -337,6 +394,7 @@ module logic_bench;
   always @(negedge div_clk) begin
     #0.001;
     if (watch_codes && dut.div_rst_n && code_armed) begin
+      codes_compared++;
       if (code !== expected_code[9:0] || bypass !== expected_bypass)
         check("code", 1'b0, $sformatf("code %0d bypass %0d, model %0d %0d at %0t", code, bypass,
               expected_code, expected_bypass, $realtime));
@@ -362,13 +420,16 @@ module logic_bench;
     end
   end
 
-  int modulus_low, modulus_high;
+  // every modulus that the divider counts lies within the reach of the old or the new Nint
   always @(posedge div_clk) begin
     if (watch_moduli && rst_n) begin
-      int nint_now;
-      nint_now = dut.calibration.nint;
-      if (16 + p < nint_now - 1 || 16 + p > nint_now + 2)
-        check("modulus", 1'b0, $sformatf("modulus %0d with Nint %0d at %0t", 16 + p, nint_now, $realtime));
+      int counted, old_nint, new_nint;
+      counted  = 16 + p_launched;
+      old_nint = old_word / M;
+      new_nint = new_word / M;
+      if ((counted < old_nint - 1 || counted > old_nint + 2) && (counted < new_nint - 1 || counted > new_nint + 2))
+        check("modulus", 1'b0, $sformatf("modulus %0d with Nint %0d or %0d at %0t", counted, old_nint, new_nint,
+              $realtime));
     end
   end
 
@@ -783,6 +844,10 @@ module logic_bench;
       case_fallback_lock("dtc_on_xh_p1ns",     23.5 + 1.0 / M,   1.0, 1'b1);
     end
 
+    case_name = "bench";
+    check("cycles_compared", moduli_compared > 0 && codes_compared > 0,
+          $sformatf("%0d moduli and %0d codes compared", moduli_compared, codes_compared));
+    $display("note %0d moduli and %0d codes compared with the reference modulator", moduli_compared, codes_compared);
     $display("checks = %0d", checks);
     $display("failures = %0d", failures);
     $display("done");

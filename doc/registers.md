@@ -34,7 +34,8 @@ A write whose ratio lies outside 22.4 to 28.8 (a word below 23488103 or above 30
 The register keeps its old value, the loop keeps its frequency, and STATUS.refused is set. An
 accepted word crosses into the div_clk domain through a request and acknowledge handshake and is
 loaded into the modulator together with the rescaled G/N of the code path, on one falling edge of
-div_clk.
+div_clk. The divider counts the first modulus of the new ratio from the third rising edge of div_clk
+after that edge, because p passes the launch flip-flops beside the divider.
 
 ## OVERRIDE
 

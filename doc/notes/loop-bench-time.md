@@ -15,5 +15,8 @@ Three changes keep the bench near its earlier length.
   drifts by about 0.5% between 2 and 10 ns while its bias settles, which is why the fit keeps
   the longer runs. With banks, the top band of each bank is measured from bank 0 upwards, and
   only the bank that holds the target is searched band by band.
-- The probe of the transistor run stops after 1.5 reference periods (3 when div_clk has not
+- The probe of the transistor run stops after 0.75 reference periods (3 when div_clk has not
   fallen by then), and the alignment pass one and a half periods after the first falling edge.
+  div_clk first falls at 3.9 ns at typical and 1.5 ns at fast, and the probe reads nothing
+  after that edge, so the shorter probe gives the same edges. It saves 6 ns of the 120 ns that
+  the three transistor runs simulate at typical, about 55 s of CPU.
