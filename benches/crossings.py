@@ -35,16 +35,46 @@ def figures(text):
     return found
 
 
+def bench_figures(folder, corner):
+    """Figures of every run at the corner (the corner and each at = {...} variant), by run folder.
+
+    signoff sim prints only a summary line, so the figures come from the bench's command.log."""
+    runs = sorted(folder.glob(f"{corner}")) + sorted(folder.glob(f"{corner}_*"))
+    if not runs:
+        raise FileNotFoundError(f"no run of {corner} in {folder}")
+    found = []
+    for run_folder in runs:
+        log = run_folder / "command.log"
+        if not log.exists():
+            raise FileNotFoundError(f"no command.log in {run_folder}")
+        found += [(f"{run_folder.name}: {name}", value) for name, value in figures(log.read_text())]
+    return found
+
+
 def run(bench, corner, out):
-    proc = subprocess.run(["signoff", "sim", CONFIG, bench, "--corner", corner], cwd=ROOT,
-                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    # once at each crossing: without --samples 0 the DTC's mismatch row adds ten parallel runs
+    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0"]
+    proc = subprocess.run(command, cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+                          text=True)
     log = out / f"{bench}.{corner}.log"
     log.write_text(proc.stdout)
-    table = ROOT / f"build/signoff/gaitsynth_crossings.sim.{bench}/spec/table.md"
+
+    # signoff empties the bench's folder at every run, so keep what this one left
+    spec = ROOT / f"build/signoff/gaitsynth_crossings.sim.{bench}/spec"
+    table = spec / "table.md"
     rows = table.read_text() if table.exists() else ""
     if table.exists():
         shutil.copy(table, out / f"{bench}.{corner}.table.md")
-    return bench, corner, proc.returncode, figures(proc.stdout), rows
+    code = proc.returncode
+    try:
+        values = bench_figures(spec / bench, corner)
+    except FileNotFoundError as missing:
+        values = []
+        code = code or 1
+        log.write_text(proc.stdout + f"\n{missing}\n")
+    for command_log in (spec / bench).glob(f"{corner}*/command.log"):
+        shutil.copy(command_log, out / f"{bench}.{command_log.parent.name}.command.log")
+    return bench, corner, code, values, rows
 
 
 def report(results):
@@ -61,7 +91,7 @@ def report(results):
         if values:
             lines.append("| Figure | Value |")
             lines.append("|---|---|")
-            lines.extend(f"| {bench}.{name} | {value:.6g} |" for name, value in values)
+            lines.extend(f"| {name} | {value:.6g} |" for name, value in values)
             lines.append("")
     return "\n".join(lines) + "\n"
 
@@ -71,13 +101,15 @@ def main():
     parser.add_argument("--benches", nargs="*", default=BENCHES)
     parser.add_argument("--corners", nargs="*", default=list(CORNERS))
     parser.add_argument("--out", default="build/crossings")
+    parser.add_argument("--jobs", type=int, default=1)
     args = parser.parse_args()
     out = ROOT / args.out
     out.mkdir(parents=True, exist_ok=True)
 
-    # runs of one bench share its folder, so a bench's corners run in turn
+    # runs of one bench share its folder, so a bench's corners run in turn. One bench at a time
+    # by default, because div and vco start two and three ngspice runs of their own
     results = []
-    with ThreadPoolExecutor(max_workers=len(args.benches)) as pool:
+    with ThreadPoolExecutor(max_workers=max(1, args.jobs)) as pool:
         jobs = [pool.submit(lambda b: [run(b, c, out) for c in args.corners], bench)
                 for bench in args.benches]
         for job in jobs:
