@@ -9,6 +9,7 @@ started in lock from the settled state of the first.
 import os
 import resource
 import sys
+from concurrent.futures import ProcessPoolExecutor, ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -438,8 +439,12 @@ def measure_oscillator(c, folder):
                                        SEARCH_CYCLES),
         FTARGET, 8)
 
-    # one deck a point, since several bias cells in one deck defeat the operating point
-    measured = [oscillator_frequency(c, setting, vctrl, f"tuning{k}", folder) for k, vctrl in enumerate(FIT_VCTRL)]
+    # one deck a point, since several bias cells in one deck defeat the operating point, and
+    # a folder a deck, since every run writes fit.txt
+    with ThreadPoolExecutor(max_workers=len(FIT_VCTRL)) as pool:
+        measured = list(pool.map(
+            lambda point: oscillator_frequency(c, setting, point[1], f"tuning{point[0]}", folder / f"tuning{point[0]}"),
+            enumerate(FIT_VCTRL)))
     fit = fit_tuning(FIT_VCTRL, measured, FTARGET)
     if not VCTRL_LOW <= fit["preset"] <= VCTRL_HIGH:
         raise MeasureError(f"preset vctrl {fit['preset']:.3f} V outside {VCTRL_LOW} to {VCTRL_HIGH} V")
@@ -782,28 +787,36 @@ def wide_pump(c, folder, code, voltage):
     return {"code": code, "charge": charge, "iup": up, "idn": down, "gain": fit.charge_slope(*zip(*charge))}
 
 
-def model_response(c, oscillator, step, cycles, folder):
-    """Phase-error response of the behavioural model to a phase step.
+def model_blocks(c, oscillator, folder):
+    """The model's pump charge curve, filter and DTC table at this corner.
 
-    The oscillator fit and pump code are this bench's own; the pump's charge curve,
-    the filter and the DTC table come from the model's fits at this corner.
+    The oscillator fit and pump code are this bench's own.
     """
-    from model import fit, loop_model
+    from model import fit
 
     folder = Path(folder)
     lf = fit.measure_filter(c, folder / "filter")
+    return {
+        "pump": wide_pump(c, folder / "pump", c["icp_code"], oscillator["preset"]),
+        "filter": {"r1": lf.r1, "c1": lf.c1, "c2": lf.c2, "r3": lf.r3, "c3": lf.c3},
+        "dtc": fit.measure_dtc(c, folder / "dtc"),
+    }
+
+
+def model_response(c, oscillator, blocks, step, cycles, folder):
+    """Phase-error response of the behavioural model to a phase step."""
+    from model import fit, loop_model
+
     params = {
         "ratio": RATIO, "nint": NINT, "frac": FRAC,
         "oscillator": {key: oscillator[key] for key in ("f0", "k1", "k2", "vfit", "preset", "kvco", "setting")}
         | {"cpin": 0.0},
-        "pump": wide_pump(c, folder / "pump", c["icp_code"], oscillator["preset"]),
-        "filter": {"r1": lf.r1, "c1": lf.c1, "c2": lf.c2, "r3": lf.r3, "c3": lf.c3},
-        "dtc": fit.measure_dtc(c, folder / "dtc"),
+        **blocks,
         # the sampler only steers the gain trim, which the step response leaves off
         "sampler": {"offset": 0.0},
         "force_levels": tuple(fit.FORCE_LEVELS.values()),
     }
-    return loop_model.phase_step_response(params, step, cycles, folder / "run")
+    return loop_model.phase_step_response(params, step, cycles, Path(folder) / "run")
 
 
 def plot(settled, path):
@@ -830,11 +843,20 @@ def cpu_seconds():
     return usage.ru_utime + usage.ru_stime
 
 
-def compare_with_model(c, oscillator, settled):
+def joined(executor, future):
+    """Result of a side run, with its process ended so that its CPU time is counted."""
+    try:
+        return future.result()
+    finally:
+        executor.shutdown(wait=True)
+
+
+def compare_with_model(c, oscillator, settled, blocks):
     """Agreement of the model with the settling run, printed as agreement_pct.
 
-    A failure of the model leaves out this figure alone, so that the row
-    model_agreement fails as not measured while the transistor rows keep theirs.
+    blocks gives the result of model_blocks when called. A failure of the model leaves out
+    this figure alone, so that the row model_agreement fails as not measured while the
+    transistor rows keep theirs.
     """
     before = cpu_seconds()
     try:
@@ -842,8 +864,9 @@ def compare_with_model(c, oscillator, settled):
         # The mean of the last cycles is not used, since the filter's zero leaves a slow tail
         # of several percent of the step there.
         transistor = settled["errors"] - settled["lock_point"]
-        response = model_response(c, oscillator, transistor[0], transistor.size, Path(c["dir"]) / "model")
-        np.savetxt(Path(c["dir"]) / "model" / "records.txt", np.column_stack([transistor, response]),
+        folder = Path(c["dir"]) / "model"
+        response = model_response(c, oscillator, blocks(), transistor[0], transistor.size, folder)
+        np.savetxt(folder / "records.txt", np.column_stack([transistor, response]),
                    header="settling run and model, phase error from the lock point (s)")
         spice.figure("model_step_ps", transistor[0] * 1e12)
         spice.figure("agreement_pct", agreement(transistor, response, transistor[0]))
@@ -855,6 +878,11 @@ def compare_with_model(c, oscillator, settled):
 def main():
     c = spice.corner()
     oscillator, dtc_fit = prepare(c)
+
+    # The model's block runs go alongside the settling run, in a process of their own so
+    # that their CPU time is counted once the process ends, in model_cpu_s.
+    side = ProcessPoolExecutor(max_workers=1)
+    blocks = side.submit(model_blocks, c, oscillator, Path(c["dir"]) / "model")
     start_cpu = cpu_seconds()
 
     settled = settling_run(c, oscillator, dtc_fit)
@@ -869,7 +897,7 @@ def main():
     spice.figure("lock_error_ps", settled["spread"] * 1e12)
     spice.figure("settle_cpu_s", cpu_seconds() - start_cpu)
 
-    compare_with_model(c, oscillator, settled)
+    compare_with_model(c, oscillator, settled, lambda: joined(side, blocks))
 
     start_cpu = cpu_seconds()
     try:
