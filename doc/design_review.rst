@@ -64,7 +64,7 @@ First review
      - tests/test_spurs.py: a 119.2 Hz tone over 2^21 samples within 1 dB, a chirp, unequal
        spurs in both orders, and short or garbled records, which raise. The spur bench runs a
        reference-rate replay over 2^21 cycles after the trim at the slow corner: -42.7, -43.4 and
-       -43.2 dBc at x = 1, M/4+1 and M/2+1 (met). The replay has not been compared with the
+       -43.5 dBc at x = 1, M/4+1 and M/2+1 (met, CI run of commit 8d5886d). The replay has not been compared with the
        ngspice model on a shared window yet (pending as replay_check).
    * - DR-06
      - A lock detector that demanded equal counts chattered in fallback.
@@ -99,10 +99,11 @@ First review
      - medium
      - The two-run form of the specification in CI, the full run kept as a make target.
      - The loop bench logs its own CPU time (cpu_s, settle_cpu_s, check_cpu_s). CI run of commit
-       0810133: 1266, 1056 and 1162 s for 96 settling cycles at typ, slow and fast, and 483 s for
-       the model comparison at typ. The ten transistor cycles took 1302 s at typ in a run of the
-       bench during the work (799 s in the first loop). A full run is recorded with
-       ``make loop-full`` and was not run.
+       8d5886d: 1330, 1255 and 1313 s for 96 settling cycles at typ, slow and fast, 528 s for the
+       model comparison and 969 s for the ten transistor cycles at typ, 3415 s in all. The model's
+       block runs now go beside the settling run, and the other benches run at nice 10, so the
+       loop runs keep a core each in CI. A full run is recorded with ``make loop-full`` and was not
+       run.
    * - DR-11
      - The ring's noise was budgeted at room temperature.
      - low
@@ -172,11 +173,14 @@ checked against the plan's text only.
      - In the settling run only the oscillator and the divider are behavioural, every other
        analog block is transistors, and lock error comes from that run.
      - Fixed in the loop bench: ref_buf, dtc, pfd, cpump, loop_filter, bb_sampler, bias and the
-       kit buffers are transistors in the settling run, and lock_error_ps comes from it: 12.57,
-       24.87 and 17.31 ps at typ, slow and fast over the last 32 of 96 settling cycles (CI run,
-       commit 0810133). The model now runs from the same preset and step; it differs from the
-       settling run by 203, 213 and 188% of the step at typ, slow and fast, so model_agreement stays
-       pending.
+       kit buffers are transistors in the settling run, and lock_error_ps comes from it: 6.35,
+       13.99 and 7.01 ps at typ, slow and fast over the last 32 of 96 settling cycles (CI run,
+       commit 8d5886d). The model runs from the same preset and step and differs from the
+       settling run by at most 11.2, 16.2 and 9.6% of the step (row model_agreement, met). The
+       earlier difference of about 200% had two causes, each with its note: the settling run's
+       first divided edge came 10 ns before the first reference edge, so the pump pulled vctrl
+       away from its preset, and the model's pump charge was measured to 40 ps only and
+       extended with the small-error slope, while the pump's charge grows more slowly past it.
 
 Review of the first transistor loop
 -----------------------------------
@@ -220,8 +224,11 @@ with estimated wire loads unless named otherwise.
      - The first loop's failure was not reproduced with the present chain: the divider bench's
        deck at fast counts every modulus right with either launch, with about 75 ps to spare
        through the buffers and 270 ps through the flip-flops. Loop bench row
-       lock_corners_cycles at every corner (results table). The logic must then hand over the
-       next p, which gaitsynth_logic does not yet do (p_launch on the pending list).
+       lock_corners_cycles at every corner (results table). gaitsynth_logic hands over p on the
+       falling edge of its step, and the code of each edge carries the residue of the step whose
+       cycle that edge closes, two falling edges later. The logic bench takes p through a
+       falling-edge register as pll_top does and checks every counted modulus and every code
+       against a reference modulator (410 checks, 0 failures, CI run of commit 8d5886d).
    * - DR-20
      - The DTC's receivers bowed the transfer: INL 11.6, 15.5 and 6.7 ps at typ, slow and fast.
      - high
