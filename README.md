@@ -132,10 +132,13 @@ of every configuration, pending list):
 
 The benches add up to about nine hours of CPU, most of it the loop bench's transistor runs, the
 DTC bench's ten mismatch samples, the model bench and the vco bench. Every sign-off job starts at
-once, and every bench but the loop bench runs at nice 10, so that the three loop runs, the longest
-single jobs, keep a core each. The run of CI made here on commit 8d5886d, before the nice setting
+once, and every ngspice bench but the loop bench runs at nice 10, so that the three loop runs, the
+longest single jobs, keep a core each. The run of CI made here on commit 8d5886d, before the nice setting
 and before the loop bench ran its model block runs beside the settling run, took 102 minutes on
-eight cores, with a loop run at typ sharing the machine for 45 of them.
+eight cores, with a loop run at typ sharing the machine for 45 of them. The run on commit cdf6418,
+with the nice setting, ended its spec runs in 67 minutes; in it the logic bench also ran at nice 10
+and its Icarus run went past the bench's own 20-minute time-out, so the logic bench is back at
+nice 0 (checked by `signoff sim` alone, not by a whole run of CI).
 
 and one sets up and runs the tests alone:
 
