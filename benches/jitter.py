@@ -8,6 +8,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+import loop  # noqa: E402
 import spice  # noqa: E402
 import spurs as spur_bench  # noqa: E402
 from waveform import MeasureError, crossings  # noqa: E402
@@ -133,22 +134,8 @@ def frequency_run(c, folder, setting, vctrl):
 
 def pick_setting(c, folder, target):
     """Coarse setting whose frequency at Vmid is closest to the target, by bisection."""
-    low, high = 0, ring_settings(c) - 1
-    measured = {}
-
-    def at(setting):
-        if setting not in measured:
-            measured[setting] = frequency_run(c, folder, setting, VMID)
-        return measured[setting]
-
-    while high - low > 1:
-        middle = (low + high) // 2
-        if at(middle) < target:
-            low = middle
-        else:
-            high = middle
-    best = min((low, high), key=lambda s: abs(at(s) - target))
-    return best, at(best)
+    best, measured = loop.bisect_setting(lambda s: frequency_run(c, folder, s, VMID), target, ring_settings(c))
+    return best, measured[best]
 
 
 def kick_times(period):

@@ -250,6 +250,26 @@ def pick_band(frequencies, target):
     return min(frequencies, key=lambda band: abs(frequencies[band] - target))
 
 
+def bisect_setting(measure, target, count):
+    """Setting whose frequency lies closest to the target, by bisection over count settings
+    whose frequency rises with the setting; returns it and every frequency measured."""
+    measured = {}
+
+    def at(setting):
+        if setting not in measured:
+            measured[setting] = measure(setting)
+        return measured[setting]
+
+    low, high = 0, count - 1
+    while high - low > 1:
+        middle = (low + high) // 2
+        if at(middle) < target:
+            low = middle
+        else:
+            high = middle
+    return min((low, high), key=lambda s: abs(at(s) - target)), measured
+
+
 def coarse_search(measure, target, banks):
     """Coarse setting s = 8 bank + band for the target, measured from low to high.
 
@@ -412,7 +432,7 @@ def oscillator_fit_deck(c, setting, vctrl, stop):
         "cout clk_out 0 100f",
         "ikick ring_p ring_n pulse(0 200u 20p 20p 20p 100p)",
         spice.bias_nodeset(c, "xbias"),
-        ".option itl1=1000", ".control", f"tran 1p {stop:.4e} 0 {1 / FTARGET / 50:.4e}",
+        ".option itl1=1000 noopiter", ".control", f"tran 1p {stop:.4e} 0 {1 / FTARGET / 50:.4e}",
         "wrdata fit.txt v(cml_p)-v(cml_n)", ".endc", ".end", ""]
     return "\n".join(lines)
 

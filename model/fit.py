@@ -222,42 +222,14 @@ def search_setting(short, long, target, count):
     Bisection over the count settings, whose frequency rises with the setting; the closer of
     the two settings around the target is kept.
     """
-    measured = {}
+    import loop
 
-    def at(setting):
-        if setting not in measured:
-            measured[setting] = setting_frequency(short, long, setting)
-        return measured[setting]
-
-    low, high = 0, count - 1
-    while high - low > 1:
-        middle = (low + high) // 2
-        if at(middle) < target:
-            low = middle
-        else:
-            high = middle
-    best = min((low, high), key=lambda s: abs(at(s) - target))
+    best, measured = loop.bisect_setting(lambda s: setting_frequency(short, long, s), target, count)
     order = sorted(measured)
     for first, second in zip(order, order[1:]):
         if not measured[second] > measured[first]:
             raise MeasureError(f"frequency does not rise from setting {first} to {second}")
     return best, measured
-
-
-def oscillator_frequency(c, setting, vctrl, name, folder, stop, skip, cycles=10):
-    """Frequency of the loop bench's oscillator deck at one setting and vctrl.
-
-    Plain Newton from the deck's nodesets never converges and spends its thousand iterations
-    before gmin stepping finds the operating point, so the deck goes straight to gmin stepping.
-    """
-    import loop
-
-    deck = loop.oscillator_fit_deck(c, setting, vctrl, stop)
-    if deck.count("\n.control") != 1:
-        raise FitError(f"oscillator: the deck of setting {setting} has no single .control block")
-    spice.run(deck.replace("\n.control", "\n.option noopiter\n.control"), name, folder)
-    t, v = np.array(spice.read_table(Path(folder) / "fit.txt", 2)).T
-    return loop.frequency(t, v, skip, cycles)
 
 
 def measure_oscillator(c, folder):
@@ -276,13 +248,13 @@ def measure_oscillator(c, folder):
 
     def long_run(setting, vctrl, name):
         if (setting, vctrl) not in full:
-            full[setting, vctrl] = oscillator_frequency(local, setting, vctrl, name, folder, loop.FIT_TIME,
+            full[setting, vctrl] = loop.oscillator_frequency(local, setting, vctrl, name, folder, loop.FIT_TIME,
                                                         loop.FIT_SKIP)
         return full[setting, vctrl]
 
     try:
         setting, _ = search_setting(
-            lambda s: oscillator_frequency(local, s, loop.BAND_VCTRL, f"setting{s}", folder,
+            lambda s: loop.oscillator_frequency(local, s, loop.BAND_VCTRL, f"setting{s}", folder,
                                            loop.SEARCH_TIME, loop.SEARCH_SKIP, loop.SEARCH_CYCLES),
             lambda s: long_run(s, loop.BAND_VCTRL, f"setting{s}_full"),
             loop.FTARGET, count)

@@ -288,3 +288,17 @@ def test_model_charge_curve_reaches_past_the_step_on_both_sides():
     errors = sorted(loop.MODEL_CHARGE_ERRORS)
     assert errors[0] < -loop.PHASE_STEP and errors[-1] > loop.PHASE_STEP
     assert {-8e-12, 0.0, 8e-12} <= set(errors)
+
+
+def test_oscillator_deck_skips_plain_newton():
+    deck = loop.oscillator_fit_deck({"header": "h.spice", "netlist": "n.spice", "vdd": 1.2, "vdd_osc": 1.5,
+                                     "temp": 27, "ports": loop.FULL_PORTS}, 41, 0.6, 12e-9)
+    assert ".option itl1=1000 noopiter" in deck.splitlines()
+
+
+def test_bisection_keeps_the_closer_setting_in_both_directions():
+    frequencies = [2.0e9 + 30e6 * s for s in range(64)]
+    assert loop.bisect_setting(lambda s: frequencies[s], 2.0e9 + 30e6 * 26.4, 64)[0] == 26
+    assert loop.bisect_setting(lambda s: frequencies[s], 2.0e9 + 30e6 * 26.6, 64)[0] == 27
+    best, measured = loop.bisect_setting(lambda s: frequencies[s], 9.0e9, 8)
+    assert best == 7 and set(measured) <= set(range(8))

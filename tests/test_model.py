@@ -281,28 +281,3 @@ echo psi_end = $&last
     assert float(values[0]) == pytest.approx(2.25, abs=1e-3)
 
 
-# oscillator runs
-
-def test_oscillator_run_skips_plain_newton_and_reads_its_frequency(tmp_path, monkeypatch):
-    import loop
-    import spice
-
-    decks = []
-
-    def run(text, name, folder):
-        decks.append(text)
-        times = np.arange(0, 12e-9, 1e-12)
-        wave = np.sin(2 * np.pi * 3.0e9 * times)
-        np.savetxt(Path(folder) / "fit.txt", np.column_stack([times, wave]))
-        return ""
-
-    monkeypatch.setattr(loop, "oscillator_fit_deck", lambda c, s, v, stop: "* deck\nr1 a 0 1\n.control\ntran 1p 1n\n.endc\n.end\n")
-    monkeypatch.setattr(spice, "run", run)
-    found = fit.oscillator_frequency({}, 41, 0.6, "tuning0", tmp_path, 12e-9, 4e-9)
-    assert found == pytest.approx(3.0e9, rel=1e-4)
-    lines = decks[0].splitlines()
-    assert lines.index(".option noopiter") == lines.index(".control") - 1
-
-    monkeypatch.setattr(loop, "oscillator_fit_deck", lambda c, s, v, stop: "* deck\nr1 a 0 1\n.end\n")
-    with pytest.raises(fit.FitError, match="control"):
-        fit.oscillator_frequency({}, 41, 0.6, "tuning0", tmp_path, 12e-9, 4e-9)
