@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG := signoff/gaitsynth.toml
 
-.PHONY: all test signoff pending loop-full loop-behavioural plots crossings clean
+.PHONY: all test signoff pending loop-full loop-behavioural plots crossings replay-check clean
 
 all: cosim logic model
 
@@ -27,6 +27,10 @@ plots:
 # block benches at the crossings of the specification's ranges, outside CI
 crossings:
 	$(PYTHON) benches/crossings.py
+
+# the spur replay against the ngspice model on 2^16 cycles at the slow corner, outside CI
+replay-check: all
+	$(PYTHON) model/replay_check.py
 
 clean:
 	rm -rf build

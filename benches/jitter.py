@@ -38,6 +38,10 @@ NOISE_SWEEP = "dec 5 1e4 1e9"
 WHITE_HZ = 1e9
 
 PUMP_SLOPE = 50e-12
+EDGE_STEP = 1e-12
+EDGE_MAX_STEP = 5e-12
+EDGE_NUDGE = 0.01
+DTC_CODE = 512
 REPLAY_CYCLES = 2**18
 REPLAY_SETTLE = 2**13
 
@@ -342,6 +346,248 @@ def pump_noise_run(c, folder, code):
     return f, (density[:, 0] / HOLD_OHMS) ** 2
 
 
+# edge noise of the reference path
+
+def flop_clock_path(instance):
+    """Clock-to-Q nodes of the kit's sg13g2_dfrbp_1."""
+    return [f"{instance}.{node}" for node in ("clkneg", "clkpos", "net5", "net1")]
+
+
+REFBUF_PATHS = [["ref_in", "xref.ref_n", "ref_pfd"]]
+PFD_PATHS = [
+    ["ref"] + flop_clock_path("xpfd.xff_up") + ["xpfd.up_q", "xpfd.up_x", "xpfd.up_y", "upb"],
+    ["div"] + flop_clock_path("xpfd.xff_dn") + ["xpfd.dn_q", "xpfd.dn_x", "xpfd.dn_y", "xpfd.dn_z", "dn"],
+    ["xpfd.late_n", "xpfd.up_x", "xpfd.up_y", "upb"],
+    ["xpfd.late_n", "xpfd.dn_x", "xpfd.dn_y", "xpfd.dn_z", "dn"],
+]
+
+
+def dtc_paths(name, bypass):
+    inside = ["inb", "short", "sel2"] if bypass else ["inb", "go", "gob", "run", "x", "r", "rb", "ry", "sel1"]
+    return [[f"{name}_in"] + [f"x{name}.{node}" for node in inside] + [f"{name}_out"]]
+
+
+def dtc_floating(name):
+    # x and y float between the reset and the ramp
+    return [f"x{name}.x", f"x{name}.y"]
+
+
+def dtc_timing(name):
+    # the ramp's start voltage is set by the code, so x is timed where the receiver switches
+    return {f"x{name}.x": f"x{name}.r"}
+
+
+def first_crossing(times, values, level, after):
+    found = [t for direction in (+1, -1) for t in crossings(times, values, level, direction, after)]
+    found = [t for t in found if t >= after]
+    return min(found) if found else None
+
+
+def edge_events(times, waves, paths, level, start, timed_by=None):
+    """Each stage's crossing along the paths: node, instant, slope, swing from where it stood when
+    the stage before it crossed, and every node's value at that instant. A node in timed_by is
+    taken where another node crosses, and the stage after it swings from the same start."""
+    timed_by = timed_by or {}
+    times = np.asarray(times, dtype=float)
+    slopes = {node: np.gradient(np.asarray(values, dtype=float), times) for node, values in waves.items()}
+    events = []
+    for path in paths:
+        at = first_crossing(times, waves[path[0]], level, start)
+        if at is None:
+            raise MeasureError(f"{path[0]} does not cross {level:g} V")
+        rest = at
+        for node in path[1:]:
+            timer = timed_by.get(node, node)
+            crossing = first_crossing(times, waves[timer], level, at)
+            if crossing is None:
+                raise MeasureError(f"{timer} does not cross {level:g} V after {at:g} s")
+            value = float(np.interp(crossing, times, waves[node]))
+            swing = value - float(np.interp(rest, times, waves[node]))
+            events.append({
+                "node": node,
+                "time": crossing,
+                "slope": float(np.interp(crossing, times, slopes[node])),
+                "swing": swing,
+                "values": {name: float(np.interp(crossing, times, wave)) for name, wave in waves.items()},
+            })
+            if node not in timed_by:
+                rest = crossing
+            at = crossing
+    return events
+
+
+def held_nodes(paths, extra=()):
+    nodes = []
+    for node in [node for path in paths for node in path] + list(extra):
+        if node not in nodes:
+            nodes.append(node)
+    return nodes
+
+
+def edge_transient(lines, name, folder, nodes, stop):
+    """One transient of the block's edge, every held node written out."""
+    data = f"{name}.txt"
+    saved = " ".join(f"v({node})" for node in nodes)
+    deck = lines + [
+        ".options method=trap",
+        ".control",
+        f"tran {EDGE_STEP:.4g} {stop:.4g} 0 {EDGE_MAX_STEP:.4g}",
+        f"wrdata {data} {saved}",
+        ".endc",
+        ".end",
+    ]
+    spice.run("\n".join(deck) + "\n", name, Path(folder) / name)
+    table = np.array(spice.read_table(Path(folder) / name / data, 2 * len(nodes)))
+    return table[:, 0], {node: table[:, 1 + 2 * k] for k, node in enumerate(nodes)}
+
+
+def edge_noise_control(events, nodes):
+    """For each stage: every held node at its value at the stage's crossing, the drive current into
+    the stage's output and its output conductance from the operating point, then the noise current
+    into that output."""
+    lines = [".control"]
+    for k, event in enumerate(events):
+        for j, node in enumerate(nodes):
+            lines.append(f"alter vhold{j} dc = {event['values'][node]:.6f}")
+        sensed = nodes.index(event["node"])
+        value = event["values"][event["node"]]
+        lines += [
+            "op",
+            # the current that the stage drives into its output flows on into the hold source
+            f"let drive{k} = vhold{sensed}#branch",
+            f"echo drive{k} = $&drive{k}",
+            f"alter vhold{sensed} dc = {value + EDGE_NUDGE:.6f}",
+            "op",
+            f"let above{k} = vhold{sensed}#branch",
+            f"echo above{k} = $&above{k}",
+            f"alter vhold{sensed} dc = {value:.6f}",
+            f"noise v({event['node']},hold{sensed}) vnoise_in {NOISE_SWEEP}",
+            # the spectrum is the plot made just before the integrated noise, whatever the op
+            # runs have done to the plots' numbering
+            "setplot previous",
+            f"wrdata edge{k}.txt onoise_spectrum",
+        ]
+    lines += [".endc", ".end"]
+    return lines
+
+
+def read_edge_noise(folder, log, count):
+    """Noise current (A^2/Hz) into each stage's output, its drive current (A) and its output
+    conductance (S) from a run's files."""
+    folder = Path(folder)
+    missing = [k for k in range(count) if not (folder / f"edge{k}.txt").is_file()]
+    if missing:
+        raise MeasureError(f"{folder}: no noise spectrum for stages {missing}")
+    f, density = read_spectra(folder, "edge", count)
+    names = [f"{kind}{k}" for kind in ("drive", "above") for k in range(count)]
+    values = spice.measures(log, names)
+    drive = np.array([values[f"drive{k}"] for k in range(count)])
+    conductance = np.array([values[f"drive{k}"] - values[f"above{k}"] for k in range(count)]) / EDGE_NUDGE
+    if not np.all(np.isfinite(drive)) or not np.all(np.isfinite(conductance)):
+        raise MeasureError(f"{folder}: a drive current or conductance is not a number")
+    return f, (density / HOLD_OHMS) ** 2, drive, conductance
+
+
+def edge_noise(lines, name, folder, groups, stop, level):
+    """Timing PSD at the reference rate (s^2/Hz) of each group's edges, summed over their stages,
+    and each group's white rms (s). A group holds its paths, the floating nodes to hold, the time
+    after which its edge starts, and the nodes timed by another."""
+    nodes = held_nodes([held_nodes(paths, extra) for paths, extra, _, _ in groups.values()])
+    times, waves = edge_transient(lines, f"{name}_edge", folder, nodes, stop)
+    events, owners = [], []
+    for source, (paths, _, start, timed_by) in groups.items():
+        found = edge_events(times, waves, paths, level, start, timed_by)
+        events += found
+        owners += [source] * len(found)
+    holds = []
+    for j, node in enumerate(nodes):
+        holds += [f"vhold{j} hold{j} 0 dc {events[0]['values'][node]:.6f}",
+                  f"rhold{j} hold{j} {node} {HOLD_OHMS} noisy=0"]
+    deck = lines + holds + noise_input() + edge_noise_control(events, nodes)
+    run_folder = Path(folder) / f"{name}_noise"
+    log = spice.run("\n".join(deck) + "\n", f"{name}_noise", run_folder)
+    f, current_psd, drive, conductance = read_edge_noise(run_folder, log, len(events))
+    result = {source: [np.zeros(f.size), 0.0] for source in groups}
+    for k, event in enumerate(events):
+        white = float(current_psd[:, k].min())
+        stage = (white, drive[k], event["swing"], event["slope"], conductance[k])
+        result[owners[k]][0] += noise.stage_timing_psd(current_psd[:, k], *stage)
+        result[owners[k]][1] += noise.edge_jitter(*stage) ** 2
+    return f, {source: (psd, float(np.sqrt(variance))) for source, (psd, variance) in result.items()}
+
+
+def refbuf_lines(c, edge):
+    """ref_buf with the PFD's flip-flop, the sampler's inverter and the logic's clock pin as loads."""
+    return [
+        f".include {loop.ROOT}/circuits/ref_buf.spice",
+        loop.reference_source(c, [edge], loop.TREF).strip(),
+        "xref vdd 0 ref_in ref_pfd ref_bbs ref_clk ref_buf",
+        "xload_pfd q q_n ref_pfd vdd reset_b vdd 0 sg13g2_dfrbp_1",
+        "xload_bbs bbs_n ref_bbs vdd 0 sg13g2_inv_2",
+        "xload_clk clk_n ref_clk vdd 0 sg13g2_inv_1",
+        "vreset reset_b 0 0",
+    ]
+
+
+def refbuf_noise(c, folder):
+    edge = 0.5e-9
+    lines = ["* reference buffer edge", spice.includes(c), f"vdd vdd 0 {c['vdd']}"] + refbuf_lines(c, edge)
+    groups = {"refbuf": (REFBUF_PATHS, [], edge - 0.2e-9, {})}
+    return edge_noise(lines, "refbuf", folder, groups, edge + 0.5e-9, c["vdd"] / 2)
+
+
+def pfd_noise(c, folder, code):
+    """The PFD's starting and cut edges from its inputs to the pump's main switch gates. The reset
+    path that both cuts share moves both ends of the net charge alike, so it is left out."""
+    edge, stop = 2e-9, 3.5e-9
+    lines = [f"* pfd edges into the pump, code {code}"] + pump_lines(c, code) + \
+        clock_pair(c, edge, edge, stop) + [f"vpump_hold pump_hold 0 {VMID}", "rpump_hold out pump_hold 100"]
+    groups = {"pfd": (PFD_PATHS, [], edge - 0.2e-9, {})}
+    return edge_noise(lines, "pfd", folder, groups, stop, c["vdd"] / 2)
+
+
+def dtc_lines(c, instance, code, bypass):
+    vdd = c["vdd"]
+    lines = [
+        f"* {instance}: code {code}, bypass {bypass}",
+        f"x{instance} vdd 0 {instance}_in {instance}_out " + " ".join(f"{instance}_c{k}" for k in range(10)) +
+        f" {instance}_bypass dtc",
+        f".nodeset v(x{instance}.x)={vdd:g} v(x{instance}.y)={vdd:g}",
+        f"r{instance}_clk src {instance}_src 50",
+        f"x{instance}_b1 {instance}_drive {instance}_src vdd 0 sg13g2_inv_1",
+        f"x{instance}_b2 {instance}_in {instance}_drive vdd 0 sg13g2_inv_2",
+        f"x{instance}_pfd {instance}_q {instance}_qn {instance}_out {instance}_qn {instance}_reset vdd 0 sg13g2_dfrbp_1",
+        f"x{instance}_bbs {instance}_bbs {instance}_out vdd 0 sg13g2_inv_2",
+        f"v{instance}_reset {instance}_reset 0 {vdd}",
+        f"c{instance}_wire {instance}_out 0 10f",
+    ]
+    bits = {f"c{k}": (code >> k) & 1 for k in range(10)}
+    bits["bypass"] = int(bypass)
+    for pin, bit in bits.items():
+        lines += [f"v{instance}_{pin}_in {instance}_{pin}_in 0 {vdd * bit:g}",
+                  f"x{instance}_{pin}_drive {instance}_{pin} {instance}_{pin}_in vdd 0 sg13g2_buf_2"]
+    return lines
+
+
+def dtc_noise(c, folder, bypass):
+    """The DTC's edge at a code near mid-range, or through its bypass for the fallback."""
+    vdd = c["vdd"]
+    fall, measured = 0.2e-9, 4.1e-9
+    name = "dtcb" if bypass else "dtc"
+    lines = [
+        f"* dtc edge, code {DTC_CODE}, bypass {int(bypass)}",
+        spice.includes(c),
+        f"vdd vdd 0 {vdd}",
+        "* clock through a source resistor and kit inverters: a reset window, then the measured edge",
+        f"vclk src 0 pwl(0 {vdd} {fall:.4e} {vdd} {fall + 50e-12:.4e} 0 {measured:.4e} 0 "
+        f"{measured + 50e-12:.4e} {vdd})",
+    ] + dtc_lines(c, name, DTC_CODE, bypass)
+    source = "dtc bypass" if bypass else "dtc"
+    groups = {source: (dtc_paths(name, bypass), dtc_floating(name), measured - 0.2e-9, dtc_timing(name))}
+    stop = measured + (0.8e-9 if bypass else 2.5e-9)
+    return edge_noise(lines, name, folder, groups, stop, vdd / 2)
+
+
 # deterministic residue
 
 def residue_runs(c, folder, nint, x, kvco, loop_gain):
@@ -423,6 +669,17 @@ def main():
         raise MeasureError("pump and ring spectra differ in their frequencies")
     spice.figure("pump_on_ps", reset * 1e12)
 
+    # edges of the reference path, each as white and slow timing noise at the detector
+    edges = {}
+    for f_edge, found in (refbuf_noise(c, folder), pfd_noise(c, folder, code),
+                          dtc_noise(c, folder, False), dtc_noise(c, folder, True)):
+        if not np.array_equal(f_edge, f):
+            raise MeasureError(f"{', '.join(found)} and ring spectra differ in their frequencies")
+        edges.update(found)
+    for source, (_, sigma) in edges.items():
+        spice.figure(f"{source.replace(' ', '_')}_edge_fs", sigma * 1e15)
+    edge_phase = {source: noise.timing_to_phase(f, psd, fvco, loop_gain, lf) for source, (psd, _) in edges.items()}
+
     # the ring runs at its setting's own frequency, and its timing noise is kept when it is
     # scaled to the loop's output frequency
     sources = {
@@ -431,13 +688,23 @@ def main():
     }
     sources.update({f"filter {name}": psd for name, psd in
                     noise.resistor_phase_psd(f, lf, kvco, loop_gain, c["temp"]).items()})
+    sources.update({source: edge_phase[source] for source in ("refbuf", "pfd")})
 
-    random = 0.0
+    # the DTC's code path serves with the DTC on, its bypass in fallback
+    shared = 0.0
     for name, psd in sources.items():
         variance = noise.integrate(f, psd)
-        random += variance
+        shared += variance
         spice.figure(f"{name.replace(' ', '_')}_ps", noise.jitter_s(variance, fvco) * 1e12)
+    modes = {}
+    for source in ("dtc", "dtc bypass"):
+        variance = noise.integrate(f, edge_phase[source])
+        modes[source] = shared + variance
+        spice.figure(f"{source.replace(' ', '_')}_ps", noise.jitter_s(variance, fvco) * 1e12)
+    random, random_fallback = modes["dtc"], modes["dtc bypass"]
     spice.figure("random_ps", noise.jitter_s(random, fvco) * 1e12)
+    spice.figure("random_fallback_ps", noise.jitter_s(random_fallback, fvco) * 1e12)
+    sources["dtc"] = edge_phase["dtc"]
 
     # deterministic residue of a noiseless replay, DTC on and bypassed
     on_phase, fallback_phase = residue_runs(c, folder / "dtc", nint, x, kvco, loop_gain)
@@ -447,7 +714,7 @@ def main():
     spice.figure("residue_fallback_ps", noise.jitter_s(residue_fallback, fvco) * 1e12)
 
     spice.figure("dtc_on_ps", noise.jitter_s(random + residue_on, fvco) * 1e12)
-    spice.figure("fallback_ps", noise.jitter_s(random + residue_fallback, fvco) * 1e12)
+    spice.figure("fallback_ps", noise.jitter_s(random_fallback + residue_fallback, fvco) * 1e12)
 
     plot(folder / "phase_noise.png", f, sources, fvco)
     spice.figure("cpu_s", cpu_seconds() - started)

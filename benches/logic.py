@@ -16,7 +16,7 @@ RTL = [
     "readback_cdc.sv", "frequency_handshake.sv", "reset_sync.sv",
 ]
 BENCHES = {"logic_bench": "benches/logic/logic_bench.sv", "reset_bench": "benches/logic/reset_bench.sv"}
-RUN_SECONDS = 1200
+INCLUDE = ROOT / "benches/logic"
 
 
 class BenchError(Exception):
@@ -107,7 +107,8 @@ def compile_bench(top, folder):
     folder.mkdir(parents=True, exist_ok=True)
     image = folder / f"{top}.vvp"
     sources = [str(ROOT / BENCHES[top])] + [str(ROOT / "rtl" / name) for name in RTL]
-    run = subprocess.run(["iverilog", "-g2012", "-Wno-timescale", "-s", top, "-o", str(image), *sources],
+    run = subprocess.run(["iverilog", "-g2012", "-Wno-timescale", "-I", str(INCLUDE), "-s", top, "-o", str(image),
+                          *sources],
                          capture_output=True, text=True)
     if run.returncode != 0:
         raise BenchError(f"iverilog failed for {top}:\n{run.stderr}")
@@ -115,11 +116,7 @@ def compile_bench(top, folder):
 
 
 def simulate(image, arguments=()):
-    try:
-        run = subprocess.run(["vvp", "-n", str(image), *arguments], capture_output=True, text=True,
-                             timeout=RUN_SECONDS)
-    except subprocess.TimeoutExpired as error:
-        raise BenchError(f"{image.name} timed out") from error
+    run = subprocess.run(["vvp", "-n", str(image), *arguments], capture_output=True, text=True)
     if run.returncode != 0:
         raise BenchError(f"{image.name} exited with {run.returncode}:\n{run.stdout[-2000:]}{run.stderr}")
     return run.stdout

@@ -92,7 +92,7 @@ def bias_nodeset(c, instance):
     return ".nodeset " + " ".join(f"v({instance}.{node})={value:.3f}" for node, value in guess.items())
 
 
-def run(deck_text, name, folder, timeout=None):
+def run(deck_text, name, folder):
     """Run one deck in batch mode and return its log. Any error raises."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -102,8 +102,7 @@ def run(deck_text, name, folder, timeout=None):
     deck.write_text(deck_text)
     env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(PDK_ROOT))
     proc = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=env,
-                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
-                          timeout=timeout)
+                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     log.write_text(proc.stdout)
     failed = [line for line in proc.stdout.splitlines()
               if re.search(r"\berror\b|failed|singular|timestep too small|no such vector|aborted", line, re.I)

@@ -245,8 +245,14 @@ with estimated wire loads unless named otherwise.
      - 7-bit pump code of ib/25 units, code = round(1.833e9 / (Kvco / N)) for Kvco/N from 14.4 to
        110 MHz/V with rounding of 3% or less; the filter designed for the measured gain of 2.38
        times Icp (R1 4.96 kohm, C1 70 pF, C2 2.25 pF, R3 4 kohm, C3 0.75 pF).
-     - tests/test_pump_code.py and tests/test_loopgain.py; logic bench search_* sweep over
-       Kvco/N 18.4 to 107 MHz/V: Icp_eff Kvco/N within +-7.3% of design at unit currents +-5%.
+     - tests/test_pump_code.py, tests/test_loopgain.py and tests/test_rtl_band_search.py. The
+       band search takes Kvco as the slope at the lock point of the quadratic through its Vlo,
+       Vmid and Vhi counts over 4096 reference cycles, because the chord between Vlo and Vhi put
+       the loop gain at 0.84 to 1.12 of design at slow on the measured curves. Logic bench
+       search_* sweep on the vco bench's tuning curves (Kvco/N 16.7 to 44.7 MHz/V) and
+       search_plan_steep_fast on the plan's 2.4 GHz/V curve (107 MHz/V): Icp_eff Kvco/N 0.989 to
+       1.010 of design at nominal unit current, 0.940 to 1.061 at unit currents +-5% (logic
+       bench, ``signoff sim``).
        The pump bench measures the gain ratio at 0.6 V (2.36 typ, 2.55 slow, 2.23 fast), but the
        gain falls with vctrl, -23% at slow to +12% at fast over 0.35 to 0.85 V, not yet explained.
        Model rows bandwidth_low, bandwidth_high and phase_margin (results table).

@@ -119,6 +119,46 @@ def edge_timing_psd(sigma, tref=loopgain.TREF):
     return 2 * sigma**2 * tref
 
 
+def settled_window(window, rate):
+    """Time over which noise gathers on a node that discharges at rate (1/s) during a window (s)."""
+    if abs(rate * window) < 1e-9:
+        return window
+    return -math.expm1(-rate * window) / rate
+
+
+def edge_jitter(white_psd, drive, swing, slope, conductance=0.0):
+    """Rms timing error (s) of one stage's crossing from the white noise current (A^2/Hz) into its output.
+
+    The noise gathers on the output's capacitance, drive / slope, over the time that the edge takes
+    to swing from rest to the crossing, swing / slope, or over the stage's own band where its
+    output conductance (S) settles the node sooner. The noise voltage left on the node is divided
+    by the slope.
+    """
+    values = np.array([white_psd, drive, swing, slope, conductance], dtype=float)
+    if not np.all(np.isfinite(values)) or white_psd < 0 or slope == 0:
+        raise NoiseError("garbled edge: noise, drive, swing, slope and conductance must be finite")
+    if drive * slope <= 0:
+        raise NoiseError("the drive current does not push the output the way its edge moves")
+    if swing * slope <= 0:
+        raise NoiseError("the edge swings against its own slope")
+    capacitance = drive / slope
+    window = settled_window(swing / slope, 2 * conductance / capacitance)
+    voltage = math.sqrt(white_psd * window / 2) / capacitance
+    return voltage / abs(slope)
+
+
+def stage_timing_psd(current_psd, white_psd, drive, swing, slope, conductance=0.0, tref=loopgain.TREF):
+    """Timing error at the reference rate (s^2/Hz) of one stage: its white part sampled once a
+    cycle, and the slow part of its noise current, which moves the charge of the whole window."""
+    sigma = edge_jitter(white_psd, drive, swing, slope, conductance)
+    current_psd = np.asarray(current_psd, dtype=float)
+    if np.any(current_psd < 0) or not np.all(np.isfinite(current_psd)):
+        raise NoiseError("negative or garbled noise densities")
+    excess = np.maximum(current_psd - white_psd, 0.0)
+    window = settled_window(swing / slope, conductance * slope / drive)
+    return edge_timing_psd(sigma, tref) + (window / drive) ** 2 * excess
+
+
 def resistor_vctrl(f, lf):
     """Transfer from the series noise voltage of R1 and of R3 to vctrl, with the pump open."""
     s = 2j * math.pi * np.atleast_1d(np.asarray(f, dtype=float))

@@ -190,14 +190,31 @@ class Run:
     state: dict = field(default_factory=dict)
 
 
-def run(loop, dtc, cycles, gain=None, start=None, record_from=0):
-    """Replay cycles reference cycles; gain in steps per reference period (default the DTC's own)."""
+def given(values, cycles, name, low, high):
+    values = np.asarray(values)
+    if values.shape != (cycles,) or not np.issubdtype(values.dtype, np.integer):
+        raise ValueError(f"{name} must hold one whole number a cycle ({cycles})")
+    if values.min() < low or values.max() > high:
+        raise ValueError(f"{name} outside {low} to {high}")
+    return values.tolist()
+
+
+def run(loop, dtc, cycles, gain=None, start=None, record_from=0, residue=None, codes=None):
+    """Replay cycles reference cycles; gain in steps per reference period (default the DTC's own).
+
+    residue (units of 1/M) and codes, one a cycle, replace the modulator's and the code path's
+    own, so that a run can follow the record of another model.
+    """
     if cycles <= 0:
         raise ValueError("cycles must be positive")
     step = transition(loop)
     (p00, p01, p02, _), (p10, p11, p12, _), (p20, p21, p22, _), (p30, p31, p32, p33) = step.tolist()
 
-    r_edge = edge_residues(loop.nint, loop.x, cycles, loop.dither).tolist()
+    if residue is None:
+        r_edge = edge_residues(loop.nint, loop.x, cycles, loop.dither).tolist()
+    else:
+        r_edge = given(residue, cycles, "residue", -2 * M, 2 * M)
+    fixed = None if codes is None else given(codes, cycles, "codes", 0, mash.CODE_MAX)
     u_bits = dither_bits(mash.code_lfsr(), cycles, loop.code_dither).tolist()
     delay = dtc.delay.tolist()
     divisor = loop.nint * M + loop.x
@@ -236,6 +253,8 @@ def run(loop, dtc, cycles, gain=None, start=None, record_from=0):
             complement = (M - residue) >> (20 - mash.COMPLEMENT_FRACTION_BITS)
             code = (ratio * complement + u_bits[k] * half) >> scale
             code = 0 if code < 0 else mash.CODE_MAX if code > mash.CODE_MAX else code
+            if fixed is not None:
+                code = fixed[k]
             late = (r - phi) * tvco + delay[code] - reference
         else:
             code = 0

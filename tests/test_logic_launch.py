@@ -47,8 +47,8 @@ def run_registers_case(tmp_path, mash=None, bench=None):
         bench_path = tmp_path / "logic_bench.sv"
         bench_path.write_text(bench)
     image = tmp_path / "bench.vvp"
-    subprocess.run(["iverilog", "-g2012", "-Wno-timescale", "-s", "logic_bench", "-o", str(image),
-                    str(bench_path), *sources], check=True, capture_output=True, text=True)
+    subprocess.run(["iverilog", "-g2012", "-Wno-timescale", "-I", str(logic.INCLUDE), "-s", "logic_bench",
+                    "-o", str(image), str(bench_path), *sources], check=True, capture_output=True, text=True)
     run = subprocess.run(["vvp", "-n", str(image), "+cases=registers", *logic.pump_rule()],
                          capture_output=True, text=True)
     assert run.returncode == 0, run.stdout + run.stderr

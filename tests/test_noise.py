@@ -117,6 +117,52 @@ def test_edge_jitter_round_trip():
     assert math.sqrt(psd * 62.5e6) == pytest.approx(sigma)
 
 
+# edge timing from a stage's noise
+
+def test_edge_jitter_divides_by_the_slope():
+    # 0.6 V at 30 V/ns is a 20 ps window on 3.33 fF
+    sigma = noise.edge_jitter(1e-22, 1e-4, 0.6, 3e10)
+    assert sigma == pytest.approx(math.sqrt(1e-22 * 20e-12 / 2) / 1e-4, rel=1e-9)
+    assert sigma == pytest.approx(3.1623e-13, rel=1e-4)
+    # twice the drive at the same slope is twice the capacitance: half the noise voltage
+    assert noise.edge_jitter(1e-22, 2e-4, 0.6, 3e10) == pytest.approx(sigma / 2, rel=1e-9)
+    # twice the slope halves the window and the capacitance, and divides once more
+    assert noise.edge_jitter(1e-22, 1e-4, 0.6, 6e10) == pytest.approx(sigma / math.sqrt(2), rel=1e-9)
+
+
+def test_falling_edge_matches_rising_edge():
+    assert noise.edge_jitter(1e-22, -1e-4, -0.6, -3e10) == pytest.approx(noise.edge_jitter(1e-22, 1e-4, 0.6, 3e10))
+
+
+def test_output_conductance_settles_the_noise():
+    # 2 g / C times the window is 12, so the node holds S / (4 g C) of noise voltage
+    sigma = noise.edge_jitter(1e-22, 1e-4, 0.6, 1e10, conductance=1e-3)
+    assert sigma == pytest.approx(math.sqrt(1e-22 / (4 * 1e-3 * 1e-14)) / 1e10, rel=1e-4)
+    assert noise.edge_jitter(1e-22, 1e-4, 0.6, 3e10, conductance=1e-15) == \
+        pytest.approx(noise.edge_jitter(1e-22, 1e-4, 0.6, 3e10), rel=1e-9)
+
+
+def test_edge_against_its_drive_fails():
+    with pytest.raises(noise.NoiseError):
+        noise.edge_jitter(1e-22, -1e-4, 0.6, 3e10)
+    with pytest.raises(noise.NoiseError):
+        noise.edge_jitter(1e-22, 1e-4, -0.6, 3e10)
+    with pytest.raises(noise.NoiseError):
+        noise.edge_jitter(math.nan, 1e-4, 0.6, 3e10)
+    with pytest.raises(noise.NoiseError):
+        noise.edge_jitter(1e-22, 1e-4, 0.6, 0.0)
+
+
+def test_stage_timing_holds_white_and_slow_noise():
+    white = noise.stage_timing_psd(np.full(3, 1e-22), 1e-22, 1e-4, 0.6, 3e10)
+    assert white == pytest.approx(np.full(3, noise.edge_timing_psd(noise.edge_jitter(1e-22, 1e-4, 0.6, 3e10))))
+    # a slow current of 1e-21 A^2/Hz above white moves the 20 ps window's charge over 100 uA
+    slow = noise.stage_timing_psd(np.array([1.1e-21, 1e-22]), 1e-22, 1e-4, 0.6, 3e10)
+    assert slow[0] - slow[1] == pytest.approx(1e-21 * (20e-12 / 1e-4) ** 2, rel=1e-9)
+    with pytest.raises(noise.NoiseError):
+        noise.stage_timing_psd(np.array([-1e-22]), 1e-22, 1e-4, 0.6, 3e10)
+
+
 # integration
 
 def test_integral_of_flat_and_falling_spectra():
@@ -194,3 +240,85 @@ def test_unknown_ring_pin_fails(tmp_path):
         bench.ring_lines(c, 0, 0.6)
     with pytest.raises(ValueError):
         bench.subckt_pins(c["netlist"], "cpump")
+
+
+# edges of the reference path
+
+def ramp(times, start, stop, low, high):
+    return np.interp(times, [start, stop], [low, high])
+
+
+def test_edge_events_follow_the_path():
+    bench = jitter_bench()
+    times = np.arange(0, 2e-9, 1e-12)
+    waves = {
+        "a": ramp(times, 0.4e-9, 0.5e-9, 0.0, 1.2),
+        "b": ramp(times, 0.4e-9, 0.6e-9, 1.2, 0.0),
+        "c": ramp(times, 0.6e-9, 0.7e-9, 0.0, 1.2),
+    }
+    events = bench.edge_events(times, waves, [["a", "b", "c"]], 0.6, 0.0)
+    assert [event["node"] for event in events] == ["b", "c"]
+    assert events[0]["time"] == pytest.approx(0.5e-9)
+    assert events[0]["slope"] == pytest.approx(-6e9, rel=1e-6)
+    # b has fallen 0.3 V by the time a crosses, so it swings 0.3 V more to its crossing
+    assert events[0]["swing"] == pytest.approx(-0.3, abs=1e-6)
+    assert events[1]["time"] == pytest.approx(0.65e-9)
+    assert events[1]["swing"] == pytest.approx(0.6, abs=1e-6)
+    assert events[1]["values"]["b"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_node_timed_by_its_receiver():
+    bench = jitter_bench()
+    times = np.arange(0, 3e-9, 1e-12)
+    waves = {
+        "run": ramp(times, 0.4e-9, 0.45e-9, 0.0, 1.2),
+        "x": ramp(times, 0.45e-9, 2.45e-9, 0.9, 0.1),
+        "r": ramp(times, 1.4e-9, 1.6e-9, 0.0, 1.2),
+    }
+    events = bench.edge_events(times, waves, [["run", "x", "r"]], 0.6, 0.0, {"x": "r"})
+    # x is taken where r crosses, and both swing from where they stood as run crossed
+    assert events[0]["time"] == pytest.approx(1.5e-9)
+    assert events[0]["slope"] == pytest.approx(-0.4e9, rel=1e-6)
+    assert events[0]["swing"] == pytest.approx(-0.42, abs=1e-6)
+    assert events[1]["swing"] == pytest.approx(0.6, abs=1e-6)
+
+
+def test_edge_that_never_crosses_fails():
+    bench = jitter_bench()
+    times = np.arange(0, 1e-9, 1e-12)
+    waves = {"a": ramp(times, 0.2e-9, 0.3e-9, 0.0, 1.2), "b": np.full(times.size, 1.2)}
+    with pytest.raises(ValueError, match="b does not cross"):
+        bench.edge_events(times, waves, [["a", "b"]], 0.6, 0.0)
+
+
+def write_edge_run(folder, densities, log_lines):
+    folder.mkdir(exist_ok=True)
+    f = np.geomspace(1e4, 1e9, 4)
+    for k, density in enumerate(densities):
+        (folder / f"edge{k}.txt").write_text("".join(f" {x:.8e}  {density:.8e} \n" for x in f))
+    return "\n".join(log_lines) + "\n"
+
+
+def test_edge_noise_files_are_read(tmp_path):
+    bench = jitter_bench()
+    log = write_edge_run(tmp_path, [1e-11, 2e-11], ["drive0 = 1e-04", "above0 = 9e-05",
+                                                    "drive1 = -2e-04", "above1 = -2.2e-04"])
+    f, current, drive, conductance = bench.read_edge_noise(tmp_path, log, 2)
+    assert current[0] == pytest.approx([1e-22, 4e-22])
+    assert drive == pytest.approx([1e-4, -2e-4])
+    assert conductance == pytest.approx([1e-3, 2e-3])
+
+
+def test_missing_or_garbled_edge_noise_fails(tmp_path):
+    bench = jitter_bench()
+    log = write_edge_run(tmp_path, [1e-11], ["drive0 = 1e-04", "above0 = 9e-05"])
+    with pytest.raises(ValueError, match="no noise spectrum"):
+        bench.read_edge_noise(tmp_path, log, 2)
+    with pytest.raises(bench.spice.SimulationError, match="above0"):
+        bench.read_edge_noise(tmp_path, "drive0 = 1e-04\n", 1)
+    (tmp_path / "edge0.txt").write_text(" 1.0e4  nan \n 1.0e5  1e-11 \n")
+    with pytest.raises(ValueError, match="nan"):
+        bench.read_edge_noise(tmp_path, log, 1)
+    (tmp_path / "edge0.txt").write_text(" 1.0e4 \n")
+    with pytest.raises(bench.spice.SimulationError):
+        bench.read_edge_noise(tmp_path, log, 1)

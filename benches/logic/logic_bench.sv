@@ -72,8 +72,7 @@ module logic_bench;
   end
 
   // model settings of a case
-  real    scale;
-  real    kvco;
+  int     corner;
   real    lsb;
   real    inl;
   real    delay_zero;
@@ -106,6 +105,7 @@ module logic_bench;
   string  case_name = "";
   real    close_time;
   real    lock_time;
+  integer search_cycles;
   bit     watch_codes;
   bit     watch_gain;
   bit     watch_moduli;
@@ -126,19 +126,55 @@ module logic_bench;
     end
   endtask
 
-  // oscillator: 64 settings rising with s, scaled by corner, linear in vctrl
-  function automatic real typical_ghz(input integer s);
-    return 2.0 * $exp(s * $ln(2.45) / 63.0) * (1.0 + 0.003 * $sin(1.7 * s));
+  // oscillator: the vco bench's tuning curves of the 64 settings at each corner
+  `include "vco_curves.svh"
+
+  // the plan's steepest curve (2.4 GHz/V at fast), kept so that the search sees Kvco/N up to 107 MHz/V
+  localparam int  PLAN_FAST = 3;
+  localparam real PLAN_KVCO = 2.4;
+
+  function automatic real plan_ghz(input integer s, input real v);
+    return 1.34 * 2.0 * $exp(s * $ln(2.45) / 63.0) * (1.0 + 0.003 * $sin(1.7 * s)) + PLAN_KVCO * (v - VMID);
   endfunction
 
-  real typical_table [64];
-  initial for (int s = 0; s < 64; s++) typical_table[s] = typical_ghz(s);
+  function automatic real model_ghz(input integer s, input real v);
+    return corner == PLAN_FAST ? plan_ghz(s, v) : curve_ghz(corner, s, v);
+  endfunction
+
+  integer unmeasured_reads = 0;
+  string  unmeasured_cases = "";
+  string  unmeasured_last = "";
 
   function automatic real oscillator_ghz(input integer s, input real v);
     real f;
-    f = scale * typical_table[s] + kvco * (v - VMID);
+    f = model_ghz(s, v);
     return f < 0.5 ? 0.5 : f;
   endfunction
+
+  function automatic real oscillator_kvco(input integer s, input real v);
+    return corner == PLAN_FAST ? PLAN_KVCO : curve_kvco(corner, s, v);
+  endfunction
+
+  // vctrl at which setting s runs at f GHz, by bisection on the monotonic curve
+  function automatic real vctrl_for(input integer s, input real f);
+    real low, high, middle;
+    low  = -1.0;
+    high = 2.0;
+    repeat (48) begin
+      middle = (low + high) / 2.0;
+      if (model_ghz(s, middle) < f) low = middle;
+      else                                  high = middle;
+    end
+    return (low + high) / 2.0;
+  endfunction
+
+  // the vco bench leaves out the banks above the output range, so a read there has no curve
+  task automatic note_unmeasured(input integer s);
+    if (!model_run || corner == PLAN_FAST || curve_measured[corner][s]) return;
+    if (case_name != unmeasured_last) unmeasured_cases = {unmeasured_cases, " ", case_name};
+    unmeasured_last = case_name;
+    unmeasured_reads++;
+  endtask
 
   // xorshift, so that both simulators draw the same numbers
   task automatic uniform(output real value);
@@ -172,7 +208,7 @@ module logic_bench;
     vint = vint + q / CTOTAL;
     if (vint < 0.0) vint = 0.0;
     if (vint > 1.2) vint = 1.2;
-    cycles_left = cycles_left - kvco * 1.0e9 * R1 * q;
+    cycles_left = cycles_left - oscillator_kvco({bank, band}, vint) * 1.0e9 * R1 * q;
   endtask
 
   task automatic pump_reference(input real t);
@@ -239,6 +275,7 @@ module logic_bench;
         pump_down = 1'b0;
       end
       frequency_now = oscillator_ghz({bank, band}, vint);
+      note_unmeasured({bank, band});
       if (forced_period > 0.0) t_div = last + cycles_left * forced_period;
       else                     t_div = last + cycles_left / frequency_now;
 
@@ -442,15 +479,15 @@ module logic_bench;
     if (lock && !lock_seen) lock_seen = 1'b1;
     if (dut.sequence_control.lock_lost) lost_seen = 1'b1;
     if (dut.state == 4'd3 && close_time < 0.0) close_time = $realtime;
+    if (dut.search_busy) search_cycles++;
     if (lock && lock_time < 0.0) lock_time = $realtime;
   end
 
   // case set-up
-  task automatic start_case(input string name, input real corner, input integer seed_value);
+  task automatic start_case(input string name, input int at_corner, input integer seed_value);
     case_name     = name;
-    scale         = corner;
-    kvco          = corner < 0.9 ? 0.53 : corner > 1.1 ? 2.4 : 1.2;
-    lsb           = corner < 0.9 ? 1.3e-3 : corner > 1.1 ? 0.78e-3 : 1.02e-3;
+    corner        = at_corner;
+    lsb           = corner == SLOW ? 1.3e-3 : corner == FAST || corner == PLAN_FAST ? 0.78e-3 : 1.02e-3;
     inl           = 2.0e-3;
     delay_zero    = 0.4;
     delay_bypass  = 0.5;
@@ -466,6 +503,7 @@ module logic_bench;
     gain_implied  = -1.0;
     close_time    = -1.0;
     lock_time     = -1.0;
+    search_cycles = 0;
     lock_seen     = 1'b0;
     lost_seen     = 1'b0;
     model_run     = 1'b0;
@@ -487,6 +525,7 @@ module logic_bench;
     real error, best_error;
     best = 0; best_error = 1.0e9;
     for (s = 0; s < 64; s++) begin
+      if (corner != PLAN_FAST && !curve_measured[corner][s]) continue;
       error = oscillator_ghz(s, VMID) - n * 0.125;
       if (error < 0.0) error = -error;
       if (error < best_error) begin best_error = error; best = s; end
@@ -494,19 +533,21 @@ module logic_bench;
     return best;
   endfunction
 
-  function automatic integer ideal_icp(input real n);
+  // pump code for the design gain at the lock point of setting s
+  function automatic integer ideal_icp(input integer s, input real n);
     real value;
-    value = DESIGN / (PFD_GAIN * UNIT * kvco * 1.0e9 / n);
+    value = DESIGN / (PFD_GAIN * UNIT * oscillator_kvco(s, vctrl_for(s, n * 0.125)) * 1.0e9 / n);
     return value > 127.0 ? 127 : int'(value + 0.5);
   endfunction
 
   task automatic configure(input real n, input int control, input bit presets, input real gain_value);
-    int w;
+    int w, s;
     w = word(n);
+    s = best_setting(n + 0.25 * ((X_CAL - (w % M)) / real'(M)));
     program_word = w;
     apb_write(CONTROL, 0);
     apb_write(FREQUENCY, w);
-    if (presets) apb_write(OVERRIDE, (1 << 15) | (ideal_icp(n) << 8) | (1 << 6) | best_setting(n + 0.25 * ((X_CAL - (w % M)) / real'(M))));
+    if (presets) apb_write(OVERRIDE, (1 << 15) | (ideal_icp(s, n) << 8) | (1 << 6) | s);
     else         apb_write(OVERRIDE, 0);
     apb_write(GAIN, int'(gain_value * 4096.0));
     apb_write(CONTROL, control);
@@ -531,7 +572,7 @@ module logic_bench;
   // cases
   task automatic case_registers();
     int value;
-    start_case("registers", 1.0, 1);
+    start_case("registers", TYPICAL, 1);
     apb_write(CONTROL, 0);
     apb_write(CONTROL, 7'h7e);
     apb_read(CONTROL, value);
@@ -576,26 +617,30 @@ module logic_bench;
   endtask
 
   // DR-07, DR-08, DR-14, DR-21: search only, at every corner over N
-  task automatic case_search(input real corner, input string name, input real n);
+  task automatic case_search(input int at_corner, input string name, input real n);
     bit reached;
     integer s;
-    real v_program, v_calibration, n_calibration, kvco_n, loop_gain;
-    start_case(name, corner, 2);
+    real v_program, v_calibration, n_calibration, kvco_n, chord_n, loop_gain;
+    start_case(name, at_corner, 2);
+    // the word clamps N to 22.4 to 28.8, so every figure below uses the programmed ratio
+    n = ratio_of(word(n));
     model_run = 1'b0;
     configure(n, ENABLE | DTC_ENABLE | LMS_ENABLE, 1'b0, 8000.0);
     wait_state(3, 40000, reached);
     check("search_done", reached, "search did not finish");
     s = {bank, band};
     n_calibration = $floor(n) + X_CAL / real'(M);
-    v_program     = VMID + (n * 0.125 - oscillator_ghz(s, VMID)) / kvco;
-    v_calibration = VMID + (n_calibration * 0.125 - oscillator_ghz(s, VMID)) / kvco;
+    v_program     = vctrl_for(s, n * 0.125);
+    v_calibration = vctrl_for(s, n_calibration * 0.125);
     check("vctrl_programmed", v_program >= VLO && v_program <= VHI,
           $sformatf("N %.4f setting %0d needs %.3f V", n, s, v_program));
     check("vctrl_calibration", v_calibration >= VLO && v_calibration <= VHI,
           $sformatf("N %.4f setting %0d needs %.3f V at x_cal", n, s, v_calibration));
-    kvco_n = kvco * 1.0e9 / n;
-    $display("note %s N %.4f setting %0d vctrl %.3f and %.3f V Kvco/N %.1f MHz/V icp %0d", case_name, n, s,
-             v_program, v_calibration, kvco_n / 1.0e6, icp);
+    // the loop gain is the curve's slope at the lock point; the note gives the chord beside it
+    kvco_n  = oscillator_kvco(s, v_program) * 1.0e9 / n;
+    chord_n = (oscillator_ghz(s, VHI) - oscillator_ghz(s, VLO)) / (VHI - VLO) * 1.0e9 / n;
+    $display("note %s N %.4f setting %0d vctrl %.3f and %.3f V Kvco/N %.1f MHz/V chord %.1f icp %0d search %0d cycles",
+             case_name, n, s, v_program, v_calibration, kvco_n / 1.0e6, chord_n / 1.0e6, icp, search_cycles);
     loop_gain = PFD_GAIN * UNIT * 0.95 * icp * kvco_n / DESIGN;
     check("pump_low_units", loop_gain >= 0.9 && loop_gain <= 1.1,
           $sformatf("N %.4f Kvco/N %.1f MHz/V code %0d gives %.3f of design", n, kvco_n / 1e6, icp, loop_gain));
@@ -605,9 +650,9 @@ module logic_bench;
   endtask
 
   // DR-24: preset codes, closure to pin within 8 us
-  task automatic case_preset_lock(input real corner, input string name);
+  task automatic case_preset_lock(input int at_corner, input string name);
     bit reached;
-    start_case(name, corner, 3);
+    start_case(name, at_corner, 3);
     configure(25.6 + 1.0 / M, ENABLE | DTC_ENABLE | LMS_ENABLE | PRESET_VALID, 1'b1, true_gain());
     wait_lock(5000, reached);
     check("lock", reached, "no lock within 40 us");
@@ -618,7 +663,7 @@ module logic_bench;
 
   // DR-25: div_clk 2% fast never reads as lock
   task automatic case_frequency_error();
-    start_case("frequency_error", 1.0, 4);
+    start_case("frequency_error", TYPICAL, 4);
     forced_period = TREF * 32.0 / 32.64;
     model_run     = 1'b0;
     configure(25.6, ENABLE | DTC_ENABLE | LMS_ENABLE | PRESET_VALID, 1'b1, true_gain());
@@ -631,7 +676,7 @@ module logic_bench;
   task automatic case_retune();
     bit reached;
     int value;
-    start_case("retune", 1.0, 5);
+    start_case("retune", TYPICAL, 5);
     configure(23.9, ENABLE | DTC_ENABLE | LMS_ENABLE | PRESET_VALID, 1'b1, true_gain());
     wait_lock(5000, reached);
     check("lock_before", reached, "no lock at 23.9");
@@ -656,24 +701,24 @@ module logic_bench;
   endtask
 
   // full start with the foreground trim, then the background trim at x
-  task automatic case_trim(input string name, input real corner, input real n, input real offset_ns,
+  task automatic case_trim(input string name, input int at_corner, input real n, input real offset_ns,
                            input real start_scale, output bit reached, output real gain_error);
     int value;
-    start_case(name, corner, 6);
+    start_case(name, at_corner, 6);
     offset       = offset_ns;
     watch_pin    = 1'b1;
     configure(n, ENABLE | DTC_ENABLE | LMS_ENABLE, 1'b1, start_scale * true_gain());
-    wait_state(6, 20000, reached);
+    wait_state(6, 37000, reached);
     if (reached) cycles(3000);
     apb_read(GAIN, value);
     gain_error = (value / 4096.0) / true_gain() - 1.0;
     if ($test$plusargs("trace")) $display("gain read %0d internal %0d readback %0d ratio %.3f state %0d", value, dut.calibration.gain, dut.readback, dut.calibration.ratio / 262144.0, dut.state);
   endtask
 
-  task automatic case_healthy_trim(input string name, input real corner, input real n, input real offset_ns);
+  task automatic case_healthy_trim(input string name, input int at_corner, input real n, input real offset_ns);
     bit reached;
     real gain_error;
-    case_trim(name, corner, n, offset_ns, 1.0, reached, gain_error);
+    case_trim(name, at_corner, n, offset_ns, 1.0, reached, gain_error);
     check("run", reached, "trim did not reach the run state");
     check("no_fallback", !fallback && !dut.failed_sync[1], "fell back");
     check("gain_error", gain_error <= 0.03 && gain_error >= -0.03, $sformatf("gain error %.2f%%", gain_error * 100.0));
@@ -682,15 +727,15 @@ module logic_bench;
   endtask
 
   // calibration that can't succeed: fallback, flag, lock
-  task automatic case_failing_trim(input string name, input real corner, input real n, input real lsb_ns,
+  task automatic case_failing_trim(input string name, input int at_corner, input real n, input real lsb_ns,
                                    input integer stuck_value);
     bit reached;
     int value;
-    start_case(name, corner, 7);
+    start_case(name, at_corner, 7);
     lsb   = lsb_ns;
     stuck = stuck_value;
     configure(n, ENABLE | DTC_ENABLE | LMS_ENABLE, 1'b1, true_gain() > 14000.0 ? 14000.0 : true_gain());
-    wait_state(8, 30000, reached);
+    wait_state(8, 47000, reached);
     check("fallback_state", reached, "no fallback");
     wait_lock(5000, reached);
     cycles(500);
@@ -703,7 +748,7 @@ module logic_bench;
   // DR-13: a healthy trimmed loop with 8 ps of offset stays out of fallback
   task automatic case_background(input real offset_ns);
     bit reached;
-    start_case("background_offset", 0.76, 8);
+    start_case("background_offset", SLOW, 8);
     offset = offset_ns;
     noise  = 0.5e-3;
     configure(23.0 + 1.0 / M, ENABLE | DTC_ENABLE | LMS_ENABLE | PRESET_VALID, 1'b1, true_gain());
@@ -717,7 +762,7 @@ module logic_bench;
   // DR-27: x changed while the trim runs
   task automatic case_ratio_change();
     bit reached;
-    start_case("ratio_change", 1.0, 9);
+    start_case("ratio_change", TYPICAL, 9);
     configure(25.5 + 1.0 / M, ENABLE | DTC_ENABLE | LMS_ENABLE | PRESET_VALID, 1'b1, true_gain() * 1.05);
     wait_lock(5000, reached);
     check("lock", reached, "no lock");
@@ -737,7 +782,7 @@ module logic_bench;
   // DR-06: lock in fallback with div_clk moved against ref_clk
   task automatic case_fallback_lock(input string name, input real n, input real shift, input bit dtc_on);
     bit reached;
-    start_case(name, 1.0, 10);
+    start_case(name, TYPICAL, 10);
     delay_zero   = 0.4 + shift + 1.0;
     delay_bypass = 0.5 + shift + 1.0;
     configure(n, ENABLE | DTC_ENABLE | LMS_ENABLE | PRESET_VALID | (dtc_on ? 0 : FORCE_FALL), 1'b1, true_gain());
@@ -782,53 +827,54 @@ module logic_bench;
       if (!$value$plusargs("search_step=%f", step)) step = 0.4;
       for (i = 0; 22.4 + step * i < 28.8; i++) begin
         n = 22.4 + step * i;
-        case_search(0.76, $sformatf("search_slow_%0d", i), n + 0.013);
-        case_search(1.0,  $sformatf("search_typ_%0d", i), n + 0.147);
-        case_search(1.34, $sformatf("search_fast_%0d", i), n + 0.281);
+        case_search(SLOW,    $sformatf("search_slow_%0d", i), n + 0.013);
+        case_search(TYPICAL, $sformatf("search_typ_%0d", i), n + 0.147);
+        case_search(FAST,    $sformatf("search_fast_%0d", i), n + 0.281);
       end
-      case_search(0.76, "search_slow_lowest", 22.4);
-      case_search(0.76, "search_slow_highest", 28.8);
-      case_search(1.0,  "search_typ_lowest", 22.4);
-      case_search(1.0,  "search_typ_highest", 28.8);
-      case_search(1.34, "search_fast_lowest", 22.4);
-      case_search(1.34, "search_fast_highest", 28.8);
+      case_search(SLOW,    "search_slow_lowest", 22.4);
+      case_search(SLOW,    "search_slow_highest", 28.8);
+      case_search(TYPICAL, "search_typ_lowest", 22.4);
+      case_search(TYPICAL, "search_typ_highest", 28.8);
+      case_search(FAST,    "search_fast_lowest", 22.4);
+      case_search(FAST,    "search_fast_highest", 28.8);
+      case_search(PLAN_FAST, "search_plan_steep_fast", 22.4);
     end
 
     if (which == "all" || which == "lock") begin
-      case_preset_lock(0.76, "preset_lock_slow");
-      case_preset_lock(1.0,  "preset_lock_typ");
-      case_preset_lock(1.34, "preset_lock_fast");
+      case_preset_lock(SLOW,    "preset_lock_slow");
+      case_preset_lock(TYPICAL, "preset_lock_typ");
+      case_preset_lock(FAST,    "preset_lock_fast");
       case_frequency_error();
       case_retune();
     end
 
     if (which == "all" || which == "fail") begin
-      case_failing_trim("stuck_sampler", 1.0, 25.5, 1.02e-3, 1);
-      case_failing_trim("gain_above_range", 1.0, 28.5, 0.5e-3, -1);
-      case_failing_trim("gain_below_range", 1.0, 23.0, 2.2e-3, -1);
+      case_failing_trim("stuck_sampler", TYPICAL, 25.5, 1.02e-3, 1);
+      case_failing_trim("gain_above_range", TYPICAL, 28.5, 0.5e-3, -1);
+      case_failing_trim("gain_below_range", TYPICAL, 23.0, 2.2e-3, -1);
     end
 
     if (which == "all" || which == "trim") begin
-      case_healthy_trim("trim_x1_offset_m8",    0.76, 23.0 + 1.0 / M,       -8.0e-3);
-      case_healthy_trim("trim_x1_offset_m3",    0.76, 23.0 + 1.0 / M,       -3.0e-3);
-      case_healthy_trim("trim_x1_offset_p3",    0.76, 23.0 + 1.0 / M,        3.0e-3);
-      case_healthy_trim("trim_x1_offset_p8",    0.76, 23.0 + 1.0 / M,        8.0e-3);
-      case_healthy_trim("trim_x1_offset_p15",   0.76, 23.0 + 1.0 / M,       15.0e-3);
-      case_healthy_trim("trim_xq_offset_m8",    1.0,  25.25 + 1.0 / M,      -8.0e-3);
-      case_healthy_trim("trim_xq_offset_m3",    1.0,  25.25 + 1.0 / M,      -3.0e-3);
-      case_healthy_trim("trim_xq_offset_p3",    1.0,  25.25 + 1.0 / M,       3.0e-3);
-      case_healthy_trim("trim_xq_offset_p8",    1.0,  25.25 + 1.0 / M,       8.0e-3);
-      case_healthy_trim("trim_xq_offset_p15",   1.0,  25.25 + 1.0 / M,      15.0e-3);
-      case_healthy_trim("trim_xh_offset_m8",    1.34, 28.5 + 1.0 / M,       -8.0e-3);
-      case_healthy_trim("trim_xh_offset_m3",    1.34, 28.5 + 1.0 / M,       -3.0e-3);
-      case_healthy_trim("trim_xh_offset_p3",    1.34, 28.5 + 1.0 / M,        3.0e-3);
-      case_healthy_trim("trim_xh_offset_p8",    1.34, 28.5 + 1.0 / M,        8.0e-3);
-      case_healthy_trim("trim_xh_offset_p15",   1.34, 28.5 + 1.0 / M,       15.0e-3);
+      case_healthy_trim("trim_x1_offset_m8",   SLOW,    23.0 + 1.0 / M,       -8.0e-3);
+      case_healthy_trim("trim_x1_offset_m3",   SLOW,    23.0 + 1.0 / M,       -3.0e-3);
+      case_healthy_trim("trim_x1_offset_p3",   SLOW,    23.0 + 1.0 / M,        3.0e-3);
+      case_healthy_trim("trim_x1_offset_p8",   SLOW,    23.0 + 1.0 / M,        8.0e-3);
+      case_healthy_trim("trim_x1_offset_p15",  SLOW,    23.0 + 1.0 / M,       15.0e-3);
+      case_healthy_trim("trim_xq_offset_m8",   TYPICAL, 25.25 + 1.0 / M,      -8.0e-3);
+      case_healthy_trim("trim_xq_offset_m3",   TYPICAL, 25.25 + 1.0 / M,      -3.0e-3);
+      case_healthy_trim("trim_xq_offset_p3",   TYPICAL, 25.25 + 1.0 / M,       3.0e-3);
+      case_healthy_trim("trim_xq_offset_p8",   TYPICAL, 25.25 + 1.0 / M,       8.0e-3);
+      case_healthy_trim("trim_xq_offset_p15",  TYPICAL, 25.25 + 1.0 / M,      15.0e-3);
+      case_healthy_trim("trim_xh_offset_m8",   FAST,    28.5 + 1.0 / M,       -8.0e-3);
+      case_healthy_trim("trim_xh_offset_m3",   FAST,    28.5 + 1.0 / M,       -3.0e-3);
+      case_healthy_trim("trim_xh_offset_p3",   FAST,    28.5 + 1.0 / M,        3.0e-3);
+      case_healthy_trim("trim_xh_offset_p8",   FAST,    28.5 + 1.0 / M,        8.0e-3);
+      case_healthy_trim("trim_xh_offset_p15",  FAST,    28.5 + 1.0 / M,       15.0e-3);
       case_background(8.0e-3);
       case_ratio_change();
     end
 
-    if (which == "one") case_healthy_trim("trim_x1_offset_m8",    0.76, 23.0 + 1.0 / M,       -8.0e-3);
+    if (which == "one") case_healthy_trim("trim_x1_offset_m8",   SLOW,    23.0 + 1.0 / M,       -8.0e-3);
 
     if (which == "all" || which == "fallback") begin
       case_fallback_lock("fallback_x1_m1ns",   23.0 + 1.0 / M,  -1.0, 1'b0);
@@ -845,6 +891,8 @@ module logic_bench;
     end
 
     case_name = "bench";
+    check("measured_settings", unmeasured_reads == 0,
+          $sformatf("%0d model steps at a setting with no measured curve, in%s", unmeasured_reads, unmeasured_cases));
     check("cycles_compared", moduli_compared > 0 && codes_compared > 0,
           $sformatf("%0d moduli and %0d codes compared", moduli_compared, codes_compared));
     $display("note %0d moduli and %0d codes compared with the reference modulator", moduli_compared, codes_compared);

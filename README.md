@@ -30,7 +30,8 @@ model of the loop and its reset test in Icarus Verilog.
 
 The behavioural model (`model/`) is an ngspice deck with an OpenVAF oscillator and filter, PFD,
 pump, sampler and DTC fitted to the block benches at the same corner, and the logic through
-Verilator d_cosim. `model/noise.py` is the noise budget, `model/spurs.py` the spur measurement, and
+Verilator d_cosim. `model/noise.py` is the noise budget (ring, pump, filter
+resistors and the edges of ref_buf, the PFD and the DTC), `model/spurs.py` the spur measurement, and
 `model/replay.py` a reference-rate replay of the loop's equations for 2^21-cycle spur runs, because
 the ngspice model is too slow for them.
 
@@ -117,6 +118,45 @@ run on transistors takes far more than 30 minutes a corner:
 `make loop-full` runs the full settling run on transistors at the typical corner, outside CI.
 `make loop-behavioural` runs the loop with ideal DTC, PFD and pump, which checks the signs and the
 code timing alone.
+
+## Spur replay against the model
+
+The spur figure comes from the reference-rate replay (`model/replay.py`), which `make replay-check`
+checks against the ngspice model on a shared window of 2^16 reference cycles at the slow corner,
+Nint = 23 and x = M/4+1. The x = 1 spur is the largest, but its lines at multiples of 59.6 Hz
+need the whole 2^21-cycle record, so the check takes x = M/4+1. Both sides are built from one
+fit of the blocks at the corner. The model closes its loop from the preset codes with the DTC gain
+held at Tref/LSB. The replay starts 512 cycles before the window from the model's vctrl and phase
+error, and takes the residues and DTC codes that the logic gave the model. A second replay runs
+its own modulator and code path from the same state, as the spur bench does. The spurs of both
+output-phase records are read by `model/spurs.py` with the lowest tone at two periods of the window.
+
+| figure | model | replay | source and run |
+|---|---|---|---|
+| Largest spur in the window | -57.91 dBc at 244.1 kHz | -57.92 dBc at 244.1 kHz (own modulator: -57.97 dBc at 183.1 kHz) | model and replay: `make replay-check`, slow, commit CHECK_COMMIT |
+| Output phase, rms and rms difference | 1.561 mrad | difference 0.038 mrad | same run |
+| Phase error, rms and rms difference | 0.389 ps | 0.389 ps, difference 0.0019 ps | same run |
+
+The check holds the DTC gain, so the sign-LMS trim of the spur bench is not part of it, and it
+sees no tone below 3.8 kHz. The model costs 14.3 ms of CPU a reference cycle here, and the whole
+target about 30 minutes.
+
+A replay of 2^21 cycles with the model's blocks and the gain held gives -49.5 dBc at 183.1 kHz,
+against the spur bench's -43.4 dBc at x = M/4+1, which adds the background trim, its own 33-code
+DTC table and a parametric pump. What makes up that gap has not been worked out.
+
+## Planted faults
+
+Each planted fault is a patch under `tests/faults/` that `signoff run` applies to a copy of the
+project. The run must see the named row fail on that copy while it passes on the project.
+
+| Patch | Slip | Caught by |
+|---|---|---|
+| `outbuf_feedback.patch` | out_buf's feedback resistor taken from the second inverter, so the pair latches | outbuf_swing, outbuf bench |
+| `logic_lms_sign.patch` | the sign of the sign-LMS gain update inverted | logic_bench, logic bench |
+| `circuit_filter_plate.patch` | C1 of the loop filter drawn with one plate of four | phase_margin, model bench |
+
+The layout fault comes with the drawn DTC.
 
 ## Set-up and runs
 

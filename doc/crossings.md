@@ -24,47 +24,90 @@ every bench at every crossing this way, one bench at a time (`--jobs` raises tha
 
 ## Results
 
-The runs below were made on commit 8fa1553. Every figure is schematic with estimated wire loads.
-Rows are the project's and the specification's rows of the bench, and the plan's figures are the
-block budgets of the architecture's block table. The rows bound to the slow corner (dtc_window,
-dtc_step_slow, outbuf_cold) are shown against their limits at every crossing.
+Every bench has run at every crossing, and each run names its commit. The circuits are the same
+in commits 8fa1553 and 03eeba8, while the vco bench of 03eeba8 takes fewer time points a cycle and
+shorter records. Every figure is schematic with estimated wire loads. Rows are the project's and
+the specification's rows of the bench, and the plan's figures are the block budgets of the
+architecture's block table. The rows bound to the slow corner (dtc_window, dtc_step_slow,
+outbuf_cold) are shown against their limits at every crossing.
 
-| Bench | Crossing | Figures | Against | Result |
-|---|---|---|---|---|
-| vco | slow_cold | 1.245 to 4.280 GHz over 8 banks, smallest overlap 6.70%, fine margin -1.87% (-0.38% low half, -1.87% high half), drift -2.66% (setting 55), largest coarse step 7.96%, Kvco 0.86 to 0.93 GHz/V, 470 mVppd, ring 1.71 mA, vco_buf 0.83 mA | 2.8 and 3.6 GHz, overlap 3%, fine margin 0, plan drift 3%, Kvco 0.4 to 0.8 GHz/V, 4.0 and 1.0 mA | range and overlap met, fine_margin missed as at the locked corners, Kvco above the plan |
-| outbuf | slow_cold | duty 47.12%, 24 of 24 cycles at full swing, 1.649 mA (1.88 mW) | 45 to 55%, swing 1, plan 2.5 mW | met |
-| outbuf | fast_hot_low | duty 50.40% (49.88% at -40 C), full swing, 2.073 mA (2.36 mW) | as above | met |
-| outbuf | ss_bcs | duty 51.07% (45.97% at -40 C), full swing, 1.738 mA (1.98 mW) | as above | met |
-| outbuf | ff_wcs | duty 49.88%, full swing, 2.186 mA (2.75 mW) | as above | rows met, 2.75 mW over the plan's 2.5 mW |
-| div | slow_cold | no div_clk after reset | modulus_errors 0 | missed, does not divide |
-| div | fast_hot_low | no div_clk after reset | modulus_errors 0 | missed, does not divide |
-| div | ff_wcs | 8 wrong counts of 16: every odd modulus counts one more (17 gives 18, 31 gives 32), chain 3.47 mA, div_clk high 2.84 to 3.01 ns | modulus_errors 0, plan 3.5 mA and 2.5 to 4 ns | missed (same figures in two runs) |
-| dtc | slow_cold | no figures: the operating point gives NaN on every node (gmin and source stepping fail, trouble with node xdut.inb) | | not measured |
-| dtc | fast_hot_low | INL 2.45 ps at code 800, span 811.2 ps, step 0.793 ps, latest edge 1.353 ns before div_clk falls, D0 0.738 ns, 351 uW | INL 4 ps, span 714 ps (plan 750 ps at fast), step 1.45 ps, margin 0.3 ns, plan 0.5 mW | met |
-| dtc | ss_bcs | INL 0.64 ps, span 900.9 ps, step 0.881 ps, margin 0.953 ns, D0 1.052 ns, 306 uW | as above | met |
-| dtc | ff_wcs | INL 1.07 ps, span 1095.4 ps, step 1.071 ps, margin 1.112 ns, D0 0.696 ns, 393 uW | as above | met |
-| sampler | slow_cold | offset 1.30 ps, resolves in 1.263 ns, trim 58.7 ps (30.6 below and 28.1 above code 16) in 1.82 to 1.99 ps steps, 94.9 uW, out_buf behind it 46.26 to 48.97% duty and 1.88 mW | plan 3 ps offset, 2 ns, trim about ±24 ps in 1.5 ps steps, duty 45 to 55% | met, trim wider and coarser than the plan as at the locked corners |
-| sampler | ff_wcs | offset -0.63 ps, resolves in 0.527 ns, trim 40.3 ps (21.2 below and 19.1 above code 16) in 1.25 to 1.39 ps steps, 146.5 uW, out_buf behind it 49.70 to 49.82% duty and 2.75 mW | as above, plan 2.5 mW for out_buf | offset and resolution met, trim narrower than ±24 ps as at the fast corner (40.1 ps), out_buf over 2.5 mW |
-| pump | ss_bcs | no figures from the bench. Its saved waveforms give a lock point beyond +10 ps at vctrl 0.35 V (net charge -4.56, -2.28 and -0.90 fC at -10, 0 and +10 ps, about +16 ps on a straight line), beyond +10 ps at 0.6 V (-0.13 fC at +10 ps) and at pump code 17, and 3.15 ps at 0.85 V | plan 3 ps lock-point offset | missed, bench stops |
-| pump | fast_hot_low | no figures from the bench. Its saved waveforms give a lock point beyond +10 ps at vctrl 0.35 V (-1.89, -1.03 and -0.25 fC at -10, 0 and +10 ps, about +13 ps on a straight line), 3.98 ps at 0.6 V, 0.39 ps at 0.85 V, and just beyond +10 ps at code 17 (-0.02 fC at +10 ps) | plan 3 ps lock-point offset | missed, bench stops |
+| Bench | Crossing | Commit | Figures | Against | Result |
+|---|---|---|---|---|---|
+| vco | slow_cold | 8fa1553 | 1.245 to 4.280 GHz over 8 banks, smallest overlap 6.70%, fine margin -1.87% (-0.38% low half, -1.87% high half), drift -2.66% (setting 55), largest coarse step 7.96%, Kvco 0.86 to 0.93 GHz/V, 470 mVppd, ring 1.71 mA, vco_buf 0.83 mA | 2.8 and 3.6 GHz, overlap 3%, fine margin 0, plan drift 3%, Kvco 0.4 to 0.8 GHz/V, 4.0 and 1.0 mA | range and overlap met, fine_margin missed as at the locked corners, Kvco above the plan |
+| vco | slow_cold | 03eeba8 | 1.244 to 4.280 GHz over 8 banks, smallest overlap 6.66%, fine margin -1.93% (-0.44% low half, -1.93% high half), drift -2.70% (setting 55), largest coarse step 7.95%, Kvco 0.86 to 0.93 GHz/V, 470 mVppd, ring 1.71 mA, vco_buf 0.83 mA | as above | as on 8fa1553 |
+| vco | fast_hot_low | 03eeba8 | 2.395 to 6.073 GHz over 4 banks, smallest overlap 7.21%, fine margin -2.11% (-1.82% low half, -2.11% high half), drift -4.20% (setting 24), largest coarse step 3.94%, Kvco 0.67 to 0.75 GHz/V, 458 mVppd, ring 2.15 mA, vco_buf 1.14 mA | as above | range and overlap met, fine_margin missed, drift over the plan, vco_buf over 1.0 mA |
+| vco | ss_bcs | 03eeba8 | 2.067 to 5.114 GHz over 6 banks, smallest overlap 2.62% (settings 31 and 32), fine margin -4.60% (-3.72% low half, -4.60% high half), drift -4.27% (setting 35), largest coarse step 6.87%, Kvco 0.58 to 0.64 GHz/V, 428 mVppd, ring 2.08 mA, vco_buf 1.08 mA | as above | range met, band_overlap and fine_margin missed, drift over the plan, vco_buf over 1.0 mA |
+| vco | ff_wcs | 03eeba8 | no figures from the bench, which stops on band 1 of bank 0 at 0.35 V (5 rising edges in its 3.58 ns record, 6 needed). Its saved sweeps give 1.619 to 5.805 GHz over 6 banks, smallest overlap 8.79% (settings 31 and 32), no order errors, Kvco 0.92 to 1.13 GHz/V over settings 20 to 40, 527 mVppd, ring 2.06 mA, vco_buf 0.96 mA | as above | range and overlap met, fine_margin and drift not measured, bench stops |
+| outbuf | slow_cold | 8fa1553 | duty 47.12%, 24 of 24 cycles at full swing, 1.649 mA (1.88 mW) | 45 to 55%, swing 1, plan 2.5 mW | met |
+| outbuf | fast_hot_low | 8fa1553 | duty 50.40% (49.88% at -40 C), full swing, 2.073 mA (2.36 mW) | as above | met |
+| outbuf | ss_bcs | 8fa1553 | duty 51.07% (45.97% at -40 C), full swing, 1.738 mA (1.98 mW) | as above | met |
+| outbuf | ff_wcs | 8fa1553 | duty 49.88%, full swing, 2.186 mA (2.75 mW) | as above | rows met, 2.75 mW over the plan's 2.5 mW |
+| div | slow_cold | 8fa1553 | no div_clk after reset | modulus_errors 0 | missed, does not divide |
+| div | fast_hot_low | 8fa1553 | no div_clk after reset | modulus_errors 0 | missed, does not divide |
+| div | ff_wcs | 8fa1553 | 8 wrong counts of 16: every odd modulus counts one more (17 gives 18, 31 gives 32), chain 3.47 mA, div_clk high 2.84 to 3.01 ns | modulus_errors 0, plan 3.5 mA and 2.5 to 4 ns | missed (same figures in two runs) |
+| div | ss_bcs | 03eeba8 | no div_clk after reset, chain 2.75 to 2.78 mA | modulus_errors 0 | missed, does not divide |
+| dtc | slow_cold | 8fa1553 | no figures: the operating point gives NaN on every node (gmin and source stepping fail, trouble with node xdut.inb) | | not measured |
+| dtc | fast_hot_low | 8fa1553 | INL 2.45 ps at code 800, span 811.2 ps, step 0.793 ps, latest edge 1.353 ns before div_clk falls, D0 0.738 ns, 351 uW | INL 4 ps, span 714 ps (plan 750 ps at fast), step 1.45 ps, margin 0.3 ns, plan 0.5 mW | met |
+| dtc | ss_bcs | 8fa1553 | INL 0.64 ps, span 900.9 ps, step 0.881 ps, margin 0.953 ns, D0 1.052 ns, 306 uW | as above | met |
+| dtc | ff_wcs | 8fa1553 | INL 1.07 ps, span 1095.4 ps, step 1.071 ps, margin 1.112 ns, D0 0.696 ns, 393 uW | as above | met |
+| sampler | slow_cold | 8fa1553 | offset 1.30 ps, resolves in 1.263 ns, trim 58.7 ps (30.6 below and 28.1 above code 16) in 1.82 to 1.99 ps steps, 94.9 uW, out_buf behind it 46.26 to 48.97% duty and 1.88 mW | plan 3 ps offset, 2 ns, trim about ±24 ps in 1.5 ps steps, duty 45 to 55% | met, trim wider and coarser than the plan as at the locked corners |
+| sampler | ff_wcs | 8fa1553 | offset -0.63 ps, resolves in 0.527 ns, trim 40.3 ps (21.2 below and 19.1 above code 16) in 1.25 to 1.39 ps steps, 146.5 uW, out_buf behind it 49.70 to 49.82% duty and 2.75 mW | as above, plan 2.5 mW for out_buf | offset and resolution met, trim narrower than ±24 ps as at the fast corner (40.1 ps), out_buf over 2.5 mW |
+| sampler | fast_hot_low | 03eeba8 | offset -4.02 ps, resolves in 0.665 ns, trim 53.5 ps (27.7 below and 25.8 above code 16) in 1.69 to 1.78 ps steps, 88.3 uW, out_buf behind it 50.34 to 50.55% duty and 2.36 mW | as for slow_cold | offset over the plan's 3 ps, trim wider and coarser than the plan |
+| sampler | ss_bcs | 03eeba8 | offset -3.94 ps, resolves in 1.138 ns, trim 67.4 ps (35.0 below and 32.4 above code 16) in 2.11 to 2.25 ps steps, 96.4 uW, out_buf behind it 49.25 to 49.80% duty and 2.00 mW | as for slow_cold | offset over the plan's 3 ps, trim wider and coarser than the plan |
+| pump | ss_bcs | 8fa1553 | no figures from the bench. Its saved waveforms give a lock point beyond +10 ps at vctrl 0.35 V (net charge -4.56, -2.28 and -0.90 fC at -10, 0 and +10 ps, about +16 ps on a straight line), beyond +10 ps at 0.6 V (-0.13 fC at +10 ps) and at pump code 17, and 3.15 ps at 0.85 V | plan 3 ps lock-point offset | missed, bench stops |
+| pump | fast_hot_low | 8fa1553 | no figures from the bench. Its saved waveforms give a lock point beyond +10 ps at vctrl 0.35 V (-1.89, -1.03 and -0.25 fC at -10, 0 and +10 ps, about +13 ps on a straight line), 3.98 ps at 0.6 V, 0.39 ps at 0.85 V, and just beyond +10 ps at code 17 (-0.02 fC at +10 ps) | plan 3 ps lock-point offset | missed, bench stops |
+| pump | ff_wcs | 03eeba8 | no figures from the bench. Its saved waveforms give a lock point beyond -10 ps at vctrl 0.35 V (net charge 0.50, 0.86 and 1.23 fC at -10, 0 and +10 ps, about -24 ps on a straight line), beyond -10 ps at 0.6 V (0.07 fC at -10 ps, about -12 ps) and at code 17 (0.003 fC at -10 ps), and -0.49 ps at 0.85 V. Gain near lock 1.52 per ampere of Icp at 0.6 V | plan 3 ps lock-point offset | missed, bench stops |
+| pump | slow_cold | 03eeba8 | no figures: the operating point of the bench's first deck fails (source stepping fails, trouble with xb0.xq_a in the bias cell). A copy of the bench with gmin stepping allowed gives a lock point of 4.11 ps at vctrl 0.35 V, 6.30 ps at 0.6 V, 1.53 ps at 0.85 V and beyond +10 ps at code 17 (-0.016 fC at +10 ps, about +10.6 ps on a straight line), gain near lock 3.02 per ampere of Icp at 0.6 V | plan 3 ps lock-point offset | not measured by the bench, lock point missed in the copy |
 
 The out_buf figures in parentheses come from the same bench at -40 C, which the row outbuf_cold
 adds at every corner. The out_buf power is the bench's supply current times vdd. The DTC's INL at
 fast_hot_low is five times its value at the locked corners (0.45 to 0.50 ps), though still within
 the row.
 
-The divider gives no div_clk at both low-supply crossings that were run (slow_cold and
-fast_hot_low), in the way that it fails at the slow corner (divider_moduli). ss_bcs, which differs
-from the slow corner only in its passives, was not run. At ff_wcs the chain divides, but every odd
-modulus counts one more, which is what a second swallow in the first cell would give. A hand run
-at slow process and 1.425 V in the first loop counted 18 and 32 for p = 1 and 15 in the same way.
-The cause at ff_wcs has not been checked.
+The vco bench at slow_cold was run on both commits, and its figures moved by 0.06 percentage
+points or less. The oscillator's fine_margin misses at every crossing that was measured, as at the
+locked corners. At ss_bcs band_overlap misses as well, between settings 31 and 32 (bank 3 to
+bank 4), where the slow corner misses it between settings 47 and 48. At both crossings at 125 C
+and low supply a fixed setting drifts by about -4.2% from -40 to 125 C, against the plan's 3%.
 
-The pump bench stops at ss_bcs and fast_hot_low in its measurement, after every simulation of the bench has run,
-because the net charge does not cross zero within the bench's ±10 ps phase steps. The lock points
-in the table were read from the run's own waveform files with the bench's integration and
-interpolation functions. At the slow corner the same bench gives a lock-point offset of 9.3 ps
-(pump_offset).
+The vco bench stops at ff_wcs in its own record check, after its sweeps at 0.35 and 0.85 V have
+run. Each band is read over eight periods of its bank's top (3.58 ns for bank 0, whose top is
+2.237 GHz), and that record holds six rising edges only where a band runs at three quarters or
+more of the top. Band 1 of bank 0 runs at 1.657 GHz at 0.35 V, so its record holds five. The ff_wcs
+figures in the table were read from the run's saved sweeps with the bench's own functions, and
+band 1 of bank 0 was read over four periods instead of five. The 0.6 V runs and the temperature
+runs never started, so fine_margin and the drift were not measured there. The Kvco given for
+ff_wcs covers the settings whose range from 0.35 to 0.85 V reaches into 2.8 to 3.6 GHz, not the
+bench's own choice of settings by their 0.6 V frequency.
+
+The divider gives no div_clk at any of the three low-supply crossings (slow_cold, fast_hot_low and
+ss_bcs), in the way that it fails at the slow corner (divider_moduli). At ss_bcs the modulus nodes
+between the four cells keep one sign through the second half of the run. At ff_wcs the chain
+divides, but every odd modulus counts one more, which is what a second swallow in the first cell
+would give. A hand run at slow process and 1.425 V in the first loop counted 18 and 32 for p = 1
+and 15 in the same way. The cause at ff_wcs has not been checked.
+
+The pump bench stops at ss_bcs, fast_hot_low and ff_wcs in its measurement, after every simulation
+of the bench has run, because the net charge does not cross zero within the bench's ±10 ps phase
+steps. At vctrl 0.35 V the charge is negative at every step at the two crossings at 125 C, with
+lock points near +13 and +16 ps, and positive at every step at ff_wcs, with a lock point near
+-24 ps. The lock points in the table were read from each run's own waveform files with the
+bench's integration and interpolation functions, and a lock point beyond the steps was extended on
+the straight line through the two nearest steps. At the slow corner the same bench gives a
+lock-point offset of 9.3 ps (pump_offset).
+
+At slow_cold the pump bench stops in the operating point of its first deck, before any figure.
+The bench's charge, current and force decks turn gmin stepping off (gminsteps=0), and at slow_cold
+the direct iterations and source stepping both fail. An operating point of the same deck alone
+with gmin stepping allowed converged (bias cell gate at 0.761 V, vmid at 0.592 V). A copy of the
+bench with gminsteps=0 taken out of its decks then ran through and stopped in its measurement at
+code 17, and its figures are those in the table. Whether the bench can allow gmin stepping at
+every corner has not been checked.
+
+The sampler's offset at the two crossings at 125 C and low supply (-4.02 ps at fast_hot_low,
+-3.94 ps at ss_bcs) lies beyond the plan's 3 ps. Its cause has not been checked. At ff_wcs the
+pump's lock point at vctrl 0.35 V (about -24 ps) is larger than either side of the sampler's trim
+there (21.2 ps below and 19.1 ps above code 16).
 
 The sampler bench at slow_cold, the crossing at which out_buf stopped in the first loop, now sees
 out_buf toggle at 3.6 GHz with 46.26 to 48.97% duty.
@@ -76,16 +119,24 @@ vmax, which the working run at ss_bcs also warns twice. The cause has not been f
 
 ### Commands
 
-Every run was made in a copy of the commit, after `make all` there:
+Every run was made in a copy of its commit, after `make all` there:
 
-| Bench | Crossings | Command |
-|---|---|---|
-| outbuf | all four | `signoff sim crossings/gaitsynth_crossings.toml outbuf --corner CROSSING` |
-| div | slow_cold, fast_hot_low, ff_wcs | `signoff sim crossings/gaitsynth_crossings.toml div --corner CROSSING` |
-| dtc | all four | `signoff sim crossings/gaitsynth_crossings.toml dtc --corner CROSSING --samples 0` |
-| vco | slow_cold | `signoff sim crossings/gaitsynth_crossings.toml vco --corner slow_cold`, with the bench's worker count set to one in the copy |
-| sampler | slow_cold, ff_wcs | `signoff sim crossings/gaitsynth_crossings.toml sampler --corner CROSSING` |
-| pump | ss_bcs, fast_hot_low | `signoff sim crossings/gaitsynth_crossings.toml pump --corner CROSSING` |
+| Bench | Crossings | Commit | Command |
+|---|---|---|---|
+| outbuf | all four | 8fa1553 | `signoff sim crossings/gaitsynth_crossings.toml outbuf --corner CROSSING` |
+| div | slow_cold, fast_hot_low, ff_wcs | 8fa1553 | `signoff sim crossings/gaitsynth_crossings.toml div --corner CROSSING` |
+| dtc | all four | 8fa1553 | `signoff sim crossings/gaitsynth_crossings.toml dtc --corner CROSSING --samples 0` |
+| vco | slow_cold | 8fa1553 | `signoff sim crossings/gaitsynth_crossings.toml vco --corner slow_cold`, with the bench's worker count set to one in the copy |
+| sampler | slow_cold, ff_wcs | 8fa1553 | `signoff sim crossings/gaitsynth_crossings.toml sampler --corner CROSSING` |
+| pump | ss_bcs, fast_hot_low | 8fa1553 | `signoff sim crossings/gaitsynth_crossings.toml pump --corner CROSSING` |
+| vco | slow_cold, fast_hot_low, ss_bcs, ff_wcs | 03eeba8 | `signoff sim crossings/gaitsynth_crossings.toml vco --corner CROSSING --samples 0` |
+| div | ss_bcs | 03eeba8 | `signoff sim crossings/gaitsynth_crossings.toml div --corner ss_bcs --samples 0` |
+| pump | slow_cold, ff_wcs | 03eeba8 | `signoff sim crossings/gaitsynth_crossings.toml pump --corner CROSSING --samples 0` |
+| pump | slow_cold | 03eeba8 | the same command in a copy whose pump bench has gminsteps=0 taken out of its decks |
+| sampler | fast_hot_low, ss_bcs | 03eeba8 | `signoff sim crossings/gaitsynth_crossings.toml sampler --corner CROSSING --samples 0` |
+
+The runs of 03eeba8 used the bench's own three workers for vco, and at most three simulator
+processes ran at once.
 
 ## Earlier results
 
@@ -95,16 +146,3 @@ Every run was made in a copy of the commit, after `make all` there:
 | out_buf, out_buf testbench | slow process, 1.14 V, -40 C | mended: duty 47.12%, 24 of 24 cycles at full swing; kept as the row outbuf_cold, run in CI | `signoff sim` outbuf, slow with at temp = -40 |
 | out_buf, sampler bench's own deck | slow process, 1.14 V, -40 C | 46.26 to 48.97% after the mend | hand run of the deck |
 | div23 chain, div bench | slow process at 1.425 V supply | toggles, but counts 18 and 32 for p = 1 and 15 | hand run |
-
-## Not run
-
-| Bench | Crossings not run | Reason |
-|---|---|---|
-| div | ss_bcs | the slow corner with bcs passives, expected to give no div_clk like the other two at 1.14 V |
-| vco | fast_hot_low, ss_bcs, ff_wcs | one run took 75 minutes with one simulator process |
-| pump | slow_cold, ff_wcs | one run takes 13 to 17 minutes, and the time went to the benches above |
-| sampler | fast_hot_low, ss_bcs | as for the pump |
-
-The runs shared the machine with other simulations and were held to two simulator processes at
-once, so the oscillator bench ran with one worker instead of its three. The crossings stay on the
-pending list (crossing_runs) until every bench has run at every crossing.

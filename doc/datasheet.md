@@ -46,9 +46,11 @@ The registers are listed in the register map (`doc/registers.md`).
 After reset the sequencer waits for the bias to settle, then searches the coarse setting with
 vctrl forced to Vmid. The search counts div_clk over the settings from s = 0 upwards, keeps the
 closer of the two settings around the midpoint of the programmed and calibration frequencies, and
-checks both between that setting's Vlo and Vhi counts. The Vhi and Vlo counts give Kvco, from
-which the pump code is set to code = round(1.833e9 / (Kvco / N)), so that the loop gain holds its
-design value. The loop then closes at the calibration ratio x = M/2+1, the sampler trim centres
+checks both between that setting's Vlo and Vhi counts. A third count at Vmid follows, and Kvco is
+taken as the slope at the lock point of the quadratic through the three counts. The pump code is
+set to code = round(1.833e9 / (Kvco / N)), so that the loop gain holds its design value. Each
+count lasts 4096 reference cycles, and a search takes about 13,000 to 30,000 reference cycles
+(100 to 240 us). The loop then closes at the calibration ratio x = M/2+1, the sampler trim centres
 the bang-bang sampler on the pump's lock point, and the sign-LMS trims G from a preset offset by
 about 10%. The programmed x is then loaded, the trim continues in the background, and the lock
 pin rises once lock is seen at the programmed ratio. With a preset gain (CONTROL.gain_preset_valid)
@@ -115,6 +117,10 @@ and the loop keeps its lock.
 Figures marked schematic come from the schematic netlists with estimated wire loads; nothing is
 extracted yet. Jitter figures are estimates from the noise budget, because ngspice has no periodic
 noise analysis and its devices are silent in transient; the deterministic residue of a noiseless
-replay is listed apart in the jitter bench and added in root sum of squares. The edge noise of the
-reference buffer, PFD and DTC is not in the jitter figures yet. In fallback the DTC is bypassed and
-the jitter rises from 9.47 to 10.36 ps at the slow corner, most of it from the ring in both modes.
+replay is listed apart in the jitter bench and added in root sum of squares. The budget holds the
+ring, the pump, the filter resistors and the edge noise of ref_buf, the PFD and the DTC, each from
+.noise at the bias of its crossing. The DTC counts with the DTC on, and its bypass in fallback. At
+the slow corner the edges add 0.04 ps (ref_buf), 0.24 ps (PFD) and 0.66 ps (DTC at code 512, most
+of it from its receiver on the slow ramp) to the output jitter (jitter bench, `signoff sim` at
+slow). In fallback the DTC is bypassed and the jitter rises from JITTER_DTC to JITTER_FALLBACK ps at
+the slow corner, most of it from the ring in both modes.
