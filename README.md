@@ -133,7 +133,7 @@ output-phase records are read by `model/spurs.py` with the lowest tone at two pe
 
 | figure | model | replay | source and run |
 |---|---|---|---|
-| Largest spur in the window | -57.91 dBc at 244.1 kHz | -57.92 dBc at 244.1 kHz (own modulator: -57.97 dBc at 183.1 kHz) | model and replay: `make replay-check`, slow, commit CHECK_COMMIT |
+| Largest spur in the window | -57.91 dBc at 244.1 kHz | -57.92 dBc at 244.1 kHz (own modulator: -57.97 dBc at 183.1 kHz) | model and replay: `make replay-check`, slow, a copy of commit 03eeba8 with the files of the check, which commit 8f4db35 adds |
 | Output phase, rms and rms difference | 1.561 mrad | difference 0.038 mrad | same run |
 | Phase error, rms and rms difference | 0.389 ps | 0.389 ps, difference 0.0019 ps | same run |
 
