@@ -64,8 +64,10 @@ First review
      - tests/test_spurs.py: a 119.2 Hz tone over 2^21 samples within 1 dB, a chirp, unequal
        spurs in both orders, and short or garbled records, which raise. The spur bench runs a
        reference-rate replay over 2^21 cycles after the trim at the slow corner: -42.7, -43.4 and
-       -43.5 dBc at x = 1, M/4+1 and M/2+1 (met, CI run of commit 8d5886d). The replay has not been compared with the
-       ngspice model on a shared window yet (pending as replay_check).
+       -43.5 dBc at x = 1, M/4+1 and M/2+1 (met, CI run of commit 18f9410). ``make replay-check``
+       compares the replay with the ngspice model on a shared window of 2^16 cycles at slow and
+       x = M/4+1 with the gain held: largest spur -57.91 dBc (model) and -57.92 dBc (replay) at
+       244.1 kHz.
    * - DR-06
      - A lock detector that demanded equal counts chattered in fallback.
      - high
@@ -99,8 +101,8 @@ First review
      - medium
      - The two-run form of the specification in CI, the full run kept as a make target.
      - The loop bench logs its own CPU time (cpu_s, settle_cpu_s, check_cpu_s). CI run of commit
-       8d5886d: 1330, 1255 and 1313 s for 96 settling cycles at typ, slow and fast, 528 s for the
-       model comparison and 969 s for the ten transistor cycles at typ, 3415 s in all. The model's
+       18f9410: 1213, 1101 and 1199 s for 96 settling cycles at typ, slow and fast, 601 s for the
+       model comparison and 1303 s for the ten transistor cycles at typ, 3542 s in all. The model's
        block runs now go beside the settling run, and the other benches run at nice 10, so the
        loop runs keep a core each in CI. A full run is recorded with ``make loop-full`` and was not
        run.
@@ -173,10 +175,10 @@ checked against the plan's text only.
      - In the settling run only the oscillator and the divider are behavioural, every other
        analog block is transistors, and lock error comes from that run.
      - Fixed in the loop bench: ref_buf, dtc, pfd, cpump, loop_filter, bb_sampler, bias and the
-       kit buffers are transistors in the settling run, and lock_error_ps comes from it: 6.35,
-       13.99 and 7.01 ps at typ, slow and fast over the last 32 of 96 settling cycles (CI run,
-       commit 8d5886d). The model runs from the same preset and step and differs from the
-       settling run by at most 11.2, 16.2 and 9.6% of the step (row model_agreement, met). The
+       kit buffers are transistors in the settling run, and lock_error_ps comes from it: 5.93,
+       13.99 and 9.45 ps at typ, slow and fast over the last 32 of 96 settling cycles (CI run,
+       commit 18f9410). The model runs from the same preset and step and differs from the
+       settling run by at most 9.1, 16.2 and 9.5% of the step (row model_agreement, met). The
        earlier difference of about 200% had two causes, each with its note: the settling run's
        first divided edge came 10 ns before the first reference edge, so the pump pulled vctrl
        away from its preset, and the model's pump charge was measured to 40 ps only and
@@ -228,7 +230,7 @@ with estimated wire loads unless named otherwise.
        falling edge of its step, and the code of each edge carries the residue of the step whose
        cycle that edge closes, two falling edges later. The logic bench takes p through a
        falling-edge register as pll_top does and checks every counted modulus and every code
-       against a reference modulator (410 checks, 0 failures, CI run of commit 8d5886d).
+       against a reference modulator (416 checks, 0 failures, CI run of commit 18f9410).
    * - DR-20
      - The DTC's receivers bowed the transfer: INL 11.6, 15.5 and 6.7 ps at typ, slow and fast.
      - high
@@ -268,7 +270,12 @@ with estimated wire loads unless named otherwise.
      - The fine range did not hold half a coarse step plus drift plus fref/4.
      - high
      - Each half of the fine range sized for half the largest coarse step, the drift and fref/4.
-     - vco bench prints fine_margin_pct, a row of the project's own (fine_margin, results table).
+     - vco bench prints fine_margin_pct, a row of the project's own (fine_margin): -4.25, -3.58
+       and -2.15% at typ, slow and fast (CI run of commit 18f9410), missed. A fine current of two
+       fifths of the coarse current with 1.3 kohm source resistors meets it at every corner on
+       the vco bench, and holds the jitter and model rows at slow, but raises Kvco 2.1 to 2.5
+       times and takes the top settings above the divider's 4.2 GHz at fast. It is not in the
+       netlist. Three attempts are recorded.
    * - DR-24
      - The lock pin could not rise within 8 us from preset codes.
      - high

@@ -43,46 +43,46 @@ The run named is the command that made the figure.
 
 | Figure | Value | Limit | Source | Run |
 |---|---|---|---|---|
-| Output range, lowest setting start | 1.83 GHz typ, 1.44 slow, 2.54 fast | at most 2.8 | schematic | vco: `.ci/run` (signoff run), commit 8d5886d |
-| Output range, highest setting end | 5.46 GHz typ, 4.02 slow, 7.59 fast | at least 3.6 | schematic | vco: `.ci/run` (signoff run), commit 8d5886d |
-| Smallest overlap of adjacent settings | 5.42% typ, 2.16% slow, 13.01% fast | at least 3% | schematic | vco: `.ci/run` (signoff run), commit 8d5886d |
-| Fine-range margin (own row) | -4.25% typ, -3.58% slow, -2.15% fast | at least 0 | schematic | vco: `.ci/run` (signoff run), commit 8d5886d |
-| Drift of a setting, -40 to 125 C | -5.33% typ, -2.76% slow, -7.10% fast | plan 3% | schematic | vco: `.ci/run` (signoff run), commit 8d5886d |
-| Kvco at the setting of 3.56 GHz | 0.86 GHz/V typ, 0.58 slow, 1.08 fast | plan 0.4 to 0.8 | schematic | vco: `.ci/run` (signoff run), commit 8d5886d |
-| Ring and vco_buf current | 2.04 and 1.01 mA typ | 4.0 and 1.0 mA | schematic | vco: `.ci/run` (signoff run), commit 8d5886d |
-| Divider count errors, 16 to 31 at 4.2 GHz | 0 typ, 0 fast, does not divide at slow | 0 | schematic | div: `.ci/run` (signoff run), commit 8d5886d |
-| Divider chain current | 3.14 mA typ, 4.00 fast | plan 3.5 mA | schematic | div: `.ci/run` (signoff run), commit 8d5886d |
-| div_clk high time | 2.87 ns typ, 2.80 fast | plan 2.5 to 4 | schematic | div: `.ci/run` (signoff run), commit 8d5886d |
-| DTC INL, untrimmed | 0.46 ps typ, 0.45 slow, 0.50 fast | at most 4 | schematic | dtc: `.ci/run` (signoff run), commit 8d5886d |
-| DTC INL, ten mismatch samples at typ | 0.73 to 1.86 ps | at most 4 | schematic | dtc: `.ci/run` (signoff run), commit 8d5886d |
-| DTC span | 989.5 ps typ, 1272.0 slow, 764.7 fast | at least 714 | schematic | dtc: `.ci/run` (signoff run), commit 8d5886d |
-| DTC step | 0.967 ps typ, 1.243 slow, 0.748 fast | at most 1.45 at slow (own row) | schematic | dtc: `.ci/run` (signoff run), commit 8d5886d |
-| DTC latest edge before div_clk falls | 1.073 ns typ, 0.509 slow, 1.500 fast | at least 0.3 at slow (own row) | schematic | dtc: `.ci/run` (signoff run), commit 8d5886d |
-| DTC code on the wrong edge (codes alternating 0 and 1023) | none, 0.24 ps largest difference |  | schematic | dtc: `.ci/run` (signoff run), commit 8d5886d |
-| DTC power | 348 uW typ | plan 0.5 mW | schematic | dtc: `.ci/run` (signoff run), commit 8d5886d |
-| out_buf duty at 3.6 GHz into 100 fF | 49.38% typ, 52.98 slow, 49.90 fast, 47.12 at slow and -40 C | 45 to 55% (own rows) | schematic | outbuf: `.ci/run` (signoff run), commit 8d5886d |
+| Output range, lowest setting start | 1.83 GHz typ, 1.44 slow, 2.54 fast | at most 2.8 | schematic | vco: `.ci/run` (signoff run), commit 18f9410 |
+| Output range, highest setting end | 5.46 GHz typ, 4.02 slow, 7.59 fast | at least 3.6 | schematic | vco: `.ci/run` (signoff run), commit 18f9410 |
+| Smallest overlap of adjacent settings | 5.42% typ, 2.16% slow, 13.01% fast | at least 3% | schematic | vco: `.ci/run` (signoff run), commit 18f9410 |
+| Fine-range margin (own row) | -4.25% typ, -3.58% slow, -2.15% fast | at least 0 | schematic | vco: `.ci/run` (signoff run), commit 18f9410 |
+| Drift of a setting, -40 to 125 C | -5.33% typ, -2.76% slow, -7.10% fast | plan 3% | schematic | vco: `.ci/run` (signoff run), commit 18f9410 |
+| Kvco at the setting of 3.56 GHz | 0.86 GHz/V typ, 0.58 slow, 1.08 fast | plan 0.4 to 0.8 | schematic | vco: `.ci/run` (signoff run), commit 18f9410 |
+| Ring and vco_buf current | 2.04 and 1.01 mA typ | 4.0 and 1.0 mA | schematic | vco: `.ci/run` (signoff run), commit 18f9410 |
+| Divider count errors, 16 to 31 at 4.2 GHz | 0 typ, 0 fast, does not divide at slow | 0 | schematic | div: `.ci/run` (signoff run), commit 18f9410 |
+| Divider chain current | 3.14 mA typ, 4.00 fast | plan 3.5 mA | schematic | div: `.ci/run` (signoff run), commit 18f9410 |
+| div_clk high time | 2.87 ns typ, 2.80 fast | plan 2.5 to 4 | schematic | div: `.ci/run` (signoff run), commit 18f9410 |
+| DTC INL, untrimmed | 0.46 ps typ, 0.45 slow, 0.50 fast | at most 4 | schematic | dtc: `.ci/run` (signoff run), commit 18f9410 |
+| DTC INL, ten mismatch samples at typ | 0.73 to 1.86 ps | at most 4 | schematic | dtc: `.ci/run` (signoff run), commit 18f9410 |
+| DTC span | 989.5 ps typ, 1272.0 slow, 764.7 fast | at least 714 | schematic | dtc: `.ci/run` (signoff run), commit 18f9410 |
+| DTC step | 0.967 ps typ, 1.243 slow, 0.748 fast | at most 1.45 at slow (own row) | schematic | dtc: `.ci/run` (signoff run), commit 18f9410 |
+| DTC latest edge before div_clk falls | 1.073 ns typ, 0.509 slow, 1.500 fast | at least 0.3 at slow (own row) | schematic | dtc: `.ci/run` (signoff run), commit 18f9410 |
+| DTC code on the wrong edge (codes alternating 0 and 1023) | none, 0.24 ps largest difference |  | schematic | dtc: `.ci/run` (signoff run), commit 18f9410 |
+| DTC power | 348 uW typ | plan 0.5 mW | schematic | dtc: `.ci/run` (signoff run), commit 18f9410 |
+| out_buf duty at 3.6 GHz into 100 fF | 49.38% typ, 52.98 slow, 49.90 fast, 47.12 at slow and -40 C | 45 to 55% (own rows) | schematic | outbuf: `.ci/run` (signoff run), commit 18f9410 |
 | PFD and pump lock-point offset | 2.0 ps typ (hand run), 9.3 slow, 4.4 fast | plan 3 | schematic | pump: `signoff sim` at slow and fast; typ by a hand run of the bench's deck |
 | Pump up/down mismatch | 0.51% slow, 0.04% fast | plan 2% | schematic | pump: `signoff sim` at slow and fast |
 | PFD and pump gain near lock, per ampere of Icp | 2.36 typ (hand run), 2.55 slow, 2.23 fast |  | schematic | pump: `signoff sim` at slow and fast |
 | Sampler trim span and step | 49.5 ps and 1.60 ps typ, 67.9 and 2.19 slow, 40.1 and 1.29 fast | plan about +-24 ps in 1.5 ps steps | schematic | hand runs of the sampler's trim deck |
-| Loop bandwidth at N = 22.4, 25.6, 28.8 | 1.91 to 1.92 MHz typ, 1.89 to 1.91 slow, 1.87 to 1.90 fast | 1.4 to 2.6 MHz | model | model: `.ci/run` (signoff run), commit 8d5886d |
-| Phase margin, smallest over N | 61.9 deg typ, 61.7 slow, 60.9 fast | at least 50 | model | model: `.ci/run` (signoff run), commit 8d5886d |
-| Lock from preset codes, closure to the lock pin | 4.20 us typ, 4.22 slow, 4.22 fast | at most 8 | model | model: `.ci/run` (signoff run), commit 8d5886d |
-| DTC gain error after the LMS trim, from G 10% high | 0.009% typ, 0.31 slow, 0.13 fast | at most 3% | model | model: `.ci/run` (signoff run), commit 8d5886d |
-| Time to a 3% gain error | 71.7 us typ, 57.3 slow, 61.4 fast | at most 100 us | model | model: `.ci/run` (signoff run), commit 8d5886d |
-| Model CPU a reference cycle | 19.8 ms typ, 20.5 slow, 15.5 fast | plan 0.5 ms |  | model: `.ci/run` (signoff run), commit 8d5886d |
-| Integrated jitter, 10 kHz to 62.5 MHz, DTC on, x = M/2+1 | 9.46 ps slow | at most 10 (stretch 7) | model and noise budget, an estimate | jitter: `.ci/run` (signoff run), commit 8d5886d |
-| Integrated jitter in fallback | 10.35 ps slow | stretch, at most 30 | model and noise budget, an estimate | jitter: `.ci/run` (signoff run), commit 8d5886d |
-| Largest spur, x = 1, M/4+1, M/2+1 | -42.7, -43.4, -43.5 dBc slow | at most -35 | reference-rate replay with the DTC table of the corner | spurs: `.ci/run` (signoff run), commit 8d5886d |
-| Lock error, last 32 of 96 settling cycles | 6.35 ps typ, 13.99 slow, 7.01 fast | at most 25 | schematic, settling run (behavioural oscillator and divider) | loop: `.ci/run` (signoff run), commit 8d5886d |
-| Settled mean phase error and its drift over the settling run | -20.3 and +8.5 ps typ, -26.1 and +8.5 slow, -15.1 and +12.0 fast |  | schematic, settling run | loop: `.ci/run` (signoff run), commit 8d5886d |
-| Model against the settling run, largest difference | 11.2% of the step typ, 16.2 slow, 9.6 fast | at most 20% | model and schematic | loop: `.ci/run` (signoff run), commit 8d5886d |
-| Cycles with a wrong count or pump sign, ten cycles | 0 typ, 0 fast; all ten at slow, where the chain does not divide | 0 | schematic, whole synthesizer on transistors | loop: `.ci/run` (signoff run), commit 8d5886d |
-| Power of both supplies, without the logic | 11.68 mW typ | at most 20 | schematic, ten transistor cycles | loop: `.ci/run` (signoff run), commit 8d5886d |
-| Loop bench CPU | settling 1330 s typ, 1255 slow, 1313 fast; model comparison 528 s typ; ten cycles 969 s typ; 3415 s in all at typ |  |  | loop: `.ci/run` (signoff run), commit 8d5886d |
-| Logic bench failures (410 checks) | 0 | 0 | RTL in Icarus, reference-rate loop model | logic: `.ci/run` (signoff run), commit 8d5886d |
-| Unknown outputs after reset | 0 | 0 | RTL in Icarus | logic: `.ci/run` (signoff run), commit 8d5886d |
-| Logic size | 9402 cells, 1410 flip-flops, 144,829 um^2 |  | yosys mapped to sg13g2_stdcell typ, unbuffered | yosys by hand on the logic of commit 8d5886d |
+| Loop bandwidth at N = 22.4, 25.6, 28.8 | 1.91 to 1.92 MHz typ, 1.89 to 1.91 slow, 1.87 to 1.90 fast | 1.4 to 2.6 MHz | model | model: `.ci/run` (signoff run), commit 18f9410 |
+| Phase margin, smallest over N | 61.9 deg typ, 61.7 slow, 60.9 fast | at least 50 | model | model: `.ci/run` (signoff run), commit 18f9410 |
+| Lock from preset codes, closure to the lock pin | 4.20 us typ, 4.22 slow, 4.22 fast | at most 8 | model | model: `.ci/run` (signoff run), commit 18f9410 |
+| DTC gain error after the LMS trim, from G 10% high | 0.009% typ, 0.31 slow, 0.13 fast | at most 3% | model | model: `.ci/run` (signoff run), commit 18f9410 |
+| Time to a 3% gain error | 71.7 us typ, 57.3 slow, 61.4 fast | at most 100 us | model | model: `.ci/run` (signoff run), commit 18f9410 |
+| Model CPU a reference cycle | 15.4 ms typ, 16.5 slow, 14.5 fast | plan 0.5 ms |  | model: `.ci/run` (signoff run), commit 18f9410 |
+| Integrated jitter, 10 kHz to 62.5 MHz, DTC on, x = M/2+1 | 9.49 ps slow | at most 10 (stretch 7) | model and noise budget, an estimate | jitter: `.ci/run` (signoff run), commit 18f9410 |
+| Integrated jitter in fallback | 10.36 ps slow | stretch, at most 30 | model and noise budget, an estimate | jitter: `.ci/run` (signoff run), commit 18f9410 |
+| Largest spur, x = 1, M/4+1, M/2+1 | -42.7, -43.4, -43.5 dBc slow | at most -35 | reference-rate replay with the DTC table of the corner | spurs: `.ci/run` (signoff run), commit 18f9410 |
+| Lock error, last 32 of 96 settling cycles | 5.93 ps typ, 13.99 slow, 9.45 fast | at most 25 | schematic, settling run (behavioural oscillator and divider) | loop: `.ci/run` (signoff run), commit 18f9410 |
+| Settled mean phase error and its drift over the settling run | -20.1 and +9.6 ps typ, -26.1 and +8.5 slow, -15.1 and +11.5 fast |  | schematic, settling run | loop: `.ci/run` (signoff run), commit 18f9410 |
+| Model against the settling run, largest difference | 9.1% of the step typ, 16.2 slow, 9.5 fast | at most 20% | model and schematic | loop: `.ci/run` (signoff run), commit 18f9410 |
+| Cycles with a wrong count or pump sign, ten cycles | 0 typ, 0 fast; all ten at slow, where the chain does not divide | 0 | schematic, whole synthesizer on transistors | loop: `.ci/run` (signoff run), commit 18f9410 |
+| Power of both supplies, without the logic | 11.68 mW typ | at most 20 | schematic, ten transistor cycles | loop: `.ci/run` (signoff run), commit 18f9410 |
+| Loop bench CPU | settling 1213 s typ, 1101 slow, 1199 fast; model comparison 601 s typ; ten cycles 1303 s typ; 3542 s in all at typ |  |  | loop: `.ci/run` (signoff run), commit 18f9410 |
+| Logic bench failures (416 checks) | 0 | 0 | RTL in Icarus, reference-rate loop model on the vco bench's tuning curves of commit cdf6418 (schematic) | logic: `.ci/run` (signoff run), commit 18f9410 |
+| Unknown outputs after reset | 0 | 0 | RTL in Icarus | logic: `.ci/run` (signoff run), commit 18f9410 |
+| Logic size | 10,357 cells, 1472 flip-flops, 156,757 um^2 |  | yosys mapped to sg13g2_stdcell typ, unbuffered | yosys by hand on the logic of commit 8f4db35 |
 
 Every row of the specification that is not met yet, and every part not built yet, is listed in
 `signoff/pending` with its reason and best figure. CI prints that list.
@@ -156,7 +156,7 @@ project. The run must see the named row fail on that copy while it passes on the
 | `logic_lms_sign.patch` | the sign of the sign-LMS gain update inverted | logic_bench, logic bench |
 | `circuit_filter_plate.patch` | C1 of the loop filter drawn with one plate of four | phase_margin, model bench |
 
-The layout fault comes with the drawn DTC.
+The CI run of commit 18f9410 caught all three. The layout fault comes with the drawn DTC.
 
 ## Set-up and runs
 
@@ -172,13 +172,11 @@ of every configuration, pending list):
 
 The benches add up to about nine hours of CPU, most of it the loop bench's transistor runs, the
 DTC bench's ten mismatch samples, the model bench and the vco bench. Every sign-off job starts at
-once, and every ngspice bench but the loop bench runs at nice 10, so that the three loop runs, the
-longest single jobs, keep a core each. The run of CI made here on commit 8d5886d, before the nice setting
-and before the loop bench ran its model block runs beside the settling run, took 102 minutes on
-eight cores, with a loop run at typ sharing the machine for 45 of them. The run on commit cdf6418,
-with the nice setting, ended its spec runs in 67 minutes; in it the logic bench also ran at nice 10
-and its Icarus run went past the bench's own 20-minute time-out, so the logic bench is back at
-nice 0 (checked by `signoff sim` alone, not by a whole run of CI).
+once, and every ngspice bench but the loop and logic benches runs at nice 10, so that the three
+loop runs, the longest single jobs, keep a core each. After the spec runs, the planted faults
+rerun the benches of their rows, the model bench at three corners among them. The run of CI made
+here on commit 18f9410 took 97 minutes on eight cores: 77 minutes of spec runs and 20 minutes of
+faults. For 60 minutes of it, five more ngspice runs of other work shared the machine.
 
 and one sets up and runs the tests alone:
 
