@@ -516,22 +516,10 @@ def edge_noise(lines, name, folder, groups, stop, level):
     return f, {source: (psd, float(np.sqrt(variance))) for source, (psd, variance) in result.items()}
 
 
-def refbuf_lines(c, edge):
-    """ref_buf with the PFD's flip-flop, the sampler's inverter and the logic's clock pin as loads."""
-    return [
-        f".include {loop.ROOT}/circuits/ref_buf.spice",
-        loop.reference_source(c, [edge], loop.TREF).strip(),
-        "xref vdd 0 ref_in ref_pfd ref_bbs ref_clk ref_buf",
-        "xload_pfd q q_n ref_pfd vdd reset_b vdd 0 sg13g2_dfrbp_1",
-        "xload_bbs bbs_n ref_bbs vdd 0 sg13g2_inv_2",
-        "xload_clk clk_n ref_clk vdd 0 sg13g2_inv_1",
-        "vreset reset_b 0 0",
-    ]
-
-
 def refbuf_noise(c, folder):
     edge = 0.5e-9
-    lines = ["* reference buffer edge", spice.includes(c), f"vdd vdd 0 {c['vdd']}"] + refbuf_lines(c, edge)
+    lines = ["* reference buffer edge", spice.includes(c), f"vdd vdd 0 {c['vdd']}",
+             f".include {loop.ROOT}/circuits/ref_buf.spice"] + loop.ref_buf_lines(c, [edge], loop.TREF)
     groups = {"refbuf": (REFBUF_PATHS, [], edge - 0.2e-9, {})}
     return edge_noise(lines, "refbuf", folder, groups, edge + 0.5e-9, c["vdd"] / 2)
 

@@ -742,6 +742,19 @@ def transistor_run(c, setting, vctrl, offset, ref_delay, cycles, step=0.0, lock_
                   "start": start, "first_fall": float(falls[0]), "p_delays": p_delays}
 
 
+def ref_buf_lines(c, edges, stop):
+    """ref_buf behind the reference source, with the PFD's flip-flop, the sampler's inverter and
+    the logic's clock pin as its loads."""
+    return [
+        reference_source(c, edges, stop).rstrip("\n"),
+        "xref vdd 0 ref_in ref_pfd ref_bbs ref_clk ref_buf",
+        "xload_pfd q q_n ref_pfd vdd reset_b vdd 0 sg13g2_dfrbp_1",
+        "xload_bbs bbs_n ref_bbs vdd 0 sg13g2_inv_2",
+        "xload_clk clk_n ref_clk vdd 0 sg13g2_inv_1",
+        "vreset reset_b 0 0",
+    ]
+
+
 def measure_ref_delay(c, folder):
     """Delay from the reference source's edge to the PFD's input, with its loads."""
     vdd = c["vdd"]
@@ -750,12 +763,7 @@ def measure_ref_delay(c, folder):
 {spice.includes(c)}
 .include {ROOT}/circuits/ref_buf.spice
 vdd vdd 0 {vdd}
-{reference_source(c, edges, 2 * TREF)}
-xref vdd 0 ref_in ref_pfd ref_bbs ref_clk ref_buf
-xload_pfd q q_n ref_pfd vdd reset_b vdd 0 sg13g2_dfrbp_1
-xload_bbs bbs_n ref_bbs vdd 0 sg13g2_inv_2
-xload_clk clk_n ref_clk vdd 0 sg13g2_inv_1
-vreset reset_b 0 0
+{chr(10).join(ref_buf_lines(c, edges, 2 * TREF))}
 .control
 tran 1p {2 * TREF:.4e} 0 2p
 wrdata ref.txt v(ref_pfd)

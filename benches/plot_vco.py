@@ -1,6 +1,7 @@
 """Tuning curves of the ring oscillator from the vco bench's tuning.csv files."""
 
 import csv
+import math
 import sys
 from pathlib import Path
 
@@ -12,15 +13,29 @@ import matplotlib.pyplot as plt  # noqa: E402
 STYLES = ["-", "--", ":"]
 
 
+HEADER = ["setting", "vctrl", "f_ghz"]
+
+
 def read_tuning(path):
-    """{setting: [(vctrl, f_ghz), ...]} from one tuning.csv. A bad file raises."""
-    curves = {}
+    """{setting: [(vctrl, f_ghz), ...]} from one tuning.csv. A missing or bad file raises ValueError."""
+    path = Path(path)
+    if not path.is_file():
+        raise ValueError(f"{path} is missing")
     with open(path, newline="") as handle:
-        reader = csv.DictReader(handle)
-        if reader.fieldnames != ["setting", "vctrl", "f_ghz"]:
-            raise ValueError(f"{path}: header is {reader.fieldnames}, expected setting,vctrl,f_ghz")
-        for row in reader:
-            curves.setdefault(int(row["setting"]), []).append((float(row["vctrl"]), float(row["f_ghz"])))
+        rows = list(csv.reader(handle))
+    if not rows or [cell.strip() for cell in rows[0]] != HEADER:
+        raise ValueError(f"{path}: the first line is not {','.join(HEADER)}")
+    curves = {}
+    for number, row in enumerate(rows[1:], start=2):
+        if len(row) != len(HEADER):
+            raise ValueError(f"{path}:{number}: {len(row)} fields")
+        try:
+            setting, vctrl, ghz = int(row[0]), float(row[1]), float(row[2])
+        except ValueError as error:
+            raise ValueError(f"{path}:{number}: {error}") from error
+        if not math.isfinite(ghz) or ghz <= 0.0:
+            raise ValueError(f"{path}:{number}: frequency {row[2]}")
+        curves.setdefault(setting, []).append((vctrl, ghz))
     if not curves:
         raise ValueError(f"{path}: no rows")
     return curves

@@ -12,6 +12,7 @@ import os
 import shutil
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -21,9 +22,8 @@ sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT))
 
 from model import replay, spurs  # noqa: E402
-from model.loopgain import Filter  # noqa: E402
+from model.loopgain import TREF, Filter  # noqa: E402
 
-TREF = 8e-9
 NINT = 23
 FRAC = replay.M // 4 + 1
 WINDOW = 2**16
@@ -291,12 +291,15 @@ def launch(args):
         raise CheckError("--blocks and --model serve hand runs with the corner's SIGNOFF_HEADER set")
     OUTPUT.mkdir(parents=True, exist_ok=True)
     command = f"python3 model/replay_check.py --cycles {args.cycles} --nint {args.nint} --frac {args.frac}"
+    # the same blocks as the model bench, whose fits the check repeats
+    benches = tomllib.loads((ROOT / "signoff/gaitsynth.toml").read_text())["bench"]
+    cells = next(bench["cell"] for bench in benches if bench["name"] == "model")
     config = OUTPUT / "replay_check.toml"
     config.write_text(f"""include = "signoff/gaitsynth.toml"
 
 [[bench]]
 name = "replay_check"
-cell = ["ring_vco", "vco_buf", "bias", "div23", "div_out", "dtc", "pfd", "cpump", "loop_filter", "bb_sampler", "out_buf"]
+cell = {json.dumps(cells)}
 command = "{command}"
 minutes = 180
 """)

@@ -1,17 +1,17 @@
 """Tuning curves of the ring's coarse settings for the logic bench, from the vco bench's tuning tables."""
 
 import argparse
-import csv
-import math
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT / "benches"))
+import plot_vco  # noqa: E402
+
 OUTPUT = ROOT / "benches/logic/vco_curves.svh"
 CORNERS = ("typ", "slow", "fast")
 VLO, VMID, VHI = 0.35, 0.6, 0.85
 SETTINGS = 64
-HEADER = ["setting", "vctrl", "f_ghz"]
 
 
 class CurveError(Exception):
@@ -20,32 +20,22 @@ class CurveError(Exception):
 
 def read_tuning(path):
     """setting -> {vctrl: GHz} from one tuning.csv; anything missing or unreadable raises."""
-    path = Path(path)
-    if not path.is_file():
-        raise CurveError(f"{path} is missing")
+    try:
+        rows = plot_vco.read_tuning(path)
+    except ValueError as error:
+        raise CurveError(str(error)) from error
     table = {}
-    with open(path, newline="") as source:
-        rows = list(csv.reader(source))
-    if not rows or [cell.strip() for cell in rows[0]] != HEADER:
-        raise CurveError(f"{path}: the first line is not {','.join(HEADER)}")
-    for number, row in enumerate(rows[1:], start=2):
-        if len(row) != len(HEADER):
-            raise CurveError(f"{path}:{number}: {len(row)} fields")
-        try:
-            setting, vctrl, ghz = int(row[0]), float(row[1]), float(row[2])
-        except ValueError as error:
-            raise CurveError(f"{path}:{number}: {error}") from error
+    for setting, pairs in rows.items():
         if not 0 <= setting < SETTINGS:
-            raise CurveError(f"{path}:{number}: setting {setting} outside 0 to {SETTINGS - 1}")
-        level = next((v for v in (VLO, VMID, VHI) if abs(vctrl - v) < 1e-9), None)
-        if level is None:
-            raise CurveError(f"{path}:{number}: vctrl {vctrl:g} V is none of {VLO}, {VMID}, {VHI}")
-        if not math.isfinite(ghz) or ghz <= 0.0:
-            raise CurveError(f"{path}:{number}: frequency {row[2]}")
+            raise CurveError(f"{path}: setting {setting} outside 0 to {SETTINGS - 1}")
         points = table.setdefault(setting, {})
-        if level in points:
-            raise CurveError(f"{path}:{number}: setting {setting} at {level:g} V given twice")
-        points[level] = ghz
+        for vctrl, ghz in pairs:
+            level = next((v for v in (VLO, VMID, VHI) if abs(vctrl - v) < 1e-9), None)
+            if level is None:
+                raise CurveError(f"{path}: setting {setting} at vctrl {vctrl:g} V, none of {VLO}, {VMID}, {VHI}")
+            if level in points:
+                raise CurveError(f"{path}: setting {setting} at {level:g} V given twice")
+            points[level] = ghz
     if not table:
         raise CurveError(f"{path} holds no settings")
 
