@@ -1,4 +1,3 @@
-import os
 import re
 import sys
 from dataclasses import replace
@@ -612,19 +611,13 @@ def plot(path, f, sources, fvco):
     plt.close(figure)
 
 
-def cpu_seconds():
-    """CPU of this script and of every simulation that it waited for."""
-    times = os.times()
-    return times.user + times.system + times.children_user + times.children_system
-
-
 def main():
     c = spice.corner()
-    nint, x = spur_bench.ratio_setting()
+    nint, x = spice.ratio_setting()
     ratio = nint + x / replay.M
     fvco = ratio / TREF
     folder = Path(c["dir"])
-    started = cpu_seconds()
+    started = spice.cpu_seconds()
 
     # ring: setting, gain, sensitivity and noise
     setting, f0 = pick_setting(c, folder / "search", fvco)
@@ -705,7 +698,7 @@ def main():
     spice.figure("fallback_ps", noise.jitter_s(random_fallback + residue_fallback, fvco) * 1e12)
 
     plot(folder / "phase_noise.png", f, sources, fvco)
-    spice.figure("cpu_s", cpu_seconds() - started)
+    spice.figure("cpu_s", spice.cpu_seconds() - started)
 
 
 if __name__ == "__main__":

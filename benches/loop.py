@@ -6,8 +6,6 @@ second run is the whole synthesizer on transistors for ten reference cycles,
 started in lock from the settled state of the first.
 """
 
-import os
-import resource
 import sys
 from concurrent.futures import ProcessPoolExecutor, ThreadPoolExecutor
 from pathlib import Path
@@ -23,12 +21,7 @@ from waveform import MeasureError  # noqa: E402
 
 ROOT = spice.ROOT
 TREF = 8e-9
-NINT = int(os.environ.get("SIGNOFF_NINT", "28"))
-FRAC = int(os.environ.get("SIGNOFF_FRAC", "524289"))
 M = 2**20
-RATIO = NINT + FRAC / M
-FTARGET = RATIO / TREF
-
 PHASE_STEP = 100e-12
 SETTLE_CYCLES = 96
 # the model's pump curve reaches past the largest error of the step response
@@ -63,7 +56,15 @@ LOGIC_OUTPUTS = ["p3", "p2", "p1", "p0"] + [f"c{i}" for i in range(9, -1, -1)] +
     [f"r{i}" for i in range(13, -1, -1)]
 
 
+def row_ratio():
+    """Nint, x, the ratio and the output frequency of the row."""
+    nint, frac = spice.ratio_setting()
+    ratio = nint + frac / M
+    return nint, frac, ratio, ratio / TREF
+
+
 # waveform measurement
+
 
 def crossings(times, values, level, direction=+1):
     """Interpolated times where values cross level, rising (+1) or falling (-1).
@@ -340,6 +341,7 @@ def block_ports(text):
 
 def logic_lines(c, folder, outputs, image=COSIM):
     """d_cosim instance of the code path and the bridges around it."""
+    nint, frac, _, _ = row_ratio()
     Path(folder).mkdir(parents=True, exist_ok=True)
     if not Path(image).exists():
         raise spice.SimulationError(f"{image} is missing: run make")
@@ -351,7 +353,7 @@ def logic_lines(c, folder, outputs, image=COSIM):
 abridge_in [div_clk rst_n early] [d_div_clk d_rst_n d_early] to_logic
 .model to_logic adc_bridge in_low={vdd / 2} in_high={vdd / 2} rise_delay=1p fall_delay=1p
 alogic [d_div_clk d_rst_n d_early] [{" ".join(f"d_{name}" for name in LOGIC_OUTPUTS)}] logic
-.model logic d_cosim simulation="ivlng" sim_args=["{vvp.name}" "+nint={NINT}" "+frac={FRAC}" "+gain={c['gain']:.4f}"]
+.model logic d_cosim simulation="ivlng" sim_args=["{vvp.name}" "+nint={nint}" "+frac={frac}" "+gain={c['gain']:.4f}"]
 """
     groups = [([name for name in outputs if not name.startswith("p")], "from_logic", LOGIC_DELAY),
               ([name for name in outputs if name.startswith("p")], "from_logic_p", NEXT_P_DELAY)]
@@ -367,10 +369,11 @@ alogic [d_div_clk d_rst_n d_early] [{" ".join(f"d_{name}" for name in LOGIC_OUTP
 
 def pump_setting(kvco):
     """Pump code for the measured Kvco at the bench's ratio."""
+    _, _, ratio, _ = row_ratio()
     from model.pump_code import pump_code
 
     try:
-        return int(pump_code(kvco, RATIO))
+        return int(pump_code(kvco, ratio))
     except ValueError as error:
         raise MeasureError(f"no pump code for Kvco {kvco / 1e9:.3f} GHz/V: {error}")
 
@@ -409,6 +412,7 @@ def reference_source(c, edges, stop):
 
 def oscillator_fit_deck(c, setting, vctrl, stop):
     """The oscillator with its real loads: vco_buf, the divider and out_buf."""
+    _, _, _, ftarget = row_ratio()
     vdd = c["vdd"]
     bits = [f"b{i}" for i in range(3)] + [f"bank{i}" for i in range(3)]
     nets = {"vdd_osc": "vdd_osc", "vss": "0", "vctrl": "vctrl", "ibias": "ib_vco", "outp": "ring_p", "outn": "ring_n"}
@@ -432,7 +436,7 @@ def oscillator_fit_deck(c, setting, vctrl, stop):
         "cout clk_out 0 100f",
         "ikick ring_p ring_n pulse(0 200u 20p 20p 20p 100p)",
         spice.bias_nodeset(c, "xbias"),
-        ".option itl1=1000 noopiter", ".control", f"tran 1p {stop:.4e} 0 {1 / FTARGET / 50:.4e}",
+        ".option itl1=1000 noopiter", ".control", f"tran 1p {stop:.4e} 0 {1 / ftarget / 50:.4e}",
         "wrdata fit.txt v(cml_p)-v(cml_n)", ".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -453,11 +457,12 @@ def oscillator_frequency(c, setting, vctrl, name, folder, stop=FIT_TIME, skip=FI
 
 def measure_oscillator(c, folder):
     """Coarse setting for the target frequency and the fitted tuning curve there."""
+    _, _, _, ftarget = row_ratio()
     folder = Path(folder)
     setting, at_middle = coarse_search(
         lambda s: oscillator_frequency(c, s, BAND_VCTRL, f"setting{s}", folder, SEARCH_TIME, SEARCH_SKIP,
                                        SEARCH_CYCLES),
-        FTARGET, 8)
+        ftarget, 8)
 
     # one deck a point, since several bias cells in one deck defeat the operating point, and
     # a folder a deck, since every run writes fit.txt
@@ -465,7 +470,7 @@ def measure_oscillator(c, folder):
         measured = list(pool.map(
             lambda point: oscillator_frequency(c, setting, point[1], f"tuning{point[0]}", folder / f"tuning{point[0]}"),
             enumerate(FIT_VCTRL)))
-    fit = fit_tuning(FIT_VCTRL, measured, FTARGET)
+    fit = fit_tuning(FIT_VCTRL, measured, ftarget)
     if not VCTRL_LOW <= fit["preset"] <= VCTRL_HIGH:
         raise MeasureError(f"preset vctrl {fit['preset']:.3f} V outside {VCTRL_LOW} to {VCTRL_HIGH} V")
     fit.update(setting=setting, settings=at_middle, points=list(zip(FIT_VCTRL, measured)),
@@ -489,6 +494,7 @@ def residue_source():
 
 
 def settling_deck(c, fit, dtc_fit, psi0, stop, early_edges=()):
+    _, _, ratio, ftarget = row_ratio()
     vdd = c["vdd"]
     edges = list(early_edges) + [(k + 0.5) * TREF for k in range(1, int(stop / TREF))]
     outputs = [f"c{i}" for i in range(9, -1, -1)] + ["bypass"] + [f"r{i}" for i in range(13, -1, -1)]
@@ -507,8 +513,8 @@ vrst rst_n 0 pwl(0 0 1n 0 1.05n {vdd})
 {fixed_controls(c, None)}
 
 * oscillator and divider fitted at this corner
-xosc vdd 0 vctrl ramp r div_raw th osc_div fc={FTARGET:.8e} f0={fit['f0']:.8e} k1={fit['k1']:.6e}
-+ k2={fit['k2']:.6e} vfit={fit['vfit']:.4f} nratio={RATIO:.8f} tref={TREF:.4e} cpin={c['vctrl_pin']:.4e}
+xosc vdd 0 vctrl ramp r div_raw th osc_div fc={ftarget:.8e} f0={fit['f0']:.8e} k1={fit['k1']:.6e}
++ k2={fit['k2']:.6e} vfit={fit['vfit']:.4f} nratio={ratio:.8f} tref={TREF:.4e} cpin={c['vctrl_pin']:.4e}
 + thold={HOLD * TREF:.4e}
 xdrive1 div_mid div_raw vdd 0 sg13g2_inv_1
 xdrive2 div_clk div_mid vdd 0 sg13g2_inv_2
@@ -573,8 +579,9 @@ def start_edges(divided, ref_delay):
 
 
 def settling_run(c, fit, dtc_fit):
+    _, _, ratio, _ = row_ratio()
     folder = c["dir_settle"]
-    tvco = TREF / RATIO
+    tvco = TREF / ratio
     # psi sets where the first divided edge falls: late by PHASE_STEP
     psi0 = 1 + (dtc_fit["d0"] - PHASE_STEP) / tvco
     stop = (SETTLE_CYCLES + 1.5) * TREF
@@ -613,6 +620,7 @@ def settled_record(c, folder):
 
 
 def top_deck(c, setting, vctrl, ref_edges, stop, folder, saves):
+    _, _, ratio, _ = row_ratio()
     vdd = c["vdd"]
     outputs = ["p3", "p2", "p1", "p0"] + [f"c{i}" for i in range(9, -1, -1)] + ["bypass"]
     return f"""* whole synthesizer on transistors
@@ -648,7 +656,7 @@ ikick xtop.ring_p xtop.ring_n pulse(0 200u 20p 20p 20p 100p)
 .option itl1=1000
 
 .control
-tran 1p {stop:.6e} 0 {TREF / RATIO / 50:.4e}
+tran 1p {stop:.6e} 0 {TREF / ratio / 50:.4e}
 wrdata top.txt {' '.join(saves)}
 .endc
 .end
@@ -683,6 +691,7 @@ def transistor_run(c, setting, vctrl, offset, ref_delay, cycles, step=0.0, lock_
     falling edge, then every period from the first edge with a launched code.
     A step makes the divided edges late by that much from the first period on.
     """
+    _, _, ratio, ftarget = row_ratio()
     vdd = c["vdd"]
 
     # a short probe first, since div_clk mostly falls within the first period
@@ -705,7 +714,7 @@ def transistor_run(c, setting, vctrl, offset, ref_delay, cycles, step=0.0, lock_
     start = first[0]
     # the period after start counts the logic's reset modulus with a residue of zero, so the
     # divided edges after it come (RESET_MODULUS - N) oscillator periods early
-    shift = (RESET_MODULUS - RATIO) / FTARGET
+    shift = (RESET_MODULUS - ratio) / ftarget
     ref_edges += [start - offset - ref_delay - step + k * TREF + (shift if k else 0.0) for k in range(cycles + 2)]
     stop = start + (cycles + 0.75) * TREF
 
@@ -833,10 +842,11 @@ def model_blocks(c, oscillator, folder):
 
 def model_response(c, oscillator, blocks, step, cycles, folder):
     """Phase-error response of the behavioural model to a phase step."""
+    nint, frac, ratio, _ = row_ratio()
     from model import fit, loop_model
 
     params = {
-        "ratio": RATIO, "nint": NINT, "frac": FRAC,
+        "ratio": ratio, "nint": nint, "frac": frac,
         "oscillator": {key: oscillator[key] for key in ("f0", "k1", "k2", "vfit", "preset", "kvco", "setting")}
         | {"cpin": 0.0},
         **blocks,
@@ -867,8 +877,7 @@ def plot(settled, path):
 
 
 def cpu_seconds():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
+    return spice.cpu_seconds()
 
 
 def joined(executor, future):

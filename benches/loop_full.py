@@ -25,7 +25,8 @@ def main():
             raise spice.SimulationError(f"{source / name} is missing: run the loop bench at typ first")
     os.environ.update(SIGNOFF_HEADER=str(source / "header.spice"), SIGNOFF_NETLIST=str(source / "cells.spice"),
                       SIGNOFF_DIR=str(spice.ROOT / "build/loop_full"), SIGNOFF_CORNER="typ",
-                      SIGNOFF_VDD="1.2", SIGNOFF_VDD_OSC="1.5", SIGNOFF_TEMP="27")
+                      SIGNOFF_VDD="1.2", SIGNOFF_VDD_OSC="1.5", SIGNOFF_TEMP="27",
+                      SIGNOFF_NINT="28", SIGNOFF_FRAC="524289")
     c = spice.corner()
     oscillator, _ = loop.prepare(c)
     start_cpu = loop.cpu_seconds()

@@ -1,6 +1,5 @@
 """Loop model at one corner: block fits, loop response, lock from preset codes and the gain trim."""
 
-import resource
 import sys
 import time
 from pathlib import Path
@@ -27,9 +26,7 @@ CODE_FULL = 1023
 
 
 def cpu_seconds():
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+    return spice.cpu_seconds()
 
 
 # loop response

@@ -20,6 +20,10 @@ class SimulationError(RuntimeError):
     pass
 
 
+class RatioError(SimulationError, ValueError):
+    pass
+
+
 HEADER_VALUE = re.compile(rf"^\s*\.(temp|param\s+vdd|param\s+vdd_osc)\s*=?\s*({NUMBER})\s*$", re.I)
 
 
@@ -52,6 +56,35 @@ def corner():
         "dir": Path(env.get("SIGNOFF_DIR", ".")),
         "seed": env.get("SIGNOFF_SEED") or "1",
     }
+
+
+def whole_number(name):
+    """A row's value that must be a whole number; signoff sim passes 23 as 23.0."""
+    text = os.environ.get(name, "").strip()
+    if not text:
+        raise RatioError(f"{name} is not set: the row must give it")
+    try:
+        value = float(text)
+    except ValueError:
+        raise RatioError(f"{name} is {text!r}, not a number") from None
+    if not value.is_integer():
+        raise RatioError(f"{name} is {text!r}, not a whole number")
+    return int(value)
+
+
+def ratio_setting():
+    """Nint and x of the row, passed as SIGNOFF_NINT and SIGNOFF_FRAC."""
+    nint = whole_number("SIGNOFF_NINT")
+    x = whole_number("SIGNOFF_FRAC")
+    if not 22 <= nint <= 28 or not 0 <= x < 2**20:
+        raise RatioError(f"Nint {nint} or x {x} outside the synthesizer's range")
+    return nint, x
+
+
+def cpu_seconds():
+    """CPU of this process and of every child that it waited for."""
+    times = os.times()
+    return times.user + times.system + times.children_user + times.children_system
 
 
 def includes(c):

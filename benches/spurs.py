@@ -1,4 +1,3 @@
-import os
 import random
 import sys
 from pathlib import Path
@@ -15,24 +14,6 @@ RECORD = 2**21
 TRIM_CYCLES = 2**14
 SETTLE_CYCLES = 2**13
 TABLE_SEED = 7
-
-
-def ratio_setting():
-    """Nint and x of the row, which signoff passes as SIGNOFF_NINT and SIGNOFF_FRAC."""
-    values = []
-    for name in ("SIGNOFF_NINT", "SIGNOFF_FRAC"):
-        text = os.environ.get(name, "")
-        try:
-            value = float(text)
-        except ValueError:
-            raise MeasureError(f"{name} is {text!r}, not a number")
-        if value != int(value):
-            raise MeasureError(f"{name} is {text!r}, not an integer")
-        values.append(int(value))
-    nint, x = values
-    if not 22 <= nint <= 28 or not 0 <= x < replay.M:
-        raise MeasureError(f"Nint {nint} or x {x} outside the synthesizer's range")
-    return nint, x
 
 
 def measure_dtc(c, folder):
@@ -57,16 +38,10 @@ def measure_loop(c, folder, nint, x):
     return setting, kvco, code, loop_gain
 
 
-def cpu_seconds():
-    """CPU of this script and of every simulation that it waited for."""
-    times = os.times()
-    return times.user + times.system + times.children_user + times.children_system
-
-
 def main():
     c = spice.corner()
-    nint, x = ratio_setting()
-    started = cpu_seconds()
+    nint, x = spice.ratio_setting()
+    started = spice.cpu_seconds()
 
     measured = measure_dtc(c, Path(c["dir"]) / "dtc")
     linear = replay.Dtc.linear(measured.lsb, measured.delay[0])
@@ -88,7 +63,7 @@ def main():
     spice.figure("worst_dbc", worst.dbc)
     spice.figure("worst_khz", worst.hz / 1e3)
     spice.figure("worst_wandering", int(worst.kind == "wandering"))
-    spice.figure("cpu_s", cpu_seconds() - started)
+    spice.figure("cpu_s", spice.cpu_seconds() - started)
 
 
 if __name__ == "__main__":

@@ -2,7 +2,6 @@
 
 import importlib
 import math
-import os
 import sys
 from pathlib import Path
 
@@ -37,8 +36,7 @@ class FitError(MeasureError):
 
 
 def ratio():
-    nint = int(os.environ.get("SIGNOFF_NINT", "23"))
-    frac = int(os.environ.get("SIGNOFF_FRAC", "524289"))
+    nint, frac = spice.ratio_setting()
     return nint, frac, nint + frac / M
 
 
@@ -252,14 +250,15 @@ def measure_oscillator(c, folder):
                                                         loop.FIT_SKIP)
         return full[setting, vctrl]
 
+    _, _, _, ftarget = loop.row_ratio()
     try:
         setting, _ = search_setting(
             lambda s: loop.oscillator_frequency(local, s, loop.BAND_VCTRL, f"setting{s}", folder,
                                            loop.SEARCH_TIME, loop.SEARCH_SKIP, loop.SEARCH_CYCLES),
             lambda s: long_run(s, loop.BAND_VCTRL, f"setting{s}_full"),
-            loop.FTARGET, count)
+            ftarget, count)
         points = [long_run(setting, v, f"tuning{k}") for k, v in enumerate(loop.FIT_VCTRL)]
-        fit = loop.fit_tuning(loop.FIT_VCTRL, points, loop.FTARGET)
+        fit = loop.fit_tuning(loop.FIT_VCTRL, points, ftarget)
     except (MeasureError, spice.SimulationError, KeyError) as error:
         raise FitError(f"oscillator: {error}") from error
     preset = fit["preset"]

@@ -251,10 +251,12 @@ def test_agreement_rejects_short_garbled_or_zero_step(transistor, model, step):
         loop.agreement(transistor, model, step)
 
 
-def test_pump_setting_follows_the_code_rule_at_the_bench_ratio():
+def test_pump_setting_follows_the_code_rule_at_the_bench_ratio(monkeypatch):
     from model.pump_code import pump_code
+    monkeypatch.setenv("SIGNOFF_NINT", "28")
+    monkeypatch.setenv("SIGNOFF_FRAC", "524289")
     for kvco in (0.8e9, 1.42e9, 2.26e9):
-        assert loop.pump_setting(kvco) == pump_code(kvco, loop.RATIO)
+        assert loop.pump_setting(kvco) == pump_code(kvco, 28 + 524289 / 2**20)
     assert loop.pump_setting(0.8e9) > loop.pump_setting(2.26e9)
     with pytest.raises(loop.MeasureError):
         loop.pump_setting(0.0)
@@ -290,7 +292,9 @@ def test_model_charge_curve_reaches_past_the_step_on_both_sides():
     assert {-8e-12, 0.0, 8e-12} <= set(errors)
 
 
-def test_oscillator_deck_skips_plain_newton():
+def test_oscillator_deck_skips_plain_newton(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_NINT", "28")
+    monkeypatch.setenv("SIGNOFF_FRAC", "524289")
     deck = loop.oscillator_fit_deck({"header": "h.spice", "netlist": "n.spice", "vdd": 1.2, "vdd_osc": 1.5,
                                      "temp": 27, "ports": loop.FULL_PORTS}, 41, 0.6, 12e-9)
     assert ".option itl1=1000 noopiter" in deck.splitlines()

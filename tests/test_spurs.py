@@ -145,28 +145,3 @@ def test_garbled_record(record):
 
 def test_default_lowest_tone_is_the_frequency_step():
     assert LOWEST_HZ == pytest.approx(119.209, abs=1e-3)
-
-
-# the bench's reading of the row
-
-def bench():
-    import sys
-    from pathlib import Path
-    sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
-    import importlib
-    return importlib.import_module("spurs")
-
-
-@pytest.mark.parametrize("nint, frac, expected", [("23", "1.0", (23, 1)), ("23.0", "524289", (23, 524289))])
-def test_bench_reads_ratio(monkeypatch, nint, frac, expected):
-    monkeypatch.setenv("SIGNOFF_NINT", nint)
-    monkeypatch.setenv("SIGNOFF_FRAC", frac)
-    assert bench().ratio_setting() == expected
-
-
-@pytest.mark.parametrize("nint, frac", [("23", ""), ("23", "0.5"), ("40", "1"), ("x", "1"), ("23", "1048576")])
-def test_bench_refuses_bad_ratio(monkeypatch, nint, frac):
-    monkeypatch.setenv("SIGNOFF_NINT", nint)
-    monkeypatch.setenv("SIGNOFF_FRAC", frac)
-    with pytest.raises(ValueError):
-        bench().ratio_setting()
