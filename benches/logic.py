@@ -2,6 +2,7 @@
 
 import argparse
 import importlib.util
+import os
 import re
 import shutil
 import subprocess
@@ -17,6 +18,9 @@ RTL = [
 ]
 BENCHES = {"logic_bench": "benches/logic/logic_bench.sv", "reset_bench": "benches/logic/reset_bench.sv"}
 INCLUDE = ROOT / "benches/logic"
+
+# figures of the retune, relock and temperature cases, which a full run must print
+RECOVERY_FIGURES = ("retune_us_max", "relock_us_max", "recovery_searches", "temperature_losses", "rail_lock_us")
 
 
 class BenchError(Exception):
@@ -77,6 +81,25 @@ def parse_bench(text):
     return failed, figures["checks"]
 
 
+def bench_figures(text, required=()):
+    """Figures of the logic bench other than its counts; a required one that is missing raises."""
+    figures = {}
+    for line in text.splitlines():
+        match = FIGURE_LINE.match(line.strip())
+        if match and match.group(1) not in ("checks", "failures"):
+            figures[match.group(1)] = int(match.group(2))
+    missing = [name for name in required if name not in figures]
+    if missing:
+        raise BenchError(f"the logic bench printed no {', '.join(missing)}")
+    return figures
+
+
+def cpu_seconds():
+    """CPU of this process and of every child that it waited for."""
+    times = os.times()
+    return times.user + times.system + times.children_user + times.children_system
+
+
 def parse_reset(text):
     """Outputs left unknown after reset, by name; anything unexpected raises."""
     names = []
@@ -135,6 +158,7 @@ def main():
             return 0
         bench_text = simulate(bench, [f"+cases={options.cases}", *pump_rule()])
         failed, checks = parse_bench(bench_text)
+        figures = bench_figures(bench_text, RECOVERY_FIGURES if options.cases == "all" else ())
         unknown, names = parse_reset(simulate(reset))
     except BenchError as error:
         print(f"error: {error}", file=sys.stderr)
@@ -148,9 +172,12 @@ def main():
             print(line)
     for name in names:
         print(f"unknown after reset: {name}")
+    for name, value in figures.items():
+        print(f"{name} = {value}")
     print(f"checks = {checks}")
     print(f"failures = {len(failed)}")
     print(f"unknown_outputs = {unknown}")
+    print(f"cpu_s = {cpu_seconds():.0f}")
     return 0
 
 

@@ -27,7 +27,10 @@ module band_search #(
   output logic [5:0]             setting,
   output logic [6:0]             icp,
   output logic                   busy,
-  output logic                   done
+  output logic                   done,
+  output logic [25:0]            reach_low,
+  output logic [25:0]            reach_high,
+  output logic                   missed
 );
 
   // Icp Kvco / N = DESIGN with Kvco / N = slope REFERENCE / (SLOPE_WINDOW SPAN), so the pump
@@ -37,6 +40,7 @@ module band_search #(
   // with u = (SLOPE_WINDOW - middle) / rise, the rise of the half that holds the lock point.
   localparam longint PUMP_NUMERATOR = longint'(2.0 * DESIGN * SLOPE_WINDOW * SPAN / (GAIN * UNIT * REFERENCE) + 0.5);
   localparam int     NUMERATOR_WIDTH = 20;
+  localparam int     WINDOW_SHIFT    = $clog2(SLOPE_WINDOW);
 
   // a slope window is counted in two halves, so that div_count wraps in neither; COUNT_RATIO is
   // the largest div_clk over ref_clk the search can see (4.2 GHz at N = 22.4)
@@ -45,7 +49,7 @@ module band_search #(
   localparam int BEND_WIDTH    = SLOPE_WIDTH + 3;
   localparam int DIVISOR_WIDTH = SLOPE_WIDTH + 3;
 
-  if (SLOPE_WINDOW % 2 != 0 || SEARCH_WINDOW >= SUB_WINDOW
+  if (SLOPE_WINDOW != 2 ** WINDOW_SHIFT || SEARCH_WINDOW >= SUB_WINDOW
       || SUB_WINDOW * COUNT_RATIO >= 2.0 ** COUNT_WIDTH
       || 2.0 ** (2 * SLOPE_WIDTH + 1) >= 2.0 ** (NUMERATOR_WIDTH + DIVISOR_WIDTH)
       || PUMP_NUMERATOR + 3 * SLOPE_WINDOW * COUNT_RATIO >= 2.0 ** NUMERATOR_WIDTH
@@ -193,6 +197,9 @@ module band_search #(
       measured_frequency <= '0;
       setting          <= '0;
       icp              <= ICP_RESET;
+      reach_low        <= '0;
+      reach_high       <= '1;
+      missed           <= 1'b0;
       divide_start     <= 1'b0;
       busy             <= 1'b0;
       done             <= 1'b0;
@@ -206,6 +213,7 @@ module band_search #(
             busy    <= 1'b1;
             stepped <= 1'b0;
             bending <= 1'b0;
+            missed  <= 1'b0;
             timer   <= 16'(SETTLE_CYCLES);
             phase   <= SETTLE;
             if (setting_override_enable) begin
@@ -217,9 +225,12 @@ module band_search #(
               measured_frequency <= midpoint;
               level            <= VMID;
             end
+            // both presets leave no counts, so every ratio counts as reached
             if (setting_override_enable && icp_override_enable) begin
-              icp   <= icp_override;
-              phase <= FINISH;
+              icp        <= icp_override;
+              reach_low  <= '0;
+              reach_high <= '1;
+              phase      <= FINISH;
             end
           end
         end
@@ -295,6 +306,11 @@ module band_search #(
         // both frequencies between the Vlo and Vhi counts, else one setting more
         CHECK: begin
           timer <= 16'(SETTLE_CYCLES);
+          if (level != VLO) begin
+            reach_low  <= 26'(low_scaled >> WINDOW_SHIFT);
+            reach_high <= 26'(high_scaled >> WINDOW_SHIFT);
+            missed     <= high_count < SLOPE_WIDTH'(SLOPE_WINDOW) || low_count > SLOPE_WIDTH'(SLOPE_WINDOW);
+          end
           if (level == VLO) begin
             level <= VHI;
             phase <= SETTLE;

@@ -54,6 +54,11 @@ module gaitsynth_logic (
   logic [1:0]  trim_mode;
   logic        fallback_request;
   logic        lock_lost;
+  logic        retune;
+  logic        search_failed;
+  logic [25:0] reach_low;
+  logic [25:0] reach_high;
+  logic        search_missed;
   logic [1:0]  search_vforce;
   logic [5:0]  setting;
 
@@ -105,6 +110,8 @@ module gaitsynth_logic (
     .gain_preset,
     .lock,
     .lock_lost,
+    .retune,
+    .search_failed,
     .calibration_failed  (failed_sync[1]),
     .fallback,
     .state,
@@ -132,6 +139,9 @@ module gaitsynth_logic (
     .detector_locked,
     .detector_lost,
     .calibration_failed (failed_sync[1]),
+    .reach_low,
+    .reach_high,
+    .search_missed,
     .state,
     .search_start,
     .searching,
@@ -141,7 +151,9 @@ module gaitsynth_logic (
     .fallback_request,
     .bias_en,
     .lock,
-    .lock_lost
+    .lock_lost,
+    .retune,
+    .search_failed
   );
 
   band_search #(
@@ -166,7 +178,10 @@ module gaitsynth_logic (
     .setting,
     .icp,
     .busy                    (search_busy),
-    .done                    (search_done)
+    .done                    (search_done),
+    .reach_low,
+    .reach_high,
+    .missed                  (search_missed)
   );
 
   lock_detect #(

@@ -32,6 +32,8 @@ module regs #(
 
   input  logic        lock,
   input  logic        lock_lost,
+  input  logic        retune,
+  input  logic        search_failed,
   input  logic        calibration_failed,
   input  logic        fallback,
   input  logic [3:0]  state,
@@ -52,6 +54,8 @@ module regs #(
   logic [3:0] word;
   logic       write;
   logic       lock_lost_seen;
+  logic       retune_seen;
+  logic       search_failed_seen;
   logic       refused;
   logic [6:0] control;
 
@@ -72,9 +76,13 @@ module regs #(
       icp_override_enable     <= 1'b0;
       gain_preset             <= GAIN_RESET;
       lock_lost_seen          <= 1'b0;
+      retune_seen             <= 1'b0;
+      search_failed_seen      <= 1'b0;
       refused                 <= 1'b0;
     end else begin
-      if (lock_lost) lock_lost_seen <= 1'b1;
+      if (lock_lost)     lock_lost_seen     <= 1'b1;
+      if (retune)        retune_seen        <= 1'b1;
+      if (search_failed) search_failed_seen <= 1'b1;
 
       if (write) begin
         case (word)
@@ -95,8 +103,10 @@ module regs #(
 
           // write one to clear
           STATUS: begin
-            if (pwdata[1] && !lock_lost) lock_lost_seen <= 1'b0;
-            if (pwdata[4])               refused        <= 1'b0;
+            if (pwdata[1] && !lock_lost)     lock_lost_seen     <= 1'b0;
+            if (pwdata[4])                   refused            <= 1'b0;
+            if (pwdata[5] && !retune)        retune_seen        <= 1'b0;
+            if (pwdata[6] && !search_failed) search_failed_seen <= 1'b0;
           end
 
           GAIN, PRESET: gain_preset <= pwdata[27:0];
@@ -113,8 +123,8 @@ module regs #(
       FREQUENCY: prdata[24:0] = frequency;
       OVERRIDE:  prdata[15:0] = {icp_override_enable, icp_override, 1'b0, setting_override_enable,
                                  setting_override};
-      STATUS:    prdata       = {1'b0, icp, 2'b00, setting, 4'h0, state, 3'b000, refused, fallback,
-                                 calibration_failed, lock_lost_seen, lock};
+      STATUS:    prdata       = {1'b0, icp, 2'b00, setting, 4'h0, state, 1'b0, search_failed_seen, retune_seen,
+                                 refused, fallback, calibration_failed, lock_lost_seen, lock};
       GAIN:      prdata[27:0] = gain;
       TRIM:      prdata[4:0]  = samp_trim;
       PRESET:    prdata[27:0] = gain_preset;

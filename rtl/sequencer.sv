@@ -1,6 +1,7 @@
 module sequencer #(
   parameter int          BIAS_CYCLES       = 256,
   parameter int          FOREGROUND_CYCLES = 6144,
+  parameter int          RELOCK_CYCLES     = 2048,
   parameter logic [19:0] X_CAL             = 20'h80001,
   parameter logic [24:0] FREQUENCY_RESET   = {5'd28, 20'h80001}
 ) (
@@ -20,6 +21,9 @@ module sequencer #(
   input  logic        detector_locked,
   input  logic        detector_lost,
   input  logic        calibration_failed,
+  input  logic [25:0] reach_low,
+  input  logic [25:0] reach_high,
+  input  logic        search_missed,
 
   output logic [3:0]  state,
   output logic        search_start,
@@ -30,7 +34,9 @@ module sequencer #(
   output logic        fallback_request,
   output logic        bias_en,
   output logic        lock,
-  output logic        lock_lost
+  output logic        lock_lost,
+  output logic        retune,
+  output logic        search_failed
 );
 
   localparam logic [3:0] IDLE       = 4'd0;
@@ -54,13 +60,26 @@ module sequencer #(
   logic        trim_allowed;
   logic        give_up;
   logic        fallback_locked;
+  logic        recovering;
+  logic        relocked_alone;
+  logic        recovered;
+  logic [24:0] searched;
+  logic        moved;
+  logic        rerun;
 
   assign trim_allowed = dtc_enable && lms_enable;
   assign give_up      = calibration_failed || force_fallback;
   assign searching    = state == SEARCH;
 
+  // a ratio written outside the counts of the kept setting, and a wait for lock that runs
+  // out, start the search again
+  assign moved = frequency != searched && ({1'b0, frequency} < reach_low || {1'b0, frequency} > reach_high);
+  assign rerun = moved || (timer == 0 && (state == RELOCK || state == LOAD || (state == FALLBACK && !fallback_locked)))
+                 || (detector_lost && relocked_alone && (state == RUN || state == FALLBACK));
+
   // the detector restarts once the ratio of the new mode is in use
-  assign restart = !armed && frequency_loaded && (state == CLOSE || state == LOAD || state == FALLBACK);
+  assign restart = !armed && frequency_loaded
+                   && (state == CLOSE || state == LOAD || state == RELOCK || state == FALLBACK);
 
   always_ff @(posedge ref_clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -76,9 +95,17 @@ module sequencer #(
       lock             <= 1'b0;
       lock_lost        <= 1'b0;
       fallback_locked  <= 1'b0;
+      recovering       <= 1'b0;
+      relocked_alone   <= 1'b0;
+      recovered        <= 1'b1;
+      searched         <= FREQUENCY_RESET;
+      retune           <= 1'b0;
+      search_failed    <= 1'b0;
     end else begin
-      search_start <= 1'b0;
-      lock_lost    <= 1'b0;
+      search_start  <= 1'b0;
+      lock_lost     <= 1'b0;
+      retune        <= 1'b0;
+      search_failed <= 1'b0;
       if (restart) armed <= 1'b1;
 
       if (!enable) begin
@@ -87,7 +114,21 @@ module sequencer #(
         fallback_request <= 1'b0;
         bias_en          <= 1'b0;
         lock             <= 1'b0;
+        recovering       <= 1'b0;
+        relocked_alone   <= 1'b0;
         target           <= frequency;
+      end else if (rerun && !give_up && (state == LOAD || state == RUN || state == RELOCK)
+                   || rerun && state == FALLBACK) begin
+        // trim held through the search, the programmed ratio closed without a foreground trim
+        lock           <= 1'b0;
+        lock_lost      <= detector_lost && lock;
+        relocked_alone <= 1'b0;
+        retune         <= moved;
+        trim_mode      <= TRIM_HOLD;
+        searched       <= frequency;
+        search_start   <= 1'b1;
+        recovering     <= 1'b1;
+        state          <= SEARCH;
       end else begin
         case (state)
           IDLE: begin
@@ -102,17 +143,28 @@ module sequencer #(
             if (timer != 0) timer <= timer - 1'b1;
             else begin
               search_start <= 1'b1;
+              searched     <= frequency;
               state        <= SEARCH;
             end
           end
 
           SEARCH: begin
             target <= search_frequency;
-            if (search_done) begin
+            if (search_done) search_failed <= search_missed;
+            if (search_done && recovering) begin
+              recovering      <= 1'b0;
+              recovered       <= 1'b1;
+              target          <= frequency;
+              armed           <= 1'b0;
+              timer           <= 16'(RELOCK_CYCLES);
+              fallback_locked <= 1'b0;
+              state           <= fallback_request ? FALLBACK : RELOCK;
+            end else if (search_done) begin
               foreground <= trim_allowed && !gain_preset_valid && !force_fallback;
               target     <= (trim_allowed && !gain_preset_valid && !force_fallback)
                             ? {frequency[24:20], X_CAL} : frequency;
               armed      <= 1'b0;
+              timer      <= 16'(RELOCK_CYCLES);
               state      <= force_fallback ? FALLBACK : CLOSE;
               if (force_fallback) trim_mode <= TRIM_HOLD;
               fallback_request <= force_fallback;
@@ -129,6 +181,8 @@ module sequencer #(
               armed            <= 1'b0;
               fallback_request <= 1'b1;
               fallback_locked  <= 1'b0;
+              recovered        <= 1'b1;
+              timer            <= 16'(RELOCK_CYCLES);
               state            <= FALLBACK;
             end else if (armed && !restart && detector_locked) begin
               if (foreground) begin
@@ -151,6 +205,8 @@ module sequencer #(
               armed            <= 1'b0;
               fallback_request <= 1'b1;
               fallback_locked  <= 1'b0;
+              recovered        <= 1'b1;
+              timer            <= 16'(RELOCK_CYCLES);
               state            <= FALLBACK;
             end else if (timer != 0) begin
               timer <= timer - 1'b1;
@@ -158,6 +214,7 @@ module sequencer #(
               trim_mode <= TRIM_BACKGROUND;
               target    <= frequency;
               armed     <= 1'b0;
+              timer     <= 16'(RELOCK_CYCLES);
               state     <= LOAD;
             end
           end
@@ -170,13 +227,18 @@ module sequencer #(
               armed            <= 1'b0;
               fallback_request <= 1'b1;
               fallback_locked  <= 1'b0;
+              recovered        <= 1'b1;
+              timer            <= 16'(RELOCK_CYCLES);
               state            <= FALLBACK;
             end else if (armed && !restart && detector_locked) begin
               lock  <= 1'b1;
               state <= RUN;
+            end else begin
+              timer <= timer - 1'b1;
             end
           end
 
+          // the trim holds from a loss until lock is back
           RUN, RELOCK: begin
             target <= frequency;
             if (give_up) begin
@@ -189,10 +251,17 @@ module sequencer #(
             end else if (state == RUN && detector_lost) begin
               lock      <= 1'b0;
               lock_lost <= 1'b1;
+              recovered <= 1'b0;
+              trim_mode <= TRIM_HOLD;
+              timer     <= 16'(RELOCK_CYCLES);
               state     <= RELOCK;
-            end else if (state == RELOCK && detector_locked) begin
-              lock  <= 1'b1;
-              state <= RUN;
+            end else if (state == RELOCK && armed && !restart && detector_locked) begin
+              relocked_alone <= !recovered;
+              lock           <= 1'b1;
+              trim_mode      <= trim_allowed ? TRIM_BACKGROUND : TRIM_HOLD;
+              state          <= RUN;
+            end else if (state == RELOCK) begin
+              timer <= timer - 1'b1;
             end
           end
 
@@ -202,9 +271,14 @@ module sequencer #(
               fallback_locked <= 1'b0;
               lock            <= 1'b0;
               lock_lost       <= 1'b1;
+              recovered       <= 1'b0;
+              timer           <= 16'(RELOCK_CYCLES);
             end else if (!fallback_locked && armed && !restart && detector_locked) begin
+              relocked_alone  <= !recovered;
               fallback_locked <= 1'b1;
               lock            <= 1'b1;
+            end else if (!fallback_locked) begin
+              timer <= timer - 1'b1;
             end
           end
 

@@ -2,6 +2,7 @@
 
 import argparse
 import sys
+import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -9,7 +10,12 @@ sys.path.insert(0, str(ROOT / "benches"))
 import plot_vco  # noqa: E402
 
 OUTPUT = ROOT / "benches/logic/vco_curves.svh"
+LIMITS = ROOT / "signoff/gaitsynth.limits.toml"
 CORNERS = ("typ", "slow", "fast")
+COLD, HOT = -40.0, 125.0
+
+# the corner's own table, and the vco bench's tables at either end of the temperature range
+TABLES = ("tuning_cold.csv", "tuning.csv", "tuning_hot.csv")
 VLO, VMID, VHI = 0.35, 0.6, 0.85
 SETTINGS = 64
 
@@ -79,16 +85,33 @@ def kvco(curve, vctrl):
     return slope + 2.0 * bend * d
 
 
+def corner_temperatures(path=LIMITS):
+    """corner -> its own temperature in C, from the corners of the limits."""
+    try:
+        with open(path, "rb") as handle:
+            rows = tomllib.load(handle).get("corner", [])
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise CurveError(f"{path}: {error}") from error
+    temps = {row.get("name"): row.get("temp") for row in rows}
+    for corner in CORNERS:
+        temp = temps.get(corner)
+        if not isinstance(temp, (int, float)) or not COLD <= temp <= HOT:
+            raise CurveError(f"{path}: corner {corner} has no temperature within {COLD:g} to {HOT:g} C")
+    return {corner: float(temps[corner]) for corner in CORNERS}
+
+
 def read_runs(folder):
-    """corner -> setting -> curve, from folder/CORNER/tuning.csv."""
+    """corner -> (cold, own, hot) -> setting -> curve, from folder/CORNER/ and the three tables."""
     curves = {}
     for corner in CORNERS:
-        path = Path(folder) / corner / "tuning.csv"
-        table = read_tuning(path)
-        try:
-            curves[corner] = {s: fit(points) for s, points in table.items()}
-        except CurveError as error:
-            raise CurveError(f"{path}: {error}") from error
+        curves[corner] = []
+        for name in TABLES:
+            path = Path(folder) / corner / name
+            table = read_tuning(path)
+            try:
+                curves[corner].append({s: fit(points) for s, points in table.items()})
+            except CurveError as error:
+                raise CurveError(f"{path}: {error}") from error
     return curves
 
 
@@ -96,69 +119,116 @@ FUNCTIONS = """\
 localparam int TYPICAL = 0;
 localparam int SLOW    = 1;
 localparam int FAST    = 2;
+localparam int COLD_TABLE = 0;
+localparam int OWN_TABLE  = 1;
+localparam int HOT_TABLE  = 2;
 localparam real CURVE_LOW  = {low};
 localparam real CURVE_MID  = {mid};
 localparam real CURVE_HIGH = {high};
+localparam real CURVE_COLD = {cold};
+localparam real CURVE_HOT  = {hot};
 
-real curve_middle [3][{settings}];
-real curve_slope [3][{settings}];
-real curve_bend [3][{settings}];
-bit  curve_measured [3][{settings}];
+real curve_temp [3];
+real curve_middle [3][3][{settings}];
+real curve_slope [3][3][{settings}];
+real curve_bend [3][3][{settings}];
+bit  curve_measured [3][3][{settings}];
 
 // beyond the measured ends of vctrl the curve goes on as a line of the end's slope, since the
 // quadratic bends back outside its three points
-function automatic real curve_kvco(input int corner, input int s, input real v);
+function automatic real curve_table_kvco(input int corner, input int kind, input int s, input real v);
   real d;
   d = (v < CURVE_LOW ? CURVE_LOW : v > CURVE_HIGH ? CURVE_HIGH : v) - CURVE_MID;
-  return curve_slope[corner][s] + 2.0 * curve_bend[corner][s] * d;
+  return curve_slope[corner][kind][s] + 2.0 * curve_bend[corner][kind][s] * d;
 endfunction
 
-function automatic real curve_ghz(input int corner, input int s, input real v);
+function automatic real curve_table_ghz(input int corner, input int kind, input int s, input real v);
   real d;
   d = (v < CURVE_LOW ? CURVE_LOW : v > CURVE_HIGH ? CURVE_HIGH : v) - CURVE_MID;
-  return curve_middle[corner][s] + curve_slope[corner][s] * d + curve_bend[corner][s] * d * d
-         + curve_kvco(corner, s, v) * (v - CURVE_MID - d);
+  return curve_middle[corner][kind][s] + curve_slope[corner][kind][s] * d + curve_bend[corner][kind][s] * d * d
+         + curve_table_kvco(corner, kind, s, v) * (v - CURVE_MID - d);
+endfunction
+
+// the own table stands at the corner's temperature and the end tables at {cold:g} and {hot:g} C;
+// between them the frequency is a line in temperature, and outside them it is held
+function automatic int curve_end(input int corner, input real temp);
+  return temp < curve_temp[corner] ? COLD_TABLE : HOT_TABLE;
+endfunction
+
+function automatic real curve_weight(input int corner, input real temp);
+  real t, end_temp;
+  t = temp < CURVE_COLD ? CURVE_COLD : temp > CURVE_HOT ? CURVE_HOT : temp;
+  end_temp = t < curve_temp[corner] ? CURVE_COLD : CURVE_HOT;
+  if (end_temp == curve_temp[corner]) return 0.0;
+  return (t - curve_temp[corner]) / (end_temp - curve_temp[corner]);
+endfunction
+
+function automatic real curve_ghz(input int corner, input int s, input real v, input real temp);
+  real w;
+  w = curve_weight(corner, temp);
+  return (1.0 - w) * curve_table_ghz(corner, OWN_TABLE, s, v) + w * curve_table_ghz(corner, curve_end(corner, temp), s, v);
+endfunction
+
+function automatic real curve_kvco(input int corner, input int s, input real v, input real temp);
+  real w;
+  w = curve_weight(corner, temp);
+  return (1.0 - w) * curve_table_kvco(corner, OWN_TABLE, s, v)
+         + w * curve_table_kvco(corner, curve_end(corner, temp), s, v);
+endfunction
+
+function automatic bit curve_measured_at(input int corner, input int s, input real temp);
+  real w;
+  w = curve_weight(corner, temp);
+  return (w == 1.0 || curve_measured[corner][OWN_TABLE][s]) && (w == 0.0 || curve_measured[corner][curve_end(corner, temp)][s]);
 endfunction
 """
 
 
-def render(curves, command, source):
+def render(curves, temps, command, source):
     """Text of the include."""
     lines = [f"// generated by `{command}` from {source}; the logic bench's oscillator model uses these"
-             f" curves of frequency (GHz) against vctrl at each corner; do not edit",
-             FUNCTIONS.format(low=VLO, mid=VMID, high=VHI, settings=SETTINGS).rstrip("\n"), ""]
+             f" curves of frequency (GHz) against vctrl at each corner and temperature; do not edit",
+             FUNCTIONS.format(low=VLO, mid=VMID, high=VHI, cold=COLD, hot=HOT, settings=SETTINGS).rstrip("\n"), ""]
     lines.append("// f = middle + slope (vctrl - 0.6) + bend (vctrl - 0.6)^2: a quadratic where 0.6 V was")
     lines.append("// measured, else the line between 0.35 and 0.85 V")
     lines.append("initial begin")
     for index, corner in enumerate(CORNERS):
-        if index:
+        lines.append(f"  curve_temp[{index}] = {temps[corner]:g};")
+    for index, corner in enumerate(CORNERS):
+        for table, name in enumerate(TABLES):
             lines.append("")
-        last = max(curves[corner])
-        lines.append(f"  // {corner}, settings 0 to {last}" + (", the banks above not swept" if last < SETTINGS - 1 else ""))
-        for s, (middle, slope, bend) in sorted(curves[corner].items()):
-            lines.append(f"  curve_middle[{index}][{s}] = {middle:.9f}; curve_slope[{index}][{s}] = {slope:.9f};"
-                         f" curve_bend[{index}][{s}] = {bend:.9f}; curve_measured[{index}][{s}] = 1'b1;")
+            last = max(curves[corner][table])
+            lines.append(f"  // {corner}, {name}, settings 0 to {last}"
+                         + (", the banks above not swept" if last < SETTINGS - 1 else ""))
+            for s, (middle, slope, bend) in sorted(curves[corner][table].items()):
+                at = f"[{index}][{table}][{s}]"
+                lines.append(f"  curve_middle{at} = {middle:.9f}; curve_slope{at} = {slope:.9f};"
+                             f" curve_bend{at} = {bend:.9f}; curve_measured{at} = 1'b1;")
     lines.append("end")
     return "\n".join(lines) + "\n"
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser()
-    parser.add_argument("runs", help="vco bench folder holding typ/, slow/ and fast/tuning.csv")
-    parser.add_argument("--commit", required=True, help="commit of the run that wrote the tables")
+    parser.add_argument("runs", help="folder holding typ/, slow/ and fast/, each with " + ", ".join(TABLES))
+    parser.add_argument("--commit", required=True, help="commit of the runs that wrote the tables")
+    parser.add_argument("--source", help="the runs, where they are not all of one commit")
     parser.add_argument("--output", default=str(OUTPUT))
     options = parser.parse_args(argv)
 
     try:
         curves = read_runs(options.runs)
+        temps = corner_temperatures()
     except CurveError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     command = f"python3 benches/logic/curves.py --commit {options.commit} {options.runs}"
-    source = f"the vco bench's tuning.csv at {', '.join(CORNERS[:-1])} and {CORNERS[-1]}, run of commit {options.commit}"
-    Path(options.output).write_text(render(curves, command, source))
+    source = options.source or (f"the vco bench's {', '.join(TABLES)} at {', '.join(CORNERS[:-1])} and {CORNERS[-1]},"
+                                f" runs of commit {options.commit}")
+    Path(options.output).write_text(render(curves, temps, command, source))
     for corner in CORNERS:
-        print(f"{corner}: settings 0 to {max(curves[corner])}")
+        print(f"{corner}: " + ", ".join(f"{name} settings 0 to {max(table)}"
+                                        for name, table in zip(TABLES, curves[corner])))
     return 0
 
 

@@ -118,6 +118,26 @@ module logic_bench;
   bit     lost_seen;
   real    error_peak;
 
+  // lock pin falls and rises, timed from each fall
+  bit     pin_watch;
+  bit     pin_was;
+  integer pin_falls;
+  integer pin_rises;
+  real    pin_fall_time;
+  real    pin_relock_worst;
+  integer searches_started;
+  real    vctrl_low_locked;
+  real    vctrl_high_locked;
+  integer rail_cycles;
+  integer rail_cycles_total = 0;
+  real    short_until = -1.0;
+
+  // recovery figures over every case
+  real    retune_us_worst = 0.0;
+  real    relock_us_worst = 0.0;
+  integer temperature_losses = 0;
+  integer recovery_searches = 0;
+
   task automatic check(input string name, input bit ok, input string detail);
     checks++;
     if (!ok) begin
@@ -137,8 +157,53 @@ module logic_bench;
     return 1.34 * 2.0 * $exp(s * $ln(2.45) / 63.0) * (1.0 + 0.003 * $sin(1.7 * s)) + PLAN_KVCO * (v - VMID);
   endfunction
 
+  // die temperature, and whether the ring is held at its measured ends of vctrl
+  real die_temp;
+  bit  ends_held;
+
+  function automatic real held_vctrl(input real v);
+    return !ends_held ? v : v < VLO ? VLO : v > VHI ? VHI : v;
+  endfunction
+
+  // the curve of one setting at the die temperature, blended from the tables once for each change
+  // of setting or temperature, since the model reads it at every edge
+  integer blend_corner = -1;
+  integer blend_setting = -1;
+  real    blend_temp;
+  real    blend_middle, blend_slope, blend_bend;
+  bit     blend_measured;
+
+  function automatic void blend(input integer s);
+    real w;
+    int  e;
+    if (s == blend_setting && corner == blend_corner && die_temp == blend_temp) return;
+    w = curve_weight(corner, die_temp);
+    e = curve_end(corner, die_temp);
+    blend_middle   = (1.0 - w) * curve_middle[corner][OWN_TABLE][s] + w * curve_middle[corner][e][s];
+    blend_slope    = (1.0 - w) * curve_slope[corner][OWN_TABLE][s] + w * curve_slope[corner][e][s];
+    blend_bend     = (1.0 - w) * curve_bend[corner][OWN_TABLE][s] + w * curve_bend[corner][e][s];
+    blend_measured = curve_measured_at(corner, s, die_temp);
+    blend_setting  = s;
+    blend_corner   = corner;
+    blend_temp     = die_temp;
+  endfunction
+
+  function automatic real blend_kvco(input integer s, input real v);
+    real d;
+    blend(s);
+    d = (v < VLO ? VLO : v > VHI ? VHI : v) - VMID;
+    return blend_slope + 2.0 * blend_bend * d;
+  endfunction
+
+  function automatic real blend_ghz(input integer s, input real v);
+    real d;
+    blend(s);
+    d = (v < VLO ? VLO : v > VHI ? VHI : v) - VMID;
+    return blend_middle + blend_slope * d + blend_bend * d * d + (blend_slope + 2.0 * blend_bend * d) * (v - VMID - d);
+  endfunction
+
   function automatic real model_ghz(input integer s, input real v);
-    return corner == PLAN_FAST ? plan_ghz(s, v) : curve_ghz(corner, s, v);
+    return corner == PLAN_FAST ? plan_ghz(s, held_vctrl(v)) : blend_ghz(s, held_vctrl(v));
   endfunction
 
   integer unmeasured_reads = 0;
@@ -152,7 +217,8 @@ module logic_bench;
   endfunction
 
   function automatic real oscillator_kvco(input integer s, input real v);
-    return corner == PLAN_FAST ? PLAN_KVCO : curve_kvco(corner, s, v);
+    if (ends_held && (v < VLO || v > VHI)) return 0.0;
+    return corner == PLAN_FAST ? PLAN_KVCO : blend_kvco(s, v);
   endfunction
 
   // vctrl at which setting s runs at f GHz, by bisection on the monotonic curve
@@ -170,7 +236,9 @@ module logic_bench;
 
   // the vco bench leaves out the banks above the output range, so a read there has no curve
   task automatic note_unmeasured(input integer s);
-    if (!model_run || corner == PLAN_FAST || curve_measured[corner][s]) return;
+    if (!model_run || corner == PLAN_FAST) return;
+    blend(s);
+    if (blend_measured) return;
     if (case_name != unmeasured_last) unmeasured_cases = {unmeasured_cases, " ", case_name};
     unmeasured_last = case_name;
     unmeasured_reads++;
@@ -274,6 +342,8 @@ module logic_bench;
         pump_up   = 1'b0;
         pump_down = 1'b0;
       end
+      // a short of the filter to ground, which the search's forced vctrl overrides
+      if (vforce == 2'd0 && $realtime < short_until) vint = 0.0;
       frequency_now = oscillator_ghz({bank, band}, vint);
       note_unmeasured({bank, band});
       if (forced_period > 0.0) t_div = last + cycles_left * forced_period;
@@ -483,6 +553,35 @@ module logic_bench;
     if (lock && lock_time < 0.0) lock_time = $realtime;
   end
 
+  always @(posedge ref_clk) begin
+    if (pin_watch) begin
+      if (pin_was && !lock) begin
+        pin_falls++;
+        pin_fall_time = $realtime;
+      end
+      if (!pin_was && lock && pin_falls > pin_rises) begin
+        pin_rises++;
+        if ($realtime - pin_fall_time > pin_relock_worst) pin_relock_worst = $realtime - pin_fall_time;
+      end
+      if (dut.search_start) searches_started++;
+      if (lock && vint < vctrl_low_locked)  vctrl_low_locked  = vint;
+      if (lock && vint > vctrl_high_locked) vctrl_high_locked = vint;
+      if (lock && (vint < VLO || vint > VHI)) rail_cycles++;
+    end
+    pin_was = lock;
+  end
+
+  task automatic watch_pin_start();
+    pin_watch         = 1'b1;
+    pin_falls         = 0;
+    pin_rises         = 0;
+    pin_relock_worst  = 0.0;
+    searches_started  = 0;
+    vctrl_low_locked  = 1.0e9;
+    vctrl_high_locked = -1.0e9;
+    rail_cycles       = 0;
+  endtask
+
   // case set-up
   task automatic start_case(input string name, input int at_corner, input integer seed_value);
     case_name     = name;
@@ -495,6 +594,9 @@ module logic_bench;
     noise         = 1.0e-3;
     stuck         = -1;
     forced_period = 0.0;
+    die_temp      = corner == PLAN_FAST ? 27.0 : curve_temp[corner];
+    ends_held     = 1'b0;
+    pin_watch     = 1'b0;
     seed          = seed_value;
     watch_codes   = 1'b1;
     watch_gain    = 1'b0;
@@ -525,7 +627,7 @@ module logic_bench;
     real error, best_error;
     best = 0; best_error = 1.0e9;
     for (s = 0; s < 64; s++) begin
-      if (corner != PLAN_FAST && !curve_measured[corner][s]) continue;
+      if (corner != PLAN_FAST && !curve_measured_at(corner, s, die_temp)) continue;
       error = oscillator_ghz(s, VMID) - n * 0.125;
       if (error < 0.0) error = -error;
       if (error < best_error) begin best_error = error; best = s; end
@@ -793,6 +895,176 @@ module logic_bench;
     check("held", lock && !lost_seen, "lock lost");
   endtask
 
+  // recovery: lock back within RECOVERY_CYCLES of a retune or a loss, the die swept across
+  // -40 to 125 C in SWEEP_CYCLES each way
+  localparam int RECOVERY_CYCLES = 40000;
+  localparam int SWEEP_CYCLES    = 62500;
+
+  task automatic trim_held(input string label, input real gain_before);
+    real gain_after;
+    gain_after = dut.calibration.gain / 4096.0;
+    check({label, "_trim_held"}, gain_after >= 0.995 * gain_before && gain_after <= 1.005 * gain_before,
+          $sformatf("G %.1f before, %.1f after", gain_before, gain_after));
+  endtask
+
+  task automatic vctrl_in_range(input string label);
+    check({label, "_vctrl"}, vint >= VLO && vint <= VHI, $sformatf("vctrl %.3f V in lock", vint));
+  endtask
+
+  // a write outside the kept setting's counts: the pin falls, the search runs and the loop
+  // closes at the new ratio
+  task automatic retune_to(input string label, input real n);
+    bit reached;
+    int value;
+    real start, spent, gain_before;
+    apb_write(STATUS, 32'h62);
+    gain_before = dut.calibration.gain / 4096.0;
+    start = $realtime;
+    apb_write(FREQUENCY, word(n));
+    program_word = word(n);
+    cycles(4);
+    check({label, "_pin_falls"}, !lock, "lock pin high after the write");
+    wait_lock(RECOVERY_CYCLES, reached);
+    spent = ($realtime - start) / 1000.0;
+    check({label, "_lock"}, reached, $sformatf("no lock at N %.1f within %0d cycles", n, RECOVERY_CYCLES));
+    if (reached && spent > retune_us_worst) retune_us_worst = spent;
+    apb_read(STATUS, value);
+    check({label, "_status"}, value[5] && !value[6] && !value[1], $sformatf("status %h", value));
+    check({label, "_ratio"}, {dut.calibration.nint, dut.calibration.frac} == program_word,
+          $sformatf("ratio word %0d", {dut.calibration.nint, dut.calibration.frac}));
+    vctrl_in_range(label);
+    trim_held(label, gain_before);
+    $display("note %s N %.1f lock %.1f us after the write, setting %0d icp %0d vctrl %.3f V", case_name, n, spent,
+             {bank, band}, icp, vint);
+  endtask
+
+  // a write inside the reach: the loop follows it closed, with the pin held
+  task automatic retune_inside(input string label, input real n);
+    int value;
+    integer searched;
+    real v;
+    v = vctrl_for({bank, band}, ratio_of(word(n)) * 0.125);
+    check({label, "_reach"}, v >= VLO + 0.02 && v <= VHI - 0.02, $sformatf("N %.3f needs %.3f V", n, v));
+    apb_write(STATUS, 32'h62);
+    searched  = searches_started;
+    lost_seen = 1'b0;
+    apb_write(FREQUENCY, word(n));
+    program_word = word(n);
+    cycles(2000);
+    apb_read(STATUS, value);
+    check({label, "_held"}, lock && !lost_seen && searches_started == searched && value[6:5] == 2'b00,
+          $sformatf("pin %0d, %0d searches, status %h", lock, searches_started - searched, value));
+    vctrl_in_range(label);
+  endtask
+
+  task automatic case_wide_retune(input int at_corner, input string name);
+    bit reached;
+    start_case(name, at_corner, 11);
+    ends_held = 1'b1;
+    configure(22.4, ENABLE | DTC_ENABLE | LMS_ENABLE | PRESET_VALID, 1'b0, true_gain());
+    wait_lock(RECOVERY_CYCLES, reached);
+    check("lock_start", reached, "no lock at 22.4 after the search");
+    cycles(1000);
+    watch_pin_start();
+    retune_inside("inside", 22.45);
+    cycles(1000);
+    retune_to("up", 28.8);
+    cycles(1000);
+    retune_to("down", 22.4);
+    pin_watch = 1'b0;
+  endtask
+
+  // a loss in run: the pin falls, the trim holds, and the loop regains lock by itself or by
+  // the search that follows the wait
+  task automatic relock_after(input string label, input real short_time);
+    bit reached;
+    int value;
+    real start, spent, gain_before;
+    integer searched;
+    apb_write(STATUS, 32'h62);
+    gain_before = dut.calibration.gain / 4096.0;
+    searched    = searches_started;
+    vint        = 0.0;
+    short_until = $realtime + short_time;
+    repeat (2000) begin
+      @(posedge ref_clk);
+      if (!lock) break;
+    end
+    start = $realtime;
+    check({label, "_lost"}, !lock, "lock held through the upset");
+    wait_lock(RECOVERY_CYCLES, reached);
+    spent = ($realtime - start) / 1000.0;
+    check({label, "_relock"}, reached, $sformatf("no lock within %0d cycles of the loss", RECOVERY_CYCLES));
+    if (reached && spent > relock_us_worst) relock_us_worst = spent;
+    apb_read(STATUS, value);
+    check({label, "_status"}, value[1] && !value[5] && !value[6], $sformatf("status %h", value));
+    vctrl_in_range(label);
+    trim_held(label, gain_before);
+    $display("note %s %s relock %.1f us, %0d searches, setting %0d vctrl %.3f V", case_name, label, spent,
+             searches_started - searched, {bank, band}, vint);
+  endtask
+
+  task automatic case_relock(input int at_corner, input string name);
+    bit reached;
+    integer searched;
+    start_case(name, at_corner, 12);
+    ends_held = 1'b1;
+    configure(25.6 + 1.0 / M, ENABLE | DTC_ENABLE | LMS_ENABLE | PRESET_VALID, 1'b0, true_gain());
+    wait_lock(RECOVERY_CYCLES, reached);
+    check("lock_start", reached, "no lock after the search");
+    cycles(1000);
+    watch_pin_start();
+
+    // filter charge dumped once, then shorted for longer than the wait
+    relock_after("dump", 0.0);
+    cycles(1000);
+    searched = searches_started;
+    relock_after("short", 4000 * TREF);
+    check("short_searched", searches_started > searched, "no search after the wait ran out");
+    recovery_searches += searches_started;
+    pin_watch = 1'b0;
+  endtask
+
+  task automatic ramp(input real from_temp, input real to_temp, input int steps);
+    for (int k = 1; k <= steps; k++) begin
+      @(posedge ref_clk);
+      die_temp = from_temp + (to_temp - from_temp) * k / steps;
+    end
+  endtask
+
+  // the die swept to the other end of the range and back after a search at one end
+  task automatic case_temperature(input int at_corner, input string name, input real from_temp);
+    bit reached;
+    int sweep;
+    real to_temp, gain_error;
+    if (!$value$plusargs("sweep_cycles=%d", sweep)) sweep = SWEEP_CYCLES;
+    start_case(name, at_corner, 13);
+    ends_held = 1'b1;
+    die_temp  = from_temp;
+    to_temp   = from_temp < 0.0 ? CURVE_HOT : CURVE_COLD;
+    configure(28.5 + 1.0 / M, ENABLE | DTC_ENABLE | LMS_ENABLE | PRESET_VALID, 1'b0, true_gain());
+    wait_lock(RECOVERY_CYCLES, reached);
+    check("lock_start", reached, $sformatf("no lock at %.0f C after the search", from_temp));
+    cycles(1000);
+    watch_pin_start();
+    ramp(from_temp, to_temp, sweep);
+    ramp(to_temp, from_temp, sweep);
+    if (!lock) wait_lock(RECOVERY_CYCLES, reached);
+    check("lock_end", lock, "no lock at the end of the sweep");
+    check("regained", pin_rises == pin_falls && pin_relock_worst <= RECOVERY_CYCLES * TREF,
+          $sformatf("%0d losses, %0d regained, longest %.1f us", pin_falls, pin_rises, pin_relock_worst / 1000.0));
+    gain_error = dut.calibration.gain / 4096.0 / true_gain() - 1.0;
+    check("gain_error", gain_error <= 0.03 && gain_error >= -0.03, $sformatf("gain error %.2f%%", gain_error * 100.0));
+    temperature_losses += pin_falls;
+    recovery_searches  += searches_started;
+    rail_cycles_total  += rail_cycles;
+    if (pin_relock_worst / 1000.0 > relock_us_worst) relock_us_worst = pin_relock_worst / 1000.0;
+    $display("note %s %0d losses, longest relock %.1f us, %0d searches, vctrl %.3f to %.3f V with the pin high, %.1f us of it beyond 0.35 to 0.85 V",
+             case_name, pin_falls, pin_relock_worst / 1000.0, searches_started, vctrl_low_locked, vctrl_high_locked,
+             rail_cycles * TREF / 1000.0);
+    pin_watch = 1'b0;
+  endtask
+
   // trace
   bit debug_windows, debug_ratio;
   initial begin
@@ -890,12 +1162,41 @@ module logic_bench;
       case_fallback_lock("dtc_on_xh_p1ns",     23.5 + 1.0 / M,   1.0, 1'b1);
     end
 
+    if (which == "all" || which == "recovery") begin
+      case_wide_retune(TYPICAL, "retune_wide_typ");
+      case_wide_retune(SLOW,    "retune_wide_slow");
+      case_wide_retune(FAST,    "retune_wide_fast");
+      case_relock(TYPICAL, "relock_typ");
+      case_relock(SLOW,    "relock_slow");
+      case_relock(FAST,    "relock_fast");
+    end
+
+    if (which == "all" || which == "temperature") begin
+      case_temperature(TYPICAL, "temperature_cold_typ",  CURVE_COLD);
+      case_temperature(TYPICAL, "temperature_hot_typ",   CURVE_HOT);
+      case_temperature(SLOW,    "temperature_cold_slow", CURVE_COLD);
+      case_temperature(SLOW,    "temperature_hot_slow",  CURVE_HOT);
+      case_temperature(FAST,    "temperature_cold_fast", CURVE_COLD);
+      case_temperature(FAST,    "temperature_hot_fast",  CURVE_HOT);
+    end
+
     case_name = "bench";
     check("measured_settings", unmeasured_reads == 0,
           $sformatf("%0d model steps at a setting with no measured curve, in%s", unmeasured_reads, unmeasured_cases));
     check("cycles_compared", moduli_compared > 0 && codes_compared > 0,
           $sformatf("%0d moduli and %0d codes compared", moduli_compared, codes_compared));
     $display("note %0d moduli and %0d codes compared with the reference modulator", moduli_compared, codes_compared);
+    if (which == "all" || which == "recovery") begin
+      $display("retune_us_max = %0d", $rtoi($ceil(retune_us_worst)));
+    end
+    if (which == "all" || which == "recovery" || which == "temperature") begin
+      $display("relock_us_max = %0d", $rtoi($ceil(relock_us_worst)));
+      $display("recovery_searches = %0d", recovery_searches);
+    end
+    if (which == "all" || which == "temperature") begin
+      $display("temperature_losses = %0d", temperature_losses);
+      $display("rail_lock_us = %0d", $rtoi($ceil(rail_cycles_total * TREF / 1000.0)));
+    end
     $display("checks = %0d", checks);
     $display("failures = %0d", failures);
     $display("done");

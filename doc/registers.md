@@ -58,6 +58,8 @@ Kvco at that setting. These are the preset codes of the lock-time row.
 | 2 | calibration_failed | the gain trim failed; cleared when enable is set again |
 | 3 | fallback | the DTC is bypassed |
 | 4 | refused | a FREQUENCY write was refused; write one to clear |
+| 5 | retune | set when a FREQUENCY write outside the reach of the setting in use started the band search; write one to clear |
+| 6 | search_failed | set when a band search ended with the programmed ratio outside the reach of the setting it chose; write one to clear |
 | [11:8] | state | sequencer state, below |
 | [21:16] | setting | coarse setting in use |
 | [30:24] | icp | pump code in use |
@@ -66,13 +68,49 @@ Kvco at that setting. These are the preset codes of the lock-time row.
 |---|---|---|
 | 0 | idle | bias off, filter forced to Vmid |
 | 1 | bias | bias on, 256 reference cycles of settling |
-| 2 | search | band search and pump code |
+| 2 | search | band search and pump code, at start-up, after a retune and after a loss of lock |
 | 3 | close | loop closed at x_cal = M/2+1 (or at the programmed x with a preset gain), waiting for lock |
 | 4 | foreground | gain trim at x_cal for 6144 reference cycles |
 | 5 | load | programmed x loaded, waiting for lock |
 | 6 | run | lock pin high, background trim |
-| 7 | relock | lock lost in run, waiting for lock |
+| 7 | relock | lock lost in run, or a retune or relock search finished, waiting for lock with the trim held |
 | 8 | fallback | DTC bypassed, lock pin high once lock is seen |
+
+The lock pin is high in run, and in fallback once lock is seen. It is low in every other state.
+
+## Retune and relock
+
+The band search keeps the counts of the chosen setting at 0.35 and 0.85 V. They give the lowest
+and highest ratio that the setting reaches, its reach. A FREQUENCY write inside the reach is loaded
+with the loop closed and the lock pin held high. A write outside it drops the pin, sets
+STATUS.retune and starts the band search again with the trim held, so that G is carried across
+the change of ratio. The loop is then closed at the new ratio in the relock state, without a
+foreground trim, and the background trim resumes once the pin rises. With both overrides set the
+reach covers every ratio and no write starts a search.
+
+A loss of lock in run drops the pin, sets STATUS.lock_lost and holds the trim. If the detector sees
+lock again within 2048 reference cycles, the pin rises and the background trim resumes. Otherwise
+the band search runs again and the loop is closed at the programmed ratio. A loss that follows a
+relock without a search starts the search at once. Such a loop has vctrl at a rail, usually from
+temperature drift, and would otherwise raise the pin for short spells between losses. The same wait
+and search apply in the load state, and in fallback, where the DTC stays bypassed.
+
+| Event | Pin | STATUS | Search | Trim |
+|---|---|---|---|---|
+| write inside the reach | held high | | none | runs |
+| write outside the reach | low until lock | retune | at once | held until lock |
+| loss, lock back within 2048 cycles | low until lock | lock_lost | none | held until lock |
+| loss, no lock within 2048 cycles | low until lock | lock_lost | after the wait | held until lock |
+| loss after a relock without a search | low until lock | lock_lost | at once | held until lock |
+| search whose setting misses the ratio | low | search_failed | repeated after each wait | held |
+
+STATUS.search_failed is set when the counts of the chosen setting do not bracket the programmed
+ratio. The loop is closed anyway. If it does not lock, the wait runs out and the search is repeated,
+so the pin stays low until a setting reaches the ratio.
+
+The logic has no view of vctrl. A setting drifts by more than half its fine range between -40 and
+125 °C, so a loop whose search ran at one end of that range can lose lock at the other end. It then
+regains lock by the search, with the loop open for the length of a search.
 
 ## GAIN and the trim
 
