@@ -194,6 +194,13 @@ module sequencer #(
                 lock      <= 1'b1;
                 state     <= RUN;
               end
+            end else if (timer == 0) begin
+              // no lock on the setting found, so the start-up search runs again
+              search_start <= 1'b1;
+              searched     <= frequency;
+              state        <= SEARCH;
+            end else begin
+              timer <= timer - 1'b1;
             end
           end
 

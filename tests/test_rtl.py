@@ -83,3 +83,75 @@ def test_modulator_mean_ratio():
     assert sum(s.y for s in steps) / len(steps) == pytest.approx(0.25, abs=2 / len(steps))
     assert all(-1 <= s.y <= 2 for s in steps)
     assert all(abs(s.residue) < mash.M for s in steps)
+
+
+# div_count advances by the count ratio of the forced vctrl every ref_clk cycle, at N = 25
+REACH_BENCH = """\
+`timescale 1ns/1ps
+module reach_bench;
+  logic        ref_clk = 1'b0;
+  logic        rst_n = 1'b0;
+  logic        start = 1'b0;
+  logic [11:0] div_count;
+  logic [1:0]  vforce;
+  logic [25:0] reach_low, reach_high;
+  logic        missed, done;
+  real         ratio [4];
+  real         low, high;
+  real         phase = 0.0;
+
+  band_search #(.UNIT(0.573e-6), .GAIN(2.38), .DESIGN(2500.0)) dut (
+    .ref_clk, .rst_n, .start, .frequency({5'd25, 20'd0}),
+    .setting_override_enable(1'b1), .setting_override(6'd9),
+    .icp_override_enable($test$plusargs("presets")), .icp_override(7'd33),
+    .frequency_loaded(1'b1), .div_count, .search_frequency(), .vforce, .setting(), .icp(), .busy(), .done,
+    .reach_low, .reach_high, .missed);
+
+  always #4 ref_clk = !ref_clk;
+  assign div_count = 12'($rtoi($floor(phase)) % 4096);
+  always @(posedge ref_clk) phase <= phase + ratio[vforce];
+
+  initial begin
+    if (!$value$plusargs("low=%f", low) || !$value$plusargs("high=%f", high))
+      $fatal(1, "missing +low= or +high=");
+    ratio[1] = low;
+    ratio[3] = high;
+    ratio[0] = (low + high) / 2.0;
+    ratio[2] = ratio[0];
+    #20 rst_n = 1'b1;
+    @(posedge ref_clk) #1 start = 1'b1;
+    @(posedge ref_clk) #1 start = 1'b0;
+    fork
+      begin @(posedge done); end
+      begin #1000000; $fatal(1, "no done"); end
+    join_any
+    $display("reach %0d %0d %0d", reach_low, reach_high, missed);
+    $finish;
+  end
+endmodule
+"""
+
+
+def reach(tmp_path, low, high, extra=()):
+    bench = tmp_path / "reach_bench.sv"
+    bench.write_text(REACH_BENCH)
+    run = simulate(tmp_path, "reach_bench", [bench, ROOT / "rtl/band_search.sv", ROOT / "rtl/serial_divider.sv"],
+                   [f"+low={low}", f"+high={high}", *extra])
+    assert run.returncode == 0, run.stdout + run.stderr
+    rows = [line.split()[1:] for line in run.stdout.splitlines() if line.startswith("reach ")]
+    assert len(rows) == 1, run.stdout
+    return tuple(int(v) for v in rows[0])
+
+
+@pytest.mark.parametrize("low, high, missed", [(0.95, 1.04, 0), (1.01, 1.09, 1), (0.90, 0.99, 1)])
+def test_search_keeps_the_reach_of_its_setting(tmp_path, low, high, missed):
+    word = 25 << 20
+    count = word / 4096
+    reach_low, reach_high, flagged = reach(tmp_path, low, high)
+    assert abs(reach_low - low * word) <= 2 * count
+    assert abs(reach_high - high * word) <= 2 * count
+    assert flagged == missed
+
+
+def test_both_presets_reach_every_ratio(tmp_path):
+    assert reach(tmp_path, 1.01, 1.09, ["+presets"]) == (0, 2**26 - 1, 0)

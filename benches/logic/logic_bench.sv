@@ -1025,6 +1025,54 @@ module logic_bench;
     pin_watch = 1'b0;
   endtask
 
+  // a retune in fallback: the search runs with the DTC still bypassed, and the pin rises in fallback
+  task automatic case_fallback_retune();
+    bit reached;
+    int value;
+    real start;
+    start_case("retune_fallback_typ", TYPICAL, 14);
+    ends_held = 1'b1;
+    configure(22.4, ENABLE | DTC_ENABLE | LMS_ENABLE | PRESET_VALID | FORCE_FALL, 1'b0, true_gain());
+    wait_lock(RECOVERY_CYCLES, reached);
+    check("lock_start", reached && dut.state == 4'd8, $sformatf("lock %0d in state %0d", lock, dut.state));
+    cycles(1000);
+    watch_pin_start();
+    apb_write(STATUS, 32'h62);
+    start = $realtime;
+    apb_write(FREQUENCY, word(28.8));
+    program_word = word(28.8);
+    wait_state(2, 10, reached);
+    check("searched", reached && !lock, "no search after the write");
+    wait_lock(RECOVERY_CYCLES, reached);
+    apb_read(STATUS, value);
+    check("lock", reached && dut.state == 4'd8 && fallback && bypass, $sformatf("lock %0d in state %0d, fallback %0d",
+          lock, dut.state, fallback));
+    check("status", value[5] && !value[6] && value[3], $sformatf("status %h", value));
+    vctrl_in_range("fallback");
+    $display("note %s N 28.8 lock %.1f us after the write in fallback", case_name, ($realtime - start) / 1000.0);
+    pin_watch = 1'b0;
+  endtask
+
+  // a preset setting that can't reach the ratio: the search flags it, the pin stays low and the
+  // search is repeated after each wait
+  task automatic case_search_failed();
+    int value;
+    start_case("search_failed_typ", TYPICAL, 15);
+    ends_held = 1'b1;
+    configure(28.5 + 1.0 / M, ENABLE | DTC_ENABLE | LMS_ENABLE | PRESET_VALID, 1'b0, true_gain());
+    apb_write(OVERRIDE, (1 << 6) | 0);
+    apb_write(CONTROL, 0);
+    apb_write(CONTROL, ENABLE | DTC_ENABLE | LMS_ENABLE | PRESET_VALID);
+    watch_pin_start();
+    cycles(3 * RECOVERY_CYCLES / 2);
+    apb_read(STATUS, value);
+    check("flag", value[6] && !lock && pin_falls == 0 && lock_time < 0.0,
+          $sformatf("status %h, lock %0d, %0d falls", value, lock, pin_falls));
+    check("repeated", searches_started >= 2, $sformatf("%0d searches", searches_started));
+    $display("note %s %0d searches in %0d cycles, pin low", case_name, searches_started, 3 * RECOVERY_CYCLES / 2);
+    pin_watch = 1'b0;
+  endtask
+
   task automatic ramp(input real from_temp, input real to_temp, input int steps);
     for (int k = 1; k <= steps; k++) begin
       @(posedge ref_clk);
@@ -1169,6 +1217,8 @@ module logic_bench;
       case_relock(TYPICAL, "relock_typ");
       case_relock(SLOW,    "relock_slow");
       case_relock(FAST,    "relock_fast");
+      case_fallback_retune();
+      case_search_failed();
     end
 
     if (which == "all" || which == "temperature") begin

@@ -69,7 +69,7 @@ Kvco at that setting. These are the preset codes of the lock-time row.
 | 0 | idle | bias off, filter forced to Vmid |
 | 1 | bias | bias on, 256 reference cycles of settling |
 | 2 | search | band search and pump code, at start-up, after a retune and after a loss of lock |
-| 3 | close | loop closed at x_cal = M/2+1 (or at the programmed x with a preset gain), waiting for lock |
+| 3 | close | loop closed at x_cal = M/2+1 (or at the programmed x with a preset gain), waiting for lock; the search runs again after 2048 cycles without lock |
 | 4 | foreground | gain trim at x_cal for 6144 reference cycles |
 | 5 | load | programmed x loaded, waiting for lock |
 | 6 | run | lock pin high, background trim |
@@ -93,7 +93,8 @@ lock again within 2048 reference cycles, the pin rises and the background trim r
 the band search runs again and the loop is closed at the programmed ratio. A loss that follows a
 relock without a search starts the search at once. Such a loop has vctrl at a rail, usually from
 temperature drift, and would otherwise raise the pin for short spells between losses. The same wait
-and search apply in the load state, and in fallback, where the DTC stays bypassed.
+and search apply in the close and load states, and in fallback, where the DTC stays bypassed. In
+the close state of start-up the search is the start-up one, so the foreground trim still follows.
 
 | Event | Pin | STATUS | Search | Trim |
 |---|---|---|---|---|
@@ -102,7 +103,7 @@ and search apply in the load state, and in fallback, where the DTC stays bypasse
 | loss, lock back within 2048 cycles | low until lock | lock_lost | none | held until lock |
 | loss, no lock within 2048 cycles | low until lock | lock_lost | after the wait | held until lock |
 | loss after a relock without a search | low until lock | lock_lost | at once | held until lock |
-| search whose setting misses the ratio | low | search_failed | repeated after each wait | held |
+| search whose setting misses the ratio | low | search_failed | repeated after each wait | not running |
 
 STATUS.search_failed is set when the counts of the chosen setting do not bracket the programmed
 ratio. The loop is closed anyway. If it does not lock, the wait runs out and the search is repeated,

@@ -18,8 +18,10 @@ extrapolated line.
 
 Each sweep runs at N = 28.5 + 1/M from its end of the range to the other and back, 62,500
 reference cycles (0.5 ms) each way. The retunes and the shorted filter each take one band search,
-and the dump relocks without one. Every check of the full run passed (524 checks, 0 failures,
-470 s of CPU).
+and the dump relocks without one. At typ a retune from 22.4 to 28.8 in fallback locks 148.4 µs
+after the write with the DTC still bypassed, and a preset setting that can't reach N = 28.5 sets
+search_failed and keeps the pin low while the search repeats (5 searches in 60,000 cycles). Every
+check of the full run passed (531 checks, 0 failures, 476 s of CPU).
 
 In temperature_cold_fast the search at -40 °C left vctrl too close to its upper end for the drift
 to 125 °C. The loop lost lock twice and regained it by one search, 124.9 µs after the second
