@@ -119,7 +119,7 @@ module sequencer #(
         target           <= frequency;
       end else if (rerun && !give_up && (state == LOAD || state == RUN || state == RELOCK)
                    || rerun && state == FALLBACK) begin
-        // trim held through the search, the programmed ratio closed without a foreground trim
+        // search again, trim held
         lock           <= 1'b0;
         lock_lost      <= detector_lost && lock;
         relocked_alone <= 1'b0;

@@ -118,7 +118,7 @@ module logic_bench;
   bit     lost_seen;
   real    error_peak;
 
-  // lock pin falls and rises, timed from each fall
+  // lock pin watch
   bit     pin_watch;
   bit     pin_was;
   integer pin_falls;
@@ -132,7 +132,7 @@ module logic_bench;
   integer rail_cycles_total = 0;
   real    short_until = -1.0;
 
-  // recovery figures over every case
+  // recovery figures
   real    retune_us_worst = 0.0;
   real    relock_us_worst = 0.0;
   integer temperature_losses = 0;
@@ -157,10 +157,12 @@ module logic_bench;
     return 1.34 * 2.0 * $exp(s * $ln(2.45) / 63.0) * (1.0 + 0.003 * $sin(1.7 * s)) + PLAN_KVCO * (v - VMID);
   endfunction
 
-  // die temperature, and whether the ring is held at its measured ends of vctrl
+  // die temperature
   real die_temp;
   bit  ends_held;
 
+  // the recovery cases hold the ring at its frequency at 0.35 or 0.85 V beyond them, since no
+  // curve was measured there and a loop must not keep lock on an extrapolated line
   function automatic real held_vctrl(input real v);
     return !ends_held ? v : v < VLO ? VLO : v > VHI ? VHI : v;
   endfunction
@@ -895,8 +897,7 @@ module logic_bench;
     check("held", lock && !lost_seen, "lock lost");
   endtask
 
-  // recovery: lock back within RECOVERY_CYCLES of a retune or a loss, the die swept across
-  // -40 to 125 C in SWEEP_CYCLES each way
+  // recovery bounds
   localparam int RECOVERY_CYCLES = 40000;
   localparam int SWEEP_CYCLES    = 62500;
 
@@ -911,8 +912,7 @@ module logic_bench;
     check({label, "_vctrl"}, vint >= VLO && vint <= VHI, $sformatf("vctrl %.3f V in lock", vint));
   endtask
 
-  // a write outside the kept setting's counts: the pin falls, the search runs and the loop
-  // closes at the new ratio
+  // retune by search
   task automatic retune_to(input string label, input real n);
     bit reached;
     int value;
@@ -938,7 +938,7 @@ module logic_bench;
              {bank, band}, icp, vint);
   endtask
 
-  // a write inside the reach: the loop follows it closed, with the pin held
+  // retune inside the reach
   task automatic retune_inside(input string label, input real n);
     int value;
     integer searched;
@@ -974,8 +974,7 @@ module logic_bench;
     pin_watch = 1'b0;
   endtask
 
-  // a loss in run: the pin falls, the trim holds, and the loop regains lock by itself or by
-  // the search that follows the wait
+  // loss and relock
   task automatic relock_after(input string label, input real short_time);
     bit reached;
     int value;
@@ -1015,7 +1014,7 @@ module logic_bench;
     cycles(1000);
     watch_pin_start();
 
-    // filter charge dumped once, then shorted for longer than the wait
+    // charge dump, then a short past the wait
     relock_after("dump", 0.0);
     cycles(1000);
     searched = searches_started;
@@ -1025,7 +1024,7 @@ module logic_bench;
     pin_watch = 1'b0;
   endtask
 
-  // a retune in fallback: the search runs with the DTC still bypassed, and the pin rises in fallback
+  // retune in fallback
   task automatic case_fallback_retune();
     bit reached;
     int value;
@@ -1053,8 +1052,7 @@ module logic_bench;
     pin_watch = 1'b0;
   endtask
 
-  // a preset setting that can't reach the ratio: the search flags it, the pin stays low and the
-  // search is repeated after each wait
+  // preset setting short of the ratio
   task automatic case_search_failed();
     int value;
     start_case("search_failed_typ", TYPICAL, 15);
@@ -1080,7 +1078,7 @@ module logic_bench;
     end
   endtask
 
-  // the die swept to the other end of the range and back after a search at one end
+  // temperature sweep
   task automatic case_temperature(input int at_corner, input string name, input real from_temp);
     bit reached;
     int sweep;
