@@ -329,6 +329,7 @@ def main():
         out.write("code,delay_ps\n")
         for code in sorted(table):
             out.write(f"{code},{table[code] * 1e12:.3f}\n")
+    spice.figure("cpu_s", spice.cpu_seconds())
 
 
 if __name__ == "__main__":

@@ -132,6 +132,7 @@ def main():
         print(f"no duty: {failure}", file=sys.stderr)
     span = SETTLE + int((times[-1] - SETTLE) * FREQUENCY) / FREQUENCY
     spice.figure("ma", average(times, [-i for i in current], SETTLE, span) * 1e3)
+    spice.figure("cpu_s", spice.cpu_seconds())
     return 0
 
 

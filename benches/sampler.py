@@ -356,6 +356,7 @@ def main():
 
     if min(steps) <= 0:
         raise MeasureError(f"trim not monotonic: smallest step {min(steps) * 1e12:.3f} ps")
+    spice.figure("cpu_s", spice.cpu_seconds())
 
 
 if __name__ == "__main__":
