@@ -13,6 +13,9 @@ FREF_HZ = 125e6
 RANGE_LOW, RANGE_HIGH = 2.8e9, 3.6e9
 COLD, HOT = -40.0, 125.0
 
+# settings that band search can pick at the corner, whose tables are also written at -40 and 125 C
+SEARCH_LOW, SEARCH_HIGH = 2.7e9, 3.7e9
+
 SOURCE_OHMS = 10e3
 
 # the time step of a run gives 33 points a cycle at the fastest setting of its bank, from the
@@ -27,28 +30,32 @@ STEPS_PER_CYCLE = 33
 MIN_CYCLES = 5
 
 # a probe reads the top of each bank with band 7 at 0.85 V. Bank 7 gives the highest frequency
-# and is read at a step of 4 ps. The others only set the time step and record of their bank's
-# runs and which banks are swept, so a step of 10 ps and a record of 4 ns do there: they read
-# at most 1.3% low at the fast corner, against TOP_MARGIN, and every corner's tops lie 0.8% or
-# more from the output range's end
+# and is read at a step of 4 ps. The others only set the time step of their bank's runs and
+# which banks are swept, so a step of 10 ps and a record of 4 ns do there: they read at most 1.3%
+# low at the fast corner, against TOP_MARGIN, and every corner's tops lie 0.8% or more from the
+# output range's end
 PROBE_STEP = 4e-12
 PROBE_LOW_STEP = 10e-12
 PROBE_RECORD = 4e-9
+
+# a second probe reads the bottom of each swept bank (band 0 at 0.35 V), which sizes the record
+# of every run of the bank. Its own record holds RECORD_CYCLES periods of half the bank's top
+BOTTOM_SPAN = 2.0
 
 # at the slow corner a band still moves by about 0.1% within its record, against 0.01% at
 # typical, which is far below every figure's resolution
 SETTLED_PCT = 0.2
 
-# each run holds one bank and steps its bands from 0. After the kick the ring settles within
+# each run holds one bank and steps its bands upwards. After the kick the ring settles within
 # about 9 ns, and after a band step within about 6 ns (0.01% left), so every band is read from
 # 6 ns after its step. With 1 ns the slow corner still moved 0.47% within the record of band 1
 # of bank 0 at 0.85 V, and with 5 ns some bands moved 0.2%. The record lasts RECORD_CYCLES
-# periods of the bank's top, at most 5 ns, which leaves at least 6 cycles of the slowest setting
-# (1.44 GHz in a bank whose top is 1.81 GHz, slow corner, 0.35 V)
+# periods of the slowest setting of the run, or of a lower bound of it. Eight periods of the
+# bank's top left band 1 of bank 0 at 0.35 V only 5 rising edges at ff_wcs
 SETTLE = 9e-9
 BAND_SETTLE = 6e-9
 RECORD = 5e-9
-RECORD_CYCLES = 8
+RECORD_CYCLES = 7
 EDGE = 50e-12
 BANKS = 8
 BANDS = 8
@@ -68,26 +75,35 @@ def segment(record):
     return BAND_SETTLE + record
 
 
-def record_length(top):
-    """Record of each band in a sweep of a bank whose top is top Hz."""
-    if not (math.isfinite(top) and top > 0):
-        raise ValueError(f"no record for a top frequency of {top!r} Hz")
-    return min(RECORD, RECORD_CYCLES / top)
+def record_length(slowest):
+    """Record of each band in a run whose slowest setting runs at slowest Hz or faster."""
+    if not (math.isfinite(slowest) and slowest > 0):
+        raise ValueError(f"no record for a slowest frequency of {slowest!r} Hz")
+    return RECORD_CYCLES / slowest
 
 
-def band_source(k, high, record=RECORD, last=BANDS - 1):
-    """Input of band bit k that steps the band from 0 to last, one segment each.
+def band_source(k, high, record=RECORD, last=BANDS - 1, first=0):
+    """Input of band bit k that steps the band from first to last, one segment each.
 
     Smooth edges rather than a PWL, because a PWL breakpoint in the middle of the run stopped
     the transient with a time step too small in the bias cell's start-up transistor."""
-    band_bits(last)
-    terms = []
-    for band in range(1, last + 1):
-        t = SETTLE + (band - 1) * segment(record) + record + 4 * EDGE
+    bands(first, last)
+    terms = [f"{high:g}"] if (first >> k) & 1 else []
+    for band in range(first + 1, last + 1):
+        t = SETTLE + (band - first - 1) * segment(record) + record + 4 * EDGE
         change = ((band >> k) & 1) - (((band - 1) >> k) & 1)
         if change:
             terms.append(f"{change * high / 2:+g}*(1+tanh((time-{t:.5g})/{EDGE / 4:.3g}))")
     return "v = " + ("".join(terms) if terms else "0")
+
+
+def bands(first, last):
+    """Bands first to last of a sweep, checked."""
+    band_bits(first)
+    band_bits(last)
+    if first > last:
+        raise ValueError(f"band {first} lies above band {last}")
+    return range(first, last + 1)
 
 
 def band_bits(band):
@@ -102,13 +118,13 @@ def time_step(fastest):
     return 1 / (fastest * STEPS_PER_CYCLE)
 
 
-def deck(c, bank, vctrl, folder, name, step, temp=None, band=None, record=RECORD, last=BANDS - 1):
-    """Deck of one bank that steps its bands 0 to last, or holds one band when band is given."""
+def deck(c, bank, vctrl, folder, name, step, temp=None, band=None, record=RECORD, last=BANDS - 1, first=0):
+    """Deck of one bank that steps its bands first to last, or holds one band when band is given."""
     drive = [f"vbank{k}_in bank{k}_in 0 {c['vdd'] * bit:g}\nxbank{k} bank{k} bank{k}_in vdd 0 sg13g2_buf_2"
              for k, bit in enumerate(bank_bits(bank))]
     if band is None:
-        sources = [band_source(k, c["vdd"], record, last) for k in range(3)]
-        title = f"bands 0 to {last}"
+        sources = [band_source(k, c["vdd"], record, last, first) for k in range(3)]
+        title = f"bands {first} to {last}"
     else:
         sources = [f"v = {c['vdd'] * bit:g}" for bit in band_bits(band)]
         title = f"band {band}"
@@ -117,13 +133,15 @@ def deck(c, bank, vctrl, folder, name, step, temp=None, band=None, record=RECORD
     drive = "\n".join(drive)
     temp_line = f".temp {temp:g}" if temp is not None else ""
     nodeset = spice.bias_nodeset(c, "xbias") + " v(vlo)=0.35 v(vmid)=0.6 v(vhi)=0.85"
-    stop = max(stop for _, stop in windows(band, record, last).values())
+    stop = max(stop for _, stop in windows(band, record, last, first).values())
     if not (math.isfinite(step) and step > 0):
         raise ValueError(f"bad time step {step!r}")
     return f"""* ring oscillator, bank {bank}, {title}, vctrl {vctrl:g} V
 .include {c['header']}
 {temp_line}
 .include {c['netlist']}
+.include {spice.ROOT}/circuits/div23.spice
+.include {spice.ROOT}/circuits/out_buf.spice
 .include {spice.STDCELL}
 
 * supplies, split to sense each block
@@ -151,17 +169,16 @@ clo vlo 0 20f
 cmid vmid 0 20f
 chi vhi 0 20f
 
-* two divider and output-buffer input pairs on each output
-xl1a l1n op l1t 0 sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xl1b l1p on l1t 0 sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xl2a l2n op l2t 0 sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xl2b l2p on l2t 0 sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-rl1n vdd l1n 2k
-rl1p vdd l1p 2k
-rl2n vdd l2n 2k
-rl2p vdd l2p 2k
-rl1t l1t 0 1k
-rl2t l2t 0 1k
+* loads of vco_buf as in the synthesizer: the first divider cell and out_buf
+* the cell's modulus input is tied as at the end of the chain, and its outputs carry an estimate
+* of the second cell's clock pairs
+vp_in p_in 0 0
+xp p p_in vdd 0 sg13g2_buf_2
+xdiv1 vdd 0 op on vdd 0 p c1p c1n m1p m1n div23
+cc1p c1p 0 20f
+cc1n c1n 0 20f
+xout vdd 0 op on clk_out out_buf
+cout clk_out 0 100f
 cwp op 0 10f
 cwn on 0 10f
 
@@ -344,33 +361,32 @@ def slope(xs, ys):
     return sum((x - mx) * (y - my) for x, y in zip(xs, ys)) / sxx
 
 
-def windows(band=None, record=RECORD, last=BANDS - 1):
+def windows(band=None, record=RECORD, last=BANDS - 1, first=0):
     """Record window of each band inside a sweep run, or of the one band of a single-setting run."""
     if band is not None:
         band_bits(band)
         return {band: (SETTLE, SETTLE + record)}
-    band_bits(last)
-    return {band: (SETTLE + band * segment(record), SETTLE + band * segment(record) + record)
-            for band in range(last + 1)}
+    return {band: (SETTLE + (band - first) * segment(record), SETTLE + (band - first) * segment(record) + record)
+            for band in bands(first, last)}
 
 
-def simulate(c, folder, bank, vctrl, step, temp=None, band=None, record=RECORD, last=BANDS - 1):
+def simulate(c, folder, bank, vctrl, step, temp=None, band=None, record=RECORD, last=BANDS - 1, first=0):
     """One sweep over the bands of a bank, or one band of it. Returns frequency, swing, common
     mode and supply currents of each setting."""
     tag = f"_t{temp:+g}" if temp is not None else ""
-    single = f"_b{band}" if band is not None else ""
+    single = f"_b{band}" if band is not None else f"_b{first}to{last}" if (first, last) != (0, BANDS - 1) else ""
     name = f"vco_k{bank}{single}_v{vctrl * 1000:.0f}{tag}"
 
     # one folder a run, because spice.run rewrites .spiceinit beside the deck each time
     folder = spice.Path(folder) / name
-    spice.run(deck(c, bank, vctrl, folder, name, step, temp, band, record, last), name, folder)
+    spice.run(deck(c, bank, vctrl, folder, name, step, temp, band, record, last, first), name, folder)
     rows = spice.read_table(folder / f"{name}.txt", 8)
     times = [row[0] for row in rows]
     diff = [row[1] - row[3] for row in rows]
     edges_all = crossings(times, diff)
 
     results = {}
-    for band, (start, stop) in windows(band, record, last).items():
+    for band, (start, stop) in windows(band, record, last, first).items():
         try:
             hz = frequency(times, diff, start, stop)
         except ValueError as error:
@@ -411,9 +427,30 @@ def run_all(c, folder, cases):
         return [futures[k].result() for k in range(len(cases))]
 
 
-def run_cost(bank, vctrl, step, temp=None, band=None, record=RECORD, last=BANDS - 1):
+def run_cost(bank, vctrl, step, temp=None, band=None, record=RECORD, last=BANDS - 1, first=0):
     """Time steps of a run."""
-    return max(stop for _, stop in windows(band, record, last).values()) / step
+    return max(stop for _, stop in windows(band, record, last, first).values()) / step
+
+
+def searchable(table, low=SEARCH_LOW, high=SEARCH_HIGH):
+    """Settings whose fine range touches low to high, and their neighbours in the table."""
+    settings = checked(table)
+    touching = {s for s in settings if table[s][VLO] <= high and table[s][VHI] >= low}
+    return {n for s in touching for n in (s - 1, s, s + 1) if n in table}
+
+
+def slowest(points, vctrl):
+    """Frequency of a setting at vctrl, or at 0.35 V where vctrl was not run, which is lower."""
+    return points.get(vctrl, points[VLO])
+
+
+def bank_spans(settings):
+    """Lowest and highest band of each bank among settings."""
+    spans = {}
+    for s in sorted(settings):
+        first, last = spans.get(s // BANDS, (s % BANDS, s % BANDS))
+        spans[s // BANDS] = (min(first, s % BANDS), max(last, s % BANDS))
+    return spans
 
 
 def write_tuning(path, table):
@@ -429,15 +466,21 @@ def main():
     c = spice.corner()
     folder = c["dir"]
 
-    # probe of each bank's top, which sets the time step and record of the bank's sweeps
+    # probe of each bank's top, which sets the time step of the bank's runs and the banks swept
     top = BANKS - 1
     cases = [dict(bank=bank, vctrl=VHI, step=PROBE_STEP if bank == top else PROBE_LOW_STEP, band=BANDS - 1,
                   record=RECORD if bank == top else PROBE_RECORD) for bank in range(BANKS)]
     probes = run_all(c, folder, cases)
     tops = {bank: probe[bank * BANDS + BANDS - 1]["hz"] for bank, probe in enumerate(probes)}
     guess = {bank: tops[bank] * TOP_MARGIN for bank in tops}
-    record = {bank: record_length(tops[bank]) for bank in tops}
     banks = swept_banks(tops)
+
+    # probe of each swept bank's bottom, the slowest setting of every run of the bank
+    cases = [dict(bank=bank, vctrl=VLO, step=PROBE_LOW_STEP, band=0, record=record_length(tops[bank] / BOTTOM_SPAN))
+             for bank in banks]
+    bottoms = {case["bank"]: probe[case["bank"] * BANDS]["hz"] for case, probe in zip(cases, run_all(c, folder, cases))}
+    record = {bank: record_length(bottoms[bank]) for bank in banks}
+
     runs = {}
     cases = [dict(bank=bank, vctrl=vctrl, step=time_step(guess[bank]), record=record[bank])
              for vctrl in (VHI, VLO) for bank in banks]
@@ -454,7 +497,8 @@ def main():
     # so that each is read after the same band step as at the ends
     swept = range(banks[-1] * BANDS + BANDS)
     ends = {s: {v: runs[(s, v, None)]["hz"] for v in (VLO, VHI)} for s in swept}
-    cases = [dict(bank=bank, vctrl=VMID, step=time_step(guess[bank]), record=record[bank], last=last)
+    cases = [dict(bank=bank, vctrl=VMID, step=time_step(guess[bank]), record=record_length(ends[bank * BANDS][VLO]),
+                  last=last)
              for bank, last in last_reaching_band(ends).items()]
     for case, result in zip(cases, run_all(c, folder, cases)):
         runs.update({(s, VMID, None): r for s, r in result.items()})
@@ -462,21 +506,29 @@ def main():
              for s in swept}
     write_tuning(folder / "tuning.csv", table)
 
-    # drift at the settings nearest the ends and middle of the output range, one setting a run,
-    # reusing the corner's own runs where it sits at either end of the temperature range
+    # tables at -40 and 125 C of the settings that band search can pick, each bank's share of
+    # them in one run a control voltage. The corner's own table serves at its own temperature
     watched = sorted({nearest(table, target) for target in (RANGE_LOW, LOOP_HZ, RANGE_HIGH)})
+    picked = searchable(table) | set(watched)
     temps = [temp for temp in (COLD, HOT) if temp != c["temp"]]
-    cases = [dict(bank=s // BANDS, vctrl=VMID, step=time_step(fastest[s // BANDS] * DRIFT_MARGIN), temp=temp,
-                  band=s % BANDS, record=record[s // BANDS])
-             for s in watched for temp in temps]
+    spans = bank_spans(picked)
+    cases = [dict(bank=bank, vctrl=vctrl, step=time_step(fastest[bank] * DRIFT_MARGIN), temp=temp,
+                  record=record_length(slowest(table[bank * BANDS + first], vctrl) / DRIFT_MARGIN),
+                  first=first, last=last)
+             for temp in temps for bank, (first, last) in spans.items() for vctrl in (VLO, VMID, VHI)]
+    started = spice.cpu_seconds()
     for case, result in zip(cases, run_all(c, folder, cases)):
-        s = case["bank"] * BANDS + case["band"]
-        runs[(s, VMID, case["temp"])] = result[s]["hz"]
-    for s in watched:
-        if c["temp"] in (COLD, HOT):
-            runs[(s, VMID, c["temp"])] = table[s][VMID]
+        runs.update({(s, case["vctrl"], case["temp"]): r["hz"] for s, r in result.items()})
+    tables = {temp: {s: {v: runs[(s, v, temp)] for v in (VLO, VMID, VHI)} for s in sorted(picked)} for temp in temps}
+    if c["temp"] in (COLD, HOT):
+        tables[c["temp"]] = table
+    write_tuning(folder / "tuning_cold.csv", tables[COLD])
+    write_tuning(folder / "tuning_hot.csv", tables[HOT])
+    spice.figure("temperature_tables_cpu_s", spice.cpu_seconds() - started)
+
+    # drift at the settings nearest the ends and middle of the output range
     in_range = usable(table)
-    drifts = {s: drift_pct(runs[(s, VMID, COLD)], runs[(s, VMID, HOT)]) for s in watched}
+    drifts = {s: drift_pct(tables[COLD][s][VMID], tables[HOT][s][VMID]) for s in watched}
     drift = worst_drift([drifts[s] for s in watched if s in in_range] or list(drifts.values()))
     step = coarse_step_pct(table, in_range)
     low, high = fine_margins_pct(table, in_range, step, drift)
@@ -514,6 +566,7 @@ def main():
     spice.figure("fine_margin_pct", min(low, high))
 
     plot_vco.plot(folder / "tuning.png", [folder / "tuning.csv"], [c["name"]])
+    spice.figure("cpu_s", spice.cpu_seconds())
 
 
 if __name__ == "__main__":

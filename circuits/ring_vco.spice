@@ -14,13 +14,20 @@ xn_kank1 kank1 ibias vss vss sg13_lv_nmos w=1.4u l=1u as=0.48p ad=0.48p ps=3.48u
 xn_ksw2 pcoarse bank2 kank2 vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ nmos switch
 xn_kank2 kank2 ibias vss vss sg13_lv_nmos w=2.8u l=1u as=0.95p ad=0.95p ps=6.28u pd=6.28u $ 14 uA, bank bit 2
 xn_bsw0 pcoarse b0 band0 vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ nmos switch
-xn_band0 band0 ibias vss vss sg13_lv_nmos w=0.27u l=2u as=0.092p ad=0.092p ps=1.22u pd=1.22u $ about 0.7 uA, band bit 0
+xn_band0 band0 nband vss vss sg13_lv_nmos w=0.27u l=2u as=0.092p ad=0.092p ps=1.22u pd=1.22u $ an eighth of the band reference, band bit 0
 xn_bsw1 pcoarse b1 band1 vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ nmos switch
-xn_band1 band1 ibias vss vss sg13_lv_nmos w=0.54u l=2u as=0.18p ad=0.18p ps=1.76u pd=1.76u $ band bit 1
+xn_band1 band1 nband vss vss sg13_lv_nmos w=0.54u l=2u as=0.18p ad=0.18p ps=1.76u pd=1.76u $ band bit 1
 xn_bsw2 pcoarse b2 band2 vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ nmos switch
-xn_band2 band2 ibias vss vss sg13_lv_nmos w=1.08u l=2u as=0.37p ad=0.37p ps=2.84u pd=2.84u $ band bit 2
-xp_coarse pcoarse pcoarse vdd_osc vdd_osc sg13_lv_pmos w=40u l=0.5u ng=10 as=8.8p ad=7.6p ps=52.4u pd=43.8u $ coarse current, 47.5 to 77 uA
+xn_band2 band2 nband vss vss sg13_lv_nmos w=1.08u l=2u as=0.37p ad=0.37p ps=2.84u pd=2.84u $ band bit 2
+xp_coarse pcoarse pcoarse vdd_osc vdd_osc sg13_lv_pmos w=40u l=0.5u ng=10 as=8.8p ad=7.6p ps=52.4u pd=43.8u $ coarse current, 47.5 to 79 uA
 xp_coarsec ntail pcoarse vdd_osc vdd_osc sg13_lv_pmos w=40u l=0.5u ng=10 as=8.8p ad=7.6p ps=52.4u pd=43.8u $ 1:1 into the tail reference
+
+* band reference
+* the band units mirror a tenth of the coarse current, so a bank's bands span about the same
+* ratio in every bank. Units from ibias left the upper banks a band span of 5% against 9% in
+* bank 0, and the carries into banks 4 and 6 overlapped by only 2.2% at slow
+xp_bcopy nband pcoarse vdd_osc vdd_osc sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ one finger of xp_coarse
+xn_bref nband nband vss vss sg13_lv_nmos w=2.16u l=2u as=0.73p ad=0.73p ps=5u pd=5u $ eight band bit 0 units, so band 7 adds about 9% at bank 0 and stays below the step to bank 1 at fast
 
 * fine current
 xp_finep fine pcoarse vdd_osc vdd_osc sg13_lv_pmos w=10u l=0.5u ng=2 as=2.7p ad=1.9p ps=15.4u pd=10.4u $ a quarter of the coarse current
@@ -79,10 +86,10 @@ xc_1p s1p vss cap_cmim w=6u l=6u $ fixed part of the node capacitance
 xc_s1p_k0 s1p s1p_k0 cap_cmim w=3u l=3u $ bank bit 0
 xn_s1p_k0 s1p_k0 kon0 vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ switch to vss, on while the bank bit is low
 c_s1p_k0 s1p_k0 vss 1f $ wire
-xc_s1p_k1 s1p s1p_k1 cap_cmim w=4.3u l=4.3u $ bank bit 1
+xc_s1p_k1 s1p s1p_k1 cap_cmim w=4.2u l=4.2u $ bank bit 1, a little under twice bit 0 to shorten the carries into banks 2 and 6
 xn_s1p_k1 s1p_k1 kon1 vss vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u $ switch to vss, on while the bank bit is low
 c_s1p_k1 s1p_k1 vss 1f $ wire
-xc_s1p_k2 s1p s1p_k2 cap_cmim w=6.1u l=6.1u $ bank bit 2
+xc_s1p_k2 s1p s1p_k2 cap_cmim w=5.9u l=5.9u $ bank bit 2, under four times bit 0 to shorten the carry into bank 4
 xn_s1p_k2 s1p_k2 kon2 vss vss sg13_lv_nmos w=8u l=0.13u ng=4 as=2.12p ad=1.52p ps=14.1u pd=9.52u $ switch to vss, on while the bank bit is low
 c_s1p_k2 s1p_k2 vss 1f $ wire
 c_1p s1p vss 8f $ wire
@@ -92,10 +99,10 @@ xc_1n s1n vss cap_cmim w=6u l=6u $ as its pair
 xc_s1n_k0 s1n s1n_k0 cap_cmim w=3u l=3u $ as stage 1
 xn_s1n_k0 s1n_k0 kon0 vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ as stage 1
 c_s1n_k0 s1n_k0 vss 1f $ wire
-xc_s1n_k1 s1n s1n_k1 cap_cmim w=4.3u l=4.3u $ as stage 1
+xc_s1n_k1 s1n s1n_k1 cap_cmim w=4.2u l=4.2u $ as stage 1
 xn_s1n_k1 s1n_k1 kon1 vss vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u $ as stage 1
 c_s1n_k1 s1n_k1 vss 1f $ wire
-xc_s1n_k2 s1n s1n_k2 cap_cmim w=6.1u l=6.1u $ as stage 1
+xc_s1n_k2 s1n s1n_k2 cap_cmim w=5.9u l=5.9u $ as stage 1
 xn_s1n_k2 s1n_k2 kon2 vss vss sg13_lv_nmos w=8u l=0.13u ng=4 as=2.12p ad=1.52p ps=14.1u pd=9.52u $ as stage 1
 c_s1n_k2 s1n_k2 vss 1f $ wire
 c_1n s1n vss 8f $ wire
@@ -110,10 +117,10 @@ xc_2p s2p vss cap_cmim w=6u l=6u $ as stage 1
 xc_s2p_k0 s2p s2p_k0 cap_cmim w=3u l=3u $ as stage 1
 xn_s2p_k0 s2p_k0 kon0 vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ as stage 1
 c_s2p_k0 s2p_k0 vss 1f $ wire
-xc_s2p_k1 s2p s2p_k1 cap_cmim w=4.3u l=4.3u $ as stage 1
+xc_s2p_k1 s2p s2p_k1 cap_cmim w=4.2u l=4.2u $ as stage 1
 xn_s2p_k1 s2p_k1 kon1 vss vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u $ as stage 1
 c_s2p_k1 s2p_k1 vss 1f $ wire
-xc_s2p_k2 s2p s2p_k2 cap_cmim w=6.1u l=6.1u $ as stage 1
+xc_s2p_k2 s2p s2p_k2 cap_cmim w=5.9u l=5.9u $ as stage 1
 xn_s2p_k2 s2p_k2 kon2 vss vss sg13_lv_nmos w=8u l=0.13u ng=4 as=2.12p ad=1.52p ps=14.1u pd=9.52u $ as stage 1
 c_s2p_k2 s2p_k2 vss 1f $ wire
 c_2p s2p vss 8f $ wire
@@ -123,10 +130,10 @@ xc_2n s2n vss cap_cmim w=6u l=6u $ as stage 1
 xc_s2n_k0 s2n s2n_k0 cap_cmim w=3u l=3u $ as stage 1
 xn_s2n_k0 s2n_k0 kon0 vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ as stage 1
 c_s2n_k0 s2n_k0 vss 1f $ wire
-xc_s2n_k1 s2n s2n_k1 cap_cmim w=4.3u l=4.3u $ as stage 1
+xc_s2n_k1 s2n s2n_k1 cap_cmim w=4.2u l=4.2u $ as stage 1
 xn_s2n_k1 s2n_k1 kon1 vss vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u $ as stage 1
 c_s2n_k1 s2n_k1 vss 1f $ wire
-xc_s2n_k2 s2n s2n_k2 cap_cmim w=6.1u l=6.1u $ as stage 1
+xc_s2n_k2 s2n s2n_k2 cap_cmim w=5.9u l=5.9u $ as stage 1
 xn_s2n_k2 s2n_k2 kon2 vss vss sg13_lv_nmos w=8u l=0.13u ng=4 as=2.12p ad=1.52p ps=14.1u pd=9.52u $ as stage 1
 c_s2n_k2 s2n_k2 vss 1f $ wire
 c_2n s2n vss 8f $ wire
@@ -141,10 +148,10 @@ xc_3p outp vss cap_cmim w=6u l=6u $ as stage 1
 xc_outp_k0 outp outp_k0 cap_cmim w=3u l=3u $ as stage 1
 xn_outp_k0 outp_k0 kon0 vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ as stage 1
 c_outp_k0 outp_k0 vss 1f $ wire
-xc_outp_k1 outp outp_k1 cap_cmim w=4.3u l=4.3u $ as stage 1
+xc_outp_k1 outp outp_k1 cap_cmim w=4.2u l=4.2u $ as stage 1
 xn_outp_k1 outp_k1 kon1 vss vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u $ as stage 1
 c_outp_k1 outp_k1 vss 1f $ wire
-xc_outp_k2 outp outp_k2 cap_cmim w=6.1u l=6.1u $ as stage 1
+xc_outp_k2 outp outp_k2 cap_cmim w=5.9u l=5.9u $ as stage 1
 xn_outp_k2 outp_k2 kon2 vss vss sg13_lv_nmos w=8u l=0.13u ng=4 as=2.12p ad=1.52p ps=14.1u pd=9.52u $ as stage 1
 c_outp_k2 outp_k2 vss 1f $ wire
 c_3p outp vss 8f $ wire
@@ -154,10 +161,10 @@ xc_3n outn vss cap_cmim w=6u l=6u $ as stage 1
 xc_outn_k0 outn outn_k0 cap_cmim w=3u l=3u $ as stage 1
 xn_outn_k0 outn_k0 kon0 vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ as stage 1
 c_outn_k0 outn_k0 vss 1f $ wire
-xc_outn_k1 outn outn_k1 cap_cmim w=4.3u l=4.3u $ as stage 1
+xc_outn_k1 outn outn_k1 cap_cmim w=4.2u l=4.2u $ as stage 1
 xn_outn_k1 outn_k1 kon1 vss vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u $ as stage 1
 c_outn_k1 outn_k1 vss 1f $ wire
-xc_outn_k2 outn outn_k2 cap_cmim w=6.1u l=6.1u $ as stage 1
+xc_outn_k2 outn outn_k2 cap_cmim w=5.9u l=5.9u $ as stage 1
 xn_outn_k2 outn_k2 kon2 vss vss sg13_lv_nmos w=8u l=0.13u ng=4 as=2.12p ad=1.52p ps=14.1u pd=9.52u $ as stage 1
 c_outn_k2 outn_k2 vss 1f $ wire
 c_3n outn vss 8f $ wire

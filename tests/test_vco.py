@@ -107,13 +107,59 @@ def test_band_sources_step_through_every_band(record, last):
             assert all(min(abs(v), abs(v - high)) < 1e-3 for v in bits)
 
 
-def test_record_holds_eight_cycles_of_the_top_up_to_five_ns():
-    assert vco.record_length(4e9) == pytest.approx(2e-9)
-    assert vco.record_length(2e9) == pytest.approx(4e-9)
-    assert vco.record_length(1.5e9) == pytest.approx(vco.RECORD)
-    for bad in (0.0, -1e9, math.nan):
+def test_record_holds_seven_cycles_of_the_slowest_setting():
+    assert vco.record_length(3.5e9) == pytest.approx(2e-9)
+    assert vco.record_length(1.4e9) == pytest.approx(5e-9)
+    # band 1 of bank 0 at 0.35 V at ff_wcs, which eight periods of the bank's top left 5 edges
+    assert vco.record_length(1.657e9) * 1.657e9 >= vco.MIN_CYCLES + 1
+    for bad in (0.0, -1e9, math.nan, math.inf):
         with pytest.raises(ValueError):
             vco.record_length(bad)
+
+
+def test_a_record_of_the_slowest_setting_gives_enough_edges():
+    for hz in (1.2e9, 1.657e9, 2.5e9):
+        record = vco.record_length(hz)
+        times, values = sine(hz, vco.SETTLE + record + 1e-9, phase=1.1)
+        assert vco.frequency(times, values, vco.SETTLE, vco.SETTLE + record) == pytest.approx(hz, rel=1e-4)
+
+
+@pytest.mark.parametrize("first, last", [(0, 7), (3, 7), (5, 5), (2, 4)])
+def test_sweeps_from_a_first_band(first, last):
+    record, high = 3e-9, 1.2
+    windows = vco.windows(None, record, last, first)
+    assert sorted(windows) == list(range(first, last + 1))
+    assert windows[first] == (vco.SETTLE, vco.SETTLE + record)
+
+    def level(k, t):
+        expression = vco.band_source(k, high, record, last, first)[len("v = "):].replace("time", repr(t))
+        return eval(expression, {"tanh": math.tanh}) if expression != "0" else 0.0
+
+    for band, (start, stop) in windows.items():
+        for t in (start, stop):
+            assert [round(level(k, t) / high) for k in range(3)] == vco.band_bits(band)
+    with pytest.raises(ValueError):
+        vco.windows(None, record, 2, 3)
+
+
+def test_searchable_settings_and_their_neighbours():
+    table = table_of({0: (2.3e9, 2.4e9, 2.5e9), 1: (2.5e9, 2.6e9, 2.69e9), 2: (2.6e9, 2.7e9, 2.8e9),
+                      3: (3.0e9, 3.2e9, 3.4e9), 4: (3.7e9, 3.8e9, 3.9e9), 5: (3.71e9, 3.9e9, 4.0e9),
+                      6: (3.9e9, 4.0e9, 4.1e9)})
+    # 2 to 4 touch 2.7 to 3.7 GHz, 1 and 5 are their neighbours
+    assert vco.searchable(table) == {1, 2, 3, 4, 5}
+    assert vco.searchable(table_of({0: (2.0e9, 2.1e9, 2.2e9)})) == set()
+
+
+def test_bank_spans_of_settings():
+    assert vco.bank_spans({31, 32, 33, 40, 47, 48}) == {3: (7, 7), 4: (0, 1), 5: (0, 7), 6: (0, 0)}
+    assert vco.bank_spans(set()) == {}
+
+
+def test_slowest_falls_back_to_the_low_end():
+    points = {vco.VLO: 2.5e9, vco.VHI: 2.9e9}
+    assert vco.slowest(points, vco.VMID) == 2.5e9
+    assert vco.slowest(points, vco.VHI) == 2.9e9
 
 
 def test_last_reaching_band_of_each_bank():
@@ -190,14 +236,26 @@ def test_single_band_deck_holds_its_bits_and_stops_early(tmp_path):
     assert "tanh" in sweep and f"tran 1e-11 {stop:.4g} " in sweep
     short = vco.deck(corner_values(tmp_path), 5, vco.VMID, tmp_path, "x", 1e-11, record=2e-9, last=3)
     assert f"tran 1e-11 {vco.SETTLE + 3 * (vco.BAND_SETTLE + 2e-9) + 2e-9:.4g} " in short
+    upper = vco.deck(corner_values(tmp_path), 5, vco.VMID, tmp_path, "x", 1e-11, record=2e-9, last=6, first=4)
+    assert f"tran 1e-11 {vco.SETTLE + 2 * (vco.BAND_SETTLE + 2e-9) + 2e-9:.4g} " in upper
+    assert "bands 4 to 6" in upper.splitlines()[0]
     with pytest.raises(ValueError):
         vco.deck(corner_values(tmp_path), 5, vco.VMID, tmp_path, "x", 0.0)
+
+
+def test_deck_loads_vco_buf_as_the_synthesizer_does(tmp_path):
+    text = vco.deck(corner_values(tmp_path), 2, vco.VHI, tmp_path, "x", 1e-11)
+    assert f".include {vco.spice.ROOT}/circuits/div23.spice" in text
+    assert f".include {vco.spice.ROOT}/circuits/out_buf.spice" in text
+    assert "\nxdiv1 vdd 0 op on vdd 0 p c1p c1n m1p m1n div23\n" in text
+    assert "\nxout vdd 0 op on clk_out out_buf\n" in text
+    assert "xl1a" not in text
 
 
 def test_run_all_keeps_the_order_of_its_cases(tmp_path, monkeypatch):
     started = []
 
-    def fake(c, folder, bank, vctrl, step, temp=None, band=None, record=vco.RECORD, last=vco.BANDS - 1):
+    def fake(c, folder, bank, vctrl, step, temp=None, band=None, record=vco.RECORD, last=vco.BANDS - 1, first=0):
         started.append(bank)
         return {"case": (bank, band)}
 
@@ -211,7 +269,7 @@ def test_run_all_keeps_the_order_of_its_cases(tmp_path, monkeypatch):
 
 
 def test_a_failed_run_fails_run_all(tmp_path, monkeypatch):
-    def fake(c, folder, bank, vctrl, step, temp=None, band=None, record=vco.RECORD, last=vco.BANDS - 1):
+    def fake(c, folder, bank, vctrl, step, temp=None, band=None, record=vco.RECORD, last=vco.BANDS - 1, first=0):
         if bank == 1:
             raise vco.spice.SimulationError("deck failed")
         return {}
