@@ -51,11 +51,13 @@ SETTLED_PCT = 0.2
 # 6 ns after its step. With 1 ns the slow corner still moved 0.47% within the record of band 1
 # of bank 0 at 0.85 V, and with 5 ns some bands moved 0.2%. The record lasts RECORD_CYCLES
 # periods of the slowest setting of the run, or of a lower bound of it. Eight periods of the
-# bank's top left band 1 of bank 0 at 0.35 V only 5 rising edges at ff_wcs
+# bank's top left band 1 of bank 0 at 0.35 V only 5 rising edges at ff_wcs. With the divider
+# cell and out_buf on vco_buf single periods jump by up to 2 ps, and seven periods let the
+# halves of a settled record differ by 0.22% (bank 0 at 0.35 V, fast process at 125 C)
 SETTLE = 9e-9
 BAND_SETTLE = 6e-9
 RECORD = 5e-9
-RECORD_CYCLES = 7
+RECORD_CYCLES = 10
 EDGE = 50e-12
 BANKS = 8
 BANDS = 8

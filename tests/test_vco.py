@@ -107,9 +107,9 @@ def test_band_sources_step_through_every_band(record, last):
             assert all(min(abs(v), abs(v - high)) < 1e-3 for v in bits)
 
 
-def test_record_holds_seven_cycles_of_the_slowest_setting():
-    assert vco.record_length(3.5e9) == pytest.approx(2e-9)
-    assert vco.record_length(1.4e9) == pytest.approx(5e-9)
+def test_record_holds_ten_cycles_of_the_slowest_setting():
+    assert vco.record_length(5e9) == pytest.approx(2e-9)
+    assert vco.record_length(2e9) == pytest.approx(5e-9)
     # band 1 of bank 0 at 0.35 V at ff_wcs, which eight periods of the bank's top left 5 edges
     assert vco.record_length(1.657e9) * 1.657e9 >= vco.MIN_CYCLES + 1
     for bad in (0.0, -1e9, math.nan, math.inf):
