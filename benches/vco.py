@@ -196,7 +196,7 @@ ikick rp rn pulse(0 200u 20p 20p 20p 100p)
 
 .control
 tran {step:.4g} {stop:.4g} 0 {step:.4g}
-wrdata {folder / name}.txt v(op) v(on) i(vring) i(vbuf)
+wrdata {folder / name}.txt v(op) v(on) i(vring) i(vbuf) v(rp) v(rn)
 .endc
 .end
 """
@@ -382,15 +382,20 @@ def simulate(c, folder, bank, vctrl, step, temp=None, band=None, record=RECORD, 
     # one folder a run, because spice.run rewrites .spiceinit beside the deck each time
     folder = spice.Path(folder) / name
     spice.run(deck(c, bank, vctrl, folder, name, step, temp, band, record, last, first), name, folder)
-    rows = spice.read_table(folder / f"{name}.txt", 8)
+    rows = spice.read_table(folder / f"{name}.txt", 12)
     times = [row[0] for row in rows]
     diff = [row[1] - row[3] for row in rows]
-    edges_all = crossings(times, diff)
+
+    # the frequency comes from the ring's own outputs, because the first divider cell's kickback
+    # moves single edges of vco_buf by up to 2 ps, which the settling check reads as up to 0.33%
+    # at the fast process and 125 C
+    ring = [row[9] - row[11] for row in rows]
+    edges_all = crossings(times, ring)
 
     results = {}
     for band, (start, stop) in windows(band, record, last, first).items():
         try:
-            hz = frequency(times, diff, start, stop)
+            hz = frequency(times, ring, start, stop)
         except ValueError as error:
             raise spice.SimulationError(f"{name}, band {band}: {error}") from error
         edges = [t for t in edges_all if start <= t <= stop]

@@ -10,11 +10,20 @@ At the slow corner a band still moved by 0.07 to 0.12% within its record after a
 
 ## Record length and time step
 
-The record is 5 ns in an 11 ns segment. With 4 ns the slowest setting at the slow corner (setting 0
-at 0.35 V, 1.44 GHz) gave only 5 rising crossings and the bench stopped. A 6 ns segment was too
-short, because the frequency still moved 0.47% within the record after a band step at slow. Each
-bank's time step comes from a short single-setting run of its band 7 at 0.85 V, raised by 5%, and
-the drift is read from single-setting runs of the three watched settings.
+Each band is read 6 ns after its step. The record of a run holds ten periods of the slowest
+setting that the run measures, which is band 0 of its bank (or its first band) at its control
+voltage. Eight periods of the bank's top were used before, and at ff_wcs band 1 of bank 0 at
+0.35 V (1.657 GHz) then gave only 5 rising crossings in 3.58 ns, so the bench stopped there. The
+bench now probes band 0 of every swept bank at 0.35 V as well as band 7 at 0.85 V. The bottom
+probe sizes the records of the bank's sweeps, since no run of the bank is slower, and the top
+probe, raised by 5%, sets the bank's time step. The runs at 0.6 V and at -40 and 125 C take their
+record from the measured end of their first band, the latter divided by 1.15 for the drift.
+
+Since vco_buf drives the first divider cell and out_buf, single periods at its output jump by up
+to 2 ps from one cycle to the next. With records of seven periods the fast corner's run of bank 0
+at 0.35 V and 125 C stopped at the settling check, its band 3 reading 0.223% between the halves of
+its record while the neighbouring bands read -0.15 to +0.09% with no trend. Ten periods bring such
+a jump under the check's 0.2%.
 
 ## Banks above the output range
 
@@ -23,3 +32,13 @@ shortest, yet band search never reaches them: it counts upwards from setting 0 a
 target. The bench therefore sweeps every bank up to one past the first whose top reaches 3.6 GHz,
 and only probes the top setting of the banks above. fmax_ghz still comes from the highest
 setting's probe, and swept_banks is printed.
+
+## Tables at -40 and 125 C
+
+The bench writes tuning_cold.csv and tuning_hot.csv beside tuning.csv, in its format. At the
+corner's own temperature the file is the corner's table. At the other temperature it holds every
+setting whose range from 0.35 to 0.85 V touches 2.7 to 3.7 GHz, their neighbours and the three
+watched settings, each at 0.35, 0.6 and 0.85 V. One run a bank and control voltage steps from the
+first to the last of these bands. The drift is read at 0.6 V from the two tables, which replaced
+the single-setting drift runs, and the CPU of the added runs is printed as
+temperature_tables_cpu_s.
