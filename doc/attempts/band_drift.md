@@ -14,3 +14,9 @@ The vco bench on the present netlist (fine pair 4u with 9 kohm, `signoff sim` vc
 reads a worst drift of -5.3% at typ (setting 36), -2.7% at slow (setting 55) and -7.1% at fast
 (setting 15) over the settings nearest 2.8, 3.5625 and 3.6 GHz. So the wider fine pair undid much
 of attempt 3 at typ, and the row is missed at typ and fast.
+
+With the band current in proportion to the coarse current and bank bits 1 and 2 at 4.2u and 5.9u,
+the bench reads the drift from its tables at -40 and 125 C: -4.53% at typ (setting 34, -4.77% at
+setting 35), -2.07% at slow (setting 55, +2.88% at setting 38) and -6.64% at fast (setting 14, -2.69% at setting 0) (vco bench,
+`signoff sim` at typ and slow on commit 401cdbe and at fast on commit 4d67d89, schematic). The row
+is still missed at typ and fast.

@@ -128,3 +128,11 @@ and the logic bench on the new tuning curves have not been run on it.
 | Phase margin | 61.7 deg | 61.2 deg |
 | Lock from preset codes | 4.22 us | 4.22 us |
 | LMS error and time | 0.31% in 57.3 us | 0.13% in 57.3 us |
+
+## Present ring
+
+The ring now has its band current in proportion to the coarse current and bank bits 1 and 2 at
+4.2u and 5.9u (attempt 4 of the band_overlap record), with the fine pair unchanged. The smaller carries
+lower the coarse step in the margin's budget, and the margin is -2.23% at typ (coarse step 5.45%,
+drift -4.53%), -2.02% at slow (5.32%, -2.07%) and -0.90% at fast (2.15%, -6.64%) (vco
+bench, `signoff sim` at typ and slow on commit 401cdbe and at fast on commit 4d67d89, schematic).

@@ -19,11 +19,14 @@ probe sizes the records of the bank's sweeps, since no run of the bank is slower
 probe, raised by 5%, sets the bank's time step. The runs at 0.6 V and at -40 and 125 C take their
 record from the measured end of their first band, the latter divided by 1.15 for the drift.
 
-Since vco_buf drives the first divider cell and out_buf, single periods at its output jump by up
-to 2 ps from one cycle to the next. With records of seven periods the fast corner's run of bank 0
-at 0.35 V and 125 C stopped at the settling check, its band 3 reading 0.223% between the halves of
-its record while the neighbouring bands read -0.15 to +0.09% with no trend. Ten periods bring such
-a jump under the check's 0.2%.
+Since vco_buf drives the first divider cell and out_buf, the fast corner's runs at 125 C stopped
+at the settling check. With records of seven periods bank 0 at 0.35 V read 0.223% between the
+halves of band 3's record, and with ten periods bank 2 at 0.6 V read 0.218%, while neighbouring
+bands read -0.19 to +0.09% with no trend. The periods at vco_buf's output repeat in threes and jump
+by up to 2 ps, which is the divider cell's kickback. In a hand run of bank 1 at 0.35 V and 125 C the
+ring's own outputs moved by 0.07% at most, against 0.14% at the buffer's. The bench now reads the
+frequency at the ring's outputs (rp, rn), and the swing and common mode at the buffer's, and keeps
+the ten periods.
 
 ## Banks above the output range
 

@@ -2,9 +2,9 @@
 
 ring_vco is a three-stage differential ring of npn13G2 pairs (two emitters each) on vdd_osc. Each output node has a 1.7 kohm rppd resistor to vdd_osc in parallel with a PMOS load (24u/0.26u), a 55 fF cap_cmim, 8 fF of estimated wire and the capacitor bank. A replica half stage with a seventh of the tail current and a seventh of the load sets the PMOS gate (vbp) through an amplifier, so that the drop at full tail current stays at the swing reference below vdd_osc. The load conductance then follows the tail current and the frequency rises with it.
 
-Each tail carries 4.7 times the current of the tail reference (xn_tref). That current is the coarse current plus the part of the fine current that vctrl steers into it. The coarse current is 47.5 uA from ibias, plus 3.5, 7 and 14 uA switched by bank0 to bank2 and about 0.7, 1.4 and 2.7 uA switched by b0 to b2. The switches are NMOS devices in series with the NMOS mirror units, so the 1.2 V bits turn them fully on. A quarter of the coarse current feeds a PMOS pair (4u/0.5u) with 9 kohm source resistors and wells of their own. One gate is vctrl and the other a 0.6 V reference from ibias and rppd, so a rising vctrl steers more of it into the tail reference.
+Each tail carries 4.7 times the current of the tail reference (xn_tref). That current is the coarse current plus the part of the fine current that vctrl steers into it. The coarse current is 47.5 uA from ibias, plus 3.5, 7 and 14 uA switched by bank0 to bank2, plus the band current switched by b0 to b2. The band units mirror a tenth of the coarse current (xp_bcopy into xn_bref), one, two and four eighths of it, so each band step adds about 1.25% of the coarse current in every bank and band 7 about 9.6%. The switches are NMOS devices in series with the NMOS mirror units, so the 1.2 V bits turn them fully on. A quarter of the coarse current feeds a PMOS pair (4u/0.5u) with 9 kohm source resistors and wells of their own. One gate is vctrl and the other a 0.6 V reference from ibias and rppd, so a rising vctrl steers more of it into the tail reference.
 
-Every ring node carries three bank capacitors (3u, 4.3u and 6.1u square cap_cmim, about 14, 28 and 57 fF), each to vss through an NMOS switch of 2u, 4u or 8u. The switches are driven by inverters on vdd_osc, so a bank bit at 1.2 V turns its capacitors off and the switch gates see the full 1.5 V when on. A set bank bit both removes capacitance and adds tail current, which makes the eight bank steps close to equal in ratio (12 to 14% at typical).
+Every ring node carries three bank capacitors (3u, 4.2u and 5.9u square cap_cmim, about 14, 26 and 52 fF), each to vss through an NMOS switch of 2u, 4u or 8u. The switches are driven by inverters on vdd_osc, so a bank bit at 1.2 V turns its capacitors off and the switch gates see the full 1.5 V when on. A set bank bit both removes capacitance and adds tail current. Bits 1 and 2 are a little smaller than twice and four times bit 0, which shortens the carries into banks 2, 4 and 6, where a bank step would otherwise exceed the span of the bands and the fine range (see the note on band current and the order of the coarse settings).
 
 The swing reference is 20 uA through 12.6 kohm of rppd and 4.6 kohm of rhigh. The rhigh part cancels the ring's own temperature drift, as described in the note on drift of a fixed setting.
 
@@ -17,9 +17,9 @@ The coarse setting is s = 8 bank + band, from 0 to 63. The bank steps are larger
 | Setting | bank2 bank1 bank0 | b2 b1 b0 | Bank capacitors on | Coarse current |
 |---|---|---|---|---|
 | 0 | 000 | 000 | all three | 47.5 uA |
-| 7 | 000 | 111 | all three | 52.2 uA |
+| 7 | 000 | 111 | all three | about 52 uA |
 | 8 | 001 | 000 | bits 1 and 2 | 51 uA |
-| 63 | 111 | 111 | none | 76.7 uA |
+| 63 | 111 | 111 | none | about 79 uA |
 
 ## Ports
 
@@ -39,17 +39,18 @@ The vctrl pin is the gate of one 4u/0.5u PMOS, about 10 fF, before the wire to t
 
 ## Testbench
 
-The vco testbench (benches/vco.py) includes bias, ring_vco and vco_buf. The band and bank bits and the bias enable come from kit sg13g2_buf_2 cells, vctrl comes through 10 kohm, and each buffer output carries two 2u/0.13u NMOS input pairs and 10 fF of wire. A differential charge kick starts the ring.
+The vco testbench (benches/vco.py) includes bias, ring_vco and vco_buf, and loads vco_buf as the synthesizer does: the first div23 cell (its modulus input tied as at the end of the chain, its outputs loaded with 20 fF each for the second cell), out_buf into 100 fF, and 10 fF of wire on each output. The band and bank bits and the bias enable come from kit sg13g2_buf_2 cells and vctrl comes through 10 kohm. A differential charge kick starts the ring.
 
-Each run holds one bank and steps the band from 0 to 7 in segments of 10 ns after a first 10 ns, and reads each band from the rising zero crossings of the buffer's differential output in the last 4 ns of its segment. A band whose two half records differ by more than 0.05% fails the run. The run plan is:
+Each run holds one bank and steps the band upwards in segments of 6 ns of settling plus the record, after a first 9 ns, and reads each band from the rising zero crossings of the ring's differential output (rp, rn). The swing and common mode are read at the buffer's output. The record holds ten periods of the slowest setting of the run. A band whose two half records differ by more than 0.2% fails the run. The run plan is:
 
 | Runs | vctrl (V) | Temperature |
 |---|---|---|
-| every bank | 0.85, then 0.35 | corner |
+| probes of band 7 of every bank and of band 0 of every swept bank | 0.85 and 0.35 | corner |
+| every bank up to one past the first whose top reaches 3.6 GHz | 0.85, then 0.35 | corner |
 | every bank with a setting whose fine range overlaps 2.8 to 3.6 GHz | 0.6 | corner |
-| the banks of the settings whose 0.6 V frequency lies nearest 2.8, 3.5625 and 3.6 GHz | 0.6 | -40 and 125 C (the corner's own run serves at its own temperature) |
+| the banks of the settings that band search can pick (range touching 2.7 to 3.7 GHz, their neighbours and the three watched settings) | 0.35, 0.6 and 0.85 | -40 and 125 C (the corner's own table serves at its own temperature) |
 
-The bench prints the tuning table (f at 0.35, 0.6 and 0.85 V for every setting, with a dash where the middle was not run) and writes it as tuning.csv with the plot. The figures are:
+The bench prints the tuning table (f at 0.35, 0.6 and 0.85 V for every swept setting, with a dash where the middle was not run) and writes it as tuning.csv with the plot. It writes the tables at -40 and 125 C in the same format as tuning_cold.csv and tuning_hot.csv. The figures are:
 
 | Figure | Meaning |
 |---|---|
@@ -59,41 +60,40 @@ The bench prints the tuning table (f at 0.35, 0.6 and 0.85 V for every setting, 
 | usable_settings | settings whose 0.6 V frequency lies in 2.8 to 3.6 GHz |
 | kvco_min_mhz_per_v, kvco_max_mhz_per_v | slope from 0.35 to 0.85 V over the usable settings |
 | loop_setting, kvco_loop_mhz_per_v | the setting nearest 3.5625 GHz at 0.6 V and its slope |
-| drift_pct | largest drift from -40 to 125 C at 0.6 V among the usable settings of the drift runs, with its sign |
+| drift_pct | largest drift from -40 to 125 C at 0.6 V among the usable settings of the watched ones (nearest 2.8, 3.5625 and 3.6 GHz), with its sign |
 | coarse_step_pct | largest step between adjacent settings that touches a usable setting, at 0.35 or 0.85 V |
 | fine_margin_low_pct, fine_margin_high_pct | smallest margin over the usable settings of the half from 0.35 to 0.6 V, and from 0.6 to 0.85 V, against half the coarse step plus the size of the drift plus fref/4 |
 | fine_margin_pct | the smaller of the two |
 | swing_mvppd, out_cm_v | buffer output in the fastest setting |
 | ring_ma, buf_ma | largest supply currents of ring_vco and vco_buf |
+| temperature_tables_cpu_s, cpu_s | CPU of the runs at -40 and 125 C, and of the whole bench |
 
 The operating point converges only by gmin stepping. The deck sets itl1=1000 and gminfactor=2 and gives node guesses for the bias cell.
 
-A whole corner holds 26 to 28 runs of 84 ns. On a shared machine with the load near 10 on 8 cores, a run took about 6.5 minutes at a 4 ps step, so a corner takes about 50 minutes with three runs at once.
+A sweep of a whole bank takes about 50 s of CPU at slow. A corner takes 1500 to 2600 s of CPU and 9 to 13 minutes with three runs at once. The tables at -40 and 125 C take 640 to 1650 s of it, most at typ, where both temperatures are run over three to four banks (see the results below).
 
 ## Results
 
-The slow corner's runs at 0.85 V (schematic, estimated wire loads, benches/vco.py with the corner's header and netlist) gave, in GHz:
+The vco bench (`signoff sim` at each corner, schematic with estimated wire loads) gave the figures
+below. The typ and slow runs ran on commit 401cdbe, whose records held seven periods of the slowest
+setting, read at vco_buf's output. The fast and crossing runs ran on commit 4d67d89, which reads ten
+periods at the ring's own outputs. The netlists are the same in both.
 
-| Bank | Band 0 | Band 1 | Band 2 | Band 3 | Band 4 | Band 5 | Band 6 | Band 7 |
-|---|---|---|---|---|---|---|---|---|
-| 0 | - | 1.6796 | 1.7033 | 1.7236 | 1.7504 | 1.7690 | 1.7918 | 1.8118 |
-| 1 | 1.8606 | 1.8824 | 1.9063 | 1.9272 | 1.9541 | 1.9735 | 1.9965 | 2.0170 |
-| 2 | 2.1148 | 2.1375 | 2.1619 | 2.1839 | 2.2113 | 2.2314 | 2.2547 | 2.2761 |
-| 3 | 2.3637 | 2.3871 | 2.4118 | 2.4342 | 2.4616 | 2.4829 | 2.5064 | 2.5285 |
-| 4 | 2.7283 | 2.7527 | 2.7778 | 2.8011 | 2.8288 | 2.8511 | 2.8753 | 2.8981 |
-| 5 | 3.0429 | 3.0679 | 3.0934 | 3.1175 | 3.1454 | 3.1684 | 3.1931 | 3.2165 |
-| 6 | 3.4496 | 3.4755 | 3.5016 | 3.5265 | 3.5552 | 3.5792 | 3.6045 | 3.6288 |
-| 7 | 3.8408 | 3.8672 | 3.8937 | 3.9192 | 3.9481 | 3.9728 | 3.9986 | 4.0233 |
+| Figure | typ | slow | fast | ss_bcs | ff_wcs |
+|---|---|---|---|---|---|
+| fmin_ghz | 1.880 | 1.471 | 2.604 | SS_FMIN | FF_FMIN |
+| fmax_ghz | 5.569 | 4.089 | 7.767 | SS_FMAX | FF_FMAX |
+| overlap_min_pct | 7.60 (settings 31 and 32) | 4.07 (47 and 48) | 13.17 (22 and 23) | SS_OV | FF_OV |
+| order_errors | 0 | 0 | 0 | SS_ORD | FF_ORD |
+| kvco_loop_mhz_per_v | 870 (setting 34) | 575 (setting 55) | 1101 (setting 14) | SS_KV | FF_KV |
+| drift_pct | -4.53 | -2.07 | -6.64 | SS_DR | FF_DR |
+| fine_margin_pct | -2.23 | -2.02 | -0.90 | SS_FM | FF_FM |
+| swing_mvppd | 303 | 265 | 353 | SS_SW | FF_SW |
+| ring_ma | 2.08 | 1.93 | 2.18 | SS_RING | FF_RING |
+| buf_ma | 1.008 | 0.899 | 1.151 | SS_BUF | FF_BUF |
+| cpu_s | 2575 | 1883 | 1530 | SS_CPU | FF_CPU |
+| temperature_tables_cpu_s | 1650 | 883 | 642 | SS_TCPU | FF_TCPU |
 
-Setting 0 had too few crossings in its record for a reading (6, against the 7 then asked for), which led to the present minimum of 5 cycles. The frequency rises with the setting throughout. The bands of a bank span 7 to 8%, and the steps between banks at the same vctrl are 5.0 to 7.9%, largest from bank 3 to bank 4, where bit 2's capacitor replaces bits 0 and 1.
-
-At the fast corner the same runs rise with the setting throughout, from 3.037 GHz (setting 0) to 7.594 GHz (setting 63) at 0.85 V. At 0.35 V setting 0 gives 2.536 GHz, every setting overlaps the next by 5.83% or more, and the gain is 1.00 to 1.33 GHz/V over settings 0 to 47 (about 1.15 GHz/V near 3.6 GHz).
-
-Single-band runs of the same netlist (hand decks of the testbench) gave:
-
-| Corner | Setting | 0.35 V | 0.6 V | 0.85 V | Lower half | Upper half | Gain |
-|---|---|---|---|---|---|---|---|
-| typ | 0 | 1.832 | 2.000 | 2.166 | 8.4% | 8.3% | 667 MHz/V |
-| slow | 48 | 3.146 | 3.310 | 3.448 | 5.0% | 4.2% | 604 MHz/V |
-
-The slow corner's fine range is about half of typical, most likely because the fine pair and the loads have less headroom at 1.425 V. Against the steps around setting 48 (7.2 to 7.9%), half a step, the drift and fref/4 need about 5.1 to 5.5% a half, so the fine margin is still short by roughly 0.1 to 1.3% there.
+At slow the bands of a bank span 8.6% (bank 0) to 6.3% (bank 7) at 0.85 V, and the frequency rises
+by at least 0.80% from one setting to the next (settings 60 and 61 at 0.85 V). The swing is that of
+vco_buf into the first divider cell and out_buf at the fastest setting (4.09 GHz at slow).
