@@ -19,4 +19,5 @@ With the band current in proportion to the coarse current and bank bits 1 and 2 
 the bench reads the drift from its tables at -40 and 125 C: -4.53% at typ (setting 34, -4.77% at
 setting 35), -2.07% at slow (setting 55, +2.88% at setting 38) and -6.64% at fast (setting 14, -2.69% at setting 0) (vco bench,
 `signoff sim` at typ and slow on commit 401cdbe and at fast on commit 4d67d89, schematic). The row
-is still missed at typ and fast.
+is still missed at typ and fast. At the crossings it reads -3.96% at ss_bcs (setting 34)
+and -5.68% at ff_wcs (setting 35) on commit 4d67d89.

@@ -81,19 +81,22 @@ periods at the ring's own outputs. The netlists are the same in both.
 
 | Figure | typ | slow | fast | ss_bcs | ff_wcs |
 |---|---|---|---|---|---|
-| fmin_ghz | 1.880 | 1.471 | 2.604 | SS_FMIN | FF_FMIN |
-| fmax_ghz | 5.569 | 4.089 | 7.767 | SS_FMAX | FF_FMAX |
-| overlap_min_pct | 7.60 (settings 31 and 32) | 4.07 (47 and 48) | 13.17 (22 and 23) | SS_OV | FF_OV |
-| order_errors | 0 | 0 | 0 | SS_ORD | FF_ORD |
-| kvco_loop_mhz_per_v | 870 (setting 34) | 575 (setting 55) | 1101 (setting 14) | SS_KV | FF_KV |
-| drift_pct | -4.53 | -2.07 | -6.64 | SS_DR | FF_DR |
-| fine_margin_pct | -2.23 | -2.02 | -0.90 | SS_FM | FF_FM |
-| swing_mvppd | 303 | 265 | 353 | SS_SW | FF_SW |
-| ring_ma | 2.08 | 1.93 | 2.18 | SS_RING | FF_RING |
-| buf_ma | 1.008 | 0.899 | 1.151 | SS_BUF | FF_BUF |
-| cpu_s | 2575 | 1883 | 1530 | SS_CPU | FF_CPU |
-| temperature_tables_cpu_s | 1650 | 883 | 642 | SS_TCPU | FF_TCPU |
+| fmin_ghz | 1.880 | 1.471 | 2.604 | 2.113 | 1.668 |
+| fmax_ghz | 5.569 | 4.089 | 7.767 | 5.190 | 5.961 |
+| overlap_min_pct | 7.60 (settings 31 and 32) | 4.07 (47 and 48) | 13.17 (22 and 23) | 4.20 (31 and 32) | 11.91 (46 and 47) |
+| order_errors | 0 | 0 | 0 | 0 | 0 |
+| kvco_loop_mhz_per_v | 870 (setting 34) | 575 (setting 55) | 1101 (setting 14) | 643 (setting 33) | 1076 (setting 35) |
+| drift_pct | -4.53 | -2.07 | -6.64 | -3.96 | -5.68 |
+| fine_margin_pct | -2.23 | -2.02 | -0.90 | -3.44 | -1.35 |
+| swing_mvppd | 303 | 265 | 353 | 268 | 294 |
+| ring_ma | 2.08 | 1.93 | 2.18 | 2.11 | 2.11 |
+| buf_ma | 1.008 | 0.899 | 1.151 | 1.081 | 0.961 |
+| cpu_s | 2575 | 1883 | 1530 | 1825 | 2176 |
+| temperature_tables_cpu_s | 1650 | 883 | 642 | 861 | 733 |
 
 At slow the bands of a bank span 8.6% (bank 0) to 6.3% (bank 7) at 0.85 V, and the frequency rises
 by at least 0.80% from one setting to the next (settings 60 and 61 at 0.85 V). The swing is that of
 vco_buf into the first divider cell and out_buf at the fastest setting (4.09 GHz at slow).
+
+The crossing runs used `signoff sim` with the crossings configuration. At ff_wcs the bench now runs
+through, which its record of eight periods of each bank's top did not allow before.
