@@ -10,11 +10,23 @@ At the slow corner a band still moved by 0.07 to 0.12% within its record after a
 
 ## Record length and time step
 
-The record is 5 ns in an 11 ns segment. With 4 ns the slowest setting at the slow corner (setting 0
-at 0.35 V, 1.44 GHz) gave only 5 rising crossings and the bench stopped. A 6 ns segment was too
-short, because the frequency still moved 0.47% within the record after a band step at slow. Each
-bank's time step comes from a short single-setting run of its band 7 at 0.85 V, raised by 5%, and
-the drift is read from single-setting runs of the three watched settings.
+Each band is read 6 ns after its step. The record of a run holds ten periods of the slowest
+setting that the run measures, which is band 0 of its bank (or its first band) at its control
+voltage. Eight periods of the bank's top were used before, and at ff_wcs band 1 of bank 0 at
+0.35 V (1.657 GHz) then gave only 5 rising crossings in 3.58 ns, so the bench stopped there. The
+bench now probes band 0 of every swept bank at 0.35 V as well as band 7 at 0.85 V. The bottom
+probe sizes the records of the bank's sweeps, since no run of the bank is slower, and the top
+probe, raised by 5%, sets the bank's time step. The runs at 0.6 V and at -40 and 125 C take their
+record from the measured end of their first band, the latter divided by 1.15 for the drift.
+
+Since vco_buf drives the first divider cell and out_buf, the fast corner's runs at 125 C stopped
+at the settling check. With records of seven periods bank 0 at 0.35 V read 0.223% between the
+halves of band 3's record, and with ten periods bank 2 at 0.6 V read 0.218%, while neighbouring
+bands read -0.19 to +0.09% with no trend. The periods at vco_buf's output repeat in threes and jump
+by up to 2 ps, which is the divider cell's kickback. In a hand run of bank 1 at 0.35 V and 125 C the
+ring's own outputs moved by 0.07% at most, against 0.14% at the buffer's. The bench now reads the
+frequency at the ring's outputs (rp, rn), and the swing and common mode at the buffer's, and keeps
+the ten periods.
 
 ## Banks above the output range
 
@@ -23,3 +35,13 @@ shortest, yet band search never reaches them: it counts upwards from setting 0 a
 target. The bench therefore sweeps every bank up to one past the first whose top reaches 3.6 GHz,
 and only probes the top setting of the banks above. fmax_ghz still comes from the highest
 setting's probe, and swept_banks is printed.
+
+## Tables at -40 and 125 C
+
+The bench writes tuning_cold.csv and tuning_hot.csv beside tuning.csv, in its format. At the
+corner's own temperature the file is the corner's table. At the other temperature it holds every
+setting whose range from 0.35 to 0.85 V touches 2.7 to 3.7 GHz, their neighbours and the three
+watched settings, each at 0.35, 0.6 and 0.85 V. One run a bank and control voltage steps from the
+first to the last of these bands. The drift is read at 0.6 V from the two tables, which replaced
+the single-setting drift runs, and the CPU of the added runs is printed as
+temperature_tables_cpu_s.
