@@ -1,5 +1,7 @@
-"""Divider chain: counts over every modulus at 4.2 GHz, the p window, div_clk high time and supply currents."""
+"""Divider chain behind vco_buf: counts over every modulus at 4.2 GHz, the p window, div_clk high time,
+supply currents and vco_buf's swing into the chain and out_buf at 3.6 GHz."""
 
+import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -9,16 +11,20 @@ import spice  # noqa: E402
 from waveform import MeasureError, average, crossings  # noqa: E402
 
 FREQUENCY = 4.2e9
-AMPLITUDE = 0.075
-COMMON_MODE = 0.75
-SOURCE_OHMS = 100
+SWING_FREQUENCY = 3.6e9
+RING_SWING = 0.15
+RING_DROP = 0.175
+RING_OHMS = 830
+RING_FARADS = 150e-15
 LOAD_FARADS = 20e-15
-RAMP = 0.2e-9
+CLOCK_OUT_FARADS = 100e-15
 RESET_RELEASE = 5e-9
+SWING_SETTLE = 4e-9
+SWING_CYCLES = 24
 MODULI = range(16, 32)
 STEP = 8e-12
 CELLS = 4
-WORKERS = 2
+WORKERS = 1
 
 # counter preset and judged cycles of each deck, balanced in simulated time
 PARTS = ((15, 9), (8, 7))
@@ -45,6 +51,27 @@ def count_cycles(times_in, times_out):
             index += 1
         counts.append(index - first)
     return counts
+
+
+def edge_lags(times_in, times_out):
+    """Time from the last input edge at or before each output edge to that output edge."""
+    lags = []
+    for out in times_out:
+        before = [t for t in times_in if t <= out]
+        if not before:
+            raise MeasureError(f"no input edge before the output edge at {out:g}")
+        lags.append(out - before[-1])
+    return lags
+
+
+def lag_spread(lags, period):
+    """Width of the shortest arc of one period that holds every lag, so a lag that wraps past an
+    input edge counts as close to one just after it."""
+    if not lags or period <= 0:
+        raise MeasureError("no lags or no period")
+    phases = sorted(lag % period for lag in lags)
+    gaps = [b - a for a, b in zip(phases, phases[1:])] + [phases[0] + period - phases[-1]]
+    return period - max(gaps)
 
 
 def modulus_errors(counts, expected):
@@ -155,6 +182,24 @@ def arrivals_of(launches, inside):
     return found
 
 
+def swing_per_cycle(times, values, start, period):
+    """Peak-to-peak of each whole period after start."""
+    if len(times) != len(values) or len(times) < 2:
+        raise MeasureError("waveform too short or columns of unequal length")
+    if period <= 0 or start < times[0]:
+        raise MeasureError("bad window")
+    swings = []
+    for k in range(int((times[-1] - start) / period)):
+        low = start + k * period
+        window = [v for t, v in zip(times, values) if low <= t < low + period]
+        if len(window) < 4:
+            raise MeasureError(f"too few samples in the cycle at {low:g}")
+        swings.append(max(window) - min(window))
+    if not swings:
+        raise MeasureError("no whole cycle after the settling time")
+    return swings
+
+
 def columns(path, count):
     rows = spice.read_table(path, 2 * count)
     return [row[0] for row in rows], [[row[2 * k + 1] for row in rows] for k in range(count)]
@@ -180,30 +225,40 @@ def counter(start):
     return lines
 
 
-def deck(c, folder, start, judged, release):
-    vdd = c["vdd"]
-    stop = stop_time(start, judged)
-    vectors = ["v(div_clk)"] + [f"v(p{k})" for k in range(CELLS)]
-    vectors += [f"v(m{k + 1}p,m{k + 1}n)" for k in range(CELLS)]
-    vectors += ["i(vchain)", "i(vout)"]
-    vectors += [f"v(x{k + 1}.pb)" for k in range(CELLS)]
-    lines = [
-        "* divider chain bench",
-        spice.includes(c),
+def out_buf_include(c):
+    """out_buf loads vco_buf in the loop but is not among this bench's cells, so its schematic comes in here."""
+    if re.search(r"(?im)^\s*\.subckt\s+out_buf\b", Path(c["netlist"]).read_text()):
+        return ""
+    return f".include {spice.ROOT / 'circuits' / 'out_buf.spice'}"
+
+
+def front_end(c, frequency):
+    """Ring stand-in, bias cell and vco_buf, loaded by the chain and out_buf as in the loop."""
+    top = c["vdd_osc"]
+    common = top - RING_DROP
+    return [
+        "* ring stand-in through the ring's load resistance",
+        f"vrp ring_source_p 0 sin({common:.4f} {RING_SWING} {frequency:.6e} 0 0 0)",
+        f"vrn ring_source_n 0 sin({common:.4f} {RING_SWING} {frequency:.6e} 0 0 180)",
+        f"rrp ring_source_p ring_p {RING_OHMS}",
+        f"rrn ring_source_n ring_n {RING_OHMS}",
+        f"crp ring_p 0 {RING_FARADS:g}",
+        f"crn ring_n 0 {RING_FARADS:g}",
         "",
-        "* supplies ramp from zero, so the run needs no operating point; the reset outlasts the start-up",
-        f"vchain vdd_chain 0 pwl(0 0 {RAMP:g} {vdd})",
-        f"vout vdd_out 0 pwl(0 0 {RAMP:g} {vdd})",
-        f"vlogic vdd 0 pwl(0 0 {RAMP:g} {vdd})",
-        "",
-        "* vco_buf stand-in: 300 mVppd through its output resistance",
-        f"vsp sp 0 sin({COMMON_MODE} {AMPLITUDE} {FREQUENCY:g})",
-        f"vsn sn 0 sin({COMMON_MODE} {-AMPLITUDE} {FREQUENCY:g})",
-        f"rsp sp cip {SOURCE_OHMS}",
-        f"rsn sn cin {SOURCE_OHMS}",
-        "",
+        "xen en vdd vdd 0 sg13g2_buf_2",
+        "xbias vdd_osc 0 en ib_vco ib_buf ib_cp vlo vmid vhi bias",
+        "xload_vco ib_vco ib_vco 0 0 sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u",
+        "xload_cp ib_cp ib_cp 0 0 sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u",
+        "xvbuf vdd_osc 0 ib_buf ring_p ring_n cml_p cml_n vco_buf",
+        "xclock_out vdd 0 cml_p cml_n clk_out out_buf",
+        f"cclock_out clk_out 0 {CLOCK_OUT_FARADS:g}",
+    ]
+
+
+def chain():
+    return [
         "* chain as in the divider level, with the output stage on its own supply",
-        "x1 vdd_chain 0 cip cin m2p m2n p0 c1p c1n m1p m1n div23",
+        "x1 vdd_chain 0 cml_p cml_n m2p m2n p0 c1p c1n m1p m1n div23",
         "x2 vdd_chain 0 c1p c1n m3p m3n p1 c2p c2n m2p m2n div23",
         "x3 vdd_chain 0 c2p c2n m4p m4n p2 c3p c3n m3p m3n div23",
         "x4 vdd_chain 0 c3p c3n vdd_chain 0 p3 c4p c4n m4p m4n div23",
@@ -212,8 +267,38 @@ def deck(c, folder, start, judged, release):
         "* div_clk loads",
         "xload load div_clk vdd 0 sg13g2_inv_2",
         f"cload div_clk 0 {LOAD_FARADS:g}",
+    ]
+
+
+def supplies(c):
+    vdd = c["vdd"]
+    return [
+        f"vosc vdd_osc 0 {c['vdd_osc']}",
+        f"vchain vdd_chain 0 {vdd}",
+        f"vout vdd_out 0 {vdd}",
+        f"vlogic vdd 0 {vdd}",
+    ]
+
+
+def operating_point(c):
+    """The bias cell finds no start from zero, so each deck begins at an operating point."""
+    return [".option itl1=1000 gminfactor=2", spice.bias_nodeset(c, "xbias")]
+
+
+def deck(c, folder, start, judged, release):
+    vdd = c["vdd"]
+    stop = stop_time(start, judged)
+    vectors = ["v(div_clk)"] + [f"v(p{k})" for k in range(CELLS)]
+    vectors += [f"v(m{k + 1}p,m{k + 1}n)" for k in range(CELLS)]
+    vectors += ["i(vchain)", "i(vout)"]
+    vectors += [f"v(x{k + 1}.pb)" for k in range(CELLS)]
+    vectors += ["v(cml_p,cml_n)"]
+    lines = ["* divider chain bench", spice.includes(c), out_buf_include(c), ""]
+    lines += supplies(c) + [""] + front_end(c, FREQUENCY) + [""] + chain()
+    lines += [
         "",
         "* p sequence: a ripple counter on the rising edge, launched on the falling edge",
+        "* the reset outlasts the chain's first irregular cycles",
         f"vreset reset_in 0 pwl(0 0 {release:g} 0 {release + 50e-12:g} {vdd})",
         "xreset reset_b reset_in vdd 0 sg13g2_buf_2",
         "xfall clk_fall div_clk vdd 0 sg13g2_inv_1",
@@ -222,10 +307,10 @@ def deck(c, folder, start, judged, release):
     for k in range(CELLS):
         lines.append(f"xlaunch{k} pq{k} pqn{k} clk_fall q{k} reset_b vdd 0 sg13g2_dfrbp_1")
         lines.append(f"xdrive{k} p{k} pq{k} vdd 0 sg13g2_buf_2")
-    lines += [
+    lines += [""] + operating_point(c) + [
         "",
         ".control",
-        f"tran {STEP:g} {stop:g} 0 {STEP:g} uic",
+        f"tran {STEP:g} {stop:g} 0 {STEP:g}",
         f"wrdata {folder / 'div.txt'} {' '.join(vectors)}",
         ".endc",
         ".end",
@@ -234,10 +319,29 @@ def deck(c, folder, start, judged, release):
     return "\n".join(lines)
 
 
-def input_edges(stop):
-    """Rising crossings of the differential source, which starts at its own zero."""
-    count = int(stop * FREQUENCY) + 1
-    return [n / FREQUENCY for n in range(count)]
+def swing_deck(c, folder):
+    """vco_buf at 3.6 GHz into the chain, held at p = 0, and out_buf."""
+    vdd = c["vdd"]
+    stop = SWING_SETTLE + SWING_CYCLES / SWING_FREQUENCY
+    step = 1 / SWING_FREQUENCY / 100
+    lines = ["* vco_buf swing into its loads", spice.includes(c), out_buf_include(c), ""]
+    lines += supplies(c) + [""] + front_end(c, SWING_FREQUENCY) + [""] + chain()
+    lines += [f"vp{k} p{k} 0 0" for k in range(CELLS)]
+    lines += [""] + operating_point(c) + [
+        "",
+        ".control",
+        f"tran {step:.4g} {stop:.6e} 0 {step:.4g}",
+        f"wrdata {folder / 'swing.txt'} v(cml_p,cml_n)",
+        ".endc",
+        ".end",
+        "",
+    ]
+    return "\n".join(lines)
+
+
+def input_edges(times, values):
+    """Rising crossings of vco_buf's differential output."""
+    return crossings(times, values, 0.0, +1)
 
 
 def run_part(c, index):
@@ -245,7 +349,15 @@ def run_part(c, index):
     folder = c["dir"] / f"part{index}"
     start, judged = PARTS[index]
     spice.run(deck(c, folder, start, judged, RESET_RELEASE), "div_chain", folder)
-    return judged, columns(folder / "div.txt", 15)
+    return judged, columns(folder / "div.txt", 16)
+
+
+def vco_buf_swing(c):
+    """Smallest peak-to-peak differential swing of vco_buf over the cycles after settling."""
+    folder = c["dir"] / "swing"
+    spice.run(swing_deck(c, folder), "vco_buf_swing", folder)
+    times, (values,) = columns(folder / "swing.txt", 1)
+    return min(swing_per_cycle(times, values, SWING_SETTLE, 1 / SWING_FREQUENCY))
 
 
 def measure_pass(vdd, release, judged_cycles, times, waves):
@@ -257,7 +369,10 @@ def measure_pass(vdd, release, judged_cycles, times, waves):
         raise MeasureError(f"only {len(rising)} div_clk cycles after reset")
 
     # p launched on falling edge k counts in the cycle from rising edge k+1
-    counts = count_cycles(input_edges(times[-1]), rising)
+    edges = input_edges(times, waves[15])
+    counts = count_cycles(edges, rising)
+    lags = edge_lags(edges, rising[1:judged_cycles + 2])
+    period = (edges[-1] - edges[0]) / (len(edges) - 1)
     expected = [16 + bus_value(times, bits, start, vdd) for start in rising[:-1]]
     judged = list(zip(counts, expected))[1:judged_cycles + 1]
 
@@ -276,32 +391,35 @@ def measure_pass(vdd, release, judged_cycles, times, waves):
         raise MeasureError("no p edge between two reads")
     window = (max(w[0] for w in gaps), min(w[1] for w in gaps), sum(w[2] for w in windows))
 
-    highs = high_times(rising, falling)
-    span = (rising[1], rising[-1])
-    chain_ma = average(times, [-i for i in waves[9]], *span) * 1e3
-    out_ma = average(times, [-i for i in waves[10]], *span) * 1e3
-    return judged, window, highs, chain_ma, out_ma
+    return judged, window, high_times(rising, falling), lag_spread(lags, period)
+
+
+def supply_ma(times, current, release):
+    """Average supply current from one nanosecond after the reset to the end, also with no div_clk."""
+    return average(times, [-i for i in current], release + 1e-9, times[-1]) * 1e3
 
 
 def main():
     c = spice.corner()
     # signoff sets the corner's temperature and supply in the header only
     vdd = c["vdd"]
+    spice.figure("vco_buf_mvppd", vco_buf_swing(c) * 1e3)
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         runs = list(pool.map(lambda index: run_part(c, index), range(len(PARTS))))
+
+    spice.figure("chain_ma", max(supply_ma(times, waves[9], RESET_RELEASE) for _, (times, waves) in runs))
+    spice.figure("div_out_ma", max(supply_ma(times, waves[10], RESET_RELEASE) for _, (times, waves) in runs))
 
     judged = []
     windows = []
     highs = []
-    chain_ma = []
-    out_ma = []
+    spreads = []
     for judged_cycles, (times, waves) in runs:
         result = measure_pass(vdd, RESET_RELEASE, judged_cycles, times, waves)
         judged += result[0]
         windows.append(result[1])
         highs += result[2]
-        chain_ma.append(result[3])
-        out_ma.append(result[4])
+        spreads.append(result[3])
 
     missing = [m for m in MODULI if m not in {want for _, want in judged}]
     if missing:
@@ -318,14 +436,16 @@ def main():
     spice.figure("p_edges_in_read", sum(w[2] for w in windows))
     spice.figure("high_ns", min(highs) * 1e9)
     spice.figure("high_max_ns", max(highs) * 1e9)
-    spice.figure("chain_ma", max(chain_ma))
-    spice.figure("div_out_ma", max(out_ma))
+    # a spread near one input period puts div_clk edges on either side of an input edge
+    spice.figure("lag_spread_ps", max(spreads) * 1e12)
     return 0
 
 
 if __name__ == "__main__":
     try:
-        sys.exit(main())
+        status = main()
     except (spice.SimulationError, MeasureError) as failure:
         print(f"div bench failed: {failure}", file=sys.stderr)
-        sys.exit(1)
+        status = 1
+    spice.figure("cpu_s", spice.cpu_seconds())
+    sys.exit(status)

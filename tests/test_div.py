@@ -1,3 +1,4 @@
+import math
 import sys
 from pathlib import Path
 
@@ -163,3 +164,53 @@ def test_average():
         div.average([0.0, 1.0], [1.0, 1.0], 0.0, 2.0)
 
 
+
+
+def test_swing_per_cycle_known_answer():
+    period = 1.0
+    times = [k * 0.01 for k in range(501)]
+    values = [0.2 * math.sin(2 * math.pi * t / period) * (0.5 if t >= 3.0 else 1.0) for t in times]
+    swings = div.swing_per_cycle(times, values, 1.0, period)
+    assert len(swings) == 4
+    assert swings[:2] == pytest.approx([0.4, 0.4], abs=2e-3)
+    assert swings[2:] == pytest.approx([0.2, 0.2], abs=2e-3)
+
+
+def test_swing_per_cycle_garbled_raises():
+    with pytest.raises(div.MeasureError):
+        div.swing_per_cycle([0.0, 1.0], [0.0], 0.0, 1.0)
+    with pytest.raises(div.MeasureError):
+        div.swing_per_cycle([0.0, 1.0, 2.0], [0.0, 1.0, 0.0], -1.0, 1.0)
+    with pytest.raises(div.MeasureError):
+        div.swing_per_cycle([0.0, 0.5, 1.0, 1.5, 2.0], [0.0] * 5, 0.0, 1.0)
+    with pytest.raises(div.MeasureError):
+        div.swing_per_cycle([0.0, 0.5], [0.0, 1.0], 0.0, 1.0)
+
+
+def test_input_edges_from_the_buffer_output():
+    times = [0.0, 1.0, 2.0, 3.0, 4.0]
+    values = [-1.0, 1.0, -1.0, 1.0, -1.0]
+    assert div.input_edges(times, values) == pytest.approx([0.5, 2.5])
+
+
+def test_out_buf_comes_in_once(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt div23 a b\n.ends div23\n")
+    assert "out_buf.spice" in div.out_buf_include({"netlist": netlist})
+    netlist.write_text(".subckt out_buf vdd vss inp inn out\n.ends out_buf\n")
+    assert div.out_buf_include({"netlist": netlist}) == ""
+
+
+def test_edge_lags():
+    inputs = [k * 1.0 for k in range(10)]
+    assert div.edge_lags(inputs, [2.25, 5.75, 6.0]) == pytest.approx([0.25, 0.75, 0.0])
+    with pytest.raises(div.MeasureError):
+        div.edge_lags(inputs, [-0.5])
+
+
+def test_lag_spread_wraps_at_the_input_period():
+    assert div.lag_spread([0.1, 0.3, 0.2], 1.0) == pytest.approx(0.2)
+    assert div.lag_spread([0.95, 0.05], 1.0) == pytest.approx(0.1)
+    assert div.lag_spread([0.5], 1.0) == pytest.approx(0.0)
+    with pytest.raises(div.MeasureError):
+        div.lag_spread([], 1.0)

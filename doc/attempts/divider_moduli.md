@@ -1,8 +1,12 @@
 # divider_moduli
 
-Row: div.modulus_errors = 0 over moduli 16 to 31 at 4.2 GHz at every corner. It holds at typ and
-fast and is missed at slow (ss, 1.14 V, 125 C, res_wcs, cap_wcs), where the chain gives no div_clk
-edge. Each attempt below was run on the schematic with estimated wire loads.
+Row: div.modulus_errors = 0 over moduli 16 to 31 at 4.2 GHz at every corner. It is missed at slow
+(ss, 1.14 V, 125 C, res_wcs, cap_wcs), where the chain gives no div_clk edge. With an ideal 300 mVppd
+source it held at typ and fast. Since the divider bench drives the chain from vco_buf as the loop
+does, it also misses at typ (4 of 16 wrong, counts moved between neighbouring cycles) and at fast
+(8 of 16 wrong, cell 1 never swallows at vco_buf's 0.81 V common mode); the notes on the divider
+bench and on vco_buf's swing give these runs. Each attempt below was run on the schematic with
+estimated wire loads.
 
 ## Attempt 1: one cell for all four places, resized
 
@@ -44,3 +48,68 @@ Why it missed: the 1.14 V supply leaves too little for the load swing, the data 
 voltage with body effect (about 0.58 V at this corner) and the clock pairs together. The
 unchanged chain at the same process and temperature toggles with a 1.425 V supply, which points at
 a chain on vdd_osc or latches with one level fewer, both changes outside the cell.
+
+## Attempt 4: latches with the clock devices as their current sources
+
+What was tried: every latch of all four cells lost its tail resistor. The track and hold pairs
+each got their own clock device with its source at ground, so a latch is a load, a data pair and
+a clock device. The clock is ac coupled through cap_cmim (96 fF a side) onto a gate bias from a
+replica inside the cell (a 2 um diode fed through about 21 k of rppd, passed to the gates through
+about 55 k of rhigh). Loads of 2.2 k (p latches) and 4.4 k (e latches), clock devices of 10 um and
+5 um, vref from the middle of q, cop and con taken straight from q, and the q comparator of div_out
+set for q's common mode. Hand runs of the chain with static p at slow, 300 mVppd at 4.2 GHz from a
+sine source, schematic.
+
+Measured: the first div_clk edges at 1.14 V. p = 0 counts 16, but p = 1 counts 16, p = 10 counts
+24 and p = 15 counts 28, so cells 1 and 2 never swallow; 3.95 mA (0.88, 0.99, 1.03 and 1.06 mA from
+cell 1 to cell 4). With 1 um hold pairs in the e latches the first cell alone, with a static
+modulus input of 0.5 V swing, divides by 3, but in the chain p = 15 counts 24 and p = 3 counts 16
+(3.85 to 3.88 mA).
+
+Why it missed: the clock reaches the gates of cell 1 with only about 50 mV a side (0.51 to 0.61 V),
+so both clock devices of a latch conduct together and q's common mode falls to 0.79 V, while cells 2
+to 4 take q itself (0.2 to 0.38 V a side at the gates) and their latches swing between 0.3 and
+1.15 V. The references then no longer sit between the levels of the signals compared with them. In
+cell 2 the active mo pulls mon only to 0.69 V against a vref of 0.74 V, so s never rises. With
+weaker hold pairs the swallow latch of cell 3 leaks during its hold phase and s falls before p1
+reads it. The drive, and so the current, of each latch follows the clock amplitude, which differs
+by a factor of four to five between cell 1 and the others.
+
+## Attempt 5: attempt 4 with the clock to the next cell attenuated
+
+What was tried: cop and con coupled from q through cap_cmim of 4.2 to 10 um square, with about 50 k
+of rhigh for the dc path, so that cells 2 to 4 see a clock near the first cell's; hold pairs of the
+p latches 2 and 3 um, of the e latches 1 and 1.5 um. Hand runs of the chain at slow, p = 0 and 15.
+
+Measured: with 4.2 um cells 2 and 3 follow their clock (one output cycle for each input cycle);
+with 6 and 8 um cell 2 divides by 1 or 2 at random; with 10 um p = 0 counts 16 but p = 15 also
+counts 16. Chain current 3.4 to 3.7 mA.
+
+Why it missed: cells 2 to 4 run far below their own toggle frequency. With a weak, slowly moving
+clock both clock devices of a latch conduct through a long part of each edge, both latches of a
+cell are transparent together, and the cell follows its clock or runs free.
+
+## Attempt 6: clock dc coupled onto the clock devices
+
+What was tried: the clock devices driven through a resistive divider from the clock input (10 k of
+rppd over 13 k, 18 k or 26 k, ratios 0.57, 0.65 and 0.72) with a 96 fF speed-up capacitor, so the
+gate level follows the previous cell's q levels, and cell 1 driven at a q-like common mode of 0.94 V.
+
+Measured (slow, hand runs): at 0.57 cells 2 to 4 stop, 2.05 mA; at 0.65 cell 2 stops and cell 3 runs
+free on its own, 2.8 mA;
+at 0.72 every cell holds one state, 3.9 mA.
+
+Why it missed: the gate level is the previous cell's q times the ratio, and q falls as the current
+rises, so the current has no fixed point of its own. A low ratio leaves the latches without gain,
+and a high one draws enough current to pull q down to where the next cell holds.
+
+## Where this leaves the row
+
+The cell with clock devices as current sources is the first to give div_clk at 1.14 V, and its p
+path divides at 4.2 GHz with 0.25 V a side at q. What it still lacks is a clock drive, and so a
+current, that does not depend on the amplitude of the clock that arrives: either a limited swing
+at each cell's clock output that matches vco_buf's, or clock devices whose current is set by a
+replica at the top of the clock swing rather than at its middle. The single-ended references of the
+swallow path also need to be taken from the signals that they compare, since cell 1's levels at
+speed differ from the slower cells' (the note on the extra count at ff_wcs shows the same at fast
+and cold).
