@@ -18,6 +18,7 @@ RING_OHMS = 830
 RING_FARADS = 150e-15
 LOAD_FARADS = 20e-15
 CLOCK_OUT_FARADS = 100e-15
+RAMP = 0.2e-9
 RESET_RELEASE = 5e-9
 SWING_SETTLE = 4e-9
 SWING_CYCLES = 24
@@ -270,14 +271,29 @@ def chain():
     ]
 
 
-def supplies(c):
+def supplies(c, ramp):
+    """With ramp, the chain and div_out start unpowered, so the operating point holds only the bias
+    cell, vco_buf, out_buf and the logic."""
     vdd = c["vdd"]
+    chain_supply = f"pwl(0 0 {RAMP:g} {vdd})" if ramp else f"{vdd}"
     return [
         f"vosc vdd_osc 0 {c['vdd_osc']}",
-        f"vchain vdd_chain 0 {vdd}",
-        f"vout vdd_out 0 {vdd}",
+        f"vchain vdd_chain 0 {chain_supply}",
+        f"vout vdd_out 0 {chain_supply}",
         f"vlogic vdd 0 {vdd}",
     ]
+
+
+def run_with_start(c, make_deck, name, folder):
+    """Runs a deck from the operating point of the whole circuit, and where the chain defeats that
+    operating point (at ff_wcs), again with the chain's supplies ramped from zero."""
+    try:
+        spice.run(make_deck(False), name, folder)
+    except spice.SimulationError as failure:
+        if "operating point" not in str(failure):
+            raise
+        print(f"{name}: no operating point with the chain powered, rerun with its supplies ramped", file=sys.stderr)
+        spice.run(make_deck(True), name, folder)
 
 
 def operating_point(c):
@@ -285,7 +301,7 @@ def operating_point(c):
     return [".option itl1=1000 gminfactor=2", spice.bias_nodeset(c, "xbias")]
 
 
-def deck(c, folder, start, judged, release):
+def deck(c, folder, start, judged, release, ramp=False):
     vdd = c["vdd"]
     stop = stop_time(start, judged)
     vectors = ["v(div_clk)"] + [f"v(p{k})" for k in range(CELLS)]
@@ -294,7 +310,7 @@ def deck(c, folder, start, judged, release):
     vectors += [f"v(x{k + 1}.pb)" for k in range(CELLS)]
     vectors += ["v(cml_p,cml_n)"]
     lines = ["* divider chain bench", spice.includes(c), out_buf_include(c), ""]
-    lines += supplies(c) + [""] + front_end(c, FREQUENCY) + [""] + chain()
+    lines += supplies(c, ramp) + [""] + front_end(c, FREQUENCY) + [""] + chain()
     lines += [
         "",
         "* p sequence: a ripple counter on the rising edge, launched on the falling edge",
@@ -319,13 +335,13 @@ def deck(c, folder, start, judged, release):
     return "\n".join(lines)
 
 
-def swing_deck(c, folder):
+def swing_deck(c, folder, ramp=False):
     """vco_buf at 3.6 GHz into the chain, held at p = 0, and out_buf."""
     vdd = c["vdd"]
     stop = SWING_SETTLE + SWING_CYCLES / SWING_FREQUENCY
     step = 1 / SWING_FREQUENCY / 100
     lines = ["* vco_buf swing into its loads", spice.includes(c), out_buf_include(c), ""]
-    lines += supplies(c) + [""] + front_end(c, SWING_FREQUENCY) + [""] + chain()
+    lines += supplies(c, ramp) + [""] + front_end(c, SWING_FREQUENCY) + [""] + chain()
     lines += [f"vp{k} p{k} 0 0" for k in range(CELLS)]
     lines += [""] + operating_point(c) + [
         "",
@@ -348,14 +364,14 @@ def run_part(c, index):
     """One deck of consecutive moduli from a preset counter."""
     folder = c["dir"] / f"part{index}"
     start, judged = PARTS[index]
-    spice.run(deck(c, folder, start, judged, RESET_RELEASE), "div_chain", folder)
+    run_with_start(c, lambda ramp: deck(c, folder, start, judged, RESET_RELEASE, ramp), "div_chain", folder)
     return judged, columns(folder / "div.txt", 16)
 
 
 def vco_buf_swing(c):
     """Smallest peak-to-peak differential swing of vco_buf over the cycles after settling."""
     folder = c["dir"] / "swing"
-    spice.run(swing_deck(c, folder), "vco_buf_swing", folder)
+    run_with_start(c, lambda ramp: swing_deck(c, folder, ramp), "vco_buf_swing", folder)
     times, (values,) = columns(folder / "swing.txt", 1)
     return min(swing_per_cycle(times, values, SWING_SETTLE, 1 / SWING_FREQUENCY))
 
