@@ -7,7 +7,7 @@ from waveform import MeasureError, average_power, check, columns, integrate  # n
 
 PERIOD = 8e-9
 FIRST_EDGE = 2e-9
-CYCLES = 3
+CYCLES = 2
 SOURCE_EDGE = 50e-12
 HOLD_OHMS = 100
 CODE = 42
@@ -20,6 +20,11 @@ STEP_START = 1e-9
 STEP_WIDTH = 2.5e-9
 GAIN_PS = [1.0, 10.0, 50.0]
 RING_PIN = 0.1e-12
+OPERATING_POINT = "itl1=1000 gminfactor=2"
+MAX_STEP = 100e-12
+SEARCH_LIMIT_PS = 200.0
+BRACKET_PS = 5.0
+SEARCH_ROUNDS = 4
 
 
 # measurement
@@ -193,10 +198,10 @@ def block_chain(k, phase, supply, c, out, code=CODE):
     return lines
 
 
-def tran(stop, data, saved, steps=""):
+def tran(stop, data, saved, steps="", largest_step=MAX_STEP):
     return [
         f".options method=trap reltol=1e-4 abstol=1e-13 vntol=1e-7 chgtol=1e-17 {steps}".rstrip(),
-        f".tran 0.5p {stop + 100e-12:.6e} 0 20p",
+        f".tran 0.5p {stop + 100e-12:.6e} 0 {largest_step:.3e}",
         ".control",
         "set wr_singlescale",
         "run",
@@ -207,16 +212,17 @@ def tran(stop, data, saved, steps=""):
 
 
 def charge_deck(c, cases, data, code=CODE, cycles=CYCLES):
-    """cases: (hold voltage, phase error in seconds); copy 0 alone draws from vdd_dut."""
+    """cases: (hold voltage, phase error in seconds[, pump code]); copy 0 alone draws from vdd_dut."""
     lines = ["* pump charge per cycle"] + supplies(c)
     saved = ["i(vdut)"]
-    for k, (voltage, phase) in enumerate(cases):
+    for k, case in enumerate(cases):
+        voltage, phase = case[:2]
         supply = "vdd_dut" if k == 0 else "vdd"
-        lines += block_chain(k, phase, supply, c, f"out{k}", code)
-        lines += [f"rh{k} out{k} h{k} {HOLD_OHMS}", f"vh{k} h{k} 0 {voltage}"]
+        lines += block_chain(k, phase, supply, c, f"out{k}", case[2] if len(case) > 2 else code)
+        lines += [pump_nodeset(k, c, voltage), f"rh{k} out{k} h{k} {HOLD_OHMS}", f"vh{k} h{k} 0 {voltage}"]
         saved += [f"i(vh{k})", f"v(up{k})", f"v(dn{k})"]
     stop = cycle_window(cycles - 1)[1]
-    return "\n".join(lines + tran(stop, data, saved, "gminsteps=0")) + "\n"
+    return "\n".join(lines + tran(stop, data, saved, OPERATING_POINT)) + "\n"
 
 
 def run_charges(c, name, cases, code=CODE, cycles=CYCLES):
@@ -231,17 +237,51 @@ def run_charges(c, name, cases, code=CODE, cycles=CYCLES):
     start, stop = cycle_window(cycles - 1)
     level = c["vdd"] / 2
     results = []
-    for k, (voltage, phase) in enumerate(cases):
+    for k, case in enumerate(cases):
         current, up, down = table[2 + 3 * k: 5 + 3 * k]
         results.append({
-            "voltage": voltage,
-            "phase": phase,
+            "voltage": case[0],
+            "phase": case[1],
+            "code": case[2] if len(case) > 2 else code,
             "charge": integrate(times, current, start, stop),
             "up": single_width(times, up, level, start, stop),
             "down": single_width(times, down, level, start, stop),
         })
     power = average_power(times, [-i for i in table[1]], c["vdd"], start, stop)
     return results, power
+
+
+def next_phases(phases, charges, step=BRACKET_PS * 1e-12, limit=SEARCH_LIMIT_PS * 1e-12):
+    """Two more phase errors towards the lock point, or none when the charge already crosses zero.
+
+    The lock point is extrapolated from the two outermost points on the side where it lies, and
+    the new points sit either side of that guess, outside the phases already run. When the charge
+    there does not rise with phase error, the search steps out by the span so far.
+    """
+    try:
+        zero_crossing(phases, charges)
+        return []
+    except MeasureError:
+        pass
+    pairs = sorted(zip(phases, charges))
+    if all(q > 0 for _, q in pairs):
+        (p0, q0), (p1, q1) = pairs[0], pairs[1]
+        sign = -1
+    elif all(q < 0 for _, q in pairs):
+        (p0, q0), (p1, q1) = pairs[-1], pairs[-2]
+        sign = 1
+    else:
+        raise MeasureError(f"net charge changes sign but never rises through zero: {pairs}")
+    span = pairs[-1][0] - pairs[0][0]
+    guess = p0 - q0 * (p1 - p0) / (q1 - q0) if (q1 - q0) * (p1 - p0) > 0 else p0 + sign * span
+    if sign * (guess - p0) <= 0:
+        guess = p0 + sign * span
+    beyond = [p for p in (guess - step, guess + step) if sign * (p - p0) > 0]
+    if not beyond:
+        beyond = [p0 + sign * step]
+    if any(abs(p) > limit for p in beyond):
+        raise MeasureError(f"no lock point within {limit * 1e12:g} ps of zero phase error: {pairs}")
+    return [round(p, 15) for p in beyond]
 
 
 def switch_drive(k, name, start, width, vdd, inverted):
@@ -286,7 +326,7 @@ def current_deck(c, cases, data):
             f"vh{k} h{k} 0 {voltage}",
         ]
         saved.append(f"i(vh{k})")
-    return "\n".join(lines + tran(STEP_START + STEP_WIDTH, data, saved, "gminsteps=0 rshunt=1e12")) + "\n"
+    return "\n".join(lines + tran(STEP_START + STEP_WIDTH, data, saved, f"{OPERATING_POINT} rshunt=1e12")) + "\n"
 
 
 def run_currents(c):
@@ -327,7 +367,7 @@ def force_deck(c, data):
         target = ["vlo", "vmid", "vhi"][code - 1]
         saved += [f"v(vcp{k})", f"v({target}{k})"]
     stop = cycle_window(1)[1]
-    return "\n".join(lines + tran(stop, data, saved, "gminsteps=0")) + "\n"
+    return "\n".join(lines + tran(stop, data, saved, OPERATING_POINT)) + "\n"
 
 
 def run_force(c):
@@ -379,20 +419,42 @@ def run_leak(c):
 # sequence
 
 def charge_cases():
-    """Decks of (hold voltage, phase error): 0 and +-slope at each voltage, with +-1 ps added at
-    vmid so the dead zone is judged against the zero-error charge of the same deck, then the
-    wide gain points at vmid on their own."""
-    slope = SLOPE_PS * 1e-12
+    """Decks of (hold voltage, phase error, code), one deck for each phase error so that every copy
+    in a deck switches at the same instants, which keeps the time steps few. The zero-error deck
+    also holds +-1 ps at vmid for the dead zone, and the wide gain points at vmid share a deck."""
     middle = REFERENCES["vmid"]
     decks = []
-    for voltage in VOLTAGES:
-        cases = [(voltage, 0.0), (voltage, slope), (voltage, -slope)]
-        if voltage == middle:
-            cases += [(voltage, sign * GAIN_PS[0] * 1e-12) for sign in (1, -1)]
+    for phase in (0.0, SLOPE_PS, -SLOPE_PS):
+        cases = [(middle, phase * 1e-12, CODE)]
+        cases += [(voltage, phase * 1e-12, CODE) for voltage in VOLTAGES if voltage != middle]
+        cases += [(middle, phase * 1e-12, code) for code in EDGE_CODES]
+        if phase == 0.0:
+            cases += [(middle, sign * GAIN_PS[0] * 1e-12, CODE) for sign in (1, -1)]
         decks.append(cases)
-    decks.append([(middle, sign * p * 1e-12) for p in GAIN_PS if p != SLOPE_PS and p != GAIN_PS[0]
+    decks.append([(middle, sign * p * 1e-12, CODE) for p in GAIN_PS if p not in (SLOPE_PS, GAIN_PS[0])
                   for sign in (1, -1)])
     return decks
+
+
+
+def lock_points(c, results):
+    """Lock point of each (voltage, code), running more phase errors where the net charge does not
+    cross zero among those run so far. Adds the new results to the list."""
+    keys = [(voltage, CODE) for voltage in VOLTAGES] + [(REFERENCES["vmid"], code) for code in EDGE_CODES]
+
+    def points(key):
+        found = [r for r in results if (r["voltage"], r["code"]) == key]
+        return [r["phase"] for r in found], [r["charge"] for r in found]
+
+    for round_number in range(SEARCH_ROUNDS + 1):
+        wanted = [(key[0], phase, key[1]) for key in keys for phase in next_phases(*points(key))]
+        if not wanted:
+            return {key: zero_crossing(*points(key)) for key in keys}
+        if round_number == SEARCH_ROUNDS:
+            break
+        more, _ = run_charges(c, f"search{round_number}", wanted)
+        results += more
+    raise MeasureError(f"lock point not bracketed after {SEARCH_ROUNDS} search decks")
 
 
 def main():
@@ -400,28 +462,27 @@ def main():
     slope = SLOPE_PS * 1e-12
     middle = REFERENCES["vmid"]
     runs = [run_charges(c, f"charge{k}", cases) for k, cases in enumerate(charge_cases())]
-    edge_runs = [run_charges(c, f"code{code}", [(middle, 0.0), (middle, slope), (middle, -slope)], code)[0]
-                 for code in EDGE_CODES]
+    results = [r for run, _ in runs for r in run]
+    power = runs[0][1]
     currents = run_currents(c)
     force_errors = run_force(c)
     leak = run_leak(c)
+    locks = lock_points(c, results)
 
-    resets, offsets, gains = [], [], []
-    for (results, _), voltage in zip(runs[:len(VOLTAGES)], VOLTAGES):
-        zero = next(r for r in results if r["phase"] == 0.0)
-        resets.append(min(zero["up"], zero["down"]))
-        phases = [r["phase"] for r in results]
-        charges = [r["charge"] for r in results]
-        offsets.append(zero_crossing(phases, charges))
-        gains.append(lock_slope(phases, charges, 1.5 * slope) / currents[voltage][0])
-    edge_offsets = [zero_crossing([r["phase"] for r in results], [r["charge"] for r in results])
-                    for results in edge_runs]
+    zeros = {r["voltage"]: r for r in results if r["phase"] == 0.0 and r["code"] == CODE}
+    resets = [min(zeros[v]["up"], zeros[v]["down"]) for v in VOLTAGES]
+    offsets = [locks[v, CODE] for v in VOLTAGES]
+    edge_offsets = [locks[middle, code] for code in EDGE_CODES]
+    gains = []
+    for voltage in VOLTAGES:
+        near = [r for r in results if r["voltage"] == voltage and r["code"] == CODE]
+        gains.append(lock_slope([r["phase"] for r in near], [r["charge"] for r in near], 1.5 * slope)
+                     / currents[voltage][0])
     mismatches = [mismatch_pct(*currents[v]) for v in VOLTAGES]
     reset = max(resets)
 
     index = VOLTAGES.index(middle)
-    results, power = runs[index]
-    by_phase = {r["phase"]: r["charge"] for r in results + runs[-1][0]}
+    by_phase = {r["phase"]: r["charge"] for r in results if r["voltage"] == middle and r["code"] == CODE}
     q_zero = by_phase[0.0]
     signed = [sign * p * 1e-12 for p in GAIN_PS for sign in (1, -1)]
     zone = dead_zone(signed, [by_phase[p] for p in signed], q_zero)
@@ -430,8 +491,7 @@ def main():
 
     spice.figure("reset_ps", min(resets) * 1e12)
     spice.figure("reset_max_ps", max(resets) * 1e12)
-    spice.figure("width_skew_ps", worst(r["down"] - r["up"] for run, _ in runs[:len(VOLTAGES)]
-                                        for r in run if r["phase"] == 0.0) * 1e12)
+    spice.figure("width_skew_ps", worst(zeros[v]["down"] - zeros[v]["up"] for v in VOLTAGES) * 1e12)
     spice.figure("icp_up_ua", up * 1e6)
     spice.figure("icp_dn_ua", down * 1e6)
     spice.figure("mismatch_pct", worst(mismatches))
@@ -443,9 +503,11 @@ def main():
         spice.figure(f"offset_code{code}_ps", offset * 1e12)
     spice.figure("lock_offset_ps", lock_offset * 1e12)
     spice.figure("offset_abs_ps", abs(lock_offset) * 1e12)
+    spice.figure("offset_spread_ps", (max(offsets) - min(offsets)) * 1e12)
     spice.figure("gain_ratio", gains[index])
     spice.figure("gain_ratio_min", min(gains))
     spice.figure("gain_ratio_max", max(gains))
+    spice.figure("gain_spread_pct", 100 * (max(gains) - min(gains)) / gains[index])
     spice.figure("dead_zone_ps", zone * 1e12)
     for p in GAIN_PS[1:]:
         for sign, tag in ((1, "p"), (-1, "m")):
@@ -454,6 +516,7 @@ def main():
     spice.figure("force_error_mv", worst(force_errors) * 1e3)
     spice.figure("force_leak_pa", leak * 1e12)
     spice.figure("power_uw", power * 1e6)
+    spice.figure("cpu_s", spice.cpu_seconds())
 
 
 if __name__ == "__main__":

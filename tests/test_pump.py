@@ -180,3 +180,47 @@ def test_charge_deck_runs_to_the_end_of_its_last_cycle():
 def test_run_charges_needs_a_cycle(tmp_path):
     with pytest.raises(pump.MeasureError, match="cycles"):
         pump.run_charges({"dir": tmp_path, "vdd": 1.2}, "charge", [(0.6, 0.0)], cycles=0)
+
+
+# lock point search
+
+def test_next_phases_none_when_bracketed():
+    assert pump.next_phases([-10e-12, 0.0, 10e-12], [-1e-15, 0.2e-15, 1e-15]) == []
+
+
+def test_next_phases_extrapolates_beyond_the_points_run():
+    below = pump.next_phases([-10e-12, 0.0, 10e-12], [0.1e-15, 0.5e-15, 0.9e-15])
+    assert below == [pytest.approx(-17.5e-12)]
+    above = pump.next_phases([-10e-12, 0.0, 10e-12], [-0.9e-15, -0.5e-15, -0.1e-15])
+    assert above == [pytest.approx(17.5e-12)]
+
+
+def test_next_phases_brackets_a_distant_lock_point():
+    phases = [-10e-12, 0.0, 10e-12]
+    charges = [q * 1e-15 for q in (0.5, 0.9, 1.3)]
+    found = pump.next_phases(phases, charges)
+    assert found == [pytest.approx(-27.5e-12), pytest.approx(-17.5e-12)]
+    more = [p * 0.04e-3 + 0.9e-15 for p in found]
+    assert pump.zero_crossing(phases + found, charges + more) == pytest.approx(-22.5e-12)
+
+
+def test_next_phases_steps_out_when_the_charge_falls():
+    found = pump.next_phases([-10e-12, 0.0, 10e-12], [0.9e-15, 0.5e-15, 0.9e-15])
+    assert found == [pytest.approx(-35e-12), pytest.approx(-25e-12)]
+
+
+def test_next_phases_fails_past_the_limit():
+    with pytest.raises(pump.MeasureError, match="no lock point"):
+        pump.next_phases([-190e-12, 0.0], [1.3e-15, 1.4e-15])
+    with pytest.raises(pump.MeasureError, match="never rises"):
+        pump.next_phases([-10e-12, 0.0, 10e-12], [1e-15, -1e-15, -2e-15])
+
+
+def test_charge_cases_group_one_phase_a_deck():
+    decks = pump.charge_cases()
+    for cases in decks[:3]:
+        assert len({abs(case[1]) for case in cases if abs(case[1]) != 1e-12}) == 1
+    first = decks[0][0]
+    assert first == (pump.REFERENCES["vmid"], 0.0, pump.CODE)
+    codes = {case[2] for cases in decks for case in cases}
+    assert codes == {pump.CODE, *pump.EDGE_CODES}
