@@ -46,3 +46,17 @@ charges change by 0.15 fC or less over 0.35 to 0.85 V. When the two ends differ,
 PFD, they change by 0.4 to 0.9 fC. In the PFD the form of the two ends also depends on the gate
 delays of the corner, and on how well dum follows out. The driver schemes tried are listed under
 pump_offset in the attempts records.
+
+## Measured lock points
+
+Pump testbench, signoff sim at each corner, schematic, with the present PFD and pump (code 42, and
+code 17 at 0.6 V). The ff_wcs run used three reference cycles and a 20 ps largest step, the others
+two cycles and 100 ps.
+
+| Corner | 0.35 V (ps) | 0.6 V (ps) | 0.85 V (ps) | Code 17 (ps) | Gain ratio over vctrl | CPU (s) |
+|---|---|---|---|---|---|---|
+| slow | 9.30 | 1.34 | -7.71 | 2.19 | 2.13 to 2.60 | 428 |
+| slow_cold | 4.16 | 6.34 | 1.51 | 10.67 | 2.21 to 3.21 | 502 |
+| fast_hot_low | 13.69 | 3.98 | 0.39 | 10.74 | 2.05 to 2.75 | 456 |
+| ss_bcs | 19.29 | 11.75 | 3.14 | 11.14 | 3.77 to 5.20 | 530 |
+| ff_wcs | -27.12 | -12.51 | -0.49 | -10.28 | 1.21 to 1.55 | 1,144 |
