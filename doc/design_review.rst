@@ -305,3 +305,82 @@ with estimated wire loads unless named otherwise.
        against the reference formula). Setup slack of the flow is not run yet (the flow rows are
        pending); an OpenSTA estimate on an unbuffered netlist gives -2.2 ns on the code path at
        the slow corner.
+
+Review of the logic, model and corners
+--------------------------------------
+
+The landed logic, model and corner repairs were read as netlists, RTL, model and benches against
+their CI figures by one more reviewer who had no part in them, by reading and small calculations.
+Figures below are schematic with estimated wire loads unless named otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 7 27 30
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, status
+   * - DR-28
+     - The divider gives no div_clk at any 1.14 V corner or crossing, and at ff_wcs every odd
+       modulus counted one more.
+     - high
+     - A latch with one level fewer in all four cells; the swallow path's timing at fast and cold
+       found by a run; vco_buf's 300 mVppd held into its real loads.
+     - div bench row divider_moduli, now driven from vco_buf with out_buf beside the first cell
+       as in the loop. Open. Three more attempts, the first with the clock devices as the
+       latches' current sources, gave the first div_clk at 1.14 V but no swallow (six attempts
+       recorded). The ff_wcs count was traced by a run to the first cell's q peaking only 40 to
+       60 mV above the swallow latch's reference, not to the swallow timing, and no single
+       reference serves both signals over the corners. The drive from vco_buf shows misses at
+       typ and fast as well. Loop row lock_corners_cycles at slow stays at 10. vco_buf with
+       700 ohm loads gives 325 mVppd at slow but is not in the netlist. The project row at slow
+       and -40 C comes with a divider that divides there.
+   * - DR-29
+     - A lost lock or a retune was never recovered.
+     - high
+     - A write outside the kept setting's reach, and a loss of lock in run after a bounded wait,
+       rerun the band search with the trim held; drift held by the ring or tracked by the logic.
+     - Logic bench cases at every corner's curves: retune 22.4 to 28.8 and back, relock after a
+       charge dump and after a filter short, and temperature sweeps -40 to 125 C and back after a
+       search at either end, on the vco bench's tables at -40 and 125 C (figures retune_us_max,
+       relock_us_max, temperature_losses, results table). Retune and relock closed. Over
+       temperature the loop loses lock and regains it by a new search; holding it needs a vctrl
+       window comparator that is not built (pending rows temperature_lock and vctrl_window).
+   * - DR-30
+     - The jitter figure took the typical pump gain and left out divider, div_out and bias noise.
+     - high
+     - Jitter at the measured gain and the worst vctrl, with those sources added.
+     - Open, not yet built. jitter bench at slow gives 9.48 ps with the present ring (``signoff
+       sim`` jitter at slow on the merged ring, model and noise budget, an estimate).
+   * - DR-31
+     - The spur replay had a linear pump, no mismatch or sampler offset, a 33-point DTC table and a
+       floating-point trim.
+     - high
+     - Measured pump curve, mismatch and offset, the DTC's delay at every code, a trim bit-exact
+       to the RTL.
+     - Open, not yet built.
+   * - DR-32
+     - The LMS rows started from 1.10 of the corner's own gain, and the foreground trim had a
+       fixed length.
+     - medium
+     - Rows from the reset gain; the foreground ends on convergence or a bounded count.
+     - Open, not yet built.
+   * - DR-33
+     - The pump's lock point moves with vctrl and leaves the sampler's trim at ff_wcs.
+     - high
+     - Up and down held equal over the output range.
+     - pump bench, now run through at every corner and crossing with the lock point at 0.35, 0.6
+       and 0.85 V. Open. The up and down currents agree within 0.35% from 0.3 to 0.8 V; the
+       movement comes from the order in which the PFD hands each pulse's two ends between the
+       dummy and main switches, whose turn-on levels move with vctrl. Worst -27.1 ps at ff_wcs
+       and 0.35 V. Three drive schemes recorded; the best holds 0.1 fC at typ, fast and ff_wcs but
+       needs a dummy amplifier with headroom above 0.7 V at 1.14 V.
+   * - DR-34
+     - CI has no room for the layout and the flow.
+     - high
+     - CPU found before the layout lands.
+     - Every bench now prints cpu_s, and the README gives each bench's CPU from the CI run. The
+       pump bench costs about half its former CPU. The vco bench's tables at -40 and 125 C and
+       the logic bench's new cases add CPU, so the cut is still open.

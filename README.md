@@ -25,8 +25,12 @@ are included by the benches.
 The logic (`rtl/gaitsynth_logic.sv`, one module a file under `rtl/`) holds the APB registers
 (`doc/registers.md`), the start-up sequencer, the band search over the 64 coarse settings with the
 pump code rule, the lock detector, the MASH 1-1 and the DTC code path with its sign-LMS gain trim,
-sampler trim and fallback. `benches/logic.py` runs its self-checking testbench on a reference-rate
-model of the loop and its reset test in Icarus Verilog.
+sampler trim and fallback. A FREQUENCY write outside the reach of the kept setting, and a loss of
+lock that outlasts a bounded wait, rerun the band search with the trim held, and the lock pin
+falls and rises with the state. `benches/logic.py` runs its self-checking testbench on a
+reference-rate model of the loop and its reset test in Icarus Verilog. The model's oscillator takes
+the vco bench's tuning tables at the corner's own temperature and at -40 and 125 C, so the
+testbench can move the die's temperature after a search.
 
 The behavioural model (`model/`) is an ngspice deck with an OpenVAF oscillator and filter, PFD,
 pump, sampler and DTC fitted to the block benches at the same corner, and the logic through
@@ -188,7 +192,7 @@ While designing, one bench runs at one corner with
 
 The benches are vco, div, outbuf, dtc, pump, sampler, loop, model, jitter, spurs and logic. The
 pump and sampler benches have no row in the configuration, because their three corners cost about
-an hour of CPU; `signoff run` judges their blocks through the loop and model benches, and their
+half an hour of CPU; `signoff run` judges their blocks through the loop and model benches, and their
 own figures come from `signoff sim`.
 
 `make crossings` runs each block's shortest bench at the crossings of the specification's ranges

@@ -3,10 +3,12 @@
 Row: div.modulus_errors = 0 over moduli 16 to 31 at 4.2 GHz at every corner. It is missed at slow
 (ss, 1.14 V, 125 C, res_wcs, cap_wcs), where the chain gives no div_clk edge. With an ideal 300 mVppd
 source it held at typ and fast. Since the divider bench drives the chain from vco_buf as the loop
-does, it also misses at typ (4 of 16 wrong, counts moved between neighbouring cycles) and at fast
-(8 of 16 wrong, cell 1 never swallows at vco_buf's 0.81 V common mode), and at ff_wcs every odd
-modulus now counts one short instead of one more (8 of 16 wrong); the notes on the divider
-bench and on vco_buf's swing give these runs. Each attempt below was run on the schematic with
+does, it also misses at typ (counts moved between neighbouring cycles, 21 as 20 and 22 as 23 with
+the buffer of the netlist, 4 of 16 wrong with the 700 ohm buffer that was tried) and at fast (8 of
+16 wrong with the 700 ohm buffer, cell 1 never swallows at vco_buf's 0.81 V common mode, which the
+buffer of the netlist shares), and at ff_wcs every odd modulus counts one short instead of one
+more (8 of 16 wrong, 700 ohm buffer); the notes on the divider bench and on vco_buf's swing give
+these runs. Each attempt below was run on the schematic with
 estimated wire loads.
 
 ## Attempt 1: one cell for all four places, resized

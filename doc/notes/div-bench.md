@@ -14,4 +14,4 @@ The bias cell does not start from zero with `uic`, so every deck now begins at a
 
 ## Output edge lag
 
-With vco_buf as the source the unchanged chain counted 21 as 20 and 22 as 23 at typical (divider bench deck of moduli 16 to 24 with the vco_buf of the earlier commit, schematic), and 17 as 18, 18 as 17, 21 as 20 and 22 as 23 with the present vco_buf (`signoff sim signoff/gaitsynth.toml div --corner typ`, schematic). Each pair adds up to the right total. The time from the last vco_buf edge to each rising div_clk edge was 130 to 168 ps in most cycles and 234 to 236 ps in others, a spread of 105 ps against a 238 ps input period, so an output edge that lands a few picoseconds before an input edge moves one count from one cycle to the next. With the present vco_buf the spread at typical is 110 ps in the deck of moduli 16 to 24 and 7 ps in the deck of 25 to 31. The bench prints the larger as `lag_spread_ps`, taken as the shortest arc of one input period that holds every lag, so that lags on either side of an input edge count as close. The spread depends on the program, so the loop sees it as a phase error at the PFD that the DTC does not cancel. It has not been traced to its stage of the chain.
+With vco_buf as the source the unchanged chain counted 21 as 20 and 22 as 23 at typical (divider bench deck of moduli 16 to 24 with the vco_buf of the netlist, schematic), and 17 as 18, 18 as 17, 21 as 20 and 22 as 23 with the 700 ohm vco_buf of the note on vco_buf's swing (`signoff sim signoff/gaitsynth.toml div --corner typ` on that copy, schematic). Each pair adds up to the right total. The time from the last vco_buf edge to each rising div_clk edge was 130 to 168 ps in most cycles and 234 to 236 ps in others, a spread of 105 ps against a 238 ps input period, so an output edge that lands a few picoseconds before an input edge moves one count from one cycle to the next. With the 700 ohm vco_buf the spread at typical is 110 ps in the deck of moduli 16 to 24 and 7 ps in the deck of 25 to 31. The bench prints the larger as `lag_spread_ps`, taken as the shortest arc of one input period that holds every lag, so that lags on either side of an input edge count as close. The spread depends on the program, so the loop sees it as a phase error at the PFD that the DTC does not cancel. It has not been traced to its stage of the chain.
