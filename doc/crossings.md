@@ -58,6 +58,13 @@ outbuf_cold) are shown against their limits at every crossing.
 | pump | fast_hot_low | 8fa1553 | no figures from the bench. Its saved waveforms give a lock point beyond +10 ps at vctrl 0.35 V (-1.89, -1.03 and -0.25 fC at -10, 0 and +10 ps, about +13 ps on a straight line), 3.98 ps at 0.6 V, 0.39 ps at 0.85 V, and just beyond +10 ps at code 17 (-0.02 fC at +10 ps) | plan 3 ps lock-point offset | missed, bench stops |
 | pump | ff_wcs | 03eeba8 | no figures from the bench. Its saved waveforms give a lock point beyond -10 ps at vctrl 0.35 V (net charge 0.50, 0.86 and 1.23 fC at -10, 0 and +10 ps, about -24 ps on a straight line), beyond -10 ps at 0.6 V (0.07 fC at -10 ps, about -12 ps) and at code 17 (0.003 fC at -10 ps), and -0.49 ps at 0.85 V. Gain near lock 1.52 per ampere of Icp at 0.6 V | plan 3 ps lock-point offset | missed, bench stops |
 | pump | slow_cold | 03eeba8 | no figures: the operating point of the bench's first deck fails (source stepping fails, trouble with xb0.xq_a in the bias cell). A copy of the bench with gmin stepping allowed gives a lock point of 4.11 ps at vctrl 0.35 V, 6.30 ps at 0.6 V, 1.53 ps at 0.85 V and beyond +10 ps at code 17 (-0.016 fC at +10 ps, about +10.6 ps on a straight line), gain near lock 3.02 per ampere of Icp at 0.6 V | plan 3 ps lock-point offset | not measured by the bench, lock point missed in the copy |
+| vco | ss_bcs | 4d67d89 | 2.113 to 5.190 GHz, smallest overlap 4.20%, fine margin -3.44%, drift -3.96%, Kvco at the loop's setting 0.64 GHz/V, ring 2.11 mA, vco_buf 1.081 mA, 268 mVppd | overlap 3%, fine margin 0, plan drift 3%, vco_buf 1.0 mA | band_overlap met with the band current that follows the coarse current; fine_margin missed, drift over the plan, vco_buf over its budget |
+| vco | ff_wcs | 4d67d89 | 1.668 to 5.961 GHz, smallest overlap 11.91%, fine margin -1.35%, drift -5.68%, Kvco at the loop's setting 1.08 GHz/V, ring 2.11 mA, vco_buf 0.961 mA, 294 mVppd | as above | runs through with records sized from the slowest setting; range and overlap met, fine_margin missed, drift over the plan |
+| div | ff_wcs | f014336 | driven from vco_buf with out_buf beside the first cell, with the 700 ohm vco_buf that was tried and is not in the netlist: 8 wrong counts of 16, every odd modulus one short, chain 3.53 mA, div_clk high 2.84 ns | modulus_errors 0, plan 3.5 mA | missed |
+| pump | slow_cold | 3acf3e4 | lock point 4.16, 6.34 and 1.51 ps at vctrl 0.35, 0.6 and 0.85 V, 10.67 ps at code 17, gain per ampere of Icp 2.21 to 3.21 | plan 3 ps, gain within +-10% | runs through without gminsteps=0; lock point over the plan, gain spread 37% |
+| pump | fast_hot_low | 3acf3e4 | lock point 13.69, 3.98 and 0.39 ps, 10.74 ps at code 17, gain 2.05 to 2.75 | as above | lock point over the plan, within the sampler trim |
+| pump | ss_bcs | 3acf3e4 | lock point 19.29, 11.75 and 3.14 ps, 11.14 ps at code 17, gain 3.77 to 5.20 | as above | lock point over the plan, within the sampler trim |
+| pump | ff_wcs | 1e176d5 | lock point -27.12, -12.51 and -0.49 ps, -10.28 ps at code 17, gain 1.21 to 1.55 | as above | lock point at 0.35 V beyond the sampler trim's 21.2 ps below its centre |
 
 The out_buf figures in parentheses come from the same bench at -40 C, which the row outbuf_cold
 adds at every corner. The out_buf power is the bench's supply current times vdd. The DTC's INL at
@@ -135,8 +142,17 @@ Every run was made in a copy of its commit, after `make all` there:
 | pump | slow_cold | 03eeba8 | the same command in a copy whose pump bench has gminsteps=0 taken out of its decks |
 | sampler | fast_hot_low, ss_bcs | 03eeba8 | `signoff sim crossings/gaitsynth_crossings.toml sampler --corner CROSSING --samples 0` |
 
+| vco | ss_bcs, ff_wcs | 4d67d89 | `signoff sim crossings/gaitsynth_crossings.toml vco --corner CROSSING` |
+| div | ff_wcs | f014336 | `signoff sim crossings/gaitsynth_crossings.toml div --corner ff_wcs` |
+| pump | slow_cold, fast_hot_low, ss_bcs | 3acf3e4 | `signoff sim crossings/gaitsynth_crossings.toml pump --corner CROSSING` |
+| pump | ff_wcs | 1e176d5 | `signoff sim crossings/gaitsynth_crossings.toml pump --corner ff_wcs` |
+
 The runs of 03eeba8 used the bench's own three workers for vco, and at most three simulator
 processes ran at once.
+
+The vco bench has not run at slow_cold and fast_hot_low on the present ring, and the div bench
+that drives the chain from vco_buf has not run at slow_cold, fast_hot_low and ss_bcs, where the
+chain gave no div_clk on the earlier bench.
 
 ## Earlier results
 
