@@ -25,6 +25,8 @@ module band_search_bench;
   logic [5:0]  setting;
   logic [6:0]  icp;
   logic        busy, done;
+  logic [25:0] reach_low, reach_high;
+  logic        missed;
   logic        icp_override_enable;
   logic        setting_override_enable;
   real         ratio [4];
@@ -36,7 +38,8 @@ module band_search_bench;
     .ref_clk, .rst_n, .start, .frequency({5'd25, 20'd0}),
     .setting_override_enable, .setting_override(6'd9),
     .icp_override_enable, .icp_override(7'd33),
-    .frequency_loaded(1'b1), .div_count, .search_frequency, .vforce, .setting, .icp, .busy, .done);
+    .frequency_loaded(1'b1), .div_count, .search_frequency, .vforce, .setting, .icp, .busy, .done,
+    .reach_low, .reach_high, .missed);
 
   always #4 ref_clk = !ref_clk;
   assign div_count = 12'($rtoi($floor(phase)) % 4096);
@@ -62,14 +65,15 @@ module band_search_bench;
       begin @(posedge done); end
       begin #1000000; $fatal(1, "no done"); end
     join_any
-    $display("icp %0d cycles %0d", icp, cycles);
+    $display("icp %0d cycles %0d reach %0d %0d %0d", icp, cycles, reach_low, reach_high, missed);
     $finish;
   end
 endmodule
 """
 
 
-def search(tmp_path, low, middle, high, extra=()):
+def run_search(tmp_path, low, middle, high, extra=()):
+    """Printed figures of one search: icp, cycles, reach_low, reach_high, missed."""
     if shutil.which("iverilog") is None or shutil.which("vvp") is None:
         pytest.fail("iverilog is not installed")
     bench = tmp_path / "band_search_bench.sv"
@@ -81,8 +85,16 @@ def search(tmp_path, low, middle, high, extra=()):
                          capture_output=True, text=True)
     assert run.returncode == 0, run.stdout + run.stderr
     words = [line.split() for line in run.stdout.splitlines() if line.startswith("icp ")]
-    assert len(words) == 1, run.stdout
-    return int(words[0][1]), int(words[0][3])
+    assert len(words) == 1 and len(words[0]) == 8, run.stdout
+    return [int(words[0][k]) for k in (1, 3, 5, 6, 7)]
+
+
+def search(tmp_path, low, middle, high, extra=()):
+    return tuple(run_search(tmp_path, low, middle, high, extra)[:2])
+
+
+def reach(tmp_path, low, high, extra=()):
+    return tuple(run_search(tmp_path, low, (low + high) / 2.0, high, extra)[2:])
 
 
 def code_for(ratio_per_half_span):
@@ -160,3 +172,17 @@ def test_missing_curve_fails(tmp_path):
                    check=True, capture_output=True, text=True)
     run = subprocess.run(["vvp", "-n", str(binary), "+low=0.95"], capture_output=True, text=True)
     assert run.returncode != 0 or "icp " not in run.stdout
+
+
+@pytest.mark.parametrize("low, high, missed", [(0.95, 1.04, 0), (1.01, 1.09, 1), (0.90, 0.99, 1)])
+def test_search_keeps_the_reach_of_its_setting(tmp_path, low, high, missed):
+    word = 25 << 20
+    count = word / 4096
+    reach_low, reach_high, flagged = reach(tmp_path, low, high)
+    assert abs(reach_low - low * word) <= 2 * count
+    assert abs(reach_high - high * word) <= 2 * count
+    assert flagged == missed
+
+
+def test_both_presets_reach_every_ratio(tmp_path):
+    assert reach(tmp_path, 1.01, 1.09, ["+icp_override"]) == (0, 2**26 - 1, 0)
