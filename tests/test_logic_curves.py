@@ -219,3 +219,14 @@ def test_end_table_with_no_shared_setting_fails():
     own = {0: (2.0, 1.0, 0.0), 1: (2.2, 1.2, 0.0)}
     with pytest.raises(curves.CurveError):
         curves.fill_ends({"typ": [{5: (3.0, 1.0, 0.0)}, own, own]})
+
+
+def test_scaled_settings_are_marked_in_the_include():
+    own = {0: (2.0, 1.0, 0.0), 1: (2.2, 1.2, 0.0)}
+    filled, scaled = curves.fill_ends({corner: [{1: own[1]}, own, own] for corner in curves.CORNERS})
+    temps = {corner: 27.0 for corner in curves.CORNERS}
+    text = curves.render(filled, temps, "command", "source", scaled)
+    marked = [line for line in text.splitlines() if "curve_scaled[" in line and "= 1'b1" in line]
+    assert len(marked) == len(curves.CORNERS)
+    assert all("[0][0] = 1'b1" in line.split("curve_scaled")[1] for line in marked)
+    assert "function automatic bit curve_scaled_at" in text

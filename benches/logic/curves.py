@@ -162,6 +162,7 @@ real curve_middle [3][3][{settings}];
 real curve_slope [3][3][{settings}];
 real curve_bend [3][3][{settings}];
 bit  curve_measured [3][3][{settings}];
+bit  curve_scaled [3][3][{settings}];
 
 // beyond the measured ends of vctrl the curve goes on as a line of the end's slope, since the
 // quadratic bends back outside its three points
@@ -205,6 +206,11 @@ function automatic real curve_kvco(input int corner, input int s, input real v, 
          + w * curve_table_kvco(corner, curve_end(corner, temp), s, v);
 endfunction
 
+// a curve of an end table scaled from another setting, for the search's way past it
+function automatic bit curve_scaled_at(input int corner, input int s, input real temp);
+  return curve_weight(corner, temp) != 0.0 && curve_scaled[corner][curve_end(corner, temp)][s];
+endfunction
+
 function automatic bit curve_measured_at(input int corner, input int s, input real temp);
   real w;
   w = curve_weight(corner, temp);
@@ -233,7 +239,7 @@ def render(curves, temps, command, source, filled=None):
                 at = f"[{index}][{table}][{s}]"
                 lines.append(f"  curve_middle{at} = {middle:.9f}; curve_slope{at} = {slope:.9f};"
                              f" curve_bend{at} = {bend:.9f}; curve_measured{at} = 1'b1;"
-                             + (f" // scaled from setting {scaled[s]}" if s in scaled else ""))
+                             + (f" curve_scaled{at} = 1'b1; // from setting {scaled[s]}" if s in scaled else ""))
     lines.append("end")
     return "\n".join(lines) + "\n"
 

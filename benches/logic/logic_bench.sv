@@ -211,6 +211,9 @@ module logic_bench;
   integer unmeasured_reads = 0;
   string  unmeasured_cases = "";
   string  unmeasured_last = "";
+  integer scaled_locked_reads = 0;
+  string  scaled_cases = "";
+  string  scaled_last = "";
 
   function automatic real oscillator_ghz(input integer s, input real v);
     real f;
@@ -240,6 +243,13 @@ module logic_bench;
   task automatic note_unmeasured(input integer s);
     if (!model_run || corner == PLAN_FAST) return;
     blend(s);
+
+    // a scaled end-table curve may steer the search, but lock must hold on measured curves
+    if (blend_measured && lock && curve_scaled_at(corner, s, die_temp)) begin
+      if (case_name != scaled_last) scaled_cases = {scaled_cases, " ", case_name};
+      scaled_last = case_name;
+      scaled_locked_reads++;
+    end
     if (blend_measured) return;
     if (case_name != unmeasured_last) unmeasured_cases = {unmeasured_cases, " ", case_name};
     unmeasured_last = case_name;
@@ -1231,6 +1241,9 @@ module logic_bench;
     case_name = "bench";
     check("measured_settings", unmeasured_reads == 0,
           $sformatf("%0d model steps at a setting with no measured curve, in%s", unmeasured_reads, unmeasured_cases));
+    check("locked_on_measured", scaled_locked_reads == 0,
+          $sformatf("%0d model steps in lock at a setting whose curve at this temperature is scaled, in%s",
+                    scaled_locked_reads, scaled_cases));
     check("cycles_compared", moduli_compared > 0 && codes_compared > 0,
           $sformatf("%0d moduli and %0d codes compared", moduli_compared, codes_compared));
     $display("note %0d moduli and %0d codes compared with the reference modulator", moduli_compared, codes_compared);
