@@ -84,7 +84,7 @@ The run named is the command that made the figure.
 | Model against the settling run, largest difference | 9.8% of the step typ, 17.0 slow, 8.0 fast | at most 20% | model and schematic | loop: `.ci/run` (signoff run), commit ebf590a |
 | Cycles with a wrong count or pump sign, ten cycles | 0 typ, 0 fast; all ten at slow, where the chain does not divide | 0 | schematic, whole synthesizer on transistors | loop: `.ci/run` (signoff run), commit ebf590a |
 | Power of both supplies, without the logic | 11.67 mW typ | at most 20 | schematic, ten transistor cycles | loop: `.ci/run` (signoff run), commit ebf590a |
-| Logic bench failures (531 checks) | 0 | 0 | RTL in Icarus, reference-rate loop model on the vco bench's tuning tables at each corner's temperature, -40 and 125 C (schematic, commits 401cdbe and 4d67d89) | logic: `.ci/run` (signoff run), commit ebf590a |
+| Logic bench failures (532 checks) | 0 | 0 | RTL in Icarus, reference-rate loop model on the vco bench's tuning tables at each corner's temperature, -40 and 125 C (schematic, commits 401cdbe and 4d67d89) | logic: `signoff sim` logic, commit 9edc01a (531 checks, 0 failures in `.ci/run` of commit ebf590a) |
 | Retune across the range and back, relock after a loss | retune at most 173 us, relock at most 164 us (2.0 to 2.6 us without a search) |  | RTL on the loop model | logic: `.ci/run` (signoff run), commit ebf590a |
 | Temperature sweeps -40 to 125 C and back after a search at either end | 2 losses of lock, each regained by a new search; 15 us in all with the lock pin high and vctrl past 0.35 to 0.85 V | lock held | RTL on the loop model | logic: `.ci/run` (signoff run), commit ebf590a |
 | Unknown outputs after reset | 0 | 0 | RTL in Icarus | logic: `.ci/run` (signoff run), commit ebf590a |

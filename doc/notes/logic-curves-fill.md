@@ -9,6 +9,8 @@ commit 401cdbe).
 
 `benches/logic/curves.py` now fills every setting that the corner's own table holds and an end
 table lacks with the own curve scaled by the ratio of the two tables at 0.6 V of the nearest setting
-that both hold. The generated include marks each filled line with the setting it was scaled from,
-and the bench's check still fails on a setting that no table holds. The filled settings only steer
-the search, and the loop settles at measured settings.
+that both hold. The generated include marks each filled setting as `curve_scaled`, with the setting it was scaled
+from. The bench still fails on a setting that no table holds, and a second check
+(`locked_on_measured`) fails when the lock pin is high at a setting whose curve at the die's
+temperature is scaled, so the scaled curves can only steer the search (532 checks, 0 failures,
+`signoff sim` logic on commit 9edc01a).
