@@ -1,21 +1,17 @@
 """Divider chain behind vco_buf: counts over every modulus at 4.2 GHz, the p window, div_clk high time,
 supply currents and vco_buf's swing into the chain and out_buf at 3.6 GHz."""
 
-import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import spice  # noqa: E402
+from outbuf import ring_front  # noqa: E402
 from waveform import MeasureError, average, crossings  # noqa: E402
 
 FREQUENCY = 4.2e9
 SWING_FREQUENCY = 3.6e9
-RING_SWING = 0.15
-RING_DROP = 0.175
-RING_OHMS = 830
-RING_FARADS = 150e-15
 LOAD_FARADS = 20e-15
 CLOCK_OUT_FARADS = 100e-15
 RAMP = 0.2e-9
@@ -226,30 +222,10 @@ def counter(start):
     return lines
 
 
-def out_buf_include(c):
-    """out_buf loads vco_buf in the loop but is not among this bench's cells, so its schematic comes in here."""
-    if re.search(r"(?im)^\s*\.subckt\s+out_buf\b", Path(c["netlist"]).read_text()):
-        return ""
-    return f".include {spice.ROOT / 'circuits' / 'out_buf.spice'}"
-
-
 def front_end(c, frequency):
     """Ring stand-in, bias cell and vco_buf, loaded by the chain and out_buf as in the loop."""
-    top = c["vdd_osc"]
-    common = top - RING_DROP
-    return [
-        "* ring stand-in through the ring's load resistance",
-        f"vrp ring_source_p 0 sin({common:.4f} {RING_SWING} {frequency:.6e} 0 0 0)",
-        f"vrn ring_source_n 0 sin({common:.4f} {RING_SWING} {frequency:.6e} 0 0 180)",
-        f"rrp ring_source_p ring_p {RING_OHMS}",
-        f"rrn ring_source_n ring_n {RING_OHMS}",
-        f"crp ring_p 0 {RING_FARADS:g}",
-        f"crn ring_n 0 {RING_FARADS:g}",
-        "",
+    return ring_front(c, frequency, "ring_p", "ring_n") + [
         "xen en vdd vdd 0 sg13g2_buf_2",
-        "xbias vdd_osc 0 en ib_vco ib_buf ib_cp vlo vmid vhi bias",
-        "xload_vco ib_vco ib_vco 0 0 sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u",
-        "xload_cp ib_cp ib_cp 0 0 sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u",
         "xvbuf vdd_osc 0 ib_buf ring_p ring_n cml_p cml_n vco_buf",
         "xclock_out vdd 0 cml_p cml_n clk_out out_buf",
         f"cclock_out clk_out 0 {CLOCK_OUT_FARADS:g}",
@@ -309,7 +285,7 @@ def deck(c, folder, start, judged, release, ramp=False):
     vectors += ["i(vchain)", "i(vout)"]
     vectors += [f"v(x{k + 1}.pb)" for k in range(CELLS)]
     vectors += ["v(cml_p,cml_n)"]
-    lines = ["* divider chain bench", spice.includes(c), out_buf_include(c), ""]
+    lines = ["* divider chain bench", spice.includes(c), ""]
     lines += supplies(c, ramp) + [""] + front_end(c, FREQUENCY) + [""] + chain()
     lines += [
         "",
@@ -340,7 +316,7 @@ def swing_deck(c, folder, ramp=False):
     vdd = c["vdd"]
     stop = SWING_SETTLE + SWING_CYCLES / SWING_FREQUENCY
     step = 1 / SWING_FREQUENCY / 100
-    lines = ["* vco_buf swing into its loads", spice.includes(c), out_buf_include(c), ""]
+    lines = ["* vco_buf swing into its loads", spice.includes(c), ""]
     lines += supplies(c, ramp) + [""] + front_end(c, SWING_FREQUENCY) + [""] + chain()
     lines += [f"vp{k} p{k} 0 0" for k in range(CELLS)]
     lines += [""] + operating_point(c) + [

@@ -12,6 +12,7 @@ FREQUENCY = 3.6e9
 RING_SWING = 0.15
 RING_DROP = 0.175
 RING_OHMS = 830
+RING_FARADS = 150e-15
 LOAD_FARADS = 100e-15
 SETTLE = 8e-9
 CYCLES = 24
@@ -57,10 +58,30 @@ def divider_load():
     return "\n".join(lines)
 
 
+def ring_front(c, frequency, positive, negative):
+    """Ring stand-in through the ring's load resistance at nodes positive and negative, and the bias
+    cell with its other loads."""
+    common = c["vdd_osc"] - RING_DROP
+    return [
+        "* ring stand-in through the ring's load resistance",
+        f"vrp {positive}_source 0 sin({common:.4f} {RING_SWING} {frequency:.6e} 0 0 0)",
+        f"vrn {negative}_source 0 sin({common:.4f} {RING_SWING} {frequency:.6e} 0 0 180)",
+        f"rrp {positive}_source {positive} {RING_OHMS}",
+        f"rrn {negative}_source {negative} {RING_OHMS}",
+        f"crp {positive} 0 {RING_FARADS:g}",
+        f"crn {negative} 0 {RING_FARADS:g}",
+        "",
+        "* bias cell and its other loads",
+        "xbias vdd_osc 0 en ib_vco ib_buf ib_cp vlo vmid vhi bias",
+        "xload_vco ib_vco ib_vco 0 0 sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u",
+        "xload_cp ib_cp ib_cp 0 0 sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u",
+    ]
+
+
 def deck(c, data, temp):
     vdd = c["vdd"]
     top = c["vdd_osc"]
-    common = top - RING_DROP
+    front = "\n".join(ring_front(c, FREQUENCY, "rp", "rn"))
     stop = SETTLE + CYCLES / FREQUENCY
     step = 1 / FREQUENCY / STEPS_PER_CYCLE
     temp_line = f".temp {temp:g}" if temp is not None else ""
@@ -78,21 +99,12 @@ vdut vdd_dut 0 {vdd}
 ven en_in 0 {vdd}
 xen en en_in vdd 0 sg13g2_buf_2
 
-* ring stand-in through the ring's load resistance
-vrp sp 0 sin({common:.4f} {RING_SWING} {FREQUENCY:.6e} 0 0 0)
-vrn sn 0 sin({common:.4f} {RING_SWING} {FREQUENCY:.6e} 0 0 180)
-rrp sp rp {RING_OHMS}
-rrn sn rn {RING_OHMS}
-crp rp 0 150f
-crn rn 0 150f
+{front}
 
-xbias vdd_osc 0 en ib_vco ib_buf ib_cp vlo vmid vhi bias
 xbuf vdd_osc 0 ib_buf rp rn op on vco_buf
 xdut vdd_dut 0 op on out out_buf
 
-* the other loads of the bias cell and vco_buf
-xload_vco ib_vco ib_vco 0 0 sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xload_cp ib_cp ib_cp 0 0 sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* the other loads of vco_buf
 {divider_load()}
 cwp op 0 10f
 cwn on 0 10f

@@ -142,8 +142,6 @@ def deck(c, bank, vctrl, folder, name, step, temp=None, band=None, record=RECORD
 .include {c['header']}
 {temp_line}
 .include {c['netlist']}
-.include {spice.ROOT}/circuits/div23.spice
-.include {spice.ROOT}/circuits/out_buf.spice
 .include {spice.STDCELL}
 
 * supplies, split to sense each block

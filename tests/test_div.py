@@ -193,12 +193,13 @@ def test_input_edges_from_the_buffer_output():
     assert div.input_edges(times, values) == pytest.approx([0.5, 2.5])
 
 
-def test_out_buf_comes_in_once(tmp_path):
-    netlist = tmp_path / "cells.spice"
-    netlist.write_text(".subckt div23 a b\n.ends div23\n")
-    assert "out_buf.spice" in div.out_buf_include({"netlist": netlist})
-    netlist.write_text(".subckt out_buf vdd vss inp inn out\n.ends out_buf\n")
-    assert div.out_buf_include({"netlist": netlist}) == ""
+def test_front_end_is_the_out_buf_benchs_ring_with_out_buf_beside_the_chain():
+    lines = div.front_end({"vdd_osc": 1.5, "vdd": 1.2}, 3.6e9)
+    assert lines[:len(div.ring_front({"vdd_osc": 1.5}, 3.6e9, "ring_p", "ring_n"))] == \
+        div.ring_front({"vdd_osc": 1.5}, 3.6e9, "ring_p", "ring_n")
+    assert "xvbuf vdd_osc 0 ib_buf ring_p ring_n cml_p cml_n vco_buf" in lines
+    assert any(line.startswith("xclock_out ") and line.endswith(" out_buf") for line in lines)
+    assert not any(line.startswith(".include") for line in lines)
 
 
 def test_edge_lags():

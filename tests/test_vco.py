@@ -245,8 +245,8 @@ def test_single_band_deck_holds_its_bits_and_stops_early(tmp_path):
 
 def test_deck_loads_vco_buf_as_the_synthesizer_does(tmp_path):
     text = vco.deck(corner_values(tmp_path), 2, vco.VHI, tmp_path, "x", 1e-11)
-    assert f".include {vco.spice.ROOT}/circuits/div23.spice" in text
-    assert f".include {vco.spice.ROOT}/circuits/out_buf.spice" in text
+    # the loads come from the bench's cell netlist, not from the circuits folder
+    assert "/circuits/" not in text
     assert "\nxdiv1 vdd 0 op on vdd 0 p c1p c1n m1p m1n div23\n" in text
     assert "\nxout vdd 0 op on clk_out out_buf\n" in text
     assert "xl1a" not in text

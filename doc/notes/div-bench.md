@@ -8,7 +8,7 @@ The p window check took the div_clk falling edge as the launch time. The modulus
 
 ## Drive from vco_buf
 
-The chain was driven by an ideal 300 mVppd sine source through 100 ohm, which hid both vco_buf's swing into its real loads and the shape of its output. The bench now builds the front end of the loop: the ring stand-in of the out_buf testbench (0.15 V a side through 830 ohm and 150 fF), the bias cell, vco_buf, and out_buf with 100 fF on its output beside the first divider cell. The input edges are the rising zero crossings of vco_buf's differential output. out_buf is not among the bench's cells, so its schematic is included from the circuits folder unless the netlist already holds it.
+The chain was driven by an ideal 300 mVppd sine source through 100 ohm, which hid both vco_buf's swing into its real loads and the shape of its output. The bench now builds the front end of the loop: the ring stand-in of the out_buf testbench (0.15 V a side through 830 ohm and 150 fF), the bias cell, vco_buf, and out_buf with 100 fF on its output beside the first divider cell. The input edges are the rising zero crossings of vco_buf's differential output. out_buf is among the bench's cells in the sign-off configuration, as div23 and out_buf are among the vco bench's, so both benches take them from the cell netlist that signoff writes. The ring stand-in and the bias cell's loads are the out_buf testbench's own lines (`ring_front` in `benches/outbuf.py`).
 
 The bias cell does not start from zero with `uic`, so every deck now begins at an operating point with the bias cell's node guesses, `itl1=1000` and `gminfactor=2`, as in the out_buf testbench. At ff_wcs the operating point failed with the chain powered (gmin and source stepping both failed, while the bias cell, vco_buf and out_buf alone converged), so a deck whose operating point fails is run again with the chain's and div_out's supplies ramped from zero in 0.2 ns, and the log says so. A third, short deck runs the same front end at 3.6 GHz with p held at 0 and gives `vco_buf_mvppd`, the smallest peak-to-peak differential swing of any cycle after 4 ns. The decks run one at a time. The chain and div_out currents are averaged from 1 ns after the reset to the end of each deck, so they are printed also when the chain gives no div_clk, and `cpu_s` is printed at the end of every run.
 
