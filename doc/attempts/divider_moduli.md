@@ -106,6 +106,51 @@ Why it missed: the gate level is the previous cell's q times the ratio, and q fa
 rises, so the current has no fixed point of its own. A low ratio leaves the latches without gain,
 and a high one draws enough current to pull q down to where the next cell holds.
 
+## Attempt 7: current-stealing latches
+
+What was tried: every latch as a current-stealing (triple-tail) latch. The track pair and the hold
+pair each have a tail of their own, an NMOS mirror 0.5 um long from a 2 um diode in the cell fed by
+26 k of rppd from vdd, and beside each pair an NMOS with its drain at vdd and its gate on the clock,
+which takes that pair's tail current while its clock is high. A latch is then a load, a pair and a
+tail. The AND of each latch is a further device beside the track pair, with its gate on the gating
+signal and its drain on the output that it forces low (s in p1, the complement of mi in e1, the
+complement of p in e2), so no single-ended reference is left. q goes to the next cell unshifted as
+its clock. Cell 1 took its clock through 150 fF of cap_cmim onto a bias at or below vdd, and then
+through a clock buffer of its own (an ac-coupled 10 or 12 um pair with 1 k or 0.7 k loads and
+0.45 to 0.47 mA). The base latch had 4 k loads, a 3 um data pair, a 4 um hold pair, 8 to 12 um
+stealing devices, a 6 um gating device and about 100 uA a tail. Cell 1 was tried with its latches
+at one to four times this current and its loads divided alike, and with 2 k loads and 150 uA
+tails; cells 3 and 4 at one half. The netlist was not changed, so the divider bench was not run.
+
+Measured (hand runs at slow on the schematic, 4.2 GHz, static p, commit 4bba6c3 for the kit corner
+and the other blocks; the trial cells had 5 fF of wire on each clock output and no other wire
+load):
+
+| Circuit | Clock into cell 1 | Result | Current |
+|---|---|---|---|
+| Three cells, 1.75 k loads, about 200 and 150 uA tails, stealing devices four times the data pair | 300 mVppd through 250 ohm, ac coupled onto vdd, or 0.15 or 0.25 V below it | no cell toggles, q of cell 1 moves less than 10 mV | 3.7 to 3.8 mA (three cells) |
+| Four cells, cell 1 at two times the base latch | clock buffer, 0.18 to 0.20 Vppd at cell 1 | cell 1 runs free at 4 to 5 input periods | 3.18 mA and 0.47 mA in the buffer |
+| As above | sine of 0.68 Vppd at the data levels | cell 1 runs free at 3 to 4 input periods | 3.18 mA |
+| Cell 1 at three times the base latch, stealing devices twice the data pair | as above | p = 0 counts 3 or 4 | 4.04 mA |
+| Cell 1 at four times, as above | as above | p = 0 counts 3 | 4.69 mA |
+| Cell 1 alone, 2 k loads, 150 uA tails, e latches at half of that, mi held high | as above | divides by 2 and 3, q swings 0.28 Vppd | 1.04 mA |
+| As above | 0.34 Vppd at the data levels | no toggling | 1.05 mA |
+| Cell 1 as above loading cell 2 (4 k, 75 uA tails) | 0.68 Vppd | q of cell 1 0.16 Vppd, cell 2 follows its clock, p = 3 gives no cell 2 output | 1.68 mA (two cells) |
+
+With the base latch in every cell, at typical and with a 0.68 Vppd sine clock at 1 GHz, cells 1 and 2 divided by 2, cells 3 and 4 ran
+free, and p = 15 gave no swallow (4.55 mA). Hold tails at 1.5 times the track tails with hold pairs
+1.5 times wider made cell 3 divide, but cell 4 still ran free and p = 15 counted 19 (5.83 mA).
+
+Why it missed: a stealing device decides by the ratio of its width to that of the pair device
+whose gate is highest, because the clock has the data's levels. Each latch only holds against its
+own data when its clock swings over the full data swing. At slow, cell 1 divides with such a clock
+at about 1 mA, but its q reaches only 0.28 Vppd at 4.2 GHz and 0.16 Vppd once cell 2's stealing
+devices load it, which is too little to clock cell 2. vco_buf's 300 mVppd is too little for cell 1
+in the same way, and a buffer that drives cell 1's stealing gates costs more current than the
+budget leaves. At a slow clock both latches of a cell are partly transparent around each clock
+crossing, so the slower cells run free. Every latch also carries two tails at all times, twice the
+current of a steered latch for the same swing.
+
 ## Where this leaves the row
 
 The cell with clock devices as current sources is the first to give div_clk at 1.14 V, and its p
@@ -115,4 +160,6 @@ at each cell's clock output that matches vco_buf's, or clock devices whose curre
 replica at the top of the clock swing rather than at its middle. The single-ended references of the
 swallow path also need to be taken from the signals that they compare, since cell 1's levels at
 speed differ from the slower cells' (the note on the extra count at ff_wcs shows the same at fast
-and cold).
+and cold). Attempt 7 removed those references, but a clock at the data's own levels steals too
+little of a tail to make a latch hold unless it swings over the full data swing, which neither
+vco_buf nor a cell's output at 4.2 GHz gives at slow.
