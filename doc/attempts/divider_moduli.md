@@ -119,8 +119,8 @@ its clock. Cell 1 took its clock through 150 fF of cap_cmim onto a bias at or be
 through a clock buffer of its own (an ac-coupled 10 or 12 um pair with 1 k or 0.7 k loads and
 0.45 to 0.47 mA). The base latch had 4 k loads, a 3 um data pair, a 4 um hold pair, 8 to 12 um
 stealing devices, a 6 um gating device and about 100 uA a tail. Cell 1 was tried with its latches
-at one to four times this current and its loads divided alike, and with 2 k loads and 150 uA
-tails; cells 3 and 4 at one half. The netlist was not changed, so the divider bench was not run.
+at one to four times this current and its loads divided alike, and with 2 k loads and 150 or
+180 uA tails; the slower cells at one half of the base latch or with 1 um data pairs. The netlist was not changed, so the divider bench was not run.
 
 Measured (hand runs at slow on the schematic, 4.2 GHz, static p, commit 4bba6c3 for the kit corner
 and the other blocks; the trial cells had 5 fF of wire on each clock output and no other wire
@@ -136,20 +136,26 @@ load):
 | Cell 1 alone, 2 k loads, 150 uA tails, e latches at half of that, mi held high | as above | divides by 2 and 3, q swings 0.28 Vppd | 1.04 mA |
 | As above | 0.34 Vppd at the data levels | no toggling | 1.05 mA |
 | Cell 1 as above loading cell 2 (4 k, 75 uA tails) | 0.68 Vppd | q of cell 1 0.16 Vppd, cell 2 follows its clock, p = 3 gives no cell 2 output | 1.68 mA (two cells) |
+| Cell 1 with 2 k loads, 180 uA tails, 2 um data pairs and 6 um stealing devices, e latches at half; cell 2 with 4 k loads, 90 uA tails, 1 um data pairs, 2 um hold pairs, 3 um stealing and 4 um gating devices; every tail 0.26 um long | 0.68 Vppd | q of cell 1 0.46 Vppd; the two cells count 4 at p = 0 and 6 at p = 2, but 3 to 5 at p = 1 and 4 to 6 at p = 3 | 2.16 mA (two cells) |
+| Four cells, cells 3 and 4 as cell 2 | 0.68 Vppd | cells 1 and 2 divide by 2, cells 3 and 4 run free, at p = 0 and 15 | 3.78 mA |
 
-With the base latch in every cell, at typical and with a 0.68 Vppd sine clock at 1 GHz, cells 1 and 2 divided by 2, cells 3 and 4 ran
-free, and p = 15 gave no swallow (4.55 mA). Hold tails at 1.5 times the track tails with hold pairs
-1.5 times wider made cell 3 divide, but cell 4 still ran free and p = 15 counted 19 (5.83 mA).
+With the base latch in every cell, at typical and with a 0.68 Vppd sine clock at 1 GHz, cells 1
+and 2 divided by 2, cells 3 and 4 ran free, and p = 15 gave no swallow (4.55 mA). Hold tails at 1.5 times the track tails with hold pairs
+1.5 times wider made cell 3 divide, but cell 4 still ran free and p = 15 counted 19 (5.83 mA). The
+four cells of the last table row drew 4.75 mA at typical and 5.95 mA at fast (p = 15, same sine
+clock), where cells 1 to 3 divided by 2 and cell 4 followed its clock.
 
 Why it missed: a stealing device decides by the ratio of its width to that of the pair device
-whose gate is highest, because the clock has the data's levels. Each latch only holds against its
-own data when its clock swings over the full data swing. At slow, cell 1 divides with such a clock
-at about 1 mA, but its q reaches only 0.28 Vppd at 4.2 GHz and 0.16 Vppd once cell 2's stealing
-devices load it, which is too little to clock cell 2. vco_buf's 300 mVppd is too little for cell 1
-in the same way, and a buffer that drives cell 1's stealing gates costs more current than the
-budget leaves. At a slow clock both latches of a cell are partly transparent around each clock
-crossing, so the slower cells run free. Every latch also carries two tails at all times, twice the
-current of a steered latch for the same swing.
+whose gate is highest, because the clock has the data's levels. A latch holds against its own data
+only when its clock swings over most of the data swing. At slow, cell 1 divides with such a clock
+at about 1 mA, but vco_buf's 300 mVppd is far too little, and a buffer that drives cell 1's
+stealing gates costs more current than the budget leaves. Cell 1's q is itself too small to clock
+a cell 2 of the same style (0.16 Vppd), and with a cell 2 of small devices it reaches 0.46 Vppd,
+but the swallow of cell 1 then counts irregularly. At a slow clock both latches of a cell are
+partly transparent around each clock crossing, so the slower cells run free. Every latch also
+carries two tails at all times, twice the current of a steered latch for the same swing, and the
+tails follow vdd and the rppd corner through the cell's own reference, so the four cells of the
+last table row drew 3.78 mA at slow and 5.95 mA at fast against the 3.5 mA budget.
 
 ## Where this leaves the row
 
