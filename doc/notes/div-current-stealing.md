@@ -1,6 +1,6 @@
 # Current-stealing latches in the divider
 
-A divider cell of current-stealing latches was built to free the 1.14 V stack of its clock pair (attempt 7 of the divider's attempt record). Each pair has its own mirror tail, and a device beside it with its drain at vdd takes the tail current while its clock is high. The AND gates became one more device beside each track pair, so the single-ended reference went away. The cell was not kept and the netlist is unchanged.
+A divider cell of current-stealing latches was built to free the 1.14 V stack of its clock pair (divider_moduli, attempt 7). Each pair has its own mirror tail, and a device beside it with its drain at vdd takes the tail current while its clock is high. The AND gates became one more device beside each track pair, so the single-ended reference went away. The cell was not kept and the netlist is unchanged.
 
 ## Cause
 
