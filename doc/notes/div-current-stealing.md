@@ -4,7 +4,7 @@ A divider cell of current-stealing latches was built to free the 1.14 V stack of
 
 ## Cause
 
-The stealing device and the pair device whose gate is highest share the tail by their widths and the difference of their gate voltages. When the clock has the data's own levels, a latch holds against its data only when the clock swings over the whole data swing. In hand runs at slow (schematic, commit 4bba6c3) the first cell divided by 2 and 3 at 4.2 GHz with a clock of 0.68 Vppd and 1.04 mA, but did nothing with 0.34 Vppd. Its own q reached 0.16 Vppd with a second cell of the same style as its load, and that cell followed its clock instead of dividing it. A second cell of 1 um data pairs let q reach 0.46 Vppd, but the first cell then swallowed irregularly, and four cells drew 3.78 mA at slow and 5.95 mA at fast. At a slow clock both latches of a cell are partly transparent through each crossing, and the third and fourth cells ran free at typical. A clock buffer for the first cell gave 0.18 to 0.20 Vppd into the stealing gates for 0.47 mA.
+The stealing device and the pair device whose gate is highest share the tail by their widths and the difference of their gate voltages. When the clock has the data's own levels, a latch holds against its data only when the clock swings over the whole data swing. In hand runs at slow (schematic, commit 4bba6c3) the first cell divided by 2 and 3 at 4.2 GHz with a clock of 0.68 Vppd and 1.04 mA, but did nothing with 0.34 Vppd. Its own q reached 0.16 Vppd with a second cell of the same style as its load, and that cell followed its clock instead of dividing it. A second cell of 1 um data pairs let q reach 0.46 Vppd, but the first cell then swallowed irregularly, and four cells drew 3.78 mA at slow and 5.95 mA at fast. At a slow clock both latches of a cell are partly transparent through each crossing, and the third and fourth cells ran free at typical. A clock buffer for the first cell gave 0.18 to 0.20 Vppd into the stealing gates for 0.45 to 0.47 mA.
 
 ## Fix
 
