@@ -14,13 +14,14 @@ BUILD = ROOT / "build/logic"
 RTL = [
     "gaitsynth_logic.sv", "regs.sv", "sequencer.sv", "band_search.sv", "lock_detect.sv",
     "mash11.sv", "dtc_cal.sv", "dtc_code.sv", "serial_divider.sv", "count_cdc.sv",
-    "readback_cdc.sv", "frequency_handshake.sv", "reset_sync.sv",
+    "readback_cdc.sv", "frequency_handshake.sv", "reset_sync.sv", "vctrl_track.sv",
 ]
 BENCHES = {"logic_bench": "benches/logic/logic_bench.sv", "reset_bench": "benches/logic/reset_bench.sv"}
 INCLUDE = ROOT / "benches/logic"
 
 # figures of the retune, relock and temperature cases, which a full run must print
-RECOVERY_FIGURES = ("retune_us_max", "relock_us_max", "recovery_searches", "temperature_losses", "rail_lock_us")
+RECOVERY_FIGURES = ("retune_us_max", "relock_us_max", "recovery_searches", "temperature_losses", "rail_lock_us",
+                    "track_steps", "track_code_min", "track_code_max")
 
 
 class BenchError(Exception):

@@ -20,6 +20,7 @@ module logic_cosim (
   logic [9:0]  code;
   logic        bypass;
   logic [2:0]  band, bank;
+  logic [3:0]  track;
   logic [6:0]  icp;
   logic [4:0]  samp_trim;
   logic [1:0]  vforce;
@@ -34,11 +35,14 @@ module logic_cosim (
   // d_cosim numbers the vector from its msb, so ref_clk is the first node
   assign {ref_clk, div_clk, quarter, early, rst_n} = inputs;
 
+  // The model runs at one temperature and its oscillator has no trim, so the window inputs are
+  // tied low and track stays at its reset code.
   gaitsynth_logic logic_top (
     .ref_clk, .div_clk, .rst_n,
     .paddr, .psel, .penable, .pwrite, .pwdata, .prdata, .pready,
     .early (early_held),
-    .p, .code, .bypass, .band, .bank, .icp, .samp_trim, .vforce, .bias_en, .lock, .fallback
+    .p, .code, .bypass, .band, .bank, .track, .win_lo (1'b0), .win_hi (1'b0),
+    .icp, .samp_trim, .vforce, .bias_en, .lock, .fallback
   );
 
   // The sampler's decision holds from one edge to the next on the chip, while the model's

@@ -15,6 +15,9 @@ module gaitsynth_logic (
   output logic        bypass,
   output logic [2:0]  band,
   output logic [2:0]  bank,
+  output logic [3:0]  track,
+  input  logic        win_lo,
+  input  logic        win_hi,
   output logic [6:0]  icp,
   output logic [4:0]  samp_trim,
   output logic [1:0]  vforce,
@@ -38,7 +41,7 @@ module gaitsynth_logic (
   logic div_rst_n;
 
   logic        enable, dither_enable, dtc_enable, lms_enable, force_fallback;
-  logic        code_dither_enable, gain_preset_valid;
+  logic        code_dither_enable, gain_preset_valid, track_enable;
   logic [24:0] frequency;
   logic [5:0]  setting_override;
   logic        setting_override_enable;
@@ -102,6 +105,7 @@ module gaitsynth_logic (
     .force_fallback,
     .code_dither_enable,
     .gain_preset_valid,
+    .track_enable,
     .frequency,
     .setting_override,
     .setting_override_enable,
@@ -117,6 +121,7 @@ module gaitsynth_logic (
     .state,
     .setting,
     .icp,
+    .track,
     .gain                (readback[32:5]),
     .samp_trim           (readback[4:0])
   );
@@ -193,6 +198,17 @@ module gaitsynth_logic (
     .div_count,
     .locked    (detector_locked),
     .lost      (detector_lost)
+  );
+
+  // trim steps with the pin high, in run and in fallback
+  vctrl_track tracking (
+    .ref_clk,
+    .rst_n  (ref_rst_n),
+    .win_lo,
+    .win_hi,
+    .enable (track_enable && lock),
+    .centre (search_start),
+    .track
   );
 
   frequency_handshake #(

@@ -1,5 +1,5 @@
 module regs #(
-  parameter logic [6:0]  CONTROL_RESET   = 7'b0001101,
+  parameter logic [7:0]  CONTROL_RESET   = 8'b10001101,
   parameter logic [24:0] FREQUENCY_RESET = {5'd28, 20'h80001},
   parameter logic [24:0] FREQUENCY_MIN   = 25'd23488103,
   parameter logic [24:0] FREQUENCY_MAX   = 25'd30198988,
@@ -23,6 +23,7 @@ module regs #(
   output logic        force_fallback,
   output logic        code_dither_enable,
   output logic        gain_preset_valid,
+  output logic        track_enable,
   output logic [24:0] frequency,
   output logic [5:0]  setting_override,
   output logic        setting_override_enable,
@@ -39,6 +40,7 @@ module regs #(
   input  logic [3:0]  state,
   input  logic [5:0]  setting,
   input  logic [6:0]  icp,
+  input  logic [3:0]  track,
   input  logic [27:0] gain,
   input  logic [4:0]  samp_trim
 );
@@ -57,13 +59,13 @@ module regs #(
   logic       retune_seen;
   logic       search_failed_seen;
   logic       refused;
-  logic [6:0] control;
+  logic [7:0] control;
 
   assign word   = paddr[5:2];
   assign write  = psel && penable && pwrite;
   assign pready = 1'b1;
 
-  assign {gain_preset_valid, code_dither_enable, force_fallback, lms_enable, dtc_enable,
+  assign {track_enable, gain_preset_valid, code_dither_enable, force_fallback, lms_enable, dtc_enable,
           dither_enable, enable} = control;
 
   always_ff @(posedge ref_clk or negedge rst_n) begin
@@ -86,7 +88,7 @@ module regs #(
 
       if (write) begin
         case (word)
-          CONTROL: control <= pwdata[6:0];
+          CONTROL: control <= pwdata[7:0];
 
           // a ratio outside 22.4 to 28.8 is refused and the loop keeps its frequency
           FREQUENCY: begin
@@ -119,11 +121,11 @@ module regs #(
   always_comb begin
     prdata = '0;
     case (word)
-      CONTROL:   prdata[6:0]  = control;
+      CONTROL:   prdata[7:0]  = control;
       FREQUENCY: prdata[24:0] = frequency;
       OVERRIDE:  prdata[15:0] = {icp_override_enable, icp_override, 1'b0, setting_override_enable,
                                  setting_override};
-      STATUS:    prdata       = {1'b0, icp, 2'b00, setting, 4'h0, state, 1'b0, search_failed_seen, retune_seen,
+      STATUS:    prdata       = {1'b0, icp, 2'b00, setting, track, state, 1'b0, search_failed_seen, retune_seen,
                                  refused, fallback, calibration_failed, lock_lost_seen, lock};
       GAIN:      prdata[27:0] = gain;
       TRIM:      prdata[4:0]  = samp_trim;

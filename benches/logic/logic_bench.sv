@@ -10,6 +10,8 @@ module logic_bench;
   localparam real CTOTAL    = 73.0e-12;
   localparam real HIGH_TIME = 3.0;
   localparam real TRIM_STEP = 1.5e-3;
+  localparam real WINDOW_LO = 0.45;
+  localparam real WINDOW_HI = 0.75;
   localparam int  M         = 1 << 20;
   localparam int  X_CAL     = M / 2 + 1;
 
@@ -28,6 +30,7 @@ module logic_bench;
   localparam int FORCE_FALL    = 1 << 4;
   localparam int CODE_DITHER   = 1 << 5;
   localparam int PRESET_VALID  = 1 << 6;
+  localparam int TRACK_ENABLE  = 1 << 7;
 
   // logic ports
   logic        ref_clk = 1'b0;
@@ -46,6 +49,9 @@ module logic_bench;
   logic        bypass;
   logic [2:0]  band;
   logic [2:0]  bank;
+  logic [3:0]  track;
+  logic        win_lo = 1'b0;
+  logic        win_hi = 1'b0;
   logic [6:0]  icp;
   logic [4:0]  samp_trim;
   logic [1:0]  vforce;
@@ -130,6 +136,10 @@ module logic_bench;
   real    vctrl_high_locked;
   integer rail_cycles;
   integer rail_cycles_total = 0;
+  integer track_steps;
+  integer track_low;
+  integer track_high;
+  logic [3:0] track_was;
   real    short_until = -1.0;
 
   // recovery figures
@@ -137,6 +147,9 @@ module logic_bench;
   real    relock_us_worst = 0.0;
   integer temperature_losses = 0;
   integer recovery_searches = 0;
+  integer track_steps_total = 0;
+  integer track_low_all = 8;
+  integer track_high_all = 8;
 
   task automatic check(input string name, input bit ok, input string detail);
     checks++;
@@ -204,8 +217,13 @@ module logic_bench;
     return blend_middle + blend_slope * d + blend_bend * d * d + (blend_slope + 2.0 * blend_bend * d) * (v - VMID - d);
   endfunction
 
+  // the trim scales the whole curve of a setting, Kvco with it
+  function automatic real trim_factor();
+    return corner == PLAN_FAST ? 1.0 + 0.01 * (track - 8) : curve_track_factor(corner, track);
+  endfunction
+
   function automatic real model_ghz(input integer s, input real v);
-    return corner == PLAN_FAST ? plan_ghz(s, held_vctrl(v)) : blend_ghz(s, held_vctrl(v));
+    return (corner == PLAN_FAST ? plan_ghz(s, held_vctrl(v)) : blend_ghz(s, held_vctrl(v))) * trim_factor();
   endfunction
 
   integer unmeasured_reads = 0;
@@ -223,7 +241,7 @@ module logic_bench;
 
   function automatic real oscillator_kvco(input integer s, input real v);
     if (ends_held && (v < VLO || v > VHI)) return 0.0;
-    return corner == PLAN_FAST ? PLAN_KVCO : blend_kvco(s, v);
+    return (corner == PLAN_FAST ? PLAN_KVCO : blend_kvco(s, v)) * trim_factor();
   endfunction
 
   // vctrl at which setting s runs at f GHz, by bisection on the monotonic curve
@@ -356,6 +374,8 @@ module logic_bench;
       end
       // a short of the filter to ground, which the search's forced vctrl overrides
       if (vforce == 2'd0 && $realtime < short_until) vint = 0.0;
+      win_lo = vint < WINDOW_LO;
+      win_hi = vint > WINDOW_HI;
       frequency_now = oscillator_ghz({bank, band}, vint);
       note_unmeasured({bank, band});
       if (forced_period > 0.0) t_div = last + cycles_left * forced_period;
@@ -579,8 +599,12 @@ module logic_bench;
       if (lock && vint < vctrl_low_locked)  vctrl_low_locked  = vint;
       if (lock && vint > vctrl_high_locked) vctrl_high_locked = vint;
       if (lock && (vint < VLO || vint > VHI)) rail_cycles++;
+      if (track != track_was) track_steps++;
+      if (track < track_low)  track_low  = track;
+      if (track > track_high) track_high = track;
     end
-    pin_was = lock;
+    pin_was   = lock;
+    track_was = track;
   end
 
   task automatic watch_pin_start();
@@ -592,6 +616,9 @@ module logic_bench;
     vctrl_low_locked  = 1.0e9;
     vctrl_high_locked = -1.0e9;
     rail_cycles       = 0;
+    track_steps       = 0;
+    track_low         = track;
+    track_high        = track;
   endtask
 
   // case set-up
@@ -664,7 +691,7 @@ module logic_bench;
     if (presets) apb_write(OVERRIDE, (1 << 15) | (ideal_icp(s, n) << 8) | (1 << 6) | s);
     else         apb_write(OVERRIDE, 0);
     apb_write(GAIN, int'(gain_value * 4096.0));
-    apb_write(CONTROL, control);
+    apb_write(CONTROL, control | TRACK_ENABLE);
   endtask
 
   task automatic wait_state(input int state, input int limit, output bit reached);
@@ -687,10 +714,14 @@ module logic_bench;
   task automatic case_registers();
     int value;
     start_case("registers", TYPICAL, 1);
-    apb_write(CONTROL, 0);
-    apb_write(CONTROL, 7'h7e);
     apb_read(CONTROL, value);
-    check("control", value == 7'h7e, $sformatf("read %h", value));
+    check("control_reset", value == 8'h8d, $sformatf("read %h", value));
+    apb_read(STATUS, value);
+    check("track_reset", value[15:12] == 4'd8 && track == 4'd8, $sformatf("status %h, track %0d", value, track));
+    apb_write(CONTROL, 0);
+    apb_write(CONTROL, 8'hfe);
+    apb_read(CONTROL, value);
+    check("control", value == 8'hfe, $sformatf("read %h", value));
     apb_write(CONTROL, 0);
     apb_write(OVERRIDE, 32'h0000_d56b);
     apb_read(OVERRIDE, value);
@@ -1111,13 +1142,19 @@ module logic_bench;
           $sformatf("%0d losses, %0d regained, longest %.1f us", pin_falls, pin_rises, pin_relock_worst / 1000.0));
     gain_error = dut.calibration.gain / 4096.0 / true_gain() - 1.0;
     check("gain_error", gain_error <= 0.03 && gain_error >= -0.03, $sformatf("gain error %.2f%%", gain_error * 100.0));
+    check("held", pin_falls == 0 && rail_cycles == 0,
+          $sformatf("%0d losses, %.1f us with the pin high and vctrl beyond 0.35 to 0.85 V", pin_falls,
+                    rail_cycles * TREF / 1000.0));
     temperature_losses += pin_falls;
     recovery_searches  += searches_started;
     rail_cycles_total  += rail_cycles;
+    track_steps_total  += track_steps;
+    if (track_low < track_low_all)   track_low_all  = track_low;
+    if (track_high > track_high_all) track_high_all = track_high;
     if (pin_relock_worst / 1000.0 > relock_us_worst) relock_us_worst = pin_relock_worst / 1000.0;
-    $display("note %s %0d losses, longest relock %.1f us, %0d searches, vctrl %.3f to %.3f V with the pin high, %.1f us of it beyond 0.35 to 0.85 V",
+    $display("note %s %0d losses, longest relock %.1f us, %0d searches, vctrl %.3f to %.3f V with the pin high, %.1f us of it beyond 0.35 to 0.85 V, %0d trim steps over codes %0d to %0d, code %0d at the end",
              case_name, pin_falls, pin_relock_worst / 1000.0, searches_started, vctrl_low_locked, vctrl_high_locked,
-             rail_cycles * TREF / 1000.0);
+             rail_cycles * TREF / 1000.0, track_steps, track_low, track_high, track);
     pin_watch = 1'b0;
   endtask
 
@@ -1257,6 +1294,9 @@ module logic_bench;
     if (which == "all" || which == "temperature") begin
       $display("temperature_losses = %0d", temperature_losses);
       $display("rail_lock_us = %0d", $rtoi($ceil(rail_cycles_total * TREF / 1000.0)));
+      $display("track_steps = %0d", track_steps_total);
+      $display("track_code_min = %0d", track_low_all);
+      $display("track_code_max = %0d", track_high_all);
     end
     $display("checks = %0d", checks);
     $display("failures = %0d", failures);

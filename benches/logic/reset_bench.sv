@@ -18,6 +18,9 @@ module reset_bench;
   logic        bypass;
   logic [2:0]  band;
   logic [2:0]  bank;
+  logic [3:0]  track;
+  logic        win_lo = 1'b0;
+  logic        win_hi = 1'b0;
   logic [6:0]  icp;
   logic [4:0]  samp_trim;
   logic [1:0]  vforce;
@@ -36,8 +39,8 @@ module reset_bench;
   task automatic look(input string when);
     logic [15:0] now;
     now = {$isunknown(prdata), $isunknown(pready), $isunknown(p), $isunknown(code), $isunknown(bypass),
-           $isunknown(band), $isunknown(bank), $isunknown(icp), $isunknown(samp_trim), $isunknown(vforce),
-           $isunknown(bias_en), $isunknown(lock), $isunknown(fallback), 3'b000};
+           $isunknown(band), $isunknown(bank), $isunknown(track), $isunknown(icp), $isunknown(samp_trim), $isunknown(vforce),
+           $isunknown(bias_en), $isunknown(lock), $isunknown(fallback), 2'b00};
     for (int i = 0; i < 16; i++)
       if (now[i] && !unknown[i]) $display("unknown %s %s", name(i), when);
     unknown = unknown | now;
@@ -52,12 +55,13 @@ module reset_bench;
       11: return "bypass";
       10: return "band";
       9:  return "bank";
-      8:  return "icp";
-      7:  return "samp_trim";
-      6:  return "vforce";
-      5:  return "bias_en";
-      4:  return "lock";
-      3:  return "fallback";
+      8:  return "track";
+      7:  return "icp";
+      6:  return "samp_trim";
+      5:  return "vforce";
+      4:  return "bias_en";
+      3:  return "lock";
+      2:  return "fallback";
       default: return "none";
     endcase
   endfunction
