@@ -139,6 +139,7 @@ module logic_bench;
   integer track_steps;
   integer track_low;
   integer track_high;
+  integer first_loss_track;
   logic [3:0] track_was;
   real    short_until = -1.0;
 
@@ -173,6 +174,11 @@ module logic_bench;
   // die temperature
   real die_temp;
   bit  ends_held;
+
+  // trim step against the generated one, and comparator outputs set by a case
+  real      step_scale;
+  bit       window_forced;
+  bit [1:0] window_force;
 
   // the recovery cases hold the ring at its frequency at 0.35 or 0.85 V beyond them, since no
   // curve was measured there and a loop must not keep lock on an extrapolated line
@@ -219,7 +225,9 @@ module logic_bench;
 
   // the trim scales the whole curve of a setting, Kvco with it
   function automatic real trim_factor();
-    return corner == PLAN_FAST ? 1.0 + 0.01 * (track - 8) : curve_track_factor(corner, track);
+    real f;
+    f = corner == PLAN_FAST ? 1.0 + 0.01 * (track - 8) : curve_track_factor(corner, track);
+    return 1.0 + step_scale * (f - 1.0);
   endfunction
 
   function automatic real model_ghz(input integer s, input real v);
@@ -374,8 +382,8 @@ module logic_bench;
       end
       // a short of the filter to ground, which the search's forced vctrl overrides
       if (vforce == 2'd0 && $realtime < short_until) vint = 0.0;
-      win_lo = vint < WINDOW_LO;
-      win_hi = vint > WINDOW_HI;
+      win_lo = window_forced ? window_force[0] : vint < WINDOW_LO;
+      win_hi = window_forced ? window_force[1] : vint > WINDOW_HI;
       frequency_now = oscillator_ghz({bank, band}, vint);
       note_unmeasured({bank, band});
       if (forced_period > 0.0) t_div = last + cycles_left * forced_period;
@@ -588,6 +596,7 @@ module logic_bench;
   always @(posedge ref_clk) begin
     if (pin_watch) begin
       if (pin_was && !lock) begin
+        if (pin_falls == 0) first_loss_track = track;
         pin_falls++;
         pin_fall_time = $realtime;
       end
@@ -600,11 +609,20 @@ module logic_bench;
       if (lock && vint > vctrl_high_locked) vctrl_high_locked = vint;
       if (lock && (vint < VLO || vint > VHI)) rail_cycles++;
       if (track != track_was) track_steps++;
+      if (lock && (phase_error > error_peak || -phase_error > error_peak))
+        error_peak = phase_error < 0.0 ? -phase_error : phase_error;
       if (track < track_low)  track_low  = track;
       if (track > track_high) track_high = track;
     end
     pin_was   = lock;
     track_was = track;
+  end
+
+  logic search_started;
+  always @(posedge ref_clk) begin
+    if (search_started && model_run && rst_n)
+      check("track_centred", track == 4'd8, $sformatf("track %0d after a search start at %0t", track, $realtime));
+    search_started = dut.search_start;
   end
 
   task automatic watch_pin_start();
@@ -617,6 +635,8 @@ module logic_bench;
     vctrl_high_locked = -1.0e9;
     rail_cycles       = 0;
     track_steps       = 0;
+    first_loss_track  = -1;
+    error_peak        = 0.0;
     track_low         = track;
     track_high        = track;
   endtask
@@ -635,6 +655,9 @@ module logic_bench;
     forced_period = 0.0;
     die_temp      = corner == PLAN_FAST ? 27.0 : curve_temp[corner];
     ends_held     = 1'b0;
+    step_scale    = 1.0;
+    window_forced = 1'b0;
+    window_force  = 2'b00;
     pin_watch     = 1'b0;
     seed          = seed_value;
     watch_codes   = 1'b1;
@@ -1155,6 +1178,110 @@ module logic_bench;
     $display("note %s %0d losses, longest relock %.1f us, %0d searches, vctrl %.3f to %.3f V with the pin high, %.1f us of it beyond 0.35 to 0.85 V, %0d trim steps over codes %0d to %0d, code %0d at the end",
              case_name, pin_falls, pin_relock_worst / 1000.0, searches_started, vctrl_low_locked, vctrl_high_locked,
              rail_cycles * TREF / 1000.0, track_steps, track_low, track_high, track);
+    $display("note %s largest phase error with the pin high %.0f ps", case_name, error_peak * 1000.0);
+    pin_watch = 1'b0;
+  endtask
+
+  // cycles until track moves, at most limit
+  task automatic wait_step(input int limit, output int spent);
+    logic [3:0] was;
+    was   = track;
+    spent = 0;
+    while (track == was && spent < limit) begin
+      @(posedge ref_clk);
+      spent++;
+    end
+  endtask
+
+  // filter, hold-off and enable of the trim, on comparator outputs set by the case
+  task automatic case_track_counts();
+    bit reached;
+    int value, spent, first, second;
+    start_case("track_counts", TYPICAL, 16);
+    configure(25.6 + 1.0 / M, ENABLE | DTC_ENABLE | LMS_ENABLE | PRESET_VALID, 1'b1, true_gain());
+    wait_lock(5000, reached);
+    check("lock", reached, "no lock");
+    cycles(500);
+    watch_pin_start();
+    lost_seen     = 1'b0;
+    window_forced = 1'b1;
+
+    // tracking off, window held
+    apb_write(CONTROL, ENABLE | DTC_ENABLE | LMS_ENABLE | PRESET_VALID);
+    window_force = 2'b10;
+    cycles(2000);
+    check("disabled", track == 4'd8, $sformatf("track %0d with tracking off", track));
+
+    // windows shorter than the filter
+    window_force = 2'b00;
+    apb_write(CONTROL, ENABLE | DTC_ENABLE | LMS_ENABLE | PRESET_VALID | TRACK_ENABLE);
+    repeat (4) begin
+      window_force = 2'b10;
+      cycles(250);
+      window_force = 2'b00;
+      cycles(20);
+    end
+    window_force = 2'b11;
+    cycles(1000);
+    check("filtered", track == 4'd8, $sformatf("track %0d after short and double windows", track));
+
+    // one step after the filter, the next after the hold-off
+    window_force = 2'b10;
+    wait_step(2000, first);
+    wait_step(3000, second);
+    check("filter_count", track == 4'd10 && first >= 256 && first <= 262,
+          $sformatf("first step after %0d cycles, track %0d", first, track));
+    check("holdoff_count", second >= 1024 + 256 && second <= 1024 + 262, $sformatf("second step after %0d cycles", second));
+    window_force = 2'b01;
+    wait_step(3000, spent);
+    wait_step(3000, spent);
+    check("down", track == 4'd8, $sformatf("track %0d after two steps down", track));
+    apb_read(STATUS, value);
+    check("status", value[15:12] == track, $sformatf("status %h with track %0d", value, track));
+
+    // at a code end the window stays asserted and nothing moves
+    window_force = 2'b01;
+    wait_step(8 * 1400, spent);
+    repeat (7) wait_step(1400, spent);
+    check("low_end", track == 4'd0, $sformatf("track %0d", track));
+    wait_step(3000, spent);
+    check("held_low", track == 4'd0 && spent == 3000, $sformatf("track %0d", track));
+    window_force = 2'b10;
+    repeat (15) wait_step(1400, spent);
+    check("high_end", track == 4'd15, $sformatf("track %0d", track));
+    wait_step(3000, spent);
+    check("held_high", track == 4'd15 && spent == 3000, $sformatf("track %0d", track));
+    check("lock_held", lock && !lost_seen && pin_falls == 0,
+          $sformatf("pin %0d, %0d falls over 30 steps of the trim", lock, pin_falls));
+    $display("note %s first step %0d cycles after the window, second %0d cycles after the first, %0d steps, largest phase error with the pin high %.0f ps",
+             case_name, first, second, track_steps, error_peak * 1000.0);
+    window_forced = 1'b0;
+    pin_watch     = 1'b0;
+  endtask
+
+  // a trim too weak for the drift: at its end code the loop loses lock and the search runs
+  task automatic case_track_end();
+    bit reached;
+    int loss_code;
+    start_case("track_end_fast", FAST, 17);
+    ends_held  = 1'b1;
+    step_scale = 0.1;
+    die_temp   = CURVE_COLD;
+    configure(28.5 + 1.0 / M, ENABLE | DTC_ENABLE | LMS_ENABLE | PRESET_VALID, 1'b0, true_gain());
+    wait_lock(RECOVERY_CYCLES, reached);
+    check("lock_start", reached, "no lock at -40 C after the search");
+    cycles(1000);
+    watch_pin_start();
+    ramp(CURVE_COLD, CURVE_HOT, SWEEP_CYCLES);
+    ramp(CURVE_HOT, CURVE_COLD, SWEEP_CYCLES);
+    loss_code = first_loss_track;
+    if (!lock) wait_lock(RECOVERY_CYCLES, reached);
+    check("end_code", loss_code == 15 && track_high == 15, $sformatf("lock lost at code %0d", loss_code));
+    check("searched", pin_falls >= 1 && searches_started >= 1 && pin_rises == pin_falls,
+          $sformatf("%0d losses, %0d regained, %0d searches", pin_falls, pin_rises, searches_started));
+    check("lock_end", lock, "no lock at the end of the sweep");
+    $display("note %s trim of %.1f%% a code: %0d losses at code %0d, %0d searches, code %0d at the end",
+             case_name, 100.0 * step_scale * curve_track_step[FAST], pin_falls, loss_code, searches_started, track);
     pin_watch = 1'b0;
   endtask
 
@@ -1273,6 +1400,11 @@ module logic_bench;
       case_temperature(SLOW,    "temperature_hot_slow",  CURVE_HOT);
       case_temperature(FAST,    "temperature_cold_fast", CURVE_COLD);
       case_temperature(FAST,    "temperature_hot_fast",  CURVE_HOT);
+    end
+
+    if (which == "all" || which == "track") begin
+      case_track_counts();
+      case_track_end();
     end
 
     case_name = "bench";
