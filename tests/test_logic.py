@@ -87,9 +87,10 @@ def test_reset_test_sees_an_unknown_output(tmp_path):
         "module gaitsynth_logic(input ref_clk, div_clk, rst_n, input [5:0] paddr, input psel, penable,\n"
         "  pwrite, input [31:0] pwdata, output [31:0] prdata, output pready, input early,\n"
         "  output [3:0] p, output [9:0] code, output bypass, output [2:0] band, output [2:0] bank,\n"
+        "  output [3:0] track, input win_lo, win_hi,\n"
         "  output [6:0] icp, output [4:0] samp_trim, output [1:0] vforce, output bias_en,\n"
         "  output lock, output fallback);\n"
-        "  assign {prdata, pready, p, code, bypass, band, bank, icp, samp_trim, vforce, bias_en, fallback} = '0;\n"
+        "  assign {prdata, pready, p, code, bypass, band, bank, track, icp, samp_trim, vforce, bias_en, fallback} = '0;\n"
         "endmodule\n")
     image = tmp_path / "reset.vvp"
     subprocess.run(["iverilog", "-g2012", "-s", "reset_bench", "-o", str(image),
@@ -101,3 +102,29 @@ def test_reset_test_sees_an_unknown_output(tmp_path):
 def test_reset_test_of_the_logic_is_clean(tmp_path):
     image = logic.compile_bench("reset_bench", tmp_path)
     assert logic.parse_reset(logic.simulate(image)) == (0, [])
+
+
+def test_reset_test_sees_an_unknown_track(tmp_path):
+    top = tmp_path / "gaitsynth_logic.sv"
+    top.write_text(
+        "module gaitsynth_logic(input ref_clk, div_clk, rst_n, input [5:0] paddr, input psel, penable,\n"
+        "  pwrite, input [31:0] pwdata, output [31:0] prdata, output pready, input early,\n"
+        "  output [3:0] p, output [9:0] code, output bypass, output [2:0] band, output [2:0] bank,\n"
+        "  output [3:0] track, input win_lo, win_hi,\n"
+        "  output [6:0] icp, output [4:0] samp_trim, output [1:0] vforce, output bias_en,\n"
+        "  output lock, output fallback);\n"
+        "  assign {prdata, pready, p, code, bypass, band, bank, icp, samp_trim, vforce, bias_en, lock, fallback} = '0;\n"
+        "endmodule\n")
+    image = tmp_path / "reset.vvp"
+    subprocess.run(["iverilog", "-g2012", "-s", "reset_bench", "-o", str(image),
+                    str(ROOT / "benches/logic/reset_bench.sv"), str(top)], check=True)
+    count, names = logic.parse_reset(logic.simulate(image))
+    assert count == 1 and names == ["track"]
+
+
+def test_a_full_run_must_print_the_trim_figures():
+    text = CLEAN + "".join(f"{name} = 0\n" for name in logic.RECOVERY_FIGURES if not name.startswith("track_"))
+    with pytest.raises(logic.BenchError):
+        logic.bench_figures(text, logic.RECOVERY_FIGURES)
+    text += "track_steps = 10\ntrack_code_min = 5\ntrack_code_max = 12\n"
+    assert logic.bench_figures(text, logic.RECOVERY_FIGURES)["track_code_max"] == 12

@@ -230,3 +230,55 @@ def test_scaled_settings_are_marked_in_the_include():
     assert len(marked) == len(curves.CORNERS)
     assert all("[0][0] = 1'b1" in line.split("curve_scaled")[1] for line in marked)
     assert "function automatic bit curve_scaled_at" in text
+
+
+TRACK = "corner,code,frequency_hz\n" + "".join(
+    f"{corner},{code},{3.0e9 * (1.0 + step * (code - 8)):.1f}\n"
+    for corner, step in (("typ", 0.01), ("slow", 0.012)) for code in (0, 7, 8, 9, 15))
+
+
+def test_track_step_is_the_slope_through_code_8(tmp_path):
+    path = written(tmp_path, TRACK, "track.csv")
+    assert curves.read_track(path, "typ") == pytest.approx(0.01, rel=1e-6)
+    assert curves.read_track(path, "slow") == pytest.approx(0.012, rel=1e-6)
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    TRACK.replace("corner,code,frequency_hz", "corner,code,f_ghz"),
+    TRACK.replace("typ,8,", "typ,16,"),
+    TRACK.replace("typ,9,", "typ,7,"),
+    TRACK.replace("typ,15,", "typ,15,-"),
+    TRACK.replace("typ,15,", "typ,15,nan,"),
+    "corner,code,frequency_hz\ntyp,8,3.0e9\n",
+    "corner,code,frequency_hz\ntyp,0,3.1e9\ntyp,8,3.0e9\n",
+    "corner,code,frequency_hz\nslow,0,2.8e9\nslow,8,3.0e9\n",
+])
+def test_garbled_track_table_fails(tmp_path, text):
+    with pytest.raises(curves.CurveError):
+        curves.read_track(written(tmp_path, text, "track.csv"), "typ")
+
+
+def test_a_missing_track_table_is_marked_as_assumed(tmp_path):
+    folder = runs(tmp_path / "runs")
+    written(folder / "typ", TRACK, "track.csv")
+    output = tmp_path / "vco_curves.svh"
+    assert curves.main([str(folder), "--commit", "0000000", "--output", str(output)]) == 0
+    text = output.read_text()
+    assert "assumed at 1.0% a code" in text.splitlines()[0]
+    assert "curve_track_step[0] = 0.010000; curve_track_assumed[0] = 1'b0;" in text
+    assert "curve_track_assumed[1] = 1'b1;" in text and "curve_track_assumed[2] = 1'b1;" in text
+
+
+def test_a_garbled_track_table_writes_nothing(tmp_path):
+    folder = runs(tmp_path / "runs")
+    written(folder / "fast", TRACK.replace("typ,", "fast,").replace("fast,9,", "fast,7,"), "track.csv")
+    output = tmp_path / "vco_curves.svh"
+    assert curves.main([str(folder), "--commit", "0000000", "--output", str(output)]) == 1
+    assert not output.exists()
+
+
+def test_committed_include_states_its_trim_step():
+    text = (ROOT / "benches" / "logic" / "vco_curves.svh").read_text()
+    for index in range(len(curves.CORNERS)):
+        assert f"curve_track_step[{index}] = " in text and f"curve_track_assumed[{index}] = " in text
