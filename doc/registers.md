@@ -6,7 +6,7 @@ not listed read as zero and ignore writes.
 
 | Offset | Name | Access | Reset | Contents |
 |---|---|---|---|---|
-| 0x00 | CONTROL | read/write | 0x0d | control bits, below |
+| 0x00 | CONTROL | read/write | 0x8d | control bits, below |
 | 0x04 | FREQUENCY | read/write | 0x1c80001 | N = Nint + x / 2^20: Nint in [24:20], x in [19:0] |
 | 0x08 | OVERRIDE | read/write | 0 | coarse setting and pump code presets, below |
 | 0x0c | STATUS | read, write one to clear | | status, below |
@@ -25,8 +25,9 @@ not listed read as zero and ignore writes.
 | 4 | force_fallback | bypasses the DTC and stops the trim |
 | 5 | code_dither | dither u of half a DTC step on the code |
 | 6 | gain_preset_valid | the preset gain is used as it is, so the foreground trim is skipped |
+| 7 | track_enable | steps the ring's frequency trim from the vctrl window comparator, below |
 
-The reset value starts the loop at N = 28.5 with the DTC and the trim on.
+The reset value starts the loop at N = 28.5 with the DTC, the gain trim and trim tracking on.
 
 ## FREQUENCY
 
@@ -61,6 +62,7 @@ Kvco at that setting. These are the preset codes of the lock-time row.
 | 5 | retune | set when a FREQUENCY write outside the reach of the setting in use started the band search; write one to clear |
 | 6 | search_failed | set when a band search ended with the programmed ratio outside the reach of the setting it chose; write one to clear |
 | [11:8] | state | sequencer state, below |
+| [15:12] | track | frequency trim code in use |
 | [21:16] | setting | coarse setting in use |
 | [30:24] | icp | pump code in use |
 
@@ -109,9 +111,44 @@ STATUS.search_failed is set when the counts of the chosen setting do not bracket
 ratio. The loop is closed anyway. If it does not lock, the wait runs out and the search is repeated,
 so the pin stays low until a setting reaches the ratio.
 
-The logic has no view of vctrl. A setting drifts by more than half its fine range between -40 and
-125 °C, so a loop whose search ran at one end of that range can lose lock at the other end. It then
-regains lock by the search, with the loop open for the length of a search.
+A setting drifts by more than half its fine range between -40 and 125 °C. Trim tracking, below,
+holds lock over that range. A loop whose trim has reached its end code loses lock and regains it by
+the search, with the loop open for the length of a search.
+
+## Trim tracking
+
+The ring has a 4-bit binary frequency trim, track. Its frequency rises with the code by about 1% a
+step, so codes 0 to 15 span about -8% to +7% around code 8. A window comparator on vctrl reports
+whether vctrl has left 0.45 to 0.75 V, inside the fine range of 0.35 to 0.85 V.
+
+| Port | Direction | Function |
+|---|---|---|
+| track[3:0] | output | frequency trim code of the ring, 8 after reset |
+| win_lo | input | high while vctrl is below 0.45 V, asynchronous |
+| win_hi | input | high while vctrl is above 0.75 V, asynchronous |
+
+win_lo and win_hi each pass two ref_clk flip-flops. While CONTROL.track_enable is set and the lock
+pin is high, one of them held high for 256 consecutive reference cycles steps track by one toward the
+middle of the window. win_hi raises the code and win_lo lowers it. A hold-off of 1024 reference
+cycles follows each step, so that the loop settles before the count starts again. A window input
+that falls, or both inputs high at once, restarts the count. A step moves vctrl by 1% of frequency
+over Kvco, 30 to 50 mV, and the loop follows it with a phase error well below a reference period.
+
+Every band search sets track to 8 before it counts, so the reach and the pump code are measured at
+code 8. Tracking stops while the pin is low, so the code holds through a relock without a search.
+It does not run in the close and foreground states either. The foreground trim takes the sampler's
+decisions as its error, and a step would put several hundred picoseconds of phase error on them
+while the gain converges.
+
+| Event | Pin | STATUS | Search | track |
+|---|---|---|---|---|
+| vctrl leaves the window with the pin high | held high | | none | one step, then one per hold-off while the window holds |
+| the window holds at code 0 or 15 | low once vctrl passes its rail | lock_lost | as for a loss | held until the search, then 8 |
+| band search | | | | 8 |
+
+Note that the reach is kept in counts at code 8. After tracking has moved the code, a FREQUENCY
+write near an end of the reach can need vctrl past its rail. The loop then loses lock and recovers
+as after any loss.
 
 ## GAIN and the trim
 

@@ -1,0 +1,53 @@
+# Trim tracking in the logic bench
+
+A coarse setting of the ring drifts by -4.5% (typ) to -6.6% (fast) from -40 to 125 °C, more than its
+fine range can hold, so the logic bench's temperature sweeps lost lock and the logic ran a new band
+search. The logic now steps the ring's 4-bit frequency trim with the loop closed whenever the vctrl
+window comparator reports vctrl outside 0.45 to 0.75 V for 256 reference cycles, with a hold-off of
+1024 cycles after each step. The register map gives the rule.
+
+## Model
+
+The bench's oscillator multiplies the tuning curve of the setting in use, Kvco included, by
+1 + step (track - 8). The step of each corner comes from the vco bench's track.csv, read by the
+curves generator beside the tuning tables. No corner has one yet, so the generated curves assume
+1.0% a code at typ, slow and fast and mark it with `curve_track_assumed`. The window comparators
+are ideal thresholds at 0.45 and 0.75 V on the filter's integrating node, so the pump's ripple on
+vctrl is not seen by them. Every case runs with tracking on, as after reset.
+
+## Results
+
+The figures come from `signoff sim signoff/gaitsynth.toml logic` at typ on commit 2662693 (RTL in
+Icarus, loop model on the schematic tuning tables, trim step assumed). Each sweep runs at
+N = 28.5 + 1/M from a search at one end of the range to the other end and back, 62,500 reference
+cycles each way, with the ring held at its 0.35 and 0.85 V frequencies beyond them.
+
+| Case | Losses | vctrl with the pin high | Steps | Codes | Largest phase error |
+|---|---|---|---|---|---|
+| search at -40 °C, typ | 0 | 0.541 to 0.752 V | 1 | 8 to 9 | 858 ps |
+| search at 125 °C, typ | 0 | 0.449 to 0.678 V | 2 | 6 to 8 | 514 ps |
+| search at -40 °C, slow | 0 | 0.576 to 0.686 V | 0 | 8 | 4 ps |
+| search at 125 °C, slow | 0 | 0.535 to 0.624 V | 0 | 8 | 3 ps |
+| search at -40 °C, fast | 0 | 0.465 to 0.752 V | 4 | 8 to 12 | 819 ps |
+| search at 125 °C, fast | 0 | 0.449 to 0.752 V | 3 | 5 to 8 | 489 ps |
+
+No sweep lost lock and vctrl never left 0.35 to 0.85 V with the pin high (temperature_losses = 0,
+rail_lock_us = 0, track_steps = 10, track_code_min = 5, track_code_max = 12). The gain error stayed
+within its 3% check in every sweep. The phase error of a 1% step, up to 0.86 ns, is about a tenth
+of the reference period. The lock detector counts cycles, so it does not see it.
+
+Two cases check the rule itself. With the comparator outputs set by the bench at typ, the first step
+came 260 reference cycles after win_hi rose (two synchronizer cycles and the count of 256) and the
+second 1280 cycles after the first. Windows of 250 cycles, both inputs high, and a cleared
+track_enable moved nothing. The code stopped at 0 and at 15 with the window held, and lock held
+over the 27 steps. With the trim step cut to 0.1% a code at fast, the sweep from -40 °C ran the
+code to 15, lost lock twice and regained it after one band search, which set the code back to 8.
+Every band search of the run was checked to start from code 8.
+
+The full run took 368 s of CPU against 295 s before, from the two new cases.
+
+## Open points
+
+The sweeps hold lock with 1.0% a code. The vco bench's measured step replaces the assumption once
+its track.csv is in the runs that the curves are generated from. The fast sweep from -40 °C used 4
+of the 7 codes above 8. A measured step of 0.7% would take 6 of them.
