@@ -655,7 +655,7 @@ module logic_bench;
     forced_period = 0.0;
     die_temp      = corner == PLAN_FAST ? 27.0 : curve_temp[corner];
     ends_held     = 1'b0;
-    step_scale    = 1.0;
+    if (!$value$plusargs("track_scale=%f", step_scale)) step_scale = 1.0;
     window_forced = 1'b0;
     window_force  = 2'b00;
     pin_watch     = 1'b0;
