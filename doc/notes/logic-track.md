@@ -46,8 +46,19 @@ Every band search of the run was checked to start from code 8.
 
 The full run took 368 s of CPU against 295 s before, from the two new cases.
 
-## Open points
+## Step range
 
-The sweeps hold lock with 1.0% a code. The vco bench's measured step replaces the assumption once
-its track.csv is in the runs that the curves are generated from. The fast sweep from -40 °C used 4
-of the 7 codes above 8. A measured step of 0.7% would take 6 of them.
+The ring's step may lie anywhere from 0.7 to 1.3% a code. The temperature cases were run by hand
+with the assumed step scaled to each end (`vvp` of the logic bench with `+cases=temperature` and
+`+track_scale=0.7` or `1.3`, commit 507b4c2, the same model and curves).
+
+| Step | Losses | rail_lock_us | Steps | Codes | Largest phase error |
+|---|---|---|---|---|---|
+| 0.7% | 0 | 0 | 14 | 4 to 13 | 614 ps |
+| 1.0% | 0 | 0 | 10 | 5 to 12 | 858 ps |
+| 1.3% | 0 | 0 | 10 | 5 to 11 | 1114 ps |
+
+The fast sweep from -40 °C needs the most codes, 5 of the 7 above code 8 at 0.7%. The phase error
+of a step grows with the step, and at 1.3% it is still below a seventh of the reference period. The
+vco bench's measured step replaces the assumption once its track.csv is in the runs that the curves
+are generated from.
