@@ -44,7 +44,9 @@ over the 27 steps. With the trim step cut to 0.1% a code at fast, the sweep from
 code to 15, lost lock twice and regained it after one band search, which set the code back to 8.
 Every band search of the run was checked to start from code 8.
 
-The full run took 368 s of CPU against 295 s before, from the two new cases.
+The full run took 368 s of CPU, against 314 s for the bench of commit 4bba6c3 without tracking
+(`python3 benches/logic.py` by hand on the same machine, 532 checks, temperature_losses = 2,
+rail_lock_us = 15). Most of the increase is the two new cases.
 
 ## Step range
 
