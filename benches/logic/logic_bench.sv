@@ -10,6 +10,8 @@ module logic_bench;
   localparam real CTOTAL    = 73.0e-12;
   localparam real HIGH_TIME = 3.0;
   localparam real TRIM_STEP = 1.5e-3;
+  localparam real WINDOW_LO = 0.45;
+  localparam real WINDOW_HI = 0.75;
   localparam int  M         = 1 << 20;
   localparam int  X_CAL     = M / 2 + 1;
 
@@ -28,6 +30,7 @@ module logic_bench;
   localparam int FORCE_FALL    = 1 << 4;
   localparam int CODE_DITHER   = 1 << 5;
   localparam int PRESET_VALID  = 1 << 6;
+  localparam int TRACK_ENABLE  = 1 << 7;
 
   // logic ports
   logic        ref_clk = 1'b0;
@@ -46,6 +49,9 @@ module logic_bench;
   logic        bypass;
   logic [2:0]  band;
   logic [2:0]  bank;
+  logic [3:0]  track;
+  logic        win_lo = 1'b0;
+  logic        win_hi = 1'b0;
   logic [6:0]  icp;
   logic [4:0]  samp_trim;
   logic [1:0]  vforce;
@@ -130,6 +136,11 @@ module logic_bench;
   real    vctrl_high_locked;
   integer rail_cycles;
   integer rail_cycles_total = 0;
+  integer track_steps;
+  integer track_low;
+  integer track_high;
+  integer first_loss_track;
+  logic [3:0] track_was;
   real    short_until = -1.0;
 
   // recovery figures
@@ -137,6 +148,9 @@ module logic_bench;
   real    relock_us_worst = 0.0;
   integer temperature_losses = 0;
   integer recovery_searches = 0;
+  integer track_steps_total = 0;
+  integer track_low_all = 8;
+  integer track_high_all = 8;
 
   task automatic check(input string name, input bit ok, input string detail);
     checks++;
@@ -160,6 +174,11 @@ module logic_bench;
   // die temperature
   real die_temp;
   bit  ends_held;
+
+  // trim step against the generated one, and comparator outputs set by a case
+  real      step_scale;
+  bit       window_forced;
+  bit [1:0] window_force;
 
   // the recovery cases hold the ring at its frequency at 0.35 or 0.85 V beyond them, since no
   // curve was measured there and a loop must not keep lock on an extrapolated line
@@ -204,8 +223,15 @@ module logic_bench;
     return blend_middle + blend_slope * d + blend_bend * d * d + (blend_slope + 2.0 * blend_bend * d) * (v - VMID - d);
   endfunction
 
+  // the trim scales the whole curve of a setting, Kvco with it
+  function automatic real trim_factor();
+    real f;
+    f = corner == PLAN_FAST ? 1.0 + 0.01 * (track - 8) : curve_track_factor(corner, track);
+    return 1.0 + step_scale * (f - 1.0);
+  endfunction
+
   function automatic real model_ghz(input integer s, input real v);
-    return corner == PLAN_FAST ? plan_ghz(s, held_vctrl(v)) : blend_ghz(s, held_vctrl(v));
+    return (corner == PLAN_FAST ? plan_ghz(s, held_vctrl(v)) : blend_ghz(s, held_vctrl(v))) * trim_factor();
   endfunction
 
   integer unmeasured_reads = 0;
@@ -223,7 +249,7 @@ module logic_bench;
 
   function automatic real oscillator_kvco(input integer s, input real v);
     if (ends_held && (v < VLO || v > VHI)) return 0.0;
-    return corner == PLAN_FAST ? PLAN_KVCO : blend_kvco(s, v);
+    return (corner == PLAN_FAST ? PLAN_KVCO : blend_kvco(s, v)) * trim_factor();
   endfunction
 
   // vctrl at which setting s runs at f GHz, by bisection on the monotonic curve
@@ -356,6 +382,8 @@ module logic_bench;
       end
       // a short of the filter to ground, which the search's forced vctrl overrides
       if (vforce == 2'd0 && $realtime < short_until) vint = 0.0;
+      win_lo = window_forced ? window_force[0] : vint < WINDOW_LO;
+      win_hi = window_forced ? window_force[1] : vint > WINDOW_HI;
       frequency_now = oscillator_ghz({bank, band}, vint);
       note_unmeasured({bank, band});
       if (forced_period > 0.0) t_div = last + cycles_left * forced_period;
@@ -568,6 +596,7 @@ module logic_bench;
   always @(posedge ref_clk) begin
     if (pin_watch) begin
       if (pin_was && !lock) begin
+        if (pin_falls == 0) first_loss_track = track;
         pin_falls++;
         pin_fall_time = $realtime;
       end
@@ -579,8 +608,21 @@ module logic_bench;
       if (lock && vint < vctrl_low_locked)  vctrl_low_locked  = vint;
       if (lock && vint > vctrl_high_locked) vctrl_high_locked = vint;
       if (lock && (vint < VLO || vint > VHI)) rail_cycles++;
+      if (track != track_was) track_steps++;
+      if (lock && (phase_error > error_peak || -phase_error > error_peak))
+        error_peak = phase_error < 0.0 ? -phase_error : phase_error;
+      if (track < track_low)  track_low  = track;
+      if (track > track_high) track_high = track;
     end
-    pin_was = lock;
+    pin_was   = lock;
+    track_was = track;
+  end
+
+  logic search_started;
+  always @(posedge ref_clk) begin
+    if (search_started && model_run && rst_n)
+      check("track_centred", track == 4'd8, $sformatf("track %0d after a search start at %0t", track, $realtime));
+    search_started = dut.search_start;
   end
 
   task automatic watch_pin_start();
@@ -592,6 +634,11 @@ module logic_bench;
     vctrl_low_locked  = 1.0e9;
     vctrl_high_locked = -1.0e9;
     rail_cycles       = 0;
+    track_steps       = 0;
+    first_loss_track  = -1;
+    error_peak        = 0.0;
+    track_low         = track;
+    track_high        = track;
   endtask
 
   // case set-up
@@ -608,6 +655,9 @@ module logic_bench;
     forced_period = 0.0;
     die_temp      = corner == PLAN_FAST ? 27.0 : curve_temp[corner];
     ends_held     = 1'b0;
+    if (!$value$plusargs("track_scale=%f", step_scale)) step_scale = 1.0;
+    window_forced = 1'b0;
+    window_force  = 2'b00;
     pin_watch     = 1'b0;
     seed          = seed_value;
     watch_codes   = 1'b1;
@@ -664,7 +714,7 @@ module logic_bench;
     if (presets) apb_write(OVERRIDE, (1 << 15) | (ideal_icp(s, n) << 8) | (1 << 6) | s);
     else         apb_write(OVERRIDE, 0);
     apb_write(GAIN, int'(gain_value * 4096.0));
-    apb_write(CONTROL, control);
+    apb_write(CONTROL, control | TRACK_ENABLE);
   endtask
 
   task automatic wait_state(input int state, input int limit, output bit reached);
@@ -687,10 +737,14 @@ module logic_bench;
   task automatic case_registers();
     int value;
     start_case("registers", TYPICAL, 1);
-    apb_write(CONTROL, 0);
-    apb_write(CONTROL, 7'h7e);
     apb_read(CONTROL, value);
-    check("control", value == 7'h7e, $sformatf("read %h", value));
+    check("control_reset", value == 8'h8d, $sformatf("read %h", value));
+    apb_read(STATUS, value);
+    check("track_reset", value[15:12] == 4'd8 && track == 4'd8, $sformatf("status %h, track %0d", value, track));
+    apb_write(CONTROL, 0);
+    apb_write(CONTROL, 8'hfe);
+    apb_read(CONTROL, value);
+    check("control", value == 8'hfe, $sformatf("read %h", value));
     apb_write(CONTROL, 0);
     apb_write(OVERRIDE, 32'h0000_d56b);
     apb_read(OVERRIDE, value);
@@ -1111,13 +1165,123 @@ module logic_bench;
           $sformatf("%0d losses, %0d regained, longest %.1f us", pin_falls, pin_rises, pin_relock_worst / 1000.0));
     gain_error = dut.calibration.gain / 4096.0 / true_gain() - 1.0;
     check("gain_error", gain_error <= 0.03 && gain_error >= -0.03, $sformatf("gain error %.2f%%", gain_error * 100.0));
+    check("held", pin_falls == 0 && rail_cycles == 0,
+          $sformatf("%0d losses, %.1f us with the pin high and vctrl beyond 0.35 to 0.85 V", pin_falls,
+                    rail_cycles * TREF / 1000.0));
     temperature_losses += pin_falls;
     recovery_searches  += searches_started;
     rail_cycles_total  += rail_cycles;
+    track_steps_total  += track_steps;
+    if (track_low < track_low_all)   track_low_all  = track_low;
+    if (track_high > track_high_all) track_high_all = track_high;
     if (pin_relock_worst / 1000.0 > relock_us_worst) relock_us_worst = pin_relock_worst / 1000.0;
-    $display("note %s %0d losses, longest relock %.1f us, %0d searches, vctrl %.3f to %.3f V with the pin high, %.1f us of it beyond 0.35 to 0.85 V",
+    $display("note %s %0d losses, longest relock %.1f us, %0d searches, vctrl %.3f to %.3f V with the pin high, %.1f us of it beyond 0.35 to 0.85 V, %0d trim steps over codes %0d to %0d, code %0d at the end",
              case_name, pin_falls, pin_relock_worst / 1000.0, searches_started, vctrl_low_locked, vctrl_high_locked,
-             rail_cycles * TREF / 1000.0);
+             rail_cycles * TREF / 1000.0, track_steps, track_low, track_high, track);
+    $display("note %s largest phase error with the pin high %.0f ps", case_name, error_peak * 1000.0);
+    pin_watch = 1'b0;
+  endtask
+
+  // cycles until track moves, at most limit
+  task automatic wait_step(input int limit, output int spent);
+    logic [3:0] was;
+    was   = track;
+    spent = 0;
+    while (track == was && spent < limit) begin
+      @(posedge ref_clk);
+      spent++;
+    end
+  endtask
+
+  // filter, hold-off and enable of the trim, on comparator outputs set by the case
+  task automatic case_track_counts();
+    bit reached;
+    int value, spent, first, second;
+    start_case("track_counts", TYPICAL, 16);
+    configure(25.6 + 1.0 / M, ENABLE | DTC_ENABLE | LMS_ENABLE | PRESET_VALID, 1'b1, true_gain());
+    wait_lock(5000, reached);
+    check("lock", reached, "no lock");
+    cycles(500);
+    watch_pin_start();
+    lost_seen     = 1'b0;
+    window_forced = 1'b1;
+
+    // tracking off, window held
+    apb_write(CONTROL, ENABLE | DTC_ENABLE | LMS_ENABLE | PRESET_VALID);
+    window_force = 2'b10;
+    cycles(2000);
+    check("disabled", track == 4'd8, $sformatf("track %0d with tracking off", track));
+
+    // windows shorter than the filter
+    window_force = 2'b00;
+    apb_write(CONTROL, ENABLE | DTC_ENABLE | LMS_ENABLE | PRESET_VALID | TRACK_ENABLE);
+    repeat (4) begin
+      window_force = 2'b10;
+      cycles(250);
+      window_force = 2'b00;
+      cycles(20);
+    end
+    window_force = 2'b11;
+    cycles(1000);
+    check("filtered", track == 4'd8, $sformatf("track %0d after short and double windows", track));
+
+    // one step after the filter, the next after the hold-off
+    window_force = 2'b10;
+    wait_step(2000, first);
+    wait_step(3000, second);
+    check("filter_count", track == 4'd10 && first >= 256 && first <= 262,
+          $sformatf("first step after %0d cycles, track %0d", first, track));
+    check("holdoff_count", second >= 1024 + 256 && second <= 1024 + 262, $sformatf("second step after %0d cycles", second));
+    window_force = 2'b01;
+    wait_step(3000, spent);
+    wait_step(3000, spent);
+    check("down", track == 4'd8, $sformatf("track %0d after two steps down", track));
+    apb_read(STATUS, value);
+    check("status", value[15:12] == track, $sformatf("status %h with track %0d", value, track));
+
+    // at a code end the window stays asserted and nothing moves
+    window_force = 2'b01;
+    wait_step(8 * 1400, spent);
+    repeat (7) wait_step(1400, spent);
+    check("low_end", track == 4'd0, $sformatf("track %0d", track));
+    wait_step(3000, spent);
+    check("held_low", track == 4'd0 && spent == 3000, $sformatf("track %0d", track));
+    window_force = 2'b10;
+    repeat (15) wait_step(1400, spent);
+    check("high_end", track == 4'd15, $sformatf("track %0d", track));
+    wait_step(3000, spent);
+    check("held_high", track == 4'd15 && spent == 3000, $sformatf("track %0d", track));
+    check("lock_held", lock && !lost_seen && pin_falls == 0,
+          $sformatf("pin %0d, %0d falls over 30 steps of the trim", lock, pin_falls));
+    $display("note %s first step %0d cycles after the window, second %0d cycles after the first, %0d steps, largest phase error with the pin high %.0f ps",
+             case_name, first, second, track_steps, error_peak * 1000.0);
+    window_forced = 1'b0;
+    pin_watch     = 1'b0;
+  endtask
+
+  // a trim too weak for the drift: at its end code the loop loses lock and the search runs
+  task automatic case_track_end();
+    bit reached;
+    int loss_code;
+    start_case("track_end_fast", FAST, 17);
+    ends_held  = 1'b1;
+    step_scale = 0.1;
+    die_temp   = CURVE_COLD;
+    configure(28.5 + 1.0 / M, ENABLE | DTC_ENABLE | LMS_ENABLE | PRESET_VALID, 1'b0, true_gain());
+    wait_lock(RECOVERY_CYCLES, reached);
+    check("lock_start", reached, "no lock at -40 C after the search");
+    cycles(1000);
+    watch_pin_start();
+    ramp(CURVE_COLD, CURVE_HOT, SWEEP_CYCLES);
+    ramp(CURVE_HOT, CURVE_COLD, SWEEP_CYCLES);
+    loss_code = first_loss_track;
+    if (!lock) wait_lock(RECOVERY_CYCLES, reached);
+    check("end_code", loss_code == 15 && track_high == 15, $sformatf("lock lost at code %0d", loss_code));
+    check("searched", pin_falls >= 1 && searches_started >= 1 && pin_rises == pin_falls,
+          $sformatf("%0d losses, %0d regained, %0d searches", pin_falls, pin_rises, searches_started));
+    check("lock_end", lock, "no lock at the end of the sweep");
+    $display("note %s trim of %.1f%% a code: %0d losses at code %0d, %0d searches, code %0d at the end",
+             case_name, 100.0 * step_scale * curve_track_step[FAST], pin_falls, loss_code, searches_started, track);
     pin_watch = 1'b0;
   endtask
 
@@ -1238,6 +1402,11 @@ module logic_bench;
       case_temperature(FAST,    "temperature_hot_fast",  CURVE_HOT);
     end
 
+    if (which == "all" || which == "track") begin
+      case_track_counts();
+      case_track_end();
+    end
+
     case_name = "bench";
     check("measured_settings", unmeasured_reads == 0,
           $sformatf("%0d model steps at a setting with no measured curve, in%s", unmeasured_reads, unmeasured_cases));
@@ -1257,6 +1426,9 @@ module logic_bench;
     if (which == "all" || which == "temperature") begin
       $display("temperature_losses = %0d", temperature_losses);
       $display("rail_lock_us = %0d", $rtoi($ceil(rail_cycles_total * TREF / 1000.0)));
+      $display("track_steps = %0d", track_steps_total);
+      $display("track_code_min = %0d", track_low_all);
+      $display("track_code_max = %0d", track_high_all);
     end
     $display("checks = %0d", checks);
     $display("failures = %0d", failures);
