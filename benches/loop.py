@@ -33,6 +33,8 @@ CHECK_CYCLES = 10
 PROBE_TIMES = [0.75 * TREF, 3 * TREF]
 SIGN_DEADBAND = 2e-12
 TRIM_CENTRE = 16
+# oscillator trim at its reset code, which the transistor cycles hold
+TRACK_RESET = 8
 VCTRL_LOW, VCTRL_HIGH = 0.35, 0.85
 BAND_VCTRL = 0.6
 FIT_VCTRL = [0.45, 0.6, 0.75]
@@ -302,7 +304,7 @@ def coarse_search(measure, target, banks):
 # block headers
 
 FULL_PORTS = {
-    "ring_vco": "vdd_osc vss vctrl ibias b0 b1 b2 bank0 bank1 bank2 outp outn".split(),
+    "ring_vco": "vdd_osc vss vctrl ibias b0 b1 b2 bank0 bank1 bank2 t0 t1 t2 t3 outp outn".split(),
     "cpump": "vdd vss up upb dn dnb out ib icp0 icp1 icp2 icp3 icp4 icp5 icp6".split(),
     "bb_sampler": "vdd vss clk d early trim0 trim1 trim2 trim3 trim4".split(),
 }
@@ -396,6 +398,7 @@ def fixed_controls(c, setting):
         settings.update({f"trim{i}": (TRIM_CENTRE >> i) & 1 for i in range(5)})
     if setting is not None:
         settings.update(setting_bits(setting))
+        settings.update({f"t{i}": (TRACK_RESET >> i) & 1 for i in range(4)})
     return "\n".join(f"vset_{name} l_{name} 0 {vdd * value}" for name, value in settings.items())
 
 
@@ -414,7 +417,7 @@ def oscillator_fit_deck(c, setting, vctrl, stop):
     """The oscillator with its real loads: vco_buf, the divider and out_buf."""
     _, _, _, ftarget = row_ratio()
     vdd = c["vdd"]
-    bits = [f"b{i}" for i in range(3)] + [f"bank{i}" for i in range(3)]
+    bits = [f"b{i}" for i in range(3)] + [f"bank{i}" for i in range(3)] + [f"t{i}" for i in range(4)]
     nets = {"vdd_osc": "vdd_osc", "vss": "0", "vctrl": "vctrl", "ibias": "ib_vco", "outp": "ring_p", "outn": "ring_n"}
     nets.update({bit: bit for bit in bits})
     lines = [f"* oscillator fit, coarse setting {setting}", spice.includes(c),
@@ -525,8 +528,10 @@ cw_div_clk div_clk 0 20f
 xphase vdd vdd_osc 0 ref_in div_clk vctrl early ref_clk ib_vco ib_buf
 + l_c0 l_c1 l_c2 l_c3 l_c4 l_c5 l_c6 l_c7 l_c8 l_c9 l_bypass
 + l_icp0 l_icp1 l_icp2 l_icp3 l_icp4 l_icp5 l_icp6 l_force0 l_force1 l_en
-+ l_trim0 l_trim1 l_trim2 l_trim3 l_trim4
++ l_trim0 l_trim1 l_trim2 l_trim3 l_trim4 win_lo win_hi
 + phase_path
+xload_win_lo win_lo_n win_lo vdd 0 sg13g2_inv_1
+xload_win_hi win_hi_n win_hi vdd 0 sg13g2_inv_1
 xload_vco ib_vco ib_vco 0 0 sg13_lv_nmos w=10u l=1u
 xload_buf ib_buf ib_buf 0 0 sg13_lv_nmos w=10u l=1u
 xload_ref_clk ref_clk_n ref_clk vdd 0 sg13g2_inv_1
@@ -637,13 +642,15 @@ vdd_osc vdd_osc 0 {c['vdd_osc']}
 vrst rst_n 0 pwl(0 0 0.5n 0 0.55n {vdd})
 {fixed_controls(c, setting)}
 
-xtop vdd vdd_osc 0 ref_in clk_out vctrl early ref_clk div_clk
+xtop vdd vdd_osc 0 ref_in clk_out vctrl early ref_clk div_clk win_lo win_hi
 + l_c0 l_c1 l_c2 l_c3 l_c4 l_c5 l_c6 l_c7 l_c8 l_c9 l_bypass
 + l_icp0 l_icp1 l_icp2 l_icp3 l_icp4 l_icp5 l_icp6 l_force0 l_force1 l_en
 + l_trim0 l_trim1 l_trim2 l_trim3 l_trim4
-+ l_b0 l_b1 l_b2 l_bank0 l_bank1 l_bank2 l_p0 l_p1 l_p2 l_p3
++ l_b0 l_b1 l_b2 l_bank0 l_bank1 l_bank2 l_t0 l_t1 l_t2 l_t3 l_p0 l_p1 l_p2 l_p3
 + pll_top
 cload_clk_out clk_out 0 100f
+xload_win_lo win_lo_n win_lo vdd 0 sg13g2_inv_1
+xload_win_hi win_hi_n win_hi vdd 0 sg13g2_inv_1
 xload_ref_clk ref_clk_n ref_clk vdd 0 sg13g2_inv_1
 xload_early early_n early vdd 0 sg13g2_inv_1
 {logic_lines(c, folder, outputs)}

@@ -63,8 +63,35 @@ BANKS = 8
 BANDS = 8
 SETTINGS = BANKS * BANDS
 
+# trim codes read at the loop setting: both ends, the steps at the ends of the range, where the
+# step in percent is largest and smallest, and the steps on either side of the reset code, where
+# the carry from three bits to t3 lies
+TRIM_RESET = 8
+TRIM_CODES = (0, 1, 7, 8, 9, 14, 15)
+TRIM_CODE_COUNT = 16
+TRIM_SPAN = 1.1
+
 # other benches share the machine, in CI as well
 WORKERS = 3
+
+
+def trim_bits(code):
+    if not 0 <= code < TRIM_CODE_COUNT:
+        raise ValueError(f"trim code {code} is outside 0 to {TRIM_CODE_COUNT - 1}")
+    return [(code >> k) & 1 for k in range(4)]
+
+
+def trim_source(k, high, codes, record=RECORD):
+    """Input of trim bit k that steps through codes, one segment each."""
+    for code in codes:
+        trim_bits(code)
+    terms = [f"{high:g}"] if (codes[0] >> k) & 1 else []
+    for index in range(1, len(codes)):
+        t = SETTLE + (index - 1) * segment(record) + record + 4 * EDGE
+        change = ((codes[index] >> k) & 1) - ((codes[index - 1] >> k) & 1)
+        if change:
+            terms.append(f"{change * high / 2:+g}*(1+tanh((time-{t:.5g})/{EDGE / 4:.3g}))")
+    return "v = " + ("".join(terms) if terms else "0")
 
 
 def bank_bits(bank):
@@ -120,8 +147,12 @@ def time_step(fastest):
     return 1 / (fastest * STEPS_PER_CYCLE)
 
 
-def deck(c, bank, vctrl, folder, name, step, temp=None, band=None, record=RECORD, last=BANDS - 1, first=0):
-    """Deck of one bank that steps its bands first to last, or holds one band when band is given."""
+def deck(c, bank, vctrl, folder, name, step, temp=None, band=None, record=RECORD, last=BANDS - 1, first=0,
+         codes=None):
+    """Deck of one bank that steps its bands first to last, or holds one band when band is given.
+    With codes, it holds the band and steps the trim through codes, and otherwise holds code 8."""
+    if codes is not None and band is None:
+        raise ValueError("a trim run holds one band")
     drive = [f"vbank{k}_in bank{k}_in 0 {c['vdd'] * bit:g}\nxbank{k} bank{k} bank{k}_in vdd 0 sg13g2_buf_2"
              for k, bit in enumerate(bank_bits(bank))]
     if band is None:
@@ -132,10 +163,17 @@ def deck(c, bank, vctrl, folder, name, step, temp=None, band=None, record=RECORD
         title = f"band {band}"
     drive += [f"bb{k}_in b{k}_in 0 {source}\nxb{k} b{k} b{k}_in vdd 0 sg13g2_buf_2"
               for k, source in enumerate(sources)]
+    if codes is None:
+        trims = [f"v = {c['vdd'] * bit:g}" for bit in trim_bits(TRIM_RESET)]
+    else:
+        trims = [trim_source(k, c["vdd"], codes, record) for k in range(4)]
+        title += ", trim codes " + " ".join(str(code) for code in codes)
+    drive += [f"bt{k}_in t{k}_in 0 {source}\nxt{k} t{k} t{k}_in vdd 0 sg13g2_buf_2"
+              for k, source in enumerate(trims)]
     drive = "\n".join(drive)
     temp_line = f".temp {temp:g}" if temp is not None else ""
     nodeset = spice.bias_nodeset(c, "xbias") + " v(vlo)=0.35 v(vmid)=0.6 v(vhi)=0.85"
-    stop = max(stop for _, stop in windows(band, record, last, first).values())
+    stop = max(stop for _, stop in windows(band, record, last, first, codes).values())
     if not (math.isfinite(step) and step > 0):
         raise ValueError(f"bad time step {step!r}")
     return f"""* ring oscillator, bank {bank}, {title}, vctrl {vctrl:g} V
@@ -160,7 +198,7 @@ vset vset 0 {vctrl}
 rset vset vctrl {SOURCE_OHMS:g}
 
 xbias vdd_osc 0 en ib_vco ib_buf ib_cp vlo vmid vhi bias
-xring vdd_ring 0 vctrl ib_vco b0 b1 b2 bank0 bank1 bank2 rp rn ring_vco
+xring vdd_ring 0 vctrl ib_vco b0 b1 b2 bank0 bank1 bank2 t0 t1 t2 t3 rp rn ring_vco
 xbuf vdd_buf 0 ib_buf rp rn op on vco_buf
 
 * pump reference diode and ladder taps as the loop sees them
@@ -361,8 +399,12 @@ def slope(xs, ys):
     return sum((x - mx) * (y - my) for x, y in zip(xs, ys)) / sxx
 
 
-def windows(band=None, record=RECORD, last=BANDS - 1, first=0):
-    """Record window of each band inside a sweep run, or of the one band of a single-setting run."""
+def windows(band=None, record=RECORD, last=BANDS - 1, first=0, codes=None):
+    """Record window of each band inside a sweep run, of the one band of a single-setting run, or
+    of each trim code of a trim run."""
+    if codes is not None:
+        return {code: (SETTLE + index * segment(record), SETTLE + index * segment(record) + record)
+                for index, code in enumerate(codes)}
     if band is not None:
         band_bits(band)
         return {band: (SETTLE, SETTLE + record)}
@@ -370,16 +412,18 @@ def windows(band=None, record=RECORD, last=BANDS - 1, first=0):
             for band in bands(first, last)}
 
 
-def simulate(c, folder, bank, vctrl, step, temp=None, band=None, record=RECORD, last=BANDS - 1, first=0):
-    """One sweep over the bands of a bank, or one band of it. Returns frequency, swing, common
-    mode and supply currents of each setting."""
+def simulate(c, folder, bank, vctrl, step, temp=None, band=None, record=RECORD, last=BANDS - 1, first=0,
+             codes=None):
+    """One sweep over the bands of a bank, one band of it, or the trim codes of one band. Returns
+    frequency, swing, common mode and supply currents of each setting, or of each code."""
     tag = f"_t{temp:+g}" if temp is not None else ""
     single = f"_b{band}" if band is not None else f"_b{first}to{last}" if (first, last) != (0, BANDS - 1) else ""
-    name = f"vco_k{bank}{single}_v{vctrl * 1000:.0f}{tag}"
+    trim = "_trim" if codes is not None else ""
+    name = f"vco_k{bank}{single}_v{vctrl * 1000:.0f}{tag}{trim}"
 
     # one folder a run, because spice.run rewrites .spiceinit beside the deck each time
     folder = spice.Path(folder) / name
-    spice.run(deck(c, bank, vctrl, folder, name, step, temp, band, record, last, first), name, folder)
+    spice.run(deck(c, bank, vctrl, folder, name, step, temp, band, record, last, first, codes), name, folder)
     rows = spice.read_table(folder / f"{name}.txt", 12)
     times = [row[0] for row in rows]
     diff = [row[1] - row[3] for row in rows]
@@ -391,7 +435,7 @@ def simulate(c, folder, bank, vctrl, step, temp=None, band=None, record=RECORD, 
     edges_all = crossings(times, ring)
 
     results = {}
-    for band, (start, stop) in windows(band, record, last, first).items():
+    for band, (start, stop) in windows(band, record, last, first, codes).items():
         try:
             hz = frequency(times, ring, start, stop)
         except ValueError as error:
@@ -409,7 +453,7 @@ def simulate(c, folder, bank, vctrl, step, temp=None, band=None, record=RECORD, 
         for t0, t1 in zip(edges, edges[1:]):
             cycle = [diff[k] for k in window if t0 <= times[k] < t1]
             peaks.append(max(cycle) - min(cycle))
-        results[bank * BANDS + band] = {
+        results[band if codes is not None else bank * BANDS + band] = {
             "hz": hz,
             "swing": sum(peaks) / len(peaks),
             "cm": mean([(row[1] + row[3]) / 2 for row in rows]),
@@ -432,9 +476,9 @@ def run_all(c, folder, cases):
         return [futures[k].result() for k in range(len(cases))]
 
 
-def run_cost(bank, vctrl, step, temp=None, band=None, record=RECORD, last=BANDS - 1, first=0):
+def run_cost(bank, vctrl, step, temp=None, band=None, record=RECORD, last=BANDS - 1, first=0, codes=None):
     """Time steps of a run."""
-    return max(stop for _, stop in windows(band, record, last, first).values()) / step
+    return max(stop for _, stop in windows(band, record, last, first, codes).values()) / step
 
 
 def searchable(table, low=SEARCH_LOW, high=SEARCH_HIGH):
@@ -456,6 +500,114 @@ def bank_spans(settings):
         first, last = spans.get(s // BANDS, (s % BANDS, s % BANDS))
         spans[s // BANDS] = (min(first, s % BANDS), max(last, s % BANDS))
     return spans
+
+
+WINDOW_SWEEP = (0.3, 0.9, 1e-3)
+
+
+def levels_deck(c, folder, name):
+    """Operating point of the bias cell with vctrl_win on its vlo and vhi."""
+    nodeset = spice.bias_nodeset(c, "xbias") + " v(vlo)=0.35 v(vmid)=0.6 v(vhi)=0.85"
+    return f"""* fine range ends under the window cell's load
+{spice.includes(c)}
+
+vosc vdd_osc 0 {c['vdd_osc']}
+vdd vdd 0 {c['vdd']}
+ven en_in 0 {c['vdd']}
+xen en en_in vdd 0 sg13g2_buf_2
+xbias vdd_osc 0 en ib_vco ib_buf ib_cp vlo vmid vhi bias
+
+* bias outputs into diodes as in the synthesizer
+xload_vco ib_vco ib_vco 0 0 sg13_lv_nmos w=20u l=1u ng=10 as=4.4p ad=3.8p ps=28.4u pd=23.8u
+xload_buf ib_buf ib_buf 0 0 sg13_lv_nmos w=20u l=1u ng=10 as=4.4p ad=3.8p ps=28.4u pd=23.8u
+xload_cp ib_cp ib_cp 0 0 sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+vwin vdd_win 0 {c['vdd']}
+vset vctrl 0 {VMID}
+xwin vdd_win 0 vctrl vlo vhi win_lo win_hi vctrl_win
+
+.option noopiter itl1=1000 gminfactor=2
+{nodeset}
+
+.control
+op
+let level_lo = v(vlo)
+let level_hi = v(vhi)
+let window_current = -i(vwin)
+print level_lo level_hi window_current
+.endc
+.end
+"""
+
+
+def window_deck(c, folder, name, low, high):
+    """Deck of vctrl_win alone with vlo and vhi held at the bias cell's levels, vctrl swept in .dc."""
+    start, stop, step = WINDOW_SWEEP
+    return f"""* window comparator thresholds
+{spice.includes(c)}
+
+vwin vdd_win 0 {c['vdd']}
+vlo vlo 0 {low:.6g}
+vhi vhi 0 {high:.6g}
+vsweep vctrl 0 {VMID}
+xwin vdd_win 0 vctrl vlo vhi win_lo win_hi vctrl_win
+
+.control
+dc vsweep {start:g} {stop:g} {step:g}
+wrdata {folder / name}.txt v(win_lo) v(win_hi)
+.endc
+.end
+"""
+
+
+def threshold(inputs, outputs, level, rising):
+    """Input at which an output first crosses level in the given direction, interpolated."""
+    for k in range(1, len(inputs)):
+        a, b = outputs[k - 1], outputs[k]
+        if (a < level <= b) if rising else (a > level >= b):
+            return inputs[k - 1] + (inputs[k] - inputs[k - 1]) * (level - a) / (b - a)
+    raise ValueError("output never crosses half the supply")
+
+
+def window_thresholds(c, folder):
+    """Thresholds of win_lo and win_hi, the bias cell's vlo and vhi, and the cell's supply current.
+
+    The sweep holds vlo and vhi at the bias cell's levels from an operating point, because with
+    the bias cell in it every point of the sweep needed gmin stepping at the slow corner (270 s)."""
+    name = "vco_levels"
+    log = spice.run(levels_deck(c, spice.Path(folder) / name, name), name, spice.Path(folder) / name)
+    found = spice.measures(log, ("level_lo", "level_hi", "window_current"))
+    low, high = found["level_lo"], found["level_hi"]
+    name = "vco_window"
+    run_folder = spice.Path(folder) / name
+    spice.run(window_deck(c, run_folder, name, low, high), name, run_folder)
+    rows = spice.read_table(run_folder / f"{name}.txt", 4)
+    inputs = [row[0] for row in rows]
+    half = c["vdd"] / 2
+    win_lo = threshold(inputs, [row[1] for row in rows], half, rising=False)
+    win_hi = threshold(inputs, [row[3] for row in rows], half, rising=True)
+    return win_lo, win_hi, low, high, found["window_current"]
+
+
+def trim_steps_pct(frequencies):
+    """Steps of one code among the codes read, in percent of the lower code's frequency."""
+    codes = sorted(frequencies)
+    steps = [(frequencies[b] - frequencies[a]) / frequencies[a] * 100 for a, b in zip(codes, codes[1:]) if b == a + 1]
+    if not steps:
+        raise ValueError("no two adjacent trim codes were read")
+    return steps
+
+
+def trim_span_pct(frequencies, code):
+    """Frequency of a code against the reset code, in percent."""
+    return (frequencies[code] - frequencies[TRIM_RESET]) / frequencies[TRIM_RESET] * 100
+
+
+def write_track(path, corner, frequencies):
+    with open(path, "w") as out:
+        out.write("corner,code,frequency_hz\n")
+        for code in sorted(frequencies):
+            out.write(f"{corner},{code},{frequencies[code]:.6e}\n")
 
 
 def write_tuning(path, table):
@@ -511,6 +663,17 @@ def main():
              for s in swept}
     write_tuning(folder / "tuning.csv", table)
 
+    # trim codes at the loop setting and 0.6 V, and the window thresholds
+    started = spice.cpu_seconds()
+    loop = nearest(table, LOOP_HZ)
+    case = dict(bank=loop // BANDS, band=loop % BANDS, vctrl=VMID, codes=TRIM_CODES,
+                step=time_step(fastest[loop // BANDS] * TRIM_SPAN),
+                record=record_length(table[loop][VMID] / TRIM_SPAN))
+    track = {code: r["hz"] for code, r in run_all(c, folder, [case])[0].items()}
+    write_track(folder / "track.csv", c["name"], track)
+    win_lo, win_hi, level_lo, level_hi, window_current = window_thresholds(c, folder)
+    track_cpu = spice.cpu_seconds() - started
+
     # tables at -40 and 125 C of the settings that band search can pick, each bank's share of
     # them in one run a control voltage. The corner's own table serves at its own temperature
     watched = sorted({nearest(table, target) for target in (RANGE_LOW, LOOP_HZ, RANGE_HIGH)})
@@ -557,7 +720,6 @@ def main():
     for s in watched:
         spice.figure(f"kvco_s{s}_mhz_per_v", slope([VLO, VHI], [table[s][VLO], table[s][VHI]]) / 1e6)
         spice.figure(f"drift_s{s}_pct", drifts[s])
-    loop = nearest(table, LOOP_HZ)
     spice.figure("loop_setting", loop)
     spice.figure("kvco_loop_mhz_per_v", slope([VLO, VHI], [table[loop][VLO], table[loop][VHI]]) / 1e6)
     spice.figure("swing_mvppd", quickest["swing"] * 1e3)
@@ -569,6 +731,19 @@ def main():
     spice.figure("fine_margin_low_pct", low)
     spice.figure("fine_margin_high_pct", high)
     spice.figure("fine_margin_pct", min(low, high))
+
+    steps = trim_steps_pct(track)
+    spice.figure("track_reset_ghz", track[TRIM_RESET] / 1e9)
+    spice.figure("track_step_min_pct", min(steps))
+    spice.figure("track_step_max_pct", max(steps))
+    spice.figure("track_span_low_pct", trim_span_pct(track, min(track)))
+    spice.figure("track_span_high_pct", trim_span_pct(track, max(track)))
+    spice.figure("win_lo_v", win_lo)
+    spice.figure("win_hi_v", win_hi)
+    spice.figure("win_vlo_v", level_lo)
+    spice.figure("win_vhi_v", level_hi)
+    spice.figure("win_ua", window_current * 1e6)
+    spice.figure("track_cpu_s", track_cpu)
 
     plot_vco.plot(folder / "tuning.png", [folder / "tuning.csv"], [c["name"]])
     spice.figure("cpu_s", spice.cpu_seconds())

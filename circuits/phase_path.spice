@@ -2,7 +2,7 @@
 .subckt phase_path vdd vdd_osc vss ref_in div_clk vctrl early ref_clk ib_vco ib_buf
 + l_c0 l_c1 l_c2 l_c3 l_c4 l_c5 l_c6 l_c7 l_c8 l_c9 l_bypass
 + l_icp0 l_icp1 l_icp2 l_icp3 l_icp4 l_icp5 l_icp6 l_force0 l_force1 l_en
-+ l_trim0 l_trim1 l_trim2 l_trim3 l_trim4
++ l_trim0 l_trim1 l_trim2 l_trim3 l_trim4 win_lo win_hi
 
 * control drivers from the logic
 xb_c0 c0 l_c0 vdd vss sg13g2_buf_2
@@ -41,6 +41,7 @@ vprobe vcp_pump vcp 0
 xlf vdd vss vcp vctrl force0 force1 vlo vmid vhi loop_filter
 xbbs vdd vss div_dtc ref_bbs early trim0 trim1 trim2 trim3 trim4 bb_sampler
 xbias vdd_osc vss en ib_vco ib_buf ib_cp vlo vmid vhi bias
+xwin vdd vss vctrl vlo vhi win_lo win_hi vctrl_win
 
 * estimated wire loads
 cw_div_dtc div_dtc vss 10f

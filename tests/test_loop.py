@@ -179,7 +179,7 @@ def test_coarse_search_rejects_a_frequency_that_falls_with_the_setting():
 
 NEW_HEADERS = """
 .subckt ring_vco vdd_osc vss vctrl ibias b0 b1 b2
-+ bank0 bank1 bank2 outp outn
++ bank0 bank1 bank2 t0 t1 t2 t3 outp outn
 .ends ring_vco
 .subckt cpump vdd vss up upb dn dnb out ib icp0 icp1 icp2 icp3 icp4 icp5 icp6
 .ends cpump
@@ -196,6 +196,7 @@ def test_block_ports_reads_the_headers():
     NEW_HEADERS.replace(".subckt bb_sampler", "* bb_sampler"),
     NEW_HEADERS + ".subckt cpump a b\n.ends\n",
     NEW_HEADERS.replace(" bank0 bank1 bank2", ""),
+    NEW_HEADERS.replace(" t0 t1 t2 t3", ""),
 ])
 def test_block_ports_rejects_unknown_or_repeated_headers(text):
     with pytest.raises(loop.MeasureError):
@@ -208,6 +209,20 @@ def test_wiring_instances_match_the_headers():
             words = line.split()
             if words and words[0].startswith("x") and words[-1] in loop.FULL_PORTS:
                 assert len(words) - 2 == len(loop.FULL_PORTS[words[-1]]), line
+
+
+def test_transistor_cycles_hold_the_reset_trim():
+    lines = loop.fixed_controls({"vdd": 1.2}, 8 * 5 + 3).splitlines()
+    assert [f"vset_t{i} l_t{i} 0 {1.2 * bit}" in lines for i, bit in enumerate([0, 0, 0, 1])] == [True] * 4
+    assert not any("l_t0" in line for line in loop.fixed_controls({"vdd": 1.2}, None).splitlines())
+
+
+def test_top_deck_wires_the_window_and_the_trim():
+    text = (loop.ROOT / "circuits" / "pll_top.spice").read_text()
+    assert "ref_clk div_clk win_lo win_hi" in text.splitlines()[1]
+    assert "l_bank2 l_t0 l_t1 l_t2 l_t3 l_p0" in text
+    for i in range(4):
+        assert f"xb_t{i} t{i} l_t{i} vdd vss sg13g2_buf_2" in text
 
 
 def test_setting_bits_split_band_and_bank():

@@ -218,13 +218,16 @@ def corner_with(tmp_path, header_line):
 
 def test_ring_instance_follows_the_header(tmp_path):
     bench = jitter_bench()
-    c = corner_with(tmp_path, ".subckt ring_vco vdd_osc vss vctrl ibias b0 b1 b2 bank0 bank1 bank2 outp outn")
+    c = corner_with(tmp_path, ".subckt ring_vco vdd_osc vss vctrl ibias b0 b1 b2 bank0 bank1 bank2 t0 t1 t2 t3 "
+                              "outp outn")
     assert bench.ring_settings(c) == 64
     lines = bench.ring_lines(c, 8 * 5 + 3, 0.6)
-    assert "xring vdd_ring 0 vctrl ib_vco b0 b1 b2 bank0 bank1 bank2 rp rn ring_vco" in lines
+    assert "xring vdd_ring 0 vctrl ib_vco b0 b1 b2 bank0 bank1 bank2 t0 t1 t2 t3 rp rn ring_vco" in lines
     # setting 43 is band 3 and bank 5
     assert "vb0_in b0_in 0 1.14" in lines and "vb2_in b2_in 0 0" in lines
     assert "vbank0_in bank0_in 0 1.14" in lines and "vbank1_in bank1_in 0 0" in lines
+    # the trim holds code 8
+    assert "vt3_in t3_in 0 1.14" in lines and "vt0_in t0_in 0 0" in lines and "vt2_in t2_in 0 0" in lines
 
 
 def test_ring_without_bank_has_eight_settings(tmp_path):
