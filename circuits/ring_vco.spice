@@ -20,7 +20,7 @@ xn_band1 band1 nband vss vss sg13_lv_nmos w=0.54u l=2u as=0.18p ad=0.18p ps=1.76
 xn_bsw2 pcoarse b2 band2 vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ nmos switch
 xn_band2 band2 nband vss vss sg13_lv_nmos w=1.08u l=2u as=0.37p ad=0.37p ps=2.84u pd=2.84u $ band bit 2
 xp_coarse pcoarse pcoarse vdd_osc vdd_osc sg13_lv_pmos w=40u l=0.5u ng=10 as=8.8p ad=7.6p ps=52.4u pd=43.8u $ coarse current, 47.5 to 79 uA
-xp_coarsec ntail pcoarse vdd_osc vdd_osc sg13_lv_pmos w=36.4u l=0.5u ng=9 as=8.1p ad=6.9p ps=48u pd=40.2u $ into the tail reference with the trim's t3, so code 8 gives the former 1:1 copy at typ
+xp_coarsec ntail pcoarse vdd_osc vdd_osc sg13_lv_pmos w=36.2u l=0.5u ng=9 as=8.1p ad=6.8p ps=47.8u pd=40u $ into the tail reference, and t3 adds the rest of the former 1:1 copy at code 8
 
 * trim
 * binary units of the coarse current, each unit finger 0.5u wide, so that a carry matches the
@@ -28,16 +28,16 @@ xp_coarsec ntail pcoarse vdd_osc vdd_osc sg13_lv_pmos w=36.4u l=0.5u ng=9 as=8.1
 * mirror, which the longer units and the wider main copy allow for. Each unit is steered by its bit into the tail reference or to vss, which
 * keeps it in saturation and the step free of a start-up transient. The nmos switch needs no
 * level shift, because the tail reference sits near 0.5 V and the 1.2 V bit turns it on
-xp_t0 tu0 pcoarse vdd_osc vdd_osc sg13_lv_pmos w=0.5u l=0.6u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ about 1.1% of the coarse current, a 1.0% step at typ
+xp_t0 tu0 pcoarse vdd_osc vdd_osc sg13_lv_pmos w=0.5u l=0.66u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ about 1.1% of the coarse current, a 1.0% step at typ
 xn_t0 tu0 t0 ntail vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ into the tail reference while t0 is high
 xp_t0d tu0 t0 vss vdd_osc sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ to vss while t0 is low
-xp_t1 tu1 pcoarse vdd_osc vdd_osc sg13_lv_pmos w=1u l=0.6u ng=2 as=0.27p ad=0.19p ps=2.77u pd=1.38u $ two units
+xp_t1 tu1 pcoarse vdd_osc vdd_osc sg13_lv_pmos w=1u l=0.66u ng=2 as=0.27p ad=0.19p ps=2.77u pd=1.38u $ two units
 xn_t1 tu1 t1 ntail vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ as bit 0
 xp_t1d tu1 t1 vss vdd_osc sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ as bit 0
-xp_t2 tu2 pcoarse vdd_osc vdd_osc sg13_lv_pmos w=2u l=0.6u ng=4 as=0.44p ad=0.34p ps=4.46u pd=2.76u $ four units
+xp_t2 tu2 pcoarse vdd_osc vdd_osc sg13_lv_pmos w=2u l=0.66u ng=4 as=0.44p ad=0.34p ps=4.46u pd=2.76u $ four units
 xn_t2 tu2 t2 ntail vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ as bit 0, wider for the current
 xp_t2d tu2 t2 vss vdd_osc sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ as bit 0
-xp_t3 tu3 pcoarse vdd_osc vdd_osc sg13_lv_pmos w=4u l=0.6u ng=8 as=0.78p ad=0.68p ps=7.84u pd=5.52u $ eight units, on at the reset code
+xp_t3 tu3 pcoarse vdd_osc vdd_osc sg13_lv_pmos w=4u l=0.66u ng=8 as=0.78p ad=0.68p ps=7.84u pd=5.52u $ eight units, on at the reset code
 xn_t3 tu3 t3 ntail vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u $ as bit 0, wider for the current
 xp_t3d tu3 t3 vss vdd_osc sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ as bit 0
 c_tu0 tu0 vss 1f $ wire

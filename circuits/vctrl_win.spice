@@ -1,6 +1,6 @@
 * vctrl_win
 * the vctrl pin is the gate of one 2u/0.3u pmos and one 1u/0.5u nmos, each with its source on
-* a pair's common node, which follows vctrl by about half: 4 fF in all (ac at 0.6 V, typ)
+* a pair's common node, which follows vctrl by about half: 5.5 fF in all (ac at 0.6 V, typ)
 .subckt vctrl_win vdd vss vctrl vlo vhi win_lo win_hi
 
 * thresholds
