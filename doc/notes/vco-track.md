@@ -1,0 +1,61 @@
+# Oscillator tracking: ring trim and vctrl window
+
+A fixed coarse setting drifts by -2 to -7% from -40 to 125 C, which the fine range cannot hold. The ring therefore has a 4-bit frequency trim, and a window comparator on vctrl tells the logic when vctrl leaves the middle of the fine range. The logic then steps the trim by one code with the loop closed, and each step is small enough for the loop to follow without losing lock.
+
+## Ring trim
+
+The tail reference (xn_tref) is fed by a copy of the coarse current and by the part of the fine current that vctrl steers into it. The copy is split into a fixed part (xp_coarsec, 36.2u) and four binary trim units of 1, 2, 4 and 8 fingers of 0.5u/0.66u, mirrored from the coarse reference as the band units are. Each unit is steered by its bit either into the tail reference (an NMOS switch, on while the bit is high) or to vss (a PMOS switch, on while the bit is low), so it never leaves saturation and a step has no start-up transient. The trim follows the coarse current and so scales with the bank and band, while the fine current, and with it Kvco, is untouched.
+
+| Port | Description |
+|---|---|
+| t0 to t3 | trim code, 1.2 V CMOS from kit buffers, t0 the LSB |
+
+Code 8 (t3 alone) is the reset code and gives the former ring's frequency. The frequency rises with the code by about 1% a step, and codes 0 and 15 lie about 8% below and 7% above code 8.
+
+Every trim finger is 0.5u wide, including the eight of t3, so that the carries into t2 and t3 replace exactly the units that they switch off. A 0.5u finger carries more current for its width than the 4u fingers of the mirror, by an amount that grows from slow to fast. The units are therefore longer than the mirror (0.66u against 0.5u), and the fixed part is 36.2u rather than 36u, which leaves code 8 within about 1% of the former frequency at every corner (see the note on trim finger width).
+
+## Window comparator
+
+vctrl_win contains two continuous-time comparators on vdd. Their thresholds come from a ladder of five equal 100 kohm rhigh segments between the bias cell's vlo and vhi, tapped at a fifth and four fifths of the fine range (0.45 and 0.75 V). The ladder draws about 1 uA from the vhi and vlo regulators.
+
+| Port | Description |
+|---|---|
+| vdd, vss | 1.2 V supply, ground |
+| vctrl | loop filter output, 5.5 fF of gate load at 0.6 V (typ) |
+| vlo, vhi | regulated ends of the fine range from the bias cell |
+| win_lo | high while vctrl is below 0.45 V |
+| win_hi | high while vctrl is above 0.75 V |
+
+The low comparator has a PMOS input pair, since 0.45 V is too close to ground for NMOS inputs at the slow corner, and the high comparator an NMOS pair. Each has a mirror load, a second gain stage at twice the mirror's density (for zero systematic offset) and an output inverter. The comparators have no hysteresis. The logic samples both outputs on ref_clk through two flip-flops and filters them. The cell draws 7 to 18 uA, most at hot corners, where the 360 kohm rhigh bias resistor is lowest.
+
+The cell is placed in phase_path beside the bias cell, and win_lo and win_hi leave pll_top after div_clk. The trim enters pll_top as l_t0 to l_t3 after l_bank2, each through a kit sg13g2_buf_2.
+
+## Testbench
+
+The vco testbench holds the trim at code 8 in every run of the tuning table. One more run at the loop setting (the setting nearest 3.5625 GHz at 0.6 V) holds vctrl at 0.6 V and steps the trim through codes 0, 1, 7, 8, 9, 14 and 15, one segment each, as the band runs step the bands. These codes give the largest and smallest step in percent (at the two ends of the range) and the steps on either side of the reset code. The frequencies are written to track.csv (corner, code, frequency_hz) in the run folder.
+
+The window thresholds come from two small decks. The first finds the operating point of the bias cell with vctrl_win on its vlo and vhi, and the second sweeps vctrl in .dc through vctrl_win alone, with vlo and vhi held at those levels. A threshold is the vctrl at which an output crosses vdd/2.
+
+| Figure | Meaning |
+|---|---|
+| track_reset_ghz | frequency at code 8 in the trim run |
+| track_step_min_pct, track_step_max_pct | smallest and largest step of one code, in % of the lower code's frequency |
+| track_span_low_pct, track_span_high_pct | code 0 and code 15 against code 8 |
+| win_lo_v, win_hi_v | window thresholds |
+| win_vlo_v, win_vhi_v | the bias cell's vlo and vhi under the window cell's load |
+| win_ua | supply current of vctrl_win at vctrl 0.6 V |
+| track_cpu_s | CPU of the trim run and both window decks |
+
+## Results
+
+The window thresholds below came from the bench's window decks run by hand on commit 43ac4cd (schematic, estimated wire loads), with each corner's kit sections and supplies. Most of the threshold error is the bias cell's own error in vlo and vhi. Against the bias cell's actual levels the comparators trip within 1.5 mV of the taps.
+
+| Corner | vlo (V) | vhi (V) | win_lo_v | win_hi_v | win_ua |
+|---|---|---|---|---|---|
+| typ | 0.3510 | 0.8484 | 0.4515 | 0.7485 | 11.4 |
+| slow | 0.3590 | 0.8665 | 0.4615 | 0.7645 | 10.5 |
+| fast | 0.3456 | 0.8357 | 0.4445 | 0.7375 | 14.2 |
+| slow_cold | 0.3462 | 0.8376 | 0.4446 | 0.7385 | 6.8 |
+| fast_hot_low | 0.3582 | 0.8635 | 0.4598 | 0.7616 | 18.3 |
+| ss_bcs | 0.3607 | 0.8701 | 0.4635 | 0.7675 | 15.9 |
+| ff_wcs | 0.3444 | 0.8333 | 0.4425 | 0.7355 | 9.1 |
