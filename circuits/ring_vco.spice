@@ -20,26 +20,28 @@ xn_band1 band1 nband vss vss sg13_lv_nmos w=0.54u l=2u as=0.18p ad=0.18p ps=1.76
 xn_bsw2 pcoarse b2 band2 vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ nmos switch
 xn_band2 band2 nband vss vss sg13_lv_nmos w=1.08u l=2u as=0.37p ad=0.37p ps=2.84u pd=2.84u $ band bit 2
 xp_coarse pcoarse pcoarse vdd_osc vdd_osc sg13_lv_pmos w=40u l=0.5u ng=10 as=8.8p ad=7.6p ps=52.4u pd=43.8u $ coarse current, 47.5 to 79 uA
-xp_coarsec ntail pcoarse vdd_osc vdd_osc sg13_lv_pmos w=36.2u l=0.5u ng=9 as=8.1p ad=6.8p ps=47.8u pd=40u $ into the tail reference, and t3 adds the rest of the former 1:1 copy at code 8
+xp_coarsec ntail pcoarse vdd_osc vdd_osc sg13_lv_pmos w=37.02u l=0.5u ng=10 as=8.1p ad=7.0p ps=52u pd=44u $ 0.93 of the coarse current, which the trim at code 8 brings back to 1:1
 
 * trim
-* binary units of the coarse current, each unit finger 0.5u wide, so that a carry matches the
-* units it replaces. A narrow finger carries 6 to 17% more per width than the 4u fingers of the
-* mirror, which the longer units and the wider main copy allow for. Each unit is steered by its bit into the tail reference or to vss, which
-* keeps it in saturation and the step free of a start-up transient. The nmos switch needs no
-* level shift, because the tail reference sits near 0.5 V and the 1.2 V bit turns it on
-xp_t0 tu0 pcoarse vdd_osc vdd_osc sg13_lv_pmos w=0.5u l=0.66u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ about 1.1% of the coarse current, a 1.0% step at typ
+* the units mirror the tail reference's own current, so that each code adds a share of the current
+* that it finds and the step stays near the same percentage from code 0 to 15. Units from the
+* coarse current stepped by 1.1% at code 0 and 0.9% at code 15 (typ). The positive loop gain
+* stays below 0.16 at code 15. Each unit is steered by its bit into the tail reference or to vss,
+* which keeps it in saturation and a step free of a start-up transient
+xp_t0 tu0 tsense vdd_osc vdd_osc sg13_lv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ one finger of xp_tsense
 xn_t0 tu0 t0 ntail vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ into the tail reference while t0 is high
 xp_t0d tu0 t0 vss vdd_osc sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ to vss while t0 is low
-xp_t1 tu1 pcoarse vdd_osc vdd_osc sg13_lv_pmos w=1u l=0.66u ng=2 as=0.27p ad=0.19p ps=2.77u pd=1.38u $ two units
+xp_t1 tu1 tsense vdd_osc vdd_osc sg13_lv_pmos w=1u l=0.5u ng=2 as=0.27p ad=0.19p ps=2.77u pd=1.38u $ two units
 xn_t1 tu1 t1 ntail vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ as bit 0
 xp_t1d tu1 t1 vss vdd_osc sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ as bit 0
-xp_t2 tu2 pcoarse vdd_osc vdd_osc sg13_lv_pmos w=2u l=0.66u ng=4 as=0.44p ad=0.34p ps=4.46u pd=2.76u $ four units
+xp_t2 tu2 tsense vdd_osc vdd_osc sg13_lv_pmos w=2u l=0.5u ng=4 as=0.44p ad=0.34p ps=4.46u pd=2.76u $ four units
 xn_t2 tu2 t2 ntail vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ as bit 0, wider for the current
 xp_t2d tu2 t2 vss vdd_osc sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ as bit 0
-xp_t3 tu3 pcoarse vdd_osc vdd_osc sg13_lv_pmos w=4u l=0.66u ng=8 as=0.78p ad=0.68p ps=7.84u pd=5.52u $ eight units, on at the reset code
+xp_t3 tu3 tsense vdd_osc vdd_osc sg13_lv_pmos w=4u l=0.5u ng=8 as=0.78p ad=0.68p ps=7.84u pd=5.52u $ eight units, on at the reset code
 xn_t3 tu3 t3 ntail vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u $ as bit 0, wider for the current
 xp_t3d tu3 t3 vss vdd_osc sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ as bit 0
+xn_tsense tsense ntail vss vss sg13_lv_nmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.7u pd=16.7u $ one finger of xn_tref, a third of its current
+xp_tsense tsense tsense vdd_osc vdd_osc sg13_lv_pmos w=25u l=0.5u ng=50 as=4.3p ad=4.3p ps=43u pd=34u $ fifty unit fingers, so a unit is about 1% of the tail reference's current after the drain-voltage difference
 c_tu0 tu0 vss 1f $ wire
 c_tu1 tu1 vss 1f $ wire
 c_tu2 tu2 vss 1f $ wire
@@ -53,7 +55,7 @@ xp_bcopy nband pcoarse vdd_osc vdd_osc sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36
 xn_bref nband nband vss vss sg13_lv_nmos w=2.16u l=2u as=0.73p ad=0.73p ps=5u pd=5u $ eight band bit 0 units, so band 7 adds about 9% at bank 0 and stays below the step to bank 1 at fast
 
 * fine current
-xp_finep fine pcoarse vdd_osc vdd_osc sg13_lv_pmos w=10u l=0.5u ng=2 as=2.7p ad=1.9p ps=15.4u pd=10.4u $ a quarter of the coarse current
+xp_finep fine pcoarse vdd_osc vdd_osc sg13_lv_pmos w=8.5u l=0.5u ng=2 as=2.3p ad=1.6p ps=13.3u pd=8.9u $ under a quarter of the coarse current, since the trim at code 8 scales it up again
 xr_fdump fine sdump vss rppd w=1u l=35u $ 9 kohm, so the pair steers over the whole vctrl range
 xp_fdump vss vctrl sdump sdump sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ own well, as its pair
 xr_fring fine sring vss rppd w=1u l=35u $ as its pair
