@@ -4,15 +4,15 @@ A fixed coarse setting drifts by -2 to -7% from -40 to 125 C, which the fine ran
 
 ## Ring trim
 
-The tail reference (xn_tref) is fed by a copy of the coarse current and by the part of the fine current that vctrl steers into it. The copy is split into a fixed part (xp_coarsec, 36.2u) and four binary trim units of 1, 2, 4 and 8 fingers of 0.5u/0.66u, mirrored from the coarse reference as the band units are. Each unit is steered by its bit either into the tail reference (an NMOS switch, on while the bit is high) or to vss (a PMOS switch, on while the bit is low), so it never leaves saturation and a step has no start-up transient. The trim follows the coarse current and so scales with the bank and band, while the fine current, and with it Kvco, is untouched.
+The tail reference (xn_tref) is fed by a copy of the coarse current (xp_coarsec) and by the part of the fine current that vctrl steers into it. The trim adds four binary units of 1, 2, 4 and 8 fingers of 0.5u/0.5u to that node. The units mirror the tail reference's own current: one finger of xn_tref (xn_tsense, a third of its current) feeds a PMOS diode of fifty unit fingers (xp_tsense), so a unit is about 1% of the current into the tail reference. Each unit is steered by its bit either into the tail reference (an NMOS switch, on while the bit is high) or to vss (a PMOS switch, on while the bit is low), so it never leaves saturation and a step has no start-up transient.
+
+Because the units sense the current that they add to, the tail current at code k is the current without trim divided by (1 - k g), where g is the share of one unit. A step then adds about the same percentage of the current at every code, and the growing share makes up for the ring's frequency rising more slowly than its current at the top of the range. The positive loop gain k g stays below 0.16. The copy of the coarse current and the fine current are both 0.93 of their former size, and code 8 brings both back, so the frequency and Kvco at code 8 stay as before.
 
 | Port | Description |
 |---|---|
 | t0 to t3 | trim code, 1.2 V CMOS from kit buffers, t0 the LSB |
 
-Code 8 (t3 alone) is the reset code and gives the former ring's frequency. The frequency rises with the code by about 1% a step, and codes 0 and 15 lie about 8% below and 7% above code 8.
-
-Every trim finger is 0.5u wide, including the eight of t3, so that the carries into t2 and t3 replace exactly the units that they switch off. A 0.5u finger carries more current for its width than the 4u fingers of the mirror, by an amount that grows from slow to fast. The units are therefore longer than the mirror (0.66u against 0.5u), and the fixed part is 36.2u rather than 36u, which leaves code 8 within about 1% of the former frequency at every corner (see the note on trim finger width).
+Code 8 (t3 alone) is the reset code and gives the former ring's frequency. The frequency rises with the code by about 1% a step at typ, and codes 0 and 15 lie about 7% below and above code 8.
 
 ## Window comparator
 
