@@ -4,7 +4,7 @@ The first trim took one 4u finger out of the 1:1 copy of the coarse current (36u
 
 Code 8 ran faster than the former ring at the loop setting, by 1.1% at typ (3.594 against 3.554 GHz, setting 34), 0.7% at slow and 2.2% at fast. A check with t3 as a single 4u/0.5u finger gave the former frequency within 0.03% at typ and fast, so the error was the narrow fingers, which carry 6 to 17% more current for their width than the 4u fingers of the mirror, most at fast.
 
-The step in percent also fell from code 0 to code 15 by a factor of 1.14 to 1.32, since equal units add a smaller share of a growing current and the frequency rises more slowly than the current at the top of the range. The step is about 1.6 times larger at -40 C than at 125 C at the loop setting. With both spreads no unit size kept every step within 0.7 to 1.3%. The narrow units also changed the drift of a fixed setting: the vco bench on commit 43ac4cd (`signoff sim` at typ, schematic) read -5.01% (setting 35) against -4.54% before, and a fine margin of -2.79% against -2.24%. Longer units (0.5u/0.66u) with the copy at 36.45u gave 0.89 to 1.09% at typ, 0.68 to 0.89% at slow and 1.09 to 1.39% at fast, and 0.69 to 0.89% at ss_bcs and 1.14 to 1.47% at ff_wcs.
+The step in percent also fell from code 0 to code 15 by a factor of 1.14 to 1.32, since equal units add a smaller share of a growing current and the frequency rises more slowly than the current at the top of the range. The step is about 1.6 times larger at -40 C than at 125 C at the loop setting. With both spreads no unit size kept every step within 0.7 to 1.3%. The narrow units also changed the drift of a fixed setting: the vco bench on commit 43ac4cd (`signoff sim` at typ, schematic) read a worst drift of -5.01% (setting 35, which read -4.76% before) and a fine margin of -2.79% against -2.24%. Longer units (0.5u/0.66u) with the copy at 36.45u gave 0.89 to 1.09% at typ, 0.68 to 0.89% at slow and 1.09 to 1.39% at fast, and 0.69 to 0.89% at ss_bcs and 1.14 to 1.47% at ff_wcs.
 
 The units now mirror the tail reference's own current through xn_tsense and xp_tsense, whose diode is made of the same 0.5u fingers as the units. Each code then adds the same share of the current that it finds, which flattens the step to within 4% from code 0 to 15, and the finger mismatch no longer bears on the reset code.
 
