@@ -21,3 +21,11 @@ setting 35), -2.07% at slow (setting 55, +2.88% at setting 38) and -6.64% at fas
 `signoff sim` at typ and slow on commit 401cdbe and at fast on commit 4d67d89, schematic). The row
 is still missed at typ and fast. At the crossings it reads -3.96% at ss_bcs (setting 34)
 and -5.68% at ff_wcs (setting 35) on commit 4d67d89.
+
+Attempt 4 leaves the drift of a fixed setting as it is and lets the loop follow it. The ring has a
+4-bit trim of about 1% a step (codes 0 to 15, reset code 8), and a window comparator on vctrl
+asks the logic for one step whenever vctrl leaves 0.45 to 0.75 V. At code 8 the vco bench on
+commit 468681e (`signoff sim` at typ, schematic) reads a drift of -4.59% (setting 34, -4.82% at
+setting 35), so the row as measured at a fixed code is still missed at typ. The trim spans -7.4% to
++7.0% around code 8 at typ, which covers the drift of every corner measured so far with the fine
+range to spare, provided the logic steps it in closed loop.
