@@ -48,7 +48,40 @@ The window thresholds come from two small decks. The first finds the operating p
 
 ## Results
 
-The window thresholds below came from the bench's window decks run by hand on commit 43ac4cd (schematic, estimated wire loads), with each corner's kit sections and supplies. Most of the threshold error is the bias cell's own error in vlo and vhi. Against the bias cell's actual levels the comparators trip within 1.5 mV of the taps.
+The vco bench (`signoff sim` at each corner, schematic with estimated wire loads) gave the figures below on the netlist of commit 468681e. The runs started from commits 87b7298 (typ), 7666b92 and later (slow, fast, crossings), which changed only documents. The former figures are those of the vco bench on commit ebf590a with no trim.
+
+| Figure | typ | slow | fast |
+|---|---|---|---|
+| loop_setting | 34 | 55 | 13 (14 before) |
+| track_reset_ghz | 3.5565 | 3.5369 | 3.5579 |
+| track_step_min_pct | 0.946 | 0.735 | 1.181 |
+| track_step_max_pct | 0.984 | 0.779 | 1.216 |
+| track_span_low_pct | -7.37 | -5.84 | -9.08 |
+| track_span_high_pct | +7.02 | +5.43 | +8.80 |
+| win_lo_v | 0.4515 | 0.4615 | 0.4445 |
+| win_hi_v | 0.7485 | 0.7645 | 0.7375 |
+| win_ua | 11.4 | 10.5 | 14.2 |
+| track_cpu_s | 37 | 31 | 58 |
+
+At code 8 the tuning figures stay close to the former ones. The trim raises the frequency that a unit adds at -40 C more than at 125 C, which makes the drift of a fixed setting up to 0.3 percentage points more negative, and Kvco rises by up to 5% at slow.
+
+| Figure | typ | former | slow | former | fast | former |
+|---|---|---|---|---|---|---|
+| fmin_ghz | 1.892 | 1.880 | 1.473 | 1.471 | 2.644 | 2.604 |
+| fmax_ghz | 5.569 | 5.569 | 4.086 | 4.089 | 7.794 | 7.767 |
+| overlap_min_pct | 7.64 | 7.60 | 4.39 | 4.07 | 13.18 | 13.17 |
+| order_errors | 0 | 0 | 0 | 0 | 0 | 0 |
+| usable_settings | 15 | 15 | 17 | 17 | 14 | 15 |
+| kvco_loop_mhz_per_v | 877 | 870 | 603 | 574 | 1102 | 1101 |
+| drift_pct | -4.59 (setting 34) | -4.54 (34) | +2.97 (39) | -2.06 (55) | -6.76 (13) | -6.64 (14) |
+| fine_margin_pct | -2.23 | -2.24 | -2.59 | -2.01 | -1.04 | -0.90 |
+| ring_ma | 2.13 | 2.08 | 1.97 | 1.93 | 2.25 | 2.18 |
+| buf_ma | 1.009 | 1.009 | 0.900 | 0.900 | 1.151 | 1.151 |
+| cpu_s | 1915 | 2227 | 1483 | 1790 | 1093 | 1423 |
+
+At slow the setting nearest 2.8 GHz is now 39, which lies in the output range, so its drift (+2.97%, against +2.75% for the same setting before) counts in drift_pct and in the fine margin. Setting 55 drifts -1.87% (-2.06% before). At fast setting 14 drifts -6.98% (-6.64% before).
+
+The window thresholds below came from the bench's window decks run by hand on commit 43ac4cd (schematic, estimated wire loads), with each corner's kit sections and supplies, and agree with the bench at typ, slow and fast. Most of the threshold error is the bias cell's own error in vlo and vhi. Against the bias cell's actual levels the comparators trip within 1.5 mV of the taps.
 
 | Corner | vlo (V) | vhi (V) | win_lo_v | win_hi_v | win_ua |
 |---|---|---|---|---|---|
