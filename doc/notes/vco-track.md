@@ -81,6 +81,24 @@ At code 8 the tuning figures stay close to the former ones. The trim raises the 
 
 At slow the setting nearest 2.8 GHz is now 39, which lies in the output range, so its drift (+2.97%, against +2.75% for the same setting before) counts in drift_pct and in the fine margin. Setting 55 drifts -1.87% (-2.06% before). At fast setting 14 drifts -6.98% (-6.64% before).
 
+At the crossings the bench ran with the crossings configuration on the same netlist. No former run of the present ring exists there to compare with.
+
+| Figure | slow_cold | fast_hot_low |
+|---|---|---|
+| loop_setting | 54 | 22 |
+| track_reset_ghz | 3.5609 | 3.5386 |
+| track_step_min_pct, track_step_max_pct | 0.944, 1.046 | 0.858, 0.893 |
+| track_span_low_pct, track_span_high_pct | -7.58, +7.35 | -6.70, +6.34 |
+| win_lo_v, win_hi_v | 0.4446, 0.7385 | 0.4598, 0.7616 |
+| win_ua | 6.8 | 18.3 |
+| fmin_ghz, fmax_ghz | 1.281, 4.317 | 2.467, 6.217 |
+| overlap_min_pct | 7.87 | 8.27 |
+| kvco_loop_mhz_per_v | 957 | 721 |
+| drift_pct | +2.32 (setting 40) | -4.86 (setting 23) |
+| fine_margin_pct | -0.43 | -2.15 |
+| ring_ma, buf_ma | 1.77, 0.837 | 2.25, 1.143 |
+| track_cpu_s, cpu_s | 47, 1663 | 39, 1523 |
+
 The window thresholds below came from the bench's window decks run by hand on commit 43ac4cd (schematic, estimated wire loads), with each corner's kit sections and supplies, and agree with the bench at typ, slow and fast. Most of the threshold error is the bias cell's own error in vlo and vhi. Against the bias cell's actual levels the comparators trip within 1.5 mV of the taps.
 
 | Corner | vlo (V) | vhi (V) | win_lo_v | win_hi_v | win_ua |
