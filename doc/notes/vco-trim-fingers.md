@@ -16,4 +16,4 @@ The units now mirror the tail reference's own current through xn_tsense and xp_t
 
 These figures are from hand runs of the vco bench's trim deck (codes 0, 1, 7, 8, 9, 14 and 15 at 0.6 V) on the schematic at the loop setting of each corner (setting 34 at typ, 55 at slow, 14 at fast). The first row ran on commit 193d870, the second on the working state before commit 43ac4cd, and the last on commit 468681e. On commit 468681e the trim deck gave 0.72 to 0.77% at ss_bcs (setting 35) and 1.23 to 1.27% at ff_wcs (setting 35). At typ, setting 34 and code 8 drifted -4.60% from -40 to 125 C, against -4.55% for the former ring in the same single-band deck.
 
-The unit's share of the tail reference current is set by two mirrors whose drains sit at different voltages: xn_tsense at about 0.9 V against 0.5 V on xn_tref, and the units at about 0.95 V of source-drain voltage against 0.6 V on xp_tsense. The share is therefore about 1.5 times the ratio of the widths (1/150), and it varies with the corner (about 1.09% of the current at fast, 1.02% at typ and 0.97% at slow, from the code 8 frequencies of the hand runs). That variation moves code 8 by up to 0.9% from the former frequency and makes the drift of a fixed setting up to 0.3 percentage points more negative. A diode-connected PMOS (4u/0.5u) in series with xn_tsense, which brings its drain down to about 0.35 V, was tried in a hand run of the trim deck on the netlist of commit 468681e. The steps fell to 0.67 to 0.69% at typ, 0.49 to 0.56% at slow and 0.86 to 0.88% at fast, so the ratio of the fast to the slow step grew from 1.6 to 1.75. The mismatch of the sense mirror partly offsets the ring's own temperature dependence, and it was kept. A share that falls with temperature in proportion to the ring's gain is still needed to hold the drift at code 8 exactly.
+The unit's share of the tail reference current is set by two mirrors whose drains sit at different voltages: xn_tsense at about 0.9 V against 0.5 V on xn_tref, and the units at about 0.95 V of source-drain voltage against 0.6 V on xp_tsense. The share is therefore about 1.5 times the ratio of the widths (1/150), and it varies with the corner (about 1.09% of the current at fast, 1.02% at typ and 0.97% at slow, from the code 8 frequencies of the hand runs). That variation moves code 8 by up to 0.9% from the former frequency and makes the drift of a fixed setting up to 0.3 percentage points more negative. A diode-connected PMOS (4u/0.5u) in series with xn_tsense, which brings its drain down to about 0.35 V, was tried in a hand run of the trim deck on the netlist of commit 468681e. The steps fell to 0.67 to 0.69% at typ, 0.49 to 0.56% at slow and 0.86 to 0.88% at fast, so the ratio of the fast to the slow step grew from 1.6 to 1.75. The mismatch of the sense mirror was kept. The drift at code 8 would stay exactly as before only with a share that does not change with temperature, while an even step from -40 to 125 C needs a share that grows with it, so the share alone cannot meet both.
