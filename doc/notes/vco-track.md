@@ -48,7 +48,7 @@ The window thresholds come from two small decks. The first finds the operating p
 
 ## Results
 
-The vco bench (`signoff sim` at each corner, schematic with estimated wire loads) gave the figures below on the netlist of commit 468681e. The runs started from commits 87b7298 (typ), 7666b92 and later (slow, fast, crossings), which changed only documents. The former figures are those of the vco bench on commit ebf590a with no trim.
+The vco bench (`signoff sim` at each corner, schematic with estimated wire loads) gave the figures below on the netlist of commit 468681e. The runs started from commit 87b7298 (typ) and from later commits that changed only documents (slow, fast and the crossings). The former figures are those of the vco bench on commit ebf590a with no trim.
 
 | Figure | typ | slow | fast |
 |---|---|---|---|
