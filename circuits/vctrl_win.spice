@@ -21,7 +21,7 @@ xp_pref pbias pbias vdd vdd sg13_lv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd
 
 * low comparator, pmos pair for the 0.45 V input
 xp_ltail ltail pbias vdd vdd sg13_lv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 2 uA
-xp_lin lout1 vctrl ltail vdd sg13_lv_pmos w=2u l=0.3u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ weak inversion, leaves the tail 0.15 V at slow
+xp_lin lout1 vctrl ltail vdd sg13_lv_pmos w=2u l=0.3u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ weak inversion, leaves the tail 0.19 V at slow_cold and 1.14 V
 xp_lref ldiode ref_lo ltail vdd sg13_lv_pmos w=2u l=0.3u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ matched
 xn_lload ldiode ldiode vss vss sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ mirror
 xn_lmir lout1 ldiode vss vss sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ mirror
