@@ -60,19 +60,9 @@ xn_dum dum dnb snk vss sg13_lv_nmos w=3.1u l=0.13u ng=2 as=0.53p ad=1.05p ps=4.4
 * With both switches on the dummy side, dum settles only where the source and the sink currents
 * are equal, so the amplifier holds dum on out by trimming the sink gate. That keeps the charge
 * sharing small and also makes the up and down currents equal at the present out voltage.
-* The PMOS pair covers the bottom of the range and the NMOS pair the top, where the PMOS tail has
-* no headroom at 1.14 V. The NMOS pair's currents are turned up through PMOS mirrors into the same
-* NMOS load, so both pairs act on nbias with the same sign.
 xp_tail tail pbias vdd vdd sg13_lv_pmos w=6u l=2u ng=6 as=1.36p ad=1.02p ps=10.72u pd=8.04u $ six units, 3 uA so the loop stays slow
-xp_in1 fold dum tail tail sg13_lv_pmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ weak inversion
+xp_in1 fold dum tail tail sg13_lv_pmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ weak inversion, reaches 0.85 V at 1.14 V supply
 xp_in2 nbias out tail tail sg13_lv_pmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ weak inversion
-xn_tail ntail ib vss vss sg13_lv_nmos w=3u l=2u ng=6 as=0.51p ad=0.51p ps=5.04u pd=5.04u $ six units from ib, matches the PMOS tail
-xn_in1 turn_d dum ntail vss sg13_lv_nmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ weak inversion, takes over above 0.6 V
-xn_in2 turn_o out ntail vss sg13_lv_nmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ weak inversion
-xp_ld_d turn_d turn_d vdd vdd sg13_lv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ wide, keeps the input drains above the tail at 0.9 V
-xp_mo_d nbias turn_d vdd vdd sg13_lv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ dum's current onto nbias
-xp_ld_o turn_o turn_o vdd vdd sg13_lv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ as xp_ld_d
-xp_mo_o fold turn_o vdd vdd sg13_lv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ out's current onto the load diode
 xn_ld1 fold fold vss vss sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ mirror load
 xn_ld2 nbias fold vss vss sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ mirror load
 xr_z nbias comp vss rppd w=1u l=23u $ 6 kohm, zero below the crossover

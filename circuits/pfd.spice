@@ -29,7 +29,7 @@ xdrv_upb1 up_y up_x vdd vss sg13g2_inv_2 $ one stage of skew
 xdrv_upb upb up_y vdd vss sg13g2_inv_4 $ main switch gate
 xdrv_dn1 dn_y dn_x vdd vss sg13g2_inv_2 $ polarity for dnb
 xdrv_dnb dnb dn_y vdd vss sg13g2_inv_4 $ dummy switch gate
-xbal_p dn_z dn_y vdd vdd sg13_lv_pmos w=5.2u l=0.13u as=1.77p ad=1.77p ps=11.08u pd=11.08u $ sized on the net pump charge at zero phase error
+xbal_p dn_z dn_y vdd vdd sg13_lv_pmos w=3.9u l=0.13u as=1.33p ad=1.33p ps=8.48u pd=8.48u $ sized on the net pump charge at zero phase error
 xbal_n dn_z dn_y vss vss sg13_lv_nmos w=0.74u l=0.13u as=0.25p ad=0.25p ps=2.16u pd=2.16u $ as in a kit inv_1
 cw_z dn_z vss 1f $ wire
 xdrv_dn dn dn_z vdd vss sg13g2_inv_4 $ main switch gate

@@ -93,3 +93,74 @@ at each end, to shorten the time in which dum's error acts.
 
 Why it missed: the spread grew at ss_bcs and ff_wcs and was 0.7 fC at slow_cold, so a shorter
 overlap does not help without a dum that follows out at the top of the range.
+
+## Attempt 7: follower with complementary input pairs
+
+What was tried: the amplifier that holds dum on out got an NMOS input pair beside its PMOS pair. The
+NMOS pair (8/1 µm, a tail of six units mirrored from ib) turns its two currents up through PMOS
+mirrors (4/2 µm) into the existing NMOS load, so both pairs move nbias with the same sign and the
+NMOS pair takes over where the PMOS tail loses its headroom at 1.14 V. This follower was run with
+the drive of attempt 5, with the drive of attempt 4, with a split order, and with today's drive. In
+the split order both windows of a side come from taps of an inv_1 chain: the up side turns its dummy
+off one stage before the main switch turns on and back on one stage before the main switch turns
+off, and the down side keeps its main window over taps 2 to 4 around a dummy window over taps 5 to
+3. With today's drive the balancing pmos of the dn stage (xbal_p) was widened from 3.9 to 4.5 and
+then 5.2 µm to centre the typical lock points again.
+
+Measured: at slow and ss_bcs the follower holds dum between 0.7 mV below and 1.4 mV above out from
+0.3 to 0.9 V, where the PMOS pair alone left it 1.0 to 7.9 mV above at slow and 1.1 to 8.5 mV above
+at ss_bcs, rising above 0.7 V (the bench's current deck with dum read before the switches move,
+schematic, pump of commit b813c21 and of today). The hand decks below are those of attempts 4 to 6
+(net charge per cycle at zero phase error at 0.35, 0.6 and 0.85 V, in fC, schematic, pump of commit
+b813c21). The split order is the PFD of commit b813c21 at typ, slow, fast and ss_bcs. At the other
+three corners it had one more unloaded inv_1 at the end of the up chain, which moved no figure at
+the first four by more than 0.05 fC.
+
+| Corner | Attempt 5 drive | Attempt 4 drive | Split order |
+|---|---|---|---|
+| typ | -0.33, -0.56, -0.56 | -0.35, -0.17, 0.29 | 0.03, 0.16, 0.00 |
+| slow | -0.30, -0.70, -0.66 | -0.47, -0.14, 0.34 | 0.16, 0.34, 0.25 |
+| fast | -0.38, -0.53, -0.51 | -0.30, -0.19, 0.31 | -0.07, 0.05, -0.16 |
+| slow_cold | -0.26, -0.54, -0.50 | -0.04, -0.24, 0.04 | 0.48, 0.22, 0.05 |
+| fast_hot_low | -0.67, -1.25, -1.49 | -0.68, 0.06, 0.62 | -0.11, 0.49, 0.13 |
+| ss_bcs | -0.69, -1.45, -1.94 | -0.54, -0.12, 0.42 | 1.17, 1.01, 0.96 |
+| ff_wcs | -0.16, -0.25, -0.12 | -0.17, -0.14, 0.18 | -0.06, -0.01, -0.29 |
+
+The pump bench (signoff sim, schematic) gave these lock points in ps at 0.35, 0.6 and 0.85 V and at
+code 17, with the spread over vctrl and the gain near lock per ampere of Icp. Today's figures are
+from commit 4bba6c3 at typ and 3acf3e4 at slow and fast, whose pump, PFD and bench are the same.
+
+| Circuit | Corner | Lock point (ps) | Code 17 (ps) | Spread (ps) | Gain | Pulse (ps) | Commit |
+|---|---|---|---|---|---|---|---|
+| today | typ | 2.03, 0.09, -1.18 | 2.62 | 3.21 | 2.02 to 2.47 | 157 | 4bba6c3 |
+| today | slow | 9.30, 1.34, -7.71 | 2.19 | 17.01 | 2.13 to 2.60 | 210 | 3acf3e4 |
+| today | fast | -0.36, 1.84, 3.33 | 4.41 | 3.69 | 1.92 to 2.36 | 120 | 3acf3e4 |
+| split order | typ | -0.40, -4.42, 0.50 | 5.23 | 4.93 | 1.12 to 1.29 | 237 | b813c21 |
+| split order | slow | -7.28, -11.44, -8.34 | 5.79 | 4.16 | 1.19 to 1.30 | 318 | b813c21 |
+| split order | fast | 5.98, -0.27, 5.05 | 9.70 | 6.25 | 1.08 to 1.29 | 178 | b813c21 |
+| today's drive | typ | 3.08, 1.12, 3.33 | 5.16 | 2.21 | 2.00 to 2.48 | 157 | f7edf82 |
+| today's drive | slow | 11.15, 3.01, 3.03 | 6.46 | 8.13 | 2.11 to 2.55 | 210 | f7edf82 |
+| today's drive | fast | 0.22, 2.54, 5.05 | 6.04 | 4.83 | 2.01 to 2.35 | 120 | f7edf82 |
+| xbal_p 4.5 µm | typ | 2.75, -0.41, 1.35 | 3.93 | 3.16 | 2.03 to 2.49 | 151 | 0b469c8 |
+| xbal_p 5.2 µm | typ | 2.31, -2.19, -0.95 | 2.41 | 4.50 | 2.07 to 2.50 | 144 | c116734 |
+| xbal_p 5.2 µm | slow | 9.11, -1.79, -2.86 | 1.61 | 11.97 | 2.19 to 2.63 | 192 | c116734 |
+| xbal_p 5.2 µm | fast | 0.12, 0.55, 1.95 | 5.14 | 1.83 | 1.97 to 2.37 | 111 | c116734 |
+
+The pulse is the bench's reset_ps, the narrower of the up and dn gate pulses at vdd/2. The up and
+down currents agreed within 0.03 to 0.08% with the new follower, against 0.16, 0.51 and 0.04% today
+at typ, slow and fast.
+
+Why it missed: with the attempt 5 drive the net charge is 0.1 to 1.9 fC negative at every corner and
+moves by up to 1.25 fC over vctrl (ss_bcs). Set beside the hand decks of attempt 5, the charge moves
+by 0.2 to 0.35 fC for each millivolt of dum above out, because both switches of a side conduct
+between dum and out during the overlaps. The old follower's error, about 5 mV at 0.85 V at slow, had
+been cancelling part of the drive's own slope, so a follower that tracks exposes it. With the
+attempt 4 drive the charge rises by 0.1 to 1.3 fC over the range. The split order keeps the charge
+within 0.35 fC over vctrl at typ, slow and fast, and its lock points spread 4 to 6 ps, but they sit
+5 to 11 ps from zero and its gate pulses leave the PFD 60 to 110 ps wider (318 ps at slow against
+the PFD's 250 ps). With today's drive and xbal_p at 5.2 µm the largest lock point improves a little
+at typ and slow and the spread at slow falls from 17 to 12 ps, but code 17 at fast moves from 4.4 to
+5.1 ps, the spread at typ grows from 3.2 to 4.5 ps and the pulse at typ falls to 144 ps. None of the
+four is at least as good as today at typ, slow and fast, so the pump and PFD stay as they were. The
+gain near lock still spreads 15 to 20% over vctrl with today's drive, and 8 to 16% with the split
+order.
