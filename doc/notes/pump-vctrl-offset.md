@@ -19,7 +19,9 @@ The amplifier beside the dummy branch is not a follower that drives dum. It trim
 until dum, which carries only the source and sink currents while the main switches are off, settles
 on out, so it matches the currents at the present output voltage, as the table shows. It holds dum
 within 1.3 mV of out up to 0.7 V. Above that its PMOS pair runs out of tail headroom at 1.14 V, and
-dum sits 4 to 8.5 mV above out at 0.8 to 0.9 V (ss_bcs).
+dum sits 4 to 8.5 mV above out at 0.8 to 0.9 V (ss_bcs). With the present PFD that error is part of
+the lock point's movement at slow, and a follower with a second, NMOS input pair that removes it
+moves the lock points at typ and fast instead (see the note on the pump follower's range).
 
 ## Switch hand-over
 
