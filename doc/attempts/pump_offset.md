@@ -109,12 +109,12 @@ then 5.2 µm to centre the typical lock points again.
 
 Measured: at slow and ss_bcs the follower holds dum between 0.7 mV below and 1.4 mV above out from
 0.3 to 0.9 V, where the PMOS pair alone left it 1.0 to 7.9 mV above at slow and 1.1 to 8.5 mV above
-at ss_bcs, rising above 0.7 V (the bench's current deck with dum read before the switches move,
-schematic, pump of commit b813c21 and of today). The hand decks below are those of attempts 4 to 6
-(net charge per cycle at zero phase error at 0.35, 0.6 and 0.85 V, in fC, schematic, pump of commit
-b813c21). The split order is the PFD of commit b813c21 at typ, slow, fast and ss_bcs. At the other
-three corners it had one more unloaded inv_1 at the end of the up chain, which moved no figure at
-the first four by more than 0.05 fC.
+at ss_bcs, rising above 0.7 V (a hand copy of the bench's current deck with dum read before the
+switches move, schematic, pump of commit b813c21 and of today). The hand decks below are those of
+attempts 4 to 6 (net charge per cycle at zero phase error at 0.35, 0.6 and 0.85 V, in fC, schematic,
+pump of commit b813c21). The split order is the PFD of commit b813c21 at typ, slow, fast and ss_bcs.
+At the other three corners it had one more unloaded inv_1 at the end of the up chain, which moved no
+figure at the first four by more than 0.05 fC.
 
 | Corner | Attempt 5 drive | Attempt 4 drive | Split order |
 |---|---|---|---|

@@ -2,8 +2,8 @@
 
 The follower that holds dum on out has a PMOS input pair only. At 1.14 V its tail runs out of
 headroom above 0.7 V, and dum rises above out towards the top of the range. The table gives dum
-minus out with the switches idle (the pump bench's current deck, code 42, schematic, today's pump
-and the pump of commit b813c21).
+minus out with the switches idle (a hand copy of the pump bench's current deck, code 42,
+schematic, today's pump and the pump of commit b813c21).
 
 | Corner | Follower | 0.3 V | 0.5 V | 0.7 V | 0.8 V | 0.9 V |
 |---|---|---|---|---|---|---|
@@ -32,7 +32,7 @@ follower's error at the top of the range is part of the lock point's movement ov
 
 The complementary follower is not in the netlist. With today's PFD it halves the lock point's
 spread at slow, but it moves the typical and fast lock points by 0.6 to 4.5 ps (pump bench, commit
-f7edf82, schematic), and re-sizing xbal_p to centre them did not leave typ, slow and fast all
-no worse than today. A follower that tracks has to come together with a drive whose hand-over
+f7edf82, schematic), and re-sizing xbal_p to centre them did not make typ, slow and fast all
+at least as good as today. A follower that tracks has to come together with a drive whose hand-over
 does not depend on dum. The drives tried with it are listed under pump_offset in the attempts
 records.
