@@ -129,6 +129,8 @@ figure at the first four by more than 0.05 fC.
 The pump bench (signoff sim, schematic) gave these lock points in ps at 0.35, 0.6 and 0.85 V and at
 code 17, with the spread over vctrl and the gain near lock per ampere of Icp. Today's figures are
 from commit 4bba6c3 at typ and 3acf3e4 at slow and fast, whose pump, PFD and bench are the same.
+Today's ff_wcs figure is from commit 1e176d5, whose bench ran three reference cycles with a 20 ps
+largest step, and ff_wcs is from the crossings configuration.
 
 | Circuit | Corner | Lock point (ps) | Code 17 (ps) | Spread (ps) | Gain | Pulse (ps) | Commit |
 |---|---|---|---|---|---|---|---|
@@ -145,6 +147,8 @@ from commit 4bba6c3 at typ and 3acf3e4 at slow and fast, whose pump, PFD and ben
 | xbal_p 5.2 µm | typ | 2.31, -2.19, -0.95 | 2.41 | 4.50 | 2.07 to 2.50 | 144 | c116734 |
 | xbal_p 5.2 µm | slow | 9.11, -1.79, -2.86 | 1.61 | 11.97 | 2.19 to 2.63 | 192 | c116734 |
 | xbal_p 5.2 µm | fast | 0.12, 0.55, 1.95 | 5.14 | 1.83 | 1.97 to 2.37 | 111 | c116734 |
+| today | ff_wcs | -27.12, -12.51, -0.49 | -10.28 | 26.63 | 1.21 to 1.55 | 166 | 1e176d5 |
+| xbal_p 5.2 µm | ff_wcs | -23.35, -11.77, -0.97 | -4.73 | 22.38 | 1.31 to 1.59 | 158 | c116734 |
 
 The pulse is the bench's reset_ps, the narrower of the up and dn gate pulses at vdd/2. The up and
 down currents agreed within 0.03 to 0.08% with the new follower, against 0.16, 0.51 and 0.04% today
@@ -160,7 +164,8 @@ within 0.35 fC over vctrl at typ, slow and fast, and its lock points spread 4 to
 5 to 11 ps from zero and its gate pulses leave the PFD 60 to 110 ps wider (318 ps at slow against
 the PFD's 250 ps). With today's drive and xbal_p at 5.2 µm the largest lock point improves a little
 at typ and slow and the spread at slow falls from 17 to 12 ps, but code 17 at fast moves from 4.4 to
-5.1 ps, the spread at typ grows from 3.2 to 4.5 ps and the pulse at typ falls to 144 ps. None of the
-four is at least as good as today at typ, slow and fast, so the pump and PFD stay as they were. The
-gain near lock still spreads 15 to 20% over vctrl with today's drive, and 8 to 16% with the split
-order.
+5.1 ps, the spread at typ grows from 3.2 to 4.5 ps and the pulse at typ falls to 144 ps. At ff_wcs
+the lock point at 0.35 V moves only from -27.1 to -23.4 ps, still beyond the sampler trim's 21.2 ps
+below its centre. None of the four is at least as good as today at typ, slow and fast, so the pump
+and PFD stay as they were. The gain near lock still spreads 15 to 20% over vctrl with today's drive,
+and 8 to 16% with the split order.
