@@ -130,7 +130,7 @@ The pump bench (signoff sim, schematic) gave these lock points in ps at 0.35, 0.
 code 17, with the spread over vctrl and the gain near lock per ampere of Icp. Today's figures are
 from commit 4bba6c3 at typ and 3acf3e4 at slow and fast, whose pump, PFD and bench are the same.
 Today's ff_wcs figure is from commit 1e176d5, whose bench ran three reference cycles with a 20 ps
-largest step, and ff_wcs is from the crossings configuration.
+largest step, and ff_wcs, ss_bcs and fast_hot_low are from the crossings configuration.
 
 | Circuit | Corner | Lock point (ps) | Code 17 (ps) | Spread (ps) | Gain | Pulse (ps) | Commit |
 |---|---|---|---|---|---|---|---|
@@ -149,6 +149,10 @@ largest step, and ff_wcs is from the crossings configuration.
 | xbal_p 5.2 µm | fast | 0.12, 0.55, 1.95 | 5.14 | 1.83 | 1.97 to 2.37 | 111 | c116734 |
 | today | ff_wcs | -27.12, -12.51, -0.49 | -10.28 | 26.63 | 1.21 to 1.55 | 166 | 1e176d5 |
 | xbal_p 5.2 µm | ff_wcs | -23.35, -11.77, -0.97 | -4.73 | 22.38 | 1.31 to 1.59 | 158 | c116734 |
+| today | ss_bcs | 19.29, 11.75, 3.14 | 11.14 | 16.16 | 3.77 to 5.20 | 168 | 3acf3e4 |
+| xbal_p 5.2 µm | ss_bcs | 17.32, 7.92, 3.39 | 8.72 | 13.93 | 3.99 to 5.35 | 148 | c116734 |
+| today | fast_hot_low | 13.69, 3.98, 0.39 | 10.74 | 13.30 | 2.05 to 2.75 | 123 | 3acf3e4 |
+| xbal_p 5.2 µm | fast_hot_low | 13.22, 1.75, 0.50 | 11.61 | 12.71 | 2.12 to 2.82 | 110 | c116734 |
 
 The pulse is the bench's reset_ps, the narrower of the up and dn gate pulses at vdd/2. The up and
 down currents agreed within 0.03 to 0.08% with the new follower, against 0.16, 0.51 and 0.04% today
@@ -166,6 +170,7 @@ the PFD's 250 ps). With today's drive and xbal_p at 5.2 µm the largest lock poi
 at typ and slow and the spread at slow falls from 17 to 12 ps, but code 17 at fast moves from 4.4 to
 5.1 ps, the spread at typ grows from 3.2 to 4.5 ps and the pulse at typ falls to 144 ps. At ff_wcs
 the lock point at 0.35 V moves only from -27.1 to -23.4 ps, still beyond the sampler trim's 21.2 ps
-below its centre. None of the four is at least as good as today at typ, slow and fast, so the pump
-and PFD stay as they were. The gain near lock still spreads 15 to 20% over vctrl with today's drive,
-and 8 to 16% with the split order.
+below its centre. At ss_bcs and fast_hot_low the lock points at 0.35 V stay at 17.3 and 13.2 ps.
+None of the four is at least as good as today at typ, slow and fast, so the pump and PFD stay as
+they were. The gain near lock still spreads 15 to 20% over vctrl with today's drive, and 8 to 16%
+with the split order.
