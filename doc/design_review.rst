@@ -338,18 +338,25 @@ Figures below are schematic with estimated wire loads unless named otherwise.
        reference serves both signals over the corners. The drive from vco_buf shows misses at
        typ and fast as well. Loop row lock_corners_cycles at slow stays at 10. vco_buf with
        700 ohm loads gives 325 mVppd at slow but is not in the netlist. The project row at slow
-       and -40 C comes with a divider that divides there.
+       and -40 C comes with a divider that divides there. Attempt 7, current-stealing CML
+       latches with no shared reference, does not toggle at slow. Attempt 8, a chain of TSPC
+       2/3 cells outside the plan's CML cell, counts 16 to 31 at 4.2 GHz at every corner and
+       crossing with 0.63 to 0.81 mA when clocked at full swing, but no stage tried brings
+       vco_buf's output to full swing at 4.2 GHz at slow (hand runs, schematic).
    * - DR-29
      - A lost lock or a retune was never recovered.
      - high
      - A write outside the kept setting's reach, and a loss of lock in run after a bounded wait,
-       rerun the band search with the trim held; drift held by the ring or tracked by the logic.
+       rerun the band search with the trim held; drift tracked by the logic through a 4-bit ring
+       trim and a window comparator on vctrl.
      - Logic bench cases at every corner's curves: retune 22.4 to 28.8 and back, relock after a
        charge dump and after a filter short, and temperature sweeps -40 to 125 C and back after a
        search at either end, on the vco bench's tables at -40 and 125 C (figures retune_us_max,
        relock_us_max, temperature_losses, results table). Retune and relock closed. Over
-       temperature the loop loses lock and regains it by a new search; holding it needs a vctrl
-       window comparator that is not built (pending rows temperature_lock and vctrl_window).
+       temperature the logic steps the ring's trim by one code whenever vctrl leaves 0.45 to
+       0.75 V, and the sweeps hold lock at the trim steps that the vco bench measures (project
+       rows temperature_lock and temperature_rail). Closed in the logic bench; the drift of a
+       fixed setting itself stays over the plan's 3% (band_drift).
    * - DR-30
      - The jitter figure took the typical pump gain and left out divider, div_out and bias noise.
      - high
@@ -378,7 +385,10 @@ Figures below are schematic with estimated wire loads unless named otherwise.
        movement comes from the order in which the PFD hands each pulse's two ends between the
        dummy and main switches, whose turn-on levels move with vctrl. Worst -27.1 ps at ff_wcs
        and 0.35 V. Three drive schemes recorded; the best holds 0.1 fC at typ, fast and ff_wcs but
-       needs a dummy amplifier with headroom above 0.7 V at 1.14 V.
+       needs a dummy amplifier with headroom above 0.7 V at 1.14 V. Attempt 7 built that amplifier
+       (NMOS and PMOS input pairs, dum within 1.4 mV of out from 0.3 to 0.9 V at slow). With it
+       the hand-over order alone sets the lock point, and no drive tried beat the present pump at
+       every corner, so the netlist is unchanged (seven attempts recorded).
    * - DR-34
      - CI has no room for the layout and the flow.
      - high

@@ -60,6 +60,8 @@ outbuf_cold) are shown against their limits at every crossing.
 | pump | slow_cold | 03eeba8 | no figures: the operating point of the bench's first deck fails (source stepping fails, trouble with xb0.xq_a in the bias cell). A copy of the bench with gmin stepping allowed gives a lock point of 4.11 ps at vctrl 0.35 V, 6.30 ps at 0.6 V, 1.53 ps at 0.85 V and beyond +10 ps at code 17 (-0.016 fC at +10 ps, about +10.6 ps on a straight line), gain near lock 3.02 per ampere of Icp at 0.6 V | plan 3 ps lock-point offset | not measured by the bench, lock point missed in the copy |
 | vco | ss_bcs | 4d67d89 | 2.113 to 5.190 GHz, smallest overlap 4.20%, fine margin -3.44%, drift -3.96%, Kvco at the loop's setting 0.64 GHz/V, ring 2.11 mA, vco_buf 1.081 mA, 268 mVppd | overlap 3%, fine margin 0, plan drift 3%, vco_buf 1.0 mA | band_overlap met with the band current that follows the coarse current; fine_margin missed, drift over the plan, vco_buf over its budget |
 | vco | ff_wcs | 4d67d89 | 1.668 to 5.961 GHz, smallest overlap 11.91%, fine margin -1.35%, drift -5.68%, Kvco at the loop's setting 1.08 GHz/V, ring 2.11 mA, vco_buf 0.961 mA, 294 mVppd | as above | runs through with records sized from the slowest setting; range and overlap met, fine_margin missed, drift over the plan |
+| vco | slow_cold | 468681e | 1.281 to 4.317 GHz, smallest overlap 7.87%, fine margin -0.43%, drift +2.32% (setting 40), Kvco at the loop's setting 0.96 GHz/V, ring 1.77 mA, vco_buf 0.837 mA; trim steps 0.94 to 1.05%, codes 0 and 15 at -7.58 and +7.35%; window 0.4446 and 0.7385 V, 6.8 uA | overlap 3%, fine margin 0, plan drift 3%, trim 0.7 to 1.3% a step, window 0.45 and 0.75 V +-20 mV | range, overlap, trim and window met, fine_margin missed |
+| vco | fast_hot_low | 468681e | 2.467 to 6.217 GHz, smallest overlap 8.27%, fine margin -2.15%, drift -4.86% (setting 23), Kvco at the loop's setting 0.72 GHz/V, ring 2.25 mA, vco_buf 1.143 mA, 298 mVppd; trim steps 0.86 to 0.89%, codes 0 and 15 at -6.70 and +6.34%; window 0.4598 and 0.7616 V, 18.3 uA | as above | range, overlap, trim and window met, fine_margin missed, drift over the plan, vco_buf over its budget |
 | div | ff_wcs | f014336 | driven from vco_buf with out_buf beside the first cell, with the 700 ohm vco_buf that was tried and is not in the netlist: 8 wrong counts of 16, every odd modulus one short, chain 3.53 mA, div_clk high 2.84 ns | modulus_errors 0, plan 3.5 mA | missed |
 | pump | slow_cold | 3acf3e4 | lock point 4.16, 6.34 and 1.51 ps at vctrl 0.35, 0.6 and 0.85 V, 10.67 ps at code 17, gain per ampere of Icp 2.21 to 3.21 | plan 3 ps, gain within +-10% | runs through without gminsteps=0; lock point over the plan, gain spread 37% |
 | pump | fast_hot_low | 3acf3e4 | lock point 13.69, 3.98 and 0.39 ps, 10.74 ps at code 17, gain 2.05 to 2.75 | as above | lock point over the plan, within the sampler trim |
@@ -146,13 +148,17 @@ Every run was made in a copy of its commit, after `make all` there:
 | div | ff_wcs | f014336 | `signoff sim crossings/gaitsynth_crossings.toml div --corner ff_wcs` |
 | pump | slow_cold, fast_hot_low, ss_bcs | 3acf3e4 | `signoff sim crossings/gaitsynth_crossings.toml pump --corner CROSSING` |
 | pump | ff_wcs | 1e176d5 | `signoff sim crossings/gaitsynth_crossings.toml pump --corner ff_wcs` |
+| vco | slow_cold, fast_hot_low | 468681e | `signoff sim crossings/gaitsynth_crossings.toml vco --corner CROSSING` |
 
 The runs of 03eeba8 used the bench's own three workers for vco, and at most three simulator
 processes ran at once.
 
-The vco bench has not run at slow_cold and fast_hot_low on the present ring, and the div bench
-that drives the chain from vco_buf has not run at slow_cold, fast_hot_low and ss_bcs, where the
-chain gave no div_clk on the earlier bench.
+The vco bench ran at slow_cold and fast_hot_low on the ring with its trim (netlist of commit
+468681e), and at ss_bcs and ff_wcs only on the ring before the trim. The window thresholds at
+ss_bcs and ff_wcs (0.4635 and 0.7675 V, 0.4425 and 0.7355 V) come from hand runs of the bench's
+window decks on commit 43ac4cd. The div bench that drives the chain from vco_buf has not run at
+slow_cold, fast_hot_low and ss_bcs, where the chain gave no div_clk on the earlier bench, because
+the chain still gives none at the slow corner.
 
 ## Earlier results
 

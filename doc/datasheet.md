@@ -31,6 +31,7 @@ Controls between the logic and the analog blocks, each driven through a kit buff
 |---|---|---|
 | band | 3 | ring tail-current band |
 | bank | 3 | ring capacitor bank; the coarse setting is s = 8 bank + band, frequency rising with s |
+| track | 4 | ring frequency trim, about 1% a code, code 8 after reset and at every band search |
 | p | 4 | divider modulus 16 + p, taken by the launch flip-flops beside the divider on the falling edge of div_clk after the logic's own |
 | code | 10 | DTC code, launched on the falling edge of div_clk |
 | bypass | 1 | DTC bypass |
@@ -38,6 +39,7 @@ Controls between the logic and the analog blocks, each driven through a kit buff
 | samp_trim | 5 | sampler clock delay, code 16 at the centre, about 1.3 to 2.2 ps a step |
 | vforce | 2 | vctrl off, forced to Vlo, Vmid or Vhi |
 | bias_en | 1 | bias enable |
+| win_lo, win_hi | 1 each | from vctrl_win to the logic: vctrl below 0.45 V, above 0.75 V |
 
 The registers are listed in the register map (`doc/registers.md`).
 
@@ -74,9 +76,15 @@ vctrl 0.35 and 0.85 V) lowers the lock pin, holds the trim and reruns the band s
 closes at the new ratio without a foreground trim. A loss of lock holds the trim for up to 2048
 reference cycles (16.4 us). If lock has not returned by then the search reruns, and the pin rises
 again with the new lock. The retune and search-failed status bits say which event took place
-(`doc/registers.md`). The logic has no view of vctrl, so a drift of the ring over temperature that
-the fine range can't hold is recovered by a new search after lock is lost, and lock is not held
-through it.
+(`doc/registers.md`).
+
+A coarse setting drifts by 2 to 7% from -40 to 125 C, more than its fine range can hold. The
+ring therefore has a 4-bit frequency trim (track), and a window comparator (vctrl_win) reports
+when vctrl leaves 0.45 to 0.75 V. While lock is held, a window output that stays high for 256
+reference cycles steps the trim by one code toward the middle of the window, and a hold-off of
+1024 cycles follows. Each step moves the frequency by 0.7 to 1.3% and the loop follows it with
+lock held. Codes 0 and 15 lie 5.8 to 9.1% below and above code 8. Tracking is enabled by
+CONTROL.track_enable, and STATUS.track reads the code.
 
 ## Results by source
 
