@@ -1,0 +1,96 @@
+# CMOS divider chain
+
+A chain of four true single-phase clock (TSPC) 2/3 cells was built in hand runs to see whether a
+CMOS divider reaches moduli 16 to 31 at 4.2 GHz on the 1.2 V supply (divider_moduli, attempt 8).
+With a full-swing clock it divides correctly at every corner and crossing. A clock stage that gives
+that clock from vco_buf was not found. Neither the cells nor the clock stage are in the netlist.
+
+## Cell
+
+Each cell keeps the logic of the div23 cell: q toggles on the rising clock edge unless s is high,
+mo is mi and q latched while the clock is low, and s is mo latched while the clock is high, gated
+by p. The two p latches are one TSPC flip-flop whose state is y (the complement of q), so the NOR
+of q and s becomes the NAND of y and sb in the flip-flop's first stage. The e latches are
+single-phase latches of two stages each, transparent while the clock is low (e1) or high (e2).
+Every device is sg13_lv at l = 0.13 um, with as = ad = 0.34 um times the width and ps = pd = twice
+the width plus 0.68 um.
+
+| Group | Device (gate) | Width (um) | Scaled by | Reason |
+|---|---|---|---|---|
+| flip-flop stage 1 | pmos ck, in series with the pair below | 3 | k | carries the current of either parallel device |
+| | pmos y, pmos sb, in parallel | 2 each | k | |
+| | nmos y, nmos sb, in series | 2 each | k | two in series, twice the stage 2 width a device |
+| flip-flop stage 2 | pmos ck (precharge) | 3 | k | |
+| | nmos b, nmos ck, in series | 3 each | k | |
+| flip-flop stage 3 | pmos c | 5 | k | y rises two stages after the clock, the cell's slowest edge |
+| | nmos ck, nmos c, in series | 3 each | k | |
+| local q | inverter from y, pmos and nmos | 1.5, 0.75 | kl | light load on y |
+| clock out | two inverters from q | 2 and 1, then 4 and 2 | kq | keep the next cell's clock load off y |
+| e1 stage 1 | pmos ck, in series with the pair below | 2 | ke | |
+| | pmos mi, pmos q, in parallel | 2 each | ke | |
+| | nmos mi, nmos q, in series | 1.5 each | ke | |
+| e1 stage 2 | pmos ck and pmos x1 in series, nmos x1 | 2, 2, 1 | ke | mo is a dynamic node while the clock is high |
+| e2 stage 1 | pmos mo; nmos ck and nmos mo in series | 1.5; 2, 2 | ke | mo alone, p comes after the latch |
+| e2 stage 2 | pmos x2; nmos ck and nmos x2 in series | 2; 2, 2 | ke | |
+| sb | NAND of s and p, pmos in parallel, nmos in series | 1.5 each | ke | p is static, so the gate adds one delay and no race |
+
+| Cell | Input clock | k | ke | kq | kl |
+|---|---|---|---|---|---|
+| 1 | 4.2 GHz | 1.5 | 1 | 1 | 1 |
+| 2 | 2.1 GHz or below | 1 | 2 | 0.5 | 1 |
+| 3 | 1.05 GHz or below | 0.5 | 1 | 0.5 | 1 |
+| 4 | 0.53 GHz or below | 0.5 | 0.5 | 0.5 | 1 |
+
+The last cell's mi is tied to vdd, and mo of each cell is mi of the cell before it. Estimated wire
+loads are 3 fF on each clock output, 2 fF on mo, 1 fF on y, sb, b and c, and 5 fF on the last
+clock output. The chain output is taken as the rising edges of the last cell's clock output, one
+in each period of 16 + p input cycles; div_out was not rebuilt.
+
+## Sizing steps that failed
+
+Each of these was seen at the slow corner or at slow_cold with the pulse clock described below.
+
+- With q as the next cell's clock, taken straight from y, y rose about 200 ps after the clock edge.
+  q then changed during the low phase in which e1 reads it, and cell 1 never swallowed (p = 1
+  counted 16, p = 15 counted 28 or 30).
+- With three nmos in series in e2 (clock, mo and p), s rose 111 ps after the clock edge and sb
+  reached the flip-flop after its last read, so cell 1 never swallowed.
+- With cell 2's e latches at ke = 1, mo of cell 2 reached only 0.90 V at cell 1, and 0.63 V with
+  smaller e latches.
+- With a stage 3 pull-up of 4 um and a local q inverter of 2 and 1 um scaled by k, every corner
+  but slow_cold divided correctly. At slow_cold y rose about 90 ps and q fell about 140 ps after
+  the clock edge, more than half a period, so e1 of cell 1 saw q change inside its read phase, mo
+  rose in the wrong low phase and every odd p counted one short.
+
+## Clock stage
+
+No stage was found that turns vco_buf's output into a full-swing 4.2 GHz clock at the slow corner,
+so every count in the attempt record uses a pulse clock. The stages tried were driven by the ring
+stand-in, bias cell and vco_buf of the divider testbench, with out_buf on the same outputs.
+
+| Stage | Slow corner, 4.2 GHz | Current |
+|---|---|---|
+| Each side ac coupled (96 fF cap_cmim) onto a self-biased inverter (4 and 2 um, 20 k rppd), cross-coupled inverters of 1 and 0.5 um between the sides | the cross-coupled pair holds one state, no clock | 0.23 mA |
+| As above without the cross-coupled pair | inverter output 0.11 Vpp for 0.12 Vpp in, 90 degrees late, no clock | not taken |
+| Two resistor-loaded nmos pairs (8 um, about 2 k and 1.5 k, 0.3 and 0.4 mA), then a self-biased inverter | 0.27 and 0.39 Vppd after the pairs, no clock | 0.9 mA |
+| Pairs of 6 um, 1.2 k loads, about 0.3 mA each, with or without cross-coupled 1.5 um pmos across the loads | 0.24 to 0.26 and 0.35 to 0.38 Vppd, no clock | 0.9 mA |
+| Pairs of 12 um, 1.1 k loads, about 0.6 mA each | 0.28 and 0.56 Vppd, clock held at 1.04 to 1.13 V | 1.4 mA |
+| As above, typical corner | 0.89 Vppd, 0.40 Vpp after the self-biased inverter, clock 0.57 to 1.23 V, no output from the last cell | 1.84 mA |
+| out_buf's own circuit, loaded by the chain | its second inverter swings 0.53 to 1.09 V, output held at 0 V | not taken |
+
+With an ideal 4.2 GHz sine of 60 mV amplitude, three ac-coupled self-biased inverters in a row
+(3 and 1.5 um, the last 4 and 2 um) each had a gain near 1 at the slow corner and below 1 at slow_cold, where they drew
+41 uA together. At 1.14 V and -40 C on ss devices the nmos and pmos thresholds add up to about the
+supply, so an inverter held at its trip point has almost no gain. A stage that works must reach
+close to full swing before its first inverter. The 6 um pairs gave a gain of only 1.4 a stage even
+at 1 GHz, so that takes several resistor-loaded stages of small devices, which these runs suggest
+costs more than the 1.4 mA of the two 12 um pairs.
+
+## Rebuilding the runs
+
+The chain runs used the kit corner headers of the corners and crossings, a pulse clock from 0 to
+vdd with 30 ps edges through 100 ohm, static p from ideal sources, the chain supply ramped from 0
+to vdd in 0.2 ns, a transient of 2 ps steps (119 a cycle) over 4 ns plus five output periods, and
+counts of the clock's rising edges between consecutive rising edges of the last cell's output.
+The chain current is the average of the chain supply over the counted periods. Each run took 12
+to 40 s of CPU.
