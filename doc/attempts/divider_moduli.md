@@ -157,6 +157,64 @@ carries two tails at all times, twice the current of a steered latch for the sam
 tails follow vdd and the rppd corner through the cell's own reference, so the four cells of the
 last table row drew 3.78 mA at slow and 5.95 mA at fast against the 3.5 mA budget.
 
+## Attempt 8: a CMOS chain behind a CML-to-CMOS clock stage (outside the plan's CML cell)
+
+What was tried: four true single-phase clock (TSPC) 2/3 cells with the logic of the div23 cell,
+sg13_lv devices at full swing on the 1.2 V supply. The two p latches of each cell are one TSPC
+flip-flop with the NOR of q and s folded into its first stage, the e latches are single-phase
+latches, and p gates the swallow latch's output in a static NAND. Cell 1 has 1.5 times the base
+widths, cell 2 the base widths with its e latches doubled, and cells 3 and 4 half of them. Junction
+areas and estimated wire loads are included, and the note on the CMOS divider chain gives every
+size. The chain output is the last cell's clock output (div_out was not rebuilt). In front of the
+chain, CML-to-CMOS clock stages were tried on vco_buf's outputs, driven by the ring stand-in and
+bias cell of the divider testbench with out_buf on the same outputs. Since none of them gave a
+full-swing clock at the slow corner, the chain's counts were taken with a pulse clock from 0 to
+vdd with 30 ps edges through 100 ohm.
+
+Measured (hand runs on the schematic at 4.2 GHz with static p, kit corner headers of the signoff
+corners and crossings, bias, vco_buf and out_buf at commit f728664). Each entry is the count of
+input cycles in four or five consecutive output periods, which were equal in every run. The chain
+current is the average of its supply over those periods, without the clock source.
+
+| Corner | p = 0 | p = 1 | p = 7 | p = 14 | p = 15 | Chain current |
+|---|---|---|---|---|---|---|
+| slow | 16 | 17 | 23 | 30 | 31 | 0.63 to 0.68 mA |
+| typ | 16 | 17 | 23 | 30 | 31 | 0.69 to 0.75 mA |
+| fast | 16 | 17 | 23 | 30 | 31 | 0.75 to 0.81 mA |
+| slow_cold | 16 | 17 | 23 | 30 | 31 | 0.63 to 0.69 mA |
+| ff_wcs | 16 | 17 | 23 | 30 | 31 | 0.75 to 0.81 mA |
+| fast_hot_low | 16 | 17 | 23 | 30 | 31 | 0.68 to 0.74 mA |
+| ss_bcs | 16 | 17 | 23 | 30 | 31 | 0.63 to 0.68 mA |
+
+Every p from 0 to 15 was also run at slow and at slow_cold, and each counted 16 + p in all its
+periods, with 0.63 to 0.69 mA at either corner.
+
+The chain has no kit resistor or capacitor, so ff_wcs gives the same figures as fast and ss_bcs
+as slow. A first sizing, with a weaker stage 3 pull-up and a larger local q inverter, divided
+correctly at every corner but slow_cold, where cell 1 never swallowed (p = 1 counted 16, p = 7
+counted 22, p = 15 counted 30).
+
+| Clock stage on vco_buf's outputs | Result (slow corner unless stated) | Current |
+|---|---|---|
+| Each side ac coupled onto a self-biased inverter, cross-coupled inverters between the sides | held in one state | 0.23 mA |
+| As above without the cross-coupled inverters | gain near 1 at 4.2 GHz, no clock | not taken |
+| Two resistor-loaded nmos pairs of 6 or 8 um at about 0.3 mA each, then a self-biased inverter | 0.24 to 0.27 and 0.35 to 0.39 Vppd after the pairs, no clock | 0.9 mA |
+| Two 12 um pairs with 1.1 k loads at about 0.6 mA each | 0.28 and 0.56 Vppd, clock held at 1.04 to 1.13 V | 1.4 mA |
+| As above, typical corner | 0.89 Vppd, clock 0.57 to 1.23 V, no chain output | 1.84 mA |
+| Pairs of 4, 4 and 6 um with 1.15 k loads at about 0.3, 0.3 and 0.6 mA, the last dc coupled to pmos-heavy inverters | 0.22 and 0.20 Vppd, then 0.16 Vpp a side, no clock | 1.0 mA |
+| out_buf's circuit, loaded by the chain | output held at 0 V | not taken |
+
+Why it missed: the CMOS chain divides 16 to 31 at 4.2 GHz at every corner and crossing with about
+0.63 to 0.81 mA, under a quarter of the chain's budget, but only when its clock has full swing. At 1.14 V
+the ss devices' thresholds add up to nearly the supply, so a self-biased inverter has a gain near 1
+at 4.2 GHz at the slow corner and below 1 at slow_cold, and vco_buf's 240 to 300 mVppd must be
+brought close to full swing by resistor-loaded stages first. Two such stages at 1.4 mA did not get
+there at slow, nor at typical with 1.84 mA, and three smaller ones at 1.0 mA had a gain below 1 at
+slow. The chain was also run only with static p, so the p
+window and div_clk high time of the divider testbench were not measured. Where a clock stage lies
+in the current budget is the open question for this chain, and the note on the CMOS divider chain
+gives the runs.
+
 ## Where this leaves the row
 
 The cell with clock devices as current sources is the first to give div_clk at 1.14 V, and its p
@@ -169,3 +227,8 @@ speed differ from the slower cells' (the note on the extra count at ff_wcs shows
 and cold). Attempt 7 removed those references, but a clock at the data's own levels steals too
 little of a tail to make a latch hold unless it swings over the full data swing, which neither
 vco_buf nor a cell's output at 4.2 GHz gives at slow.
+
+A CMOS chain (attempt 8) divides at every corner and crossing with a full-swing clock and well
+inside the current budget, which moves the open problem from the cells to the clock. What such a
+chain needs is a stage that brings vco_buf's output to full swing at 4.2 GHz and 1.14 V, and
+none of the stages tried so far does it at the slow corner.

@@ -4,6 +4,8 @@ A chain of four true single-phase clock (TSPC) 2/3 cells was built in hand runs 
 CMOS divider reaches moduli 16 to 31 at 4.2 GHz on the 1.2 V supply (divider_moduli, attempt 8).
 With a full-swing clock it divides correctly at every corner and crossing. A clock stage that gives
 that clock from vco_buf was not found. Neither the cells nor the clock stage are in the netlist.
+Every figure here is from those runs on the schematic, with the kit corner headers of the signoff
+corners and crossings, and bias, vco_buf and out_buf at commit f728664.
 
 ## Cell
 
@@ -30,8 +32,10 @@ the width plus 0.68 um.
 | | pmos mi, pmos q, in parallel | 2 each | ke | |
 | | nmos mi, nmos q, in series | 1.5 each | ke | |
 | e1 stage 2 | pmos ck and pmos x1 in series, nmos x1 | 2, 2, 1 | ke | mo is a dynamic node while the clock is high |
-| e2 stage 1 | pmos mo; nmos ck and nmos mo in series | 1.5; 2, 2 | ke | mo alone, p comes after the latch |
-| e2 stage 2 | pmos x2; nmos ck and nmos x2 in series | 2; 2, 2 | ke | |
+| e2 stage 1 | pmos mo | 1.5 | ke | mo alone, p comes after the latch |
+| | nmos ck, nmos mo, in series | 2 each | ke | |
+| e2 stage 2 | pmos x2 | 2 | ke | |
+| | nmos ck, nmos x2, in series | 2 each | ke | |
 | sb | NAND of s and p, pmos in parallel, nmos in series | 1.5 each | ke | p is static, so the gate adds one delay and no race |
 
 | Cell | Input clock | k | ke | kq | kl |
@@ -44,7 +48,8 @@ the width plus 0.68 um.
 The last cell's mi is tied to vdd, and mo of each cell is mi of the cell before it. Estimated wire
 loads are 3 fF on each clock output, 2 fF on mo, 1 fF on y, sb, b and c, and 5 fF on the last
 clock output. The chain output is taken as the rising edges of the last cell's clock output, one
-in each period of 16 + p input cycles; div_out was not rebuilt.
+in each period of 16 + p input cycles, and div_out was not rebuilt. The flip-flop and latch nodes
+are dynamic, and the chain still counted correctly at fast_hot_low, the leakiest corner run.
 
 ## Sizing steps that failed
 
@@ -68,7 +73,7 @@ No stage was found that turns vco_buf's output into a full-swing 4.2 GHz clock a
 so every count in the attempt record uses a pulse clock. The stages tried were driven by the ring
 stand-in, bias cell and vco_buf of the divider testbench, with out_buf on the same outputs.
 
-| Stage | Slow corner, 4.2 GHz | Current |
+| Stage | Result at 4.2 GHz (slow corner unless stated) | Current |
 |---|---|---|
 | Each side ac coupled (96 fF cap_cmim) onto a self-biased inverter (4 and 2 um, 20 k rppd), cross-coupled inverters of 1 and 0.5 um between the sides | the cross-coupled pair holds one state, no clock | 0.23 mA |
 | As above without the cross-coupled pair | inverter output 0.11 Vpp for 0.12 Vpp in, 90 degrees late, no clock | not taken |
@@ -77,14 +82,16 @@ stand-in, bias cell and vco_buf of the divider testbench, with out_buf on the sa
 | Pairs of 12 um, 1.1 k loads, about 0.6 mA each | 0.28 and 0.56 Vppd, clock held at 1.04 to 1.13 V | 1.4 mA |
 | As above, typical corner | 0.89 Vppd, 0.40 Vpp after the self-biased inverter, clock 0.57 to 1.23 V, no output from the last cell | 1.84 mA |
 | out_buf's own circuit, loaded by the chain | its second inverter swings 0.53 to 1.09 V, output held at 0 V | not taken |
+| Three pairs of 4, 4 and 6 um with 1.15 k loads at about 0.3, 0.3 and 0.6 mA, the last meant to steer fully and drive inverters of 4 and 1 um dc coupled | 0.22 and 0.20 Vppd after the first two pairs, 0.16 Vpp a side after the third, no clock | 1.0 mA |
 
 With an ideal 4.2 GHz sine of 60 mV amplitude, three ac-coupled self-biased inverters in a row
-(3 and 1.5 um, the last 4 and 2 um) each had a gain near 1 at the slow corner and below 1 at slow_cold, where they drew
-41 uA together. At 1.14 V and -40 C on ss devices the nmos and pmos thresholds add up to about the
+(3 and 1.5 um, the last 4 and 2 um) each had a gain near 1 at the slow corner and below 1 at
+slow_cold, where they drew 41 uA together. At 1.14 V and -40 C on ss devices the nmos and pmos thresholds add up to about the
 supply, so an inverter held at its trip point has almost no gain. A stage that works must reach
-close to full swing before its first inverter. The 6 um pairs gave a gain of only 1.4 a stage even
-at 1 GHz, so that takes several resistor-loaded stages of small devices, which these runs suggest
-costs more than the 1.4 mA of the two 12 um pairs.
+close to full swing before its first inverter. Even at 1 GHz, where vco_buf gave 0.43 Vppd, the
+two 6 um pairs reached only 0.58 and 0.83 Vppd, and the 4 um pairs at 0.3 mA had no gain at
+4.2 GHz. The gain must then come from more current than the 1.4 mA of the two 12 um pairs, and
+these runs do not show how much.
 
 ## Rebuilding the runs
 
