@@ -99,5 +99,5 @@ The chain runs used the kit corner headers of the corners and crossings, a pulse
 vdd with 30 ps edges through 100 ohm, static p from ideal sources, the chain supply ramped from 0
 to vdd in 0.2 ns, a transient of 2 ps steps (119 a cycle) over 4 ns plus five output periods, and
 counts of the clock's rising edges between consecutive rising edges of the last cell's output.
-The chain current is the average of the chain supply over the counted periods. Each run took 12
-to 40 s of CPU.
+The chain current is the average of the chain supply over the counted periods. A pulse-clock run
+of 20 ns took about 18 s of CPU.
