@@ -186,8 +186,8 @@ current is the average of its supply over those periods, without the clock sourc
 | fast_hot_low | 16 | 17 | 23 | 30 | 31 | 0.68 to 0.74 mA |
 | ss_bcs | 16 | 17 | 23 | 30 | 31 | 0.63 to 0.68 mA |
 
-Every p from 0 to 15 was also run at slow and at slow_cold, and each counted 16 + p in all its
-periods, with 0.63 to 0.69 mA at either corner.
+Every p from 0 to 15 was also run at slow, slow_cold, typ, fast and fast_hot_low, and each counted
+16 + p in all its periods, with currents inside the ranges of the table.
 
 The chain has no kit resistor or capacitor, so ff_wcs gives the same figures as fast and ss_bcs
 as slow. A first sizing, with a weaker stage 3 pull-up and a larger local q inverter, divided
