@@ -2,7 +2,7 @@
 
 ring_vco is a three-stage differential ring of npn13G2 pairs (two emitters each) on vdd_osc. Each output node has a 1.7 kohm rppd resistor to vdd_osc in parallel with a PMOS load (24u/0.26u), a 55 fF cap_cmim, 8 fF of estimated wire and the capacitor bank. A replica half stage with a seventh of the tail current and a seventh of the load sets the PMOS gate (vbp) through an amplifier, so that the drop at full tail current stays at the swing reference below vdd_osc. The load conductance then follows the tail current and the frequency rises with it.
 
-Each tail carries 4.7 times the current of the tail reference (xn_tref). That current is the coarse current plus the part of the fine current that vctrl steers into it. The coarse current is 47.5 uA from ibias, plus 3.5, 7 and 14 uA switched by bank0 to bank2, plus the band current switched by b0 to b2. The band units mirror a tenth of the coarse current (xp_bcopy into xn_bref), one, two and four eighths of it, so each band step adds about 1.25% of the coarse current in every bank and band 7 about 9.6%. The switches are NMOS devices in series with the NMOS mirror units, so the 1.2 V bits turn them fully on. A quarter of the coarse current feeds a PMOS pair (4u/0.5u) with 9 kohm source resistors and wells of their own. One gate is vctrl and the other a 0.6 V reference from ibias and rppd, so a rising vctrl steers more of it into the tail reference.
+Each tail carries 4.7 times the current of the tail reference (xn_tref). That current is the coarse current plus the part of the fine current that vctrl steers into it. The coarse current is 47.5 uA from ibias, plus 3.5, 7 and 14 uA switched by bank0 to bank2, plus the band current switched by b0 to b2. The band units mirror a tenth of the coarse current (xp_bcopy into xn_bref), one, two and four eighths of it, so each band step adds about 1.25% of the coarse current in every bank and band 7 about 9.6%. The switches are NMOS devices in series with the NMOS mirror units, so the 1.2 V bits turn them fully on. About a quarter of the coarse current at trim code 8 feeds a PMOS pair (4u/0.5u) with 9 kohm source resistors and wells of their own. One gate is vctrl and the other a 0.6 V reference from ibias and rppd, so a rising vctrl steers more of it into the tail reference.
 
 Every ring node carries three bank capacitors (3u, 4.2u and 5.9u square cap_cmim, about 14, 26 and 52 fF), each to vss through an NMOS switch of 2u, 4u or 8u. The switches are driven by inverters on vdd_osc, so a bank bit at 1.2 V turns its capacitors off and the switch gates see the full 1.5 V when on. A set bank bit both removes capacitance and adds tail current. Bits 1 and 2 are a little smaller than twice and four times bit 0, which shortens the carries into banks 2, 4 and 6, where a bank step would otherwise exceed the span of the bands and the fine range (see the note on band current and the order of the coarse settings).
 
@@ -30,12 +30,15 @@ The coarse setting is s = 8 bank + band, from 0 to 63. The bank steps are larger
 | ring_vco | ibias | 100 uA into the cell from bias (ib_vco) |
 | ring_vco | b0, b1, b2 | band, 1.2 V CMOS, b0 the LSB |
 | ring_vco | bank0, bank1, bank2 | capacitor bank, 1.2 V CMOS, bank0 the LSB |
+| ring_vco | t0, t1, t2, t3 | frequency trim, 1.2 V CMOS, t0 the LSB, code 8 after reset |
 | ring_vco | outp, outn | ring outputs, common mode near 1.3 V |
 | vco_buf | ibias | 100 uA from bias (ib_buf) |
 | vco_buf | inp, inn | from ring_vco outp, outn |
 | vco_buf | outp, outn | to div23 and out_buf, common mode near 0.73 V |
 
-The vctrl pin is the gate of one 4u/0.5u PMOS, about 10 fF, before the wire to the filter.
+The vctrl pin is the gate of one 4u/0.5u PMOS, about 10 fF, before the wire to the filter. The
+window comparator adds about 5.5 fF. The trim and the window are described in the note on
+oscillator tracking.
 
 ## Testbench
 
