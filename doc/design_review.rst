@@ -209,8 +209,9 @@ with estimated wire loads unless named otherwise.
        reference.
      - vco bench rows range_low, range_high and band_overlap at every corner (figures in the
        results table). band_overlap is met at every corner and at ss_bcs since the band current
-       follows the coarse current and bank bits 1 and 2 were made smaller: 7.60, 4.07 and 13.17%
-       at typ, slow and fast (CI run of commit ebf590a), 4.20% at ss_bcs (closed).
+       follows the coarse current and bank bits 1 and 2 were made smaller: 7.64, 4.39 and 13.18%
+       at typ, slow and fast with the ring's trim at code 8 (CI run of commit 5e24ddd), 4.20% at
+       ss_bcs before the trim (closed).
    * - DR-18
      - The divider did not divide at the slow corner.
      - high
@@ -272,8 +273,10 @@ with estimated wire loads unless named otherwise.
      - The fine range did not hold half a coarse step plus drift plus fref/4.
      - high
      - Each half of the fine range sized for half the largest coarse step, the drift and fref/4.
-     - vco bench prints fine_margin_pct, a row of the project's own (fine_margin): -2.24, -2.01
-       and -0.90% at typ, slow and fast (CI run of commit ebf590a), missed. A fine current of two
+     - vco bench prints fine_margin_pct, a row of the project's own (fine_margin): -2.23, -2.59
+       and -1.04% at typ, slow and fast (CI run of commit 5e24ddd), missed. At slow the setting
+       nearest 2.8 GHz is now inside the output range, so its drift counts. The drift over
+       temperature is now followed by the ring's trim in closed loop (DR-29). A fine current of two
        fifths of the coarse current with 1.3 kohm source resistors meets it at every corner on
        the vco bench, and holds the jitter and model rows at slow, but raises Kvco 2.1 to 2.5
        times and takes the top settings above the divider's 4.2 GHz at fast. It is not in the

@@ -47,47 +47,49 @@ The run named is the command that made the figure.
 
 | Figure | Value | Limit | Source | Run |
 |---|---|---|---|---|
-| Output range, lowest setting start | 1.88 GHz typ, 1.47 slow, 2.60 fast | at most 2.8 | schematic | vco: `.ci/run` (signoff run), commit ebf590a |
-| Output range, highest setting end | 5.57 GHz typ, 4.09 slow, 7.77 fast | at least 3.6 | schematic | vco: `.ci/run` (signoff run), commit ebf590a |
-| Smallest overlap of adjacent settings | 7.60% typ, 4.07% slow, 13.17% fast | at least 3% | schematic | vco: `.ci/run` (signoff run), commit ebf590a |
-| Fine-range margin (own row) | -2.24% typ, -2.01% slow, -0.90% fast | at least 0 | schematic | vco: `.ci/run` (signoff run), commit ebf590a |
-| Drift of a setting, -40 to 125 C | -4.54% typ, -2.06% slow, -6.64% fast | plan 3% | schematic | vco: `.ci/run` (signoff run), commit ebf590a |
-| Kvco at the setting of 3.56 GHz | 0.87 GHz/V typ, 0.57 slow, 1.10 fast | plan 0.4 to 0.8 | schematic | vco: `.ci/run` (signoff run), commit ebf590a |
-| Ring and vco_buf current | 2.08 and 1.01 mA typ; 2.18 and 1.15 mA fast | 4.0 and 1.0 mA | schematic | vco: `.ci/run` (signoff run), commit ebf590a |
-| vco_buf swing at 3.6 GHz into the first divider cell and out_buf | 240 mVppd slow, 310 typ, 370 fast | plan 300 mVppd | schematic | div: `.ci/run` (signoff run), commit ebf590a |
-| Divider count errors, 16 to 31 at 4.2 GHz, driven from vco_buf | 2 typ (21 as 20, 22 as 23), 8 fast (every odd modulus one short), does not divide at slow | 0 | schematic | div: `.ci/run` (signoff run), commit ebf590a |
-| Divider chain current | 3.12 mA typ, 2.32 slow, 4.08 fast | plan 3.5 mA | schematic | div: `.ci/run` (signoff run), commit ebf590a |
-| div_clk high time | 2.81 ns typ, 2.86 fast | plan 2.5 to 4 | schematic | div: `.ci/run` (signoff run), commit ebf590a |
-| DTC INL, untrimmed | 0.46 ps typ, 0.45 slow, 0.50 fast | at most 4 | schematic | dtc: `.ci/run` (signoff run), commit ebf590a |
-| DTC INL, ten mismatch samples at typ | 0.73 to 1.86 ps | at most 4 | schematic | dtc: `.ci/run` (signoff run), commit ebf590a |
-| DTC span | 989.5 ps typ, 1272.0 slow, 764.7 fast | at least 714 | schematic | dtc: `.ci/run` (signoff run), commit ebf590a |
-| DTC step | 0.967 ps typ, 1.243 slow, 0.748 fast | at most 1.45 at slow (own row) | schematic | dtc: `.ci/run` (signoff run), commit ebf590a |
-| DTC latest edge before div_clk falls | 1.073 ns typ, 0.509 slow, 1.500 fast | at least 0.3 at slow (own row) | schematic | dtc: `.ci/run` (signoff run), commit ebf590a |
-| DTC code on the wrong edge (codes alternating 0 and 1023) | none, 0.24 ps largest difference |  | schematic | dtc: `.ci/run` (signoff run), commit ebf590a |
-| DTC power | 348 uW typ | plan 0.5 mW | schematic | dtc: `.ci/run` (signoff run), commit ebf590a |
-| out_buf duty at 3.6 GHz into 100 fF | 49.38% typ, 52.98 slow, 49.90 fast, 47.12 at slow and -40 C | 45 to 55% (own rows) | schematic | outbuf: `.ci/run` (signoff run), commit ebf590a |
-| PFD and pump lock point at vctrl 0.35, 0.6, 0.85 V | 9.30, 1.34, -7.71 ps slow; -0.36, 1.84, 3.33 ps fast; -27.1 ps at ff_wcs and 0.35 V | plan 3 | schematic | pump: `signoff sim` at slow and fast, commit 3acf3e4; typ not run on this bench |
+| Output range, lowest setting start | 1.89 GHz typ, 1.47 slow, 2.64 fast | at most 2.8 | schematic | vco: `.ci/run` (signoff run), commit 5e24ddd |
+| Output range, highest setting end | 5.57 GHz typ, 4.09 slow, 7.79 fast | at least 3.6 | schematic | vco: `.ci/run` (signoff run), commit 5e24ddd |
+| Smallest overlap of adjacent settings | 7.64% typ, 4.39% slow, 13.18% fast | at least 3% | schematic | vco: `.ci/run` (signoff run), commit 5e24ddd |
+| Fine-range margin (own row) | -2.23% typ, -2.59% slow, -1.04% fast | at least 0 | schematic | vco: `.ci/run` (signoff run), commit 5e24ddd |
+| Drift of a setting, -40 to 125 C, trim code 8 | -4.59% typ, +2.97% slow, -6.76% fast | plan 3% | schematic | vco: `.ci/run` (signoff run), commit 5e24ddd |
+| Kvco at the setting of 3.56 GHz | 0.88 GHz/V typ, 0.60 slow, 1.10 fast | plan 0.4 to 0.8 | schematic | vco: `.ci/run` (signoff run), commit 5e24ddd |
+| Ring and vco_buf current | 2.13 and 1.01 mA typ; 2.25 and 1.15 mA fast | 4.0 and 1.0 mA | schematic | vco: `.ci/run` (signoff run), commit 5e24ddd |
+| Ring trim, one code and codes 0 and 15 against 8 | 0.95 to 0.98% and -7.37, +7.02% typ; 0.74 to 0.78% and -5.84, +5.43% slow; 1.18 to 1.22% and -9.08, +8.80% fast | plan about 1% | schematic | vco: `.ci/run` (signoff run), commit 5e24ddd |
+| vctrl window thresholds and current | 0.451 and 0.749 V, 11.4 uA typ; 0.461 and 0.764 V slow; 0.444 and 0.737 V fast | 0.45 and 0.75 V +-20 mV | schematic | vco: `.ci/run` (signoff run), commit 5e24ddd |
+| vco_buf swing at 3.6 GHz into the first divider cell and out_buf | 240 mVppd slow, 310 typ, 370 fast | plan 300 mVppd | schematic | div: `.ci/run` (signoff run), commit 5e24ddd |
+| Divider count errors, 16 to 31 at 4.2 GHz, driven from vco_buf | 2 typ (21 as 20, 22 as 23), 8 fast (every odd modulus one short), does not divide at slow | 0 | schematic | div: `.ci/run` (signoff run), commit 5e24ddd |
+| Divider chain current | 3.12 mA typ, 2.32 slow, 4.08 fast | plan 3.5 mA | schematic | div: `.ci/run` (signoff run), commit 5e24ddd |
+| div_clk high time | 2.81 ns typ, 2.86 fast | plan 2.5 to 4 | schematic | div: `.ci/run` (signoff run), commit 5e24ddd |
+| DTC INL, untrimmed | 0.46 ps typ, 0.45 slow, 0.50 fast | at most 4 | schematic | dtc: `.ci/run` (signoff run), commit 5e24ddd |
+| DTC INL, ten mismatch samples at typ | 0.73 to 1.86 ps | at most 4 | schematic | dtc: `.ci/run` (signoff run), commit 5e24ddd |
+| DTC span | 989.5 ps typ, 1272.0 slow, 764.7 fast | at least 714 | schematic | dtc: `.ci/run` (signoff run), commit 5e24ddd |
+| DTC step | 0.967 ps typ, 1.243 slow, 0.748 fast | at most 1.45 at slow (own row) | schematic | dtc: `.ci/run` (signoff run), commit 5e24ddd |
+| DTC latest edge before div_clk falls | 1.073 ns typ, 0.509 slow, 1.500 fast | at least 0.3 at slow (own row) | schematic | dtc: `.ci/run` (signoff run), commit 5e24ddd |
+| DTC code on the wrong edge (codes alternating 0 and 1023) | none, 0.24 ps largest difference |  | schematic | dtc: `.ci/run` (signoff run), commit 5e24ddd |
+| DTC power | 348 uW typ | plan 0.5 mW | schematic | dtc: `.ci/run` (signoff run), commit 5e24ddd |
+| out_buf duty at 3.6 GHz into 100 fF | 49.38% typ, 52.98 slow, 49.90 fast, 47.12 at slow and -40 C | 45 to 55% (own rows) | schematic | outbuf: `.ci/run` (signoff run), commit 5e24ddd |
+| PFD and pump lock point at vctrl 0.35, 0.6, 0.85 V | 2.03, 0.09, -1.18 ps typ; 9.30, 1.34, -7.71 ps slow; -0.36, 1.84, 3.33 ps fast; -27.1 ps at ff_wcs and 0.35 V | plan 3 | schematic | pump: `signoff sim` at slow and fast, commit 3acf3e4, and at typ, commit 4bba6c3 (the same pump) |
 | Pump up/down mismatch | at most 0.68% | plan 2% | schematic | pump: `signoff sim` at slow and fast, commit 3acf3e4 |
-| PFD and pump gain near lock over vctrl, per ampere of Icp | 2.13 to 2.60 slow, 1.92 to 2.36 fast |  | schematic | pump: `signoff sim` at slow and fast, commit 3acf3e4 |
+| PFD and pump gain near lock over vctrl, per ampere of Icp | 2.02 to 2.47 typ, 2.13 to 2.60 slow, 1.92 to 2.36 fast |  | schematic | pump: `signoff sim` at slow and fast, commit 3acf3e4 |
 | Sampler trim span and step | 49.5 ps and 1.60 ps typ, 67.9 and 2.19 slow, 40.1 and 1.29 fast | plan about +-24 ps in 1.5 ps steps | schematic | hand runs of the sampler's trim deck |
-| Loop bandwidth at N = 22.4, 25.6, 28.8 | 1.86 to 1.88 MHz typ, 1.89 to 1.91 slow, 1.84 to 1.87 fast | 1.4 to 2.6 MHz | model | model: `.ci/run` (signoff run), commit ebf590a |
-| Phase margin, smallest over N | 61.9 deg typ, 61.7 slow, 60.9 fast | at least 50 | model | model: `.ci/run` (signoff run), commit ebf590a |
-| Lock from preset codes, closure to the lock pin | 4.22 us typ, 4.22 slow, 4.25 fast | at most 8 | model | model: `.ci/run` (signoff run), commit ebf590a |
-| DTC gain error after the LMS trim, from G 10% high | 0.011% typ, 0.31 slow, 0.13 fast | at most 3% | model | model: `.ci/run` (signoff run), commit ebf590a |
-| Time to a 3% gain error | 71.7 us typ, 57.3 slow, 61.4 fast | at most 100 us | model | model: `.ci/run` (signoff run), commit ebf590a |
-| Model CPU a reference cycle | 7.8 ms typ, 8.9 slow, 8.1 fast | plan 0.5 ms |  | model: `.ci/run` (signoff run), commit ebf590a |
-| Integrated jitter, 10 kHz to 62.5 MHz, DTC on, x = M/2+1 | 9.42 ps slow | at most 10 (stretch 7) | model and noise budget, an estimate | jitter: `.ci/run` (signoff run), commit ebf590a |
-| Integrated jitter in fallback | 10.31 ps slow | stretch, at most 30 | model and noise budget, an estimate | jitter: `.ci/run` (signoff run), commit ebf590a |
-| Largest spur, x = 1, M/4+1, M/2+1 | -42.7, -43.5, -43.5 dBc slow | at most -35 | reference-rate replay with the DTC table of the corner | spurs: `.ci/run` (signoff run), commit ebf590a |
-| Lock error, last 32 of 96 settling cycles | 7.04 ps typ, 15.43 slow, 6.41 fast | at most 25 | schematic, settling run (behavioural oscillator and divider) | loop: `.ci/run` (signoff run), commit ebf590a |
-| Settled mean phase error and its drift over the settling run | -20.1 and +9.3 ps typ, -23.5 and +6.5 slow, -12.7 and +11.5 fast |  | schematic, settling run | loop: `.ci/run` (signoff run), commit ebf590a |
-| Model against the settling run, largest difference | 9.8% of the step typ, 17.0 slow, 8.0 fast | at most 20% | model and schematic | loop: `.ci/run` (signoff run), commit ebf590a |
-| Cycles with a wrong count or pump sign, ten cycles | 0 typ, 0 fast; all ten at slow, where the chain does not divide | 0 | schematic, whole synthesizer on transistors | loop: `.ci/run` (signoff run), commit ebf590a |
-| Power of both supplies, without the logic | 11.67 mW typ | at most 20 | schematic, ten transistor cycles | loop: `.ci/run` (signoff run), commit ebf590a |
-| Logic bench failures (532 checks) | 0 | 0 | RTL in Icarus, reference-rate loop model on the vco bench's tuning tables at each corner's temperature, -40 and 125 C (schematic, commits 401cdbe and 4d67d89) | logic: `signoff sim` logic, commit 9edc01a (531 checks, 0 failures in `.ci/run` of commit ebf590a) |
-| Retune across the range and back, relock after a loss | retune at most 173 us, relock at most 164 us (2.0 to 2.6 us without a search) |  | RTL on the loop model | logic: `.ci/run` (signoff run), commit ebf590a |
-| Temperature sweeps -40 to 125 C and back after a search at either end | 2 losses of lock, each regained by a new search; 15 us in all with the lock pin high and vctrl past 0.35 to 0.85 V | lock held | RTL on the loop model | logic: `.ci/run` (signoff run), commit ebf590a |
-| Unknown outputs after reset | 0 | 0 | RTL in Icarus | logic: `.ci/run` (signoff run), commit ebf590a |
+| Loop bandwidth at N = 22.4, 25.6, 28.8 | 1.86 to 1.89 MHz typ, 1.87 to 1.89 slow, 1.88 to 1.90 fast | 1.4 to 2.6 MHz | model | model: `.ci/run` (signoff run), commit 5e24ddd |
+| Phase margin, smallest over N | 61.9 deg typ, 61.7 slow, 61.0 fast | at least 50 | model | model: `.ci/run` (signoff run), commit 5e24ddd |
+| Lock from preset codes, closure to the lock pin | 4.22 us typ, 4.22 slow, 4.21 fast | at most 8 | model | model: `.ci/run` (signoff run), commit 5e24ddd |
+| DTC gain error after the LMS trim, from G 10% high | 0.29% typ, 0.054 slow, 0.12 fast | at most 3% | model | model: `.ci/run` (signoff run), commit 5e24ddd |
+| Time to a 3% gain error | 71.7 us typ, 57.3 slow, 61.4 fast | at most 100 us | model | model: `.ci/run` (signoff run), commit 5e24ddd |
+| Model CPU a reference cycle | 7.9 ms typ, 8.5 slow, 7.5 fast | plan 0.5 ms |  | model: `.ci/run` (signoff run), commit 5e24ddd |
+| Integrated jitter, 10 kHz to 62.5 MHz, DTC on, x = M/2+1 | 9.35 ps slow | at most 10 (stretch 7) | model and noise budget, an estimate | jitter: `.ci/run` (signoff run), commit 5e24ddd |
+| Integrated jitter in fallback | 10.25 ps slow | stretch, at most 30 | model and noise budget, an estimate | jitter: `.ci/run` (signoff run), commit 5e24ddd |
+| Largest spur, x = 1, M/4+1, M/2+1 | -42.7, -43.5, -43.4 dBc slow | at most -35 | reference-rate replay with the DTC table of the corner | spurs: `.ci/run` (signoff run), commit 5e24ddd |
+| Lock error, last 32 of 96 settling cycles | 6.21 ps typ, 11.96 slow, 6.41 fast | at most 25 | schematic, settling run (behavioural oscillator and divider) | loop: `.ci/run` (signoff run), commit 5e24ddd |
+| Settled mean phase error and its drift over the settling run | -20.6 and +8.5 ps typ, -22.3 and +9.0 slow, -13.7 and +11.1 fast |  | schematic, settling run | loop: `.ci/run` (signoff run), commit 5e24ddd |
+| Model against the settling run, largest difference | 10.9% of the step typ, 16.2 slow, 10.2 fast | at most 20% | model and schematic | loop: `.ci/run` (signoff run), commit 5e24ddd |
+| Cycles with a wrong count or pump sign, ten cycles | 0 typ, 0 fast; all ten at slow, where the chain does not divide | 0 | schematic, whole synthesizer on transistors | loop: `.ci/run` (signoff run), commit 5e24ddd |
+| Power of both supplies, without the logic | 11.75 mW typ | at most 20 | schematic, ten transistor cycles | loop: `.ci/run` (signoff run), commit 5e24ddd |
+| Logic bench failures (622 checks) | 0 | 0 | RTL in Icarus, reference-rate loop model on the vco bench's tuning tables and trim steps at each corner, 27, -40 and 125 C (schematic, ring netlist of commit 468681e) | logic: `.ci/run` (signoff run), commit 5e24ddd |
+| Retune across the range and back, relock after a loss | retune at most 173 us, relock at most 164 us (2.0 to 2.6 us without a search) |  | RTL on the loop model | logic: `.ci/run` (signoff run), commit 5e24ddd |
+| Temperature sweeps -40 to 125 C and back after a search at either end | lock held: 0 losses, 0 us with the pin high and vctrl past 0.35 to 0.85 V, 10 trim steps, codes 5 to 12 | 0 and 0 (own rows) | RTL on the loop model | logic: `.ci/run` (signoff run), commit 5e24ddd |
+| Unknown outputs after reset | 0 | 0 | RTL in Icarus | logic: `.ci/run` (signoff run), commit 5e24ddd |
 | Logic size | 10,357 cells, 1472 flip-flops, 156,757 um^2 |  | yosys mapped to sg13g2_stdcell typ, unbuffered | yosys by hand on the logic of commit 8f4db35 |
 
 Every row of the specification that is not met yet, and every part not built yet, is listed in
@@ -176,26 +178,26 @@ of every configuration, pending list):
 
     bash .ci/run
 
-The benches add up to about six hours of CPU, most of it the loop bench's transistor runs, the
+The benches add up to about five hours of CPU, most of it the loop bench's transistor runs, the
 vco bench, the DTC bench's ten mismatch samples and the model bench. Every sign-off job starts at
 once, and every ngspice bench but the loop and logic benches runs at nice 10, so that the three
 loop runs keep a core each. After the spec runs, the planted faults rerun the benches of their
-rows, the model bench at three corners among them. The run of CI made here on commit ebf590a, in a
-fresh clone with an empty HOME and nothing else on the machine, took 57 minutes on eight cores: 47
-minutes of spec runs (7.6 cores busy on average) and 10 minutes of faults. Each bench's CPU in
-that run, as its own `cpu_s` figure:
+rows, the model bench at three corners among them. The run of CI made here on commit 5e24ddd, in a
+fresh clone with an empty HOME and nothing else on the machine, took 44 minutes on eight cores: 34
+minutes of spec runs and 10 minutes of faults. Each bench's CPU in that run, as its own `cpu_s`
+figure:
 
 | Bench | CPU a run | Runs | Notes |
 |---|---|---|---|
-| loop | 2185 s typ, 1550 slow, 2902 fast | 3 | settling 694 to 759 s, model comparison 397 to 614 s, ten transistor cycles 218 s (slow, no div_clk) to 1046 s |
-| vco | 2227 s typ, 1790 slow, 1423 fast | 3 | of which the tables at -40 and 125 C 1138, 654 and 403 s |
-| dtc | 345 to 358 s, mismatch samples 317 to 327 s | 13 | |
-| model | 657 s typ, 643 slow, 835 fast | 3, and 3 more for the filter-plate fault | |
-| div | 364 s typ, 326 slow, 403 fast | 3 | |
-| spurs | 320 to 325 s | 3 | |
-| logic | 501 s | 1, and 1 more for the trim-sign fault | |
-| jitter | 466 s | 1 | |
-| outbuf | 15 to 16 s | 4, and 4 more for the feedback fault | |
+| loop | 1472 s typ, 880 slow, 1828 fast | 3 | settling 395 to 423 s, model comparison 226 to 358 s, ten transistor cycles 128 s (slow, no div_clk) to 785 s |
+| vco | 2095 s typ, 1651 slow, 1244 fast | 3 | of which the tables at -40 and 125 C 1196, 686 and 411 s, and the trim run and window decks 38 to 55 s |
+| dtc | 220 to 231 s, mismatch samples 201 to 211 s | 13 | |
+| model | 513 s typ, 504 slow, 678 fast | 3, and 3 more for the filter-plate fault | |
+| div | 244 s typ, 211 slow, 275 fast | 3 | |
+| spurs | 216 to 217 s | 3 | |
+| logic | 382 s | 1, and 1 more for the trim-sign fault | |
+| jitter | 331 s | 1 | |
+| outbuf | 8 to 9 s | 4, and 4 more for the feedback fault | |
 
 and one sets up and runs the tests alone:
 
