@@ -62,6 +62,8 @@ outbuf_cold) are shown against their limits at every crossing.
 | vco | ff_wcs | 4d67d89 | 1.668 to 5.961 GHz, smallest overlap 11.91%, fine margin -1.35%, drift -5.68%, Kvco at the loop's setting 1.08 GHz/V, ring 2.11 mA, vco_buf 0.961 mA, 294 mVppd | as above | runs through with records sized from the slowest setting; range and overlap met, fine_margin missed, drift over the plan |
 | vco | slow_cold | 468681e | 1.281 to 4.317 GHz, smallest overlap 7.87%, fine margin -0.43%, drift +2.32% (setting 40), Kvco at the loop's setting 0.96 GHz/V, ring 1.77 mA, vco_buf 0.837 mA; trim steps 0.94 to 1.05%, codes 0 and 15 at -7.58 and +7.35%; window 0.4446 and 0.7385 V, 6.8 uA | overlap 3%, fine margin 0, plan drift 3%, trim 0.7 to 1.3% a step, window 0.45 and 0.75 V +-20 mV | range, overlap, trim and window met, fine_margin missed |
 | vco | fast_hot_low | 468681e | 2.467 to 6.217 GHz, smallest overlap 8.27%, fine margin -2.15%, drift -4.86% (setting 23), Kvco at the loop's setting 0.72 GHz/V, ring 2.25 mA, vco_buf 1.143 mA, 298 mVppd; trim steps 0.86 to 0.89%, codes 0 and 15 at -6.70 and +6.34%; window 0.4598 and 0.7616 V, 18.3 uA | as above | range, overlap, trim and window met, fine_margin missed, drift over the plan, vco_buf over its budget |
+| vco | ss_bcs | 07d197f | 2.110 to 5.181 GHz, smallest overlap 4.48%, fine margin -3.01%, drift -3.77% (setting 34), largest coarse step 5.24%, Kvco at the loop's setting 0.66 GHz/V, ring 2.16 mA, vco_buf 1.081 mA, 268 mVppd; trim steps 0.73 to 0.78%, codes 0 and 15 at -5.86 and +5.45%; window 0.4635 and 0.7675 V, 15.9 uA | as for slow_cold | range, overlap, trim and window met, fine_margin missed, drift over the plan but inside the trim's span, vco_buf over its budget |
+| vco | ff_wcs | 07d197f | 1.704 to 5.999 GHz, smallest overlap 11.94%, fine margin -1.88%, drift -6.07% (setting 35), largest coarse step 4.65%, Kvco at the loop's setting 1.09 GHz/V, ring 2.18 mA, vco_buf 0.962 mA, 292 mVppd; trim steps 1.24 to 1.29%, codes 0 and 15 at -9.55 and +9.28%; window 0.4425 and 0.7355 V, 9.1 uA | as for slow_cold | range, overlap, trim and window met, fine_margin missed, drift over the plan but inside the trim's span |
 | div | ff_wcs | f014336 | driven from vco_buf with out_buf beside the first cell, with the 700 ohm vco_buf that was tried and is not in the netlist: 8 wrong counts of 16, every odd modulus one short, chain 3.53 mA, div_clk high 2.84 ns | modulus_errors 0, plan 3.5 mA | missed |
 | pump | slow_cold | 3acf3e4 | lock point 4.16, 6.34 and 1.51 ps at vctrl 0.35, 0.6 and 0.85 V, 10.67 ps at code 17, gain per ampere of Icp 2.21 to 3.21 | plan 3 ps, gain within +-10% | runs through without gminsteps=0; lock point over the plan, gain spread 37% |
 | pump | fast_hot_low | 3acf3e4 | lock point 13.69, 3.98 and 0.39 ps, 10.74 ps at code 17, gain 2.05 to 2.75 | as above | lock point over the plan, within the sampler trim |
@@ -149,14 +151,13 @@ Every run was made in a copy of its commit, after `make all` there:
 | pump | slow_cold, fast_hot_low, ss_bcs | 3acf3e4 | `signoff sim crossings/gaitsynth_crossings.toml pump --corner CROSSING` |
 | pump | ff_wcs | 1e176d5 | `signoff sim crossings/gaitsynth_crossings.toml pump --corner ff_wcs` |
 | vco | slow_cold, fast_hot_low | 468681e | `signoff sim crossings/gaitsynth_crossings.toml vco --corner CROSSING` |
+| vco | ss_bcs, ff_wcs | 07d197f | `signoff sim crossings/gaitsynth_crossings.toml vco --corner CROSSING` |
 
 The runs of 03eeba8 used the bench's own three workers for vco, and at most three simulator
 processes ran at once.
 
-The vco bench ran at slow_cold and fast_hot_low on the ring with its trim (netlist of commit
-468681e), and at ss_bcs and ff_wcs only on the ring before the trim. The window thresholds at
-ss_bcs and ff_wcs (0.4635 and 0.7675 V, 0.4425 and 0.7355 V) come from hand runs of the bench's
-window decks on commit 43ac4cd. The div bench that drives the chain from vco_buf has not run at
+The vco bench ran at every crossing on the ring with its trim (netlist of commit 468681e, the
+same in commit 07d197f). The div bench that drives the chain from vco_buf has not run at
 slow_cold, fast_hot_low and ss_bcs, where the chain gave no div_clk on the earlier bench, because
 the chain still gives none at the slow corner.
 
