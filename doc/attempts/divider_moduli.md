@@ -215,6 +215,56 @@ window and div_clk high time of the divider testbench were not measured. Where a
 in the current budget is the open question for this chain, and the note on the CMOS divider chain
 gives the runs.
 
+## Attempt 9: a clock stage for the CMOS chain
+
+What was tried: the chain of attempt 8, unchanged, clocked from vco_buf through a clock stage whose
+gain is on vdd_osc, where the ss devices have about 0.3 V more overdrive than on the 1.2 V supply.
+vco_buf's outputs are ac coupled onto a divider of vdd_osc and amplified by two resistor-loaded
+nmos pairs. Each output of the second pair is ac coupled onto a self-biased inverter on vdd_osc,
+and one side drives three more inverters on vdd_osc (the other side is a matched load). The last
+inverter is on the 1.2 V supply and drives the chain's clock. Its gates see 0 to vdd_osc, inside
+the 1.575 V rating, and its output swings within the 1.2 V domain. The note on the CMOS divider
+chain gives every size. The stage was run in the divider testbench's setting of attempt 8 (ring
+stand-in, bias cell, vco_buf with out_buf on the same outputs) with its own vdd_osc source, so
+that its current could be read apart from vco_buf's. The decks are front9.sp with the stage in
+clockstage9b.spice and the chain in cells_v2.spice.
+
+Measured (hand runs on the schematic at 4.2 GHz with static p, kit corner headers of the signoff
+corners and crossings, bias, vco_buf and out_buf at commit 07d197f, which are the blocks of attempt
+8). Each entry is the count of input cycles in four or five consecutive output periods. The stage
+current is the sum of its vdd_osc and 1.2 V supplies, and the 1.2 V part alone is given after it.
+
+| Corner | p = 0 | p = 1 | p = 7 | p = 14 | p = 15 | Chain current | Stage current (1.2 V part) | Total |
+|---|---|---|---|---|---|---|---|---|
+| slow | 16 | 17 | 24 | 30 | 33, 33, 35, 33 | 0.59 to 0.67 mA | 2.22 mA (0.31 mA) | 2.81 to 2.89 mA |
+SLOWCOLD
+| typ | 16 | 17 | 23 | 30 | 31 | 0.69 to 0.75 mA | 2.67 mA (0.34 mA) | 3.36 to 3.42 mA |
+FAST
+CROSSINGS
+
+Two smaller sizings were run first and then dropped. With the self-biased inverter at 3 and 1.5 um
+and the matched side reduced to gate loads (clockstage9c.spice), the stage drew 1.95 mA at
+slow_cold and 2.84 mA at fast, counted p = 1 right at slow_cold and fast, but at slow the clock
+was high for 60 % of the cycle and every odd p counted one short (p = 1 gave 16, p = 7 gave 22).
+With the second pair's tail raised from about 650 to 870 ohm as well (clockstage9d.spice), p = 1
+counted 18 at slow_cold. A first form with only two inverters on vdd_osc (clockstage9a.spice)
+left the clock at 0 to 0.56 V at slow, since the 12 um last inverter loaded the second one down to
+0.33 to 1.05 V and its trip point on 1.14 V lay below that swing's middle.
+
+Why it missed: the stage brings vco_buf's 240 to 300 mVppd to a clock of about 0 to vdd at every
+corner run, which no stage of attempt 8 did at slow, and the chain counts every p run right at
+typ and fast. At slow the counts of p = 7 and p = 15 are too long, with the clock high for 54 % of
+the cycle and reaching only 1.22 V, where the pulse clock of attempt 8 (50 %, full swing, 30 ps
+edges) gave every count right. So the margin that the chain has at slow is smaller than the clock's
+duty error and edge rate give. The current is over the budget at fast, where the resistor tails
+and the self-biased inverters draw 3.18 mA, and 3.5 mA leaves about 2.7 mA for the stage. Both
+misses come from the same place. The pairs' tails are resistors, so their current and the second
+pair's swing (0.56 Vppd at slow, 1.18 Vppd at fast) follow the corner, and the inverter chain's duty
+error follows the swing. A stage with tails from the bias cell and a duty correction (the
+self-biased inverter's bias taken from a filtered copy of the clock rather than from its own
+output) is the next form to try, and the ring's own outputs, which give more swing than vco_buf,
+were not tried.
+
 ## Where this leaves the row
 
 The cell with clock devices as current sources is the first to give div_clk at 1.14 V, and its p

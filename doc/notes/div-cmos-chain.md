@@ -2,8 +2,10 @@
 
 A chain of four true single-phase clock (TSPC) 2/3 cells was built in hand runs to see whether a
 CMOS divider reaches moduli 16 to 31 at 4.2 GHz on the 1.2 V supply (divider_moduli, attempt 8).
-With a full-swing clock it divides correctly at every corner and crossing. A clock stage that gives
-that clock from vco_buf was not found. Neither the cells nor the clock stage are in the netlist.
+With a full-swing clock it divides correctly at every corner and crossing. A clock stage on vdd_osc
+(attempt 9) gives a clock of about 0 to vdd from vco_buf at every corner run, but the chain behind it
+still miscounts at slow and the stage draws too much at fast. Neither the cells nor the clock stage
+are in the netlist.
 Every figure here is from those runs on the schematic, with the kit corner headers of the signoff
 corners and crossings, and bias, vco_buf and out_buf at commit f728664.
 
@@ -92,6 +94,47 @@ close to full swing before its first inverter. Even at 1 GHz, where vco_buf gave
 two 6 um pairs reached only 0.58 and 0.83 Vppd, and the 4 um pairs at 0.3 mA had no gain at
 4.2 GHz. The gain must then come from more current than the 1.4 mA of the two 12 um pairs, and
 these runs do not show how much.
+
+## Clock stage on vdd_osc
+
+The stage of attempt 9 puts its gain on vdd_osc, where an inverter held at its trip point at slow
+has a gain of about 2.3 at 4.2 GHz, against about 1 on the 1.2 V supply. Only the last inverter is
+on the 1.2 V supply. Every device is sg13_lv at l = 0.13 um with the junction areas of the chain's
+wrappers, resistors are rppd and capacitors cap_cmim. Estimated wire loads are 2 fF on each pair
+input and output, 1 fF on each inverter node and 5 fF on the clock.
+
+| Group | Device | Size | Reason |
+|---|---|---|---|
+| input coupling | cap_cmim, each side | 8 by 8 um (96 fF) | as out_buf, about eight times the pair's gate |
+| | rppd to gbias, each side | 0.5 by 38 um (about 20 k) | corner far below 4.2 GHz |
+| | gbias divider, rppd | 0.5 by 16 um and 0.5 by 24 um | gbias near 0.85 V on 1.425 V |
+| | gbias decoupling, cap_cmim | 6 by 6 um | |
+| pair a | nmos pair | 8 um each | |
+| | tail, rppd | 2 by 3.6 um (about 500 ohm) | 0.48 mA at slow |
+| | loads, rppd | 1 by 5.5 um (about 1.6 k) | outputs near 1.07 V, so pair b's tail stays near 0.4 V |
+| pair b | nmos pair | 8 um each | |
+| | tail, rppd | 2 by 4.6 um (about 650 ohm) | 0.6 mA at slow |
+| | loads, rppd | 1 by 4.2 um (about 1.2 k) | 0.56 Vppd at slow, 0.84 Vppd at slow_cold |
+| first inverters, each side | cap_cmim from pair b | 6 by 6 um (54 fF) | |
+| | pmos, nmos | 4 and 2 um | self-biased, 3 and 1.5 um with gate loads as the second side gave a 60 % duty at slow |
+| | feedback, rppd | 0.5 by 38 um | |
+| on vdd_osc, clock side | inverters | 4 and 2, 4 and 2, 8 and 4 um | the second side ends after its first 4 and 2 um inverter as a matched load |
+| on vdd | last inverter | 12 and 6 um | drives cell 1's clock gates, gates at 0 to vdd_osc |
+
+| Corner | Pair b output | Clock | High time | Stage current |
+|---|---|---|---|---|
+| slow | 0.56 Vppd | -0.07 to 1.22 V | 54 % | 2.22 mA |
+| slow_cold | 0.84 Vppd | -0.10 to 1.29 V | 52 % | 2.11 mA |
+| typ | 0.90 Vppd | -0.09 to 1.34 V | 52 % | 2.67 mA |
+| fast | 1.18 Vppd | -0.08 to 1.37 V | 52 % | 3.18 mA |
+
+The inverters on vdd_osc ring about 0.05 to 0.07 V above vdd_osc on their edges (1.49 V at
+slow_cold, 1.60 V at fast), and the clock rises to 0.08 to 0.16 V above vdd, so the drawn stage
+must be checked against the 1.575 V rating. Its operating point needs node guesses at vdd_osc/2
+on the inverter nodes, without which the transient start failed at slow_cold. The stage's p = 7
+and p = 15 counts at slow are too long although the clock is close to full swing, so a duty error
+of a few percent and the slower edges of the inverters are enough to upset the chain at slow. A
+duty correction and tails set by the bias cell are the next changes.
 
 ## Rebuilding the runs
 
