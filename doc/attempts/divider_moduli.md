@@ -237,12 +237,17 @@ current is the sum of its vdd_osc and 1.2 V supplies, and the 1.2 V part alone i
 | Corner | p = 0 | p = 1 | p = 7 | p = 14 | p = 15 | Chain current | Stage current (1.2 V part) | Total |
 |---|---|---|---|---|---|---|---|---|
 | slow | 16 | 17 | 24 | 30 | 33, 33, 35, 33 | 0.59 to 0.67 mA | 2.22 mA (0.31 mA) | 2.81 to 2.89 mA |
-SLOWCOLD
+| slow_cold | 16 | 17 | 23 (24 in the first period) | 30 | 31 | 0.63 to 0.68 mA | 2.11 mA (0.32 mA) | 2.73 to 2.79 mA |
 | typ | 16 | 17 | 23 | 30 | 31 | 0.69 to 0.75 mA | 2.67 mA (0.34 mA) | 3.36 to 3.42 mA |
-FAST
-CROSSINGS
+| fast | 16 | 17 | 23 | 30 | 31 | 0.75 to 0.81 mA | 3.18 mA (0.37 mA) | 3.94 to 4.00 mA |
+| fast_hot_low | not run | 17 | not run | not run | 31 | 0.68 to 0.72 mA | 2.95 mA (0.33 mA) | 3.64 to 3.67 mA |
+| ss_bcs | not run | 17 | not run | not run | 32 | 0.61 to 0.66 mA | 2.41 mA (0.32 mA) | 3.01 to 3.06 mA |
+| ff_wcs | not run | 17 | not run | not run | 31 | 0.75 to 0.80 mA | 2.94 mA (0.37 mA) | 3.69 to 3.74 mA |
 
-Two smaller sizings were run first and then dropped. With the self-biased inverter at 3 and 1.5 um
+The crossings were run at p = 1 and p = 15 only. At slow the p = 15 periods were not equal (33,
+33, 35 and 33 cycles), and the other entries were equal in every period counted.
+
+Three other sizings were run and dropped. With the self-biased inverter at 3 and 1.5 um
 and the matched side reduced to gate loads (clockstage9c.spice), the stage drew 1.95 mA at
 slow_cold and 2.84 mA at fast, counted p = 1 right at slow_cold and fast, but at slow the clock
 was high for 60 % of the cycle and every odd p counted one short (p = 1 gave 16, p = 7 gave 22).
@@ -252,18 +257,18 @@ left the clock at 0 to 0.56 V at slow, since the 12 um last inverter loaded the 
 0.33 to 1.05 V and its trip point on 1.14 V lay below that swing's middle.
 
 Why it missed: the stage brings vco_buf's 240 to 300 mVppd to a clock of about 0 to vdd at every
-corner run, which no stage of attempt 8 did at slow, and the chain counts every p run right at
-typ and fast. At slow the counts of p = 7 and p = 15 are too long, with the clock high for 54 % of
-the cycle and reaching only 1.22 V, where the pulse clock of attempt 8 (50 %, full swing, 30 ps
-edges) gave every count right. So the margin that the chain has at slow is smaller than the clock's
-duty error and edge rate give. The current is over the budget at fast, where the resistor tails
-and the self-biased inverters draw 3.18 mA, and 3.5 mA leaves about 2.7 mA for the stage. Both
-misses come from the same place. The pairs' tails are resistors, so their current and the second
-pair's swing (0.56 Vppd at slow, 1.18 Vppd at fast) follow the corner, and the inverter chain's duty
-error follows the swing. A stage with tails from the bias cell and a duty correction (the
-self-biased inverter's bias taken from a filtered copy of the clock rather than from its own
-output) is the next form to try, and the ring's own outputs, which give more swing than vco_buf,
-were not tried.
+corner run, which no stage of attempt 8 did at slow, and the chain counts every p run right at typ,
+fast, fast_hot_low and ff_wcs. At slow the counts of p = 7 and p = 15 are too long, and at ss_bcs
+p = 15 counts 32. There the clock is high for 54 % of the cycle with the edges of the inverter
+chain, where the pulse clock of attempt 8 (50 %, 30 ps edges) gave every count right, so the
+chain's margin at slow is smaller than this clock's duty error and edge rate. The current is over
+the budget at fast (4.00 mA with the chain), fast_hot_low and ff_wcs, where the stage draws 2.94 to
+3.18 mA and 3.5 mA leaves about 2.7 mA for it. At typ the total is 3.42 mA. Both misses have one
+cause. The pairs' tails are resistors, so their current and the second pair's swing (0.56 Vppd at
+slow, 1.18 Vppd at fast) follow the corner, and the inverter chain's duty error follows the swing.
+A stage with tails from the bias cell and a duty correction (the self-biased inverter's bias taken
+from a filtered copy of the clock rather than from its own output) is the next form to try. The
+ring's own outputs, which swing more than vco_buf's, were not tried as the stage's input.
 
 ## Where this leaves the row
 
@@ -279,6 +284,7 @@ little of a tail to make a latch hold unless it swings over the full data swing,
 vco_buf nor a cell's output at 4.2 GHz gives at slow.
 
 A CMOS chain (attempt 8) divides at every corner and crossing with a full-swing clock and well
-inside the current budget, which moves the open problem from the cells to the clock. What such a
-chain needs is a stage that brings vco_buf's output to full swing at 4.2 GHz and 1.14 V, and
-none of the stages tried so far does it at the slow corner.
+inside the current budget, which moves the open problem from the cells to the clock. A clock stage
+with its gain on vdd_osc (attempt 9) brings vco_buf's output to about full swing at every corner,
+but its duty error still upsets the chain at slow and ss_bcs and its resistor tails take it over
+the current budget at fast. Tails set by the bias cell and a duty correction are what it lacks.

@@ -99,7 +99,9 @@ these runs do not show how much.
 
 The stage of attempt 9 puts its gain on vdd_osc, where an inverter held at its trip point at slow
 has a gain of about 2.3 at 4.2 GHz, against about 1 on the 1.2 V supply. Only the last inverter is
-on the 1.2 V supply. Every device is sg13_lv at l = 0.13 um with the junction areas of the chain's
+on the 1.2 V supply. The figures of this section are from the hand runs of attempt 9 on the
+schematic, with bias, vco_buf and out_buf at commit 07d197f (the same blocks as at f728664) and a
+vdd_osc source of the stage's own. Every device is sg13_lv at l = 0.13 um with the junction areas of the chain's
 wrappers, resistors are rppd and capacitors cap_cmim. Estimated wire loads are 2 fF on each pair
 input and output, 1 fF on each inverter node and 5 fF on the clock.
 
