@@ -259,9 +259,13 @@ left the clock at 0 to 0.56 V at slow, since the 12 um last inverter loaded the 
 Why it missed: the stage brings vco_buf's 240 to 300 mVppd to a clock of about 0 to vdd at every
 corner run, which no stage of attempt 8 did at slow, and the chain counts every p run right at typ,
 fast, fast_hot_low and ff_wcs. At slow the counts of p = 7 and p = 15 are too long, and at ss_bcs
-p = 15 counts 32. There the clock is high for 54 % of the cycle with the edges of the inverter
-chain, where the pulse clock of attempt 8 (50 %, 30 ps edges) gave every count right, so the
-chain's margin at slow is smaller than this clock's duty error and edge rate. The current is over
+p = 15 counts 32. At slow the clock is high for 54 % of the cycle, with 20 to 80 % edges of 37 ps
+rising and 22 ps falling, close to the pulse clock of attempt 8 (50 %, 30 ps edges) that gave every
+count right. The last inverter was then resized to move the high time at slow, and p = 7 counted
+24 at 52.4 % (12 and 7 um), 51.7 % (11 and 7 um) and 50.9 % (10 and 7 um), and 22 at 49.6 % (10 and
+8 um). No high time in that range gives 23, so the chain's p path has almost no timing margin at
+slow with a clock from a real stage, and the pulse-clock counts of attempt 8 at slow lie at the
+edge of a race. The chain must gain margin at slow before a clock stage can be judged. The current is over
 the budget at fast (4.00 mA with the chain), fast_hot_low and ff_wcs, where the stage draws 2.94 to
 3.18 mA and 3.5 mA leaves about 2.7 mA for it. At typ the total is 3.42 mA. Both misses have one
 cause. The pairs' tails are resistors, so their current and the second pair's swing (0.56 Vppd at
@@ -286,5 +290,6 @@ vco_buf nor a cell's output at 4.2 GHz gives at slow.
 A CMOS chain (attempt 8) divides at every corner and crossing with a full-swing clock and well
 inside the current budget, which moves the open problem from the cells to the clock. A clock stage
 with its gain on vdd_osc (attempt 9) brings vco_buf's output to about full swing at every corner,
-but its duty error still upsets the chain at slow and ss_bcs and its resistor tails take it over
-the current budget at fast. Tails set by the bias cell and a duty correction are what it lacks.
+but the chain still miscounts behind it at slow and ss_bcs, with too little timing margin for any
+high time tried, and the stage's resistor tails take it over the current budget at fast. The chain's
+p path at slow needs margin first, and the stage needs tails set by the bias cell.

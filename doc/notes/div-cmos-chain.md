@@ -100,10 +100,10 @@ these runs do not show how much.
 The stage of attempt 9 puts its gain on vdd_osc, where an inverter held at its trip point at slow
 has a gain of about 2.3 at 4.2 GHz, against about 1 on the 1.2 V supply. Only the last inverter is
 on the 1.2 V supply. The figures of this section are from the hand runs of attempt 9 on the
-schematic, with bias, vco_buf and out_buf at commit 07d197f (the same blocks as at f728664) and a
-vdd_osc source of the stage's own. Every device is sg13_lv at l = 0.13 um with the junction areas of the chain's
-wrappers, resistors are rppd and capacitors cap_cmim. Estimated wire loads are 2 fF on each pair
-input and output, 1 fF on each inverter node and 5 fF on the clock.
+schematic, with bias, vco_buf and out_buf at commit 07d197f (the same blocks as at f728664)
+and a vdd_osc source of the stage's own. Every device is sg13_lv at l = 0.13 um with the junction
+areas of the chain's wrappers, resistors are rppd and capacitors cap_cmim. Estimated wire loads
+are 2 fF on each pair input and output, 1 fF on each inverter node and 5 fF on the clock.
 
 | Group | Device | Size | Reason |
 |---|---|---|---|
@@ -133,10 +133,13 @@ input and output, 1 fF on each inverter node and 5 fF on the clock.
 The inverters on vdd_osc ring about 0.05 to 0.07 V above vdd_osc on their edges (1.49 V at
 slow_cold, 1.60 V at fast), and the clock rises to 0.08 to 0.16 V above vdd, so the drawn stage
 must be checked against the 1.575 V rating. Its operating point needs node guesses at vdd_osc/2
-on the inverter nodes, without which the transient start failed at slow_cold. The stage's p = 7
-and p = 15 counts at slow are too long although the clock is close to full swing, so a duty error
-of a few percent and the slower edges of the inverters are enough to upset the chain at slow. A
-duty correction and tails set by the bias cell are the next changes.
+on the inverter nodes, without which the transient start failed at slow_cold.
+
+At slow the clock's 20 to 80 % edges are 37 ps rising and 22 ps falling. With the last inverter
+resized (10 to 12 um pmos, 6 to 8 um nmos) its high time moved from 54 % to 49.6 %, and p = 7
+counted 24 down to 50.9 % and 22 at 49.6 %, never 23. The chain's p path at slow therefore has
+almost no margin with a clock from a real stage, and cell 1's swallow timing (the read of q by e1
+and of sb by the flip-flop) is the first thing to widen before the stage is tuned further.
 
 ## Rebuilding the runs
 
