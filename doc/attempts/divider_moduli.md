@@ -263,9 +263,11 @@ p = 15 counts 32. At slow the clock is high for 54 % of the cycle, with 20 to 80
 rising and 22 ps falling, close to the pulse clock of attempt 8 (50 %, 30 ps edges) that gave every
 count right. The last inverter was then resized to move the high time at slow, and p = 7 counted
 24 at 52.4 % (12 and 7 um), 51.7 % (11 and 7 um) and 50.9 % (10 and 7 um), and 22 at 49.6 % (10 and
-8 um). No high time in that range gives 23, so the chain's p path has almost no timing margin at
-slow with a clock from a real stage, and the pulse-clock counts of attempt 8 at slow lie at the
-edge of a race. The chain must gain margin at slow before a clock stage can be judged. The current is over
+8 um) (clockstage9e.spice to clockstage9h.spice). No high time in that range gives 23. With the
+pulse clock of attempt 8 at slow (ideal_v2.sp with its high time changed), p = 7 counted 23 at 45,
+48, 50 and 51 % and 24 at 52 %, so the pulse clock's window ends just above 51 %, and the real
+clock's slower rising edge closes the window altogether. The chain's p path has almost no timing
+margin at slow, and it must gain some before a clock stage can be judged. The current is over
 the budget at fast (4.00 mA with the chain), fast_hot_low and ff_wcs, where the stage draws 2.94 to
 3.18 mA and 3.5 mA leaves about 2.7 mA for it. At typ the total is 3.42 mA. Both misses have one
 cause. The pairs' tails are resistors, so their current and the second pair's swing (0.56 Vppd at

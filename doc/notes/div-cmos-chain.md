@@ -137,7 +137,8 @@ on the inverter nodes, without which the transient start failed at slow_cold.
 
 At slow the clock's 20 to 80 % edges are 37 ps rising and 22 ps falling. With the last inverter
 resized (10 to 12 um pmos, 6 to 8 um nmos) its high time moved from 54 % to 49.6 %, and p = 7
-counted 24 down to 50.9 % and 22 at 49.6 %, never 23. The chain's p path at slow therefore has
+counted 24 down to 50.9 % and 22 at 49.6 %, never 23. The pulse clock at slow counted p = 7
+right with high times of 45 to 51 % and one long at 52 %. The chain's p path at slow therefore has
 almost no margin with a clock from a real stage, and cell 1's swallow timing (the read of q by e1
 and of sb by the flip-flop) is the first thing to widen before the stage is tuned further.
 
