@@ -269,12 +269,13 @@ pulse clock of attempt 8 at slow (ideal_v2.sp with its high time changed), p = 7
 clock's slower rising edge closes the window altogether. The chain's p path has almost no timing
 margin at slow, and it must gain some before a clock stage can be judged. The current is over
 the budget at fast (4.00 mA with the chain), fast_hot_low and ff_wcs, where the stage draws 2.94 to
-3.18 mA and 3.5 mA leaves about 2.7 mA for it. At typ the total is 3.42 mA. Both misses have one
-cause. The pairs' tails are resistors, so their current and the second pair's swing (0.56 Vppd at
-slow, 1.18 Vppd at fast) follow the corner, and the inverter chain's duty error follows the swing.
-A stage with tails from the bias cell and a duty correction (the self-biased inverter's bias taken
-from a filtered copy of the clock rather than from its own output) is the next form to try. The
-ring's own outputs, which swing more than vco_buf's, were not tried as the stage's input.
+3.18 mA and 3.5 mA leaves about 2.7 mA for it. At typ the total is 3.42 mA. The pairs' tails are
+resistors, so their current and the second pair's swing (0.56 Vppd at slow, 1.18 Vppd at fast)
+follow the corner. The inverters on vdd_osc also ring about 0.07 V above it on their edges, to
+1.65 V at fast, over the 1.575 V rating. A stage with tails from the bias cell, less drive on
+vdd_osc and a duty correction (the self-biased inverter's bias taken from a filtered copy of the
+clock rather than from its own output) is the next form to try, behind a chain with more margin at
+slow. The ring's own outputs, which swing more than vco_buf's, were not tried as the stage's input.
 
 ## Where this leaves the row
 

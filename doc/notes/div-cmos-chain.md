@@ -130,9 +130,9 @@ are 2 fF on each pair input and output, 1 fF on each inverter node and 5 fF on t
 | typ | 0.90 Vppd | -0.09 to 1.34 V | 52 % | 2.67 mA |
 | fast | 1.18 Vppd | -0.08 to 1.37 V | 52 % | 3.18 mA |
 
-The inverters on vdd_osc ring about 0.05 to 0.07 V above vdd_osc on their edges (1.49 V at
-slow_cold, 1.60 V at fast), and the clock rises to 0.08 to 0.16 V above vdd, so the drawn stage
-must be checked against the 1.575 V rating. Its operating point needs node guesses at vdd_osc/2
+The inverters on vdd_osc ring about 0.07 V above vdd_osc on their edges (1.50 V at slow_cold,
+1.65 V at fast), and the clock rises 0.08 to 0.15 V above vdd. At fast the last vdd_osc inverter's
+output is over the 1.575 V rating on every edge, so this sizing is not usable there as it stands. Its operating point needs node guesses at vdd_osc/2
 on the inverter nodes, without which the transient start failed at slow_cold.
 
 At slow the clock's 20 to 80 % edges are 37 ps rising and 22 ps falling. With the last inverter
