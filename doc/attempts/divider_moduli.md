@@ -215,6 +215,68 @@ window and div_clk high time of the divider testbench were not measured. Where a
 in the current budget is the open question for this chain, and the note on the CMOS divider chain
 gives the runs.
 
+## Attempt 9: a clock stage for the CMOS chain
+
+What was tried: the chain of attempt 8, unchanged, clocked from vco_buf through a clock stage whose
+gain is on vdd_osc, where the ss devices have about 0.3 V more overdrive than on the 1.2 V supply.
+vco_buf's outputs are ac coupled onto a divider of vdd_osc and amplified by two resistor-loaded
+nmos pairs. Each output of the second pair is ac coupled onto a self-biased inverter on vdd_osc,
+and one side drives three more inverters on vdd_osc (the other side is a matched load). The last
+inverter is on the 1.2 V supply and drives the chain's clock. Its gates see 0 to vdd_osc, inside
+the 1.575 V rating, and its output swings within the 1.2 V domain. The note on the CMOS divider
+chain gives every size. The stage was run in the divider testbench's setting of attempt 8 (ring
+stand-in, bias cell, vco_buf with out_buf on the same outputs) with its own vdd_osc source, so
+that its current could be read apart from vco_buf's. The decks are front9.sp with the stage in
+clockstage9b.spice and the chain in cells_v2.spice.
+
+Measured (hand runs on the schematic at 4.2 GHz with static p, kit corner headers of the signoff
+corners and crossings, bias, vco_buf and out_buf at commit 07d197f, which are the blocks of attempt
+8). Each entry is the count of input cycles in four or five consecutive output periods. The stage
+current is the sum of its vdd_osc and 1.2 V supplies, and the 1.2 V part alone is given after it.
+
+| Corner | p = 0 | p = 1 | p = 7 | p = 14 | p = 15 | Chain current | Stage current (1.2 V part) | Total |
+|---|---|---|---|---|---|---|---|---|
+| slow | 16 | 17 | 24 | 30 | 33, 33, 35, 33 | 0.59 to 0.67 mA | 2.22 mA (0.31 mA) | 2.81 to 2.89 mA |
+| slow_cold | 16 | 17 | 23 (24 in the first period) | 30 | 31 | 0.63 to 0.68 mA | 2.11 mA (0.32 mA) | 2.73 to 2.79 mA |
+| typ | 16 | 17 | 23 | 30 | 31 | 0.69 to 0.75 mA | 2.67 mA (0.34 mA) | 3.36 to 3.42 mA |
+| fast | 16 | 17 | 23 | 30 | 31 | 0.75 to 0.81 mA | 3.18 mA (0.37 mA) | 3.94 to 4.00 mA |
+| fast_hot_low | not run | 17 | not run | not run | 31 | 0.68 to 0.72 mA | 2.95 mA (0.33 mA) | 3.64 to 3.67 mA |
+| ss_bcs | not run | 17 | not run | not run | 32 | 0.61 to 0.66 mA | 2.41 mA (0.32 mA) | 3.01 to 3.06 mA |
+| ff_wcs | not run | 17 | not run | not run | 31 | 0.75 to 0.80 mA | 2.94 mA (0.37 mA) | 3.69 to 3.74 mA |
+
+The crossings were run at p = 1 and p = 15 only. At slow the p = 15 periods were not equal (33,
+33, 35 and 33 cycles), and the other entries were equal in every period counted.
+
+Three other sizings were run and dropped. With the self-biased inverter at 3 and 1.5 um
+and the matched side reduced to gate loads (clockstage9c.spice), the stage drew 1.95 mA at
+slow_cold and 2.84 mA at fast, counted p = 1 right at slow_cold and fast, but at slow the clock
+was high for 60 % of the cycle and every odd p counted one short (p = 1 gave 16, p = 7 gave 22).
+With the second pair's tail raised from about 650 to 870 ohm as well (clockstage9d.spice), p = 1
+counted 18 at slow_cold. A first form with only two inverters on vdd_osc (clockstage9a.spice)
+left the clock at 0 to 0.56 V at slow, since the 12 um last inverter loaded the second one down to
+0.33 to 1.05 V and its trip point on 1.14 V lay below that swing's middle.
+
+Why it missed: the stage brings vco_buf's 240 to 300 mVppd to a clock of about 0 to vdd at every
+corner run, which no stage of attempt 8 did at slow, and the chain counts every p run right at typ,
+fast, fast_hot_low and ff_wcs. At slow the counts of p = 7 and p = 15 are too long, and at ss_bcs
+p = 15 counts 32. At slow the clock is high for 54 % of the cycle, with 20 to 80 % edges of 37 ps
+rising and 22 ps falling, close to the pulse clock of attempt 8 (50 %, 30 ps edges) that gave every
+count right. The last inverter was then resized to move the high time at slow, and p = 7 counted
+24 at 52.4 % (12 and 7 um), 51.7 % (11 and 7 um) and 50.9 % (10 and 7 um), and 22 at 49.6 % (10 and
+8 um) (clockstage9e.spice to clockstage9h.spice). No high time in that range gives 23. With the
+pulse clock of attempt 8 at slow (ideal_v2.sp with its high time changed), p = 7 counted 23 at 45,
+48, 50 and 51 % and 24 at 52 %, so the pulse clock's window ends just above 51 %, and the real
+clock's slower rising edge closes the window altogether. The chain's p path has almost no timing
+margin at slow, and it must gain some before a clock stage can be judged. The current is over
+the budget at fast (4.00 mA with the chain), fast_hot_low and ff_wcs, where the stage draws 2.94 to
+3.18 mA and 3.5 mA leaves about 2.7 mA for it. At typ the total is 3.42 mA. The pairs' tails are
+resistors, so their current and the second pair's swing (0.56 Vppd at slow, 1.18 Vppd at fast)
+follow the corner. The inverters on vdd_osc also ring about 0.07 V above it on their edges, to
+1.65 V at fast, over the 1.575 V rating. A stage with tails from the bias cell, less drive on
+vdd_osc and a duty correction (the self-biased inverter's bias taken from a filtered copy of the
+clock rather than from its own output) is the next form to try, behind a chain with more margin at
+slow. The ring's own outputs, which swing more than vco_buf's, were not tried as the stage's input.
+
 ## Where this leaves the row
 
 The cell with clock devices as current sources is the first to give div_clk at 1.14 V, and its p
@@ -229,6 +291,8 @@ little of a tail to make a latch hold unless it swings over the full data swing,
 vco_buf nor a cell's output at 4.2 GHz gives at slow.
 
 A CMOS chain (attempt 8) divides at every corner and crossing with a full-swing clock and well
-inside the current budget, which moves the open problem from the cells to the clock. What such a
-chain needs is a stage that brings vco_buf's output to full swing at 4.2 GHz and 1.14 V, and
-none of the stages tried so far does it at the slow corner.
+inside the current budget, which moves the open problem from the cells to the clock. A clock stage
+with its gain on vdd_osc (attempt 9) brings vco_buf's output to about full swing at every corner,
+but the chain still miscounts behind it at slow and ss_bcs, with too little timing margin for any
+high time tried, and the stage's resistor tails take it over the current budget at fast. The chain's
+p path at slow needs margin first, and the stage needs tails set by the bias cell.
