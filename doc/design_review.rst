@@ -344,8 +344,10 @@ Figures below are schematic with estimated wire loads unless named otherwise.
        and -40 C comes with a divider that divides there. Attempt 7, current-stealing CML
        latches with no shared reference, does not toggle at slow. Attempt 8, a chain of TSPC
        2/3 cells outside the plan's CML cell, counts 16 to 31 at 4.2 GHz at every corner and
-       crossing with 0.63 to 0.81 mA when clocked at full swing, but no stage tried brings
-       vco_buf's output to full swing at 4.2 GHz at slow (hand runs, schematic).
+       crossing with 0.63 to 0.81 mA when clocked at full swing. Attempt 9 puts a clock stage
+       on vdd_osc ahead of it. The chain then counts right at typ, fast, slow_cold, fast_hot_low
+       and ff_wcs, but not at slow or ss_bcs, where its p path has about 1% of the cycle of
+       timing margin, and stage and chain draw 4.00 mA at fast (hand runs, schematic).
    * - DR-29
      - A lost lock or a retune was never recovered.
      - high
