@@ -347,7 +347,8 @@ Figures below are schematic with estimated wire loads unless named otherwise.
        crossing with 0.63 to 0.81 mA when clocked at full swing. Attempt 9 puts a clock stage
        on vdd_osc ahead of it. The chain then counts right at typ, fast, slow_cold, fast_hot_low
        and ff_wcs, but not at slow or ss_bcs, where its p path has about 1% of the cycle of
-       timing margin, and stage and chain draw 4.00 mA at fast (hand runs, schematic).
+       timing margin, and stage and chain draw 4.00 mA at fast (hand runs, schematic). Nine
+       attempts are recorded.
    * - DR-29
      - A lost lock or a retune was never recovered.
      - high
