@@ -80,8 +80,14 @@ def test_garbled_reset_output_fails(text):
         logic.parse_reset(text)
 
 
-def test_reset_test_sees_an_unknown_output(tmp_path):
-    # a top whose lock output is never driven must be counted
+OUTPUTS = ("prdata", "pready", "p", "code", "bypass", "band", "bank", "track", "icp", "samp_trim",
+           "vforce", "bias_en", "lock", "fallback")
+
+
+@pytest.mark.parametrize("undriven", ["lock", "track"])
+def test_reset_test_sees_an_unknown_output(tmp_path, undriven):
+    # a top with one output never driven must count it
+    driven = ", ".join(name for name in OUTPUTS if name != undriven)
     top = tmp_path / "gaitsynth_logic.sv"
     top.write_text(
         "module gaitsynth_logic(input ref_clk, div_clk, rst_n, input [5:0] paddr, input psel, penable,\n"
@@ -90,36 +96,18 @@ def test_reset_test_sees_an_unknown_output(tmp_path):
         "  output [3:0] track, input win_lo, win_hi,\n"
         "  output [6:0] icp, output [4:0] samp_trim, output [1:0] vforce, output bias_en,\n"
         "  output lock, output fallback);\n"
-        "  assign {prdata, pready, p, code, bypass, band, bank, track, icp, samp_trim, vforce, bias_en, fallback} = '0;\n"
+        f"  assign {{{driven}}} = '0;\n"
         "endmodule\n")
     image = tmp_path / "reset.vvp"
     subprocess.run(["iverilog", "-g2012", "-s", "reset_bench", "-o", str(image),
                     str(ROOT / "benches/logic/reset_bench.sv"), str(top)], check=True)
     count, names = logic.parse_reset(logic.simulate(image))
-    assert count == 1 and names == ["lock"]
+    assert count == 1 and names == [undriven]
 
 
 def test_reset_test_of_the_logic_is_clean(tmp_path):
     image = logic.compile_bench("reset_bench", tmp_path)
     assert logic.parse_reset(logic.simulate(image)) == (0, [])
-
-
-def test_reset_test_sees_an_unknown_track(tmp_path):
-    top = tmp_path / "gaitsynth_logic.sv"
-    top.write_text(
-        "module gaitsynth_logic(input ref_clk, div_clk, rst_n, input [5:0] paddr, input psel, penable,\n"
-        "  pwrite, input [31:0] pwdata, output [31:0] prdata, output pready, input early,\n"
-        "  output [3:0] p, output [9:0] code, output bypass, output [2:0] band, output [2:0] bank,\n"
-        "  output [3:0] track, input win_lo, win_hi,\n"
-        "  output [6:0] icp, output [4:0] samp_trim, output [1:0] vforce, output bias_en,\n"
-        "  output lock, output fallback);\n"
-        "  assign {prdata, pready, p, code, bypass, band, bank, icp, samp_trim, vforce, bias_en, lock, fallback} = '0;\n"
-        "endmodule\n")
-    image = tmp_path / "reset.vvp"
-    subprocess.run(["iverilog", "-g2012", "-s", "reset_bench", "-o", str(image),
-                    str(ROOT / "benches/logic/reset_bench.sv"), str(top)], check=True)
-    count, names = logic.parse_reset(logic.simulate(image))
-    assert count == 1 and names == ["track"]
 
 
 def test_a_full_run_must_print_the_trim_figures():

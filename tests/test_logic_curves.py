@@ -108,11 +108,19 @@ def scaled(text, factor):
 SCALES = {"tuning_cold.csv": 1.04, "tuning.csv": 1.0, "tuning_hot.csv": 0.95}
 
 
-def runs(folder, corners=curves.CORNERS, tables=curves.TABLES):
+TRACK = "corner,code,frequency_hz\n" + "".join(
+    f"{corner},{code},{3.0e9 * (1.0 + step * (code - 8)):.1f}\n"
+    for corner, step in (("typ", 0.01), ("slow", 0.012)) for code in (0, 7, 8, 9, 15))
+
+
+def runs(folder, corners=curves.CORNERS, tables=curves.TABLES, track=True):
     for corner in corners:
         (folder / corner).mkdir(parents=True)
         for name in tables:
             written(folder / corner, scaled(TABLE, SCALES[name]), name)
+        if track:
+            rows = [line.replace("typ,", f"{corner},") for line in TRACK.splitlines(True) if line.startswith("typ,")]
+            written(folder / corner, "".join([TRACK.splitlines(True)[0], *rows]), curves.TRACK_TABLE)
     return folder
 
 
@@ -225,16 +233,12 @@ def test_scaled_settings_are_marked_in_the_include():
     own = {0: (2.0, 1.0, 0.0), 1: (2.2, 1.2, 0.0)}
     filled, scaled = curves.fill_ends({corner: [{1: own[1]}, own, own] for corner in curves.CORNERS})
     temps = {corner: 27.0 for corner in curves.CORNERS}
-    text = curves.render(filled, temps, "command", "source", scaled)
+    steps = {corner: 0.01 for corner in curves.CORNERS}
+    text = curves.render(filled, temps, "command", "source", steps, scaled)
     marked = [line for line in text.splitlines() if "curve_scaled[" in line and "= 1'b1" in line]
     assert len(marked) == len(curves.CORNERS)
     assert all("[0][0] = 1'b1" in line.split("curve_scaled")[1] for line in marked)
     assert "function automatic bit curve_scaled_at" in text
-
-
-TRACK = "corner,code,frequency_hz\n" + "".join(
-    f"{corner},{code},{3.0e9 * (1.0 + step * (code - 8)):.1f}\n"
-    for corner, step in (("typ", 0.01), ("slow", 0.012)) for code in (0, 7, 8, 9, 15))
 
 
 def test_track_step_is_the_slope_through_code_8(tmp_path):
@@ -259,15 +263,22 @@ def test_garbled_track_table_fails(tmp_path, text):
         curves.read_track(written(tmp_path, text, "track.csv"), "typ")
 
 
-def test_a_missing_track_table_is_marked_as_assumed(tmp_path):
+def test_a_missing_track_table_writes_nothing(tmp_path):
     folder = runs(tmp_path / "runs")
-    written(folder / "typ", TRACK, "track.csv")
+    (folder / "slow" / curves.TRACK_TABLE).unlink()
+    output = tmp_path / "vco_curves.svh"
+    assert curves.main([str(folder), "--commit", "0000000", "--output", str(output)]) == 1
+    assert not output.exists()
+
+
+def test_trim_steps_go_into_the_include(tmp_path):
+    folder = runs(tmp_path / "runs")
     output = tmp_path / "vco_curves.svh"
     assert curves.main([str(folder), "--commit", "0000000", "--output", str(output)]) == 0
     text = output.read_text()
-    assert "assumed at 1.0% a code" in text.splitlines()[0]
-    assert "curve_track_step[0] = 0.010000; curve_track_assumed[0] = 1'b0;" in text
-    assert "curve_track_assumed[1] = 1'b1;" in text and "curve_track_assumed[2] = 1'b1;" in text
+    assert "the trim steps come from track.csv" in text.splitlines()[0]
+    for index, corner in enumerate(curves.CORNERS):
+        assert f"curve_track_step[{index}] = 0.010000; // {corner}" in text
 
 
 def test_a_garbled_track_table_writes_nothing(tmp_path):
@@ -281,4 +292,4 @@ def test_a_garbled_track_table_writes_nothing(tmp_path):
 def test_committed_include_states_its_trim_step():
     text = (ROOT / "benches" / "logic" / "vco_curves.svh").read_text()
     for index in range(len(curves.CORNERS)):
-        assert f"curve_track_step[{index}] = " in text and f"curve_track_assumed[{index}] = " in text
+        assert f"curve_track_step[{index}] = " in text

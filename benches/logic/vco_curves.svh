@@ -13,7 +13,6 @@ localparam real CURVE_HOT  = 125.0;
 
 real curve_temp [3];
 real curve_track_step [3];
-bit  curve_track_assumed [3];
 real curve_middle [3][3][64];
 real curve_slope [3][3][64];
 real curve_bend [3][3][64];
@@ -85,10 +84,10 @@ initial begin
   curve_temp[1] = 125;
   curve_temp[2] = -40;
 
-  // trim step a code, from the vco bench's track.csv where the corner has one; elsewhere 1.0% is an assumption
-  curve_track_step[0] = 0.009570; curve_track_assumed[0] = 1'b0; // typ: track.csv
-  curve_track_step[1] = 0.007493; curve_track_assumed[1] = 1'b0; // slow: track.csv
-  curve_track_step[2] = 0.011889; curve_track_assumed[2] = 1'b0; // fast: track.csv
+  // trim step a code, from the vco bench's track.csv
+  curve_track_step[0] = 0.009570; // typ
+  curve_track_step[1] = 0.007493; // slow
+  curve_track_step[2] = 0.011889; // fast
 
   // typ, tuning_cold.csv, settings 0 to 47
   curve_middle[0][0][0] = 2.008742449; curve_slope[0][0][0] = 0.654974316; curve_bend[0][0][0] = 0.000000000; curve_measured[0][0][0] = 1'b1; curve_scaled[0][0][0] = 1'b1; // from setting 13

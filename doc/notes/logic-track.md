@@ -10,15 +10,19 @@ window comparator reports vctrl outside 0.45 to 0.75 V for 256 reference cycles,
 
 The bench's oscillator multiplies the tuning curve of the setting in use, Kvco included, by
 1 + step (track - 8). The step of each corner comes from the vco bench's track.csv, read by the
-curves generator beside the tuning tables. No corner has one yet, so the generated curves assume
-1.0% a code at typ, slow and fast and mark it with `curve_track_assumed`. The window comparators
+curves generator beside the tuning tables, and the generator fails where a corner has none. The
+steps are 0.957% at typ, 0.749% at slow and 1.189% at fast (vco bench on the ring netlist of commit
+468681e). The first runs below, made before those tables existed, assumed 1.0% a code. The window comparators
 are ideal thresholds at 0.45 and 0.75 V on the filter's integrating node, so the pump's ripple on
 vctrl is not seen by them. Every case runs with tracking on, as after reset.
 
 ## Results
 
-The figures come from `signoff sim signoff/gaitsynth.toml logic` at typ on commit 2662693 (RTL in
-Icarus, loop model on the schematic tuning tables, trim step assumed). Each sweep runs at
+On the measured steps the logic bench gives the same totals: temperature_losses = 0,
+rail_lock_us = 0, track_steps = 10, codes 5 to 12, 622 checks and 0 failures (`.ci/run`, commit
+5e24ddd, 382 s of CPU). The per-sweep figures below come from the earlier run with the assumed step,
+`signoff sim signoff/gaitsynth.toml logic` at typ on commit 2662693 (RTL in Icarus, loop model on the
+schematic tuning tables of the ring before its trim). Each sweep runs at
 N = 28.5 + 1/M from a search at one end of the range to the other end and back, 62,500 reference
 cycles each way, with the ring held at its 0.35 and 0.85 V frequencies beyond them.
 
@@ -62,5 +66,4 @@ with the assumed step scaled to each end (`vvp` of the logic bench with `+cases=
 
 The fast sweep from -40 °C needs the most codes, 5 of the 7 above code 8 at 0.7%. The phase error
 of a step grows with the step, and at 1.3% it is still below a seventh of the reference period. The
-vco bench's measured step replaces the assumption once its track.csv is in the runs that the curves
-are generated from.
+measured steps (0.75 to 1.19%) lie inside this range.
