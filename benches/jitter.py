@@ -41,8 +41,6 @@ EDGE_STEP = 1e-12
 EDGE_MAX_STEP = 5e-12
 EDGE_NUDGE = 0.01
 DTC_CODE = 512
-# the oscillator trim holds its reset code
-TRACK_RESET = 8
 REPLAY_CYCLES = 2**18
 REPLAY_SETTLE = 2**13
 
@@ -69,7 +67,7 @@ def ring_lines(c, setting, vctrl):
     band, bank = setting % 8, setting // 8
     controls = {f"b{k}": (band >> k) & 1 for k in range(3)}
     controls.update({f"bank{k}": (bank >> k) & 1 for k in range(3)})
-    controls.update({f"t{k}": (TRACK_RESET >> k) & 1 for k in range(4)})
+    controls.update(spice.trim_bits())
     for pin in pins:
         if pin not in nodes and pin not in controls:
             raise MeasureError(f"ring_vco pin {pin} is not known to the jitter bench")

@@ -33,8 +33,6 @@ CHECK_CYCLES = 10
 PROBE_TIMES = [0.75 * TREF, 3 * TREF]
 SIGN_DEADBAND = 2e-12
 TRIM_CENTRE = 16
-# oscillator trim at its reset code, which the transistor cycles hold
-TRACK_RESET = 8
 VCTRL_LOW, VCTRL_HIGH = 0.35, 0.85
 BAND_VCTRL = 0.6
 FIT_VCTRL = [0.45, 0.6, 0.75]
@@ -398,7 +396,7 @@ def fixed_controls(c, setting):
         settings.update({f"trim{i}": (TRIM_CENTRE >> i) & 1 for i in range(5)})
     if setting is not None:
         settings.update(setting_bits(setting))
-        settings.update({f"t{i}": (TRACK_RESET >> i) & 1 for i in range(4)})
+        settings.update(spice.trim_bits())
     return "\n".join(f"vset_{name} l_{name} 0 {vdd * value}" for name, value in settings.items())
 
 

@@ -81,6 +81,18 @@ def ratio_setting():
     return nint, x
 
 
+# the ring's 4-bit frequency trim, held at its reset code except in the vco bench's trim run
+TRIM_RESET = 8
+TRIM_CODES = 16
+
+
+def trim_bits(code=TRIM_RESET):
+    """Pin t0 to t3 of ring_vco -> bit of the trim code."""
+    if not 0 <= code < TRIM_CODES:
+        raise ValueError(f"trim code {code} is outside 0 to {TRIM_CODES - 1}")
+    return {f"t{k}": (code >> k) & 1 for k in range(4)}
+
+
 def cpu_seconds():
     """CPU of this process and of every child that it waited for."""
     times = os.times()

@@ -6,6 +6,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 import plot_vco
 import spice
+from waveform import crossings as crossings_at
 
 VLO, VMID, VHI = 0.35, 0.6, 0.85
 LOOP_HZ = 28.5 * 125e6
@@ -66,25 +67,18 @@ SETTINGS = BANKS * BANDS
 # trim codes read at the loop setting: both ends, the steps at the ends of the range, where the
 # step in percent is largest and smallest, and the steps on either side of the reset code, where
 # the carry from three bits to t3 lies
-TRIM_RESET = 8
+TRIM_RESET = spice.TRIM_RESET
 TRIM_CODES = (0, 1, 7, 8, 9, 14, 15)
-TRIM_CODE_COUNT = 16
 TRIM_SPAN = 1.1
 
 # other benches share the machine, in CI as well
 WORKERS = 3
 
 
-def trim_bits(code):
-    if not 0 <= code < TRIM_CODE_COUNT:
-        raise ValueError(f"trim code {code} is outside 0 to {TRIM_CODE_COUNT - 1}")
-    return [(code >> k) & 1 for k in range(4)]
-
-
 def trim_source(k, high, codes, record=RECORD):
     """Input of trim bit k that steps through codes, one segment each."""
     for code in codes:
-        trim_bits(code)
+        spice.trim_bits(code)
     terms = [f"{high:g}"] if (codes[0] >> k) & 1 else []
     for index in range(1, len(codes)):
         t = SETTLE + (index - 1) * segment(record) + record + 4 * EDGE
@@ -164,7 +158,7 @@ def deck(c, bank, vctrl, folder, name, step, temp=None, band=None, record=RECORD
     drive += [f"bb{k}_in b{k}_in 0 {source}\nxb{k} b{k} b{k}_in vdd 0 sg13g2_buf_2"
               for k, source in enumerate(sources)]
     if codes is None:
-        trims = [f"v = {c['vdd'] * bit:g}" for bit in trim_bits(TRIM_RESET)]
+        trims = [f"v = {c['vdd'] * bit:g}" for bit in spice.trim_bits().values()]
     else:
         trims = [trim_source(k, c["vdd"], codes, record) for k in range(4)]
         title += ", trim codes " + " ".join(str(code) for code in codes)
@@ -560,13 +554,12 @@ wrdata {folder / name}.txt v(win_lo) v(win_hi)
 """
 
 
-def threshold(inputs, outputs, level, rising):
-    """Input at which an output first crosses level in the given direction, interpolated."""
-    for k in range(1, len(inputs)):
-        a, b = outputs[k - 1], outputs[k]
-        if (a < level <= b) if rising else (a > level >= b):
-            return inputs[k - 1] + (inputs[k] - inputs[k - 1]) * (level - a) / (b - a)
-    raise ValueError("output never crosses half the supply")
+def threshold(inputs, outputs, level, direction):
+    """Input at which an output first crosses level (+1 rising, -1 falling), interpolated."""
+    found = crossings_at(inputs, outputs, level, direction)
+    if not found:
+        raise ValueError("output never crosses half the supply")
+    return found[0]
 
 
 def window_thresholds(c, folder):
@@ -584,8 +577,8 @@ def window_thresholds(c, folder):
     rows = spice.read_table(run_folder / f"{name}.txt", 4)
     inputs = [row[0] for row in rows]
     half = c["vdd"] / 2
-    win_lo = threshold(inputs, [row[1] for row in rows], half, rising=False)
-    win_hi = threshold(inputs, [row[3] for row in rows], half, rising=True)
+    win_lo = threshold(inputs, [row[1] for row in rows], half, -1)
+    win_hi = threshold(inputs, [row[3] for row in rows], half, +1)
     return win_lo, win_hi, low, high, found["window_current"]
 
 

@@ -440,3 +440,28 @@ def test_swept_banks_reject_missing_or_bad_probes():
         vco.swept_banks({0: 3e9, 2: 4e9})
     with pytest.raises(ValueError):
         vco.swept_banks({0: 3e9, 1: float("nan")})
+
+
+def test_trim_bits_of_the_reset_code():
+    assert vco.spice.trim_bits() == {"t0": 0, "t1": 0, "t2": 0, "t3": 1}
+    assert vco.spice.trim_bits(5) == {"t0": 1, "t1": 0, "t2": 1, "t3": 0}
+    for code in (-1, 16):
+        with pytest.raises(ValueError):
+            vco.spice.trim_bits(code)
+
+
+def test_window_threshold_in_either_direction():
+    inputs = [0.3 + 0.01 * k for k in range(61)]
+    falling = [1.2 if x < 0.455 else 0.0 for x in inputs]
+    rising = [0.0 if x < 0.755 else 1.2 for x in inputs]
+    assert vco.threshold(inputs, falling, 0.6, -1) == pytest.approx(0.455, abs=1e-9)
+    assert vco.threshold(inputs, rising, 0.6, +1) == pytest.approx(0.755, abs=1e-9)
+    with pytest.raises(ValueError):
+        vco.threshold(inputs, rising, 0.6, -1)
+
+
+def test_trim_run_steps_each_bit_between_codes():
+    text = vco.trim_source(3, 1.2, (7, 8, 9))
+    assert text.startswith("v = ") and text.count("tanh") == 1
+    with pytest.raises(ValueError):
+        vco.trim_source(0, 1.2, (8, 16))
