@@ -8,6 +8,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import loop  # noqa: E402
+import pump as pump_bench  # noqa: E402
 import spice  # noqa: E402
 import spurs as spur_bench  # noqa: E402
 from waveform import MeasureError, crossings  # noqa: E402
@@ -44,6 +45,19 @@ DTC_CODE = 512
 REPLAY_CYCLES = 2**18
 REPLAY_SETTLE = 2**13
 
+LOOP_VCTRL = [0.35, 0.6, 0.85]
+GAIN_PHASES_PS = [-10.0, 0.0, 10.0]
+GAIN_SPAN = 15e-12
+TAIL_STEP = 2e-6
+
+DIVIDER_CELLS = 4
+CELL_INPUT_RATIO = 8
+CLOCK_COMMON = 0.7
+CLOCK_SWING = 0.15
+CLOCK_EDGE = 100e-12
+CLOCK_OHMS = 200
+CLOCK_PERIODS = 6
+
 
 # ring oscillator decks
 
@@ -60,8 +74,10 @@ def ring_settings(c):
     return 64 if "bank0" in pins else 8
 
 
-def ring_lines(c, setting, vctrl):
-    """Ring, its bias and its real loads at one coarse setting, vctrl through the filter's resistor."""
+def ring_lines(c, setting, vctrl, tail_step=0.0, sense=False):
+    """Ring, its bias and its real loads at one coarse setting, vctrl through the filter's resistor.
+    tail_step adds a steady current into the ring's ibias pin; sense puts a zero-volt source
+    between the bias cell's ib_vco output and that pin, read as a voltage on node sense."""
     pins = subckt_pins(c["netlist"], "ring_vco")
     nodes = {"vdd_osc": "vdd_ring", "vss": "0", "vctrl": "vctrl", "ibias": "ib_vco", "outp": "rp", "outn": "rn"}
     band, bank = setting % 8, setting // 8
@@ -86,7 +102,7 @@ def ring_lines(c, setting, vctrl):
     lines += [
         f"vset vset 0 {vctrl}",
         f"rset vset vctrl {SOURCE_OHMS:g}",
-        "xbias vdd_osc 0 en ib_vco ib_buf ib_cp vlo vmid vhi bias",
+        f"xbias vdd_osc 0 en {'ib_bias' if sense else 'ib_vco'} ib_buf ib_cp vlo vmid vhi bias",
         "xring " + " ".join(nodes.get(pin, pin) for pin in pins) + " ring_vco",
         "xbuf vdd_osc 0 ib_buf rp rn op on vco_buf",
         "* pump reference diode and ladder taps",
@@ -107,6 +123,10 @@ def ring_lines(c, setting, vctrl):
         ".option itl1=1000 gminfactor=2 noopiter",
         spice.bias_nodeset(c, "xbias") + " v(vlo)=0.35 v(vmid)=0.6 v(vhi)=0.85",
     ]
+    if sense:
+        lines += ["vsense ib_bias ib_vco 0", "hsense sense 0 vsense 1"]
+    if tail_step:
+        lines.append(f"itail_step 0 ib_vco dc {tail_step:.6e}")
     return lines
 
 
@@ -115,11 +135,12 @@ def start_kick():
     return "istart rp rn pulse(0 200u 20p 20p 20p 100p)"
 
 
-def frequency_run(c, folder, setting, vctrl):
-    name = f"ring_s{setting}_v{round(vctrl * 1000)}"
+def frequency_run(c, folder, setting, vctrl, tail_step=0.0):
+    name = f"ring_s{setting}_v{round(vctrl * 1000)}" + (f"_i{round(tail_step * 1e9)}" if tail_step else "")
     data = f"{name}.txt"
     stop = SEARCH_SETTLE + SEARCH_RECORD
-    lines = [f"* ring frequency, setting {setting}, vctrl {vctrl:g} V"] + ring_lines(c, setting, vctrl) + [
+    lines = [f"* ring frequency, setting {setting}, vctrl {vctrl:g} V, {tail_step:g} A more into ibias"] + \
+        ring_lines(c, setting, vctrl, tail_step) + [
         start_kick(),
         ".options method=trap",
         ".control",
@@ -383,32 +404,45 @@ def first_crossing(times, values, level, after):
     return min(found) if found else None
 
 
-def edge_events(times, waves, paths, level, start, timed_by=None):
+def edge_events(times, waves, paths, level, start, timed_by=None, pairs=None):
     """Each stage's crossing along the paths: node, instant, slope, swing from where it stood when
     the stage before it crossed, and every node's value at that instant. A node in timed_by is
-    taken where another node crosses, and the stage after it swings from the same start."""
+    taken where another node crosses, and the stage after it swings from the same start. A node
+    in pairs is one side of a differential stage, which crosses where the two sides cross and
+    whose slope and swing are those of the difference."""
     timed_by = timed_by or {}
+    pairs = pairs or {}
     times = np.asarray(times, dtype=float)
-    slopes = {node: np.gradient(np.asarray(values, dtype=float), times) for node, values in waves.items()}
+    waves = {node: np.asarray(values, dtype=float) for node, values in waves.items()}
+    slopes = {node: np.gradient(values, times) for node, values in waves.items()}
+
+    def wave(node):
+        return waves[node] - waves[pairs[node]] if node in pairs else waves[node]
+
+    def crossing_of(node, after):
+        if node in pairs:
+            return first_crossing(times, wave(node), 0.0, after), f"{node} - {pairs[node]}"
+        timer = timed_by.get(node, node)
+        return first_crossing(times, waves[timer], level, after), timer
+
     events = []
     for path in paths:
-        at = first_crossing(times, waves[path[0]], level, start)
+        at, timer = crossing_of(path[0], start)
         if at is None:
-            raise MeasureError(f"{path[0]} does not cross {level:g} V")
+            raise MeasureError(f"{timer} does not cross {level:g} V")
         rest = at
         for node in path[1:]:
-            timer = timed_by.get(node, node)
-            crossing = first_crossing(times, waves[timer], level, at)
+            crossing, timer = crossing_of(node, at)
             if crossing is None:
-                raise MeasureError(f"{timer} does not cross {level:g} V after {at:g} s")
-            value = float(np.interp(crossing, times, waves[node]))
-            swing = value - float(np.interp(rest, times, waves[node]))
+                raise MeasureError(f"{timer} does not cross after {at:g} s")
+            slope = slopes[node] - slopes[pairs[node]] if node in pairs else slopes[node]
             events.append({
                 "node": node,
+                "partner": pairs.get(node),
                 "time": crossing,
-                "slope": float(np.interp(crossing, times, slopes[node])),
-                "swing": swing,
-                "values": {name: float(np.interp(crossing, times, wave)) for name, wave in waves.items()},
+                "slope": float(np.interp(crossing, times, slope)),
+                "swing": float(np.interp(crossing, times, wave(node)) - np.interp(rest, times, wave(node))),
+                "values": {name: float(np.interp(crossing, times, values)) for name, values in waves.items()},
             })
             if node not in timed_by:
                 rest = crossing
@@ -444,24 +478,25 @@ def edge_transient(lines, name, folder, nodes, stop):
 def edge_noise_control(events, nodes):
     """For each stage: every held node at its value at the stage's crossing, the drive current into
     the stage's output and its output conductance from the operating point, then the noise current
-    into that output."""
+    into that output. A differential stage takes the difference of its two sides throughout."""
     lines = [".control"]
     for k, event in enumerate(events):
         for j, node in enumerate(nodes):
             lines.append(f"alter vhold{j} dc = {event['values'][node]:.6f}")
-        sensed = nodes.index(event["node"])
-        value = event["values"][event["node"]]
+        sides = [(nodes.index(event["node"]), event["values"][event["node"]], 1)]
+        if event.get("partner"):
+            sides.append((nodes.index(event["partner"]), event["values"][event["partner"]], -1))
+        nudge = EDGE_NUDGE / len(sides)
+        # the current that the stage drives into its output flows on into the hold source
+        current = " + ".join(f"{sign} * vhold{j}#branch" for j, _, sign in sides)
+        lines += ["op", f"let drive{k} = {current}", f"echo drive{k} = $&drive{k}"]
+        lines += [f"alter vhold{j} dc = {value + sign * nudge:.6f}" for j, value, sign in sides]
+        lines += ["op", f"let above{k} = {current}", f"echo above{k} = $&above{k}"]
+        lines += [f"alter vhold{j} dc = {value:.6f}" for j, value, _ in sides]
+        output = f"v({event['node']},{event['partner']})" if event.get("partner") else \
+            f"v({event['node']},hold{sides[0][0]})"
         lines += [
-            "op",
-            # the current that the stage drives into its output flows on into the hold source
-            f"let drive{k} = vhold{sensed}#branch",
-            f"echo drive{k} = $&drive{k}",
-            f"alter vhold{sensed} dc = {value + EDGE_NUDGE:.6f}",
-            "op",
-            f"let above{k} = vhold{sensed}#branch",
-            f"echo above{k} = $&above{k}",
-            f"alter vhold{sensed} dc = {value:.6f}",
-            f"noise v({event['node']},hold{sensed}) vnoise_in {NOISE_SWEEP}",
+            f"noise {output} vnoise_in {NOISE_SWEEP}",
             # the spectrum is the plot made just before the integrated noise, whatever the op
             # runs have done to the plots' numbering
             "setplot previous",
@@ -491,12 +526,16 @@ def read_edge_noise(folder, log, count):
 def edge_noise(lines, name, folder, groups, stop, level):
     """Timing PSD at the reference rate (s^2/Hz) of each group's edges, summed over their stages,
     and each group's white rms (s). A group holds its paths, the floating nodes to hold, the time
-    after which its edge starts, and the nodes timed by another."""
-    nodes = held_nodes([held_nodes(paths, extra) for paths, extra, _, _ in groups.values()])
+    after which its edge starts (or a function of the transient that gives it), the nodes timed
+    by another, and the differential pairs."""
+    nodes = held_nodes([held_nodes(paths, list(extra) + list(pairs.values()))
+                        for paths, extra, _, _, pairs in groups.values()])
     times, waves = edge_transient(lines, f"{name}_edge", folder, nodes, stop)
     events, owners = [], []
-    for source, (paths, _, start, timed_by) in groups.items():
-        found = edge_events(times, waves, paths, level, start, timed_by)
+    for source, (paths, _, start, timed_by, pairs) in groups.items():
+        if callable(start):
+            start = start(times, waves)
+        found = edge_events(times, waves, paths, level, start, timed_by, pairs)
         events += found
         owners += [source] * len(found)
     holds = []
@@ -520,7 +559,7 @@ def refbuf_noise(c, folder):
     edge = 0.5e-9
     lines = ["* reference buffer edge", spice.includes(c), f"vdd vdd 0 {c['vdd']}",
              f".include {loop.ROOT}/circuits/ref_buf.spice"] + loop.ref_buf_lines(c, [edge], loop.TREF)
-    groups = {"refbuf": (REFBUF_PATHS, [], edge - 0.2e-9, {})}
+    groups = {"refbuf": (REFBUF_PATHS, [], edge - 0.2e-9, {}, {})}
     return edge_noise(lines, "refbuf", folder, groups, edge + 0.5e-9, c["vdd"] / 2)
 
 
@@ -530,7 +569,7 @@ def pfd_noise(c, folder, code):
     edge, stop = 2e-9, 3.5e-9
     lines = [f"* pfd edges into the pump, code {code}"] + pump_lines(c, code) + \
         clock_pair(c, edge, edge, stop) + [f"vpump_hold pump_hold 0 {VMID}", "rpump_hold out pump_hold 100"]
-    groups = {"pfd": (PFD_PATHS, [], edge - 0.2e-9, {})}
+    groups = {"pfd": (PFD_PATHS, [], edge - 0.2e-9, {}, {})}
     return edge_noise(lines, "pfd", folder, groups, stop, c["vdd"] / 2)
 
 
@@ -571,25 +610,137 @@ def dtc_noise(c, folder, bypass):
         f"{measured + 50e-12:.4e} {vdd})",
     ] + dtc_lines(c, name, DTC_CODE, bypass)
     source = "dtc bypass" if bypass else "dtc"
-    groups = {source: (dtc_paths(name, bypass), dtc_floating(name), measured - 0.2e-9, dtc_timing(name))}
+    groups = {source: (dtc_paths(name, bypass), dtc_floating(name), measured - 0.2e-9, dtc_timing(name), {})}
     stop = measured + (0.8e-9 if bypass else 2.5e-9)
     return edge_noise(lines, name, folder, groups, stop, vdd / 2)
 
 
+def clock_lines(period, stop):
+    """Clean differential clock at the level that a div23 cell's level shift gives the next cell."""
+    high = period / 2 - CLOCK_EDGE
+    low, top = CLOCK_COMMON - CLOCK_SWING, CLOCK_COMMON + CLOCK_SWING
+    shape = f"{CLOCK_EDGE:.4e} {CLOCK_EDGE:.4e} {high:.6e} {period:.6e}"
+    # the source resistors let the noise runs hold the clock at its value at each crossing
+    return [f"vclkp clkp_s 0 pulse({low:g} {top:g} {period / 4:.6e} {shape})",
+            f"vclkn clkn_s 0 pulse({top:g} {low:g} {period / 4:.6e} {shape})",
+            f"rclkp clkp_s clkp {CLOCK_OHMS:g}", f"rclkn clkn_s clkn {CLOCK_OHMS:g}"]
+
+
+def rising_clock_out(settle):
+    """Start of the edge groups: the clock crossing that launches the first rising clock out of
+    the cell after settle."""
+    def start(times, waves):
+        clock_out = waves["xcell.qp"] - waves["xcell.qn"]
+        rising = [t for t in crossings(times.tolist(), clock_out.tolist(), 0.0, +1, settle)]
+        if not rising:
+            raise MeasureError("the last divider cell does not toggle behind a clean clock")
+        launch = [t for t in crossings(times.tolist(), (waves["clkp"] - waves["clkn"]).tolist(), 0.0, -1, settle)
+                  + crossings(times.tolist(), (waves["clkp"] - waves["clkn"]).tolist(), 0.0, +1, settle)
+                  if t < rising[0]]
+        if not launch:
+            raise MeasureError("no clock edge before the cell's first rising clock out")
+        return max(launch) - 20e-12
+    return start
+
+
+def divider_noise(c, folder, fvco):
+    """Edges of the chain's last cell and div_out behind a clean clock at the cell's own rate.
+
+    The chain stops at the slow corner, so the cells before it are not simulated; each of the
+    four cells is counted with the last cell's clock-out edge.
+    """
+    vdd = c["vdd"]
+    period = CELL_INPUT_RATIO / fvco
+    stop = CLOCK_PERIODS * period
+    lines = [
+        "* last divider cell and div_out behind a clean clock, p = 0",
+        spice.includes(c),
+        f"vdd vdd 0 {vdd}",
+    ] + clock_lines(period, stop) + [
+        "xcell vdd 0 clkp clkn vdd 0 0 c4p c4n m4p m4n div23",
+        "xout vdd 0 c4p c4n m4p m4n div_clk div_out",
+        "* the dtc's input inverter and the logic's clock tree",
+        "xload dtc_inb div_clk vdd 0 sg13g2_inv_2",
+        "cload div_clk 0 10f",
+        ".option itl1=1000 gminfactor=2",
+    ]
+    settle = 2 * period
+    start = rising_clock_out(settle)
+    pairs = {"clkp": "clkn", "xcell.qp": "xcell.qn"}
+    # the latch's data inputs, the level-shifted clock out, the modulus out and the comparators'
+    # mirror gates also set the currents at a crossing, so they are held at their values too
+    inputs = ["xcell.p1p", "xcell.p1n", "c4p", "c4n", "m4p", "m4n", "xout.qmirror", "xout.mmirror", "xout.mb"]
+    groups = {
+        "divider": ([["clkp", "xcell.qp"]], inputs, start, {}, pairs),
+        "div_out": ([["xcell.qp", "xout.qb", "xout.wide", "xout.sharp", "div_clk"]], inputs, start, {}, pairs),
+    }
+    f, found = edge_noise(lines, "divider", folder, groups, stop, vdd / 2)
+    psd, sigma = found["divider"]
+    found["divider"] = (DIVIDER_CELLS * psd, float(np.sqrt(DIVIDER_CELLS)) * sigma)
+    return f, found
+
+
+def bias_noise_run(c, folder, setting):
+    """Noise current (A^2/Hz) from the bias cell's ib_vco output into the ring's ibias pin."""
+    name = "bias_noise"
+    lines = [f"* bias noise into the ring, setting {setting}"] + ring_lines(c, setting, VMID, sense=True) + \
+        noise_input() + noise_control([[]], "v(sense)", [], "spectrum")
+    spice.run("\n".join(lines) + "\n", name, Path(folder) / name)
+    f, density = read_spectra(Path(folder) / name, "spectrum", 1)
+    return f, density[:, 0] ** 2
+
+
+def gains_by_vctrl(results, span=GAIN_SPAN):
+    """Charge per second of phase error near the lock point (A) at each hold voltage."""
+    found = {}
+    for voltage in sorted({r["voltage"] for r in results}):
+        near = [r for r in results if r["voltage"] == voltage]
+        found[voltage] = pump_bench.lock_slope([r["phase"] for r in near], [r["charge"] for r in near], span)
+    return found
+
+
+def pump_gain_runs(c, folder, code):
+    """PFD and pump gain at each vctrl of LOOP_VCTRL at this code, one deck a phase error."""
+    corner = dict(c, dir=Path(folder))
+    results = []
+    for k, phase in enumerate(GAIN_PHASES_PS):
+        cases = [(voltage, phase * 1e-12, code) for voltage in LOOP_VCTRL]
+        found, _ = pump_bench.run_charges(corner, f"gain{k}", cases, code)
+        results += found
+    return gains_by_vctrl(results)
+
+
+def oscillator_gains(c, folder, setting, known):
+    """Kvco (Hz/V) at each vctrl of LOOP_VCTRL, over a KVCO_STEP above it or, at the top, below it.
+    known holds frequencies already run, by vctrl."""
+    measured = {round(vctrl, 6): value for vctrl, value in known.items()}
+
+    def at(vctrl):
+        key = round(vctrl, 6)
+        if key not in measured:
+            measured[key] = frequency_run(c, folder, setting, vctrl)
+        return measured[key]
+
+    gains = {}
+    for vctrl in LOOP_VCTRL:
+        low = vctrl if vctrl + KVCO_STEP <= max(LOOP_VCTRL) + 1e-9 else vctrl - KVCO_STEP
+        gains[vctrl] = (at(low + KVCO_STEP) - at(low)) / KVCO_STEP
+        if not gains[vctrl] > 0:
+            raise MeasureError(f"oscillator gain {gains[vctrl]:g} Hz/V at {vctrl:g} V is not positive")
+    return gains
+
+
 # deterministic residue
 
-def residue_runs(c, folder, nint, x, kvco, loop_gain):
-    measured_dtc = spur_bench.measure_dtc(c, folder)
-    spice.figure("dtc_inl_ps", float(np.abs(measured_dtc.delay - replay.Dtc.linear(
-        measured_dtc.lsb, measured_dtc.delay[0]).delay).max()) * 1e12)
-    loop = replay.Loop(nint=nint, x=x, kvco=kvco, loop_gain=loop_gain)
-    on = replay.spur_run(loop, measured_dtc, REPLAY_CYCLES, settle_cycles=REPLAY_SETTLE)
-    fallback = replay.run(replace(loop, dtc_enable=False), measured_dtc,
+def residue(loop_setting, measured_dtc):
+    """Phase records of a noiseless replay, DTC on and bypassed."""
+    on = replay.spur_run(loop_setting, measured_dtc, REPLAY_CYCLES, settle_cycles=REPLAY_SETTLE)
+    fallback = replay.run(replace(loop_setting, dtc_enable=False), measured_dtc,
                           REPLAY_SETTLE + REPLAY_CYCLES, record_from=REPLAY_SETTLE)
     return on.phase, fallback.phase
 
 
-def plot(path, f, sources, fvco):
+def plot(path, f, sources, fvco, note):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -602,7 +753,7 @@ def plot(path, f, sources, fvco):
     axis.set_ylim(-170, -60)
     axis.set_xlabel("offset (Hz)")
     axis.set_ylabel("L(f) (dBc/Hz)")
-    axis.set_title(f"Estimated phase noise by source, slow corner, {fvco / 1e9:.4f} GHz", fontsize=10)
+    axis.set_title(f"Estimated phase noise by source, slow corner, {fvco / 1e9:.4f} GHz, {note}", fontsize=10)
     axis.grid(True, which="both", alpha=0.3)
     axis.legend(fontsize=7, loc="upper right")
     figure.text(0.01, 0.01, "estimate: ISF from charge kicks and .noise at frozen bias points (schematic)",
@@ -612,6 +763,32 @@ def plot(path, f, sources, fvco):
     plt.close(figure)
 
 
+def vctrl_tag(vctrl):
+    return f"{round(vctrl * 100):02d}"
+
+
+def budget(f, fvco, setting_loop, measured, lf):
+    """Output phase spectra of every source at one loop setting. The DTC's code path serves with
+    the DTC on, its bypass in fallback, so both stand apart from the shared sources."""
+    kvco, loop_gain, icp_eff = setting_loop
+    # the ring runs at its setting's own frequency, and its timing noise is kept when it is
+    # scaled to the loop's output frequency
+    scale = (fvco / measured["f0"]) ** 2
+    sources = {
+        "ring": measured["ring"] * scale * noise.highpass(f, loop_gain, lf),
+        "bias": noise.vctrl_phase_psd(f, measured["bias"], measured["tail_gain"], loop_gain, lf) * scale,
+        "pump": noise.timing_to_phase(f, noise.pump_timing_psd(measured["pump"], measured["duty"], icp_eff),
+                                      fvco, loop_gain, lf),
+    }
+    sources.update({f"filter {name}": psd for name, psd in
+                    noise.resistor_phase_psd(f, lf, kvco, loop_gain, measured["temp"]).items()})
+    for source in ("refbuf", "pfd", "divider", "div_out"):
+        sources[source] = noise.timing_to_phase(f, measured["edges"][source][0], fvco, loop_gain, lf)
+    modes = {mode: noise.timing_to_phase(f, measured["edges"][mode][0], fvco, loop_gain, lf)
+             for mode in ("dtc", "dtc bypass")}
+    return sources, modes
+
+
 def main():
     c = spice.corner()
     nint, x = spice.ratio_setting()
@@ -619,6 +796,7 @@ def main():
     fvco = ratio / TREF
     folder = Path(c["dir"])
     started = spice.cpu_seconds()
+    lf = loopgain.ADOPTED
 
     # ring: setting, gain, sensitivity and noise
     setting, f0 = pick_setting(c, folder / "search", fvco)
@@ -629,6 +807,7 @@ def main():
     spice.figure("ring_setting", setting)
     spice.figure("ring_ghz", f0 / 1e9)
     spice.figure("kvco_mhz_per_v", kvco / 1e6)
+    kvcos = oscillator_gains(c, folder / "search", setting, {VMID: f0, VMID + KVCO_STEP: f_up})
 
     isf_phase, isf_delay, bias_phase, bias = kick_run(c, folder, setting, 1 / f0)
     spice.figure("isf_rms_s_per_c", float(np.sqrt(np.mean(isf_delay**2))))
@@ -637,68 +816,80 @@ def main():
     free_ring = noise.ring_phase_psd(f, f0, isf_phase, isf_delay, bias_phase, current_psd, white, STAGES)
     spice.figure("ring_1mhz_dbc_hz", float(10 * np.log10(np.interp(1e6, f, free_ring) / 2)))
 
-    # loop at this corner
-    code, loop_gain = pump_setting(kvco, ratio)
-    icp_eff = loop_gain * ratio / kvco
-    lf = loopgain.ADOPTED
-    spice.figure("icp_code", code)
-    spice.figure("loop_gain_pct", 100 * loop_gain / pump_code.DESIGN_GAIN)
-    spice.figure("crossover_mhz", loopgain.crossover(1.0, loop_gain, 1.0, *lf) / 1e6)
+    # bias cell's noise into the ring's reference, through the ring's gain from that current
+    tail_gain = (frequency_run(c, folder / "search", setting, VMID, TAIL_STEP) - f0) / TAIL_STEP
+    spice.figure("tail_gain_mhz_per_ua", tail_gain / 1e12)
+    f_bias, bias_psd = bias_noise_run(c, folder, setting)
+    if not np.array_equal(f_bias, f):
+        raise MeasureError("bias and ring spectra differ in their frequencies")
+    spice.figure("bias_1mhz_pa_rthz", float(np.sqrt(np.interp(1e6, f, bias_psd))) * 1e12)
 
+    # pump code from the oscillator gain at Vmid, as the logic sets it
+    code, rule_loop_gain = pump_setting(kvco, ratio)
+    spice.figure("icp_code", code)
+    spice.figure("rule_loop_gain_pct", 100 * rule_loop_gain / pump_code.DESIGN_GAIN)
     reset = pump_reset_run(c, folder, code)
     f_pump, pump_psd = pump_noise_run(c, folder, code)
     if not np.array_equal(f_pump, f):
         raise MeasureError("pump and ring spectra differ in their frequencies")
     spice.figure("pump_on_ps", reset * 1e12)
+    gains = pump_gain_runs(c, folder / "gain", code)
 
-    # edges of the reference path, each as white and slow timing noise at the detector
+    # edges of the reference and divided paths, each as white and slow timing noise at the detector
     edges = {}
-    for f_edge, found in (refbuf_noise(c, folder), pfd_noise(c, folder, code),
+    for f_edge, found in (refbuf_noise(c, folder), pfd_noise(c, folder, code), divider_noise(c, folder, fvco),
                           dtc_noise(c, folder, False), dtc_noise(c, folder, True)):
         if not np.array_equal(f_edge, f):
             raise MeasureError(f"{', '.join(found)} and ring spectra differ in their frequencies")
         edges.update(found)
     for source, (_, sigma) in edges.items():
         spice.figure(f"{source.replace(' ', '_')}_edge_fs", sigma * 1e15)
-    edge_phase = {source: noise.timing_to_phase(f, psd, fvco, loop_gain, lf) for source, (psd, _) in edges.items()}
 
-    # the ring runs at its setting's own frequency, and its timing noise is kept when it is
-    # scaled to the loop's output frequency
-    sources = {
-        "ring": free_ring * (fvco / f0) ** 2 * noise.highpass(f, loop_gain, lf),
-        "pump": noise.timing_to_phase(f, noise.pump_timing_psd(pump_psd, reset / TREF, icp_eff), fvco, loop_gain, lf),
-    }
-    sources.update({f"filter {name}": psd for name, psd in
-                    noise.resistor_phase_psd(f, lf, kvco, loop_gain, c["temp"]).items()})
-    sources.update({source: edge_phase[source] for source in ("refbuf", "pfd")})
+    measured = {"f0": f0, "ring": free_ring, "bias": bias_psd, "tail_gain": tail_gain, "pump": pump_psd,
+                "duty": reset / TREF, "temp": c["temp"], "edges": edges}
+    measured_dtc = spur_bench.measure_dtc(c, folder / "dtc")
+    spice.figure("dtc_inl_ps", float(np.abs(measured_dtc.delay - replay.Dtc.linear(
+        measured_dtc.lsb, measured_dtc.delay[0]).delay).max()) * 1e12)
 
-    # the DTC's code path serves with the DTC on, its bypass in fallback
-    shared = 0.0
-    for name, psd in sources.items():
-        variance = noise.integrate(f, psd)
-        shared += variance
-        spice.figure(f"{name.replace(' ', '_')}_ps", noise.jitter_s(variance, fvco) * 1e12)
-    modes = {}
-    for source in ("dtc", "dtc bypass"):
-        variance = noise.integrate(f, edge_phase[source])
-        modes[source] = shared + variance
-        spice.figure(f"{source.replace(' ', '_')}_ps", noise.jitter_s(variance, fvco) * 1e12)
-    random, random_fallback = modes["dtc"], modes["dtc bypass"]
-    spice.figure("random_ps", noise.jitter_s(random, fvco) * 1e12)
-    spice.figure("random_fallback_ps", noise.jitter_s(random_fallback, fvco) * 1e12)
-    sources["dtc"] = edge_phase["dtc"]
+    # the loop at each vctrl where it may settle, with the gains measured there
+    cases = {}
+    for vctrl in LOOP_VCTRL:
+        tag = vctrl_tag(vctrl)
+        loop_gain = gains[vctrl] * kvcos[vctrl] / ratio
+        spice.figure(f"kvco_{tag}_mhz_per_v", kvcos[vctrl] / 1e6)
+        spice.figure(f"pump_gain_{tag}_ua", gains[vctrl] * 1e6)
+        spice.figure(f"loop_gain_{tag}_pct", 100 * loop_gain / pump_code.DESIGN_GAIN)
+        spice.figure(f"crossover_{tag}_mhz", loopgain.crossover(1.0, loop_gain, 1.0, *lf) / 1e6)
+        sources, modes = budget(f, fvco, (kvcos[vctrl], loop_gain, gains[vctrl]), measured, lf)
+        shared = sum(noise.integrate(f, psd) for psd in sources.values())
+        setting_loop = replay.Loop(nint=nint, x=x, kvco=kvcos[vctrl], loop_gain=loop_gain)
+        on_phase, fallback_phase = residue(setting_loop, measured_dtc)
+        totals = {
+            "dtc_on": shared + noise.integrate(f, modes["dtc"]) + noise.record_variance(on_phase),
+            "fallback": shared + noise.integrate(f, modes["dtc bypass"]) + noise.record_variance(fallback_phase),
+        }
+        for mode, variance in totals.items():
+            spice.figure(f"{mode}_{tag}_ps", noise.jitter_s(variance, fvco) * 1e12)
+        cases[vctrl] = {"sources": sources, "modes": modes, "totals": totals,
+                        "residue": (on_phase, fallback_phase)}
 
-    # deterministic residue of a noiseless replay, DTC on and bypassed
-    on_phase, fallback_phase = residue_runs(c, folder / "dtc", nint, x, kvco, loop_gain)
-    residue_on = noise.record_variance(on_phase)
-    residue_fallback = noise.record_variance(fallback_phase)
-    spice.figure("residue_on_ps", noise.jitter_s(residue_on, fvco) * 1e12)
-    spice.figure("residue_fallback_ps", noise.jitter_s(residue_fallback, fvco) * 1e12)
+    # each source at the vctrl that gives the most jitter with the DTC on
+    worst_vctrl, _ = noise.worst({v: case["totals"]["dtc_on"] for v, case in cases.items()})
+    worst = cases[worst_vctrl]
+    spice.figure("worst_vctrl_v", worst_vctrl)
+    for name, psd in list(worst["sources"].items()) + [(mode, psd) for mode, psd in worst["modes"].items()]:
+        spice.figure(f"{name.replace(' ', '_')}_ps", noise.jitter_s(noise.integrate(f, psd), fvco) * 1e12)
+    for mode, phase in zip(("on", "fallback"), worst["residue"]):
+        spice.figure(f"residue_{mode}_ps", noise.jitter_s(noise.record_variance(phase), fvco) * 1e12)
 
-    spice.figure("dtc_on_ps", noise.jitter_s(random + residue_on, fvco) * 1e12)
-    spice.figure("fallback_ps", noise.jitter_s(random_fallback + residue_fallback, fvco) * 1e12)
+    _, on_variance = noise.worst({v: case["totals"]["dtc_on"] for v, case in cases.items()})
+    fallback_vctrl, fallback_variance = noise.worst({v: case["totals"]["fallback"] for v, case in cases.items()})
+    spice.figure("fallback_worst_vctrl_v", fallback_vctrl)
+    spice.figure("dtc_on_ps", noise.jitter_s(on_variance, fvco) * 1e12)
+    spice.figure("fallback_ps", noise.jitter_s(fallback_variance, fvco) * 1e12)
 
-    plot(folder / "phase_noise.png", f, sources, fvco)
+    plot(folder / "phase_noise.png", f, dict(worst["sources"], dtc=worst["modes"]["dtc"]), fvco,
+         f"vctrl {worst_vctrl:g} V")
     spice.figure("cpu_s", spice.cpu_seconds() - started)
 
 

@@ -188,11 +188,23 @@ def resistor_phase_psd(f, lf, kvco, loop_gain, temp_c):
 
 
 def vctrl_phase_psd(f, vctrl_psd, kvco, loop_gain, lf):
-    """Output phase (rad^2/Hz) of a noise voltage at vctrl."""
+    """Output phase (rad^2/Hz) of a noise at a tuning input of the oscillator, such as vctrl (V^2/Hz
+    through Kvco in Hz/V) or its reference current (A^2/Hz through Hz/A)."""
     return np.asarray(vctrl_psd) * (kvco / np.asarray(f)) ** 2 * highpass(f, loop_gain, lf)
 
 
 # integration
+
+def worst(values):
+    """Key and value of the largest entry of a mapping of variances."""
+    if not values:
+        raise NoiseError("no cases to pick the worst from")
+    for key, value in values.items():
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value < 0:
+            raise NoiseError(f"case {key!r} holds {value!r}, not a variance")
+    key = max(values, key=values.get)
+    return key, values[key]
+
 
 def integrate(f, psd, band=BAND):
     """Integral of a spectrum over the band, linear between points on log-log axes."""

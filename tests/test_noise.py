@@ -200,6 +200,28 @@ def test_jitter_of_one_radian():
     assert noise.jitter_s(1.0, 1 / (2 * math.pi)) == pytest.approx(1.0)
 
 
+@pytest.mark.parametrize("cases", [{0.35: 2.0e-23, 0.6: 1.5e-23, 0.85: 1.9e-23},
+                                   {0.85: 1.9e-23, 0.6: 2.1e-23, 0.35: 2.0e-23}])
+def test_worst_case_in_either_order(cases):
+    key = max(cases, key=cases.get)
+    assert noise.worst(cases) == (key, cases[key])
+    assert noise.worst(dict(reversed(list(cases.items())))) == (key, cases[key])
+
+
+@pytest.mark.parametrize("cases", [{}, {0.35: math.nan, 0.6: 1e-23}, {0.35: -1e-23}, {0.6: "1e-23"}])
+def test_worst_case_of_garbled_cases_fails(cases):
+    with pytest.raises(noise.NoiseError):
+        noise.worst(cases)
+
+
+def test_reference_current_noise_through_the_ring_gain():
+    # 1 pA/rtHz through 20 MHz/uA is 20 Hz/rtHz of frequency noise, 20/f rad/rtHz of phase
+    f = np.array([1e4, 1e6, 1e8])
+    psd = noise.vctrl_phase_psd(f, np.full(3, 1e-24), 20e12, DESIGN_GAIN, ADOPTED)
+    assert psd == pytest.approx((20.0 / f) ** 2 * noise.highpass(f, DESIGN_GAIN, ADOPTED), rel=1e-9)
+    assert psd[-1] == pytest.approx(4e-14, rel=0.05)
+
+
 # the bench's ring instance
 
 def jitter_bench():
@@ -292,6 +314,109 @@ def test_edge_that_never_crosses_fails():
     waves = {"a": ramp(times, 0.2e-9, 0.3e-9, 0.0, 1.2), "b": np.full(times.size, 1.2)}
     with pytest.raises(ValueError, match="b does not cross"):
         bench.edge_events(times, waves, [["a", "b"]], 0.6, 0.0)
+
+
+@pytest.mark.parametrize("slopes", [(8e9, -2e9), (2e9, -8e9)])
+def test_differential_stage_takes_the_difference(slopes):
+    bench = jitter_bench()
+    times = np.arange(0, 2e-9, 1e-12)
+    clock = ramp(times, 0.2e-9, 0.3e-9, 0.5, 0.9)
+    # the sides cross each other at 1 ns, whatever their own slopes
+    waves = {
+        "clkp": clock,
+        "clkn": 1.4 - clock,
+        "qp": 0.7 + slopes[0] * (times - 1e-9),
+        "qn": 0.7 + slopes[1] * (times - 1e-9),
+    }
+    events = bench.edge_events(times, waves, [["clkp", "qp"]], 0.6, 0.0, pairs={"clkp": "clkn", "qp": "qn"})
+    assert [(event["node"], event["partner"]) for event in events] == [("qp", "qn")]
+    assert events[0]["time"] == pytest.approx(1e-9, abs=1e-14)
+    assert events[0]["slope"] == pytest.approx(slopes[0] - slopes[1], rel=1e-6)
+    # the clock's own crossing at 0.25 ns starts the swing of the difference
+    assert events[0]["swing"] == pytest.approx((slopes[0] - slopes[1]) * 0.75e-9, rel=1e-6)
+    assert events[0]["values"]["qn"] == pytest.approx(0.7, abs=1e-9)
+
+
+def test_differential_stage_is_driven_and_read_as_a_difference():
+    bench = jitter_bench()
+    events = [{"node": "qp", "partner": "qn", "values": {"qp": 0.8, "qn": 0.8, "c": 0.6}},
+              {"node": "c", "partner": None, "values": {"qp": 0.9, "qn": 0.7, "c": 0.6}}]
+    lines = bench.edge_noise_control(events, ["qp", "qn", "c"])
+    assert "let drive0 = 1 * vhold0#branch + -1 * vhold1#branch" in lines
+    assert "alter vhold0 dc = 0.805000" in lines and "alter vhold1 dc = 0.795000" in lines
+    assert any(line.startswith("noise v(qp,qn) vnoise_in") for line in lines)
+    assert "alter vhold2 dc = 0.610000" in lines
+    assert any(line.startswith("noise v(c,hold2) vnoise_in") for line in lines)
+
+
+def test_differential_stage_that_never_crosses_fails():
+    bench = jitter_bench()
+    times = np.arange(0, 1e-9, 1e-12)
+    waves = {"clkp": ramp(times, 0.2e-9, 0.3e-9, 0.5, 0.9), "qp": np.full(times.size, 0.9),
+             "qn": np.full(times.size, 0.6)}
+    with pytest.raises(ValueError, match="qp - qn does not cross"):
+        bench.edge_events(times, waves, [["clkp", "qp"]], 0.7, 0.0, pairs={"qp": "qn"})
+
+
+# the loop's gain at each vctrl
+
+def charge_results(slopes, locks, phases=(-20e-12, -10e-12, 0.0, 10e-12, 20e-12)):
+    return [{"voltage": v, "phase": p, "code": 40, "charge": slopes[v] * (p - locks[v])}
+            for v in slopes for p in phases]
+
+
+@pytest.mark.parametrize("slopes", [{0.35: 110e-6, 0.6: 100e-6, 0.85: 90e-6},
+                                    {0.35: 90e-6, 0.6: 100e-6, 0.85: 110e-6}])
+def test_pump_gain_at_each_vctrl(slopes):
+    bench = jitter_bench()
+    locks = {0.35: 9e-12, 0.6: 1e-12, 0.85: -8e-12}
+    results = charge_results(slopes, locks)
+    found = bench.gains_by_vctrl(results[::-1])
+    assert found == pytest.approx(slopes, rel=1e-9)
+
+
+def test_pump_gain_only_near_the_lock_point():
+    bench = jitter_bench()
+    # the charge bends beyond 12 ps, which the slope must not see
+    results = [{"voltage": 0.6, "phase": p, "code": 40,
+                "charge": 100e-6 * p + (5e-6 * (abs(p) - 12e-12) if abs(p) > 12e-12 else 0.0)}
+               for p in (-20e-12, -10e-12, 0.0, 10e-12, 20e-12)]
+    assert bench.gains_by_vctrl(results, span=12e-12)[0.6] == pytest.approx(100e-6, rel=1e-9)
+
+
+def test_pump_gain_without_a_lock_point_fails():
+    bench = jitter_bench()
+    results = charge_results({0.6: 100e-6}, {0.6: 40e-12})
+    with pytest.raises(ValueError, match="does not cross zero"):
+        bench.gains_by_vctrl(results)
+    with pytest.raises(ValueError):
+        bench.gains_by_vctrl([{"voltage": 0.6, "phase": 0.0, "code": 40, "charge": 1e-15}])
+
+
+def test_oscillator_gain_at_each_vctrl(monkeypatch):
+    bench = jitter_bench()
+    runs = []
+
+    def frequency(c, folder, setting, vctrl, tail_step=0.0):
+        runs.append(round(vctrl, 6))
+        return 2.9e9 + 600e6 * (vctrl - 0.6) - 400e6 * (vctrl - 0.6) ** 2
+
+    monkeypatch.setattr(bench, "frequency_run", frequency)
+    known = {0.6: frequency(None, None, 0, 0.6), 0.65: frequency(None, None, 0, 0.65)}
+    runs.clear()
+    gains = bench.oscillator_gains({}, "unused", 41, known)
+    # chords 0.35 to 0.40, 0.60 to 0.65, and 0.80 to 0.85 at the top of the range
+    assert gains[0.35] == pytest.approx(600e6 - 400e6 * (-0.25 - 0.20), rel=1e-6)
+    assert gains[0.6] == pytest.approx(600e6 - 400e6 * 0.05, rel=1e-6)
+    assert gains[0.85] == pytest.approx(600e6 - 400e6 * (0.20 + 0.25), rel=1e-6)
+    assert sorted(runs) == [0.35, 0.4, 0.8, 0.85]
+
+
+def test_oscillator_gain_that_falls_fails(monkeypatch):
+    bench = jitter_bench()
+    monkeypatch.setattr(bench, "frequency_run", lambda c, folder, setting, vctrl, tail_step=0.0: 3e9 - 1e8 * vctrl)
+    with pytest.raises(ValueError, match="not positive"):
+        bench.oscillator_gains({}, "unused", 41, {})
 
 
 def write_edge_run(folder, densities, log_lines):
