@@ -29,6 +29,7 @@ KICK_CHARGE = 0.5e-15
 KICK_WIDTH = 5e-12
 KICK_EDGE = 1e-12
 KICK_SETTLE = 12e-9
+KICK_GAP = 2.5 / KICKS
 STEPS_PER_CYCLE = 100
 BIAS_POINTS = 16
 RING_NODES = ["xring.s1p", "xring.s1n", "xring.s2p", "xring.s2n", "rp", "rn"]
@@ -163,17 +164,18 @@ def pick_setting(c, folder, target):
     return best, measured[best]
 
 
-def kick_times(period):
-    first = KICK_SETTLE + 4 * period
+def kick_times(period, settle=KICK_SETTLE):
+    first = settle + 4 * period
     return [first + k * (KICK_SPACING + 1 / KICKS) * period for k in range(KICKS)]
 
 
-def kick_run(c, folder, setting, period):
+def kick_run(c, folder, setting, period, name="kicks", settle=KICK_SETTLE):
     """One transient with small differential charge kicks into outp and out of outn, at phases
-    spread over the cycle."""
-    name = "kicks"
+    spread over the cycle. The kicks are placed on the given period, so where the ring is still
+    settling to another period their phases bunch up; the run is then repeated once, later and on
+    the period of its last cycles."""
     data = f"{name}.txt"
-    kicks = kick_times(period)
+    kicks = kick_times(period, settle)
     current = KICK_CHARGE / (KICK_WIDTH + KICK_EDGE)
     points = ["0 0"]
     for at in kicks:
@@ -199,9 +201,14 @@ def kick_run(c, folder, setting, period):
     times = table[:, 0]
     diff = table[:, 1]
     nodes = table[:, 3::2]
-    edges = np.array(crossings(times.tolist(), diff.tolist(), 0.0, +1, KICK_SETTLE))
+    edges = np.array(crossings(times.tolist(), diff.tolist(), 0.0, +1, settle))
     phases, shifts = noise.kick_shifts(edges, kicks, before=3, skip=2, after=3,
                                        guard=KICK_WIDTH / 2 + 2 * KICK_EDGE)
+    if noise.phase_gap(phases) > KICK_GAP:
+        if name != "kicks":
+            raise MeasureError(f"kick phases leave a gap of {noise.phase_gap(phases):.2f} of the cycle")
+        settled = float(np.mean(np.diff(edges[-KICK_SPACING:])))
+        return kick_run(c, folder, setting, settled, "kicks_again", 2 * settle)
 
     # bias points along one unkicked cycle before the first kick
     start = edges[edges < kicks[0] - period][-1]

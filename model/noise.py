@@ -51,6 +51,15 @@ def kick_shifts(crossings, kicks, before=4, skip=3, after=4, guard=0.0):
     return np.array(phases), np.array(shifts)
 
 
+def phase_gap(phases):
+    """Largest gap between phases of the cycle (0 to 1), across the wrap too."""
+    phases = np.asarray(phases, dtype=float)
+    if phases.ndim != 1 or phases.size < 2 or not np.all(np.isfinite(phases)):
+        raise NoiseError("too few or garbled phases")
+    ordered = np.sort(phases % 1.0)
+    return float(np.diff(np.concatenate((ordered, ordered[:1] + 1))).max())
+
+
 def periodic(phases, values, at):
     """Linear interpolation of a function of the cycle's phase (0 to 1), wrapping at the ends."""
     phases = np.asarray(phases, dtype=float)

@@ -49,6 +49,17 @@ def test_kick_without_room_fails():
         noise.kick_shifts(np.array([1.0, np.nan] * 8), [0.5])
 
 
+def test_phase_gap_across_the_wrap():
+    assert noise.phase_gap(np.arange(24) / 24) == pytest.approx(1 / 24)
+    assert noise.phase_gap([0.9, 0.1, 0.5]) == pytest.approx(0.4)
+    # phases bunched into the first 0.58 of the cycle leave 0.4 open
+    assert noise.phase_gap(np.linspace(0.02, 0.58, 23).tolist() + [0.98]) == pytest.approx(0.4)
+    with pytest.raises(noise.NoiseError):
+        noise.phase_gap([0.5])
+    with pytest.raises(noise.NoiseError):
+        noise.phase_gap([0.1, math.nan])
+
+
 def test_periodic_interpolation_wraps():
     assert noise.periodic([0.1, 0.6], [1.0, 3.0], 0.85) == pytest.approx(2.0)
     assert noise.periodic([0.1, 0.6], [1.0, 3.0], 0.35) == pytest.approx(2.0)
