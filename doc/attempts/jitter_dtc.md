@@ -109,9 +109,10 @@ vdd_osc, so about 1 V inverts it), about ten times attempt 1's capacitance for t
 
 Measured: the first run had the capacitor's drain and gate swapped, so the gate line saw only a
 drain junction, the resistor's noise went through unfiltered (63 nV/rtHz at 1 MHz) and the bias
-route rose to 14.8 ps. With the pins corrected, the gate line carries 9.7 nV/rtHz at 1 MHz, of which
-the resistor and the bias cell are each a part, and the bias route falls to 2.75 ps at 0.85 V (by
-hand, as above). The bench on this ring read 13.03 ps with its unfiltered bias figure (9.62 ps),
+route rose to 14.8 ps. With the pins corrected, the gate line carries 9.7 nV/rtHz at 1 MHz. Most of it is now
+the capacitor's own gate-current noise (8.3 nV/rtHz), then the resistor (3.7) and each of the bias
+cell's amplifier devices (about 1.2). The bias route falls to 2.75 ps at 0.85 V (by hand, as
+above). The bench on this ring read 13.03 ps with its unfiltered bias figure (9.62 ps),
 ring 8.68 ps at 0.85 V, 3.05 mA, setting 38 at 2.936 GHz, Kvco 578, 637 and 448 MHz/V. With the
 bias route scaled to the bench's method (2.69 ps) in place of 9.62 ps, jitter_dtc comes to about
 9.2 ps, inside the 10 ps limit and above the 7 ps stretch.
