@@ -622,7 +622,7 @@ def dtc_noise(c, folder, bypass):
     return edge_noise(lines, name, folder, groups, stop, vdd / 2)
 
 
-def clock_lines(period, stop):
+def clock_lines(period):
     """Clean differential clock at the level that a div23 cell's level shift gives the next cell."""
     high = period / 2 - CLOCK_EDGE
     low, top = CLOCK_COMMON - CLOCK_SWING, CLOCK_COMMON + CLOCK_SWING
@@ -637,12 +637,12 @@ def rising_clock_out(settle):
     """Start of the edge groups: the clock crossing that launches the first rising clock out of
     the cell after settle."""
     def start(times, waves):
-        clock_out = waves["xcell.qp"] - waves["xcell.qn"]
-        rising = [t for t in crossings(times.tolist(), clock_out.tolist(), 0.0, +1, settle)]
+        times = times.tolist()
+        rising = crossings(times, (waves["xcell.qp"] - waves["xcell.qn"]).tolist(), 0.0, +1, settle)
         if not rising:
             raise MeasureError("the last divider cell does not toggle behind a clean clock")
-        launch = [t for t in crossings(times.tolist(), (waves["clkp"] - waves["clkn"]).tolist(), 0.0, -1, settle)
-                  + crossings(times.tolist(), (waves["clkp"] - waves["clkn"]).tolist(), 0.0, +1, settle)
+        clock = (waves["clkp"] - waves["clkn"]).tolist()
+        launch = [t for direction in (+1, -1) for t in crossings(times, clock, 0.0, direction, settle)
                   if t < rising[0]]
         if not launch:
             raise MeasureError("no clock edge before the cell's first rising clock out")
@@ -663,7 +663,7 @@ def divider_noise(c, folder, fvco):
         "* last divider cell and div_out behind a clean clock, p = 0",
         spice.includes(c),
         f"vdd vdd 0 {vdd}",
-    ] + clock_lines(period, stop) + [
+    ] + clock_lines(period) + [
         "xcell vdd 0 clkp clkn vdd 0 0 c4p c4n m4p m4n div23",
         "xout vdd 0 c4p c4n m4p m4n div_clk div_out",
         "* the dtc's input inverter and the logic's clock tree",
@@ -881,7 +881,7 @@ def main():
                         "residue": (on_phase, fallback_phase)}
 
     # each source at the vctrl that gives the most jitter with the DTC on
-    worst_vctrl, _ = noise.worst({v: case["totals"]["dtc_on"] for v, case in cases.items()})
+    worst_vctrl, on_variance = noise.worst({v: case["totals"]["dtc_on"] for v, case in cases.items()})
     worst = cases[worst_vctrl]
     spice.figure("worst_vctrl_v", worst_vctrl)
     for name, psd in list(worst["sources"].items()) + [(mode, psd) for mode, psd in worst["modes"].items()]:
@@ -889,7 +889,6 @@ def main():
     for mode, phase in zip(("on", "fallback"), worst["residue"]):
         spice.figure(f"residue_{mode}_ps", noise.jitter_s(noise.record_variance(phase), fvco) * 1e12)
 
-    _, on_variance = noise.worst({v: case["totals"]["dtc_on"] for v, case in cases.items()})
     fallback_vctrl, fallback_variance = noise.worst({v: case["totals"]["fallback"] for v, case in cases.items()})
     spice.figure("fallback_worst_vctrl_v", fallback_vctrl)
     spice.figure("dtc_on_ps", noise.jitter_s(on_variance, fvco) * 1e12)
