@@ -8,7 +8,7 @@ figure below is a noise-budget estimate on the schematic with estimated wire loa
 ## Where the jitter comes from
 
 The bench at the slow corner (`signoff sim signoff/gaitsynth.toml jitter --corner slow --at
-nint=23`, commit e2063cb) gives 15.43 ps with the DTC on and 15.58 ps in fallback, both at vctrl
+nint=23`, commits e2063cb and b10814a, the same figures) gives 15.43 ps with the DTC on and 15.58 ps in fallback, both at vctrl
 0.85 V, where Kvco falls to 447 MHz/V and the PFD and pump gain to 72.2 uA, so the loop gain is 55%
 of its design value and the crossover 1.12 MHz.
 
@@ -37,9 +37,9 @@ whole. The devices add up to -78.5 dBc/Hz at 1 MHz, as the bench's -78.6.
 | Fixed load resistors xr_3p, xr_3n | 8.2% | thermal |
 | Everything else | 3% | |
 
-The sensitivity's mean is 0.04 of its rms, so flicker noise hardly reaches the phase. The ring's
-noise at 1 MHz is white noise of its loads and switching pair. It can fall with more current at
-the same swing, or with more swing at the same current.
+The sensitivity's mean at the bias points is under 0.01 of its rms, so flicker noise hardly
+reaches the phase. The ring's noise at 1 MHz is white noise of its loads and switching pair. It
+can fall with more current at the same swing, or with more swing at the same current.
 
 ## How the attempts were run
 
