@@ -8,9 +8,9 @@ figure below is a noise-budget estimate on the schematic with estimated wire loa
 ## Where the jitter comes from
 
 The bench at the slow corner (`signoff sim signoff/gaitsynth.toml jitter --corner slow --at
-nint=23`, commits e2063cb and b10814a, the same figures) gives 15.43 ps with the DTC on and
-15.58 ps in fallback, both at vctrl 0.85 V, where Kvco falls to 447 MHz/V and the PFD and pump gain to 72.2 uA, so the loop gain is 55%
-of its design value and the crossover 1.12 MHz.
+nint=23`, commits e2063cb and b10814a, the same figures) gives 15.43 ps with the DTC on and 15.58 ps
+in fallback, both at vctrl 0.85 V, where Kvco falls to 447 MHz/V and the PFD and pump gain to 72.2
+uA, so the loop gain is 55% of its design value and the crossover 1.12 MHz.
 
 | vctrl | Kvco (MHz/V) | PFD and pump gain (uA) | Loop gain | Crossover | DTC on | Fallback |
 |---|---|---|---|---|---|---|
