@@ -1,9 +1,9 @@
 # jitter_dtc
 
-Row: jitter.dtc_on_ps of 10 ps or less at the slow corner, Nint = 23, x = M/2+1, with the
-stretch row at 7 ps. The jitter bench takes the loop gain from the PFD and pump gain and the
-oscillator gain measured at vctrl 0.35, 0.6 and 0.85 V, and reports the worst of the three. Every
-figure below is a noise-budget estimate on the schematic with estimated wire loads.
+Row: jitter.dtc_on_ps of 10 ps or less at the slow corner, Nint = 23, x = M/2+1, with the stretch
+row at 7 ps. The jitter bench takes the loop gain from the PFD and pump gain and the oscillator gain
+measured at vctrl 0.35, 0.6 and 0.85 V, and reports the worst of the three. Every figure below is a
+noise-budget estimate on the schematic with estimated wire loads.
 
 ## Where the jitter comes from
 
@@ -19,15 +19,15 @@ uA, so the loop gain is 55% of its design value and the crossover 1.12 MHz.
 | 0.85 V | 447 | 72.2 | 55% | 1.12 MHz | 15.43 ps | 15.58 ps |
 
 At 0.85 V the ring gives 11.90 ps and the bias cell's noise into the ring's reference 9.74 ps.
-Everything else adds 1.3 ps in root sum of squares (pump 1.00, DTC 0.59, filter resistors 0.31
-and 0.29, residue 0.30, PFD 0.21, div_out 0.11, divider 0.04, ref_buf 0.03).
+Everything else adds 1.3 ps in root sum of squares (pump 1.00, DTC 0.59, filter resistors 0.31 and
+0.29, residue 0.30, PFD 0.21, div_out 0.11, divider 0.04, ref_buf 0.03).
 
 ## Which devices set the ring's noise
 
 The bench's ring deck (setting 41, 2.95 GHz, 1.67 mA from vdd_osc at vctrl 0.6 V) was rerun by hand
 with ngspice's per-device noise summary at 1 MHz and at 1 GHz at each of the 16 bias points, and
-each device was weighted with the ring's impulse sensitivity as the noise budget weights the
-whole. The devices add up to -78.5 dBc/Hz at 1 MHz, as the bench's -78.6.
+each device was weighted with the ring's impulse sensitivity as the noise budget weights the whole.
+The devices add up to -78.5 dBc/Hz at 1 MHz, as the bench's -78.6.
 
 | Devices (stage 3, counted for all three) | Share at 1 MHz | Kind |
 |---|---|---|
@@ -37,9 +37,9 @@ whole. The devices add up to -78.5 dBc/Hz at 1 MHz, as the bench's -78.6.
 | Fixed load resistors xr_3p, xr_3n | 8.2% | thermal |
 | Everything else | 3% | |
 
-The sensitivity's mean at the bias points is under 0.01 of its rms, so flicker noise hardly
-reaches the phase. The ring's noise at 1 MHz is white noise of its loads and switching pair. It
-can fall with more current at the same swing, or with more swing at the same current.
+The sensitivity's mean at the bias points is under 0.01 of its rms, so flicker noise hardly reaches
+the phase. The ring's noise at 1 MHz is white noise of its loads and switching pair. It can fall
+with more current at the same swing, or with more swing at the same current.
 
 ## How the attempts were run
 
@@ -50,9 +50,9 @@ current from its vdd_osc supply over the last 3 ns of an 11 ns run at its settin
 The present ring draws 1.67 mA this way at setting 41 (2.952 GHz).
 
 The bench's bias figure multiplies the current noise into the ring's ibias pin by the ring's gain
-from that current at DC, so it cannot credit a filter on the mirror gates. For the attempts with
-a filter, the bias route was taken again by hand from the noise voltage at the filtered gate
-(ibias_f) and the ring's frequency gain per volt there (2 uA added into ibias moves the gate and the
+from that current at DC, so it cannot credit a filter on the mirror gates. For the attempts with a
+filter, the bias route was taken again by hand from the noise voltage at the filtered gate (ibias_f)
+and the ring's frequency gain per volt there (2 uA added into ibias moves the gate and the
 frequency). On the present ring the same method, at its ibias node, gives 9.95 ps against the
 bench's 9.74 ps, because it also holds the noise of the ring's own reference diode.
 
@@ -70,13 +70,13 @@ bench's 9.74 ps, because it also holds the noise of the ring's own reference dio
 
 What was tried: the bias cell's noise reaches every tail through the gate line of the ring's
 reference diode (xn_ref). The gates of the coarse, bank, constant, swing and replica mirrors were
-moved to a node behind 100 kohm of rppd (w = 0.5 um, l = 195 um) with a 40 x 40 um cap_cmim to
-vss, a pole near 0.7 MHz. The reference diode stays on ibias.
+moved to a node behind 100 kohm of rppd (w = 0.5 um, l = 195 um) with a 40 x 40 um cap_cmim to vss,
+a pole near 0.7 MHz. The reference diode stays on ibias.
 
-Measured: the ring's own figures did not move (setting 41, 2.952 GHz, Kvco 636 MHz/V, -78.6
-dBc/Hz). The noise at the mirror gate fell from 42.3 to 27.9 nV/rtHz at 1 MHz, and the bias route
-from 9.95 to 7.67 ps at 0.85 V. Scaled to the bench's method (9.74/9.95) and put in place of the
-bench's bias figure, that gives jitter_dtc of about 14.1 ps (the bench itself read 15.45 ps).
+Measured: the ring's own figures did not move (setting 41, 2.952 GHz, Kvco 636 MHz/V, -78.6 dBc/Hz).
+The noise at the mirror gate fell from 42.3 to 27.9 nV/rtHz at 1 MHz, and the bias route from 9.95
+to 7.67 ps at 0.85 V. Scaled to the bench's method (9.74/9.95) and put in place of the bench's bias
+figure, that gives jitter_dtc of about 14.1 ps (the bench itself read 15.45 ps).
 
 Why it missed: the pole is too high for noise that sits mostly near the loop's 1.1 MHz crossover,
 and the 100 kohm resistor adds 47 nV/rtHz of its own below the pole. A pole a decade lower needs
@@ -96,30 +96,31 @@ fixed wire capacitance is now a smaller part of each node, so every setting runs
 (setting 39 at 2.967 against 2.814 GHz), and 2.94 GHz moves from setting 41 to 38. The bias route is
 unchanged at 9.68 ps, and jitter_dtc comes to 13.09 ps. The bench's first run of this ring read
 -78.5 dBc/Hz, because its kicks bunched into part of the cycle on a ring that was still settling;
-the figures above are from the kick run as corrected since (note Ring impulse sensitivity from charge kicks, section Kick phases bunched on a slowly settling ring).
+the figures above are from the kick run as corrected since (note Ring impulse sensitivity from
+charge kicks, section Kick phases bunched on a slowly settling ring).
 
 Why it missed: the ring improved by the expected 3 dB, but the bias route alone is 9.7 ps, so the
 row cannot close from the ring's side without a quieter reference.
 
 ## Attempt 3: twice the stage current and a lower pole on the mirror gates
 
-What was tried: attempt 2's ring, with the mirror gates of attempt 1 behind the same 100 kohm but
-on a PMOS gate capacitor (sg13_lv_pmos, w = 40 um, l = 40 um, 4 fingers, source, drain and well on
+What was tried: attempt 2's ring, with the mirror gates of attempt 1 behind the same 100 kohm but on
+a PMOS gate capacitor (sg13_lv_pmos, w = 40 um, l = 40 um, 4 fingers, source, drain and well on
 vdd_osc, so about 1 V inverts it), about ten times attempt 1's capacitance for the same area.
 
 Measured: the first run had the capacitor's drain and gate swapped, so the gate line saw only a
 drain junction, the resistor's noise went through unfiltered (63 nV/rtHz at 1 MHz) and the bias
-route rose to 14.8 ps. With the pins corrected, the gate line carries 9.7 nV/rtHz at 1 MHz. Most of it is now
-the capacitor's own gate-current noise (8.3 nV/rtHz), then the resistor (3.7) and each of the bias
-cell's amplifier devices (about 1.2). The bias route falls to 2.75 ps at 0.85 V (by hand, as
-above). The bench on this ring read 13.03 ps with its unfiltered bias figure (9.62 ps),
-ring 8.68 ps at 0.85 V, 3.05 mA, setting 38 at 2.936 GHz, Kvco 578, 637 and 448 MHz/V. With the
-bias route scaled to the bench's method (2.69 ps) in place of 9.62 ps, jitter_dtc comes to about
-9.2 ps, inside the 10 ps limit and above the 7 ps stretch.
+route rose to 14.8 ps. With the pins corrected, the gate line carries 9.7 nV/rtHz at 1 MHz. Most of
+it is now the capacitor's own gate-current noise (8.3 nV/rtHz), then the resistor (3.7) and each of
+the bias cell's amplifier devices (about 1.2). The bias route falls to 2.75 ps at 0.85 V (by hand,
+as above). The bench on this ring read 13.03 ps with its unfiltered bias figure (9.62 ps), ring 8.68
+ps at 0.85 V, 3.05 mA, setting 38 at 2.936 GHz, Kvco 578, 637 and 448 MHz/V. With the bias route
+scaled to the bench's method (2.69 ps) in place of 9.62 ps, jitter_dtc comes to about 9.2 ps, inside
+the 10 ps limit and above the 7 ps stretch.
 
-Why it is not landed: it is a hand estimate, and the bench would have to take the bias noise
-behind the filter to show it. The capacitor's gate leakage through 100 kohm moves the mirror gate
-by 2.5 mV, the filter's time constant is about 1.3 us at every start-up, and every setting runs
-about 5.5% faster, so the vco bench's tables, the band search and the loop would all need rerunning
-on this ring. The ring then gives 8.7 of the 9.2 ps, so the stretch needs the ring itself below
-about 6.5 ps, about 2.5 dB better than attempt 2.
+Why it is not landed: it is a hand estimate, and the bench would have to take the bias noise behind
+the filter to show it. The capacitor's gate leakage through 100 kohm moves the mirror gate by 2.5
+mV, the filter's time constant is about 1.3 us at every start-up, and every setting runs about 5.5%
+faster, so the vco bench's tables, the band search and the loop would all need rerunning on this
+ring. The ring then gives 8.7 of the 9.2 ps, so the stretch needs the ring itself below about 6.5
+ps, about 2.5 dB better than attempt 2.
