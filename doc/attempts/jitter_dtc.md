@@ -69,9 +69,9 @@ bench's 9.74 ps, because it also holds the noise of the ring's own reference dio
 ## Attempt 1: RC filter on the ring's reference mirror gates
 
 What was tried: the bias cell's noise reaches every tail through the gate line of the ring's
-reference diode (xn_ref). The gates of the coarse, bank, constant, swing and replica mirrors were
-moved to a node behind 100 kohm of rppd (w = 0.5 um, l = 195 um) with a 40 x 40 um cap_cmim to vss,
-a pole near 0.7 MHz. The reference diode stays on ibias.
+reference diode (xn_ref). The gates of the coarse, bank, constant, swing-reference and swing-loop
+mirrors were moved to a node behind 100 kohm of rppd (w = 0.5 um, l = 195 um) with a 40 x 40 um
+cap_cmim to vss, a pole near 0.7 MHz. The reference diode stays on ibias.
 
 Measured: the ring's own figures did not move (setting 41, 2.952 GHz, Kvco 636 MHz/V, -78.6 dBc/Hz).
 The noise at the mirror gate fell from 42.3 to 27.9 nV/rtHz at 1 MHz, and the bias route from 9.95
