@@ -51,6 +51,15 @@ def kick_shifts(crossings, kicks, before=4, skip=3, after=4, guard=0.0):
     return np.array(phases), np.array(shifts)
 
 
+def phase_gap(phases):
+    """Largest gap between phases of the cycle (0 to 1), across the wrap too."""
+    phases = np.asarray(phases, dtype=float)
+    if phases.ndim != 1 or phases.size < 2 or not np.all(np.isfinite(phases)):
+        raise NoiseError("too few or garbled phases")
+    ordered = np.sort(phases % 1.0)
+    return float(np.diff(np.concatenate((ordered, ordered[:1] + 1))).max())
+
+
 def periodic(phases, values, at):
     """Linear interpolation of a function of the cycle's phase (0 to 1), wrapping at the ends."""
     phases = np.asarray(phases, dtype=float)
@@ -188,11 +197,23 @@ def resistor_phase_psd(f, lf, kvco, loop_gain, temp_c):
 
 
 def vctrl_phase_psd(f, vctrl_psd, kvco, loop_gain, lf):
-    """Output phase (rad^2/Hz) of a noise voltage at vctrl."""
+    """Output phase (rad^2/Hz) of a noise at a tuning input of the oscillator, such as vctrl (V^2/Hz
+    through Kvco in Hz/V) or its reference current (A^2/Hz through Hz/A)."""
     return np.asarray(vctrl_psd) * (kvco / np.asarray(f)) ** 2 * highpass(f, loop_gain, lf)
 
 
 # integration
+
+def worst(values):
+    """Key and value of the largest entry of a mapping of variances."""
+    if not values:
+        raise NoiseError("no cases to pick the worst from")
+    for key, value in values.items():
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value < 0:
+            raise NoiseError(f"case {key!r} holds {value!r}, not a variance")
+    key = max(values, key=values.get)
+    return key, values[key]
+
 
 def integrate(f, psd, band=BAND):
     """Integral of a spectrum over the band, linear between points on log-log axes."""
