@@ -156,8 +156,10 @@ def sequence_deck(c, codes, bypass, data):
         f"vdut vdd_dut 0 {vdd}",
         "* first in the deck, so that its mismatch draws do not depend on the stimulus",
         "xdut vdd_dut 0 in out c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 bypass dtc",
-        "* the ramp nodes float in the low phase, so the operating point needs a guess",
-        f".nodeset v(xdut.x)={vdd:g} v(xdut.y)={vdd:g}",
+        "* the ramp and bridge nodes have no dc path in the low phase, where the operating point is found.",
+        "* a nodeset is not enough: at -40 C their leakage is lost against the kit capacitors' series",
+        "* resistors in the matrix, so the operating point holds them at vdd, their level after reset",
+        f".ic v(xdut.x)={vdd:g} v(xdut.y)={vdd:g}",
         f"vreset rstn 0 pwl(0 0 {RESET:.3e} 0 {RESET + DATA_EDGE:.3e} {vdd})",
         "* input clock through a source resistor and kit inverters",
         f"vclk src 0 pulse(0 {vdd} {START:.6e} {SOURCE_EDGE:.3e} {SOURCE_EDGE:.3e} "

@@ -187,6 +187,14 @@ def test_deck_keeps_only_the_written_vectors():
     assert control.index("run") > control.index("save in out vdut#branch")
 
 
+def test_operating_point_holds_both_ramp_nodes_at_vdd():
+    c = {"vdd": 1.14, "temp": -40, "header": "h.spice", "netlist": "n.spice"}
+    deck = dtc.sequence_deck(c, [0, 1023], [0, 0], "out.txt")
+    held = [line.split()[1:] for line in deck.splitlines() if line.startswith(".ic ")]
+    assert held == [["v(xdut.x)=1.14", "v(xdut.y)=1.14"]]
+    assert ".nodeset" not in deck
+
+
 def test_edge_plan_keeps_every_coarse_step_and_fine_bit():
     plan = dtc.edge_plan(sample=False)
     codes = plan["codes"]
