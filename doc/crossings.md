@@ -50,6 +50,10 @@ outbuf_cold) are shown against their limits at every crossing.
 | dtc | fast_hot_low | 8fa1553 | INL 2.45 ps at code 800, span 811.2 ps, step 0.793 ps, latest edge 1.353 ns before div_clk falls, D0 0.738 ns, 351 uW | INL 4 ps, span 714 ps (plan 750 ps at fast), step 1.45 ps, margin 0.3 ns, plan 0.5 mW | met |
 | dtc | ss_bcs | 8fa1553 | INL 0.64 ps, span 900.9 ps, step 0.881 ps, margin 0.953 ns, D0 1.052 ns, 306 uW | as above | met |
 | dtc | ff_wcs | 8fa1553 | INL 1.07 ps, span 1095.4 ps, step 1.071 ps, margin 1.112 ns, D0 0.696 ns, 393 uW | as above | met |
+| dtc | slow_cold | f636d38 | INL 0.49 ps at code 64, span 1252.7 ps, step 1.224 ps, latest edge 0.424 ns before div_clk falls, D0 1.231 ns, 283 uW | INL 4 ps, span 714 ps, step 1.45 ps, margin 0.3 ns, plan 0.5 mW | met |
+| dtc | fast_hot_low | f636d38 | INL 2.50 ps at code 800, span 811.1 ps, step 0.793 ps, margin 1.353 ns, D0 0.738 ns, 351 uW | as above | met |
+| dtc | ss_bcs | f636d38 | INL 0.72 ps at code 96, span 900.8 ps, step 0.881 ps, margin 0.953 ns, D0 1.052 ns, 306 uW | as above | met |
+| dtc | ff_wcs | f636d38 | INL 1.07 ps at code 511, span 1095.4 ps, step 1.071 ps, margin 1.112 ns, D0 0.696 ns, 393 uW | as above | met |
 | sampler | slow_cold | 8fa1553 | offset 1.30 ps, resolves in 1.263 ns, trim 58.7 ps (30.6 below and 28.1 above code 16) in 1.82 to 1.99 ps steps, 94.9 uW, out_buf behind it 46.26 to 48.97% duty and 1.88 mW | plan 3 ps offset, 2 ns, trim about ±24 ps in 1.5 ps steps, duty 45 to 55% | met, trim wider and coarser than the plan as at the locked corners |
 | sampler | ff_wcs | 8fa1553 | offset -0.63 ps, resolves in 0.527 ns, trim 40.3 ps (21.2 below and 19.1 above code 16) in 1.25 to 1.39 ps steps, 146.5 uW, out_buf behind it 49.70 to 49.82% duty and 2.75 mW | as above, plan 2.5 mW for out_buf | offset and resolution met, trim narrower than ±24 ps as at the fast corner (40.1 ps), out_buf over 2.5 mW |
 | sampler | fast_hot_low | 03eeba8 | offset -4.02 ps, resolves in 0.665 ns, trim 53.5 ps (27.7 below and 25.8 above code 16) in 1.69 to 1.78 ps steps, 88.3 uW, out_buf behind it 50.34 to 50.55% duty and 2.36 mW | as for slow_cold | offset over the plan's 3 ps, trim wider and coarser than the plan |
@@ -71,9 +75,7 @@ outbuf_cold) are shown against their limits at every crossing.
 | pump | ff_wcs | 1e176d5 | lock point -27.12, -12.51 and -0.49 ps, -10.28 ps at code 17, gain 1.21 to 1.55 | as above | lock point at 0.35 V beyond the sampler trim's 21.2 ps below its centre |
 
 The out_buf figures in parentheses come from the same bench at -40 C, which the row outbuf_cold
-adds at every corner. The out_buf power is the bench's supply current times vdd. The DTC's INL at
-fast_hot_low is five times its value at the locked corners (0.45 to 0.50 ps), though still within
-the row.
+adds at every corner. The out_buf power is the bench's supply current times vdd.
 
 The vco bench at slow_cold was run on both commits, and its figures moved by 0.06 percentage
 points or less. The oscillator's fine_margin misses at every crossing that was measured, as at the
@@ -123,10 +125,15 @@ there (21.2 ps below and 19.1 ps above code 16).
 The sampler bench at slow_cold, the crossing at which out_buf stopped in the first loop, now sees
 out_buf toggle at 3.6 GHz with 46.26 to 48.97% duty.
 
-The DTC run at slow_cold stops in its operating point. A hand run of the same deck with an
-operating point alone, raised iteration limits and finer gmin and source stepping still gave NaN
-on every node. Its log warns that the degeneration resistor xdut.xrs sees more than its model's
-vmax, which the working run at ss_bcs also warns twice. The cause has not been found.
+The DTC testbench of commit 8fa1553 stopped at slow_cold in its operating point, with NaN on
+every node. The ramp and bridge nodes have no DC path while the input clock is low, and at -40 C
+their leakage is lost in the matrix against the kit capacitors' 55 mOhm series resistors (note
+"dtc: no operating point at slow_cold"). The testbench of commit f636d38 holds both nodes at vdd
+through its operating point, as the DTC's reset leaves them, and runs through at every crossing.
+The DTC itself is unchanged, and at the other three crossings its figures moved by at most
+0.08 ps of INL and 0.1 ps of span. The DTC meets all its rows at every crossing. Its INL at
+fast_hot_low (2.50 ps) is five times its value at the locked corners (0.45 to 0.50 ps), still
+within the row, and comes from a smooth bow of the transfer that peaks near code 800.
 
 ### Commands
 
@@ -152,9 +159,13 @@ Every run was made in a copy of its commit, after `make all` there:
 | pump | ff_wcs | 1e176d5 | `signoff sim crossings/gaitsynth_crossings.toml pump --corner ff_wcs` |
 | vco | slow_cold, fast_hot_low | 468681e | `signoff sim crossings/gaitsynth_crossings.toml vco --corner CROSSING` |
 | vco | ss_bcs, ff_wcs | 07d197f | `signoff sim crossings/gaitsynth_crossings.toml vco --corner CROSSING` |
+| dtc | all four, one at a time | f636d38 | `signoff sim crossings/gaitsynth_crossings.toml dtc --corner CROSSING --samples 0` |
 
 The runs of 03eeba8 used the bench's own three workers for vco, and at most three simulator
 processes ran at once.
+
+The dtc runs of f636d38 were made in a checkout of that commit without `make all`, which the DTC
+testbench does not need.
 
 The vco bench ran at every crossing on the ring with its trim (netlist of commit 468681e, the
 same in commit 07d197f). The div bench that drives the chain from vco_buf has not run at

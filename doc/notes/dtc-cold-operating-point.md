@@ -58,6 +58,16 @@ edge of its input, so the circuit needs no change.
 
 The testbench now holds x and y at vdd through the transient operating point with `.ic`, which
 is the level that the DTC's own reset gives them (the loop bench does the same). Two warm-up
-edges come before any measured edge, so the start level does not reach the figures. The typical
-figures moved by less than their noise, and the testbench ran through at slow_cold (see the
-crossing runs).
+edges come before any measured edge, so the start level does not reach the figures. At typical
+(`signoff sim signoff/gaitsynth.toml dtc --corner typ --samples 0`, schematic) the testbench of
+commit c285e4c and the one with `.ic` (commit f636d38) gave the figures below, and no code's
+delay moved by more than 0.023 ps. The testbench then ran through at slow_cold.
+
+| Figure | Nodeset | .ic |
+|---|---|---|
+| inl_ps | 0.462 | 0.467 |
+| span_ps | 989.53 | 989.53 |
+| step_ps | 0.96728 | 0.96729 |
+| latest_margin_ns | 1.073 | 1.073 |
+| d0_ns | 0.84244 | 0.84243 |
+| power_uw | 348.06 | 348.05 |
