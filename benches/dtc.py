@@ -12,7 +12,9 @@ PERIOD = 8e-9
 HIGH = 2.9e-9
 SOURCE_EDGE = 50e-12
 DATA_EDGE = 50e-12
-LAUNCH_DELAY = 200e-12
+# clock to output of a kit flip-flop, or2 and buf_2 at typical, which lands the code inside the
+# dtc's reset window. A code that arrives before the window cycles its falling plates once more
+LAUNCH_DELAY = 600e-12
 START = 2e-9
 RESET = 1e-9
 WARMUP = 2
@@ -28,7 +30,7 @@ HOLD = 2
 ALTERNATIONS = 3
 BYPASS_EDGES = 1
 OUTPUT_WIRE = 10e-15
-LAUNCH_LOAD = 30e-15
+LAUNCH_LOAD = 33e-15
 TABLE_SEED = 11
 
 
@@ -129,19 +131,9 @@ def stepped_source(name, node, values, vdd, change):
     return f"v{name} {node}s 0 pwl({text})\nr{name} {node}s {node} 200"
 
 
-def data_source(name, node, values, vdd):
-    """Flip-flop D input, changing in the low phase before its launching edge."""
-    return stepped_source(name, node, values, vdd, lambda edge: rise_time(edge - 1) - (PERIOD - HIGH) / 2)
-
-
 def launch_source(name, node, values, vdd):
     """Code input that changes shortly after its launching edge, as a flip-flop output would."""
     return stepped_source(name, node, values, vdd, lambda edge: launch_time(edge) + LAUNCH_DELAY)
-
-
-def shared(code):
-    """Codes 0 and full scale, which the flip-flop launches on every bit at once."""
-    return code in (0, FULL_SCALE)
 
 
 def sequence_deck(c, codes, bypass, data):
@@ -167,21 +159,13 @@ def sequence_deck(c, codes, bypass, data):
         "rclk src srcr 50",
         "xb1 inb srcr vdd 0 sg13g2_inv_1",
         "xb2 in inb vdd 0 sg13g2_inv_2",
-        "* codes 0 and full scale from a flip-flop on the falling edge, other codes from sources",
+        "* clock buffer of the code register, whose clock pins are the capacitor",
         "xb3 launch in vdd 0 sg13g2_inv_2",
-        "* clock pins of the code register, which one flip-flop stands in for",
         f"claunch launch 0 {LAUNCH_LOAD:.3e}",
-        data_source("dff", "dff", [code == FULL_SCALE for code in codes], vdd),
-        "xff qff qnff launch dff rstn vdd 0 sg13g2_dfrbp_1",
-        "cff qff 0 5f",
+        "* code bits straight from sources: kit gates that launched them took half of the run",
     ]
     for bit in range(BITS):
-        values = [0 if shared(code) else (code >> bit) & 1 for code in codes]
-        lines += [
-            launch_source(f"s{bit}", f"s{bit}", values, vdd),
-            f"xo{bit} o{bit} qff s{bit} vdd 0 sg13g2_or2_1",
-            f"xu{bit} c{bit} o{bit} vdd 0 sg13g2_buf_2",
-        ]
+        lines.append(launch_source(f"c{bit}", f"c{bit}", [(code >> bit) & 1 for code in codes], vdd))
     lines += [
         launch_source("sbp", "sbp", bypass, vdd),
         "xubp bypass sbp vdd 0 sg13g2_buf_2",

@@ -134,20 +134,6 @@ def test_average_power_known_answer():
         dtc.average_power(times, currents, 1.2, 2e-9, 2e-9)
 
 
-def test_code_changes_in_the_low_phase_before_its_launch():
-    text = dtc.data_source("d0", "d0", [0, 1, 1, 0], 1.2)
-    points = text.split("pwl(")[1].split(")")[0].split()
-    times = [float(t) for t in points[0::2]]
-    levels = [float(v) for v in points[1::2]]
-    changes = [times[i - 1] for i in range(1, len(times)) if levels[i] != levels[i - 1]]
-    assert len(changes) == 2
-    for change, edge in zip(changes, (1, 3)):
-        launch = dtc.rise_time(edge - 1) + dtc.HIGH
-        previous_launch = launch - dtc.PERIOD
-        assert previous_launch < change < launch - dtc.DATA_EDGE
-        assert change == pytest.approx(0.5 * (previous_launch + dtc.rise_time(edge - 1)), abs=1e-15)
-
-
 def source_changes(text):
     points = text.split("pwl(")[1].split(")")[0].split()
     times = [float(t) for t in points[0::2]]
@@ -164,15 +150,18 @@ def test_launched_code_changes_just_after_the_falling_edge():
         assert falling < change < dtc.rise_time(edge) - 1e-9
 
 
-def test_flip_flop_carries_only_the_shared_codes():
+def test_each_code_bit_has_its_own_source():
     c = {"vdd": 1.2, "temp": 27, "header": "h.spice", "netlist": "n.spice"}
     deck = dtc.sequence_deck(c, [0, 1023, 5, 0], [0, 0, 0, 1], "out.txt")
     lines = {line.split()[0]: line for line in deck.splitlines() if line.strip()}
-    assert len(source_changes(lines["vdff"])) == 2
-    assert len(source_changes(lines["vs0"])) == 2
-    assert len(source_changes(lines["vs1"])) == 0
-    assert len(source_changes(lines["vs2"])) == 2
+    assert len(source_changes(lines["vc0"])) == 2
+    assert len(source_changes(lines["vc1"])) == 2
+    assert len(source_changes(lines["vc2"])) == 2
+    assert len(source_changes(lines["vc9"])) == 2
     assert len(source_changes(lines["vsbp"])) == 1
+    assert lines["rc9"].split()[1:3] == ["c9s", "c9"]
+    # the only kit flip-flop left is the pfd load, after the dtc
+    assert deck.count("sg13g2_dfrbp_1") == 1
     assert deck.index("xdut ") < deck.index("sg13g2_dfrbp_1")
 
 
