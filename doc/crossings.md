@@ -54,6 +54,10 @@ outbuf_cold) are shown against their limits at every crossing.
 | dtc | fast_hot_low | f636d38 | INL 2.50 ps at code 800, span 811.1 ps, step 0.793 ps, margin 1.353 ns, D0 0.738 ns, 351 uW | as above | met |
 | dtc | ss_bcs | f636d38 | INL 0.72 ps at code 96, span 900.8 ps, step 0.881 ps, margin 0.953 ns, D0 1.052 ns, 306 uW | as above | met |
 | dtc | ff_wcs | f636d38 | INL 1.07 ps at code 511, span 1095.4 ps, step 1.071 ps, margin 1.112 ns, D0 0.696 ns, 393 uW | as above | met |
+| dtc | slow_cold | 61bef7b | INL 0.56 ps at code 543, span 1252.6 ps, step 1.224 ps, margin 0.424 ns, D0 1.231 ns, 281 uW | as above | met |
+| dtc | fast_hot_low | 3189d3f | INL 2.50 ps at code 800, span 811.1 ps, step 0.793 ps, margin 1.353 ns, D0 0.738 ns, 351 uW | as above | met |
+| dtc | ss_bcs | 3189d3f | INL 0.61 ps at code 128, span 900.9 ps, step 0.881 ps, margin 0.953 ns, D0 1.052 ns, 304 uW | as above | met |
+| dtc | ff_wcs | 3189d3f | INL 1.07 ps at code 511, span 1095.4 ps, step 1.071 ps, margin 1.112 ns, D0 0.696 ns, 393 uW | as above | met |
 | sampler | slow_cold | 8fa1553 | offset 1.30 ps, resolves in 1.263 ns, trim 58.7 ps (30.6 below and 28.1 above code 16) in 1.82 to 1.99 ps steps, 94.9 uW, out_buf behind it 46.26 to 48.97% duty and 1.88 mW | plan 3 ps offset, 2 ns, trim about ±24 ps in 1.5 ps steps, duty 45 to 55% | met, trim wider and coarser than the plan as at the locked corners |
 | sampler | ff_wcs | 8fa1553 | offset -0.63 ps, resolves in 0.527 ns, trim 40.3 ps (21.2 below and 19.1 above code 16) in 1.25 to 1.39 ps steps, 146.5 uW, out_buf behind it 49.70 to 49.82% duty and 2.75 mW | as above, plan 2.5 mW for out_buf | offset and resolution met, trim narrower than ±24 ps as at the fast corner (40.1 ps), out_buf over 2.5 mW |
 | sampler | fast_hot_low | 03eeba8 | offset -4.02 ps, resolves in 0.665 ns, trim 53.5 ps (27.7 below and 25.8 above code 16) in 1.69 to 1.78 ps steps, 88.3 uW, out_buf behind it 50.34 to 50.55% duty and 2.36 mW | as for slow_cold | offset over the plan's 3 ps, trim wider and coarser than the plan |
@@ -135,6 +139,11 @@ The DTC itself is unchanged, and at the other three crossings its figures moved 
 fast_hot_low (2.50 ps) is five times its value at the locked corners (0.45 to 0.50 ps), still
 within the row, and comes from a smooth bow of the transfer that peaks near code 800.
 
+The testbench of commit 61bef7b drives the code bits from sources in place of kit gates and a
+flip-flop (note "dtc: testbench drivers that cost half the run"), and commit 3189d3f adds only a
+note to it. On it the DTC's figures at the crossings moved by at most 0.11 ps of INL, 0.1 ps of
+span and 2.4 uW, and each run took 196 to 257 s of CPU, against 420 to 562 s before.
+
 ### Commands
 
 Every run was made in a copy of its commit, after `make all` there:
@@ -160,12 +169,14 @@ Every run was made in a copy of its commit, after `make all` there:
 | vco | slow_cold, fast_hot_low | 468681e | `signoff sim crossings/gaitsynth_crossings.toml vco --corner CROSSING` |
 | vco | ss_bcs, ff_wcs | 07d197f | `signoff sim crossings/gaitsynth_crossings.toml vco --corner CROSSING` |
 | dtc | all four, one at a time | f636d38 | `signoff sim crossings/gaitsynth_crossings.toml dtc --corner CROSSING --samples 0` |
+| dtc | slow_cold | 61bef7b | `signoff sim crossings/gaitsynth_crossings.toml dtc --corner slow_cold --samples 0` |
+| dtc | fast_hot_low, ss_bcs, ff_wcs | 3189d3f | `signoff sim crossings/gaitsynth_crossings.toml dtc --corner CROSSING --samples 0` |
 
 The runs of 03eeba8 used the bench's own three workers for vco, and at most three simulator
 processes ran at once.
 
-The dtc runs of f636d38 were made in a checkout of that commit without `make all`, which the DTC
-testbench does not need.
+The dtc runs of f636d38, 61bef7b and 3189d3f were made in a checkout of each commit without
+`make all`, which the DTC testbench does not need.
 
 The vco bench ran at every crossing on the ring with its trim (netlist of commit 468681e, the
 same in commit 07d197f). The div bench that drives the chain from vco_buf has not run at
