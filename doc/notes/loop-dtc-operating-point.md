@@ -9,7 +9,7 @@ to pair" at slow and fast.
 ## Cause
 
 The DTC's ramp node x and bridge node y see only capacitors and off transistors while div_clk is
-low, so they have no DC path. The DTC bench had met the same failure and gives them a nodeset.
+low, so they have no DC path. The DTC bench met the same failure and holds them at vdd with .ic through its operating point.
 Decks that stubbed out one block at a time converged at once with the DTC removed, while with the pump, PFD, filter or sampler removed instead they were still stepping when they were stopped;
 a nodeset alone, or rshunt, did not help in the loop deck.
 
