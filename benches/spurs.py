@@ -1,3 +1,6 @@
+import argparse
+import json
+import os
 import random
 import sys
 from pathlib import Path
@@ -8,16 +11,56 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import spice  # noqa: E402
 from waveform import MeasureError  # noqa: E402
-from model import loopgain, pump_code, replay, spurs  # noqa: E402
+from model import loopgain, replay, spurs  # noqa: E402
 
 RECORD = 2**21
-TRIM_CYCLES = 2**14
+TRIM_CYCLES = replay.FOREGROUND_CYCLES
 SETTLE_CYCLES = 2**13
 TABLE_SEED = 7
+RATIOS = [1, replay.M // 4 + 1, replay.M // 2 + 1]
+
+# coarse settings with the fine bits clear, each fine bit alone at mid-scale, and full scale
+# with two fine-full codes to check the build
+COARSE_CODES = [32 * u for u in range(replay.COARSE_SETTINGS)]
+FINE_BASE = 512
+FINE_CODES = [FINE_BASE + (1 << bit) for bit in range(replay.FINE_BITS)]
+CHECK_CODES = [replay.CODE_MAX, 31, 543]
+
+CHARGE_ERRORS_PS = [-40, -8, -4, -2, -1, 0, 1, 2, 4, 8, 40]
+SAMPLER_RESOLUTION_PS = 1.0
+SAMPLER_TRIM_CODES = (8, 24)
+VCTRL_RANGE = (0.35, 0.85)
+
+
+# dtc
+
+def dtc_codes():
+    codes = COARSE_CODES + FINE_CODES + CHECK_CODES
+    random.Random(TABLE_SEED).shuffle(codes)
+    return codes
+
+
+def build_dtc(codes, delays):
+    """Every code from the coarse settings and the fine weights; the check codes are left out
+    of the build and returned with their error against it."""
+    import dtc
+
+    table = dtc.code_table(list(codes), list(delays))
+    missing = sorted(set(COARSE_CODES + FINE_CODES + CHECK_CODES) - set(table))
+    if missing:
+        raise MeasureError(f"no delay measured for codes {missing}")
+    coarse = [table[code] for code in COARSE_CODES]
+    fine = [table[code] - table[FINE_BASE] for code in FINE_CODES]
+    if min(fine) <= 0:
+        raise MeasureError(f"fine bit {int(np.argmin(fine))} does not add delay ({min(fine) * 1e12:.3f} ps)")
+    built = replay.Dtc.from_bits(coarse, fine)
+    check = {code: table[code] - built.delay[code] for code in CHECK_CODES}
+    return built, check, table
 
 
 def measure_dtc(c, folder):
-    """Delay of every 32nd code at this corner, each edge after an unrelated code as in the loop."""
+    """Delay of every 32nd code at this corner, each edge after an unrelated code as in the loop,
+    linear between them."""
     import dtc
     codes = list(range(0, dtc.FULL_SCALE, 32)) + [dtc.FULL_SCALE]
     random.Random(TABLE_SEED).shuffle(codes)
@@ -25,45 +68,192 @@ def measure_dtc(c, folder):
     return replay.Dtc.from_table(dtc.code_table(codes, delays))
 
 
+def measure_dtc_bits(c, folder):
+    import dtc
+    codes = dtc_codes()
+    return build_dtc(codes, dtc.delays(c, folder, codes))
+
+
+def dtc_figures(built, check):
+    linear = replay.Dtc.linear(built.lsb, built.delay[0])
+    sawtooth = built.delay.reshape(-1, 32) - built.delay.reshape(-1, 32)[:, :1]
+    spice.figure("dtc_lsb_ps", built.lsb * 1e12)
+    spice.figure("dtc_inl_ps", float(np.abs(built.delay - linear.delay).max()) * 1e12)
+    spice.figure("dtc_fine_error_ps", float(np.abs(sawtooth - built.lsb * np.arange(32)).max()) * 1e12)
+    spice.figure("dtc_build_error_ps", max(abs(value) for value in check.values()) * 1e12)
+
+
+# loop blocks
+
 def measure_loop(c, folder, nint, x):
-    """Oscillator gain at the setting nearest the output frequency, and the pump code that the
-    band search would set from it."""
+    """Oscillator gain at the setting nearest the output frequency, the pump code that the band
+    search would set from it, and vctrl at lock on that setting."""
     import jitter
     ratio = nint + x / replay.M
-    setting, f0 = jitter.pick_setting(c, folder, ratio / loopgain.TREF)
+    target = ratio / loopgain.TREF
+    setting, f0 = jitter.pick_setting(c, folder, target)
     kvco = (jitter.frequency_run(c, folder, setting, jitter.VMID + jitter.KVCO_STEP) - f0) / jitter.KVCO_STEP
     if not kvco > 0:
         raise MeasureError(f"oscillator gain {kvco:g} Hz/V is not positive")
-    code, loop_gain = jitter.pump_setting(kvco, ratio)
-    return setting, kvco, code, loop_gain
+    code, _ = jitter.pump_setting(kvco, ratio)
+    vctrl = min(max(jitter.VMID + (target - f0) / kvco, VCTRL_RANGE[0]), VCTRL_RANGE[1])
+    return {"setting": setting, "kvco": kvco, "code": code, "vctrl": vctrl}
 
 
-def main():
-    c = spice.corner()
+def charge_curve(results):
+    """Phase errors and charges of one pump code, rising, with the up and down currents of the
+    outer points."""
+    points = sorted((r["phase"], r["charge"]) for r in results)
+    errors = [p for p, _ in points]
+    charges = [q for _, q in points]
+    if len(points) < 4 or len(set(errors)) != len(errors):
+        raise MeasureError("the charge curve needs four or more distinct phase errors")
+    if any(b <= a for a, b in zip(charges, charges[1:])):
+        raise MeasureError("pump charge does not rise with the phase error")
+    down = (charges[1] - charges[0]) / (errors[1] - errors[0])
+    up = (charges[-1] - charges[-2]) / (errors[-1] - errors[-2])
+    return errors, charges, up, down
+
+
+def measure_pump(c, folder, code, vctrl):
+    import pump
+    local = dict(c, dir=Path(folder))
+    cases = [(vctrl, e * 1e-12, code) for e in CHARGE_ERRORS_PS]
+    results, _ = pump.run_charges(local, "charges", cases, code=code)
+    return charge_curve(results)
+
+
+def whole_curve(errors, charges, up, down):
+    """The measured points, carried out to half a reference period either way by the outer currents."""
+    half = loopgain.TREF / 2
+    return ([-half] + list(errors) + [half],
+            [charges[0] - down * (errors[0] + half)] + list(charges) + [charges[-1] + up * (half - errors[-1])])
+
+
+def measure_sampler(c, folder):
+    """Offset at trim code 16 and the mean step between two codes either side of it."""
+    import sampler
+    from waveform import columns
+    local = dict(c, dir=Path(folder))
+    offset_ps, _, _ = sampler.search_threshold(local, SAMPLER_RESOLUTION_PS)
+
+    codes = list(SAMPLER_TRIM_CODES)
+    trim_folder = Path(folder) / "trim"
+    spice.run(sampler.sampler_deck(local, [(0.0, 1)] * len(codes), "wave.txt", codes, ramps=True), "trim",
+              trim_folder)
+    table = columns(trim_folder / "wave.txt", 2 + 4 * len(codes))
+    times = table[0]
+    level = c["vdd"] / 2
+    delays = []
+    for k in range(len(codes)):
+        clk_edge = sampler.first_crossing(times, table[3 + 4 * k], level, +1, sampler.TEST_EDGE - 0.5e-9)
+        delays.append(sampler.first_crossing(times, table[5 + 4 * k], level, +1, clk_edge) - clk_edge)
+    step = (delays[1] - delays[0]) / (codes[1] - codes[0])
+    if not step > 0:
+        raise MeasureError(f"sampler trim step {step * 1e12:.3f} ps is not positive")
+    return offset_ps * 1e-12, step
+
+
+def measure_blocks(c, nint, x):
+    folder = Path(c["dir"])
+    built, check, table = measure_dtc_bits(c, folder / "dtc")
+    settings = measure_loop(c, folder / "oscillator", nint, x)
+    errors, charges, up, down = measure_pump(c, folder / "pump", settings["code"], settings["vctrl"])
+    offset, step = measure_sampler(c, folder / "sampler")
+    return {"dtc": built, "check": check, "table": table, "settings": settings, "pump": (errors, charges, up, down),
+            "sampler": (offset, step)}
+
+
+def replay_loop(blocks, nint, x):
+    errors, charges, up, down = blocks["pump"]
+    offset, step = blocks["sampler"]
+    return replay.Loop(nint=nint, x=x, kvco=blocks["settings"]["kvco"],
+                       charge_curve=whole_curve(errors, charges, up, down),
+                       sampler_offset=offset, sampler_step=step)
+
+
+def block_figures(blocks):
+    errors, charges, up, down = blocks["pump"]
+    offset, step = blocks["sampler"]
+    settings = blocks["settings"]
+    spice.figure("ring_setting", settings["setting"])
+    spice.figure("kvco_mhz_per_v", settings["kvco"] / 1e6)
+    spice.figure("icp_code", settings["code"])
+    spice.figure("vctrl_v", settings["vctrl"])
+    spice.figure("pump_lock_ps", float(np.interp(0.0, charges, errors)) * 1e12)
+    spice.figure("pump_mismatch_pct", 200 * (up - down) / (up + down))
+    spice.figure("sampler_offset_ps", offset * 1e12)
+    spice.figure("sampler_step_ps", step * 1e12)
+
+
+def spur(blocks, nint, x):
+    loop = replay_loop(blocks, nint, x)
+    result = replay.spur_run(loop, blocks["dtc"], RECORD, TRIM_CYCLES, SETTLE_CYCLES)
+    return spurs.worst_spur(result.phase, period=spurs.MASH_PERIOD), result
+
+
+def save(blocks, path):
+    errors, charges, up, down = blocks["pump"]
+    record = {
+        "delay": blocks["dtc"].delay.tolist(),
+        "table": {str(code): delay for code, delay in sorted(blocks["table"].items())},
+        "settings": blocks["settings"],
+        "pump": {"errors": errors, "charges": charges, "up": up, "down": down},
+        "sampler": dict(zip(("offset", "step"), blocks["sampler"])),
+    }
+    Path(path).write_text(json.dumps(record, indent=1))
+
+
+def nominal(c):
     nint, x = spice.ratio_setting()
     started = spice.cpu_seconds()
+    blocks = measure_blocks(c, nint, x)
+    save(blocks, Path(c["dir"]) / "blocks.json")
+    dtc_figures(blocks["dtc"], blocks["check"])
+    block_figures(blocks)
 
-    measured = measure_dtc(c, Path(c["dir"]) / "dtc")
-    linear = replay.Dtc.linear(measured.lsb, measured.delay[0])
-    spice.figure("dtc_lsb_ps", measured.lsb * 1e12)
-    spice.figure("dtc_inl_ps", float(np.abs(measured.delay - linear.delay).max()) * 1e12)
-
-    setting, kvco, code, loop_gain = measure_loop(c, Path(c["dir"]) / "oscillator", nint, x)
-    spice.figure("ring_setting", setting)
-    spice.figure("kvco_mhz_per_v", kvco / 1e6)
-    spice.figure("icp_code", code)
-    spice.figure("loop_gain_pct", 100 * loop_gain / pump_code.DESIGN_GAIN)
-    loop = replay.Loop(nint=nint, x=x, kvco=kvco, loop_gain=loop_gain)
-
-    result = replay.spur_run(loop, measured, RECORD, TRIM_CYCLES, SETTLE_CYCLES)
-    worst = spurs.worst_spur(result.phase, period=spurs.MASH_PERIOD)
-
-    spice.figure("trim_error_pct", 100 * (result.state["trim_gain"] / measured.gain - 1))
+    worst, result = spur(blocks, nint, x)
+    spice.figure("trim_error_pct", 100 * (result.state["trim_gain"] / blocks["dtc"].gain - 1))
+    spice.figure("gain_error_pct", 100 * (float(np.mean(result.gain)) / blocks["dtc"].gain - 1))
     spice.figure("residue_rms_ps", float(result.error.std()) * 1e12)
+    spice.figure("samp_trim_min", int(result.samp_trim.min()))
+    spice.figure("samp_trim_max", int(result.samp_trim.max()))
     spice.figure("worst_dbc", worst.dbc)
     spice.figure("worst_khz", worst.hz / 1e3)
     spice.figure("worst_wandering", int(worst.kind == "wandering"))
     spice.figure("cpu_s", spice.cpu_seconds() - started)
+
+
+def mismatch(c):
+    """One mismatch sample of the DTC, measured at the corner, in the loop at its design gain with
+    an ideal pump and sampler, at each ratio of the specification's row."""
+    import dtc
+    if not dtc.mismatch_sample(os.environ, Path(c["header"]).read_text()):
+        raise MeasureError("the mismatch figure needs a sample run (SIGNOFF_SEED and the mismatch models)")
+    nint = spice.whole_number("SIGNOFF_NINT")
+    started = spice.cpu_seconds()
+    built, check, table = measure_dtc_bits(c, Path(c["dir"]) / "dtc")
+    dtc_figures(built, check)
+
+    levels = []
+    for x in RATIOS:
+        result = replay.spur_run(replay.Loop(nint=nint, x=x), built, RECORD, TRIM_CYCLES, SETTLE_CYCLES)
+        worst = spurs.worst_spur(result.phase, period=spurs.MASH_PERIOD)
+        spice.figure(f"worst_dbc_x{x}", worst.dbc)
+        levels.append(worst.dbc)
+    spice.figure("worst_dbc", max(levels))
+    spice.figure("cpu_s", spice.cpu_seconds() - started)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--mismatch", action="store_true", help="one mismatch sample, every ratio of the row")
+    args = parser.parse_args(argv)
+    c = spice.corner()
+    if args.mismatch:
+        mismatch(c)
+    else:
+        nominal(c)
 
 
 if __name__ == "__main__":

@@ -1,0 +1,136 @@
+import importlib.util
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT))
+from waveform import MeasureError  # noqa: E402
+from model import replay  # noqa: E402
+
+spec = importlib.util.spec_from_file_location("spur_bench", ROOT / "benches/spurs.py")
+bench = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(bench)
+
+LSB = 1.25e-12
+D0 = 1.1e-9
+# fine bits 3% short against the coarse step, c4 1% long, and a bow over the span
+FINE = LSB * np.array([1, 2, 4, 8, 16]) * np.array([0.97, 0.97, 0.97, 0.97, 0.99])
+BOW = 2e-12
+
+
+def true_delay(code):
+    code = np.asarray(code)
+    coarse = code >> 5
+    bits = (code[..., None] >> np.arange(5)) & 1
+    return D0 + 32 * LSB * coarse + BOW * np.sin(np.pi * coarse / 32) + bits @ FINE
+
+
+# dtc built from coarse settings and fine bits
+
+def test_build_reproduces_every_code():
+    codes = bench.dtc_codes()
+    built, check, table = bench.build_dtc(codes, [float(true_delay(code)) for code in codes])
+    assert sorted(table) == sorted(codes)
+    assert np.max(np.abs(built.delay - true_delay(np.arange(1024)))) < 1e-18
+    assert max(abs(v) for v in check.values()) < 1e-18
+    # the fine error repeats every 32 codes: 31 fine steps fall 0.9 ps short of a coarse step
+    gap = built.delay[32] - built.delay[31]
+    assert gap == pytest.approx(LSB + 31 * LSB - FINE.sum(), rel=1e-6)
+    assert gap > 1.5 * LSB
+
+
+def test_build_reports_a_code_that_does_not_add_up():
+    codes = bench.dtc_codes()
+    delays = [float(true_delay(code)) + (0.8e-12 if code == 543 else 0.0) for code in codes]
+    _, check, _ = bench.build_dtc(codes, delays)
+    assert check[543] == pytest.approx(0.8e-12, abs=1e-18)
+    assert check[31] == pytest.approx(0.0, abs=1e-18)
+
+
+def test_build_needs_every_coarse_setting():
+    codes = [code for code in bench.dtc_codes() if code != 480]
+    with pytest.raises(MeasureError):
+        bench.build_dtc(codes, [float(true_delay(code)) for code in codes])
+
+
+def test_build_refuses_a_fine_bit_that_removes_delay():
+    codes = bench.dtc_codes()
+    delays = [float(true_delay(code)) for code in codes]
+    delays[codes.index(516)] = float(true_delay(512)) - 0.1e-12
+    with pytest.raises(MeasureError):
+        bench.build_dtc(codes, delays)
+
+
+def test_build_refuses_a_garbled_delay():
+    codes = bench.dtc_codes()
+    delays = [float(true_delay(code)) for code in codes]
+    delays[3] = float("nan")
+    with pytest.raises(MeasureError):
+        bench.build_dtc(codes, delays)
+
+
+@pytest.mark.parametrize("coarse, fine", [(np.zeros(31), FINE), (np.zeros(32), FINE[:4]), (np.zeros(32), -FINE)])
+def test_from_bits_refuses_wrong_parts(coarse, fine):
+    with pytest.raises(ValueError):
+        replay.Dtc.from_bits(coarse, fine)
+
+
+# pump curve
+
+def results(up, down, reset=150e-12, errors_ps=bench.CHARGE_ERRORS_PS):
+    rows = []
+    for e in np.array(errors_ps) * 1e-12:
+        charge = up * (reset + max(e, 0)) - down * (reset + max(-e, 0))
+        rows.append({"phase": float(e), "charge": charge})
+    return rows[::-1]
+
+
+@pytest.mark.parametrize("up, down", [(52e-6, 48e-6), (48e-6, 52e-6)])
+def test_charge_curve_currents(up, down):
+    errors, charges, found_up, found_down = bench.charge_curve(results(up, down))
+    assert errors == sorted(errors)
+    assert found_up == pytest.approx(up, rel=1e-9)
+    assert found_down == pytest.approx(down, rel=1e-9)
+    lock = float(np.interp(0.0, charges, errors))
+    assert lock == pytest.approx(-(up - down) * 150e-12 / down, rel=1e-6)
+
+
+def test_whole_curve_extends_with_the_outer_currents():
+    errors, charges, up, down = bench.charge_curve(results(52e-6, 48e-6))
+    wide_errors, wide_charges = bench.whole_curve(errors, charges, up, down)
+    assert wide_errors[0] == -4e-9 and wide_errors[-1] == 4e-9
+    assert (wide_charges[-1] - wide_charges[-2]) / (4e-9 - errors[-1]) == pytest.approx(52e-6)
+    assert (wide_charges[1] - wide_charges[0]) / (errors[0] + 4e-9) == pytest.approx(48e-6)
+
+
+def test_charge_curve_refuses_falling_charge():
+    rows = results(50e-6, 50e-6)
+    rows[2]["charge"] = -rows[2]["charge"]
+    with pytest.raises(MeasureError):
+        bench.charge_curve(rows)
+
+
+def test_charge_curve_refuses_too_few_points():
+    with pytest.raises(MeasureError):
+        bench.charge_curve(results(50e-6, 50e-6, errors_ps=[-1, 0, 1]))
+
+
+# mismatch runs
+
+def test_mismatch_figure_refuses_a_nominal_run(tmp_path, monkeypatch):
+    header = tmp_path / "header.spice"
+    header.write_text(".lib /nokit/models/cornerMOSlv.lib mos_ss\n.temp 125\n.param vdd = 1.08\n"
+                      ".param vdd_osc = 1.62\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_NINT", "23")
+    monkeypatch.delenv("SIGNOFF_SEED", raising=False)
+    with pytest.raises(MeasureError):
+        bench.main(["--mismatch"])
