@@ -316,6 +316,96 @@ minutes = 180
     print((OUTPUT / "command.log").read_text())
 
 
+# the spur figure's differences, one at a time
+
+def old_replay(revision):
+    """The replay module as it stood at revision, imported under its own name."""
+    import importlib.util
+    source = subprocess.run(["git", "show", f"{revision}:model/replay.py"], cwd=ROOT, capture_output=True,
+                            text=True)
+    if source.returncode != 0:
+        raise CheckError(f"no model/replay.py at {revision}: {source.stderr.strip()}")
+    path = OUTPUT / "replay_old.py"
+    OUTPUT.mkdir(parents=True, exist_ok=True)
+    path.write_text(source.stdout)
+    spec = importlib.util.spec_from_file_location("replay_old", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def bench_tables(bench):
+    """Delay of every code three ways: linear between every 64th code, between every 32nd, and
+    built from the coarse settings and the fine bits."""
+    table = {int(code): delay for code, delay in bench["table"].items()}
+    every = {step: {code: table[code] for code in list(range(0, 1023, step)) + [1023]} for step in (64, 32)}
+    sparse, dense = (replay.Dtc.from_table(every[step]).delay for step in (64, 32))
+    return {"every64": sparse, "every32": dense, "bits": np.asarray(bench["delay"])}
+
+
+def gap_cases(bench, model_blocks=None):
+    """(name, replay, table, pump, filter and oscillator) of each run of the study."""
+    from model.loopgain import ADOPTED
+    from model.pump_code import loop_gain
+
+    settings = bench["settings"]
+    pump = bench["pump"]
+    sampler = bench["sampler"]
+    n = NINT + FRAC / replay.M
+    design = {"kvco": settings["kvco"], "loop_gain": loop_gain(settings["code"], settings["kvco"], n), "lf": ADOPTED}
+    five = [(e, q) for e, q in zip(pump["errors"], pump["charges"]) if round(abs(e) * 1e12) in (0, 8, 40)]
+    curve_five = whole_curve([e for e, _ in five], [q for _, q in five], pump["up"], pump["down"])
+    curve_all = whole_curve(pump["errors"], pump["charges"], pump["up"], pump["down"])
+    sampler_new = {"sampler_offset": sampler["offset"], "sampler_step": sampler["step"]}
+    cases = [
+        ("bench before, 33 codes, linear pump, float trim", "old", "every32", {}, design),
+        ("17 codes", "old", "every64", {}, design),
+        ("pump curve of five points", "old", "every32", {"charge_curve": curve_five}, design),
+        ("pump curve of eleven points", "old", "every32", {"charge_curve": curve_all}, design),
+        ("every code from coarse and fine", "old", "bits", {}, design),
+        ("trim of the logic", "new", "every32", {}, design),
+        ("trim of the logic, every code", "new", "bits", {}, design),
+        ("trim of the logic, every code, pump curve, sampler", "new", "bits",
+         {"charge_curve": curve_all, **sampler_new}, design),
+    ]
+    if model_blocks is not None:
+        from model import loop_model
+        osc, lf = model_blocks["oscillator"], model_blocks["filter"]
+        table = model_blocks["dtc"]
+        model_delay = replay.Dtc.from_table(dict(zip(table["codes"], table["delays"]))).delay
+        fitted = {"kvco": osc["kvco"], "loop_gain": design["loop_gain"], "lf": Filter(**lf)}
+        model_curve = {"charge_curve": loop_model.charge_curve(model_blocks["pump"])}
+        cases += [
+            ("model blocks, float trim", "old", model_delay, model_curve, fitted),
+            ("model blocks, bench's 33 codes", "old", "every32", model_curve, fitted),
+            ("model blocks, linear pump", "old", model_delay, {}, fitted),
+            ("model blocks, design filter and bench oscillator", "old", model_delay, model_curve, design),
+        ]
+    return cases
+
+
+def whole_curve(errors, charges, up, down):
+    half = TREF / 2
+    return ([-half] + list(errors) + [half],
+            [charges[0] - down * (errors[0] + half)] + list(charges) + [charges[-1] + up * (half - errors[-1])])
+
+
+def gap(args):
+    bench = json.loads(Path(args.gap).read_text())
+    model_blocks = load_blocks(args.model_blocks) if args.model_blocks else None
+    old = old_replay(args.old_replay)
+    tables = bench_tables(bench)
+    for name, version, table, pump, loop_values in gap_cases(bench, model_blocks):
+        delay = tables[table] if isinstance(table, str) else table
+        module = old if version == "old" else replay
+        loop = module.Loop(nint=NINT, x=args.frac, **loop_values, **pump)
+        result = module.spur_run(loop, module.Dtc(delay), 2**21, settle_cycles=2**13)
+        worst = spurs.worst_spur(result.phase, period=spurs.MASH_PERIOD)
+        print(f"{name:55s} {worst.dbc:7.2f} dBc at {worst.hz / 1e3:8.3f} kHz {worst.kind:10s} "
+              f"error {1e12 * float(result.error.std()):.3f} ps rms, gain {float(np.mean(result.gain)):.1f}",
+              flush=True)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("--cycles", type=int, default=WINDOW)
@@ -325,7 +415,13 @@ def main(argv=None):
     parser.add_argument("--blocks", help="fitted blocks of an earlier run at the same corner and ratio")
     parser.add_argument("--blocks-only", action="store_true")
     parser.add_argument("--model", help="model.txt of an earlier model run from those blocks")
+    parser.add_argument("--gap", help="blocks.json of a spur bench run: replay the spur figure's differences")
+    parser.add_argument("--model-blocks", help="with --gap, the model bench's fitted blocks")
+    parser.add_argument("--old-replay", default="HEAD", help="with --gap, the revision of the float trim's replay")
     args = parser.parse_args(argv)
+    if args.gap:
+        gap(args)
+        return
     if args.cycles < 2 * spurs.WINDOW:
         raise CheckError(f"a window of {args.cycles} cycles is shorter than two spectrogram windows")
 

@@ -155,3 +155,41 @@ def test_table_interpolates_between_codes():
 def test_x_out_of_range():
     with pytest.raises(ValueError):
         replay.residues(23, mash.M, 10)
+
+
+# trim of the logic
+
+@pytest.mark.parametrize("offset, low, high", [(8e-12, 20, 23), (-8e-12, 9, 12)])
+def test_sampler_trim_moves_the_sampler_onto_the_lock_point(offset, low, high):
+    # the trim lowers the sampler's zero by one step a code, so +8 ps needs about 5 codes up
+    dtc = replay.Dtc.linear(LSB, D0)
+    loop = replace(replay.Loop(), sampler_offset=offset, sampler_step=1.5e-12)
+    result = replay.run(loop, dtc, 2**15, record_from=2**14)
+    assert low <= np.median(result.samp_trim) <= high
+
+
+def test_reset_ratio_is_the_logic_own():
+    assert replay.load_ratio(replay.GAIN_RESET, replay.FREQUENCY_RESET) == 73584278
+
+
+def test_ratio_is_bounded_on_load():
+    divisor = 23 * mash.M + 1
+    assert replay.load_ratio(100 * 4096, divisor) == replay.RATIO_LOWEST
+    assert replay.load_ratio(60000 * 4096, divisor) == replay.RATIO_HIGHEST
+
+
+def test_rescale_keeps_the_gain():
+    old, new = 23 * mash.M + HALF, 23 * mash.M + 1
+    ratio = replay.load_ratio(6400 * 4096, old)
+    carried = replay.rescale_ratio(ratio, old, new)
+    assert carried * new / 2**26 / 4096 == pytest.approx(6400, abs=2 / 4096)
+    assert carried > ratio
+
+
+@pytest.mark.parametrize("early, sign", [(1, 1), (0, -1)])
+def test_trim_follows_the_sign_of_its_sampler(early, sign):
+    # r = 1/2 above a zero mean moves G/N by (r - rbar)/32 steps a VCO period, four edges on
+    calibration = replay.Calibration(ratio=300 << 18, running=True)
+    for _ in range(4):
+        calibration.clock(mash.M // 2, (mash.M - mash.M // 2) >> 6, early)
+    assert calibration.ratio == (300 << 18) + sign * ((mash.M // 2) >> 7)
