@@ -343,30 +343,37 @@ def bench_tables(bench):
     return {"every64": sparse, "every32": dense, "bits": np.asarray(bench["delay"])}
 
 
+def held_gain(delay):
+    """Tref over the least-squares step of the table's own codes, the gain that the check holds."""
+    codes = np.arange(replay.CODES)
+    return TREF / float(np.polyfit(codes, delay, 1)[0])
+
+
 def gap_cases(bench, model_blocks=None):
-    """(name, replay, table, pump, filter and oscillator) of each run of the study."""
+    """Each run of the study: its name, replay (old or new), DTC table, pump, loop values and
+    whether the gain is held rather than trimmed."""
     from model.loopgain import ADOPTED
     from model.pump_code import loop_gain
 
-    settings = bench["settings"]
-    pump = bench["pump"]
-    sampler = bench["sampler"]
+    settings, pump, sampler = bench["settings"], bench["pump"], bench["sampler"]
     n = NINT + FRAC / replay.M
     design = {"kvco": settings["kvco"], "loop_gain": loop_gain(settings["code"], settings["kvco"], n), "lf": ADOPTED}
     five = [(e, q) for e, q in zip(pump["errors"], pump["charges"]) if round(abs(e) * 1e12) in (0, 8, 40)]
-    curve_five = whole_curve([e for e, _ in five], [q for _, q in five], pump["up"], pump["down"])
-    curve_all = whole_curve(pump["errors"], pump["charges"], pump["up"], pump["down"])
+    curve_five = {"charge_curve": whole_curve([e for e, _ in five], [q for _, q in five], pump["up"], pump["down"])}
+    curve_all = {"charge_curve": whole_curve(pump["errors"], pump["charges"], pump["up"], pump["down"])}
     sampler_new = {"sampler_offset": sampler["offset"], "sampler_step": sampler["step"]}
     cases = [
-        ("bench before, 33 codes, linear pump, float trim", "old", "every32", {}, design),
-        ("17 codes", "old", "every64", {}, design),
-        ("pump curve of five points", "old", "every32", {"charge_curve": curve_five}, design),
-        ("pump curve of eleven points", "old", "every32", {"charge_curve": curve_all}, design),
-        ("every code from coarse and fine", "old", "bits", {}, design),
-        ("trim of the logic", "new", "every32", {}, design),
-        ("trim of the logic, every code", "new", "bits", {}, design),
-        ("trim of the logic, every code, pump curve, sampler", "new", "bits",
-         {"charge_curve": curve_all, **sampler_new}, design),
+        ("bench as before: 33 codes, linear pump, float trim", "old", "every32", {}, design, False),
+        ("  gain held", "old", "every32", {}, design, True),
+        ("  17 codes", "old", "every64", {}, design, False),
+        ("  pump curve, five points", "old", "every32", curve_five, design, False),
+        ("  17 codes, five-point pump curve, gain held", "old", "every64", curve_five, design, True),
+        ("  every code from coarse and fine", "old", "bits", {}, design, False),
+        ("trim of the logic: 33 codes, linear pump", "new", "every32", {}, design, False),
+        ("  every code from coarse and fine", "new", "bits", {}, design, False),
+        ("  every code, eleven-point pump curve", "new", "bits", curve_all, design, False),
+        ("  every code, pump curve, sampler offset and step", "new", "bits", {**curve_all, **sampler_new}, design,
+         False),
     ]
     if model_blocks is not None:
         from model import loop_model
@@ -376,10 +383,11 @@ def gap_cases(bench, model_blocks=None):
         fitted = {"kvco": osc["kvco"], "loop_gain": design["loop_gain"], "lf": Filter(**lf)}
         model_curve = {"charge_curve": loop_model.charge_curve(model_blocks["pump"])}
         cases += [
-            ("model blocks, float trim", "old", model_delay, model_curve, fitted),
-            ("model blocks, bench's 33 codes", "old", "every32", model_curve, fitted),
-            ("model blocks, linear pump", "old", model_delay, {}, fitted),
-            ("model blocks, design filter and bench oscillator", "old", model_delay, model_curve, design),
+            ("model blocks, gain held", "old", model_delay, model_curve, fitted, True),
+            ("  float trim", "old", model_delay, model_curve, fitted, False),
+            ("  bench's 33 codes", "old", "every32", model_curve, fitted, True),
+            ("  linear pump", "old", model_delay, {}, fitted, True),
+            ("  design filter and bench oscillator", "old", model_delay, model_curve, design, True),
         ]
     return cases
 
@@ -395,15 +403,20 @@ def gap(args):
     model_blocks = load_blocks(args.model_blocks) if args.model_blocks else None
     old = old_replay(args.old_replay)
     tables = bench_tables(bench)
-    for name, version, table, pump, loop_values in gap_cases(bench, model_blocks):
+    settle = 2**13
+    for name, version, table, pump, loop_values, held in gap_cases(bench, model_blocks):
         delay = tables[table] if isinstance(table, str) else table
         module = old if version == "old" else replay
-        loop = module.Loop(nint=NINT, x=args.frac, **loop_values, **pump)
-        result = module.spur_run(loop, module.Dtc(delay), 2**21, settle_cycles=2**13)
+        loop = module.Loop(nint=NINT, x=args.frac, trim=not held, **loop_values, **pump)
+        dtc = module.Dtc(delay)
+        if held:
+            result = module.run(loop, dtc, settle + 2**21, gain=held_gain(delay), record_from=settle)
+        else:
+            result = module.spur_run(loop, dtc, 2**21, settle_cycles=settle)
         worst = spurs.worst_spur(result.phase, period=spurs.MASH_PERIOD)
         print(f"{name:55s} {worst.dbc:7.2f} dBc at {worst.hz / 1e3:8.3f} kHz {worst.kind:10s} "
-              f"error {1e12 * float(result.error.std()):.3f} ps rms, gain {float(np.mean(result.gain)):.1f}",
-              flush=True)
+              f"error {1e12 * float(result.error.std()):.3f} ps rms, gain {float(np.mean(result.gain)):.1f} "
+              f"of {dtc.gain:.1f}", flush=True)
 
 
 def main(argv=None):

@@ -2,7 +2,9 @@ import numpy as np
 import pytest
 
 from model import loop_model, replay, replay_check, spurs
-from model.loopgain import ADOPTED
+from model.loopgain import ADOPTED, TREF
+
+TREF_HALF = TREF / 2
 
 CYCLES = 2**14
 LSB = 1.25e-12
@@ -245,3 +247,38 @@ def test_blocks_keep_their_types_through_the_saved_file(tmp_path):
     assert loop_model.preset_writes(loaded) == loop_model.preset_writes(blocks())
     with pytest.raises(replay_check.CheckError):
         replay_check.load_blocks(tmp_path / "missing.json")
+
+
+# study of the spur figure's differences
+
+def bench_blocks():
+    table = {str(code): D0 + LSB * code + (2e-12 if code == 512 else 0.0)
+             for code in list(range(0, 1024, 32)) + [1023, 513, 514, 516, 520, 528, 31, 543]}
+    errors = [e * 1e-12 for e in (-40, -8, -4, -2, -1, 0, 1, 2, 4, 8, 40)]
+    return {"table": table, "delay": list(D0 + LSB * np.arange(1024)),
+            "settings": {"kvco": 6e8, "code": 67, "setting": 40, "vctrl": 0.6},
+            "pump": {"errors": errors, "charges": [5e-5 * e + 1e-17 for e in errors], "up": 5e-5, "down": 5e-5},
+            "sampler": {"offset": 1e-12, "step": 2e-12}}
+
+
+def test_study_tables_differ_only_where_the_codes_do():
+    tables = replay_check.bench_tables(bench_blocks())
+    assert tables["every32"][512] == pytest.approx(D0 + 512 * LSB + 2e-12)
+    assert tables["every64"][512] == pytest.approx(D0 + 512 * LSB + 2e-12)
+    assert tables["every32"][496] == pytest.approx(D0 + 496 * LSB + 1e-12)
+    assert tables["every64"][496] == pytest.approx(D0 + 496 * LSB + 1.5e-12)
+
+
+def test_study_cases_change_one_thing_each():
+    cases = replay_check.gap_cases(bench_blocks())
+    first = cases[0]
+    assert first[1] == "old" and first[2] == "every32" and first[3] == {} and not first[5]
+    for name, version, table, pump, _, held in cases[1:6]:
+        changed = [version != "old", table != "every32", pump != {}, held]
+        assert sum(changed) >= 1, name
+    five = cases[3][3]["charge_curve"][0]
+    assert len(five) == 7 and five[0] == -TREF_HALF and five[-1] == TREF_HALF
+
+
+def test_held_gain_is_tref_over_the_step():
+    assert replay_check.held_gain(D0 + LSB * np.arange(1024)) == pytest.approx(8e-9 / LSB)
