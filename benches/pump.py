@@ -251,6 +251,19 @@ def run_charges(c, name, cases, code=CODE, cycles=CYCLES):
     return results, power
 
 
+def charge_points(c, name, voltage, phases, code=CODE, cycles=CYCLES):
+    """Charge per cycle at each phase error, one copy a deck.
+
+    Copies that switch at different instants share every time step of the deck, so one
+    deck of eleven phase errors cost about ten times as much as eleven decks of one.
+    """
+    results = []
+    for k, phase in enumerate(phases):
+        found, _ = run_charges(c, f"{name}{k}", [(voltage, phase, code)], code=code, cycles=cycles)
+        results += found
+    return results
+
+
 def next_phases(phases, charges, step=BRACKET_PS * 1e-12, limit=SEARCH_LIMIT_PS * 1e-12):
     """Two more phase errors towards the lock point, or none when the charge already crosses zero.
 

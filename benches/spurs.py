@@ -26,8 +26,10 @@ FINE_BASE = 512
 FINE_CODES = [FINE_BASE + (1 << bit) for bit in range(replay.FINE_BITS)]
 CHECK_CODES = [replay.CODE_MAX, 31, 543]
 
-CHARGE_ERRORS_PS = [-40, -8, -4, -2, -1, 0, 1, 2, 4, 8, 40]
+CHARGE_ERRORS_PS = [-40, -8, -2, 0, 2, 8, 40]
 SAMPLER_RESOLUTION_PS = 1.0
+SAMPLER_BRACKET_PS = 60.0
+SAMPLER_DECKS = 10
 SAMPLER_TRIM_CODES = (8, 24)
 VCTRL_RANGE = (0.35, 0.85)
 
@@ -118,9 +120,7 @@ def charge_curve(results):
 def measure_pump(c, folder, code, vctrl):
     import pump
     local = dict(c, dir=Path(folder))
-    cases = [(vctrl, e * 1e-12, code) for e in CHARGE_ERRORS_PS]
-    results, _ = pump.run_charges(local, "charges", cases, code=code)
-    return charge_curve(results)
+    return charge_curve(pump.charge_points(local, "charge", vctrl, [e * 1e-12 for e in CHARGE_ERRORS_PS], code))
 
 
 def whole_curve(errors, charges, up, down):
@@ -130,12 +130,46 @@ def whole_curve(errors, charges, up, down):
             [charges[0] - down * (errors[0] + half)] + list(charges) + [charges[-1] + up * (half - errors[-1])])
 
 
+def search_offset(decide, bracket=SAMPLER_BRACKET_PS, resolution=SAMPLER_RESOLUTION_PS, decks=SAMPLER_DECKS):
+    """Spacing in ps where early turns from 0 to 1, by bisection on the spacings measured at the pins.
+
+    decide(spacings) runs one deck with a copy at each source spacing and returns each copy's
+    (measured spacing, early). The skew between source and pins is taken from the deck before.
+    """
+    found = decide([-bracket, bracket])
+    (low, low_early), (high, high_early) = sorted(found)
+    if (low_early, high_early) != (0, 1):
+        raise MeasureError(f"early does not turn from 0 to 1 between {low:.1f} and {high:.1f} ps")
+    skew = sum(measured - nominal for (measured, _), nominal in zip(found, (-bracket, bracket))) / 2
+    for _ in range(decks):
+        if high - low <= resolution:
+            return 0.5 * (low + high)
+        nominal = 0.5 * (low + high) - skew
+        (measured, early), = decide([nominal])
+        if not low < measured < high:
+            raise MeasureError(f"a copy aimed inside {low:.2f} to {high:.2f} ps landed at {measured:.2f} ps")
+        if early:
+            high = measured
+        else:
+            low = measured
+        skew = measured - nominal
+    raise MeasureError(f"sampler offset still between {low:.2f} and {high:.2f} ps after {decks} decks")
+
+
 def measure_sampler(c, folder):
-    """Offset at trim code 16 and the mean step between two codes either side of it."""
+    """Offset at trim code 16, and the mean trim step between two codes either side of it."""
     import sampler
     from waveform import columns
     local = dict(c, dir=Path(folder))
-    offset_ps, _, _ = sampler.search_threshold(local, SAMPLER_RESOLUTION_PS)
+    runs = []
+
+    def decide(spacings):
+        cases = [(spacing, 0 if spacing > 0 else 1) for spacing in spacings]
+        results, _ = sampler.run_sampler(local, cases, f"offset{len(runs)}")
+        runs.append(results)
+        return [(r["spacing_ps"], r["early"]) for r in results]
+
+    offset_ps = search_offset(decide)
 
     codes = list(SAMPLER_TRIM_CODES)
     trim_folder = Path(folder) / "trim"
@@ -157,6 +191,7 @@ def measure_sampler(c, folder):
 def measure_blocks(c, nint, x):
     folder = Path(c["dir"])
     built, check, table = measure_dtc_bits(c, folder / "dtc")
+    dtc_figures(built, check)
     settings = measure_loop(c, folder / "oscillator", nint, x)
     errors, charges, up, down = measure_pump(c, folder / "pump", settings["code"], settings["vctrl"])
     offset, step = measure_sampler(c, folder / "sampler")
@@ -209,7 +244,6 @@ def nominal(c):
     started = spice.cpu_seconds()
     blocks = measure_blocks(c, nint, x)
     save(blocks, Path(c["dir"]) / "blocks.json")
-    dtc_figures(blocks["dtc"], blocks["check"])
     block_figures(blocks)
 
     worst, result = spur(blocks, nint, x)

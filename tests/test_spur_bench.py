@@ -134,3 +134,52 @@ def test_mismatch_figure_refuses_a_nominal_run(tmp_path, monkeypatch):
     monkeypatch.delenv("SIGNOFF_SEED", raising=False)
     with pytest.raises(MeasureError):
         bench.main(["--mismatch"])
+
+
+# sampler offset
+
+def sampler(threshold, skew=17.7):
+    decks = []
+
+    def decide(spacings):
+        decks.append(spacings)
+        # the pins see the source spacing moved by the skew, which drifts a little with it
+        measured = [s + skew + 0.01 * s for s in spacings]
+        return [(m, int(m > threshold)) for m in measured]
+    return decide, decks
+
+
+@pytest.mark.parametrize("threshold", [3.3, -5.2, 41.0])
+def test_offset_found_within_resolution(threshold):
+    decide, decks = sampler(threshold)
+    found = bench.search_offset(decide)
+    assert found == pytest.approx(threshold, abs=bench.SAMPLER_RESOLUTION_PS / 2)
+    assert len(decks) <= bench.SAMPLER_DECKS
+
+
+def test_offset_outside_the_bracket_fails():
+    decide, _ = sampler(120.0)
+    with pytest.raises(MeasureError):
+        bench.search_offset(decide)
+
+
+def test_offset_of_a_sampler_that_answers_backwards_fails():
+    def decide(spacings):
+        return [(s, int(s < 0)) for s in spacings]
+    with pytest.raises(MeasureError):
+        bench.search_offset(decide)
+
+
+def test_pump_points_run_one_copy_a_deck(monkeypatch):
+    import pump
+    decks = []
+
+    def run_charges(c, name, cases, code=pump.CODE, cycles=pump.CYCLES):
+        decks.append((name, cases))
+        return [{"phase": case[1], "charge": 50e-6 * case[1], "code": code} for case in cases], 0.0
+
+    monkeypatch.setattr(pump, "run_charges", run_charges)
+    found = pump.charge_points({}, "charge", 0.6, [-8e-12, 0.0, 8e-12], code=67)
+    assert [cases for _, cases in decks] == [[(0.6, -8e-12, 67)], [(0.6, 0.0, 67)], [(0.6, 8e-12, 67)]]
+    assert len({name for name, _ in decks}) == 3
+    assert [r["phase"] for r in found] == [-8e-12, 0.0, 8e-12]
