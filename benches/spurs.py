@@ -20,9 +20,11 @@ TABLE_SEED = 7
 RATIOS = [1, replay.M // 4 + 1, replay.M // 2 + 1]
 
 # coarse settings with the fine bits clear, each fine bit alone at mid-scale, and full scale
-# with two fine-full codes to check the build
+# with two fine-full codes to check the build; the fine base is measured three times, because
+# its error enters the sum of the fine weights five times
 COARSE_CODES = [32 * u for u in range(replay.COARSE_SETTINGS)]
 FINE_BASE = 512
+BASE_REPEATS = 2
 FINE_CODES = [FINE_BASE + (1 << bit) for bit in range(replay.FINE_BITS)]
 CHECK_CODES = [replay.CODE_MAX, 31, 543]
 
@@ -37,7 +39,7 @@ VCTRL_RANGE = (0.35, 0.85)
 # dtc
 
 def dtc_codes():
-    codes = COARSE_CODES + FINE_CODES + CHECK_CODES
+    codes = COARSE_CODES + [FINE_BASE] * BASE_REPEATS + FINE_CODES + CHECK_CODES
     random.Random(TABLE_SEED).shuffle(codes)
     return codes
 

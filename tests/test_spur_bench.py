@@ -34,7 +34,7 @@ def true_delay(code):
 def test_build_reproduces_every_code():
     codes = bench.dtc_codes()
     built, check, table = bench.build_dtc(codes, [float(true_delay(code)) for code in codes])
-    assert sorted(table) == sorted(codes)
+    assert sorted(table) == sorted(set(codes))
     assert np.max(np.abs(built.delay - true_delay(np.arange(1024)))) < 1e-18
     assert max(abs(v) for v in check.values()) < 1e-18
     # the fine error repeats every 32 codes: 31 fine steps fall 0.9 ps short of a coarse step
@@ -183,3 +183,13 @@ def test_pump_points_run_one_copy_a_deck(monkeypatch):
     assert [cases for _, cases in decks] == [[(0.6, -8e-12, 67)], [(0.6, 0.0, 67)], [(0.6, 8e-12, 67)]]
     assert len({name for name, _ in decks}) == 3
     assert [r["phase"] for r in found] == [-8e-12, 0.0, 8e-12]
+
+
+def test_fine_base_is_averaged_over_its_repeats():
+    codes = bench.dtc_codes()
+    assert codes.count(bench.FINE_BASE) == bench.BASE_REPEATS + 1
+    delays = [float(true_delay(code)) for code in codes]
+    first = codes.index(bench.FINE_BASE)
+    delays[first] += 0.3e-12
+    built, _, _ = bench.build_dtc(codes, delays)
+    assert built.delay[bench.FINE_BASE + 1] - built.delay[bench.FINE_BASE] == pytest.approx(FINE[0] - 0.1e-12, abs=1e-18)
