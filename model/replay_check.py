@@ -371,7 +371,7 @@ def gap_cases(bench, model_blocks=None):
         ("  every code from coarse and fine", "old", "bits", {}, design, False),
         ("trim of the logic: 33 codes, linear pump", "new", "every32", {}, design, False),
         ("  every code from coarse and fine", "new", "bits", {}, design, False),
-        ("  every code, eleven-point pump curve", "new", "bits", curve_all, design, False),
+        ("  every code, measured pump curve", "new", "bits", curve_all, design, False),
         ("  every code, pump curve, sampler offset and step", "new", "bits", {**curve_all, **sampler_new}, design,
          False),
     ]
@@ -410,10 +410,11 @@ def gap(args):
         loop = module.Loop(nint=NINT, x=args.frac, trim=not held, **loop_values, **pump)
         dtc = module.Dtc(delay)
         if held:
-            result = module.run(loop, dtc, settle + 2**21, gain=held_gain(delay), record_from=settle)
+            result = module.run(loop, dtc, settle + args.record, gain=held_gain(delay), record_from=settle)
         else:
-            result = module.spur_run(loop, dtc, 2**21, settle_cycles=settle)
-        worst = spurs.worst_spur(result.phase, period=spurs.MASH_PERIOD)
+            result = module.spur_run(loop, dtc, args.record, settle_cycles=settle)
+        period = spurs.MASH_PERIOD if args.record % spurs.MASH_PERIOD == 0 else None
+        worst = spurs.worst_spur(result.phase, lowest_hz=2 * spurs.FREF / args.record, period=period)
         print(f"{name:55s} {worst.dbc:7.2f} dBc at {worst.hz / 1e3:8.3f} kHz {worst.kind:10s} "
               f"error {1e12 * float(result.error.std()):.3f} ps rms, gain {float(np.mean(result.gain)):.1f} "
               f"of {dtc.gain:.1f}", flush=True)
@@ -431,6 +432,7 @@ def main(argv=None):
     parser.add_argument("--gap", help="blocks.json of a spur bench run: replay the spur figure's differences")
     parser.add_argument("--model-blocks", help="with --gap, the model bench's fitted blocks")
     parser.add_argument("--old-replay", default="HEAD", help="with --gap, the revision of the float trim's replay")
+    parser.add_argument("--record", type=int, default=2**21, help="with --gap, cycles of each record")
     args = parser.parse_args(argv)
     if args.gap:
         gap(args)
