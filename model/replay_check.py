@@ -290,7 +290,11 @@ def launch(args):
     if args.blocks or args.model:
         raise CheckError("--blocks and --model serve hand runs with the corner's SIGNOFF_HEADER set")
     OUTPUT.mkdir(parents=True, exist_ok=True)
+    for name in ("command.log", "blocks.json", "records.npz"):
+        (OUTPUT / name).unlink(missing_ok=True)
     command = f"python3 model/replay_check.py --cycles {args.cycles} --nint {args.nint} --frac {args.frac}"
+    if args.blocks_only:
+        command += " --blocks-only"
     # the same blocks as the model bench, whose fits the check repeats
     benches = tomllib.loads((ROOT / "signoff/gaitsynth.toml").read_text())["bench"]
     cells = next(bench["cell"] for bench in benches if bench["name"] == "model")
@@ -311,6 +315,10 @@ minutes = 180
         for name in ("command.log", "blocks.json", "records.npz"):
             if (run / name).exists():
                 shutil.copy(run / name, OUTPUT / name)
+    # the fits alone print no figure, which signoff counts as a failed run
+    if args.blocks_only and (OUTPUT / "blocks.json").exists():
+        print(f"fitted blocks in {OUTPUT / 'blocks.json'}")
+        return
     if proc.returncode != 0 or not runs:
         raise CheckError(f"signoff sim exit {proc.returncode}; see {OUTPUT}")
     print((OUTPUT / "command.log").read_text())
