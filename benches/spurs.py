@@ -276,6 +276,8 @@ def mismatch(c):
         result = replay.spur_run(replay.Loop(nint=nint, x=x), built, RECORD, TRIM_CYCLES, SETTLE_CYCLES)
         worst = spurs.worst_spur(result.phase, period=spurs.MASH_PERIOD)
         spice.figure(f"worst_dbc_x{x}", worst.dbc)
+        spice.figure(f"worst_khz_x{x}", worst.hz / 1e3)
+        spice.figure(f"worst_wandering_x{x}", int(worst.kind == "wandering"))
         levels.append(worst.dbc)
     spice.figure("worst_dbc", max(levels))
     spice.figure("cpu_s", spice.cpu_seconds() - started)
