@@ -46,5 +46,6 @@ deck, for the same reason one copy a deck is used here, at about 4 s each.
 
 Each fine weight is the delay of 512 + 2^b less that of 512, so the error of the base edge enters
 the sum of the fine weights five times. With one edge of code 512 the three check codes, all with
-the fine bits full, read 0.42 to 0.70 ps below the build. With code 512 measured three times and
+the fine bits full, read 0.42 to 0.70 ps below the build (the DTC deck of the bench of commit
+61233c3 at slow, read again after that run was stopped in its pump deck). With code 512 measured three times and
 averaged, the largest check error fell to 0.23 ps (slow, schematic, spur bench at x = M/4+1).
