@@ -290,7 +290,11 @@ def launch(args):
     if args.blocks or args.model:
         raise CheckError("--blocks and --model serve hand runs with the corner's SIGNOFF_HEADER set")
     OUTPUT.mkdir(parents=True, exist_ok=True)
+    for name in ("command.log", "blocks.json", "records.npz"):
+        (OUTPUT / name).unlink(missing_ok=True)
     command = f"python3 model/replay_check.py --cycles {args.cycles} --nint {args.nint} --frac {args.frac}"
+    if args.blocks_only:
+        command += " --blocks-only"
     # the same blocks as the model bench, whose fits the check repeats
     benches = tomllib.loads((ROOT / "signoff/gaitsynth.toml").read_text())["bench"]
     cells = next(bench["cell"] for bench in benches if bench["name"] == "model")
@@ -311,9 +315,117 @@ minutes = 180
         for name in ("command.log", "blocks.json", "records.npz"):
             if (run / name).exists():
                 shutil.copy(run / name, OUTPUT / name)
+    # the fits alone print no figure, which signoff counts as a failed run
+    if args.blocks_only and (OUTPUT / "blocks.json").exists():
+        print(f"fitted blocks in {OUTPUT / 'blocks.json'}")
+        return
     if proc.returncode != 0 or not runs:
         raise CheckError(f"signoff sim exit {proc.returncode}; see {OUTPUT}")
     print((OUTPUT / "command.log").read_text())
+
+
+# the spur figure's differences, one at a time
+
+def old_replay(revision):
+    """The replay module as it stood at revision, imported under its own name."""
+    import importlib.util
+    source = subprocess.run(["git", "show", f"{revision}:model/replay.py"], cwd=ROOT, capture_output=True,
+                            text=True)
+    if source.returncode != 0:
+        raise CheckError(f"no model/replay.py at {revision}: {source.stderr.strip()}")
+    path = OUTPUT / "replay_old.py"
+    OUTPUT.mkdir(parents=True, exist_ok=True)
+    path.write_text(source.stdout)
+    spec = importlib.util.spec_from_file_location("replay_old", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def bench_tables(bench):
+    """Delay of every code three ways: linear between every 64th code, between every 32nd, and
+    built from the coarse settings and the fine bits."""
+    table = {int(code): delay for code, delay in bench["table"].items()}
+    every = {step: {code: table[code] for code in list(range(0, 1023, step)) + [1023]} for step in (64, 32)}
+    sparse, dense = (replay.Dtc.from_table(every[step]).delay for step in (64, 32))
+    return {"every64": sparse, "every32": dense, "bits": np.asarray(bench["delay"])}
+
+
+def held_gain(delay):
+    """Tref over the least-squares step of the table's own codes, the gain that the check holds."""
+    codes = np.arange(replay.CODES)
+    return TREF / float(np.polyfit(codes, delay, 1)[0])
+
+
+def gap_cases(bench, model_blocks=None):
+    """Each run of the study: its name, replay (old or new), DTC table, pump, loop values and
+    whether the gain is held rather than trimmed."""
+    from model.loopgain import ADOPTED
+    from model.pump_code import loop_gain
+
+    settings, pump, sampler = bench["settings"], bench["pump"], bench["sampler"]
+    n = NINT + FRAC / replay.M
+    design = {"kvco": settings["kvco"], "loop_gain": loop_gain(settings["code"], settings["kvco"], n), "lf": ADOPTED}
+    five = [(e, q) for e, q in zip(pump["errors"], pump["charges"]) if round(abs(e) * 1e12) in (0, 8, 40)]
+    curve_five = {"charge_curve": whole_curve([e for e, _ in five], [q for _, q in five], pump["up"], pump["down"])}
+    curve_all = {"charge_curve": whole_curve(pump["errors"], pump["charges"], pump["up"], pump["down"])}
+    sampler_new = {"sampler_offset": sampler["offset"], "sampler_step": sampler["step"]}
+    cases = [
+        ("bench as before: 33 codes, linear pump, float trim", "old", "every32", {}, design, False),
+        ("  gain held", "old", "every32", {}, design, True),
+        ("  17 codes", "old", "every64", {}, design, False),
+        ("  pump curve, five points", "old", "every32", curve_five, design, False),
+        ("  17 codes, five-point pump curve, gain held", "old", "every64", curve_five, design, True),
+        ("  every code from coarse and fine", "old", "bits", {}, design, False),
+        ("trim of the logic: 33 codes, linear pump", "new", "every32", {}, design, False),
+        ("  every code from coarse and fine", "new", "bits", {}, design, False),
+        ("  every code, measured pump curve", "new", "bits", curve_all, design, False),
+        ("  every code, pump curve, sampler offset and step", "new", "bits", {**curve_all, **sampler_new}, design,
+         False),
+    ]
+    if model_blocks is not None:
+        from model import loop_model
+        osc, lf = model_blocks["oscillator"], model_blocks["filter"]
+        table = model_blocks["dtc"]
+        model_delay = replay.Dtc.from_table(dict(zip(table["codes"], table["delays"]))).delay
+        fitted = {"kvco": osc["kvco"], "loop_gain": design["loop_gain"], "lf": Filter(**lf)}
+        model_curve = {"charge_curve": loop_model.charge_curve(model_blocks["pump"])}
+        cases += [
+            ("model blocks, gain held", "old", model_delay, model_curve, fitted, True),
+            ("  float trim", "old", model_delay, model_curve, fitted, False),
+            ("  bench's 33 codes", "old", "every32", model_curve, fitted, True),
+            ("  linear pump", "old", model_delay, {}, fitted, True),
+            ("  design filter and bench oscillator", "old", model_delay, model_curve, design, True),
+        ]
+    return cases
+
+
+def whole_curve(errors, charges, up, down):
+    half = TREF / 2
+    return ([-half] + list(errors) + [half],
+            [charges[0] - down * (errors[0] + half)] + list(charges) + [charges[-1] + up * (half - errors[-1])])
+
+
+def gap(args):
+    bench = json.loads(Path(args.gap).read_text())
+    model_blocks = load_blocks(args.model_blocks) if args.model_blocks else None
+    old = old_replay(args.old_replay)
+    tables = bench_tables(bench)
+    settle = 2**13
+    for name, version, table, pump, loop_values, held in gap_cases(bench, model_blocks):
+        delay = tables[table] if isinstance(table, str) else table
+        module = old if version == "old" else replay
+        loop = module.Loop(nint=NINT, x=args.frac, trim=not held, **loop_values, **pump)
+        dtc = module.Dtc(delay)
+        if held:
+            result = module.run(loop, dtc, settle + args.record, gain=held_gain(delay), record_from=settle)
+        else:
+            result = module.spur_run(loop, dtc, args.record, settle_cycles=settle)
+        period = spurs.MASH_PERIOD if args.record % spurs.MASH_PERIOD == 0 else None
+        worst = spurs.worst_spur(result.phase, lowest_hz=2 * spurs.FREF / args.record, period=period)
+        print(f"{name:55s} {worst.dbc:7.2f} dBc at {worst.hz / 1e3:8.3f} kHz {worst.kind:10s} "
+              f"error {1e12 * float(result.error.std()):.3f} ps rms, gain {float(np.mean(result.gain)):.1f} "
+              f"of {dtc.gain:.1f}", flush=True)
 
 
 def main(argv=None):
@@ -325,7 +437,14 @@ def main(argv=None):
     parser.add_argument("--blocks", help="fitted blocks of an earlier run at the same corner and ratio")
     parser.add_argument("--blocks-only", action="store_true")
     parser.add_argument("--model", help="model.txt of an earlier model run from those blocks")
+    parser.add_argument("--gap", help="blocks.json of a spur bench run: replay the spur figure's differences")
+    parser.add_argument("--model-blocks", help="with --gap, the model bench's fitted blocks")
+    parser.add_argument("--old-replay", default="HEAD", help="with --gap, the revision of the float trim's replay")
+    parser.add_argument("--record", type=int, default=2**21, help="with --gap, cycles of each record")
     args = parser.parse_args(argv)
+    if args.gap:
+        gap(args)
+        return
     if args.cycles < 2 * spurs.WINDOW:
         raise CheckError(f"a window of {args.cycles} cycles is shorter than two spectrogram windows")
 
