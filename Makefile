@@ -1,9 +1,10 @@
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 CONFIG := signoff/gaitsynth.toml
 
-.PHONY: all test signoff pending loop-full loop-behavioural plots crossings replay-check clean
+.PHONY: all test signoff pending loop-full loop-behavioural plots crossings replay-check clean layout
 
-all: cosim logic model
+all: cosim logic model layout
 
 include rtl/Makefile.inc
 include model/Makefile.inc
@@ -31,6 +32,10 @@ crossings:
 # the spur replay against the ngspice model on 2^16 cycles at the slow corner, outside CI
 replay-check: all
 	$(PYTHON) model/replay_check.py
+
+# the drawn DTC; PYTHON_EXE must have the klayout module
+layout:
+	$(PYTHON_EXE) layout/dtc.py build/gds/dtc.gds
 
 clean:
 	rm -rf build

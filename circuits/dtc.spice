@@ -13,8 +13,6 @@ xl2 late2 late1 vdd vss sg13g2_dlygate4sd3_1
 xl3 late late2 vdd vss sg13g2_dlygate4sd3_1
 xi3 rstn inb late vdd vss sg13g2_nand2_2 $ low from the falling edge of in until late falls
 xi4 enb rstn vdd vss sg13g2_inv_2 $ releases the plates after the resets are off
-cw1 rstn vss 6f $ wire to both resets
-cw2 enb vss 12f $ wire to ten plate drivers
 
 * plate drivers: a plate falls when its bit is low; each inverter is as wide as its group, so every unit sees the same source resistance
 xg0 q0 c0 enb vdd vss sg13g2_nor2_1
@@ -37,10 +35,6 @@ xg8 q8 c8 enb vdd vss sg13g2_nor2_1
 xd8 p8 q8 vdd vss sg13g2_inv_8
 xg9 q9 c9 enb vdd vss sg13g2_nor2_1
 xd9 p9 q9 vdd vss sg13g2_inv_16
-cw_p9 p9 vss 8f $ wire along the group
-cw_p8 p8 vss 4f $ wire along the group
-cw_p4 p4 vss 8f $ wire along the group
-cw_p3 p3 vss 4f $ wire along the group
 
 * ramp node x: coarse units, c9 to c5 as 16, 8, 4, 2 and 1 units; a unit is 32 steps
 xp1 x rstn vdd vdd sg13_lv_pmos w=16u l=0.13u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u $ reset to vdd, wide to settle within the window
@@ -76,7 +70,6 @@ xcx28 x p6 cap_cmim w=1.6u l=1.6u $ unit
 xcx29 x p6 cap_cmim w=1.6u l=1.6u $ unit
 xcx30 x p5 cap_cmim w=1.6u l=1.6u $ unit
 xcf x vss cap_cmim w=9.0u l=9.0u $ fixed load, sets the range of start voltages
-cw3 x vss 8f $ wire over the array
 
 * bridge node y: fine units, c4 to c0 as 16, 8, 4, 2 and 1 units; through the bridge a unit moves x by one step
 xp2 y rstn vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ reset
@@ -112,14 +105,12 @@ xcy27 y p2 cap_cmim w=1.6u l=1.6u $ unit
 xcy28 y p1 cap_cmim w=1.6u l=1.6u $ unit
 xcy29 y p1 cap_cmim w=1.6u l=1.6u $ unit
 xcy30 y p0 cap_cmim w=1.6u l=1.6u $ unit
-cw4 y vss 3f $ wire
 
 * ramp current: into x from the rising edge until the receiver has switched, otherwise into vdd, so m1 never leaves saturation
 xsx x run d vss sg13_lv_nmos w=12u l=0.3u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u $ steer to x, also the cascode of m1
 xsd vdd dump d vss sg13_lv_nmos w=12u l=0.3u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u $ steer to vdd
 xm1 d vb s vss sg13_lv_nmos w=16u l=1u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u $ current source, always on
 xrs s vss vss rppd w=1u l=6.35u $ degeneration, sets the current with rppd
-cw5 d vss 3f $ wire
 xi6 go inb ry vdd vss sg13g2_nor2_1
 xi14 gob go vdd vss sg13g2_inv_1
 xi15 run gob vdd vss sg13g2_inv_4 $ sharp start of the ramp

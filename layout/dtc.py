@@ -25,7 +25,8 @@ wires = []  # (layer, net, box) for the spacing check at the end
 
 
 def um(value):
-    return round(value * 1000)
+    """database units on the 5 nm drawing grid"""
+    return 5 * round(value * 200)
 
 
 def box(layer, x1, y1, x2, y2, net=None):
@@ -56,13 +57,19 @@ def device(name, x, y, rotate=0, **params):
 STACK = {}
 
 
-def via(x, y, bottom, upper, columns=1, rows=1):
+def via(x, y, bottom, upper, columns=None, rows=1, turn=0):
     """the kit's via stack from bottom to upper metal, centred on (x, y)"""
+    if columns is None:
+        # two cuts give the inner metals of a stack their minimum area
+        columns = 2 if METALS.index(upper) - METALS.index(bottom) > 1 else 1
     key = (bottom, upper, columns, rows)
     if key not in STACK:
         STACK[key] = layout.create_cell("via_stack", "SG13_dev", {
             "b_layer": bottom, "t_layer": upper, "vn_columns": columns, "vn_rows": rows})
-    top.insert(db.CellInstArray(STACK[key].cell_index(), db.Trans(um(x), um(y))))
+    top.insert(db.CellInstArray(STACK[key].cell_index(), db.Trans(turn, False, um(x), um(y))))
+    if columns * rows < 4:
+        for metal in METALS[METALS.index(bottom) + 1:METALS.index(upper)]:
+            box(metal, x - 0.4, y - 0.1, x + 0.4, y + 0.1)
 
 
 def standard(kind, x, y):
@@ -242,7 +249,7 @@ def route_rows(pins):
         xs = []
         for member in members:
             x, pin_y, row = pins[member]
-            via(x, pin_y, "Metal1", "Metal2")
+            via(x, pin_y, "Metal1", "Metal2", turn=1)
             vwire("Metal2", x, pin_y, y, 0.24, name)
             via(x, y, "Metal2", "Metal3")
             xs.append(x)
@@ -311,16 +318,17 @@ def mos(kind, x, y, w, l, gate):
     count = max(1, int((w - 0.1) / 0.8))
     for strip in (a, b):
         box("Metal1", strip - 0.145, y, strip + 0.145, y + w)
-        vwire("Metal2", strip, y, y + w, 0.26)
+        vwire("Metal2", strip, y, y + w, 0.3)
         for k in range(count):
             via(strip, y + (k + 0.5) * w / count, "Metal1", "Metal2")
+    # the contact pad starts clear of the diffusion, beyond the gate's own end cap
     pad = max(l, 0.36)
     if gate == "top":
-        box("GatPoly", centre - pad / 2, y + w, centre + pad / 2, y + w + 0.7)
-        contact = y + w + 0.48
+        box("GatPoly", centre - pad / 2, y + w + 0.18, centre + pad / 2, y + w + 0.88)
+        contact = y + w + 0.53
     else:
-        box("GatPoly", centre - pad / 2, y - 0.7, centre + pad / 2, y)
-        contact = y - 0.48
+        box("GatPoly", centre - pad / 2, y - 0.88, centre + pad / 2, y - 0.18)
+        contact = y - 0.53
     box("Cont", centre - 0.08, contact - 0.08, centre + 0.08, contact + 0.08)
     box("Metal1", centre - 0.18, contact - 0.13, centre + 0.18, contact + 0.13)
     return a, b, (centre, contact)
@@ -424,7 +432,7 @@ def analog():
     # y reset, right of the plate lines under the y bus
     y_reset, vdd_y, gate_y = mos("pmos", XP2[0], XP2[1], 2, 0.13, "bottom")
     device("ntap1", XP2[0] + 1.4, XP2[1] + 0.6, w="1u", l="0.78u")
-    box("NWell", XP2[0] + 0.9, XP2[1] + 0.4, XP2[0] + 1.5, XP2[1] + 1.4)
+    box("NWell", XP2[0] + 0.9, XP2[1] + 0.3, XP2[0] + 1.5, XP2[1] + 1.7)
     box("Metal1", vdd_y, XP2[1] + 0.69, XP2[0] + 1.6, XP2[1] + 1.29)
     via(XP2[0] + 1.9, XP2[1] + 0.99, "Metal1", "Metal4")
     vwire("Metal4", XP2[0] + 1.9, XP2[1] + 0.99, 64.0, 0.6, "vdd")
