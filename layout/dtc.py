@@ -500,18 +500,22 @@ def labels(pins):
         label("Metal3", name, (low + high) / 2, y)
 
 
-pins = place_rows()
-place_array()
-ENDS = route_rows(pins)
-tracks(ENDS)
-supplies()
-analog()
-buses()
-labels(pins)
+def main(target):
+    global ENDS
+    pins = place_rows()
+    place_array()
+    ENDS = route_rows(pins)
+    tracks(ENDS)
+    supplies()
+    analog()
+    buses()
+    labels(pins)
+    for cell in list(layout.top_cells()):
+        if cell.name != "dtc":
+            layout.delete_cell_rec(cell.cell_index())
+    target.parent.mkdir(parents=True, exist_ok=True)
+    layout.write(str(target))
 
-for cell in list(layout.top_cells()):
-    if cell.name != "dtc":
-        layout.delete_cell_rec(cell.cell_index())
-target = Path(sys.argv[1] if len(sys.argv) > 1 else "build/gds/dtc.gds")
-target.parent.mkdir(parents=True, exist_ok=True)
-layout.write(str(target))
+
+if __name__ == "__main__":
+    main(Path(sys.argv[1] if len(sys.argv) > 1 else "build/gds/dtc.gds"))
