@@ -71,7 +71,7 @@ def main(source, target):
     axes.set_aspect("equal")
     axes.set_xlabel("um")
     axes.set_ylabel("um")
-    axes.set_title(f"dtc as drawn by layout/dtc.py: {bounds.width():.1f} x {bounds.height():.1f} um", fontsize=9)
+    axes.set_title(f"dtc as drawn by layout/dtc.py, {bounds.width():.1f} x {bounds.height():.1f} um\n(picture made by layout/render.py from the GDS)", fontsize=9)
     axes.legend(loc="upper left", fontsize=5.5, ncol=2, framealpha=0.8)
     figure.tight_layout()
     target.parent.mkdir(parents=True, exist_ok=True)
