@@ -85,8 +85,10 @@ PITCH = 4.0
 UNIT = 1.6
 AX, AY = 24.0, 71.8
 COLUMNS = 10
-X_ROWS = [1, 3, 6, 8]
-Y_ROWS = [2, 4, 5, 7]
+ROWS_TOTAL = 11
+X_ROWS = [1, 2, 3, 4]
+SHIELD = 5
+Y_ROWS = [6, 7, 8, 9]
 
 
 def centroid_map(bits):
@@ -107,7 +109,8 @@ def place_array():
     maps = {"x": centroid_map(["p5", "p6", "p7", "p8", "p9"]), "y": centroid_map(["p0", "p1", "p2", "p3", "p4"])}
     bits = {"x": ["p5", "p6", "p7", "p8", "p9"], "y": ["p0", "p1", "p2", "p3", "p4"]}
     units = {}
-    for j in range(COLUMNS):
+    holes = db.Region()
+    for j in range(ROWS_TOTAL):
         for i in range(COLUMNS):
             x, y = AX + i * PITCH, AY + j * PITCH
             device("cmim", x, y, w="1.6u", l="1.6u")
@@ -116,16 +119,21 @@ def place_array():
                 rank = (X_ROWS if node == "x" else Y_ROWS).index(j)
                 units[i, j] = (node, "vss" if i in (0, COLUMNS - 1) else maps[node][rank, i - 1])
 
-    # dummy ring: both plates on vss, so the edge units see the same neighbours as the inner ones
+    # dummy ring: both plates on vss, so the edge units see the same neighbours as the inner ones;
+    # a row of the same dummies between the x and y halves keeps their top-plate straps apart
     last = AX + (COLUMNS - 1) * PITCH
-    high = AY + (COLUMNS - 1) * PITCH
-    for x1, y1, x2, y2 in [(AX, AY, last, AY), (AX, high, last, high), (AX, AY, AX, high), (last, AY, last, high)]:
+    high = AY + (ROWS_TOTAL - 1) * PITCH
+    middle = AY + SHIELD * PITCH
+    for x1, y1, x2, y2 in [(AX, AY, last, AY), (AX, high, last, high), (AX, middle, last, middle),
+                           (AX, AY, AX, high), (last, AY, last, high)]:
         box("Metal5", x1 - 0.6, y1 - 0.6, x2 + 2.2, y2 + 2.2)
         box("TopMetal1", x1 - 0.02, y1 - 0.02, x2 + 1.62, y2 + 1.62)
     for k in range(COLUMNS - 1):
-        for x, y in [(AX + k * PITCH + 2.8, AY + 0.8), (AX + k * PITCH + 2.8, high + 0.8),
-                     (AX + 0.8, AY + k * PITCH + 2.8), (last + 0.8, AY + k * PITCH + 2.8)]:
-            box("TopVia1", x - 0.21, y - 0.21, x + 0.21, y + 0.21)
+        for y in (AY, middle, high):
+            box("TopVia1", AX + k * PITCH + 2.59, y + 0.59, AX + k * PITCH + 3.01, y + 1.01)
+    for k in range(ROWS_TOTAL - 1):
+        for x in (AX, last):
+            box("TopVia1", x + 0.59, AY + k * PITCH + 2.59, x + 1.01, AY + k * PITCH + 3.01)
 
     # one top-plate strap a row; x and y rows alternate so that both have their centroid in the middle
     for j in X_ROWS + Y_ROWS:
@@ -146,15 +154,24 @@ def place_array():
                 continue
             line = y + (lines.index(plate) - 2) * 0.56
             # every unit reaches its plate line through the same via under its own plate
-            via(x + 0.8, line, "Metal4", "Metal5", 2, 1)
+            via(x + 0.8, line, "Metal3", "Metal5", 2, 1)
+            holes.insert(db.Box(um(x + 0.8 - 0.7), um(line - 0.4), um(x + 0.8 + 0.7), um(line + 0.4)))
         for k, plate in enumerate(lines):
             line = y + (k - 2) * 0.56
-            hwire("Metal4", AX + PITCH - 0.3, TRUNK[plate], line, 0.3, plate)
-            via(TRUNK[plate], line, "Metal3", "Metal4")
+            hwire("Metal3", AX + PITCH - 0.3, TRUNK[plate], line, 0.3, plate)
+            via(TRUNK[plate], line, "Metal2", "Metal3")
+
+    # the plate lines run on third metal under a vss plane of fourth metal, so that no top-plate strap
+    # sees them between the units; the plane is open only around each unit's own via
+    plane = db.Region(db.Box(um(AX + PITCH - 1.0), um(AY - 0.4), um(last - PITCH + 2.6), um(high + 2.0))) - holes
+    top.shapes(layout.layer(LAYERS["Metal4"], 0)).insert(plane)
+    for k in range(1, COLUMNS - 1):
+        for y in (AY, middle, high):
+            box("Via4", AX + k * PITCH + 0.705, y + 0.705, AX + k * PITCH + 0.895, y + 0.895)
     return units
 
 
-# plate lines leave the array on the right; a line that turns into a lower channel track lies further right
+# plate lines leave the array on the right and come down to the driver rows
 TRUNK = {}
 for rank, bit in enumerate(["p5", "p6", "p7", "p8", "p9", "p0", "p1", "p2", "p3", "p4"]):
     TRUNK[bit] = AX + (COLUMNS - 1) * PITCH + 3.0 + 0.6 * rank
@@ -273,7 +290,8 @@ def tracks(ends):
         rows = X_ROWS if bit in ("p5", "p6", "p7", "p8", "p9") else Y_ROWS
         node = ["p5", "p6", "p7", "p8", "p9"] if bit in ("p5", "p6", "p7", "p8", "p9") else ["p0", "p1", "p2", "p3", "p4"]
         top_line = AY + max(rows) * PITCH + 0.8 + (node.index(bit) - 2) * 0.56
-        vwire("Metal3", x, ends[bit][2], top_line, 0.3, bit)
+        vwire("Metal2", x, ends[bit][2], top_line, 0.3, bit)
+        via(x, ends[bit][2], "Metal2", "Metal3")
     for net in ("enb", "enb.2", "enb.3"):
         via(ENB_SPINE, ends[net][2], "Metal3", "Metal4")
     vwire("Metal4", ENB_SPINE, ends["enb"][2], ends["enb.3"][2], 0.3, "enb")
@@ -453,7 +471,7 @@ X_BUS, Y_BUS = 15.5, 70.5
 
 
 def buses():
-    top_line = AY + 10 * PITCH + 1.0
+    top_line = AY + ROWS_TOTAL * PITCH + 1.0
     # fixed load under the x bus, whose bottom plate shields x from the substrate
     device("cmim", 8.0, 76.0, w="9u", l="9u")
     via(8.0, 75.8, "Metal4", "Metal5", 2, 2)
@@ -461,19 +479,16 @@ def buses():
     top_via(X_BUS, 80.5)
     vwire("TopMetal2", X_BUS, 70.5, top_line + 0.5, 2.0, "x")
     for j in X_ROWS:
-        y = AY + j * PITCH + 0.8
-        top_via(AX + PITCH + 0.8, y)
-        hwire("TopMetal2", X_BUS, AX + PITCH + 0.8, y, 2.0, "x")
+        top_via(AX + PITCH + 0.8, AY + j * PITCH + 0.8)
+    box("TopMetal2", X_BUS - 1.0, AY + X_ROWS[0] * PITCH - 0.2, AX + PITCH + 1.8, AY + X_ROWS[-1] * PITCH + 1.8)
     label("TopMetal2", "x", X_BUS, 90.0)
 
     # y bus on the far side, so that no x wire crosses a y wire
     top_via(Y_BUS, 66.5)
     for j in Y_ROWS:
-        y = AY + j * PITCH + 0.8
-        top_via(AX + (COLUMNS - 2) * PITCH + 0.8, y)
-        hwire("TopMetal2", AX + (COLUMNS - 2) * PITCH + 0.8, Y_BUS, y, 2.0, "y")
-    box("TopMetal2", AX + (COLUMNS - 2) * PITCH - 0.2, AY + 4 * PITCH - 0.2, Y_BUS + 1.0, AY + 5 * PITCH + 1.8)
-    bridge = (Y_BUS, AY + 9 * PITCH + 0.8)
+        top_via(AX + (COLUMNS - 2) * PITCH + 0.8, AY + j * PITCH + 0.8)
+    box("TopMetal2", AX + (COLUMNS - 2) * PITCH - 0.2, AY + Y_ROWS[0] * PITCH - 0.2, Y_BUS + 1.0, AY + Y_ROWS[-1] * PITCH + 1.8)
+    bridge = (Y_BUS, AY + (ROWS_TOTAL - 1) * PITCH + 0.8)
     vwire("TopMetal2", Y_BUS, 66.5, bridge[1], 2.0, "y")
     label("TopMetal2", "y", Y_BUS, 75.0)
 

@@ -30,13 +30,13 @@ SHOWN = [
 
 def places():
     """where the text for each group goes, from the script's own floorplan"""
-    array = (dtc.AX + 4.5 * dtc.PITCH + 0.8, dtc.AY + 4.5 * dtc.PITCH + 0.8)
+    array = (dtc.AX + 4.5 * dtc.PITCH + 0.8, dtc.AY + dtc.SHIELD * dtc.PITCH + 0.8)
     rows = [dtc.ROW_BASE + number * dtc.ROW_PITCH + 1.9 for number in range(4)]
     right = dtc.ROW_LEFT + 15.0
     return [
-        ("cap_cmim array: 31 x and 31 y units\nin a ring of dummy units", array),
+        ("x units below, y units above,\ndummy units around and between", array),
         ("xcf", (12.5, 80.5)),
-        ("xcb", (dtc.Y_BUS, dtc.AY + 9 * dtc.PITCH + 2.6)),
+        ("xcb", (dtc.Y_BUS, dtc.AY + (dtc.ROWS_TOTAL - 1) * dtc.PITCH + 2.6)),
         ("xcd (vb)", (41.0, 19.0)),
         ("plate drivers c5 to c9", (right, rows[3])),
         ("plate drivers c0 to c4", (right, rows[2])),
