@@ -352,7 +352,7 @@ def mos(kind, x, y, w, l, gate):
     return a, b, (centre, contact)
 
 
-XP2 = (70.0, 58.0)
+XP2 = (76.0, 58.0)
 
 
 def analog():
@@ -467,42 +467,48 @@ def top_via(x, y):
     box("TopMetal2", x - 1.0, y - 1.0, x + 1.0, y + 1.0)
 
 
-X_BUS, Y_BUS = 15.5, 70.5
 
 
 def buses():
-    top_line = AY + ROWS_TOTAL * PITCH + 1.0
     # fixed load under the x bus, whose bottom plate shields x from the substrate
     device("cmim", 8.0, 76.0, w="9u", l="9u")
     via(8.0, 75.8, "Metal4", "Metal5", 2, 2)
     hwire("Metal4", 2.0, 8.0, 75.8, 0.6, "vss")
     top_via(X_BUS, 80.5)
-    vwire("TopMetal2", X_BUS, 70.5, top_line + 0.5, 2.0, "x")
+    vwire("TopMetal2", X_BUS, 70.5, BRIDGE[1], 2.0, "x")
     for j in X_ROWS:
         top_via(AX + PITCH + 0.8, AY + j * PITCH + 0.8)
     box("TopMetal2", X_BUS - 1.0, AY + X_ROWS[0] * PITCH - 0.2, AX + PITCH + 1.8, AY + X_ROWS[-1] * PITCH + 1.8)
     label("TopMetal2", "x", X_BUS, 90.0)
 
-    # y bus on the far side, so that no x wire crosses a y wire
+    # y bus on the far side, so that no x wire runs beside a y wire
     top_via(Y_BUS, 66.5)
     for j in Y_ROWS:
         top_via(AX + (COLUMNS - 2) * PITCH + 0.8, AY + j * PITCH + 0.8)
     box("TopMetal2", AX + (COLUMNS - 2) * PITCH - 0.2, AY + Y_ROWS[0] * PITCH - 0.2, Y_BUS + 1.0, AY + Y_ROWS[-1] * PITCH + 1.8)
-    bridge = (Y_BUS, AY + (ROWS_TOTAL - 1) * PITCH + 0.8)
-    vwire("TopMetal2", Y_BUS, 66.5, bridge[1], 2.0, "y")
+    vwire("TopMetal2", Y_BUS, 66.5, AY + Y_ROWS[0] * PITCH, 2.0, "y")
     label("TopMetal2", "y", Y_BUS, 75.0)
 
-    # bridge capacitor at the top right: y on its top plate, x on its bottom plate through a fifth-metal tab
-    device("cmim", bridge[0] - 0.815, bridge[1] - 0.815, w="1.63u", l="1.63u")
-    top_via(*bridge)
-    box("Metal5", bridge[0] + 1.4, bridge[1] - 0.31, X_BUS_RIGHT + 0.4, bridge[1] + 0.31)
-    box("TopVia1", X_BUS_RIGHT - 0.21, bridge[1] - 0.21, X_BUS_RIGHT + 0.21, bridge[1] + 0.21)
-    top_via(X_BUS_RIGHT, bridge[1])
-    vwire("TopMetal2", X_BUS_RIGHT, bridge[1], top_line, 2.0, "x")
-    hwire("TopMetal2", X_BUS, X_BUS_RIGHT, top_line, 2.0, "x")
+    # bridge capacitor level with the dummy row: x reaches its bottom plate on third metal under the
+    # vss plane and the dummy row, y comes straight down to its top plate from the y rows
+    x, y = BRIDGE
+    device("cmim", x - 0.815, y - 0.815, w="1.63u", l="1.63u")
+    top_via(x, y)
+    box("TopMetal2", x - 1.0, y, x + 1.0, AY + Y_ROWS[0] * PITCH)
+    top_via(X_BUS, y)
+    via(X_BUS, y, "Metal3", "TopMetal1", 2, 2)
+    hwire("Metal3", X_BUS, x - 2.3, y, 0.3, "x")
+    # vss lines beside the x run keep it from the plate lines of the rows on either side
+    for side in (-1.3, 1.3):
+        hwire("Metal3", AX + PITCH - 0.3, x - 3.2, y + side, 0.3, "vss")
+        for k in range(1, COLUMNS - 1):
+            via(AX + k * PITCH + 0.8, y + side, "Metal3", "Metal4")
+    via(x - 2.3, y, "Metal3", "Metal5", 2, 2)
+    box("Metal5", x - 2.65, y - 0.31, x - 1.4, y + 0.31)
 
 
-X_BUS_RIGHT = 75.0
+X_BUS, Y_BUS = 15.5, 76.5
+BRIDGE = (71.5, AY + SHIELD * PITCH + 0.8)
 
 
 def labels(pins):

@@ -36,7 +36,7 @@ def places():
     return [
         ("x units below, y units above,\ndummy units around and between", array),
         ("xcf", (12.5, 80.5)),
-        ("xcb", (dtc.Y_BUS, dtc.AY + (dtc.ROWS_TOTAL - 1) * dtc.PITCH + 2.6)),
+        ("xcb", (dtc.BRIDGE[0], dtc.BRIDGE[1] - 2.2)),
         ("xcd (vb)", (41.0, 19.0)),
         ("plate drivers c5 to c9", (right, rows[3])),
         ("plate drivers c0 to c4", (right, rows[2])),
