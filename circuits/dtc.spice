@@ -69,11 +69,12 @@ xcx27 x p7 cap_cmim w=1.6u l=1.6u $ unit
 xcx28 x p6 cap_cmim w=1.6u l=1.6u $ unit
 xcx29 x p6 cap_cmim w=1.6u l=1.6u $ unit
 xcx30 x p5 cap_cmim w=1.6u l=1.6u $ unit
-xcf x vss cap_cmim w=9.0u l=9.0u $ fixed load, sets the range of start voltages
+xcf x vss cap_cmim w=8.855u l=8.855u $ fixed load, sets the range of start voltages; with xcs the area of one 9 um square
+xcs x vss cap_cmim w=1.6u l=1.6u $ spare place of the coarse array, drawn as part of the fixed load
 
 * bridge node y: fine units, c4 to c0 as 16, 8, 4, 2 and 1 units; through the bridge a unit moves x by one step
 xp2 y rstn vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ reset
-xcb y x cap_cmim w=1.63u l=1.63u $ bridge, one unit plus y's wire over 31
+xcb y x cap_cmim w=1.735u l=1.735u $ bridge, one unit plus y's wire over 31, less the wire's coupling to x, both from the extracted layout
 xcy0 y p4 cap_cmim w=1.6u l=1.6u $ unit
 xcy1 y p4 cap_cmim w=1.6u l=1.6u $ unit
 xcy2 y p4 cap_cmim w=1.6u l=1.6u $ unit

@@ -91,17 +91,25 @@ SHIELD = 5
 Y_ROWS = [6, 7, 8, 9]
 
 
+# pairs of places about the centre of a 4 x 8 half, as (row, column) of the first; the second is
+# turned by 180 degrees. Each bit takes its share of places by the row ends and by the outer rows,
+# since a unit's coupling to the strap of its own node depends on both.
+PAIRS = {
+    4: [(0, 0), (1, 0), (0, 1), (0, 3), (0, 5), (1, 2), (1, 4), (1, 6)],
+    3: [(0, 7), (0, 4), (1, 1), (1, 5)],
+    2: [(0, 2), (1, 3)],
+    1: [(0, 6)],
+    0: [(1, 7)],
+}
+
+
 def centroid_map(bits):
-    """a 4 x 8 map of plate lines, each bit in pairs about the centre"""
-    pairs = [((r, c), (3 - r, 7 - c)) for r in range(2) for c in range(8)]
-    pairs.sort(key=lambda pair: (abs(pair[0][0] - 1.5) + abs(pair[0][1] - 3.5), pair[0][1]))
-    order = [None, bits[1], bits[2], bits[3], bits[2], bits[4], bits[3], bits[4], bits[3], bits[4], bits[3], bits[4], bits[4], bits[4], bits[4], bits[4]]
+    """a 4 x 8 map of plate lines; the least bit's partner is the spare unit"""
     grid = {}
-    for (first, second), bit in zip(pairs, order):
-        if bit is None:
-            grid[first], grid[second] = bits[0], "dummy"
-        else:
-            grid[first] = grid[second] = bit
+    for rank, places in PAIRS.items():
+        for row, column in places:
+            grid[row, column] = bits[rank]
+            grid[3 - row, 7 - column] = bits[rank] if rank else "spare"
     return grid
 
 
@@ -144,8 +152,12 @@ def place_array():
         for i in range(1, COLUMNS - 1):
             x = AX + i * PITCH
             plate = units[i, j][1]
-            if plate == "dummy":
-                # spare unit: both plates on the row's node, so it is a shorted dummy
+            if plate == "spare" and node == "x":
+                # the spare coarse unit is part of the fixed load: its bottom plate goes down to the vss plane
+                via(x + 0.8, y, "Metal4", "Metal5", 2, 2)
+                continue
+            if plate == "spare":
+                # the spare fine unit has both plates on y, so it is a shorted dummy
                 side = 1 if i < COLUMNS - 2 else -1
                 edge = x + 0.8 + side * 1.4
                 box("Metal5", edge, y - 0.31, edge + side * 0.62, y + 0.31)
@@ -471,7 +483,7 @@ def top_via(x, y):
 
 def buses():
     # fixed load under the x bus, whose bottom plate shields x from the substrate
-    device("cmim", 8.0, 76.0, w="9u", l="9u")
+    device("cmim", 8.0, 76.0, w="8.855u", l="8.855u")
     via(8.0, 75.8, "Metal4", "Metal5", 2, 2)
     hwire("Metal4", 2.0, 8.0, 75.8, 0.6, "vss")
     top_via(X_BUS, 80.5)
@@ -492,7 +504,7 @@ def buses():
     # bridge capacitor level with the dummy row: x reaches its bottom plate on third metal under the
     # vss plane and the dummy row, y comes straight down to its top plate from the y rows
     x, y = BRIDGE
-    device("cmim", x - 0.815, y - 0.815, w="1.63u", l="1.63u")
+    device("cmim", x - 0.865, y - 0.865, w="1.735u", l="1.735u")
     top_via(x, y)
     box("TopMetal2", x - 1.0, y, x + 1.0, AY + Y_ROWS[0] * PITCH)
     top_via(X_BUS, y)
