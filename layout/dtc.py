@@ -341,16 +341,18 @@ def supplies():
     hwire("Metal4", 1.0, 26.0, 99.28, 0.6, "vdd")
 
 
-def mos(kind, x, y, w, l, gate):
-    """one finger with its strips on second metal and its gate on third metal above or below it"""
+def mos(kind, x, y, w, l, gate, spans=None):
+    """one finger with its strips on second metal and its gate on third metal above or below it;
+    spans limits the second metal of a strip to (start, end) along it"""
     device(kind, x, y, w=f"{w}u", l=f"{l}u", ng=1)
     a, b, centre = x + 0.15, x + l + 0.53, x + 0.34 + l / 2
-    count = max(1, int((w - 0.1) / 0.8))
-    for strip in (a, b):
-        box("Metal1", strip - 0.145, y, strip + 0.145, y + w)
-        vwire("Metal2", strip, y, y + w, 0.3)
+    for strip, span in zip((a, b), spans or [(0, w), (0, w)]):
+        low, high = y + span[0], y + span[1]
+        count = max(1, int((high - low - 0.1) / 0.8))
+        box("Metal1", strip - 0.145, low, strip + 0.145, high)
+        vwire("Metal2", strip, low, high, 0.3)
         for k in range(count):
-            via(strip, y + (k + 0.5) * w / count, "Metal1", "Metal2")
+            via(strip, low + (k + 0.5) * (high - low) / count, "Metal1", "Metal2")
     # the contact pad starts clear of the diffusion, beyond the gate's own end cap
     pad = max(l, 0.36)
     if gate == "top":
@@ -407,7 +409,10 @@ def analog():
 
     # steering pair over the current source
     d_dump, vdd_dump, gate_dump = mos("nmos", 10.5, 44.0, 12, 0.3, "bottom")
-    d_run, x_run, gate_run = mos("nmos", 12.5, 44.0, 12, 0.3, "bottom")
+    # the switch to x has second metal only at its two ends, so that its drain and source strips
+    # do not face each other along the whole finger: d jumps at the start of the ramp by an amount
+    # that depends on the code
+    d_run, x_run, gate_run = mos("nmos", 12.5, 44.0, 12, 0.3, "bottom", [(5.3, 6.7), (10.5, 12.0)])
     for strip in (d, d_dump, d_run):
         via(strip, 50.0, "Metal2", "Metal3")
     hwire("Metal3", d, d_run, 50.0, 0.3, "d")

@@ -1,0 +1,59 @@
+# dtc: layout
+
+`layout/dtc.py` draws the DTC with the kit's PCells and standard cells and writes
+`build/gds/dtc.gds` (`make layout`). `layout/render.py` draws `doc/plots/dtc_layout.png` from it.
+
+## Floorplan
+
+The capacitor array is a grid of 1.6 um cap_cmim units at a 4 um pitch. The 31 coarse units of x
+fill the lower four rows and the 31 fine units of y the upper four, each half in a
+common-centroid map: every bit is placed in pairs turned by 180 degrees about the centre of its
+half, and takes its share of the places at the row ends and in the outer rows. A ring of dummy
+units surrounds the array and one row of the same dummies lies between the halves. Every dummy
+has both plates on vss, and LVS drops them as shorted devices.
+
+| Place | Drawn as |
+|---|---|
+| Top plates | one TopMetal1 strap for each row, joined on TopMetal2: x on the left, y on the right |
+| Bottom plates | one Via4 and Via3 stack under each unit onto its plate line, Metal3 along the row |
+| Plate lines | under a Metal4 vss plane that is open only around each unit's own via, then down to the drivers on Metal2 |
+| Spare coarse place | bottom plate on vss, listed in the netlist as xcs, part of the fixed load |
+| Spare fine place | both plates on y, a shorted dummy |
+| xcf | under the x bus on the left, its bottom plate on vss |
+| xcb | beside the dummy row on the right; x reaches it on Metal3 between two vss lines, under the plane |
+| xcd | below the standard-cell rows, its top plate reached through a TopMetal1 tab |
+
+The plate drivers take the two rows of standard cells nearest to the array, the input, reset window
+and output logic the two rows below. Every connection between cells runs on a Metal3 track in
+the channel between rows, with Metal2 down to the pins. The code inputs c0 to c9 are labelled on
+their gate pins, so no code line comes near x. The current source xm1 and its replica xm4 stand
+side by side, and the steering pair, the reset of x and the receiver are grouped under the x bus.
+vdd and vss reach the rows through 2 um Metal1 straps at either end.
+
+The block is 75.7 um by 113.6 um.
+
+## Failures met and mended
+
+**x and y straps side by side.** With x and y rows interleaved, the TopMetal1 straps of
+neighbouring rows coupled x to y by 11.7 fF, almost three times the bridge capacitor. The halves
+are now separate, with the dummy row between them, and x to y is 0.28 fF.
+
+**Plate lines seen from the straps.** On Metal4 between the units, each plate line coupled to x by
+0.2 to 0.4 fF whatever the size of its group, which weighted the small bits too heavily. The lines
+moved to Metal3 under a vss plane of Metal4.
+
+**x wire to the bridge.** A TopMetal2 wire from the x bus over the top of the array to the bridge
+coupled x to y by 0.84 fF. The bridge now sits beside the dummy row, x reaches it on Metal3 under
+the plane, and two vss lines keep that wire from the plate lines of the rows on either side, which
+had coupled it to p0 and p9 by 0.6 fF.
+
+**Spare unit on x.** The spare coarse place had both plates on x, and its bottom plate coupled the
+bottom plates of its neighbours to x. Its bottom plate is now on vss, and the fixed load is one
+unit smaller (xcf 8.855 um on a side), so the total is still a 9 um square.
+
+**Taps read as a pnp.** The buried layer of an ntap1 that overlapped the p+ diffusion of xp5 and
+xp2 was extracted as pnpMPA. The taps now keep their buried layer clear of the diffusion.
+
+**Bridge.** The bridge is one unit plus the capacitance of y's wire over 31. The extracted y wire
+is about 19 fF to vss and 1 fF to vdd, far above the 3 fF estimate, and x to y adds 0.28 fF in
+parallel with the bridge, so xcb is 1.735 um on a side (1.63 um before).
