@@ -74,7 +74,7 @@ xcs x vss cap_cmim w=1.6u l=1.6u $ spare place of the coarse array, drawn as par
 
 * bridge node y: fine units, c4 to c0 as 16, 8, 4, 2 and 1 units; through the bridge a unit moves x by one step
 xp2 y rstn vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ reset
-xcb y x cap_cmim w=1.735u l=1.735u $ bridge, one unit plus y's wire over 31, less the wire's coupling to x, both from the extracted layout
+xcb y x cap_cmim w=1.66u l=1.66u $ bridge, one unit plus y's wire over 31, less the wire's coupling to x; set on the extracted layout, where 1.735 um gave 31 fine units 33.3 steps
 xcy0 y p4 cap_cmim w=1.6u l=1.6u $ unit
 xcy1 y p4 cap_cmim w=1.6u l=1.6u $ unit
 xcy2 y p4 cap_cmim w=1.6u l=1.6u $ unit

@@ -225,7 +225,9 @@ ROWS = [
      ("xg8", "nor2_1"), ("xd8", "inv_8"), ("xd9", "inv_16"), ("xg9", "nor2_1")],
 ]
 
-# each net's pins as instance.pin, with the channel and track that join them
+# each net's pins as instance.pin, with the channel and track that join them; the receiver output r
+# has a channel track with no switching neighbour, since run and dump, which switch at the start of
+# the ramp, kicked r below ground through the track next to it and made the early codes late
 NETS = {
     "in": (0, 6, ["xi1.A", "xl0.A"]),
     "rstn": (0, 5, ["xi3.Y", "xi4.A"]),
@@ -235,10 +237,10 @@ NETS = {
     "late": (1, 0, ["xl3.X", "xi3.B"]),
     "inb": (1, 1, ["xi1.Y", "xi2.A", "xi3.A", "xi6.A"]),
     "short": (1, 2, ["xi2.Y", "xi12.A"]),
-    "ry": (1, 3, ["xi6.B", "xi9.Y", "xi11.A"]),
-    "run": (1, 4, ["xi15.Y", "xi7.A"]),
-    "dump": (1, 5, ["xi7.Y"]),
-    "r": (1, 6, ["xi8.A"]),
+    "run": (1, 3, ["xi15.Y", "xi7.A"]),
+    "dump": (1, 4, ["xi7.Y"]),
+    "ry": (1, 5, ["xi6.B", "xi9.Y", "xi11.A"]),
+    "r": (2, 5, ["xi8.A"]),
     "enb": (1, 0, ["xi4.Y"]),
     "go": (2, 0, ["xi6.Y", "xi14.A"]),
     "rb": (2, 0, ["xi8.Y", "xi9.A"]),
@@ -417,9 +419,9 @@ def analog():
         via(strip, 50.0, "Metal2", "Metal3")
     hwire("Metal3", d, d_run, 50.0, 0.3, "d")
     via(gate_dump[0], gate_dump[1], "Metal1", "Metal3")
-    vwire("Metal3", gate_dump[0], gate_dump[1], track_y(1, 5), 0.24, "dump")
+    vwire("Metal3", gate_dump[0], gate_dump[1], track_y(1, 4), 0.24, "dump")
     via(gate_run[0], gate_run[1], "Metal1", "Metal3")
-    vwire("Metal3", gate_run[0], gate_run[1], track_y(1, 4), 0.24, "run")
+    vwire("Metal3", gate_run[0], gate_run[1], track_y(1, 3), 0.24, "run")
     vwire("Metal2", vdd_dump, 56.0, 62.5, 0.26, "vdd")
     via(vdd_dump, 62.5, "Metal2", "Metal4")
     via(10.39, 38.39, "Metal1", "Metal4")
@@ -435,27 +437,28 @@ def analog():
     via(gate_reset[0], gate_reset[1], "Metal1", "Metal3")
     vwire("Metal3", gate_reset[0], track_y(0, 5), gate_reset[1], 0.24, "rstn")
 
-    vss_receiver, r_low, gate_low = mos("nmos", 19.5, 46.0, 0.5, 0.13, "top")
-    vdd_receiver, r_high, gate_high = mos("pmos", 19.5, 50.0, 1, 0.13, "bottom")
+    # the receiver sits above the channel tracks of run and dump
+    vss_receiver, r_low, gate_low = mos("nmos", 19.5, 49.0, 0.5, 0.13, "top")
+    vdd_receiver, r_high, gate_high = mos("pmos", 19.5, 53.0, 1, 0.13, "bottom")
     # taps keep their buried layer clear of the p+ diffusion, which would otherwise read as a pnp
-    device("ntap1", 19.3, 51.6, w="1u", l="0.78u")
-    box("NWell", 19.19, 51.0, 20.62, 52.0)
-    box("Metal1", vdd_receiver - 0.145, 50.9, vdd_receiver + 0.145, 51.8)
-    via(19.8, 51.99, "Metal1", "Metal4")
-    vwire("Metal4", 19.8, 51.99, 62.5, 0.6, "vdd")
-    vwire("Metal2", vss_receiver, 45.0, 46.0, 0.26, "vss")
-    via(vss_receiver, 45.0, "Metal2", "Metal4")
-    hwire("Metal4", 2.0, vss_receiver, 45.0, 0.6, "vss")
+    device("ntap1", 19.3, 54.6, w="1u", l="0.78u")
+    box("NWell", 19.19, 54.0, 20.62, 55.0)
+    box("Metal1", vdd_receiver - 0.145, 53.9, vdd_receiver + 0.145, 54.8)
+    via(19.8, 54.99, "Metal1", "Metal4")
+    vwire("Metal4", 19.8, 54.99, 62.5, 0.6, "vdd")
+    vwire("Metal2", vss_receiver, 48.0, 49.0, 0.26, "vss")
+    via(vss_receiver, 48.0, "Metal2", "Metal4")
+    hwire("Metal4", 2.0, vss_receiver, 48.0, 0.6, "vss")
     for gate in (gate_low, gate_high):
         via(gate[0], gate[1], "Metal1", "Metal2")
     vwire("Metal2", gate_low[0], gate_low[1], gate_high[1], 0.26, "x")
-    hwire("Metal2", r_low, 20.8, 46.25, 0.26, "r")
-    hwire("Metal2", r_high, 20.8, 50.5, 0.26, "r")
-    vwire("Metal2", 20.8, 46.25, 50.5, 0.26, "r")
-    via(20.8, track_y(1, 6), "Metal2", "Metal3")
-    via(x_reset, 48.2, "Metal2", "Metal3")
-    via(gate_low[0], 48.2, "Metal2", "Metal3")
-    hwire("Metal3", x_reset, gate_low[0], 48.2, 0.3, "x")
+    hwire("Metal2", r_low, 20.8, 49.25, 0.26, "r")
+    hwire("Metal2", r_high, 20.8, 53.5, 0.26, "r")
+    vwire("Metal2", 20.8, 49.25, track_y(2, 5), 0.26, "r")
+    via(20.8, track_y(2, 5), "Metal2", "Metal3")
+    via(x_reset, 51.2, "Metal2", "Metal3")
+    via(gate_low[0], 51.2, "Metal2", "Metal3")
+    hwire("Metal3", x_reset, gate_low[0], 51.2, 0.3, "x")
 
     # x hub: drains of the reset and the steering switch straight up to the x bus
     vwire("Metal2", x_run, 56.0, 70.5, 0.26, "x")
@@ -509,7 +512,7 @@ def buses():
     # bridge capacitor level with the dummy row: x reaches its bottom plate on third metal under the
     # vss plane and the dummy row, y comes straight down to its top plate from the y rows
     x, y = BRIDGE
-    device("cmim", x - 0.865, y - 0.865, w="1.735u", l="1.735u")
+    device("cmim", x - 0.83, y - 0.83, w="1.66u", l="1.66u")
     top_via(x, y)
     box("TopMetal2", x - 1.0, y, x + 1.0, AY + Y_ROWS[0] * PITCH)
     top_via(X_BUS, y)
