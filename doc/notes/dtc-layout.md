@@ -30,7 +30,7 @@ their gate pins, so no code line comes near x. The current source xm1 and its re
 side by side, and the steering pair, the reset of x and the receiver are grouped under the x bus.
 vdd and vss reach the rows through 2 um Metal1 straps at either end.
 
-The block is 75.7 um by 113.6 um.
+The block is 78.3 um by 113.3 um (8876 um2).
 
 ## Failures met and mended
 
@@ -54,6 +54,15 @@ unit smaller (xcf 8.855 um on a side), so the total is still a 9 um square.
 **Taps read as a pnp.** The buried layer of an ntap1 that overlapped the p+ diffusion of xp5 and
 xp2 was extracted as pnpMPA. The taps now keep their buried layer clear of the diffusion.
 
-**Bridge.** The bridge is one unit plus the capacitance of y's wire over 31. The extracted y wire
-is about 19 fF to vss and 1 fF to vdd, far above the 3 fF estimate, and x to y adds 0.28 fF in
-parallel with the bridge, so xcb is 1.735 um on a side (1.63 um before).
+**Bridge.** The bridge is one unit plus the capacitance of y's wire over 31. Magic gives y about
+19 fF to vss and 1 fF to vdd, far above the 3 fF estimate, and x to y adds 0.28 fF in parallel
+with the bridge. Sized from those figures, xcb was 1.735 um on a side, and the DTC bench at
+typical then measured 33.3 steps for the 31 fine units. xcb is now 1.66 um on a side, which the
+same measurement puts at 30.3 steps against 31.8 for a coarse unit.
+
+**Receiver output beside run and dump.** r ran on the channel track next to dump, with run one
+track further, and the two coupled to it by 2.7 fF. dump falls at the start of the ramp and
+kicks r below ground, where only the small receiver nmos holds it, and the codes that cross early
+came late: the deviation from the line fell to -5.5 ps by code 160 and recovered slowly to full
+scale (6.0 ps INL at typical). r now has a track of its own in the next channel, whose only
+neighbour is enb, which is still during the ramp, and the INL at typical is 1.17 ps.
