@@ -541,6 +541,21 @@ def labels(pins):
         label("Metal3", name, (low + high) / 2, y)
 
 
+def check_wires():
+    """no two named wires of different nets touch on one layer"""
+    for layer in {layer for layer, _, _ in wires}:
+        nets = {}
+        for same, net, shape in wires:
+            if same == layer:
+                nets.setdefault(net, db.Region()).insert(shape)
+        names = sorted(nets)
+        for k, first in enumerate(names):
+            for second in names[k + 1:]:
+                touching = nets[first].interacting(nets[second])
+                if not touching.is_empty():
+                    raise SystemExit(f"{first} touches {second} on {layer} at {touching.bbox().center().to_dtype(layout.dbu)}")
+
+
 def main(target):
     global ENDS
     pins = place_rows()
@@ -551,6 +566,7 @@ def main(target):
     analog()
     buses()
     labels(pins)
+    check_wires()
     for cell in list(layout.top_cells()):
         if cell.name != "dtc":
             layout.delete_cell_rec(cell.cell_index())
