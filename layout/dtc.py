@@ -21,7 +21,7 @@ layout.dbu = 0.001
 top = layout.create_cell("dtc")
 kit_cells = db.Layout()
 kit_cells.read(str(KIT / "libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds"))
-wires = []  # (layer, net, box) for the spacing check at the end
+wires = []  # (layer, net, box) for the short check at the end
 
 
 def um(value):
@@ -143,7 +143,7 @@ def place_array():
         for x in (AX, last):
             box("TopVia1", x + 0.59, AY + k * PITCH + 2.59, x + 1.01, AY + k * PITCH + 3.01)
 
-    # one top-plate strap a row; x and y rows alternate so that both have their centroid in the middle
+    # one top-plate strap a row
     for j in X_ROWS + Y_ROWS:
         node = "x" if j in X_ROWS else "y"
         y = AY + j * PITCH + 0.8
@@ -411,9 +411,7 @@ def analog():
 
     # steering pair over the current source
     d_dump, vdd_dump, gate_dump = mos("nmos", 10.5, 44.0, 12, 0.3, "bottom")
-    # the switch to x has second metal only at its two ends, so that its drain and source strips
-    # do not face each other along the whole finger: d jumps at the start of the ramp by an amount
-    # that depends on the code
+    # second metal only at the two ends of the switch to x keeps x's coupling to d small
     d_run, x_run, gate_run = mos("nmos", 12.5, 44.0, 12, 0.3, "bottom", [(5.3, 6.7), (10.5, 12.0)])
     for strip in (d, d_dump, d_run):
         via(strip, 50.0, "Metal2", "Metal3")
