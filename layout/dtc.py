@@ -225,9 +225,11 @@ ROWS = [
      ("xg8", "nor2_1"), ("xd8", "inv_8"), ("xd9", "inv_16"), ("xg9", "nor2_1")],
 ]
 
-# each net's pins as instance.pin, with the channel and track that join them; the receiver output r
+# each net's pins as instance.pin, with the channel and track that join them. The receiver output r
 # has a channel track with no switching neighbour, since run and dump, which switch at the start of
-# the ramp, kicked r below ground through the track next to it and made the early codes late
+# the ramp, kicked r below ground through the track next to it and made the early codes late.
+# inb and short, and run and dump, switch at once in opposite directions, so a free track lies
+# between each pair.
 NETS = {
     "in": (0, 6, ["xi1.A", "xl0.A"]),
     "rstn": (0, 5, ["xi3.Y", "xi4.A"]),
@@ -236,10 +238,10 @@ NETS = {
     "late2": (1, 0, ["xl2.X", "xl3.A"]),
     "late": (1, 0, ["xl3.X", "xi3.B"]),
     "inb": (1, 1, ["xi1.Y", "xi2.A", "xi3.A", "xi6.A"]),
-    "short": (1, 2, ["xi2.Y", "xi12.A"]),
     "run": (1, 3, ["xi15.Y", "xi7.A"]),
-    "dump": (1, 4, ["xi7.Y"]),
+    "short": (1, 4, ["xi2.Y", "xi12.A"]),
     "ry": (1, 5, ["xi6.B", "xi9.Y", "xi11.A"]),
+    "dump": (1, 6, ["xi7.Y"]),
     "r": (2, 5, ["xi8.A"]),
     "enb": (1, 0, ["xi4.Y"]),
     "go": (2, 0, ["xi6.Y", "xi14.A"]),
@@ -417,7 +419,7 @@ def analog():
         via(strip, 50.0, "Metal2", "Metal3")
     hwire("Metal3", d, d_run, 50.0, 0.3, "d")
     via(gate_dump[0], gate_dump[1], "Metal1", "Metal3")
-    vwire("Metal3", gate_dump[0], gate_dump[1], track_y(1, 4), 0.24, "dump")
+    vwire("Metal3", gate_dump[0], gate_dump[1], track_y(1, 6), 0.24, "dump")
     via(gate_run[0], gate_run[1], "Metal1", "Metal3")
     vwire("Metal3", gate_run[0], gate_run[1], track_y(1, 3), 0.24, "run")
     vwire("Metal2", vdd_dump, 56.0, 62.5, 0.26, "vdd")
@@ -489,9 +491,9 @@ def top_via(x, y):
 
 def buses():
     # fixed load under the x bus, whose bottom plate shields x from the substrate
-    device("cmim", 8.0, 76.0, w="8.855u", l="8.855u")
-    via(8.0, 75.8, "Metal4", "Metal5", 2, 2)
-    hwire("Metal4", 2.0, 8.0, 75.8, 0.6, "vss")
+    device("cmim", 9.0, 76.0, w="7.715u", l="7.715u")
+    via(9.0, 75.8, "Metal4", "Metal5", 2, 2)
+    hwire("Metal4", 2.0, 9.0, 75.8, 0.6, "vss")
     top_via(X_BUS, 80.5)
     vwire("TopMetal2", X_BUS, 70.5, BRIDGE[1], 2.0, "x")
     for j in X_ROWS:
