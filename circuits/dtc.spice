@@ -69,7 +69,7 @@ xcx27 x p7 cap_cmim w=1.6u l=1.6u $ unit
 xcx28 x p6 cap_cmim w=1.6u l=1.6u $ unit
 xcx29 x p6 cap_cmim w=1.6u l=1.6u $ unit
 xcx30 x p5 cap_cmim w=1.6u l=1.6u $ unit
-xcf x vss cap_cmim w=7.715u l=7.715u $ fixed load, sets the range of start voltages; with xcs and the drawn wire on x (36 fF to vss, vdd and d, against 8 fF estimated) it is the 9 um square it was
+xcf x vss cap_cmim w=8.3u l=8.3u $ fixed load, sets the range of start voltages; the drawn wire on x adds 36 fF to vss, vdd and d (8 fF estimated), so 8.3 um keeps code 0 clear of the start of the ramp and the latest edge inside the window at slow
 xcs x vss cap_cmim w=1.6u l=1.6u $ spare place of the coarse array, drawn as part of the fixed load
 
 * bridge node y: fine units, c4 to c0 as 16, 8, 4, 2 and 1 units; through the bridge a unit moves x by one step

@@ -200,6 +200,8 @@ PINS = {
     "nand2_1": {"A": (1.435, 1.685), "B": (0.475, 1.685), "Y": (0.96, 2.6), "width": 1.92},
     "nand2_2": {"A": (1.92, 2.025), "B": (0.96, 1.667), "Y": (1.44, 1.875), "width": 2.88},
     "dlygate4sd3_1": {"A": (0.6, 1.745), "X": (3.84, 2.62), "width": 4.32},
+    "fill_1": {"width": 0.48},
+    "fill_2": {"width": 0.96},
 }
 ROW_HEIGHT = 3.78
 ROW_PITCH = 7.78
@@ -217,7 +219,7 @@ def track_y(channel, track):
 ROWS = [
     [("xi1", "inv_2"), ("xi2", "inv_1"), ("xl0", "dlygate4sd3_1"), ("xl1", "dlygate4sd3_1"), ("xl2", "dlygate4sd3_1"),
      ("xl3", "dlygate4sd3_1"), ("xi3", "nand2_2"), ("xi4", "inv_2")],
-    [("xi6", "nor2_1"), ("xi14", "inv_1"), ("xi15", "inv_4"), ("xi7", "inv_1"), ("xi8", "inv_1"), ("xi9", "inv_2"),
+    [("xi6", "nor2_1"), ("xi14", "inv_1"), ("xi15", "inv_4"), ("xi7", "inv_1"), ("fill0", "fill_2"), ("fill1", "fill_1"), ("xi9", "inv_2"),
      ("xi10", "inv_1"), ("xi11", "nand2_2"), ("xi12", "nand2_1"), ("xi13", "nand2_2")],
     [("xg0", "nor2_1"), ("xd0", "inv_1"), ("xg1", "nor2_1"), ("xd1", "inv_2"), ("xg2", "nor2_1"), ("xd2", "inv_4"),
      ("xg3", "nor2_1"), ("xd3", "inv_8"), ("xd4", "inv_16"), ("xg4", "nor2_1")],
@@ -225,9 +227,9 @@ ROWS = [
      ("xg8", "nor2_1"), ("xd8", "inv_8"), ("xd9", "inv_16"), ("xg9", "nor2_1")],
 ]
 
-# each net's pins as instance.pin, with the channel and track that join them. The receiver output r
-# has a channel track with no switching neighbour, since run and dump, which switch at the start of
-# the ramp, kicked r below ground through the track next to it and made the early codes late.
+# each net's pins as instance.pin, with the channel and track that join them. rb has a channel track
+# with no switching neighbour: when r ran there beside run and dump, which switch at the start of the
+# ramp, they kicked r below ground and made the early codes late.
 # inb and short, and run and dump, switch at once in opposite directions, so a free track lies
 # between each pair.
 NETS = {
@@ -242,10 +244,9 @@ NETS = {
     "short": (1, 4, ["xi2.Y", "xi12.A"]),
     "ry": (1, 5, ["xi6.B", "xi9.Y", "xi11.A"]),
     "dump": (1, 6, ["xi7.Y"]),
-    "r": (2, 5, ["xi8.A"]),
     "enb": (1, 0, ["xi4.Y"]),
     "go": (2, 0, ["xi6.Y", "xi14.A"]),
-    "rb": (2, 0, ["xi8.Y", "xi9.A"]),
+    "rb": (2, 5, ["xi9.A"]),
     "sel2": (2, 0, ["xi12.Y", "xi13.B"]),
     "gob": (2, 1, ["xi14.Y", "xi15.A"]),
     "bypassb": (2, 1, ["xi10.Y", "xi11.B"]),
@@ -292,7 +293,7 @@ def route_rows(pins):
 
 def tracks(ends):
     """channel tracks, with their reach to the plate lines, the analog devices and the enb spine"""
-    reach = {"run": 12.99, "dump": 10.99, "r": 20.8, "rstn": 15.905, "enb": ENB_SPINE, "enb.2": ENB_SPINE, "enb.3": ENB_SPINE}
+    reach = {"run": 12.99, "dump": 10.99, "rb": XI8[0] + 0.97, "rstn": 15.905, "enb": ENB_SPINE, "enb.2": ENB_SPINE, "enb.3": ENB_SPINE}
     for net, (low, high, y) in ends.items():
         name = net.split(".")[0]
         if name in TRUNK:
@@ -371,6 +372,7 @@ def mos(kind, x, y, w, l, gate, spans=None):
 
 
 XP2 = (76.0, 58.0)
+XI8 = (21.7, 50.0)
 
 
 def analog():
@@ -454,8 +456,19 @@ def analog():
     vwire("Metal2", gate_low[0], gate_low[1], gate_high[1], 0.26, "x")
     hwire("Metal2", r_low, 20.8, 49.25, 0.26, "r")
     hwire("Metal2", r_high, 20.8, 53.5, 0.26, "r")
-    vwire("Metal2", 20.8, 49.25, track_y(2, 5), 0.26, "r")
-    via(20.8, track_y(2, 5), "Metal2", "Metal3")
+    vwire("Metal2", 20.8, 49.25, 53.5, 0.26, "r")
+
+    # the receiver's first inverter stands beside it, so that r stays short; rb takes the long way
+    standard("inv_1", *XI8)
+    box("Metal1", XI8[0] + 1.44, XI8[1] + 3.56, 25.0, XI8[1] + 4.0)
+    via(XI8[0] + 0.7, XI8[1], "Metal1", "Metal4", 2, 1)
+    hwire("Metal4", vss_receiver, XI8[0] + 0.7, 48.0, 0.6, "vss")
+    vwire("Metal4", XI8[0] + 0.7, 48.0, XI8[1], 0.6, "vss")
+    via(XI8[0] + 0.47, XI8[1] + 1.685, "Metal1", "Metal2", turn=1)
+    hwire("Metal2", 20.8, XI8[0] + 0.47, XI8[1] + 1.685, 0.26, "r")
+    via(XI8[0] + 0.97, XI8[1] + 2.6, "Metal1", "Metal2", turn=1)
+    vwire("Metal2", XI8[0] + 0.97, XI8[1] + 2.6, track_y(2, 5), 0.24, "rb")
+    via(XI8[0] + 0.97, track_y(2, 5), "Metal2", "Metal3")
     via(x_reset, 51.2, "Metal2", "Metal3")
     via(gate_low[0], 51.2, "Metal2", "Metal3")
     hwire("Metal3", x_reset, gate_low[0], 51.2, 0.3, "x")
@@ -491,7 +504,7 @@ def top_via(x, y):
 
 def buses():
     # fixed load under the x bus, whose bottom plate shields x from the substrate
-    device("cmim", 9.0, 76.0, w="7.715u", l="7.715u")
+    device("cmim", 9.0, 76.0, w="8.3u", l="8.3u")
     via(9.0, 75.8, "Metal4", "Metal5", 2, 2)
     hwire("Metal4", 2.0, 9.0, 75.8, 0.6, "vss")
     top_via(X_BUS, 80.5)
@@ -536,9 +549,10 @@ def labels(pins):
         member = {"in": "xi1.A", "out": "xi13.Y", "bypass": "xi10.A"}.get(name, f"xg{name[1:]}.A")
         x, y, _ = pins[member]
         label("Metal1", name, x, y)
-    for name in ["inb", "short", "sel2", "go", "gob", "run", "r", "rb", "ry", "sel1", "rstn", "enb"]:
+    for name in ["inb", "short", "sel2", "go", "gob", "run", "rb", "ry", "sel1", "rstn", "enb"]:
         low, high, y = ENDS[name]
         label("Metal3", name, (low + high) / 2, y)
+    label("Metal2", "r", 20.8, 51.0)
 
 
 def check_wires():
