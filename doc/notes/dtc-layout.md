@@ -48,8 +48,8 @@ the plane, and two vss lines keep that wire from the plate lines of the rows on 
 had coupled it to p0 and p9 by 0.6 fF.
 
 **Spare unit on x.** The spare coarse place had both plates on x, and its bottom plate coupled the
-bottom plates of its neighbours to x. Its bottom plate is now on vss, and the fixed load is one
-unit smaller (xcf 8.855 um on a side), so the total is still a 9 um square.
+bottom plates of its neighbours to x. Its bottom plate is now on vss, as one more unit of the fixed
+load (xcs).
 
 **Taps read as a pnp.** The buried layer of an ntap1 that overlapped the p+ diffusion of xp5 and
 xp2 was extracted as pnpMPA. The taps now keep their buried layer clear of the diffusion.
@@ -60,9 +60,20 @@ with the bridge. Sized from those figures, xcb was 1.735 um on a side, and the D
 typical then measured 33.3 steps for the 31 fine units. xcb is now 1.66 um on a side, which the
 same measurement puts at 30.3 steps against 31.8 for a coarse unit.
 
+**Latest edge at slow.** With the first complete layout the latest edge at slow came 0.158 ns
+before the falling edge of div_clk (0.509 ns on the schematic): d0 was 1.406 ns and the span
+1342.4 ps. x carried 36 fF of wire to vss, vdd and d where 8 fF had been estimated, which raised
+the start voltage of code 0, and run and dump (4.6 fF) and inb and short (3.0 fF), which switch
+against each other, lay on neighbouring tracks. With free tracks between those pairs and the fixed
+load cut to 7.715 um on a side, the margin was 0.338 ns, but code 0 then crossed while the ramp
+current was still rising and came 21 ps early (24.8 ps INL). The receiver's first inverter now
+stands beside the receiver, which takes r from 4.7 fF to 1.9 fF, and the fixed load is 8.3 um on
+a side.
+
 **Receiver output beside run and dump.** r ran on the channel track next to dump, with run one
 track further, and the two coupled to it by 2.7 fF. dump falls at the start of the ramp and
 kicks r below ground, where only the small receiver nmos holds it, and the codes that cross early
 came late: the deviation from the line fell to -5.5 ps by code 160 and recovered slowly to full
-scale (6.0 ps INL at typical). r now has a track of its own in the next channel, whose only
-neighbour is enb, which is still during the ramp, and the INL at typical is 1.17 ps.
+scale (6.0 ps INL at typical). r then moved to a track of its own in the next channel, whose
+only neighbour is enb, which is still during the ramp, and the INL at typical was 1.17 ps. That
+track now carries rb, since r itself is short.
