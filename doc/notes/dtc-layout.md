@@ -68,7 +68,9 @@ against each other, lay on neighbouring tracks. With free tracks between those p
 load cut to 7.715 um on a side, the margin was 0.338 ns, but code 0 then crossed while the ramp
 current was still rising and came 21 ps early (24.8 ps INL). The receiver's first inverter now
 stands beside the receiver, which takes r from 4.7 fF to 1.9 fF, and the fixed load is 8.3 um on
-a side.
+a side. The DTC bench at slow then gives a margin of 0.350 ns, d0 1.212 ns, span 1345.0 ps and
+INL 0.89 ps on the extracted layout (`signoff sim signoff/gaitsynth_dtc.toml dtc --corner slow`,
+commit 38b455c).
 
 **Receiver output beside run and dump.** r ran on the channel track next to dump, with run one
 track further, and the two coupled to it by 2.7 fF. dump falls at the start of the ramp and
