@@ -18,10 +18,10 @@ TREF = loop_model.TREF
 RESPONSE_RATIOS = [22.4, 25.6, 28.8]
 PHASE_ERROR = 100e-12
 LOCK_CYCLES = 1600
-GAIN_OFFSET = 1.10
 TRIM_LIMIT = 0.03
 TRIM_SPAN = 100e-6
 TRIM_WINDOW = 256
+RATIO_CHANGE = 0.01
 CODE_FULL = 1023
 
 
@@ -88,15 +88,37 @@ def gain_ratio(code, residue, ratio, lsb):
     return float(-slope * lsb * ratio / TREF)
 
 
+def ratio_in_use(residue, used, programmed):
+    """Ratio that the logic ran over a window, or None if it changed inside the window.
+
+    residue is counted against the programmed ratio and used against the ratio in use, so
+    their difference grows by the difference of the two ratios each cycle.
+    """
+    drift = np.asarray(residue, dtype=float) - np.asarray(used, dtype=float)
+    cycles = np.arange(drift.size)
+    slope, offset = np.polyfit(cycles, drift, 1)
+    if np.max(np.abs(drift - slope * cycles - offset)) > RATIO_CHANGE:
+        return None
+    return programmed + float(slope)
+
+
 def gain_track(record, ratio, lsb, start_row, window=TRIM_WINDOW):
-    """Gain ratio over consecutive windows of reference cycles from start_row."""
+    """Gain ratio over consecutive windows of reference cycles from start_row.
+
+    The codes are judged against the residue of the ratio that the logic used, since the
+    residue of the programmed ratio drifts while the trim runs at the calibration ratio.
+    Windows with the DTC bypassed, or with a change of ratio inside them, are left out.
+    """
     times, ratios = [], []
     for first in range(start_row, record["t"].size - window + 1, window):
         rows = slice(first, first + window)
         if np.any(record["bypass"][rows] > 0.5):
             continue
+        running = ratio_in_use(record["r"][rows], record["used"][rows], ratio)
+        if running is None:
+            continue
         times.append(float(record["t"][first + window - 1]))
-        ratios.append(gain_ratio(record["code"][rows], record["r"][rows], ratio, lsb))
+        ratios.append(gain_ratio(record["code"][rows], record["used"][rows], running, lsb))
     if not ratios:
         raise MeasureError("no window of DTC codes after the loop closes")
     return np.array(times), np.array(ratios)
@@ -120,8 +142,9 @@ def run_lock(blocks, folder, osdi=None):
 
 
 def run_trim(blocks, folder, closed_at, osdi=None):
+    """Start-up with no gain written, so the trim starts from the reset gain."""
     run = loop_model.Run(nint=blocks["nint"], frac=blocks["frac"],
-                         writes=loop_model.preset_writes(blocks, GAIN_OFFSET, lms=True),
+                         writes=loop_model.preset_writes(blocks, None, lms=True),
                          vctrl0=blocks["oscillator"]["preset"], error0=PHASE_ERROR,
                          stop=closed_at + TRIM_SPAN + 2 * TRIM_WINDOW * TREF)
     return loop_model.simulate(blocks, run, folder, osdi=osdi)
@@ -176,6 +199,7 @@ def main():
     times, ratios = gain_track(trim, blocks["ratio"], blocks["dtc"]["lsb"], row)
     errors = ratios - 1
     reached = settle_time(times, errors, TRIM_LIMIT, start)
+    spice.figure("lms_start_pct", 100 * float(errors[0]))
     spice.figure("lms_error_pct", 100 * float(np.max(np.abs(errors[-2:]))))
     spice.figure("lms_reached", 0 if reached is None else 1)
     # a trim that never settles reports the whole simulated span, so the row fails

@@ -7,7 +7,8 @@ module logic_cosim (
   input  logic [4:0]  inputs,
   output logic [15:0] status,
   output logic [17:0] control,
-  output logic [30:0] phase
+  output logic [30:0] phase,
+  output logic [19:0] used
 );
 
   logic        ref_clk, div_clk, quarter, early, rst_n;
@@ -31,6 +32,8 @@ module logic_cosim (
   logic [3:0]  launched, counted;
   logic        closed, applied;
   logic signed [35:0] residue;
+  logic [24:0] ratio_now, ratio_launched, ratio_counted;
+  logic signed [35:0] residue_used;
 
   // d_cosim numbers the vector from its msb, so ref_clk is the first node
   assign {ref_clk, div_clk, quarter, early, rst_n} = inputs;
@@ -83,13 +86,19 @@ module logic_cosim (
     end
   end
 
-  // p through the launch flip-flops of pll_top, on the falling edge of div_clk
-  always_ff @(negedge div_clk) launched <= p;
+  // p through the launch flip-flops of pll_top, on the falling edge of div_clk, with the
+  // ratio that the modulator stepped when it made that p
+  always_ff @(negedge div_clk) begin
+    ratio_now      <= {logic_top.nint, logic_top.frac};
+    launched       <= p;
+    ratio_launched <= ratio_now;
+  end
 
   // count of the cycle that a divided edge opens
   always_ff @(posedge div_clk) begin
-    counted <= launched;
-    closed  <= !closed;
+    counted       <= launched;
+    ratio_counted <= ratio_launched;
+    closed        <= !closed;
   end
 
   // residue of the counted cycles against N, in 1/2^20 oscillator cycles, sent with 16
@@ -100,20 +109,29 @@ module logic_cosim (
   always_ff @(negedge quarter) begin
     if (applied != closed && written) begin
       residue <= residue + (36'(counted) + 36'sd16 - 36'(NINT)) * 36'sd1048576 - 36'(FRAC);
+      // the same count against the ratio in use, which is the code path's residue up to a
+      // constant; it is sent with 12 fraction bits
+      residue_used <= residue_used + (36'(counted) + 36'sd16 - 36'(ratio_counted[24:20])) * 36'sd1048576
+                      - 36'(ratio_counted[19:0]);
       applied <= closed;
     end
   end
 
   initial begin
-    residue  = '0;
-    closed   = 1'b0;
-    applied  = 1'b0;
-    launched = 4'(NINT - 16);
-    counted  = 4'(NINT - 16);
+    residue        = '0;
+    residue_used   = '0;
+    ratio_now      = {5'(NINT), 20'(FRAC)};
+    ratio_launched = {5'(NINT), 20'(FRAC)};
+    ratio_counted  = {5'(NINT), 20'(FRAC)};
+    closed         = 1'b0;
+    applied        = 1'b0;
+    launched       = 4'(NINT - 16);
+    counted        = 4'(NINT - 16);
   end
 
   assign status  = {lock, fallback, written, vforce, band, bank, samp_trim};
   assign control = {bypass, icp, code};
   assign phase   = residue[34:4];
+  assign used    = residue_used[27:8];
 
 endmodule

@@ -21,6 +21,8 @@ PUMP_WINDOW = 1e-9
 FORCE_OHMS = 2e3
 RESIDUE_BITS = 31
 RESIDUE_FRACTION = 16
+USED_BITS = 20
+USED_FRACTION = 12
 SAMPLER_STEP = 1.5e-12
 TRIM_CENTRE = 16
 MAX_STEP = 0.5e-9
@@ -40,6 +42,7 @@ PORTS = {
     + [f"bank{i}" for i in (2, 1, 0)] + [f"trim{i}" for i in range(4, -1, -1)],
     "control": ["bypass"] + [f"icp{i}" for i in range(6, -1, -1)] + [f"code{i}" for i in range(9, -1, -1)],
     "phase": [f"res{i}" for i in range(RESIDUE_BITS - 1, -1, -1)],
+    "used": [f"used{i}" for i in range(USED_BITS - 1, -1, -1)],
 }
 PORT_LINE = re.compile(r"^VL_DATA\((\d*),(\w+),(\d+),(\d+)\)")
 INPUTS = ["ref_clk", "div_clk", "quarter", "early", "rst_n"]
@@ -74,17 +77,21 @@ def register_writes(nint, frac, setting, icp, gain_steps, lms=False):
     """APB writes that preset the ratio, the setting, the pump code and the DTC gain, then enable.
 
     With lms the gain is a starting point for the foreground trim, otherwise it is held
-    as a preset and the trim is skipped.
+    as a preset and the trim is skipped. A gain of None leaves the register at its reset
+    value, which only the trim can use.
     """
     if not 0 <= setting < 64 or not 0 <= icp < 128:
         raise ModelError(f"setting {setting} or pump code {icp} out of range")
-    if not 0 < gain_steps < 65536:
+    if gain_steps is None and not lms:
+        raise ModelError("a held gain needs a preset")
+    if gain_steps is not None and not 0 < gain_steps < 65536:
         raise ModelError(f"DTC gain {gain_steps:g} steps outside 0 to 65536")
     control = ENABLE | DTC_ENABLE | (LMS_ENABLE if lms else GAIN_PRESET_VALID)
+    gain = [] if gain_steps is None else [(PRESET, int(round(gain_steps * 4096)))]
     return [
         (FREQUENCY, (nint << 20) | frac),
         (OVERRIDE, setting | 1 << 6 | icp << 8 | 1 << 15),
-        (PRESET, int(round(gain_steps * 4096))),
+        *gain,
         (CONTROL, control),
     ]
 
@@ -213,6 +220,8 @@ def deck(params, run, logic, osdi):
     code_terms = " + ".join(f"{2 ** bit}*v(code{bit})" for bit in range(10))
     icp_terms = " + ".join(f"{2 ** bit}*v(icp{bit})" for bit in range(7))
     trim_terms = " + ".join(f"{2 ** bit}*v(trim{bit})" for bit in range(5))
+    used_terms = " + ".join(
+        f"{-(2 ** (USED_BITS - 1)) if bit == USED_BITS - 1 else 2 ** bit}*v(used{bit})" for bit in range(USED_BITS))
     library, order = logic
     outputs = " ".join(f"d_{name}" for name in order)
     levels = " ".join(order)
@@ -239,6 +248,7 @@ bres r 0 V = ({residue_terms}) / {2 ** RESIDUE_FRACTION}
 bcode codev 0 V = {code_terms}
 bicp icpv 0 V = {icp_terms}
 btrim trimv 0 V = {trim_terms}
+bused rused 0 V = ({used_terms}) / {2 ** USED_FRACTION}
 
 * divided edge (r - psi)/fc after the reference, DTC delay added, in reference periods
 bdly dly 0 V = v(bypass) > 0.5 ? {dtc['bypass_delay']:.6e} : pwl(v(codev), {pwl_points(codes, delays)})
@@ -280,15 +290,15 @@ pre_osdi {osdi['vco']}
 pre_osdi {osdi['filter']}
 tran {TREF / 2:.6e} {run.stop:.6e} 0 {MAX_STEP:.3e} uic
 rusage everything
-linearize v(e) v(vctrl) v(psi) v(lock) v(written) v(fallback) v(vforce0) v(vforce1) v(codev) v(r) v(icpv) v(trimv) v(bypass) v(q)
-wrdata model.txt v(e) v(vctrl) v(psi) v(lock) v(written) v(fallback) v(vforce0) v(vforce1) v(codev) v(r) v(icpv) v(trimv) v(bypass) v(q)
+linearize v(e) v(vctrl) v(psi) v(lock) v(written) v(fallback) v(vforce0) v(vforce1) v(codev) v(r) v(icpv) v(trimv) v(bypass) v(q) v(rused)
+wrdata model.txt v(e) v(vctrl) v(psi) v(lock) v(written) v(fallback) v(vforce0) v(vforce1) v(codev) v(r) v(icpv) v(trimv) v(bypass) v(q) v(rused)
 .endc
 .end
 """
 
 
 RECORD = ["e", "vctrl", "psi", "lock", "written", "fallback", "vforce0", "vforce1", "code", "r", "icp", "trim",
-          "bypass", "q"]
+          "bypass", "q", "used"]
 
 
 def cpu_seconds():
@@ -344,8 +354,11 @@ def read_record(path, cpu=0.0):
 
 
 def preset_writes(params, gain_scale=1.0, lms=False):
-    """Register presets from the fitted blocks: setting, pump code and DTC gain."""
-    gain = TREF / params["dtc"]["lsb"] * gain_scale
+    """Register presets from the fitted blocks: setting, pump code and DTC gain.
+
+    A gain_scale of None writes no gain, so the trim starts from the reset gain.
+    """
+    gain = None if gain_scale is None else TREF / params["dtc"]["lsb"] * gain_scale
     return register_writes(params["nint"], params["frac"], params["oscillator"]["setting"],
                            params["pump"]["code"], gain, lms=lms)
 

@@ -8,7 +8,11 @@ module dtc_cal #(
   parameter int          TRIM_SETTLE     = 512,
   parameter int          TRIM_THRESHOLD  = 32,
   parameter int          STEP_SHIFT      = 5,
-  parameter int          MEAN_SHIFT      = 8
+  parameter int          MEAN_SHIFT      = 8,
+  parameter int          GEAR_START      = 3,
+  parameter int          WINDOW_UPDATES  = 256,
+  parameter int          BALANCE_LIMIT   = 32,
+  parameter int          FOREGROUND_LIMIT = 16384
 ) (
   input  logic               div_clk,
   input  logic               rst_n,
@@ -97,6 +101,17 @@ module dtc_cal #(
   logic [12:0]            quiet_count;
   logic                   toggled;
 
+  // foreground
+  logic                   foreground_start;
+  logic                   calibrating;
+  logic                   rescale_wanted;
+  logic [1:0]             gear;
+  logic                   large_regressor;
+  logic [7:0]             window_count;
+  logic signed [9:0]      drift;
+  logic signed [9:0]      drift_next;
+  logic [14:0]            foreground_count;
+
   // sampler output, valid from one DTC edge to the next, taken on the rising edge
   always_ff @(posedge div_clk or negedge rst_n) begin
     if (!rst_n) early_sampled <= 1'b0;
@@ -162,6 +177,13 @@ module dtc_cal #(
   assign regressor = 22'(residue_delayed[1]) - 22'(mean);
   assign updated   = early_aligned ? $signed({2'b00, ratio}) + step : $signed({2'b00, ratio}) - step;
 
+  // the calibration ratio stays until the foreground trim ends, so a new ratio waits
+  assign foreground_start = mode == TRIM_FOREGROUND && mode_previous != TRIM_FOREGROUND;
+  assign rescale_wanted   = request_sync[1] != frequency_acknowledge && !calibrating;
+
+  // +1 for each update on a large regressor that raises G, -1 for one that lowers G
+  assign drift_next = !large_regressor ? drift : (early_aligned ^ step[RATIO_WIDTH+1]) ? drift + 1'b1 : drift - 1'b1;
+
   always_ff @(negedge div_clk or negedge rst_n) begin
     if (!rst_n) begin
       nint                  <= FREQUENCY_RESET[24:20];
@@ -187,6 +209,7 @@ module dtc_cal #(
       residue_delayed[0]    <= '0;
       residue_delayed[1]    <= '0;
       step                  <= '0;
+      large_regressor       <= 1'b0;
       early_aligned         <= 1'b0;
       mean                  <= '0;
       settle_count          <= '0;
@@ -196,6 +219,11 @@ module dtc_cal #(
       limit_count           <= '0;
       quiet_count           <= '0;
       toggled               <= 1'b0;
+      calibrating           <= 1'b0;
+      gear                  <= '0;
+      window_count          <= '0;
+      drift                 <= '0;
+      foreground_count      <= '0;
       failed                <= 1'b0;
     end else begin
       divide_start <= 1'b0;
@@ -203,16 +231,15 @@ module dtc_cal #(
       case (engine)
         IDLE: begin
           read_turn <= !read_turn;
-          if (request_sync[1] == frequency_acknowledge
-              && (offset_pending || (mode == TRIM_PRESET && !read_turn))) begin
+          if (!rescale_wanted && (offset_pending || (mode == TRIM_PRESET && !read_turn))) begin
             operation      <= LOAD;
             loading_offset <= offset_pending;
             dividend_gain  <= offset_pending ? offset_gain : preset_sync[1];
             divide_start  <= 1'b1;
             engine        <= DIVIDE;
           end else begin
-            if (request_sync[1] != frequency_acknowledge) operation <= RESCALE;
-            else                                          operation <= READ;
+            if (rescale_wanted) operation <= RESCALE;
+            else                operation <= READ;
             multiplicand <= ratio;
             multiplier   <= {nint, frac};
             upper        <= '0;
@@ -267,7 +294,8 @@ module dtc_cal #(
       // taken again here so that no trim path starts on the rising edge
       residue_delayed[0] <= residue;
       residue_delayed[1] <= residue_delayed[0];
-      step               <= (RATIO_WIDTH+2)'(regressor >>> (2 + STEP_SHIFT));
+      step               <= (RATIO_WIDTH+2)'(regressor >>> (2 + STEP_SHIFT - int'(gear)));
+      large_regressor    <= regressor >= 22'sd131072 || regressor <= -22'sd131072;
       early_aligned      <= early_sampled;
       mean               <= mean + 21'((regressor >>> MEAN_SHIFT));
 
@@ -276,7 +304,7 @@ module dtc_cal #(
 
       // the preset loads while the sequencer prepares, and once more with the
       // foreground offset as the foreground trim starts
-      if (mode == TRIM_FOREGROUND && mode_previous != TRIM_FOREGROUND)
+      if (foreground_start)
         offset_pending <= 1'b1;
       else if (engine == DIVIDE && divide_done && operation == LOAD && loading_offset)
         offset_pending <= 1'b0;
@@ -289,6 +317,8 @@ module dtc_cal #(
       if (!trimming) begin
         balance      <= '0;
         settle_count <= 10'(TRIM_SETTLE);
+        calibrating  <= 1'b0;
+        gear         <= '0;
       end else begin
         if (settle_count != 0) settle_count <= settle_count - 1'b1;
 
@@ -317,15 +347,38 @@ module dtc_cal #(
         end
 
         // a sampler that never changes fails only at the start of the foreground trim
-        if (mode == TRIM_FOREGROUND) begin
-          if (mode_previous != TRIM_FOREGROUND) begin
-            quiet_count <= '0;
-            toggled     <= 1'b0;
-          end else if (quiet_count != 13'(QUIET_UPDATES)) begin
-            quiet_count <= quiet_count + 1'b1;
-            if (early_aligned != early_previous) toggled <= 1'b1;
-            if (quiet_count == 13'(QUIET_UPDATES - 1) && !toggled && early_aligned == early_previous)
-              failed <= 1'b1;
+        if (foreground_start) begin
+          quiet_count <= '0;
+          toggled     <= 1'b0;
+        end else if (calibrating && quiet_count != 13'(QUIET_UPDATES)) begin
+          quiet_count <= quiet_count + 1'b1;
+          if (early_aligned != early_previous) toggled <= 1'b1;
+          if (quiet_count == 13'(QUIET_UPDATES - 1) && !toggled && early_aligned == early_previous)
+            failed <= 1'b1;
+        end
+
+        // foreground: larger steps first, each gear kept until a window of updates
+        // leaves G where it was; it ends on a balanced window at the background step
+        // once the sampler check is over, and fails if none comes within the limit
+        if (foreground_start) begin
+          calibrating      <= 1'b1;
+          gear             <= 2'(GEAR_START);
+          window_count     <= '0;
+          drift            <= '0;
+          foreground_count <= '0;
+        end else if (calibrating) begin
+          foreground_count <= foreground_count + 1'b1;
+          if (foreground_count == 15'(FOREGROUND_LIMIT - 1)) failed <= 1'b1;
+          if (adapting) begin
+            window_count <= window_count + 1'b1;
+            drift        <= drift_next;
+            if (window_count == 8'(WINDOW_UPDATES - 1)) begin
+              drift <= '0;
+              if (drift_next <= $signed(10'(BALANCE_LIMIT)) && drift_next >= -$signed(10'(BALANCE_LIMIT))) begin
+                if (gear != 0)                               gear        <= gear - 1'b1;
+                else if (quiet_count == 13'(QUIET_UPDATES)) calibrating <= 1'b0;
+              end
+            end
           end
         end
       end

@@ -1,6 +1,6 @@
 module sequencer #(
   parameter int          BIAS_CYCLES       = 256,
-  parameter int          FOREGROUND_CYCLES = 6144,
+  parameter int          FOREGROUND_HOLD   = 16,
   parameter int          RELOCK_CYCLES     = 2048,
   parameter logic [19:0] X_CAL             = 20'h80001,
   parameter logic [24:0] FREQUENCY_RESET   = {5'd28, 20'h80001}
@@ -187,7 +187,7 @@ module sequencer #(
             end else if (armed && !restart && detector_locked) begin
               if (foreground) begin
                 trim_mode    <= TRIM_FOREGROUND;
-                timer        <= 16'(FOREGROUND_CYCLES);
+                timer        <= 16'(FOREGROUND_HOLD);
                 state        <= FOREGROUND;
               end else begin
                 trim_mode <= trim_allowed ? TRIM_BACKGROUND : TRIM_HOLD;
@@ -204,8 +204,11 @@ module sequencer #(
             end
           end
 
+          // dtc_cal takes the programmed ratio once its foreground trim has converged; the
+          // calibration ratio is held for a few cycles first, so that the div_clk side
+          // sees the foreground mode before the request
           FOREGROUND: begin
-            target <= {frequency[24:20], X_CAL};
+            target <= timer != 0 ? {frequency[24:20], X_CAL} : frequency;
             if (give_up) begin
               trim_mode        <= TRIM_HOLD;
               target           <= frequency;
@@ -217,7 +220,7 @@ module sequencer #(
               state            <= FALLBACK;
             end else if (timer != 0) begin
               timer <= timer - 1'b1;
-            end else begin
+            end else if (target == frequency && frequency_loaded) begin
               trim_mode <= TRIM_BACKGROUND;
               target    <= frequency;
               armed     <= 1'b0;

@@ -11,7 +11,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT))
 
 import model_bench as bench  # noqa: E402
-from model import fit, loop_model  # noqa: E402
+from model import fit, loop_model, mash  # noqa: E402
 from waveform import MeasureError  # noqa: E402
 
 LADDER = dict(r1=12e3, c1=35e-12, c2=1.1e-12, r3=9e3, c3=0.45e-12)
@@ -96,14 +96,15 @@ def test_charge_curve_extends_with_the_measured_currents():
 def test_output_order_follows_the_port_table(tmp_path):
     header = tmp_path / "outputs.h"
     header.write_text("/* Generated code: do not edit. */\nVL_DATA(,phase,30,0)\n"
-                      "VL_DATA(16,status,15,0)\nVL_DATA(,control,17,0)\n")
+                      "VL_DATA(16,status,15,0)\nVL_DATA(,control,17,0)\nVL_DATA(,used,19,0)\n")
     nodes = loop_model.output_order(header)
     assert nodes[:31] == loop_model.PORTS["phase"]
-    assert nodes[31] == "lock" and nodes[-1] == "code0"
-    header.write_text("VL_DATA(16,status,15,0)\nVL_DATA(,control,17,0)\n")
+    assert nodes[31] == "lock" and nodes[-21] == "code0" and nodes[-1] == "used0"
+    header.write_text("VL_DATA(,phase,30,0)\nVL_DATA(16,status,15,0)\nVL_DATA(,control,17,0)\n")
     with pytest.raises(loop_model.ModelError, match="ports"):
         loop_model.output_order(header)
-    header.write_text("VL_DATA(,phase,29,0)\nVL_DATA(16,status,15,0)\nVL_DATA(,control,17,0)\n")
+    header.write_text("VL_DATA(,phase,29,0)\nVL_DATA(16,status,15,0)\nVL_DATA(,control,17,0)\n"
+                      "VL_DATA(,used,19,0)\n")
     with pytest.raises(loop_model.ModelError, match="unexpected"):
         loop_model.output_order(header)
 
@@ -119,6 +120,14 @@ def test_register_writes_end_with_the_enable():
     assert trim[-1][1] & loop_model.LMS_ENABLE and not trim[-1][1] & loop_model.GAIN_PRESET_VALID
     with pytest.raises(loop_model.ModelError):
         loop_model.register_writes(23, 524289, 64, 40, 8000.0)
+
+
+def test_register_writes_from_the_reset_gain():
+    writes = loop_model.register_writes(23, 524289, 21, 40, None, lms=True)
+    assert loop_model.PRESET not in [address for address, _ in writes]
+    assert writes[-1][1] & loop_model.LMS_ENABLE and not writes[-1][1] & loop_model.GAIN_PRESET_VALID
+    with pytest.raises(loop_model.ModelError, match="preset"):
+        loop_model.register_writes(23, 524289, 21, 40, None)
 
 
 def record(rows):
@@ -175,6 +184,46 @@ def test_gain_ratio_leaves_out_clamped_codes_and_rejects_too_few():
         bench.gain_ratio(np.full(100, 1023.0), residue, ratio, lsb)
     with pytest.raises(MeasureError):
         bench.gain_ratio(codes[:10], residue, ratio, lsb)
+
+
+def switched_record(nint, first_x, second_x, switch, cycles, gain, lsb):
+    """Record of a trim that runs first_x until row switch and second_x after it, programmed
+    at second_x, with codes from the residue of the ratio in use and the gain held."""
+    counts = [step.p + 16 for step in mash.modulator(nint, first_x, switch)]
+    counts += [step.p + 16 for step in mash.modulator(nint, second_x, cycles - switch)]
+    running = np.where(np.arange(cycles) < switch, nint + first_x / mash.M, nint + second_x / mash.M)
+    programmed = nint + second_x / mash.M
+    used = np.cumsum(np.array(counts) - running)
+    residue = np.cumsum(np.array(counts) - programmed)
+    code = np.clip(np.floor(gain / running * (1 - used) + 0.5), 0, 1023)
+    return {"t": (np.arange(cycles) + 0.5) * loop_model.TREF, "code": code, "r": residue, "used": used,
+            "bypass": np.zeros(cycles)}, programmed
+
+
+def test_gain_track_follows_the_ratio_in_use():
+    lsb = 1.2e-12
+    exact = loop_model.TREF / lsb
+    data, programmed = switched_record(28, mash.M // 2 + 1, 838861, 1000, 2048, 1.02 * exact, lsb)
+    times, ratios = bench.gain_track(data, programmed, lsb, 0)
+    # the window across the switch is left out, and every other reads the gain held
+    assert times.size == 7
+    assert ratios == pytest.approx(1.02, abs=3e-3)
+    assert bench.ratio_in_use(data["r"][:256], data["used"][:256], programmed) == \
+        pytest.approx(28 + (mash.M // 2 + 1) / mash.M, abs=1e-6)
+    # the residue of the programmed ratio drifts before the switch, so it reads no gain there
+    data["used"] = data["r"]
+    times, ratios = bench.gain_track(data, programmed, lsb, 0)
+    assert times.size == 8
+    assert np.all(np.abs(ratios[:3]) < 0.1)
+    assert ratios[-3:] == pytest.approx(1.02, abs=3e-3)
+
+
+def test_gain_track_at_the_calibration_ratio_and_half_gain():
+    lsb = 1.0e-12
+    data, programmed = switched_record(23, mash.M // 2 + 1, mash.M // 2 + 1, 0, 1024, 0.5 * loop_model.TREF / lsb,
+                                       lsb)
+    _, ratios = bench.gain_track(data, programmed, lsb, 0)
+    assert ratios == pytest.approx(0.5, abs=3e-3)
 
 
 def test_settle_time_both_orders():

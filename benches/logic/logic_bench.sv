@@ -123,6 +123,8 @@ module logic_bench;
   bit     lock_seen;
   bit     lost_seen;
   real    error_peak;
+  integer calibrating_cycles;
+  always @(posedge ref_clk) if (dut.calibration.calibrating) calibrating_cycles++;
 
   // lock pin watch
   bit     pin_watch;
@@ -725,6 +727,14 @@ module logic_bench;
     end
   endtask
 
+  task automatic wait_calibrated(input int limit, output bit reached);
+    reached = 1'b0;
+    repeat (limit) begin
+      @(posedge ref_clk);
+      if (!dut.calibration.calibrating) begin reached = 1'b1; return; end
+    end
+  endtask
+
   task automatic wait_lock(input int limit, output bit reached);
     reached = 1'b0;
     repeat (limit) begin
@@ -868,14 +878,16 @@ module logic_bench;
     watch_moduli = 1'b0;
   endtask
 
-  // full start with the foreground trim, then the background trim at x
+  // full start with the foreground trim, then the background trim at x; a start scale of
+  // zero keeps the preset register at its reset value
   task automatic case_trim(input string name, input int at_corner, input real n, input real offset_ns,
                            input real start_scale, output bit reached, output real gain_error);
     int value;
     start_case(name, at_corner, 6);
     offset       = offset_ns;
     watch_pin    = 1'b1;
-    configure(n, ENABLE | DTC_ENABLE | LMS_ENABLE, 1'b1, start_scale * true_gain());
+    apb_read(PRESET, value);
+    configure(n, ENABLE | DTC_ENABLE | LMS_ENABLE, 1'b1, start_scale > 0.0 ? start_scale * true_gain() : value / 4096.0);
     wait_state(6, 37000, reached);
     if (reached) cycles(3000);
     apb_read(GAIN, value);
@@ -883,15 +895,32 @@ module logic_bench;
     if ($test$plusargs("trace")) $display("gain read %0d internal %0d readback %0d ratio %.3f state %0d", value, dut.calibration.gain, dut.readback, dut.calibration.ratio / 262144.0, dut.state);
   endtask
 
-  task automatic case_healthy_trim(input string name, input int at_corner, input real n, input real offset_ns);
+  task automatic case_checked_trim(input string name, input int at_corner, input real n, input real offset_ns,
+                                   input real start_scale);
     bit reached;
     real gain_error;
-    case_trim(name, at_corner, n, offset_ns, 1.0, reached, gain_error);
+    calibrating_cycles = 0;
+    case_trim(name, at_corner, n, offset_ns, start_scale, reached, gain_error);
     check("run", reached, "trim did not reach the run state");
     check("no_fallback", !fallback && !dut.failed_sync[1], "fell back");
     check("gain_error", gain_error <= 0.03 && gain_error >= -0.03, $sformatf("gain error %.2f%%", gain_error * 100.0));
-    $display("note %s gain error %.2f%% samp_trim %0d", case_name, gain_error * 100.0, samp_trim);
     check("lock", lock, "pin low at the end");
+    // where the programmed ratio is the calibration ratio the foreground can outlast the run state
+    wait_calibrated(20000, reached);
+    check("foreground_converged", reached && !dut.failed_sync[1] && calibrating_cycles > 4000,
+          $sformatf("foreground trim of %0d cycles, still running %0d, failed %0d", calibrating_cycles,
+                    dut.calibration.calibrating, dut.failed_sync[1]));
+    $display("note %s gain error %.2f%% samp_trim %0d foreground %0d cycles", case_name, gain_error * 100.0, samp_trim,
+             calibrating_cycles);
+  endtask
+
+  task automatic case_healthy_trim(input string name, input int at_corner, input real n, input real offset_ns);
+    case_checked_trim(name, at_corner, n, offset_ns, 1.0);
+  endtask
+
+  // DR-32: from the reset gain, 30% above the slow gain and 22% below the fast gain of the bench
+  task automatic case_cold_trim(input string name, input int at_corner, input real n, input real offset_ns);
+    case_checked_trim(name, at_corner, n, offset_ns, 0.0);
   endtask
 
   // calibration that can't succeed: fallback, flag, lock
@@ -1362,6 +1391,10 @@ module logic_bench;
       case_healthy_trim("trim_xh_offset_p3",   FAST,    28.5 + 1.0 / M,        3.0e-3);
       case_healthy_trim("trim_xh_offset_p8",   FAST,    28.5 + 1.0 / M,        8.0e-3);
       case_healthy_trim("trim_xh_offset_p15",  FAST,    28.5 + 1.0 / M,       15.0e-3);
+      case_cold_trim("trim_cold_slow_x1",  SLOW,    23.0 + 1.0 / M,        8.0e-3);
+      case_cold_trim("trim_cold_slow_xh",  SLOW,    23.5 + 1.0 / M,       -8.0e-3);
+      case_cold_trim("trim_cold_fast_xh",  FAST,    28.5 + 1.0 / M,        8.0e-3);
+      case_cold_trim("trim_cold_fast_xq",  FAST,    25.25 + 1.0 / M,      -8.0e-3);
       case_background(8.0e-3);
       case_ratio_change();
     end
