@@ -26,3 +26,17 @@ foreground mode before the request. Where the programmed ratio is the calibratio
 waits, the sequencer goes on to load and run, and the foreground trim finishes at that ratio.
 
 The background update is unchanged: the larger steps exist only while the foreground runs.
+
+## Result
+
+The model bench of commit daf23c4 (`signoff sim signoff/gaitsynth.toml model --corner C --at nint=23
+--at frac=524289`) starts each corner from the reset gain:
+
+| corner | gain at closure | time to 3% | error at the end |
+|---|---|---|---|
+| typ | -3.4% | 12.3 us | 0.007% |
+| slow | +24.2% | 22.5 us | 0.052% |
+| fast | -25.3% | 18.4 us | 0.107% |
+
+In the logic bench every healthy trim, from the preset or from the reset gain, ends its foreground
+after 4351 cycles, where the sampler check ends.

@@ -17,3 +17,6 @@ for each of them, taken from the logic beside p (port `used`, 12 fraction bits).
 the residue of the code path up to a constant. The bench fits the codes against it and scales the
 slope by the ratio in use, which is the programmed ratio plus the drift of r against `used`. A
 window in which the ratio changes is left out.
+
+The same case at slow (commit daf23c4, `--at nint=28 --at frac=838861`) now reads a gain error of
+1.24% at the end and within 3% after 18.4 us.
