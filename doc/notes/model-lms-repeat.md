@@ -16,7 +16,8 @@ the pending list.
 | c285e4c | here, `--at nint=23,frac=524289` | 0.0539% | 57.336 us |
 
 c285e4c differs from 5e24ddd only in how the ring's trim bits are written, which gives the same
-decks. The bandwidth, phase margin and lock time of the 49cffd8 run also match the README's
+decks. Two runs here of commit daf23c4 at slow (`--at nint=23 --at frac=524289`) wrote trim
+records that are identical byte for byte, with 0.0518% and 22.52 us in both. The bandwidth, phase margin and lock time of the 49cffd8 run also match the README's
 figures for 18f9410 to the digits printed.
 
 ## Cause
