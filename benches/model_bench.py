@@ -59,6 +59,22 @@ def measure_response(blocks):
     return codes, gains, crossover_rows(osc["kvco"], gains, Filter(**blocks["filter"]))
 
 
+def response_summary(codes, rows):
+    """Figures of the loop response: each ratio's code, crossover and margin, then the extremes."""
+    if not rows:
+        raise MeasureError("no loop response to summarize")
+    figures = {}
+    for n, fc, margin in rows:
+        tag = f"{n * 10:.0f}"
+        figures[f"icp_code_n{tag}"] = codes[n]
+        figures[f"bw_n{tag}_mhz"] = fc / 1e6
+        figures[f"pm_n{tag}_deg"] = margin
+    figures["bw_min_mhz"] = min(fc for _, fc, _ in rows) / 1e6
+    figures["bw_max_mhz"] = max(fc for _, fc, _ in rows) / 1e6
+    figures["pm_min_deg"] = min(margin for _, _, margin in rows)
+    return figures
+
+
 # lock and trim
 
 def lock_time(record):
@@ -178,14 +194,8 @@ def main():
     blocks = fit.measure_blocks(c, base / "blocks")
     print_blocks(blocks)
     codes, gains, rows = measure_response(blocks)
-    for n, fc, margin in rows:
-        tag = f"{n * 10:.0f}"
-        spice.figure(f"icp_code_n{tag}", codes[n])
-        spice.figure(f"bw_n{tag}_mhz", fc / 1e6)
-        spice.figure(f"pm_n{tag}_deg", margin)
-    spice.figure("bw_min_mhz", min(fc for _, fc, _ in rows) / 1e6)
-    spice.figure("bw_max_mhz", max(fc for _, fc, _ in rows) / 1e6)
-    spice.figure("pm_min_deg", min(margin for _, _, margin in rows))
+    for name, value in response_summary(codes, rows).items():
+        spice.figure(name, value)
     spice.figure("fit_cpu_s", cpu_seconds() - started)
 
     # one build of the oscillator and filter serves both runs

@@ -324,8 +324,8 @@ def measure_sampler(c, folder):
     return {"offset": threshold_ps * 1e-12}
 
 
-def measure_blocks(c, folder):
-    """Every block of the model measured at the corner of c, in folder."""
+def measure_loop_blocks(c, folder):
+    """Oscillator, pump and filter at the corner of c, which set the loop's response."""
     folder = Path(folder)
     nint, frac, n = ratio()
     oscillator = measure_oscillator(c, folder / "oscillator")
@@ -345,7 +345,16 @@ def measure_blocks(c, folder):
         "oscillator": dict(oscillator, cpin=0.0),
         "pump": pump_fit,
         "filter": {"r1": lf.r1, "c1": lf.c1, "c2": lf.c2, "r3": lf.r3, "c3": lf.c3},
+    }
+
+
+def measure_blocks(c, folder):
+    """Every block of the model measured at the corner of c, in folder."""
+    folder = Path(folder)
+    blocks = measure_loop_blocks(c, folder)
+    blocks.update({
         "dtc": measure_dtc(c, folder / "dtc"),
         "sampler": measure_sampler(c, folder / "sampler"),
         "force_levels": tuple(FORCE_LEVELS.values()),
-    }
+    })
+    return blocks

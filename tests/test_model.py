@@ -330,3 +330,20 @@ echo psi_end = $&last
     assert float(values[0]) == pytest.approx(2.25, abs=1e-3)
 
 
+
+
+def test_response_summary_takes_extremes_in_either_order():
+    codes = {22.4: 40, 28.8: 52}
+    low = (22.4, 1.5e6, 58.0)
+    high = (28.8, 2.2e6, 51.0)
+    for rows in ([low, high], [high, low]):
+        figures = bench.response_summary(codes, rows)
+        assert figures["bw_min_mhz"] == pytest.approx(1.5)
+        assert figures["bw_max_mhz"] == pytest.approx(2.2)
+        assert figures["pm_min_deg"] == pytest.approx(51.0)
+        assert figures["icp_code_n288"] == 52
+
+
+def test_response_summary_refuses_no_rows():
+    with pytest.raises(MeasureError):
+        bench.response_summary({}, [])
