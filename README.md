@@ -4,7 +4,7 @@ gaitsynth is a fractional-N core clock synthesizer IP on IHP SG13G2. It multipli
 reference to 2.8 to 3.6 GHz. A 20-bit MASH 1-1 modulator sets the divide ratio every reference
 cycle, and a digital-to-time converter (DTC) after the divider delays each divider edge by the
 modulator's accumulated quantization error, so the phase detector sees a nearly constant phase.
-A sign-LMS loop will trim the DTC gain against a bang-bang sampler, and when the trim fails the
+A sign-LMS loop trims the DTC gain against a bang-bang sampler, and when the trim fails the
 DTC is bypassed and the loop runs uncancelled (fallback).
 
 ```
@@ -19,7 +19,10 @@ DTC is bypassed and the loop runs uncancelled (fallback).
 
 The ring oscillator runs at 1.5 V and every other block at 1.2 V. Every analog block is a
 hand-written SPICE subcircuit under `circuits/`, one block a file, with the reason for each size
-beside the device. `circuits/phase_path.spice` and `circuits/pll_top.spice` only wire blocks and
+beside the device. The DTC is also drawn: `layout/dtc.py`, a klayout.db script run by `make
+layout`, places the kit's PCells and standard cells and writes `build/gds/dtc.gds`, which
+`signoff/gaitsynth_dtc.toml` checks by DRC and LVS and whose extraction every bench of the DTC
+simulates (`doc/notes/dtc-layout.md`, `doc/plots/dtc_layout.png`). `circuits/phase_path.spice` and `circuits/pll_top.spice` only wire blocks and
 are included by the benches.
 
 The logic (`rtl/gaitsynth_logic.sv`, one module a file under `rtl/`) holds the APB registers
@@ -34,8 +37,8 @@ testbench can move the die's temperature after a search.
 
 The behavioural model (`model/`) is an ngspice deck with an OpenVAF oscillator and filter, PFD,
 pump, sampler and DTC fitted to the block benches at the same corner, and the logic through
-Verilator d_cosim. `model/noise.py` is the noise budget (ring, pump, filter
-resistors and the edges of ref_buf, the PFD and the DTC), `model/spurs.py` the spur measurement, and
+Verilator d_cosim. `model/noise.py` is the noise budget (ring, bias noise into the ring, pump,
+filter resistors and the edges of ref_buf, the PFD, the DTC, the divider and div_out), `model/spurs.py` the spur measurement, and
 `model/replay.py` a reference-rate replay of the loop's equations for 2^21-cycle spur runs, because
 the ngspice model is too slow for them.
 

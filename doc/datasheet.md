@@ -53,8 +53,9 @@ taken as the slope at the lock point of the quadratic through the three counts. 
 set to code = round(1.833e9 / (Kvco / N)), so that the loop gain holds its design value. Each
 count lasts 4096 reference cycles, and a search takes about 13,000 to 30,000 reference cycles
 (100 to 240 us). The loop then closes at the calibration ratio x = M/2+1, the sampler trim centres
-the bang-bang sampler on the pump's lock point, and the sign-LMS trims G from a preset offset by
-about 10%. The programmed x is then loaded, the trim continues in the background, and the lock
+the bang-bang sampler on the pump's lock point, and the sign-LMS trims G from the GAIN register
+(the reset gain after a reset) plus 9.4%, with a large step that halves as the updates balance,
+until it converges (4096 to 16384 updates). The programmed x is then loaded, the trim continues in the background, and the lock
 pin rises once lock is seen at the programmed ratio. With a preset gain (CONTROL.gain_preset_valid)
 the foreground trim is skipped and the first lock releases the pin.
 
@@ -67,8 +68,8 @@ code = floor(G (1 - r) / N + u), clamped to 0 to 1023.
 
 Lock is declared when the running sum of (count - 32) over eight windows of 32 reference cycles
 stays within one count, and lost when the running sum since lock reaches two. Calibration fails
-when G sits at a limit for 1024 updates, or when the sampler does not change in the first 4096
-updates of the foreground trim. A failure sets fallback and the calibration-failure status bit,
+when G sits at a limit for 1024 updates, when the sampler does not change in the first 4096
+updates of the foreground trim, or when the foreground trim has not converged after 16384 cycles. A failure sets fallback and the calibration-failure status bit,
 and the loop keeps its lock.
 
 A FREQUENCY write whose ratio lies outside the reach of the kept coarse setting (its counts at

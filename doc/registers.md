@@ -72,7 +72,7 @@ Kvco at that setting. These are the preset codes of the lock-time row.
 | 1 | bias | bias on, 256 reference cycles of settling |
 | 2 | search | band search and pump code, at start-up, after a retune and after a loss of lock |
 | 3 | close | loop closed at x_cal = M/2+1 (or at the programmed x with a preset gain), waiting for lock; the search runs again after 2048 cycles without lock |
-| 4 | foreground | gain trim at x_cal for 6144 reference cycles |
+| 4 | foreground | gain trim at x_cal until it converges (4096 to 16384 updates); the programmed x is loaded when it ends |
 | 5 | load | programmed x loaded, waiting for lock |
 | 6 | run | lock pin high, background trim |
 | 7 | relock | lock lost in run, or a retune or relock search finished, waiting for lock with the trim held |
@@ -157,8 +157,12 @@ cycle. A sequential divider forms G/N from the preset and, when the ratio change
 and the new N, so no divide sits in the div_clk path. A read of GAIN returns (G/N) N, refreshed
 at least every 120 div_clk cycles.
 
-The foreground trim starts from the preset plus 9.4%. G/N is held between 190 and 520. The trim
-fails when G/N stays within one unit of either limit for 1024 updates, or when the sampler's output
-does not change during the first 4096 updates of the foreground trim. A failure bypasses the DTC
+The foreground trim starts from the preset plus 9.4% with a step eight times the background step.
+Every 256 updates it compares the updates that raised G/N with those that lowered it, counting only
+those with |r - rbar| above 1/8 cycle. A window within 32 of balance halves the step, and a
+balanced window at the background step ends the foreground trim, never before its first 4096
+updates. G/N is held between 190 and 520. The trim fails when G/N stays within one unit of either
+limit for 1024 updates, when the sampler's output does not change during the first 4096 updates
+of the foreground trim, or when the foreground trim has not ended 16384 cycles after it started. A failure bypasses the DTC
 and sets calibration_failed and fallback. The loop keeps its lock and the pin rises once lock is
 seen in fallback.

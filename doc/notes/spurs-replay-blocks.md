@@ -25,7 +25,10 @@ samp_trim steps by one code after 31 net decisions in one direction, and the cod
 G/N (1 - r) with its dither. The decision of each edge reaches the update two falling edges later,
 and the update reaches the code on the edge after that, as in the logic. The foreground trim runs
 for 6144 cycles at x = M/2+1 from the preset (the DTC's own gain, raised by 3/32 as the logic
-loads it), and G is then carried to the programmed ratio as the logic's rescale does.
+loads it), and G is then carried to the programmed ratio as the logic's rescale does. The
+logic's own foreground trim now starts with a larger step that halves as its updates balance, and
+ends on convergence. The replay keeps the background step through its fixed foreground, so only
+the background trim, in which the spur figure is read, is bit-exact to the logic.
 
 tests/test_dtc_cal.py holds the model to the logic in Icarus over 12,000, 9,000 and 4,000 falling
 edges of seeded residues and decisions, G/N, mean, balance, samp_trim, code, bypass and failed
