@@ -241,6 +241,26 @@ def save(blocks, path):
     Path(path).write_text(json.dumps(record, indent=1))
 
 
+def save_dtc(built, table, check, path):
+    """The built DTC of one sample, so that its replays can be rerun without the simulator."""
+    record = {
+        "delay": built.delay.tolist(),
+        "table": {str(code): delay for code, delay in sorted(table.items())},
+        "check": {str(code): error for code, error in sorted(check.items())},
+        "seed": os.environ.get("SIGNOFF_SEED"),
+        "corner": os.environ.get("SIGNOFF_CORNER"),
+    }
+    Path(path).write_text(json.dumps(record, indent=1))
+
+
+def load_dtc(path):
+    record = json.loads(Path(path).read_text())
+    delay = np.asarray(record["delay"], dtype=float)
+    if delay.shape != (replay.CODE_MAX + 1,) or not np.all(np.isfinite(delay)):
+        raise MeasureError(f"{path} does not hold a delay for each of the {replay.CODE_MAX + 1} codes")
+    return replay.Dtc(delay), record
+
+
 def nominal(c):
     nint, x = spice.ratio_setting()
     started = spice.cpu_seconds()
@@ -269,6 +289,7 @@ def mismatch(c):
     nint = spice.whole_number("SIGNOFF_NINT")
     started = spice.cpu_seconds()
     built, check, table = measure_dtc_bits(c, Path(c["dir"]) / "dtc")
+    save_dtc(built, table, check, Path(c["dir"]) / "dtc.json")
     dtc_figures(built, check)
 
     levels = []

@@ -136,6 +136,27 @@ def test_mismatch_figure_refuses_a_nominal_run(tmp_path, monkeypatch):
         bench.main(["--mismatch"])
 
 
+def test_saved_dtc_reads_back_every_code(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_SEED", "9")
+    codes = bench.dtc_codes()
+    built, check, table = bench.build_dtc(codes, [float(true_delay(code)) for code in codes])
+    bench.save_dtc(built, table, check, tmp_path / "dtc.json")
+    loaded, record = bench.load_dtc(tmp_path / "dtc.json")
+    assert np.array_equal(loaded.delay, built.delay)
+    assert loaded.delay[32] - loaded.delay[31] == pytest.approx(LSB + 31 * LSB - FINE.sum(), rel=1e-9)
+    assert record["seed"] == "9"
+    assert record["table"]["543"] == table[543]
+
+
+@pytest.mark.parametrize("delay", [[1e-9] * 1023, [1e-9] * 1023 + [float("nan")], "garbled"])
+def test_saved_dtc_refuses_a_short_or_garbled_table(tmp_path, delay):
+    path = tmp_path / "dtc.json"
+    path.write_text('{"delay": ' + ('"garbled"' if delay == "garbled" else
+                                    str(delay).replace("nan", "NaN")) + "}")
+    with pytest.raises((MeasureError, ValueError)):
+        bench.load_dtc(path)
+
+
 # sampler offset
 
 def sampler(threshold, skew=17.7):
