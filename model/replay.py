@@ -53,6 +53,10 @@ class Loop:
     dtc_enable: bool = True
     dither: bool = False
     code_dither: bool = False
+    # a wider code dither than the logic's: u takes this many fresh bits of the code LFSR each
+    # launch and spans 2^code_dither_span steps (1 bit over 1 step is the logic's own)
+    code_dither_bits: int = 1
+    code_dither_span: int = 0
     trim: bool = True
     # sampler zero at trim code 16 against zero phase error, and its trim step
     sampler_offset: float = 0.0
@@ -215,6 +219,13 @@ def edge_residues(nint, x, edges, dither=False):
     return np.concatenate(([0, 0], steps[:-2]))
 
 
+def dither_layout(bits, span):
+    """Width of u and its shift onto the 24 fraction bits of the code product."""
+    if not 1 <= bits <= 16 or not 0 <= span <= 6:
+        raise ValueError(f"code dither of {bits} bits over 2^{span} steps is outside 1 to 16 bits and 2^0 to 2^6")
+    return bits, 24 + span - bits
+
+
 def wrap(value, bits):
     """Two's complement value of the low bits of value."""
     value &= (1 << bits) - 1
@@ -243,9 +254,10 @@ class Calibration:
 
     __slots__ = ("ratio", "residue_delayed", "step", "early_aligned", "mean", "settle_count", "balance",
                  "samp_trim", "limit_count", "failed", "code", "bypass", "lfsr", "enable_sync", "mode_sync",
-                 "dither_sync", "dtc_enable", "trim", "code_dither")
+                 "dither_sync", "dtc_enable", "trim", "code_dither", "dither_bits", "dither_shift")
 
-    def __init__(self, ratio=None, trim=True, dtc_enable=True, code_dither=False, running=False):
+    def __init__(self, ratio=None, trim=True, dtc_enable=True, code_dither=False, running=False,
+                 dither_bits=1, dither_span=0):
         self.ratio = load_ratio(GAIN_RESET, FREQUENCY_RESET) if ratio is None else int(ratio)
         if not 0 <= self.ratio < 2**30:
             raise ValueError(f"G/N {self.ratio} does not fit its 30 bits")
@@ -262,6 +274,7 @@ class Calibration:
         self.dtc_enable = dtc_enable
         self.trim = trim
         self.code_dither = code_dither
+        self.dither_bits, self.dither_shift = dither_layout(dither_bits, dither_span)
         # from reset the synchronizers fill and the trim settles; running starts past both
         if running:
             self.settle_count = 0
@@ -293,10 +306,12 @@ class Calibration:
         updated = ratio + self.step if self.early_aligned else ratio - self.step
 
         # code path
-        u = self.dither_sync[1] and self.lfsr >> 16 & 1
-        code = ((ratio >> 8) * complement + (u << 23)) >> 24
+        width = self.dither_bits
+        u = self.lfsr >> (17 - width) if self.dither_sync[1] else 0
+        code = ((ratio >> 8) * complement + (u << self.dither_shift)) >> 24
         self.code = CODE_MAX if code > CODE_MAX else code
-        self.lfsr = (self.lfsr << 1 & 0x1FFFF) | ((self.lfsr >> 16 ^ self.lfsr >> 13) & 1)
+        for _ in range(width):
+            self.lfsr = (self.lfsr << 1 & 0x1FFFF) | ((self.lfsr >> 16 ^ self.lfsr >> 13) & 1)
         self.bypass = not self.enable_sync[1] or self.failed
 
         # trim
@@ -400,10 +415,13 @@ def run(loop, dtc, cycles, gain=None, start=None, record_from=0, residue=None, c
         calibration = state["calibration"].copy()
         calibration.trim = loop.trim
         calibration.code_dither = loop.code_dither
+        calibration.dither_bits, calibration.dither_shift = dither_layout(loop.code_dither_bits,
+                                                                           loop.code_dither_span)
     else:
         g = float(gain if gain is not None else state.get("g", dtc.gain))
         calibration = Calibration(load_ratio(int(g * GAIN_SCALE), divisor), trim=loop.trim,
-                                  code_dither=loop.code_dither, running=True)
+                                  code_dither=loop.code_dither, running=True,
+                                  dither_bits=loop.code_dither_bits, dither_span=loop.code_dither_span)
     # decisions of the last two edges, which the trim takes two falling edges later
     pending = list(state.get("pending", (0, 0)))
 

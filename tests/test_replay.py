@@ -3,7 +3,7 @@ from dataclasses import replace
 import numpy as np
 import pytest
 
-from model import mash, replay, spurs
+from model import mash, mismatch_study, replay, spurs
 
 LSB = 1.303e-12
 D0 = 480e-12
@@ -31,6 +31,56 @@ def test_codes_match_reference_model(x, code_dither):
     result = replay.run(quiet(x=x, code_dither=code_dither), dtc, edges, gain=gain)
     expected = [launch.code for launch in mash.launches(23, x, round(gain * 4096), edges, code_dither=code_dither)]
     assert result.code.tolist() == expected
+
+
+def wide_codes(x, gain, edges, bits, span):
+    """Codes of a code path whose u takes bits fresh LFSR bits a launch over 2^span steps."""
+    lfsr = mash.code_lfsr()
+    ratio_value = mash.ratio(gain, 23, x)
+    steps = mash.modulator(23, x, edges)
+    earlier = [0, 0]
+    codes = []
+    for edge in range(edges):
+        u = 0
+        for _ in range(bits):
+            u = u << 1 | lfsr.bit()
+        complement = (mash.M - earlier[0]) >> 6
+        codes.append(mash.clamp((ratio_value * complement + (u << (24 + span - bits))) >> 24))
+        earlier = [earlier[1], steps[edge].residue]
+    return codes
+
+
+@pytest.mark.parametrize("bits, span", [(1, 0), (4, 2), (6, 3)])
+def test_wide_code_dither_matches_its_reference(bits, span):
+    dtc = replay.Dtc.linear(LSB, D0)
+    gain = round(dtc.gain * 4096) / 4096
+    loop = quiet(x=262145, code_dither=True, code_dither_bits=bits, code_dither_span=span)
+    result = replay.run(loop, dtc, 2000, gain=gain)
+    assert result.code.tolist() == wide_codes(262145, round(gain * 4096), 2000, bits, span)
+
+
+def test_wide_code_dither_spreads_the_code_by_its_span():
+    dtc = replay.Dtc.linear(LSB, D0)
+    plain = replay.run(quiet(x=262145), dtc, 2**13)
+    wide = replay.run(quiet(x=262145, code_dither=True, code_dither_bits=4, code_dither_span=2), dtc, 2**13)
+    added = wide.code - plain.code
+    assert added.min() == 0 and added.max() == 4
+    # u runs over 0 to 15/16 of four steps, 1.875 steps on average
+    assert np.mean(added) == pytest.approx(1.875, abs=0.1)
+
+
+def test_default_code_path_is_the_logic_own():
+    dtc = replay.Dtc.linear(LSB, D0)
+    one = replay.run(quiet(x=262145, code_dither=True), dtc, 3000)
+    same = replay.run(quiet(x=262145, code_dither=True, code_dither_bits=1, code_dither_span=0), dtc, 3000)
+    assert one.code.tolist() == same.code.tolist()
+
+
+@pytest.mark.parametrize("bits, span", [(0, 0), (17, 0), (4, -1), (4, 7)])
+def test_wide_code_dither_refuses_its_bad_layouts(bits, span):
+    with pytest.raises(ValueError):
+        replay.run(quiet(code_dither=True, code_dither_bits=bits, code_dither_span=span),
+                   replay.Dtc.linear(LSB, D0), 100)
 
 
 # residue of the cancellation
@@ -193,3 +243,61 @@ def test_trim_follows_the_sign_of_its_sampler(early, sign):
     for _ in range(4):
         calibration.clock(mash.M // 2, (mash.M - mash.M // 2) >> 6, early)
     assert calibration.ratio == (300 << 18) + sign * ((mash.M // 2) >> 7)
+
+
+# offline study of the mismatch samples
+
+def bowed_sample():
+    nominal = replay.Dtc.linear(LSB, D0)
+    coarse, fine = mismatch_study.parts(nominal)
+    index = np.arange(replay.COARSE_SETTINGS)
+    bow = 2e-12 * (index / 31.0) ** 2
+    steps = 0.3e-12 * np.where(index % 2, 1.0, -1.0)
+    short = fine * np.array([1.0, 1.0, 1.0, 0.98, 1.02])
+    return nominal, replay.Dtc.from_bits(coarse + bow + steps, short), bow, steps
+
+
+def test_area_estimate_shrinks_the_deviation_by_the_root_of_the_area():
+    nominal, sample, _, _ = bowed_sample()
+    larger = mismatch_study.scaled(sample, nominal, 4.0)
+    assert np.allclose(larger.delay - nominal.delay, (sample.delay - nominal.delay) / 2, rtol=0, atol=1e-20)
+    with pytest.raises(mismatch_study.StudyError):
+        mismatch_study.scaled(sample, nominal, 0.0)
+
+
+def test_parts_of_a_sample_go_where_asked():
+    nominal, sample, bow, steps = bowed_sample()
+    coarse = mismatch_study.mixed(sample, nominal, "sample", "nominal")
+    fine = mismatch_study.mixed(sample, nominal, "nominal", "sample")
+    assert np.allclose(coarse.delay[::32], sample.delay[::32], rtol=0, atol=1e-20)
+    assert np.allclose(np.diff(coarse.delay[:32]), LSB, rtol=0, atol=1e-20)
+    assert np.allclose(fine.delay[::32], nominal.delay[::32], rtol=0, atol=1e-20)
+    assert fine.delay[8] - fine.delay[0] == pytest.approx(0.98 * 8 * LSB, rel=1e-9)
+
+    # a cubic takes up to 0.1 ps of the alternating steps near the ends
+    bowed = mismatch_study.coarse_pattern(sample, nominal, "bow")
+    stepped = mismatch_study.coarse_pattern(sample, nominal, "steps")
+    assert np.allclose(bowed.delay[::32] - nominal.delay[::32], bow, rtol=0, atol=0.12e-12)
+    assert np.allclose(stepped.delay[::32] - nominal.delay[::32], steps, rtol=0, atol=0.12e-12)
+
+
+def test_study_refuses_garbled_inputs(tmp_path):
+    (tmp_path / "dtc.json").write_text('{"delay": [1e-9, 2e-9]}')
+    with pytest.raises(mismatch_study.StudyError):
+        mismatch_study.read_dtc(tmp_path / "dtc.json")
+    with pytest.raises(mismatch_study.StudyError):
+        mismatch_study.read_dtc(tmp_path / "missing.json")
+    with pytest.raises(mismatch_study.StudyError):
+        mismatch_study.sample_files(tmp_path)
+    for text in ("wide:4", "wide:20:0", "area:-1", "larger"):
+        with pytest.raises(mismatch_study.StudyError):
+            mismatch_study.parse_case(text)
+    with pytest.raises(mismatch_study.StudyError):
+        mismatch_study.case_setup({"name": "coarse"}, replay.Dtc.linear(LSB, D0), None, 23, 1)
+
+
+def test_worst_rows_keep_the_highest_ratio_either_way():
+    rows = [{"case": "as-built", "sample": 1, "x": 1, "dbc": -36.0},
+            {"case": "as-built", "sample": 1, "x": 3, "dbc": -38.0}]
+    for order in (rows, rows[::-1]):
+        assert mismatch_study.worst_rows(order)[("as-built", 1)]["x"] == 1
