@@ -5,6 +5,8 @@ from pathlib import Path
 
 import pytest
 
+import icarus
+
 from model import mash, replay
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -58,15 +60,10 @@ def dither_case():
 
 
 def simulate(tmp_path, residues, early, rtl=ROOT / "rtl", code_dither=False):
-    if shutil.which("iverilog") is None or shutil.which("vvp") is None:
-        pytest.fail("iverilog is not installed")
     inputs = tmp_path / "inputs.txt"
     inputs.write_text("".join(f"{r} {e}\n" for r, e in zip(residues, early)))
-    binary = tmp_path / "dtc_cal_bench.vvp"
-    subprocess.run(["iverilog", "-g2012", "-s", "dtc_cal_bench", "-o", str(binary), str(BENCH),
-                    *(str(Path(rtl) / name) for name in SOURCES)], check=True, capture_output=True, text=True)
-    run = subprocess.run(["vvp", "-n", str(binary), f"+inputs={inputs}", f"+code_dither={int(code_dither)}"],
-                         capture_output=True, text=True)
+    run = icarus.simulate(tmp_path, "dtc_cal_bench", [BENCH, *(Path(rtl) / name for name in SOURCES)],
+                          [f"+inputs={inputs}", f"+code_dither={int(code_dither)}"])
     assert run.returncode == 0, run.stdout + run.stderr
     lines = run.stdout.splitlines()
     assert f"done {len(residues)}" in lines, run.stdout[-2000:]

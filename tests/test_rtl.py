@@ -1,23 +1,12 @@
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
 
+from icarus import simulate
 from model import mash
 
 ROOT = Path(__file__).resolve().parent.parent
 RTL = [ROOT / "rtl" / name for name in ("loop_cosim.sv", "mash11.sv", "dtc_code.sv")]
-
-def simulate(tmp_path, top, sources, plusargs):
-    if shutil.which("iverilog") is None or shutil.which("vvp") is None:
-        pytest.fail("iverilog is not installed")
-    binary = tmp_path / f"{top}.vvp"
-    subprocess.run(["iverilog", "-g2012", "-s", top, "-o", str(binary), *map(str, sources)],
-                   check=True, capture_output=True, text=True)
-    run = subprocess.run(["vvp", "-n", str(binary), *plusargs], capture_output=True, text=True)
-    return run
-
 
 def launches_rtl(tmp_path, nint, frac, gain, edges, extra=()):
     run = simulate(tmp_path, "cosim_bench", [ROOT / "tests/cases/cosim_bench.sv", *RTL],
