@@ -9,6 +9,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+import loop_setting  # noqa: E402
 import spice  # noqa: E402
 from waveform import MeasureError  # noqa: E402
 from model import loopgain, replay, spurs  # noqa: E402
@@ -92,15 +93,15 @@ def dtc_figures(built, check):
 def measure_loop(c, folder, nint, x):
     """Oscillator gain at the setting nearest the output frequency, the pump code that the band
     search would set from it, and vctrl at lock on that setting."""
-    import jitter
     ratio = nint + x / replay.M
     target = ratio / loopgain.TREF
-    setting, f0 = jitter.pick_setting(c, folder, target)
-    kvco = (jitter.frequency_run(c, folder, setting, jitter.VMID + jitter.KVCO_STEP) - f0) / jitter.KVCO_STEP
+    setting, f0 = loop_setting.pick_setting(c, folder, target)
+    step = loop_setting.KVCO_STEP
+    kvco = (loop_setting.frequency_run(c, folder, setting, loop_setting.VMID + step) - f0) / step
     if not kvco > 0:
         raise MeasureError(f"oscillator gain {kvco:g} Hz/V is not positive")
-    code, _ = jitter.pump_setting(kvco, ratio)
-    vctrl = min(max(jitter.VMID + (target - f0) / kvco, VCTRL_RANGE[0]), VCTRL_RANGE[1])
+    code, _ = loop_setting.pump_setting(kvco, ratio)
+    vctrl = min(max(loop_setting.VMID + (target - f0) / kvco, VCTRL_RANGE[0]), VCTRL_RANGE[1])
     return {"setting": setting, "kvco": kvco, "code": code, "vctrl": vctrl}
 
 

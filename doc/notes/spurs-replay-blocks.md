@@ -8,7 +8,7 @@ its own run, and the replay runs the gain and sampler trims of the logic bit for
 | DTC | the delay of each of the 1024 codes, from the 32 coarse settings (codes 0, 32, ..., 992) and the five fine bit weights | one DTC sequence deck of 42 edges in a seeded order: the coarse settings, each fine bit alone above code 512, code 512 twice more, and codes 1023, 31 and 543 as a check of the build |
 | PFD and pump | charge per reference cycle against phase error, linear between the points and carried out to half a period by the outer slopes | one charge deck of the pump bench a point, at -40, -8, -2, 0, 2, 8 and 40 ps, at the pump code of the band search and vctrl at lock on the chosen setting |
 | bb_sampler | its offset at trim code 16 and the trim step | bisection on one copy a deck of the sampler bench's deck to 1 ps, and one deck of codes 8 and 24 |
-| oscillator | Kvco at the setting nearest the output frequency | as before, from the jitter bench's ring runs |
+| oscillator | Kvco at the setting nearest the output frequency | the ring runs of benches/loop_setting.py, shared with the jitter bench |
 | filter | the adopted values | none |
 
 The fine array sits on the bridge node, so its error against the coarse step repeats every 32
