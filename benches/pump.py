@@ -3,6 +3,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import spice  # noqa: E402
+import vco  # noqa: E402
 from waveform import MeasureError, average_power, check, columns, integrate  # noqa: E402
 
 PERIOD = 8e-9
@@ -450,10 +451,16 @@ def charge_cases():
 
 
 
-def lock_points(c, results):
+def window_cases(voltages):
+    """Decks of the window thresholds at code CODE, one for each phase error of the main decks."""
+    return [[(voltage, phase * 1e-12, CODE) for voltage in voltages] for phase in (0.0, SLOPE_PS, -SLOPE_PS)]
+
+
+def lock_points(c, results, keys=None, name="search"):
     """Lock point of each (voltage, code), running more phase errors where the net charge does not
     cross zero among those run so far. Adds the new results to the list."""
-    keys = [(voltage, CODE) for voltage in VOLTAGES] + [(REFERENCES["vmid"], code) for code in EDGE_CODES]
+    if keys is None:
+        keys = [(voltage, CODE) for voltage in VOLTAGES] + [(REFERENCES["vmid"], code) for code in EDGE_CODES]
 
     def points(key):
         found = [r for r in results if (r["voltage"], r["code"]) == key]
@@ -465,7 +472,7 @@ def lock_points(c, results):
             return {key: zero_crossing(*points(key)) for key in keys}
         if round_number == SEARCH_ROUNDS:
             break
-        more, _ = run_charges(c, f"search{round_number}", wanted)
+        more, _ = run_charges(c, f"{name}{round_number}", wanted)
         results += more
     raise MeasureError(f"lock point not bracketed after {SEARCH_ROUNDS} search decks")
 
@@ -481,6 +488,13 @@ def main():
     force_errors = run_force(c)
     leak = run_leak(c)
     locks = lock_points(c, results)
+
+    # lock point at the window's thresholds, where tracking holds vctrl in run, in decks of their own
+    win_lo, win_hi, _, _, _ = vco.window_thresholds(c, c["dir"] / "window")
+    window = {"win_lo": win_lo, "win_hi": win_hi}
+    window_results = [r for k, cases in enumerate(window_cases(list(window.values())))
+                      for r in run_charges(c, f"window{k}", cases)[0]]
+    window_locks = lock_points(c, window_results, [(voltage, CODE) for voltage in window.values()], "window_search")
 
     zeros = {r["voltage"]: r for r in results if r["phase"] == 0.0 and r["code"] == CODE}
     resets = [min(zeros[v]["up"], zeros[v]["down"]) for v in VOLTAGES]
@@ -514,6 +528,9 @@ def main():
         spice.figure(f"offset_{int(round(voltage * 100))}_ps", offset * 1e12)
     for code, offset in zip(EDGE_CODES, edge_offsets):
         spice.figure(f"offset_code{code}_ps", offset * 1e12)
+    for tag, voltage in window.items():
+        spice.figure(f"{tag}_v", voltage)
+        spice.figure(f"offset_{tag}_ps", window_locks[voltage, CODE] * 1e12)
     spice.figure("lock_offset_ps", lock_offset * 1e12)
     spice.figure("offset_abs_ps", abs(lock_offset) * 1e12)
     spice.figure("offset_spread_ps", (max(offsets) - min(offsets)) * 1e12)
@@ -535,6 +552,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (MeasureError, spice.SimulationError) as error:
+    except (MeasureError, spice.SimulationError, ValueError) as error:
         print(f"measurement failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -224,3 +224,10 @@ def test_charge_cases_group_one_phase_a_deck():
     assert first == (pump.REFERENCES["vmid"], 0.0, pump.CODE)
     codes = {case[2] for cases in decks for case in cases}
     assert codes == {pump.CODE, *pump.EDGE_CODES}
+
+
+def test_window_thresholds_run_at_the_main_decks_phase_errors():
+    decks = pump.window_cases([0.4615, 0.7645])
+    assert decks == [[(0.4615, 0.0, pump.CODE), (0.7645, 0.0, pump.CODE)],
+                     [(0.4615, 10e-12, pump.CODE), (0.7645, 10e-12, pump.CODE)],
+                     [(0.4615, -10e-12, pump.CODE), (0.7645, -10e-12, pump.CODE)]]
