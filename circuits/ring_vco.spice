@@ -102,12 +102,12 @@ xn_shr vdd_osc replica rshift vss sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=
 xn_shs vdd_osc vswing sshift vss sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ matched follower
 xn_shrb rshift ibias_f vss vss sg13_lv_nmos w=4u l=1u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u $ 20 uA
 xn_shsb sshift ibias_f vss vss sg13_lv_nmos w=4u l=1u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u $ 20 uA
-xn_ota ota ibias_f vss vss sg13_lv_nmos w=8u l=1u ng=4 as=2.12p ad=1.52p ps=14.1u pd=9.52u $ 40 uA
-xn_otap otam rshift ota vss sg13_lv_nmos w=8u l=0.5u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u $ input pair
-xn_otan vbp sshift ota vss sg13_lv_nmos w=8u l=0.5u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u $ input pair
-xp_otam otam otam vdd_osc vdd_osc sg13_lv_pmos w=16u l=0.5u ng=4 as=4.24p ad=3.04p ps=26.1u pd=17.5u $ wide mirror, low drop
-xp_otao vbp otam vdd_osc vdd_osc sg13_lv_pmos w=16u l=0.5u ng=4 as=4.24p ad=3.04p ps=26.1u pd=17.5u $ mirror output
-xc_vbp vbp vdd_osc cap_cmim w=10u l=10u $ dominant pole of the swing loop
+xn_ota ota ibias_f vss vss sg13_lv_nmos w=16u l=1u ng=8 as=3.8p ad=3.04p ps=22.8u pd=17.5u $ 80 uA, so the loop keeps its speed on twice the load gates
+xn_otap otam rshift ota vss sg13_lv_nmos w=16u l=0.5u ng=4 as=4.24p ad=3.04p ps=26.1u pd=17.5u $ input pair
+xn_otan vbp sshift ota vss sg13_lv_nmos w=16u l=0.5u ng=4 as=4.24p ad=3.04p ps=26.1u pd=17.5u $ input pair
+xp_otam otam otam vdd_osc vdd_osc sg13_lv_pmos w=32u l=0.5u ng=8 as=7.6p ad=6.08p ps=45.7u pd=33.5u $ wide mirror, low drop
+xp_otao vbp otam vdd_osc vdd_osc sg13_lv_pmos w=32u l=0.5u ng=8 as=7.6p ad=6.08p ps=45.7u pd=33.5u $ mirror output
+xc_vbp vbp vdd_osc cap_cmim w=14.1u l=14.1u $ dominant pole of the swing loop, twice the area with the load gates
 
 * replica half stage
 xq_rep replica vdd_osc rtail vss npn13G2 Nx=4 selft=0 $ fully on, as in a stage
