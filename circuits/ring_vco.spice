@@ -17,9 +17,11 @@ c_ibias_f ibias_f vss 20f $ wire to the mirrors
 
 * filter bypass at start-up
 * the filter's 9.6 us time constant would outlast the bias wait, so a switch shorts the resistor
-* until a timer, started by the ring's own current, runs out about 1 us after the bias settles
+* until a timer, started by the ring's own current, runs out about 3 us after bias_en. The bias cell
+* overshoots and settles only after about 2 us at slow, and the band search counts just as well
+* with the switch on, because its noise is of no account there
 xn_fsw ibias fshort ibias_f vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ about 1 kohm on, so the line follows ibias within 30 ns
-xp_tmr tstart pconst vdd_osc vdd_osc sg13_lv_pmos w=0.4u l=1u as=0.14p ad=0.14p ps=1.48u pd=1.48u $ about 1 uA
+xp_tmr tstart pconst vdd_osc vdd_osc sg13_lv_pmos w=0.3u l=8u as=0.1p ad=0.1p ps=1.28u pd=1.28u $ about 0.3 uA, long for the time
 xc_tmr tstart vss cap_cmim w=30u l=30u $ 1.35 pF
 xp_inv fshort tstart vdd_osc vdd_osc sg13_lv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ long, to limit the current while the timer ramps through
 xn_inv fshort tstart vss vss sg13_lv_nmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ as its pair

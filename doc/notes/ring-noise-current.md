@@ -1,0 +1,83 @@
+# Ring noise: twice the stage current and a filtered mirror gate line
+
+The ring's noise at 1 MHz is white noise of its triode PMOS loads and switching pairs, and the bias
+cell's noise reaches every tail through the gate line of the ring's reference mirrors. Both were
+cut in ring_vco.
+
+## Stage current
+
+Every stage runs at twice the current with the same swing. The tails (224u, so each carries 9.4
+times the tail reference), the replica tail, the pairs (Nx = 4, including the replica), the load
+resistors and load PMOS with their replica, the bank capacitors and their switches were all doubled.
+The wire on each ring node was raised from 8 to 12 fF for the longer runs along the wider devices,
+and the fixed capacitor (8.85 um square) was sized so that the node holds twice its old
+capacitance. Without that, every setting ran about 5.5% faster.
+
+The swing amplifier and its dominant-pole capacitor were doubled as well. With twice the load
+gates on vbp and the old amplifier, the ring settled so slowly after its kick that the vco bench
+stopped on its settling check (bank 0, band 0 at 0.35 V moved 0.234% within the record at typ and
+0.261% at slow, against 0.2%). A hand run of that band at typ read 0.224% with the old amplifier,
+0.070% with the doubled one and 0.011% on the ring before the change.
+
+Hand runs of single settings (the vco bench's deck, hand-written corner headers, schematic):
+
+| Setting | Corner | Before | After |
+|---|---|---|---|
+| 0 at 0.35 V | fast | 2.643 GHz, 1.69 mA | 2.627 GHz, 3.00 mA |
+| 0 at 0.35 V | typ | 1.892 GHz, 1.42 mA | 1.878 GHz, 2.56 mA |
+| 63 at 0.85 V | fast | 7.797 GHz, 2.75 mA | 8.013 GHz, 4.99 mA (before the last capacitor trim) |
+| 63 at 0.85 V | slow | 4.080 GHz, 1.97 mA | 4.177 GHz, 3.58 mA (before the last capacitor trim) |
+
+The supply current of the ring at its top setting at fast exceeds 4.0 mA. That setting (about 8
+GHz) lies far above the output range and is never chosen by the band search.
+
+## Mirror gate filter
+
+The gates of the coarse, bank, constant, swing-reference, follower and amplifier mirrors sit on
+ibias_f, behind 400 kohm of rhigh (0.5u by 135u) with 24 pF of cap_cmim (four 63 um squares) to
+vss, a pole near 17 kHz. The reference diode xn_ref stays on ibias. The resistor carries no dc
+current, so it adds no excess noise, and the MIM capacitor has no gate current. The gate leakage of
+the mirrors moves ibias_f by 9 uV at slow.
+
+Noise at ibias_f by .noise at slow (bias cell and ring, setting 38 at vctrl 0.6 V, schematic):
+
+| Source | At 1 MHz |
+|---|---|
+| Filter resistor xr_filt | 1.34 nV/rtHz |
+| Bias cell amplifier and unit source (xp_b, xn_in1, xn_in2, xp_ld1, xp_ld2) | 0.23 nV/rtHz each |
+| Filter capacitors | none |
+| Total | 1.46 nV/rtHz |
+
+At ibias itself the same run gives 42.2 nV/rtHz at 1 MHz. Attempt 3 of the jitter row reached
+9.7 nV/rtHz with a MOS gate capacitor, most of it that capacitor's gate current.
+
+## Start-up
+
+The filter's time constant of 9.6 us is longer than the bias wait of 256 reference cycles, so an
+NMOS switch (xn_fsw) shorts the resistor at start-up. A timer capacitor (xc_tmr) is charged by a
+small copy of the constant current (xp_tmr) once the bias is up, and an inverter opens the switch
+when it crosses. A pull-up held low by ibias (xp_npu, xn_npd) discharges the timer while the bias
+is off, so every enable starts a new timing. The band search counts with the switch closed, when
+the ring sees ibias directly and the noise does not matter. The switch opens after the bias cell
+has settled, so ibias_f keeps the settled value.
+
+The timer first ran out 0.3 us (fast) to 0.55 us (slow) after bias_en. The bias cell then still
+overshot (ib_vco peaks at 0.60 V at slow and 0.65 V at fast before settling to 0.43 and 0.40 V), and
+ibias_f kept 20 to 80 mV of that overshoot for several microseconds. The timer's PMOS was made
+long (0.3u by 8u).
+
+Transients from bias_en (bias cell and ring at setting 38, vctrl 0.6 V, ibias_f and the timer
+starting at zero, hand runs on the netlist of this note, schematic):
+
+| | slow | fast |
+|---|---|---|
+| ibias_f against ibias at 2.05 us | 1.3 uV | 0.3 uV |
+| ibias_f against its final value at 2.05 us | 0.04 mV | 0.06 mV |
+| Switch opens | after 6 us (timer at 0.45 V at 6 us, about 9.5 us by its slope) | 3.2 us |
+| Step of ibias_f as the switch opens | not reached in the run | -0.06 mV |
+
+A millivolt at ibias_f moves the ring by about 0.16%, a fifth of the smallest band step at slow, so
+the line is settled to about 1% of a band step when the band search starts, and the step at the
+opening is about 0.01% of the frequency, which the loop takes up. The timer spreads from about 3 to
+10 us over the corners, since its long PMOS runs near threshold. At slow the switch opens after the
+loop has closed.
