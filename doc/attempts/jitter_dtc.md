@@ -124,3 +124,29 @@ mV, the filter's time constant is about 1.3 us at every start-up, and every sett
 faster, so the vco bench's tables, the band search and the loop would all need rerunning on this
 ring. The ring then gives 8.7 of the 9.2 ps, so the stretch needs the ring itself below about 6.5
 ps, about 2.5 dB better than attempt 2.
+
+## Attempt 4: twice the stage current, the frequency plan kept, and an RC filter of kit parts
+
+What was tried: attempt 2's ring with the fixed capacitor grown to an 8.85 um square and the node
+wire estimate raised from 8 to 12 fF, so that every node holds twice its old capacitance, and the
+swing amplifier and its capacitor doubled for twice the load gates. The mirror gates of attempt 1
+sit on ibias_f behind 400 kohm of rhigh with 24 pF of cap_cmim, a pole near 17 kHz. A switch
+shorts the resistor from bias_en until a timer runs out, 3 to 10 us later depending on the corner.
+The circuit and the start-up are described in the note Ring noise: twice the stage current and a
+filtered mirror gate line.
+
+Measured (hand runs, schematic): the slow corner's probes of the vco bench read 1.462 to 4.095 GHz
+against 1.471 to 4.089 GHz before, and setting 0 at 0.35 V at fast 2.627 against 2.643 GHz. The
+noise at ibias_f at slow is 1.46 nV/rtHz at 1 MHz (resistor 1.34, the bias cell's amplifier
+devices about 0.23 each, the capacitors none), against 9.7 in attempt 3 and 42.2 at ibias.
+
+Estimate (by hand, not a bench figure): scaled from attempt 3's 2.75 ps at 9.7 nV/rtHz, the bias
+route is about 0.4 ps. With the ring at attempt 2's 8.7 ps (the stages are the same, the ring
+deck was not rerun) and 1.3 ps from the rest, jitter_dtc would be about 8.8 ps at 0.85 V. The
+jitter bench still multiplies the noise current into ibias by the ring's gain at DC, so it cannot
+show the filter until it takes the noise at ibias_f.
+
+Why it is not closed: `signoff sim signoff/gaitsynth.toml vco --corner slow` on commit cba5ff9
+stopped on the settling check (bank 0, band 1 at 0.85 V moved 0.214% within its record against
+0.2%), so the vco tables, the curves of the logic bench and the jitter bench have not been rerun on
+this ring.

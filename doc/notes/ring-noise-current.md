@@ -81,3 +81,15 @@ the line is settled to about 1% of a band step when the band search starts, and 
 opening is about 0.01% of the frequency, which the loop takes up. The timer spreads from about 3 to
 10 us over the corners, since its long PMOS runs near threshold. At slow the switch opens after the
 loop has closed.
+
+## Settling in the vco bench at slow
+
+The vco bench at slow (`signoff sim signoff/gaitsynth.toml vco --corner slow`, commit cba5ff9)
+stops on its settling check: bank 0, band 1 at 0.85 V moves 0.214% within its record, against 0.2%.
+Its probes (one band held for the whole run) still move more the lower the current of the bank:
+0.158% in band 0 of bank 0 at 0.35 V, 0.068% in bank 4 and 0.026% in band 7 of bank 7 at 0.85 V.
+The tail reference diode xn_tref (24u) was not doubled, while the gates on ntail (the three tails,
+the replica tail and xn_tsense) grew from about 190 to 370 um2, so the pole of the ntail line fell
+to about half, and a band step now settles about half as fast within the bench's 6 ns. Doubling
+xn_tref with the current into it (coarse copy, fine pair and trim units) would restore the pole
+and the tail ratio of 4.7. This was not done, and the slow corner's tables were not written.
