@@ -17,9 +17,11 @@ c_ibias_f ibias_f vss 20f $ wire to the mirrors
 
 * filter bypass at start-up
 * the filter's 9.6 us time constant would outlast the bias wait, so a switch shorts the resistor
-* until a timer, started by the ring's own current, runs out about 1 us after the bias settles
+* until a timer, started by the ring's own current, runs out about 3 us after bias_en. The bias cell
+* overshoots and settles only after about 2 us at slow, and the band search counts just as well
+* with the switch on, because its noise is of no account there
 xn_fsw ibias fshort ibias_f vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ about 1 kohm on, so the line follows ibias within 30 ns
-xp_tmr tstart pconst vdd_osc vdd_osc sg13_lv_pmos w=0.4u l=1u as=0.14p ad=0.14p ps=1.48u pd=1.48u $ about 1 uA
+xp_tmr tstart pconst vdd_osc vdd_osc sg13_lv_pmos w=0.3u l=8u as=0.1p ad=0.1p ps=1.28u pd=1.28u $ about 0.3 uA, long for the time
 xc_tmr tstart vss cap_cmim w=30u l=30u $ 1.35 pF
 xp_inv fshort tstart vdd_osc vdd_osc sg13_lv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ long, to limit the current while the timer ramps through
 xn_inv fshort tstart vss vss sg13_lv_nmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ as its pair
@@ -102,12 +104,12 @@ xn_shr vdd_osc replica rshift vss sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=
 xn_shs vdd_osc vswing sshift vss sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ matched follower
 xn_shrb rshift ibias_f vss vss sg13_lv_nmos w=4u l=1u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u $ 20 uA
 xn_shsb sshift ibias_f vss vss sg13_lv_nmos w=4u l=1u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u $ 20 uA
-xn_ota ota ibias_f vss vss sg13_lv_nmos w=8u l=1u ng=4 as=2.12p ad=1.52p ps=14.1u pd=9.52u $ 40 uA
-xn_otap otam rshift ota vss sg13_lv_nmos w=8u l=0.5u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u $ input pair
-xn_otan vbp sshift ota vss sg13_lv_nmos w=8u l=0.5u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u $ input pair
-xp_otam otam otam vdd_osc vdd_osc sg13_lv_pmos w=16u l=0.5u ng=4 as=4.24p ad=3.04p ps=26.1u pd=17.5u $ wide mirror, low drop
-xp_otao vbp otam vdd_osc vdd_osc sg13_lv_pmos w=16u l=0.5u ng=4 as=4.24p ad=3.04p ps=26.1u pd=17.5u $ mirror output
-xc_vbp vbp vdd_osc cap_cmim w=10u l=10u $ dominant pole of the swing loop
+xn_ota ota ibias_f vss vss sg13_lv_nmos w=16u l=1u ng=8 as=3.8p ad=3.04p ps=22.8u pd=17.5u $ 80 uA, so the loop keeps its speed on twice the load gates
+xn_otap otam rshift ota vss sg13_lv_nmos w=16u l=0.5u ng=4 as=4.24p ad=3.04p ps=26.1u pd=17.5u $ input pair
+xn_otan vbp sshift ota vss sg13_lv_nmos w=16u l=0.5u ng=4 as=4.24p ad=3.04p ps=26.1u pd=17.5u $ input pair
+xp_otam otam otam vdd_osc vdd_osc sg13_lv_pmos w=32u l=0.5u ng=8 as=7.6p ad=6.08p ps=45.7u pd=33.5u $ wide mirror, low drop
+xp_otao vbp otam vdd_osc vdd_osc sg13_lv_pmos w=32u l=0.5u ng=8 as=7.6p ad=6.08p ps=45.7u pd=33.5u $ mirror output
+xc_vbp vbp vdd_osc cap_cmim w=14.1u l=14.1u $ dominant pole of the swing loop, twice the area with the load gates
 
 * replica half stage
 xq_rep replica vdd_osc rtail vss npn13G2 Nx=4 selft=0 $ fully on, as in a stage
