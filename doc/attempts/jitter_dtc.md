@@ -150,3 +150,26 @@ Why it is not closed: `signoff sim signoff/gaitsynth.toml vco --corner slow` on 
 stopped on the settling check (bank 0, band 1 at 0.85 V moved 0.214% within its record against
 0.2%), so the vco tables, the curves of the logic bench and the jitter bench have not been rerun on
 this ring.
+
+## The jitter bench on attempt 4
+
+The jitter bench now takes the bias route from one .noise at ibias_f, with the ring's gain per volt
+there from a 2 uA step into ibias, and judges the row at the worst of the window thresholds and
+Vmid (notes Bias noise into the ring and Operating point of the jitter row).
+`signoff sim signoff/gaitsynth.toml jitter --corner slow` (the row's Nint = 23, x = M/2+1) on
+merge commit c86e89c, ring of commit 4bb08da, schematic with the extracted DTC, gives these
+estimates:
+
+| vctrl | Kvco (MHz/V) | PFD and pump gain (uA) | Gain at ibias_f (MHz/mV) | DTC on | Fallback |
+|---|---|---|---|---|---|
+| 0.4615 V (lower threshold) | 645 | 84.8 | 3.80 | 6.92 ps | 7.92 ps |
+| 0.6 V | 636 | 83.9 | 3.56 | 6.99 ps | 7.93 ps |
+| 0.7645 V (upper threshold) | 500 | 74.2 | 3.43 | 8.09 ps | 8.47 ps |
+| 0.35 V, after a search | 582 | 83.8 | 4.16 | 7.24 ps | 7.99 ps |
+| 0.85 V, after a search | 447 | 72.0 | 3.41 | 8.58 ps | 8.85 ps |
+
+jitter_dtc is 8.09 ps at the upper threshold, inside the 10 ps limit and above the 7 ps stretch.
+There the ring gives 7.97 ps (setting 41, 2.950 GHz, -81.6 dBc/Hz at 1 MHz free-running), the
+pump 0.99, the DTC 0.59, the bias route 0.46 (1.46 nV/rtHz at 1 MHz on ibias_f), the residue
+0.39 and the filter resistors 0.32 and 0.31 ps. The stretch needs the ring itself below about
+6.9 ps.
