@@ -367,21 +367,27 @@ Figures below are schematic with estimated wire loads unless named otherwise.
      - The jitter figure took the typical pump gain and left out divider, div_out and bias noise.
      - high
      - Jitter at the measured gain and the worst vctrl, with those sources added.
-     - Open, not yet built. jitter bench at slow gives 9.48 ps with the present ring (``signoff
-       sim`` jitter at slow on the merged ring, model and noise budget, an estimate).
+     - jitter bench at slow, row jitter_dtc. Built: the bench takes the PFD and pump gain and
+       Kvco measured at each vctrl, and adds divider, div_out and bias noise. The worst vctrl is
+       now taken inside the range held in run (DR-37), and the ring and its reference were
+       changed (DR-36).
    * - DR-31
      - The spur replay had a linear pump, no mismatch or sampler offset, a 33-point DTC table and a
        floating-point trim.
      - high
      - Measured pump curve, mismatch and offset, the DTC's delay at every code, a trim bit-exact
        to the RTL.
-     - Open, not yet built.
+     - spur bench at slow, row spur; spur_mismatch over the DTC's ten mismatch samples. Built: the
+       replay takes the measured pump curve and sampler offset, the DTC at every code and a trim
+       held bit-exact to rtl/dtc_cal.sv by an Icarus test. The nominal row is met; spur_mismatch
+       misses on four of ten samples and is open (pending).
    * - DR-32
      - The LMS rows started from 1.10 of the corner's own gain, and the foreground trim had a
        fixed length.
      - medium
      - Rows from the reset gain; the foreground ends on convergence or a bounded count.
-     - Open, not yet built.
+     - model rows lms_error and lms_time, now from the reset gain at every corner, with a
+       foreground trim that ends on convergence and fails after 16384 cycles. Closed.
    * - DR-33
      - The pump's lock point moves with vctrl and leaves the sampler's trim at ff_wcs.
      - high
@@ -402,3 +408,74 @@ Figures below are schematic with estimated wire loads unless named otherwise.
      - Every bench now prints cpu_s, and the README gives each bench's CPU from the CI run. The
        pump bench costs about half its former CPU. The vco bench's tables at -40 and 125 C and
        the logic bench's new cases add CPU, so the cut is still open.
+
+Review of the slow-corner work and the drawn DTC
+------------------------------------------------
+
+The landed design of the slow-corner work was read against a clean CI run of it (fresh clone,
+empty HOME, nothing else on the machine: 55 min 35 s, 387 min of CPU, 28 of 36 items of the main
+configuration and SIGNOFF PASS on the drawn DTC) and against cases that the benches did not run.
+Figures below are schematic with estimated wire loads unless named otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 7 27 30
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, status
+   * - DR-35
+     - The divider's form and budget can't meet the slow corner. Seven CML latch forms give no
+       count at ss, 1.14 V, 125 C, and the best CMOS chain missed p = 7 and 15 at slow behind a
+       real clock and needed 4.0 mA with its clock stage at fast.
+     - high
+     - The divider is chosen by runs between a CML first cell with its own clock buffer ahead of
+       CMOS cells, and a CMOS chain behind a clock stage with bias-cell tails and a p path with
+       margin. vco_buf 1.5 mA and the divider with its clock stage 4.5 mA at fast.
+     - div bench, row divider_moduli, with a high-time sweep at slow; loop row
+       lock_corners_cycles at slow; project row div_cold. Open. Both forms were run by hand on
+       the schematic (attempts 10 onwards in the record). @@DIV@@ Neither is in the netlist yet,
+       so the div bench, lock_corners_cycles at slow and the project row div_cold are unchanged.
+   * - DR-36
+     - The ring and its reference set the jitter: 15.43 ps at slow, of which the ring 11.90 ps and
+       the bias cell's noise through the mirror gate line 9.74 ps.
+     - high
+     - Twice the stage current at the same swing, the mirror gate line filtered below the
+       crossover, the bias noise taken at the filtered line.
+     - jitter bench, row jitter_dtc. Built: every ring stage at twice the current, the mirror gate
+       line behind 400 kohm of rhigh and 24 pF of cap_cmim (a pole near 17 kHz, 1.46 nV/rtHz at
+       1 MHz at slow against 42.2 at ibias), with a start-up switch that shorts the resistor
+       until the bias has settled. The bench takes the bias noise at the filtered line from one
+       .noise of the bias cell and the filter. @@JIT@@
+   * - DR-37
+     - The jitter's worst vctrl (0.85 V) lies outside the 0.45 to 0.75 V that trim tracking holds
+       in run.
+     - medium
+     - Judged at the window thresholds measured at the corner and Vmid; 0.35 and 0.85 V printed.
+     - jitter bench. Built: the bench measures the window thresholds from vctrl_win at the
+       corner and judges the row at the worst of them and Vmid, trim at its reset code. The 0.35
+       and 0.85 V figures are printed beside it. The pump bench prints the lock point at the two
+       thresholds: 9.97 and -4.79 ps at slow (``signoff sim`` pump at slow), inside the
+       sampler's 67.9 ps trim span there. Closed.
+   * - DR-38
+     - The spur margin collapses at the top of the N range: -35.69 dBc at Nint = 28 against
+       -42.7 at Nint = 23, with the pump's up/down mismatch 10.7% at code 81.
+     - high
+     - Spur row at Nint 22, 23 and 28; pump mismatch 2% or less at every code the rule picks.
+     - Open, not yet built (pending spur_nint and pump_codes).
+   * - DR-39
+     - Documents drifted from the runs: the README gave 9.35 ps of jitter where CI printed 15.43,
+       and a pending row gave a CI time measured with other work on the machine.
+     - medium
+     - Every figure from one named clean CI run with nothing else on the machine.
+     - README results table and signoff/pending, read against the log of that run. @@CI@@
+   * - DR-40
+     - The lock pin says locked when the loop is not: a 1 us reference gap leaves it high while
+       vctrl falls to 0 V, and a write within the kept setting keeps it high through a 2.6 ns
+       phase transient.
+     - high
+     - A reference-loss detector on div_clk that drops the pin and sets a status bit; the pin
+       falls on every FREQUENCY write and rises on the next lock.
+     - Open, not yet built (pending reference_loss and lock_pin_write).
