@@ -82,6 +82,32 @@ opening is about 0.01% of the frequency, which the loop takes up. The timer spre
 10 us over the corners, since its long PMOS runs near threshold. At slow the switch opens after the
 loop has closed.
 
+## Vco bench
+
+`signoff sim signoff/gaitsynth.toml vco` at typ and fast on commit cba5ff9 (schematic, estimated
+wire loads; the start-up timer changed after it, which leaves the operating point the same):
+
+| Figure | typ | fast |
+|---|---|---|
+| fmin_ghz | 1.878 | 2.628 |
+| fmax_ghz | 5.595 | 7.848 |
+| overlap_min_pct | 8.04 | 13.21 |
+| kvco_loop_mhz_per_v | 872 (setting 35) | 1101 (setting 13) |
+| drift_pct | -4.79 | -6.93 |
+| coarse_step_pct | 5.06 | 2.48 |
+| fine_margin_pct | -2.28 | -1.48 |
+| ring_ma | 3.90 | 4.12 |
+| cpu_s | 2278 | 1287 |
+
+Before the change the fine margin was -2.23% at typ and -1.04% at fast, and the drift -4.59% and
+-6.76% (typ on commit d7dd605, fast on commit 7666b92), so the margin lost 0.05 and 0.44 points.
+The range figures in the oscillator note (1.880 to 5.569 GHz at typ, 2.604 to 7.767 GHz at fast)
+moved by under 1.1%.
+
+At fast the ring draws 3.05 mA at setting 0 (2.63 GHz), 3.76 mA at the loop setting (3.57 GHz)
+and 4.10 mA at 3.78 GHz and 125 C. The bench's probes of the upper banks, far above the output
+range, reach 5.04 mA at 7.85 GHz.
+
 ## Settling in the vco bench at slow
 
 The vco bench at slow (`signoff sim signoff/gaitsynth.toml vco --corner slow`, commit cba5ff9)
