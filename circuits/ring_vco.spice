@@ -47,7 +47,7 @@ xn_band1 band1 nband vss vss sg13_lv_nmos w=0.54u l=2u as=0.18p ad=0.18p ps=1.76
 xn_bsw2 pcoarse b2 band2 vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ nmos switch
 xn_band2 band2 nband vss vss sg13_lv_nmos w=1.08u l=2u as=0.37p ad=0.37p ps=2.84u pd=2.84u $ band bit 2
 xp_coarse pcoarse pcoarse vdd_osc vdd_osc sg13_lv_pmos w=40u l=0.5u ng=10 as=8.8p ad=7.6p ps=52.4u pd=43.8u $ coarse current, 47.5 to 79 uA
-xp_coarsec ntail pcoarse vdd_osc vdd_osc sg13_lv_pmos w=37.02u l=0.5u ng=10 as=8.1p ad=7.0p ps=52u pd=44u $ 0.93 of the coarse current, which the trim at code 8 brings back to 1:1
+xp_coarsec ntail pcoarse vdd_osc vdd_osc sg13_lv_pmos w=74.04u l=0.5u ng=20 as=15.5p ad=14.0p ps=98u pd=88u $ 1.86 of the coarse current, twice the old copy for the doubled tail reference
 
 * trim
 * the units mirror the tail reference's own current, so that each code adds a share of the current
@@ -67,7 +67,7 @@ xp_t2d tu2 t2 vss vdd_osc sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u p
 xp_t3 tu3 tsense vdd_osc vdd_osc sg13_lv_pmos w=4u l=0.5u ng=8 as=0.78p ad=0.68p ps=7.84u pd=5.52u $ eight units, on at the reset code
 xn_t3 tu3 t3 ntail vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u $ as bit 0, wider for the current
 xp_t3d tu3 t3 vss vdd_osc sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ as bit 0
-xn_tsense tsense ntail vss vss sg13_lv_nmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.7u pd=16.7u $ one finger of xn_tref, a third of its current
+xn_tsense tsense ntail vss vss sg13_lv_nmos w=16u ng=2 l=0.5u as=3.96p ad=3.36p ps=23.4u pd=18.7u $ two fingers of xn_tref, a third of its current
 xp_tsense tsense tsense vdd_osc vdd_osc sg13_lv_pmos w=25u l=0.5u ng=50 as=4.3p ad=4.3p ps=43u pd=34u $ fifty unit fingers, so a unit is about 1% of the tail reference's current after the drain-voltage difference
 c_tu0 tu0 vss 1f $ wire
 c_tu1 tu1 vss 1f $ wire
@@ -82,11 +82,11 @@ xp_bcopy nband pcoarse vdd_osc vdd_osc sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36
 xn_bref nband nband vss vss sg13_lv_nmos w=2.16u l=2u as=0.73p ad=0.73p ps=5u pd=5u $ eight band bit 0 units, so band 7 adds about 9% at bank 0 and stays below the step to bank 1 at fast
 
 * fine current
-xp_finep fine pcoarse vdd_osc vdd_osc sg13_lv_pmos w=8.5u l=0.5u ng=2 as=2.3p ad=1.6p ps=13.3u pd=8.9u $ under a quarter of the coarse current, since the trim at code 8 scales it up again
-xr_fdump fine sdump vss rppd w=1u l=35u $ 9 kohm, so the pair steers over the whole vctrl range
-xp_fdump vss vctrl sdump sdump sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ own well, as its pair
-xr_fring fine sring vss rppd w=1u l=35u $ as its pair
-xp_fring ntail vref sring sring sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ own well, which keeps the tail in saturation at vctrl 0.85 V
+xp_finep fine pcoarse vdd_osc vdd_osc sg13_lv_pmos w=17u l=0.5u ng=4 as=3.8p ad=3.2p ps=21u pd=17.8u $ under half the coarse current, twice the old fine current for the doubled tail reference
+xr_fdump fine sdump vss rppd w=2u l=35u $ 4.5 kohm, so the pair steers twice the current over the whole vctrl range
+xp_fdump vss vctrl sdump sdump sg13_lv_pmos w=8u ng=2 l=0.5u as=2.12p ad=1.52p ps=14.1u pd=9.52u $ own well, as its pair
+xr_fring fine sring vss rppd w=2u l=35u $ as its pair
+xp_fring ntail vref sring sring sg13_lv_pmos w=8u ng=2 l=0.5u as=2.12p ad=1.52p ps=14.1u pd=9.52u $ own well, which keeps the tail in saturation at vctrl 0.85 V
 xn_const pconst ibias_f vss vss sg13_lv_nmos w=4u l=1u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u $ 20 uA
 xp_const pconst pconst vdd_osc vdd_osc sg13_lv_pmos w=8u l=1u ng=4 as=2.12p ad=1.52p ps=14.1u pd=9.52u $ 5 uA a finger
 xp_vref vref pconst vdd_osc vdd_osc sg13_lv_pmos w=8u l=1u ng=4 as=2.12p ad=1.52p ps=14.1u pd=9.52u $ 20 uA
@@ -116,7 +116,7 @@ xq_rep replica vdd_osc rtail vss npn13G2 Nx=4 selft=0 $ fully on, as in a stage
 xr_rep vdd_osc replica vss rppd w=4u l=84u $ seven loads in series
 xp_rep replica vbp vdd_osc vdd_osc sg13_lv_pmos w=6.86u l=0.26u ng=2 as=1.65p ad=1.17p ps=10.9u pd=7.54u $ a seventh of one load
 xn_rtail rtail ntail vss vss sg13_lv_nmos w=32u l=0.5u ng=4 as=7.6p ad=6.08p ps=45.7u pd=33.5u $ a seventh of one tail
-xn_tref ntail ntail vss vss sg13_lv_nmos w=24u l=0.5u ng=3 as=5.76p ad=6.08p ps=34.1u pd=33.5u $ tail reference, so each tail carries 9.4 times its current
+xn_tref ntail ntail vss vss sg13_lv_nmos w=48u l=0.5u ng=6 as=10.9p ad=11.5p ps=64u pd=63u $ tail reference, so each tail carries 4.7 times its current; twice the old width, so the ntail line settles as fast on the doubled tails
 
 * bank select, inverted so that a set bit removes capacitance and the frequency rises with the bank
 xp_kinv0 kon0 bank0 vdd_osc vdd_osc sg13_lv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ weak, since a 1.2 V bit leaves it just off
@@ -158,7 +158,7 @@ xc_s1n_k2 s1n s1n_k2 cap_cmim w=8.37u l=8.37u $ as stage 1
 xn_s1n_k2 s1n_k2 kon2 vss vss sg13_lv_nmos w=16u l=0.13u ng=8 as=3.8p ad=3.04p ps=22.8u pd=17.5u $ as stage 1
 c_s1n_k2 s1n_k2 vss 1f $ wire
 c_1n s1n vss 12f $ wire
-xn_tail1 tail1 ntail vss vss sg13_lv_nmos w=224u l=0.5u ng=28 as=45.7p ad=43.3p ps=256u pd=240u $ 9.3 times the tail reference
+xn_tail1 tail1 ntail vss vss sg13_lv_nmos w=224u l=0.5u ng=28 as=45.7p ad=43.3p ps=256u pd=240u $ 4.7 times the tail reference
 
 * stage 2
 xq_2a s2n s1p tail2 vss npn13G2 Nx=4 selft=0 $ as stage 1
