@@ -6,8 +6,8 @@ cut in ring_vco.
 
 ## Stage current
 
-Every stage runs at twice the current with the same swing. The tails (224u, so each carries 9.4
-times the tail reference), the replica tail, the pairs (Nx = 4, including the replica), the load
+Every stage runs at twice the current with the same swing. The tails (224u), the tail reference
+and the currents into it (see the section on settling), the replica tail, the pairs (Nx = 4, including the replica), the load
 resistors and load PMOS with their replica, the bank capacitors and their switches were all doubled.
 The wire on each ring node was raised from 8 to 12 fF for the longer runs along the wider devices,
 and the fixed capacitor (8.85 um square) was sized so that the node holds twice its old
@@ -39,7 +39,8 @@ vss, a pole near 17 kHz. The reference diode xn_ref stays on ibias. The resistor
 current, so it adds no excess noise, and the MIM capacitor has no gate current. The gate leakage of
 the mirrors moves ibias_f by 9 uV at slow.
 
-Noise at ibias_f by .noise at slow (bias cell and ring, setting 38 at vctrl 0.6 V, schematic):
+Noise at ibias_f by .noise at slow (bias cell and ring at setting 38, vctrl 0.6 V, hand run on the ring of
+commit 4bb08da, whose mirror gate line is that of the later commits, schematic):
 
 | Source | At 1 MHz |
 |---|---|
@@ -67,7 +68,7 @@ ibias_f kept 20 to 80 mV of that overshoot for several microseconds. The timer's
 long (0.3u by 8u).
 
 Transients from bias_en (bias cell and ring at setting 38, vctrl 0.6 V, ibias_f and the timer
-starting at zero, hand runs on the netlist of this note, schematic):
+starting at zero, hand runs on the ring of commit 4bb08da, schematic):
 
 | | slow | fast |
 |---|---|---|
@@ -111,11 +112,15 @@ range, reach 5.04 mA at 7.85 GHz.
 ## Settling in the vco bench at slow
 
 The vco bench at slow (`signoff sim signoff/gaitsynth.toml vco --corner slow`, commit cba5ff9)
-stops on its settling check: bank 0, band 1 at 0.85 V moves 0.214% within its record, against 0.2%.
-Its probes (one band held for the whole run) still move more the lower the current of the bank:
+stopped on its settling check: bank 0, band 1 at 0.85 V moved 0.214% within its record, against
+0.2%. Its probes (one band held for the whole run) moved more the lower the current of the bank:
 0.158% in band 0 of bank 0 at 0.35 V, 0.068% in bank 4 and 0.026% in band 7 of bank 7 at 0.85 V.
-The tail reference diode xn_tref (24u) was not doubled, while the gates on ntail (the three tails,
-the replica tail and xn_tsense) grew from about 190 to 370 um2, so the pole of the ntail line fell
-to about half, and a band step now settles about half as fast within the bench's 6 ns. Doubling
-xn_tref with the current into it (coarse copy, fine pair and trim units) would restore the pole
-and the tail ratio of 4.7. This was not done, and the slow corner's tables were not written.
+The tail reference diode xn_tref (24u) had not been doubled, while the gates on ntail (the three
+tails, the replica tail and xn_tsense) grew from about 190 to 370 um2, so the ntail line's pole
+fell to about half and a band step settled about half as fast within the bench's 6 ns.
+
+Fix: xn_tref is doubled with the current into it (the coarse copy xp_coarsec, the fine pair and its
+source resistors, and xn_tsense, so the trim units keep their share), and each tail again carries
+4.7 times the reference. A hand run of the bench's deck for bank 0, bands 0 to 2 at 0.85 V at slow
+read 0.091, 0.210 and 0.095% within the records before the fix and 0.012, 0.135 and 0.000% after,
+at 0.35% lower frequency and 0.09 mA more current.
