@@ -146,7 +146,8 @@ deck was not rerun) and 1.3 ps from the rest, jitter_dtc would be about 8.8 ps a
 jitter bench still multiplies the noise current into ibias by the ring's gain at DC, so it cannot
 show the filter until it takes the noise at ibias_f.
 
-Why it is not closed: `signoff sim signoff/gaitsynth.toml vco --corner slow` on commit cba5ff9
-stopped on the settling check (bank 0, band 1 at 0.85 V moved 0.214% within its record against
-0.2%), so the vco tables, the curves of the logic bench and the jitter bench have not been rerun on
-this ring.
+Why it is not closed: the vco bench at slow stops on its settling check after a band step.
+On commit cba5ff9 bank 0, band 1 at 0.85 V moved 0.214% within its record against 0.2%. With the
+tail reference doubled (commit 70a3ef1) that case passes, but band 1 at 0.35 V moves 0.214%. Without
+the slow corner's tables the logic bench's curves, the band search and the jitter bench have not
+been rerun on this ring.

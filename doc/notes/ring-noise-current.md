@@ -124,3 +124,9 @@ source resistors, and xn_tsense, so the trim units keep their share), and each t
 4.7 times the reference. A hand run of the bench's deck for bank 0, bands 0 to 2 at 0.85 V at slow
 read 0.091, 0.210 and 0.095% within the records before the fix and 0.012, 0.135 and 0.000% after,
 at 0.35% lower frequency and 0.09 mA more current.
+
+The vco bench at slow on the fix (commit 70a3ef1) passed bank 0 at 0.85 V but stopped at 0.35 V:
+band 1 of bank 0 moved 0.214% within its record. The band step still settles too slowly at the
+lowest current, so some other line (pcoarse, which now carries twice the gate width of
+xp_coarsec, or the swing loop) is slower than on the ring before the change. It has not been found,
+and the slow corner's tables are still missing.
