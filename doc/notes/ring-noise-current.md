@@ -126,7 +126,9 @@ read 0.091, 0.210 and 0.095% within the records before the fix and 0.012, 0.135 
 at 0.35% lower frequency and 0.09 mA more current.
 
 The vco bench at slow on the fix (commit 70a3ef1) passed bank 0 at 0.85 V but stopped at 0.35 V:
-band 1 of bank 0 moved 0.214% within its record. The band step still settles too slowly at the
-lowest current, so some other line (pcoarse, which now carries twice the gate width of
-xp_coarsec, or the swing loop) is slower than on the ring before the change. It has not been found,
-and the slow corner's tables are still missing.
+band 1 of bank 0 moved 0.214% within its record. Its probes, which hold one band from the start,
+now move 0.011% (band 0 of bank 0 at 0.35 V) or less. What is left is the settling after a band
+step, which enters through the coarse line pcoarse. That line now carries xp_coarsec and xp_finep
+at twice their width on the same diode xp_coarse, about 1.5 times the gate width before, and is
+the likely cause. Doubling xp_coarse with the coarse current into it was not tried, and the slow
+corner's tables are still missing.
