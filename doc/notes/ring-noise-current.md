@@ -85,23 +85,27 @@ loop has closed.
 
 ## Vco bench
 
-`signoff sim signoff/gaitsynth.toml vco` at typ and fast on commit cba5ff9 (schematic, estimated
-wire loads; the start-up timer changed after it, which leaves the operating point the same):
+`signoff sim signoff/gaitsynth.toml vco` at typ and fast on commit cba5ff9, and at fast on commit
+70a3ef1 with the doubled tail reference (schematic, estimated wire loads; the start-up timer changed
+in between, which leaves the operating point the same):
 
-| Figure | typ | fast |
-|---|---|---|
-| fmin_ghz | 1.878 | 2.628 |
-| fmax_ghz | 5.595 | 7.848 |
-| overlap_min_pct | 8.04 | 13.21 |
-| kvco_loop_mhz_per_v | 872 (setting 35) | 1101 (setting 13) |
-| drift_pct | -4.79 | -6.93 |
-| coarse_step_pct | 5.06 | 2.48 |
-| fine_margin_pct | -2.28 | -1.48 |
-| ring_ma | 3.90 | 4.12 |
-| cpu_s | 2278 | 1287 |
+| Figure | typ, cba5ff9 | fast, cba5ff9 | fast, 70a3ef1 |
+|---|---|---|---|
+| fmin_ghz | 1.878 | 2.628 | 2.619 |
+| fmax_ghz | 5.595 | 7.848 | 7.830 |
+| overlap_min_pct | 8.04 | 13.21 | 13.16 |
+| kvco_loop_mhz_per_v | 872 (setting 35) | 1101 (setting 13) | 1096 (setting 13) |
+| drift_pct | -4.79 | -6.93 | -6.77 |
+| coarse_step_pct | 5.06 | 2.48 | 2.42 |
+| fine_margin_pct | -2.28 | -1.48 | -1.29 |
+| track_step_min_pct, max | 0.92, 1.07 | 1.19, 1.25 | 1.15, 1.18 |
+| win_lo_v, win_hi_v | 0.451, 0.749 | 0.444, 0.737 | 0.444, 0.737 |
+| ring_ma | 3.90 | 4.12 | 4.27 |
+| buf_ma | 1.009 | 1.151 | 1.151 |
+| cpu_s | 2278 | 1287 | 1416 |
 
 Before the change the fine margin was -2.23% at typ and -1.04% at fast, and the drift -4.59% and
--6.76% (typ on commit d7dd605, fast on commit 7666b92), so the margin lost 0.05 and 0.44 points.
+-6.76% (typ on commit d7dd605, fast on commit 7666b92), so the margin lost 0.05 and 0.44 points on commit cba5ff9 and 0.25 points at fast on 70a3ef1.
 The range figures in the oscillator note (1.880 to 5.569 GHz at typ, 2.604 to 7.767 GHz at fast)
 moved by under 1.1%.
 
