@@ -22,7 +22,7 @@ stopped on its settling check (bank 0, band 0 at 0.35 V moved 0.234% within the 
 Hand runs of single settings (the vco bench's deck, hand-written corner headers, schematic):
 
 | Setting | Corner | Before | After |
-|---|---|---|---|
+|---|---|---|---|---|
 | 0 at 0.35 V | fast | 2.643 GHz, 1.69 mA | 2.627 GHz, 3.00 mA |
 | 0 at 0.35 V | typ | 1.892 GHz, 1.42 mA | 1.878 GHz, 2.56 mA |
 | 63 at 0.85 V | fast | 7.797 GHz, 2.75 mA | 8.013 GHz, 4.99 mA (before the last capacitor trim) |
@@ -85,27 +85,27 @@ loop has closed.
 
 ## Vco bench
 
-`signoff sim signoff/gaitsynth.toml vco` at typ and fast on commit cba5ff9, and at fast on commit
-70a3ef1 with the doubled tail reference (schematic, estimated wire loads; the start-up timer changed
+`signoff sim signoff/gaitsynth.toml vco` at typ and fast on commit cba5ff9, and at typ and fast on
+commit 70a3ef1 with the doubled tail reference (schematic, estimated wire loads; the start-up timer changed
 in between, which leaves the operating point the same):
 
-| Figure | typ, cba5ff9 | fast, cba5ff9 | fast, 70a3ef1 |
-|---|---|---|---|
-| fmin_ghz | 1.878 | 2.628 | 2.619 |
-| fmax_ghz | 5.595 | 7.848 | 7.830 |
-| overlap_min_pct | 8.04 | 13.21 | 13.16 |
-| kvco_loop_mhz_per_v | 872 (setting 35) | 1101 (setting 13) | 1096 (setting 13) |
-| drift_pct | -4.79 | -6.93 | -6.77 |
-| coarse_step_pct | 5.06 | 2.48 | 2.42 |
-| fine_margin_pct | -2.28 | -1.48 | -1.29 |
-| track_step_min_pct, max | 0.92, 1.07 | 1.19, 1.25 | 1.15, 1.18 |
-| win_lo_v, win_hi_v | 0.451, 0.749 | 0.444, 0.737 | 0.444, 0.737 |
-| ring_ma | 3.90 | 4.12 | 4.27 |
-| buf_ma | 1.009 | 1.151 | 1.151 |
-| cpu_s | 2278 | 1287 | 1416 |
+| Figure | typ, cba5ff9 | fast, cba5ff9 | fast, 70a3ef1 | typ, 70a3ef1 |
+|---|---|---|---|---|
+| fmin_ghz | 1.878 | 2.628 | 2.619 | 1.872 |
+| fmax_ghz | 5.595 | 7.848 | 7.830 | 5.583 |
+| overlap_min_pct | 8.04 | 13.21 | 13.16 | 8.12 |
+| kvco_loop_mhz_per_v | 872 (setting 35) | 1101 (setting 13) | 1096 (setting 13) | 867 (setting 35) |
+| drift_pct | -4.79 | -6.93 | -6.77 | -4.61 |
+| coarse_step_pct | 5.06 | 2.48 | 2.42 | 4.97 |
+| fine_margin_pct | -2.28 | -1.48 | -1.29 | -2.08 |
+| track_step_min_pct, max | 0.92, 1.07 | 1.19, 1.25 | 1.15, 1.18 | 0.91, 0.95 |
+| win_lo_v, win_hi_v | 0.451, 0.749 | 0.444, 0.737 | 0.444, 0.737 | 0.451, 0.749 |
+| ring_ma | 3.90 | 4.12 | 4.27 | 4.05 |
+| buf_ma | 1.009 | 1.151 | 1.151 | 1.009 |
+| cpu_s | 2278 | 1287 | 1416 | 2433 |
 
 Before the change the fine margin was -2.23% at typ and -1.04% at fast, and the drift -4.59% and
--6.76% (typ on commit d7dd605, fast on commit 7666b92), so the margin lost 0.05 and 0.44 points on commit cba5ff9 and 0.25 points at fast on 70a3ef1.
+-6.76% (typ on commit d7dd605, fast on commit 7666b92), so the margin lost 0.05 and 0.44 points on commit cba5ff9, and gained 0.15 points at typ and lost 0.25 at fast on 70a3ef1.
 The range figures in the oscillator note (1.880 to 5.569 GHz at typ, 2.604 to 7.767 GHz at fast)
 moved by under 1.1%.
 
