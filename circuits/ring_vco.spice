@@ -33,21 +33,21 @@ c_fshort fshort vss 2f $ wire
 c_nobias nobias vss 2f $ wire
 
 * coarse current
-xn_base pcoarse ibias_f vss vss sg13_lv_nmos w=9.5u l=1u ng=5 as=2.58p ad=2.02p ps=17.2u pd=12.7u $ 47.5 uA, bank 0 band 0
+xn_base pcoarse ibias_f vss vss sg13_lv_nmos w=19u l=1u ng=10 as=4.18p ad=3.61p ps=27.2u pd=22.8u $ 95 uA, bank 0 band 0
 xn_ksw0 pcoarse bank0 kank0 vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ nmos switch, so a 1.2 V bit turns it fully on
-xn_kank0 kank0 ibias_f vss vss sg13_lv_nmos w=0.7u l=1u as=0.24p ad=0.24p ps=2.08u pd=2.08u $ 3.5 uA, bank bit 0
+xn_kank0 kank0 ibias_f vss vss sg13_lv_nmos w=1.4u l=1u as=0.48p ad=0.48p ps=3.48u pd=3.48u $ 7 uA, bank bit 0
 xn_ksw1 pcoarse bank1 kank1 vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ nmos switch
-xn_kank1 kank1 ibias_f vss vss sg13_lv_nmos w=1.4u l=1u as=0.48p ad=0.48p ps=3.48u pd=3.48u $ 7 uA, bank bit 1
+xn_kank1 kank1 ibias_f vss vss sg13_lv_nmos w=2.8u l=1u as=0.95p ad=0.95p ps=6.28u pd=6.28u $ 14 uA, bank bit 1
 xn_ksw2 pcoarse bank2 kank2 vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ nmos switch
-xn_kank2 kank2 ibias_f vss vss sg13_lv_nmos w=2.8u l=1u as=0.95p ad=0.95p ps=6.28u pd=6.28u $ 14 uA, bank bit 2
+xn_kank2 kank2 ibias_f vss vss sg13_lv_nmos w=5.6u l=1u ng=2 as=1.90p ad=1.06p ps=12.6u pd=6.36u $ 28 uA, bank bit 2
 xn_bsw0 pcoarse b0 band0 vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ nmos switch
-xn_band0 band0 nband vss vss sg13_lv_nmos w=0.27u l=2u as=0.092p ad=0.092p ps=1.22u pd=1.22u $ an eighth of the band reference, band bit 0
+xn_band0 band0 nband vss vss sg13_lv_nmos w=0.54u l=2u as=0.18p ad=0.18p ps=1.76u pd=1.76u $ a quarter of the band reference, band bit 0
 xn_bsw1 pcoarse b1 band1 vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ nmos switch
-xn_band1 band1 nband vss vss sg13_lv_nmos w=0.54u l=2u as=0.18p ad=0.18p ps=1.76u pd=1.76u $ band bit 1
+xn_band1 band1 nband vss vss sg13_lv_nmos w=1.08u l=2u as=0.37p ad=0.37p ps=2.84u pd=2.84u $ band bit 1
 xn_bsw2 pcoarse b2 band2 vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ nmos switch
-xn_band2 band2 nband vss vss sg13_lv_nmos w=1.08u l=2u as=0.37p ad=0.37p ps=2.84u pd=2.84u $ band bit 2
-xp_coarse pcoarse pcoarse vdd_osc vdd_osc sg13_lv_pmos w=40u l=0.5u ng=10 as=8.8p ad=7.6p ps=52.4u pd=43.8u $ coarse current, 47.5 to 79 uA
-xp_coarsec ntail pcoarse vdd_osc vdd_osc sg13_lv_pmos w=74.04u l=0.5u ng=20 as=15.5p ad=14.0p ps=98u pd=88u $ 1.86 of the coarse current, twice the old copy for the doubled tail reference
+xn_band2 band2 nband vss vss sg13_lv_nmos w=2.16u l=2u as=0.73p ad=0.73p ps=5u pd=5u $ band bit 2
+xp_coarse pcoarse pcoarse vdd_osc vdd_osc sg13_lv_pmos w=80u l=0.5u ng=20 as=16.4p ad=15.2p ps=96.2u pd=87.6u $ coarse current, 95 to 158 uA. Twice the old diode and current, so pcoarse settles after a band step with the wider copies on it
+xp_coarsec ntail pcoarse vdd_osc vdd_osc sg13_lv_pmos w=74.04u l=0.5u ng=20 as=15.5p ad=14.0p ps=98u pd=88u $ 0.93 of the coarse current, for the doubled tail reference
 
 * trim
 * the units mirror the tail reference's own current, so that each code adds a share of the current
@@ -75,14 +75,14 @@ c_tu2 tu2 vss 1f $ wire
 c_tu3 tu3 vss 1f $ wire
 
 * band reference
-* the band units mirror a tenth of the coarse current, so a bank's bands span about the same
+* the band units mirror a twentieth of the coarse current, so a bank's bands span about the same
 * ratio in every bank. Units from ibias left the upper banks a band span of 5% against 9% in
 * bank 0, and the carries into banks 4 and 6 overlapped by only 2.2% at slow
-xp_bcopy nband pcoarse vdd_osc vdd_osc sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ one finger of xp_coarse
-xn_bref nband nband vss vss sg13_lv_nmos w=2.16u l=2u as=0.73p ad=0.73p ps=5u pd=5u $ eight band bit 0 units, so band 7 adds about 9% at bank 0 and stays below the step to bank 1 at fast
+xp_bcopy nband pcoarse vdd_osc vdd_osc sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ one finger of xp_coarse, a twentieth of its current
+xn_bref nband nband vss vss sg13_lv_nmos w=2.16u l=2u as=0.73p ad=0.73p ps=5u pd=5u $ four band bit 0 units, so band 7 adds about 9% at bank 0 and stays below the step to bank 1 at fast
 
 * fine current
-xp_finep fine pcoarse vdd_osc vdd_osc sg13_lv_pmos w=17u l=0.5u ng=4 as=3.8p ad=3.2p ps=21u pd=17.8u $ under half the coarse current, twice the old fine current for the doubled tail reference
+xp_finep fine pcoarse vdd_osc vdd_osc sg13_lv_pmos w=17u l=0.5u ng=4 as=3.8p ad=3.2p ps=21u pd=17.8u $ about a fifth of the coarse current, for the doubled tail reference
 xr_fdump fine sdump vss rppd w=2u l=35u $ 4.5 kohm, so the pair steers twice the current over the whole vctrl range
 xp_fdump vss vctrl sdump sdump sg13_lv_pmos w=8u ng=2 l=0.5u as=2.12p ad=1.52p ps=14.1u pd=9.52u $ own well, as its pair
 xr_fring fine sring vss rppd w=2u l=35u $ as its pair
