@@ -146,10 +146,11 @@ deck was not rerun) and 1.3 ps from the rest, jitter_dtc would be about 8.8 ps a
 jitter bench still multiplies the noise current into ibias by the ring's gain at DC, so it cannot
 show the filter until it takes the noise at ibias_f.
 
-Why it is not closed: `signoff sim signoff/gaitsynth.toml vco --corner slow` on commit cba5ff9
-stopped on the settling check (bank 0, band 1 at 0.85 V moved 0.214% within its record against
-0.2%), so the vco tables, the curves of the logic bench and the jitter bench have not been rerun on
-this ring.
+The vco bench at slow first stopped on its settling check after a band step (bank 0, band 1 moved
+0.214% within its record against 0.2%, at 0.85 V on commit cba5ff9 and at 0.35 V on commit
+70a3ef1). The tail reference and then the coarse diode were doubled with the currents into them,
+so that the bias lines settle as fast as before with the wider copies on them (note Ring noise:
+twice the stage current and a filtered mirror gate line).
 
 ## The jitter bench on attempt 4
 

@@ -6,8 +6,8 @@ cut in ring_vco.
 
 ## Stage current
 
-Every stage runs at twice the current with the same swing. The tails (224u, so each carries 9.4
-times the tail reference), the replica tail, the pairs (Nx = 4, including the replica), the load
+Every stage runs at twice the current with the same swing. The tails (224u), the tail reference
+and the currents into it (see the section on settling), the replica tail, the pairs (Nx = 4, including the replica), the load
 resistors and load PMOS with their replica, the bank capacitors and their switches were all doubled.
 The wire on each ring node was raised from 8 to 12 fF for the longer runs along the wider devices,
 and the fixed capacitor (8.85 um square) was sized so that the node holds twice its old
@@ -22,7 +22,7 @@ stopped on its settling check (bank 0, band 0 at 0.35 V moved 0.234% within the 
 Hand runs of single settings (the vco bench's deck, hand-written corner headers, schematic):
 
 | Setting | Corner | Before | After |
-|---|---|---|---|
+|---|---|---|---|---|
 | 0 at 0.35 V | fast | 2.643 GHz, 1.69 mA | 2.627 GHz, 3.00 mA |
 | 0 at 0.35 V | typ | 1.892 GHz, 1.42 mA | 1.878 GHz, 2.56 mA |
 | 63 at 0.85 V | fast | 7.797 GHz, 2.75 mA | 8.013 GHz, 4.99 mA (before the last capacitor trim) |
@@ -39,7 +39,8 @@ vss, a pole near 17 kHz. The reference diode xn_ref stays on ibias. The resistor
 current, so it adds no excess noise, and the MIM capacitor has no gate current. The gate leakage of
 the mirrors moves ibias_f by 9 uV at slow.
 
-Noise at ibias_f by .noise at slow (bias cell and ring, setting 38 at vctrl 0.6 V, schematic):
+Noise at ibias_f by .noise at slow (bias cell and ring at setting 38, vctrl 0.6 V, hand run on the ring of
+commit 4bb08da, whose mirror gate line is that of the later commits, schematic):
 
 | Source | At 1 MHz |
 |---|---|
@@ -67,7 +68,7 @@ ibias_f kept 20 to 80 mV of that overshoot for several microseconds. The timer's
 long (0.3u by 8u).
 
 Transients from bias_en (bias cell and ring at setting 38, vctrl 0.6 V, ibias_f and the timer
-starting at zero, hand runs on the netlist of this note, schematic):
+starting at zero, hand runs on the ring of commit 4bb08da, schematic):
 
 | | slow | fast |
 |---|---|---|
@@ -82,14 +83,56 @@ opening is about 0.01% of the frequency, which the loop takes up. The timer spre
 10 us over the corners, since its long PMOS runs near threshold. At slow the switch opens after the
 loop has closed.
 
+## Vco bench
+
+`signoff sim signoff/gaitsynth.toml vco` at typ and fast on commit cba5ff9, and at typ and fast on
+commit 70a3ef1 with the doubled tail reference (schematic, estimated wire loads; the start-up timer changed
+in between, which leaves the operating point the same):
+
+| Figure | typ, cba5ff9 | fast, cba5ff9 | fast, 70a3ef1 | typ, 70a3ef1 |
+|---|---|---|---|---|
+| fmin_ghz | 1.878 | 2.628 | 2.619 | 1.872 |
+| fmax_ghz | 5.595 | 7.848 | 7.830 | 5.583 |
+| overlap_min_pct | 8.04 | 13.21 | 13.16 | 8.12 |
+| kvco_loop_mhz_per_v | 872 (setting 35) | 1101 (setting 13) | 1096 (setting 13) | 867 (setting 35) |
+| drift_pct | -4.79 | -6.93 | -6.77 | -4.61 |
+| coarse_step_pct | 5.06 | 2.48 | 2.42 | 4.97 |
+| fine_margin_pct | -2.28 | -1.48 | -1.29 | -2.08 |
+| track_step_min_pct, max | 0.92, 1.07 | 1.19, 1.25 | 1.15, 1.18 | 0.91, 0.95 |
+| win_lo_v, win_hi_v | 0.451, 0.749 | 0.444, 0.737 | 0.444, 0.737 | 0.451, 0.749 |
+| ring_ma | 3.90 | 4.12 | 4.27 | 4.05 |
+| buf_ma | 1.009 | 1.151 | 1.151 | 1.009 |
+| cpu_s | 2278 | 1287 | 1416 | 2433 |
+
+Before the change the fine margin was -2.23% at typ and -1.04% at fast, and the drift -4.59% and
+-6.76% (typ on commit d7dd605, fast on commit 7666b92), so the margin lost 0.05 and 0.44 points on commit cba5ff9, and gained 0.15 points at typ and lost 0.25 at fast on 70a3ef1.
+The range figures in the oscillator note (1.880 to 5.569 GHz at typ, 2.604 to 7.767 GHz at fast)
+moved by under 1.1%.
+
+At fast the ring draws 3.05 mA at setting 0 (2.63 GHz), 3.76 mA at the loop setting (3.57 GHz)
+and 4.10 mA at 3.78 GHz and 125 C. The bench's probes of the upper banks, far above the output
+range, reach 5.04 mA at 7.85 GHz.
+
 ## Settling in the vco bench at slow
 
 The vco bench at slow (`signoff sim signoff/gaitsynth.toml vco --corner slow`, commit cba5ff9)
-stops on its settling check: bank 0, band 1 at 0.85 V moves 0.214% within its record, against 0.2%.
-Its probes (one band held for the whole run) still move more the lower the current of the bank:
+stopped on its settling check: bank 0, band 1 at 0.85 V moved 0.214% within its record, against
+0.2%. Its probes (one band held for the whole run) moved more the lower the current of the bank:
 0.158% in band 0 of bank 0 at 0.35 V, 0.068% in bank 4 and 0.026% in band 7 of bank 7 at 0.85 V.
-The tail reference diode xn_tref (24u) was not doubled, while the gates on ntail (the three tails,
-the replica tail and xn_tsense) grew from about 190 to 370 um2, so the pole of the ntail line fell
-to about half, and a band step now settles about half as fast within the bench's 6 ns. Doubling
-xn_tref with the current into it (coarse copy, fine pair and trim units) would restore the pole
-and the tail ratio of 4.7. This was not done, and the slow corner's tables were not written.
+The tail reference diode xn_tref (24u) had not been doubled, while the gates on ntail (the three
+tails, the replica tail and xn_tsense) grew from about 190 to 370 um2, so the ntail line's pole
+fell to about half and a band step settled about half as fast within the bench's 6 ns.
+
+Fix: xn_tref is doubled with the current into it (the coarse copy xp_coarsec, the fine pair and its
+source resistors, and xn_tsense, so the trim units keep their share), and each tail again carries
+4.7 times the reference. A hand run of the bench's deck for bank 0, bands 0 to 2 at 0.85 V at slow
+read 0.091, 0.210 and 0.095% within the records before the fix and 0.012, 0.135 and 0.000% after,
+at 0.35% lower frequency and 0.09 mA more current.
+
+The vco bench at slow on the fix (commit 70a3ef1) passed bank 0 at 0.85 V but stopped at 0.35 V:
+band 1 of bank 0 moved 0.214% within its record. Its probes, which hold one band from the start,
+now move 0.011% (band 0 of bank 0 at 0.35 V) or less. What is left is the settling after a band
+step, which enters through the coarse line pcoarse. That line now carries xp_coarsec and xp_finep
+at twice their width on the same diode xp_coarse, about 1.5 times the gate width before, and is
+the likely cause. Doubling xp_coarse with the coarse current into it was not tried, and the slow
+corner's tables are still missing.
