@@ -133,6 +133,52 @@ The vco bench at slow on the fix (commit 70a3ef1) passed bank 0 at 0.85 V but st
 band 1 of bank 0 moved 0.214% within its record. Its probes, which hold one band from the start,
 now move 0.011% (band 0 of bank 0 at 0.35 V) or less. What is left is the settling after a band
 step, which enters through the coarse line pcoarse. That line now carries xp_coarsec and xp_finep
-at twice their width on the same diode xp_coarse, about 1.5 times the gate width before, and is
-the likely cause. Doubling xp_coarse with the coarse current into it was not tried, and the slow
-corner's tables are still missing.
+at twice their width on the same diode xp_coarse, about 1.5 times the gate width before.
+
+## Coarse line
+
+The coarse diode xp_coarse (80u) was doubled with every current into it: xn_base (95 uA), the bank
+units (7, 14 and 28 uA) and the band units. pcoarse then sits at the same voltage, so xp_coarsec,
+xp_finep and xp_bcopy keep their currents and the frequency plan stays as it was. xp_bcopy now
+carries a twentieth of the coarse current and the band units take a quarter, a half and all of
+xn_bref's current, so the band current is unchanged. The diode's transconductance doubled while the
+gate width on pcoarse grew from 135 to 175 um, which raises the line's pole by about 1.5 times. The
+ring draws the extra coarse current, about 0.05 mA.
+
+Hand runs of the bench's deck for bank 0 at slow (record 6.24 ns as in the bench, schematic) give
+the move of each band within its record:
+
+| Band | 0.35 V, commit 70a3ef1 | 0.35 V, commit e5d3754 | 0.85 V, commit e5d3754 |
+|---|---|---|---|
+| 0 | 0.023% | 0.022% | 0.005% |
+| 1 | 0.216% | 0.129% | 0.061% |
+| 2 | 0.056% | 0.029% | 0.019% |
+| 3 | not run | 0.070% | 0.034% |
+| 4 | not run | 0.132% | 0.137% |
+| 5 | not run | 0.070% | 0.003% |
+| 6 | not run | 0.034% | 0.065% |
+| 7 | not run | 0.012% | 0.025% |
+
+The frequencies moved by 0.07% or less (band 1 at 0.35 V from 1.4719 to 1.4729 GHz).
+
+`signoff sim signoff/gaitsynth.toml vco` at each corner on commit e5d3754 (schematic, estimated
+wire loads) met range_low, range_high and band_overlap everywhere. fine_margin was missed at every
+corner, as before:
+
+| Figure | slow | typ | fast |
+|---|---|---|---|
+| fmin_ghz | 1.456 | 1.872 | 2.619 |
+| fmax_ghz | 4.102 | 5.597 | 7.821 |
+| overlap_min_pct | 4.00 | 8.22 | 13.01 |
+| kvco_loop_mhz_per_v | 596 (setting 55) | 868 (setting 35) | 1097 (setting 14) |
+| drift_pct | -2.72 | -4.52 | -6.99 |
+| coarse_step_pct | 5.13 | 3.79 | 2.55 |
+| fine_margin_pct | -2.29 | -1.38 | -1.57 |
+| track_step_min_pct, max | 0.72, 0.73 | 0.91, 0.95 | 1.14, 1.17 |
+| win_lo_v, win_hi_v | 0.461, 0.764 | 0.451, 0.749 | 0.444, 0.737 |
+| ring_ma | 3.84 | 4.12 | 4.36 |
+| buf_ma | 0.900 | 1.009 | 1.151 |
+| cpu_s | 1766 | 2289 | 1120 |
+
+Against commit 70a3ef1 the fine margin gained 0.70 points at typ and lost 0.28 at fast, and the
+loop setting at fast moved from 13 to 14. The range moved by under 0.3%.
