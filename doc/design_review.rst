@@ -436,7 +436,7 @@ Figures below are schematic with estimated wire loads unless named otherwise.
        margin. vco_buf 1.5 mA and the divider with its clock stage 4.5 mA at fast.
      - div bench, row divider_moduli, with a high-time sweep at slow; loop row
        lock_corners_cycles at slow; project row div_cold. Open. Both forms were run by hand on
-       the schematic (attempts 10 onwards in the record). @@DIV@@ Neither is in the netlist yet,
+       the schematic (attempts 10 onwards in the record). Form (a), a CML first cell behind a clock buffer of its own ahead of TSPC cells, counts every modulus at slow with p changing every cycle but misses at fast and gives 2.0 ns of high time. Form (b), the TSPC chain behind a clock stage with bias-cell tails, counts every modulus at slow, typ, fast, slow_cold and ss_bcs with 4.33 mA at fast, once div_clk rises with the last cell's modulus output. Its div_clk still leaves too little low time before the next rising edge for the falling-edge launch. Neither is in the netlist yet,
        so the div bench, lock_corners_cycles at slow and the project row div_cold are unchanged.
    * - DR-36
      - The ring and its reference set the jitter: 15.43 ps at slow, of which the ring 11.90 ps and

@@ -277,6 +277,319 @@ vdd_osc and a duty correction (the self-biased inverter's bias taken from a filt
 clock rather than from its own output) is the next form to try, behind a chain with more margin at
 slow. The ring's own outputs, which swing more than vco_buf's, were not tried as the stage's input.
 
+## Attempt 10: a CML first cell behind a clock buffer of its own, then a CMOS chain (form a)
+
+What was tried: attempt 4's first cell (every latch a load, a data pair and a clock device for each
+of the track and hold pairs, the clock devices' sources at ground) behind a clock buffer of its own.
+Its q drives a CML-to-CMOS stage at 2.1 GHz and the three slower TSPC cells of attempt 8 (cells 2 to 4,
+sizes of the note on the CMOS divider chain). Cell 1 gives no modulus output, so mi (cell 2's mo, a
+CMOS level) and p0 meet in a small CMOS NAND whose output drives one data device of e1. That device
+wins outright while the NAND output is high. e2 is then a plain latch, and p1 compares q and s with
+vref from the middle of q. Both come from latches of equal swing (2.2 k at the p latches, 3.3 k at
+the e latches with half the clock device). The CML-to-CMOS stage ac couples each side of q onto a
+self-biased inverter (3 and 1.5 um, 40 k feedback), and the clock side then has two inverters. div_out
+became div_clk = q4 or mo4 in a kit NOR and inverter. All of it runs on the 1.2 V supply. Hand runs were made on the schematic with
+estimated wire loads and the kit corner headers that signoff writes. The front end was that of the divider testbench
+(ring stand-in, bias cell, vco_buf with out_buf and 100 fF beside it, blocks at commit 77e5df7), with
+2 ps steps and the divider on a supply of its own for its current.
+
+Clock buffers tried, at slow with p = 1 (figures per side at the clock devices' gates):
+
+| Buffer | Clock at the gates | Result | Divider current |
+|---|---|---|---|
+| nmos pair 12 um, 600 ohm loads, tail mirrored from vco_buf's reference (96 um, in triode at 0.095 V), outputs ac coupled (14 um square cap_cmim) onto a replica bias, clock devices 10 and 5 um | 0.51 to 0.61 V | cell 1 divides by 2, s never rises, p = 1 counts 16 | 2.1 mA |
+| pmos pair, loads to ground, dc coupled, clock devices 3 and 1.5 um | 0.09 to 0.18 V, then 0.29 to 0.41 V with wider mirrors | pmos pair starved, cell 1 holds | 0.5 to 0.9 mA |
+| nmos pair 12 um, 1 k or 2 k loads, 0.6 to 0.8 mA, ac coupled onto a divider bias of 0.46 or 0.57 V, clock devices 3 and 1.5 um | ±0.07 to ±0.08 V | latch current about 75 uA, cell 1 holds | 0.9 to 1.2 mA |
+| as above with 10 and 5 um clock devices and 10 um square caps | ±0.056 V | p = 1 counts 21 or 16 | 1.9 to 2.2 mA |
+| one nmos pair dc coupled to the clock devices (6 and 3 um), 2 k or 1.5 k loads | ±0.08 V around 0.56 or 0.59 V | no count or irregular | 1.2 to 1.7 mA |
+| two nmos pairs, the first (12 um, 1.2 k, 0.5 mA) ac coupled, the second (8 um, 2 k, 0.6 mA) dc coupled to clock devices of 6 and 3 or 4 and 2 um | ±0.12 to ±0.14 V around 0.54 V | cell 1 holds | 1.5 to 1.7 mA |
+| as above, second pair's loads 1.6 k, clock devices 6 and 3 um | 0.52 to 0.77 V | p = 1 counts 21 | 2.5 mA |
+| as above, second pair's loads 1.8 k, clock devices 10 and 5 um | 0.49 to 0.69 V | p = 1 counts 17 | 2.5 mA |
+
+The last buffer was kept. Its tails are nmos mirrors of
+vco_buf's reference diode, whose current comes from the bias cell, so the dc-coupled clock level is
+vdd less half the tail current times the rppd load, and the bias cell's current scales with the
+inverse of rppd.
+
+Measured with static p (hand runs, 3.5 ns and five output periods, each entry the counts of the
+whole periods):
+
+| Corner | p = 0 | p = 1 | p = 7 | p = 8 | p = 14 | p = 15 | Divider current |
+|---|---|---|---|---|---|---|---|
+| slow | 16 (4) | 17 (4) | 23 (3) | 24 (4) | 30 (4) | 31 (3) | 2.53 to 2.60 mA |
+
+With p from the bench's ripple counter, launched on the falling edge of div_clk (two decks from
+presets 15 and 8, 9 and 7 judged cycles), p entering the cells directly:
+
+| Corner | Errors | Wrong counts (count for modulus) | Divider current | div_clk high time |
+|---|---|---|---|---|
+| slow | 6 of 16 | 16 for 17, 19 for 18, 23 for 19, 27 for 23, 31 for 27, 19 for 31 | 2.56 mA | 2.93 to 3.23 ns |
+
+In cells 3 and 4 the wrong counts were the next cycle's bit, read after the new p had arrived.
+Holding each p back through rppd and cap_cmim (6 um square) and two small inverters (about 0.55 ns
+with 10 k, 1.1 ns with 20 k) removed those, but 17 still counted 16 and 18 counted 19 with 20, 30 or
+40 k on p0. Cell 1 reads its enable 2.2 to 2.9 ns after div_clk rises, and its swallow came after the
+edge of q1 that sets the next div_clk edge through the CML-to-CMOS stage, three TSPC cells and div_out
+(about 1 ns), so the swallow fell into the next cycle (the note on the first cell's swallow interval).
+div_clk was then taken from mo4 alone (a kit NOR with both inputs on mo4 and an inverter), which rises
+about half a period of cell 4's clock after q4, and p3 was held back longer (40 k).
+
+| Run (slow unless stated) | p delay, p0 / p1 and p2 / p3 | div_clk | Errors | Wrong counts | Current | High time |
+|---|---|---|---|---|---|---|
+| part a (moduli 16 to 24) | none | q4 or mo4 | 4 of 9 | 16 for 17, 19 for 18, 23 for 19, 27 for 23 | 2.57 mA | 2.93 to 3.23 ns |
+| part b (25 to 31) | none | q4 or mo4 | 2 of 7 | 31 for 27, 19 for 31 | 2.56 mA | 2.94 to 3.00 ns |
+| part a | 10 k on all | q4 or mo4 | 3 of 9 | 16 for 17, 19 for 18, 31 for 23 | 2.57 mA | 2.92 to 3.23 ns |
+| part a | 20 k on all | q4 or mo4 | 2 of 9 | 16 for 17, 19 for 18 | 2.57 mA | 2.92 to 3.23 ns |
+| part a | 30 k or 40 k / 20 k / 20 k | q4 or mo4 | 2 of 9 | as above | 2.57 mA | 2.92 to 3.23 ns |
+| part a | 20 k on all | mo4 | 0 of 9 | | 2.57 mA | 2.00 to 2.03 ns |
+| part b | 20 k on all | mo4 | 1 of 7 | 23 for 31 | 2.56 mA | 2.00 to 2.03 ns |
+| part b | 20 k / 20 k / 40 k | mo4 | 0 of 7 | | 2.56 mA | 2.00 to 2.03 ns |
+| part a, typ | 20 k / 20 k / 40 k | mo4 | 0 of 9 | | 3.23 mA | 1.96 to 1.97 ns |
+| part a | 20 k / 20 k / 40 k | mo4 | 0 of 9 | | 2.57 mA | 2.00 to 2.03 ns |
+
+The last two slow rows of parts a and b together judge every modulus from 16 to 31 once, with no error.
+
+A finding on the way: a single-finger sg13_lv_pmos of 96 um by 0.25 um passed 29 uA at slow where 16
+um passed 139 uA at the same bias, and the same 96 um with ng=6 passed 833 uA. Wide single-finger
+pmos devices must be split into fingers. An nmos of 10 um single finger did not show this.
+
+The fast runs failed to find an operating point with the divider powered, as the divider testbench
+does at ff_wcs, and were rerun with the divider's supply ramped from zero in 0.2 ns.
+
+| Run | p delay, p0 / p1 / p2 / p3 | div_clk | Errors | Wrong counts | Current | High time |
+|---|---|---|---|---|---|---|
+| part a, fast | 20 k / 20 k / 20 k / 40 k | mo4 | 2 of 9 | 23 for 19, 19 for 23 | 3.94 mA | 1.95 to 1.96 ns |
+
+At fast, cell 3 read the next p2, so the RC hold (shorter with bcs resistors and fast devices)
+leaves no margin there. With p2 also held by 40 k:
+
+| Run | p delay, p0 / p1 / p2 / p3 | div_clk | Errors | Wrong counts | Current | High time |
+|---|---|---|---|---|---|---|
+| part a, fast | 20 k / 20 k / 40 k / 40 k | mo4 | 1 of 9 | 31 for 23 | 3.94 mA | not read |
+| part a, slow | 20 k / 20 k / 40 k / 40 k | mo4 | 0 of 9 | | 2.57 mA | 2.00 to 2.03 ns |
+
+At fast, cell 4 then read the next p3 even through 40 k, so an RC hold that is long enough at fast
+and still short enough at slow was not found. The fast count was recounted from the saved
+waveform with the last div_clk edge, which fell after the last input edge, left out.
+
+Not run: slow_cold, ss_bcs, fast_hot_low and ff_wcs; part b at typ and fast; the high-time margin
+sweep; the divider testbench through signoff. Static-p runs at typ and fast were made, but two
+corners wrote into the same run folder at once, so their figures are not given. The clock-stage
+current was not read apart from the divider's, because both are on one supply in these decks. vco_buf
+is unchanged (500 ohm loads) and gave 0.25 Vppd at 4.2 GHz at slow into the new clock buffer and out_buf.
+
+Where it stands: with its own two-stage clock buffer (1.1 mA of tails), attempt 4's first cell
+divides at slow, and the chain counts every modulus 16 to 31 at 4.2 GHz at slow with p changing every
+cycle (20 k / 20 k / 20 k / 40 k holds), and moduli 16 to 24 at typ. The divider draws 2.56 to
+2.57 mA at slow, 3.23 mA at typ and 3.94 mA at fast, inside the 4.5 mA of the budget. It misses at
+fast, where the RC holds are too short, and in two other ways. div_clk is high for only 1.95 to 2.03 ns, against 2.5 to 4 ns. The
+p holds are RC stages whose margin was not measured: the bench's p window needs the cells'
+read intervals, which these decks did not record. The cells, buffer and stages were not put in the netlist, and the divider bench, pll_top and the signoff cell lists are unchanged.
+
+The attempts below on form (b) were hand runs on the schematic with kit corner headers of the signoff
+corners and crossings, and with vco_buf, out_buf and the bias cell of commit 77e5df7 (the bias cell
+with one added 100 uA output for the clock stage's tails). Run names are those of the hand-run
+decks, which are not committed. Nothing below is in the netlist yet.
+
+## Attempt 11: margin for the first cell's swallow at slow
+
+What was tried: the TSPC chain of the note on the CMOS divider chain, rebuilt from its size table
+(lib/cells.py), clocked by a pulse from 0 to vdd through 100 ohm with 50 ps ramps (30 to 31 ps
+20 to 80 % at the chain's clock pin), static p, 2 ps steps, five output periods after 4 ns.
+
+Measured at slow with the note's sizes: p = 7 counted 23 with 30 ps ramps (19 ps 20 to 80 %) at
+50 %, as the note reports, but with 31 ps edges p = 1 counted 18, p = 3 18, p = 5 22 and p = 7 22
+at 50 %, and p = 7 22 at 55 %. So with real edges there was no window at all.
+
+Cell 1's timing at slow (times in input periods after the clock's rising edge): y falls at 0.15
+and rises at 0.40, q rises at 0.37 and falls at 0.65, so q changes inside the low phase in which e1
+reads it. mo of cell 1 rose at 0.85, s at 0.40 of the next period, sb at 0.67, after the clock had
+fallen, and the flip-flop's b at 0.88. Cell 2's modulus output fell at 0.87 to 0.92, just ahead of
+the clock edge that must no longer see it. Every step of the swallow used up its phase.
+
+Changes, in the order tried:
+
+| Change in cell 1 | p = 1 | p = 7 | Result |
+|---|---|---|---|
+| e2 and the p gate at twice the widths | 16 | 22 | mo loaded, later |
+| local q inverter 3 and 1.5 um, e1 stage 2 at 4 um, e1 nmos at 3 um | 18 | 24 | x1 loaded, mo half charged over a high phase |
+| p gate moved ahead of e2 (e2 latches NAND(mo, p) and holds sb itself), every cell | 18 (45 and 50 %), 16 (55 %) | 23 (45 %), 22 (50 and 55 %) | sb falls 0.25 period after the edge instead of 0.67 |
+| as above, clock out inverters of cell 1 at kq = 2 | 17 (45, 50 %), 18 (55 %) | 23 (45 to 55 %) | cell 2's clock earlier |
+| kq = 3 | 18 | 24 | q loaded |
+| kq = 2, local q inverter 1.5 and 1 um | 17 | 23 | kept |
+| kq = 2, local q inverter 2 and 2 um | 16 | 22 | |
+| kq = 2, local q inverter 3 and 1.5 um | 17 | 22 | |
+
+With the kept sizing (p gate ahead of e2 in every cell, kq = 2 and a 1 um local q nmos in cell 1),
+the pulse clock at slow with 31 ps edges counted right at every high time tried:
+
+| p | 43 % | 45 % | 50 % | 55 % | 57 % |
+|---|---|---|---|---|---|
+| 1 | 17 | 17 | 17 | 17 | 17 |
+| 3 | 19 | 19 | not run | 19 | 19 |
+| 5 | 21 | 21 | not run | 21 | 21 |
+| 7 | 23 | 23 | 23 | 23 | 23 |
+| 15 | 31 | 31 | not run | 31 | 31 |
+
+The chain drew 0.69 to 0.71 mA at slow. The window is therefore at least 43 to 57 % at slow for the
+odd p, where cell 1 swallows. slow_cold and edges of 40 ps were not run in this attempt.
+
+## Attempt 12: a clock stage on the 1.2 V supply with tails from the bias cell
+
+What was tried (lib/stage.py, deck front/s4/stage.spice): the bias cell gets a fourth 100 uA
+output (ib_div, a copy of the ib_buf source and cascode), which feeds an nmos diode (4 um, l =
+0.26 um) in the stage. vco_buf's outputs are ac coupled (96 fF cap_cmim, 20 k rppd) onto a divider
+of vdd near 0.8 V, then three resistor-loaded nmos pairs (12 um, 1 k rppd loads) with mirror tails
+of 0.6, 0.6 and 0.8 mA nominal, then a pair of 8 um nmos with an 8 um pmos mirror load at 0.4 mA.
+Its single-ended output is ac coupled (54 fF) onto a self-biased inverter (4 and 2 um, 20 k rppd
+feedback), and inverters of 4 and 2, 8 and 4 and 20 and 10 um drive the chain's clock.
+
+| Form | Result at slow, p = 7 static | Stage current |
+|---|---|---|
+| Three pairs, each side ac coupled onto a self-biased inverter (3 and 1.5 um), then 4 and 2 and 12 and 6 um | 0.96 Vppd after the third pair, 0.43 Vpp after the self-biased inverter, clock 0.47 to 1.10 V | 2.33 mA |
+| Mirror-load pair added, inverters 4 and 2, 4 and 2, 12 and 6 um | clock -0.03 to 1.15 V, 48 % high, 61 and 58 ps edges, counts 28, 24, 24 | 2.79 mA |
+| Last two inverters 8 and 4, 20 and 10 um | 55.5 % high, 64 and 60 ps edges, counts 24 | 2.87 mA |
+| Inverters 4 and 2, 4 and 2, 8 and 4, 20 and 10 um | clock -0.04 to 1.20 V, 49.7 % high, 44 and 37 ps edges, counts 23, 23 | 3.08 mA |
+
+vco_buf gave 0.25 Vppd into the stage and out_buf at 4.2 GHz in these runs. The chain drew 0.59
+mA. The last form is kept.
+
+## Attempt 13: the chain behind its clock stage with p from the counter, slow corner
+
+What was tried: the kept chain of attempt 11 behind the kept stage of attempt 12, in the setting of
+the divider testbench (ring stand-in at 4.2 GHz through 830 ohm and 150 fF, bias cell with its
+other loads, vco_buf with out_buf and 100 fF beside the stage), with p from a ripple counter of
+kit flip-flops launched on the falling edge of div_clk through sg13g2_buf_2, two decks preset to
+15 and 8 as in the testbench, 2 ps steps (lib/dyn.py). div_out was not rebuilt, so three
+choices of the edge that the counter and launch flip-flops see were run.
+
+| div_clk | Result at slow | Errors in 16 judged cycles |
+|---|---|---|
+| last cell's clock out (high 1.96 to 2.20 ns) | each count is the next cycle's modulus, so p takes effect one cycle early | 15 |
+| as above, p taken into the chain by four sg13g2_dfrbp_1 on the rising edge | 17 counted 16, 18 counted 19 | 2 |
+| last cell's clock out OR its modulus out (sg13g2_nor2_1 and sg13g2_inv_2, high 3.13 to 3.36 ns) | 17 counted 16, 18 counted 19 | 2 |
+
+In the last form every modulus from 19 to 31 and 16 counted right. Both errors are p0 changes
+that follow the modulus 16 cycle, where div_clk is low for only 0.68 ns: the new p0 reached the
+chain 0.50 ns after the falling edge, 0.19 ns before the next rising edge of the last cell's
+output, and cell 1 had already read the old bit. The chain drew 0.69 mA and the stage 3.09 mA
+(bias tails, 0.6, 0.6, 0.8 and 0.4 mA nominal, plus the inverters), 3.78 mA together at slow. The
+clock at the chain was high for 52.5 % with a 37 ps falling edge (the rising edge was not
+measured in these decks).
+
+Why it missed: the chain and its stage count right at slow when p is steady, and the clock stage
+reaches full swing from vco_buf's 0.25 Vppd at slow, but with the testbench's falling-edge launch
+cell 1 reads p0 for the next cycle before the new bit arrives after the shortest cycle. The read
+of p by the TSPC cells falls at a different point of the output period than in the div23 cells,
+and the p window of the divider testbench (measured from the div23 cells' pb nodes) was not
+measured for this chain.
+
+The same decks at typ and fast (last form of the table above):
+
+| Corner | Errors in 16 judged cycles | div_clk high | Clock high, edges 20 to 80 % | Chain | Stage | Total |
+|---|---|---|---|---|---|---|
+| slow | 2 (17 counted 16, 18 counted 19) | 3.13 to 3.36 ns | 52.5 %, fall 37 ps | 0.69 mA | 3.09 mA | 3.78 mA |
+| typ | 0 | 3.04 to 3.06 ns | 49.9 %, 29 and 22 ps | 0.77 mA | 3.94 mA | 4.71 mA |
+| fast | 0 | 2.99 to 3.00 ns | 49.3 %, 22 and 17 ps | 0.84 mA | 4.65 mA | 5.49 mA |
+
+The stage draws 1.6 mA more at fast than at slow, because the bias cell's current rises with the
+bcs resistors and the inverters' charge current with the supply, so the divider with its stage is
+about 1 mA over the 4.5 mA budget at fast. slow_cold, ss_bcs, fast_hot_low and ff_wcs were not run
+behind the stage. The next steps are fewer or smaller pairs (the stage's 0.96 Vppd after the third
+pair at slow leaves room to cut one pair or its current), tails taken from a supply-independent
+share of the bias so that they do not grow at fast, and the p timing of attempt 13.
+
+## Attempt 14: div_clk from m4 and c3, so that every bit of a word lands in one cycle
+
+Where each cell reads its p bit was measured first on the kept chain alone (lib/readwin.py, runs
+probe/rw_slow_p0, p1, p8 and p15: pulse clock at 4.2 GHz through 100 ohm, 50 % high, 50 ps ramps,
+static p, slow corner). Times are in ns after the rising edge of the last cell's output (out).
+
+| Signal | High from | High until | Same for p = 0, 1, 8, 15 |
+|---|---|---|---|
+| m4 (cell 4 reads p3) | 0.93 | 2.88 | yes |
+| m3 (cell 3 reads p2) | 2.08 | 3.08 | yes |
+| m2 (cell 2 reads p1) | 2.44 | 2.99 | yes |
+| m1 (cell 1 reads p0), two pulses | 2.73 | 3.22 (3.45 with p0 = 1) | yes |
+
+Every read lies between 0.93 and 3.45 ns after out rises, whatever the modulus, and the cycle
+grows after the reads. Cell 1's swallowed input period, however, comes after the input edge that
+makes the next rising edge of out (p = 1: c1 rises 0.78 ns before out, and its stretched low phase
+ends 0.06 ns before out). So between two rising edges of out, bits 1 to 3 of a word set that cycle
+but bit 0 sets the next one. This is why attempt 13 failed after the modulus 16 cycle, and no launch
+edge can mend it while div_clk rises with out, because bit 0 of a word would have to be in place
+before the reads of bits 1 to 3 of the word before it end.
+
+What was tried: div_clk rises with m4, whose rising edge comes from the c3 falling edge after
+cell 1's swallow, and falls at the first rising edge of c3 after m4 has fallen. A kit flip-flop
+(sg13g2_dfrbp_1) clocked by c3 samples m4 (high from the c3 edge 1.68 ns after out to the first c3
+edge after m4 falls), and div_clk = m4 OR (NOT c3 AND that sample) (sg13g2_inv_1 and
+sg13g2_a21o_2, 20 fF load). The counter counts on the rising edge and the launch is unchanged
+(kit flip-flops and sg13g2_buf_2 on the falling edge). Cycles are counted between rising edges of
+div_clk and judged against p at that edge. Decks lib/dyn.py with DIVOUT=2, stage and chain of
+attempt 13, runs dyn/d5.
+
+Measured at slow (dyn/d5/slow_part0, slow_part1): 0 of 16 wrong, moduli 16 to 31. p changes 0.52
+to 0.56 ns after out rises when div_clk falls just after out (0.05 ns after it), and 1.34 to 1.57
+ns before the next rise of out when div_clk falls inside the cycle. So a bit changes at least 0.48
+ns before m4 rises (0.93 ns in the chain alone, about 1.05 ns in this deck as div_clk rises 1.17
+ns after out) and at least 0.8 ns after cell 1's read has ended (3.45 ns plus the cycle's length
+less 3.81 ns). div_clk is high for 2.68 ns (moduli 16, 17, 24, 25) to 4.36 ns (moduli 23 and 31),
+and low for 1.11 to 1.35 ns in the cycles of moduli 16 to 23 and 3.03 to 3.27 ns in those of 24 to 31.
+
+The same decks at typ and fast (runs dyn/d5/typ_part0 and 1, fast_part0 and 1): 0 of 16 wrong at
+each. div_clk high 2.73 to 4.40 ns at typ and 2.76 to 4.44 ns at fast. Chain 0.78 and 0.84 mA,
+stage 3.94 and 4.65 mA, as in attempt 13.
+
+Result: the counter sequence counts right at slow, typ and fast with p launched on the falling edge
+of this div_clk. What is left: div_clk is high for more than 4 ns at moduli 22, 23, 30 and 31
+(4.10 to 4.44 ns over the three corners), because its falling edge moves with the swallows of
+cells 2 and 3, and in the cycles of moduli 16 to 23 it is low for only 1.11 to 1.35 ns at 4.2 GHz.
+
+## Attempt 15: a clock stage within the current budget
+
+What was tried (lib/front.py, static p, four output periods, runs front/s5a to s5g): pairs and
+tails cut from the kept stage of attempt 12, slow first for the clock and fast for the current.
+
+| Run | Stage | Slow | Stage mA, slow | Stage mA, fast |
+|---|---|---|---|---|
+| s5a | pair b removed, tails 0.6 and 0.6, mirror pair 0.3 mA | 0.54 Vppd after the second pair, op 0.22 to 0.91 V, clock 23 % high, no count | 2.00 | 3.35 (chain 0.84, counts 23) |
+| s5c | as s5a, loads 1 by 5.4 um | 0.61 Vppd, clock 27 % high, no count | 1.84 | not run |
+| s5d | three pairs, tails 0.5, 0.4 and 0.5, loads 1 by 4.5 um, mirror pair 0.3 mA | 0.69 Vppd, clock lost | 2.26 | not run |
+| s5f | pair b removed, tails 0.6 and 0.8, mirror pair 0.4 mA | 0.60 Vppd, clock 37.5 % high, counted 24 for 23 | 2.35 | not run |
+| s5g | pair b removed, tails 0.7 and 0.7, loads 1 by 4.5 um, mirror pair 0.4 mA, last inverter 16 and 8 um | 0.61 Vppd, clock -0.03 to 1.19 V, 46 to 48.5 % high, 43 to 44 and 39 ps edges, counts 23 (p = 7) and 16 (p = 0) | 2.24 | 3.49 (chain 0.84, counts 23 and 16, 50.6 % high) |
+
+The mirror pair's tail is what the slow corner needs most (s5a, s5c and s5d lost the clock with it
+at 0.3 mA, and s5f, with it at 0.4 mA but the 1 k loads, missed by one). s5g is kept: 4.33 mA with
+the chain at fast with static p.
+
+The s5g stage behind the chain with div_clk of attempt 14 and the counter sequence (lib/dyn.py,
+DIVOUT=2, runs dyn/d6):
+
+| Corner | Errors in 16 judged cycles | Clock high, edges 20 to 80 % | div_clk high | Chain | Stage | Total |
+|---|---|---|---|---|---|---|
+| slow | 0 | 52.4 %, 43 and 39 ps | 2.68 to 4.36 ns | 0.69 mA | 2.27 mA | 2.96 mA |
+| fast | 0 | 50.6 %, 20 and 17 ps | 2.76 to 4.44 ns | 0.84 mA | 3.49 mA | 4.33 mA |
+
+Result: held at slow and fast, 4.33 mA at fast against 4.5 mA. The stage still draws 1.2 mA more
+at fast than at slow, since its tails follow the bcs resistors, so the margin is 0.17 mA. typ was
+not run with this stage. The s5g stage gives 0.61 Vppd after its second pair at slow, and s5d
+(0.69 Vppd after three pairs but a 0.3 mA mirror pair) lost the clock, so the swing margin at slow
+has not been measured beyond these two points.
+
+## Attempt 16: the crossings with the div_clk of attempt 14 and the s5g stage
+
+What was tried: the decks of attempt 15's last table at slow_cold and ss_bcs (runs dyn/d6x).
+
+| Corner | Errors in 16 judged cycles | Clock high, edges 20 to 80 % | div_clk high | Chain | Stage |
+|---|---|---|---|---|---|
+| slow_cold | 0 | 60.3 %, 33 and 32 ps | 2.67 to 4.35 ns | 0.70 mA | 2.33 mA |
+| ss_bcs | 0 | 53.7 %, 43 and 39 ps | 2.68 to 4.36 ns | 0.70 mA | 2.52 mA |
+
+Result: held at both. At slow_cold the chain's clock is high for 60.3 %, outside the 43 to 57 %
+window that was measured at slow in attempt 11, and counted right in this run. The window at
+slow_cold was not measured. typ, fast_hot_low and ff_wcs were not run with this stage.
+
 ## Where this leaves the row
 
 The cell with clock devices as current sources is the first to give div_clk at 1.14 V, and its p
@@ -296,3 +609,16 @@ with its gain on vdd_osc (attempt 9) brings vco_buf's output to about full swing
 but the chain still miscounts behind it at slow and ss_bcs, with too little timing margin for any
 high time tried, and the stage's resistor tails take it over the current budget at fast. The chain's
 p path at slow needs margin first, and the stage needs tails set by the bias cell.
+
+Attempts 10 to 16 ran both forms of the plan on the 1.2 V supply. Form (a), a CML first cell behind
+a two-stage clock buffer of its own ahead of three TSPC cells, counts every modulus at slow, but its
+div_clk is high for only 2.0 ns and its RC holds on p are too short at fast (attempt 10). Form (b),
+the TSPC chain with its p gate ahead of e2, behind a clock stage of two 12 um pairs and a
+mirror-loaded pair with tails from the bias cell, counts every modulus with p changing every cycle
+at slow, typ, fast, slow_cold and ss_bcs once div_clk rises with m4 and falls on the next rising
+edge of c3 (attempts 14 to 16). It draws 4.33 mA with the chain at fast, inside 4.5 mA. Form (b) is
+the one to put in the netlist. Before it goes in, div_clk needs a falling edge that leaves it
+2.5 to 4 ns high at every modulus (4.10 to 4.44 ns at moduli 22, 23, 30 and 31) and at least 2 ns
+low before the next rising edge (1.11 to 1.35 ns in the cycles of moduli 16 to 23), since the code,
+bypass and p are launched on that edge. typ, fast_hot_low and ff_wcs have not been run with the
+stage of attempt 15, and the high-time window at slow_cold has not been measured.
