@@ -1,4 +1,3 @@
-import re
 import sys
 from dataclasses import replace
 from pathlib import Path
@@ -10,11 +9,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import loop  # noqa: E402
 import pump as pump_bench  # noqa: E402
 import spice  # noqa: E402
-import spurs as spur_bench  # noqa: E402
-import vco  # noqa: E402
-from loop_setting import (KVCO_STEP, VMID, frequency_run, pick_setting, pump_setting, ring_lines,  # noqa: E402
-                          ring_run, start_kick, subckt_pins)
-from waveform import MeasureError, average, crossings  # noqa: E402
+from loop_setting import (KVCO_STEP, VMID, frequency_run, measure_dtc, pick_setting, pump_setting,  # noqa: E402
+                          ring_lines, start_kick, subckt_pins)
+from waveform import MeasureError, crossings  # noqa: E402
 from model import loopgain, noise, pump_code, replay  # noqa: E402
 
 TREF = loopgain.TREF
@@ -42,11 +39,10 @@ DTC_CODE = 512
 REPLAY_CYCLES = 2**18
 REPLAY_SETTLE = 2**13
 
-SEARCH_ENDS = (0.35, 0.85)
+LOOP_VCTRL = [0.35, 0.6, 0.85]
 GAIN_PHASES_PS = [-10.0, 0.0, 10.0]
 GAIN_SPAN = 15e-12
 TAIL_STEP = 2e-6
-GATE_LINE = "ibias_f"
 
 DIVIDER_CELLS = 4
 CELL_INPUT_RATIO = 8
@@ -570,70 +566,14 @@ def divider_noise(c, folder, fvco):
     return f, found
 
 
-def subckt_nodes(netlist, name):
-    """Every node named on the element lines of a subcircuit."""
-    text = Path(netlist).read_text()
-    found = re.search(rf"^\.subckt\s+{name}\s.*?^\.ends", text, re.I | re.M | re.S)
-    if not found:
-        raise MeasureError(f"{netlist} holds no subcircuit {name}")
-    nodes = set()
-    for line in found.group(0).splitlines()[1:-1]:
-        fields = line.split("$")[0].split()
-        if fields and not fields[0].startswith(("*", ".")):
-            nodes.update(fields[1:])
-    return nodes
-
-
-def gate_line(netlist):
-    """The ring's filtered mirror gate line, as the bench's decks name it."""
-    if GATE_LINE not in subckt_nodes(netlist, "ring_vco"):
-        raise MeasureError(f"ring_vco has no node {GATE_LINE}, the filtered gate line that the bias route "
-                           "is taken at")
-    return f"xring.{GATE_LINE}"
-
-
-def gate_noise_run(c, folder, setting):
-    """Noise voltage (V^2/Hz) on the ring's filtered gate line, from the bias cell, the filter and
-    the ring's reference diode together."""
-    node = gate_line(c["netlist"])
-    name = "gate_noise"
-    lines = [f"* bias noise on the ring's gate line, setting {setting}"] + ring_lines(c, setting, VMID) + \
-        noise_input() + noise_control([[]], f"v({node})", [], "spectrum")
+def bias_noise_run(c, folder, setting):
+    """Noise current (A^2/Hz) from the bias cell's ib_vco output into the ring's ibias pin."""
+    name = "bias_noise"
+    lines = [f"* bias noise into the ring, setting {setting}"] + ring_lines(c, setting, VMID, sense=True) + \
+        noise_input() + noise_control([[]], "v(sense)", [], "spectrum")
     spice.run("\n".join(lines) + "\n", name, Path(folder) / name)
     f, density = read_spectra(Path(folder) / name, "spectrum", 1)
     return f, density[:, 0] ** 2
-
-
-def gate_run(c, folder, setting, vctrl, tail_step=0.0):
-    """Ring frequency and the mean level of its filtered gate line over the same cycles."""
-    node = gate_line(c["netlist"])
-    edges, times, probes = ring_run(c, folder, setting, vctrl, tail_step, [f"v({node})"], "gate")
-    level = average(times.tolist(), probes[:, 0].tolist(), edges[0], edges[-1])
-    return (edges.size - 1) / (edges[-1] - edges[0]), level
-
-
-def gate_gain(base, stepped):
-    """Frequency gain (Hz/V) from the gate line, from (frequency, gate level) without and with
-    a small current added into ibias."""
-    (f0, v0), (f1, v1) = base, stepped
-    if not all(np.isfinite([f0, v0, f1, v1])):
-        raise MeasureError("a gate run gave a frequency or level that is not a number")
-    if not v1 - v0 > 0:
-        raise MeasureError(f"the gate line moves {(v1 - v0) * 1e3:.4g} mV with more current into ibias")
-    gain = (f1 - f0) / (v1 - v0)
-    if not gain > 0:
-        raise MeasureError(f"ring gain {gain:g} Hz/V from the gate line is not positive")
-    return gain
-
-
-def gate_gains(c, folder, setting, voltages):
-    """Gain from the gate line at each vctrl, and the ring's frequency there."""
-    gains, frequencies = {}, {}
-    for vctrl in voltages:
-        base = gate_run(c, folder, setting, vctrl)
-        gains[vctrl] = gate_gain(base, gate_run(c, folder, setting, vctrl, TAIL_STEP))
-        frequencies[vctrl] = base[0]
-    return gains, frequencies
 
 
 def gains_by_vctrl(results, span=GAIN_SPAN):
@@ -645,20 +585,20 @@ def gains_by_vctrl(results, span=GAIN_SPAN):
     return found
 
 
-def pump_gain_runs(c, folder, code, voltages):
-    """PFD and pump gain at each vctrl at this code, one deck a phase error."""
+def pump_gain_runs(c, folder, code):
+    """PFD and pump gain at each vctrl of LOOP_VCTRL at this code, one deck a phase error."""
     corner = dict(c, dir=Path(folder))
     results = []
     for k, phase in enumerate(GAIN_PHASES_PS):
-        cases = [(voltage, phase * 1e-12, code) for voltage in voltages]
+        cases = [(voltage, phase * 1e-12, code) for voltage in LOOP_VCTRL]
         found, _ = pump_bench.run_charges(corner, f"gain{k}", cases, code)
         results += found
     return gains_by_vctrl(results)
 
 
-def oscillator_gains(c, folder, setting, known, voltages):
-    """Kvco (Hz/V) at each vctrl, over a KVCO_STEP above it or, where that passes the highest vctrl,
-    below it. known holds frequencies already run, by vctrl."""
+def oscillator_gains(c, folder, setting, known):
+    """Kvco (Hz/V) at each vctrl of LOOP_VCTRL, over a KVCO_STEP above it or, at the top, below it.
+    known holds frequencies already run, by vctrl."""
     measured = {round(vctrl, 6): value for vctrl, value in known.items()}
 
     def at(vctrl):
@@ -668,8 +608,8 @@ def oscillator_gains(c, folder, setting, known, voltages):
         return measured[key]
 
     gains = {}
-    for vctrl in voltages:
-        low = vctrl if vctrl + KVCO_STEP <= max(voltages) + 1e-9 else vctrl - KVCO_STEP
+    for vctrl in LOOP_VCTRL:
+        low = vctrl if vctrl + KVCO_STEP <= max(LOOP_VCTRL) + 1e-9 else vctrl - KVCO_STEP
         gains[vctrl] = (at(low + KVCO_STEP) - at(low)) / KVCO_STEP
         if not gains[vctrl] > 0:
             raise MeasureError(f"oscillator gain {gains[vctrl]:g} Hz/V at {vctrl:g} V is not positive")
@@ -709,27 +649,20 @@ def plot(path, f, sources, fvco, note):
     plt.close(figure)
 
 
-def operating_points(win_lo, win_hi):
-    """vctrl of each case by name: the window's thresholds and Vmid, where the loop is held in run
-    and the row is judged, and the ends of the fine range, where it may sit after a band search."""
-    if not all(np.isfinite([win_lo, win_hi])) or not SEARCH_ENDS[0] < win_lo < VMID < win_hi < SEARCH_ENDS[1]:
-        raise MeasureError(f"window thresholds {win_lo:g} and {win_hi:g} V do not lie either side of "
-                           f"{VMID:g} V inside {SEARCH_ENDS[0]:g} to {SEARCH_ENDS[1]:g} V")
-    judged = {"win_lo": win_lo, "060": VMID, "win_hi": win_hi}
-    ends = {"035": SEARCH_ENDS[0], "085": SEARCH_ENDS[1]}
-    return judged, ends
+def vctrl_tag(vctrl):
+    return f"{round(vctrl * 100):02d}"
 
 
 def budget(f, fvco, setting_loop, measured, lf):
     """Output phase spectra of every source at one loop setting. The DTC's code path serves with
     the DTC on, its bypass in fallback, so both stand apart from the shared sources."""
-    kvco, loop_gain, icp_eff, gate_gain = setting_loop
+    kvco, loop_gain, icp_eff = setting_loop
     # the ring runs at its setting's own frequency, and its timing noise is kept when it is
     # scaled to the loop's output frequency
     scale = (fvco / measured["f0"]) ** 2
     sources = {
         "ring": measured["ring"] * scale * noise.highpass(f, loop_gain, lf),
-        "bias": noise.vctrl_phase_psd(f, measured["bias"], gate_gain, loop_gain, lf) * scale,
+        "bias": noise.vctrl_phase_psd(f, measured["bias"], measured["tail_gain"], loop_gain, lf) * scale,
         "pump": noise.timing_to_phase(f, noise.pump_timing_psd(measured["pump"], measured["duty"], icp_eff),
                                       fvco, loop_gain, lf),
     }
@@ -751,18 +684,6 @@ def main():
     started = spice.cpu_seconds()
     lf = loopgain.ADOPTED
 
-    # a ring without the filtered gate line stops the bench before any run
-    gate_line(c["netlist"])
-
-    # window thresholds, which bound vctrl while tracking runs
-    win_lo, win_hi, level_lo, level_hi, _ = vco.window_thresholds(c, folder / "window")
-    judged, ends = operating_points(win_lo, win_hi)
-    points = dict(judged, **ends)
-    spice.figure("win_lo_v", win_lo)
-    spice.figure("win_hi_v", win_hi)
-    spice.figure("win_vlo_v", level_lo)
-    spice.figure("win_vhi_v", level_hi)
-
     # ring: setting, gain, sensitivity and noise
     setting, f0 = pick_setting(c, folder / "search", fvco)
     f_up = frequency_run(c, folder / "search", setting, VMID + KVCO_STEP)
@@ -772,6 +693,7 @@ def main():
     spice.figure("ring_setting", setting)
     spice.figure("ring_ghz", f0 / 1e9)
     spice.figure("kvco_mhz_per_v", kvco / 1e6)
+    kvcos = oscillator_gains(c, folder / "search", setting, {VMID: f0, VMID + KVCO_STEP: f_up})
 
     isf_phase, isf_delay, bias_phase, bias = kick_run(c, folder, setting, 1 / f0)
     spice.figure("isf_rms_s_per_c", float(np.sqrt(np.mean(isf_delay**2))))
@@ -780,15 +702,13 @@ def main():
     free_ring = noise.ring_phase_psd(f, f0, isf_phase, isf_delay, bias_phase, current_psd, white, STAGES)
     spice.figure("ring_1mhz_dbc_hz", float(10 * np.log10(np.interp(1e6, f, free_ring) / 2)))
 
-    # bias cell's noise on the filtered gate line, through the ring's gain from that line
-    voltages = sorted(set(points.values()))
-    gate_gains_found, gate_frequencies = gate_gains(c, folder / "gate", setting, voltages)
-    f_gate, gate_psd = gate_noise_run(c, folder, setting)
-    if not np.array_equal(f_gate, f):
-        raise MeasureError("gate line and ring spectra differ in their frequencies")
-    spice.figure("gate_1mhz_nv_rthz", float(np.sqrt(np.interp(1e6, f, gate_psd))) * 1e9)
-    kvcos = oscillator_gains(c, folder / "search", setting, {**gate_frequencies, VMID + KVCO_STEP: f_up},
-                             voltages)
+    # bias cell's noise into the ring's reference, through the ring's gain from that current
+    tail_gain = (frequency_run(c, folder / "search", setting, VMID, TAIL_STEP) - f0) / TAIL_STEP
+    spice.figure("tail_gain_mhz_per_ua", tail_gain / 1e12)
+    f_bias, bias_psd = bias_noise_run(c, folder, setting)
+    if not np.array_equal(f_bias, f):
+        raise MeasureError("bias and ring spectra differ in their frequencies")
+    spice.figure("bias_1mhz_pa_rthz", float(np.sqrt(np.interp(1e6, f, bias_psd))) * 1e12)
 
     # pump code from the oscillator gain at Vmid, as the logic sets it
     code, rule_loop_gain = pump_setting(kvco, ratio)
@@ -799,7 +719,7 @@ def main():
     if not np.array_equal(f_pump, f):
         raise MeasureError("pump and ring spectra differ in their frequencies")
     spice.figure("pump_on_ps", reset * 1e12)
-    gains = pump_gain_runs(c, folder / "gain", code, voltages)
+    gains = pump_gain_runs(c, folder / "gain", code)
 
     # edges of the reference and divided paths, each as white and slow timing noise at the detector
     edges = {}
@@ -811,51 +731,50 @@ def main():
     for source, (_, sigma) in edges.items():
         spice.figure(f"{source.replace(' ', '_')}_edge_fs", sigma * 1e15)
 
-    measured = {"f0": f0, "ring": free_ring, "bias": gate_psd, "pump": pump_psd, "duty": reset / TREF,
-                "temp": c["temp"], "edges": edges}
-    measured_dtc = spur_bench.measure_dtc(c, folder / "dtc")
+    measured = {"f0": f0, "ring": free_ring, "bias": bias_psd, "tail_gain": tail_gain, "pump": pump_psd,
+                "duty": reset / TREF, "temp": c["temp"], "edges": edges}
+    measured_dtc = measure_dtc(c, folder / "dtc")
     spice.figure("dtc_inl_ps", float(np.abs(measured_dtc.delay - replay.Dtc.linear(
         measured_dtc.lsb, measured_dtc.delay[0]).delay).max()) * 1e12)
 
-    # the loop at each vctrl, with the gains measured there
+    # the loop at each vctrl where it may settle, with the gains measured there
     cases = {}
-    for tag, vctrl in points.items():
+    for vctrl in LOOP_VCTRL:
+        tag = vctrl_tag(vctrl)
         loop_gain = gains[vctrl] * kvcos[vctrl] / ratio
         spice.figure(f"kvco_{tag}_mhz_per_v", kvcos[vctrl] / 1e6)
         spice.figure(f"pump_gain_{tag}_ua", gains[vctrl] * 1e6)
-        spice.figure(f"gate_gain_{tag}_mhz_per_mv", gate_gains_found[vctrl] / 1e9)
         spice.figure(f"loop_gain_{tag}_pct", 100 * loop_gain / pump_code.DESIGN_GAIN)
         spice.figure(f"crossover_{tag}_mhz", loopgain.crossover(1.0, loop_gain, 1.0, *lf) / 1e6)
-        setting_loop = (kvcos[vctrl], loop_gain, gains[vctrl], gate_gains_found[vctrl])
-        sources, modes = budget(f, fvco, setting_loop, measured, lf)
+        sources, modes = budget(f, fvco, (kvcos[vctrl], loop_gain, gains[vctrl]), measured, lf)
         shared = sum(noise.integrate(f, psd) for psd in sources.values())
-        on_phase, fallback_phase = residue(replay.Loop(nint=nint, x=x, kvco=kvcos[vctrl], loop_gain=loop_gain),
-                                           measured_dtc)
+        setting_loop = replay.Loop(nint=nint, x=x, kvco=kvcos[vctrl], loop_gain=loop_gain)
+        on_phase, fallback_phase = residue(setting_loop, measured_dtc)
         totals = {
             "dtc_on": shared + noise.integrate(f, modes["dtc"]) + noise.record_variance(on_phase),
             "fallback": shared + noise.integrate(f, modes["dtc bypass"]) + noise.record_variance(fallback_phase),
         }
         for mode, variance in totals.items():
             spice.figure(f"{mode}_{tag}_ps", noise.jitter_s(variance, fvco) * 1e12)
-        cases[tag] = {"vctrl": vctrl, "sources": sources, "modes": modes, "totals": totals,
-                      "residue": (on_phase, fallback_phase)}
+        cases[vctrl] = {"sources": sources, "modes": modes, "totals": totals,
+                        "residue": (on_phase, fallback_phase)}
 
-    # the row: the worst of the window's thresholds and Vmid, and each source there
-    worst_tag, on_variance = noise.worst({tag: cases[tag]["totals"]["dtc_on"] for tag in judged})
-    worst = cases[worst_tag]
-    spice.figure("worst_vctrl_v", worst["vctrl"])
+    # each source at the vctrl that gives the most jitter with the DTC on
+    worst_vctrl, on_variance = noise.worst({v: case["totals"]["dtc_on"] for v, case in cases.items()})
+    worst = cases[worst_vctrl]
+    spice.figure("worst_vctrl_v", worst_vctrl)
     for name, psd in list(worst["sources"].items()) + [(mode, psd) for mode, psd in worst["modes"].items()]:
         spice.figure(f"{name.replace(' ', '_')}_ps", noise.jitter_s(noise.integrate(f, psd), fvco) * 1e12)
     for mode, phase in zip(("on", "fallback"), worst["residue"]):
         spice.figure(f"residue_{mode}_ps", noise.jitter_s(noise.record_variance(phase), fvco) * 1e12)
 
-    fallback_tag, fallback_variance = noise.worst({tag: cases[tag]["totals"]["fallback"] for tag in judged})
-    spice.figure("fallback_worst_vctrl_v", cases[fallback_tag]["vctrl"])
+    fallback_vctrl, fallback_variance = noise.worst({v: case["totals"]["fallback"] for v, case in cases.items()})
+    spice.figure("fallback_worst_vctrl_v", fallback_vctrl)
     spice.figure("dtc_on_ps", noise.jitter_s(on_variance, fvco) * 1e12)
     spice.figure("fallback_ps", noise.jitter_s(fallback_variance, fvco) * 1e12)
 
     plot(folder / "phase_noise.png", f, dict(worst["sources"], dtc=worst["modes"]["dtc"]), fvco,
-         f"vctrl {worst['vctrl']:.3f} V")
+         f"vctrl {worst_vctrl:g} V")
     spice.figure("cpu_s", spice.cpu_seconds() - started)
 
 

@@ -1,3 +1,4 @@
+import random
 import re
 import sys
 from pathlib import Path
@@ -9,9 +10,10 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import loop  # noqa: E402
 import spice  # noqa: E402
 from waveform import MeasureError, crossings  # noqa: E402
-from model import pump_code  # noqa: E402
+from model import pump_code, replay  # noqa: E402
 
 VMID = 0.6
+DTC_TABLE_SEED = 7
 KVCO_STEP = 0.05
 SOURCE_OHMS = 10e3
 
@@ -35,9 +37,10 @@ def ring_settings(c):
     return 64 if "bank0" in pins else 8
 
 
-def ring_lines(c, setting, vctrl, tail_step=0.0):
+def ring_lines(c, setting, vctrl, tail_step=0.0, sense=False):
     """Ring, its bias and its real loads at one coarse setting, vctrl through the filter's resistor.
-    tail_step adds a steady current into the ring's ibias pin."""
+    tail_step adds a steady current into the ring's ibias pin; sense puts a zero-volt source
+    between the bias cell's ib_vco output and that pin, read as a voltage on node sense."""
     pins = subckt_pins(c["netlist"], "ring_vco")
     nodes = {"vdd_osc": "vdd_ring", "vss": "0", "vctrl": "vctrl", "ibias": "ib_vco", "outp": "rp", "outn": "rn"}
     band, bank = setting % 8, setting // 8
@@ -62,7 +65,7 @@ def ring_lines(c, setting, vctrl, tail_step=0.0):
     lines += [
         f"vset vset 0 {vctrl}",
         f"rset vset vctrl {SOURCE_OHMS:g}",
-        "xbias vdd_osc 0 en ib_vco ib_buf ib_cp vlo vmid vhi bias",
+        f"xbias vdd_osc 0 en {'ib_bias' if sense else 'ib_vco'} ib_buf ib_cp vlo vmid vhi bias",
         "xring " + " ".join(nodes.get(pin, pin) for pin in pins) + " ring_vco",
         "xbuf vdd_osc 0 ib_buf rp rn op on vco_buf",
         "* pump reference diode and ladder taps",
@@ -83,6 +86,8 @@ def ring_lines(c, setting, vctrl, tail_step=0.0):
         ".option itl1=1000 gminfactor=2 noopiter",
         spice.bias_nodeset(c, "xbias") + " v(vlo)=0.35 v(vmid)=0.6 v(vhi)=0.85",
     ]
+    if sense:
+        lines += ["vsense ib_bias ib_vco 0", "hsense sense 0 vsense 1"]
     if tail_step:
         lines.append(f"itail_step 0 ib_vco dc {tail_step:.6e}")
     return lines
@@ -93,10 +98,8 @@ def start_kick():
     return "istart rp rn pulse(0 200u 20p 20p 20p 100p)"
 
 
-def ring_run(c, folder, setting, vctrl, tail_step=0.0, probes=(), prefix="ring"):
-    """One transient of the ring deck; returns the rising crossings of its output after the
-    settling time, and the times and values of each probe."""
-    name = f"{prefix}_s{setting}_v{round(vctrl * 1000)}" + (f"_i{round(tail_step * 1e9)}" if tail_step else "")
+def frequency_run(c, folder, setting, vctrl, tail_step=0.0):
+    name = f"ring_s{setting}_v{round(vctrl * 1000)}" + (f"_i{round(tail_step * 1e9)}" if tail_step else "")
     data = f"{name}.txt"
     stop = SEARCH_SETTLE + SEARCH_RECORD
     lines = [f"* ring frequency, setting {setting}, vctrl {vctrl:g} V, {tail_step:g} A more into ibias"] + \
@@ -105,20 +108,15 @@ def ring_run(c, folder, setting, vctrl, tail_step=0.0, probes=(), prefix="ring")
         ".options method=trap",
         ".control",
         f"tran {SEARCH_STEP:.4g} {stop:.4g} 0 {SEARCH_STEP:.4g}",
-        f"wrdata {data} " + " ".join(["v(rp)-v(rn)"] + list(probes)),
+        f"wrdata {data} v(rp)-v(rn)",
         ".endc",
         ".end",
     ]
     spice.run("\n".join(lines) + "\n", name, Path(folder) / name)
-    rows = np.array(spice.read_table(Path(folder) / name / data, 2 * (1 + len(probes))))
+    rows = np.array(spice.read_table(Path(folder) / name / data, 2))
     edges = np.array(crossings(rows[:, 0].tolist(), rows[:, 1].tolist(), 0.0, +1, SEARCH_SETTLE))
     if edges.size < 4:
         raise MeasureError(f"{name}: the ring does not oscillate")
-    return edges, rows[:, 0], rows[:, 3::2]
-
-
-def frequency_run(c, folder, setting, vctrl, tail_step=0.0):
-    edges, _, _ = ring_run(c, folder, setting, vctrl, tail_step)
     return (edges.size - 1) / (edges[-1] - edges[0])
 
 
@@ -140,3 +138,13 @@ def pump_setting(kvco, ratio):
             raise
         code = pump_code.CODE_MAX
     return code, pump_code.loop_gain(code, kvco, ratio)
+
+
+def measure_dtc(c, folder):
+    """Delay of every 32nd code at this corner, each edge after an unrelated code as in the loop,
+    linear between them."""
+    import dtc
+    codes = list(range(0, dtc.FULL_SCALE, 32)) + [dtc.FULL_SCALE]
+    random.Random(DTC_TABLE_SEED).shuffle(codes)
+    delays = dtc.delays(c, folder, codes)
+    return replay.Dtc.from_table(dtc.code_table(codes, delays))

@@ -63,16 +63,6 @@ def build_dtc(codes, delays):
     return built, check, table
 
 
-def measure_dtc(c, folder):
-    """Delay of every 32nd code at this corner, each edge after an unrelated code as in the loop,
-    linear between them."""
-    import dtc
-    codes = list(range(0, dtc.FULL_SCALE, 32)) + [dtc.FULL_SCALE]
-    random.Random(TABLE_SEED).shuffle(codes)
-    delays = dtc.delays(c, folder, codes)
-    return replay.Dtc.from_table(dtc.code_table(codes, delays))
-
-
 def measure_dtc_bits(c, folder):
     import dtc
     codes = dtc_codes()

@@ -368,9 +368,8 @@ Figures below are schematic with estimated wire loads unless named otherwise.
      - high
      - Jitter at the measured gain and the worst vctrl, with those sources added.
      - jitter bench at slow, row jitter_dtc. Built: the bench takes the PFD and pump gain and
-       Kvco measured at each vctrl, and adds divider, div_out and bias noise. The worst vctrl is
-       now taken inside the range held in run (DR-37), and the ring and its reference were
-       changed (DR-36).
+       Kvco measured at each vctrl, and adds divider, div_out and bias noise. Open with DR-36
+       and DR-37.
    * - DR-31
      - The spur replay had a linear pump, no mismatch or sampler offset, a 33-point DTC table and a
        floating-point trim.
@@ -444,21 +443,22 @@ Figures below are schematic with estimated wire loads unless named otherwise.
      - high
      - Twice the stage current at the same swing, the mirror gate line filtered below the
        crossover, the bias noise taken at the filtered line.
-     - jitter bench, row jitter_dtc. Built: every ring stage at twice the current, the mirror gate
-       line behind 400 kohm of rhigh and 24 pF of cap_cmim (a pole near 17 kHz, 1.46 nV/rtHz at
-       1 MHz at slow against 42.2 at ibias), with a start-up switch that shorts the resistor
-       until the bias has settled. The bench takes the bias noise at the filtered line from one
-       .noise of the bias cell and the filter. @@JIT@@
+     - jitter bench, row jitter_dtc. Open. A ring with every stage at twice the current and
+       the mirror gate line behind 400 kohm of rhigh and 24 pF of cap_cmim (1.46 nV/rtHz at
+       1 MHz at slow against 42.2 at ibias), with a jitter bench that takes the bias noise at
+       the filtered line, gave 8.13 ps in a clean CI run of commit 8f0b789. It is not in the
+       netlist, because in that run the loop bench's whole-synthesizer transient at fast ran for
+       over 50 minutes of CPU (attempt 4 of the jitter row's record). The row stays at 15.43 ps.
    * - DR-37
      - The jitter's worst vctrl (0.85 V) lies outside the 0.45 to 0.75 V that trim tracking holds
        in run.
      - medium
      - Judged at the window thresholds measured at the corner and Vmid; 0.35 and 0.85 V printed.
-     - jitter bench. Built: the bench measures the window thresholds from vctrl_win at the
-       corner and judges the row at the worst of them and Vmid, trim at its reset code. The 0.35
-       and 0.85 V figures are printed beside it. The pump bench prints the lock point at the two
-       thresholds: 9.97 and -4.79 ps at slow (``signoff sim`` pump at slow), inside the
-       sampler's 67.9 ps trim span there. Closed.
+     - jitter bench. Open. The bench judged at the window thresholds measured at the corner and
+       Vmid was built with the ring of DR-36 and left with it (8.13 ps at the upper threshold,
+       8.63 ps at 0.85 V). The pump bench now prints the lock point at the two thresholds:
+       9.97 and -4.79 ps at slow (``signoff sim`` pump at slow, commit 6553355), inside the
+       sampler's 67.9 ps trim span there.
    * - DR-38
      - The spur margin collapses at the top of the N range: -35.69 dBc at Nint = 28 against
        -42.7 at Nint = 23, with the pump's up/down mismatch 10.7% at code 81.
@@ -470,7 +470,8 @@ Figures below are schematic with estimated wire loads unless named otherwise.
        and a pending row gave a CI time measured with other work on the machine.
      - medium
      - Every figure from one named clean CI run with nothing else on the machine.
-     - README results table and signoff/pending, read against the log of that run. @@CI@@
+     - README results table and signoff/pending, read against the log of that run. Open. The README and the datasheet still give the figures of commit 5e24ddd, because the
+       clean CI run of this work (commit 8f0b789) held a ring that is not landed.
    * - DR-40
      - The lock pin says locked when the loop is not: a 1 us reference gap leaves it high while
        vctrl falls to 0 V, and a write within the kept setting keeps it high through a 2.6 ns

@@ -380,7 +380,7 @@ def test_oscillator_gain_at_each_vctrl(monkeypatch):
     monkeypatch.setattr(bench, "frequency_run", frequency)
     known = {0.6: frequency(None, None, 0, 0.6), 0.65: frequency(None, None, 0, 0.65)}
     runs.clear()
-    gains = bench.oscillator_gains({}, "unused", 41, known, [0.35, 0.6, 0.85])
+    gains = bench.oscillator_gains({}, "unused", 41, known)
     # chords 0.35 to 0.40, 0.60 to 0.65, and 0.80 to 0.85 at the top of the range
     assert gains[0.35] == pytest.approx(600e6 - 400e6 * (-0.25 - 0.20), rel=1e-6)
     assert gains[0.6] == pytest.approx(600e6 - 400e6 * 0.05, rel=1e-6)
@@ -392,144 +392,7 @@ def test_oscillator_gain_that_falls_fails(monkeypatch):
     bench = jitter_bench()
     monkeypatch.setattr(bench, "frequency_run", lambda c, folder, setting, vctrl, tail_step=0.0: 3e9 - 1e8 * vctrl)
     with pytest.raises(ValueError, match="not positive"):
-        bench.oscillator_gains({}, "unused", 41, {}, [0.35, 0.6, 0.85])
-
-
-def test_oscillator_gain_at_the_window_thresholds(monkeypatch):
-    bench = jitter_bench()
-    monkeypatch.setattr(bench, "frequency_run",
-                        lambda c, folder, setting, vctrl, tail_step=0.0: 2.5e9 + 900e6 * vctrl - 400e6 * vctrl**2)
-    gains = bench.oscillator_gains({}, "unused", 41, {}, [0.35, 0.452, 0.6, 0.748, 0.85])
-    # chords upwards from each threshold, since both stay below the top
-    assert gains[0.452] == pytest.approx(900e6 - 400e6 * (2 * 0.452 + 0.05), rel=1e-6)
-    assert gains[0.748] == pytest.approx(900e6 - 400e6 * (2 * 0.748 + 0.05), rel=1e-6)
-    assert gains[0.85] == pytest.approx(900e6 - 400e6 * (2 * 0.8 + 0.05), rel=1e-6)
-
-
-# bias route at the filtered gate line
-
-RING_WITH_FILTER = """.subckt ring_vco vdd_osc vss vctrl ibias outp outn
-* the gate line
-xn_ref ibias ibias vss vss sg13_lv_nmos w=20u l=1u
-xr_gate ibias ibias_f vss rppd w=0.5u l=195u $ filter
-xn_base pcoarse ibias_f vss vss sg13_lv_nmos w=9.5u l=1u
-.ends
-"""
-
-
-def ring_netlist(tmp_path, text):
-    netlist = tmp_path / "cells.spice"
-    netlist.write_text(text)
-    return str(netlist)
-
-
-def test_gate_line_of_a_filtered_ring(tmp_path):
-    bench = jitter_bench()
-    assert bench.gate_line(ring_netlist(tmp_path, RING_WITH_FILTER)) == "xring.ibias_f"
-
-
-@pytest.mark.parametrize("text", [
-    RING_WITH_FILTER.replace("ibias_f", "ibias"),
-    # named only in a comment, or in another subcircuit
-    RING_WITH_FILTER.replace("ibias_f", "ibias").replace("* the gate line", "* ibias_f is not drawn yet"),
-    RING_WITH_FILTER.replace("ibias_f", "ibias").replace("$ filter", "$ ibias_f later"),
-    RING_WITH_FILTER.replace("ibias_f", "ibias") + ".subckt other a\nxr a ibias_f vss rppd w=1u l=1u\n.ends\n",
-    # garbled: the ring never ends, or is missing
-    RING_WITH_FILTER.replace(".ends", ""),
-    RING_WITH_FILTER.replace("ring_vco", "ring_osc"),
-])
-def test_ring_without_a_filtered_gate_line_fails(tmp_path, text):
-    bench = jitter_bench()
-    with pytest.raises(bench.MeasureError):
-        bench.gate_line(ring_netlist(tmp_path, text))
-
-
-def test_bias_route_runs_nothing_on_a_ring_without_the_gate_line(tmp_path, monkeypatch):
-    bench = jitter_bench()
-    c = {"netlist": ring_netlist(tmp_path, RING_WITH_FILTER.replace("ibias_f", "ibias"))}
-
-    def simulate(*args, **kwargs):
-        raise AssertionError("a deck ran")
-
-    monkeypatch.setattr(bench.spice, "run", simulate)
-    monkeypatch.setattr(bench, "ring_run", simulate)
-    with pytest.raises(bench.MeasureError, match="ibias_f"):
-        bench.gate_noise_run(c, tmp_path, 41)
-    with pytest.raises(bench.MeasureError, match="ibias_f"):
-        bench.gate_run(c, tmp_path, 41, 0.6)
-
-
-def test_gate_run_reads_the_level_over_the_counted_cycles(tmp_path, monkeypatch):
-    bench = jitter_bench()
-    c = {"netlist": ring_netlist(tmp_path, RING_WITH_FILTER)}
-    times = np.linspace(0, 11e-9, 1101)
-    # the line still creeps, so the mean depends on the window: 2 to 8 ns, centred on 5 ns
-    level = 0.43 + 1e6 * times
-    edges = 2e-9 + np.arange(19) * (6e-9 / 18)
-    seen = {}
-
-    def ring_run(c, folder, setting, vctrl, tail_step=0.0, probes=(), prefix="ring"):
-        seen.update(probes=list(probes), tail_step=tail_step)
-        return edges, times, level[:, None]
-
-    monkeypatch.setattr(bench, "ring_run", ring_run)
-    frequency, mean = bench.gate_run(c, tmp_path, 41, 0.6, 2e-6)
-    assert seen == {"probes": ["v(xring.ibias_f)"], "tail_step": 2e-6}
-    assert frequency == pytest.approx(3e9, rel=1e-12)
-    assert mean == pytest.approx(0.435, rel=1e-9)
-
-
-def test_gate_gain_per_volt():
-    bench = jitter_bench()
-    # 9.5 MHz over 2.6 mV
-    assert bench.gate_gain((2.9516e9, 0.4325), (2.9611e9, 0.4351)) == pytest.approx(9.5e6 / 2.6e-3, rel=1e-6)
-
-
-@pytest.mark.parametrize("stepped", [(2.9611e9, 0.4299), (2.9421e9, 0.4351), (2.9611e9, 0.4325),
-                                     (math.nan, 0.4351), (2.9611e9, math.inf)])
-def test_gate_gain_with_a_wrong_sign_or_garbled_run_fails(stepped):
-    bench = jitter_bench()
-    with pytest.raises(bench.MeasureError):
-        bench.gate_gain((2.9516e9, 0.4325), stepped)
-
-
-def budget_inputs(f, fvco):
-    zero = np.zeros(f.size)
-    edges = {name: (zero, 0.0) for name in ("refbuf", "pfd", "divider", "div_out", "dtc", "dtc bypass")}
-    return {"f0": fvco, "ring": zero, "bias": np.full(f.size, 1e-16), "pump": zero, "duty": 0.1,
-            "temp": 125.0, "edges": edges}
-
-
-def test_bias_route_goes_through_the_gate_gain():
-    bench = jitter_bench()
-    f = np.geomspace(1e4, 1e9, 26)
-    fvco = 2.95e9
-    measured = budget_inputs(f, fvco)
-    sources, _ = bench.budget(f, fvco, (600e6, DESIGN_GAIN, 80e-6, 3.6e12), measured, ADOPTED)
-    # 10 nV/rtHz through 3.6 MHz/mV is 36 Hz/rtHz of frequency noise
-    expected = 1e-16 * (3.6e12 / f) ** 2 * noise.highpass(f, DESIGN_GAIN, ADOPTED)
-    assert sources["bias"] == pytest.approx(expected, rel=1e-9)
-    # the ring's own setting runs slower than the output, and its frequency noise scales up
-    measured["f0"] = fvco / 2
-    sources, _ = bench.budget(f, fvco, (600e6, DESIGN_GAIN, 80e-6, 3.6e12), measured, ADOPTED)
-    assert sources["bias"] == pytest.approx(4 * expected, rel=1e-9)
-
-
-# the operating points
-
-def test_judged_at_the_window_thresholds_and_vmid():
-    bench = jitter_bench()
-    judged, ends = bench.operating_points(0.452, 0.748)
-    assert judged == {"win_lo": 0.452, "060": 0.6, "win_hi": 0.748}
-    assert ends == {"035": 0.35, "085": 0.85}
-
-
-@pytest.mark.parametrize("thresholds", [(0.748, 0.452), (0.3, 0.748), (0.452, 0.9), (0.62, 0.748),
-                                        (math.nan, 0.748), (0.452, 0.6)])
-def test_window_thresholds_out_of_order_fail(thresholds):
-    bench = jitter_bench()
-    with pytest.raises(bench.MeasureError):
-        bench.operating_points(*thresholds)
+        bench.oscillator_gains({}, "unused", 41, {})
 
 
 def write_edge_run(folder, densities, log_lines):

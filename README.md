@@ -25,6 +25,15 @@ layout`, places the kit's PCells and standard cells and writes `build/gds/dtc.gd
 simulates (`doc/notes/dtc-layout.md`, `doc/plots/dtc_layout.png`). `circuits/phase_path.spice` and `circuits/pll_top.spice` only wire blocks and
 are included by the benches.
 
+The divider is still the chain of four MOS CML 2/3 cells, which gives no div_clk at the slow
+corner. In hand runs a chain of CMOS TSPC 2/3 cells behind a clock stage with tails from the bias
+cell counts every modulus at slow, typ, fast, slow_cold and ss_bcs. It is the form to replace the
+CML chain once its div_clk leaves the falling-edge launch enough time (attempts 14 to 16 in
+`doc/attempts/divider_moduli.md`). A ring at twice the stage current with a filtered mirror gate
+line met the jitter row at 8.13 ps, but is not in the netlist, because the loop bench's
+whole-synthesizer run at fast became too slow for CI on it (attempt 4 in
+`doc/attempts/jitter_dtc.md`).
+
 The logic (`rtl/gaitsynth_logic.sv`, one module a file under `rtl/`) holds the APB registers
 (`doc/registers.md`), the start-up sequencer, the band search over the 64 coarse settings with the
 pump code rule, the lock detector, the MASH 1-1 and the DTC code path with its sign-LMS gain trim,
@@ -81,8 +90,8 @@ The run named is the command that made the figure.
 | DTC gain error after the LMS trim, from G 10% high | 0.29% typ, 0.054 slow, 0.12 fast | at most 3% | model | model: `.ci/run` (signoff run), commit 5e24ddd |
 | Time to a 3% gain error | 71.7 us typ, 57.3 slow, 61.4 fast | at most 100 us | model | model: `.ci/run` (signoff run), commit 5e24ddd |
 | Model CPU a reference cycle | 7.9 ms typ, 8.5 slow, 7.5 fast | plan 0.5 ms |  | model: `.ci/run` (signoff run), commit 5e24ddd |
-| Integrated jitter, 10 kHz to 62.5 MHz, DTC on, x = M/2+1 | 9.35 ps slow | at most 10 (stretch 7) | model and noise budget, an estimate | jitter: `.ci/run` (signoff run), commit 5e24ddd |
-| Integrated jitter in fallback | 10.25 ps slow | stretch, at most 30 | model and noise budget, an estimate | jitter: `.ci/run` (signoff run), commit 5e24ddd |
+| Integrated jitter, 10 kHz to 62.5 MHz, DTC on, x = M/2+1 | 15.43 ps slow, the worst of vctrl 0.35, 0.6 and 0.85 V (ring 11.90, bias route 9.74) | at most 10 (stretch 7) | model and noise budget, an estimate | jitter: `signoff sim` at slow, commits e2063cb and b10814a; the same in the clean CI run of commit 77e5df7 |
+| Integrated jitter in fallback | 15.58 ps slow | stretch, at most 30 | model and noise budget, an estimate | jitter: `signoff sim` at slow, commits e2063cb and b10814a |
 | Largest spur, x = 1, M/4+1, M/2+1 | -42.7, -43.5, -43.4 dBc slow | at most -35 | reference-rate replay with the DTC table of the corner | spurs: `.ci/run` (signoff run), commit 5e24ddd |
 | Lock error, last 32 of 96 settling cycles | 6.21 ps typ, 11.96 slow, 6.41 fast | at most 25 | schematic, settling run (behavioural oscillator and divider) | loop: `.ci/run` (signoff run), commit 5e24ddd |
 | Settled mean phase error and its drift over the settling run | -20.6 and +8.5 ps typ, -22.3 and +9.0 slow, -13.7 and +11.1 fast |  | schematic, settling run | loop: `.ci/run` (signoff run), commit 5e24ddd |
@@ -165,9 +174,10 @@ project. The run must see the named row fail on that copy while it passes on the
 |---|---|---|
 | `outbuf_feedback.patch` | out_buf's feedback resistor taken from the second inverter, so the pair latches | outbuf_swing, outbuf bench |
 | `logic_lms_sign.patch` | the sign of the sign-LMS gain update inverted | logic_bench, logic bench |
-| `circuit_filter_plate.patch` | C1 of the loop filter drawn with one plate of four | phase_margin, model bench |
+| `circuit_filter_plate.patch` | C1 of the loop filter drawn with one plate of four | response_margin, response bench |
+| `layout_unit_via.patch` | the via from one c9 unit's bottom plate to its plate line left out of the drawn DTC | lvs, `signoff/gaitsynth_dtc.toml` |
 
-The CI run of commit 18f9410 caught all three. The layout fault comes with the drawn DTC.
+The clean CI run of commit 77e5df7 caught all four.
 
 ## Set-up and runs
 

@@ -122,8 +122,8 @@ CONTROL.track_enable, and STATUS.track reads the code.
 | DTC gain error after the LMS trim, from G 10% high | 0.29% typ, 0.054 slow, 0.12 fast | at most 3% | model | model: `.ci/run` (signoff run), commit 5e24ddd |
 | Time to a 3% gain error | 71.7 us typ, 57.3 slow, 61.4 fast | at most 100 us | model | model: `.ci/run` (signoff run), commit 5e24ddd |
 | Model CPU a reference cycle | 7.9 ms typ, 8.5 slow, 7.5 fast | plan 0.5 ms |  | model: `.ci/run` (signoff run), commit 5e24ddd |
-| Integrated jitter, 10 kHz to 62.5 MHz, DTC on, x = M/2+1 | 9.35 ps slow | at most 10 (stretch 7) | model and noise budget, an estimate | jitter: `.ci/run` (signoff run), commit 5e24ddd |
-| Integrated jitter in fallback | 10.25 ps slow | stretch, at most 30 | model and noise budget, an estimate | jitter: `.ci/run` (signoff run), commit 5e24ddd |
+| Integrated jitter, 10 kHz to 62.5 MHz, DTC on, x = M/2+1 | 15.43 ps slow, the worst of vctrl 0.35, 0.6 and 0.85 V (ring 11.90, bias route 9.74) | at most 10 (stretch 7) | model and noise budget, an estimate | jitter: `signoff sim` at slow, commits e2063cb and b10814a; the same in the clean CI run of commit 77e5df7 |
+| Integrated jitter in fallback | 15.58 ps slow | stretch, at most 30 | model and noise budget, an estimate | jitter: `signoff sim` at slow, commits e2063cb and b10814a |
 | Largest spur, x = 1, M/4+1, M/2+1 | -42.7, -43.5, -43.4 dBc slow | at most -35 | reference-rate replay with the DTC table of the corner | spurs: `.ci/run` (signoff run), commit 5e24ddd |
 | Lock error, last 32 of 96 settling cycles | 6.21 ps typ, 11.96 slow, 6.41 fast | at most 25 | schematic, settling run (behavioural oscillator and divider) | loop: `.ci/run` (signoff run), commit 5e24ddd |
 | Settled mean phase error and its drift over the settling run | -20.6 and +8.5 ps typ, -22.3 and +9.0 slow, -13.7 and +11.1 fast |  | schematic, settling run | loop: `.ci/run` (signoff run), commit 5e24ddd |
@@ -144,5 +144,6 @@ ring, the pump, the filter resistors and the edge noise of ref_buf, the PFD and 
 .noise at the bias of its crossing. The DTC counts with the DTC on, and its bypass in fallback. At
 the slow corner the edges add 0.04 ps (ref_buf), 0.24 ps (PFD) and 0.66 ps (DTC at code 512, most
 of it from its receiver on the slow ramp) to the output jitter (jitter bench, `signoff sim` at
-slow). In fallback the DTC is bypassed and the jitter rises from 9.35 to 10.25 ps at
-the slow corner (jitter bench, `.ci/run`, commit 5e24ddd), most of it from the ring in both modes.
+slow). In fallback the DTC is bypassed and the jitter rises from 15.43 to 15.58 ps at
+the slow corner (jitter bench, `signoff sim`, commit b10814a), most of it from the ring and the
+bias cell's noise into the ring in both modes.

@@ -154,12 +154,12 @@ twice the stage current and a filtered mirror gate line).
 
 ## The jitter bench on attempt 4
 
-The jitter bench now takes the bias route from one .noise at ibias_f, with the ring's gain per volt
-there from a 2 uA step into ibias, and judges the row at the worst of the window thresholds and
-Vmid (notes Bias noise into the ring and Operating point of the jitter row).
-`signoff sim signoff/gaitsynth.toml jitter --corner slow` (the row's Nint = 23, x = M/2+1) on
-merge commit c86e89c, ring of commit 4bb08da, schematic with the extracted DTC, gives these
-estimates:
+For this ring the jitter bench was changed to take the bias route from one .noise at ibias_f,
+with the ring's gain per volt there from a 2 uA step into ibias, and to judge the row at the worst
+of the vctrl window's thresholds (measured from vctrl_win at the corner) and Vmid, the range that
+trim tracking holds in run. That bench needs ibias_f, so it left the project with the ring.
+`signoff sim signoff/gaitsynth.toml jitter --corner slow` (the row's Nint = 23, x = M/2+1) on a
+merge of the ring of commit 4bb08da, schematic with the extracted DTC, gave these estimates:
 
 | vctrl | Kvco (MHz/V) | PFD and pump gain (uA) | Gain at ibias_f (MHz/mV) | DTC on | Fallback |
 |---|---|---|---|---|---|
@@ -169,8 +169,18 @@ estimates:
 | 0.35 V, after a search | 582 | 83.8 | 4.16 | 7.24 ps | 7.99 ps |
 | 0.85 V, after a search | 447 | 72.0 | 3.41 | 8.58 ps | 8.85 ps |
 
-jitter_dtc is 8.09 ps at the upper threshold, inside the 10 ps limit and above the 7 ps stretch.
-There the ring gives 7.97 ps (setting 41, 2.950 GHz, -81.6 dBc/Hz at 1 MHz free-running), the
-pump 0.99, the DTC 0.59, the bias route 0.46 (1.46 nV/rtHz at 1 MHz on ibias_f), the residue
-0.39 and the filter resistors 0.32 and 0.31 ps. The stretch needs the ring itself below about
-6.9 ps.
+The ring with the coarse diode doubled (commit e5d3754) passed the vco bench at every corner
+(range 1.46 to 4.10 GHz at slow and 2.62 to 7.82 GHz at fast, overlap 4.00% at slow, ring current
+3.84, 4.12 and 4.36 mA at slow, typ and fast), and the logic bench passed on curves taken from it
+(661 checks, no failure). A clean CI run of commit 8f0b789, which held this ring and bench, gave
+jitter_dtc 8.13 ps at the upper threshold (ring 8.01, pump 0.99, DTC 0.59, bias route 0.45 ps),
+7.28 and 8.63 ps at 0.35 and 0.85 V, and 8.51 ps in fallback. The loop bench gave lock_typ
+12.1 ps, no wrong cycle at typ and 14.43 mW at typ, and the model rows were met at every corner.
+
+Why it is not landed: in that CI run the loop bench's first transient of the whole synthesizer at
+fast (the 6 ns probe before the ten cycles) was still running after 50 minutes of CPU, where the
+same probe at typ took about 2 minutes and the whole ten-cycle run at fast took 785 s on the
+present ring. CI's time can't hold that, and the cause was not found before the run had to be
+stopped. The ring's start-up switch and timer (a 10 um long pull-up, a 1.35 pF timer and a
+long-channel inverter on vdd_osc) are new slow nodes in that deck and the first thing to check.
+The row stays at 15.43 ps with the present ring.

@@ -2,7 +2,9 @@
 
 The ring's noise at 1 MHz is white noise of its triode PMOS loads and switching pairs, and the bias
 cell's noise reaches every tail through the gate line of the ring's reference mirrors. Both were
-cut in ring_vco.
+cut in a version of ring_vco that is not in the netlist, because the loop bench's whole-synthesizer
+transient at fast ran for over 50 minutes of CPU on it (attempt 4 of the jitter row's record). The
+figures below are from that version.
 
 ## Stage current
 

@@ -1,12 +1,10 @@
 # Ring oscillator and buffer
 
-ring_vco is a three-stage differential ring of npn13G2 pairs (four emitters each) on vdd_osc. Each output node has a 0.85 kohm rppd resistor to vdd_osc in parallel with a PMOS load (48u/0.26u), a 119 fF cap_cmim, 12 fF of estimated wire and the capacitor bank. A replica half stage with a seventh of the tail current and a seventh of the load sets the PMOS gate (vbp) through an amplifier, so that the drop at full tail current stays at the swing reference below vdd_osc. The load conductance then follows the tail current and the frequency rises with it.
+ring_vco is a three-stage differential ring of npn13G2 pairs (two emitters each) on vdd_osc. Each output node has a 1.7 kohm rppd resistor to vdd_osc in parallel with a PMOS load (24u/0.26u), a 55 fF cap_cmim, 8 fF of estimated wire and the capacitor bank. A replica half stage with a seventh of the tail current and a seventh of the load sets the PMOS gate (vbp) through an amplifier, so that the drop at full tail current stays at the swing reference below vdd_osc. The load conductance then follows the tail current and the frequency rises with it.
 
-Each tail carries 4.7 times the current of the tail reference (xn_tref, 48u). That current is a copy of 0.93 of the coarse current (xp_coarsec) plus the part of the fine current that vctrl steers into it. The coarse current is 95 uA mirrored from ibias (through the filtered gate line ibias_f), plus 7, 14 and 28 uA switched by bank0 to bank2, plus the band current switched by b0 to b2. The band units mirror a twentieth of the coarse current (xp_bcopy into xn_bref), one, two and four quarters of it, so each band step adds about 1.25% of the coarse current in every bank and band 7 about 9.6%. The switches are NMOS devices in series with the NMOS mirror units, so the 1.2 V bits turn them fully on. About a fifth of the coarse current feeds a PMOS pair (8u/0.5u) with 4.5 kohm source resistors and wells of their own. One gate is vctrl and the other a 0.6 V reference from ibias and rppd, so a rising vctrl steers more of it into the tail reference.
+Each tail carries 4.7 times the current of the tail reference (xn_tref). That current is the coarse current plus the part of the fine current that vctrl steers into it. The coarse current is 47.5 uA from ibias, plus 3.5, 7 and 14 uA switched by bank0 to bank2, plus the band current switched by b0 to b2. The band units mirror a tenth of the coarse current (xp_bcopy into xn_bref), one, two and four eighths of it, so each band step adds about 1.25% of the coarse current in every bank and band 7 about 9.6%. The switches are NMOS devices in series with the NMOS mirror units, so the 1.2 V bits turn them fully on. About a quarter of the coarse current at trim code 8 feeds a PMOS pair (4u/0.5u) with 9 kohm source resistors and wells of their own. One gate is vctrl and the other a 0.6 V reference from ibias and rppd, so a rising vctrl steers more of it into the tail reference.
 
-Every ring node carries three bank capacitors (4.26u, 5.96u and 8.37u square cap_cmim, about 28, 54 and 106 fF), each to vss through an NMOS switch of 4u, 8u or 16u. The switches are driven by inverters on vdd_osc, so a bank bit at 1.2 V turns its capacitors off and the switch gates see the full 1.5 V when on. A set bank bit both removes capacitance and adds tail current. Bits 1 and 2 are a little smaller than twice and four times bit 0, which shortens the carries into banks 2, 4 and 6, where a bank step would otherwise exceed the span of the bands and the fine range (see the note on band current and the order of the coarse settings).
-
-The mirror gate line ibias_f and its start-up bypass are described in the note on the ring's noise (Ring noise: twice the stage current and a filtered mirror gate line).
+Every ring node carries three bank capacitors (3u, 4.2u and 5.9u square cap_cmim, about 14, 26 and 52 fF), each to vss through an NMOS switch of 2u, 4u or 8u. The switches are driven by inverters on vdd_osc, so a bank bit at 1.2 V turns its capacitors off and the switch gates see the full 1.5 V when on. A set bank bit both removes capacitance and adds tail current. Bits 1 and 2 are a little smaller than twice and four times bit 0, which shortens the carries into banks 2, 4 and 6, where a bank step would otherwise exceed the span of the bands and the fine range (see the note on band current and the order of the coarse settings).
 
 The swing reference is 20 uA through 12.6 kohm of rppd and 4.6 kohm of rhigh. The rhigh part cancels the ring's own temperature drift, as described in the note on drift of a fixed setting.
 
@@ -18,10 +16,10 @@ The coarse setting is s = 8 bank + band, from 0 to 63. The bank steps are larger
 
 | Setting | bank2 bank1 bank0 | b2 b1 b0 | Bank capacitors on | Coarse current |
 |---|---|---|---|---|
-| 0 | 000 | 000 | all three | 95 uA |
-| 7 | 000 | 111 | all three | about 104 uA |
-| 8 | 001 | 000 | bits 1 and 2 | 102 uA |
-| 63 | 111 | 111 | none | about 158 uA |
+| 0 | 000 | 000 | all three | 47.5 uA |
+| 7 | 000 | 111 | all three | about 52 uA |
+| 8 | 001 | 000 | bits 1 and 2 | 51 uA |
+| 63 | 111 | 111 | none | about 79 uA |
 
 ## Ports
 
