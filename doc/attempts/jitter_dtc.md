@@ -183,4 +183,5 @@ same probe at typ took about 2 minutes and the whole ten-cycle run at fast took 
 present ring. CI's time can't hold that, and the cause was not found before the run had to be
 stopped. The ring's start-up switch and timer (a 10 um long pull-up, a 1.35 pF timer and a
 long-channel inverter on vdd_osc) are new slow nodes in that deck and the first thing to check.
-The row stays at 15.43 ps with the present ring.
+The row stays at 15.43 ps with the present ring. The ring of this attempt is circuits/ring_vco.spice
+at commit e5d3754, and its jitter bench benches/jitter.py at commit 6553355.
