@@ -49,7 +49,7 @@ def ring_lines(c, setting, vctrl, tail_step=0.0, sense=False):
     controls.update(spice.trim_bits())
     for pin in pins:
         if pin not in nodes and pin not in controls:
-            raise MeasureError(f"ring_vco pin {pin} is not known to the jitter bench")
+            raise MeasureError(f"ring_vco pin {pin} is not known to the ring deck")
     used = [pin for pin in controls if pin in pins]
     vdd = c["vdd"]
     lines = [

@@ -17,6 +17,7 @@ EDGE_CODES = [17]
 VOLTAGES = [0.35, 0.6, 0.85]
 REFERENCES = {"vlo": 0.35, "vmid": 0.6, "vhi": 0.85}
 SLOPE_PS = 10.0
+MAIN_PHASES_PS = (0.0, SLOPE_PS, -SLOPE_PS)
 STEP_START = 1e-9
 STEP_WIDTH = 2.5e-9
 GAIN_PS = [1.0, 10.0, 50.0]
@@ -438,7 +439,7 @@ def charge_cases():
     also holds +-1 ps at vmid for the dead zone, and the wide gain points at vmid share a deck."""
     middle = REFERENCES["vmid"]
     decks = []
-    for phase in (0.0, SLOPE_PS, -SLOPE_PS):
+    for phase in MAIN_PHASES_PS:
         cases = [(middle, phase * 1e-12, CODE)]
         cases += [(voltage, phase * 1e-12, CODE) for voltage in VOLTAGES if voltage != middle]
         cases += [(middle, phase * 1e-12, code) for code in EDGE_CODES]
@@ -453,7 +454,7 @@ def charge_cases():
 
 def window_cases(voltages):
     """Decks of the window thresholds at code CODE, one for each phase error of the main decks."""
-    return [[(voltage, phase * 1e-12, CODE) for voltage in voltages] for phase in (0.0, SLOPE_PS, -SLOPE_PS)]
+    return [[(voltage, phase * 1e-12, CODE) for voltage in voltages] for phase in MAIN_PHASES_PS]
 
 
 def lock_points(c, results, keys=None, name="search"):
