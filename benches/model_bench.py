@@ -182,7 +182,14 @@ def print_blocks(blocks):
     spice.figure("c3_pf", lf["c3"] * 1e12)
     spice.figure("dtc_d0_ps", dtc["d0"] * 1e12)
     spice.figure("dtc_lsb_ps", dtc["lsb"] * 1e12)
-    spice.figure("sampler_offset_ps", blocks["sampler"]["offset"] * 1e12)
+    sampler = blocks["sampler"]
+    for code, point in sorted(sampler["decisions"].items()):
+        spice.figure(f"sampler_decision_t{code}_ps", point * 1e12)
+    spice.figure("pump_lock_pins_ps", sampler["lock"] * 1e12)
+    spice.figure("sampler_offset_ps", sampler["distance"] * 1e12)
+    spice.figure("sampler_trim_step_ps", sampler["step"] * 1e12)
+    spice.figure("sampler_reach_margin_ps", sampler["reach_margin"] * 1e12)
+    spice.figure("sampler_resolution_ps", sampler["resolution"] * 1e12)
 
 
 def main():

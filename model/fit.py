@@ -28,7 +28,6 @@ GAIN_ERROR = 8e-12
 CHARGE_CYCLES = 2
 DTC_CODES = list(range(0, 1024, 64)) + [1023]
 BYPASS_EDGES = 2
-SAMPLER_RESOLUTION_PS = 1.0
 
 
 class FitError(MeasureError):
@@ -308,20 +307,33 @@ def measure_dtc(c, folder):
 
 # sampler
 
-def measure_sampler(c, folder):
-    """Lock-point offset of the sampler, from the sampler bench's threshold search.
+def measure_sampler(c, folder, pump, vctrl):
+    """Decision points of the sampler and the pump's lock point, both at the PFD's pins with the
+    phase path wired as in the loop, at the model's pump code and vctrl.
 
-    The search stops at 1 ps rather than the bench's own resolution, which is
-    fine enough for the trim's sign loop and saves its last refinement runs.
+    The model's pump curve comes from the pump bench, whose drivers are alike on both PFD
+    inputs, so its own lock point differs from the loop's. The model therefore places the
+    sampler's decision at trim code 16 where its own lock point lies plus the distance measured
+    between the two in the loop's wiring, and takes the trim step from the decision points at
+    codes 0 and 31.
     """
-    import sampler
+    import phase_frame
+    import pump as pump_bench
 
-    local = dict(c, dir=Path(folder))
     try:
-        threshold_ps, _, _ = sampler.search_threshold(local, SAMPLER_RESOLUTION_PS)
+        frame = phase_frame.measure(c, Path(folder), pump["code"], vctrl)
+        model_lock = pump_bench.zero_crossing(*zip(*pump["charge"]))
     except (MeasureError, spice.SimulationError) as error:
         raise FitError(f"sampler: {error}") from error
-    return {"offset": threshold_ps * 1e-12}
+    points = frame["decision"]
+    centre, low, high = points[phase_frame.TRIM_CENTRE], points[0], points[31]
+    step = (low - high) / 31
+    if not step > 0:
+        raise FitError(f"sampler: the decision does not move earlier with the trim code ({step * 1e12:.3f} ps a code)")
+    distance = centre - frame["lock"]
+    return {"offset": model_lock + distance, "step": step, "distance": distance, "decisions": points,
+            "lock": frame["lock"], "resolution": frame["resolution"],
+            "reach_margin": min(low - frame["lock"], frame["lock"] - high)}
 
 
 def measure_loop_blocks(c, folder):
@@ -354,7 +366,7 @@ def measure_blocks(c, folder):
     blocks = measure_loop_blocks(c, folder)
     blocks.update({
         "dtc": measure_dtc(c, folder / "dtc"),
-        "sampler": measure_sampler(c, folder / "sampler"),
+        "sampler": measure_sampler(c, folder / "sampler", blocks["pump"], blocks["oscillator"]["preset"]),
         "force_levels": tuple(FORCE_LEVELS.values()),
     })
     return blocks

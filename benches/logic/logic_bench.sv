@@ -9,7 +9,6 @@ module logic_bench;
   localparam real R1        = 4.96e3;
   localparam real CTOTAL    = 73.0e-12;
   localparam real HIGH_TIME = 3.0;
-  localparam real TRIM_STEP = 1.5e-3;
   localparam real WINDOW_LO = 0.45;
   localparam real WINDOW_HI = 0.75;
   localparam int  M         = 1 << 20;
@@ -345,14 +344,30 @@ module logic_bench;
     end
   endtask
 
-  // sampler: early when its delayed clock comes after the reference edge
+  // sampler decision at trim code 16 less the pump's lock point, and the trim step, both taken
+  // as div_dtc - ref_pfd at the PFD's pins with the phase path wired as in the loop (hand runs of
+  // the phase frame deck at pump code 60 and vctrl 0.6 V, extracted DTC)
+  localparam real SLOW_DECISION    = 66.40e-3;
+  localparam real TYPICAL_DECISION = 46.30e-3;
+  localparam real FAST_DECISION    = 29.09e-3;
+
+  function automatic real frame_decision(input int at_corner);
+    return at_corner == SLOW ? SLOW_DECISION : at_corner == TYPICAL ? TYPICAL_DECISION : FAST_DECISION;
+  endfunction
+
+  function automatic real trim_step(input int at_corner);
+    return at_corner == SLOW ? 2.206e-3 : at_corner == TYPICAL ? 1.629e-3 : 1.331e-3;
+  endfunction
+
+  // sampler: early when its delayed clock comes after the reference edge; a positive offset
+  // moves its decision point ahead of the pump's lock point
   task automatic sample(input real t);
     real nearest, spacing, jitter;
     integer trim_code;
     trim_code = samp_trim;
     gaussian(jitter);
     nearest = $floor(t / TREF + 0.5) * TREF;
-    spacing = t + offset + (trim_code - 16) * TRIM_STEP + noise * jitter - nearest;
+    spacing = t + offset + (trim_code - 16) * trim_step(corner) + noise * jitter - nearest;
     phase_error = t - nearest;
     if (stuck >= 0) early = stuck[0];
     else            early = spacing > 0.0;
@@ -923,6 +938,11 @@ module logic_bench;
     case_checked_trim(name, at_corner, n, offset_ns, 0.0);
   endtask
 
+  // from a gain 10% above the corner's own
+  task automatic case_high_trim(input string name, input int at_corner, input real n, input real offset_ns);
+    case_checked_trim(name, at_corner, n, offset_ns, 1.1);
+  endtask
+
   // calibration that can't succeed: fallback, flag, lock
   task automatic case_failing_trim(input string name, input int at_corner, input real n, input real lsb_ns,
                                    input integer stuck_value);
@@ -1395,6 +1415,12 @@ module logic_bench;
       case_cold_trim("trim_cold_slow_xh",  SLOW,    23.5 + 1.0 / M,       -8.0e-3);
       case_cold_trim("trim_cold_fast_xh",  FAST,    28.5 + 1.0 / M,        8.0e-3);
       case_cold_trim("trim_cold_fast_xq",  FAST,    25.25 + 1.0 / M,      -8.0e-3);
+      case_cold_trim("trim_frame_cold_slow",  SLOW,    23.5 + 1.0 / M, -frame_decision(SLOW));
+      case_cold_trim("trim_frame_cold_typ",   TYPICAL, 23.5 + 1.0 / M, -frame_decision(TYPICAL));
+      case_cold_trim("trim_frame_cold_fast",  FAST,    23.5 + 1.0 / M, -frame_decision(FAST));
+      case_high_trim("trim_frame_high_slow",  SLOW,    23.5 + 1.0 / M, -frame_decision(SLOW));
+      case_high_trim("trim_frame_high_typ",   TYPICAL, 23.5 + 1.0 / M, -frame_decision(TYPICAL));
+      case_high_trim("trim_frame_high_fast",  FAST,    23.5 + 1.0 / M, -frame_decision(FAST));
       case_background(8.0e-3);
       case_ratio_change();
     end
