@@ -17,9 +17,9 @@ SOURCE_EDGE = 30e-12
 MAX_STEP = "10p"
 PRESET_PS = 300.0
 SWEEP_PS = [-150, -50, -30, -15, 0, 15, 30, 50, 150]
-# The clk sources fire early by the extra delay of the DTC output chain at typical, so nominal
-# spacings land near the measured ones. The search uses the measured spacings only.
-DTC_PATH_PS = 110.0
+# The clk sources fire early by the extra delay of the DTC receiver and output gate at typical,
+# so nominal spacings land near the measured ones. The search uses the measured spacings only.
+DTC_PATH_PS = 86.0
 COPIES = 9
 RESOLUTION_PS = 0.25
 REFINE_STEPS = 4
@@ -146,11 +146,13 @@ def sampler_deck(c, cases, data, codes=None, ramps=False):
             f"xdi{k}b d{k} dm{k} vdd 0 sg13g2_inv_4",
             f"cdw{k} d{k} 0 10f",
             "",
-            "* dtc output mux, and the pfd flip-flop beside the sampler",
+            "* dtc receiver and output gate as xi8 to xi13 with bypass low, and the pfd flip-flop",
             clock_source(f"c{k}", f"cs{k}", clk_edges, vdd),
-            f"xci{k}a cm{k} cs{k} vdd 0 sg13g2_inv_1",
-            f"xci{k}b ca{k} cm{k} vdd 0 sg13g2_inv_2",
-            f"xci{k}c clk{k} ca{k} 0 0 vdd 0 sg13g2_mux2_2",
+            f"xci{k}a rb{k} cs{k} vdd 0 sg13g2_inv_1",
+            f"xci{k}b ry{k} rb{k} vdd 0 sg13g2_inv_2",
+            f"xci{k}c sel1_{k} ry{k} vdd vdd 0 sg13g2_nand2_2",
+            f"xci{k}d sel2_{k} vdd 0 vdd 0 sg13g2_nand2_1",
+            f"xci{k}e clk{k} sel1_{k} sel2_{k} vdd 0 sg13g2_nand2_2",
             f"ccw{k} clk{k} 0 10f",
             f"xpfd{k} pq{k} pqn{k} clk{k} vdd vdd vdd 0 sg13g2_dfrbp_1",
             "",

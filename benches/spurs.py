@@ -30,9 +30,6 @@ FINE_CODES = [FINE_BASE + (1 << bit) for bit in range(replay.FINE_BITS)]
 CHECK_CODES = [replay.CODE_MAX, 31, 543]
 
 CHARGE_ERRORS_PS = [-40, -8, -2, 0, 2, 8, 40]
-SAMPLER_RESOLUTION_PS = 1.0
-SAMPLER_BRACKET_PS = 60.0
-SAMPLER_DECKS = 10
 SAMPLER_TRIM_CODES = (8, 24)
 VCTRL_RANGE = (0.35, 0.85)
 
@@ -123,52 +120,13 @@ def whole_curve(errors, charges, up, down):
             [charges[0] - down * (errors[0] + half)] + list(charges) + [charges[-1] + up * (half - errors[-1])])
 
 
-def search_offset(decide, bracket=SAMPLER_BRACKET_PS, resolution=SAMPLER_RESOLUTION_PS, decks=SAMPLER_DECKS):
-    """Spacing in ps where early turns from 0 to 1, by bisection on the spacings measured at the pins.
-
-    decide(spacings) runs one deck with a copy at each source spacing and returns each copy's
-    (measured spacing, early). The skew between source and pins is taken from the deck before.
-    """
-    found = decide([-bracket, bracket])
-    (low, low_early), (high, high_early) = sorted(found)
-    if (low_early, high_early) != (0, 1):
-        raise MeasureError(f"early does not turn from 0 to 1 between {low:.1f} and {high:.1f} ps")
-    skew = sum(measured - nominal for (measured, _), nominal in zip(found, (-bracket, bracket))) / 2
-    for _ in range(decks):
-        if high - low <= resolution:
-            return 0.5 * (low + high)
-        nominal = 0.5 * (low + high) - skew
-        (measured, early), = decide([nominal])
-        if not low < measured < high:
-            raise MeasureError(f"a copy aimed inside {low:.2f} to {high:.2f} ps landed at {measured:.2f} ps")
-        if early:
-            high = measured
-        else:
-            low = measured
-        skew = measured - nominal
-    raise MeasureError(f"sampler offset still between {low:.2f} and {high:.2f} ps after {decks} decks")
-
-
-def measure_sampler(c, folder):
-    """Offset at trim code 16, and the mean trim step between two codes either side of it."""
+def trim_step(c, folder):
+    """Mean clock delay a trim code between two codes either side of 16, from the ramp deck."""
     import sampler
     from waveform import columns
-    local = dict(c, dir=Path(folder))
-    runs = []
-
-    def decide(spacings):
-        cases = [(spacing, 0 if spacing > 0 else 1) for spacing in spacings]
-        results, _ = sampler.run_sampler(local, cases, f"offset{len(runs)}")
-        runs.append(results)
-        return [(r["spacing_ps"], r["early"]) for r in results]
-
-    offset_ps = search_offset(decide)
-
     codes = list(SAMPLER_TRIM_CODES)
-    trim_folder = Path(folder) / "trim"
-    spice.run(sampler.sampler_deck(local, [(0.0, 1)] * len(codes), "wave.txt", codes, ramps=True), "trim",
-              trim_folder)
-    table = columns(trim_folder / "wave.txt", 2 + 4 * len(codes))
+    spice.run(sampler.sampler_deck(c, [(0.0, 1)] * len(codes), "wave.txt", codes, ramps=True), "trim", Path(folder))
+    table = columns(Path(folder) / "wave.txt", 2 + 4 * len(codes))
     times = table[0]
     level = c["vdd"] / 2
     delays = []
@@ -178,7 +136,26 @@ def measure_sampler(c, folder):
     step = (delays[1] - delays[0]) / (codes[1] - codes[0])
     if not step > 0:
         raise MeasureError(f"sampler trim step {step * 1e12:.3f} ps is not positive")
-    return offset_ps * 1e-12, step
+    return step
+
+
+def measure_sampler(c, folder, code, vctrl, errors, charges):
+    """Sampler threshold at trim code 16 for the replay, and the trim step.
+
+    The replay's pump curve comes from the pump bench, whose PFD inputs are driven alike, so its
+    lock point is not the loop's. The threshold is therefore placed at that curve's own zero
+    crossing plus the distance from the pump's lock point to the decision at code 16, both
+    measured at the PFD's pins with ref_buf, the DTC, PFD, pump and sampler wired as in the loop.
+    """
+    import phase_frame
+    import pump
+    lock = pump.zero_crossing(errors, charges)
+    frame = phase_frame.measure(c, Path(folder), code, vctrl, search=phase_frame.SEARCH[:1])
+    decision = frame["decision"][phase_frame.TRIM_CENTRE]
+    distance = decision - frame["lock"]
+    step = trim_step(c, Path(folder) / "trim")
+    return {"offset": lock + distance, "step": step, "distance": distance, "decision": decision,
+            "lock_pins": frame["lock"], "resolution": frame["resolution"]}
 
 
 def measure_blocks(c, nint, x):
@@ -187,31 +164,34 @@ def measure_blocks(c, nint, x):
     dtc_figures(built, check)
     settings = measure_loop(c, folder / "oscillator", nint, x)
     errors, charges, up, down = measure_pump(c, folder / "pump", settings["code"], settings["vctrl"])
-    offset, step = measure_sampler(c, folder / "sampler")
+    found = measure_sampler(c, folder / "sampler", settings["code"], settings["vctrl"], errors, charges)
     return {"dtc": built, "check": check, "table": table, "settings": settings, "pump": (errors, charges, up, down),
-            "sampler": (offset, step)}
+            "sampler": found}
 
 
 def replay_loop(blocks, nint, x):
     errors, charges, up, down = blocks["pump"]
-    offset, step = blocks["sampler"]
     return replay.Loop(nint=nint, x=x, kvco=blocks["settings"]["kvco"],
                        charge_curve=whole_curve(errors, charges, up, down),
-                       sampler_offset=offset, sampler_step=step)
+                       sampler_offset=blocks["sampler"]["offset"], sampler_step=blocks["sampler"]["step"])
 
 
 def block_figures(blocks):
+    import pump
     errors, charges, up, down = blocks["pump"]
-    offset, step = blocks["sampler"]
+    sampler = blocks["sampler"]
     settings = blocks["settings"]
     spice.figure("ring_setting", settings["setting"])
     spice.figure("kvco_mhz_per_v", settings["kvco"] / 1e6)
     spice.figure("icp_code", settings["code"])
     spice.figure("vctrl_v", settings["vctrl"])
-    spice.figure("pump_lock_ps", float(np.interp(0.0, charges, errors)) * 1e12)
+    spice.figure("pump_lock_ps", pump.zero_crossing(errors, charges) * 1e12)
     spice.figure("pump_mismatch_pct", 200 * (up - down) / (up + down))
-    spice.figure("sampler_offset_ps", offset * 1e12)
-    spice.figure("sampler_step_ps", step * 1e12)
+    spice.figure("pump_lock_pins_ps", sampler["lock_pins"] * 1e12)
+    spice.figure("sampler_decision_ps", sampler["decision"] * 1e12)
+    spice.figure("sampler_offset_ps", sampler["distance"] * 1e12)
+    spice.figure("sampler_resolution_ps", sampler["resolution"] * 1e12)
+    spice.figure("sampler_step_ps", sampler["step"] * 1e12)
 
 
 def spur(blocks, nint, x):
@@ -227,7 +207,7 @@ def save(blocks, path):
         "table": {str(code): delay for code, delay in sorted(blocks["table"].items())},
         "settings": blocks["settings"],
         "pump": {"errors": errors, "charges": charges, "up": up, "down": down},
-        "sampler": dict(zip(("offset", "step"), blocks["sampler"])),
+        "sampler": blocks["sampler"],
     }
     Path(path).write_text(json.dumps(record, indent=1))
 

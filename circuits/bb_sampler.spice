@@ -2,14 +2,15 @@
 .subckt bb_sampler vdd vss clk d early trim0 trim1 trim2 trim3 trim4
 
 * input inverters
-* Both pins drive the same cell with the same load behind it. The first stage still responds later
-* to a slower edge, so xc3 slows the d edge from ref_buf to the rate of the clk edge from the DTC.
+* Both pins drive the same cell with the same load behind it. d and the PFD's reference input come
+* from matched inv_4 stages of ref_buf, and clk shares the DTC's output gate with the PFD, so an
+* unequal edge rate moves the sampler's decision and the pump's lock point alike. A capacitor that
+* matches the two edge rates at these pins moves the decision away from the lock point instead.
 xi1 clkb clk vdd vss sg13g2_inv_2 $ fanout of one behind it
 xi2 db d vdd vss sg13g2_inv_2 $ equal to xi1
 xi3 ck clkb vdd vss sg13g2_inv_1 $ sense clock, drives tail and four precharge gates (about 9 fF)
 xi4 dummy db vdd vss sg13g2_inv_1 $ copy of xi3, so db carries the load of clkb
 cw1 dummy vss 9f $ stands in for the ck load
-xc3 d vss cap_cmim w=4.4u l=4.4u $ 29 fF, slows the ref_buf inv_4 edge to the dtc mux2_2 edge on clk
 
 * clock trim
 * Each unit is an nmos whose gate sits on clkb and whose source and drain follow the inverted bit.

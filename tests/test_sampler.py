@@ -213,6 +213,61 @@ def test_worst_delay_needs_a_change():
         sampler.worst_delay([])
 
 
+# deck
+
+def gate_drivers(deck):
+    """Output node -> (kit cell, input nodes) of every kit gate in a deck."""
+    drivers = {}
+    for line in deck.splitlines():
+        fields = line.split()
+        if fields and fields[0].startswith("x") and fields[-1].startswith("sg13g2_"):
+            cell, nodes = fields[-1], fields[1:-1]
+            if cell.startswith(("sg13g2_inv_", "sg13g2_nand2_")):
+                assert nodes[0] not in drivers, f"{nodes[0]} has two drivers"
+                drivers[nodes[0]] = (cell, nodes[1:-2])
+    return drivers
+
+
+def held_high(node, drivers):
+    if node == "vdd":
+        return True
+    cell, inputs = drivers.get(node, ("", []))
+    return cell.startswith("sg13g2_nand2_") and "0" in inputs
+
+
+def source_path(node, source, drivers):
+    """Cells from a source node to node, checking that every side input of a nand is held high."""
+    cells = []
+    while node != source:
+        cell, inputs = drivers[node]
+        if cell.startswith("sg13g2_nand2_"):
+            path = [n for n in inputs if not held_high(n, drivers)]
+            assert len(path) == 1, f"{node}: nand inputs {inputs} not one signal and one high"
+            node = path[0]
+        else:
+            node = inputs[0]
+        cells.append(cell)
+    return cells[::-1]
+
+
+def test_clk_driven_as_the_dtc_output_gate():
+    c = {"header": "header.spice", "netlist": "cells.spice", "vdd": VDD}
+    deck = sampler.sampler_deck(c, [(0.0, 1), (15.0, 0)], "wave.txt")
+    assert "mux2" not in deck
+    drivers = gate_drivers(deck)
+    for k in range(2):
+        clk = source_path(f"clk{k}", f"cs{k}", drivers)
+        assert clk == ["sg13g2_inv_1", "sg13g2_inv_2", "sg13g2_nand2_2", "sg13g2_nand2_2"]
+        assert len(clk) % 2 == 0
+        _, (sel1, sel2) = drivers[f"clk{k}"]
+        assert drivers[sel1][0] == "sg13g2_nand2_2"
+        assert drivers[sel2][0] == "sg13g2_nand2_1" and held_high(sel2, drivers)
+        assert source_path(f"d{k}", f"ds{k}", drivers) == ["sg13g2_inv_2", "sg13g2_inv_4"]
+        assert f"ccw{k} clk{k} 0 10f" in deck
+        assert any(line.startswith(f"xpfd{k} ") and f" clk{k} " in line for line in deck.splitlines())
+        assert any(line.startswith(f"xs{k} ") and f" clk{k} d{k} early{k} " in line for line in deck.splitlines())
+
+
 # trim
 
 def test_trim_lines_offset_binary():

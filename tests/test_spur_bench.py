@@ -157,39 +157,103 @@ def test_saved_dtc_refuses_a_short_or_garbled_table(tmp_path, delay):
         bench.load_dtc(path)
 
 
-# sampler offset
+# sampler threshold against the pump's lock point
 
-def sampler(threshold, skew=17.7):
+UP, DOWN, RESET = 52e-6, 48e-6, 150e-12
+BENCH_LOCK = -(UP - DOWN) * RESET / DOWN
+PINS = {"decision": {16: -9.0e-12}, "lock": -21.5e-12, "resolution": 0.25e-12, "cycles": []}
+SETTINGS = {"setting": 40, "kvco": 0.7e9, "code": 67, "vctrl": 0.55}
+STEP = 2.2e-12
+
+
+def fake_pump(monkeypatch, up=UP, down=DOWN):
+    import pump
     decks = []
 
-    def decide(spacings):
-        decks.append(spacings)
-        # the pins see the source spacing moved by the skew, which drifts a little with it
-        measured = [s + skew + 0.01 * s for s in spacings]
-        return [(m, int(m > threshold)) for m in measured]
-    return decide, decks
+    def run_charges(c, name, cases, code=pump.CODE, cycles=pump.CYCLES):
+        decks.append(cases)
+        return [{"phase": e, "charge": up * (RESET + max(e, 0)) - down * (RESET + max(-e, 0)), "code": code}
+                for _, e, code in cases], 0.0
+
+    monkeypatch.setattr(pump, "run_charges", run_charges)
+    return decks
 
 
-@pytest.mark.parametrize("threshold", [3.3, -5.2, 41.0])
-def test_offset_found_within_resolution(threshold):
-    decide, decks = sampler(threshold)
-    found = bench.search_offset(decide)
-    assert found == pytest.approx(threshold, abs=bench.SAMPLER_RESOLUTION_PS / 2)
-    assert len(decks) <= bench.SAMPLER_DECKS
+def fake_frame(monkeypatch, found=PINS):
+    import phase_frame
+    calls = []
+
+    def measure(c, folder, code=phase_frame.PUMP_CODE, vctrl=phase_frame.VCTRL, search=phase_frame.SEARCH):
+        calls.append({"folder": Path(folder), "code": code, "vctrl": vctrl, "search": search})
+        if isinstance(found, Exception):
+            raise found
+        return found
+
+    monkeypatch.setattr(phase_frame, "measure", measure)
+    return calls
 
 
-def test_offset_outside_the_bracket_fails():
-    decide, _ = sampler(120.0)
+def fake_blocks(monkeypatch):
+    codes = bench.dtc_codes()
+    built = bench.build_dtc(codes, [float(true_delay(code)) for code in codes])
+    monkeypatch.setattr(bench, "measure_dtc_bits", lambda c, folder: built)
+    monkeypatch.setattr(bench, "measure_loop", lambda c, folder, nint, x: dict(SETTINGS))
+    monkeypatch.setattr(bench, "trim_step", lambda c, folder: STEP)
+
+
+def test_threshold_is_the_bench_lock_point_moved_by_the_distance_at_the_pins(tmp_path, monkeypatch):
+    import phase_frame
+    fake_blocks(monkeypatch)
+    decks = fake_pump(monkeypatch)
+    calls = fake_frame(monkeypatch)
+    blocks = bench.measure_blocks({"dir": tmp_path}, 23, 1)
+
+    assert {case[1:] for deck in decks for case in deck} == {(e * 1e-12, 67) for e in bench.CHARGE_ERRORS_PS}
+    assert {case[0] for deck in decks for case in deck} == {0.55}
+    assert calls == [{"folder": tmp_path / "sampler", "code": 67, "vctrl": 0.55, "search": phase_frame.SEARCH[:1]}]
+
+    distance = PINS["decision"][16] - PINS["lock"]
+    found = blocks["sampler"]
+    assert found["distance"] == pytest.approx(distance, abs=1e-18)
+    assert found["offset"] == pytest.approx(BENCH_LOCK + distance, abs=1e-18)
+    assert found["step"] == STEP
+
+    loop = bench.replay_loop(blocks, 23, 1)
+    _, lock = replay.charge_function(loop)
+    assert lock == pytest.approx(BENCH_LOCK, abs=1e-18)
+    assert loop.sampler_offset - lock == pytest.approx(distance, abs=1e-18)
+    assert loop.sampler_step == STEP
+
+
+def test_block_figures_give_the_distance_and_both_lock_points(tmp_path, monkeypatch, capsys):
+    fake_blocks(monkeypatch)
+    fake_pump(monkeypatch)
+    fake_frame(monkeypatch)
+    blocks = bench.measure_blocks({"dir": tmp_path}, 23, 1)
+    capsys.readouterr()
+    bench.block_figures(blocks)
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    figures = {name: float(value) for name, value in printed.items()}
+    assert figures["sampler_offset_ps"] == pytest.approx(12.5, abs=1e-4)
+    assert figures["sampler_decision_ps"] == pytest.approx(-9.0, abs=1e-4)
+    assert figures["pump_lock_pins_ps"] == pytest.approx(-21.5, abs=1e-4)
+    assert figures["pump_lock_ps"] == pytest.approx(BENCH_LOCK * 1e12, abs=1e-4)
+    assert figures["sampler_step_ps"] == pytest.approx(2.2, abs=1e-4)
+
+
+@pytest.mark.parametrize("up, down, found", [
+    (UP, DOWN, MeasureError("early does not change inside the searched spacings")),
+    (UP, UP / 10, PINS),
+])
+def test_threshold_fails_without_a_decision_or_a_lock_point(tmp_path, monkeypatch, up, down, found):
+    fake_blocks(monkeypatch)
+    fake_pump(monkeypatch, up, down)
+    fake_frame(monkeypatch, found)
     with pytest.raises(MeasureError):
-        bench.search_offset(decide)
+        bench.measure_blocks({"dir": tmp_path}, 23, 1)
 
 
-def test_offset_of_a_sampler_that_answers_backwards_fails():
-    def decide(spacings):
-        return [(s, int(s < 0)) for s in spacings]
-    with pytest.raises(MeasureError):
-        bench.search_offset(decide)
-
+# pump points
 
 def test_pump_points_run_one_copy_a_deck(monkeypatch):
     import pump

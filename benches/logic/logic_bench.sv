@@ -345,18 +345,19 @@ module logic_bench;
   endtask
 
   // sampler decision at trim code 16 less the pump's lock point, and the trim step, both taken
-  // as div_dtc - ref_pfd at the PFD's pins with the phase path wired as in the loop (hand runs of
-  // the phase frame deck at pump code 60 and vctrl 0.6 V, extracted DTC)
-  localparam real SLOW_DECISION    = 66.40e-3;
-  localparam real TYPICAL_DECISION = 46.30e-3;
-  localparam real FAST_DECISION    = 29.09e-3;
+  // as div_dtc - ref_pfd at the PFD's pins with the phase path wired as in the loop (model bench
+  // figures sampler_offset_ps and sampler_trim_step_ps, signoff sim at each corner, schematic
+  // sampler, extracted DTC)
+  localparam real SLOW_DECISION    = -1.575e-3;
+  localparam real TYPICAL_DECISION = 0.180e-3;
+  localparam real FAST_DECISION    = -1.003e-3;
 
   function automatic real frame_decision(input int at_corner);
     return at_corner == SLOW ? SLOW_DECISION : at_corner == TYPICAL ? TYPICAL_DECISION : FAST_DECISION;
   endfunction
 
   function automatic real trim_step(input int at_corner);
-    return at_corner == SLOW ? 2.206e-3 : at_corner == TYPICAL ? 1.629e-3 : 1.331e-3;
+    return at_corner == SLOW ? 2.207e-3 : at_corner == TYPICAL ? 1.625e-3 : 1.335e-3;
   endfunction
 
   // sampler: early when its delayed clock comes after the reference edge; a positive offset
