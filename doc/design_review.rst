@@ -34,8 +34,9 @@ First review
        period, pump mismatch and sampler offset budgeted at 3 ps each.
      - Logic bench cases trim_* at sampler offsets of -8, -3, 3, 8 and 15 ps at x = 1, M/4+1
        and M/2+1: gain error -0.26 to -0.48%, no failure flag (RTL in Icarus on a
-       reference-rate loop model, logic.failures = 0). The model bench's LMS run uses the
-       sampler offset measured at its corner; its figures are in the results table.
+       reference-rate loop model, logic.failures = 0). The model bench's LMS run places the
+       sampler at its distance from the pump's lock point, measured at its corner in the loop's
+       wiring; its figures are in the results table.
    * - DR-03
      - The first filter (C1 30 pF, C2 1.9 pF, R3 5 kohm, C3 1.6 pF) gave 45 degrees at 2.0 MHz
        once C3's load on C2 and the sampling delay were counted.
@@ -267,8 +268,11 @@ with estimated wire loads unless named otherwise.
      - Balanced dn path in the PFD; a 5-bit sampler clock trim with its own sign loop.
      - pump bench: lock-point offset 2.0 ps at typ (hand run), 9.3 ps at slow and 4.4 ps at fast
        (``signoff sim`` pump), so the 3 ps budget is met at typ only (pump_offset on the pending
-       list, three attempts recorded). The trim spans 49.5, 67.9 and 40.1 ps at typ, slow and
-       fast, monotonic. Logic bench trim cases at offsets up to 15 ps: gain error within 0.5%.
+       list, three attempts recorded). The trim spans 50.0, 68.7 and 39.6 ps at typ, slow and
+       fast, monotonic (``signoff sim`` sampler). Taken together at the PFD's pins in the loop's
+       wiring, the sampler's decision at code 16 lies 0.18, -1.58 and -1.00 ps from the pump's
+       lock point (model row sampler_reach, ``signoff sim`` model). Logic bench trim cases at
+       offsets up to 15 ps and at those distances: gain error within 0.5%.
    * - DR-23
      - The fine range did not hold half a coarse step plus drift plus fref/4.
      - high
@@ -480,3 +484,23 @@ Figures below are schematic with estimated wire loads unless named otherwise.
      - A reference-loss detector on div_clk that drops the pin and sets a status bit; the pin
        falls on every FREQUENCY write and rises on the next lock.
      - Open, not yet built (pending reference_loss and lock_pin_write).
+
+Later findings
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 7 27 30
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, status
+   * - LF-01
+     - The sampler decided 46 ps (typ) and 68 ps (slow) after the pump's lock point, beyond its
+       trim.
+     - high
+     - Slew capacitor on its reference pin removed.
+     - Model row sampler_reach, rows lms_error and lms_time, logic bench trim_frame cases.
+       Closed.

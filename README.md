@@ -46,7 +46,10 @@ testbench can move the die's temperature after a search.
 
 The behavioural model (`model/`) is an ngspice deck with an OpenVAF oscillator and filter, PFD,
 pump, sampler and DTC fitted to the block benches at the same corner, and the logic through
-Verilator d_cosim. `model/noise.py` is the noise budget (ring, bias noise into the ring, pump,
+Verilator d_cosim. The sampler's decision points and the pump's lock point are measured together
+at the PFD's pins with the phase path wired as in the loop (`benches/phase_frame.py`), because the
+PFD and the sampler see the same reference and divider edges. The model and the spur replay place
+the sampler at that distance from their own lock point. `model/noise.py` is the noise budget (ring, bias noise into the ring, pump,
 filter resistors and the edges of ref_buf, the PFD, the DTC, the divider and div_out), `model/spurs.py` the spur measurement, and
 `model/replay.py` a reference-rate replay of the loop's equations for 2^21-cycle spur runs, because
 the ngspice model is too slow for them.
@@ -83,22 +86,24 @@ The run named is the command that made the figure.
 | PFD and pump lock point at vctrl 0.35, 0.6, 0.85 V | 2.03, 0.09, -1.18 ps typ; 9.30, 1.34, -7.71 ps slow; -0.36, 1.84, 3.33 ps fast; -27.1 ps at ff_wcs and 0.35 V | plan 3 | schematic | pump: `signoff sim` at slow and fast, commit 3acf3e4, and at typ, commit 4bba6c3 (the same pump) |
 | Pump up/down mismatch | at most 0.68% | plan 2% | schematic | pump: `signoff sim` at slow and fast, commit 3acf3e4 |
 | PFD and pump gain near lock over vctrl, per ampere of Icp | 2.02 to 2.47 typ, 2.13 to 2.60 slow, 1.92 to 2.36 fast |  | schematic | pump: `signoff sim` at slow and fast, commit 3acf3e4 |
-| Sampler trim span and step | 49.5 ps and 1.60 ps typ, 67.9 and 2.19 slow, 40.1 and 1.29 fast | plan about +-24 ps in 1.5 ps steps | schematic | hand runs of the sampler's trim deck |
+| Sampler trim span and step | 50.0 ps and 1.61 ps typ, 68.7 and 2.22 slow, 39.6 and 1.28 fast | plan about +-24 ps in 1.5 ps steps | schematic | sampler: `signoff sim` at typ, slow and fast, commit 67e80df |
+| Sampler decision at trim code 16 less the pump's lock point, both at the PFD's pins in the loop's wiring | 0.18 ps typ, -1.58 slow, -1.00 fast | plan 3 ps | schematic sampler, PFD and pump, extracted DTC | model: `signoff sim` at typ, slow and fast, commit 67e80df |
+| Lock point inside the sampler trim's reach | 23.9 ps typ, 33.9 slow, 20.4 fast | at least 0 (own row) | schematic sampler, PFD and pump, extracted DTC | model: `signoff sim` at typ, slow and fast, commit 67e80df |
 | Loop bandwidth at N = 22.4, 25.6, 28.8 | 1.86 to 1.89 MHz typ, 1.87 to 1.89 slow, 1.88 to 1.90 fast | 1.4 to 2.6 MHz | model | model: `.ci/run` (signoff run), commit 5e24ddd |
 | Phase margin, smallest over N | 61.9 deg typ, 61.7 slow, 61.0 fast | at least 50 | model | model: `.ci/run` (signoff run), commit 5e24ddd |
 | Lock from preset codes, closure to the lock pin | 4.22 us typ, 4.22 slow, 4.21 fast | at most 8 | model | model: `.ci/run` (signoff run), commit 5e24ddd |
-| DTC gain error after the LMS trim, from G 10% high | 0.29% typ, 0.054 slow, 0.12 fast | at most 3% | model | model: `.ci/run` (signoff run), commit 5e24ddd |
-| Time to a 3% gain error | 71.7 us typ, 57.3 slow, 61.4 fast | at most 100 us | model | model: `.ci/run` (signoff run), commit 5e24ddd |
+| DTC gain error after the LMS trim, from the reset gain | 0.097% typ, 0.31 slow, 0.048 fast | at most 3% | model | model: `signoff sim` at typ, slow and fast, commit 67e80df |
+| Time to a 3% gain error | 14.3 us typ, 24.6 slow, 16.4 fast | at most 100 us | model | model: `signoff sim` at typ, slow and fast, commit 67e80df |
 | Model CPU a reference cycle | 7.9 ms typ, 8.5 slow, 7.5 fast | plan 0.5 ms |  | model: `.ci/run` (signoff run), commit 5e24ddd |
 | Integrated jitter, 10 kHz to 62.5 MHz, DTC on, x = M/2+1 | 15.43 ps slow, the worst of vctrl 0.35, 0.6 and 0.85 V (ring 11.90, bias route 9.74) | at most 10 (stretch 7) | model and noise budget, an estimate | jitter: `signoff sim` at slow, commits e2063cb and b10814a; the same in the clean CI run of commit 77e5df7 |
 | Integrated jitter in fallback | 15.58 ps slow | stretch, at most 30 | model and noise budget, an estimate | jitter: `signoff sim` at slow, commits e2063cb and b10814a |
-| Largest spur, x = 1, M/4+1, M/2+1 | -42.7, -43.5, -43.4 dBc slow | at most -35 | reference-rate replay with the DTC table of the corner | spurs: `.ci/run` (signoff run), commit 5e24ddd |
+| Largest spur, x = 1, M/4+1, M/2+1 | -39.6, -42.9, -40.2 dBc slow | at most -35 | reference-rate replay with the DTC table of the corner | spurs: `signoff sim` at slow, commit 67e80df |
 | Lock error, last 32 of 96 settling cycles | 6.21 ps typ, 11.96 slow, 6.41 fast | at most 25 | schematic, settling run (behavioural oscillator and divider) | loop: `.ci/run` (signoff run), commit 5e24ddd |
 | Settled mean phase error and its drift over the settling run | -20.6 and +8.5 ps typ, -22.3 and +9.0 slow, -13.7 and +11.1 fast |  | schematic, settling run | loop: `.ci/run` (signoff run), commit 5e24ddd |
 | Model against the settling run, largest difference | 10.9% of the step typ, 16.2 slow, 10.2 fast | at most 20% | model and schematic | loop: `.ci/run` (signoff run), commit 5e24ddd |
 | Cycles with a wrong count or pump sign, ten cycles | 0 typ, 0 fast; all ten at slow, where the chain does not divide | 0 | schematic, whole synthesizer on transistors | loop: `.ci/run` (signoff run), commit 5e24ddd |
 | Power of both supplies, without the logic | 11.75 mW typ | at most 20 | schematic, ten transistor cycles | loop: `.ci/run` (signoff run), commit 5e24ddd |
-| Logic bench failures (622 checks) | 0 | 0 | RTL in Icarus, reference-rate loop model on the vco bench's tuning tables and trim steps at each corner, 27, -40 and 125 C (schematic, ring netlist of commit 468681e) | logic: `.ci/run` (signoff run), commit 5e24ddd |
+| Logic bench failures (697 checks) | 0 | 0 | RTL in Icarus, reference-rate loop model on the vco bench's tuning tables and trim steps at each corner, 27, -40 and 125 C (schematic, ring netlist of commit 468681e) | logic: `signoff sim`, commit 67e80df |
 | Retune across the range and back, relock after a loss | retune at most 173 us, relock at most 164 us (2.0 to 2.6 us without a search) |  | RTL on the loop model | logic: `.ci/run` (signoff run), commit 5e24ddd |
 | Temperature sweeps -40 to 125 C and back after a search at either end | lock held: 0 losses, 0 us with the pin high and vctrl past 0.35 to 0.85 V, 10 trim steps, codes 5 to 12 | 0 and 0 (own rows) | RTL on the loop model | logic: `.ci/run` (signoff run), commit 5e24ddd |
 | Unknown outputs after reset | 0 | 0 | RTL in Icarus | logic: `.ci/run` (signoff run), commit 5e24ddd |

@@ -58,10 +58,10 @@ outbuf_cold) are shown against their limits at every crossing.
 | dtc | fast_hot_low | 3189d3f | INL 2.50 ps at code 800, span 811.1 ps, step 0.793 ps, margin 1.353 ns, D0 0.738 ns, 351 uW | as above | met |
 | dtc | ss_bcs | 3189d3f | INL 0.61 ps at code 128, span 900.9 ps, step 0.881 ps, margin 0.953 ns, D0 1.052 ns, 304 uW | as above | met |
 | dtc | ff_wcs | 3189d3f | INL 1.07 ps at code 511, span 1095.4 ps, step 1.071 ps, margin 1.112 ns, D0 0.696 ns, 393 uW | as above | met |
-| sampler | slow_cold | 8fa1553 | offset 1.30 ps, resolves in 1.263 ns, trim 58.7 ps (30.6 below and 28.1 above code 16) in 1.82 to 1.99 ps steps, 94.9 uW, out_buf behind it 46.26 to 48.97% duty and 1.88 mW | plan 3 ps offset, 2 ns, trim about ±24 ps in 1.5 ps steps, duty 45 to 55% | met, trim wider and coarser than the plan as at the locked corners |
-| sampler | ff_wcs | 8fa1553 | offset -0.63 ps, resolves in 0.527 ns, trim 40.3 ps (21.2 below and 19.1 above code 16) in 1.25 to 1.39 ps steps, 146.5 uW, out_buf behind it 49.70 to 49.82% duty and 2.75 mW | as above, plan 2.5 mW for out_buf | offset and resolution met, trim narrower than ±24 ps as at the fast corner (40.1 ps), out_buf over 2.5 mW |
-| sampler | fast_hot_low | 03eeba8 | offset -4.02 ps, resolves in 0.665 ns, trim 53.5 ps (27.7 below and 25.8 above code 16) in 1.69 to 1.78 ps steps, 88.3 uW, out_buf behind it 50.34 to 50.55% duty and 2.36 mW | as for slow_cold | offset over the plan's 3 ps, trim wider and coarser than the plan |
-| sampler | ss_bcs | 03eeba8 | offset -3.94 ps, resolves in 1.138 ns, trim 67.4 ps (35.0 below and 32.4 above code 16) in 2.11 to 2.25 ps steps, 96.4 uW, out_buf behind it 49.25 to 49.80% duty and 2.00 mW | as for slow_cold | offset over the plan's 3 ps, trim wider and coarser than the plan |
+| sampler | slow_cold | 67e80df | pin offset -27.32 ps, resolves in 1.430 ns, trim 59.6 ps (30.8 below and 28.8 above code 16) in 1.87 to 2.00 ps steps, 95.2 uW, out_buf behind it 46.26 to 48.97% duty and 1.88 mW | plan 2 ns, trim about ±24 ps in 1.5 ps steps, duty 45 to 55% | resolution and duty met, trim wider and coarser than the plan as at the locked corners |
+| sampler | ff_wcs | 67e80df | pin offset -12.98 ps, resolves in 0.534 ns, trim 40.0 ps (20.8 below and 19.2 above code 16) in 1.25 to 1.34 ps steps, 146.6 uW, out_buf behind it 49.70 to 49.82% duty and 2.75 mW | as above, plan 2.5 mW for out_buf | resolution met, trim narrower than ±24 ps as at the fast corner, out_buf over 2.5 mW |
+| sampler | fast_hot_low | 67e80df | pin offset -14.98 ps, resolves in 0.696 ns, trim 54.0 ps (28.0 below and 26.0 above code 16) in 1.67 to 1.79 ps steps, 115.6 uW, out_buf behind it 50.34 to 50.55% duty and 2.36 mW | as for slow_cold | resolution met, trim wider and coarser than the plan |
+| sampler | ss_bcs | 67e80df | pin offset -25.74 ps, resolves in 1.100 ns, trim 68.4 ps (35.5 below and 32.9 above code 16) in 2.14 to 2.30 ps steps, 96.6 uW, out_buf behind it 49.25 to 49.80% duty and 2.00 mW | as for slow_cold | resolution met, trim wider and coarser than the plan |
 | pump | ss_bcs | 8fa1553 | no figures from the bench. Its saved waveforms give a lock point beyond +10 ps at vctrl 0.35 V (net charge -4.56, -2.28 and -0.90 fC at -10, 0 and +10 ps, about +16 ps on a straight line), beyond +10 ps at 0.6 V (-0.13 fC at +10 ps) and at pump code 17, and 3.15 ps at 0.85 V | plan 3 ps lock-point offset | missed, bench stops |
 | pump | fast_hot_low | 8fa1553 | no figures from the bench. Its saved waveforms give a lock point beyond +10 ps at vctrl 0.35 V (-1.89, -1.03 and -0.25 fC at -10, 0 and +10 ps, about +13 ps on a straight line), 3.98 ps at 0.6 V, 0.39 ps at 0.85 V, and just beyond +10 ps at code 17 (-0.02 fC at +10 ps) | plan 3 ps lock-point offset | missed, bench stops |
 | pump | ff_wcs | 03eeba8 | no figures from the bench. Its saved waveforms give a lock point beyond -10 ps at vctrl 0.35 V (net charge 0.50, 0.86 and 1.23 fC at -10, 0 and +10 ps, about -24 ps on a straight line), beyond -10 ps at 0.6 V (0.07 fC at -10 ps, about -12 ps) and at code 17 (0.003 fC at -10 ps), and -0.49 ps at 0.85 V. Gain near lock 1.52 per ampere of Icp at 0.6 V | plan 3 ps lock-point offset | missed, bench stops |
@@ -121,10 +121,11 @@ bench with gminsteps=0 taken out of its decks then ran through and stopped in it
 code 17, and its figures are those in the table. Whether the bench can allow gmin stepping at
 every corner has not been checked.
 
-The sampler's offset at the two crossings at 125 C and low supply (-4.02 ps at fast_hot_low,
--3.94 ps at ss_bcs) lies beyond the plan's 3 ps. Its cause has not been checked. At ff_wcs the
-pump's lock point at vctrl 0.35 V (about -24 ps) is larger than either side of the sampler's trim
-there (21.2 ps below and 19.1 ps above code 16).
+The sampler bench gives the offset between the sampler's own pins, with clk behind the DTC's
+output gate. The PFD sees the same two edges, so this is not the sampler's distance from the
+pump's lock point, which the model bench measures at the three corners only. At ff_wcs the pump's
+lock point at vctrl 0.35 V lies about 26 ps below its place at 0.85 V (pump bench), more than the
+19.2 ps of trim above code 16 there.
 
 The sampler bench at slow_cold, the crossing at which out_buf stopped in the first loop, now sees
 out_buf toggle at 3.6 GHz with 46.26 to 48.97% duty.
@@ -154,13 +155,12 @@ Every run was made in a copy of its commit, after `make all` there:
 | div | slow_cold, fast_hot_low, ff_wcs | 8fa1553 | `signoff sim crossings/gaitsynth_crossings.toml div --corner CROSSING` |
 | dtc | all four | 8fa1553 | `signoff sim crossings/gaitsynth_crossings.toml dtc --corner CROSSING --samples 0` |
 | vco | slow_cold | 8fa1553 | `signoff sim crossings/gaitsynth_crossings.toml vco --corner slow_cold`, with the bench's worker count set to one in the copy |
-| sampler | slow_cold, ff_wcs | 8fa1553 | `signoff sim crossings/gaitsynth_crossings.toml sampler --corner CROSSING` |
 | pump | ss_bcs, fast_hot_low | 8fa1553 | `signoff sim crossings/gaitsynth_crossings.toml pump --corner CROSSING` |
 | vco | slow_cold, fast_hot_low, ss_bcs, ff_wcs | 03eeba8 | `signoff sim crossings/gaitsynth_crossings.toml vco --corner CROSSING --samples 0` |
 | div | ss_bcs | 03eeba8 | `signoff sim crossings/gaitsynth_crossings.toml div --corner ss_bcs --samples 0` |
 | pump | slow_cold, ff_wcs | 03eeba8 | `signoff sim crossings/gaitsynth_crossings.toml pump --corner CROSSING --samples 0` |
 | pump | slow_cold | 03eeba8 | the same command in a copy whose pump bench has gminsteps=0 taken out of its decks |
-| sampler | fast_hot_low, ss_bcs | 03eeba8 | `signoff sim crossings/gaitsynth_crossings.toml sampler --corner CROSSING --samples 0` |
+| sampler | all four | 67e80df | `signoff sim crossings/gaitsynth_crossings.toml sampler --corner CROSSING --samples 0` |
 
 | vco | ss_bcs, ff_wcs | 4d67d89 | `signoff sim crossings/gaitsynth_crossings.toml vco --corner CROSSING` |
 | div | ff_wcs | f014336 | `signoff sim crossings/gaitsynth_crossings.toml div --corner ff_wcs` |

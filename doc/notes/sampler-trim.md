@@ -24,17 +24,16 @@ of the untrimmed design.
 ## Results
 
 Delay from the clk pin to the clock-side ramp at vdd/2 for each of the 32 codes, one deck of 32
-copies (the trim deck of the sampler testbench, run by hand through the bench's own functions;
-schematic with estimated wire loads).
+copies (the trim deck of the sampler testbench, signoff sim at each corner, schematic sampler with
+estimated wire loads, clk driven by the DTC's output gate from kit cells).
 
 | Corner | Step (ps) | Smallest step (ps) | Largest step (ps) | Below code 16 (ps) | Above code 16 (ps) | Range (ps) |
 |---|---|---|---|---|---|---|
-| typ | 1.60 | 1.54 | 1.68 | 25.9 | 23.6 | 49.5 |
-| slow | 2.19 | 2.14 | 2.25 | 35.3 | 32.6 | 67.9 |
-| fast | 1.29 | 1.24 | 1.38 | 21.1 | 19.0 | 40.1 |
+| typ | 1.61 | 1.54 | 1.66 | 26.0 | 24.0 | 50.0 |
+| slow | 2.22 | 2.17 | 2.29 | 35.7 | 33.0 | 68.7 |
+| fast | 1.28 | 1.21 | 1.36 | 20.7 | 18.8 | 39.6 |
 
 The delay change equals the move of the sampler's threshold only while the ramp slope stays the
 same, which holds because the trim acts ahead of the ramp driver.
 
-The fast corner spans 40 ps, less than the 48 ps of 32 steps of
-1.5 ps, but more than twice the lock-point spread measured so far (-7.7 to +9.3 ps at slow).
+At the fast corner the trim spans 39.6 ps, less than the 48 ps of 32 steps of 1.5 ps.

@@ -7,7 +7,7 @@ its own run, and the replay runs the gain and sampler trims of the logic bit for
 |---|---|---|
 | DTC | the delay of each of the 1024 codes, from the 32 coarse settings (codes 0, 32, ..., 992) and the five fine bit weights | one DTC sequence deck of 42 edges in a seeded order: the coarse settings, each fine bit alone above code 512, code 512 twice more, and codes 1023, 31 and 543 as a check of the build |
 | PFD and pump | charge per reference cycle against phase error, linear between the points and carried out to half a period by the outer slopes | one charge deck of the pump bench a point, at -40, -8, -2, 0, 2, 8 and 40 ps, at the pump code of the band search and vctrl at lock on the chosen setting |
-| bb_sampler | its offset at trim code 16 and the trim step | bisection on one copy a deck of the sampler bench's deck to 1 ps, and one deck of codes 8 and 24 |
+| bb_sampler | its decision at trim code 16, placed at the replay's own lock point plus the distance between the two measured at the PFD's pins, and the trim step | the phase path wired as in the loop (benches/phase_frame.py) at the bench's pump code and vctrl, searched to about 1 ps, and one sampler deck of codes 8 and 24 |
 | oscillator | Kvco at the setting nearest the output frequency | the ring runs of benches/loop_setting.py, shared with the jitter bench |
 | filter | the adopted values | none |
 
@@ -42,8 +42,9 @@ The first bench put eleven phase errors as copies in one charge deck. It had run
 eight minutes of CPU at the slow corner when it was stopped. Copies that switch at different
 instants share every time step, so one copy at 0 ps took 11 s and three copies at -2, 0 and 2 ps
 took 54 s in one deck. The curve now runs one copy a deck (`charge_points` in benches/pump.py), and
-seven points cost about 80 s. The sampler's own threshold search spreads nine copies over each
-deck, for the same reason one copy a deck is used here, at about 4 s each.
+seven points cost about 80 s. The sampler's distance from the lock point needs the whole phase
+path, whose 748 devices cost about 15 s of CPU a reference cycle, so it is searched inside one
+transient by successive approximation rather than by one deck a point (about 610 s at slow).
 
 ## Error of the fine weights
 
