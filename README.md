@@ -94,7 +94,7 @@ The run named is the command that made the figure.
 | Lock from preset codes, closure to the lock pin | 4.22 us typ, 4.22 slow, 4.21 fast | at most 8 | model | model: `.ci/run` (signoff run), commit 5e24ddd |
 | DTC gain error after the LMS trim, from the reset gain | 0.097% typ, 0.31 slow, 0.048 fast | at most 3% | model | model: `signoff sim` at typ, slow and fast, commit 67e80df |
 | Time to a 3% gain error | 14.3 us typ, 24.6 slow, 16.4 fast | at most 100 us | model | model: `signoff sim` at typ, slow and fast, commit 67e80df |
-| Model CPU a reference cycle | 7.9 ms typ, 8.5 slow, 7.5 fast | plan 0.5 ms |  | model: `.ci/run` (signoff run), commit 5e24ddd |
+| Model CPU a reference cycle | 13.6 ms typ, 14.2 slow, 12.9 fast | plan 0.5 ms |  | model: `.ci/run` (signoff run), commit 3fe66a0 |
 | Integrated jitter, 10 kHz to 62.5 MHz, DTC on, x = M/2+1 | 15.43 ps slow, the worst of vctrl 0.35, 0.6 and 0.85 V (ring 11.90, bias route 9.74) | at most 10 (stretch 7) | model and noise budget, an estimate | jitter: `signoff sim` at slow, commits e2063cb and b10814a; the same in the clean CI run of commit 77e5df7 |
 | Integrated jitter in fallback | 15.58 ps slow | stretch, at most 30 | model and noise budget, an estimate | jitter: `signoff sim` at slow, commits e2063cb and b10814a |
 | Largest spur, x = 1, M/4+1, M/2+1 | -39.6, -42.9, -40.2 dBc slow | at most -35 | reference-rate replay with the DTC table of the corner | spurs: `signoff sim` at slow, commit 67e80df |
@@ -196,26 +196,31 @@ of every configuration, pending list):
 
     bash .ci/run
 
-The benches add up to about five hours of CPU, most of it the loop bench's transistor runs, the
-vco bench, the DTC bench's ten mismatch samples and the model bench. Every sign-off job starts at
-once, and every ngspice bench but the loop and logic benches runs at nice 10, so that the three
-loop runs keep a core each. After the spec runs, the planted faults rerun the benches of their
-rows, the model bench at three corners among them. The run of CI made here on commit 5e24ddd, in a
-fresh clone with an empty HOME and nothing else on the machine, took 44 minutes on eight cores: 34
-minutes of spec runs and 10 minutes of faults. Each bench's CPU in that run, as its own `cpu_s`
-figure:
+The benches add up to about twelve hours of CPU on this machine, most of it the loop bench's
+transistor runs, the vco bench, the DTC bench's mismatch samples, the model bench and the spur
+bench. Every sign-off job starts at once, and every ngspice bench but the loop and logic benches
+runs at nice 10, so that the three loop runs keep a core each. After the spec runs, the planted
+faults rerun the benches of their rows. The run of CI made here on commit 3fe66a0, in a fresh clone
+with an empty HOME and nothing else on the machine, took 103 min 43 s on eight cores and about
+715 minutes of CPU: 91 minutes of spec runs and 13 minutes of faults. In that run the div and outbuf
+benches, whose scripts and netlists have not changed since the run of commit 5e24ddd, took 1.8 and
+2.0 times their CPU of that run, so the machine itself ran slower than in the earlier runs (the
+clean run of commit 77e5df7 took 55 min 35 s and 387 min of CPU). Each bench's CPU in
+that run, as its own `cpu_s` figure:
 
 | Bench | CPU a run | Runs | Notes |
 |---|---|---|---|
-| loop | 1472 s typ, 880 slow, 1828 fast | 3 | settling 395 to 423 s, model comparison 226 to 358 s, ten transistor cycles 128 s (slow, no div_clk) to 785 s |
-| vco | 2095 s typ, 1651 slow, 1244 fast | 3 | of which the tables at -40 and 125 C 1196, 686 and 411 s, and the trim run and window decks 38 to 55 s |
-| dtc | 220 to 231 s, mismatch samples 201 to 211 s | 13 | |
-| model | 513 s typ, 504 slow, 678 fast | 3, and 3 more for the filter-plate fault | |
-| div | 244 s typ, 211 slow, 275 fast | 3 | |
-| spurs | 216 to 217 s | 3 | |
-| logic | 382 s | 1, and 1 more for the trim-sign fault | |
-| jitter | 331 s | 1 | |
-| outbuf | 8 to 9 s | 4, and 4 more for the feedback fault | |
+| loop | 3042 s typ, 2103 slow, 4059 fast | 3 | |
+| vco | 4140 s typ, 3335 slow, 2393 fast | 3 | |
+| dtc | 406 to 413 s, mismatch samples 354 to 380 s | 13, and 3 more for the drawn DTC's configuration | |
+| model | 1457 s typ, 1452 slow, 1676 fast | 3 | the sampler's decision and lock-point search at the PFD's pins about 550 to 650 s of it (hand runs) |
+| spurs | 1027 to 1031 s | 3 | the same search at trim code 16 alone about 610 s of it |
+| spur_mismatch | 349 to 385 s | 10 | |
+| response | 343 s typ, 307 slow, 652 fast | 3, and 3 more for the filter-plate fault | |
+| div | 433 s typ, 377 slow, 490 fast | 3 | |
+| jitter | 967 s | 1 | |
+| logic | 862 s | 1, and 1 more for the trim-sign fault | |
+| outbuf | 16 to 18 s | 4, and 3 more for the feedback fault | |
 
 and one sets up and runs the tests alone:
 

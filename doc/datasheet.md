@@ -123,7 +123,7 @@ CONTROL.track_enable, and STATUS.track reads the code.
 | Lock from preset codes, closure to the lock pin | 4.22 us typ, 4.22 slow, 4.21 fast | at most 8 | model | model: `.ci/run` (signoff run), commit 5e24ddd |
 | DTC gain error after the LMS trim, from the reset gain | 0.097% typ, 0.31 slow, 0.048 fast | at most 3% | model | model: `signoff sim` at typ, slow and fast, commit 67e80df |
 | Time to a 3% gain error | 14.3 us typ, 24.6 slow, 16.4 fast | at most 100 us | model | model: `signoff sim` at typ, slow and fast, commit 67e80df |
-| Model CPU a reference cycle | 7.9 ms typ, 8.5 slow, 7.5 fast | plan 0.5 ms |  | model: `.ci/run` (signoff run), commit 5e24ddd |
+| Model CPU a reference cycle | 13.6 ms typ, 14.2 slow, 12.9 fast | plan 0.5 ms |  | model: `.ci/run` (signoff run), commit 3fe66a0 |
 | Integrated jitter, 10 kHz to 62.5 MHz, DTC on, x = M/2+1 | 15.43 ps slow, the worst of vctrl 0.35, 0.6 and 0.85 V (ring 11.90, bias route 9.74) | at most 10 (stretch 7) | model and noise budget, an estimate | jitter: `signoff sim` at slow, commits e2063cb and b10814a; the same in the clean CI run of commit 77e5df7 |
 | Integrated jitter in fallback | 15.58 ps slow | stretch, at most 30 | model and noise budget, an estimate | jitter: `signoff sim` at slow, commits e2063cb and b10814a |
 | Largest spur, x = 1, M/4+1, M/2+1 | -39.6, -42.9, -40.2 dBc slow | at most -35 | reference-rate replay with the DTC table of the corner | spurs: `signoff sim` at slow, commit 67e80df |
