@@ -271,3 +271,14 @@ def measure(c, folder, code=PUMP_CODE, vctrl=VCTRL, search=SEARCH):
     else:
         raise MeasureError(f"the pump's lock point lies outside the cycles of {LOCK_RUNS} runs")
     return {"decision": points, "lock": lock, "resolution": max(widths), "cycles": cycles + near}
+
+
+def placed_decision(frame, lock, trim=TRIM_CENTRE):
+    """Decision point at a trim code carried onto a pump curve whose own lock point is lock.
+
+    A pump curve measured with other drivers on the PFD's inputs, as the pump bench's, locks at
+    another point than the loop's. The sampler keeps the distance from the lock point that the
+    loop's wiring gives it.
+    """
+    return lock + frame["decision"][trim] - frame["lock"]
+

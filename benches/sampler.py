@@ -248,11 +248,12 @@ def resolution(c, threshold, skew):
     return worst_delay([results[0:2], results[2:4]])
 
 
-def trim_delays(c):
-    """Delay from the clk pin to the clock-side ramp at vdd/2, for every trim code."""
-    codes = list(range(1 << TRIM_BITS))
+def trim_delays(c, codes=None, folder=None):
+    """Delay from the clk pin to the clock-side ramp at vdd/2 for each trim code, every code if
+    none are given."""
+    codes = list(range(1 << TRIM_BITS)) if codes is None else list(codes)
     cases = [(0.0, 1)] * len(codes)
-    folder = c["dir"] / "trim"
+    folder = Path(c["dir"]) / "trim" if folder is None else Path(folder)
     data = folder / "wave.txt"
     spice.run(sampler_deck(c, cases, data.name, codes, ramps=True), "trim", folder)
     table = columns(data, 2 + 4 * len(codes))

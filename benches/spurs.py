@@ -123,16 +123,8 @@ def whole_curve(errors, charges, up, down):
 def trim_step(c, folder):
     """Mean clock delay a trim code between two codes either side of 16, from the ramp deck."""
     import sampler
-    from waveform import columns
     codes = list(SAMPLER_TRIM_CODES)
-    spice.run(sampler.sampler_deck(c, [(0.0, 1)] * len(codes), "wave.txt", codes, ramps=True), "trim", Path(folder))
-    table = columns(Path(folder) / "wave.txt", 2 + 4 * len(codes))
-    times = table[0]
-    level = c["vdd"] / 2
-    delays = []
-    for k in range(len(codes)):
-        clk_edge = sampler.first_crossing(times, table[3 + 4 * k], level, +1, sampler.TEST_EDGE - 0.5e-9)
-        delays.append(sampler.first_crossing(times, table[5 + 4 * k], level, +1, clk_edge) - clk_edge)
+    delays = sampler.trim_delays(c, codes, Path(folder))
     step = (delays[1] - delays[0]) / (codes[1] - codes[0])
     if not step > 0:
         raise MeasureError(f"sampler trim step {step * 1e12:.3f} ps is not positive")
@@ -140,21 +132,15 @@ def trim_step(c, folder):
 
 
 def measure_sampler(c, folder, code, vctrl, errors, charges):
-    """Sampler threshold at trim code 16 for the replay, and the trim step.
-
-    The replay's pump curve comes from the pump bench, whose PFD inputs are driven alike, so its
-    lock point is not the loop's. The threshold is therefore placed at that curve's own zero
-    crossing plus the distance from the pump's lock point to the decision at code 16, both
-    measured at the PFD's pins with ref_buf, the DTC, PFD, pump and sampler wired as in the loop.
-    """
+    """Sampler threshold at trim code 16 placed on the replay's pump curve, and the trim step."""
     import phase_frame
     import pump
     lock = pump.zero_crossing(errors, charges)
     frame = phase_frame.measure(c, Path(folder), code, vctrl, search=phase_frame.SEARCH[:1])
     decision = frame["decision"][phase_frame.TRIM_CENTRE]
-    distance = decision - frame["lock"]
     step = trim_step(c, Path(folder) / "trim")
-    return {"offset": lock + distance, "step": step, "distance": distance, "decision": decision,
+    return {"offset": phase_frame.placed_decision(frame, lock), "step": step,
+            "distance": decision - frame["lock"], "decision": decision,
             "lock_pins": frame["lock"], "resolution": frame["resolution"]}
 
 

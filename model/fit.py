@@ -309,14 +309,8 @@ def measure_dtc(c, folder):
 
 def measure_sampler(c, folder, pump, vctrl):
     """Decision points of the sampler and the pump's lock point, both at the PFD's pins with the
-    phase path wired as in the loop, at the model's pump code and vctrl.
-
-    The model's pump curve comes from the pump bench, whose drivers are alike on both PFD
-    inputs, so its own lock point differs from the loop's. The model therefore places the
-    sampler's decision at trim code 16 where its own lock point lies plus the distance measured
-    between the two in the loop's wiring, and takes the trim step from the decision points at
-    codes 0 and 31.
-    """
+    phase path wired as in the loop, at the model's pump code and vctrl. The decision at code 16
+    is placed on the model's pump curve, and the trim step comes from codes 0 and 31."""
     import phase_frame
     import pump as pump_bench
 
@@ -331,7 +325,7 @@ def measure_sampler(c, folder, pump, vctrl):
     if not step > 0:
         raise FitError(f"sampler: the decision does not move earlier with the trim code ({step * 1e12:.3f} ps a code)")
     distance = centre - frame["lock"]
-    return {"offset": model_lock + distance, "step": step, "distance": distance, "decisions": points,
+    return {"offset": phase_frame.placed_decision(frame, model_lock), "step": step, "distance": distance, "decisions": points,
             "lock": frame["lock"], "resolution": frame["resolution"],
             "reach_margin": min(low - frame["lock"], frame["lock"] - high)}
 

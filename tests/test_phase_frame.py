@@ -218,3 +218,9 @@ def test_model_refuses_a_trim_that_does_not_move_the_decision(monkeypatch):
     pump = {"code": 60, "charge": [(-8e-12, -0.5e-15), (8e-12, 0.5e-15)]}
     with pytest.raises(fit.FitError, match="does not move"):
         fit.measure_sampler(CORNER, "unused", pump, 0.6)
+
+
+def test_placed_decision_keeps_the_distance_from_the_lock_point():
+    found = {"decision": {16: 32e-12, 0: 58e-12}, "lock": -14e-12}
+    assert frame.placed_decision(found, 2e-12) == pytest.approx(48e-12)
+    assert frame.placed_decision(found, 2e-12, trim=0) == pytest.approx(74e-12)
