@@ -9,7 +9,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "crossings/gaitsynth_crossings.toml"
-BENCHES = ["vco", "div", "outbuf", "dtc", "pump", "sampler"]
+BENCHES = ["vco", "div", "outbuf", "dtc", "pump", "sampler", "response"]
 CORNERS = {
     "slow_cold": "ss, 1.14 V, 1.425 V, -40 C, wcs passives",
     "fast_hot_low": "ff, 1.14 V, 1.425 V, 125 C, bcs passives",

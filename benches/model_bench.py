@@ -31,48 +31,71 @@ def cpu_seconds():
 
 # loop response
 
-def crossover_rows(kvco, pump_gains, lf):
-    """Crossover and margin at each ratio from the measured gain of PFD and pump at its code."""
+LEVEL_TAGS = {"preset": "", "lo": "lo_", "hi": "hi_"}
+
+
+def crossover_rows(kvco, pump_gains, lf, level="preset"):
+    """Crossover and margin at each ratio from the gain of PFD and pump at its code."""
     rows = []
     for n, gain in pump_gains.items():
         try:
             fc, margin = response(gain, kvco, n, *lf)
         except ValueError as error:
-            raise MeasureError(f"loop gain at N = {n}: {error}") from error
-        rows.append((n, fc, margin))
+            raise MeasureError(f"loop gain at N = {n}, vctrl {level}: {error}") from error
+        rows.append((level, n, fc, margin))
     return rows
 
 
 def measure_response(blocks):
-    """Crossover and margin at each ratio with the code rule's pump code.
+    """Crossover and margin at each ratio with the code rule's pump code, at the preset and at
+    the window's two thresholds.
 
-    The gain of PFD and pump is measured at the target's code and scaled by the
-    code, since the pump's legs are unit cells; Kvco is the one measured at the
-    target's setting.
+    The code is the rule's at the Kvco of the target's setting at its preset, and stays while
+    vctrl moves inside the window. At each level of vctrl the gain of PFD and pump is the local
+    slope at the pump's lock point in the loop's wiring, measured at the target's code and scaled
+    by the code, since the pump's legs are unit cells; Kvco is the tuning curve's slope there.
     """
     from model.pump_code import pump_code
 
-    osc, pump = blocks["oscillator"], blocks["pump"]
-    per_code = pump["gain"] / pump["code"]
+    osc, loop_gain = blocks["oscillator"], blocks["loop_gain"]
+    lf = Filter(**blocks["filter"])
     codes = {n: int(pump_code(osc["kvco"], n)) for n in RESPONSE_RATIOS}
-    gains = {n: per_code * code for n, code in codes.items()}
-    return codes, gains, crossover_rows(osc["kvco"], gains, Filter(**blocks["filter"]))
+    rows, gains = [], {}
+    for level, point in loop_gain["levels"].items():
+        per_code = point["gain"] / loop_gain["code"]
+        gains[level] = {n: per_code * code for n, code in codes.items()}
+        rows += crossover_rows(fit.kvco_at(osc, point["vctrl"]), gains[level], lf, level)
+    return codes, gains, rows
 
 
 def response_summary(codes, rows):
-    """Figures of the loop response: each ratio's code, crossover and margin, then the extremes."""
+    """Figures of the loop response: each ratio's code, each level's crossover and margin at
+    each ratio, then the extremes over all of them."""
     if not rows:
         raise MeasureError("no loop response to summarize")
-    figures = {}
-    for n, fc, margin in rows:
-        tag = f"{n * 10:.0f}"
-        figures[f"icp_code_n{tag}"] = codes[n]
-        figures[f"bw_n{tag}_mhz"] = fc / 1e6
-        figures[f"pm_n{tag}_deg"] = margin
-    figures["bw_min_mhz"] = min(fc for _, fc, _ in rows) / 1e6
-    figures["bw_max_mhz"] = max(fc for _, fc, _ in rows) / 1e6
-    figures["pm_min_deg"] = min(margin for _, _, margin in rows)
+    figures = {f"icp_code_n{n * 10:.0f}": code for n, code in codes.items()}
+    for level, n, fc, margin in rows:
+        tag = f"{LEVEL_TAGS[level]}n{n * 10:.0f}"
+        figures[f"bw_{tag}_mhz"] = fc / 1e6
+        figures[f"pm_{tag}_deg"] = margin
+    figures["bw_min_mhz"] = min(fc for *_, fc, _ in rows) / 1e6
+    figures["bw_max_mhz"] = max(fc for *_, fc, _ in rows) / 1e6
+    figures["pm_min_deg"] = min(margin for *_, margin in rows)
     return figures
+
+
+def print_loop_gain(blocks):
+    """Where the response is taken: the pump's lock point and the gain of PFD and pump at the code
+    in use at each level, and vctrl and Kvco at the window's thresholds (the preset's are printed
+    with the blocks)."""
+    osc, loop_gain = blocks["oscillator"], blocks["loop_gain"]
+    for level, point in loop_gain["levels"].items():
+        tag = "" if level == "preset" else f"_{level}"
+        spice.figure(f"loop_lock{tag}_ps", point["lock"] * 1e12)
+        spice.figure(f"loop_gain{tag}_ua", point["gain"] * 1e6)
+        if tag:
+            spice.figure(f"vctrl{tag}_v", point["vctrl"])
+            spice.figure(f"kvco{tag}_mhz_per_v", fit.kvco_at(osc, point["vctrl"]) / 1e6)
 
 
 # lock and trim
@@ -200,6 +223,7 @@ def main():
 
     blocks = fit.measure_blocks(c, base / "blocks")
     print_blocks(blocks)
+    print_loop_gain(blocks)
     codes, gains, rows = measure_response(blocks)
     for name, value in response_summary(codes, rows).items():
         spice.figure(name, value)

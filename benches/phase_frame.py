@@ -37,6 +37,10 @@ LOCK_SPAN = 30e-12
 LOCK_RUNS = 3
 LOCK_PROBES = [-30e-12, -15e-12]
 LOCK_AIMS = [-12e-12, -4e-12, 4e-12, 12e-12]
+# away from the preset the lock point is found again from a wider set of probes
+GAIN_PROBES = [-40e-12, -15e-12, 10e-12, 35e-12]
+# the cycles within this of the lock point give the local gain of PFD and pump
+GAIN_SPAN = 12e-12
 
 
 # deck
@@ -243,9 +247,37 @@ def lock_guess(results, span=LOCK_SPAN):
     return guess
 
 
+def local_gain(results, lock, span=GAIN_SPAN):
+    """Slope of net charge per cycle against spacing, in amperes, over the cycles within span
+    of the lock point: the small-signal gain of PFD and pump that the loop sees there."""
+    near = [(r["spacing"], r["charge"]) for r in results if abs(r["spacing"] - lock) <= span * (1 + 1e-9)]
+    if not any(s < lock for s, _ in near) or not any(s > lock for s, _ in near) or len(near) < 3:
+        raise MeasureError(f"need three cycles, on both sides, within {span * 1e12:g} ps of the lock point")
+    slope = float(np.polyfit(*zip(*near), 1)[0])
+    if not slope > 0:
+        raise MeasureError(f"net charge falls as the divided edge gets later (slope {slope:g} A)")
+    return slope
+
+
+def lock_point(c, folder, tag, guess, skew, code, vctrl):
+    """Lock point from runs of cycles aimed around the guess, with the cycles near it."""
+    near = []
+    for attempt in range(LOCK_RUNS):
+        aims = [guess + aim for aim in LOCK_AIMS]
+        moves = [aims[0]] + [b - a for a, b in zip(aims, aims[1:])]
+        near += run_plan(c, folder, f"{tag}{attempt}", [(TRIM_CENTRE, move, 0.0) for move in moves], skew, code,
+                         vctrl)
+        try:
+            return zero_crossing(near), near
+        except MeasureError:
+            guess = lock_guess(near, span=None)
+    raise MeasureError(f"the pump's lock point lies outside the cycles of {LOCK_RUNS} runs")
+
+
 def measure(c, folder, code=PUMP_CODE, vctrl=VCTRL, search=SEARCH):
     """Decision point at each searched trim code and the pump's lock point, in seconds of
-    div_dtc - ref_pfd, with the resolution of each."""
+    div_dtc - ref_pfd, with the resolution of each, the local gain at the lock point and the
+    skew of the two paths."""
     first = run_plan(c, folder, "skew", [(TRIM_CENTRE, 0.0, 0.0)], 0.0, code, vctrl)
     skew = first[0]["spacing"]
     cycles = run_plan(c, folder, "search", search_plan(search), skew, code, vctrl)
@@ -255,22 +287,30 @@ def measure(c, folder, code=PUMP_CODE, vctrl=VCTRL, search=SEARCH):
         low, high = bracket([r for r in cycles if r["trim"] == trim])
         points[trim] = 0.5 * (low + high)
         widths.append(high - low)
+    lock, near = lock_point(c, folder, "lock", lock_guess(cycles), skew, code, vctrl)
+    return {"decision": points, "lock": lock, "resolution": max(widths), "cycles": cycles + near,
+            "gain": local_gain(near, lock), "skew": skew}
 
-    near = []
-    guess = lock_guess(cycles)
-    for attempt in range(LOCK_RUNS):
-        aims = [guess + aim for aim in LOCK_AIMS]
+
+def measure_gain(c, folder, code, vctrl, skew, guess=None):
+    """The pump's lock point and the local gain there at another vctrl, with the skew of a run of
+    measure. Without a guess, a run of probes either side of zero spacing gives one; a lock point
+    with too few cycles near it for the gain is aimed at once more."""
+    cycles = []
+    if guess is None:
+        aims = GAIN_PROBES
         moves = [aims[0]] + [b - a for a, b in zip(aims, aims[1:])]
-        near += run_plan(c, folder, f"lock{attempt}", [(TRIM_CENTRE, move, 0.0) for move in moves], skew, code,
-                         vctrl)
-        try:
-            lock = zero_crossing(near)
-            break
-        except MeasureError:
-            guess = lock_guess(near, span=None)
-    else:
-        raise MeasureError(f"the pump's lock point lies outside the cycles of {LOCK_RUNS} runs")
-    return {"decision": points, "lock": lock, "resolution": max(widths), "cycles": cycles + near}
+        cycles = run_plan(c, folder, "probe", [(TRIM_CENTRE, move, 0.0) for move in moves], skew, code, vctrl)
+        guess = lock_guess(cycles, span=None)
+    lock, near = lock_point(c, folder, "lock", guess, skew, code, vctrl)
+    try:
+        gain = local_gain(near, lock)
+    except MeasureError:
+        lock, more = lock_point(c, folder, "again", lock, skew, code, vctrl)
+        near += more
+        lock = zero_crossing(near)
+        gain = local_gain(near, lock)
+    return {"lock": lock, "gain": gain, "cycles": cycles + near}
 
 
 def placed_decision(frame, lock, trim=TRIM_CENTRE):

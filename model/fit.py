@@ -3,6 +3,7 @@
 import importlib
 import math
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -305,6 +306,57 @@ def measure_dtc(c, folder):
     return result
 
 
+# gain of PFD and pump in the loop's wiring
+
+def window_levels(c, folder):
+    """Thresholds of the window comparator at the corner: the edges of vctrl in run, where the
+    trim tracking steps the ring's trim."""
+    import vco
+
+    try:
+        win_lo, win_hi, *_ = vco.window_thresholds(c, Path(folder))
+    except (MeasureError, spice.SimulationError, ValueError) as error:
+        raise FitError(f"window: {error}") from error
+    if not win_lo < win_hi:
+        raise FitError(f"window: thresholds {win_lo:.4f} and {win_hi:.4f} V are out of order")
+    return {"lo": win_lo, "hi": win_hi}
+
+
+def kvco_at(oscillator, vctrl):
+    """Slope of the fitted tuning curve at vctrl, in Hz/V."""
+    kvco = oscillator["k1"] + 2 * oscillator["k2"] * (vctrl - oscillator["vfit"])
+    if not kvco > 0:
+        raise FitError(f"oscillator: gain {kvco:g} Hz/V at {vctrl:.4f} V is not positive")
+    return float(kvco)
+
+
+def measure_loop_gain(c, folder, code, levels, known=None):
+    """Local gain of PFD and pump at the pump's lock point, with ref_buf, the DTC, PFD, pump and
+    sampler wired as in the loop, at the code in use and at each level of vctrl (name: volts).
+
+    The level named "preset" comes first, from probes either side of zero spacing, or from known
+    (lock, gain and skew of a run of phase_frame.measure there); the other levels are aimed
+    around the preset's lock point."""
+    import phase_frame
+
+    folder = Path(folder)
+    try:
+        if known is None:
+            skew = phase_frame.run_plan(c, folder, "skew", [(phase_frame.TRIM_CENTRE, 0.0, 0.0)], 0.0, code,
+                                        levels["preset"])[0]["spacing"]
+            known = dict(phase_frame.measure_gain(c, folder / "preset", code, levels["preset"], skew), skew=skew)
+        found = {"preset": {"lock": known["lock"], "gain": known["gain"]}}
+        others = [name for name in levels if name != "preset"]
+        with ThreadPoolExecutor(max_workers=max(1, len(others))) as pool:
+            runs = list(pool.map(lambda name: phase_frame.measure_gain(c, folder / name, code, levels[name],
+                                                                       known["skew"], known["lock"]), others))
+    except (MeasureError, spice.SimulationError) as error:
+        raise FitError(f"loop gain: {error}") from error
+    for name, run in zip(others, runs):
+        found[name] = {"lock": run["lock"], "gain": run["gain"]}
+    return {"code": code, "levels": {name: dict(found[name], vctrl=levels[name]) for name in levels}}
+
+
 # sampler
 
 def measure_sampler(c, folder, pump, vctrl):
@@ -327,11 +379,13 @@ def measure_sampler(c, folder, pump, vctrl):
     distance = centre - frame["lock"]
     return {"offset": phase_frame.placed_decision(frame, model_lock), "step": step, "distance": distance, "decisions": points,
             "lock": frame["lock"], "resolution": frame["resolution"],
-            "reach_margin": min(low - frame["lock"], frame["lock"] - high)}
+            "reach_margin": min(low - frame["lock"], frame["lock"] - high),
+            "gain": frame["gain"], "skew": frame["skew"]}
 
 
-def measure_loop_blocks(c, folder):
-    """Oscillator, pump and filter at the corner of c, which set the loop's response."""
+def measure_loop_blocks(c, folder, pump_curve=True):
+    """Oscillator, pump code and filter at the corner of c, which set the loop's response, the
+    window's thresholds and, with pump_curve, the pump bench's charge curve at that code."""
     folder = Path(folder)
     nint, frac, n = ratio()
     oscillator = measure_oscillator(c, folder / "oscillator")
@@ -339,7 +393,7 @@ def measure_loop_blocks(c, folder):
         code = int(pump_module().pump_code(oscillator["kvco"], n))
     except ValueError as error:
         raise FitError(f"pump: {error}") from error
-    pump_fit = measure_pump(c, folder / "pump", code, oscillator["preset"])
+    pump_fit = measure_pump(c, folder / "pump", code, oscillator["preset"]) if pump_curve else {"code": code}
     try:
         lf = measure_filter(c, folder / "filter")
     except spice.SimulationError as error:
@@ -351,7 +405,13 @@ def measure_loop_blocks(c, folder):
         "oscillator": dict(oscillator, cpin=0.0),
         "pump": pump_fit,
         "filter": {"r1": lf.r1, "c1": lf.c1, "c2": lf.c2, "r3": lf.r3, "c3": lf.c3},
+        "window": window_levels(c, folder / "window"),
     }
+
+
+def response_levels(blocks):
+    """vctrl at the preset and at the window's two thresholds, where the loop's response is taken."""
+    return {"preset": blocks["oscillator"]["preset"], **blocks["window"]}
 
 
 def measure_blocks(c, folder):
@@ -363,4 +423,6 @@ def measure_blocks(c, folder):
         "sampler": measure_sampler(c, folder / "sampler", blocks["pump"], blocks["oscillator"]["preset"]),
         "force_levels": tuple(FORCE_LEVELS.values()),
     })
+    blocks["loop_gain"] = measure_loop_gain(c, folder / "loop_gain", blocks["pump"]["code"], response_levels(blocks),
+                                            known=blocks["sampler"])
     return blocks

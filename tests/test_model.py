@@ -334,14 +334,32 @@ echo psi_end = $&last
 
 def test_response_summary_takes_extremes_in_either_order():
     codes = {22.4: 40, 28.8: 52}
-    low = (22.4, 1.5e6, 58.0)
-    high = (28.8, 2.2e6, 51.0)
-    for rows in ([low, high], [high, low]):
+    low = ("hi", 22.4, 1.3e6, 58.0)
+    high = ("preset", 28.8, 2.2e6, 51.0)
+    middle = ("lo", 28.8, 1.9e6, 55.0)
+    for rows in ([low, middle, high], [high, middle, low]):
         figures = bench.response_summary(codes, rows)
-        assert figures["bw_min_mhz"] == pytest.approx(1.5)
+        assert figures["bw_min_mhz"] == pytest.approx(1.3)
         assert figures["bw_max_mhz"] == pytest.approx(2.2)
         assert figures["pm_min_deg"] == pytest.approx(51.0)
         assert figures["icp_code_n288"] == 52
+        assert figures["bw_hi_n224_mhz"] == pytest.approx(1.3)
+        assert figures["bw_n288_mhz"] == pytest.approx(2.2)
+        assert figures["pm_lo_n288_deg"] == pytest.approx(55.0)
+
+
+def test_response_takes_each_level_at_the_preset_code_with_its_own_gain_and_kvco():
+    osc = {"kvco": 1.0e9, "k1": 1.0e9, "k2": -0.5e9, "vfit": 0.6, "preset": 0.6}
+    lf = {"r1": 4.96e3, "c1": 70e-12, "c2": 2.25e-12, "r3": 4e3, "c3": 0.75e-12}
+    levels = {"preset": {"vctrl": 0.6, "gain": 80e-6, "lock": 0.0},
+              "hi": {"vctrl": 0.75, "gain": 60e-6, "lock": 0.0}}
+    blocks = {"oscillator": osc, "filter": lf, "loop_gain": {"code": 60, "levels": levels}}
+    codes, gains, rows = bench.measure_response(blocks)
+    assert gains["hi"][25.6] == pytest.approx(1e-6 * codes[25.6])
+    by_place = {(level, n): fc for level, n, fc, _ in rows}
+    assert len(by_place) == 6
+    # at 0.75 V both the gain and the slope of the curve (0.85 GHz/V) are lower
+    assert by_place["hi", 25.6] < by_place["preset", 25.6]
 
 
 def test_response_summary_refuses_no_rows():

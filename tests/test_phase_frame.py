@@ -202,7 +202,7 @@ def test_measure_fails_when_the_lock_point_is_never_bracketed(monkeypatch):
 def test_model_places_the_decision_at_its_own_lock_point_plus_the_measured_distance(monkeypatch):
     points = {16: 32e-12, 0: 58e-12, 31: 8e-12}
     monkeypatch.setattr(frame, "measure", lambda c, folder, code, vctrl: {
-        "decision": points, "lock": -14e-12, "resolution": 1e-12, "cycles": []})
+        "decision": points, "lock": -14e-12, "resolution": 1e-12, "cycles": [], "gain": 75e-6, "skew": 3e-12})
     pump = {"code": 60, "charge": [(-8e-12, -0.5e-15), (0.0, 0.1e-15), (8e-12, 0.7e-15)]}
     sampler = fit.measure_sampler(CORNER, "unused", pump, 0.6)
     model_lock = -8e-12 * 0.1 / 0.6
@@ -210,11 +210,14 @@ def test_model_places_the_decision_at_its_own_lock_point_plus_the_measured_dista
     assert sampler["offset"] == pytest.approx(model_lock + 46e-12)
     assert sampler["step"] == pytest.approx(50e-12 / 31)
     assert sampler["reach_margin"] == pytest.approx(-22e-12)
+    assert sampler["gain"] == pytest.approx(75e-6)
+    assert sampler["skew"] == pytest.approx(3e-12)
 
 
 def test_model_refuses_a_trim_that_does_not_move_the_decision(monkeypatch):
     monkeypatch.setattr(frame, "measure", lambda c, folder, code, vctrl: {
-        "decision": {16: 0.0, 0: -5e-12, 31: 5e-12}, "lock": 0.0, "resolution": 1e-12, "cycles": []})
+        "decision": {16: 0.0, 0: -5e-12, 31: 5e-12}, "lock": 0.0, "resolution": 1e-12, "cycles": [], "gain": 75e-6,
+        "skew": 0.0})
     pump = {"code": 60, "charge": [(-8e-12, -0.5e-15), (8e-12, 0.5e-15)]}
     with pytest.raises(fit.FitError, match="does not move"):
         fit.measure_sampler(CORNER, "unused", pump, 0.6)
@@ -224,3 +227,43 @@ def test_placed_decision_keeps_the_distance_from_the_lock_point():
     found = {"decision": {16: 32e-12, 0: 58e-12}, "lock": -14e-12}
     assert frame.placed_decision(found, 2e-12) == pytest.approx(48e-12)
     assert frame.placed_decision(found, 2e-12, trim=0) == pytest.approx(74e-12)
+
+
+# local gain at the lock point
+
+def test_local_gain_fits_the_cycles_near_the_lock_point_only():
+    # 80 uA within 12 ps of the lock point at -13 ps, 40 uA beyond
+    points = [(-40, -1.76), (-25, -0.96), (-17, -0.32), (-9, 0.32), (-1, 0.96), (10, 1.52), (35, 2.52)]
+    results = [cycle(s * 1e-12, 0, q * 1e-15) for s, q in points]
+    assert frame.local_gain(results, -13e-12) == pytest.approx(80e-6)
+
+
+def test_local_gain_needs_cycles_on_both_sides_and_a_rising_charge():
+    with pytest.raises(MeasureError, match="both sides"):
+        frame.local_gain([cycle(s * 1e-12, 0, s * 1e-17) for s in (-10, -6, -2)], 0.0)
+    with pytest.raises(MeasureError, match="falls"):
+        frame.local_gain([cycle(s * 1e-12, 0, -s * 1e-17) for s in (-8, -2, 4, 10)], 0.0)
+
+
+def test_gain_probes_bracket_the_lock_points_seen_at_every_corner():
+    # lock points of -27 to +20 ps were seen over vctrl at the corners and crossings
+    assert min(frame.GAIN_PROBES) < -27e-12 and max(frame.GAIN_PROBES) > 20e-12
+
+
+def test_loop_gain_reuses_the_preset_and_measures_the_thresholds(monkeypatch, tmp_path):
+    asked = []
+
+    def gain_run(c, folder, code, vctrl, skew, guess=None):
+        asked.append((code, vctrl, skew, guess))
+        return {"lock": -vctrl * 1e-11, "gain": vctrl * 1e-4, "cycles": []}
+
+    monkeypatch.setattr(frame, "measure_gain", gain_run)
+    levels = {"preset": 0.6, "lo": 0.45, "hi": 0.75}
+    known = {"lock": -13e-12, "gain": 80e-6, "skew": 5e-12}
+    found = fit.measure_loop_gain(CORNER, tmp_path, 60, levels, known=known)
+    # the thresholds are aimed around the preset's lock point
+    assert sorted(asked) == [(60, 0.45, 5e-12, -13e-12), (60, 0.75, 5e-12, -13e-12)]
+    assert found["code"] == 60
+    assert found["levels"]["preset"] == {"lock": -13e-12, "gain": 80e-6, "vctrl": 0.6}
+    assert found["levels"]["hi"]["gain"] == pytest.approx(75e-6)
+    assert found["levels"]["lo"]["vctrl"] == 0.45
