@@ -3,7 +3,7 @@
 import math
 
 UNIT_A = 0.573e-6
-GAIN_A = 2.38
+GAIN_A = 2.41
 DESIGN_GAIN = 2500.0
 CODE_MAX = 127
 ROUNDING_MAX = 0.03

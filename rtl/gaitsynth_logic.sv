@@ -34,7 +34,7 @@ module gaitsynth_logic (
   // pump code rule, the constants of the pump's own model: unit current, PFD and pump gain
   // near lock per ampere, and the loop gain Icp_eff Kvco / N in A Hz/V
   localparam real PUMP_UNIT   = 0.573e-6;
-  localparam real PUMP_GAIN   = 2.38;
+  localparam real PUMP_GAIN   = 2.41;
   localparam real PUMP_DESIGN = 2500.0;
 
   logic ref_rst_n;

@@ -4,21 +4,21 @@ from model import pump_code as pc
 
 
 def test_known_codes():
-    # 2500 / (2.38 * 0.573e-6) = 1.8332e9 Hz/V over Kvco / N
-    assert pc.pump_code(1.2e9, 28.8) == 44
+    # 2500 / (2.41 * 0.573e-6) = 1.8104e9 Hz/V over Kvco / N
+    assert pc.pump_code(1.2e9, 28.8) == 43
     assert pc.pump_code(2.4e9, 22.4) == 17
-    assert pc.pump_code(0.53e9, 28.8) == 100
+    assert pc.pump_code(0.53e9, 28.8) == 98
     assert pc.pump_code(0.53e9, 22.4) == 77
 
 
 def test_code_falls_as_kvco_rises():
     assert pc.pump_code(2 * 1.2e9, 28.8) == 22
-    assert pc.pump_code(1.2e9, 2 * 28.8) == 88
+    assert pc.pump_code(1.2e9, 2 * 28.8) == 87
 
 
 def test_constants_agree():
     assert pc.DESIGN_GAIN == pytest.approx(pc.GAIN_A * pc.UNIT_A * pc.SCALE)
-    assert pc.loop_gain(44, 1.2e9, 28.8) == pytest.approx(pc.DESIGN_GAIN, rel=0.001)
+    assert pc.loop_gain(pc.exact_code(1.2e9, 28.8), 1.2e9, 28.8) == pytest.approx(pc.DESIGN_GAIN, rel=1e-9)
 
 
 def test_rounding_within_three_percent_over_the_range():
@@ -39,7 +39,7 @@ def test_specified_spread_is_covered():
             assert abs(pc.loop_gain(code, kvco, n) / pc.DESIGN_GAIN - 1) <= 0.03
 
 
-@pytest.mark.parametrize("kvco_per_n", [0.95 * 14.38e6, 1.05 * 110.0e6, 1e12])
+@pytest.mark.parametrize("kvco_per_n", [0.95 * 14.20e6, 1.05 * 108.6e6, 1e12])
 def test_outside_the_range_raises(kvco_per_n):
     with pytest.raises(ValueError):
         pc.pump_code(kvco_per_n * 25, 25)
@@ -49,3 +49,13 @@ def test_outside_the_range_raises(kvco_per_n):
 def test_garbled_input_raises(kvco, n):
     with pytest.raises(ValueError):
         pc.pump_code(kvco, n)
+
+
+def test_logic_takes_the_same_constants():
+    import re
+    from pathlib import Path
+
+    text = (Path(__file__).resolve().parent.parent / "rtl" / "gaitsynth_logic.sv").read_text()
+    found = {name: float(value) for name, value in
+             re.findall(r"localparam real (PUMP_\w+)\s*=\s*([0-9.e+-]+);", text)}
+    assert found == {"PUMP_UNIT": pc.UNIT_A, "PUMP_GAIN": pc.GAIN_A, "PUMP_DESIGN": pc.DESIGN_GAIN}

@@ -11,6 +11,12 @@ RTL = [ROOT / "rtl" / name for name in ("band_search.sv", "serial_divider.sv")]
 REFERENCE = 125e6
 HALF_SPAN = 0.25
 
+# the bench's band_search takes the pump code rule's constants
+def bench_text():
+    return (BENCH.replace("@UNIT@", repr(pump_code.UNIT_A)).replace("@GAIN@", repr(pump_code.GAIN_A))
+            .replace("@DESIGN@", repr(pump_code.DESIGN_GAIN)))
+
+
 # div_count advances by the curve's ratio f / (N fref) every ref_clk cycle, the same at every
 # setting; the setting is overridden unless +scan is given
 BENCH = """\
@@ -34,7 +40,7 @@ module band_search_bench;
   real         phase = 0.0;
   integer      cycles = 0;
 
-  band_search #(.UNIT(0.573e-6), .GAIN(2.38), .DESIGN(2500.0)) dut (
+  band_search #(.UNIT(@UNIT@), .GAIN(@GAIN@), .DESIGN(@DESIGN@)) dut (
     .ref_clk, .rst_n, .start, .frequency({5'd25, 20'd0}),
     .setting_override_enable, .setting_override(6'd9),
     .icp_override_enable, .icp_override(7'd33),
@@ -77,7 +83,7 @@ def run_search(tmp_path, low, middle, high, extra=()):
     if shutil.which("iverilog") is None or shutil.which("vvp") is None:
         pytest.fail("iverilog is not installed")
     bench = tmp_path / "band_search_bench.sv"
-    bench.write_text(BENCH)
+    bench.write_text(bench_text())
     binary = tmp_path / "band_search_bench.vvp"
     subprocess.run(["iverilog", "-g2012", "-s", "band_search_bench", "-o", str(binary), str(bench), *map(str, RTL)],
                    check=True, capture_output=True, text=True)
@@ -166,7 +172,7 @@ def test_search_counts_three_slope_windows(tmp_path):
 
 def test_missing_curve_fails(tmp_path):
     bench = tmp_path / "band_search_bench.sv"
-    bench.write_text(BENCH)
+    bench.write_text(bench_text())
     binary = tmp_path / "band_search_bench.vvp"
     subprocess.run(["iverilog", "-g2012", "-s", "band_search_bench", "-o", str(binary), str(bench), *map(str, RTL)],
                    check=True, capture_output=True, text=True)
