@@ -248,19 +248,21 @@ with estimated wire loads unless named otherwise.
      - The 4-bit pump code could not hold the loop gain over the measured Kvco spread, and the
        PFD's gain near lock was about twice Icp.
      - medium
-     - 7-bit pump code of ib/25 units, code = round(1.833e9 / (Kvco / N)) for Kvco/N from 14.4 to
-       110 MHz/V with rounding of 3% or less; the filter designed for the measured gain of 2.38
-       times Icp (R1 4.96 kohm, C1 70 pF, C2 2.25 pF, R3 4 kohm, C3 0.75 pF).
+     - 7-bit pump code of ib/25 units, code = round(1.810e9 / (Kvco / N)) for Kvco/N from 14.2 to
+       108.6 MHz/V with rounding of 3% or less, from the gain of 2.41 times Icp at the pump's lock
+       point with the PFD driven as in the loop; the filter designed for that gain (R1 4.96 kohm,
+       C1 70 pF, C2 2.25 pF, R3 4 kohm, C3 0.75 pF).
      - tests/test_pump_code.py, tests/test_loopgain.py and tests/test_rtl_band_search.py. The
        band search takes Kvco as the slope at the lock point of the quadratic through its Vlo,
        Vmid and Vhi counts over 4096 reference cycles, because the chord between Vlo and Vhi put
        the loop gain at 0.84 to 1.12 of design at slow on the measured curves. Logic bench
        search_* sweep on the vco bench's tuning curves (Kvco/N 16.7 to 44.7 MHz/V) and
-       search_plan_steep_fast on the plan's 2.4 GHz/V curve (107 MHz/V): Icp_eff Kvco/N 0.989 to
-       1.010 of design at nominal unit current, 0.940 to 1.061 at unit currents +-5% (logic
-       bench, ``signoff sim``).
-       The pump bench measures the gain ratio at 0.6 V (2.36 typ, 2.55 slow, 2.23 fast), but the
-       gain falls with vctrl, -23% at slow to +12% at fast over 0.35 to 0.85 V, not yet explained.
+       search_plan_steep_fast on the plan's 2.4 GHz/V curve (107 MHz/V) hold Icp_eff Kvco/N
+       within 0.9 to 1.1 of design at unit currents +-5% (logic bench, 697 checks, 0 failures,
+       ``signoff sim`` on commit e89dfda).
+       The model and response benches take the gain at the lock point in the loop's wiring at the
+       preset and at the window's thresholds (pump code note), and judge the crossover at all
+       three. At ss_bcs and ff_wcs the gain leaves the band (pending crossing_bandwidth).
        Model rows bandwidth_low, bandwidth_high and phase_margin (results table).
    * - DR-22
      - A static lock-point offset of up to 15 ps stalled the sign-LMS.
@@ -504,3 +506,8 @@ Later findings
      - Slew capacitor on its reference pin removed.
      - Model row sampler_reach, rows lms_error and lms_time, logic bench trim_frame cases.
        Closed.
+   * - LF-02
+     - Crossover judged only at the preset, with the pump bench's PFD drivers.
+     - medium
+     - Loop-wiring gain at the lock point, preset and window thresholds; the code rule takes it.
+     - Bandwidth rows. Open at ss_bcs and ff_wcs.

@@ -62,6 +62,10 @@ outbuf_cold) are shown against their limits at every crossing.
 | sampler | ff_wcs | 67e80df | pin offset -12.98 ps, resolves in 0.534 ns, trim 40.0 ps (20.8 below and 19.2 above code 16) in 1.25 to 1.34 ps steps, 146.6 uW, out_buf behind it 49.70 to 49.82% duty and 2.75 mW | as above, plan 2.5 mW for out_buf | resolution met, trim narrower than ±24 ps as at the fast corner, out_buf over 2.5 mW |
 | sampler | fast_hot_low | 67e80df | pin offset -14.98 ps, resolves in 0.696 ns, trim 54.0 ps (28.0 below and 26.0 above code 16) in 1.67 to 1.79 ps steps, 115.6 uW, out_buf behind it 50.34 to 50.55% duty and 2.36 mW | as for slow_cold | resolution met, trim wider and coarser than the plan |
 | sampler | ss_bcs | 67e80df | pin offset -25.74 ps, resolves in 1.100 ns, trim 68.4 ps (35.5 below and 32.9 above code 16) in 2.14 to 2.30 ps steps, 96.6 uW, out_buf behind it 49.25 to 49.80% duty and 2.00 mW | as for slow_cold | resolution met, trim wider and coarser than the plan |
+| response | slow_cold | e89dfda | crossover 1.72 to 2.32 MHz, margin 60.2 deg or more; code 44, gain of PFD and pump at the lock point 60.1 uA at 0.617 V (lock point -14.0 ps), 65.5 uA at 0.4446 V (-15.0 ps), 53.5 uA at 0.7385 V (-13.5 ps) | 1.4 to 2.6 MHz, at least 50 deg | met |
+| response | fast_hot_low | e89dfda | crossover 1.90 to 2.33 MHz, margin 61.2 deg or more; code 58, gain 105.5 uA at the preset (-3.8 ps), 101.5 uA at 0.4598 V (+2.3 ps), 87.9 uA at 0.7616 V (-8.3 ps) | as above | met |
+| response | ss_bcs | e89dfda | crossover 2.66 to 3.11 MHz, margin 59.5 deg or more; code 66, gain 166.2 uA at the preset (-5.5 ps), 154.5 uA at 0.4635 V (-1.3 ps), 151.2 uA at 0.7675 V (-8.8 ps) | as above | response_bandwidth_high missed |
+| response | ff_wcs | e89dfda | crossover 1.13 to 1.42 MHz, margin 61.2 deg or more; code 40, gain 36.8 uA at the preset (-19.4 ps), 30.5 uA at 0.4425 V (-27.9 ps), 33.5 uA at 0.7355 V (-15.3 ps) | as above | response_bandwidth_low missed |
 | pump | ss_bcs | 8fa1553 | no figures from the bench. Its saved waveforms give a lock point beyond +10 ps at vctrl 0.35 V (net charge -4.56, -2.28 and -0.90 fC at -10, 0 and +10 ps, about +16 ps on a straight line), beyond +10 ps at 0.6 V (-0.13 fC at +10 ps) and at pump code 17, and 3.15 ps at 0.85 V | plan 3 ps lock-point offset | missed, bench stops |
 | pump | fast_hot_low | 8fa1553 | no figures from the bench. Its saved waveforms give a lock point beyond +10 ps at vctrl 0.35 V (-1.89, -1.03 and -0.25 fC at -10, 0 and +10 ps, about +13 ps on a straight line), 3.98 ps at 0.6 V, 0.39 ps at 0.85 V, and just beyond +10 ps at code 17 (-0.02 fC at +10 ps) | plan 3 ps lock-point offset | missed, bench stops |
 | pump | ff_wcs | 03eeba8 | no figures from the bench. Its saved waveforms give a lock point beyond -10 ps at vctrl 0.35 V (net charge 0.50, 0.86 and 1.23 fC at -10, 0 and +10 ps, about -24 ps on a straight line), beyond -10 ps at 0.6 V (0.07 fC at -10 ps, about -12 ps) and at code 17 (0.003 fC at -10 ps), and -0.49 ps at 0.85 V. Gain near lock 1.52 per ampere of Icp at 0.6 V | plan 3 ps lock-point offset | missed, bench stops |
@@ -127,6 +131,14 @@ pump's lock point, which the model bench measures at the three corners only. At 
 lock point at vctrl 0.35 V lies about 26 ps below its place at 0.85 V (pump bench), more than the
 19.2 ps of trim above code 16 there.
 
+The response bench takes the crossover over N = 22.4, 25.6 and 28.8 at the preset and at the
+window comparator's two thresholds, with the gain of PFD and pump at the pump's lock point in the
+loop's wiring at the code in use (pump code note). Its gain a code at the preset is 1.37 uA at
+slow_cold and 1.82 uA at fast_hot_low, but 2.52 uA at ss_bcs and 0.92 uA at ff_wcs, against the
+rule's 1.381 uA, so the crossover leaves the specification's band at those two crossings (pending
+crossing_bandwidth). The same bench on commit 9329223, before the rule's constant was set from the
+locked corners, gave 2.70 to 3.16 MHz at ss_bcs and 1.15 to 1.43 MHz at ff_wcs.
+
 The sampler bench at slow_cold, the crossing at which out_buf stopped in the first loop, now sees
 out_buf toggle at 3.6 GHz with 46.26 to 48.97% duty.
 
@@ -171,6 +183,7 @@ Every run was made in a copy of its commit, after `make all` there:
 | dtc | all four, one at a time | f636d38 | `signoff sim crossings/gaitsynth_crossings.toml dtc --corner CROSSING --samples 0` |
 | dtc | slow_cold | 61bef7b | `signoff sim crossings/gaitsynth_crossings.toml dtc --corner slow_cold --samples 0` |
 | dtc | fast_hot_low, ss_bcs, ff_wcs | 3189d3f | `signoff sim crossings/gaitsynth_crossings.toml dtc --corner CROSSING --samples 0` |
+| response | all four | 9329223, e89dfda | `signoff sim crossings/gaitsynth_crossings.toml response --corner CROSSING`, in the working tree of the commit with only documents changed |
 
 The runs of 03eeba8 used the bench's own three workers for vco, and at most three simulator
 processes ran at once.

@@ -50,7 +50,7 @@ vctrl forced to Vmid. The search counts div_clk over the settings from s = 0 upw
 closer of the two settings around the midpoint of the programmed and calibration frequencies, and
 checks both between that setting's Vlo and Vhi counts. A third count at Vmid follows, and Kvco is
 taken as the slope at the lock point of the quadratic through the three counts. The pump code is
-set to code = round(1.833e9 / (Kvco / N)), so that the loop gain holds its design value. Each
+set to code = round(1.810e9 / (Kvco / N)), so that the loop gain holds its design value. Each
 count lasts 4096 reference cycles, and a search takes about 13,000 to 30,000 reference cycles
 (100 to 240 us). The loop then closes at the calibration ratio x = M/2+1, the sampler trim centres
 the bang-bang sampler on the pump's lock point, and the sign-LMS trims G from the GAIN register
@@ -116,13 +116,15 @@ CONTROL.track_enable, and STATUS.track reads the code.
 | Pump up/down mismatch | at most 0.68% | plan 2% | schematic | pump: `signoff sim` at slow and fast, commit 3acf3e4 |
 | PFD and pump gain near lock over vctrl, per ampere of Icp | 2.02 to 2.47 typ, 2.13 to 2.60 slow, 1.92 to 2.36 fast |  | schematic | pump: `signoff sim` at slow and fast, commit 3acf3e4 |
 | Sampler trim span and step | 50.0 ps and 1.61 ps typ, 68.7 and 2.22 slow, 39.6 and 1.28 fast | plan about +-24 ps in 1.5 ps steps | schematic | sampler: `signoff sim` at typ, slow and fast, commit 67e80df |
-| Sampler decision at trim code 16 less the pump's lock point, both at the PFD's pins in the loop's wiring | 0.18 ps typ, -1.58 slow, -1.00 fast | plan 3 ps | schematic sampler, PFD and pump, extracted DTC | model: `signoff sim` at typ, slow and fast, commit 67e80df |
-| Lock point inside the sampler trim's reach | 23.9 ps typ, 33.9 slow, 20.4 fast | at least 0 (own row) | schematic sampler, PFD and pump, extracted DTC | model: `signoff sim` at typ, slow and fast, commit 67e80df |
-| Loop bandwidth at N = 22.4, 25.6, 28.8 | 1.86 to 1.89 MHz typ, 1.87 to 1.89 slow, 1.88 to 1.90 fast | 1.4 to 2.6 MHz | model | model: `.ci/run` (signoff run), commit 5e24ddd |
-| Phase margin, smallest over N | 61.9 deg typ, 61.7 slow, 61.0 fast | at least 50 | model | model: `.ci/run` (signoff run), commit 5e24ddd |
-| Lock from preset codes, closure to the lock pin | 4.22 us typ, 4.22 slow, 4.21 fast | at most 8 | model | model: `.ci/run` (signoff run), commit 5e24ddd |
-| DTC gain error after the LMS trim, from the reset gain | 0.097% typ, 0.31 slow, 0.048 fast | at most 3% | model | model: `signoff sim` at typ, slow and fast, commit 67e80df |
-| Time to a 3% gain error | 14.3 us typ, 24.6 slow, 16.4 fast | at most 100 us | model | model: `signoff sim` at typ, slow and fast, commit 67e80df |
+| Sampler decision at trim code 16 less the pump's lock point, both at the PFD's pins in the loop's wiring | 0.13 ps typ, -1.61 slow, -1.05 fast | plan 3 ps | schematic sampler, PFD and pump, extracted DTC | model: `signoff sim` at typ, slow and fast, commit e89dfda |
+| Lock point inside the sampler trim's reach | 23.9 ps typ, 33.8 slow, 20.3 fast | at least 0 (own row) | schematic sampler, PFD and pump, extracted DTC | model: `signoff sim` at typ, slow and fast, commit e89dfda |
+| PFD and pump gain at the pump's lock point in the loop's wiring, at the preset, the lower and the upper window threshold | 70.2, 69.9, 63.7 uA typ (code 51); 84.8, 85.1, 81.6 slow (code 68); 59.0, 53.9, 52.8 fast (code 38): 1.376, 1.247 and 1.552 uA a code at the preset | code rule 1.381 uA a code | schematic sampler, PFD and pump, extracted DTC | model: `signoff sim` at typ, slow and fast, commit e89dfda |
+| Loop bandwidth at N = 22.4, 25.6, 28.8, at the preset and both window thresholds | 1.71 to 1.96 MHz typ, 1.74 to 2.02 slow, 1.74 to 1.97 fast | 1.4 to 2.6 MHz | model, with the gain above | model: `signoff sim` at typ, slow and fast, commit e89dfda |
+| Loop bandwidth at the crossings, as above | 1.72 to 2.32 MHz slow_cold, 1.90 to 2.33 fast_hot_low; missed: 2.66 to 3.11 ss_bcs, 1.13 to 1.42 ff_wcs | 1.4 to 2.6 MHz (own rows) | model, with the gain at each crossing | response: `signoff sim crossings/gaitsynth_crossings.toml`, commit e89dfda |
+| Phase margin, smallest over N and the three vctrl levels | 61.8 deg typ, 61.3 slow, 60.6 fast | at least 50 | model | model: `signoff sim` at typ, slow and fast, commit e89dfda |
+| Lock from preset codes, closure to the lock pin | 4.22 us typ, 4.22 slow, 4.21 fast | at most 8 | model | model: `signoff sim` at typ, slow and fast, commit e89dfda |
+| DTC gain error after the LMS trim, from the reset gain | 0.14% typ, 0.31 slow, 0.17 fast | at most 3% | model | model: `signoff sim` at typ, slow and fast, commit e89dfda |
+| Time to a 3% gain error | 14.3 us typ, 24.6 slow, 16.4 fast | at most 100 us | model | model: `signoff sim` at typ, slow and fast, commit e89dfda |
 | Model CPU a reference cycle | 13.6 ms typ, 14.2 slow, 12.9 fast | plan 0.5 ms |  | model: `.ci/run` (signoff run), commit 3fe66a0 |
 | Integrated jitter, 10 kHz to 62.5 MHz, DTC on, x = M/2+1 | 15.43 ps slow, the worst of vctrl 0.35, 0.6 and 0.85 V (ring 11.90, bias route 9.74) | at most 10 (stretch 7) | model and noise budget, an estimate | jitter: `signoff sim` at slow, commits e2063cb and b10814a; the same in the clean CI run of commit 77e5df7 |
 | Integrated jitter in fallback | 15.58 ps slow | stretch, at most 30 | model and noise budget, an estimate | jitter: `signoff sim` at slow, commits e2063cb and b10814a |
@@ -132,7 +134,7 @@ CONTROL.track_enable, and STATUS.track reads the code.
 | Model against the settling run, largest difference | 10.9% of the step typ, 16.2 slow, 10.2 fast | at most 20% | model and schematic | loop: `.ci/run` (signoff run), commit 5e24ddd |
 | Cycles with a wrong count or pump sign, ten cycles | 0 typ, 0 fast; all ten at slow, where the chain does not divide | 0 | schematic, whole synthesizer on transistors | loop: `.ci/run` (signoff run), commit 5e24ddd |
 | Power of both supplies, without the logic | 11.75 mW typ | at most 20 | schematic, ten transistor cycles | loop: `.ci/run` (signoff run), commit 5e24ddd |
-| Logic bench failures (697 checks) | 0 | 0 | RTL in Icarus, reference-rate loop model on the vco bench's tuning tables and trim steps at each corner, 27, -40 and 125 C (schematic, ring netlist of commit 468681e) | logic: `signoff sim`, commit 67e80df |
+| Logic bench failures (697 checks) | 0 | 0 | RTL in Icarus, reference-rate loop model on the vco bench's tuning tables and trim steps at each corner, 27, -40 and 125 C (schematic, ring netlist of commit 468681e) | logic: `signoff sim`, commit e89dfda |
 | Retune across the range and back, relock after a loss | retune at most 173 us, relock at most 164 us (2.0 to 2.6 us without a search) |  | RTL on the loop model | logic: `.ci/run` (signoff run), commit 5e24ddd |
 | Temperature sweeps -40 to 125 C and back after a search at either end | lock held: 0 losses, 0 us with the pin high and vctrl past 0.35 to 0.85 V, 10 trim steps, codes 5 to 12 | 0 and 0 (own rows) | RTL on the loop model | logic: `.ci/run` (signoff run), commit 5e24ddd |
 | Unknown outputs after reset | 0 | 0 | RTL in Icarus | logic: `.ci/run` (signoff run), commit 5e24ddd |

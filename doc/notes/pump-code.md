@@ -14,28 +14,44 @@ unit current, with no unit always on, so code 0 turns the pump off.
 ## Code rule
 
 The loop gain Icp_eff Kvco / N must stay within 10% of DESIGN_GAIN = 2500 A Hz/V at every corner,
-band and N. Icp_eff = GAIN_A Icp, where GAIN_A is the measured small-signal gain of the PFD and pump
-near lock per ampere of Icp. The logic sets
+band and N. Icp_eff = GAIN_A Icp, where GAIN_A is the small-signal gain of the PFD and pump at the
+pump's lock point per ampere of Icp, with the PFD driven as in the loop. The logic sets
 
-    code = round(DESIGN_GAIN / (GAIN_A UNIT_A Kvco / N))
+    code = round(DESIGN_GAIN / (GAIN_A UNIT_A Kvco / N)) = round(1.810e9 / (Kvco / N))
 
 with Kvco measured at the chosen band. The code is kept at 17 or above, so rounding moves the gain
-by 3% or less. That covers Kvco / N from 14.4 to 110 MHz/V, against 18 to 107 MHz/V from the
+by 3% or less. That covers Kvco / N from 14.2 to 108.6 MHz/V, against 18 to 107 MHz/V from the
 oscillator's spread (0.53 to 2.4 GHz/V) over N = 22.4 to 28.8. `model/pump_code.py` gives the
-constants and `pump_code(kvco_hz_per_v, n_ratio)`, which raises outside that range.
+constants and `pump_code(kvco_hz_per_v, n_ratio)`, which raises outside that range. The logic's
+PUMP_UNIT, PUMP_GAIN and PUMP_DESIGN are the same numbers (tests/test_pump_code.py).
 
-The rest of the 10% is the spread of the unit current and of GAIN_A over the corners, both
-measured by the pump testbench (icp_up_ua at code 42, gain_ratio at 0.6 V, gain_ratio_min and
-gain_ratio_max over 0.35 to 0.85 V). GAIN_A is the slope of the net charge per cycle against phase
-error over the points within 15 ps of the lock point (0 and +-10 ps), divided by the up current.
+## Gain in the loop's wiring
 
-| Corner | Unit (uA) | GAIN_A at 0.6 V | GAIN_A over 0.35 to 0.85 V | Unit times GAIN_A at 0.6 V (uA) | Source |
+GAIN_A is the local slope of net charge per cycle against spacing, over the cycles within 12 ps of
+the pump's lock point, with ref_buf, the extracted DTC at code 512, PFD, pump and sampler wired as
+in phase_path, the pump at the rule's code and vctrl held (`phase_frame.measure_gain`), divided by
+the code and by UNIT_A. Spacing is div_dtc - ref_pfd at the PFD's pins. The model and response
+benches measure it at the preset and at the window comparator's two thresholds, where the trim
+tracking lets the loop rest.
+
+| Corner | Code | Preset: vctrl, lock point, gain | Lower threshold | Upper threshold | Gain a code at the preset |
 |---|---|---|---|---|---|
-| typ | 0.567 | 2.36 | 1.97 to 2.47 | 1.34 | unit from the pump testbench; gain from hand runs of its charge deck |
-| slow | 0.502 | 2.55 | 2.10 to 2.57 | 1.28 | pump testbench |
-| fast | 0.651 | 2.23 | 1.89 to 2.35 | 1.45 | pump testbench |
+| typ | 52 | 0.607 V, -13.1 ps, 70.1 uA | 0.451 V, -9.0 ps, 71.6 uA | 0.7485 V, -15.0 ps, 64.2 uA | 1.348 uA |
+| slow | 69 | 0.623 V, -15.8 ps, 87.5 uA | 0.462 V, -10.4 ps, 86.7 uA | 0.765 V, -17.0 ps, 82.9 uA | 1.268 uA |
+| fast | 39 | 0.596 V, -6.7 ps, 59.4 uA | 0.444 V, -8.0 ps, 55.6 uA | 0.738 V, -8.9 ps, 53.8 uA | 1.524 uA |
 
-UNIT_A = 0.573 uA and GAIN_A = 2.38 are the means of the three corners, and their product,
-1.364 uA, is within 6.3% of each corner at 0.6 V. Over vctrl the gain moves by up to 11% either side of its mean at one
-corner, which uses the rest of the budget. The loop filter keeps its crossover within 2 MHz +-30%
-for a 20% gain error (see the filter note), so the loop stays inside its rows.
+(response bench, `signoff sim` at each corner, commit 9329223, codes of the rule before GAIN_A was
+set from these runs; schematic PFD, pump and sampler, extracted DTC.) UNIT_A = 0.573 uA is the mean
+of the pump bench's unit current at the three corners (0.567, 0.502 and 0.651 uA), and GAIN_A = 2.41
+is the mean gain a code at the preset, 1.380 uA, over UNIT_A. Each corner is within 10.4% of that
+mean at the preset, and over the window the gain a code falls by up to 9.5% from the preset at
+the upper threshold. The filter keeps its crossover within 2 MHz +-30% for a 20% gain error (see
+the filter note).
+
+The pump bench's own gain (gain_ratio at 0.6 V: 2.36 typ, 2.55 slow, 2.23 fast per ampere of its
+up current) comes from a deck whose inverters drive both PFD inputs alike; it is the pump's figure,
+and the model's pump curve, but not the rule's constant.
+
+At two crossings the gain a code leaves the rule's one constant: 2.52 uA at ss_bcs and 0.92 uA at
+ff_wcs at the preset, 0.76 uA at ff_wcs at the lower threshold (response bench, commit e89dfda), so
+the crossover misses there (pending crossing_bandwidth).
