@@ -126,8 +126,8 @@ CONTROL.track_enable, and STATUS.track reads the code.
 | DTC gain error after the LMS trim, from the reset gain | 0.14% typ, 0.31 slow, 0.17 fast | at most 3% | model | model: `signoff sim` at typ, slow and fast, commit e89dfda |
 | Time to a 3% gain error | 14.3 us typ, 24.6 slow, 16.4 fast | at most 100 us | model | model: `signoff sim` at typ, slow and fast, commit e89dfda |
 | Model CPU a reference cycle | 13.6 ms typ, 14.2 slow, 12.9 fast | plan 0.5 ms |  | model: `.ci/run` (signoff run), commit 3fe66a0 |
-| Integrated jitter, 10 kHz to 62.5 MHz, DTC on, x = M/2+1 | 15.43 ps slow, the worst of vctrl 0.35, 0.6 and 0.85 V (ring 11.90, bias route 9.74) | at most 10 (stretch 7) | model and noise budget, an estimate | jitter: `signoff sim` at slow, commits e2063cb and b10814a; the same in the clean CI run of commit 77e5df7 |
-| Integrated jitter in fallback | 15.58 ps slow | stretch, at most 30 | model and noise budget, an estimate | jitter: `signoff sim` at slow, commits e2063cb and b10814a |
+| Integrated jitter, 10 kHz to 62.5 MHz, DTC on, x = M/2+1 | 15.56 ps slow, the worst of vctrl 0.35, 0.6 and 0.85 V (12.43, 11.85, 15.56; ring 11.98, bias route 9.85) | at most 10 (stretch 7) | model and noise budget, an estimate | jitter: `signoff sim` at slow, commit e89dfda |
+| Integrated jitter in fallback | 15.70 ps slow | stretch, at most 30 | model and noise budget, an estimate | jitter: `signoff sim` at slow, commit e89dfda |
 | Largest spur, x = 1, M/4+1, M/2+1 | -39.6, -42.9, -40.2 dBc slow | at most -35 | reference-rate replay with the DTC table of the corner | spurs: `signoff sim` at slow, commit 67e80df |
 | Lock error, last 32 of 96 settling cycles | 6.21 ps typ, 11.96 slow, 6.41 fast | at most 25 | schematic, settling run (behavioural oscillator and divider) | loop: `.ci/run` (signoff run), commit 5e24ddd |
 | Settled mean phase error and its drift over the settling run | -20.6 and +8.5 ps typ, -22.3 and +9.0 slow, -13.7 and +11.1 fast |  | schematic, settling run | loop: `.ci/run` (signoff run), commit 5e24ddd |
