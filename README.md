@@ -198,31 +198,28 @@ of every configuration, pending list):
 
     bash .ci/run
 
-The benches add up to about twelve hours of CPU on this machine, most of it the loop bench's
-transistor runs, the vco bench, the DTC bench's mismatch samples, the model bench and the spur
-bench. Every sign-off job starts at once, and every ngspice bench but the loop and logic benches
-runs at nice 10, so that the three loop runs keep a core each. After the spec runs, the planted
-faults rerun the benches of their rows. The run of CI made here on commit 3fe66a0, in a fresh clone
-with an empty HOME and nothing else on the machine, took 103 min 43 s on eight cores and about
-715 minutes of CPU: 91 minutes of spec runs and 13 minutes of faults. In that run the div and outbuf
-benches, whose scripts and netlists have not changed since the run of commit 5e24ddd, took 1.8 and
-2.0 times their CPU of that run, so the machine itself ran slower than in the earlier runs (the
-clean run of commit 77e5df7 took 55 min 35 s and 387 min of CPU). Each bench's CPU in
-that run, as its own `cpu_s` figure:
+The benches add up to about eight hours of CPU on this machine, most of it the vco bench, the loop
+bench's transistor runs, the model bench, the DTC bench's mismatch samples and the spur benches.
+Every sign-off job starts at once, and every ngspice bench but the loop and logic benches runs at
+nice 10, so that the three loop runs keep a core each. After the spec runs, the planted faults
+rerun the benches of their rows. The run of CI made here on commit 27c90d3, in a fresh clone with
+an empty HOME and nothing else on the machine, took 79 min 17 s on eight cores: 69 minutes of spec
+runs (about 487 minutes of CPU) and 10 minutes of faults. Each bench's CPU in that run, as its own
+`cpu_s` figure:
 
 | Bench | CPU a run | Runs | Notes |
 |---|---|---|---|
-| loop | 3042 s typ, 2103 slow, 4059 fast | 3 | |
-| vco | 4140 s typ, 3335 slow, 2393 fast | 3 | |
-| dtc | 406 to 413 s, mismatch samples 354 to 380 s | 13, and 3 more for the drawn DTC's configuration | |
-| model | 1457 s typ, 1452 slow, 1676 fast | 3 | the sampler's decision and lock-point search at the PFD's pins about 550 to 650 s of it (hand runs); commit e89dfda adds the lock point and gain at the window's two thresholds, 1129, 1147 and 1427 s in all under `signoff sim` |
-| spurs | 1027 to 1031 s | 3 | the same search at trim code 16 alone about 610 s of it |
-| spur_mismatch | 349 to 385 s | 10 | |
-| response | 343 s typ, 307 slow, 652 fast | 3, and 3 more for the filter-plate fault | commit e89dfda adds the lock point and gain at the preset and the window's thresholds and drops the pump bench's deck: 424, 416 and 534 s under `signoff sim` on commit 9329223 |
-| div | 433 s typ, 377 slow, 490 fast | 3 | |
-| jitter | 967 s | 1 | |
-| logic | 862 s | 1, and 1 more for the trim-sign fault | |
-| outbuf | 16 to 18 s | 4, and 3 more for the feedback fault | |
+| vco | 2920 s typ, 2288 slow, 1668 fast | 3 | |
+| loop | 1933 s typ, 1281 slow, 2682 fast | 3 | |
+| model | 1273 s typ, 1314 slow, 1589 fast | 3 | with the sampler's decision and lock-point search at the PFD's pins, and the lock point and gain at the window's thresholds |
+| dtc | 230 to 279 s | 13, and 3 more for the drawn DTC's configuration | |
+| spur_mismatch | 249 to 276 s | 10 | |
+| spurs | 739 to 754 s | 3 | |
+| response | 585 s typ, 577 slow, 808 fast | 3, and 3 more for the filter-plate fault | with the lock point and gain at the preset and the window's thresholds |
+| div | 313 s typ, 262 slow, 357 fast | 3 | |
+| jitter | 684 s | 1 | |
+| logic | 508 s | 1, and 1 more for the trim-sign fault | |
+| outbuf | 9 to 10 s | 4, and 3 more for the feedback fault | |
 
 and one sets up and runs the tests alone:
 
