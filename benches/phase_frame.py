@@ -37,7 +37,7 @@ LOCK_SPAN = 30e-12
 LOCK_RUNS = 3
 LOCK_PROBES = [-30e-12, -15e-12]
 LOCK_AIMS = [-12e-12, -4e-12, 4e-12, 12e-12]
-# away from the preset the lock point is found again from a wider set of probes
+# probes either side of zero spacing, where no lock point is known yet to aim around
 GAIN_PROBES = [-40e-12, -15e-12, 10e-12, 35e-12]
 # the cycles within this of the lock point give the local gain of PFD and pump
 GAIN_SPAN = 12e-12
@@ -259,14 +259,17 @@ def local_gain(results, lock, span=GAIN_SPAN):
     return slope
 
 
+def aimed(aims):
+    """Plan of cycles at trim code 16 that sets the divided edge at each aim in turn, from aim zero."""
+    moves = [aims[0]] + [b - a for a, b in zip(aims, aims[1:])]
+    return [(TRIM_CENTRE, move, 0.0) for move in moves]
+
+
 def lock_point(c, folder, tag, guess, skew, code, vctrl):
     """Lock point from runs of cycles aimed around the guess, with the cycles near it."""
     near = []
     for attempt in range(LOCK_RUNS):
-        aims = [guess + aim for aim in LOCK_AIMS]
-        moves = [aims[0]] + [b - a for a, b in zip(aims, aims[1:])]
-        near += run_plan(c, folder, f"{tag}{attempt}", [(TRIM_CENTRE, move, 0.0) for move in moves], skew, code,
-                         vctrl)
+        near += run_plan(c, folder, f"{tag}{attempt}", aimed([guess + aim for aim in LOCK_AIMS]), skew, code, vctrl)
         try:
             return zero_crossing(near), near
         except MeasureError:
@@ -298,9 +301,7 @@ def measure_gain(c, folder, code, vctrl, skew, guess=None):
     with too few cycles near it for the gain is aimed at once more."""
     cycles = []
     if guess is None:
-        aims = GAIN_PROBES
-        moves = [aims[0]] + [b - a for a, b in zip(aims, aims[1:])]
-        cycles = run_plan(c, folder, "probe", [(TRIM_CENTRE, move, 0.0) for move in moves], skew, code, vctrl)
+        cycles = run_plan(c, folder, "probe", aimed(GAIN_PROBES), skew, code, vctrl)
         guess = lock_guess(cycles, span=None)
     lock, near = lock_point(c, folder, "lock", guess, skew, code, vctrl)
     try:

@@ -262,11 +262,8 @@ def measure_oscillator(c, folder):
     except (MeasureError, spice.SimulationError, KeyError) as error:
         raise FitError(f"oscillator: {error}") from error
     preset = fit["preset"]
-    kvco = fit["k1"] + 2 * fit["k2"] * (preset - fit["vfit"])
-    if not kvco > 0:
-        raise FitError(f"oscillator: gain {kvco:g} Hz/V at the preset is not positive")
     return {"f0": fit["f0"], "k1": fit["k1"], "k2": fit["k2"], "vfit": fit["vfit"], "preset": preset,
-            "kvco": kvco, "setting": setting, "points": list(zip(loop.FIT_VCTRL, points))}
+            "kvco": kvco_at(fit, preset), "setting": setting, "points": list(zip(loop.FIT_VCTRL, points))}
 
 
 # dtc

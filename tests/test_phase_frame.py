@@ -267,3 +267,9 @@ def test_loop_gain_reuses_the_preset_and_measures_the_thresholds(monkeypatch, tm
     assert found["levels"]["preset"] == {"lock": -13e-12, "gain": 80e-6, "vctrl": 0.6}
     assert found["levels"]["hi"]["gain"] == pytest.approx(75e-6)
     assert found["levels"]["lo"]["vctrl"] == 0.45
+
+
+def test_aimed_plan_reaches_each_aim_in_turn():
+    plan = frame.aimed([-12e-12, -4e-12, 4e-12, 12e-12])
+    assert np.cumsum([move for _, move, _ in plan]) == pytest.approx([-12e-12, -4e-12, 4e-12, 12e-12])
+    assert all(trim == frame.TRIM_CENTRE and step == 0.0 for trim, _, step in plan)
