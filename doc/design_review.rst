@@ -510,4 +510,4 @@ Later findings
      - Crossover judged only at the preset, with the pump bench's PFD drivers.
      - medium
      - Loop-wiring gain at the lock point, preset and window thresholds; the code rule takes it.
-     - Bandwidth rows. Open at ss_bcs and ff_wcs.
+     - Model and response bandwidth rows: met at three corners (CI, commit 27c90d3); open at ss_bcs, ff_wcs.
