@@ -50,10 +50,9 @@ First review
      - high
      - Span 750 ps or more at fast with cap_bcs, LSB 1.45 ps or less at slow with cap_wcs,
        G/N from 190 to 520, code clamped, never wrapped.
-     - dtc bench span and LSB at every corner. Run ``signoff sim`` dtc, schematic: span 1039.8,
-       1333.4 and 803.0 ps at typ, slow and fast, step 1.303 ps at slow, so G/N spans 213 at slow
-       and 3.6 GHz to 455 at fast and 2.8 GHz (met). The constant-slope DTC gives a step of
-       1.243 ps at slow and a span of 764.7 ps at fast (``signoff sim`` dtc, schematic). The logic
+     - dtc bench span and LSB at every corner, on the extracted layout (``.ci/run``, commit
+       27c90d3): span 1051.7, 1344.9 and 817.8 ps at typ, slow and fast, step 1.315 ps at slow,
+       so G/N spans 211 at slow and 3.6 GHz to 447 at fast and 2.8 GHz (met). The logic
        bench drives G/N beyond both ends of 190 to 520 (cases gain_above_range and
        gain_below_range): each ends in fallback with the flag set and lock held. Model LMS runs
        at the range ends were not run.
@@ -241,9 +240,10 @@ with estimated wire loads unless named otherwise.
      - Constant-slope stage: a capacitor DAC sets the start voltage of one ramp node while
        div_clk is low, and a steered constant current discharges it, so the receiver sees one
        slope at every code.
-     - dtc bench: INL 0.46, 0.48 and 0.50 ps at typ, slow and fast, span 989.5, 1272.0 and
-       764.7 ps, latest edge 0.509 ns before div_clk falls at slow (``signoff sim`` dtc).
-       Mismatch samples: rows dtc_inl_mismatch (figures in the results table).
+     - dtc bench on the extracted layout (``.ci/run``, commit 27c90d3): INL 1.18, 0.94 and
+       1.08 ps at typ, slow and fast, and 1.53 to 2.96 ps over ten mismatch samples at typ, over
+       44 of the 1024 codes (every coarse step, codes 0 and 1023 and 11 codes with fine bits set;
+       the other codes are not measured); latest edge 0.349 ns before div_clk falls at slow.
    * - DR-21
      - The 4-bit pump code could not hold the loop gain over the measured Kvco spread, and the
        PFD's gain near lock was about twice Icp.

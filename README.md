@@ -56,9 +56,11 @@ the ngspice model is too slow for them.
 
 ## Results
 
-Figures at the typical corner (tt, 1.2 V and 1.5 V, 27 C) unless a corner is named. "Schematic"
-means transistors of the schematic netlists with estimated wire loads; nothing is extracted yet.
-The run named is the command that made the figure.
+Figures at the typical corner (tt, 1.2 V and 1.5 V, 27 C) unless a corner is named. The DTC is
+simulated from its extracted layout, every other block from its schematic netlist with estimated
+wire loads ("schematic"). Runs of commits that do not hold commit 64db85c, where the DTC's layout
+entered the sign-off configuration, simulated the DTC's schematic too: of the runs named here,
+those of commits 5e24ddd and 03eeba8. The run named is the command that made the figure.
 
 | Figure | Value | Limit | Source | Run |
 |---|---|---|---|---|
@@ -75,13 +77,13 @@ The run named is the command that made the figure.
 | Divider count errors, 16 to 31 at 4.2 GHz, driven from vco_buf | 2 typ (21 as 20, 22 as 23), 8 fast (every odd modulus one short), does not divide at slow | 0 | schematic | div: `.ci/run` (signoff run), commit 5e24ddd |
 | Divider chain current | 3.12 mA typ, 2.32 slow, 4.08 fast | plan 3.5 mA | schematic | div: `.ci/run` (signoff run), commit 5e24ddd |
 | div_clk high time | 2.81 ns typ, 2.86 fast | plan 2.5 to 4 | schematic | div: `.ci/run` (signoff run), commit 5e24ddd |
-| DTC INL, untrimmed | 0.46 ps typ, 0.45 slow, 0.50 fast | at most 4 | schematic | dtc: `.ci/run` (signoff run), commit 5e24ddd |
-| DTC INL, ten mismatch samples at typ | 0.73 to 1.86 ps | at most 4 | schematic | dtc: `.ci/run` (signoff run), commit 5e24ddd |
-| DTC span | 989.5 ps typ, 1272.0 slow, 764.7 fast | at least 714 | schematic | dtc: `.ci/run` (signoff run), commit 5e24ddd |
-| DTC step | 0.967 ps typ, 1.243 slow, 0.748 fast | at most 1.45 at slow (own row) | schematic | dtc: `.ci/run` (signoff run), commit 5e24ddd |
-| DTC latest edge before div_clk falls | 1.073 ns typ, 0.509 slow, 1.500 fast | at least 0.3 at slow (own row) | schematic | dtc: `.ci/run` (signoff run), commit 5e24ddd |
-| DTC code on the wrong edge (codes alternating 0 and 1023) | none, 0.24 ps largest difference |  | schematic | dtc: `.ci/run` (signoff run), commit 5e24ddd |
-| DTC power | 348 uW typ | plan 0.5 mW | schematic | dtc: `.ci/run` (signoff run), commit 5e24ddd |
+| DTC INL, untrimmed, from the line through codes 0 and 1023 | 1.18 ps typ, 0.94 slow, 1.08 fast, over 44 of the 1024 codes: codes 0 and 1023, every coarse step and 11 codes with fine bits set (each fine bit alone, the fine bits full at four coarse settings, two others); the other codes are not measured | at most 4 | extracted layout | dtc: `.ci/run` (signoff run), commit 27c90d3 |
+| DTC INL, ten mismatch samples at typ, the same 44 codes | 1.53 to 2.96 ps | at most 4 | extracted layout | dtc: `.ci/run` (signoff run), commit 27c90d3 |
+| DTC span | 1051.7 ps typ, 1344.9 slow, 817.8 fast | at least 714 | extracted layout | dtc: `.ci/run` (signoff run), commit 27c90d3 |
+| DTC step | 1.028 ps typ, 1.315 slow, 0.799 fast | at most 1.45 at slow (own row) | extracted layout | dtc: `.ci/run` (signoff run), commit 27c90d3 |
+| DTC latest edge before div_clk falls | 0.960 ns typ, 0.349 slow, 1.419 fast | at least 0.3 at slow (own row) | extracted layout | dtc: `.ci/run` (signoff run), commit 27c90d3 |
+| DTC code on the wrong edge (codes alternating 0 and 1023) | none; largest difference 0.12 ps typ, 0.45 slow, 0.03 fast |  | extracted layout | dtc: `.ci/run` (signoff run), commit 27c90d3 |
+| DTC power | 383 uW typ, 313 slow, 468 fast | plan 0.5 mW | extracted layout | dtc: `.ci/run` (signoff run), commit 27c90d3 |
 | out_buf duty at 3.6 GHz into 100 fF | 49.38% typ, 52.98 slow, 49.90 fast, 47.12 at slow and -40 C | 45 to 55% (own rows) | schematic | outbuf: `.ci/run` (signoff run), commit 5e24ddd |
 | PFD and pump lock point at vctrl 0.35, 0.6, 0.85 V | 2.03, 0.09, -1.18 ps typ; 9.30, 1.34, -7.71 ps slow; -0.36, 1.84, 3.33 ps fast; -27.1 ps at ff_wcs and 0.35 V | plan 3 | schematic | pump: `signoff sim` at slow and fast, commit 3acf3e4, and at typ, commit 4bba6c3 (the same pump) |
 | Pump up/down mismatch | at most 0.68% | plan 2% | schematic | pump: `signoff sim` at slow and fast, commit 3acf3e4 |

@@ -24,12 +24,13 @@ every bench at every crossing this way, one bench at a time (`--jobs` raises tha
 
 ## Results
 
-Every bench has run at every crossing, and each run names its commit. The circuits are the same
-in commits 8fa1553 and 03eeba8, while the vco bench of 03eeba8 takes fewer time points a cycle and
-shorter records. Every figure is schematic with estimated wire loads. Rows are the project's and
-the specification's rows of the bench, and the plan's figures are the block budgets of the
-architecture's block table. The rows bound to the slow corner (dtc_window, dtc_step_slow,
-outbuf_cold) are shown against their limits at every crossing.
+Every bench has run at every crossing, and each run names its commit. The circuits are the same in
+commits 8fa1553 and 03eeba8, while the vco bench of 03eeba8 takes fewer time points a cycle and
+shorter records. Every figure is schematic with estimated wire loads, except that the response runs
+simulate the DTC from its extracted layout. Rows are the project's and the specification's rows of
+the bench, and the plan's figures are the block budgets of the architecture's block table. The rows
+bound to the slow corner (dtc_window, dtc_step_slow, outbuf_cold) are shown against their limits at
+every crossing.
 
 | Bench | Crossing | Commit | Figures | Against | Result |
 |---|---|---|---|---|---|
