@@ -143,13 +143,11 @@ CONTROL.track_enable, and STATUS.track reads the code.
 The DTC is simulated from its extracted layout, every other block from its schematic netlist with
 estimated wire loads (marked schematic). Runs of commits that do not hold commit 64db85c, where the
 DTC's layout entered the sign-off configuration, simulated the DTC's schematic too: of the runs
-named here, those of commits 5e24ddd and b10814a. Jitter figures are estimates from the noise
-budget, because ngspice has no periodic noise analysis and its devices are silent in transient; the
-deterministic residue of a noiseless replay is listed apart in the jitter bench and added in root
-sum of squares. The budget holds the ring, the pump, the filter resistors and the edge noise of
-ref_buf, the PFD and the DTC, each from .noise at the bias of its crossing. The DTC counts with the
-DTC on, and its bypass in fallback. At the slow corner the edges add 0.04 ps (ref_buf), 0.24 ps
-(PFD) and 0.66 ps (DTC at code 512, most of it from its receiver on the slow ramp) to the output
-jitter (jitter bench, `signoff sim` at slow). In fallback the DTC is bypassed and the jitter rises
-from 15.43 to 15.58 ps at the slow corner (jitter bench, `signoff sim`, commit b10814a), most of it
-from the ring and the bias cell's noise into the ring in both modes.
+named here, those of commit 5e24ddd. Jitter figures are estimates from the noise budget, because
+ngspice has no periodic noise analysis and its devices are silent in transient; the deterministic
+residue of a noiseless replay is listed apart in the jitter bench and added in root sum of squares.
+The budget holds the ring, the pump, the filter resistors and the edge noise of ref_buf, the PFD
+and the DTC, each from .noise at the bias of its crossing. The DTC counts with the DTC on, and its
+bypass in fallback. At the slow corner the edges add 0.03 ps (ref_buf), 0.21 ps (PFD) and 0.58 ps
+(DTC at code 512) to the output jitter (jitter bench, `signoff sim` at slow, commit e89dfda), far
+below the ring and the bias cell's noise into the ring in the results table.
